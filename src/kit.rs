@@ -1,0 +1,272 @@
+use anyhow::{anyhow, bail, Context, Result};
+use std::fmt;
+use std::fs;
+use std::path::{Path, PathBuf};
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum Kit {
+    Sky130,
+    IhpSg13g2,
+    Asap7,
+}
+
+impl Kit {
+    pub const ALL: [Kit; 3] = [Kit::Sky130, Kit::IhpSg13g2, Kit::Asap7];
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Kit::Sky130 => "sky130",
+            Kit::IhpSg13g2 => "ihp-sg13g2",
+            Kit::Asap7 => "asap7",
+        }
+    }
+
+    pub fn parse(text: &str) -> Result<Kit> {
+        Kit::ALL
+            .into_iter()
+            .find(|k| k.name() == text)
+            .ok_or_else(|| {
+                anyhow!(
+                    "unknown kit '{}' (known: {})",
+                    text,
+                    Kit::ALL.map(|k| k.name()).join(", ")
+                )
+            })
+    }
+
+    /// Slew thresholds of the kit's Liberty, percent of the supply (lower, upper).
+    pub fn slew_thresholds(self) -> (f64, f64) {
+        match self {
+            Kit::Sky130 | Kit::IhpSg13g2 => (20.0, 80.0),
+            Kit::Asap7 => (10.0, 90.0),
+        }
+    }
+
+    /// Supply and body pins, with the level each is tied to (true: vdd).
+    pub fn supplies(self) -> &'static [(&'static str, bool)] {
+        match self {
+            Kit::Sky130 => &[("VGND", false), ("VNB", false), ("VPB", true), ("VPWR", true)],
+            Kit::IhpSg13g2 => &[("VDD", true), ("VSS", false)],
+            Kit::Asap7 => &[("VDD", true), ("VSS", false)],
+        }
+    }
+
+    pub fn inverter(self) -> &'static str {
+        match self {
+            Kit::Sky130 => "sky130_fd_sc_hd__inv_1",
+            Kit::IhpSg13g2 => "sg13g2_inv_1",
+            Kit::Asap7 => "INVx1_ASAP7_75t_R",
+        }
+    }
+}
+
+impl fmt::Display for Kit {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        f.write_str(self.name())
+    }
+}
+
+/// Root of the installed process kits.
+pub fn pdk_root() -> PathBuf {
+    std::env::var_os("PDK_ROOT")
+        .map(PathBuf::from)
+        .unwrap_or_else(|| PathBuf::from("/opt/pdk"))
+}
+
+/// Where a kit's files lie on this machine.
+#[derive(Clone, Debug)]
+pub struct Paths {
+    pub kit: Kit,
+    /// Model entry file that the deck's `.lib` or `.include` line names.
+    pub models: PathBuf,
+    /// The kit's own SPICE library of the cells (its subcircuits name the cells it holds).
+    pub cell_spice: PathBuf,
+    /// Magic views, sky130 only.
+    pub mag: Option<PathBuf>,
+    pub lef: PathBuf,
+    pub liberty_dir: PathBuf,
+}
+
+impl Paths {
+    pub fn of(kit: Kit) -> Paths {
+        let root = pdk_root();
+        match kit {
+            Kit::Sky130 => {
+                let lib = root.join("sky130A/libs.ref/sky130_fd_sc_hd");
+                Paths {
+                    kit,
+                    models: root.join("sky130A/libs.tech/combined/sky130.lib.spice"),
+                    cell_spice: lib.join("spice/sky130_fd_sc_hd.spice"),
+                    mag: Some(lib.join("mag")),
+                    lef: lib.join("lef/sky130_fd_sc_hd.lef"),
+                    liberty_dir: lib.join("lib"),
+                }
+            }
+            Kit::IhpSg13g2 => {
+                let lib = root.join("ihp-sg13g2/libs.ref/sg13g2_stdcell");
+                Paths {
+                    kit,
+                    models: root.join("ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"),
+                    cell_spice: lib.join("spice/sg13g2_stdcell.spice"),
+                    mag: None,
+                    lef: lib.join("lef/sg13g2_stdcell.lef"),
+                    liberty_dir: lib.join("lib"),
+                }
+            }
+            Kit::Asap7 => Paths {
+                kit,
+                models: root.join("asap7/models/ngspice/7nm_TT.pm"),
+                cell_spice: root.join("asap7/netlist/asap7sc7p5t_28_R.sp"),
+                mag: None,
+                lef: flow_home().join("platforms/asap7/lef/asap7sc7p5t_28_R_1x_220121a.lef"),
+                liberty_dir: flow_home().join("platforms/asap7/lib/NLDM"),
+            },
+        }
+    }
+
+    /// The kit's shipped Liberty for a corner, whose header we take over.
+    pub fn liberty(&self, process: &str, vdd: f64, temp: f64) -> Result<PathBuf> {
+        match self.kit {
+            Kit::Sky130 => {
+                let t = if temp < 0.0 {
+                    format!("n{:02}C", -temp as i64)
+                } else {
+                    format!("{:03}C", temp as i64)
+                };
+                let v = format!("{}v{:02}", vdd.trunc() as i64, ((vdd.fract() * 100.0).round()) as i64);
+                let path = self.liberty_dir.join(format!("sky130_fd_sc_hd__{process}_{t}_{v}.lib"));
+                if path.exists() {
+                    Ok(path)
+                } else {
+                    bail!("the kit ships no Liberty for {process}, {vdd} V, {temp} C ({} is missing)", path.display())
+                }
+            }
+            _ => bail!("Liberty headers of {} are not wired up yet", self.kit),
+        }
+    }
+
+    /// Does the kit's SPICE library hold a subcircuit of this name?
+    pub fn holds_cell(&self, cell: &str) -> Result<bool> {
+        let text = fs::read_to_string(&self.cell_spice)
+            .with_context(|| format!("cannot read the kit's cell netlists {}", self.cell_spice.display()))?;
+        Ok(subckt_ports(&text, cell).is_some())
+    }
+
+    /// Port order of a cell in the kit's SPICE library.
+    pub fn ports(&self, cell: &str) -> Result<Vec<String>> {
+        let text = fs::read_to_string(&self.cell_spice)
+            .with_context(|| format!("cannot read {}", self.cell_spice.display()))?;
+        subckt_ports(&text, cell)
+            .ok_or_else(|| anyhow!("{} holds no subcircuit {}", self.cell_spice.display(), cell))
+    }
+}
+
+pub fn flow_home() -> PathBuf {
+    std::env::var_os("FLOW_HOME")
+        .map(PathBuf::from)
+        .unwrap_or_else(|| PathBuf::from("/opt/orfs/flow"))
+}
+
+/// Ports of `.subckt NAME ...`, continuation lines included; case-insensitive on the keyword.
+pub fn subckt_ports(text: &str, cell: &str) -> Option<Vec<String>> {
+    let mut lines = text.lines().peekable();
+    while let Some(line) = lines.next() {
+        let mut words = line.split_whitespace();
+        let is_subckt = words.next().map(|w| w.eq_ignore_ascii_case(".subckt")).unwrap_or(false);
+        if !is_subckt || words.next() != Some(cell) {
+            continue;
+        }
+        let mut ports: Vec<String> = words.take_while(|w| !w.contains('=')).map(String::from).collect();
+        while let Some(next) = lines.peek() {
+            let Some(rest) = next.trim_start().strip_prefix('+') else { break };
+            ports.extend(rest.split_whitespace().take_while(|w| !w.contains('=')).map(String::from));
+            lines.next();
+        }
+        return Some(ports);
+    }
+    None
+}
+
+/// Every file a model entry file reaches through `.include` and `.lib`, itself first.
+pub fn model_files(entry: &Path) -> Result<Vec<PathBuf>> {
+    let mut seen: Vec<PathBuf> = Vec::new();
+    let mut stack = vec![entry.to_path_buf()];
+    while let Some(path) = stack.pop() {
+        let canonical = fs::canonicalize(&path)
+            .with_context(|| format!("model file {} is missing", path.display()))?;
+        if seen.contains(&canonical) {
+            continue;
+        }
+        let text = fs::read(&canonical).with_context(|| format!("cannot read {}", canonical.display()))?;
+        let text = String::from_utf8_lossy(&text);
+        let dir = canonical.parent().map(Path::to_path_buf).unwrap_or_default();
+        for line in text.lines() {
+            let trimmed = line.trim_start();
+            let lower = trimmed.to_ascii_lowercase();
+            let rest = if lower.starts_with(".include") || lower.starts_with(".inc ") {
+                trimmed.split_once(char::is_whitespace).map(|x| x.1)
+            } else if lower.starts_with(".lib ") {
+                let rest = trimmed[4..].trim();
+                // `.lib SECTION` opens a section; `.lib FILE SECTION` names a file
+                if rest.split_whitespace().count() >= 2 {
+                    Some(rest)
+                } else {
+                    None
+                }
+            } else {
+                None
+            };
+            if let Some(rest) = rest {
+                let name = rest.split_whitespace().next().unwrap_or("").trim_matches(|c| c == '"' || c == '\'');
+                if name.is_empty() {
+                    continue;
+                }
+                let file = if Path::new(name).is_absolute() { PathBuf::from(name) } else { dir.join(name) };
+                stack.push(file);
+            }
+        }
+        seen.push(canonical);
+    }
+    Ok(seen)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn unknown_kit_is_named() {
+        let err = Kit::parse("nokit").unwrap_err().to_string();
+        assert!(err.contains("nokit") && err.contains("sky130"), "{err}");
+        assert_eq!(Kit::parse("asap7").unwrap(), Kit::Asap7);
+    }
+
+    #[test]
+    fn subckt_ports_with_continuation() {
+        let text = ".subckt other A Y\n.ends\n.SUBCKT cell CLK D\n+ VGND Q w=1\n.ends\n";
+        assert_eq!(subckt_ports(text, "cell").unwrap(), ["CLK", "D", "VGND", "Q"]);
+        assert!(subckt_ports(text, "missing").is_none());
+    }
+
+    #[test]
+    fn sky130_liberty_name() {
+        let paths = Paths::of(Kit::Sky130);
+        let p = paths.liberty("tt", 1.80, 25.0).unwrap();
+        assert!(p.ends_with("sky130_fd_sc_hd__tt_025C_1v80.lib"));
+        let p = paths.liberty("ss", 1.44, -40.0).unwrap();
+        assert!(p.ends_with("sky130_fd_sc_hd__ss_n40C_1v44.lib"));
+    }
+
+    #[test]
+    fn model_closure_reaches_included_files() {
+        let dir = tempfile::tempdir().unwrap();
+        fs::write(dir.path().join("entry.lib"), ".lib tt\n.include sub/a.spice\n.endl tt\n").unwrap();
+        fs::create_dir(dir.path().join("sub")).unwrap();
+        fs::write(dir.path().join("sub/a.spice"), ".include b.spice\n").unwrap();
+        fs::write(dir.path().join("sub/b.spice"), "* params\n").unwrap();
+        let files = model_files(&dir.path().join("entry.lib")).unwrap();
+        assert_eq!(files.len(), 3);
+        fs::remove_file(dir.path().join("sub/b.spice")).unwrap();
+        assert!(model_files(&dir.path().join("entry.lib")).is_err());
+    }
+}

@@ -1,0 +1,274 @@
+use anyhow::{anyhow, bail, Context, Result};
+use nom::{
+    bytes::complete::take_while1,
+    character::complete::{char, space0, space1},
+    combinator::{all_consuming, map, opt, recognize},
+    multi::many0,
+    number::complete::recognize_float,
+    sequence::{preceded, separated_pair, tuple},
+    IResult,
+};
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::sync::OnceLock;
+
+/// File the control blocks append their records to, inside the run folder.
+pub const RECORDS: &str = "records.txt";
+pub const DECK: &str = "deck.sp";
+pub const LOG: &str = "ngspice.log";
+
+/// One line a control block wrote: `head key=value ... [name = number]`.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Record {
+    pub head: String,
+    pub fields: Vec<(String, String)>,
+    pub value: Option<(String, f64)>,
+    /// 1-based line in the records file.
+    pub line: usize,
+}
+
+impl Record {
+    pub fn field(&self, key: &str) -> Result<&str> {
+        self.fields
+            .iter()
+            .find(|(k, _)| k == key)
+            .map(|(_, v)| v.as_str())
+            .ok_or_else(|| anyhow!("record on line {} has no field '{}'", self.line, key))
+    }
+
+    pub fn number(&self, key: &str) -> Result<f64> {
+        let text = self.field(key)?;
+        parse_number(text)
+            .ok_or_else(|| anyhow!("record on line {}: field '{}' is not a number: {}", self.line, key, text))
+    }
+
+    pub fn integer(&self, key: &str) -> Result<i64> {
+        let text = self.field(key)?;
+        text.parse::<i64>()
+            .map_err(|_| anyhow!("record on line {}: field '{}' is not an integer: {}", self.line, key, text))
+    }
+
+    /// The printed value; it must carry the given name.
+    pub fn value(&self, name: &str) -> Result<f64> {
+        match &self.value {
+            Some((n, v)) if n == name => Ok(*v),
+            Some((n, _)) => bail!("record on line {} prints '{}' where '{}' was expected", self.line, n, name),
+            None => bail!("record on line {} has no printed value '{}'", self.line, name),
+        }
+    }
+}
+
+/// A finite number as ngspice writes it (1.5E-10, -1, 2.000000000000000e+00).
+pub fn parse_number(text: &str) -> Option<f64> {
+    let value: f64 = text.trim().parse().ok()?;
+    value.is_finite().then_some(value)
+}
+
+fn word(input: &str) -> IResult<&str, &str> {
+    take_while1(|c: char| c.is_ascii_alphanumeric() || c == '_')(input)
+}
+
+fn field_value(input: &str) -> IResult<&str, &str> {
+    take_while1(|c: char| !c.is_whitespace() && c != '=')(input)
+}
+
+fn field(input: &str) -> IResult<&str, (&str, &str)> {
+    preceded(space1, separated_pair(word, char('='), field_value))(input)
+}
+
+fn printed(input: &str) -> IResult<&str, (&str, &str)> {
+    preceded(
+        space1,
+        separated_pair(word, tuple((space0, char('='), space0)), recognize(recognize_float)),
+    )(input)
+}
+
+fn record_line(input: &str) -> IResult<&str, (&str, Vec<(&str, &str)>, Option<(&str, &str)>)> {
+    all_consuming(map(
+        tuple((word, many0(field), opt(printed), space0)),
+        |(head, fields, value, _)| (head, fields, value),
+    ))(input)
+}
+
+/// Parse one records line; anything outside the grammar is an error.
+pub fn parse_record(text: &str, line: usize) -> Result<Record> {
+    let (_, (head, fields, value)) = record_line(text)
+        .map_err(|_| anyhow!("line {} is not a record: {:?}", line, text))?;
+    let value = match value {
+        Some((name, number)) => {
+            let v = parse_number(number)
+                .ok_or_else(|| anyhow!("line {}: '{}' is not a finite number", line, number))?;
+            Some((name.to_string(), v))
+        }
+        None => None,
+    };
+    Ok(Record {
+        head: head.to_string(),
+        fields: fields.into_iter().map(|(k, v)| (k.to_string(), v.to_string())).collect(),
+        value,
+        line,
+    })
+}
+
+/// Parse a records file. Every line must be a record whose head is in `known`, and the last
+/// must be `end`, so a session cut short is an error.
+pub fn parse_records(text: &str, known: &[&str]) -> Result<Vec<Record>> {
+    let mut records = Vec::new();
+    let mut ended = false;
+    for (index, raw) in text.lines().enumerate() {
+        let line = index + 1;
+        if raw.trim().is_empty() {
+            continue;
+        }
+        if ended {
+            bail!("line {}: record after 'end': {:?}", line, raw);
+        }
+        let record = parse_record(raw.trim_end(), line)?;
+        if record.head == "end" {
+            ended = true;
+            continue;
+        }
+        if record.head == "error" {
+            bail!("line {}: the control block reported an error: {}", line, raw.trim());
+        }
+        if !known.contains(&record.head.as_str()) {
+            bail!("line {}: unknown record '{}': {:?}", line, record.head, raw);
+        }
+        records.push(record);
+    }
+    if !ended {
+        bail!("the records end before the session's 'end' line (session cut short)");
+    }
+    Ok(records)
+}
+
+/// Lines of an ngspice log that void a run.
+pub fn log_errors(log: &str) -> Vec<String> {
+    const SIGNS: [&str; 9] = [
+        "error",
+        "failed",
+        "timestep too small",
+        "singular matrix",
+        "aborted",
+        "no such vector",
+        "not found",
+        "warning: can't find",
+        "could not find",
+    ];
+    log.lines()
+        .filter(|line| {
+            let lower = line.to_ascii_lowercase();
+            SIGNS.iter().any(|s| lower.contains(s))
+        })
+        .map(|s| s.trim().to_string())
+        .collect()
+}
+
+/// ngspice's version line, part of every cache key.
+pub fn version() -> Result<String> {
+    static VERSION: OnceLock<std::result::Result<String, String>> = OnceLock::new();
+    VERSION
+        .get_or_init(|| {
+            let out = Command::new("ngspice")
+                .arg("-v")
+                .output()
+                .map_err(|e| format!("cannot run ngspice: {e}"))?;
+            let text = String::from_utf8_lossy(&out.stdout).to_string();
+            text.lines()
+                .find(|l| l.contains("ngspice-"))
+                .map(|l| l.trim_matches(|c: char| c == '*' || c.is_whitespace()).to_string())
+                .ok_or_else(|| "ngspice -v printed no version line".to_string())
+        })
+        .clone()
+        .map_err(|e| anyhow!(e))
+}
+
+/// A finished ngspice run.
+#[derive(Debug)]
+pub struct Run {
+    pub folder: PathBuf,
+    pub records: Vec<Record>,
+}
+
+/// Write `deck` into `folder` (emptied first), run `ngspice -b` there on one thread, and parse
+/// the records the control block appended. Any ngspice error, an unknown record or a missing
+/// `end` fails the run and names the folder.
+pub fn run(folder: &Path, deck: &str, extra_files: &[(&str, &str)], known: &[&str]) -> Result<Run> {
+    if folder.exists() {
+        fs::remove_dir_all(folder).with_context(|| format!("cannot empty {}", folder.display()))?;
+    }
+    fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
+    fs::write(folder.join(DECK), deck)?;
+    for (name, text) in extra_files {
+        fs::write(folder.join(name), text)?;
+    }
+    let status = Command::new("ngspice")
+        .args(["-b", DECK, "-o", LOG])
+        .current_dir(folder)
+        .env("OMP_NUM_THREADS", "1")
+        .stdin(std::process::Stdio::null())
+        .stdout(std::process::Stdio::null())
+        .stderr(std::process::Stdio::null())
+        .status()
+        .with_context(|| format!("cannot start ngspice in {}", folder.display()))?;
+    let log = fs::read_to_string(folder.join(LOG)).unwrap_or_default();
+    let fail = |why: String| anyhow!("ngspice run in {} failed: {}", folder.display(), why);
+    if !status.success() {
+        return Err(fail(format!("exit status {status}")));
+    }
+    let errors = log_errors(&log);
+    if !errors.is_empty() {
+        return Err(fail(format!("the log reports: {}", errors[..errors.len().min(3)].join(" | "))));
+    }
+    let text = fs::read_to_string(folder.join(RECORDS))
+        .map_err(|e| fail(format!("no records file ({e})")))?;
+    let records = parse_records(&text, known).map_err(|e| fail(e.to_string()))?;
+    Ok(Run { folder: folder.to_path_buf(), records })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn record_with_fields_and_value() {
+        let r = parse_record("point kind=search edge=rise u=1.23457E-13 final=1 completion = 1.523456789012345e-09", 4).unwrap();
+        assert_eq!(r.head, "point");
+        assert_eq!(r.field("edge").unwrap(), "rise");
+        assert_eq!(r.number("u").unwrap(), 1.23457e-13);
+        assert_eq!(r.value("completion").unwrap(), 1.523456789012345e-09);
+        assert!(r.value("other").is_err());
+    }
+
+    #[test]
+    fn garbled_lines_fail() {
+        assert!(parse_record("point kind=search completion = nan", 1).is_err());
+        assert!(parse_record("point kind=search completion = ", 1).is_err());
+        assert!(parse_record("Reset re-loads circuit * deck", 1).is_err());
+        assert!(parse_record("point kind=", 1).is_err());
+    }
+
+    #[test]
+    fn unknown_head_and_missing_end_fail() {
+        assert!(parse_records("point a=1\nend\n", &["point"]).is_ok());
+        assert!(parse_records("point a=1\n", &["point"]).is_err());
+        assert!(parse_records("other a=1\nend\n", &["point"]).is_err());
+        assert!(parse_records("error why=meas\nend\n", &["point"]).is_err());
+        assert!(parse_records("end\npoint a=1\n", &["point"]).is_err());
+    }
+
+    #[test]
+    fn truncated_record_file_fails() {
+        let full = "pass edge=rise\npoint a=1 completion = 1e-9\nend\n";
+        let cut = &full[..full.len() - 10];
+        assert!(parse_records(cut, &["pass", "point"]).is_err());
+    }
+
+    #[test]
+    fn log_error_lines_are_found() {
+        assert!(log_errors("Doing analysis at TEMP = 25\nNo. of Data Rows : 10\n").is_empty());
+        assert_eq!(log_errors("Error: measure tq failed!\n").len(), 1);
+        assert_eq!(log_errors("doAnalyses: TRAN:  Timestep too small\n").len(), 1);
+    }
+}
