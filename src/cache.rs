@@ -1,0 +1,123 @@
+use crate::ngspice;
+use anyhow::{Context, Result};
+use sha2::{Digest, Sha256};
+use std::fs;
+use std::path::{Path, PathBuf};
+
+/// Key of a run: the rendered deck, the bytes of every netlist it includes, every model file
+/// the kit's entry file reaches (and any compiled device model), and ngspice's version line.
+pub fn key(deck: &str, netlists: &[PathBuf], models: &[PathBuf], version: &str) -> Result<String> {
+    let mut hash = Sha256::new();
+    hash.update(b"deck\0");
+    hash.update(deck.as_bytes());
+    for (label, files) in [("netlist", netlists), ("model", models)] {
+        for file in files {
+            let bytes = fs::read(file).with_context(|| format!("cannot read {} for the cache key", file.display()))?;
+            hash.update(label.as_bytes());
+            hash.update(b"\0");
+            hash.update(file.to_string_lossy().as_bytes());
+            hash.update(b"\0");
+            hash.update((bytes.len() as u64).to_le_bytes());
+            hash.update(&bytes);
+        }
+    }
+    hash.update(b"ngspice\0");
+    hash.update(version.as_bytes());
+    Ok(hash.finalize().iter().map(|b| format!("{b:02x}")).collect())
+}
+
+/// Parsed point records are cached, never waveforms; a failed run is never stored.
+pub struct Cache {
+    pub dir: PathBuf,
+}
+
+impl Cache {
+    pub fn new(root: &Path) -> Cache {
+        Cache { dir: root.join("build/cache") }
+    }
+
+    fn path(&self, key: &str) -> PathBuf {
+        self.dir.join(format!("{key}.records"))
+    }
+
+    /// Records of an earlier successful run with this key. A cached file that no longer parses
+    /// is an error, not a miss.
+    pub fn get(&self, key: &str, known: &[&str]) -> Result<Option<Vec<ngspice::Record>>> {
+        let path = self.path(key);
+        if !path.exists() {
+            return Ok(None);
+        }
+        let text = fs::read_to_string(&path)?;
+        let records = ngspice::parse_records(&text, known)
+            .with_context(|| format!("cached records {} are damaged; delete the file", path.display()))?;
+        Ok(Some(records))
+    }
+
+    /// Store the records file of a run that succeeded.
+    pub fn put(&self, key: &str, run_folder: &Path) -> Result<()> {
+        fs::create_dir_all(&self.dir)?;
+        let text = fs::read_to_string(run_folder.join(ngspice::RECORDS))?;
+        let tmp = self.dir.join(format!("{key}.tmp"));
+        fs::write(&tmp, text)?;
+        fs::rename(&tmp, self.path(key))?;
+        Ok(())
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn a_changed_netlist_byte_misses() {
+        let dir = tempfile::tempdir().unwrap();
+        let netlist = dir.path().join("cell.spice");
+        let model = dir.path().join("models.lib");
+        fs::write(&netlist, "X0 a b c d nfet w=0.42 l=0.15\n").unwrap();
+        fs::write(&model, ".param x=1\n").unwrap();
+        let a = key("deck", &[netlist.clone()], &[model.clone()], "ngspice-45").unwrap();
+        assert_eq!(a, key("deck", &[netlist.clone()], &[model.clone()], "ngspice-45").unwrap());
+        fs::write(&netlist, "X0 a b c d nfet w=0.42 l=0.16\n").unwrap();
+        let b = key("deck", &[netlist.clone()], &[model.clone()], "ngspice-45").unwrap();
+        assert_ne!(a, b);
+        fs::write(&model, ".param x=2\n").unwrap();
+        assert_ne!(b, key("deck", &[netlist.clone()], &[model.clone()], "ngspice-45").unwrap());
+        assert_ne!(b, key("deck", &[netlist.clone()], &[model], "ngspice-46").unwrap());
+    }
+
+    #[test]
+    fn a_missing_input_fails() {
+        let dir = tempfile::tempdir().unwrap();
+        assert!(key("deck", &[dir.path().join("none.spice")], &[], "v").is_err());
+    }
+
+    #[test]
+    fn damaged_cache_entry_is_an_error() {
+        let dir = tempfile::tempdir().unwrap();
+        let cache = Cache { dir: dir.path().to_path_buf() };
+        fs::write(dir.path().join("k.records"), "point a=1\n").unwrap();
+        assert!(cache.get("k", &["point"]).is_err());
+        assert!(cache.get("absent", &["point"]).unwrap().is_none());
+        fs::write(dir.path().join("k.records"), "point a=1\nend\n").unwrap();
+        assert_eq!(cache.get("k", &["point"]).unwrap().unwrap().len(), 1);
+    }
+}
+
+#[cfg(test)]
+mod model_tests {
+    use super::*;
+
+    #[test]
+    fn a_changed_included_model_file_misses() {
+        let dir = tempfile::tempdir().unwrap();
+        fs::write(dir.path().join("entry.lib"), ".lib tt\n.include params.spice\n.endl tt\n").unwrap();
+        fs::write(dir.path().join("params.spice"), ".param toxe=4.1e-9\n").unwrap();
+        let key_of = || {
+            let models = crate::kit::model_files(&dir.path().join("entry.lib")).unwrap();
+            key("deck", &[], &models, "ngspice-45").unwrap()
+        };
+        let before = key_of();
+        fs::write(dir.path().join("params.spice"), ".param toxe=4.2e-9\n").unwrap();
+        assert_ne!(before, key_of());
+    }
+}

@@ -11,4 +11,5 @@ pub mod nldm;
 pub mod points;
 pub mod prove;
 pub mod report;
+pub mod run;
 pub mod search;

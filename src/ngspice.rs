@@ -195,6 +195,17 @@ pub struct Run {
 /// the records the control block appended. Any ngspice error, an unknown record or a missing
 /// `end` fails the run and names the folder.
 pub fn run(folder: &Path, deck: &str, extra_files: &[(&str, &str)], known: &[&str]) -> Result<Run> {
+    run_watched(folder, deck, extra_files, known, &|_| {})
+}
+
+/// As `run`, calling `progress` with the count of records written so far while ngspice runs.
+pub fn run_watched(
+    folder: &Path,
+    deck: &str,
+    extra_files: &[(&str, &str)],
+    known: &[&str],
+    progress: &(dyn Fn(usize) + Sync),
+) -> Result<Run> {
     if folder.exists() {
         fs::remove_dir_all(folder).with_context(|| format!("cannot empty {}", folder.display()))?;
     }
@@ -203,16 +214,28 @@ pub fn run(folder: &Path, deck: &str, extra_files: &[(&str, &str)], known: &[&st
     for (name, text) in extra_files {
         fs::write(folder.join(name), text)?;
     }
-    let status = Command::new("ngspice")
+    let mut child = Command::new("ngspice")
         .args(["-b", DECK, "-o", LOG])
         .current_dir(folder)
         .env("OMP_NUM_THREADS", "1")
         .stdin(std::process::Stdio::null())
-        .stdout(std::process::Stdio::null())
-        .stderr(std::process::Stdio::null())
-        .status()
+        .stdout(fs::File::create(folder.join("ngspice.stdout"))?)
+        .stderr(fs::File::create(folder.join("ngspice.stderr"))?)
+        .spawn()
         .with_context(|| format!("cannot start ngspice in {}", folder.display()))?;
-    let log = fs::read_to_string(folder.join(LOG)).unwrap_or_default();
+    let status = loop {
+        if let Some(status) = child.try_wait()? {
+            break status;
+        }
+        let written = fs::read_to_string(folder.join(RECORDS)).map(|t| t.lines().count()).unwrap_or(0);
+        progress(written);
+        std::thread::sleep(std::time::Duration::from_millis(500));
+    };
+    // ngspice writes some errors (a step too small) to stderr even with -o
+    let mut log = fs::read_to_string(folder.join(LOG)).unwrap_or_default();
+    for stream in ["ngspice.stdout", "ngspice.stderr"] {
+        log.push_str(&fs::read_to_string(folder.join(stream)).unwrap_or_default());
+    }
     let fail = |why: String| anyhow!("ngspice run in {} failed: {}", folder.display(), why);
     if !status.success() {
         return Err(fail(format!("exit status {status}")));

@@ -1,0 +1,367 @@
+use crate::cli::{is_sequential, select, Proof, Selection};
+use crate::config::Config;
+use crate::run::{self, Unseen};
+use anyhow::{anyhow, bail, Context, Result};
+use indicatif::MultiProgress;
+use std::fs;
+use std::path::{Path, PathBuf};
+
+pub const PENDING: &str = "signoff/pending";
+/// Setup median against the kit: the specification's bound for extracted netlists, percent.
+pub const SETUP_MEDIAN_EXTRACTED_PCT: f64 = 10.0;
+pub const SETUP_MEDIAN_PLAIN_PCT: f64 = 25.0;
+
+/// Keys of `signoff/pending` that name a proof (`hungflop:prove:NAME`).
+pub fn pending_proofs(text: &str) -> Vec<String> {
+    text.lines()
+        .map(str::trim)
+        .filter(|l| !l.is_empty() && !l.starts_with('#'))
+        .filter_map(|l| l.split_whitespace().next())
+        .filter_map(|k| k.strip_prefix("hungflop:prove:"))
+        .map(String::from)
+        .collect()
+}
+
+fn proof_name(proof: Proof) -> &'static str {
+    match proof {
+        Proof::Unseen => "unseen",
+        Proof::Setup => "setup",
+        Proof::Mtbf => "mtbf",
+        Proof::Path => "path",
+    }
+}
+
+pub fn run(root: &Path, proof: Option<Proof>, selection: &Selection) -> Result<i32> {
+    let pending_text = fs::read_to_string(root.join(PENDING)).with_context(|| format!("cannot read {PENDING}"))?;
+    let pending = pending_proofs(&pending_text);
+    let built = [Proof::Unseen, Proof::Setup];
+    let asked = proof;
+    let chosen: Vec<Proof> = match proof {
+        Some(p) => vec![p],
+        None => built.to_vec(),
+    };
+    let mut failed = false;
+    for proof in chosen {
+        let name = proof_name(proof);
+        if pending.iter().any(|p| p == name) {
+            if built.contains(&proof) {
+                println!("prove {name}: FAIL: {PENDING} holds a row for it; an accuracy gate cannot stand there");
+                failed = true;
+            } else {
+                println!("prove {name}: not built yet ({PENDING} lists it)");
+                // asked for by name, an unbuilt proof cannot pass
+                failed |= asked.is_some();
+            }
+            continue;
+        }
+        let outcome = match proof {
+            Proof::Unseen => prove_unseen(root, selection),
+            Proof::Setup => prove_setup(root, selection),
+            Proof::Mtbf | Proof::Path => Err(anyhow!("not built yet, and {PENDING} does not list it")),
+        };
+        match outcome {
+            Ok(true) => println!("prove {name}: PASS"),
+            Ok(false) => {
+                println!("prove {name}: FAIL");
+                failed = true;
+            }
+            Err(e) => {
+                println!("prove {name}: FAIL: {e:#}");
+                failed = true;
+            }
+        }
+    }
+    Ok(if failed { 1 } else { 0 })
+}
+
+/// Resolution time at the unseen offsets against tau·ln(T_w/delta), from the cached runs.
+pub fn prove_unseen(root: &Path, selection: &Selection) -> Result<bool> {
+    let config = Config::load(root)?;
+    let progress = MultiProgress::with_draw_target(indicatif::ProgressDrawTarget::hidden());
+    let mut all_pass = true;
+    for (cell, corner) in select(&config, selection)? {
+        if !is_sequential(cell.kind) {
+            continue;
+        }
+        let (session, records, bench) = run::search_both(root, &config, &cell, &corner, &progress, true)?;
+        let measured = run::measure(root, &cell, &corner, session, &records, &bench, &progress, true)?;
+        println!("{} at {} {}: tau {:.4} ps, T_w {:.4} ps (method one)", cell.name, cell.kit, corner.name, measured.counting.tau * 1e12, measured.counting.window * 1e12);
+        println!("{}", unseen_table(&measured.unseen));
+        if measured.unseen.len() != 2 * run::UNSEEN_PER_EDGE {
+            println!("  {} unseen offsets where {} are needed", measured.unseen.len(), 2 * run::UNSEEN_PER_EDGE);
+            all_pass = false;
+        }
+        all_pass &= measured.unseen.iter().all(Unseen::passes);
+    }
+    Ok(all_pass)
+}
+
+pub fn unseen_table(rows: &[Unseen]) -> String {
+    let mut out = String::from("  edge  side   pass  distance (s)   simulated r (ps)  predicted r (ps)  bound (ps)  verdict\n");
+    for u in rows {
+        out.push_str(&format!(
+            "  {:<5} {:<6} {:>4}  {:<13.4e} {:>16.3} {:>17.3} {:>11.3}  {}\n",
+            u.edge.name(),
+            u.side.name(),
+            u.pass,
+            u.distance,
+            u.simulated * 1e12,
+            u.predicted * 1e12,
+            u.bound() * 1e12,
+            if u.passes() { "pass" } else { "MISS" }
+        ));
+    }
+    out
+}
+
+/// One setup row of sign-off's reference table: our value and the kit's, seconds.
+#[derive(Clone, Debug, PartialEq)]
+pub struct SetupRow {
+    pub cell: String,
+    pub ours: f64,
+    pub kit: f64,
+}
+
+/// Setup rows (setup_rising and setup_falling) of sign-off's `models/reference.CORNER.csv`.
+pub fn setup_rows(text: &str, path: &Path) -> Result<Vec<SetupRow>> {
+    let mut lines = text.lines();
+    let header: Vec<&str> = lines
+        .next()
+        .ok_or_else(|| anyhow!("{} is empty", path.display()))?
+        .split(',')
+        .map(str::trim)
+        .collect();
+    let column = |names: &[&str]| -> Result<usize> {
+        header
+            .iter()
+            .position(|h| names.contains(h))
+            .ok_or_else(|| anyhow!("{} has no column {:?} (columns {:?})", path.display(), names, header))
+    };
+    let cell = column(&["cell"])?;
+    let kind = column(&["timing_type", "kind", "arc"])?;
+    let ours = column(&["table_ps", "ours_ps", "lib_ps"])?;
+    let kit = column(&["kit_ps", "reference_ps"])?;
+    let mut rows = Vec::new();
+    for (index, line) in lines.enumerate() {
+        if line.trim().is_empty() {
+            continue;
+        }
+        let fields: Vec<&str> = line.split(',').map(str::trim).collect();
+        if fields.len() != header.len() {
+            bail!("{}:{}: {} fields where the header has {}", path.display(), index + 2, fields.len(), header.len());
+        }
+        if !(fields[kind].contains("setup_rising") || fields[kind].contains("setup_falling")) {
+            continue;
+        }
+        let number = |i: usize| -> Result<f64> {
+            let v: f64 = fields[i]
+                .parse()
+                .map_err(|_| anyhow!("{}:{}: '{}' is not a number", path.display(), index + 2, fields[i]))?;
+            if !v.is_finite() {
+                bail!("{}:{}: '{}' is not finite", path.display(), index + 2, fields[i]);
+            }
+            Ok(v * 1e-12)
+        };
+        rows.push(SetupRow { cell: fields[cell].to_string(), ours: number(ours)?, kit: number(kit)? });
+    }
+    if rows.is_empty() {
+        bail!("{} holds no setup row", path.display());
+    }
+    Ok(rows)
+}
+
+/// Median of |ours − kit| / |kit| in percent.
+pub fn median_error_pct(rows: &[SetupRow]) -> Result<f64> {
+    let mut errors: Vec<f64> = Vec::new();
+    for row in rows {
+        if row.kit == 0.0 {
+            bail!("{}: the kit's setup is 0, which has no relative error", row.cell);
+        }
+        errors.push(((row.ours - row.kit) / row.kit).abs() * 100.0);
+    }
+    if errors.is_empty() {
+        bail!("no setup rows");
+    }
+    errors.sort_by(f64::total_cmp);
+    let n = errors.len();
+    Ok(if n % 2 == 1 { errors[n / 2] } else { 0.5 * (errors[n / 2 - 1] + errors[n / 2]) })
+}
+
+fn reference_csv(root: &Path, config_name: &str, corner: &str) -> PathBuf {
+    root.join("build/signoff").join(config_name).join("models").join(format!("reference.{corner}.csv"))
+}
+
+/// Median setup error against the kit over sign-off's reference rows.
+pub fn prove_setup(root: &Path, selection: &Selection) -> Result<bool> {
+    let config = Config::load(root)?;
+    let chosen = select(&config, selection)?;
+    let mut all_pass = true;
+    let mut seen: Vec<(String, String)> = Vec::new();
+    for (cell, corner) in &chosen {
+        let key = (cell.kit.name().to_string(), corner.name.clone());
+        if seen.contains(&key) {
+            continue;
+        }
+        seen.push(key);
+        let config_name = if selection.sample.is_some() || (selection.kit.is_none() && selection.cell.is_none() && selection.corner.is_none()) {
+            format!("ci-{}", cell.kit.name())
+        } else {
+            cell.kit.name().to_string()
+        };
+        let path = reference_csv(root, &config_name, &corner.name);
+        let text = fs::read_to_string(&path)
+            .with_context(|| format!("cannot read {}; run `signoff run signoff/{config_name}.toml` first", path.display()))?;
+        let rows = setup_rows(&text, &path)?;
+        let median = median_error_pct(&rows)?;
+        let bound = if cell.kit == crate::kit::Kit::Sky130 { SETUP_MEDIAN_EXTRACTED_PCT } else { SETUP_MEDIAN_PLAIN_PCT };
+        let pass = median <= bound;
+        println!(
+            "{} {}: setup median error {:.2} percent over {} rows (bound {} percent): {}",
+            cell.kit,
+            corner.name,
+            median,
+            rows.len(),
+            bound,
+            if pass { "pass" } else { "MISS" }
+        );
+        all_pass &= pass;
+    }
+    Ok(all_pass)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn pending_proof_rows_are_found() {
+        let text = "# open\nhungflop:prove:mtbf   not built\nci-sky130:arcs  x\n\nhungflop:prove:path  y\n";
+        assert_eq!(pending_proofs(text), ["mtbf", "path"]);
+    }
+
+    fn rows(pairs: &[(f64, f64)]) -> Vec<SetupRow> {
+        pairs.iter().map(|&(o, k)| SetupRow { cell: "c".into(), ours: o, kit: k }).collect()
+    }
+
+    #[test]
+    fn median_just_past_the_bound() {
+        // errors 9.9, 10.1, 10.2 percent: median 10.1 is past 10
+        let r = rows(&[(109.9, 100.0), (110.1, 100.0), (89.8, 100.0)]);
+        let m = median_error_pct(&r).unwrap();
+        assert!((m - 10.1).abs() < 1e-9 && m > SETUP_MEDIAN_EXTRACTED_PCT);
+        let r = rows(&[(109.9, 100.0), (109.95, 100.0), (89.8, 100.0)]);
+        assert!(median_error_pct(&r).unwrap() <= SETUP_MEDIAN_EXTRACTED_PCT);
+    }
+
+    #[test]
+    fn median_is_order_free() {
+        let a = rows(&[(120.0, 100.0), (101.0, 100.0), (95.0, 100.0), (100.0, 100.0)]);
+        let mut b = a.clone();
+        b.reverse();
+        assert_eq!(median_error_pct(&a).unwrap(), median_error_pct(&b).unwrap());
+        assert!((median_error_pct(&a).unwrap() - 3.0).abs() < 1e-9);
+    }
+
+    #[test]
+    fn garbled_reference_tables_fail() {
+        let p = Path::new("reference.nominal.csv");
+        let good = "cell,timing_type,table_ps,kit_ps\nc,setup_rising,100,110\nc,cell_rise,300,310\n";
+        assert_eq!(setup_rows(good, p).unwrap().len(), 1);
+        assert!(setup_rows("", p).is_err());
+        assert!(setup_rows("cell,timing_type,table_ps\nc,setup_rising,1\n", p).is_err());
+        assert!(setup_rows("cell,timing_type,table_ps,kit_ps\nc,setup_rising,abc,1\n", p).is_err());
+        assert!(setup_rows("cell,timing_type,table_ps,kit_ps\nc,setup_rising,1\n", p).is_err());
+        assert!(setup_rows("cell,timing_type,table_ps,kit_ps\nc,cell_rise,1,2\n", p).is_err());
+        assert!(median_error_pct(&rows(&[(1.0, 0.0)])).is_err());
+    }
+}
+
+/// Tau from a second simulation: a plain deck, one literal data time and no loop, at two offsets
+/// on the early side of the rising edge's deepest fitted pass.
+#[derive(Clone, Debug)]
+pub struct Second {
+    pub distances: (f64, f64),
+    pub resolution: (f64, f64),
+    pub tau: f64,
+    pub method_one: f64,
+}
+
+pub fn second_simulation(root: &Path, cell: &crate::config::Cell, corner: &crate::config::Corner) -> Result<Second> {
+    use crate::deck::{self, Values};
+    use crate::fit::{self, Side};
+    use crate::points::{Edge, Kind};
+    let config = Config::load(root)?;
+    let progress = MultiProgress::with_draw_target(indicatif::ProgressDrawTarget::hidden());
+    let (session, records, bench) = run::search_both(root, &config, cell, corner, &progress, true)?;
+    let measured = run::measure(root, cell, corner, session, &records, &bench, &progress, true)?;
+    let session = &measured.session;
+    let edge = Edge::Rise;
+    let balance = fit::balance(session, edge)?;
+    let deepest = session
+        .passes
+        .iter()
+        .filter(|p| p.edge == edge && !p.floor)
+        .map(|p| p.index)
+        .max()
+        .ok_or_else(|| anyhow!("no fitted pass"))?;
+    let mut early: Vec<(f64, f64, u32)> = session
+        .points
+        .iter()
+        .filter(|p| p.kind == Kind::Search && p.edge == edge && p.pass == deepest && p.offset < balance)
+        .filter_map(|p| session.resolution(p).map(|r| (balance - p.offset, r, p.level)))
+        .filter(|&(_, r, _)| r >= measured.range.first)
+        .collect();
+    early.sort_by(|a, b| a.0.total_cmp(&b.0));
+    if early.len() < 2 {
+        bail!("the deepest fitted pass has {} early points in the fitted range; two are needed", early.len());
+    }
+    let (near, far) = (early[0], early[early.len() - 1]);
+    let _ = Side::Early;
+    let netlist = crate::extract::netlist(root, cell.kit, &cell.name);
+    let ports = crate::kit::subckt_ports(&fs::read_to_string(&netlist)?, &cell.name)
+        .ok_or_else(|| anyhow!("{} holds no {}", netlist.display(), cell.name))?;
+    let template = deck::template(root, "plain.sp")?;
+    let simulate = |distance: f64, level: u32, tag: &str| -> Result<f64> {
+        let offset = balance - distance;
+        let level = level as i32;
+        let mut values = Values::new();
+        values
+            .set("cell", &cell.name)
+            .set("kit", cell.kit)
+            .set("corner", &corner.name)
+            .number("offset", offset)
+            .set("models", crate::search::model_lines(cell.kit, corner)?)
+            .set("netlist", format!("\"{}\"", netlist.display()))
+            .set("temp", corner.temp)
+            .set("vdd", corner.vdd)
+            .number("clock_ramp", bench.clock_ramp)
+            .number("data_ramp", bench.data_ramp)
+            .number("t_first", bench.t_first)
+            .number("t_fall", bench.t_fall)
+            .number("t_edge", bench.t_edge)
+            .number("t_switch", bench.t_edge + offset)
+            .set("s", 1)
+            .set("instances", crate::search::instances(cell.kit, cell, &ports)?)
+            .set("reltol", format!("1e{}", -6 - level))
+            .set("abstol", format!("1e{}", -15 - level))
+            .set("vntol", format!("1e{}", -9 - level))
+            .set("gmin", format!("1e{}", -15 - level))
+            .number("t_step", crate::search::STEP)
+            .number("t_stop", bench.t_stop)
+            .set("band", 0.9 * corner.vdd);
+        let text = deck::render(&template, &values)?;
+        let folder = run::run_folder(root, cell, corner).join(format!("second-{tag}"));
+        let out = crate::ngspice::run(&folder, &text, &[], &["plain"])?;
+        let final_value = out.records.iter().find_map(|r| r.value("final").ok()).ok_or_else(|| anyhow!("no final value"))?;
+        if final_value < 0.9 * corner.vdd {
+            bail!("the plain deck at {offset:e} s did not capture the new value (output {final_value} V)");
+        }
+        let completion = out.records.iter().find_map(|r| r.value("completion").ok()).ok_or_else(|| anyhow!("no completion"))?;
+        let normal = session.normal_high.ok_or_else(|| anyhow!("no normal completion"))?;
+        Ok(completion - normal.completion)
+    };
+    let (r_near, r_far) = rayon::join(|| simulate(near.0, near.2, "near"), || simulate(far.0, far.2, "far"));
+    let (r_near, r_far) = (r_near?, r_far?);
+    let tau = (r_near - r_far) / (far.0 / near.0).ln();
+    Ok(Second { distances: (near.0, far.0), resolution: (r_near, r_far), tau, method_one: measured.counting.tau })
+}

@@ -1,0 +1,411 @@
+use crate::cache::{self, Cache};
+use crate::config::{Cell, CellKind, Corner, Search};
+use crate::deck::{self, Values};
+use crate::extract;
+use crate::kit::{self, Kit, Paths};
+use crate::ngspice::{self, Record};
+use crate::points::{Edge, Final, Kind, Normal, Pass, Point, Session};
+use anyhow::{anyhow, bail, Context, Result};
+use std::fs;
+use std::path::{Path, PathBuf};
+
+pub const PASSES: usize = 8;
+pub const FIRST_COUNT: usize = 24;
+pub const NEXT_COUNT: usize = 12;
+/// Largest transient step, seconds.
+pub const STEP: f64 = 1e-12;
+/// Time the bench watches the output after the edge under test, seconds.
+pub const OBSERVE: f64 = 0.9e-9;
+
+const KNOWN: [&str; 4] = ["normal", "normal_delay", "pass", "point"];
+
+/// Timing of the bench, seconds; offsets are data minus clock at 50 percent.
+#[derive(Clone, Debug)]
+pub struct Bench {
+    pub clock_slew: f64,
+    pub clock_ramp: f64,
+    pub data_ramp: f64,
+    pub t_first: f64,
+    pub t_fall: f64,
+    pub t_edge: f64,
+    /// Data 50 percent time at zero correction and zero u (pass 0's centre).
+    pub t_data: f64,
+    pub t_stop: f64,
+    pub normal_u: f64,
+    pub window: f64,
+    pub centre: f64,
+}
+
+impl Bench {
+    pub fn new(kit: Kit, clock_slew: f64, search: &Search) -> Bench {
+        let (lower, upper) = kit.slew_thresholds();
+        let clock_ramp = clock_slew / ((upper - lower) / 100.0);
+        let data_ramp = clock_ramp;
+        let t_first = 50e-12 + clock_ramp;
+        let t_fall = t_first + 150e-12 + clock_ramp;
+        let t_edge = t_fall + 400e-12 + clock_ramp;
+        let t_data = t_edge + search.centre;
+        // normal points: data switches 50 ps after the master opens
+        let normal_u = t_fall + clock_ramp / 2.0 + data_ramp / 2.0 + 50e-12 - t_data;
+        Bench {
+            clock_slew,
+            clock_ramp,
+            data_ramp,
+            t_first,
+            t_fall,
+            t_edge,
+            t_data,
+            t_stop: t_edge + OBSERVE,
+            normal_u,
+            window: search.window,
+            centre: search.centre,
+        }
+    }
+}
+
+/// The middle value of the clock-slew index of the cell's first delay table in the kit's
+/// Liberty, seconds (the library's time unit is read from the same file).
+pub fn kit_clock_slew(liberty: &Path, cell: &str) -> Result<f64> {
+    let text = fs::read_to_string(liberty).with_context(|| format!("cannot read {}", liberty.display()))?;
+    let unit = text
+        .lines()
+        .find_map(|l| {
+            let l = l.trim();
+            l.strip_prefix("time_unit").map(|r| r.trim_start_matches([' ', ':']).trim_end_matches(';').trim().trim_matches('"').to_string())
+        })
+        .ok_or_else(|| anyhow!("{} has no time_unit", liberty.display()))?;
+    let scale = match unit.as_str() {
+        "1ns" => 1e-9,
+        "1ps" => 1e-12,
+        other => bail!("{}: time_unit {} is not handled", liberty.display(), other),
+    };
+    let start = text
+        .find(&format!("cell (\"{cell}\")"))
+        .or_else(|| text.find(&format!("cell ({cell})")))
+        .ok_or_else(|| anyhow!("{} has no cell {}", liberty.display(), cell))?;
+    let body = &text[start..];
+    let table = body.find("cell_rise").ok_or_else(|| anyhow!("{}: {} has no cell_rise", liberty.display(), cell))?;
+    let index = body[table..].find("index_1").ok_or_else(|| anyhow!("{}: cell_rise of {} has no index_1", liberty.display(), cell))?;
+    let line = body[table + index..].lines().next().unwrap_or("");
+    let inner = line.split('"').nth(1).ok_or_else(|| anyhow!("{}: unreadable index_1 {:?}", liberty.display(), line))?;
+    let values: Vec<f64> = inner
+        .split(',')
+        .map(|v| v.trim().parse::<f64>().map_err(|_| anyhow!("{}: bad index value {:?}", liberty.display(), v)))
+        .collect::<Result<_>>()?;
+    if values.is_empty() {
+        bail!("{}: empty index_1 for {}", liberty.display(), cell);
+    }
+    Ok(values[values.len() / 2] * scale)
+}
+
+/// `.lib` or `.include` lines that load a kit's device models for a corner.
+pub fn model_lines(kit: Kit, corner: &Corner) -> Result<String> {
+    let paths = Paths::of(kit);
+    match kit {
+        Kit::Sky130 => Ok(format!(".lib \"{}\" {}", paths.models.display(), corner.process)),
+        _ => bail!("the {} models are not wired into the benches yet", kit),
+    }
+}
+
+/// Net a cell port is tied to in the bench: supplies to their rails, reset and set inactive.
+fn net_of(kit: Kit, port: &str, roles: &[(&str, &str)]) -> Result<String> {
+    if let Some((_, net)) = roles.iter().find(|(p, _)| *p == port) {
+        return Ok(net.to_string());
+    }
+    if let Some((_, high)) = kit.supplies().iter().find(|(p, _)| *p == port) {
+        return Ok(if *high { "vdd".into() } else { "0".into() });
+    }
+    match port {
+        "RESET_B" | "SET_B" => Ok("vdd".into()),
+        _ => bail!("no net for port {port}"),
+    }
+}
+
+/// The cell under test and the load the mapped synchronizer puts on its output: the data pin
+/// of a second instance.
+pub fn instances(kit: Kit, cell: &Cell, ports: &[String]) -> Result<String> {
+    if cell.kind != CellKind::Flop {
+        bail!("the metastability bench handles flip-flops only so far ({} is not one)", cell.name);
+    }
+    let dut_roles = [("CLK", "clock"), ("D", "data"), ("Q", "q")];
+    let load_roles = [("CLK", "clock"), ("D", "q"), ("Q", "q_load")];
+    let line = |name: &str, roles: &[(&str, &str)]| -> Result<String> {
+        let nets: Vec<String> = ports.iter().map(|p| net_of(kit, p, roles)).collect::<Result<_>>()?;
+        Ok(format!("{} {} {}", name, nets.join(" "), cell.name))
+    };
+    Ok(format!("{}\n{}", line("Xdut", &dut_roles)?, line("Xload", &load_roles)?))
+}
+
+pub struct Prepared {
+    pub deck: String,
+    pub netlist: PathBuf,
+    pub models: Vec<PathBuf>,
+}
+
+pub fn prepare(root: &Path, cell: &Cell, corner: &Corner, bench: &Bench, program: &str) -> Result<Prepared> {
+    let kit = cell.kit;
+    let netlist = extract::netlist(root, kit, &cell.name);
+    let ports = kit::subckt_ports(&fs::read_to_string(&netlist).with_context(|| format!("cannot read {}", netlist.display()))?, &cell.name)
+        .ok_or_else(|| anyhow!("{} holds no subcircuit {}", netlist.display(), cell.name))?;
+    let mut values = Values::new();
+    values
+        .set("cell", &cell.name)
+        .set("kit", kit)
+        .set("corner", &corner.name)
+        .set("models", model_lines(kit, corner)?)
+        .set("netlist", format!("\"{}\"", netlist.display()))
+        .set("temp", corner.temp)
+        .set("vdd", corner.vdd)
+        .number("clock_ramp", bench.clock_ramp)
+        .number("data_ramp", bench.data_ramp)
+        .number("t_first", bench.t_first)
+        .number("t_fall", bench.t_fall)
+        .number("t_edge", bench.t_edge)
+        .number("t_data", bench.t_data)
+        .number("t_stop", bench.t_stop)
+        .number("t_step", STEP)
+        .set("instances", instances(kit, cell, &ports)?)
+        .set("program", program);
+    let deck = deck::render(&deck::template(root, "metastability.sp")?, &values)?;
+    let models = kit::model_files(&Paths::of(kit).models)?;
+    Ok(Prepared { deck, netlist, models })
+}
+
+pub fn search_program(root: &Path, bench: &Bench, edges: &[Edge]) -> Result<String> {
+    if edges.is_empty() || edges.len() > 2 {
+        bail!("a search takes one or two data edges");
+    }
+    let point = deck::template(root, "metastability_point.ctl")?;
+    let mut values = Values::new();
+    values
+        .set("passes", PASSES)
+        .set("first_count", FIRST_COUNT)
+        .set("next_count", NEXT_COUNT)
+        .number("first_window", bench.window)
+        .number("normal_u", bench.normal_u)
+        .set("edges", {
+            let mut codes: Vec<&str> = edges.iter().map(|e| if *e == Edge::Rise { "1" } else { "0" }).collect();
+            codes.resize(2, "2");
+            codes.join(" ")
+        })
+        .set("edge_count", edges.len())
+        .set("point", point);
+    deck::render(&deck::template(root, "metastability_search.ctl")?, &values)
+}
+
+/// Run a rendered deck, or take its records from the cache.
+pub fn run_cached(root: &Path, prepared: &Prepared, folder: &Path) -> Result<Vec<Record>> {
+    run_cached_watched(root, prepared, folder, false, &|_| {})
+}
+
+/// As `run_cached`; with `cached_only` a miss is an error rather than a simulation.
+pub fn run_cached_watched(
+    root: &Path,
+    prepared: &Prepared,
+    folder: &Path,
+    cached_only: bool,
+    progress: &(dyn Fn(usize) + Sync),
+) -> Result<Vec<Record>> {
+    let version = ngspice::version()?;
+    let key = cache::key(&prepared.deck, &[prepared.netlist.clone()], &prepared.models, &version)?;
+    let cache = Cache::new(root);
+    if let Some(records) = cache.get(&key, &KNOWN)? {
+        return Ok(records);
+    }
+    if cached_only {
+        bail!("no cached run for {}; run `hungflop run` first", folder.display());
+    }
+    fs::create_dir_all(folder.parent().unwrap_or(folder))?;
+    let run = ngspice::run_watched(folder, &prepared.deck, &[], &KNOWN, progress)?;
+    cache.put(&key, folder)?;
+    Ok(run.records)
+}
+
+fn edge_of(record: &Record) -> Result<Edge> {
+    let text = record.field("edge")?;
+    Edge::parse(text).ok_or_else(|| anyhow!("line {}: unknown edge '{}'", record.line, text))
+}
+
+/// Build a session from the records of a search or points run. Offsets are formed in double
+/// precision from the same 6-digit strings that ngspice's alterparam received.
+pub fn parse_session(records: &[Record], bench: &Bench) -> Result<Session> {
+    let mut session = Session::default();
+    let mut corrections: Option<(Edge, usize, f64)> = None;
+    for record in records {
+        match record.head.as_str() {
+            "normal" => {
+                let edge = edge_of(record)?;
+                let final_value = Final::parse(record.field("final")?)
+                    .ok_or_else(|| anyhow!("line {}: bad final value", record.line))?;
+                if final_value != edge.captured() {
+                    bail!("line {}: the normal point of the {} edge did not capture the new value", record.line, edge);
+                }
+                let completion = record.value("completion").with_context(|| {
+                    format!("line {}: the normal point of the {} edge has no completion", record.line, edge)
+                })?;
+                let normal = Normal { completion, clock_to_q: f64::NAN };
+                match edge {
+                    Edge::Rise => session.normal_high = Some(normal),
+                    Edge::Fall => session.normal_low = Some(normal),
+                }
+            }
+            "normal_delay" => {
+                let edge = edge_of(record)?;
+                let delay = record.value("delay")?;
+                let slot = match edge {
+                    Edge::Rise => &mut session.normal_high,
+                    Edge::Fall => &mut session.normal_low,
+                };
+                let normal = slot.as_mut().ok_or_else(|| anyhow!("line {}: delay before its normal point", record.line))?;
+                normal.clock_to_q = delay;
+            }
+            "pass" => {
+                let edge = edge_of(record)?;
+                let index = record.integer("index")? as usize;
+                let mut sum = 0.0;
+                for j in 0..8 {
+                    sum += record.number(&format!("c{j}"))?;
+                }
+                corrections = Some((edge, index, sum));
+                if record.field("kind")? == "search" {
+                    session.passes.push(Pass {
+                        edge,
+                        index,
+                        level: record.integer("level")? as u32,
+                        centre: bench.centre + sum,
+                        window: record.number("window")?,
+                        count: record.integer("count")? as usize,
+                        floor: false,
+                    });
+                }
+            }
+            "point" => {
+                let edge = edge_of(record)?;
+                let pass = record.integer("pass")? as usize;
+                let kind = match record.field("kind")? {
+                    "search" => Kind::Search,
+                    "check" => Kind::Check,
+                    "unseen" => Kind::Unseen,
+                    other => bail!("line {}: unknown point kind '{}'", record.line, other),
+                };
+                let (c_edge, c_pass, sum) =
+                    corrections.ok_or_else(|| anyhow!("line {}: point before any pass line", record.line))?;
+                if c_edge != edge || c_pass != pass {
+                    bail!("line {}: point of {} pass {} under the pass line of {} pass {}", record.line, edge, pass, c_edge, c_pass);
+                }
+                let final_value = Final::parse(record.field("final")?)
+                    .ok_or_else(|| anyhow!("line {}: bad final value", record.line))?;
+                let completion = match record.field("completion") {
+                    Ok("none") => None,
+                    Ok(other) => bail!("line {}: completion={} is not 'none'", record.line, other),
+                    Err(_) => Some(record.value("completion")?),
+                };
+                if final_value == Final::Unresolved && completion.is_some() {
+                    bail!("line {}: an unresolved point with a completion time", record.line);
+                }
+                session.points.push(Point {
+                    kind,
+                    edge,
+                    pass,
+                    level: record.integer("level")? as u32,
+                    offset: bench.centre + sum + record.number("u")?,
+                    final_value,
+                    completion,
+                    stop: bench.t_stop,
+                });
+            }
+            other => bail!("line {}: unknown record '{}'", record.line, other),
+        }
+    }
+    let searched = session.points.iter().any(|p| p.kind != Kind::Unseen);
+    if searched {
+        for (value, name) in [(session.normal_high, "data rising"), (session.normal_low, "data falling")] {
+            let normal = value.ok_or_else(|| anyhow!("the session has no normal point for {}", name))?;
+            if !(normal.clock_to_q > 0.0) {
+                bail!("the normal point for {} has no clock-to-Q", name);
+            }
+        }
+    }
+    Ok(session)
+}
+
+/// One metastability search over the given data edges, in its own run folder.
+pub fn search(root: &Path, cell: &Cell, corner: &Corner, bench: &Bench, edges: &[Edge], folder: &Path) -> Result<Session> {
+    let program = search_program(root, bench, edges)?;
+    let prepared = prepare(root, cell, corner, bench, &program)?;
+    let records = run_cached(root, &prepared, folder)?;
+    parse_session(&records, bench).with_context(|| format!("records of {}", folder.display()))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::ngspice::parse_records;
+
+    fn bench() -> Bench {
+        Bench::new(Kit::Sky130, 0.1224745e-9, &Search { window: 500e-12, centre: -100e-12 })
+    }
+
+    const RECORDS: &str = "\
+normal edge=rise level=4 u=-5.5E-10 final=1 completion = 1.40e-09
+normal_delay edge=rise delay = 3.3e-10
+normal edge=fall level=4 u=-5.5E-10 final=0 completion = 1.39e-09
+normal_delay edge=fall delay = 3.2e-10
+pass kind=search edge=rise index=1 level=1 count=12 window=5E-11 c0=0 c1=1.04167E-11 c2=0 c3=0 c4=0 c5=0 c6=0 c7=0
+point kind=search edge=rise pass=1 level=1 index=0 u=-2.29167E-11 final=1 completion = 1.45e-09
+point kind=search edge=rise pass=1 level=1 index=11 u=2.29167E-11 final=0 completion=none
+end
+";
+
+    #[test]
+    fn records_make_a_session() {
+        let records = parse_records(RECORDS, &KNOWN).unwrap();
+        let s = parse_session(&records, &bench()).unwrap();
+        assert_eq!(s.points.len(), 2);
+        let expect = -100e-12 + 1.04167e-11 - 2.29167e-11;
+        assert!((s.points[0].offset - expect).abs() < 1e-24);
+        assert_eq!(s.points[1].completion, None);
+        assert!((s.resolution(&s.points[0]).unwrap() - 0.05e-9).abs() < 1e-18);
+        assert_eq!(s.passes[0].count, 12);
+    }
+
+    #[test]
+    fn point_far_from_balance_has_zero_resolution_time() {
+        // a point whose completion equals the normal one resolves at r = 0
+        let text = RECORDS.replace("completion = 1.45e-09", "completion = 1.40e-09");
+        let s = parse_session(&parse_records(&text, &KNOWN).unwrap(), &bench()).unwrap();
+        assert!(s.resolution(&s.points[0]).unwrap().abs() < 1e-12);
+    }
+
+    #[test]
+    fn broken_sessions_fail() {
+        let no_normal = RECORDS.replace("normal edge=fall level=4 u=-5.5E-10 final=0 completion = 1.39e-09\nnormal_delay edge=fall delay = 3.2e-10\n", "");
+        assert!(parse_session(&parse_records(&no_normal, &KNOWN).unwrap(), &bench()).is_err());
+        let wrong_capture = RECORDS.replace("final=1 completion = 1.40e-09", "final=0 completion = 1.40e-09");
+        assert!(parse_session(&parse_records(&wrong_capture, &KNOWN).unwrap(), &bench()).is_err());
+        let orphan = RECORDS.replace("pass=1 level=1 index=0", "pass=2 level=1 index=0");
+        assert!(parse_session(&parse_records(&orphan, &KNOWN).unwrap(), &bench()).is_err());
+        let bad_c = RECORDS.replace("c1=1.04167E-11", "c1=nan");
+        assert!(parse_session(&parse_records(&bad_c, &KNOWN).unwrap(), &bench()).is_err());
+        let unresolved_with_time = RECORDS.replace("final=0 completion=none", "final=x completion = 1e-9");
+        assert!(parse_session(&parse_records(&unresolved_with_time, &KNOWN).unwrap(), &bench()).is_err());
+    }
+
+    #[test]
+    fn kit_clock_slew_is_the_middle_index() {
+        let paths = Paths::of(Kit::Sky130);
+        let lib = paths.liberty("tt", 1.8, 25.0).unwrap();
+        let slew = kit_clock_slew(&lib, "sky130_fd_sc_hd__dfxtp_1").unwrap();
+        assert!((slew - 0.122474e-9).abs() < 1e-14, "{slew}");
+        assert!(kit_clock_slew(&lib, "sky130_fd_sc_hd__nocell_1").is_err());
+    }
+
+    #[test]
+    fn bench_ramp_meets_the_slew_between_thresholds() {
+        let b = bench();
+        // 20 to 80 percent of a straight ramp is 0.6 of its full time
+        assert!((b.clock_ramp * 0.6 - 0.1224745e-9).abs() < 1e-18);
+        let b7 = Bench::new(Kit::Asap7, 40e-12, &Search { window: 100e-12, centre: -20e-12 });
+        assert!((b7.clock_ramp * 0.8 - 40e-12).abs() < 1e-20);
+    }
+}

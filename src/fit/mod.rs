@@ -2,13 +2,27 @@ pub mod count;
 pub mod histogram;
 pub mod line;
 
-use crate::points::{Edge, Session};
+use crate::points::{Edge, Final, Kind, Pass, Point, Session};
+use anyhow::{anyhow, bail, Context, Result};
+use std::collections::HashSet;
 
 /// Resolution-time range both methods fit, seconds.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Range {
     pub first: f64,
     pub last: f64,
+}
+
+impl Range {
+    fn check(&self) -> Result<()> {
+        if !(self.first.is_finite() && self.last.is_finite() && self.first >= 0.0) {
+            bail!("fit range {:e} to {:e} s is not a pair of finite resolution times", self.first, self.last);
+        }
+        if self.first >= self.last {
+            bail!("fit range is empty: first {:e} s is not below last {:e} s", self.first, self.last);
+        }
+        Ok(())
+    }
 }
 
 /// Result of one method.
@@ -25,9 +39,827 @@ pub struct Fit {
     /// Per data edge: (edge, early-side coefficient, late-side coefficient), each side's window
     /// at r = 0 in seconds, so that a side's window at r is coefficient * exp(-r / tau).
     pub sides: Vec<(Edge, f64, f64)>,
+    /// Histogram method only: (bin centre, ln count) pairs the tau line went through.
+    pub bins: Vec<(f64, f64)>,
+    /// Histogram method only: ln count minus the tau line, one per bin.
+    pub bin_residuals: Vec<f64>,
 }
 
 pub use crate::points::Session as Points;
 
-#[allow(unused)]
-fn _session(_: &Session) {}
+/// Side of the balance point.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Side {
+    /// Data ahead of the balance point; the new value is captured.
+    Early,
+    /// Data behind the balance point; the old value is kept.
+    Late,
+}
+
+impl Side {
+    pub const BOTH: [Side; 2] = [Side::Early, Side::Late];
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Side::Early => "early",
+            Side::Late => "late",
+        }
+    }
+}
+
+/// Neighbouring resolved points of one pass whose final values differ, offsets in seconds.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Bracket {
+    /// Offset that captured the new value.
+    pub early: f64,
+    /// Offset that kept the old value.
+    pub late: f64,
+}
+
+impl Bracket {
+    pub fn midpoint(&self) -> f64 {
+        0.5 * (self.early + self.late)
+    }
+}
+
+/// Bracket of one pass from its search points. Unresolved points are skipped; the resolved
+/// values must change exactly once, from the new value to the old one.
+pub fn bracket(session: &Session, edge: Edge, pass: usize) -> Result<Bracket> {
+    let mut points: Vec<&Point> = session
+        .points
+        .iter()
+        .filter(|p| p.kind == Kind::Search && p.edge == edge && p.pass == pass)
+        .filter(|p| p.final_value != Final::Unresolved)
+        .collect();
+    if let Some(p) = points.iter().find(|p| !p.offset.is_finite()) {
+        bail!("{edge} pass {pass}: offset {} is not finite", p.offset);
+    }
+    points.sort_by(|a, b| a.offset.total_cmp(&b.offset));
+    let changes: Vec<usize> =
+        (1..points.len()).filter(|&i| points[i].final_value != points[i - 1].final_value).collect();
+    match changes[..] {
+        [] => bail!(
+            "{edge} pass {pass}: no change of final value among {} resolved points; the bracket is lost",
+            points.len()
+        ),
+        [i] if points[i - 1].final_value != edge.captured() => bail!(
+            "{edge} pass {pass}: the old value lies ahead of the new one at offsets {:e} and {:e}",
+            points[i - 1].offset,
+            points[i].offset
+        ),
+        [i] => Ok(Bracket { early: points[i - 1].offset, late: points[i].offset }),
+        _ => bail!("{edge} pass {pass}: the final value changes {} times", changes.len()),
+    }
+}
+
+/// Balance point of one data edge: midpoint of the bracket of its deepest fitted pass.
+pub fn balance(session: &Session, edge: Edge) -> Result<f64> {
+    let deepest = passes(session, edge)?
+        .into_iter()
+        .rfind(|p| !p.floor)
+        .ok_or_else(|| anyhow!("{edge}: every pass is below the numerical floor"))?;
+    Ok(bracket(session, edge, deepest.index)?.midpoint())
+}
+
+/// Session in which each check point takes the place of the search point of the same edge,
+/// pass and grid cell; the check points become search points of the result.
+pub fn with_checks(session: &Session) -> Result<Session> {
+    let mut view = session.clone();
+    view.points.retain(|p| p.kind != Kind::Check);
+    let mut replaced = HashSet::new();
+    for check in session.points.iter().filter(|p| p.kind == Kind::Check) {
+        let pass = pass(session, check.edge, check.pass)?;
+        let cell = cell_index(pass, check.offset)?;
+        let mut found = Vec::new();
+        for (i, p) in view.points.iter().enumerate() {
+            if p.kind == Kind::Search
+                && p.edge == check.edge
+                && p.pass == check.pass
+                && cell_index(pass, p.offset)? == cell
+            {
+                found.push(i);
+            }
+        }
+        let at = format!("{} pass {} offset {:e}", check.edge, check.pass, check.offset);
+        let i = match found[..] {
+            [i] => i,
+            [] => bail!("check point at {at} reruns no search point"),
+            _ => bail!("check point at {at} matches {} search points", found.len()),
+        };
+        if !replaced.insert(i) {
+            bail!("two check points rerun the search point at {at}");
+        }
+        view.points[i] = Point { kind: Kind::Search, ..check.clone() };
+    }
+    Ok(view)
+}
+
+/// Marks the passes below the numerical floor on both edges; earlier marks are replaced.
+pub fn mark_floor(session: &mut Session) -> Result<()> {
+    let mut marked = HashSet::new();
+    for edge in Edge::BOTH {
+        let passes = passes(session, edge)?;
+        let profile = passes
+            .iter()
+            .map(|p| Ok((p.spacing().ln(), deepest_resolution(session, p)?)))
+            .collect::<Result<Vec<_>>>()?;
+        // Tau from all the edge's passes: the early passes alone give too rough a value.
+        let tau = profile_tau(&profile).with_context(|| format!("{edge}: numerical floor"))?;
+        if let Some(start) = floor_start(&profile, tau) {
+            marked.extend(passes[start..].iter().map(|p| (edge, p.index)));
+        }
+    }
+    for pass in &mut session.passes {
+        pass.floor = marked.contains(&(pass.edge, pass.index));
+    }
+    Ok(())
+}
+
+/// Resolution time constant from (ln spacing, deepest resolution time) per pass: the negative
+/// slope of their straight line.
+fn profile_tau(profile: &[(f64, f64)]) -> Result<f64> {
+    let (spacings, deepest): (Vec<f64>, Vec<f64>) = profile.iter().copied().unzip();
+    let tau = -line::fit(&spacings, &deepest)?.slope;
+    if !(tau > 0.0) {
+        bail!("the deepest resolution time does not grow as the passes narrow (tau {tau:e} s)");
+    }
+    Ok(tau)
+}
+
+/// First pass below the floor, from (ln spacing, deepest resolution time) per pass in order.
+/// Pass 1's lengthening is not judged: pass 0's coarse grid ends close to the normal delay.
+// Rule: passes k-1 and k (k >= 3) each lengthen the deepest resolution time by less than half of tau times the log of their narrowing (ln 10 when tenfold); k-1 and all later passes are marked.
+fn floor_start(profile: &[(f64, f64)], tau: f64) -> Option<usize> {
+    let short = |k: usize| {
+        let narrowing = profile[k - 1].0 - profile[k].0;
+        profile[k].1 - profile[k - 1].1 < 0.5 * tau * narrowing
+    };
+    (3..profile.len()).find(|&k| short(k - 1) && short(k)).map(|k| k - 1)
+}
+
+/// Range both methods fit: from 2 tau, with tau from the line of the deepest resolution time
+/// against ln(window) over the deepest half of the fitted passes of both edges, to the deepest
+/// resolution time that every side of both edges reaches, and no further than the bound of any
+/// fitted unresolved point.
+pub fn range(session: &Session) -> Result<Range> {
+    let mut windows = Vec::new();
+    let mut deepest = Vec::new();
+    for edge in Edge::BOTH {
+        let fitted: Vec<&Pass> = passes(session, edge)?.into_iter().filter(|p| !p.floor).collect();
+        if fitted.len() < 2 {
+            bail!("{edge}: {} passes above the numerical floor; the range needs 2", fitted.len());
+        }
+        let half = fitted.len().div_ceil(2).max(2);
+        for pass in &fitted[fitted.len() - half..] {
+            windows.push(pass.window.ln());
+            deepest.push(deepest_resolution(session, pass)?);
+        }
+    }
+    let first_line = line::fit(&windows, &deepest).context("first tau of the fit range")?;
+    let tau = -first_line.slope;
+    if !(tau > 0.0) {
+        bail!("first tau of the fit range is {tau:e} s; the deepest resolution time does not grow");
+    }
+    let first = 2.0 * tau;
+
+    // Each side must reach the end of the range; beyond its nearest point it would be extrapolated.
+    let mut last = f64::INFINITY;
+    for edge in Edge::BOTH {
+        let view = edge_view(session, edge)?;
+        for side in Side::BOTH {
+            let side_deepest = view
+                .located(side)
+                .iter()
+                .filter_map(|&(_, status)| match status {
+                    Status::Resolved(r) => Some(r),
+                    Status::Censored(_) => None,
+                })
+                .fold(f64::NEG_INFINITY, f64::max);
+            if side_deepest == f64::NEG_INFINITY {
+                bail!("{edge} {} side has no resolved point", side.name());
+            }
+            last = last.min(side_deepest);
+        }
+        for side in Side::BOTH {
+            for &(_, status) in view.located(side) {
+                if let Status::Censored(bound) = status {
+                    last = last.min(bound);
+                }
+            }
+        }
+    }
+    let range = Range { first, last };
+    range.check()?;
+    Ok(range)
+}
+
+/// Resolution time that a fit predicts for an offset at `distance` seconds from the balance
+/// point on one side of one data edge.
+pub fn predict(fit: &Fit, edge: Edge, side: Side, distance: f64) -> Result<f64> {
+    if !(distance > 0.0 && distance.is_finite()) {
+        bail!("distance from the balance point must be positive and finite, got {distance:e}");
+    }
+    let &(_, early, late) = fit
+        .sides
+        .iter()
+        .find(|(e, ..)| *e == edge)
+        .ok_or_else(|| anyhow!("the fit has no coefficients for the {edge} edge"))?;
+    let coefficient = match side {
+        Side::Early => early,
+        Side::Late => late,
+    };
+    if !(coefficient > 0.0 && coefficient.is_finite() && fit.tau > 0.0 && fit.tau.is_finite()) {
+        bail!("fit has tau {:e} and {edge} {} coefficient {coefficient:e}", fit.tau, side.name());
+    }
+    Ok(fit.tau * (coefficient / distance).ln())
+}
+
+/// What a fitted point says about its resolution time.
+#[derive(Clone, Copy, Debug, PartialEq)]
+enum Status {
+    /// Resolution time, seconds; 0 when the output never left its final band.
+    Resolved(f64),
+    /// Still unresolved at every resolution time up to this bound, seconds.
+    Censored(f64),
+}
+
+impl Status {
+    fn deepest(self) -> f64 {
+        match self {
+            Status::Resolved(r) | Status::Censored(r) => r,
+        }
+    }
+
+    fn unresolved_at(self, t: f64) -> Result<bool> {
+        match self {
+            Status::Resolved(r) => Ok(r > t),
+            Status::Censored(bound) if t <= bound => Ok(true),
+            Status::Censored(bound) => {
+                bail!("an unresolved point ended at r = {bound:e} s and says nothing at r = {t:e} s")
+            }
+        }
+    }
+}
+
+fn status(session: &Session, point: &Point) -> Result<Status> {
+    let at = || format!("{} pass {} offset {:e}", point.edge, point.pass, point.offset);
+    match point.final_value {
+        Final::Unresolved => {
+            let (Some(high), Some(low)) = (session.normal_high, session.normal_low) else {
+                bail!("{}: an unresolved point needs both normal completions", at());
+            };
+            let bound = point.stop - high.completion.max(low.completion);
+            if !bound.is_finite() {
+                bail!("{}: unresolved point with stop {:e} gives no bound", at(), point.stop);
+            }
+            Ok(Status::Censored(bound))
+        }
+        value => {
+            let normal = session
+                .normal(value)
+                .ok_or_else(|| anyhow!("{}: no normal completion for final value {value:?}", at()))?;
+            if !normal.completion.is_finite() {
+                bail!("normal completion for final value {value:?} is {}", normal.completion);
+            }
+            match point.completion {
+                None => Ok(Status::Resolved(0.0)),
+                Some(c) if c.is_finite() => Ok(Status::Resolved(c - normal.completion)),
+                Some(c) => bail!("{}: completion is {c}", at()),
+            }
+        }
+    }
+}
+
+/// Passes of one edge by index, checked.
+fn passes(session: &Session, edge: Edge) -> Result<Vec<&Pass>> {
+    let mut passes: Vec<&Pass> = session.passes.iter().filter(|p| p.edge == edge).collect();
+    if passes.is_empty() {
+        bail!("{edge}: the session has no passes");
+    }
+    passes.sort_by_key(|p| p.index);
+    for pair in passes.windows(2) {
+        if pair[0].index == pair[1].index {
+            bail!("{edge}: pass {} is recorded twice", pair[0].index);
+        }
+    }
+    for p in &passes {
+        if !(p.centre.is_finite() && p.window.is_finite() && p.window > 0.0 && p.count > 0) {
+            bail!("{edge} pass {}: centre {:e}, window {:e}, {} points", p.index, p.centre, p.window, p.count);
+        }
+    }
+    Ok(passes)
+}
+
+fn pass(session: &Session, edge: Edge, index: usize) -> Result<&Pass> {
+    session
+        .passes
+        .iter()
+        .find(|p| p.edge == edge && p.index == index)
+        .ok_or_else(|| anyhow!("{edge}: a point names pass {index}, which the session does not hold"))
+}
+
+/// Grid cell of a pass that holds an offset.
+fn cell_index(pass: &Pass, offset: f64) -> Result<usize> {
+    let position = (offset - pass.centre) / pass.spacing() + 0.5 * pass.count as f64 - 0.5;
+    let j = position.round();
+    if !(j >= 0.0 && j < pass.count as f64) {
+        bail!("{} pass {}: offset {offset:e} lies outside the pass's window", pass.edge, pass.index);
+    }
+    Ok(j as usize)
+}
+
+fn cell(pass: &Pass, j: usize) -> (f64, f64) {
+    let edge = |k: usize| pass.centre + pass.window * (k as f64 / pass.count as f64 - 0.5);
+    (edge(j), edge(j + 1))
+}
+
+/// Deepest resolution time of one pass; an unresolved point counts with its bound.
+fn deepest_resolution(session: &Session, pass: &Pass) -> Result<f64> {
+    let mut deepest = f64::NEG_INFINITY;
+    for p in session.points.iter().filter(|p| p.kind == Kind::Search && p.edge == pass.edge && p.pass == pass.index) {
+        deepest = deepest.max(status(session, p)?.deepest());
+    }
+    if deepest == f64::NEG_INFINITY {
+        bail!("{} pass {} has no search points", pass.edge, pass.index);
+    }
+    Ok(deepest)
+}
+
+/// Fitted points of one data edge seen from its balance point.
+struct EdgeView {
+    edge: Edge,
+    /// Per side, the points located on it, nearest first: (distance from balance, status).
+    early: Vec<(f64, Status)>,
+    late: Vec<(f64, Status)>,
+    /// Per side, the offsets the points stand for, as distances from balance (near, far) with
+    /// the status of the point that stands for them.
+    early_widths: Vec<(f64, f64, Status)>,
+    late_widths: Vec<(f64, f64, Status)>,
+}
+
+impl EdgeView {
+    fn located(&self, side: Side) -> &[(f64, Status)] {
+        match side {
+            Side::Early => &self.early,
+            Side::Late => &self.late,
+        }
+    }
+
+    fn widths(&self, side: Side) -> &[(f64, f64, Status)] {
+        match side {
+            Side::Early => &self.early_widths,
+            Side::Late => &self.late_widths,
+        }
+    }
+}
+
+/// Each fitted point stands for its grid cell less the windows of the deeper fitted passes.
+fn edge_view(session: &Session, edge: Edge) -> Result<EdgeView> {
+    let fitted: Vec<&Pass> = passes(session, edge)?.into_iter().filter(|p| !p.floor).collect();
+    let balance = balance(session, edge)?;
+    let mut view =
+        EdgeView { edge, early: Vec::new(), late: Vec::new(), early_widths: Vec::new(), late_widths: Vec::new() };
+    let mut cells = HashSet::new();
+    for point in session.points.iter().filter(|p| p.kind == Kind::Search && p.edge == edge) {
+        let pass = pass(session, edge, point.pass)?;
+        if pass.floor {
+            continue;
+        }
+        if !point.offset.is_finite() {
+            bail!("{edge} pass {}: offset {} is not finite", pass.index, point.offset);
+        }
+        let status = status(session, point)?;
+        let j = cell_index(pass, point.offset)?;
+        if !cells.insert((pass.index, j)) {
+            bail!("{edge} pass {}: two points in grid cell {j}", pass.index);
+        }
+        let mut pieces = vec![cell(pass, j)];
+        for deeper in fitted.iter().filter(|p| p.index > pass.index) {
+            let (low, high) = (deeper.centre - 0.5 * deeper.window, deeper.centre + 0.5 * deeper.window);
+            pieces = pieces
+                .into_iter()
+                .flat_map(|(a, b)| [(a, b.min(low)), (a.max(high), b)])
+                .filter(|(a, b)| a < b)
+                .collect();
+        }
+        for (a, b) in pieces {
+            let (near, far) = (a - balance, b - balance);
+            if near < 0.0 {
+                view.early_widths.push(((-far).max(0.0), -near, status));
+            }
+            if far > 0.0 {
+                view.late_widths.push((near.max(0.0), far, status));
+            }
+        }
+        let distance = point.offset - balance;
+        if distance < 0.0 {
+            view.early.push((-distance, status));
+        } else {
+            view.late.push((distance, status));
+        }
+    }
+    view.early.sort_by(|a, b| a.0.total_cmp(&b.0));
+    view.late.sort_by(|a, b| a.0.total_cmp(&b.0));
+    Ok(view)
+}
+
+#[cfg(test)]
+mod synthetic {
+    use crate::points::{Edge, Final, Kind, Normal, Pass, Point, Session};
+
+    use rand::{Rng, SeedableRng};
+    use rand_chacha::ChaCha8Rng;
+
+    pub const TAU: f64 = 20e-12;
+    pub const WINDOW: f64 = 100e-12;
+    /// Centre of the first pass.
+    pub const CENTRE: f64 = 2e-10;
+    pub const HIGH: f64 = 0.42e-9;
+    pub const LOW: f64 = 0.37e-9;
+    pub const STOP: f64 = 4e-9;
+
+    /// Ideal exponential cell on one data edge: r = tau ln(a_side / distance).
+    #[derive(Clone, Copy, Debug)]
+    pub struct Cell {
+        pub tau: f64,
+        pub balance: f64,
+        pub early: f64,
+        pub late: f64,
+        /// Distance below which r stops growing, as at a numerical floor; 0 for none.
+        pub floor: f64,
+    }
+
+    impl Cell {
+        pub fn point(&self, edge: Edge, pass: &Pass, offset: f64, kind: Kind) -> Point {
+            let u = offset - self.balance;
+            let distance = u.abs().max(self.floor);
+            let (final_value, completion) = if u < 0.0 {
+                let r = (self.tau * (self.early / distance).ln()).max(0.0);
+                (edge.captured(), Some(normal(edge.captured()) + r))
+            } else {
+                let old = match edge.captured() {
+                    Final::High => Final::Low,
+                    _ => Final::High,
+                };
+                let r = self.tau * (self.late / distance).ln();
+                (old, (r >= 0.0).then(|| normal(old) + r))
+            };
+            Point { kind, edge, pass: pass.index, level: pass.level, offset, final_value, completion, stop: STOP }
+        }
+    }
+
+    pub fn normal(value: Final) -> f64 {
+        match value {
+            Final::High => HIGH,
+            _ => LOW,
+        }
+    }
+
+    /// Unequal sides, differently on the two edges; each edge's window is WINDOW.
+    pub fn cells(rise: f64, fall: f64) -> [(Edge, Cell); 2] {
+        [
+            (Edge::Rise, Cell { tau: TAU, balance: rise, early: 0.6 * WINDOW, late: 0.4 * WINDOW, floor: 0.0 }),
+            (Edge::Fall, Cell { tau: TAU, balance: fall, early: 0.45 * WINDOW, late: 0.55 * WINDOW, floor: 0.0 }),
+        ]
+    }
+
+    /// Balance positions (rise, fall) within 150 ps of the first pass's centre, fixed seed.
+    pub fn positions() -> Vec<(f64, f64)> {
+        let mut rng = ChaCha8Rng::seed_from_u64(0x5eed_0001);
+        (0..8).map(|_| (CENTRE + rng.gen_range(-150e-12..150e-12), CENTRE + rng.gen_range(-150e-12..150e-12))).collect()
+    }
+
+    /// Session as the search loop builds it: 24 points over 500 ps, then 12 points over a
+    /// window ten times narrower centred on the bracket's midpoint.
+    pub fn session(cells: [(Edge, Cell); 2], centre: f64, count: usize) -> Session {
+        let mut session = Session {
+            normal_high: Some(Normal { completion: HIGH, clock_to_q: 0.35e-9 }),
+            normal_low: Some(Normal { completion: LOW, clock_to_q: 0.31e-9 }),
+            passes: Vec::new(),
+            points: Vec::new(),
+        };
+        for (edge, cell) in cells {
+            let (mut centre, mut window, mut points) = (centre, 500e-12, 24);
+            for index in 0..count {
+                let pass =
+                    Pass { edge, index, level: index.min(4) as u32, centre, window, count: points, floor: false };
+                for j in 0..points {
+                    session.points.push(cell.point(edge, &pass, pass.offset(j), Kind::Search));
+                }
+                session.passes.push(pass);
+                centre = super::bracket(&session, edge, index).unwrap().midpoint();
+                window /= 10.0;
+                points = 12;
+            }
+        }
+        session
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::synthetic::{self, cells, Cell, TAU, WINDOW};
+    use super::*;
+    use std::f64::consts::LN_10;
+
+    fn session() -> Session {
+        synthetic::session(cells(2.0613e-10, 1.4377e-10), 2e-10, 8)
+    }
+
+    #[test]
+    fn far_point_resolves_at_zero() {
+        let session = session();
+        for edge in Edge::BOTH {
+            let mut far: Vec<&Point> = session.points.iter().filter(|p| p.edge == edge && p.pass == 0).collect();
+            far.sort_by(|a, b| a.offset.total_cmp(&b.offset));
+            for p in [far[0], far[far.len() - 1]] {
+                assert_eq!(status(&session, p).unwrap(), Status::Resolved(0.0), "{edge} {:e}", p.offset);
+            }
+        }
+    }
+
+    #[test]
+    fn balance_lies_in_the_deepest_bracket() {
+        let session = session();
+        for (edge, cell) in cells(2.0613e-10, 1.4377e-10) {
+            let deepest = session.passes.iter().rfind(|p| p.edge == edge).unwrap();
+            let b = balance(&session, edge).unwrap();
+            assert!((b - cell.balance).abs() < 0.5 * deepest.spacing(), "{edge}: {b:e} against {:e}", cell.balance);
+        }
+    }
+
+    #[test]
+    fn bracket_needs_one_change_from_new_to_old() {
+        let mut session = session();
+        let rise = |s: &Session| bracket(s, Edge::Rise, 3);
+        let found = rise(&session).unwrap();
+        assert!(found.early < found.late);
+
+        // Old value ahead of the new one.
+        let mut swapped = session.clone();
+        for p in swapped.points.iter_mut().filter(|p| p.edge == Edge::Rise && p.pass == 3) {
+            p.final_value = if p.final_value == Final::High { Final::Low } else { Final::High };
+        }
+        assert!(rise(&swapped).is_err());
+
+        // No change in the window.
+        let mut lost = session.clone();
+        for p in lost.points.iter_mut().filter(|p| p.edge == Edge::Rise && p.pass == 3) {
+            p.final_value = Final::High;
+        }
+        assert!(rise(&lost).unwrap_err().to_string().contains("bracket is lost"));
+
+        // Two changes.
+        let outer = session
+            .points
+            .iter_mut()
+            .filter(|p| p.edge == Edge::Rise && p.pass == 3)
+            .min_by(|a, b| a.offset.total_cmp(&b.offset))
+            .unwrap();
+        outer.final_value = Final::Low;
+        assert!(rise(&session).unwrap_err().to_string().contains("changes 2 times"));
+    }
+
+    #[test]
+    fn unresolved_points_are_censored_at_the_later_normal() {
+        let mut session = session();
+        let p = session.points.iter_mut().find(|p| p.edge == Edge::Fall && p.pass == 7).unwrap();
+        p.final_value = Final::Unresolved;
+        p.completion = None;
+        let p = p.clone();
+        assert_eq!(status(&session, &p).unwrap(), Status::Censored(synthetic::STOP - synthetic::HIGH));
+        session.normal_high = None;
+        assert!(status(&session, &p).is_err());
+    }
+
+    #[test]
+    fn nan_completion_fails() {
+        let mut session = session();
+        let p = session.points.iter_mut().find(|p| p.edge == Edge::Rise && p.pass == 5).unwrap();
+        p.completion = Some(f64::NAN);
+        assert!(range(&session).is_err());
+        assert!(edge_view(&session, Edge::Rise).is_err());
+    }
+
+    #[test]
+    fn widths_tile_the_first_window() {
+        let session = session();
+        for edge in Edge::BOTH {
+            let view = edge_view(&session, edge).unwrap();
+            let b = balance(&session, edge).unwrap();
+            let first = session.passes.iter().find(|p| p.edge == edge && p.index == 0).unwrap();
+            for (side, outer) in [
+                (Side::Early, b - (first.centre - 0.5 * first.window)),
+                (Side::Late, first.centre + 0.5 * first.window - b),
+            ] {
+                let mut widths: Vec<(f64, f64)> = view.widths(side).iter().map(|&(a, b, _)| (a, b)).collect();
+                widths.sort_by(|a, b| a.0.total_cmp(&b.0));
+                assert_eq!(widths[0].0, 0.0);
+                for pair in widths.windows(2) {
+                    assert!((pair[1].0 - pair[0].1).abs() < 1e-24, "{edge} {side:?}: gap at {:e}", pair[0].1);
+                }
+                let end = widths.last().unwrap().1;
+                assert!((end - outer).abs() < 1e-21, "{edge} {side:?}: ends at {end:e}, window at {outer:e}");
+            }
+        }
+    }
+
+    #[test]
+    fn range_of_the_ideal_cell() {
+        let session = session();
+        let range = range(&session).unwrap();
+        eprintln!("range {:.2} to {:.2} ps", range.first * 1e12, range.last * 1e12);
+        assert!(range.first > 1.6 * TAU && range.first < 2.4 * TAU, "{:e}", range.first);
+        // Every side reaches at least the distance of the deepest spacing.
+        let deepest = TAU * (0.4 * WINDOW / (500e-12 * 1e-7 / 12.0)).ln();
+        assert!(range.last > deepest, "{:e} against {deepest:e}", range.last);
+    }
+
+    #[test]
+    fn range_end_is_the_least_side_in_both_orders() {
+        // Swapping the sides moves the shallower side; the end must follow it.
+        let session = session();
+        let swapped = synthetic::session(
+            [
+                (
+                    Edge::Rise,
+                    Cell { tau: TAU, balance: 2.0613e-10, early: 0.4 * WINDOW, late: 0.6 * WINDOW, floor: 0.0 },
+                ),
+                (
+                    Edge::Fall,
+                    Cell { tau: TAU, balance: 1.4377e-10, early: 0.55 * WINDOW, late: 0.45 * WINDOW, floor: 0.0 },
+                ),
+            ],
+            2e-10,
+            8,
+        );
+        for s in [&session, &swapped] {
+            let least = Edge::BOTH
+                .iter()
+                .flat_map(|&edge| {
+                    let view = edge_view(s, edge).unwrap();
+                    Side::BOTH.map(|side| view.located(side).iter().map(|p| p.1.deepest()).fold(0.0, f64::max))
+                })
+                .fold(f64::INFINITY, f64::min);
+            assert_eq!(range(s).unwrap().last, least);
+        }
+    }
+
+    #[test]
+    fn range_stops_at_a_censored_bound() {
+        let mut session = session();
+        let i = session.points.iter().position(|p| p.edge == Edge::Rise && p.pass == 2).unwrap();
+        let p = &mut session.points[i];
+        p.final_value = Final::Unresolved;
+        p.completion = None;
+        p.stop = synthetic::HIGH + 150e-12;
+        assert!((range(&session).unwrap().last - 150e-12).abs() < 1e-21);
+        session.points[i].stop = synthetic::HIGH + 30e-12;
+        assert!(range(&session).is_err(), "a bound below 2 tau leaves no range");
+    }
+
+    #[test]
+    fn range_needs_two_fitted_passes() {
+        let mut session = session();
+        for p in session.passes.iter_mut().filter(|p| p.edge == Edge::Fall && p.index > 0) {
+            p.floor = true;
+        }
+        assert!(range(&session).is_err());
+    }
+
+    #[test]
+    fn missing_edge_fails() {
+        let mut session = session();
+        session.passes.retain(|p| p.edge == Edge::Rise);
+        session.points.retain(|p| p.edge == Edge::Rise);
+        assert!(range(&session).unwrap_err().to_string().contains("fall"));
+    }
+
+    fn profile(lengthening: &[f64]) -> Vec<(f64, f64)> {
+        let mut deepest = 0.0;
+        let mut rows = vec![((1e-11f64).ln(), 0.0)];
+        for (k, l) in lengthening.iter().enumerate() {
+            deepest += l;
+            rows.push(((1e-11 * 10f64.powi(-(k as i32) - 1)).ln(), deepest));
+        }
+        rows
+    }
+
+    #[test]
+    fn floor_rule_just_past_its_limit() {
+        let decade = TAU * LN_10;
+        let full = [decade, decade, decade];
+        let under = [full.as_slice(), &[0.49 * decade, 0.49 * decade, 0.0]].concat();
+        assert_eq!(floor_start(&profile(&under), TAU), Some(4));
+        let over = [full.as_slice(), &[0.51 * decade, 0.51 * decade, 0.51 * decade]].concat();
+        assert_eq!(floor_start(&profile(&over), TAU), None);
+        // One short pass either side of a full one is no floor.
+        let single = [full.as_slice(), &[0.2 * decade, decade, 0.2 * decade]].concat();
+        assert_eq!(floor_start(&profile(&single), TAU), None);
+        let both_orders = [full.as_slice(), &[decade, 0.2 * decade, 0.3 * decade]].concat();
+        assert_eq!(floor_start(&profile(&both_orders), TAU), Some(5));
+        // Pass 1 is not judged; a twentyfold narrowing asks for half of tau ln 20.
+        let early = profile(&[0.1 * decade, 0.1 * decade, decade, decade]);
+        assert_eq!(floor_start(&early, TAU), None);
+        let mut twentyfold = profile(&[decade, decade, 0.49 * TAU * 20f64.ln(), 0.0]);
+        twentyfold[2].0 = twentyfold[3].0 + 20f64.ln();
+        assert_eq!(floor_start(&twentyfold, TAU), Some(3));
+        twentyfold[3].1 = twentyfold[2].1 + 0.51 * TAU * 20f64.ln();
+        twentyfold[4].1 = twentyfold[3].1;
+        assert_eq!(floor_start(&twentyfold, TAU), None);
+    }
+
+    #[test]
+    fn floor_tau_from_every_pass() {
+        let decade = TAU * LN_10;
+        let tau = profile_tau(&profile(&[decade; 5])).unwrap();
+        assert!((tau / TAU - 1.0).abs() < 1e-12);
+        assert!(profile_tau(&profile(&[0.0, 0.0, 0.0, 0.0])).is_err());
+        assert!(profile_tau(&profile(&[-decade, -decade])).is_err());
+    }
+
+    fn floor_session() -> Session {
+        let mut cells = cells(2.0613e-10, 1.4377e-10);
+        for (_, cell) in cells.iter_mut() {
+            cell.floor = 1e-15;
+        }
+        synthetic::session(cells, 2e-10, 10)
+    }
+
+    #[test]
+    fn floor_passes_are_marked() {
+        let mut session = floor_session();
+        mark_floor(&mut session).unwrap();
+        for edge in Edge::BOTH {
+            let marks: Vec<bool> = passes(&session, edge).unwrap().iter().map(|p| p.floor).collect();
+            eprintln!("{edge}: floor marks {marks:?}");
+            // Windows of passes 6 on lie inside the floor distance; spacings of passes 0 to 3 are
+            // 40 times it or more.
+            assert!(marks[..4].iter().all(|&f| !f), "{edge}: {marks:?}");
+            assert!(marks[6..].iter().all(|&f| f), "{edge}: {marks:?}");
+            let start = marks.iter().position(|&f| f).unwrap();
+            assert!(marks[start..].iter().all(|&f| f), "{edge}: {marks:?}");
+        }
+        // Marks are recomputed, not kept.
+        let mut clean = synthetic::session(cells(2.0613e-10, 1.4377e-10), 2e-10, 8);
+        clean.passes[3].floor = true;
+        mark_floor(&mut clean).unwrap();
+        assert!(clean.passes.iter().all(|p| !p.floor));
+    }
+
+    #[test]
+    fn check_points_take_the_place_of_their_search_points() {
+        let mut session = session();
+        let pass = session.passes.iter().find(|p| p.edge == Edge::Fall && p.index == 7).unwrap().clone();
+        let mut check = session.points.iter().find(|p| p.edge == Edge::Fall && p.pass == 7).unwrap().clone();
+        check.kind = Kind::Check;
+        check.level = 5;
+        check.completion = check.completion.map(|c| c + 1e-12);
+        session.points.push(check.clone());
+        let view = with_checks(&session).unwrap();
+        assert_eq!(view.points.len(), session.points.len() - 1);
+        let cell = cell_index(&pass, check.offset).unwrap();
+        let rerun: Vec<&Point> = view
+            .points
+            .iter()
+            .filter(|p| p.edge == Edge::Fall && p.pass == 7 && cell_index(&pass, p.offset).unwrap() == cell)
+            .collect();
+        assert_eq!(rerun.len(), 1);
+        assert_eq!((rerun[0].kind, rerun[0].level, rerun[0].completion), (Kind::Search, 5, check.completion));
+
+        session.points.push(check.clone());
+        assert!(with_checks(&session).unwrap_err().to_string().contains("two check points"));
+        session.points.pop();
+        session.points.last_mut().unwrap().offset = pass.centre + pass.window;
+        assert!(with_checks(&session).is_err());
+    }
+
+    #[test]
+    fn prediction_uses_the_side_coefficient() {
+        let fit = Fit {
+            tau: TAU,
+            window: WINDOW,
+            samples: Vec::new(),
+            residuals: Vec::new(),
+            sides: vec![(Edge::Rise, 60e-12, 40e-12), (Edge::Fall, 45e-12, 55e-12)],
+            bins: Vec::new(),
+            bin_residuals: Vec::new(),
+        };
+        let d = 1e-15;
+        let cases = [
+            (Edge::Rise, Side::Early, 60e-12),
+            (Edge::Rise, Side::Late, 40e-12),
+            (Edge::Fall, Side::Early, 45e-12),
+            (Edge::Fall, Side::Late, 55e-12),
+        ];
+        for (edge, side, a) in cases {
+            let r = predict(&fit, edge, side, d).unwrap();
+            assert!((r - TAU * (a / d).ln()).abs() < 1e-24, "{edge} {side:?}");
+        }
+        assert!((predict(&fit, Edge::Rise, Side::Early, 60e-12 * (-3.0f64).exp()).unwrap() - 3.0 * TAU).abs() < 1e-24);
+        assert!(predict(&fit, Edge::Rise, Side::Early, 0.0).is_err());
+        assert!(predict(&fit, Edge::Rise, Side::Early, f64::NAN).is_err());
+        let rise_only = Fit { sides: vec![(Edge::Rise, 60e-12, 40e-12)], ..fit };
+        assert!(predict(&rise_only, Edge::Fall, Side::Late, d).is_err());
+    }
+}

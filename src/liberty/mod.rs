@@ -1,2 +1,4 @@
+pub mod lef;
+pub mod model;
 pub mod read;
 pub mod write;

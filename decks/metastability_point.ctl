@@ -1,0 +1,63 @@
+* simulate the offset u of edge s at accuracy level 'level'; the caller has echoed the record's head
+alterparam s = $&s
+alterparam u = $&u
+reset
+let rt = reltols[level]
+let at = abstols[level]
+let vt = vntols[level]
+let gm = gmins[level]
+option reltol=$&rt abstol=$&at vntol=$&vt gmin=$&gm
+tran $&t_step $&t_stop 0 $&t_step
+let const.t_end = time[length(time) - 1]
+let const.v_end = v(q)[length(v(q)) - 1]
+let const.fin = 0.5
+if const.v_end > const.high
+  let const.fin = 1
+end
+if const.v_end < const.low
+  let const.fin = 0
+end
+* the output must leave its final band after the edge, or the point is quiet
+let const.band = const.high
+if const.fin = 0
+  let const.band = const.low
+end
+let const.left = 0
+if const.fin = 1
+  let const.left = vecmax((v(q) lt const.high) * (time gt const.t_edge))
+end
+if const.fin = 0
+  let const.left = vecmax((v(q) gt const.low) * (time gt const.t_edge))
+end
+let const.completion = -1
+let const.delay = -1
+if const.left > 0.5
+  let tq = -1
+  let t50 = -1
+  meas tran tq when v(q)=$&const.band cross=LAST from=$&const.t_edge
+  meas tran t50 when v(q)=$&const.half cross=LAST from=$&const.t_edge
+  let const.completion = tq
+  let const.delay = t50 - const.t_edge
+  if tq < 0
+    echo "error why=completion_not_measured" >> records.txt
+  end
+end
+setplot const
+if t_end < t_stop * (1 - 1e-9)
+  echo "error why=transient_ended_early t_end=$&t_end" >> records.txt
+end
+if fin = 1
+  echo -n "u=$&u final=1 " >> records.txt
+end
+if fin = 0
+  echo -n "u=$&u final=0 " >> records.txt
+end
+if fin = 0.5
+  echo -n "u=$&u final=x " >> records.txt
+end
+if completion < 0
+  echo "completion=none" >> records.txt
+else
+  print completion >> records.txt
+end
+destroy all

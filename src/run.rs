@@ -1,0 +1,481 @@
+use crate::cli::Selection;
+use crate::config::{Cell, CellKind, Config, Corner};
+use crate::deck::{self, Values};
+use crate::fit::{self, Fit, Range, Side};
+use crate::kit::Paths;
+use crate::liberty::{model, read, write};
+use crate::ngspice::Record;
+use crate::points::{Edge, Final, Kind, Point, Session};
+use crate::search::{self, Bench};
+use anyhow::{anyhow, bail, Context, Result};
+use indicatif::{MultiProgress, ProgressBar, ProgressStyle};
+use rayon::prelude::*;
+use std::collections::BTreeMap;
+use std::fs;
+use std::path::{Path, PathBuf};
+
+/// Seed of method two's sampling.
+pub const HISTOGRAM_SEED: u64 = 20_261_220;
+/// Unseen offsets simulated on each data edge.
+pub const UNSEEN_PER_EDGE: usize = 8;
+/// Tolerance check: tau may move less than this share at one accuracy level tighter.
+pub const TOLERANCE_SHARE: f64 = 0.02;
+/// Unseen offsets: simulated r within this share of the prediction, or `UNSEEN_SECONDS`.
+pub const UNSEEN_SHARE: f64 = 0.05;
+pub const UNSEEN_SECONDS: f64 = 2e-12;
+
+/// An unseen offset against the fit's prediction.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Unseen {
+    pub edge: Edge,
+    pub side: Side,
+    pub pass: usize,
+    pub offset: f64,
+    pub distance: f64,
+    pub simulated: f64,
+    pub predicted: f64,
+}
+
+impl Unseen {
+    pub fn bound(&self) -> f64 {
+        (UNSEEN_SHARE * self.simulated.abs()).max(UNSEEN_SECONDS)
+    }
+
+    pub fn error(&self) -> f64 {
+        self.predicted - self.simulated
+    }
+
+    pub fn passes(&self) -> bool {
+        self.error().abs() <= self.bound()
+    }
+}
+
+/// Everything the metastability session of one flip-flop and corner gave.
+#[derive(Clone, Debug)]
+pub struct Measured {
+    pub session: Session,
+    pub range: Range,
+    pub counting: Fit,
+    pub histogram: Fit,
+    /// Method one's tau from the search, and again with the two deepest passes one level tighter.
+    pub tolerance: (f64, f64),
+    pub unseen: Vec<Unseen>,
+}
+
+impl Measured {
+    pub fn tolerance_shift(&self) -> f64 {
+        (self.tolerance.1 - self.tolerance.0).abs() / self.tolerance.0
+    }
+
+    /// Bounds this cell and corner misses, one line each.
+    pub fn misses(&self) -> Vec<String> {
+        let mut misses = Vec::new();
+        if !(self.tolerance_shift() < TOLERANCE_SHARE) {
+            misses.push(format!(
+                "tolerance: tau {:.4} ps, {:.4} ps one level tighter ({:.2} percent, bound {} percent)",
+                self.tolerance.0 * 1e12,
+                self.tolerance.1 * 1e12,
+                self.tolerance_shift() * 100.0,
+                TOLERANCE_SHARE * 100.0
+            ));
+        }
+        if self.unseen.len() != 2 * UNSEEN_PER_EDGE {
+            misses.push(format!("unseen: {} offsets simulated where {} are needed", self.unseen.len(), 2 * UNSEEN_PER_EDGE));
+        }
+        for u in self.unseen.iter().filter(|u| !u.passes()) {
+            misses.push(format!(
+                "unseen: {} {} pass {} offset {:.6e} s: simulated r {:.3} ps, predicted {:.3} ps, bound {:.3} ps",
+                u.edge,
+                u.side.name(),
+                u.pass,
+                u.offset,
+                u.simulated * 1e12,
+                u.predicted * 1e12,
+                u.bound() * 1e12
+            ));
+        }
+        misses
+    }
+}
+
+pub fn bench(config: &Config, cell: &Cell, corner: &Corner) -> Result<Bench> {
+    let paths = Paths::of(cell.kit);
+    let liberty = paths.liberty(&corner.process, corner.vdd, corner.temp)?;
+    let slew = search::kit_clock_slew(&liberty, &cell.name)?;
+    let settings = config.search.get(&cell.kit).ok_or_else(|| anyhow!("no search settings for {}", cell.kit))?;
+    Ok(Bench::new(cell.kit, slew, settings))
+}
+
+pub fn run_folder(root: &Path, cell: &Cell, corner: &Corner) -> PathBuf {
+    root.join("build/runs").join(cell.kit.name()).join(&corner.name).join(&cell.name)
+}
+
+/// Record lines a one-edge search writes, for the progress bar.
+fn search_lines() -> u64 {
+    let points = search::FIRST_COUNT + (search::PASSES - 1) * search::NEXT_COUNT + 2 * search::NEXT_COUNT;
+    (4 + search::PASSES + 2 + points + 1) as u64
+}
+
+fn bar(progress: &MultiProgress, length: u64, label: String) -> ProgressBar {
+    let bar = progress.add(ProgressBar::new(length));
+    bar.set_style(
+        ProgressStyle::with_template("{prefix:48} {bar:30} {pos:>4}/{len:4} {elapsed_precise}")
+            .unwrap_or_else(|_| ProgressStyle::default_bar()),
+    );
+    bar.set_prefix(label);
+    bar
+}
+
+/// Search both data edges side by side, one session each, and merge them.
+pub fn search_both(
+    root: &Path,
+    config: &Config,
+    cell: &Cell,
+    corner: &Corner,
+    progress: &MultiProgress,
+    cached_only: bool,
+) -> Result<(Session, Vec<Record>, Bench)> {
+    let bench = bench(config, cell, corner)?;
+    let folder = run_folder(root, cell, corner);
+    let one = |edge: Edge| -> Result<(Session, Vec<Record>)> {
+        let program = search::search_program(root, &bench, &[edge])?;
+        let prepared = search::prepare(root, cell, corner, &bench, &program)?;
+        let bar = bar(progress, search_lines(), format!("{} {} search {}", cell.name, corner.name, edge));
+        let records = search::run_cached_watched(root, &prepared, &folder.join(format!("search-{edge}")), cached_only, &|n| {
+            bar.set_position(n as u64)
+        })?;
+        bar.finish();
+        let session = search::parse_session(&records, &bench)
+            .with_context(|| format!("records of {}", folder.join(format!("search-{edge}")).display()))?;
+        Ok((session, records))
+    };
+    let (rise, fall) = rayon::join(|| one(Edge::Rise), || one(Edge::Fall));
+    let (rise, rise_records) = rise?;
+    let (fall, fall_records) = fall?;
+    let mut session = Session {
+        normal_high: rise.normal_high,
+        normal_low: rise.normal_low,
+        passes: rise.passes,
+        points: rise.points,
+    };
+    // both sessions measure the same normal points; their completions must agree
+    for (a, b, name) in [(rise.normal_high, fall.normal_high, "high"), (rise.normal_low, fall.normal_low, "low")] {
+        let (a, b) = (a.ok_or_else(|| anyhow!("no normal {name}"))?, b.ok_or_else(|| anyhow!("no normal {name}"))?);
+        if (a.completion - b.completion).abs() > 1e-15 {
+            bail!("the two sessions disagree on the normal {name} completion: {:e} and {:e} s", a.completion, b.completion);
+        }
+    }
+    session.passes.extend(fall.passes);
+    session.points.extend(fall.points);
+    let mut records = rise_records;
+    records.extend(fall_records);
+    Ok((session, records, bench))
+}
+
+/// Fits, the tolerance check and the unseen offsets of a searched session.
+pub fn measure(
+    root: &Path,
+    cell: &Cell,
+    corner: &Corner,
+    session: Session,
+    records: &[Record],
+    bench: &Bench,
+    progress: &MultiProgress,
+    cached_only: bool,
+) -> Result<Measured> {
+    let mut session = session;
+    fit::mark_floor(&mut session)?;
+    let range = fit::range(&session)?;
+    let counting = fit::count::fit(&session, range).context("method one (counting)")?;
+    let histogram = fit::histogram::fit(&session, range, HISTOGRAM_SEED).context("method two (histogram)")?;
+    let tolerance = tolerance(&session, range, counting.tau)?;
+    let chosen = choose_unseen(&session, &counting, range)?;
+    let unseen_records = simulate_unseen(root, cell, corner, bench, records, &chosen, progress, cached_only)?;
+    let unseen_session = search::parse_session(&unseen_records, bench)?;
+    let mut unseen = Vec::new();
+    for point in unseen_session.points.iter().filter(|p| p.kind == Kind::Unseen) {
+        let balance = fit::balance(&session, point.edge)?;
+        let side = if (point.offset < balance) == true { Side::Early } else { Side::Late };
+        let distance = (point.offset - balance).abs();
+        let simulated = session
+            .resolution(point)
+            .ok_or_else(|| anyhow!("unseen offset {:e} s on the {} edge did not resolve", point.offset, point.edge))?;
+        let expected = if side == Side::Early { point.edge.captured() } else { other(point.edge.captured()) };
+        if point.final_value != expected {
+            bail!("unseen offset {:e} s on the {} edge ended on the wrong side of the balance point", point.offset, point.edge);
+        }
+        let predicted = fit::predict(&counting, point.edge, side, distance)?;
+        unseen.push(Unseen { edge: point.edge, side, pass: point.pass, offset: point.offset, distance, simulated, predicted });
+        session.points.push(point.clone());
+    }
+    Ok(Measured { session, range, counting, histogram, tolerance, unseen })
+}
+
+fn other(value: Final) -> Final {
+    match value {
+        Final::High => Final::Low,
+        Final::Low => Final::High,
+        Final::Unresolved => Final::Unresolved,
+    }
+}
+
+/// Method one's tau with the two deepest passes as searched, and rerun one level tighter.
+pub fn tolerance(session: &Session, range: Range, tau: f64) -> Result<(f64, f64)> {
+    let checked = fit::with_checks(session)?;
+    let check_passes: Vec<(Edge, usize)> = session
+        .points
+        .iter()
+        .filter(|p| p.kind == Kind::Check)
+        .map(|p| (p.edge, p.pass))
+        .collect();
+    if check_passes.is_empty() {
+        bail!("the session holds no tolerance rerun");
+    }
+    for (edge, pass) in &check_passes {
+        if session.passes.iter().any(|p| p.edge == *edge && p.index == *pass && p.floor) {
+            bail!("the tolerance rerun of {edge} pass {pass} lies below the numerical floor; the check is undecided");
+        }
+    }
+    let tighter = fit::count::fit(&checked, range).context("method one on the tolerance rerun")?;
+    Ok((tau, tighter.tau))
+}
+
+/// Offsets midway between neighbouring grid points on one side of the balance point, at
+/// predicted depths spread evenly over the fitted range.
+pub fn choose_unseen(session: &Session, fit: &Fit, range: Range) -> Result<Vec<Point>> {
+    let mut chosen = Vec::new();
+    for edge in Edge::BOTH {
+        let balance = fit::balance(session, edge)?;
+        let mut candidates: Vec<(f64, Point, Side)> = Vec::new();
+        for pass in session.passes.iter().filter(|p| p.edge == edge && !p.floor) {
+            let mut grid: Vec<&Point> = session
+                .points
+                .iter()
+                .filter(|p| p.kind == Kind::Search && p.edge == edge && p.pass == pass.index)
+                .collect();
+            grid.sort_by(|a, b| a.offset.total_cmp(&b.offset));
+            for pair in grid.windows(2) {
+                let (a, b) = (pair[0], pair[1]);
+                if a.final_value != b.final_value || a.final_value == Final::Unresolved {
+                    continue;
+                }
+                let offset = 0.5 * (a.offset + b.offset);
+                let side = if offset < balance { Side::Early } else { Side::Late };
+                if (a.offset < balance) != (b.offset < balance) {
+                    continue;
+                }
+                let predicted = fit::predict(fit, edge, side, (offset - balance).abs())?;
+                if predicted >= range.first && predicted <= range.last {
+                    let point = Point { kind: Kind::Unseen, offset, ..a.clone() };
+                    candidates.push((predicted, point, side));
+                }
+            }
+        }
+        let mut picked: Vec<usize> = Vec::new();
+        for i in 0..UNSEEN_PER_EDGE {
+            let target = range.first + (i as f64 + 0.5) / UNSEEN_PER_EDGE as f64 * (range.last - range.first);
+            let best = candidates
+                .iter()
+                .enumerate()
+                .filter(|(j, _)| !picked.contains(j))
+                .min_by(|a, b| (a.1 .0 - target).abs().total_cmp(&(b.1 .0 - target).abs()))
+                .map(|(j, _)| j)
+                .ok_or_else(|| anyhow!("{edge}: only {} unseen offsets lie in the fitted range", picked.len()))?;
+            picked.push(best);
+        }
+        picked.sort();
+        chosen.extend(picked.into_iter().map(|j| candidates[j].1.clone()));
+    }
+    Ok(chosen)
+}
+
+/// Corrections c0..c7 of a pass as the search's records wrote them (6 significant digits).
+fn corrections(records: &[Record], edge: Edge, pass: usize) -> Result<Vec<String>> {
+    let record = records
+        .iter()
+        .find(|r| r.head == "pass" && r.field("kind").ok() == Some("search") && r.field("edge").ok() == Some(edge.name()) && r.integer("index").ok() == Some(pass as i64))
+        .ok_or_else(|| anyhow!("no pass line for {edge} pass {pass}"))?;
+    (0..8).map(|j| record.field(&format!("c{j}")).map(String::from)).collect()
+}
+
+/// ngspice lines that build a vector element by element; two elements at least, since a
+/// one-element vector is a scalar that cannot be indexed.
+fn vector_lines(name: &str, values: &[String]) -> String {
+    let mut lines = vec![format!("let {name} = vector({})", values.len().max(2))];
+    for (i, value) in values.iter().enumerate() {
+        lines.push(format!("let {name}[{i}] = {value}"));
+    }
+    lines.join("\n")
+}
+
+#[allow(clippy::too_many_arguments)]
+fn simulate_unseen(
+    root: &Path,
+    cell: &Cell,
+    corner: &Corner,
+    bench: &Bench,
+    records: &[Record],
+    chosen: &[Point],
+    progress: &MultiProgress,
+    cached_only: bool,
+) -> Result<Vec<Record>> {
+    let mut per_point = Vec::new();
+    for point in chosen {
+        per_point.push(corrections(records, point.edge, point.pass)?);
+    }
+    let count = chosen.len();
+    let mut u_values = Vec::new();
+    for (point, c) in chosen.iter().zip(&per_point) {
+        let sum: f64 = c.iter().map(|v| v.parse::<f64>().unwrap_or(f64::NAN)).sum();
+        let u = point.offset - bench.centre - sum;
+        if !u.is_finite() {
+            bail!("cannot place the unseen offset {:e} s", point.offset);
+        }
+        u_values.push(format!("{u:.16e}"));
+    }
+    let mut flat = Vec::new();
+    for j in 0..8 {
+        for c in &per_point {
+            flat.push(c[j].clone());
+        }
+    }
+    let edges: Vec<String> = chosen.iter().map(|p| if p.edge == Edge::Rise { "1".into() } else { "0".into() }).collect();
+    let passes: Vec<String> = chosen.iter().map(|p| p.pass.to_string()).collect();
+    let levels: Vec<String> = chosen.iter().map(|p| p.level.to_string()).collect();
+    let vectors = [("p_s", &edges), ("p_pass", &passes), ("p_level", &levels), ("p_u", &u_values), ("p_c", &flat)]
+        .iter()
+        .map(|(name, values)| vector_lines(name, values))
+        .collect::<Vec<_>>()
+        .join("\n");
+    let point_code = deck::template(root, "metastability_point.ctl")?;
+    let mut values = Values::new();
+    values.set("count", count).set("vectors", vectors).set("point", point_code);
+    let program = deck::render(&deck::template(root, "metastability_points.ctl")?, &values)?;
+    let prepared = search::prepare(root, cell, corner, bench, &program)?;
+    let bar = bar(progress, (2 * chosen.len() + 1) as u64, format!("{} {} unseen offsets", cell.name, corner.name));
+    let folder = run_folder(root, cell, corner).join("unseen");
+    let records = search::run_cached_watched(root, &prepared, &folder, cached_only, &|n| bar.set_position(n as u64))?;
+    bar.finish();
+    Ok(records)
+}
+
+/// Characterize the selection and write one Liberty file per kit and corner.
+pub fn run(root: &Path, selection: &Selection, jobs: Option<usize>, cached_only: bool) -> Result<Results> {
+    let config = Config::load(root)?;
+    let chosen = crate::cli::select(&config, selection)?;
+    let jobs = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
+    let pool = rayon::ThreadPoolBuilder::new().num_threads(jobs.max(3)).build()?;
+    let progress = MultiProgress::new();
+    if cached_only {
+        progress.set_draw_target(indicatif::ProgressDrawTarget::hidden());
+    }
+    let outcomes: Vec<(Cell, Corner, Result<CellResult>)> = pool.install(|| {
+        chosen
+            .par_iter()
+            .map(|(cell, corner)| {
+                let result = characterize(root, &config, cell, corner, jobs, &progress, cached_only);
+                (cell.clone(), corner.clone(), result)
+            })
+            .collect()
+    });
+    let mut results = Results::default();
+    for (cell, corner, outcome) in outcomes {
+        let outcome = outcome.with_context(|| format!("{} at {} {}", cell.name, cell.kit, corner.name))?;
+        results.cells.push((cell, corner, outcome));
+    }
+    Ok(results)
+}
+
+#[derive(Debug)]
+pub struct CellResult {
+    pub liberty: model::Cell,
+    pub measured: Option<Measured>,
+}
+
+#[derive(Debug, Default)]
+pub struct Results {
+    pub cells: Vec<(Cell, Corner, CellResult)>,
+}
+
+fn characterize(
+    root: &Path,
+    config: &Config,
+    cell: &Cell,
+    corner: &Corner,
+    jobs: usize,
+    progress: &MultiProgress,
+    cached_only: bool,
+) -> Result<CellResult> {
+    let paths = Paths::of(cell.kit);
+    let header = read::header(&paths.liberty(&corner.process, corner.vdd, corner.temp)?)?;
+    let work = run_folder(root, cell, corner).join("tables");
+    let (tables, measured) = rayon::join(
+        || {
+            let bar = bar(progress, 0, format!("{} {} tables", cell.name, corner.name));
+            let tables = crate::nldm::characterize_with(root, cell, corner, &header, &work, jobs, &bar);
+            bar.finish();
+            tables.map(|t| t.cell)
+        },
+        || -> Result<Option<Measured>> {
+            if cell.kind == CellKind::Inverter {
+                return Ok(None);
+            }
+            let (session, records, bench) = search_both(root, config, cell, corner, progress, cached_only)?;
+            Ok(Some(measure(root, cell, corner, session, &records, &bench, progress, cached_only)?))
+        },
+    );
+    let mut liberty = tables?;
+    let measured = measured?;
+    if let Some(m) = &measured {
+        liberty.metastability = Some(model::Metastability {
+            tau: m.counting.tau,
+            window: m.counting.window,
+            method: "method one".into(),
+        });
+    }
+    Ok(CellResult { liberty, measured })
+}
+
+/// Library of one kit and corner from the cells that meet every bound; the rest are named.
+pub fn library(corner: &Corner, cells: &[&CellResult], names: &[String]) -> Result<(model::Library, Vec<String>)> {
+    let paths = Paths::of(corner.kit);
+    let header = read::header(&paths.liberty(&corner.process, corner.vdd, corner.temp)?)?;
+    let mut kept = Vec::new();
+    let mut left_out = Vec::new();
+    for (result, name) in cells.iter().zip(names) {
+        let misses = result.measured.as_ref().map(|m| m.misses()).unwrap_or_default();
+        if misses.is_empty() {
+            kept.push(result.liberty.clone());
+        } else {
+            left_out.push(format!("{name}: {}", misses.join("; ")));
+        }
+    }
+    let library = model::Library {
+        name: format!("hungflop_{}_{}", corner.kit.name().replace('-', "_"), corner.name.replace('-', "_")),
+        header,
+        cells: kept,
+        comments: vec![
+            "Generated by `hungflop run` from its own ngspice runs; do not edit.".to_string(),
+        ],
+    };
+    Ok((library, left_out))
+}
+
+pub fn write_libraries(root: &Path, results: &Results) -> Result<Vec<(PathBuf, Vec<String>)>> {
+    let mut groups: BTreeMap<(String, String), Vec<usize>> = BTreeMap::new();
+    for (i, (cell, corner, _)) in results.cells.iter().enumerate() {
+        groups.entry((cell.kit.name().to_string(), corner.name.clone())).or_default().push(i);
+    }
+    let mut written = Vec::new();
+    for ((kit, corner_name), members) in groups {
+        let corner = &results.cells[members[0]].1;
+        let cells: Vec<&CellResult> = members.iter().map(|&i| &results.cells[i].2).collect();
+        let names: Vec<String> = members.iter().map(|&i| results.cells[i].0.name.clone()).collect();
+        let (library, left_out) = library(corner, &cells, &names)?;
+        let path = root.join("build/lib").join(&kit).join(format!("{corner_name}.lib"));
+        fs::create_dir_all(path.parent().unwrap())?;
+        fs::write(&path, write::library(&library)?)?;
+        written.push((path, left_out));
+    }
+    Ok(written)
+}
