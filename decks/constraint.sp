@@ -1,5 +1,6 @@
 * {{arc}} of {{cell}} at {{corner}}, data {{edge}}, by bisection on the data-to-clock separation.
-* Rising clock edge A stores {{stored}}; the data then moves to {{captured}} long before edge B,
+* Rising clock edge A (fast, as is the clock's fall) stores {{stored}}; the data then moves to
+* {{captured}} long before edge B, which rises at the clock slew under test,
 * and its edge under test moves to {{final}} at a separation of k quanta from B's 50 percent point.
 * Criterion: a separation passes when the output ends at the value B must store and its
 * clock-to-output delay is at most {{growth}} times that at the longest separation.
@@ -8,11 +9,11 @@
 .temp {{temp}}
 .param vdd={{vdd}}
 .param load={{load}} quantum={{quantum}} k=0
-.param rc=1e-10 fc=1e-10 high=1e-9 ta=1e-10 tb=6e-9 tbm=6.05e-9
+.param rc=1e-10 ra=1e-11 ff=1e-11 high=1e-9 ta=1e-10 tb=6e-9 tbm=6.05e-9
 .param te=3e-9 de=1e-11 dt=1e-11 at=0.5
 .param tt={tbm {{direction}} k*quantum}
 {{supplies}}
-vclk clk 0 pwl(0 0 {ta} 0 {ta+rc} {vdd} {ta+rc+high} {vdd} {ta+rc+high+fc} 0 {tb} 0 {tb+rc} {vdd})
+vclk clk 0 pwl(0 0 {ta} 0 {ta+ra} {vdd} {ta+ra+high} {vdd} {ta+ra+high+ff} 0 {tb} 0 {tb+rc} {vdd})
 vdata data 0 pwl(0 {{stored_level}} {te} {{stored_level}} {te+de} {{captured_level}}
 + {tt-at*dt} {{captured_level}} {tt+(1-at)*dt} {{final_level}})
 cload out 0 {load}

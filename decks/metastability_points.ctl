@@ -1,4 +1,4 @@
-* given offsets, each as the search placed it: edge, pass, level, corrections c0..c7 and u
+* given offsets, each placed as the search placed it: edge, pass, level, corrections c0..c7 and u
 let count = {{count}}
 * element by element: compose would read "1e-11 -2e-11" as one difference
 {{vectors}}
@@ -14,7 +14,7 @@ while i < count
     alterparam c$&j = $&cj
     let j = j + 1
   end
-  echo -n "pass kind=unseen " >> records.txt
+  echo -n "pass kind={{kind}} " >> records.txt
   if s = 1
     echo -n "edge=rise " >> records.txt
   else
@@ -29,9 +29,9 @@ while i < count
   end
   echo "" >> records.txt
   if s = 1
-    echo -n "point kind=unseen edge=rise " >> records.txt
+    echo -n "point kind={{kind}} edge=rise " >> records.txt
   else
-    echo -n "point kind=unseen edge=fall " >> records.txt
+    echo -n "point kind={{kind}} edge=fall " >> records.txt
   end
   echo -n "pass=$&k level=$&level index=$&i " >> records.txt
 {{point}}

@@ -3,7 +3,7 @@ let first_count = {{first_count}}
 let next_count = {{next_count}}
 let first_window = {{first_window}}
 let normal_u = {{normal_u}}
-let level_cap = 4
+let level_cap = {{level_cap}}
 * two entries always: a one-value compose makes a scalar that cannot be indexed
 compose edges values {{edges}}
 let edge_count = {{edge_count}}
@@ -32,39 +32,23 @@ while e < 2
   let e = e + 1
 end
 
-* passes, then the two deepest passes again one level tighter
-let ws = vector(passes) * 0
-let counts = vector(passes) * 0
+* passes
 let e = 0
 while e < edge_count
   let s = edges[e]
   let cs = vector(8) * 0
-  let task = 0
-  while task < passes + 2
-    let k = task
-    let level = task
-    let kind = 1
-    if task >= passes
-      let k = task - 2
-      let kind = 2
-    end
+  let k = 0
+  while k < passes
+    let level = k
     if level > level_cap
       let level = level_cap
-    end
-    if kind = 2
-      let level = level + 1
     end
     if k = 0
       let n = first_count
       let w = first_window
     else
       let n = next_count
-      let w = first_window
-      let m = 0
-      while m < k
-        let w = w / 10
-        let m = m + 1
-      end
+      let w = w / 10
     end
     let j = 0
     while j < 8
@@ -75,15 +59,10 @@ while e < edge_count
       alterparam c$&j = $&cj
       let j = j + 1
     end
-    if kind = 1
-      echo -n "pass kind=search " >> records.txt
-    else
-      echo -n "pass kind=check " >> records.txt
-    end
     if s = 1
-      echo -n "edge=rise " >> records.txt
+      echo -n "pass kind=search edge=rise " >> records.txt
     else
-      echo -n "edge=fall " >> records.txt
+      echo -n "pass kind=search edge=fall " >> records.txt
     end
     echo -n "index=$&k level=$&level count=$&n window=$&w" >> records.txt
     let j = 0
@@ -101,15 +80,10 @@ while e < edge_count
     let i = 0
     while i < n
       let u = w * ((i + 0.5) / n - 0.5)
-      if kind = 1
-        echo -n "point kind=search " >> records.txt
-      else
-        echo -n "point kind=check " >> records.txt
-      end
       if s = 1
-        echo -n "edge=rise " >> records.txt
+        echo -n "point kind=search edge=rise " >> records.txt
       else
-        echo -n "edge=fall " >> records.txt
+        echo -n "point kind=search edge=fall " >> records.txt
       end
       echo -n "pass=$&k level=$&level index=$&i " >> records.txt
 {{point}}
@@ -118,29 +92,27 @@ while e < edge_count
       let i = i + 1
     end
     * centre the next pass on the first change of final value
-    if kind = 1
-      if k + 1 < passes
-        let b = -1
-        let i = 0
-        while i < n - 1
-          if b < 0
-            if finals[i] ne finals[i + 1]
-              let b = i
-            end
-          end
-          let i = i + 1
-        end
+    if k + 1 < passes
+      let b = -1
+      let i = 0
+      while i < n - 1
         if b < 0
-          echo "error why=bracket_lost pass=$&k" >> records.txt
-          let task = passes + 2
-          let e = edge_count
-        else
-          let next = k + 1
-          let cs[next] = (us[b] + us[b + 1]) / 2
+          if finals[i] ne finals[i + 1]
+            let b = i
+          end
         end
+        let i = i + 1
+      end
+      if b < 0
+        echo "error why=bracket_lost pass=$&k" >> records.txt
+        let k = passes
+        let e = edge_count
+      else
+        let next = k + 1
+        let cs[next] = (us[b] + us[b + 1]) / 2
       end
     end
-    let task = task + 1
+    let k = k + 1
   end
   let e = e + 1
 end

@@ -57,11 +57,22 @@ pub enum Command {
         #[arg(long, default_value = "netlists/sky130")]
         out: std::path::PathBuf,
     },
-    /// Print the rendered metastability search deck of one cell and corner, to rerun by hand.
+    /// Print the rendered metastability search deck of one cell, corner and data edge, to rerun
+    /// by hand with `ngspice -b`.
     Deck {
         #[command(flatten)]
         selection: Selection,
+        #[arg(long, value_enum, default_value = "rise")]
+        edge: EdgeArg,
     },
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, ValueEnum)]
+pub enum EdgeArg {
+    /// Data rising onto a stored 0.
+    Rise,
+    /// Data falling onto a stored 1.
+    Fall,
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, ValueEnum)]
@@ -141,19 +152,17 @@ fn dispatch(cli: Cli) -> Result<i32> {
             }
             Ok(0)
         }
-        Command::Deck { selection } => {
+        Command::Deck { selection, edge } => {
             let config = Config::load(&root)?;
             let chosen = select(&config, &selection)?;
             let [(cell, corner)] = chosen.as_slice() else {
                 bail!("deck needs exactly one cell and corner; the selection names {}", chosen.len());
             };
-            let bench = crate::search::Bench::new(cell.kit, crate::search::kit_clock_slew(&crate::kit::Paths::of(cell.kit).liberty(&corner.process, corner.vdd, corner.temp)?, &cell.name)?, &config.search[&cell.kit]);
-            let edges: Vec<crate::points::Edge> = match std::env::var("HUNGFLOP_EDGE").ok().as_deref() { Some("rise") => vec![crate::points::Edge::Rise], Some("fall") => vec![crate::points::Edge::Fall], _ => crate::points::Edge::BOTH.to_vec() };
-            if std::env::var("HUNGFLOP_RUN").is_ok() {
-                let s = crate::search::search(&root, cell, corner, &bench, &edges, &root.join(format!("build/runs/probe-{}", edges[0])))?;
-                println!("{} points", s.points.len());
-                return Ok(0);
-            }
+            let bench = crate::run::bench(&config, cell, corner)?;
+            let edges = [match edge {
+                EdgeArg::Rise => crate::points::Edge::Rise,
+                EdgeArg::Fall => crate::points::Edge::Fall,
+            }];
             let program = crate::search::search_program(&root, &bench, &edges)?;
             print!("{}", crate::search::prepare(&root, cell, corner, &bench, &program)?.deck);
             Ok(0)

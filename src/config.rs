@@ -44,6 +44,8 @@ pub struct Search {
     pub window: f64,
     /// Offset at the centre of pass 0's window, seconds.
     pub centre: f64,
+    /// Time the bench watches the output after the edge under test, seconds.
+    pub observe: f64,
 }
 
 #[derive(Clone, Debug)]
@@ -116,7 +118,7 @@ fn line_of(text: &str, offset: usize) -> usize {
     text[..offset.min(text.len())].matches('\n').count() + 1
 }
 
-/// Read `corners.toml`: a table for each kit (`window_ps`, `centre_ps`) holding a table for
+/// Read `corners.toml`: a table for each kit (`window_ps`, `centre_ps`, `observe_ps`) holding a table for
 /// each corner (`process`, `vdd`, `temp`).
 pub fn read_corners(file: &Path, text: &str) -> Result<(Vec<Corner>, BTreeMap<Kit, Search>)> {
     let table: toml::Table = text
@@ -144,12 +146,16 @@ pub fn read_corners(file: &Path, text: &str) -> Result<(Vec<Corner>, BTreeMap<Ki
         };
         let window = number("window_ps")?;
         let centre = number("centre_ps")?;
+        let observe = number("observe_ps")?;
         if !(window > 0.0) {
             bail!("{}: {}.window_ps must be positive", at(file, kit_line), kit_name);
         }
-        search.insert(kit, Search { window: window * 1e-12, centre: centre * 1e-12 });
+        if !(observe > 0.0) {
+            bail!("{}: {}.observe_ps must be positive", at(file, kit_line), kit_name);
+        }
+        search.insert(kit, Search { window: window * 1e-12, centre: centre * 1e-12, observe: observe * 1e-12 });
         for (key, value) in kit_table {
-            if key == "window_ps" || key == "centre_ps" {
+            if ["window_ps", "centre_ps", "observe_ps"].contains(&key.as_str()) {
                 continue;
             }
             let header = format!("[{kit_name}.{key}]");
@@ -244,7 +250,7 @@ pub fn project_root() -> Result<PathBuf> {
 mod tests {
     use super::*;
 
-    const CORNERS_OK: &str = "[sky130]\nwindow_ps = 500\ncentre_ps = -100\n\n[sky130.nominal]\nprocess = \"tt\"\nvdd = 1.80\ntemp = 25\n";
+    const CORNERS_OK: &str = "[sky130]\nwindow_ps = 500\ncentre_ps = -100\nobserve_ps = 1500\n\n[sky130.nominal]\nprocess = \"tt\"\nvdd = 1.80\ntemp = 25\n";
 
     fn corners(text: &str) -> Result<(Vec<Corner>, BTreeMap<Kit, Search>)> {
         read_corners(Path::new("corners.toml"), text)
@@ -263,7 +269,7 @@ mod tests {
         for (bad, shown) in [("-41", "-41"), ("126", "126")] {
             let text = CORNERS_OK.replace("temp = 25", &format!("temp = {bad}"));
             let err = corners(&text).unwrap_err().to_string();
-            assert!(err.contains("corners.toml:8") && err.contains(shown), "{err}");
+            assert!(err.contains("corners.toml:9") && err.contains(shown), "{err}");
         }
         for edge in ["-40", "125"] {
             let text = CORNERS_OK.replace("temp = 25", &format!("temp = {edge}"));

@@ -17,6 +17,8 @@ use std::sync::OnceLock;
 pub const RECORDS: &str = "records.txt";
 pub const DECK: &str = "deck.sp";
 pub const LOG: &str = "ngspice.log";
+/// Seconds since start and records lines written, one line each time the count changed.
+pub const TIMING: &str = "timing.txt";
 
 /// One line a control block wrote: `head key=value ... [name = number]`.
 #[derive(Clone, Debug, PartialEq)]
@@ -223,14 +225,24 @@ pub fn run_watched(
         .stderr(fs::File::create(folder.join("ngspice.stderr"))?)
         .spawn()
         .with_context(|| format!("cannot start ngspice in {}", folder.display()))?;
+    // when each records line appeared, for the cost per point
+    let started = std::time::Instant::now();
+    let mut timing = String::new();
+    let mut last = 0;
     let status = loop {
         if let Some(status) = child.try_wait()? {
             break status;
         }
         let written = fs::read_to_string(folder.join(RECORDS)).map(|t| t.lines().count()).unwrap_or(0);
+        if written != last {
+            timing.push_str(&format!("{:.1} {}\n", started.elapsed().as_secs_f64(), written));
+            last = written;
+        }
         progress(written);
         std::thread::sleep(std::time::Duration::from_millis(500));
     };
+    timing.push_str(&format!("{:.1} end\n", started.elapsed().as_secs_f64()));
+    fs::write(folder.join(TIMING), timing)?;
     // ngspice writes some errors (a step too small) to stderr even with -o
     let mut log = fs::read_to_string(folder.join(LOG)).unwrap_or_default();
     for stream in ["ngspice.stdout", "ngspice.stderr"] {

@@ -10,7 +10,6 @@ use crate::liberty::read;
 use crate::ngspice::{self, Record};
 use anyhow::{anyhow, bail, Context, Result};
 use indicatif::ProgressBar;
-use rayon::prelude::*;
 use std::collections::BTreeMap;
 use std::fs;
 use std::path::{Path, PathBuf};
@@ -37,15 +36,18 @@ pub const MAX_RUNS: usize = 40;
 
 /// Before a measured edge the output must rest within this share of the supply of its rail.
 pub const REST_BAND: f64 = 0.002;
-/// The largest transient step is at most this share of the output transition.
-pub const STEPS_PER_TRANSITION: f64 = 25.0;
+/// The largest transient step is at most this share of the output transition. Sampled that
+/// finely, a 25 ps transition of the flop measured 0.1 percent off one sampled at 0.2 ps.
+pub const STEPS_PER_TRANSITION: f64 = 15.0;
 const STEP_FLOOR: f64 = 0.1e-12;
 const STEP_CEILING: f64 = 20e-12;
 
 /// Quiet time between a clock edge's ramp and a data edge, seconds.
-const GAP: f64 = 0.5e-9;
-/// The delay bench's data settles this long (past both ramps) before a rising clock edge.
-const FAR: f64 = 2e-9;
+const GAP: f64 = 0.3e-9;
+/// The delay bench's data settles this long before a rising clock edge.
+const FAR: f64 = 1e-9;
+/// Fewest points a delay session takes, where there are enough: each session loads the models.
+const SESSION_POINTS: usize = 6;
 /// The constraint bracket's separation exceeds the two ramps by this much.
 const LONG_MARGIN: f64 = 1e-9;
 /// Start of the first edge of every bench.
@@ -607,18 +609,29 @@ pub fn refine(
                     split_2[j] |= judge(line, x, ym, q);
                 }
             }
+        }
+        // a centre that misses where neither of its intervals is split already splits both
+        let mut centre_1 = vec![false; mid_1.len()];
+        let mut centre_2 = vec![false; mid_2.len()];
+        for q in 0..quantities {
             for (i, &xm) in mid_1.iter().enumerate() {
                 for (j, &ym) in mid_2.iter().enumerate() {
                     let corners = at(axis_1[i], axis_2[j])[q]
                         + at(axis_1[i + 1], axis_2[j])[q]
                         + at(axis_1[i], axis_2[j + 1])[q]
                         + at(axis_1[i + 1], axis_2[j + 1])[q];
-                    if judge(0.25 * corners, xm, ym, q) {
-                        split_1[i] = true;
-                        split_2[j] = true;
+                    if judge(0.25 * corners, xm, ym, q) && !split_1[i] && !split_2[j] {
+                        centre_1[i] = true;
+                        centre_2[j] = true;
                     }
                 }
             }
+        }
+        for (s, c) in split_1.iter_mut().zip(centre_1) {
+            *s |= c;
+        }
+        for (s, c) in split_2.iter_mut().zip(centre_2) {
+            *s |= c;
         }
         if !split_1.contains(&true) && !split_2.contains(&true) {
             let values = (0..quantities)
@@ -725,7 +738,7 @@ pub struct Pace {
 impl Pace {
     pub fn of(kit: Kit) -> Result<Pace> {
         match kit {
-            Kit::Sky130 => Ok(Pace { transition_floor: 10e-12, transition_slope: 5e3, settle_floor: 0.5e-9, settle_slope: 6e4 }),
+            Kit::Sky130 => Ok(Pace { transition_floor: 6e-12, transition_slope: 3e3, settle_floor: 0.5e-9, settle_slope: 6e4 }),
             _ => bail!("the {} output pace is not set yet", kit),
         }
     }
@@ -975,25 +988,27 @@ struct Stimulus {
     stop: f64,
 }
 
-/// Clock edge A stores 0, B stores 1 (output rises), C stores 0 (output falls). Data moves
-/// while the clock is low, `FAR` past both ramps from every rising edge.
-fn flop_stimulus(t: &Thresholds, slew: f64, data_slew: f64, load: f64, timing: Timing) -> Stimulus {
+/// Clock edge A stores 0, B stores 1 (output rises), C stores 0 (output falls). A and the
+/// falling edges use the fast ramp; data moves while the clock is low, `FAR` before B and C.
+fn flop_stimulus(t: &Thresholds, slew: f64, fast_slew: f64, load: f64, timing: Timing) -> Stimulus {
     let rc = t.ramp(slew, true);
-    let fc = t.ramp(slew, false);
-    let dr = t.ramp(data_slew, true);
-    let df = t.ramp(data_slew, false);
+    let ra = t.ramp(fast_slew, true);
+    let ff = t.ramp(fast_slew, false);
+    let dr = t.ramp(fast_slew, true);
+    let df = t.ramp(fast_slew, false);
     let high = timing.settle;
     let ta = START;
-    let tdr = ta + rc + high + fc + GAP;
-    let tb = tdr + dr + FAR + rc;
-    let tdf = tb + rc + high + fc + GAP;
-    let tc = tdf + df + FAR + rc;
+    let tdr = ta + ra + high + ff + GAP;
+    let tb = tdr + dr + FAR;
+    let tdf = tb + rc + high + ff + GAP;
+    let tc = tdf + df + FAR;
     let stop = tc + rc + timing.settle;
     Stimulus {
         params: vec![
             ("load", load),
             ("rc", rc),
-            ("fc", fc),
+            ("ra", ra),
+            ("ff", ff),
             ("dr", dr),
             ("df", df),
             ("high", high),
@@ -1102,7 +1117,8 @@ pub fn judge_delay(raw: &DelayRaw, timing: Timing, vdd: f64) -> std::result::Res
     if !(fastest > 0.0) {
         why.push(format!("transition {:e} s is not positive", fastest));
     } else if fastest < STEPS_PER_TRANSITION * timing.step {
-        next.step = (fastest / STEPS_PER_TRANSITION).max(STEP_FLOOR);
+        // half the least step that would do, so that the run again clears the check
+        next.step = (0.5 * fastest / STEPS_PER_TRANSITION).max(STEP_FLOOR);
         if next.step >= timing.step {
             why.push(format!("transition {:e} s is below {} steps even at the least step", fastest, STEPS_PER_TRANSITION));
         } else {
@@ -1122,7 +1138,8 @@ struct DelayBench<'a> {
     point_template: String,
     /// Input pin net in the bench.
     input: &'static str,
-    data_slew: f64,
+    /// Slew of the edges that are not measured.
+    fast_slew: f64,
     label: &'static str,
 }
 
@@ -1130,7 +1147,7 @@ impl DelayBench<'_> {
     fn stimulus(&self, slew: f64, load: f64, timing: Timing) -> Stimulus {
         let t = &self.bench.thresholds;
         match self.bench.shape {
-            Shape::Flop { .. } => flop_stimulus(t, slew, self.data_slew, load, timing),
+            Shape::Flop { .. } => flop_stimulus(t, slew, self.fast_slew, load, timing),
             Shape::Inverter { .. } => inverter_stimulus(t, slew, load, timing),
         }
     }
@@ -1168,39 +1185,60 @@ impl DelayBench<'_> {
         deck::render(&self.point_template, &v)
     }
 
-    /// Simulate points (slew, load) with their timings in parallel sessions.
-    fn run(&self, name: &str, points: &[(f64, f64, Timing)], sessions: usize) -> Result<Vec<DelayRaw>> {
-        let groups = spread(points.len(), sessions);
-        let results: Vec<Vec<(usize, DelayRaw)>> = groups
-            .par_iter()
+    /// One session of delay points.
+    fn session(&self, name: &str, points: &[(f64, f64, Timing)]) -> Result<Vec<DelayRaw>> {
+        let blocks: Vec<String> = points
+            .iter()
             .enumerate()
-            .map(|(g, members)| -> Result<Vec<(usize, DelayRaw)>> {
-                let blocks: Vec<String> = members
-                    .iter()
-                    .enumerate()
-                    .map(|(i, &p)| self.point_text(i, points[p].0, points[p].1, points[p].2))
-                    .collect::<Result<_>>()?;
-                let mut v = self.bench.values();
-                v.set("instance", self.bench.instance(&self.bench.nets())?).set("points", blocks.join("\n"));
-                let deck = deck::render(&self.template, &v)?;
-                let records = self.bench.run(&format!("{}-{}-{}", self.label, name, g), &deck, DELAY_KNOWN, members.len(), &|lines| lines / 6)?;
-                let raw = delay_records(&records, members.len()).with_context(|| format!("{} session {}-{}", self.label, name, g))?;
-                Ok(members.iter().copied().zip(raw).collect())
-            })
+            .map(|(i, p)| self.point_text(i, p.0, p.1, p.2))
             .collect::<Result<_>>()?;
+        let mut v = self.bench.values();
+        v.set("instance", self.bench.instance(&self.bench.nets())?).set("points", blocks.join("\n"));
+        let deck = deck::render(&self.template, &v)?;
+        let records = self.bench.run(name, &deck, DELAY_KNOWN, points.len(), &|lines| lines / 6)?;
+        delay_records(&records, points.len()).with_context(|| format!("{} session {}", self.label, name))
+    }
+
+    /// Simulate points (slew, load) with their timings in sessions spawned into `scope`; the
+    /// calling thread, which must not be one of the pool's, waits for them.
+    fn run<'s>(&'s self, scope: &rayon::ScopeFifo<'s>, name: &str, points: &[(f64, f64, Timing)], sessions: usize) -> Result<Vec<DelayRaw>> {
+        let groups = spread(points.len(), sessions.min(points.len().div_ceil(SESSION_POINTS)));
+        let (send, receive) = std::sync::mpsc::channel();
+        for (g, members) in groups.into_iter().enumerate() {
+            let send = send.clone();
+            let mine: Vec<(f64, f64, Timing)> = members.iter().map(|&p| points[p]).collect();
+            let folder = format!("{}-{}-{}", self.label, name, g);
+            scope.spawn_fifo(move |_| {
+                let result = self.session(&folder, &mine);
+                // the receiver outlives every sender
+                let _ = send.send((members, result));
+            });
+        }
+        drop(send);
         let mut out: Vec<Option<DelayRaw>> = vec![None; points.len()];
-        for (p, raw) in results.into_iter().flatten() {
-            out[p] = Some(raw);
+        let mut failure = None;
+        for (members, result) in receive {
+            match result {
+                Ok(raw) => {
+                    for (p, r) in members.into_iter().zip(raw) {
+                        out[p] = Some(r);
+                    }
+                }
+                Err(e) => failure = failure.or(Some(e)),
+            }
+        }
+        if let Some(e) = failure {
+            return Err(e);
         }
         out.into_iter().enumerate().map(|(p, r)| r.ok_or_else(|| anyhow!("point {} was not simulated", p))).collect()
     }
 
     /// Simulate points; those whose guessed timing proves wrong run once more with timing from
     /// their own measurement.
-    fn simulate(&self, name: &str, points: &[(f64, f64)], sessions: usize) -> Result<Vec<DelayValues>> {
+    fn simulate<'s>(&'s self, scope: &rayon::ScopeFifo<'s>, name: &str, points: &[(f64, f64)], sessions: usize) -> Result<Vec<DelayValues>> {
         let pace = self.bench.pace;
         let first: Vec<(f64, f64, Timing)> = points.iter().map(|&(s, c)| (s, c, pace.timing(c))).collect();
-        let mut raw = self.run(name, &first, sessions)?;
+        let mut raw = self.run(scope, name, &first, sessions)?;
         let vdd = self.bench.vdd();
         let mut again: Vec<(usize, (f64, f64, Timing), String)> = Vec::new();
         for (p, r) in raw.iter().enumerate() {
@@ -1210,7 +1248,7 @@ impl DelayBench<'_> {
         }
         if !again.is_empty() {
             let retry: Vec<(f64, f64, Timing)> = again.iter().map(|a| a.1).collect();
-            let second = self.run(&format!("{name}-again"), &retry, sessions)?;
+            let second = self.run(scope, &format!("{name}-again"), &retry, sessions)?;
             for ((p, point, first_why), r) in again.iter().zip(second) {
                 if let Err((_, why)) = judge_delay(&r, point.2, vdd) {
                     bail!(
@@ -1291,7 +1329,8 @@ impl ConstraintArc {
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct ConstraintTiming {
     pub rc: f64,
-    pub fc: f64,
+    pub ra: f64,
+    pub ff: f64,
     pub high: f64,
     pub ta: f64,
     pub tb: f64,
@@ -1307,22 +1346,32 @@ pub struct ConstraintTiming {
     pub step: f64,
 }
 
-pub fn constraint_timing(t: &Thresholds, pace: &Pace, arc: ConstraintArc, data_slew: f64, clock_slew: f64, load: f64) -> ConstraintTiming {
+/// Clock edge A and the clock's fall use the fast ramp; edge B rises at the clock slew.
+pub fn constraint_timing(
+    t: &Thresholds,
+    pace: &Pace,
+    arc: ConstraintArc,
+    data_slew: f64,
+    clock_slew: f64,
+    fast_slew: f64,
+    load: f64,
+) -> ConstraintTiming {
     let (stored, captured, last) = arc.levels();
     let rc = t.ramp(clock_slew, true);
-    let fc = t.ramp(clock_slew, false);
+    let ra = t.ramp(fast_slew, true);
+    let ff = t.ramp(fast_slew, false);
     let dt = t.ramp(data_slew, last);
     let de = if stored == captured { dt } else { t.ramp(data_slew, captured) };
     let at = t.to_input_threshold(1.0, last);
     let timing = pace.timing(load);
     let ta = START;
     let high = timing.settle;
-    let te = ta + rc + high + fc + GAP;
+    let te = ta + ra + high + ff + GAP;
     let quanta = ((rc + dt + LONG_MARGIN) / QUANTUM).ceil() as i64;
     let long = quanta as f64 * QUANTUM;
     let tbm = te + de + GAP + at * dt + long;
     let tb = tbm - t.to_input_threshold(rc, true);
-    ConstraintTiming { rc, fc, high, ta, tb, tbm, te, de, dt, at, quanta, stop: tb + rc + timing.settle, step: timing.step }
+    ConstraintTiming { rc, ra, ff, high, ta, tb, tbm, te, de, dt, at, quanta, stop: tb + rc + timing.settle, step: timing.step }
 }
 
 /// A bisection as the deck recorded it.
@@ -1376,6 +1425,7 @@ struct ConstraintBench<'a> {
     template: String,
     point_template: String,
     load: f64,
+    fast_slew: f64,
 }
 
 impl ConstraintBench<'_> {
@@ -1393,8 +1443,8 @@ impl ConstraintBench<'_> {
         let mut blocks = Vec::new();
         for &ds in data_index {
             for &cs in clock_index {
-                let c = constraint_timing(t, &b.pace, arc, ds, cs, self.load);
-                let alter = [("rc", c.rc), ("fc", c.fc), ("high", c.high), ("ta", c.ta), ("tb", c.tb), ("tbm", c.tbm), ("te", c.te), ("de", c.de), ("dt", c.dt), ("at", c.at)]
+                let c = constraint_timing(t, &b.pace, arc, ds, cs, self.fast_slew, self.load);
+                let alter = [("rc", c.rc), ("ra", c.ra), ("ff", c.ff), ("high", c.high), ("ta", c.ta), ("tb", c.tb), ("tbm", c.tbm), ("te", c.te), ("de", c.de), ("dt", c.dt), ("at", c.at)]
                     .iter()
                     .map(|(n, x)| format!("alterparam {} = {}", n, number(*x)))
                     .collect::<Vec<_>>()
@@ -1561,7 +1611,7 @@ pub fn characterize_with(
         .num_threads(jobs.max(1))
         .build()
         .context("cannot build the worker pool")?;
-    let built = pool.install(|| build(&bench, &kit_lib, jobs.max(1)))?;
+    let built = build(&bench, &kit_lib, &pool, jobs.max(1))?;
     let (pins, sequential, worst) = built;
     let kit = cell.kit;
     let pg_pins = kit
@@ -1594,7 +1644,23 @@ fn input_pin(name: &str, capacitance: f64, clock: bool, arcs: Vec<Arc>) -> Pin {
 
 /// Sessions of one cell: the delay grid's rounds one after another, beside them the
 /// constraint tables and the pin capacitances.
-fn build(b: &Bench, kit_lib: &KitLibrary, jobs: usize) -> Result<(Vec<Pin>, Option<Sequential>, f64)> {
+/// A result a spawned session leaves for the calling thread.
+type Slot<T> = Mutex<Option<Result<T>>>;
+
+fn slots<T>(count: usize) -> Vec<Slot<T>> {
+    (0..count).map(|_| Mutex::new(None)).collect()
+}
+
+fn taken<T>(slots: Vec<Slot<T>>) -> Result<Vec<T>> {
+    slots
+        .into_iter()
+        .map(|s| s.into_inner().unwrap().unwrap_or_else(|| Err(anyhow!("a spawned session never ran"))))
+        .collect()
+}
+
+/// Sessions of one cell, all spawned into the pool first in first out: the constraint tables
+/// and pin capacitances, then each round of the delay grid, whose rounds this thread drives.
+fn build(b: &Bench, kit_lib: &KitLibrary, pool: &rayon::ThreadPool, jobs: usize) -> Result<(Vec<Pin>, Option<Sequential>, f64)> {
     let root = b.root;
     let name = b.cell.name.as_str();
     match &b.shape {
@@ -1608,7 +1674,7 @@ fn build(b: &Bench, kit_lib: &KitLibrary, jobs: usize) -> Result<(Vec<Pin>, Opti
                 template: deck::template(root, "clock_to_q.sp")?,
                 point_template: deck::template(root, "delay_point.sp")?,
                 input: "clk",
-                data_slew: kit_delay.index_1[0],
+                fast_slew: kit_delay.index_1[0],
                 label: "clock-to-q",
             };
             let constraint = ConstraintBench {
@@ -1616,33 +1682,33 @@ fn build(b: &Bench, kit_lib: &KitLibrary, jobs: usize) -> Result<(Vec<Pin>, Opti
                 template: deck::template(root, "constraint.sp")?,
                 point_template: deck::template(root, "constraint_point.sp")?,
                 load,
+                fast_slew: kit_delay.index_1[0],
             };
             let cap_template = deck::template(root, "capacitance.sp")?;
             let nets = b.nets();
-            let (grid, (constraints, caps)) = rayon::join(
-                || delay_grid(&delay, &kit_delay, jobs),
-                || {
-                    rayon::join(
-                        || {
-                            ConstraintArc::ALL
-                                .par_iter()
-                                .map(|&arc| constraint.table(arc, &kit_setup.index_1, &kit_setup.index_2))
-                                .collect::<Result<Vec<Table>>>()
-                        },
-                        || {
-                            let held_clock = [(clock.as_str(), false)];
-                            let held_data = [(data.as_str(), false)];
-                            let jobs: [(&str, &[(&str, bool)]); 2] = [(clock, &held_data), (data, &held_clock)];
-                            jobs.par_iter()
-                                .map(|(pin, held)| capacitance(b, &cap_template, pin, &nets, held, cap_slew))
-                                .collect::<Result<Vec<f64>>>()
-                        },
-                    )
-                },
-            );
+            let held_clock = [(clock.as_str(), false)];
+            let held_data = [(data.as_str(), false)];
+            let cap_pins: [(&str, &[(&str, bool)]); 2] = [(clock, &held_data), (data, &held_clock)];
+            let constraint_slots = slots::<Table>(ConstraintArc::ALL.len());
+            let cap_slots = slots::<f64>(cap_pins.len());
+            let grid = pool.in_place_scope_fifo(|scope| {
+                for (slot, &arc) in constraint_slots.iter().zip(ConstraintArc::ALL.iter()) {
+                    let (constraint, kit_setup) = (&constraint, &kit_setup);
+                    scope.spawn_fifo(move |_| {
+                        *slot.lock().unwrap() = Some(constraint.table(arc, &kit_setup.index_1, &kit_setup.index_2));
+                    });
+                }
+                for (slot, (pin, held)) in cap_slots.iter().zip(cap_pins) {
+                    let (cap_template, nets) = (&cap_template, &nets);
+                    scope.spawn_fifo(move |_| {
+                        *slot.lock().unwrap() = Some(capacitance(b, cap_template, pin, nets, held, cap_slew));
+                    });
+                }
+                delay_grid(scope, &delay, &kit_delay, jobs)
+            });
+            let constraints = taken(constraint_slots)?;
+            let caps = taken(cap_slots)?;
             let grid = grid?;
-            let constraints = constraints?;
-            let caps = caps?;
             let mut setup = Arc::new(clock, TimingType::SetupRising, Sense::NonUnate);
             setup.rise_constraint = Some(constraints[0].clone());
             setup.fall_constraint = Some(constraints[1].clone());
@@ -1672,15 +1738,23 @@ fn build(b: &Bench, kit_lib: &KitLibrary, jobs: usize) -> Result<(Vec<Pin>, Opti
                 template: deck::template(root, "combinational.sp")?,
                 point_template: deck::template(root, "delay_point.sp")?,
                 input: "in",
-                data_slew: 0.0,
+                fast_slew: kit_delay.index_1[0],
                 label: "input-to-output",
             };
             let cap_template = deck::template(root, "capacitance.sp")?;
             let nets = b.nets();
-            let (grid, cap) = rayon::join(|| delay_grid(&delay, &kit_delay, jobs), || capacitance(b, &cap_template, input, &nets, &[], cap_slew));
+            let cap_slot = slots::<f64>(1);
+            let grid = pool.in_place_scope_fifo(|scope| {
+                let (slot, cap_template, nets) = (&cap_slot[0], &cap_template, &nets);
+                scope.spawn_fifo(move |_| {
+                    *slot.lock().unwrap() = Some(capacitance(b, cap_template, input, nets, &[], cap_slew));
+                });
+                delay_grid(scope, &delay, &kit_delay, jobs)
+            });
+            let cap = taken(cap_slot)?.remove(0);
             let grid = grid?;
             let pins = vec![
-                input_pin(input, cap?, false, Vec::new()),
+                input_pin(input, cap, false, Vec::new()),
                 Pin {
                     name: output.clone(),
                     direction: Direction::Output,
@@ -1696,10 +1770,10 @@ fn build(b: &Bench, kit_lib: &KitLibrary, jobs: usize) -> Result<(Vec<Pin>, Opti
 }
 
 /// The delay grid from the kit's indexes, refined where interpolation misses a midpoint.
-fn delay_grid(delay: &DelayBench, kit: &Table, jobs: usize) -> Result<Grid> {
+fn delay_grid<'s>(scope: &rayon::ScopeFifo<'s>, delay: &'s DelayBench, kit: &Table, jobs: usize) -> Result<Grid> {
     let mut round = 0;
     refine(&kit.index_1, &kit.index_2, 4, REFINE_ROUNDS, &mut |points| {
-        let values = delay.simulate(&format!("r{round}"), points, jobs)?;
+        let values = delay.simulate(scope, &format!("r{round}"), points, jobs)?;
         round += 1;
         Ok(values.into_iter().map(DelayValues::to_vec).collect())
     })
@@ -1851,7 +1925,8 @@ mod tests {
     #[test]
     fn replay_accepts_a_faithful_deck() {
         let point = replayed(&deck_records(2000, 60_000)).unwrap();
-        assert!(point.low < point.high && point.high >= 1500);
+        // delay 3e-10 + 2e-14 (2000 - k) reaches 1.1 times 3e-10 at k = 500
+        assert!(point.low < 500 && point.high >= 500, "{point:?}");
         assert_eq!(point.reference, 3e-10);
     }
 
@@ -1915,11 +1990,12 @@ mod tests {
         assert!(misses(20e-12 - 2.01e-12, 20e-12));
     }
 
-    /// Refine a function that is quadratic along one axis, so linear interpolation misses the
-    /// midpoint of [0, 1 ns] by a quarter of `curve`.
-    fn refine_quadratic(base: f64, curve: f64, along_first: bool) -> (Grid, usize) {
+    /// Refine a function that is quadratic along one axis, so that linear interpolation misses
+    /// the middle of [0, 1 ns] (or of the load index), whose value is `middle`, by `miss`.
+    fn refine_quadratic(middle: f64, miss: f64, along_first: bool) -> (Grid, usize) {
+        let (base, curve) = (middle - miss, 4.0 * miss);
         let index_1 = [0.0, 1e-9];
-        let index_2 = [1e-15, 5e-15, 9e-15];
+        let index_2 = [1e-15, 9e-15];
         let mut simulated = 0;
         let f = |x: f64, y: f64| {
             let s = if along_first { x / 1e-9 } else { (y - 1e-15) / 8e-15 };
@@ -1937,33 +2013,33 @@ mod tests {
     fn refinement_adds_a_point_just_past_five_percent() {
         // the midpoint value is base + curve/4 and the miss curve/4
         for along_first in [true, false] {
-            let (grid, _) = refine_quadratic(96e-12, 4.0 * 5.03e-12, along_first);
+            let (grid, _) = refine_quadratic(100e-12, 5.01e-12, along_first);
             let axis = if along_first { &grid.index_1 } else { &grid.index_2 };
-            assert_eq!(axis.len(), if along_first { 3 } else { 5 }, "{axis:?}");
-            let (grid, _) = refine_quadratic(96e-12, 4.0 * 4.97e-12, along_first);
-            assert_eq!((grid.index_1.len(), grid.index_2.len()), (2, 3));
+            assert_eq!(axis.len(), 3, "{axis:?}");
+            let (grid, _) = refine_quadratic(100e-12, 4.99e-12, along_first);
+            assert_eq!((grid.index_1.len(), grid.index_2.len()), (2, 2));
         }
     }
 
     #[test]
     fn refinement_adds_a_point_just_past_two_ps() {
         for along_first in [true, false] {
-            let (grid, _) = refine_quadratic(15e-12, 4.0 * 2.02e-12, along_first);
+            let (grid, _) = refine_quadratic(20e-12, 2.01e-12, along_first);
             let axis = if along_first { &grid.index_1 } else { &grid.index_2 };
-            assert_eq!(axis.len(), if along_first { 3 } else { 5 }, "{axis:?}");
-            let (grid, _) = refine_quadratic(15e-12, 4.0 * 1.98e-12, along_first);
-            assert_eq!((grid.index_1.len(), grid.index_2.len()), (2, 3));
+            assert_eq!(axis.len(), 3, "{axis:?}");
+            let (grid, _) = refine_quadratic(20e-12, 1.99e-12, along_first);
+            assert_eq!((grid.index_1.len(), grid.index_2.len()), (2, 2));
         }
     }
 
     #[test]
     fn refinement_reuses_points_and_keeps_the_grid_exact() {
-        let (grid, simulated) = refine_quadratic(96e-12, 4.0 * 5.03e-12, true);
-        // round 0: 2 x 3 grid, 1 x 3 midpoints on index_1, 2 x 2 on index_2, 1 x 2 centres;
-        // round 1: the two new halves' midpoints at 3 + 2 points and their 2 x 2 centres
-        assert_eq!(simulated, 6 + 3 + 4 + 2 + 3 * 2 + 2 * 2 + 2 * 2 - 2);
+        let (grid, simulated) = refine_quadratic(100e-12, 5.01e-12, true);
+        // round 0: 2 x 2 grid, 2 midpoints on each index and a centre; round 1: the midpoints
+        // of the two new halves at both loads and their centres, nothing simulated twice
+        assert_eq!(simulated, 4 + 2 + 2 + 1 + 4 + 2);
         assert_eq!(grid.index_1, [0.0, 0.5e-9, 1e-9]);
-        assert!((grid.values[0][1][0] - (96e-12 + 5.03e-12)).abs() < 1e-24);
+        assert!((grid.values[0][1][0] - 100e-12).abs() < 1e-24);
         assert!(grid.worst.0 < 1.0);
     }
 
@@ -2070,19 +2146,23 @@ mod tests {
     #[test]
     fn delay_point_checks_just_past_each_limit() {
         let timing = Timing { step: 1e-12, settle: 1e-9 };
-        assert!(judge_delay(&raw(0.0035, 1.8, 26e-12), timing, 1.8).is_ok());
-        let (next, why) = judge_delay(&raw(0.0037, 1.8, 26e-12), timing, 1.8).unwrap_err();
+        // at rest within 0.2 percent of 1.8 V (3.6 mV), and 15 steps of 1 ps a transition
+        assert!(judge_delay(&raw(0.0035, 1.8, 15.1e-12), timing, 1.8).is_ok());
+        let (next, why) = judge_delay(&raw(0.0037, 1.8, 15.1e-12), timing, 1.8).unwrap_err();
         assert_eq!(next, Timing { step: 1e-12, settle: 2e-9 }, "{why}");
-        assert!(judge_delay(&raw(0.0, 1.8 - 0.0037, 26e-12), timing, 1.8).is_err());
-        // the faster of the two transitions sets the step
-        let (next, _) = judge_delay(&raw(0.0, 1.8, 24e-12), timing, 1.8).unwrap_err();
-        assert!((next.step - 24e-12 / 25.0).abs() < 1e-27 && next.settle == 1e-9);
-        let mut fall_first = raw(0.0, 1.8, 24e-12);
-        fall_first.rise_transition = 48e-12;
-        fall_first.fall_transition = 24e-12;
-        assert!(judge_delay(&fall_first, timing, 1.8).is_err());
+        assert!(judge_delay(&raw(0.0, 1.8 - 0.0035, 15.1e-12), timing, 1.8).is_ok());
+        assert!(judge_delay(&raw(0.0, 1.8 - 0.0037, 15.1e-12), timing, 1.8).is_err());
+        let (next, _) = judge_delay(&raw(0.0, 1.8, 14.9e-12), timing, 1.8).unwrap_err();
+        assert!((next.step - 0.5 * 14.9e-12 / 15.0).abs() < 1e-27 && next.settle == 1e-9);
+        // the faster of the two transitions sets the step, whichever edge it is
+        let mut fall_faster = raw(0.0, 1.8, 30e-12);
+        fall_faster.fall_transition = 14.9e-12;
+        assert!(judge_delay(&fall_faster, timing, 1.8).is_err());
+        let mut rise_faster = raw(0.0, 1.8, 14.9e-12);
+        rise_faster.fall_transition = 30e-12;
+        assert!(judge_delay(&rise_faster, timing, 1.8).is_err());
         let at_floor = Timing { step: STEP_FLOOR, settle: 1e-9 };
-        let (_, why) = judge_delay(&raw(0.0, 1.8, 2e-12), at_floor, 1.8).unwrap_err();
+        let (_, why) = judge_delay(&raw(0.0, 1.8, 1e-12), at_floor, 1.8).unwrap_err();
         assert!(why.contains("least step"), "{why}");
         assert!(judge_delay(&raw(0.0, 1.8, -1e-12), timing, 1.8).is_err());
     }
@@ -2146,15 +2226,130 @@ mod tests {
             template: deck::template(root(), "combinational.sp").unwrap(),
             point_template: deck::template(root(), "delay_point.sp").unwrap(),
             input: "in",
-            data_slew: 0.0,
+            fast_slew: grid.index_1[0],
             label: "input-to-output",
         };
         let points = [(grid.index_1[2], grid.index_2[1]), (grid.index_1[2], grid.index_2[4])];
-        let v = delay.simulate("test", &points, 1).unwrap();
+        let pool = rayon::ThreadPoolBuilder::new().num_threads(1).build().unwrap();
+        let v = pool.in_place_scope_fifo(|scope| delay.simulate(scope, "test", &points, 1)).unwrap();
         for p in &v {
             assert!(p.cell_rise > 0.0 && p.cell_fall > 0.0, "{p:?}");
         }
         assert!(v[1].rise_transition > v[0].rise_transition && v[1].fall_transition > v[0].fall_transition, "{v:?}");
         assert_eq!(bench.log.lock().unwrap().len(), 1);
+    }
+}
+
+#[cfg(test)]
+mod probe {
+    use super::*;
+    use rayon::prelude::*;
+
+    #[test]
+    #[ignore]
+    fn constraint_probe() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let cell = config::Cell { kit: Kit::Sky130, name: "sky130_fd_sc_hd__dfxtp_1".into(), kind: CellKind::Flop, ci: true };
+        let corner = Corner { kit: Kit::Sky130, name: "nominal".into(), process: "tt".into(), vdd: 1.8, temp: 25.0 };
+        let header = read::header(Path::new("/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")).unwrap();
+        let work = Path::new("/tmp/nldm-probe");
+        let progress = ProgressBar::hidden();
+        let (mut bench, _) = Bench::new(root, &cell, &corner, &header, work, &progress).unwrap();
+        bench.cache = Cache { dir: work.join("cache") };
+        let c = ConstraintBench {
+            bench: &bench,
+            template: deck::template(root, "constraint.sp").unwrap(),
+            point_template: deck::template(root, "constraint_point.sp").unwrap(),
+            load: 9.00162e-15,
+            fast_slew: 0.01e-9,
+        };
+        let arcs: Vec<ConstraintArc> = ConstraintArc::ALL.to_vec();
+        let tables: Vec<Table> = arcs.par_iter().map(|&a| c.table(a, &[0.01e-9], &[0.01e-9]).unwrap()).collect();
+        for (a, t) in arcs.iter().zip(tables) {
+            println!("{} {:?}", a.name(), t.values);
+        }
+        println!("{:?}", bench.log.lock().unwrap());
+    }
+}
+
+#[cfg(test)]
+mod nominal {
+    use super::*;
+
+    fn show(label: &str, t: &Table) -> String {
+        let mut s = format!("{label}\n  index_1 {:?}\n  index_2 {:?}\n", t.index_1, t.index_2);
+        for row in &t.values {
+            s.push_str(&format!("  {:?}\n", row.iter().map(|v| format!("{:.4}", v * 1e12)).collect::<Vec<_>>()));
+        }
+        s
+    }
+
+    /// The whole sky130 nominal characterization of the CI cells, with the kit comparison.
+    #[test]
+    #[ignore]
+    fn sky130_nominal() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let corner = Corner { kit: Kit::Sky130, name: "nominal".into(), process: "tt".into(), vdd: 1.8, temp: 25.0 };
+        let kit_path = Paths::of(Kit::Sky130).liberty("tt", 1.8, 25.0).unwrap();
+        let header = read::header(&kit_path).unwrap();
+        let work = PathBuf::from(std::env::var("NLDM_WORK").unwrap_or("/tmp/nldm-run".into()));
+        let jobs: usize = std::env::var("NLDM_JOBS").ok().and_then(|j| j.parse().ok()).unwrap_or(8);
+        let mut report = String::new();
+        for (name, kind) in [("sky130_fd_sc_hd__dfxtp_1", CellKind::Flop), ("sky130_fd_sc_hd__inv_1", CellKind::Inverter)] {
+            let cell = config::Cell { kit: Kit::Sky130, name: name.into(), kind, ci: true };
+            let started = Instant::now();
+            let progress = ProgressBar::hidden();
+            let got = characterize_with(root, &cell, &corner, &header, &work, jobs, &progress).unwrap();
+            report.push_str(&format!(
+                "{name}: wall {:.1} s, {} sessions, {} runs, session seconds {:.1}, worst midpoint {:.3} of the bound, area {}\n",
+                started.elapsed().as_secs_f64(),
+                got.sessions.len(),
+                got.sessions.iter().map(|s| s.runs).sum::<usize>(),
+                got.sessions.iter().map(|s| s.seconds).sum::<f64>(),
+                got.worst_midpoint,
+                got.cell.area
+            ));
+            let kit = KitLibrary::read(&kit_path, &[name]).unwrap();
+            for pin in &got.cell.pins {
+                if let Some(c) = pin.capacitance {
+                    let k = kit.library.child("cell", name).unwrap().child("pin", &pin.name).unwrap();
+                    report.push_str(&format!("  {} capacitance {:.5} fF, kit {} pF\n", pin.name, c * 1e15, k.simple("capacitance").unwrap()));
+                }
+                for arc in &pin.arcs {
+                    let tables = [
+                        ("cell_rise", &arc.cell_rise),
+                        ("cell_fall", &arc.cell_fall),
+                        ("rise_transition", &arc.rise_transition),
+                        ("fall_transition", &arc.fall_transition),
+                        ("rise_constraint", &arc.rise_constraint),
+                        ("fall_constraint", &arc.fall_constraint),
+                    ];
+                    for (table, ours) in tables {
+                        let Some(ours) = ours else { continue };
+                        let theirs = kit.table(name, &pin.name, &arc.related_pin, arc.timing_type, table).unwrap();
+                        let errors = kit_errors(ours, &theirs).unwrap();
+                        let absolute: Vec<f64> = errors.iter().map(|e| e.abs()).collect();
+                        report.push_str(&format!(
+                            "  {} {} {}: {}x{} points, median error {:+.2} %, median |error| {:.2} %\n",
+                            pin.name,
+                            arc.timing_type.liberty_name(),
+                            table,
+                            ours.index_1.len(),
+                            ours.index_2.len(),
+                            100.0 * median(&errors).unwrap(),
+                            100.0 * median(&absolute).unwrap()
+                        ));
+                        report.push_str(&show(&format!("    ours {table} (ps)"), ours));
+                        report.push_str(&show(&format!("    kit {table} (ps)"), &theirs));
+                    }
+                }
+            }
+            for s in &got.sessions {
+                report.push_str(&format!("  session {} runs {} {:.1} s cached {}\n", s.folder.display(), s.runs, s.seconds, s.cached));
+            }
+        }
+        fs::create_dir_all(&work).unwrap();
+        fs::write(work.join("report.txt"), &report).unwrap();
+        println!("{report}");
     }
 }

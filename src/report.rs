@@ -1,11 +1,27 @@
 use crate::cli::Selection;
-use crate::run;
+use crate::config::{Cell, Corner};
+use crate::ngspice;
+use crate::points::{Edge, Kind};
+use crate::prove::unseen_table;
+use crate::run::{self, Measured};
 use anyhow::Result;
+use std::collections::BTreeMap;
+use std::fs;
 use std::path::Path;
 
 pub fn run(root: &Path, selection: &Selection, jobs: Option<usize>) -> Result<i32> {
+    let started = std::time::Instant::now();
     let results = run::run(root, selection, jobs, false)?;
     let mut code = 0;
+    for (cell, corner, result) in &results.cells {
+        if let Some(measured) = &result.measured {
+            let text = cell_report(root, cell, corner, measured);
+            let path = root.join("build/results").join(cell.kit.name()).join(&corner.name).join(format!("{}.txt", cell.name));
+            fs::create_dir_all(path.parent().unwrap())?;
+            fs::write(&path, &text)?;
+            print!("{text}");
+        }
+    }
     for (path, left_out) in run::write_libraries(root, &results)? {
         println!("wrote {}", path.strip_prefix(root).unwrap_or(&path).display());
         for line in left_out {
@@ -13,5 +29,100 @@ pub fn run(root: &Path, selection: &Selection, jobs: Option<usize>) -> Result<i3
             code = 1;
         }
     }
+    println!("wall time {:.0} s", started.elapsed().as_secs_f64());
     Ok(code)
+}
+
+/// Tau and T_w by both methods, the proofs run with the model, and the cost per level.
+pub fn cell_report(root: &Path, cell: &Cell, corner: &Corner, m: &Measured) -> String {
+    let mut out = String::new();
+    out.push_str(&format!("{} at {} {} ({} V, {} C, {})\n", cell.name, cell.kit, corner.name, corner.vdd, corner.temp, corner.process));
+    out.push_str(&format!(
+        "  fitted range           {:.2} to {:.2} ps\n",
+        m.range.first * 1e12,
+        m.range.last * 1e12
+    ));
+    out.push_str("  method                 tau (ps)    T_w (ps)\n");
+    out.push_str(&format!("  one, counting        {:>10.4} {:>11.4}\n", m.counting.tau * 1e12, m.counting.window * 1e12));
+    out.push_str(&format!("  two, histogram       {:>10.4} {:>11.4}\n", m.histogram.tau * 1e12, m.histogram.window * 1e12));
+    for (edge, early, late) in &m.counting.sides {
+        out.push_str(&format!("  {} edge window at r = 0: early side {:.4} ps, late side {:.4} ps (method one)\n", edge, early * 1e12, late * 1e12));
+    }
+    let floor: Vec<String> = m.session.passes.iter().filter(|p| p.floor).map(|p| format!("{} pass {}", p.edge, p.index)).collect();
+    out.push_str(&format!(
+        "  passes below the numerical floor: {}\n",
+        if floor.is_empty() { "none".to_string() } else { floor.join(", ") }
+    ));
+    out.push_str(&format!(
+        "  tolerance: tau {:.4} ps, {:.4} ps one level tighter, moved {:.3} percent (bound {} percent)\n",
+        m.tolerance.0 * 1e12,
+        m.tolerance.1 * 1e12,
+        m.tolerance_shift() * 100.0,
+        run::TOLERANCE_SHARE * 100.0
+    ));
+    out.push_str("  unseen offsets (method one's prediction):\n");
+    out.push_str(&unseen_table(&m.unseen));
+    out.push_str("  points and seconds per accuracy level, both edges:\n");
+    out.push_str(&level_costs(root, cell, corner, m));
+    out
+}
+
+/// Points per level from the session; seconds from the runs' timing files where this run
+/// simulated them (a cached run has none).
+fn level_costs(root: &Path, cell: &Cell, corner: &Corner, m: &Measured) -> String {
+    let mut points: BTreeMap<u32, usize> = BTreeMap::new();
+    for p in m.session.points.iter().filter(|p| p.kind != Kind::Unseen) {
+        *points.entry(p.level).or_default() += 1;
+    }
+    let mut seconds: BTreeMap<u32, f64> = BTreeMap::new();
+    let mut timed = true;
+    for edge in Edge::BOTH {
+        let folder = run::run_folder(root, cell, corner).join(format!("search-{edge}"));
+        match point_seconds(&folder) {
+            Some(list) => {
+                for (level, s) in list {
+                    *seconds.entry(level).or_default() += s;
+                }
+            }
+            None => timed = false,
+        }
+    }
+    let mut out = String::from("    level   points   seconds   seconds a point\n");
+    for (level, n) in &points {
+        let (s, each) = match seconds.get(level) {
+            Some(s) if timed => (format!("{s:.0}"), format!("{:.1}", s / *n as f64)),
+            _ => ("-".into(), "-".into()),
+        };
+        out.push_str(&format!("    {level:>5} {n:>8} {s:>9} {each:>17}\n"));
+    }
+    if !timed {
+        out.push_str("    (seconds: the search came from the cache, so this run timed nothing)\n");
+    }
+    out
+}
+
+/// (level, seconds) of each point line of a run folder, from the time its line appeared.
+fn point_seconds(folder: &Path) -> Option<Vec<(u32, f64)>> {
+    let records = fs::read_to_string(folder.join(ngspice::RECORDS)).ok()?;
+    let timing = fs::read_to_string(folder.join(ngspice::TIMING)).ok()?;
+    let mut seen: Vec<(f64, usize)> = Vec::new();
+    for line in timing.lines() {
+        let mut words = line.split_whitespace();
+        let t: f64 = words.next()?.parse().ok()?;
+        if let Ok(n) = words.next()?.parse::<usize>() {
+            seen.push((t, n));
+        }
+    }
+    let appeared = |line: usize| seen.iter().find(|(_, n)| *n >= line).map(|(t, _)| *t);
+    let mut out = Vec::new();
+    let mut previous = 0.0;
+    for (i, text) in records.lines().enumerate() {
+        let at = appeared(i + 1)?;
+        if text.starts_with("point ") {
+            let level = text.split_whitespace().find_map(|w| w.strip_prefix("level=")).and_then(|v| v.parse().ok())?;
+            out.push((level, at - previous));
+        }
+        previous = at;
+    }
+    Some(out)
 }

@@ -112,8 +112,8 @@ pub fn run_folder(root: &Path, cell: &Cell, corner: &Corner) -> PathBuf {
 
 /// Record lines a one-edge search writes, for the progress bar.
 fn search_lines() -> u64 {
-    let points = search::FIRST_COUNT + (search::PASSES - 1) * search::NEXT_COUNT + 2 * search::NEXT_COUNT;
-    (4 + search::PASSES + 2 + points + 1) as u64
+    let points = search::FIRST_COUNT + (search::PASSES - 1) * search::NEXT_COUNT;
+    (4 + search::PASSES + points + 1) as u64
 }
 
 fn bar(progress: &MultiProgress, length: u64, label: String) -> ProgressBar {
@@ -188,14 +188,47 @@ pub fn measure(
     let range = fit::range(&session)?;
     let counting = fit::count::fit(&session, range).context("method one (counting)")?;
     let histogram = fit::histogram::fit(&session, range, HISTOGRAM_SEED).context("method two (histogram)")?;
-    let tolerance = tolerance(&session, range, counting.tau)?;
+
+    // tolerance: the two deepest fitted passes of each edge again, one level tighter
+    let mut rerun = Vec::new();
+    for edge in Edge::BOTH {
+        let mut fitted: Vec<&crate::points::Pass> = session.passes.iter().filter(|p| p.edge == edge && !p.floor).collect();
+        fitted.sort_by_key(|p| p.index);
+        if fitted.len() < 2 {
+            bail!("{edge}: fewer than two fitted passes for the tolerance check");
+        }
+        for pass in &fitted[fitted.len() - 2..] {
+            let level = (pass.level + 1).min(search::LEVEL_CHECK);
+            for index in 0..pass.count {
+                rerun.push(placed_again(records, edge, pass.index, index, level)?);
+            }
+        }
+    }
+    let check_records = simulate_points(root, cell, corner, bench, "check", &rerun, 8, progress, cached_only)?;
+    let checks = search::parse_session(&check_records, bench)?;
+    let mut with_checks = session.clone();
+    with_checks.points.extend(checks.points.iter().cloned());
+    let tolerance = tolerance(&with_checks, range, counting.tau)?;
+    session.points.extend(checks.points);
+
+    // unseen offsets, midway between grid points
     let chosen = choose_unseen(&session, &counting, range)?;
-    let unseen_records = simulate_unseen(root, cell, corner, bench, records, &chosen, progress, cached_only)?;
+    let mut placed = Vec::new();
+    for point in &chosen {
+        let c = corrections(records, point.edge, point.pass)?;
+        let sum: f64 = c.iter().map(|v| v.parse::<f64>().unwrap_or(f64::NAN)).sum();
+        let u = point.offset - bench.centre - sum;
+        if !u.is_finite() {
+            bail!("cannot place the unseen offset {:e} s", point.offset);
+        }
+        placed.push(Placed { edge: point.edge, pass: point.pass, level: point.level, corrections: c, u: format!("{u:.16e}") });
+    }
+    let unseen_records = simulate_points(root, cell, corner, bench, "unseen", &placed, 2, progress, cached_only)?;
     let unseen_session = search::parse_session(&unseen_records, bench)?;
     let mut unseen = Vec::new();
     for point in unseen_session.points.iter().filter(|p| p.kind == Kind::Unseen) {
         let balance = fit::balance(&session, point.edge)?;
-        let side = if (point.offset < balance) == true { Side::Early } else { Side::Late };
+        let side = if point.offset < balance { Side::Early } else { Side::Late };
         let distance = (point.offset - balance).abs();
         let simulated = session
             .resolution(point)
@@ -264,6 +297,16 @@ pub fn choose_unseen(session: &Session, fit: &Fit, range: Range) -> Result<Vec<P
                 if (a.offset < balance) != (b.offset < balance) {
                     continue;
                 }
+                // a side silent at the output has no window to predict
+                let coefficient = fit
+                    .sides
+                    .iter()
+                    .find(|(e, ..)| *e == edge)
+                    .map(|&(_, early, late)| if side == Side::Early { early } else { late })
+                    .unwrap_or(0.0);
+                if !(coefficient > 0.0) {
+                    continue;
+                }
                 let predicted = fit::predict(fit, edge, side, (offset - balance).abs())?;
                 if predicted >= range.first && predicted <= range.last {
                     let point = Point { kind: Kind::Unseen, offset, ..a.clone() };
@@ -308,54 +351,88 @@ fn vector_lines(name: &str, values: &[String]) -> String {
     lines.join("\n")
 }
 
+/// An offset to simulate as the search placed it: its pass's corrections and u, as ngspice
+/// received them.
+#[derive(Clone, Debug)]
+pub struct Placed {
+    pub edge: Edge,
+    pub pass: usize,
+    pub level: u32,
+    pub corrections: Vec<String>,
+    pub u: String,
+}
+
+/// The search point of `records` at a grid index, placed again at another level.
+fn placed_again(records: &[Record], edge: Edge, pass: usize, index: usize, level: u32) -> Result<Placed> {
+    let record = records
+        .iter()
+        .find(|r| {
+            r.head == "point"
+                && r.field("kind").ok() == Some("search")
+                && r.field("edge").ok() == Some(edge.name())
+                && r.integer("pass").ok() == Some(pass as i64)
+                && r.integer("index").ok() == Some(index as i64)
+        })
+        .ok_or_else(|| anyhow!("no search point {edge} pass {pass} index {index}"))?;
+    Ok(Placed { edge, pass, level, corrections: corrections(records, edge, pass)?, u: record.field("u")?.to_string() })
+}
+
+/// Offsets of one kind in `sessions` ngspice runs side by side; their records, in order.
 #[allow(clippy::too_many_arguments)]
-fn simulate_unseen(
+fn simulate_points(
     root: &Path,
     cell: &Cell,
     corner: &Corner,
     bench: &Bench,
-    records: &[Record],
-    chosen: &[Point],
+    kind: &str,
+    placed: &[Placed],
+    sessions: usize,
     progress: &MultiProgress,
     cached_only: bool,
 ) -> Result<Vec<Record>> {
-    let mut per_point = Vec::new();
-    for point in chosen {
-        per_point.push(corrections(records, point.edge, point.pass)?);
+    if placed.is_empty() {
+        bail!("no {kind} offsets to simulate");
     }
-    let count = chosen.len();
-    let mut u_values = Vec::new();
-    for (point, c) in chosen.iter().zip(&per_point) {
-        let sum: f64 = c.iter().map(|v| v.parse::<f64>().unwrap_or(f64::NAN)).sum();
-        let u = point.offset - bench.centre - sum;
-        if !u.is_finite() {
-            bail!("cannot place the unseen offset {:e} s", point.offset);
-        }
-        u_values.push(format!("{u:.16e}"));
+    let size = placed.len().div_ceil(sessions.max(1));
+    let chunks: Vec<&[Placed]> = placed.chunks(size).collect();
+    let outcomes: Vec<Result<Vec<Record>>> = chunks
+        .par_iter()
+        .enumerate()
+        .map(|(n, chunk)| -> Result<Vec<Record>> {
+            let mut flat = Vec::new();
+            for j in 0..8 {
+                for p in chunk.iter() {
+                    flat.push(p.corrections[j].clone());
+                }
+            }
+            let edges: Vec<String> = chunk.iter().map(|p| if p.edge == Edge::Rise { "1".into() } else { "0".into() }).collect();
+            let passes: Vec<String> = chunk.iter().map(|p| p.pass.to_string()).collect();
+            let levels: Vec<String> = chunk.iter().map(|p| p.level.to_string()).collect();
+            let us: Vec<String> = chunk.iter().map(|p| p.u.clone()).collect();
+            let vectors = [("p_s", &edges), ("p_pass", &passes), ("p_level", &levels), ("p_u", &us), ("p_c", &flat)]
+                .iter()
+                .map(|(name, values)| vector_lines(name, values))
+                .collect::<Vec<_>>()
+                .join("\n");
+            let mut values = Values::new();
+            values
+                .set("count", chunk.len())
+                .set("kind", kind)
+                .set("vectors", vectors)
+                .set("point", deck::template(root, "metastability_point.ctl")?);
+            let program = deck::render(&deck::template(root, "metastability_points.ctl")?, &values)?;
+            let prepared = search::prepare(root, cell, corner, bench, &program)?;
+            let bar = bar(progress, (2 * chunk.len() + 1) as u64, format!("{} {} {kind} {}", cell.name, corner.name, n + 1));
+            let folder = run_folder(root, cell, corner).join(format!("{kind}-{}", n + 1));
+            let records = search::run_cached_watched(root, &prepared, &folder, cached_only, &|k| bar.set_position(k as u64))?;
+            bar.finish();
+            Ok(records)
+        })
+        .collect();
+    let mut records = Vec::new();
+    for outcome in outcomes {
+        records.extend(outcome?);
     }
-    let mut flat = Vec::new();
-    for j in 0..8 {
-        for c in &per_point {
-            flat.push(c[j].clone());
-        }
-    }
-    let edges: Vec<String> = chosen.iter().map(|p| if p.edge == Edge::Rise { "1".into() } else { "0".into() }).collect();
-    let passes: Vec<String> = chosen.iter().map(|p| p.pass.to_string()).collect();
-    let levels: Vec<String> = chosen.iter().map(|p| p.level.to_string()).collect();
-    let vectors = [("p_s", &edges), ("p_pass", &passes), ("p_level", &levels), ("p_u", &u_values), ("p_c", &flat)]
-        .iter()
-        .map(|(name, values)| vector_lines(name, values))
-        .collect::<Vec<_>>()
-        .join("\n");
-    let point_code = deck::template(root, "metastability_point.ctl")?;
-    let mut values = Values::new();
-    values.set("count", count).set("vectors", vectors).set("point", point_code);
-    let program = deck::render(&deck::template(root, "metastability_points.ctl")?, &values)?;
-    let prepared = search::prepare(root, cell, corner, bench, &program)?;
-    let bar = bar(progress, (2 * chosen.len() + 1) as u64, format!("{} {} unseen offsets", cell.name, corner.name));
-    let folder = run_folder(root, cell, corner).join("unseen");
-    let records = search::run_cached_watched(root, &prepared, &folder, cached_only, &|n| bar.set_position(n as u64))?;
-    bar.finish();
     Ok(records)
 }
 
@@ -478,4 +555,77 @@ pub fn write_libraries(root: &Path, results: &Results) -> Result<Vec<(PathBuf, V
         written.push((path, left_out));
     }
     Ok(written)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn unseen(simulated: f64, predicted: f64) -> Unseen {
+        Unseen { edge: Edge::Rise, side: Side::Early, pass: 3, offset: -5e-11, distance: 1e-14, simulated, predicted }
+    }
+
+    #[test]
+    fn unseen_bound_is_five_percent_or_two_ps() {
+        // 5 percent of 300 ps is 15 ps
+        assert!(unseen(300e-12, 314.9e-12).passes());
+        assert!(!unseen(300e-12, 315.1e-12).passes());
+        assert!(!unseen(300e-12, 284.9e-12).passes());
+        // below 40 ps the 2 ps floor governs
+        assert!(unseen(20e-12, 21.9e-12).passes());
+        assert!(!unseen(20e-12, 22.1e-12).passes());
+        assert!(!unseen(20e-12, 17.9e-12).passes());
+    }
+
+    fn measured(tau: f64, tighter: f64) -> Measured {
+        let fit = Fit {
+            tau,
+            window: 1e-10,
+            samples: vec![],
+            residuals: vec![],
+            sides: vec![],
+            bins: vec![],
+            bin_residuals: vec![],
+        };
+        let unseen = (0..2 * UNSEEN_PER_EDGE).map(|_| unseen(300e-12, 301e-12)).collect();
+        Measured {
+            session: Session::default(),
+            range: Range { first: 1e-10, last: 5e-10 },
+            counting: fit.clone(),
+            histogram: fit,
+            tolerance: (tau, tighter),
+            unseen,
+        }
+    }
+
+    #[test]
+    fn tolerance_just_past_two_percent_in_both_directions() {
+        assert!(measured(50e-12, 50.99e-12).misses().is_empty());
+        assert_eq!(measured(50e-12, 51.01e-12).misses().len(), 1);
+        assert_eq!(measured(50e-12, 48.99e-12).misses().len(), 1);
+        assert!(measured(50e-12, 49.01e-12).misses().is_empty());
+    }
+
+    #[test]
+    fn missing_unseen_offsets_are_a_miss() {
+        let mut m = measured(50e-12, 50e-12);
+        m.unseen.pop();
+        assert_eq!(m.misses().len(), 1);
+        let mut m = measured(50e-12, 50e-12);
+        m.unseen[0] = unseen(300e-12, 400e-12);
+        assert_eq!(m.misses().len(), 1);
+    }
+
+    #[test]
+    fn a_nan_tolerance_is_a_miss() {
+        assert_eq!(measured(50e-12, f64::NAN).misses().len(), 1);
+    }
+
+    #[test]
+    fn vector_lines_never_make_a_scalar() {
+        let one = vector_lines("p_u", &["-1.5e-11".to_string()]);
+        assert_eq!(one, "let p_u = vector(2)\nlet p_u[0] = -1.5e-11");
+        let two = vector_lines("p_u", &["1e-11".to_string(), "-2e-11".to_string()]);
+        assert!(two.contains("let p_u[1] = -2e-11"));
+    }
 }

@@ -12,10 +12,11 @@ use std::path::{Path, PathBuf};
 pub const PASSES: usize = 8;
 pub const FIRST_COUNT: usize = 24;
 pub const NEXT_COUNT: usize = 12;
+/// Tightest accuracy level of the search, and of the tolerance rerun.
+pub const LEVEL_CAP: u32 = 4;
+pub const LEVEL_CHECK: u32 = 5;
 /// Largest transient step, seconds.
 pub const STEP: f64 = 1e-12;
-/// Time the bench watches the output after the edge under test, seconds.
-pub const OBSERVE: f64 = 0.9e-9;
 
 const KNOWN: [&str; 4] = ["normal", "normal_delay", "pass", "point"];
 
@@ -55,7 +56,7 @@ impl Bench {
             t_fall,
             t_edge,
             t_data,
-            t_stop: t_edge + OBSERVE,
+            t_stop: t_edge + search.observe,
             normal_u,
             window: search.window,
             centre: search.centre,
@@ -181,6 +182,7 @@ pub fn search_program(root: &Path, bench: &Bench, edges: &[Edge]) -> Result<Stri
         .set("passes", PASSES)
         .set("first_count", FIRST_COUNT)
         .set("next_count", NEXT_COUNT)
+        .set("level_cap", LEVEL_CAP)
         .number("first_window", bench.window)
         .number("normal_u", bench.normal_u)
         .set("edges", {
@@ -343,7 +345,7 @@ mod tests {
     use crate::ngspice::parse_records;
 
     fn bench() -> Bench {
-        Bench::new(Kit::Sky130, 0.1224745e-9, &Search { window: 500e-12, centre: -100e-12 })
+        Bench::new(Kit::Sky130, 0.1224745e-9, &Search { window: 500e-12, centre: -100e-12, observe: 1.5e-9 })
     }
 
     const RECORDS: &str = "\
@@ -405,7 +407,7 @@ end
         let b = bench();
         // 20 to 80 percent of a straight ramp is 0.6 of its full time
         assert!((b.clock_ramp * 0.6 - 0.1224745e-9).abs() < 1e-18);
-        let b7 = Bench::new(Kit::Asap7, 40e-12, &Search { window: 100e-12, centre: -20e-12 });
+        let b7 = Bench::new(Kit::Asap7, 40e-12, &Search { window: 100e-12, centre: -20e-12, observe: 0.4e-9 });
         assert!((b7.clock_ramp * 0.8 - 40e-12).abs() < 1e-20);
     }
 }

@@ -14,17 +14,19 @@ pub fn fit(session: &Session, range: Range) -> Result<Fit> {
     let mut widths = Vec::new();
     for edge in Edge::BOTH {
         let view = edge_view(session, edge)?;
+        let active = view.active_sides()?;
         let mut side_widths = [Vec::new(), Vec::new()];
         for (k, side) in Side::BOTH.into_iter().enumerate() {
             for &t in &times {
                 side_widths[k].push(unresolved_width(&view, side, t)?);
             }
         }
-        widths.push((edge, side_widths));
+        widths.push((edge, side_widths, Side::BOTH.map(|side| active.contains(&side))));
     }
 
-    let windows: Vec<f64> =
-        (0..TIMES).map(|i| widths.iter().map(|(_, w)| w[0][i] + w[1][i]).sum::<f64>() / widths.len() as f64).collect();
+    let windows: Vec<f64> = (0..TIMES)
+        .map(|i| widths.iter().map(|(_, w, _)| w[0][i] + w[1][i]).sum::<f64>() / widths.len() as f64)
+        .collect();
     let samples = samples(&times, &windows)?;
     let (xs, ys): (Vec<f64>, Vec<f64>) = samples.iter().copied().unzip();
     let line = line::fit(&xs, &ys).context("counting")?;
@@ -34,9 +36,13 @@ pub fn fit(session: &Session, range: Range) -> Result<Fit> {
     let tau = -1.0 / line.slope;
 
     let mut sides = Vec::new();
-    for (edge, w) in &widths {
-        let coefficient =
-            |k: usize| coefficient(&times, &w[k], tau).with_context(|| format!("{edge} {} side", Side::BOTH[k].name()));
+    for (edge, w, active) in &widths {
+        let coefficient = |k: usize| {
+            if !active[k] {
+                return Ok(0.0);
+            }
+            coefficient(&times, &w[k], tau).with_context(|| format!("{edge} {} side", Side::BOTH[k].name()))
+        };
         sides.push((*edge, coefficient(0)?, coefficient(1)?));
     }
     Ok(Fit {
@@ -77,8 +83,11 @@ fn coefficient(times: &[f64], widths: &[f64], tau: f64) -> Result<f64> {
 /// between the outermost unresolved point and its resolved neighbour outward, placed by linear
 /// interpolation of r against ln distance. Unresolved points count their widths inside the
 /// boundary; resolved points count only what lies between the outermost unresolved point and
-/// the boundary.
+/// the boundary. A silent side has no unresolved width.
 fn unresolved_width(view: &EdgeView, side: Side, t: f64) -> Result<f64> {
+    if view.silent(side) {
+        return Ok(0.0);
+    }
     let at = || format!("{} {} side at r = {t:e} s", view.edge, side.name());
     let located = view.located(side);
     let mut outer = None;
@@ -116,7 +125,7 @@ fn unresolved_width(view: &EdgeView, side: Side, t: f64) -> Result<f64> {
 
 #[cfg(test)]
 mod tests {
-    use super::super::synthetic::{self, cells, positions, CENTRE, TAU, WINDOW};
+    use super::super::synthetic::{self, cells, positions, Cell, CENTRE, TAU, WINDOW};
     use super::super::{mark_floor, range, with_checks};
     use super::*;
     use crate::points::{Final, Kind, Point};
@@ -350,6 +359,105 @@ mod tests {
         assert!(fit(&session, Range { first: range.last, last: range.first }).is_err());
         assert!(fit(&session, Range { first: range.first, last: range.first }).is_err());
         assert!(fit(&session, Range { first: f64::NAN, last: range.last }).is_err());
+    }
+
+    /// Method one at every balance position; failures as (rise, fall, tau error, T_w error).
+    fn fit_at_every_position(cells: impl Fn(f64, f64) -> [(Edge, Cell); 2], label: &str) -> Vec<(f64, f64, f64, f64)> {
+        let mut failures = Vec::new();
+        for (rise, fall) in positions() {
+            let cells = cells(rise, fall);
+            let session = synthetic::session(cells, CENTRE, 8);
+            let range = range(&session).unwrap();
+            let fit = fit(&session, range).unwrap();
+            let tau_error = fit.tau / TAU - 1.0;
+            let window_error = fit.window / synthetic::window(&cells) - 1.0;
+            let side_error = |fitted: f64, truth: f64| {
+                if truth == 0.0 {
+                    assert_eq!(fitted, 0.0, "{label}: a silent side's coefficient");
+                    "silent".to_string()
+                } else {
+                    format!("{:+.2} %", 100.0 * (fitted / truth - 1.0))
+                }
+            };
+            eprintln!(
+                "{label}, balance {:.6} / {:.6} ps: range {:.1}-{:.1} ps, tau {:+.3} %, T_w {:+.3} %, sides {}",
+                rise * 1e12,
+                fall * 1e12,
+                range.first * 1e12,
+                range.last * 1e12,
+                100.0 * tau_error,
+                100.0 * window_error,
+                fit.sides
+                    .iter()
+                    .zip(&cells)
+                    .map(|((e, a, b), (_, c))| format!("{e} {} {}", side_error(*a, c.early), side_error(*b, c.late)))
+                    .collect::<Vec<_>>()
+                    .join(", ")
+            );
+            if tau_error.abs() > 0.01 || window_error.abs() > 0.02 {
+                failures.push((rise, fall, tau_error, window_error));
+            }
+        }
+        failures
+    }
+
+    #[test]
+    fn late_sides_silent_at_every_balance_position() {
+        let failures = fit_at_every_position(synthetic::silent_late, "late silent");
+        assert!(failures.is_empty(), "{failures:?}");
+    }
+
+    #[test]
+    fn rise_late_silent_and_fall_active_at_every_balance_position() {
+        let cells = |rise, fall| {
+            let mut cells = cells(rise, fall);
+            cells[0].1.late = 0.0;
+            cells
+        };
+        let failures = fit_at_every_position(cells, "rise late silent");
+        assert!(failures.is_empty(), "{failures:?}");
+    }
+
+    #[test]
+    fn edge_silent_on_both_sides_fails() {
+        let (rise, fall) = positions()[0];
+        let active = synthetic::session(cells(rise, fall), CENTRE, 8);
+        let range = range(&active).unwrap();
+        let mut cells = cells(rise, fall);
+        cells[1].1.early = 0.0;
+        cells[1].1.late = 0.0;
+        let session = synthetic::session(cells, CENTRE, 8);
+        let message = fit(&session, range).unwrap_err().to_string();
+        assert!(message.contains("fall edge") && message.contains("silent"), "{message}");
+    }
+
+    #[test]
+    fn silent_side_has_no_width() {
+        // Late side: points at 1, 2 and 4 units; widths [0, 1.5), [1.5, 3), [3, 5).
+        let unit = 1e-15;
+        let view = |nearest: f64| {
+            let points = [(1.0, nearest), (2.0, 0.0), (4.0, 0.0)];
+            EdgeView {
+                edge: Edge::Rise,
+                early: Vec::new(),
+                late: points.iter().map(|&(d, r)| (d * unit, Status::Resolved(r))).collect(),
+                early_widths: Vec::new(),
+                late_widths: [(0.0, 1.5), (1.5, 3.0), (3.0, 5.0)]
+                    .iter()
+                    .zip(&points)
+                    .map(|(&(a, b), &(_, r))| (a * unit, b * unit, Status::Resolved(r)))
+                    .collect(),
+            }
+        };
+        for t in [1e-15, 10e-12, 1e-9] {
+            assert_eq!(unresolved_width(&view(0.0), Side::Late, t).unwrap(), 0.0);
+        }
+        // Nearest point at r = 30 ps: at 10 ps the boundary lies at 2^(2/3) units.
+        let w = unresolved_width(&view(30e-12), Side::Late, 10e-12).unwrap();
+        assert!((w / unit - 2f64.powf(2.0 / 3.0)).abs() < 1e-9, "{}", w / unit);
+        // An active side with nothing unresolved inside the range keeps failing.
+        let message = unresolved_width(&view(1e-18), Side::Late, 10e-12).unwrap_err().to_string();
+        assert!(message.contains("no point is still unresolved"), "{message}");
     }
 
     #[test]

@@ -6,6 +6,10 @@ use crate::points::{Edge, Final, Kind, Pass, Point, Session};
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::HashSet;
 
+/// Distance from the balance point, in widths of the deepest bracket, inside which the active
+/// side of an edge with a silent side does not extend the fit range.
+const SILENT_MARGIN: f64 = 10.0;
+
 /// Resolution-time range both methods fit, seconds.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Range {
@@ -37,7 +41,8 @@ pub struct Fit {
     /// ln window minus the line, one per sample.
     pub residuals: Vec<f64>,
     /// Per data edge: (edge, early-side coefficient, late-side coefficient), each side's window
-    /// at r = 0 in seconds, so that a side's window at r is coefficient * exp(-r / tau).
+    /// at r = 0 in seconds, so that a side's window at r is coefficient * exp(-r / tau); 0 for a
+    /// side silent at the output.
     pub sides: Vec<(Edge, f64, f64)>,
     /// Histogram method only: (bin centre, ln count) pairs the tau line went through.
     pub bins: Vec<(f64, f64)>,
@@ -80,6 +85,10 @@ impl Bracket {
     pub fn midpoint(&self) -> f64 {
         0.5 * (self.early + self.late)
     }
+
+    pub fn width(&self) -> f64 {
+        self.late - self.early
+    }
 }
 
 /// Bracket of one pass from its search points. Unresolved points are skipped; the resolved
@@ -114,11 +123,15 @@ pub fn bracket(session: &Session, edge: Edge, pass: usize) -> Result<Bracket> {
 
 /// Balance point of one data edge: midpoint of the bracket of its deepest fitted pass.
 pub fn balance(session: &Session, edge: Edge) -> Result<f64> {
+    Ok(deepest_bracket(session, edge)?.midpoint())
+}
+
+fn deepest_bracket(session: &Session, edge: Edge) -> Result<Bracket> {
     let deepest = passes(session, edge)?
         .into_iter()
         .rfind(|p| !p.floor)
         .ok_or_else(|| anyhow!("{edge}: every pass is below the numerical floor"))?;
-    Ok(bracket(session, edge, deepest.index)?.midpoint())
+    bracket(session, edge, deepest.index)
 }
 
 /// Session in which each check point takes the place of the search point of the same edge,
@@ -163,6 +176,9 @@ pub fn mark_floor(session: &mut Session) -> Result<()> {
             .iter()
             .map(|p| Ok((p.spacing().ln(), deepest_resolution(session, p)?)))
             .collect::<Result<Vec<_>>>()?;
+        if profile.iter().all(|&(_, deepest)| deepest <= 0.0) {
+            return Err(silent_edge(edge));
+        }
         // Tau from all the edge's passes: the early passes alone give too rough a value.
         let tau = profile_tau(&profile).with_context(|| format!("{edge}: numerical floor"))?;
         if let Some(start) = floor_start(&profile, tau) {
@@ -199,16 +215,21 @@ fn floor_start(profile: &[(f64, f64)], tau: f64) -> Option<usize> {
 
 /// Range both methods fit: from 2 tau, with tau from the line of the deepest resolution time
 /// against ln(window) over the deepest half of the fitted passes of both edges, to the deepest
-/// resolution time that every side of both edges reaches, and no further than the bound of any
-/// fitted unresolved point.
+/// resolution time that every active side of both edges reaches, and no further than the bound
+/// of any fitted unresolved point. On an edge with a silent side, the active side's points
+/// within SILENT_MARGIN deepest bracket widths of the balance point do not extend the range.
 pub fn range(session: &Session) -> Result<Range> {
     let mut windows = Vec::new();
     let mut deepest = Vec::new();
+    let mut views = Vec::new();
     for edge in Edge::BOTH {
         let fitted: Vec<&Pass> = passes(session, edge)?.into_iter().filter(|p| !p.floor).collect();
         if fitted.len() < 2 {
             bail!("{edge}: {} passes above the numerical floor; the range needs 2", fitted.len());
         }
+        let view = edge_view(session, edge)?;
+        let active = view.active_sides()?;
+        views.push((view, active));
         let half = fitted.len().div_ceil(2).max(2);
         for pass in &fitted[fitted.len() - half..] {
             windows.push(pass.window.ln());
@@ -224,21 +245,17 @@ pub fn range(session: &Session) -> Result<Range> {
 
     // Each side must reach the end of the range; beyond its nearest point it would be extrapolated.
     let mut last = f64::INFINITY;
-    for edge in Edge::BOTH {
-        let view = edge_view(session, edge)?;
-        for side in Side::BOTH {
-            let side_deepest = view
-                .located(side)
-                .iter()
-                .filter_map(|&(_, status)| match status {
-                    Status::Resolved(r) => Some(r),
-                    Status::Censored(_) => None,
-                })
-                .fold(f64::NEG_INFINITY, f64::max);
-            if side_deepest == f64::NEG_INFINITY {
-                bail!("{edge} {} side has no resolved point", side.name());
-            }
-            last = last.min(side_deepest);
+    for (view, active) in &views {
+        let edge = view.edge;
+        for &side in active {
+            last = last.min(deepest_beyond(view, side, 0.0)?);
+        }
+        // Stop where the balance point's error, up to half the deepest bracket, is at most 5 percent
+        // of the window: beside a silent side it enters the window whole, while two active sides
+        // cancel it.
+        if let [side] = active[..] {
+            let margin = SILENT_MARGIN * deepest_bracket(session, edge)?.width();
+            last = last.min(deepest_beyond(view, side, margin)?);
         }
         for side in Side::BOTH {
             for &(_, status) in view.located(side) {
@@ -251,6 +268,24 @@ pub fn range(session: &Session) -> Result<Range> {
     let range = Range { first, last };
     range.check()?;
     Ok(range)
+}
+
+/// Deepest resolution time among a side's resolved points `margin` seconds or more from the
+/// balance point.
+fn deepest_beyond(view: &EdgeView, side: Side, margin: f64) -> Result<f64> {
+    let deepest = view
+        .located(side)
+        .iter()
+        .filter(|&&(distance, _)| distance >= margin)
+        .filter_map(|&(_, status)| match status {
+            Status::Resolved(r) => Some(r),
+            Status::Censored(_) => None,
+        })
+        .fold(f64::NEG_INFINITY, f64::max);
+    if deepest == f64::NEG_INFINITY {
+        bail!("{} {} side has no resolved point {margin:e} s or more from the balance point", view.edge, side.name());
+    }
+    Ok(deepest)
 }
 
 /// Resolution time that a fit predicts for an offset at `distance` seconds from the balance
@@ -268,10 +303,24 @@ pub fn predict(fit: &Fit, edge: Edge, side: Side, distance: f64) -> Result<f64> 
         Side::Early => early,
         Side::Late => late,
     };
+    if coefficient == 0.0 {
+        bail!("the {edge} {} side is silent at the output; it has no window to predict", side.name());
+    }
     if !(coefficient > 0.0 && coefficient.is_finite() && fit.tau > 0.0 && fit.tau.is_finite()) {
         bail!("fit has tau {:e} and {edge} {} coefficient {coefficient:e}", fit.tau, side.name());
     }
     Ok(fit.tau * (coefficient / distance).ln())
+}
+
+/// Sides of both data edges that are not silent at the output, fitted points only; fails when
+/// both sides of a data edge are silent.
+pub fn active_sides(session: &Session) -> Result<Vec<(Edge, Side)>> {
+    let mut active = Vec::new();
+    for edge in Edge::BOTH {
+        let view = edge_view(session, edge)?;
+        active.extend(view.active_sides()?.into_iter().map(|side| (edge, side)));
+    }
+    Ok(active)
 }
 
 /// What a fitted point says about its resolution time.
@@ -411,6 +460,31 @@ impl EdgeView {
             Side::Late => &self.late_widths,
         }
     }
+
+    /// A side is silent when its output never leaves the final band: no fitted point on it is
+    /// unresolved or resolves after r = 0. Its unresolved window is 0 at every r > 0.
+    fn silent(&self, side: Side) -> bool {
+        !self.located(side).iter().any(|&(_, status)| match status {
+            Status::Resolved(r) => r > 0.0,
+            Status::Censored(_) => true,
+        })
+    }
+
+    /// Sides that are not silent; at least one.
+    fn active_sides(&self) -> Result<Vec<Side>> {
+        let active: Vec<Side> = Side::BOTH.into_iter().filter(|&side| !self.silent(side)).collect();
+        if active.is_empty() {
+            return Err(silent_edge(self.edge));
+        }
+        Ok(active)
+    }
+}
+
+fn silent_edge(edge: Edge) -> anyhow::Error {
+    anyhow!(
+        "{edge} edge: both sides of the balance point are silent at the output; no point is unresolved or \
+         resolves after r = 0"
+    )
 }
 
 /// Each fitted point stands for its grid cell less the windows of the deeper fitted passes.
@@ -521,6 +595,16 @@ mod synthetic {
             (Edge::Rise, Cell { tau: TAU, balance: rise, early: 0.6 * WINDOW, late: 0.4 * WINDOW, floor: 0.0 }),
             (Edge::Fall, Cell { tau: TAU, balance: fall, early: 0.45 * WINDOW, late: 0.55 * WINDOW, floor: 0.0 }),
         ]
+    }
+
+    /// Sides as in `cells`, with the late side silent at the output on both edges.
+    pub fn silent_late(rise: f64, fall: f64) -> [(Edge, Cell); 2] {
+        cells(rise, fall).map(|(edge, cell)| (edge, Cell { late: 0.0, ..cell }))
+    }
+
+    /// Window of a session, seconds: the mean over the edges of both sides' coefficients.
+    pub fn window(cells: &[(Edge, Cell); 2]) -> f64 {
+        cells.iter().map(|(_, c)| c.early + c.late).sum::<f64>() / 2.0
     }
 
     /// Balance positions (rise, fall) within 150 ps of the first pass's centre, fixed seed.
@@ -834,6 +918,174 @@ mod tests {
         assert!(with_checks(&session).is_err());
     }
 
+    fn located(statuses: &[Status]) -> Vec<(f64, Status)> {
+        statuses.iter().enumerate().map(|(i, &s)| ((i + 1) as f64 * 1e-15, s)).collect()
+    }
+
+    #[test]
+    fn silent_side_just_past_its_limit() {
+        let view = |late: &[Status]| EdgeView {
+            edge: Edge::Fall,
+            early: located(&[Status::Resolved(30e-12), Status::Resolved(0.0)]),
+            late: located(late),
+            early_widths: Vec::new(),
+            late_widths: Vec::new(),
+        };
+        let zero = Status::Resolved(0.0);
+        let cases = [
+            (vec![zero, zero, zero], true),
+            (vec![Status::Resolved(-1e-13), zero], true),
+            (vec![Status::Resolved(1e-18), zero, zero], false),
+            (vec![zero, zero, Status::Resolved(1e-18)], false),
+            (vec![zero, Status::Censored(0.0)], false),
+        ];
+        for (late, silent) in cases {
+            let view = view(&late);
+            assert_eq!(view.silent(Side::Late), silent, "{late:?}");
+            assert!(!view.silent(Side::Early));
+            let active = if silent { vec![Side::Early] } else { vec![Side::Early, Side::Late] };
+            assert_eq!(view.active_sides().unwrap(), active, "{late:?}");
+        }
+        let both = EdgeView { early: located(&[zero, zero]), ..view(&[zero]) };
+        let message = both.active_sides().unwrap_err().to_string();
+        assert!(message.contains("fall edge") && message.contains("silent"), "{message}");
+    }
+
+    fn silent_session(cells: [(Edge, Cell); 2]) -> Session {
+        synthetic::session(cells, 2e-10, 8)
+    }
+
+    #[test]
+    fn late_sides_silent_on_both_edges() {
+        let session = silent_session(synthetic::silent_late(2.0613e-10, 1.4377e-10));
+        assert_eq!(active_sides(&session).unwrap(), [(Edge::Rise, Side::Early), (Edge::Fall, Side::Early)]);
+        for edge in Edge::BOTH {
+            let view = edge_view(&session, edge).unwrap();
+            assert!(view.late.iter().all(|&(_, s)| s == Status::Resolved(0.0)), "{edge}");
+        }
+        let range = range(&session).unwrap();
+        assert!(range.first > 1.6 * TAU && range.first < 2.4 * TAU, "{:e}", range.first);
+    }
+
+    /// Expected end of the range: the least deepest r of the active sides, and beside a silent side
+    /// the active side's deepest r at SILENT_MARGIN bracket widths or more.
+    fn least_reach(session: &Session) -> (f64, Edge) {
+        let mut least = (f64::INFINITY, Edge::Rise);
+        for edge in Edge::BOTH {
+            let view = edge_view(session, edge).unwrap();
+            let active = view.active_sides().unwrap();
+            let margin =
+                if active.len() == 1 { SILENT_MARGIN * deepest_bracket(session, edge).unwrap().width() } else { 0.0 };
+            for side in active {
+                let deepest = view
+                    .located(side)
+                    .iter()
+                    .filter(|p| p.0 >= margin)
+                    .map(|p| p.1.deepest())
+                    .fold(f64::NEG_INFINITY, f64::max);
+                if deepest < least.0 {
+                    least = (deepest, edge);
+                }
+            }
+        }
+        least
+    }
+
+    #[test]
+    fn range_end_is_the_least_active_side_in_both_orders() {
+        // The shallower early side moves from the fall edge to the rise edge.
+        let ahead = synthetic::silent_late(2.0613e-10, 1.4377e-10);
+        let mut behind = ahead;
+        behind[0].1.early = 0.45 * WINDOW;
+        behind[1].1.early = 0.6 * WINDOW;
+        let mut shallower = Vec::new();
+        for cells in [ahead, behind] {
+            let session = silent_session(cells);
+            let (least, edge) = least_reach(&session);
+            let range = range(&session).unwrap();
+            eprintln!(
+                "late sides silent: range {:.2} to {:.2} ps, set by {edge}",
+                range.first * 1e12,
+                range.last * 1e12
+            );
+            assert_eq!(range.last, least);
+            shallower.push(edge);
+        }
+        assert_eq!(shallower, [Edge::Fall, Edge::Rise]);
+    }
+
+    #[test]
+    fn range_stops_short_of_the_balance_beside_a_silent_side() {
+        let session = silent_session(synthetic::silent_late(2.0613e-10, 1.4377e-10));
+        let range = range(&session).unwrap();
+        for edge in Edge::BOTH {
+            let view = edge_view(&session, edge).unwrap();
+            let margin = SILENT_MARGIN * deepest_bracket(&session, edge).unwrap().width();
+            let nearest = view.early.iter().find(|p| p.0 >= margin).unwrap();
+            assert!(range.last <= nearest.1.deepest(), "{edge}");
+            // Without the margin the nearest early point would set the end.
+            assert!(view.early[0].1.deepest() > nearest.1.deepest() + 2.0 * TAU, "{edge}");
+        }
+    }
+
+    #[test]
+    fn margin_just_past_its_limit() {
+        let unit = 1e-18;
+        // r rises again past 10 units, so the deepest point beyond the margin is not the nearest.
+        let view = EdgeView {
+            edge: Edge::Rise,
+            early: vec![
+                (9.999 * unit, Status::Resolved(50e-12)),
+                (10.0 * unit, Status::Resolved(30e-12)),
+                (20.0 * unit, Status::Resolved(40e-12)),
+                (30.0 * unit, Status::Censored(90e-12)),
+                (40.0 * unit, Status::Resolved(10e-12)),
+            ],
+            late: Vec::new(),
+            early_widths: Vec::new(),
+            late_widths: Vec::new(),
+        };
+        assert_eq!(deepest_beyond(&view, Side::Early, 0.0).unwrap(), 50e-12);
+        assert_eq!(deepest_beyond(&view, Side::Early, 9.999 * unit).unwrap(), 50e-12);
+        assert_eq!(deepest_beyond(&view, Side::Early, 10.0 * unit).unwrap(), 40e-12);
+        assert_eq!(deepest_beyond(&view, Side::Early, 20.001 * unit).unwrap(), 10e-12);
+        assert!(deepest_beyond(&view, Side::Early, 40.001 * unit).is_err());
+        assert!(deepest_beyond(&view, Side::Late, 0.0).is_err());
+    }
+
+    #[test]
+    fn one_edge_silent_late_and_one_active() {
+        let mut cells = cells(2.0613e-10, 1.4377e-10);
+        cells[0].1.late = 0.0;
+        let session = silent_session(cells);
+        assert_eq!(
+            active_sides(&session).unwrap(),
+            [(Edge::Rise, Side::Early), (Edge::Fall, Side::Early), (Edge::Fall, Side::Late)]
+        );
+        let (least, edge) = least_reach(&session);
+        eprintln!("rise late silent: range end set by {edge}");
+        assert_eq!(range(&session).unwrap().last, least);
+    }
+
+    #[test]
+    fn edge_silent_on_both_sides_fails() {
+        for edge in Edge::BOTH {
+            let mut cells = cells(2.0613e-10, 1.4377e-10);
+            let k = Edge::BOTH.iter().position(|&e| e == edge).unwrap();
+            cells[k].1.early = 0.0;
+            cells[k].1.late = 0.0;
+            let mut session = silent_session(cells);
+            let name = format!("{edge} edge");
+            for message in [
+                active_sides(&session).unwrap_err().to_string(),
+                range(&session).unwrap_err().to_string(),
+                mark_floor(&mut session).unwrap_err().to_string(),
+            ] {
+                assert!(message.contains(&name) && message.contains("silent"), "{message}");
+            }
+        }
+    }
+
     #[test]
     fn prediction_uses_the_side_coefficient() {
         let fit = Fit {
@@ -859,7 +1111,13 @@ mod tests {
         assert!((predict(&fit, Edge::Rise, Side::Early, 60e-12 * (-3.0f64).exp()).unwrap() - 3.0 * TAU).abs() < 1e-24);
         assert!(predict(&fit, Edge::Rise, Side::Early, 0.0).is_err());
         assert!(predict(&fit, Edge::Rise, Side::Early, f64::NAN).is_err());
-        let rise_only = Fit { sides: vec![(Edge::Rise, 60e-12, 40e-12)], ..fit };
+        let rise_only = Fit { sides: vec![(Edge::Rise, 60e-12, 40e-12)], ..fit.clone() };
         assert!(predict(&rise_only, Edge::Fall, Side::Late, d).is_err());
+        let silent = Fit { sides: vec![(Edge::Rise, 60e-12, 0.0), (Edge::Fall, 45e-12, 55e-12)], ..fit };
+        let message = predict(&silent, Edge::Rise, Side::Late, d).unwrap_err().to_string();
+        assert!(message.contains("rise late side is silent"), "{message}");
+        assert!(predict(&silent, Edge::Rise, Side::Early, d).is_ok());
+        let negative = Fit { sides: vec![(Edge::Rise, 60e-12, -1e-30)], ..silent };
+        assert!(predict(&negative, Edge::Rise, Side::Late, d).is_err());
     }
 }

@@ -1,0 +1,105 @@
+Design review
+=============
+
+The design was reviewed twice before it was built: once for ordinary operation, limits and budgets, and once more for cases in the timing and cache design. Each finding below has its fix, or the reason there is none, and the test or run that covers it; a part that is not built yet stands in ``signoff/pending`` until it is.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With f_d halved in the MTBF code, a direct count compared with T_w·e^(−r/tau) never sees f_d, so the planted fault passes.
+     - high
+     - ``prove mtbf`` turns the direct count into an MTBF of its own, 1/(f_c·f_d·n·h), and compares MTBFs; a unit test holds the formula to a hand value.
+     - not built yet: ``hungflop:prove:mtbf`` and ``hungflop:fault:data_rate_halved`` in ``signoff/pending``
+   * - 2
+     - A latch's normal point with data far ahead passes through the open latch, so it has no clock-to-Q after the closing edge and T_w is undefined.
+     - high
+     - A latch's normal point puts the data at its setup time before the closing edge and takes the D-to-Q completion.
+     - not built yet: the latch cells' rows in ``signoff/pending``; the bench refuses a latch
+   * - 3
+     - Resolution time measured from the 50 percent clock-to-Q lets the output slew into r, so every point has r > 0 and T_w grows by about 2.4.
+     - high
+     - r is the completion (last crossing of 90 or 10 percent) minus the normal completion of the same final value; both fits start at r = 2 tau.
+     - ``search::tests::point_far_from_balance_has_zero_resolution_time``; the fit range tests in ``src/fit``
+   * - 4
+     - Accuracy levels rising a decade a pass reach reltol 1e-14 and vntol below one ulp of the supply.
+     - high
+     - Levels capped at 4 (reltol 1e-10) in the search and 5 (1e-11) in the tolerance rerun. ngspice fails with a step too small on a voltage source's branch current below reltol 1e-9, so the bench drives clock, data and supply through Norton sources, with which every level converges.
+     - the dfxtp_1 session, which records its points per level
+   * - 5
+     - Bare counts of 12 points a pass leave W(r) a median 20 percent off.
+     - high
+     - The outermost unresolved point on each side counts only its width inside the boundary, placed by interpolating r against ln|offset − balance|.
+     - ``fit::count`` tests on synthetic exponential sessions at fixed-seed balance positions
+   * - 6
+     - CI time near the limit with the search to 1e-18 s and the fault's rebuild last.
+     - high
+     - 108 points a data edge; each data edge searched in a session of its own, side by side; measured rates in the budget.
+     - CI's wall time at each landing
+   * - 7
+     - The channel-length fault patches the committed netlist, whose text differs from a fresh extraction, so the rebuilt check fails on text alone.
+     - medium
+     - The fault's build reruns ``hungflop run`` without extracting, and names only the Liberty sample's rebuilt item.
+     - not built yet: ``hungflop:fault:dfxtp_loop_length``
+   * - 8
+     - A bench ramp sized 20 to 80 percent on a kit whose Liberty uses 10 and 90 shifts the edge against STA's.
+     - medium
+     - Ramps are sized by the kit's own slew thresholds, and the clock slew is the kit's middle index.
+     - ``search::tests::bench_ramp_meets_the_slew_between_thresholds``
+   * - 9
+     - A cell with only QN gets an inverter between the stages from Yosys, so the bench's load and t were wrong.
+     - medium
+     - The bench loads the output as the mapped netlist does.
+     - not built yet: the ASAP7 cell's rows
+   * - 10
+     - cell_rise and cell_fall swapped stay inside the 10 percent path bound.
+     - medium
+     - The timed-path proof also compares each edge at a grid point within 1 ps.
+     - not built yet: ``hungflop:prove:path``
+   * - 11
+     - ``$&vector`` substitution keeps 6 digits, so an absolute data time cannot place an offset finer than 1e-15 s.
+     - high
+     - The data time is the netlist sum of per-pass corrections and the offset within the pass; offsets are formed in double precision from the same 6-digit strings that alterparam received.
+     - ``search::tests::records_make_a_session``; the plain-deck test ``tests/second_simulation.rs``
+   * - 12
+     - A level-4 point of sg13g2_dfrbp_1 costs about 7 s, breaking CI's budget.
+     - high
+     - Each kit's budget uses its measured cost.
+     - not built yet: the ihp-sg13g2 rows
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 26 30
+
+   * - #
+     - Case
+     - State
+     - Fix or rule
+   * - 1
+     - A flip-flop's MTBF divides all of t by the master's tau, though the master reopens at the falling clock edge and the slave must resolve the rest.
+     - not built yet (``hungflop:review:slave_tau``)
+     - The MTBF of a flip-flop splits the exponent at the falling edge: master time over the master's tau, then slave time over the slave's tau, measured with the clock low.
+   * - 2
+     - A latch's normal completion is taken at its setup point, 10 percent later than the D-to-Q delay OpenSTA subtracts, so MTBF reads about 4 times long.
+     - not built yet (``hungflop:review:latch_normal``)
+     - A latch's normal completion is the closing edge minus t_su plus the D-to-Q completion with data well before closing, the condition of the Liberty D-to-Q table.
+   * - 3
+     - Latches and the slow corners could ship without their proofs, since CI proves only the nominal sample.
+     - fixed for the proofs built so far
+     - ``hungflop run`` computes the tolerance check and the unseen offsets for every sequential cell and corner it characterizes, and leaves a cell that misses out of the library, naming it with its error; a release runs ``hungflop prove --sample all``.
+   * - 4
+     - The cache key held the model entry file only, so an edited included parameter file returned old tau and T_w.
+     - fixed
+     - The key holds every file reached through ``.include`` and ``.lib`` from the entry file; ``cache::model_tests::a_changed_included_model_file_misses``. Compiled device models join the key when the kits that load them are wired up.

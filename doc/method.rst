@@ -1,0 +1,51 @@
+Method
+======
+
+hungflop measures the resolution time constant tau and the window T_w of a flip-flop by sweeping the offset between its data and clock edges in ngspice, and fits both constants by two methods from the same points.
+
+Bench
+-----
+
+``decks/metastability.sp`` holds the cell under test and, as its load, the data pin of a second instance, as the mapped two-stage synchronizer loads it. Clock and data are straight ramps whose time between the kit's slew thresholds (20 and 80 percent for sky130) is the kit's middle clock-slew index, 0.1225 ns for sky130_fd_sc_hd__dfxtp_1. The first clock edge stores the old value and the second is the edge under test; the clock then stays high while the output is watched for 0.9 ns. The offset is the data's 50 percent crossing minus the clock's.
+
+Clock, data and supply are Norton sources: a current source beside a resistor of 1 ohm (0.01 ohm for the supply). With voltage sources, ngspice 45 stops with a step too small on the source's branch current at reltol 1e-10 and below; with the Norton drives every accuracy level converges. The drop across the resistor is the load current times 1 ohm, a few microvolts.
+
+A point records the output's final value and its completion: the last crossing of 90 percent of the supply after the edge when it ends high, of 10 percent when it ends low. An output that never leaves that band after the edge is quiet and resolves at r = 0. An output still between 10 and 90 percent when the transient ends is unresolved, a censored point. The resolution time is r = completion − normal completion of the same final value, where the normal completions come from data 350 ps ahead of the clock, by the same rule.
+
+Search
+------
+
+Each data edge is searched in a session of its own, the two side by side; a session loads the models once and loops inside its control block. Pass 0 lays 24 offsets over 500 ps; each later pass lays 12 over a window ten times narrower, centred on the first change of final value, down to a window of 5e-17 s in pass 7. Pass k runs at accuracy level min(k, 4): reltol 1e-6 × 10^−k, abstol 1e-15 × 10^−k, vntol 1e-9 × 10^−k, gmin 1e-15 × 10^−k, largest step 1 ps. The two deepest passes then run again one level tighter, and method one's tau must move less than 2 percent.
+
+The data time is the netlist sum of a base time, one correction per pass and the offset within the pass, because ngspice passes ``$&`` values with 6 significant digits; hungflop forms each offset from the same 6-digit strings that ``alterparam`` received.
+
+The search runs all eight passes; the numerical-floor rule is applied to the recorded passes afterwards, and passes below the floor are kept in the record and left out of both fits.
+
+Fits
+----
+
+Both methods fit the same range, from 2 tau (a first line through the deepest half of the passes) to the deepest resolution time every active side reaches. Beside a silent side the range ends no deeper than the active side's points at least 10 bracket widths from the balance point: the balance point is the midpoint of the deepest bracket and may sit half a bracket width off, an error that two active sides cancel and one does not. On sky130_fd_sc_hd__dfxtp_1 only the early side of each data edge, where the new value is captured, shows at the output: on the late side Q keeps its old value while the master resolves, so that side's window at the output is zero.
+
+Method one counts, at eight resolution times spread over the range, the width of offsets still unresolved, each point standing for its grid cell less what deeper passes cover, with the outermost unresolved point on each side counting only its part inside the boundary interpolated in r against ln distance. A line through ln W against r gives tau and T_w. Method two draws 6 × 10^4 offsets over the window whose interpolated resolution times lie in the range, histograms them in 25 bins, and takes tau from the slope of the log counts and T_w from a line through ln window against r at the swept points. The Liberty file carries method one.
+
+Proofs
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Proof
+     - Measured by
+     - Bound
+   * - tolerance
+     - the two deepest passes one level tighter
+     - tau moves under 2 percent
+   * - unseen offsets
+     - 8 offsets an edge midway between grid points, simulated at their pass's level
+     - within 5 percent or 2 ps
+   * - second simulation
+     - a plain deck with one literal data time at two offsets of the deepest fitted pass
+     - tau within 5 percent
+   * - setup against the kit
+     - median over the setup rows of sign-off's reference table
+     - 10 percent (extracted netlist)
