@@ -72,6 +72,10 @@ pub fn tidy(raw: &str, cell: &str, kit_ports: &[String]) -> Result<String> {
     out.push_str(GENERATOR);
     out.push('\n');
     let mut devices = 0;
+    // Magic writes the coupling capacitors in hash order, which changes from run to run: write
+    // them sorted by their nodes and numbered again, so a rebuilt netlist equals the committed one.
+    let mut capacitors: Vec<(String, String, String)> = Vec::new();
+    let mut lines: Vec<Option<String>> = Vec::new();
     for line in raw.lines() {
         if line.starts_with("* NGSPICE file created") {
             continue;
@@ -79,11 +83,35 @@ pub fn tidy(raw: &str, cell: &str, kit_ports: &[String]) -> Result<String> {
         if line.starts_with('X') {
             devices += 1;
         }
-        out.push_str(line);
-        out.push('\n');
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if line.starts_with('C') && words.len() == 4 {
+            capacitors.push((words[1].to_string(), words[2].to_string(), words[3].to_string()));
+            if !matches!(lines.last(), Some(None)) {
+                lines.push(None);
+            }
+            continue;
+        }
+        lines.push(Some(line.to_string()));
     }
     if devices == 0 {
         bail!("the extracted netlist of {cell} has no devices");
+    }
+    if lines.iter().filter(|l| l.is_none()).count() > 1 {
+        bail!("the extracted netlist of {cell} has capacitors in more than one block");
+    }
+    capacitors.sort();
+    for line in lines {
+        match line {
+            Some(text) => {
+                out.push_str(&text);
+                out.push('\n');
+            }
+            None => {
+                for (i, (a, b, value)) in capacitors.iter().enumerate() {
+                    out.push_str(&format!("C{i} {a} {b} {value}\n"));
+                }
+            }
+        }
     }
     Ok(out)
 }
@@ -116,5 +144,17 @@ mod tests {
         assert!(tidy(raw, "c", &swapped).is_err());
         assert!(tidy("* nothing\n", "c", &kit).is_err());
         assert!(tidy(".subckt c A Y VGND\n.ends\n", "c", &kit).is_err());
+    }
+
+    #[test]
+    fn capacitor_order_does_not_matter() {
+        let kit: Vec<String> = ["A", "Y", "VGND"].map(String::from).to_vec();
+        let one = "* NGSPICE file created\n.subckt c A Y VGND\nX0 Y A VGND VGND n w=1 l=0.15\nC0 Y A 0.04f\nC1 A VGND 0.02f\n.ends\n";
+        let two = "* NGSPICE file created\n.subckt c A Y VGND\nX0 Y A VGND VGND n w=1 l=0.15\nC0 A VGND 0.02f\nC1 Y A 0.04f\n.ends\n";
+        let a = tidy(one, "c", &kit).unwrap();
+        assert_eq!(a, tidy(two, "c", &kit).unwrap());
+        assert!(a.contains("C0 A VGND 0.02f\nC1 Y A 0.04f\n.ends"));
+        let split = "* x\n.subckt c A Y VGND\nC0 A Y 1f\nX0 Y A VGND VGND n w=1 l=0.15\nC1 A VGND 2f\n.ends\n";
+        assert!(tidy(split, "c", &kit).is_err());
     }
 }

@@ -145,8 +145,17 @@ pub fn parse_records(text: &str, known: &[&str]) -> Result<Vec<Record>> {
     Ok(records)
 }
 
-/// Lines of an ngspice log that void a run.
+/// Lines of an ngspice log that void a run. The operating point's stepping warnings are
+/// benign when ngspice's transient operating point then finishes, once for each failure.
 pub fn log_errors(log: &str) -> Vec<String> {
+    let stepping_failed = log.matches("source stepping failed").count();
+    let recovered = log.matches("Transient op finished successfully").count();
+    let stepping = |line: &str| {
+        recovered >= stepping_failed
+            && ["Dynamic gmin stepping failed", "True gmin stepping failed", "source stepping failed"]
+                .iter()
+                .any(|w| line.contains(w))
+    };
     const SIGNS: [&str; 9] = [
         "error",
         "failed",
@@ -159,6 +168,7 @@ pub fn log_errors(log: &str) -> Vec<String> {
         "could not find",
     ];
     log.lines()
+        .filter(|line| !stepping(line))
         .filter(|line| {
             let lower = line.to_ascii_lowercase();
             SIGNS.iter().any(|s| lower.contains(s))
@@ -305,5 +315,15 @@ mod tests {
         assert!(log_errors("Doing analysis at TEMP = 25\nNo. of Data Rows : 10\n").is_empty());
         assert_eq!(log_errors("Error: measure tq failed!\n").len(), 1);
         assert_eq!(log_errors("doAnalyses: TRAN:  Timestep too small\n").len(), 1);
+    }
+
+    #[test]
+    fn stepping_warnings_count_only_without_recovery() {
+        let failed = "Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\nWarning: source stepping failed\n";
+        let recovered = format!("{failed}Note: Transient op started\nNote: Transient op finished successfully\n");
+        assert!(log_errors(&recovered).is_empty());
+        assert_eq!(log_errors(failed).len(), 3);
+        // two failures, one recovery
+        assert_eq!(log_errors(&format!("{recovered}{failed}")).len(), 6);
     }
 }

@@ -3,9 +3,7 @@ use crate::config::{self, CellKind, Corner};
 use crate::deck::{self, Values};
 use crate::kit::{self, Kit, Paths};
 use crate::liberty::lef;
-use crate::liberty::model::{
-    Arc, Cell, Direction, Header, PgPin, Pin, Sense, Sequential, Table, TimingType,
-};
+use crate::liberty::model::{Arc, Cell, Direction, Header, PgPin, Pin, Sense, Sequential, Table, TimingType};
 use crate::liberty::read;
 use crate::ngspice::{self, Record};
 use anyhow::{anyhow, bail, Context, Result};
@@ -36,8 +34,8 @@ pub const MAX_RUNS: usize = 40;
 
 /// Before a measured edge the output must rest within this share of the supply of its rail.
 pub const REST_BAND: f64 = 0.002;
-/// The largest transient step is at most this share of the output transition. Sampled that
-/// finely, a 25 ps transition of the flop measured 0.1 percent off one sampled at 0.2 ps.
+/// The largest transient step is at most this share of the output transition: at 1.7 ps steps
+/// the flop's 25.5 ps output transition measured 0.2 percent above its value at 0.2 ps steps.
 pub const STEPS_PER_TRANSITION: f64 = 15.0;
 const STEP_FLOOR: f64 = 0.1e-12;
 const STEP_CEILING: f64 = 20e-12;
@@ -59,7 +57,6 @@ const DELAY_KNOWN: &[&str] = &["delay"];
 const CONSTRAINT_KNOWN: &[&str] = &["step", "found"];
 const CHARGE_KNOWN: &[&str] = &["charge"];
 
-// ---------------------------------------------------------------------------------------------
 // Thresholds
 
 /// Measurement thresholds of the kit's Liberty header, as shares of the supply.
@@ -93,7 +90,10 @@ impl Thresholds {
             None => 1.0,
         };
         if !(derate > 0.0 && derate <= 1.0) {
-            bail!("the Liberty header's slew_derate_from_library is outside (0, 1]: {}", derate);
+            bail!(
+                "the Liberty header's slew_derate_from_library is outside (0, 1]: {}",
+                derate
+            );
         }
         Ok(Thresholds {
             input_rise: share("input_threshold_pct_rise")?,
@@ -110,7 +110,11 @@ impl Thresholds {
 
     /// Full 0 to 100 percent time of a straight ramp whose library transition is `slew`.
     pub fn ramp(&self, slew: f64, rising: bool) -> f64 {
-        let span = if rising { self.upper_rise - self.lower_rise } else { self.upper_fall - self.lower_fall };
+        let span = if rising {
+            self.upper_rise - self.lower_rise
+        } else {
+            self.upper_fall - self.lower_fall
+        };
         slew * self.derate / span
     }
 
@@ -129,7 +133,6 @@ impl Thresholds {
     }
 }
 
-// ---------------------------------------------------------------------------------------------
 // The kit's Liberty: indexes (and, for comparison only, its tables)
 
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -175,7 +178,10 @@ fn tokens(text: &str) -> Result<Vec<(Token<'_>, usize)>> {
             _ => {
                 let start = i;
                 while i < bytes.len()
-                    && !matches!(bytes[i], b' ' | b'\t' | b'\r' | b'\n' | b'(' | b')' | b'{' | b'}' | b':' | b';' | b',' | b'"')
+                    && !matches!(
+                        bytes[i],
+                        b' ' | b'\t' | b'\r' | b'\n' | b'(' | b')' | b'{' | b'}' | b':' | b';' | b',' | b'"'
+                    )
                 {
                     i += 1;
                 }
@@ -213,11 +219,21 @@ impl Group {
     }
 
     pub fn child(&self, kind: &str, name: &str) -> Result<&Group> {
-        let found: Vec<&Group> = self.children(kind).filter(|g| g.args.first().map(String::as_str) == Some(name)).collect();
+        let found: Vec<&Group> = self
+            .children(kind)
+            .filter(|g| g.args.first().map(String::as_str) == Some(name))
+            .collect();
         match found.as_slice() {
             [one] => Ok(one),
             [] => bail!("{} ({}) has no {} ({})", self.kind, self.args.join(", "), kind, name),
-            _ => bail!("{} ({}) has {} groups {} ({})", self.kind, self.args.join(", "), found.len(), kind, name),
+            _ => bail!(
+                "{} ({}) has {} groups {} ({})",
+                self.kind,
+                self.args.join(", "),
+                found.len(),
+                kind,
+                name
+            ),
         }
     }
 }
@@ -233,7 +249,11 @@ impl<'a> Parser<'a> {
     }
 
     fn line(&self) -> usize {
-        self.tokens.get(self.at).or(self.tokens.last()).map(|t| t.1).unwrap_or(0)
+        self.tokens
+            .get(self.at)
+            .or(self.tokens.last())
+            .map(|t| t.1)
+            .unwrap_or(0)
     }
 
     fn next(&mut self) -> Result<Token<'a>> {
@@ -299,7 +319,11 @@ impl<'a> Parser<'a> {
                     Some(Token::Mark('{')) => {
                         self.at += 1;
                         if keep(name, &args) {
-                            let mut group = Group { kind: name.to_string(), args, ..Group::default() };
+                            let mut group = Group {
+                                kind: name.to_string(),
+                                args,
+                                ..Group::default()
+                            };
                             self.body(&mut group, &|_, _| true)?;
                             into.groups.push(group);
                         } else {
@@ -335,7 +359,10 @@ impl<'a> Parser<'a> {
     fn skip_body(&mut self, line: usize) -> Result<()> {
         let mut depth = 1;
         while depth > 0 {
-            match self.next().map_err(|_| anyhow!("the group opened on line {} never closes", line))? {
+            match self
+                .next()
+                .map_err(|_| anyhow!("the group opened on line {} never closes", line))?
+            {
                 Token::Mark('{') => depth += 1,
                 Token::Mark('}') => depth -= 1,
                 _ => {}
@@ -348,7 +375,10 @@ impl<'a> Parser<'a> {
 /// Parse a Liberty library, building only the groups `keep` accepts directly inside the
 /// library group (cells by name, table templates).
 pub fn parse_library(text: &str, keep: &dyn Fn(&str, &[String]) -> bool) -> Result<Group> {
-    let mut parser = Parser { tokens: tokens(text)?, at: 0 };
+    let mut parser = Parser {
+        tokens: tokens(text)?,
+        at: 0,
+    };
     let mut top = Group::default();
     let line = parser.line();
     match parser.next()? {
@@ -398,10 +428,12 @@ impl KitLibrary {
     pub fn read(path: &Path, cells: &[&str]) -> Result<KitLibrary> {
         let bytes = fs::read(path).with_context(|| format!("cannot read the kit Liberty {}", path.display()))?;
         let text = String::from_utf8_lossy(&bytes);
-        KitLibrary::parse(&text, cells).map_err(|e| anyhow!("{}: {}", path.display(), e)).map(|mut k| {
-            k.path = path.to_path_buf();
-            k
-        })
+        KitLibrary::parse(&text, cells)
+            .map_err(|e| anyhow!("{}: {}", path.display(), e))
+            .map(|mut k| {
+                k.path = path.to_path_buf();
+                k
+            })
     }
 
     pub fn parse(text: &str, cells: &[&str]) -> Result<KitLibrary> {
@@ -424,42 +456,83 @@ impl KitLibrary {
         let pin_group = self.library.child("cell", cell)?.child("pin", pin)?;
         let found: Vec<&Group> = pin_group
             .children("timing")
-            .filter(|t| t.simple("related_pin") == Some(related) && t.simple("timing_type") == Some(timing_type.liberty_name()))
+            .filter(|t| {
+                t.simple("related_pin") == Some(related) && t.simple("timing_type") == Some(timing_type.liberty_name())
+            })
             .collect();
         match found.as_slice() {
             [one] => Ok(one),
-            [] => bail!("{} pin {} has no {} arc from {}", cell, pin, timing_type.liberty_name(), related),
-            _ => bail!("{} pin {} has {} {} arcs from {}", cell, pin, found.len(), timing_type.liberty_name(), related),
+            [] => bail!(
+                "{} pin {} has no {} arc from {}",
+                cell,
+                pin,
+                timing_type.liberty_name(),
+                related
+            ),
+            _ => bail!(
+                "{} pin {} has {} {} arcs from {}",
+                cell,
+                pin,
+                found.len(),
+                timing_type.liberty_name(),
+                related
+            ),
         }
     }
 
     /// A table in seconds and farads; constraint tables come with index_1 the constrained pin's
     /// transition and index_2 the related pin's, whatever order the kit's template has.
     pub fn table(&self, cell: &str, pin: &str, related: &str, timing_type: TimingType, name: &str) -> Result<Table> {
-        let where_ = || format!("{} {} {} {} from {}", cell, pin, name, timing_type.liberty_name(), related);
+        let where_ = || {
+            format!(
+                "{} {} {} {} from {}",
+                cell,
+                pin,
+                name,
+                timing_type.liberty_name(),
+                related
+            )
+        };
         let group = self
             .timing(cell, pin, related, timing_type)?
             .children(name)
             .next()
             .ok_or_else(|| anyhow!("{}: no such table", where_()))?;
-        let template_name = group.args.first().ok_or_else(|| anyhow!("{}: the table names no template", where_()))?;
+        let template_name = group
+            .args
+            .first()
+            .ok_or_else(|| anyhow!("{}: the table names no template", where_()))?;
         let template = self.library.child("lu_table_template", template_name)?;
-        let variable_1 = template.simple("variable_1").ok_or_else(|| anyhow!("template {} has no variable_1", template_name))?;
-        let variable_2 = template.simple("variable_2").ok_or_else(|| anyhow!("template {} has no variable_2", template_name))?;
+        let variable_1 = template
+            .simple("variable_1")
+            .ok_or_else(|| anyhow!("template {} has no variable_1", template_name))?;
+        let variable_2 = template
+            .simple("variable_2")
+            .ok_or_else(|| anyhow!("template {} has no variable_2", template_name))?;
         let index = |key: &str| -> Result<Vec<f64>> {
-            let args = group.complex(key).or_else(|| template.complex(key)).ok_or_else(|| anyhow!("{}: no {}", where_(), key))?;
+            let args = group
+                .complex(key)
+                .or_else(|| template.complex(key))
+                .ok_or_else(|| anyhow!("{}: no {}", where_(), key))?;
             numbers(&args.join(",")).map_err(|e| anyhow!("{}: {}: {}", where_(), key, e))
         };
         let index_1: Vec<f64> = index("index_1")?;
         let index_2: Vec<f64> = index("index_2")?;
-        let rows = group.complex("values").ok_or_else(|| anyhow!("{}: no values", where_()))?;
+        let rows = group
+            .complex("values")
+            .ok_or_else(|| anyhow!("{}: no values", where_()))?;
         let values: Vec<Vec<f64>> = rows
             .iter()
             .map(|r| numbers(r).map(|v| v.into_iter().map(|x| x * self.time).collect()))
             .collect::<Result<_>>()
             .map_err(|e| anyhow!("{}: values: {}", where_(), e))?;
         if values.len() != index_1.len() || values.iter().any(|r| r.len() != index_2.len()) {
-            bail!("{}: values do not fit the {} x {} index", where_(), index_1.len(), index_2.len());
+            bail!(
+                "{}: values do not fit the {} x {} index",
+                where_(),
+                index_1.len(),
+                index_2.len()
+            );
         }
         let scale_1 = variable_scale(variable_1, self.time, self.capacitance)?;
         let scale_2 = variable_scale(variable_2, self.time, self.capacitance)?;
@@ -479,37 +552,13 @@ pub fn transpose(table: &Table) -> Table {
     Table {
         index_1: table.index_2.clone(),
         index_2: table.index_1.clone(),
-        values: (0..table.index_2.len()).map(|j| table.values.iter().map(|r| r[j]).collect()).collect(),
+        values: (0..table.index_2.len())
+            .map(|j| table.values.iter().map(|r| r[j]).collect())
+            .collect(),
     }
 }
 
-// ---------------------------------------------------------------------------------------------
 // Interpolation and midpoint refinement
-
-fn interval(index: &[f64], x: f64) -> usize {
-    let last = index.len().saturating_sub(2);
-    index.windows(2).position(|w| x <= w[1]).unwrap_or(last).min(last)
-}
-
-/// Liberty's bilinear interpolation of a two-dimensional table (linear beyond its ends).
-pub fn interpolate(table: &Table, x: f64, y: f64) -> Result<f64> {
-    let (n1, n2) = (table.index_1.len(), table.index_2.len());
-    if n1 < 2 || n2 < 2 {
-        bail!("interpolation needs at least two points on each index ({} x {})", n1, n2);
-    }
-    let i = interval(&table.index_1, x);
-    let j = interval(&table.index_2, y);
-    let (x0, x1) = (table.index_1[i], table.index_1[i + 1]);
-    let (y0, y1) = (table.index_2[j], table.index_2[j + 1]);
-    let u = (x - x0) / (x1 - x0);
-    let w = (y - y0) / (y1 - y0);
-    let v = |a: usize, b: usize| table.values[a][b];
-    let value = (1.0 - u) * (1.0 - w) * v(i, j) + u * (1.0 - w) * v(i + 1, j) + (1.0 - u) * w * v(i, j + 1) + u * w * v(i + 1, j + 1);
-    if !value.is_finite() {
-        bail!("interpolation at ({}, {}) is not finite", x, y);
-    }
-    Ok(value)
-}
 
 /// Does an interpolated value miss the simulated one by more than 5 percent and more than 2 ps?
 pub fn misses(interpolated: f64, simulated: f64) -> bool {
@@ -635,9 +684,19 @@ pub fn refine(
         }
         if !split_1.contains(&true) && !split_2.contains(&true) {
             let values = (0..quantities)
-                .map(|q| axis_1.iter().map(|&x| axis_2.iter().map(|&y| at(x, y)[q]).collect()).collect())
+                .map(|q| {
+                    axis_1
+                        .iter()
+                        .map(|&x| axis_2.iter().map(|&y| at(x, y)[q]).collect())
+                        .collect()
+                })
                 .collect();
-            return Ok(Grid { index_1: axis_1, index_2: axis_2, values, worst });
+            return Ok(Grid {
+                index_1: axis_1,
+                index_2: axis_2,
+                values,
+                worst,
+            });
         }
         if round == rounds {
             bail!(
@@ -660,7 +719,6 @@ pub fn refine(
     unreachable!("the last round returns or fails")
 }
 
-// ---------------------------------------------------------------------------------------------
 // Bisection
 
 /// The stop rule: the bracket's width in seconds is at most 0.5 ps or 1 percent of the smaller
@@ -683,7 +741,7 @@ pub fn bisect(
     max_runs: usize,
     pass: &mut dyn FnMut(i64) -> Result<bool>,
 ) -> Result<(i64, i64)> {
-    if !(low < high) {
+    if low >= high {
         bail!("the bisection bracket {}..{} is empty", low, high);
     }
     let (mut lo, mut hi) = (low, high);
@@ -702,15 +760,26 @@ pub fn bisect(
         };
         let passed = pass(k)?;
         match phase {
-            0 if !passed => bail!("the longest separation ({:e} s) fails, so the bracket does not hold", k as f64 * quantum),
-            1 if passed => bail!("the shortest separation ({:e} s) passes, so the bracket does not hold", k as f64 * quantum),
+            0 if !passed => bail!(
+                "the longest separation ({:e} s) fails, so the bracket does not hold",
+                k as f64 * quantum
+            ),
+            1 if passed => bail!(
+                "the shortest separation ({:e} s) passes, so the bracket does not hold",
+                k as f64 * quantum
+            ),
             0 | 1 => phase += 1,
             _ if passed => hi = k,
             _ => lo = k,
         }
         runs += 1;
     }
-    bail!("the bisection did not close within {} runs (bracket {}..{} quanta)", max_runs, lo, hi)
+    bail!(
+        "the bisection did not close within {} runs (bracket {}..{} quanta)",
+        max_runs,
+        lo,
+        hi
+    )
 }
 
 /// The constraint criterion: the output ends at the value the edge stores, and its delay is at
@@ -719,7 +788,6 @@ pub fn constraint_passes(stored: bool, delay: f64, reference: f64) -> bool {
     stored && delay <= GROWTH * reference
 }
 
-// ---------------------------------------------------------------------------------------------
 // Benches and sessions
 
 /// Guesses of how fast a kit's outputs move, used to pick each point's largest step and settle
@@ -738,7 +806,12 @@ pub struct Pace {
 impl Pace {
     pub fn of(kit: Kit) -> Result<Pace> {
         match kit {
-            Kit::Sky130 => Ok(Pace { transition_floor: 6e-12, transition_slope: 3e3, settle_floor: 0.5e-9, settle_slope: 6e4 }),
+            Kit::Sky130 => Ok(Pace {
+                transition_floor: 6e-12,
+                transition_slope: 3e3,
+                settle_floor: 0.5e-9,
+                settle_slope: 6e4,
+            }),
             _ => bail!("the {} output pace is not set yet", kit),
         }
     }
@@ -762,18 +835,30 @@ pub struct Timing {
 /// The pins a bench drives and watches.
 #[derive(Clone, Debug, PartialEq)]
 pub enum Shape {
-    Flop { clock: String, data: String, output: String },
-    Inverter { input: String, output: String },
+    Flop {
+        clock: String,
+        data: String,
+        output: String,
+    },
+    Inverter {
+        input: String,
+        output: String,
+    },
 }
 
 impl Shape {
     pub fn of(kind: CellKind, ports: &[String]) -> Result<Shape> {
         let has = |p: &str| ports.iter().any(|q| q == p);
         match kind {
-            CellKind::Flop if has("CLK") && has("D") && has("Q") => {
-                Ok(Shape::Flop { clock: "CLK".into(), data: "D".into(), output: "Q".into() })
-            }
-            CellKind::Inverter if has("A") && has("Y") => Ok(Shape::Inverter { input: "A".into(), output: "Y".into() }),
+            CellKind::Flop if has("CLK") && has("D") && has("Q") => Ok(Shape::Flop {
+                clock: "CLK".into(),
+                data: "D".into(),
+                output: "Q".into(),
+            }),
+            CellKind::Inverter if has("A") && has("Y") => Ok(Shape::Inverter {
+                input: "A".into(),
+                output: "Y".into(),
+            }),
             CellKind::Latch => bail!("latch tables are not built yet"),
             _ => bail!("no bench knows a {:?} cell with ports {:?}", kind, ports),
         }
@@ -797,7 +882,7 @@ fn pg_type(kit: Kit, port: &str) -> Result<&'static str> {
 #[derive(Clone, Debug)]
 pub struct SessionLog {
     pub folder: PathBuf,
-    /// Transient runs planned and done.
+    /// Transient runs planned.
     pub runs: usize,
     pub seconds: f64,
     pub cached: bool,
@@ -832,12 +917,19 @@ impl<'a> Bench<'a> {
         progress: &'a ProgressBar,
     ) -> Result<(Bench<'a>, KitLibrary)> {
         if cell.kit != corner.kit {
-            bail!("cell {} is of {} but corner {} of {}", cell.name, cell.kit, corner.name, corner.kit);
+            bail!(
+                "cell {} is of {} but corner {} of {}",
+                cell.name,
+                cell.kit,
+                corner.name,
+                corner.kit
+            );
         }
         let kit = cell.kit;
         let paths = Paths::of(kit);
         let netlist = crate::extract::netlist(root, kit, &cell.name);
-        let text = fs::read_to_string(&netlist).with_context(|| format!("cannot read the netlist {}", netlist.display()))?;
+        let text =
+            fs::read_to_string(&netlist).with_context(|| format!("cannot read the netlist {}", netlist.display()))?;
         let ports = kit::subckt_ports(&text, &cell.name)
             .ok_or_else(|| anyhow!("{} holds no subcircuit {}", netlist.display(), cell.name))?;
         let shape = Shape::of(cell.kind, &ports)?;
@@ -898,7 +990,11 @@ impl Bench<'_> {
     /// Bench nets of the signal pins.
     fn nets(&self) -> Vec<(&str, &'static str)> {
         match &self.shape {
-            Shape::Flop { clock, data, output } => vec![(clock.as_str(), "clk"), (data.as_str(), "data"), (output.as_str(), "out")],
+            Shape::Flop { clock, data, output } => vec![
+                (clock.as_str(), "clk"),
+                (data.as_str(), "data"),
+                (output.as_str(), "out"),
+            ],
             Shape::Inverter { input, output } => vec![(input.as_str(), "in"), (output.as_str(), "out")],
         }
     }
@@ -906,7 +1002,13 @@ impl Bench<'_> {
     fn values(&self) -> Values {
         let mut v = Values::new();
         v.set("cell", &self.cell.name)
-            .set("corner", format!("{} ({}, {} V, {} C)", self.corner.name, self.corner.process, self.corner.vdd, self.corner.temp))
+            .set(
+                "corner",
+                format!(
+                    "{} ({}, {} V, {} C)",
+                    self.corner.name, self.corner.process, self.corner.vdd, self.corner.temp
+                ),
+            )
             .set("models", &self.models)
             .set("netlist", self.netlist.display())
             .set("temp", self.corner.temp)
@@ -917,12 +1019,19 @@ impl Bench<'_> {
 
     /// Run one session in `work/name`, or take its records from the cache. `runs` is the count
     /// of transients planned and `runs_of` turns written record lines into runs done.
-    fn run(&self, name: &str, deck: &str, known: &[&str], runs: usize, runs_of: &(dyn Fn(usize) -> usize + Sync)) -> Result<Vec<Record>> {
+    fn run(
+        &self,
+        name: &str,
+        deck: &str,
+        known: &[&str],
+        runs: usize,
+        runs_of: &(dyn Fn(usize) -> usize + Sync),
+    ) -> Result<Vec<Record>> {
         let folder = self.work.join(name);
         let started = Instant::now();
         self.progress.inc_length(runs as u64);
         let version = ngspice::version()?;
-        let key = cache::key(deck, &[self.netlist.clone()], &self.model_files, &version)?;
+        let key = cache::key(deck, std::slice::from_ref(&self.netlist), &self.model_files, &version)?;
         let (records, cached) = match self.cache.get(&key, known)? {
             Some(records) => (records, true),
             None => {
@@ -945,7 +1054,12 @@ impl Bench<'_> {
         if cached {
             self.progress.inc(runs as u64);
         }
-        self.log.lock().unwrap().push(SessionLog { folder, runs, seconds: started.elapsed().as_secs_f64(), cached });
+        self.log.lock().unwrap().push(SessionLog {
+            folder,
+            runs,
+            seconds: started.elapsed().as_secs_f64(),
+            cached,
+        });
         Ok(records)
     }
 }
@@ -954,14 +1068,16 @@ impl Bench<'_> {
 /// points mix.
 fn spread(count: usize, sessions: usize) -> Vec<Vec<usize>> {
     let sessions = sessions.clamp(1, count.max(1));
-    (0..sessions).map(|s| (s..count).step_by(sessions).collect()).filter(|v: &Vec<usize>| !v.is_empty()).collect()
+    (0..sessions)
+        .map(|s| (s..count).step_by(sessions).collect())
+        .filter(|v: &Vec<usize>| !v.is_empty())
+        .collect()
 }
 
 fn number(v: f64) -> String {
     format!("{v:.16e}")
 }
 
-// ---------------------------------------------------------------------------------------------
 // Delay tables
 
 /// One measured output edge of a delay point: which way the input and output move.
@@ -1019,8 +1135,16 @@ fn flop_stimulus(t: &Thresholds, slew: f64, fast_slew: f64, load: f64, timing: T
             ("tdf", tdf),
         ],
         edges: [
-            Edge { input_rising: true, output_rising: true, start: tb },
-            Edge { input_rising: true, output_rising: false, start: tc },
+            Edge {
+                input_rising: true,
+                output_rising: true,
+                start: tb,
+            },
+            Edge {
+                input_rising: true,
+                output_rising: false,
+                start: tc,
+            },
         ],
         stop,
     }
@@ -1035,8 +1159,16 @@ fn inverter_stimulus(t: &Thresholds, slew: f64, load: f64, timing: Timing) -> St
     Stimulus {
         params: vec![("load", load), ("rr", rr), ("rf", rf), ("tr", tr), ("tf", tf)],
         edges: [
-            Edge { input_rising: true, output_rising: false, start: tr },
-            Edge { input_rising: false, output_rising: true, start: tf },
+            Edge {
+                input_rising: true,
+                output_rising: false,
+                start: tr,
+            },
+            Edge {
+                input_rising: false,
+                output_rising: true,
+                start: tf,
+            },
         ],
         stop: tf + rf + timing.settle,
     }
@@ -1053,7 +1185,12 @@ pub struct DelayValues {
 
 impl DelayValues {
     fn to_vec(self) -> Vec<f64> {
-        vec![self.cell_rise, self.cell_fall, self.rise_transition, self.fall_transition]
+        vec![
+            self.cell_rise,
+            self.cell_fall,
+            self.rise_transition,
+            self.fall_transition,
+        ]
     }
 }
 
@@ -1070,7 +1207,14 @@ pub struct DelayRaw {
 
 /// Gather the records of a delay session by point; every point must have each value once.
 pub fn delay_records(records: &[Record], points: usize) -> Result<Vec<DelayRaw>> {
-    const NAMES: [&str; 6] = ["rest_rise", "rest_fall", "cell_rise", "cell_fall", "rise_transition", "fall_transition"];
+    const NAMES: [&str; 6] = [
+        "rest_rise",
+        "rest_fall",
+        "cell_rise",
+        "cell_fall",
+        "rise_transition",
+        "fall_transition",
+    ];
     let mut table: Vec<[Option<f64>; 6]> = vec![[None; 6]; points];
     for r in records {
         let point = r.integer("point")?;
@@ -1078,7 +1222,10 @@ pub fn delay_records(records: &[Record], points: usize) -> Result<Vec<DelayRaw>>
             .ok()
             .filter(|p| *p < points)
             .ok_or_else(|| anyhow!("record on line {} names point {} of {}", r.line, point, points))?;
-        let (name, value) = r.value.clone().ok_or_else(|| anyhow!("record on line {} has no value", r.line))?;
+        let (name, value) = r
+            .value
+            .clone()
+            .ok_or_else(|| anyhow!("record on line {} has no value", r.line))?;
         let q = NAMES
             .iter()
             .position(|n| *n == name)
@@ -1111,7 +1258,10 @@ pub fn judge_delay(raw: &DelayRaw, timing: Timing, vdd: f64) -> std::result::Res
     let mut why = Vec::new();
     if raw.rest_rise.abs() > REST_BAND * vdd || (raw.rest_fall - vdd).abs() > REST_BAND * vdd {
         next.settle = 2.0 * timing.settle;
-        why.push(format!("output not at rest before an edge ({:.4} V, {:.4} V)", raw.rest_rise, raw.rest_fall));
+        why.push(format!(
+            "output not at rest before an edge ({:.4} V, {:.4} V)",
+            raw.rest_rise, raw.rest_fall
+        ));
     }
     let fastest = raw.rise_transition.min(raw.fall_transition);
     if !(fastest > 0.0) {
@@ -1120,9 +1270,15 @@ pub fn judge_delay(raw: &DelayRaw, timing: Timing, vdd: f64) -> std::result::Res
         // half the least step that would do, so that the run again clears the check
         next.step = (0.5 * fastest / STEPS_PER_TRANSITION).max(STEP_FLOOR);
         if next.step >= timing.step {
-            why.push(format!("transition {:e} s is below {} steps even at the least step", fastest, STEPS_PER_TRANSITION));
+            why.push(format!(
+                "transition {:e} s is below {} steps even at the least step",
+                fastest, STEPS_PER_TRANSITION
+            ));
         } else {
-            why.push(format!("transition {:e} s spans fewer than {} steps of {:e} s", fastest, STEPS_PER_TRANSITION, timing.step));
+            why.push(format!(
+                "transition {:e} s spans fewer than {} steps of {:e} s",
+                fastest, STEPS_PER_TRANSITION, timing.step
+            ));
         }
     }
     if why.is_empty() {
@@ -1157,7 +1313,11 @@ impl DelayBench<'_> {
         let t = &self.bench.thresholds;
         let vdd = self.bench.vdd();
         let mut v = Values::new();
-        let alter: Vec<String> = s.params.iter().map(|(n, x)| format!("alterparam {} = {}", n, number(*x))).collect();
+        let alter: Vec<String> = s
+            .params
+            .iter()
+            .map(|(n, x)| format!("alterparam {} = {}", n, number(*x)))
+            .collect();
         v.set("point", index)
             .set("slew", number(slew))
             .set("load", number(load))
@@ -1193,15 +1353,24 @@ impl DelayBench<'_> {
             .map(|(i, p)| self.point_text(i, p.0, p.1, p.2))
             .collect::<Result<_>>()?;
         let mut v = self.bench.values();
-        v.set("instance", self.bench.instance(&self.bench.nets())?).set("points", blocks.join("\n"));
+        v.set("instance", self.bench.instance(&self.bench.nets())?)
+            .set("points", blocks.join("\n"));
         let deck = deck::render(&self.template, &v)?;
-        let records = self.bench.run(name, &deck, DELAY_KNOWN, points.len(), &|lines| lines / 6)?;
+        let records = self
+            .bench
+            .run(name, &deck, DELAY_KNOWN, points.len(), &|lines| lines / 6)?;
         delay_records(&records, points.len()).with_context(|| format!("{} session {}", self.label, name))
     }
 
     /// Simulate points (slew, load) with their timings in sessions spawned into `scope`; the
     /// calling thread, which must not be one of the pool's, waits for them.
-    fn run<'s>(&'s self, scope: &rayon::ScopeFifo<'s>, name: &str, points: &[(f64, f64, Timing)], sessions: usize) -> Result<Vec<DelayRaw>> {
+    fn run<'s>(
+        &'s self,
+        scope: &rayon::ScopeFifo<'s>,
+        name: &str,
+        points: &[(f64, f64, Timing)],
+        sessions: usize,
+    ) -> Result<Vec<DelayRaw>> {
         let groups = spread(points.len(), sessions.min(points.len().div_ceil(SESSION_POINTS)));
         let (send, receive) = std::sync::mpsc::channel();
         for (g, members) in groups.into_iter().enumerate() {
@@ -1230,12 +1399,21 @@ impl DelayBench<'_> {
         if let Some(e) = failure {
             return Err(e);
         }
-        out.into_iter().enumerate().map(|(p, r)| r.ok_or_else(|| anyhow!("point {} was not simulated", p))).collect()
+        out.into_iter()
+            .enumerate()
+            .map(|(p, r)| r.ok_or_else(|| anyhow!("point {} was not simulated", p)))
+            .collect()
     }
 
     /// Simulate points; those whose guessed timing proves wrong run once more with timing from
     /// their own measurement.
-    fn simulate<'s>(&'s self, scope: &rayon::ScopeFifo<'s>, name: &str, points: &[(f64, f64)], sessions: usize) -> Result<Vec<DelayValues>> {
+    fn simulate<'s>(
+        &'s self,
+        scope: &rayon::ScopeFifo<'s>,
+        name: &str,
+        points: &[(f64, f64)],
+        sessions: usize,
+    ) -> Result<Vec<DelayValues>> {
         let pace = self.bench.pace;
         let first: Vec<(f64, f64, Timing)> = points.iter().map(|&(s, c)| (s, c, pace.timing(c))).collect();
         let mut raw = self.run(scope, name, &first, sessions)?;
@@ -1276,7 +1454,6 @@ impl DelayBench<'_> {
     }
 }
 
-// ---------------------------------------------------------------------------------------------
 // Setup and hold
 
 /// One constraint table: a timing type and the data edge under test.
@@ -1288,10 +1465,22 @@ pub struct ConstraintArc {
 
 impl ConstraintArc {
     pub const ALL: [ConstraintArc; 4] = [
-        ConstraintArc { timing_type: TimingType::SetupRising, data_rising: true },
-        ConstraintArc { timing_type: TimingType::SetupRising, data_rising: false },
-        ConstraintArc { timing_type: TimingType::HoldRising, data_rising: true },
-        ConstraintArc { timing_type: TimingType::HoldRising, data_rising: false },
+        ConstraintArc {
+            timing_type: TimingType::SetupRising,
+            data_rising: true,
+        },
+        ConstraintArc {
+            timing_type: TimingType::SetupRising,
+            data_rising: false,
+        },
+        ConstraintArc {
+            timing_type: TimingType::HoldRising,
+            data_rising: true,
+        },
+        ConstraintArc {
+            timing_type: TimingType::HoldRising,
+            data_rising: false,
+        },
     ];
 
     fn setup(self) -> bool {
@@ -1321,7 +1510,11 @@ impl ConstraintArc {
     }
 
     fn name(self) -> String {
-        format!("{}-{}", if self.setup() { "setup" } else { "hold" }, word(self.data_rising))
+        format!(
+            "{}-{}",
+            if self.setup() { "setup" } else { "hold" },
+            word(self.data_rising)
+        )
     }
 }
 
@@ -1361,7 +1554,11 @@ pub fn constraint_timing(
     let ra = t.ramp(fast_slew, true);
     let ff = t.ramp(fast_slew, false);
     let dt = t.ramp(data_slew, last);
-    let de = if stored == captured { dt } else { t.ramp(data_slew, captured) };
+    let de = if stored == captured {
+        dt
+    } else {
+        t.ramp(data_slew, captured)
+    };
     let at = t.to_input_threshold(1.0, last);
     let timing = pace.timing(load);
     let ta = START;
@@ -1371,7 +1568,22 @@ pub fn constraint_timing(
     let long = quanta as f64 * QUANTUM;
     let tbm = te + de + GAP + at * dt + long;
     let tb = tbm - t.to_input_threshold(rc, true);
-    ConstraintTiming { rc, ra, ff, high, ta, tb, tbm, te, de, dt, at, quanta, stop: tb + rc + timing.settle, step: timing.step }
+    ConstraintTiming {
+        rc,
+        ra,
+        ff,
+        high,
+        ta,
+        tb,
+        tbm,
+        te,
+        de,
+        dt,
+        at,
+        quanta,
+        stop: tb + rc + timing.settle,
+        step: timing.step,
+    }
 }
 
 /// A bisection as the deck recorded it.
@@ -1393,17 +1605,30 @@ pub fn replay(records: &[&Record], quanta: i64, final_level: f64, vdd: f64) -> R
     let mut next = steps.iter();
     let mut reference: Option<f64> = None;
     let (low, high) = bisect(-quanta, quanta, QUANTUM, MAX_RUNS, &mut |k| {
-        let r = next.next().ok_or_else(|| anyhow!("the deck stopped before the run at k = {}", k))?;
+        let r = next
+            .next()
+            .ok_or_else(|| anyhow!("the deck stopped before the run at k = {}", k))?;
         let got = r.integer("k")?;
         if got != k {
-            bail!("line {}: the deck ran k = {} where the bisection asks for {}", r.line, got, k);
+            bail!(
+                "line {}: the deck ran k = {} where the bisection asks for {}",
+                r.line,
+                got,
+                k
+            );
         }
         let stored = (r.number("qend")? - final_level).abs() < STORED_BAND * vdd;
         let delay = r.value("delay")?;
         let reference = *reference.get_or_insert(delay);
         let passed = constraint_passes(stored, delay, reference);
         if r.integer("pass")? != passed as i64 {
-            bail!("line {}: the deck judged k = {} {} where the criterion says {}", r.line, k, r.integer("pass")?, passed as i64);
+            bail!(
+                "line {}: the deck judged k = {} {} where the criterion says {}",
+                r.line,
+                k,
+                r.integer("pass")?,
+                passed as i64
+            );
         }
         Ok(passed)
     })?;
@@ -1411,13 +1636,25 @@ pub fn replay(records: &[&Record], quanta: i64, final_level: f64, vdd: f64) -> R
         bail!("line {}: the deck ran past the bisection's end", r.line);
     }
     if (found.integer("low")?, found.integer("high")?) != (low, high) {
-        bail!("line {}: the deck's bracket {}..{} differs from the replay's {}..{}", found.line, found.integer("low")?, found.integer("high")?, low, high);
+        bail!(
+            "line {}: the deck's bracket {}..{} differs from the replay's {}..{}",
+            found.line,
+            found.integer("low")?,
+            found.integer("high")?,
+            low,
+            high
+        );
     }
     let reference = reference.ok_or_else(|| anyhow!("no reference run"))?;
     if found.value("ref")? != reference {
         bail!("line {}: the deck's reference differs from its first run", found.line);
     }
-    Ok(ConstraintPoint { reference, low, high, runs: steps.len() })
+    Ok(ConstraintPoint {
+        reference,
+        low,
+        high,
+        runs: steps.len(),
+    })
 }
 
 struct ConstraintBench<'a> {
@@ -1444,11 +1681,23 @@ impl ConstraintBench<'_> {
         for &ds in data_index {
             for &cs in clock_index {
                 let c = constraint_timing(t, &b.pace, arc, ds, cs, self.fast_slew, self.load);
-                let alter = [("rc", c.rc), ("ra", c.ra), ("ff", c.ff), ("high", c.high), ("ta", c.ta), ("tb", c.tb), ("tbm", c.tbm), ("te", c.te), ("de", c.de), ("dt", c.dt), ("at", c.at)]
-                    .iter()
-                    .map(|(n, x)| format!("alterparam {} = {}", n, number(*x)))
-                    .collect::<Vec<_>>()
-                    .join("\n");
+                let alter = [
+                    ("rc", c.rc),
+                    ("ra", c.ra),
+                    ("ff", c.ff),
+                    ("high", c.high),
+                    ("ta", c.ta),
+                    ("tb", c.tb),
+                    ("tbm", c.tbm),
+                    ("te", c.te),
+                    ("de", c.de),
+                    ("dt", c.dt),
+                    ("at", c.at),
+                ]
+                .iter()
+                .map(|(n, x)| format!("alterparam {} = {}", n, number(*x)))
+                .collect::<Vec<_>>()
+                .join("\n");
                 let mut v = Values::new();
                 v.set("point", points.len())
                     .set("data_slew", number(ds))
@@ -1475,20 +1724,27 @@ impl ConstraintBench<'_> {
         }
         let names = |high: bool| if high { "1" } else { "0" };
         let mut v = b.values();
-        v.set("arc", format!("{} {}_constraint", arc.timing_type.liberty_name(), word(arc.data_rising)))
-            .set("edge", if arc.data_rising { "rising" } else { "falling" })
-            .set("stored", names(stored))
-            .set("captured", names(captured))
-            .set("final", names(last))
-            .set("stored_level", level(stored))
-            .set("captured_level", level(captured))
-            .set("final_level", level(last))
-            .set("direction", if arc.setup() { "-" } else { "+" })
-            .set("load", number(self.load))
-            .set("quantum", number(QUANTUM))
-            .set("growth", number(GROWTH))
-            .set("instance", b.instance(&b.nets())?)
-            .set("points", blocks.join("\n"));
+        v.set(
+            "arc",
+            format!(
+                "{} {}_constraint",
+                arc.timing_type.liberty_name(),
+                word(arc.data_rising)
+            ),
+        )
+        .set("edge", if arc.data_rising { "rising" } else { "falling" })
+        .set("stored", names(stored))
+        .set("captured", names(captured))
+        .set("final", names(last))
+        .set("stored_level", level(stored))
+        .set("captured_level", level(captured))
+        .set("final_level", level(last))
+        .set("direction", if arc.setup() { "-" } else { "+" })
+        .set("load", number(self.load))
+        .set("quantum", number(QUANTUM))
+        .set("growth", number(GROWTH))
+        .set("instance", b.instance(&b.nets())?)
+        .set("points", blocks.join("\n"));
         let deck = deck::render(&self.template, &v)?;
         // a typical bisection: two bracket runs and about 14 steps
         let planned = points.len() * 16;
@@ -1499,23 +1755,43 @@ impl ConstraintBench<'_> {
                 .iter()
                 .filter(|r| r.integer("point").ok() == Some(p as i64))
                 .collect();
-            let point = replay(&mine, c.quanta, final_output, vdd)
-                .with_context(|| format!("{} {} point {} in {}", b.cell.name, arc.name(), p, b.work.join(arc.name()).display()))?;
+            let point = replay(&mine, c.quanta, final_output, vdd).with_context(|| {
+                format!(
+                    "{} {} point {} in {}",
+                    b.cell.name,
+                    arc.name(),
+                    p,
+                    b.work.join(arc.name()).display()
+                )
+            })?;
             values[p / clock_index.len()][p % clock_index.len()] = point.high as f64 * QUANTUM;
         }
-        Ok(Table { index_1: data_index.to_vec(), index_2: clock_index.to_vec(), values })
+        Ok(Table {
+            index_1: data_index.to_vec(),
+            index_2: clock_index.to_vec(),
+            values,
+        })
     }
-
 }
 
-// ---------------------------------------------------------------------------------------------
 // Pin capacitance
 
 /// Capacitance of one input pin by charge, the other inputs held at the given levels.
-fn capacitance(b: &Bench, template: &str, pin: &str, nets: &[(&str, &'static str)], held: &[(&str, bool)], slew: f64) -> Result<f64> {
+fn capacitance(
+    b: &Bench,
+    template: &str,
+    pin: &str,
+    nets: &[(&str, &'static str)],
+    held: &[(&str, bool)],
+    slew: f64,
+) -> Result<f64> {
     let t = &b.thresholds;
     let vdd = b.vdd();
-    let net = nets.iter().find(|(p, _)| *p == pin).map(|(_, n)| *n).ok_or_else(|| anyhow!("pin {} has no net", pin))?;
+    let net = nets
+        .iter()
+        .find(|(p, _)| *p == pin)
+        .map(|(_, n)| *n)
+        .ok_or_else(|| anyhow!("pin {} has no net", pin))?;
     let r = t.ramp(slew, true);
     let f = t.ramp(slew, false);
     let t1 = START;
@@ -1527,14 +1803,21 @@ fn capacitance(b: &Bench, template: &str, pin: &str, nets: &[(&str, &'static str
     let held_lines: Vec<String> = held
         .iter()
         .map(|(p, high)| -> Result<String> {
-            let n = nets.iter().find(|(q, _)| q == p).map(|(_, n)| *n).ok_or_else(|| anyhow!("pin {} has no net", p))?;
+            let n = nets
+                .iter()
+                .find(|(q, _)| q == p)
+                .map(|(_, n)| *n)
+                .ok_or_else(|| anyhow!("pin {} has no net", p))?;
             Ok(format!("vheld_{n} {n} 0 {}", if *high { "{vdd}" } else { "0" }))
         })
         .collect::<Result<_>>()?;
     let held_text = if held.is_empty() {
         "none".to_string()
     } else {
-        held.iter().map(|(p, h)| format!("{} {}", p, if *h { "high" } else { "low" })).collect::<Vec<_>>().join(", ")
+        held.iter()
+            .map(|(p, h)| format!("{} {}", p, if *h { "high" } else { "low" }))
+            .collect::<Vec<_>>()
+            .join(", ")
     };
     let mut v = b.values();
     v.set("pin", pin)
@@ -1554,7 +1837,9 @@ fn capacitance(b: &Bench, template: &str, pin: &str, nets: &[(&str, &'static str
         .set("tmax", number(step))
         .set("instance", b.instance(nets)?);
     let deck = deck::render(template, &v)?;
-    let records = b.run(&format!("capacitance-{pin}"), &deck, CHARGE_KNOWN, 1, &|lines| lines / 2)?;
+    let records = b.run(&format!("capacitance-{pin}"), &deck, CHARGE_KNOWN, 1, &|lines| {
+        lines / 2
+    })?;
     pin_capacitance(&records, vdd).with_context(|| format!("{} pin {}", b.cell.name, pin))
 }
 
@@ -1562,7 +1847,10 @@ fn capacitance(b: &Bench, template: &str, pin: &str, nets: &[(&str, &'static str
 /// (its branch current is then negative) and takes it back on the fall; rise and fall averaged.
 pub fn pin_capacitance(records: &[Record], vdd: f64) -> Result<f64> {
     let value = |name: &str| -> Result<f64> {
-        let found: Vec<f64> = records.iter().filter_map(|r| r.value.as_ref().filter(|(n, _)| n == name).map(|(_, v)| *v)).collect();
+        let found: Vec<f64> = records
+            .iter()
+            .filter_map(|r| r.value.as_ref().filter(|(n, _)| n == name).map(|(_, v)| *v))
+            .collect();
         match found.as_slice() {
             [one] => Ok(*one),
             _ => bail!("expected one '{}' record, found {}", name, found.len()),
@@ -1571,12 +1859,15 @@ pub fn pin_capacitance(records: &[Record], vdd: f64) -> Result<f64> {
     let rise = -value("charge_rise")? / vdd;
     let fall = value("charge_fall")? / vdd;
     if !(rise > 0.0 && fall > 0.0) {
-        bail!("the charge over a swing is not positive (rise {:e} F, fall {:e} F)", rise, fall);
+        bail!(
+            "the charge over a swing is not positive (rise {:e} F, fall {:e} F)",
+            rise,
+            fall
+        );
     }
     Ok(0.5 * (rise + fall))
 }
 
-// ---------------------------------------------------------------------------------------------
 // One cell and corner
 
 /// The Liberty cell and the sessions that made it.
@@ -1584,13 +1875,20 @@ pub fn pin_capacitance(records: &[Record], vdd: f64) -> Result<f64> {
 pub struct Characterized {
     pub cell: Cell,
     pub sessions: Vec<SessionLog>,
-    /// Per delay arc: the largest midpoint interpolation error of the final grid, as a share of
-    /// the arc bound.
+    /// The largest midpoint interpolation error of the final delay grid, as a share of the arc
+    /// bound.
     pub worst_midpoint: f64,
 }
 
 /// Timing tables, constraints and pin capacitances of one cell at one corner.
-pub fn characterize(root: &Path, cell: &config::Cell, corner: &Corner, header: &Header, work: &Path, jobs: usize) -> Result<Cell> {
+pub fn characterize(
+    root: &Path,
+    cell: &config::Cell,
+    corner: &Corner,
+    header: &Header,
+    work: &Path,
+    jobs: usize,
+) -> Result<Cell> {
     characterize_with(root, cell, corner, header, work, jobs, &ProgressBar::hidden()).map(|c| c.cell)
 }
 
@@ -1605,31 +1903,62 @@ pub fn characterize_with(
     jobs: usize,
     progress: &ProgressBar,
 ) -> Result<Characterized> {
-    let (bench, kit_lib) = Bench::new(root, cell, corner, header, work, progress)?;
+    characterize_cached(root, cell, corner, header, work, jobs, progress, Cache::new(root))
+}
+
+#[allow(clippy::too_many_arguments)]
+fn characterize_cached(
+    root: &Path,
+    cell: &config::Cell,
+    corner: &Corner,
+    header: &Header,
+    work: &Path,
+    jobs: usize,
+    progress: &ProgressBar,
+    cache: Cache,
+) -> Result<Characterized> {
+    let (mut bench, kit_lib) = Bench::new(root, cell, corner, header, work, progress)?;
+    bench.cache = cache;
     let area = lef::cell_area(&Paths::of(cell.kit).lef, &cell.name)?;
     let pool = rayon::ThreadPoolBuilder::new()
         .num_threads(jobs.max(1))
         .build()
         .context("cannot build the worker pool")?;
-    let built = build(&bench, &kit_lib, &pool, jobs.max(1))?;
-    let (pins, sequential, worst) = built;
+    let (pins, sequential, worst) = build(&bench, &kit_lib, &pool, jobs.max(1))?;
     let kit = cell.kit;
     let pg_pins = kit
         .supplies()
         .iter()
         .filter(|(p, _)| bench.ports.iter().any(|q| q == p))
-        .map(|(p, _)| Ok(PgPin { name: p.to_string(), pg_type: pg_type(kit, p)?.to_string(), voltage_name: p.to_string() }))
+        .map(|(p, _)| {
+            Ok(PgPin {
+                name: p.to_string(),
+                pg_type: pg_type(kit, p)?.to_string(),
+                voltage_name: p.to_string(),
+            })
+        })
         .collect::<Result<Vec<_>>>()?;
     let sessions = bench.log.into_inner().unwrap();
     Ok(Characterized {
-        cell: Cell { name: cell.name.clone(), area, pg_pins, sequential, pins, metastability: None },
+        cell: Cell {
+            name: cell.name.clone(),
+            area,
+            pg_pins,
+            sequential,
+            pins,
+            metastability: None,
+        },
         sessions,
         worst_midpoint: worst,
     })
 }
 
 fn delay_arc(related: &str, timing_type: TimingType, sense: Sense, grid: &Grid) -> Arc {
-    let table = |q: usize| Table { index_1: grid.index_1.clone(), index_2: grid.index_2.clone(), values: grid.values[q].clone() };
+    let table = |q: usize| Table {
+        index_1: grid.index_1.clone(),
+        index_2: grid.index_2.clone(),
+        values: grid.values[q].clone(),
+    };
     let mut arc = Arc::new(related, timing_type, sense);
     arc.cell_rise = Some(table(0));
     arc.cell_fall = Some(table(1));
@@ -1639,11 +1968,16 @@ fn delay_arc(related: &str, timing_type: TimingType, sense: Sense, grid: &Grid) 
 }
 
 fn input_pin(name: &str, capacitance: f64, clock: bool, arcs: Vec<Arc>) -> Pin {
-    Pin { name: name.to_string(), direction: Direction::Input, capacitance: Some(capacitance), clock, function: None, arcs }
+    Pin {
+        name: name.to_string(),
+        direction: Direction::Input,
+        capacitance: Some(capacitance),
+        clock,
+        function: None,
+        arcs,
+    }
 }
 
-/// Sessions of one cell: the delay grid's rounds one after another, beside them the
-/// constraint tables and the pin capacitances.
 /// A result a spawned session leaves for the calling thread.
 type Slot<T> = Mutex<Option<Result<T>>>;
 
@@ -1654,13 +1988,22 @@ fn slots<T>(count: usize) -> Vec<Slot<T>> {
 fn taken<T>(slots: Vec<Slot<T>>) -> Result<Vec<T>> {
     slots
         .into_iter()
-        .map(|s| s.into_inner().unwrap().unwrap_or_else(|| Err(anyhow!("a spawned session never ran"))))
+        .map(|s| {
+            s.into_inner()
+                .unwrap()
+                .unwrap_or_else(|| Err(anyhow!("a spawned session never ran")))
+        })
         .collect()
 }
 
 /// Sessions of one cell, all spawned into the pool first in first out: the constraint tables
 /// and pin capacitances, then each round of the delay grid, whose rounds this thread drives.
-fn build(b: &Bench, kit_lib: &KitLibrary, pool: &rayon::ThreadPool, jobs: usize) -> Result<(Vec<Pin>, Option<Sequential>, f64)> {
+fn build(
+    b: &Bench,
+    kit_lib: &KitLibrary,
+    pool: &rayon::ThreadPool,
+    jobs: usize,
+) -> Result<(Vec<Pin>, Option<Sequential>, f64)> {
     let root = b.root;
     let name = b.cell.name.as_str();
     match &b.shape {
@@ -1727,7 +2070,12 @@ fn build(b: &Bench, kit_lib: &KitLibrary, pool: &rayon::ThreadPool, jobs: usize)
                     arcs: vec![delay_arc(clock, TimingType::RisingEdge, Sense::NonUnate, &grid)],
                 },
             ];
-            let sequential = Sequential::Ff { clocked_on: clock.clone(), next_state: data.clone(), clear: None, preset: None };
+            let sequential = Sequential::Ff {
+                clocked_on: clock.clone(),
+                next_state: data.clone(),
+                clear: None,
+                preset: None,
+            };
             Ok((pins, Some(sequential), grid.worst.0))
         }
         Shape::Inverter { input, output } => {
@@ -1779,7 +2127,6 @@ fn delay_grid<'s>(scope: &rayon::ScopeFifo<'s>, delay: &'s DelayBench, kit: &Tab
     })
 }
 
-// ---------------------------------------------------------------------------------------------
 // Comparison with the kit, for reports only
 
 /// Our table against the kit's at the kit's grid points: each point's error as a share of the
@@ -1806,7 +2153,11 @@ pub fn median(values: &[f64]) -> Result<f64> {
     let mut sorted = values.to_vec();
     sorted.sort_by(|a, b| a.partial_cmp(b).unwrap());
     let n = sorted.len();
-    Ok(if n % 2 == 1 { sorted[n / 2] } else { 0.5 * (sorted[n / 2 - 1] + sorted[n / 2]) })
+    Ok(if n % 2 == 1 {
+        sorted[n / 2]
+    } else {
+        0.5 * (sorted[n / 2 - 1] + sorted[n / 2])
+    })
 }
 
 #[cfg(test)]
@@ -1875,11 +2226,17 @@ mod tests {
 
     #[test]
     fn bracket_that_does_not_hold_fails() {
-        let err = bisect(-1000, 1000, QUANTUM, MAX_RUNS, &mut |_| Ok(true)).unwrap_err().to_string();
+        let err = bisect(-1000, 1000, QUANTUM, MAX_RUNS, &mut |_| Ok(true))
+            .unwrap_err()
+            .to_string();
         assert!(err.contains("shortest separation"), "{err}");
-        let err = bisect(-1000, 1000, QUANTUM, MAX_RUNS, &mut |_| Ok(false)).unwrap_err().to_string();
+        let err = bisect(-1000, 1000, QUANTUM, MAX_RUNS, &mut |_| Ok(false))
+            .unwrap_err()
+            .to_string();
         assert!(err.contains("longest separation"), "{err}");
-        let err = bisect(-100_000, 100_000, QUANTUM, 6, &mut |k| Ok(k >= 3)).unwrap_err().to_string();
+        let err = bisect(-100_000, 100_000, QUANTUM, 6, &mut |k| Ok(k >= 3))
+            .unwrap_err()
+            .to_string();
         assert!(err.contains("did not close"), "{err}");
         assert!(bisect(5, 5, QUANTUM, MAX_RUNS, &mut |_| Ok(true)).is_err());
         assert!(bisect(-10, 10, QUANTUM, MAX_RUNS, &mut |_| bail!("ngspice died")).is_err());
@@ -1893,13 +2250,22 @@ mod tests {
     }
 
     fn step_line(point: usize, k: i64, qend: f64, pass: bool, delay: f64) -> String {
-        format!("step point={point} k={k} qend={qend} pass={} delay = {delay:.15e}\n", pass as i64)
+        format!(
+            "step point={point} k={k} qend={qend} pass={} delay = {delay:.15e}\n",
+            pass as i64
+        )
     }
 
     /// Records as the deck writes them for a cell whose delay grows below `boundary` quanta.
     fn deck_records(boundary: i64, quanta: i64) -> String {
         let mut text = String::new();
-        let delay_at = |k: i64| if k >= boundary { 3e-10 } else { 3e-10 + 2e-14 * (boundary - k) as f64 };
+        let delay_at = |k: i64| {
+            if k >= boundary {
+                3e-10
+            } else {
+                3e-10 + 2e-14 * (boundary - k) as f64
+            }
+        };
         let mut lines = Vec::new();
         let (lo, hi) = bisect(-quanta, quanta, QUANTUM, MAX_RUNS, &mut |k| {
             let stored = k > boundary - 5000;
@@ -1939,17 +2305,26 @@ mod tests {
         // a verdict the criterion does not give
         let lines: Vec<&str> = text.lines().collect();
         let last_step = lines.len() - 3;
+        let flip = |l: &str| {
+            if l.contains("pass=1") {
+                l.replace("pass=1", "pass=0")
+            } else {
+                l.replace("pass=0", "pass=1")
+            }
+        };
         let flipped: Vec<String> = lines
             .iter()
             .enumerate()
-            .map(|(i, l)| if i == last_step { l.replace("pass=1", "pass=0").replace("pass=0 ", if l.contains("pass=1") { "pass=0 " } else { "pass=1 " }) } else { l.to_string() })
+            .map(|(i, l)| if i == last_step { flip(l) } else { l.to_string() })
             .collect();
-        assert!(replayed(&(flipped.join("\n") + "\n")).is_err());
+        assert!(replayed(&(flipped.join("\n") + "\n"))
+            .unwrap_err()
+            .to_string()
+            .contains("criterion"));
         // a session cut before its bracket closed
-        let cut: Vec<&str> = lines.iter().copied().filter(|l| !l.starts_with("step") || !l.contains(&format!("k={} ", lines.len()))).collect();
         let mut short = lines[..lines.len() - 3].join("\n");
         short.push_str(&format!("\n{}\nend\n", lines[lines.len() - 2]));
-        assert!(replayed(&short).is_err(), "{:?}", cut.len());
+        assert!(replayed(&short).is_err());
         // another bracket in the found line
         let found = lines[lines.len() - 2];
         let other = text.replace(found, &found.replace("low=", "low=1"));
@@ -1958,24 +2333,34 @@ mod tests {
         assert!(replayed(&text.replacen("qend=", "qend ", 1)).is_err());
     }
 
-    // interpolation and refinement
-
-    fn table() -> Table {
-        Table { index_1: vec![1.0, 2.0, 4.0], index_2: vec![10.0, 20.0, 50.0], values: vec![vec![1.0, 2.0, 4.0], vec![3.0, 5.0, 9.0], vec![6.0, 11.0, 20.0]] }
-    }
+    // refinement
 
     #[test]
-    fn interpolation_on_and_off_the_grid() {
-        let t = table();
-        assert_eq!(interpolate(&t, 2.0, 20.0).unwrap(), 5.0);
-        // off the grid on index_1 only, index_2 only, both, and in the last intervals
-        assert!((interpolate(&t, 1.5, 10.0).unwrap() - 2.0).abs() < 1e-12);
-        assert!((interpolate(&t, 1.0, 15.0).unwrap() - 1.5).abs() < 1e-12);
-        assert!((interpolate(&t, 1.5, 15.0).unwrap() - 2.75).abs() < 1e-12);
-        // last interval of both: u = 0.5 between 2 and 4, w = 0.5 between 20 and 50
-        let expected = 0.25 * (5.0 + 9.0 + 11.0 + 20.0);
-        assert!((interpolate(&t, 3.0, 35.0).unwrap() - expected).abs() < 1e-12);
-        assert!(interpolate(&Table { index_1: vec![1.0], index_2: vec![1.0, 2.0], values: vec![vec![1.0, 2.0]] }, 1.0, 1.0).is_err());
+    fn refinement_interpolates_between_unequal_corners() {
+        // bilinear with all four corners of every cell different: every midpoint is exact
+        let f = |x: f64, y: f64| 3e-11 + 0.2 * x + 4e3 * y + 1e13 * x * y;
+        let (index_1, index_2) = ([1e-11, 2e-10, 1.5e-9], [5e-16, 9e-15, 1.6e-13]);
+        let grid = refine(&index_1, &index_2, 1, REFINE_ROUNDS, &mut |points| {
+            Ok(points.iter().map(|&(x, y)| vec![f(x, y)]).collect())
+        })
+        .unwrap();
+        assert_eq!((grid.index_1.len(), grid.index_2.len()), (3, 3));
+        assert!(grid.worst.0 < 1e-9, "{:?}", grid.worst);
+        // a bend only in the last interval of index_1, at every load: only that interval splits
+        let bent = |x: f64, y: f64| {
+            f(x, y)
+                + if x > 2e-10 {
+                    2e-10 * (0.5 - ((x - 2e-10) / 1.3e-9 - 0.5).abs())
+                } else {
+                    0.0
+                }
+        };
+        let grid = refine(&index_1, &index_2, 1, REFINE_ROUNDS, &mut |points| {
+            Ok(points.iter().map(|&(x, y)| vec![bent(x, y)]).collect())
+        })
+        .unwrap();
+        assert_eq!(grid.index_1[..3], [1e-11, 2e-10, 0.5 * (2e-10 + 1.5e-9)]);
+        assert_eq!(grid.index_2, index_2);
     }
 
     #[test]
@@ -2047,12 +2432,19 @@ mod tests {
     fn refinement_that_never_closes_fails() {
         // a step at 0.3 ns is missed by every interval that holds it
         let err = refine(&[0.0, 1e-9], &[1e-15, 2e-15], 1, 2, &mut |points| {
-            Ok(points.iter().map(|&(x, _)| vec![if x < 0.3e-9 { 0.0 } else { 1e-9 }]).collect())
+            Ok(points
+                .iter()
+                .map(|&(x, _)| vec![if x < 0.3e-9 { 0.0 } else { 1e-9 }])
+                .collect())
         })
         .unwrap_err()
         .to_string();
         assert!(err.contains("after 2 rounds"), "{err}");
-        assert!(refine(&[0.0, 1e-9], &[1e-15, 2e-15], 1, 2, &mut |points| Ok(points.iter().map(|_| vec![f64::NAN]).collect())).is_err());
+        assert!(refine(&[0.0, 1e-9], &[1e-15, 2e-15], 1, 2, &mut |points| Ok(points
+            .iter()
+            .map(|_| vec![f64::NAN])
+            .collect()))
+        .is_err());
         assert!(refine(&[1e-9, 0.0], &[1e-15, 2e-15], 1, 2, &mut |_| Ok(Vec::new())).is_err());
     }
 
@@ -2061,16 +2453,48 @@ mod tests {
     #[test]
     fn kit_indexes_of_the_flop() {
         let kit = KitLibrary::read(Path::new(SKY130_TT), &["sky130_fd_sc_hd__dfxtp_1"]).unwrap();
-        let d = kit.table("sky130_fd_sc_hd__dfxtp_1", "Q", "CLK", TimingType::RisingEdge, "cell_rise").unwrap();
+        let d = kit
+            .table(
+                "sky130_fd_sc_hd__dfxtp_1",
+                "Q",
+                "CLK",
+                TimingType::RisingEdge,
+                "cell_rise",
+            )
+            .unwrap();
         assert_eq!(d.index_1.len(), 7);
         assert_eq!(d.index_2.len(), 7);
         assert!((d.index_1[0] - 0.01e-9).abs() < 1e-24 && (d.index_1[6] - 1.5e-9).abs() < 1e-21);
         assert!((d.index_2[0] - 0.0005e-12).abs() < 1e-27 && (d.index_2[6] - 0.162058e-12).abs() < 1e-21);
-        let s = kit.table("sky130_fd_sc_hd__dfxtp_1", "D", "CLK", TimingType::SetupRising, "rise_constraint").unwrap();
+        let s = kit
+            .table(
+                "sky130_fd_sc_hd__dfxtp_1",
+                "D",
+                "CLK",
+                TimingType::SetupRising,
+                "rise_constraint",
+            )
+            .unwrap();
         assert_eq!(s.index_1.len(), 3);
         assert!((s.index_2[1] - 0.5e-9).abs() < 1e-21);
-        assert!(kit.table("sky130_fd_sc_hd__dfxtp_1", "Q", "D", TimingType::RisingEdge, "cell_rise").is_err());
-        assert!(kit.table("sky130_fd_sc_hd__inv_1", "Y", "A", TimingType::Combinational, "cell_rise").is_err());
+        assert!(kit
+            .table(
+                "sky130_fd_sc_hd__dfxtp_1",
+                "Q",
+                "D",
+                TimingType::RisingEdge,
+                "cell_rise"
+            )
+            .is_err());
+        assert!(kit
+            .table(
+                "sky130_fd_sc_hd__inv_1",
+                "Y",
+                "A",
+                TimingType::Combinational,
+                "cell_rise"
+            )
+            .is_err());
     }
 
     const SMALL: &str = r#"library (small) {
@@ -2098,7 +2522,9 @@ mod tests {
     #[test]
     fn constraint_tables_come_data_first() {
         let kit = KitLibrary::parse(SMALL, &["ff"]).unwrap();
-        let t = kit.table("ff", "D", "CLK", TimingType::SetupRising, "rise_constraint").unwrap();
+        let t = kit
+            .table("ff", "D", "CLK", TimingType::SetupRising, "rise_constraint")
+            .unwrap();
         // the kit's index_1 is the clock's: ours is the data's
         assert_eq!(t.index_1.len(), 2);
         assert!((t.index_1[1] - 0.5e-9).abs() < 1e-21);
@@ -2111,11 +2537,21 @@ mod tests {
     fn garbled_kit_liberty_fails() {
         assert!(KitLibrary::parse(&SMALL.replace("\"5, 6\"); }", "\"5, 6\");"), &["ff"]).is_err());
         let bad = KitLibrary::parse(&SMALL.replace("\"3, 4\"", "\"3, x\""), &["ff"]).unwrap();
-        assert!(bad.table("ff", "D", "CLK", TimingType::SetupRising, "rise_constraint").is_err());
+        assert!(bad
+            .table("ff", "D", "CLK", TimingType::SetupRising, "rise_constraint")
+            .is_err());
         let short = KitLibrary::parse(&SMALL.replace(", \"5, 6\"", ""), &["ff"]).unwrap();
-        assert!(short.table("ff", "D", "CLK", TimingType::SetupRising, "rise_constraint").is_err());
-        let untemplated = KitLibrary::parse(&SMALL.replace("lu_table_template (vio)", "lu_table_template (other)"), &["ff"]).unwrap();
-        assert!(untemplated.table("ff", "D", "CLK", TimingType::SetupRising, "rise_constraint").is_err());
+        assert!(short
+            .table("ff", "D", "CLK", TimingType::SetupRising, "rise_constraint")
+            .is_err());
+        let untemplated = KitLibrary::parse(
+            &SMALL.replace("lu_table_template (vio)", "lu_table_template (other)"),
+            &["ff"],
+        )
+        .unwrap();
+        assert!(untemplated
+            .table("ff", "D", "CLK", TimingType::SetupRising, "rise_constraint")
+            .is_err());
         assert!(KitLibrary::parse(&SMALL.replace("/* a comment", "/* a comment never closed"), &["ff"]).is_ok());
         assert!(KitLibrary::parse(&SMALL.replace("*/", ""), &["ff"]).is_err());
     }
@@ -2130,26 +2566,47 @@ mod tests {
         assert!((t.to_input_threshold(2.5e-9, false) - 1.25e-9).abs() < 1e-21);
         let mut derated = header.clone();
         derated.attributes.retain(|(n, _)| n != "slew_derate_from_library");
-        derated.attributes.push(("slew_derate_from_library".into(), "0.5".into()));
+        derated
+            .attributes
+            .push(("slew_derate_from_library".into(), "0.5".into()));
         let d = Thresholds::from_header(&derated).unwrap();
         assert!((d.ramp(1.5e-9, true) - 1.25e-9).abs() < 1e-21);
         assert!((d.transition(1e-10) - 2e-10).abs() < 1e-22);
         derated.attributes.retain(|(n, _)| n != "slew_derate_from_library");
-        derated.attributes.push(("slew_derate_from_library".into(), "1.01".into()));
+        derated
+            .attributes
+            .push(("slew_derate_from_library".into(), "1.01".into()));
         assert!(Thresholds::from_header(&derated).is_err());
     }
 
     fn raw(rest_rise: f64, rest_fall: f64, transition: f64) -> DelayRaw {
-        DelayRaw { rest_rise, rest_fall, cell_rise: 3e-10, cell_fall: 3e-10, rise_transition: transition, fall_transition: 2.0 * transition }
+        DelayRaw {
+            rest_rise,
+            rest_fall,
+            cell_rise: 3e-10,
+            cell_fall: 3e-10,
+            rise_transition: transition,
+            fall_transition: 2.0 * transition,
+        }
     }
 
     #[test]
     fn delay_point_checks_just_past_each_limit() {
-        let timing = Timing { step: 1e-12, settle: 1e-9 };
+        let timing = Timing {
+            step: 1e-12,
+            settle: 1e-9,
+        };
         // at rest within 0.2 percent of 1.8 V (3.6 mV), and 15 steps of 1 ps a transition
         assert!(judge_delay(&raw(0.0035, 1.8, 15.1e-12), timing, 1.8).is_ok());
         let (next, why) = judge_delay(&raw(0.0037, 1.8, 15.1e-12), timing, 1.8).unwrap_err();
-        assert_eq!(next, Timing { step: 1e-12, settle: 2e-9 }, "{why}");
+        assert_eq!(
+            next,
+            Timing {
+                step: 1e-12,
+                settle: 2e-9
+            },
+            "{why}"
+        );
         assert!(judge_delay(&raw(0.0, 1.8 - 0.0035, 15.1e-12), timing, 1.8).is_ok());
         assert!(judge_delay(&raw(0.0, 1.8 - 0.0037, 15.1e-12), timing, 1.8).is_err());
         let (next, _) = judge_delay(&raw(0.0, 1.8, 14.9e-12), timing, 1.8).unwrap_err();
@@ -2161,7 +2618,10 @@ mod tests {
         let mut rise_faster = raw(0.0, 1.8, 14.9e-12);
         rise_faster.fall_transition = 30e-12;
         assert!(judge_delay(&rise_faster, timing, 1.8).is_err());
-        let at_floor = Timing { step: STEP_FLOOR, settle: 1e-9 };
+        let at_floor = Timing {
+            step: STEP_FLOOR,
+            settle: 1e-9,
+        };
         let (_, why) = judge_delay(&raw(0.0, 1.8, 1e-12), at_floor, 1.8).unwrap_err();
         assert!(why.contains("least step"), "{why}");
         assert!(judge_delay(&raw(0.0, 1.8, -1e-12), timing, 1.8).is_err());
@@ -2174,11 +2634,14 @@ mod tests {
         let records = ngspice::parse_records(good, DELAY_KNOWN).unwrap();
         assert_eq!(delay_records(&records, 1).unwrap()[0].cell_fall, 2e-10);
         assert!(delay_records(&records, 2).is_err());
-        assert!(ngspice::parse_records(&good.replace("cell_rise = 3e-10", "cell_rise = 3e-10 ps"), DELAY_KNOWN).is_err());
+        assert!(
+            ngspice::parse_records(&good.replace("cell_rise = 3e-10", "cell_rise = 3e-10 ps"), DELAY_KNOWN).is_err()
+        );
         assert!(ngspice::parse_records(&good.replace("cell_rise = 3e-10", "cell_rise = nan"), DELAY_KNOWN).is_err());
         let twice = ngspice::parse_records(&good.replace("rest_fall", "rest_rise"), DELAY_KNOWN).unwrap();
         assert!(delay_records(&twice, 1).is_err());
-        let stray = ngspice::parse_records(&good.replace("point=0 cell_fall", "point=3 cell_fall"), DELAY_KNOWN).unwrap();
+        let stray =
+            ngspice::parse_records(&good.replace("point=0 cell_fall", "point=3 cell_fall"), DELAY_KNOWN).unwrap();
         assert!(delay_records(&stray, 1).is_err());
         let unknown = ngspice::parse_records(&good.replace("cell_fall", "cell_slow"), DELAY_KNOWN).unwrap();
         assert!(delay_records(&unknown, 1).is_err());
@@ -2197,13 +2660,29 @@ mod tests {
 
     #[test]
     fn kit_errors_need_the_kit_grid() {
-        let ours = Table { index_1: vec![1.0, 1.5, 2.0], index_2: vec![1.0, 2.0], values: vec![vec![1.1, 2.2], vec![9.0, 9.0], vec![2.7, 4.4]] };
-        let kit = Table { index_1: vec![1.0, 2.0], index_2: vec![1.0, 2.0], values: vec![vec![1.0, 2.0], vec![3.0, 4.0]] };
+        let ours = Table {
+            index_1: vec![1.0, 1.5, 2.0],
+            index_2: vec![1.0, 2.0],
+            values: vec![vec![1.1, 2.2], vec![9.0, 9.0], vec![2.7, 4.4]],
+        };
+        let kit = Table {
+            index_1: vec![1.0, 2.0],
+            index_2: vec![1.0, 2.0],
+            values: vec![vec![1.0, 2.0], vec![3.0, 4.0]],
+        };
         let e = kit_errors(&ours, &kit).unwrap();
         assert_eq!(e.len(), 4);
         assert!((median(&e).unwrap() - 0.1).abs() < 1e-12);
-        let coarse = Table { index_1: vec![1.0, 2.0], index_2: vec![1.0, 2.0], values: vec![vec![1.0, 2.0], vec![3.0, 4.0]] };
-        let finer = Table { index_1: vec![1.0, 3.0], index_2: vec![1.0, 2.0], values: vec![vec![1.0, 2.0], vec![3.0, 4.0]] };
+        let coarse = Table {
+            index_1: vec![1.0, 2.0],
+            index_2: vec![1.0, 2.0],
+            values: vec![vec![1.0, 2.0], vec![3.0, 4.0]],
+        };
+        let finer = Table {
+            index_1: vec![1.0, 3.0],
+            index_2: vec![1.0, 2.0],
+            values: vec![vec![1.0, 2.0], vec![3.0, 4.0]],
+        };
         assert!(kit_errors(&coarse, &finer).is_err());
         assert!(median(&[]).is_err());
         assert_eq!(median(&[3.0, 1.0, 2.0]).unwrap(), 2.0);
@@ -2213,14 +2692,29 @@ mod tests {
 
     #[test]
     fn inverter_at_two_grid_points() {
-        let cell = config::Cell { kit: Kit::Sky130, name: "sky130_fd_sc_hd__inv_1".into(), kind: CellKind::Inverter, ci: true };
-        let corner = Corner { kit: Kit::Sky130, name: "nominal".into(), process: "tt".into(), vdd: 1.8, temp: 25.0 };
+        let cell = config::Cell {
+            kit: Kit::Sky130,
+            name: "sky130_fd_sc_hd__inv_1".into(),
+            kind: CellKind::Inverter,
+            ci: true,
+        };
+        let corner = Corner {
+            kit: Kit::Sky130,
+            name: "nominal".into(),
+            process: "tt".into(),
+            vdd: 1.8,
+            temp: 25.0,
+        };
         let header = read::header(Path::new(SKY130_TT)).unwrap();
         let work = tempfile::tempdir().unwrap();
         let progress = ProgressBar::hidden();
         let (mut bench, kit) = Bench::new(root(), &cell, &corner, &header, work.path(), &progress).unwrap();
-        bench.cache = Cache { dir: work.path().join("cache") };
-        let grid = kit.table(&cell.name, "Y", "A", TimingType::Combinational, "cell_rise").unwrap();
+        bench.cache = Cache {
+            dir: work.path().join("cache"),
+        };
+        let grid = kit
+            .table(&cell.name, "Y", "A", TimingType::Combinational, "cell_rise")
+            .unwrap();
         let delay = DelayBench {
             bench: &bench,
             template: deck::template(root(), "combinational.sp").unwrap(),
@@ -2231,44 +2725,17 @@ mod tests {
         };
         let points = [(grid.index_1[2], grid.index_2[1]), (grid.index_1[2], grid.index_2[4])];
         let pool = rayon::ThreadPoolBuilder::new().num_threads(1).build().unwrap();
-        let v = pool.in_place_scope_fifo(|scope| delay.simulate(scope, "test", &points, 1)).unwrap();
+        let v = pool
+            .in_place_scope_fifo(|scope| delay.simulate(scope, "test", &points, 1))
+            .unwrap();
         for p in &v {
             assert!(p.cell_rise > 0.0 && p.cell_fall > 0.0, "{p:?}");
         }
-        assert!(v[1].rise_transition > v[0].rise_transition && v[1].fall_transition > v[0].fall_transition, "{v:?}");
+        assert!(
+            v[1].rise_transition > v[0].rise_transition && v[1].fall_transition > v[0].fall_transition,
+            "{v:?}"
+        );
         assert_eq!(bench.log.lock().unwrap().len(), 1);
-    }
-}
-
-#[cfg(test)]
-mod probe {
-    use super::*;
-    use rayon::prelude::*;
-
-    #[test]
-    #[ignore]
-    fn constraint_probe() {
-        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-        let cell = config::Cell { kit: Kit::Sky130, name: "sky130_fd_sc_hd__dfxtp_1".into(), kind: CellKind::Flop, ci: true };
-        let corner = Corner { kit: Kit::Sky130, name: "nominal".into(), process: "tt".into(), vdd: 1.8, temp: 25.0 };
-        let header = read::header(Path::new("/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")).unwrap();
-        let work = Path::new("/tmp/nldm-probe");
-        let progress = ProgressBar::hidden();
-        let (mut bench, _) = Bench::new(root, &cell, &corner, &header, work, &progress).unwrap();
-        bench.cache = Cache { dir: work.join("cache") };
-        let c = ConstraintBench {
-            bench: &bench,
-            template: deck::template(root, "constraint.sp").unwrap(),
-            point_template: deck::template(root, "constraint_point.sp").unwrap(),
-            load: 9.00162e-15,
-            fast_slew: 0.01e-9,
-        };
-        let arcs: Vec<ConstraintArc> = ConstraintArc::ALL.to_vec();
-        let tables: Vec<Table> = arcs.par_iter().map(|&a| c.table(a, &[0.01e-9], &[0.01e-9]).unwrap()).collect();
-        for (a, t) in arcs.iter().zip(tables) {
-            println!("{} {:?}", a.name(), t.values);
-        }
-        println!("{:?}", bench.log.lock().unwrap());
     }
 }
 
@@ -2279,7 +2746,10 @@ mod nominal {
     fn show(label: &str, t: &Table) -> String {
         let mut s = format!("{label}\n  index_1 {:?}\n  index_2 {:?}\n", t.index_1, t.index_2);
         for row in &t.values {
-            s.push_str(&format!("  {:?}\n", row.iter().map(|v| format!("{:.4}", v * 1e12)).collect::<Vec<_>>()));
+            s.push_str(&format!(
+                "  {:?}\n",
+                row.iter().map(|v| format!("{:.4}", v * 1e12)).collect::<Vec<_>>()
+            ));
         }
         s
     }
@@ -2289,17 +2759,35 @@ mod nominal {
     #[ignore]
     fn sky130_nominal() {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-        let corner = Corner { kit: Kit::Sky130, name: "nominal".into(), process: "tt".into(), vdd: 1.8, temp: 25.0 };
+        let corner = Corner {
+            kit: Kit::Sky130,
+            name: "nominal".into(),
+            process: "tt".into(),
+            vdd: 1.8,
+            temp: 25.0,
+        };
         let kit_path = Paths::of(Kit::Sky130).liberty("tt", 1.8, 25.0).unwrap();
         let header = read::header(&kit_path).unwrap();
         let work = PathBuf::from(std::env::var("NLDM_WORK").unwrap_or("/tmp/nldm-run".into()));
-        let jobs: usize = std::env::var("NLDM_JOBS").ok().and_then(|j| j.parse().ok()).unwrap_or(8);
+        let jobs: usize = std::env::var("NLDM_JOBS")
+            .ok()
+            .and_then(|j| j.parse().ok())
+            .unwrap_or(8);
         let mut report = String::new();
-        for (name, kind) in [("sky130_fd_sc_hd__dfxtp_1", CellKind::Flop), ("sky130_fd_sc_hd__inv_1", CellKind::Inverter)] {
-            let cell = config::Cell { kit: Kit::Sky130, name: name.into(), kind, ci: true };
+        for (name, kind) in [
+            ("sky130_fd_sc_hd__dfxtp_1", CellKind::Flop),
+            ("sky130_fd_sc_hd__inv_1", CellKind::Inverter),
+        ] {
+            let cell = config::Cell {
+                kit: Kit::Sky130,
+                name: name.into(),
+                kind,
+                ci: true,
+            };
             let started = Instant::now();
             let progress = ProgressBar::hidden();
-            let got = characterize_with(root, &cell, &corner, &header, &work, jobs, &progress).unwrap();
+            let cache = Cache { dir: work.join("cache") };
+            let got = characterize_cached(root, &cell, &corner, &header, &work, jobs, &progress, cache).unwrap();
             report.push_str(&format!(
                 "{name}: wall {:.1} s, {} sessions, {} runs, session seconds {:.1}, worst midpoint {:.3} of the bound, area {}\n",
                 started.elapsed().as_secs_f64(),
@@ -2312,8 +2800,18 @@ mod nominal {
             let kit = KitLibrary::read(&kit_path, &[name]).unwrap();
             for pin in &got.cell.pins {
                 if let Some(c) = pin.capacitance {
-                    let k = kit.library.child("cell", name).unwrap().child("pin", &pin.name).unwrap();
-                    report.push_str(&format!("  {} capacitance {:.5} fF, kit {} pF\n", pin.name, c * 1e15, k.simple("capacitance").unwrap()));
+                    let k = kit
+                        .library
+                        .child("cell", name)
+                        .unwrap()
+                        .child("pin", &pin.name)
+                        .unwrap();
+                    report.push_str(&format!(
+                        "  {} capacitance {:.5} fF, kit {} pF\n",
+                        pin.name,
+                        c * 1e15,
+                        k.simple("capacitance").unwrap()
+                    ));
                 }
                 for arc in &pin.arcs {
                     let tables = [
@@ -2326,7 +2824,9 @@ mod nominal {
                     ];
                     for (table, ours) in tables {
                         let Some(ours) = ours else { continue };
-                        let theirs = kit.table(name, &pin.name, &arc.related_pin, arc.timing_type, table).unwrap();
+                        let theirs = kit
+                            .table(name, &pin.name, &arc.related_pin, arc.timing_type, table)
+                            .unwrap();
                         let errors = kit_errors(ours, &theirs).unwrap();
                         let absolute: Vec<f64> = errors.iter().map(|e| e.abs()).collect();
                         report.push_str(&format!(
@@ -2345,7 +2845,13 @@ mod nominal {
                 }
             }
             for s in &got.sessions {
-                report.push_str(&format!("  session {} runs {} {:.1} s cached {}\n", s.folder.display(), s.runs, s.seconds, s.cached));
+                report.push_str(&format!(
+                    "  session {} runs {} {:.1} s cached {}\n",
+                    s.folder.display(),
+                    s.runs,
+                    s.seconds,
+                    s.cached
+                ));
             }
         }
         fs::create_dir_all(&work).unwrap();

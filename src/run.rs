@@ -116,14 +116,53 @@ fn search_lines() -> u64 {
     (4 + search::PASSES + points + 1) as u64
 }
 
-fn bar(progress: &MultiProgress, length: u64, label: String) -> ProgressBar {
+/// A progress bar on a terminal; elsewhere (CI logs) a line at every tenth of the way.
+pub struct Progress {
+    bar: ProgressBar,
+    label: String,
+    terminal: bool,
+    started: std::time::Instant,
+    printed: std::sync::atomic::AtomicU64,
+}
+
+impl Progress {
+    pub fn set(&self, position: u64) {
+        self.bar.set_position(position);
+        let length = self.bar.length().unwrap_or(0);
+        if self.terminal || length == 0 {
+            return;
+        }
+        let tenth = (position * 10 / length).min(10);
+        if tenth > self.printed.fetch_max(tenth, std::sync::atomic::Ordering::Relaxed) {
+            eprintln!("{}: {}/{} after {:.0} s", self.label, position, length, self.started.elapsed().as_secs_f64());
+        }
+    }
+
+    pub fn finish(&self) {
+        self.bar.finish();
+        if !self.terminal {
+            eprintln!("{}: done after {:.0} s", self.label, self.started.elapsed().as_secs_f64());
+        }
+    }
+
+    pub fn inner(&self) -> &ProgressBar {
+        &self.bar
+    }
+}
+
+fn bar(progress: &MultiProgress, length: u64, label: String) -> Progress {
+    use std::io::IsTerminal;
+    let terminal = std::io::stderr().is_terminal();
     let bar = progress.add(ProgressBar::new(length));
     bar.set_style(
         ProgressStyle::with_template("{prefix:48} {bar:30} {pos:>4}/{len:4} {elapsed_precise}")
             .unwrap_or_else(|_| ProgressStyle::default_bar()),
     );
-    bar.set_prefix(label);
-    bar
+    bar.set_prefix(label.clone());
+    if !terminal {
+        eprintln!("{label}: started");
+    }
+    Progress { bar, label, terminal, started: std::time::Instant::now(), printed: std::sync::atomic::AtomicU64::new(0) }
 }
 
 /// Search both data edges side by side, one session each, and merge them.
@@ -141,9 +180,7 @@ pub fn search_both(
         let program = search::search_program(root, &bench, &[edge])?;
         let prepared = search::prepare(root, cell, corner, &bench, &program)?;
         let bar = bar(progress, search_lines(), format!("{} {} search {}", cell.name, corner.name, edge));
-        let records = search::run_cached_watched(root, &prepared, &folder.join(format!("search-{edge}")), cached_only, &|n| {
-            bar.set_position(n as u64)
-        })?;
+        let records = search::run_cached_watched(root, &prepared, &folder.join(format!("search-{edge}")), cached_only, &|n| bar.set(n as u64))?;
         bar.finish();
         let session = search::parse_session(&records, &bench)
             .with_context(|| format!("records of {}", folder.join(format!("search-{edge}")).display()))?;
@@ -189,27 +226,8 @@ pub fn measure(
     let counting = fit::count::fit(&session, range).context("method one (counting)")?;
     let histogram = fit::histogram::fit(&session, range, HISTOGRAM_SEED).context("method two (histogram)")?;
 
-    // tolerance: the two deepest fitted passes of each edge again, one level tighter
-    let mut rerun = Vec::new();
-    for edge in Edge::BOTH {
-        let mut fitted: Vec<&crate::points::Pass> = session.passes.iter().filter(|p| p.edge == edge && !p.floor).collect();
-        fitted.sort_by_key(|p| p.index);
-        if fitted.len() < 2 {
-            bail!("{edge}: fewer than two fitted passes for the tolerance check");
-        }
-        for pass in &fitted[fitted.len() - 2..] {
-            let level = (pass.level + 1).min(search::LEVEL_CHECK);
-            for index in 0..pass.count {
-                rerun.push(placed_again(records, edge, pass.index, index, level)?);
-            }
-        }
-    }
-    let check_records = simulate_points(root, cell, corner, bench, "check", &rerun, 8, progress, cached_only)?;
-    let checks = search::parse_session(&check_records, bench)?;
-    let mut with_checks = session.clone();
-    with_checks.points.extend(checks.points.iter().cloned());
-    let tolerance = tolerance(&with_checks, range, counting.tau)?;
-    session.points.extend(checks.points);
+    let (tolerance, checks) = tolerance_rerun(root, cell, corner, bench, &session, records, progress, cached_only)?;
+    session.points.extend(checks);
 
     // unseen offsets, midway between grid points
     let chosen = choose_unseen(&session, &counting, range)?;
@@ -223,7 +241,7 @@ pub fn measure(
         }
         placed.push(Placed { edge: point.edge, pass: point.pass, level: point.level, corrections: c, u: format!("{u:.16e}") });
     }
-    let unseen_records = simulate_points(root, cell, corner, bench, "unseen", &placed, 2, progress, cached_only)?;
+    let unseen_records = simulate_points(root, cell, corner, bench, "unseen", "unseen", &placed, 4, progress, cached_only)?;
     let unseen_session = search::parse_session(&unseen_records, bench)?;
     let mut unseen = Vec::new();
     for point in unseen_session.points.iter().filter(|p| p.kind == Kind::Unseen) {
@@ -252,25 +270,119 @@ fn other(value: Final) -> Final {
     }
 }
 
-/// Method one's tau with the two deepest passes as searched, and rerun one level tighter.
-pub fn tolerance(session: &Session, range: Range, tau: f64) -> Result<(f64, f64)> {
-    let checked = fit::with_checks(session)?;
-    let check_passes: Vec<(Edge, usize)> = session
-        .points
-        .iter()
-        .filter(|p| p.kind == Kind::Check)
-        .map(|p| (p.edge, p.pass))
-        .collect();
-    if check_passes.is_empty() {
-        bail!("the session holds no tolerance rerun");
+/// Tolerance check: the two deepest fitted passes of each edge searched again one level
+/// tighter, the first on its old centre and the second centred on the first's new bracket.
+/// The balance point moves with the accuracy level (by about 1e-16 s from level 4 to 5 on
+/// sky130_fd_sc_hd__dfxtp_1), so each level's tau comes from its own two passes about its own
+/// balance point: the slope of r against ln distance on the active sides. Returns the two
+/// taus, averaged over the edges, and the rerun's points.
+#[allow(clippy::too_many_arguments)]
+pub fn tolerance_rerun(
+    root: &Path,
+    cell: &Cell,
+    corner: &Corner,
+    bench: &Bench,
+    session: &Session,
+    records: &[Record],
+    progress: &MultiProgress,
+    cached_only: bool,
+) -> Result<((f64, f64), Vec<Point>)> {
+    let mut deepest = Vec::new();
+    for edge in Edge::BOTH {
+        let mut fitted: Vec<&crate::points::Pass> = session.passes.iter().filter(|p| p.edge == edge && !p.floor).collect();
+        fitted.sort_by_key(|p| p.index);
+        if fitted.len() < 2 {
+            bail!("{edge}: fewer than two fitted passes for the tolerance check");
+        }
+        deepest.push(((*fitted[fitted.len() - 2]).clone(), (*fitted[fitted.len() - 1]).clone()));
     }
-    for (edge, pass) in &check_passes {
-        if session.passes.iter().any(|p| p.edge == *edge && p.index == *pass && p.floor) {
-            bail!("the tolerance rerun of {edge} pass {pass} lies below the numerical floor; the check is undecided");
+    // the first pass again, on its old centre
+    let mut first = Vec::new();
+    for (upper, _) in &deepest {
+        let level = (upper.level + 1).min(search::LEVEL_CHECK);
+        for index in 0..upper.count {
+            first.push(placed_again(records, upper.edge, upper.index, index, level)?);
         }
     }
-    let tighter = fit::count::fit(&checked, range).context("method one on the tolerance rerun")?;
-    Ok((tau, tighter.tau))
+    let first_records = simulate_points(root, cell, corner, bench, "check", "check", &first, 12, progress, cached_only)?;
+    let first_points = search::parse_session(&first_records, bench)?.points;
+    // the second pass centred on the first one's new bracket
+    let mut second = Vec::new();
+    for (upper, lower) in &deepest {
+        let edge = upper.edge;
+        let mut grid: Vec<&Point> = first_points.iter().filter(|p| p.edge == edge && p.pass == upper.index).collect();
+        grid.sort_by(|a, b| a.offset.total_cmp(&b.offset));
+        let (a, b) = bracket_of(&grid, edge)
+            .ok_or_else(|| anyhow!("{edge} pass {} one level tighter: no change of final value; the bracket is lost", upper.index))?;
+        let mut corrections = corrections(records, edge, upper.index)?;
+        let sum: f64 = corrections.iter().map(|v| v.parse::<f64>().unwrap_or(f64::NAN)).sum();
+        let centre = 0.5 * (a.offset + b.offset) - bench.centre - sum;
+        corrections[lower.index] = format!("{centre:.16e}");
+        let level = (lower.level + 1).min(search::LEVEL_CHECK);
+        for index in 0..lower.count {
+            let u = lower.window * ((index as f64 + 0.5) / lower.count as f64 - 0.5);
+            second.push(Placed { edge, pass: lower.index, level, corrections: corrections.clone(), u: format!("{u:.16e}") });
+        }
+    }
+    let second_records = simulate_points(root, cell, corner, bench, "check", "recheck", &second, 12, progress, cached_only)?;
+    let second_points: Vec<Point> = search::parse_session(&second_records, bench)?
+        .points
+        .into_iter()
+        .collect();
+    let mut searched = Vec::new();
+    let mut tighter = Vec::new();
+    for (upper, lower) in &deepest {
+        let edge = upper.edge;
+        let of = |points: &[Point], kind: Kind| -> Vec<Point> {
+            points.iter().filter(|p| p.edge == edge && p.kind == kind && (p.pass == upper.index || p.pass == lower.index)).cloned().collect()
+        };
+        searched.push(local_tau(session, &of(&session.points, Kind::Search), edge, lower.index).with_context(|| format!("{edge} edge as searched"))?);
+        let mut rerun = of(&first_points, Kind::Check);
+        rerun.extend(of(&second_points, Kind::Check));
+        tighter.push(local_tau(session, &rerun, edge, lower.index).with_context(|| format!("{edge} edge one level tighter"))?);
+    }
+    let mean = |v: &[f64]| v.iter().sum::<f64>() / v.len() as f64;
+    let mut points = first_points;
+    points.extend(second_points);
+    Ok(((mean(&searched), mean(&tighter)), points))
+}
+
+/// Neighbouring resolved points of a sorted grid whose final values change from the captured
+/// value to the old one.
+fn bracket_of<'a>(grid: &[&'a Point], edge: Edge) -> Option<(&'a Point, &'a Point)> {
+    let resolved: Vec<&&Point> = grid.iter().filter(|p| p.final_value != Final::Unresolved).collect();
+    resolved
+        .windows(2)
+        .find(|w| w[0].final_value == edge.captured() && w[1].final_value != edge.captured())
+        .map(|w| (*w[0], *w[1]))
+}
+
+/// Tau from the points of one edge's two deepest passes: the negative slope of r against ln
+/// distance from the balance point, which is the midpoint of the deeper pass's bracket.
+pub fn local_tau(session: &Session, points: &[Point], edge: Edge, deeper: usize) -> Result<f64> {
+    let mut grid: Vec<&Point> = points.iter().filter(|p| p.pass == deeper).collect();
+    grid.sort_by(|a, b| a.offset.total_cmp(&b.offset));
+    let (a, b) = bracket_of(&grid, edge).ok_or_else(|| anyhow!("pass {deeper}: no change of final value; the bracket is lost"))?;
+    let balance = 0.5 * (a.offset + b.offset);
+    let mut xs = Vec::new();
+    let mut ys = Vec::new();
+    for p in points {
+        let Some(r) = session.resolution(p) else { continue };
+        let distance = (p.offset - balance).abs();
+        if r > 0.0 && distance > 0.0 && p.final_value != Final::Unresolved {
+            xs.push(distance.ln());
+            ys.push(r);
+        }
+    }
+    if xs.len() < 3 {
+        bail!("{} resolved points with r > 0; the line needs 3", xs.len());
+    }
+    let line = fit::line::fit(&xs, &ys)?;
+    let tau = -line.slope;
+    if !(tau > 0.0 && tau.is_finite()) {
+        bail!("r does not grow toward the balance point (slope {:e})", line.slope);
+    }
+    Ok(tau)
 }
 
 /// Offsets midway between neighbouring grid points on one side of the balance point, at
@@ -385,6 +497,7 @@ fn simulate_points(
     corner: &Corner,
     bench: &Bench,
     kind: &str,
+    label: &str,
     placed: &[Placed],
     sessions: usize,
     progress: &MultiProgress,
@@ -422,9 +535,9 @@ fn simulate_points(
                 .set("point", deck::template(root, "metastability_point.ctl")?);
             let program = deck::render(&deck::template(root, "metastability_points.ctl")?, &values)?;
             let prepared = search::prepare(root, cell, corner, bench, &program)?;
-            let bar = bar(progress, (2 * chunk.len() + 1) as u64, format!("{} {} {kind} {}", cell.name, corner.name, n + 1));
-            let folder = run_folder(root, cell, corner).join(format!("{kind}-{}", n + 1));
-            let records = search::run_cached_watched(root, &prepared, &folder, cached_only, &|k| bar.set_position(k as u64))?;
+            let bar = bar(progress, (2 * chunk.len() + 1) as u64, format!("{} {} {label} {}", cell.name, corner.name, n + 1));
+            let folder = run_folder(root, cell, corner).join(format!("{label}-{}", n + 1));
+            let records = search::run_cached_watched(root, &prepared, &folder, cached_only, &|k| bar.set(k as u64))?;
             bar.finish();
             Ok(records)
         })
@@ -489,7 +602,7 @@ fn characterize(
     let (tables, measured) = rayon::join(
         || {
             let bar = bar(progress, 0, format!("{} {} tables", cell.name, corner.name));
-            let tables = crate::nldm::characterize_with(root, cell, corner, &header, &work, jobs, &bar);
+            let tables = crate::nldm::characterize_with(root, cell, corner, &header, &work, jobs, bar.inner());
             bar.finish();
             tables.map(|t| t.cell)
         },

@@ -319,7 +319,7 @@ pub fn parse_session(records: &[Record], bench: &Bench) -> Result<Session> {
             other => bail!("line {}: unknown record '{}'", record.line, other),
         }
     }
-    let searched = session.points.iter().any(|p| p.kind != Kind::Unseen);
+    let searched = session.points.iter().any(|p| p.kind == Kind::Search);
     if searched {
         for (value, name) in [(session.normal_high, "data rising"), (session.normal_low, "data falling")] {
             let normal = value.ok_or_else(|| anyhow!("the session has no normal point for {}", name))?;

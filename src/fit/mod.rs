@@ -181,7 +181,13 @@ pub fn mark_floor(session: &mut Session) -> Result<()> {
         }
         // Tau from all the edge's passes: the early passes alone give too rough a value.
         let tau = profile_tau(&profile).with_context(|| format!("{edge}: numerical floor"))?;
-        if let Some(start) = floor_start(&profile, tau) {
+        let lengthening = floor_start(&profile, tau);
+        let scatter = slope_floor_start(session, edge, &passes)?;
+        let start = match (lengthening, scatter) {
+            (Some(a), Some(b)) => Some(a.min(b)),
+            (a, b) => a.or(b),
+        };
+        if let Some(start) = start {
             marked.extend(passes[start..].iter().map(|p| (edge, p.index)));
         }
     }
@@ -189,6 +195,56 @@ pub fn mark_floor(session: &mut Session) -> Result<()> {
         pass.floor = marked.contains(&(pass.edge, pass.index));
     }
     Ok(())
+}
+
+/// Share by which a pass's own slope of r against ln distance may depart from the median of
+/// the passes above it before the pass counts as below the numerical floor.
+pub const SLOPE_SCATTER: f64 = 0.25;
+
+/// First pass, from pass 3 on, whose own slope of r against ln distance from the balance point
+/// departs by more than SLOPE_SCATTER from the median slope of the passes from 2 to the one
+/// above it, or that has too few resolved points for a slope. Deep in the search the simulator
+/// still lengthens r but scatters it: on sky130_fd_sc_hd__dfxtp_1 the slope of pass 7 (offsets
+/// within 2.5e-17 s of balance) came out 110 and 242 ps against about 70 above it.
+fn slope_floor_start(session: &Session, edge: Edge, passes: &[&Pass]) -> Result<Option<usize>> {
+    let Some(deepest) = passes.last() else { return Ok(None) };
+    let Ok(bracket) = bracket(session, edge, deepest.index) else { return Ok(None) };
+    let balance = bracket.midpoint();
+    let mut slopes: Vec<Option<f64>> = Vec::new();
+    for pass in passes {
+        let mut xs = Vec::new();
+        let mut ys = Vec::new();
+        for p in session.points.iter().filter(|p| p.kind == Kind::Search && p.edge == edge && p.pass == pass.index) {
+            if let Status::Resolved(r) = status(session, p)? {
+                let distance = (p.offset - balance).abs();
+                if r > 0.0 && distance > 0.0 {
+                    xs.push(distance.ln());
+                    ys.push(r);
+                }
+            }
+        }
+        let slope = if xs.len() >= 3 { line::fit(&xs, &ys).ok().map(|l| -l.slope) } else { None };
+        slopes.push(slope);
+    }
+    Ok(first_scattered(&slopes))
+}
+
+/// First pass from 3 on whose slope departs from the median of passes 2 up to it by more than
+/// SLOPE_SCATTER, or has none.
+fn first_scattered(slopes: &[Option<f64>]) -> Option<usize> {
+    for k in 3..slopes.len() {
+        let mut above: Vec<f64> = slopes[2..k].iter().flatten().copied().collect();
+        if above.is_empty() {
+            continue;
+        }
+        above.sort_by(f64::total_cmp);
+        let median = above[above.len() / 2];
+        match slopes[k] {
+            Some(slope) if (slope / median - 1.0).abs() <= SLOPE_SCATTER => {}
+            _ => return Some(k),
+        }
+    }
+    None
 }
 
 /// Resolution time constant from (ln spacing, deepest resolution time) per pass: the negative
@@ -213,7 +269,14 @@ fn floor_start(profile: &[(f64, f64)], tau: f64) -> Option<usize> {
     (3..profile.len()).find(|&k| short(k - 1) && short(k)).map(|k| k - 1)
 }
 
-/// Range both methods fit: from 2 tau, with tau from the line of the deepest resolution time
+/// Start of the fitted range, in first-line taus, where the architecture has 2. On
+/// sky130_fd_sc_hd__dfxtp_1 the output's curve of r against ln distance still bends there: its
+/// local slope is 54 to 63 ps from r = 150 to 300 ps against 65 to 70 ps beyond, and with the
+/// range from 2 or 3 tau unseen offsets at r = 143, 175 and 221 ps missed the line by 9, 16 and
+/// 13 ps. From 4 tau the line serves the resolution times a synchronizer is timed at.
+pub const RANGE_START_TAUS: f64 = 4.0;
+
+/// Range both methods fit: from RANGE_START_TAUS tau, with tau from the line of the deepest resolution time
 /// against ln(window) over the deepest half of the fitted passes of both edges, to the deepest
 /// resolution time that every active side of both edges reaches, and no further than the bound
 /// of any fitted unresolved point. On an edge with a silent side, the active side's points
@@ -241,7 +304,7 @@ pub fn range(session: &Session) -> Result<Range> {
     if !(tau > 0.0) {
         bail!("first tau of the fit range is {tau:e} s; the deepest resolution time does not grow");
     }
-    let first = 2.0 * tau;
+    let first = RANGE_START_TAUS * tau;
 
     // Each side must reach the end of the range; beyond its nearest point it would be extrapolated.
     let mut last = f64::INFINITY;
@@ -333,6 +396,7 @@ enum Status {
 }
 
 impl Status {
+    #[cfg(test)]
     fn deepest(self) -> f64 {
         match self {
             Status::Resolved(r) | Status::Censored(r) => r,
@@ -422,11 +486,19 @@ fn cell(pass: &Pass, j: usize) -> (f64, f64) {
     (edge(j), edge(j + 1))
 }
 
-/// Deepest resolution time of one pass; an unresolved point counts with its bound.
+/// Deepest resolution time of one pass. An unresolved point's bound, the transient's end,
+/// says little of its r, so it counts only in a pass with no resolved point.
 fn deepest_resolution(session: &Session, pass: &Pass) -> Result<f64> {
     let mut deepest = f64::NEG_INFINITY;
+    let mut bound = f64::NEG_INFINITY;
     for p in session.points.iter().filter(|p| p.kind == Kind::Search && p.edge == pass.edge && p.pass == pass.index) {
-        deepest = deepest.max(status(session, p)?.deepest());
+        match status(session, p)? {
+            Status::Resolved(r) => deepest = deepest.max(r),
+            Status::Censored(b) => bound = bound.max(b),
+        }
+    }
+    if deepest == f64::NEG_INFINITY {
+        deepest = bound;
     }
     if deepest == f64::NEG_INFINITY {
         bail!("{} pass {} has no search points", pass.edge, pass.index);
@@ -444,6 +516,9 @@ struct EdgeView {
     /// the status of the point that stands for them.
     early_widths: Vec<(f64, f64, Status)>,
     late_widths: Vec<(f64, f64, Status)>,
+    /// Half the deepest bracket: an unresolved point this close sits at the balance point
+    /// itself, on neither side.
+    core: f64,
 }
 
 impl EdgeView {
@@ -461,12 +536,13 @@ impl EdgeView {
         }
     }
 
-    /// A side is silent when its output never leaves the final band: no fitted point on it is
-    /// unresolved or resolves after r = 0. Its unresolved window is 0 at every r > 0.
+    /// A side is silent when its output never leaves the final band: no fitted point on it
+    /// resolves after r = 0 or is unresolved, but for an unresolved point inside the deepest
+    /// bracket. Its unresolved window is 0 at every r > 0.
     fn silent(&self, side: Side) -> bool {
-        !self.located(side).iter().any(|&(_, status)| match status {
+        !self.located(side).iter().any(|&(distance, status)| match status {
             Status::Resolved(r) => r > 0.0,
-            Status::Censored(_) => true,
+            Status::Censored(_) => distance >= self.core,
         })
     }
 
@@ -491,8 +567,15 @@ fn silent_edge(edge: Edge) -> anyhow::Error {
 fn edge_view(session: &Session, edge: Edge) -> Result<EdgeView> {
     let fitted: Vec<&Pass> = passes(session, edge)?.into_iter().filter(|p| !p.floor).collect();
     let balance = balance(session, edge)?;
-    let mut view =
-        EdgeView { edge, early: Vec::new(), late: Vec::new(), early_widths: Vec::new(), late_widths: Vec::new() };
+    let core = 0.5 * deepest_bracket(session, edge)?.width();
+    let mut view = EdgeView {
+        edge,
+        early: Vec::new(),
+        late: Vec::new(),
+        early_widths: Vec::new(),
+        late_widths: Vec::new(),
+        core,
+    };
     let mut cells = HashSet::new();
     for point in session.points.iter().filter(|p| p.kind == Kind::Search && p.edge == edge) {
         let pass = pass(session, edge, point.pass)?;
@@ -650,6 +733,99 @@ mod tests {
         synthetic::session(cells(2.0613e-10, 1.4377e-10), 2e-10, 8)
     }
 
+    /// The deepest pass's nearest late point made unresolved, as a point that sits at the
+    /// balance point and outlasts the transient.
+    fn with_unresolved_core(mut session: Session, edge: Edge) -> Session {
+        let deepest = session.passes.iter().filter(|p| p.edge == edge).map(|p| p.index).max().unwrap();
+        let balance = balance(&session, edge).unwrap();
+        let nearest = session
+            .points
+            .iter_mut()
+            .filter(|p| p.edge == edge && p.pass == deepest && p.offset > balance)
+            .min_by(|a, b| a.offset.total_cmp(&b.offset))
+            .unwrap();
+        nearest.final_value = Final::Unresolved;
+        nearest.completion = None;
+        session
+    }
+
+    #[test]
+    fn unresolved_point_inside_the_deepest_bracket_leaves_a_side_silent() {
+        let base = synthetic::session(synthetic::silent_late(2.0613e-10, 1.4377e-10), 2e-10, 8);
+        let reference = range(&base).unwrap();
+        // the unresolved point takes the late end of the bracket, which then widens past it
+        let session = with_unresolved_core(base, Edge::Rise);
+        let view = edge_view(&session, Edge::Rise).unwrap();
+        assert!(view.silent(Side::Late));
+        let shifted = range(&session).unwrap();
+        assert!(shifted.last > 0.5 * reference.last, "{shifted:?} against {reference:?}");
+        assert!(count::fit(&session, shifted).is_ok());
+    }
+
+    #[test]
+    fn unresolved_point_outside_the_bracket_makes_a_side_active() {
+        let mut session = synthetic::session(synthetic::silent_late(2.0613e-10, 1.4377e-10), 2e-10, 8);
+        let far = session
+            .points
+            .iter_mut()
+            .filter(|p| p.edge == Edge::Rise && p.pass == 1 && p.final_value == Final::Low)
+            .max_by(|a, b| a.offset.total_cmp(&b.offset))
+            .unwrap();
+        far.final_value = Final::Unresolved;
+        far.completion = None;
+        let view = edge_view(&session, Edge::Rise).unwrap();
+        assert!(!view.silent(Side::Late));
+    }
+
+    #[test]
+    fn slope_scatter_just_past_a_quarter_in_both_directions() {
+        let steady = [Some(55.0), Some(60.0), Some(70.0), Some(70.0), Some(70.0)];
+        let with = |last: f64| {
+            let mut s = steady.to_vec();
+            s.push(Some(last));
+            first_scattered(&s)
+        };
+        assert_eq!(first_scattered(&steady), None);
+        assert_eq!(with(70.0 * 1.24), None);
+        assert_eq!(with(70.0 * 1.26), Some(5));
+        assert_eq!(with(70.0 * 0.76), None);
+        assert_eq!(with(70.0 * 0.74), Some(5));
+        let mut gap = steady.to_vec();
+        gap.push(None);
+        assert_eq!(first_scattered(&gap), Some(5));
+        // passes 0 and 1 are never judged, nor used as the reference
+        assert_eq!(first_scattered(&[Some(10.0), Some(500.0), Some(70.0), Some(71.0)]), None);
+    }
+
+    #[test]
+    fn a_scattered_deepest_pass_is_below_the_floor() {
+        let silent = || synthetic::session(synthetic::silent_late(2.0613e-10, 1.4377e-10), 2e-10, 8);
+        let mut session = silent();
+        let deepest = session.passes.iter().map(|p| p.index).max().unwrap();
+        // the completions of the deepest pass's resolving points in reverse order of offset, as
+        // the simulator's scatter: same deepest r, slope of the wrong sign
+        for edge in Edge::BOTH {
+            let mut resolving: Vec<&mut Point> = session
+                .points
+                .iter_mut()
+                .filter(|p| p.edge == edge && p.pass == deepest && p.completion.is_some())
+                .collect();
+            resolving.sort_by(|a, b| a.offset.total_cmp(&b.offset));
+            let mut completions: Vec<Option<f64>> = resolving.iter().map(|p| p.completion).collect();
+            completions.reverse();
+            for (p, c) in resolving.iter_mut().zip(completions) {
+                p.completion = c;
+            }
+        }
+        let mut clean = silent();
+        mark_floor(&mut clean).unwrap();
+        assert!(clean.passes.iter().all(|p| !p.floor));
+        mark_floor(&mut session).unwrap();
+        for p in &session.passes {
+            assert_eq!(p.floor, p.index == deepest, "{} pass {}", p.edge, p.index);
+        }
+    }
+
     #[test]
     fn far_point_resolves_at_zero() {
         let session = session();
@@ -753,7 +929,11 @@ mod tests {
         let session = session();
         let range = range(&session).unwrap();
         eprintln!("range {:.2} to {:.2} ps", range.first * 1e12, range.last * 1e12);
-        assert!(range.first > 1.6 * TAU && range.first < 2.4 * TAU, "{:e}", range.first);
+        assert!(
+            range.first > 0.8 * RANGE_START_TAUS * TAU && range.first < 1.2 * RANGE_START_TAUS * TAU,
+            "{:e}",
+            range.first
+        );
         // Every side reaches at least the distance of the deepest spacing.
         let deepest = TAU * (0.4 * WINDOW / (500e-12 * 1e-7 / 12.0)).ln();
         assert!(range.last > deepest, "{:e} against {deepest:e}", range.last);
@@ -799,7 +979,7 @@ mod tests {
         p.stop = synthetic::HIGH + 150e-12;
         assert!((range(&session).unwrap().last - 150e-12).abs() < 1e-21);
         session.points[i].stop = synthetic::HIGH + 30e-12;
-        assert!(range(&session).is_err(), "a bound below 2 tau leaves no range");
+        assert!(range(&session).is_err(), "a bound below the range start leaves no range");
     }
 
     #[test]
@@ -926,6 +1106,7 @@ mod tests {
     fn silent_side_just_past_its_limit() {
         let view = |late: &[Status]| EdgeView {
             edge: Edge::Fall,
+            core: 0.0,
             early: located(&[Status::Resolved(30e-12), Status::Resolved(0.0)]),
             late: located(late),
             early_widths: Vec::new(),
@@ -964,7 +1145,11 @@ mod tests {
             assert!(view.late.iter().all(|&(_, s)| s == Status::Resolved(0.0)), "{edge}");
         }
         let range = range(&session).unwrap();
-        assert!(range.first > 1.6 * TAU && range.first < 2.4 * TAU, "{:e}", range.first);
+        assert!(
+            range.first > 0.8 * RANGE_START_TAUS * TAU && range.first < 1.2 * RANGE_START_TAUS * TAU,
+            "{:e}",
+            range.first
+        );
     }
 
     /// Expected end of the range: the least deepest r of the active sides, and beside a silent side
@@ -1034,6 +1219,7 @@ mod tests {
         // r rises again past 10 units, so the deepest point beyond the margin is not the nearest.
         let view = EdgeView {
             edge: Edge::Rise,
+            core: 0.0,
             early: vec![
                 (9.999 * unit, Status::Resolved(50e-12)),
                 (10.0 * unit, Status::Resolved(30e-12)),
