@@ -25,13 +25,13 @@ Rdata data 0 {r_drive}
 
 .options reltol={{reltol}} abstol={{abstol}} vntol={{vntol}} gmin={{gmin}}
 .tran {{t_step}} {{t_stop}} 0 {{t_step}}
-.meas tran completion when v(q)={{band}} cross=LAST from={{t_edge}}
-.meas tran final find v(q) at={{t_stop}}
 
 .control
 set num_threads=1
 set numdgt=15
 run
+meas tran completion when v(q)={{band}} cross=LAST from={{t_edge}}
+meas tran final find v(q) at={{t_stop}}
 echo -n "plain " >> records.txt
 print completion >> records.txt
 echo -n "plain " >> records.txt

@@ -76,6 +76,43 @@ First review
      - Each kit's budget uses its measured cost.
      - not built yet: the ihp-sg13g2 rows
 
+Found while building
+--------------------
+
+Each of these came from the first sessions of sky130_fd_sc_hd__dfxtp_1 at nominal, and changed the method.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Case
+     - Fix
+     - Covered by
+   * - ngspice stops with a step too small on a voltage source's branch current at reltol 1e-10 and below.
+     - Norton drives for clock, data and supply.
+     - the dfxtp_1 sessions, which run every level
+   * - On each data edge only the side that captures the new value shows at Q; on the other Q keeps its old value while the master resolves, so that side's window at the output is zero and the fits failed on it.
+     - A side with no point resolving after r = 0 is silent: no window, no coefficient, no unseen offsets.
+     - ``fit`` tests with silent late sides
+   * - With 0.9 ns watched after the edge, passes 5 to 7 ended unresolved; tau is about 67 ps, and the deepest passes need about 1 ns.
+     - 1.5 ns watched for sky130 (``observe_ps`` in the corner list).
+     - the dfxtp_1 session: one unresolved point in 192
+   * - Pass 7 (offsets within 2.5e-17 s of balance) still lengthens r, but its slope of r against ln distance scatters (110 and 242 ps against about 70 above it), which the lengthening rule does not see.
+     - A pass whose own slope departs by more than a quarter from the median of the passes above it is below the numerical floor.
+     - ``fit::tests::slope_scatter_just_past_a_quarter_in_both_directions``
+   * - One level tighter, the balance point moves by about 1e-16 s, more than pass 7's window, so the rerun of the two deepest passes on their old grids lost its bracket.
+     - The tolerance check searches the two deepest fitted passes again one level tighter, the second centred on the first's new bracket, and compares each level's tau from its own two passes about its own balance point.
+     - the dfxtp_1 tolerance check
+   * - From 2 or 3 tau the fitted line missed unseen offsets at r = 143, 175 and 221 ps by 9 to 16 ps: the output's curve still bends there.
+     - The fitted range starts at 4 tau; the line then serves the depths a synchronizer is timed at. On synthetic sessions T_w then misses its 2 percent at one of eight positions (doc/tests.rst).
+     - ``hungflop prove unseen``
+   * - Magic writes coupling capacitors in hash order, so two extractions differ in text and the rebuilt check fails.
+     - ``hungflop extract`` sorts and renumbers the capacitors.
+     - ``extract::tests::capacitor_order_does_not_matter``; sign-off's rebuilt check
+   * - The operating point at level 4 and above warns that gmin and source stepping failed, then finishes by its transient method; the log scan voided such runs.
+     - Those warnings are benign when the transient operating point then finishes, once for each.
+     - ``ngspice::tests::stepping_warnings_count_only_without_recovery``
+
 Second review
 -------------
 

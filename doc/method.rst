@@ -6,7 +6,7 @@ hungflop measures the resolution time constant tau and the window T_w of a flip-
 Bench
 -----
 
-``decks/metastability.sp`` holds the cell under test and, as its load, the data pin of a second instance, as the mapped two-stage synchronizer loads it. Clock and data are straight ramps whose time between the kit's slew thresholds (20 and 80 percent for sky130) is the kit's middle clock-slew index, 0.1225 ns for sky130_fd_sc_hd__dfxtp_1. The first clock edge stores the old value and the second is the edge under test; the clock then stays high while the output is watched for 0.9 ns. The offset is the data's 50 percent crossing minus the clock's.
+``decks/metastability.sp`` holds the cell under test and, as its load, the data pin of a second instance, as the mapped two-stage synchronizer loads it. Clock and data are straight ramps whose time between the kit's slew thresholds (20 and 80 percent for sky130) is the kit's middle clock-slew index, 0.1225 ns for sky130_fd_sc_hd__dfxtp_1. The first clock edge stores the old value and the second is the edge under test; the clock then stays high while the output is watched for 1.5 ns, long enough for the deepest pass to resolve. The offset is the data's 50 percent crossing minus the clock's.
 
 Clock, data and supply are Norton sources: a current source beside a resistor of 1 ohm (0.01 ohm for the supply). With voltage sources, ngspice 45 stops with a step too small on the source's branch current at reltol 1e-10 and below; with the Norton drives every accuracy level converges. The drop across the resistor is the load current times 1 ohm, a few microvolts.
 
@@ -15,18 +15,25 @@ A point records the output's final value and its completion: the last crossing o
 Search
 ------
 
-Each data edge is searched in a session of its own, the two side by side; a session loads the models once and loops inside its control block. Pass 0 lays 24 offsets over 500 ps; each later pass lays 12 over a window ten times narrower, centred on the first change of final value, down to a window of 5e-17 s in pass 7. Pass k runs at accuracy level min(k, 4): reltol 1e-6 × 10^−k, abstol 1e-15 × 10^−k, vntol 1e-9 × 10^−k, gmin 1e-15 × 10^−k, largest step 1 ps. The two deepest passes then run again one level tighter, and method one's tau must move less than 2 percent.
+Each data edge is searched in a session of its own, the two side by side; a session loads the models once and loops inside its control block. Pass 0 lays 24 offsets over 500 ps; each later pass lays 12 over a window ten times narrower, centred on the first change of final value, down to a window of 5e-17 s in pass 7. Pass k runs at accuracy level min(k, 4): reltol 1e-6 × 10^−k, abstol 1e-15 × 10^−k, vntol 1e-9 × 10^−k, gmin 1e-15 × 10^−k, largest step 1 ps.
+
+The tolerance check searches the two deepest fitted passes of each edge again one level tighter, in point sessions side by side: the first on its old centre, the second centred on the first one's new bracket, since the balance point itself moves by about 1e-16 s from one level to the next. Each level's tau is the slope of r against ln distance over its own two passes, about its own balance point; the two must agree within 2 percent.
 
 The data time is the netlist sum of a base time, one correction per pass and the offset within the pass, because ngspice passes ``$&`` values with 6 significant digits; hungflop forms each offset from the same 6-digit strings that ``alterparam`` received.
 
-The search runs all eight passes; the numerical-floor rule is applied to the recorded passes afterwards, and passes below the floor are kept in the record and left out of both fits.
+The search runs all eight passes; the numerical-floor rules are applied to the recorded passes afterwards, and passes below the floor are kept in the record and left out of both fits. A pass is below the floor when it and the pass above it each lengthen the deepest resolution time by less than half of tau·ln 10, or when its own slope of r against ln distance departs by more than a quarter from the median slope of the passes above it: deep enough, the simulator still lengthens r but scatters it.
 
 Fits
 ----
 
-Both methods fit the same range, from 2 tau (a first line through the deepest half of the passes) to the deepest resolution time every active side reaches. Beside a silent side the range ends no deeper than the active side's points at least 10 bracket widths from the balance point: the balance point is the midpoint of the deepest bracket and may sit half a bracket width off, an error that two active sides cancel and one does not. On sky130_fd_sc_hd__dfxtp_1 only the early side of each data edge, where the new value is captured, shows at the output: on the late side Q keeps its old value while the master resolves, so that side's window at the output is zero.
+Both methods fit the same range, from 4 tau (a first line through the deepest half of the passes) to the deepest resolution time every active side reaches. The architecture starts at 2 tau; on sky130_fd_sc_hd__dfxtp_1 the output's curve still bends there (local slope 54 to 63 ps from r = 150 to 300 ps against 65 to 70 ps beyond), and from 2 or 3 tau the line missed unseen offsets near the start by up to 16 ps. Beside a silent side the range ends no deeper than the active side's points at least 10 bracket widths from the balance point: the balance point is the midpoint of the deepest bracket and may sit half a bracket width off, an error that two active sides cancel and one does not. On sky130_fd_sc_hd__dfxtp_1 only the early side of each data edge, where the new value is captured, shows at the output: on the late side Q keeps its old value while the master resolves, so that side's window at the output is zero.
 
 Method one counts, at eight resolution times spread over the range, the width of offsets still unresolved, each point standing for its grid cell less what deeper passes cover, with the outermost unresolved point on each side counting only its part inside the boundary interpolated in r against ln distance. A line through ln W against r gives tau and T_w. Method two draws 6 × 10^4 offsets over the window whose interpolated resolution times lie in the range, histograms them in 25 bins, and takes tau from the slope of the log counts and T_w from a line through ln window against r at the swept points. The Liberty file carries method one.
+
+Tables
+------
+
+Clock-to-Q, transition, setup and hold tables and pin capacitances come from ``src/nldm.rs`` and its decks, on the kit's own index grids, with a midpoint added wherever interpolation between simulated points misses a simulated midpoint by more than 5 percent or 2 ps. Setup and hold are bisected to 0.5 ps or 1 percent: a separation passes when the output stores the right value and its clock-to-Q is at most a kit's factor times its value at a long separation. The factor is chosen once for each kit; for sky130 it is 1.15, where our setup tables of sky130_fd_sc_hd__dfxtp_1 lie a median 9.9 percent from the kit's (1.10 gave 15.9 percent, 1.20 gave 9.7 percent with hold 17.4 percent). The rest of the gap is at the 1.5 ns clock slew, where our clock-to-Q tables too sit 26 to 31 ps from the kit's: the clock's trip point differs, not the setup definition.
 
 Proofs
 ------

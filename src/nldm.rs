@@ -20,8 +20,16 @@ pub const ARC_SECONDS: f64 = 2e-12;
 /// Rounds of midpoint refinement after the kit's grid.
 pub const REFINE_ROUNDS: usize = 4;
 
-/// Setup and hold: clock-to-output may grow to this factor of its value at a long separation.
-pub const GROWTH: f64 = 1.10;
+/// Setup and hold: clock-to-output may grow to this factor of its value at a long separation,
+/// chosen once for each kit. sky130's tables follow 1.15: over the setup points of
+/// sky130_fd_sc_hd__dfxtp_1 at tt it gives a median error of 9.9 percent against the kit,
+/// 1.10 gives 15.9, 1.20 gives 9.7 with hold at 17.4, capture alone 13.8.
+pub fn growth(kit: Kit) -> f64 {
+    match kit {
+        Kit::Sky130 => 1.15,
+        Kit::IhpSg13g2 | Kit::Asap7 => 1.10,
+    }
+}
 /// An output counts as stored when it ends within this share of the supply of its rail.
 pub const STORED_BAND: f64 = 0.10;
 /// Bisection stop: the bracket is at most 0.5 ps or 1 percent of the separation.
@@ -783,9 +791,9 @@ pub fn bisect(
 }
 
 /// The constraint criterion: the output ends at the value the edge stores, and its delay is at
-/// most `GROWTH` times the delay at the longest separation.
-pub fn constraint_passes(stored: bool, delay: f64, reference: f64) -> bool {
-    stored && delay <= GROWTH * reference
+/// most `growth` times the delay at the longest separation.
+pub fn constraint_passes(stored: bool, delay: f64, reference: f64, growth: f64) -> bool {
+    stored && delay <= growth * reference
 }
 
 // Benches and sessions
@@ -1597,7 +1605,7 @@ pub struct ConstraintPoint {
 
 /// Replay one grid point's records through `bisect` with the criterion written here; the deck
 /// must have run the very separations, reached the same verdicts and the same bracket.
-pub fn replay(records: &[&Record], quanta: i64, final_level: f64, vdd: f64) -> Result<ConstraintPoint> {
+pub fn replay(records: &[&Record], quanta: i64, final_level: f64, vdd: f64, growth: f64) -> Result<ConstraintPoint> {
     let (found, steps) = records.split_last().ok_or_else(|| anyhow!("no records"))?;
     if found.head != "found" || steps.iter().any(|r| r.head != "step") {
         bail!("records out of order (line {})", found.line);
@@ -1620,7 +1628,7 @@ pub fn replay(records: &[&Record], quanta: i64, final_level: f64, vdd: f64) -> R
         let stored = (r.number("qend")? - final_level).abs() < STORED_BAND * vdd;
         let delay = r.value("delay")?;
         let reference = *reference.get_or_insert(delay);
-        let passed = constraint_passes(stored, delay, reference);
+        let passed = constraint_passes(stored, delay, reference, growth);
         if r.integer("pass")? != passed as i64 {
             bail!(
                 "line {}: the deck judged k = {} {} where the criterion says {}",
@@ -1717,7 +1725,7 @@ impl ConstraintBench<'_> {
                     .set("out_mid", number(out_mid))
                     .set("clock_start", number(c.tb))
                     .set("clock_mid", number(c.tbm))
-                    .set("growth", number(GROWTH));
+                    .set("growth", number(growth(b.kit)));
                 blocks.push(deck::render(&self.point_template, &v)?);
                 points.push(c);
             }
@@ -1742,7 +1750,7 @@ impl ConstraintBench<'_> {
         .set("direction", if arc.setup() { "-" } else { "+" })
         .set("load", number(self.load))
         .set("quantum", number(QUANTUM))
-        .set("growth", number(GROWTH))
+        .set("growth", number(growth(b.kit)))
         .set("instance", b.instance(&b.nets())?)
         .set("points", blocks.join("\n"));
         let deck = deck::render(&self.template, &v)?;
@@ -1755,7 +1763,7 @@ impl ConstraintBench<'_> {
                 .iter()
                 .filter(|r| r.integer("point").ok() == Some(p as i64))
                 .collect();
-            let point = replay(&mine, c.quanta, final_output, vdd).with_context(|| {
+            let point = replay(&mine, c.quanta, final_output, vdd, growth(b.kit)).with_context(|| {
                 format!(
                     "{} {} point {} in {}",
                     b.cell.name,
@@ -2244,9 +2252,11 @@ mod tests {
 
     #[test]
     fn criterion_just_past_the_growth() {
-        assert!(constraint_passes(true, 1.0999e-10, 1e-10));
-        assert!(!constraint_passes(true, 1.1001e-10, 1e-10));
-        assert!(!constraint_passes(false, 1e-10, 1e-10));
+        assert!(constraint_passes(true, 1.0999e-10, 1e-10, 1.10));
+        assert!(!constraint_passes(true, 1.1001e-10, 1e-10, 1.10));
+        assert!(!constraint_passes(false, 1e-10, 1e-10, 1.10));
+        assert!(constraint_passes(true, 1.1499e-10, 1e-10, growth(Kit::Sky130)));
+        assert!(!constraint_passes(true, 1.1501e-10, 1e-10, growth(Kit::Sky130)));
     }
 
     fn step_line(point: usize, k: i64, qend: f64, pass: bool, delay: f64) -> String {
@@ -2270,7 +2280,7 @@ mod tests {
         let (lo, hi) = bisect(-quanta, quanta, QUANTUM, MAX_RUNS, &mut |k| {
             let stored = k > boundary - 5000;
             let delay = if stored { delay_at(k) } else { -1.0 };
-            let pass = constraint_passes(stored, delay, 3e-10);
+            let pass = constraint_passes(stored, delay, 3e-10, 1.10);
             lines.push(step_line(0, k, if stored { 1.8 } else { 0.0 }, pass, delay));
             Ok(pass)
         })
@@ -2285,7 +2295,7 @@ mod tests {
     fn replayed(text: &str) -> Result<ConstraintPoint> {
         let records = ngspice::parse_records(text, CONSTRAINT_KNOWN)?;
         let mine: Vec<&Record> = records.iter().collect();
-        replay(&mine, 60_000, 1.8, 1.8)
+        replay(&mine, 60_000, 1.8, 1.8, 1.10)
     }
 
     #[test]

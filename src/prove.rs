@@ -138,9 +138,9 @@ pub fn setup_rows(text: &str, path: &Path) -> Result<Vec<SetupRow>> {
             .ok_or_else(|| anyhow!("{} has no column {:?} (columns {:?})", path.display(), names, header))
     };
     let cell = column(&["cell"])?;
-    let kind = column(&["timing_type", "kind", "arc"])?;
-    let ours = column(&["table_ps", "ours_ps", "lib_ps"])?;
-    let kit = column(&["kit_ps", "reference_ps"])?;
+    let kind = column(&["timing_type"])?;
+    let ours = column(&["own_ps"])?;
+    let kit = column(&["kit_ps"])?;
     let mut rows = Vec::new();
     for (index, line) in lines.enumerate() {
         if line.trim().is_empty() {
@@ -265,19 +265,24 @@ mod tests {
     #[test]
     fn garbled_reference_tables_fail() {
         let p = Path::new("reference.nominal.csv");
-        let good = "cell,timing_type,table_ps,kit_ps\nc,setup_rising,100,110\nc,cell_rise,300,310\n";
-        assert_eq!(setup_rows(good, p).unwrap().len(), 1);
+        let head = "cell,arc,timing_type,table,index,own_ps,kit_ps\n";
+        let good = format!("{head}c,CLK-D,setup_rising,rise_constraint,0 0,67.55,50.8281\nc,CLK-Q,rising_edge,cell_fall,0 0,286.979,265.243\n");
+        let read = setup_rows(&good, p).unwrap();
+        assert_eq!(read.len(), 1);
+        assert!((read[0].ours - 67.55e-12).abs() < 1e-18 && (read[0].kit - 50.8281e-12).abs() < 1e-18);
         assert!(setup_rows("", p).is_err());
-        assert!(setup_rows("cell,timing_type,table_ps\nc,setup_rising,1\n", p).is_err());
-        assert!(setup_rows("cell,timing_type,table_ps,kit_ps\nc,setup_rising,abc,1\n", p).is_err());
-        assert!(setup_rows("cell,timing_type,table_ps,kit_ps\nc,setup_rising,1\n", p).is_err());
-        assert!(setup_rows("cell,timing_type,table_ps,kit_ps\nc,cell_rise,1,2\n", p).is_err());
+        assert!(setup_rows("cell,timing_type,own_ps\nc,setup_rising,1\n", p).is_err());
+        assert!(setup_rows(&format!("{head}c,CLK-D,setup_rising,rise_constraint,0 0,abc,1\n"), p).is_err());
+        assert!(setup_rows(&format!("{head}c,CLK-D,setup_rising,rise_constraint,0 0,nan,1\n"), p).is_err());
+        assert!(setup_rows(&format!("{head}c,CLK-D,setup_rising,0 0,1\n"), p).is_err());
+        assert!(setup_rows(&format!("{head}c,CLK-Q,rising_edge,cell_rise,0 0,1,2\n"), p).is_err());
         assert!(median_error_pct(&rows(&[(1.0, 0.0)])).is_err());
     }
 }
 
 /// Tau from a second simulation: a plain deck, one literal data time and no loop, at two offsets
-/// on the early side of the rising edge's deepest fitted pass.
+/// on the early side of the rising edge: the nearest and the farthest of the deepest fitted pass
+/// with two such points inside the fitted range.
 #[derive(Clone, Debug)]
 pub struct Second {
     pub distances: (f64, f64),
@@ -288,7 +293,7 @@ pub struct Second {
 
 pub fn second_simulation(root: &Path, cell: &crate::config::Cell, corner: &crate::config::Corner) -> Result<Second> {
     use crate::deck::{self, Values};
-    use crate::fit::{self, Side};
+    use crate::fit;
     use crate::points::{Edge, Kind};
     let config = Config::load(root)?;
     let progress = MultiProgress::with_draw_target(indicatif::ProgressDrawTarget::hidden());
@@ -297,26 +302,30 @@ pub fn second_simulation(root: &Path, cell: &crate::config::Cell, corner: &crate
     let session = &measured.session;
     let edge = Edge::Rise;
     let balance = fit::balance(session, edge)?;
-    let deepest = session
-        .passes
-        .iter()
-        .filter(|p| p.edge == edge && !p.floor)
-        .map(|p| p.index)
-        .max()
-        .ok_or_else(|| anyhow!("no fitted pass"))?;
-    let mut early: Vec<(f64, f64, u32)> = session
-        .points
-        .iter()
-        .filter(|p| p.kind == Kind::Search && p.edge == edge && p.pass == deepest && p.offset < balance)
-        .filter_map(|p| session.resolution(p).map(|r| (balance - p.offset, r, p.level)))
-        .filter(|&(_, r, _)| r >= measured.range.first)
-        .collect();
+    // the deepest pass with two early points inside the fitted range, one grid spacing or more
+    // from the balance point, which is known to half a spacing
+    let mut fitted: Vec<&crate::points::Pass> = session.passes.iter().filter(|p| p.edge == edge && !p.floor).collect();
+    fitted.sort_by_key(|p| std::cmp::Reverse(p.index));
+    let mut early: Vec<(f64, f64, u32)> = Vec::new();
+    for pass in fitted {
+        early = session
+            .points
+            .iter()
+            .filter(|p| p.kind == Kind::Search && p.edge == edge && p.pass == pass.index && p.offset < balance)
+            .filter_map(|p| session.resolution(p).map(|r| (balance - p.offset, r, p.level)))
+            .filter(|&(distance, r, _)| {
+                r >= measured.range.first && r <= measured.range.last && distance >= pass.spacing()
+            })
+            .collect();
+        if early.len() >= 2 {
+            break;
+        }
+    }
     early.sort_by(|a, b| a.0.total_cmp(&b.0));
     if early.len() < 2 {
-        bail!("the deepest fitted pass has {} early points in the fitted range; two are needed", early.len());
+        bail!("no fitted pass has two early points inside the fitted range");
     }
     let (near, far) = (early[0], early[early.len() - 1]);
-    let _ = Side::Early;
     let netlist = crate::extract::netlist(root, cell.kit, &cell.name);
     let ports = crate::kit::subckt_ports(&fs::read_to_string(&netlist)?, &cell.name)
         .ok_or_else(|| anyhow!("{} holds no {}", netlist.display(), cell.name))?;

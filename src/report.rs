@@ -53,13 +53,18 @@ pub fn cell_report(root: &Path, cell: &Cell, corner: &Corner, m: &Measured) -> S
         "  passes below the numerical floor: {}\n",
         if floor.is_empty() { "none".to_string() } else { floor.join(", ") }
     ));
-    out.push_str(&format!(
-        "  tolerance: tau {:.4} ps, {:.4} ps one level tighter, moved {:.3} percent (bound {} percent)\n",
-        m.tolerance.0 * 1e12,
-        m.tolerance.1 * 1e12,
-        m.tolerance_shift() * 100.0,
-        run::TOLERANCE_SHARE * 100.0
-    ));
+    for t in &m.tolerance {
+        out.push_str(&format!(
+            "  tolerance, {} edge passes {} and {}: tau {:.4} ps, {:.4} ps one level tighter, moved {:.3} percent (bound {} percent)\n",
+            t.edge,
+            t.passes.0,
+            t.passes.1,
+            t.searched * 1e12,
+            t.tighter * 1e12,
+            t.shift() * 100.0,
+            run::TOLERANCE_SHARE * 100.0
+        ));
+    }
     out.push_str("  unseen offsets (method one's prediction):\n");
     out.push_str(&unseen_table(&m.unseen));
     out.push_str("  points and seconds per accuracy level, both edges:\n");
@@ -113,7 +118,9 @@ fn point_seconds(folder: &Path) -> Option<Vec<(u32, f64)>> {
             seen.push((t, n));
         }
     }
-    let appeared = |line: usize| seen.iter().find(|(_, n)| *n >= line).map(|(t, _)| *t);
+    let end: f64 = timing.lines().find_map(|l| l.strip_suffix(" end")).and_then(|t| t.parse().ok())?;
+    // lines written after the last poll appeared by the end
+    let appeared = |line: usize| Some(seen.iter().find(|(_, n)| *n >= line).map(|(t, _)| *t).unwrap_or(end));
     let mut out = Vec::new();
     let mut previous = 0.0;
     for (i, text) in records.lines().enumerate() {
@@ -125,4 +132,22 @@ fn point_seconds(folder: &Path) -> Option<Vec<(u32, f64)>> {
         previous = at;
     }
     Some(out)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn seconds_a_point_from_when_each_line_appeared() {
+        let dir = tempfile::tempdir().unwrap();
+        let records = "normal edge=rise\npoint kind=search level=0 index=0\npoint kind=search level=4 index=1\npoint kind=search level=4 index=2\nend\n";
+        fs::write(dir.path().join(ngspice::RECORDS), records).unwrap();
+        // lines 1 and 2 by 10 s, line 3 by 25 s; lines 4 and 5 after the last poll, by the end
+        fs::write(dir.path().join(ngspice::TIMING), "10.0 2\n25.0 3\n40.0 end\n").unwrap();
+        let got = point_seconds(dir.path()).unwrap();
+        assert_eq!(got, vec![(0, 0.0), (4, 15.0), (4, 15.0)]);
+        fs::write(dir.path().join(ngspice::TIMING), "10.0 2\n").unwrap();
+        assert!(point_seconds(dir.path()).is_none());
+    }
 }

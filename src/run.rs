@@ -24,6 +24,27 @@ pub const TOLERANCE_SHARE: f64 = 0.02;
 pub const UNSEEN_SHARE: f64 = 0.05;
 pub const UNSEEN_SECONDS: f64 = 2e-12;
 
+/// One attempt of the tolerance check on one data edge.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Tolerance {
+    pub edge: Edge,
+    /// The two passes searched again, shallower first.
+    pub passes: (usize, usize),
+    /// Tau from the two passes as searched, and one level tighter, seconds.
+    pub searched: f64,
+    pub tighter: f64,
+}
+
+impl Tolerance {
+    pub fn shift(&self) -> f64 {
+        (self.tighter - self.searched).abs() / self.searched
+    }
+}
+
+/// Attempts of the tolerance check on an edge: a miss marks the deeper pass below the
+/// numerical floor, and the next pair is checked.
+pub const TOLERANCE_ATTEMPTS: usize = 2;
+
 /// An unseen offset against the fit's prediction.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Unseen {
@@ -57,27 +78,30 @@ pub struct Measured {
     pub range: Range,
     pub counting: Fit,
     pub histogram: Fit,
-    /// Method one's tau from the search, and again with the two deepest passes one level tighter.
-    pub tolerance: (f64, f64),
+    /// Tolerance check of each data edge, the last attempt last.
+    pub tolerance: Vec<Tolerance>,
     pub unseen: Vec<Unseen>,
 }
 
 impl Measured {
-    pub fn tolerance_shift(&self) -> f64 {
-        (self.tolerance.1 - self.tolerance.0).abs() / self.tolerance.0
-    }
-
     /// Bounds this cell and corner misses, one line each.
     pub fn misses(&self) -> Vec<String> {
         let mut misses = Vec::new();
-        if !(self.tolerance_shift() < TOLERANCE_SHARE) {
-            misses.push(format!(
-                "tolerance: tau {:.4} ps, {:.4} ps one level tighter ({:.2} percent, bound {} percent)",
-                self.tolerance.0 * 1e12,
-                self.tolerance.1 * 1e12,
-                self.tolerance_shift() * 100.0,
-                TOLERANCE_SHARE * 100.0
-            ));
+        for edge in Edge::BOTH {
+            match self.tolerance.iter().filter(|t| t.edge == edge).last() {
+                Some(t) if t.shift() < TOLERANCE_SHARE => {}
+                Some(t) => misses.push(format!(
+                    "tolerance: {} edge passes {} and {}: tau {:.4} ps, {:.4} ps one level tighter ({:.2} percent, bound {} percent)",
+                    edge,
+                    t.passes.0,
+                    t.passes.1,
+                    t.searched * 1e12,
+                    t.tighter * 1e12,
+                    t.shift() * 100.0,
+                    TOLERANCE_SHARE * 100.0
+                )),
+                None => misses.push(format!("tolerance: the {edge} edge was not checked")),
+            }
         }
         if self.unseen.len() != 2 * UNSEEN_PER_EDGE {
             misses.push(format!("unseen: {} offsets simulated where {} are needed", self.unseen.len(), 2 * UNSEEN_PER_EDGE));
@@ -152,7 +176,8 @@ impl Progress {
 
 fn bar(progress: &MultiProgress, length: u64, label: String) -> Progress {
     use std::io::IsTerminal;
-    let terminal = std::io::stderr().is_terminal();
+    // hidden: a run from the cache alone, which has nothing to show
+    let terminal = std::io::stderr().is_terminal() || progress.is_hidden();
     let bar = progress.add(ProgressBar::new(length));
     bar.set_style(
         ProgressStyle::with_template("{prefix:48} {bar:30} {pos:>4}/{len:4} {elapsed_precise}")
@@ -222,12 +247,33 @@ pub fn measure(
 ) -> Result<Measured> {
     let mut session = session;
     fit::mark_floor(&mut session)?;
+
+    // tolerance: a pass pair that moves tau by 2 percent or more one level tighter puts its
+    // deeper pass below the numerical floor, and the next pair shallower is checked
+    let mut tolerance = Vec::new();
+    let mut open: Vec<Edge> = Edge::BOTH.to_vec();
+    for attempt in 0..TOLERANCE_ATTEMPTS {
+        if open.is_empty() {
+            break;
+        }
+        let (checks, points) =
+            tolerance_rerun(root, cell, corner, bench, &session, records, &open, attempt, progress, cached_only)?;
+        session.points.extend(points);
+        let mut still = Vec::new();
+        for check in checks {
+            if check.shift() >= TOLERANCE_SHARE && attempt + 1 < TOLERANCE_ATTEMPTS {
+                for pass in session.passes.iter_mut().filter(|p| p.edge == check.edge && p.index >= check.passes.1) {
+                    pass.floor = true;
+                }
+                still.push(check.edge);
+            }
+            tolerance.push(check);
+        }
+        open = still;
+    }
     let range = fit::range(&session)?;
     let counting = fit::count::fit(&session, range).context("method one (counting)")?;
     let histogram = fit::histogram::fit(&session, range, HISTOGRAM_SEED).context("method two (histogram)")?;
-
-    let (tolerance, checks) = tolerance_rerun(root, cell, corner, bench, &session, records, progress, cached_only)?;
-    session.points.extend(checks);
 
     // unseen offsets, midway between grid points
     let chosen = choose_unseen(&session, &counting, range)?;
@@ -270,12 +316,11 @@ fn other(value: Final) -> Final {
     }
 }
 
-/// Tolerance check: the two deepest fitted passes of each edge searched again one level
+/// Tolerance check: the two deepest fitted passes of each given edge searched again one level
 /// tighter, the first on its old centre and the second centred on the first's new bracket.
 /// The balance point moves with the accuracy level (by about 1e-16 s from level 4 to 5 on
 /// sky130_fd_sc_hd__dfxtp_1), so each level's tau comes from its own two passes about its own
-/// balance point: the slope of r against ln distance on the active sides. Returns the two
-/// taus, averaged over the edges, and the rerun's points.
+/// balance point: the slope of r against ln distance on the active sides.
 #[allow(clippy::too_many_arguments)]
 pub fn tolerance_rerun(
     root: &Path,
@@ -284,11 +329,13 @@ pub fn tolerance_rerun(
     bench: &Bench,
     session: &Session,
     records: &[Record],
+    edges: &[Edge],
+    attempt: usize,
     progress: &MultiProgress,
     cached_only: bool,
-) -> Result<((f64, f64), Vec<Point>)> {
+) -> Result<(Vec<Tolerance>, Vec<Point>)> {
     let mut deepest = Vec::new();
-    for edge in Edge::BOTH {
+    for &edge in edges {
         let mut fitted: Vec<&crate::points::Pass> = session.passes.iter().filter(|p| p.edge == edge && !p.floor).collect();
         fitted.sort_by_key(|p| p.index);
         if fitted.len() < 2 {
@@ -304,7 +351,9 @@ pub fn tolerance_rerun(
             first.push(placed_again(records, upper.edge, upper.index, index, level)?);
         }
     }
-    let first_records = simulate_points(root, cell, corner, bench, "check", "check", &first, 12, progress, cached_only)?;
+    let sessions = 6 * deepest.len();
+    let label = format!("check{}", attempt + 1);
+    let first_records = simulate_points(root, cell, corner, bench, "check", &label, &first, sessions, progress, cached_only)?;
     let first_points = search::parse_session(&first_records, bench)?.points;
     // the second pass centred on the first one's new bracket
     let mut second = Vec::new();
@@ -324,27 +373,39 @@ pub fn tolerance_rerun(
             second.push(Placed { edge, pass: lower.index, level, corrections: corrections.clone(), u: format!("{u:.16e}") });
         }
     }
-    let second_records = simulate_points(root, cell, corner, bench, "check", "recheck", &second, 12, progress, cached_only)?;
-    let second_points: Vec<Point> = search::parse_session(&second_records, bench)?
-        .points
-        .into_iter()
-        .collect();
-    let mut searched = Vec::new();
-    let mut tighter = Vec::new();
+    let label = format!("recheck{}", attempt + 1);
+    let second_records = simulate_points(root, cell, corner, bench, "check", &label, &second, sessions, progress, cached_only)?;
+    let second_points = search::parse_session(&second_records, bench)?.points;
+    // method one on the session as searched, and with the two passes as searched again
+    let mut tight = session.clone();
     for (upper, lower) in &deepest {
         let edge = upper.edge;
-        let of = |points: &[Point], kind: Kind| -> Vec<Point> {
-            points.iter().filter(|p| p.edge == edge && p.kind == kind && (p.pass == upper.index || p.pass == lower.index)).cloned().collect()
-        };
-        searched.push(local_tau(session, &of(&session.points, Kind::Search), edge, lower.index).with_context(|| format!("{edge} edge as searched"))?);
-        let mut rerun = of(&first_points, Kind::Check);
-        rerun.extend(of(&second_points, Kind::Check));
-        tighter.push(local_tau(session, &rerun, edge, lower.index).with_context(|| format!("{edge} edge one level tighter"))?);
+        let replaced = |p: &Point| p.edge == edge && p.kind == Kind::Search && (p.pass == upper.index || p.pass == lower.index);
+        tight.points.retain(|p| !replaced(p));
+        for p in first_points.iter().chain(&second_points).filter(|p| p.edge == edge) {
+            tight.points.push(Point { kind: Kind::Search, ..p.clone() });
+        }
+        let mut grid: Vec<&Point> = first_points.iter().filter(|p| p.edge == edge && p.pass == upper.index).collect();
+        grid.sort_by(|a, b| a.offset.total_cmp(&b.offset));
+        let (a, b) = bracket_of(&grid, edge).ok_or_else(|| anyhow!("{edge}: bracket lost one level tighter"))?;
+        let pass = tight
+            .passes
+            .iter_mut()
+            .find(|p| p.edge == edge && p.index == lower.index)
+            .ok_or_else(|| anyhow!("{edge}: no pass {}", lower.index))?;
+        pass.centre = 0.5 * (a.offset + b.offset);
     }
-    let mean = |v: &[f64]| v.iter().sum::<f64>() / v.len() as f64;
+    let searched = fit::count::fit(session, fit::range(session)?).context("method one as searched")?.tau;
+    let tighter = fit::count::fit(&tight, fit::range(&tight).context("range one level tighter")?)
+        .context("method one one level tighter")?
+        .tau;
+    let checks = deepest
+        .iter()
+        .map(|(upper, lower)| Tolerance { edge: upper.edge, passes: (upper.index, lower.index), searched, tighter })
+        .collect();
     let mut points = first_points;
     points.extend(second_points);
-    Ok(((mean(&searched), mean(&tighter)), points))
+    Ok((checks, points))
 }
 
 /// Neighbouring resolved points of a sorted grid whose final values change from the captured
@@ -355,34 +416,6 @@ fn bracket_of<'a>(grid: &[&'a Point], edge: Edge) -> Option<(&'a Point, &'a Poin
         .windows(2)
         .find(|w| w[0].final_value == edge.captured() && w[1].final_value != edge.captured())
         .map(|w| (*w[0], *w[1]))
-}
-
-/// Tau from the points of one edge's two deepest passes: the negative slope of r against ln
-/// distance from the balance point, which is the midpoint of the deeper pass's bracket.
-pub fn local_tau(session: &Session, points: &[Point], edge: Edge, deeper: usize) -> Result<f64> {
-    let mut grid: Vec<&Point> = points.iter().filter(|p| p.pass == deeper).collect();
-    grid.sort_by(|a, b| a.offset.total_cmp(&b.offset));
-    let (a, b) = bracket_of(&grid, edge).ok_or_else(|| anyhow!("pass {deeper}: no change of final value; the bracket is lost"))?;
-    let balance = 0.5 * (a.offset + b.offset);
-    let mut xs = Vec::new();
-    let mut ys = Vec::new();
-    for p in points {
-        let Some(r) = session.resolution(p) else { continue };
-        let distance = (p.offset - balance).abs();
-        if r > 0.0 && distance > 0.0 && p.final_value != Final::Unresolved {
-            xs.push(distance.ln());
-            ys.push(r);
-        }
-    }
-    if xs.len() < 3 {
-        bail!("{} resolved points with r > 0; the line needs 3", xs.len());
-    }
-    let line = fit::line::fit(&xs, &ys)?;
-    let tau = -line.slope;
-    if !(tau > 0.0 && tau.is_finite()) {
-        bail!("r does not grow toward the balance point (slope {:e})", line.slope);
-    }
-    Ok(tau)
 }
 
 /// Offsets midway between neighbouring grid points on one side of the balance point, at
@@ -405,6 +438,11 @@ pub fn choose_unseen(session: &Session, fit: &Fit, range: Range) -> Result<Vec<P
                     continue;
                 }
                 let offset = 0.5 * (a.offset + b.offset);
+                // a pass's cell boundary can be a shallower pass's grid point, already fitted
+                let tolerance = 1e-3 * pass.spacing();
+                if session.points.iter().any(|p| p.edge == edge && (p.offset - offset).abs() < tolerance) {
+                    continue;
+                }
                 let side = if offset < balance { Side::Early } else { Side::Late };
                 if (a.offset < balance) != (b.offset < balance) {
                     continue;
@@ -706,7 +744,10 @@ mod tests {
             range: Range { first: 1e-10, last: 5e-10 },
             counting: fit.clone(),
             histogram: fit,
-            tolerance: (tau, tighter),
+            tolerance: Edge::BOTH
+                .iter()
+                .map(|&edge| Tolerance { edge, passes: (5, 6), searched: tau, tighter })
+                .collect(),
             unseen,
         }
     }
@@ -714,9 +755,17 @@ mod tests {
     #[test]
     fn tolerance_just_past_two_percent_in_both_directions() {
         assert!(measured(50e-12, 50.99e-12).misses().is_empty());
-        assert_eq!(measured(50e-12, 51.01e-12).misses().len(), 1);
-        assert_eq!(measured(50e-12, 48.99e-12).misses().len(), 1);
+        assert_eq!(measured(50e-12, 51.01e-12).misses().len(), 2);
+        assert_eq!(measured(50e-12, 48.99e-12).misses().len(), 2);
         assert!(measured(50e-12, 49.01e-12).misses().is_empty());
+        // the last attempt of an edge decides
+        let mut m = measured(50e-12, 50e-12);
+        m.tolerance.insert(0, Tolerance { edge: Edge::Rise, passes: (6, 7), searched: 50e-12, tighter: 55e-12 });
+        assert!(m.misses().is_empty());
+        m.tolerance.push(Tolerance { edge: Edge::Fall, passes: (4, 5), searched: 50e-12, tighter: 55e-12 });
+        assert_eq!(m.misses().len(), 1);
+        m.tolerance.retain(|t| t.edge != Edge::Rise);
+        assert_eq!(m.misses().len(), 2);
     }
 
     #[test]
@@ -731,7 +780,7 @@ mod tests {
 
     #[test]
     fn a_nan_tolerance_is_a_miss() {
-        assert_eq!(measured(50e-12, f64::NAN).misses().len(), 1);
+        assert_eq!(measured(50e-12, f64::NAN).misses().len(), 2);
     }
 
     #[test]
@@ -740,5 +789,45 @@ mod tests {
         assert_eq!(one, "let p_u = vector(2)\nlet p_u[0] = -1.5e-11");
         let two = vector_lines("p_u", &["1e-11".to_string(), "-2e-11".to_string()]);
         assert!(two.contains("let p_u[1] = -2e-11"));
+    }
+}
+
+#[cfg(test)]
+mod choice_tests {
+    use super::*;
+    use crate::fit::synthetic;
+
+    fn measured() -> (Session, Fit, Range) {
+        let mut session = synthetic::session(synthetic::silent_late(2.0613e-10, 1.4377e-10), 2e-10, 8);
+        fit::mark_floor(&mut session).unwrap();
+        let range = fit::range(&session).unwrap();
+        let counting = fit::count::fit(&session, range).unwrap();
+        (session, counting, range)
+    }
+
+    #[test]
+    fn unseen_offsets_lie_between_grid_points_on_active_sides_in_the_range() {
+        let (session, counting, range) = measured();
+        let chosen = choose_unseen(&session, &counting, range).unwrap();
+        assert_eq!(chosen.len(), 2 * UNSEEN_PER_EDGE);
+        for point in &chosen {
+            let balance = fit::balance(&session, point.edge).unwrap();
+            // the late sides are silent, so every offset is early
+            assert!(point.offset < balance, "{:e}", point.offset);
+            let predicted = fit::predict(&counting, point.edge, Side::Early, balance - point.offset).unwrap();
+            assert!(predicted >= range.first && predicted <= range.last);
+            // never a grid point of any pass
+            for p in &session.points {
+                assert!((p.offset - point.offset).abs() > 1e-30, "{:e} pass {} is the grid point of {} pass {}", point.offset, point.pass, p.edge, p.pass);
+            }
+            assert_eq!(point.kind, Kind::Unseen);
+        }
+    }
+
+    #[test]
+    fn too_narrow_a_range_leaves_too_few_unseen_offsets() {
+        let (session, counting, range) = measured();
+        let narrow = Range { first: range.first, last: range.first * 1.0001 };
+        assert!(choose_unseen(&session, &counting, narrow).is_err());
     }
 }

@@ -621,7 +621,7 @@ fn edge_view(session: &Session, edge: Edge) -> Result<EdgeView> {
 }
 
 #[cfg(test)]
-mod synthetic {
+pub(crate) mod synthetic {
     use crate::points::{Edge, Final, Kind, Normal, Pass, Point, Session};
 
     use rand::{Rng, SeedableRng};
