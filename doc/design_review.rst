@@ -101,7 +101,7 @@ Each of these came from the first sessions of sky130_fd_sc_hd__dfxtp_1 at nomina
      - A pass whose own slope departs by more than a quarter from the median of the passes above it is below the numerical floor.
      - ``fit::tests::slope_scatter_just_past_a_quarter_in_both_directions``
    * - One level tighter, the balance point moves by about 1e-16 s, more than pass 7's window, so the rerun of the two deepest passes on their old grids lost its bracket.
-     - The tolerance check searches the two deepest fitted passes again one level tighter, the second centred on the first's new bracket, and compares each level's tau from its own two passes about its own balance point.
+     - The tolerance check searches the two deepest fitted passes again one level tighter, the second centred on the first's new bracket, and fits method one again with them in place. A tau from the two passes alone scattered by 8 to 24 percent between levels, far more than the 2 percent it must resolve.
      - the dfxtp_1 tolerance check
    * - From 2 or 3 tau the fitted line missed unseen offsets at r = 143, 175 and 221 ps by 9 to 16 ps: the output's curve still bends there.
      - The fitted range starts at 4 tau; the line then serves the depths a synchronizer is timed at. On synthetic sessions T_w then misses its 2 percent at one of eight positions (doc/tests.rst).

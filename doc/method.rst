@@ -17,7 +17,7 @@ Search
 
 Each data edge is searched in a session of its own, the two side by side; a session loads the models once and loops inside its control block. Pass 0 lays 24 offsets over 500 ps; each later pass lays 12 over a window ten times narrower, centred on the first change of final value, down to a window of 5e-17 s in pass 7. Pass k runs at accuracy level min(k, 4): reltol 1e-6 × 10^−k, abstol 1e-15 × 10^−k, vntol 1e-9 × 10^−k, gmin 1e-15 × 10^−k, largest step 1 ps.
 
-The tolerance check searches the two deepest fitted passes of each edge again one level tighter, in point sessions side by side: the first on its old centre, the second centred on the first one's new bracket, since the balance point itself moves by about 1e-16 s from one level to the next. Each level's tau is the slope of r against ln distance over its own two passes, about its own balance point; the two must agree within 2 percent.
+The tolerance check searches the two deepest fitted passes of each edge again one level tighter, in point sessions side by side: the first on its old centre, the second centred on the first one's new bracket, since the balance point itself moves by about 1e-16 s from one level to the next. Method one is fitted again with those passes in place of the searched ones, and its tau must move less than 2 percent. When it moves more, the deeper pass of the pair is taken to be below the numerical floor and the next pair is checked, once.
 
 The data time is the netlist sum of a base time, one correction per pass and the offset within the pass, because ngspice passes ``$&`` values with 6 significant digits; hungflop forms each offset from the same 6-digit strings that ``alterparam`` received.
 
@@ -45,7 +45,7 @@ Proofs
      - Measured by
      - Bound
    * - tolerance
-     - the two deepest passes one level tighter
+     - the two deepest fitted passes searched again one level tighter, method one fitted again
      - tau moves under 2 percent
    * - unseen offsets
      - 8 offsets an edge midway between grid points, simulated at their pass's level

@@ -32,6 +32,7 @@ fn proof_name(proof: Proof) -> &'static str {
 }
 
 pub fn run(root: &Path, proof: Option<Proof>, selection: &Selection) -> Result<i32> {
+    run::QUIET.store(true, std::sync::atomic::Ordering::Relaxed);
     let pending_text = fs::read_to_string(root.join(PENDING)).with_context(|| format!("cannot read {PENDING}"))?;
     let pending = pending_proofs(&pending_text);
     let built = [Proof::Unseen, Proof::Setup];
@@ -292,8 +293,9 @@ pub struct Second {
 }
 
 pub fn second_simulation(root: &Path, cell: &crate::config::Cell, corner: &crate::config::Corner) -> Result<Second> {
-    use crate::deck::{self, Values};
+    use crate::deck;
     use crate::fit;
+    run::QUIET.store(true, std::sync::atomic::Ordering::Relaxed);
     use crate::points::{Edge, Kind};
     let config = Config::load(root)?;
     let progress = MultiProgress::with_draw_target(indicatif::ProgressDrawTarget::hidden());
@@ -326,37 +328,19 @@ pub fn second_simulation(root: &Path, cell: &crate::config::Cell, corner: &crate
         bail!("no fitted pass has two early points inside the fitted range");
     }
     let (near, far) = (early[0], early[early.len() - 1]);
-    let netlist = crate::extract::netlist(root, cell.kit, &cell.name);
-    let ports = crate::kit::subckt_ports(&fs::read_to_string(&netlist)?, &cell.name)
-        .ok_or_else(|| anyhow!("{} holds no {}", netlist.display(), cell.name))?;
     let template = deck::template(root, "plain.sp")?;
     let simulate = |distance: f64, level: u32, tag: &str| -> Result<f64> {
         let offset = balance - distance;
         let level = level as i32;
-        let mut values = Values::new();
+        let (mut values, _) = crate::search::bench_values(root, cell, corner, &bench)?;
         values
-            .set("cell", &cell.name)
-            .set("kit", cell.kit)
-            .set("corner", &corner.name)
             .number("offset", offset)
-            .set("models", crate::search::model_lines(cell.kit, corner)?)
-            .set("netlist", format!("\"{}\"", netlist.display()))
-            .set("temp", corner.temp)
-            .set("vdd", corner.vdd)
-            .number("clock_ramp", bench.clock_ramp)
-            .number("data_ramp", bench.data_ramp)
-            .number("t_first", bench.t_first)
-            .number("t_fall", bench.t_fall)
-            .number("t_edge", bench.t_edge)
             .number("t_switch", bench.t_edge + offset)
             .set("s", 1)
-            .set("instances", crate::search::instances(cell.kit, cell, &ports)?)
             .set("reltol", format!("1e{}", -6 - level))
             .set("abstol", format!("1e{}", -15 - level))
             .set("vntol", format!("1e{}", -9 - level))
             .set("gmin", format!("1e{}", -15 - level))
-            .number("t_step", crate::search::STEP)
-            .number("t_stop", bench.t_stop)
             .set("band", 0.9 * corner.vdd);
         let text = deck::render(&template, &values)?;
         let folder = run::run_folder(root, cell, corner).join(format!("second-{tag}"));

@@ -140,6 +140,9 @@ fn search_lines() -> u64 {
     (4 + search::PASSES + points + 1) as u64
 }
 
+/// Set by runs that read the cache alone: no progress lines.
+pub static QUIET: std::sync::atomic::AtomicBool = std::sync::atomic::AtomicBool::new(false);
+
 /// A progress bar on a terminal; elsewhere (CI logs) a line at every tenth of the way.
 pub struct Progress {
     bar: ProgressBar,
@@ -176,8 +179,8 @@ impl Progress {
 
 fn bar(progress: &MultiProgress, length: u64, label: String) -> Progress {
     use std::io::IsTerminal;
-    // hidden: a run from the cache alone, which has nothing to show
-    let terminal = std::io::stderr().is_terminal() || progress.is_hidden();
+    // a run from the cache alone has nothing to show
+    let terminal = std::io::stderr().is_terminal() || QUIET.load(std::sync::atomic::Ordering::Relaxed);
     let bar = progress.add(ProgressBar::new(length));
     bar.set_style(
         ProgressStyle::with_template("{prefix:48} {bar:30} {pos:>4}/{len:4} {elapsed_precise}")
@@ -596,6 +599,7 @@ pub fn run(root: &Path, selection: &Selection, jobs: Option<usize>, cached_only:
     let progress = MultiProgress::new();
     if cached_only {
         progress.set_draw_target(indicatif::ProgressDrawTarget::hidden());
+        QUIET.store(true, std::sync::atomic::Ordering::Relaxed);
     }
     let outcomes: Vec<(Cell, Corner, Result<CellResult>)> = pool.install(|| {
         chosen

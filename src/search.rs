@@ -143,7 +143,8 @@ pub struct Prepared {
     pub models: Vec<PathBuf>,
 }
 
-pub fn prepare(root: &Path, cell: &Cell, corner: &Corner, bench: &Bench, program: &str) -> Result<Prepared> {
+/// Values every bench deck of a cell and corner shares: the circuit, its corner and its clock.
+pub fn bench_values(root: &Path, cell: &Cell, corner: &Corner, bench: &Bench) -> Result<(Values, PathBuf)> {
     let kit = cell.kit;
     let netlist = extract::netlist(root, kit, &cell.name);
     let ports = kit::subckt_ports(&fs::read_to_string(&netlist).with_context(|| format!("cannot read {}", netlist.display()))?, &cell.name)
@@ -162,13 +163,17 @@ pub fn prepare(root: &Path, cell: &Cell, corner: &Corner, bench: &Bench, program
         .number("t_first", bench.t_first)
         .number("t_fall", bench.t_fall)
         .number("t_edge", bench.t_edge)
-        .number("t_data", bench.t_data)
         .number("t_stop", bench.t_stop)
         .number("t_step", STEP)
-        .set("instances", instances(kit, cell, &ports)?)
-        .set("program", program);
+        .set("instances", instances(kit, cell, &ports)?);
+    Ok((values, netlist))
+}
+
+pub fn prepare(root: &Path, cell: &Cell, corner: &Corner, bench: &Bench, program: &str) -> Result<Prepared> {
+    let (mut values, netlist) = bench_values(root, cell, corner, bench)?;
+    values.number("t_data", bench.t_data).set("program", program);
     let deck = deck::render(&deck::template(root, "metastability.sp")?, &values)?;
-    let models = kit::model_files(&Paths::of(kit).models)?;
+    let models = kit::model_files(&Paths::of(cell.kit).models)?;
     Ok(Prepared { deck, netlist, models })
 }
 
