@@ -56,3 +56,52 @@ Proofs
    * - setup against the kit
      - median over the setup rows of sign-off's reference table
      - 10 percent (extracted netlist)
+
+Results
+-------
+
+sky130_fd_sc_hd__dfxtp_1 at the nominal corner (tt, 1.80 V, 25 C), from ``hungflop run --sample ci`` in ``.ci/run`` on a clean clone of commit 155aa24, 2026-12-20, on 8 cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Method one (counting)
+     - Method two (histogram)
+   * - tau
+     - 67.37 ps
+     - 66.51 ps
+   * - T_w
+     - 7.133 ps
+     - 7.139 ps
+
+The fitted range is 242 to 760 ps. Method one's window at r = 0 is 7.80 ps on the rising data edge and 6.42 ps on the falling one, all on the side that captures the new value. The tolerance check moved tau by 1.02 percent (passes 6 and 7 one level tighter); all 16 unseen offsets lie within their bound, the worst at 56 percent of it; the plain deck gave tau 70.66 ps, 4.9 percent from method one; the setup tables lie a median 9.87 percent from the kit's; sign-off's last line was ``SIGNOFF PASS ci-sky130: 6 passed; not applicable: spec, goals, faults``.
+
+Cost of the same run, each point's seconds on one core, with the two searches, the table sessions and the tolerance rerun sharing the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - Points
+     - Seconds a point
+   * - 0
+     - 48
+     - 3.2
+   * - 1
+     - 24
+     - 2.4
+   * - 2
+     - 24
+     - 3.4
+   * - 3
+     - 24
+     - 5.8
+   * - 4
+     - 96
+     - 7.4
+   * - 5 (tolerance rerun, in sessions of two points)
+     - 48
+     - 29.4, model loading included
+
+The two searches took 735 and 645 s side by side, the whole characterization 1013 s, and CI 1108 s.

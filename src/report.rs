@@ -67,7 +67,7 @@ pub fn cell_report(root: &Path, cell: &Cell, corner: &Corner, m: &Measured) -> S
     }
     out.push_str("  unseen offsets (method one's prediction):\n");
     out.push_str(&unseen_table(&m.unseen));
-    out.push_str("  points and seconds per accuracy level, both edges:\n");
+    out.push_str("  points and seconds per accuracy level, both edges (seconds of one core each):\n");
     out.push_str(&level_costs(root, cell, corner, m));
     out
 }
@@ -81,9 +81,20 @@ fn level_costs(root: &Path, cell: &Cell, corner: &Corner, m: &Measured) -> Strin
     }
     let mut seconds: BTreeMap<u32, f64> = BTreeMap::new();
     let mut timed = true;
-    for edge in Edge::BOTH {
-        let folder = run::run_folder(root, cell, corner).join(format!("search-{edge}"));
-        match point_seconds(&folder) {
+    let mut folders: Vec<std::path::PathBuf> =
+        Edge::BOTH.iter().map(|edge| run::run_folder(root, cell, corner).join(format!("search-{edge}"))).collect();
+    // the tolerance rerun's point sessions, side by side: their seconds add up as CPU time
+    if let Ok(entries) = fs::read_dir(run::run_folder(root, cell, corner)) {
+        let mut checks: Vec<std::path::PathBuf> = entries
+            .flatten()
+            .map(|e| e.path())
+            .filter(|p| p.file_name().and_then(|n| n.to_str()).is_some_and(|n| n.starts_with("check") || n.starts_with("recheck")))
+            .collect();
+        checks.sort();
+        folders.extend(checks);
+    }
+    for folder in &folders {
+        match point_seconds(folder) {
             Some(list) => {
                 for (level, s) in list {
                     *seconds.entry(level).or_default() += s;
