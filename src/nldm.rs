@@ -2778,7 +2778,7 @@ mod nominal {
         };
         let kit_path = Paths::of(Kit::Sky130).liberty("tt", 1.8, 25.0).unwrap();
         let header = read::header(&kit_path).unwrap();
-        let work = PathBuf::from(std::env::var("NLDM_WORK").unwrap_or("/tmp/nldm-run".into()));
+        let work = PathBuf::from(std::env::var("NLDM_WORK").unwrap_or("build/nldm-study".into()));
         let jobs: usize = std::env::var("NLDM_JOBS")
             .ok()
             .and_then(|j| j.parse().ok())
