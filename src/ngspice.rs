@@ -243,7 +243,8 @@ pub fn run_watched(
         if let Some(status) = child.try_wait()? {
             break status;
         }
-        let written = fs::read_to_string(folder.join(RECORDS)).map(|t| t.lines().count()).unwrap_or(0);
+        // whole lines only: a point echoes its head before it simulates
+        let written = fs::read_to_string(folder.join(RECORDS)).map(|t| t.matches('\n').count()).unwrap_or(0);
         if written != last {
             timing.push_str(&format!("{:.1} {}\n", started.elapsed().as_secs_f64(), written));
             last = written;
