@@ -60,7 +60,7 @@ Proofs
 Results
 -------
 
-sky130_fd_sc_hd__dfxtp_1 at the nominal corner (tt, 1.80 V, 25 C), from ``hungflop run --sample ci`` in ``.ci/run`` on a clean clone of commit 155aa24, 2026-12-20, on 8 cores:
+sky130_fd_sc_hd__dfxtp_1 at the nominal corner (tt, 1.80 V, 25 C), from ``hungflop run --sample ci`` in ``.ci/run`` on a clean clone of commit c27562d, 2026-12-20, on 8 cores:
 
 .. list-table::
    :header-rows: 1
@@ -87,21 +87,21 @@ Cost of the same run, each point's seconds on one core, with the two searches, t
      - Seconds a point
    * - 0
      - 48
-     - 3.2
+     - 2.8
    * - 1
      - 24
-     - 2.4
+     - 3.0
    * - 2
      - 24
-     - 3.4
+     - 4.2
    * - 3
      - 24
-     - 5.8
+     - 5.1
    * - 4
      - 96
-     - 7.4
+     - 7.8
    * - 5 (tolerance rerun, in sessions of two points)
      - 48
-     - 29.4, model loading included
+     - 25.3, model loading included
 
-The two searches took 735 and 645 s side by side, the whole characterization 1013 s, and CI 1108 s.
+The two searches took 704 and 593 s side by side, the whole characterization 1005 s, and CI 1117 s.
