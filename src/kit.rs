@@ -34,14 +34,6 @@ impl Kit {
             })
     }
 
-    /// Slew thresholds of the kit's Liberty, percent of the supply (lower, upper).
-    pub fn slew_thresholds(self) -> (f64, f64) {
-        match self {
-            Kit::Sky130 | Kit::IhpSg13g2 => (20.0, 80.0),
-            Kit::Asap7 => (10.0, 90.0),
-        }
-    }
-
     /// Supply and body pins, with the level each is tied to (true: vdd).
     pub fn supplies(self) -> &'static [(&'static str, bool)] {
         match self {

@@ -127,7 +127,7 @@ pub fn bench(config: &Config, cell: &Cell, corner: &Corner) -> Result<Bench> {
     let liberty = paths.liberty(&corner.process, corner.vdd, corner.temp)?;
     let slew = search::kit_clock_slew(&liberty, &cell.name)?;
     let settings = config.search.get(&cell.kit).ok_or_else(|| anyhow!("no search settings for {}", cell.kit))?;
-    Ok(Bench::new(cell.kit, slew, settings))
+    Bench::new(&read::header(&liberty)?, slew, settings)
 }
 
 pub fn run_folder(root: &Path, cell: &Cell, corner: &Corner) -> PathBuf {

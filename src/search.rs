@@ -3,6 +3,9 @@ use crate::config::{Cell, CellKind, Corner, Search};
 use crate::deck::{self, Values};
 use crate::extract;
 use crate::kit::{self, Kit, Paths};
+use crate::liberty::model::{Header, TimingType};
+use crate::liberty::read;
+use crate::nldm::{KitLibrary, Thresholds};
 use crate::ngspice::{self, Record};
 use crate::points::{Edge, Final, Kind, Normal, Pass, Point, Session};
 use anyhow::{anyhow, bail, Context, Result};
@@ -38,9 +41,21 @@ pub struct Bench {
 }
 
 impl Bench {
-    pub fn new(kit: Kit, clock_slew: f64, search: &Search) -> Bench {
-        let (lower, upper) = kit.slew_thresholds();
-        let clock_ramp = clock_slew / ((upper - lower) / 100.0);
+    /// Ramps sized by the slew thresholds and derate of the kit's Liberty header, so the bench's
+    /// edge is the one timing sees.
+    pub fn new(header: &Header, clock_slew: f64, search: &Search) -> Result<Bench> {
+        let slew = read::slew_thresholds(header)?;
+        if slew.lower_rise != slew.lower_fall || slew.upper_rise != slew.upper_fall {
+            bail!(
+                "the Liberty header's slew thresholds differ for rise ({}, {}) and fall ({}, {}); the bench has one ramp",
+                slew.lower_rise,
+                slew.upper_rise,
+                slew.lower_fall,
+                slew.upper_fall
+            );
+        }
+        let derate = Thresholds::from_header(header)?.derate;
+        let clock_ramp = clock_slew * derate / ((slew.upper_rise - slew.lower_rise) / 100.0);
         let data_ramp = clock_ramp;
         let t_first = 50e-12 + clock_ramp;
         let t_fall = t_first + 150e-12 + clock_ramp;
@@ -48,7 +63,7 @@ impl Bench {
         let t_data = t_edge + search.centre;
         // normal points: data switches 50 ps after the master opens
         let normal_u = t_fall + clock_ramp / 2.0 + data_ramp / 2.0 + 50e-12 - t_data;
-        Bench {
+        Ok(Bench {
             clock_slew,
             clock_ramp,
             data_ramp,
@@ -60,43 +75,19 @@ impl Bench {
             normal_u,
             window: search.window,
             centre: search.centre,
-        }
+        })
     }
 }
 
-/// The middle value of the clock-slew index of the cell's first delay table in the kit's
-/// Liberty, seconds (the library's time unit is read from the same file).
+/// The middle clock-slew index of the cell's clock-to-Q cell_rise table in the kit's Liberty,
+/// seconds.
 pub fn kit_clock_slew(liberty: &Path, cell: &str) -> Result<f64> {
-    let text = fs::read_to_string(liberty).with_context(|| format!("cannot read {}", liberty.display()))?;
-    let unit = text
-        .lines()
-        .find_map(|l| {
-            let l = l.trim();
-            l.strip_prefix("time_unit").map(|r| r.trim_start_matches([' ', ':']).trim_end_matches(';').trim().trim_matches('"').to_string())
-        })
-        .ok_or_else(|| anyhow!("{} has no time_unit", liberty.display()))?;
-    let scale = match unit.as_str() {
-        "1ns" => 1e-9,
-        "1ps" => 1e-12,
-        other => bail!("{}: time_unit {} is not handled", liberty.display(), other),
-    };
-    let start = text
-        .find(&format!("cell (\"{cell}\")"))
-        .or_else(|| text.find(&format!("cell ({cell})")))
-        .ok_or_else(|| anyhow!("{} has no cell {}", liberty.display(), cell))?;
-    let body = &text[start..];
-    let table = body.find("cell_rise").ok_or_else(|| anyhow!("{}: {} has no cell_rise", liberty.display(), cell))?;
-    let index = body[table..].find("index_1").ok_or_else(|| anyhow!("{}: cell_rise of {} has no index_1", liberty.display(), cell))?;
-    let line = body[table + index..].lines().next().unwrap_or("");
-    let inner = line.split('"').nth(1).ok_or_else(|| anyhow!("{}: unreadable index_1 {:?}", liberty.display(), line))?;
-    let values: Vec<f64> = inner
-        .split(',')
-        .map(|v| v.trim().parse::<f64>().map_err(|_| anyhow!("{}: bad index value {:?}", liberty.display(), v)))
-        .collect::<Result<_>>()?;
-    if values.is_empty() {
-        bail!("{}: empty index_1 for {}", liberty.display(), cell);
+    let kit = KitLibrary::read(liberty, &[cell])?;
+    let table = kit.table(cell, "Q", "CLK", TimingType::RisingEdge, "cell_rise")?;
+    if table.index_1.is_empty() {
+        bail!("{}: the cell_rise table of {} has no index_1", liberty.display(), cell);
     }
-    Ok(values[values.len() / 2] * scale)
+    Ok(table.index_1[table.index_1.len() / 2])
 }
 
 /// `.lib` or `.include` lines that load a kit's device models for a corner.
@@ -349,8 +340,12 @@ mod tests {
     use super::*;
     use crate::ngspice::parse_records;
 
+    fn sky130_header() -> Header {
+        read::header(&Paths::of(Kit::Sky130).liberty("tt", 1.8, 25.0).unwrap()).unwrap()
+    }
+
     fn bench() -> Bench {
-        Bench::new(Kit::Sky130, 0.1224745e-9, &Search { window: 500e-12, centre: -100e-12, observe: 1.5e-9 })
+        Bench::new(&sky130_header(), 0.1224745e-9, &Search { window: 500e-12, centre: -100e-12, observe: 1.5e-9 }).unwrap()
     }
 
     const RECORDS: &str = "\
@@ -412,7 +407,24 @@ end
         let b = bench();
         // 20 to 80 percent of a straight ramp is 0.6 of its full time
         assert!((b.clock_ramp * 0.6 - 0.1224745e-9).abs() < 1e-18);
-        let b7 = Bench::new(Kit::Asap7, 40e-12, &Search { window: 100e-12, centre: -20e-12, observe: 0.4e-9 });
-        assert!((b7.clock_ramp * 0.8 - 40e-12).abs() < 1e-20);
+        let with = |pairs: &[(&str, &str)]| {
+            let mut header = sky130_header();
+            for (name, value) in pairs {
+                header.attributes.retain(|(n, _)| n != name);
+                header.attributes.push((name.to_string(), value.to_string()));
+            }
+            Bench::new(&header, 40e-12, &Search { window: 100e-12, centre: -20e-12, observe: 0.4e-9 })
+        };
+        let ten_ninety = [
+            ("slew_lower_threshold_pct_rise", "10"),
+            ("slew_lower_threshold_pct_fall", "10"),
+            ("slew_upper_threshold_pct_rise", "90"),
+            ("slew_upper_threshold_pct_fall", "90"),
+        ];
+        assert!((with(&ten_ninety).unwrap().clock_ramp * 0.8 - 40e-12).abs() < 1e-20);
+        let mut derated = ten_ninety.to_vec();
+        derated.push(("slew_derate_from_library", "0.5"));
+        assert!((with(&derated).unwrap().clock_ramp - 25e-12).abs() < 1e-20);
+        assert!(with(&[("slew_upper_threshold_pct_fall", "70")]).is_err());
     }
 }
