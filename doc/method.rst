@@ -33,7 +33,7 @@ Method one counts, at eight resolution times spread over the range, the width of
 Tables
 ------
 
-Clock-to-Q, transition, setup and hold tables and pin capacitances come from ``src/nldm.rs`` and its decks, on the kit's own index grids, with a midpoint added wherever interpolation between simulated points misses a simulated midpoint by more than 5 percent or 2 ps. Setup and hold are bisected to 0.5 ps or 1 percent: a separation passes when the output stores the right value and its clock-to-Q is at most a kit's factor times its value at a long separation. The factor is chosen once for each kit; for sky130 it is 1.15, the one that brings both setup and hold of sky130_fd_sc_hd__dfxtp_1 nearest the kit's tables (at 1.10 setup lay a median 15.9 percent from the kit's; at 1.20 hold lay 17.4 percent off). The rest of the gap is at the 1.5 ns clock slew, where our clock-to-Q tables too sit 26 to 31 ps from the kit's: the clock's trip point differs, not the setup definition.
+Clock-to-Q, transition, setup and hold tables and pin capacitances come from ``src/tables/`` (one file a concern: the kit's tables, delay tables, constraint bisection, capacitance, grid refinement) and its decks, on the kit's own index grids, with a midpoint added wherever interpolation between simulated points misses a simulated midpoint by more than 5 percent or 2 ps. Setup and hold are bisected to 0.5 ps or 1 percent: a separation passes when the output stores the right value and its clock-to-Q is at most a kit's factor times its value at a long separation. The factor is chosen once for each kit; for sky130 it is 1.15, the one that brings both setup and hold of sky130_fd_sc_hd__dfxtp_1 nearest the kit's tables (at 1.10 setup lay a median 15.9 percent from the kit's; at 1.20 hold lay 17.4 percent off). The rest of the gap is at the 1.5 ns clock slew, where our clock-to-Q tables too sit 26 to 31 ps from the kit's: the clock's trip point differs, not the setup definition.
 
 Proofs
 ------

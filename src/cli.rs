@@ -1,5 +1,8 @@
-use crate::config::{self, CellKind, Config};
+use crate::config::{self, CellKind, Config, Selection};
+use crate::corner::CornerContext;
 use crate::kit::Kit;
+use crate::points::Edge;
+use crate::prove::Proof;
 use anyhow::{bail, Result};
 use clap::{Parser, Subcommand, ValueEnum};
 
@@ -10,30 +13,6 @@ pub struct Cli {
     pub command: Command,
 }
 
-#[derive(Clone, Copy, Debug, PartialEq, Eq, ValueEnum)]
-pub enum Sample {
-    /// The CI sample: cells tagged `ci` in config/cells.txt, at the nominal corner.
-    Ci,
-    /// Every cell at every corner of its kit.
-    All,
-}
-
-#[derive(clap::Args, Clone, Debug)]
-pub struct Selection {
-    /// Kit (sky130, ihp-sg13g2, asap7).
-    #[arg(long)]
-    pub kit: Option<String>,
-    /// Cell name, as in config/cells.txt.
-    #[arg(long)]
-    pub cell: Option<String>,
-    /// Corner name, as in config/corners.toml.
-    #[arg(long)]
-    pub corner: Option<String>,
-    /// A fixed sample; with no kit, cell or corner named, the CI sample.
-    #[arg(long, value_enum)]
-    pub sample: Option<Sample>,
-}
-
 #[derive(Subcommand)]
 pub enum Command {
     /// Characterize the chosen cells and corners and write their Liberty files.
@@ -41,8 +20,12 @@ pub enum Command {
         #[command(flatten)]
         selection: Selection,
         /// ngspice sessions side by side (default: one per core).
-        #[arg(long)]
+        #[arg(long, value_parser = parse_jobs)]
         jobs: Option<usize>,
+        /// Take every result from the cache and simulate nothing; a cell or corner whose runs
+        /// are not all cached fails.
+        #[arg(long)]
+        cached: bool,
     },
     /// Check the measured model against its bounds (all proofs, or one).
     Prove {
@@ -57,8 +40,8 @@ pub enum Command {
         #[arg(long, default_value = "netlists/sky130")]
         out: std::path::PathBuf,
     },
-    /// Print the rendered metastability search deck of one cell, corner and data edge, to rerun
-    /// by hand with `ngspice -b`.
+    /// Print the rendered metastability search deck of one flip-flop, corner and data edge, to
+    /// rerun by hand with `ngspice -b`.
     Deck {
         #[command(flatten)]
         selection: Selection,
@@ -75,58 +58,21 @@ pub enum EdgeArg {
     Fall,
 }
 
-#[derive(Clone, Copy, Debug, PartialEq, Eq, ValueEnum)]
-pub enum Proof {
-    Unseen,
-    Setup,
-    Mtbf,
-    Path,
+pub fn parse_jobs(text: &str) -> std::result::Result<usize, String> {
+    match text.parse::<usize>() {
+        Ok(0) => Err("0 sessions would run nothing; give 1 or more".into()),
+        Ok(n) => Ok(n),
+        Err(_) => Err(format!("'{text}' is not a whole number of sessions")),
+    }
 }
 
-/// Cells and corners a selection names, in list order; an unknown name is an error.
-pub fn select(config: &Config, selection: &Selection) -> Result<Vec<(config::Cell, config::Corner)>> {
-    let kit = selection.kit.as_deref().map(Kit::parse).transpose()?;
-    let named = selection.kit.is_some() || selection.cell.is_some() || selection.corner.is_some();
-    let sample = selection.sample.or(if named { None } else { Some(Sample::Ci) });
-    if let Some(name) = &selection.cell {
-        if !config.cells.iter().any(|c| &c.name == name && kit.map_or(true, |k| k == c.kit)) {
-            bail!("{}: no cell '{}'{}", config::CELLS, name, kit.map(|k| format!(" in kit {k}")).unwrap_or_default());
-        }
+/// The benches built for each kind of cell, for messages that refuse the others.
+pub fn benches_built(kind: CellKind) -> &'static str {
+    match kind {
+        CellKind::Flop => "the metastability search bench and the clock-to-Q, setup, hold and capacitance benches",
+        CellKind::Latch => "none yet: the latch's metastability bench and its tables are not built",
+        CellKind::Inverter => "the delay and capacitance benches only; an inverter has no metastability bench",
     }
-    if let Some(name) = &selection.corner {
-        if !config.corners.iter().any(|c| &c.name == name && kit.map_or(true, |k| k == c.kit)) {
-            bail!("{}: no corner '{}'", config::CORNERS, name);
-        }
-    }
-    let mut chosen = Vec::new();
-    for cell in &config.cells {
-        if kit.map_or(false, |k| k != cell.kit) {
-            continue;
-        }
-        if selection.cell.as_ref().map_or(false, |n| n != &cell.name) {
-            continue;
-        }
-        if sample == Some(Sample::Ci) && !cell.ci {
-            continue;
-        }
-        for corner in config.corners.iter().filter(|c| c.kit == cell.kit) {
-            if selection.corner.as_ref().map_or(false, |n| n != &corner.name) {
-                continue;
-            }
-            if sample == Some(Sample::Ci) && corner.name != "nominal" {
-                continue;
-            }
-            chosen.push((cell.clone(), corner.clone()));
-        }
-    }
-    if chosen.is_empty() {
-        bail!("the selection names no cell and corner");
-    }
-    Ok(chosen)
-}
-
-pub fn is_sequential(kind: CellKind) -> bool {
-    matches!(kind, CellKind::Flop | CellKind::Latch)
 }
 
 pub fn main() -> i32 {
@@ -154,20 +100,54 @@ fn dispatch(cli: Cli) -> Result<i32> {
         }
         Command::Deck { selection, edge } => {
             let config = Config::load(&root)?;
-            let chosen = select(&config, &selection)?;
+            let chosen = config::select(&config, &selection)?;
             let [(cell, corner)] = chosen.as_slice() else {
                 bail!("deck needs exactly one cell and corner; the selection names {}", chosen.len());
             };
-            let bench = crate::run::bench(&config, cell, corner)?;
+            if cell.kind != CellKind::Flop {
+                bail!(
+                    "deck prints the metastability search deck of a flip-flop; {} is {}, whose benches built are {}",
+                    cell.name,
+                    match cell.kind {
+                        CellKind::Latch => "a latch",
+                        _ => "an inverter",
+                    },
+                    benches_built(cell.kind)
+                );
+            }
+            let ctx = CornerContext::load(&config, corner)?;
+            let bench = crate::search::Bench::of(&ctx, cell)?;
             let edges = [match edge {
-                EdgeArg::Rise => crate::points::Edge::Rise,
-                EdgeArg::Fall => crate::points::Edge::Fall,
+                EdgeArg::Rise => Edge::Rise,
+                EdgeArg::Fall => Edge::Fall,
             }];
             let program = crate::search::search_program(&root, &bench, &edges)?;
-            print!("{}", crate::search::prepare(&root, cell, corner, &bench, &program)?.deck);
+            print!("{}", crate::search::prepare(&root, &ctx, cell, &bench, &program)?.deck);
             Ok(0)
         }
-        Command::Run { selection, jobs } => crate::report::run(&root, &selection, jobs),
+        Command::Run { selection, jobs, cached } => crate::report::run(&root, &selection, jobs, cached),
         Command::Prove { proof, selection } => crate::prove::run(&root, proof, &selection),
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn jobs_of_zero_are_refused() {
+        assert!(parse_jobs("0").unwrap_err().contains("1 or more"));
+        assert_eq!(parse_jobs("1").unwrap(), 1);
+        assert!(parse_jobs("-1").is_err());
+        assert!(parse_jobs("two").is_err());
+        assert!(Cli::try_parse_from(["hungflop", "run", "--jobs", "0"]).is_err());
+        assert!(Cli::try_parse_from(["hungflop", "run", "--jobs", "2"]).is_ok());
+    }
+
+    #[test]
+    fn every_kind_says_which_benches_are_built() {
+        assert!(benches_built(CellKind::Latch).contains("not built"));
+        assert!(benches_built(CellKind::Inverter).contains("no metastability bench"));
+        assert!(benches_built(CellKind::Flop).contains("metastability search"));
     }
 }

@@ -19,6 +19,21 @@ pub enum CellKind {
     Inverter,
 }
 
+impl CellKind {
+    /// The word `cells.txt` uses.
+    pub fn name(self) -> &'static str {
+        match self {
+            CellKind::Flop => "flop",
+            CellKind::Latch => "latch",
+            CellKind::Inverter => "inverter",
+        }
+    }
+
+    pub fn is_sequential(self) -> bool {
+        matches!(self, CellKind::Flop | CellKind::Latch)
+    }
+}
+
 #[derive(Clone, Debug, PartialEq)]
 pub struct Cell {
     pub kit: Kit,
@@ -231,6 +246,79 @@ impl Config {
             .find(|c| c.kit == kit && c.name == name)
             .ok_or_else(|| anyhow!("{}: kit {} has no corner '{}'", CORNERS, kit, name))
     }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, clap::ValueEnum)]
+pub enum Sample {
+    /// The CI sample: cells tagged `ci` in config/cells.txt, at the nominal corner.
+    Ci,
+    /// Every cell at every corner of its kit.
+    All,
+}
+
+#[derive(clap::Args, Clone, Debug, Default)]
+pub struct Selection {
+    /// Kit (sky130, ihp-sg13g2, asap7).
+    #[arg(long)]
+    pub kit: Option<String>,
+    /// Cell name, as in config/cells.txt.
+    #[arg(long)]
+    pub cell: Option<String>,
+    /// Corner name, as in config/corners.toml.
+    #[arg(long)]
+    pub corner: Option<String>,
+    /// A fixed sample; with no kit, cell or corner named, the CI sample.
+    #[arg(long, value_enum)]
+    pub sample: Option<Sample>,
+}
+
+impl Selection {
+    /// Names nothing, so it stands for the CI sample.
+    pub fn is_default(&self) -> bool {
+        self.kit.is_none() && self.cell.is_none() && self.corner.is_none() && self.sample.is_none()
+    }
+}
+
+/// Cells and corners a selection names, in list order; an unknown name is an error.
+pub fn select(config: &Config, selection: &Selection) -> Result<Vec<(Cell, Corner)>> {
+    let kit = selection.kit.as_deref().map(Kit::parse).transpose()?;
+    let named = selection.kit.is_some() || selection.cell.is_some() || selection.corner.is_some();
+    let sample = selection.sample.or(if named { None } else { Some(Sample::Ci) });
+    if let Some(name) = &selection.cell {
+        if !config.cells.iter().any(|c| &c.name == name && kit.map_or(true, |k| k == c.kit)) {
+            bail!("{}: no cell '{}'{}", CELLS, name, kit.map(|k| format!(" in kit {k}")).unwrap_or_default());
+        }
+    }
+    if let Some(name) = &selection.corner {
+        if !config.corners.iter().any(|c| &c.name == name && kit.map_or(true, |k| k == c.kit)) {
+            bail!("{}: no corner '{}'", CORNERS, name);
+        }
+    }
+    let mut chosen = Vec::new();
+    for cell in &config.cells {
+        if kit.map_or(false, |k| k != cell.kit) {
+            continue;
+        }
+        if selection.cell.as_ref().map_or(false, |n| n != &cell.name) {
+            continue;
+        }
+        if sample == Some(Sample::Ci) && !cell.ci {
+            continue;
+        }
+        for corner in config.corners.iter().filter(|c| c.kit == cell.kit) {
+            if selection.corner.as_ref().map_or(false, |n| n != &corner.name) {
+                continue;
+            }
+            if sample == Some(Sample::Ci) && corner.name != "nominal" {
+                continue;
+            }
+            chosen.push((cell.clone(), corner.clone()));
+        }
+    }
+    if chosen.is_empty() {
+        bail!("the selection names no cell and corner");
+    }
+    Ok(chosen)
 }
 
 /// Folder of the project: the nearest parent holding `config/cells.txt`.

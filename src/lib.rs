@@ -1,13 +1,14 @@
 pub mod cache;
 pub mod cli;
 pub mod config;
+pub mod corner;
 pub mod deck;
 pub mod extract;
 pub mod fit;
 pub mod kit;
 pub mod liberty;
 pub mod ngspice;
-pub mod nldm;
+pub mod tables;
 pub mod points;
 pub mod prove;
 pub mod report;

@@ -1,12 +1,19 @@
-use crate::cli::{is_sequential, select, Proof, Selection};
-use crate::config::Config;
-use crate::run::{self, Unseen};
+use crate::config::{select, Config, Selection};
+use crate::corner::CornerContext;
+use crate::run::{self, Board, Unseen};
 use anyhow::{anyhow, bail, Context, Result};
-use indicatif::MultiProgress;
 use std::fs;
 use std::path::{Path, PathBuf};
 
 pub const PENDING: &str = "signoff/pending";
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, clap::ValueEnum)]
+pub enum Proof {
+    Unseen,
+    Setup,
+    Mtbf,
+    Path,
+}
 /// Setup median against the kit: the specification's bound for extracted netlists, percent.
 pub const SETUP_MEDIAN_EXTRACTED_PCT: f64 = 10.0;
 pub const SETUP_MEDIAN_PLAIN_PCT: f64 = 25.0;
@@ -32,7 +39,6 @@ fn proof_name(proof: Proof) -> &'static str {
 }
 
 pub fn run(root: &Path, proof: Option<Proof>, selection: &Selection) -> Result<i32> {
-    run::QUIET.store(true, std::sync::atomic::Ordering::Relaxed);
     let pending_text = fs::read_to_string(root.join(PENDING)).with_context(|| format!("cannot read {PENDING}"))?;
     let pending = pending_proofs(&pending_text);
     let built = [Proof::Unseen, Proof::Setup];
@@ -78,14 +84,14 @@ pub fn run(root: &Path, proof: Option<Proof>, selection: &Selection) -> Result<i
 /// Resolution time at the unseen offsets against tau·ln(T_w/delta), from the cached runs.
 pub fn prove_unseen(root: &Path, selection: &Selection) -> Result<bool> {
     let config = Config::load(root)?;
-    let progress = MultiProgress::with_draw_target(indicatif::ProgressDrawTarget::hidden());
+    let board = Board::hidden();
     let mut all_pass = true;
-    for (cell, corner) in select(&config, selection)? {
-        if !is_sequential(cell.kind) {
-            continue;
-        }
-        let (session, records, bench) = run::search_both(root, &config, &cell, &corner, &progress, true)?;
-        let measured = run::measure(root, &cell, &corner, session, &records, &bench, &progress, true)?;
+    let chosen: Vec<_> = select(&config, selection)?.into_iter().filter(|(cell, _)| cell.kind.is_sequential()).collect();
+    let contexts = run::contexts(&config, &chosen)?;
+    for (cell, corner) in &chosen {
+        let ctx = &contexts[&(corner.kit, corner.name.clone())];
+        let (session, records, bench) = run::search_both(root, ctx, cell, &board, true)?;
+        let measured = run::measure(root, ctx, cell, session, &records, &bench, &board, true)?;
         println!("{} at {} {}: tau {:.4} ps, T_w {:.4} ps (method one)", cell.name, cell.kit, corner.name, measured.counting.tau * 1e12, measured.counting.window * 1e12);
         println!("{}", unseen_table(&measured.unseen));
         if measured.unseen.len() != 2 * run::UNSEEN_PER_EDGE {
@@ -204,7 +210,7 @@ pub fn prove_setup(root: &Path, selection: &Selection) -> Result<bool> {
             continue;
         }
         seen.push(key);
-        let config_name = if selection.sample.is_some() || (selection.kit.is_none() && selection.cell.is_none() && selection.corner.is_none()) {
+        let config_name = if selection.sample.is_some() || selection.is_default() {
             format!("ci-{}", cell.kit.name())
         } else {
             cell.kit.name().to_string()
@@ -295,12 +301,12 @@ pub struct Second {
 pub fn second_simulation(root: &Path, cell: &crate::config::Cell, corner: &crate::config::Corner) -> Result<Second> {
     use crate::deck;
     use crate::fit;
-    run::QUIET.store(true, std::sync::atomic::Ordering::Relaxed);
     use crate::points::{Edge, Kind};
     let config = Config::load(root)?;
-    let progress = MultiProgress::with_draw_target(indicatif::ProgressDrawTarget::hidden());
-    let (session, records, bench) = run::search_both(root, &config, cell, corner, &progress, true)?;
-    let measured = run::measure(root, cell, corner, session, &records, &bench, &progress, true)?;
+    let board = Board::hidden();
+    let ctx = CornerContext::load(&config, corner)?;
+    let (session, records, bench) = run::search_both(root, &ctx, cell, &board, true)?;
+    let measured = run::measure(root, &ctx, cell, session, &records, &bench, &board, true)?;
     let session = &measured.session;
     let edge = Edge::Rise;
     let balance = fit::balance(session, edge)?;
@@ -332,7 +338,7 @@ pub fn second_simulation(root: &Path, cell: &crate::config::Cell, corner: &crate
     let simulate = |distance: f64, level: u32, tag: &str| -> Result<f64> {
         let offset = balance - distance;
         let level = level as i32;
-        let (mut values, _) = crate::search::bench_values(root, cell, corner, &bench)?;
+        let (mut values, _) = crate::search::bench_values(root, &ctx, cell, &bench)?;
         values
             .number("offset", offset)
             .number("t_switch", bench.t_edge + offset)

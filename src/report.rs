@@ -1,5 +1,4 @@
-use crate::cli::Selection;
-use crate::config::{Cell, Corner};
+use crate::config::{Cell, Config, Corner, Selection};
 use crate::ngspice;
 use crate::points::{Edge, Kind};
 use crate::prove::unseen_table;
@@ -9,9 +8,10 @@ use std::collections::BTreeMap;
 use std::fs;
 use std::path::Path;
 
-pub fn run(root: &Path, selection: &Selection, jobs: Option<usize>) -> Result<i32> {
+pub fn run(root: &Path, selection: &Selection, jobs: Option<usize>, cached: bool) -> Result<i32> {
     let started = std::time::Instant::now();
-    let results = run::run(root, selection, jobs, false)?;
+    let config = Config::load(root)?;
+    let results = run::run(root, selection, jobs, cached)?;
     let mut code = 0;
     for (cell, corner, result) in &results.cells {
         if let Some(measured) = &result.measured {
@@ -22,12 +22,19 @@ pub fn run(root: &Path, selection: &Selection, jobs: Option<usize>) -> Result<i3
             print!("{text}");
         }
     }
-    for (path, left_out) in run::write_libraries(root, &results)? {
-        println!("wrote {}", path.strip_prefix(root).unwrap_or(&path).display());
-        for line in left_out {
+    for written in run::write_libraries(root, &config, &results)? {
+        let path = &written.path;
+        println!("wrote {}: {}", path.strip_prefix(root).unwrap_or(path).display(), written.cells.join(", "));
+        for line in &written.left_out {
             println!("left out of the library: {line}");
             code = 1;
         }
+    }
+    for (cell, corner, _) in &results.earlier {
+        println!("from the cache of an earlier run: {} at {}", cell.name, corner.name);
+    }
+    for (cell, corner, why) in &results.absent {
+        println!("not in the library yet: {} at {}: {}", cell.name, corner.name, why);
     }
     println!("wall time {:.0} s", started.elapsed().as_secs_f64());
     Ok(code)

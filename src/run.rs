@@ -1,12 +1,12 @@
-use crate::cli::Selection;
-use crate::config::{Cell, CellKind, Config, Corner};
+use crate::config::{select, Cell, CellKind, Config, Corner, Selection};
+use crate::corner::CornerContext;
 use crate::deck::{self, Values};
 use crate::fit::{self, Fit, Range, Side};
-use crate::kit::Paths;
-use crate::liberty::{model, read, write};
+use crate::liberty::{model, write};
 use crate::ngspice::Record;
 use crate::points::{Edge, Final, Kind, Point, Session};
 use crate::search::{self, Bench};
+use crate::tables::{self, Source};
 use anyhow::{anyhow, bail, Context, Result};
 use indicatif::{MultiProgress, ProgressBar, ProgressStyle};
 use rayon::prelude::*;
@@ -122,14 +122,6 @@ impl Measured {
     }
 }
 
-pub fn bench(config: &Config, cell: &Cell, corner: &Corner) -> Result<Bench> {
-    let paths = Paths::of(cell.kit);
-    let liberty = paths.liberty(&corner.process, corner.vdd, corner.temp)?;
-    let slew = search::kit_clock_slew(&liberty, &cell.name)?;
-    let settings = config.search.get(&cell.kit).ok_or_else(|| anyhow!("no search settings for {}", cell.kit))?;
-    Bench::new(&read::header(&liberty)?, slew, settings)
-}
-
 pub fn run_folder(root: &Path, cell: &Cell, corner: &Corner) -> PathBuf {
     root.join("build/runs").join(cell.kit.name()).join(&corner.name).join(&cell.name)
 }
@@ -140,14 +132,28 @@ fn search_lines() -> u64 {
     (4 + search::PASSES + points + 1) as u64
 }
 
-/// Set by runs that read the cache alone: no progress lines.
-pub static QUIET: std::sync::atomic::AtomicBool = std::sync::atomic::AtomicBool::new(false);
+/// Where progress is shown: bars on a terminal, lines in a log, nothing for a quiet run.
+pub struct Board {
+    bars: MultiProgress,
+    quiet: bool,
+}
+
+impl Board {
+    pub fn shown() -> Board {
+        Board { bars: MultiProgress::new(), quiet: false }
+    }
+
+    /// For runs that read the cache alone: they have nothing to show.
+    pub fn hidden() -> Board {
+        Board { bars: MultiProgress::with_draw_target(indicatif::ProgressDrawTarget::hidden()), quiet: true }
+    }
+}
 
 /// A progress bar on a terminal; elsewhere (CI logs) a line at every tenth of the way.
 pub struct Progress {
     bar: ProgressBar,
     label: String,
-    terminal: bool,
+    lines: bool,
     started: std::time::Instant,
     printed: std::sync::atomic::AtomicU64,
 }
@@ -156,7 +162,7 @@ impl Progress {
     pub fn set(&self, position: u64) {
         self.bar.set_position(position);
         let length = self.bar.length().unwrap_or(0);
-        if self.terminal || length == 0 {
+        if !self.lines || length == 0 {
             return;
         }
         let tenth = (position * 10 / length).min(10);
@@ -165,10 +171,15 @@ impl Progress {
         }
     }
 
-    pub fn finish(&self) {
-        self.bar.finish();
-        if !self.terminal {
-            eprintln!("{}: done after {:.0} s", self.label, self.started.elapsed().as_secs_f64());
+    /// End the bar; `done` says whether its job succeeded.
+    pub fn finish(&self, done: bool) {
+        if done {
+            self.bar.finish();
+        } else {
+            self.bar.abandon();
+        }
+        if self.lines {
+            eprintln!("{}", ending(&self.label, done, self.started.elapsed().as_secs_f64()));
         }
     }
 
@@ -177,39 +188,44 @@ impl Progress {
     }
 }
 
-fn bar(progress: &MultiProgress, length: u64, label: String) -> Progress {
+/// The last progress line of a job.
+pub fn ending(label: &str, done: bool, seconds: f64) -> String {
+    format!("{label}: {} after {seconds:.0} s", if done { "done" } else { "failed" })
+}
+
+fn bar(board: &Board, length: u64, label: String) -> Progress {
     use std::io::IsTerminal;
-    // a run from the cache alone has nothing to show
-    let terminal = std::io::stderr().is_terminal() || QUIET.load(std::sync::atomic::Ordering::Relaxed);
-    let bar = progress.add(ProgressBar::new(length));
+    let lines = !board.quiet && !std::io::stderr().is_terminal();
+    let bar = board.bars.add(ProgressBar::new(length));
     bar.set_style(
         ProgressStyle::with_template("{prefix:48} {bar:30} {pos:>4}/{len:4} {elapsed_precise}")
             .unwrap_or_else(|_| ProgressStyle::default_bar()),
     );
     bar.set_prefix(label.clone());
-    if !terminal {
+    if lines {
         eprintln!("{label}: started");
     }
-    Progress { bar, label, terminal, started: std::time::Instant::now(), printed: std::sync::atomic::AtomicU64::new(0) }
+    Progress { bar, label, lines, started: std::time::Instant::now(), printed: std::sync::atomic::AtomicU64::new(0) }
 }
 
 /// Search both data edges side by side, one session each, and merge them.
 pub fn search_both(
     root: &Path,
-    config: &Config,
+    ctx: &CornerContext,
     cell: &Cell,
-    corner: &Corner,
-    progress: &MultiProgress,
+    progress: &Board,
     cached_only: bool,
 ) -> Result<(Session, Vec<Record>, Bench)> {
-    let bench = bench(config, cell, corner)?;
+    let corner = &ctx.corner;
+    let bench = Bench::of(ctx, cell)?;
     let folder = run_folder(root, cell, corner);
     let one = |edge: Edge| -> Result<(Session, Vec<Record>)> {
         let program = search::search_program(root, &bench, &[edge])?;
-        let prepared = search::prepare(root, cell, corner, &bench, &program)?;
+        let prepared = search::prepare(root, ctx, cell, &bench, &program)?;
         let bar = bar(progress, search_lines(), format!("{} {} search {}", cell.name, corner.name, edge));
-        let records = search::run_cached_watched(root, &prepared, &folder.join(format!("search-{edge}")), cached_only, &|n| bar.set(n as u64))?;
-        bar.finish();
+        let records = search::run_cached_watched(root, &prepared, &folder.join(format!("search-{edge}")), cached_only, &|n| bar.set(n as u64));
+        bar.finish(records.is_ok());
+        let records = records?;
         let session = search::parse_session(&records, &bench)
             .with_context(|| format!("records of {}", folder.join(format!("search-{edge}")).display()))?;
         Ok((session, records))
@@ -240,12 +256,12 @@ pub fn search_both(
 /// Fits, the tolerance check and the unseen offsets of a searched session.
 pub fn measure(
     root: &Path,
+    ctx: &CornerContext,
     cell: &Cell,
-    corner: &Corner,
     session: Session,
     records: &[Record],
     bench: &Bench,
-    progress: &MultiProgress,
+    progress: &Board,
     cached_only: bool,
 ) -> Result<Measured> {
     let mut session = session;
@@ -260,7 +276,7 @@ pub fn measure(
             break;
         }
         let (checks, points) =
-            tolerance_rerun(root, cell, corner, bench, &session, records, &open, attempt, progress, cached_only)?;
+            tolerance_rerun(root, ctx, cell, bench, &session, records, &open, attempt, progress, cached_only)?;
         session.points.extend(points);
         let mut still = Vec::new();
         for check in checks {
@@ -290,7 +306,7 @@ pub fn measure(
         }
         placed.push(Placed { edge: point.edge, pass: point.pass, level: point.level, corrections: c, u: format!("{u:.16e}") });
     }
-    let unseen_records = simulate_points(root, cell, corner, bench, "unseen", "unseen", &placed, 4, progress, cached_only)?;
+    let unseen_records = simulate_points(root, ctx, cell, bench, "unseen", "unseen", &placed, 4, progress, cached_only)?;
     let unseen_session = search::parse_session(&unseen_records, bench)?;
     let mut unseen = Vec::new();
     for point in unseen_session.points.iter().filter(|p| p.kind == Kind::Unseen) {
@@ -327,14 +343,14 @@ fn other(value: Final) -> Final {
 #[allow(clippy::too_many_arguments)]
 pub fn tolerance_rerun(
     root: &Path,
+    ctx: &CornerContext,
     cell: &Cell,
-    corner: &Corner,
     bench: &Bench,
     session: &Session,
     records: &[Record],
     edges: &[Edge],
     attempt: usize,
-    progress: &MultiProgress,
+    progress: &Board,
     cached_only: bool,
 ) -> Result<(Vec<Tolerance>, Vec<Point>)> {
     let mut deepest = Vec::new();
@@ -356,7 +372,7 @@ pub fn tolerance_rerun(
     }
     let sessions = 6 * deepest.len();
     let label = format!("check{}", attempt + 1);
-    let first_records = simulate_points(root, cell, corner, bench, "check", &label, &first, sessions, progress, cached_only)?;
+    let first_records = simulate_points(root, ctx, cell, bench, "check", &label, &first, sessions, progress, cached_only)?;
     let first_points = search::parse_session(&first_records, bench)?.points;
     // the second pass centred on the first one's new bracket
     let mut second = Vec::new();
@@ -377,7 +393,7 @@ pub fn tolerance_rerun(
         }
     }
     let label = format!("recheck{}", attempt + 1);
-    let second_records = simulate_points(root, cell, corner, bench, "check", &label, &second, sessions, progress, cached_only)?;
+    let second_records = simulate_points(root, ctx, cell, bench, "check", &label, &second, sessions, progress, cached_only)?;
     let second_points = search::parse_session(&second_records, bench)?.points;
     // method one on the session as searched, and with the two passes as searched again
     let mut tight = session.clone();
@@ -534,14 +550,14 @@ fn placed_again(records: &[Record], edge: Edge, pass: usize, index: usize, level
 #[allow(clippy::too_many_arguments)]
 fn simulate_points(
     root: &Path,
+    ctx: &CornerContext,
     cell: &Cell,
-    corner: &Corner,
     bench: &Bench,
     kind: &str,
     label: &str,
     placed: &[Placed],
     sessions: usize,
-    progress: &MultiProgress,
+    progress: &Board,
     cached_only: bool,
 ) -> Result<Vec<Record>> {
     if placed.is_empty() {
@@ -575,12 +591,13 @@ fn simulate_points(
                 .set("vectors", vectors)
                 .set("point", deck::template(root, "metastability_point.ctl")?);
             let program = deck::render(&deck::template(root, "metastability_points.ctl")?, &values)?;
-            let prepared = search::prepare(root, cell, corner, bench, &program)?;
+            let prepared = search::prepare(root, ctx, cell, bench, &program)?;
+            let corner = &ctx.corner;
             let bar = bar(progress, (2 * chunk.len() + 1) as u64, format!("{} {} {label} {}", cell.name, corner.name, n + 1));
             let folder = run_folder(root, cell, corner).join(format!("{label}-{}", n + 1));
-            let records = search::run_cached_watched(root, &prepared, &folder, cached_only, &|k| bar.set(k as u64))?;
-            bar.finish();
-            Ok(records)
+            let records = search::run_cached_watched(root, &prepared, &folder, cached_only, &|k| bar.set(k as u64));
+            bar.finish(records.is_ok());
+            records
         })
         .collect();
     let mut records = Vec::new();
@@ -590,22 +607,41 @@ fn simulate_points(
     Ok(records)
 }
 
-/// Characterize the selection and write one Liberty file per kit and corner.
+/// Load each kit and corner of a selection once.
+pub fn contexts(config: &Config, chosen: &[(Cell, Corner)]) -> Result<BTreeMap<(crate::kit::Kit, String), CornerContext>> {
+    let mut contexts = BTreeMap::new();
+    for (_, corner) in chosen {
+        let key = (corner.kit, corner.name.clone());
+        if !contexts.contains_key(&key) {
+            let ctx = CornerContext::load(config, corner)
+                .with_context(|| format!("loading {} {}", corner.kit, corner.name))?;
+            contexts.insert(key, ctx);
+        }
+    }
+    Ok(contexts)
+}
+
+/// Characterize the selection; then gather, for each kit and corner it touched, every listed
+/// cell whose results are in the cache, so that a library keeps the cells of earlier runs.
 pub fn run(root: &Path, selection: &Selection, jobs: Option<usize>, cached_only: bool) -> Result<Results> {
     let config = Config::load(root)?;
-    let chosen = crate::cli::select(&config, selection)?;
-    let jobs = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
-    let pool = rayon::ThreadPoolBuilder::new().num_threads(jobs.max(3)).build()?;
-    let progress = MultiProgress::new();
-    if cached_only {
-        progress.set_draw_target(indicatif::ProgressDrawTarget::hidden());
-        QUIET.store(true, std::sync::atomic::Ordering::Relaxed);
+    let chosen = select(&config, selection)?;
+    let contexts = contexts(&config, &chosen)?;
+    for (cell, _) in &chosen {
+        tables::shape(root, cell)?;
     }
+    let jobs = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
+    if jobs == 0 {
+        bail!("0 sessions would run nothing");
+    }
+    let pool = rayon::ThreadPoolBuilder::new().num_threads(jobs.max(3)).build()?;
+    let board = if cached_only { Board::hidden() } else { Board::shown() };
+    let ctx_of = |corner: &Corner| &contexts[&(corner.kit, corner.name.clone())];
     let outcomes: Vec<(Cell, Corner, Result<CellResult>)> = pool.install(|| {
         chosen
             .par_iter()
             .map(|(cell, corner)| {
-                let result = characterize(root, &config, cell, corner, jobs, &progress, cached_only);
+                let result = characterize(root, ctx_of(corner), cell, jobs, &board, cached_only);
                 (cell.clone(), corner.clone(), result)
             })
             .collect()
@@ -615,7 +651,26 @@ pub fn run(root: &Path, selection: &Selection, jobs: Option<usize>, cached_only:
         let outcome = outcome.with_context(|| format!("{} at {} {}", cell.name, cell.kit, corner.name))?;
         results.cells.push((cell, corner, outcome));
     }
-    Ok(results)
+    // the listed cells of each touched kit and corner that this run did not characterize
+    let quiet = Board::hidden();
+    for ctx in contexts.values() {
+        let corner = &ctx.corner;
+        for cell in config.cells.iter().filter(|c| c.kit == corner.kit) {
+            if chosen.iter().any(|(c, k)| c.name == cell.name && k.name == corner.name) {
+                continue;
+            }
+            match pool.install(|| characterize(root, ctx, cell, jobs, &quiet, true)) {
+                Ok(result) => results.earlier.push((cell.clone(), corner.clone(), result)),
+                Err(e) => match tables::absent(&e) {
+                    Some(why) => results.absent.push((cell.clone(), corner.clone(), why.to_string())),
+                    None => {
+                        return Err(e.context(format!("{} at {} {}, from the cache of an earlier run", cell.name, cell.kit, corner.name)))
+                    }
+                },
+            }
+        }
+    }
+    Ok(Results { contexts, ..results })
 }
 
 #[derive(Debug)]
@@ -624,36 +679,41 @@ pub struct CellResult {
     pub measured: Option<Measured>,
 }
 
-#[derive(Debug, Default)]
+#[derive(Default)]
 pub struct Results {
+    /// Cells and corners this run characterized.
     pub cells: Vec<(Cell, Corner, CellResult)>,
+    /// Listed cells of the same kits and corners whose results an earlier run left in the cache.
+    pub earlier: Vec<(Cell, Corner, CellResult)>,
+    /// Listed cells of the same kits and corners that have no results yet, and why.
+    pub absent: Vec<(Cell, Corner, String)>,
+    pub contexts: BTreeMap<(crate::kit::Kit, String), CornerContext>,
 }
 
 fn characterize(
     root: &Path,
-    config: &Config,
+    ctx: &CornerContext,
     cell: &Cell,
-    corner: &Corner,
     jobs: usize,
-    progress: &MultiProgress,
+    board: &Board,
     cached_only: bool,
 ) -> Result<CellResult> {
-    let paths = Paths::of(cell.kit);
-    let header = read::header(&paths.liberty(&corner.process, corner.vdd, corner.temp)?)?;
+    let corner = &ctx.corner;
     let work = run_folder(root, cell, corner).join("tables");
+    let source = if cached_only { Source::Cache } else { Source::Simulate };
     let (tables, measured) = rayon::join(
         || {
-            let bar = bar(progress, 0, format!("{} {} tables", cell.name, corner.name));
-            let tables = crate::nldm::characterize_with(root, cell, corner, &header, &work, jobs, bar.inner());
-            bar.finish();
+            let bar = bar(board, 0, format!("{} {} tables", cell.name, corner.name));
+            let tables = tables::characterize(root, ctx, cell, &work, jobs, bar.inner(), &source);
+            bar.finish(tables.is_ok());
             tables.map(|t| t.cell)
         },
         || -> Result<Option<Measured>> {
             if cell.kind == CellKind::Inverter {
                 return Ok(None);
             }
-            let (session, records, bench) = search_both(root, config, cell, corner, progress, cached_only)?;
-            Ok(Some(measure(root, cell, corner, session, &records, &bench, progress, cached_only)?))
+            let (session, records, bench) = search_both(root, ctx, cell, board, cached_only)?;
+            Ok(Some(measure(root, ctx, cell, session, &records, &bench, board, cached_only)?))
         },
     );
     let mut liberty = tables?;
@@ -668,13 +728,13 @@ fn characterize(
     Ok(CellResult { liberty, measured })
 }
 
-/// Library of one kit and corner from the cells that meet every bound; the rest are named.
-pub fn library(corner: &Corner, cells: &[&CellResult], names: &[String]) -> Result<(model::Library, Vec<String>)> {
-    let paths = Paths::of(corner.kit);
-    let header = read::header(&paths.liberty(&corner.process, corner.vdd, corner.temp)?)?;
+/// Library of one kit and corner from the cells that meet every bound, in list order; the rest
+/// are named with their misses.
+pub fn library(ctx: &CornerContext, cells: &[(&str, &CellResult)]) -> (model::Library, Vec<String>) {
+    let corner = &ctx.corner;
     let mut kept = Vec::new();
     let mut left_out = Vec::new();
-    for (result, name) in cells.iter().zip(names) {
+    for (name, result) in cells {
         let misses = result.measured.as_ref().map(|m| m.misses()).unwrap_or_default();
         if misses.is_empty() {
             kept.push(result.liberty.clone());
@@ -684,33 +744,48 @@ pub fn library(corner: &Corner, cells: &[&CellResult], names: &[String]) -> Resu
     }
     let library = model::Library {
         name: format!("hungflop_{}_{}", corner.kit.name().replace('-', "_"), corner.name.replace('-', "_")),
-        header,
+        header: ctx.header.clone(),
         cells: kept,
-        comments: vec![
-            "Generated by `hungflop run` from its own ngspice runs; do not edit.".to_string(),
-        ],
+        comments: vec!["Generated by `hungflop run` from its own ngspice runs; do not edit.".to_string()],
     };
-    Ok((library, left_out))
+    (library, left_out)
 }
 
-pub fn write_libraries(root: &Path, results: &Results) -> Result<Vec<(PathBuf, Vec<String>)>> {
-    let mut groups: BTreeMap<(String, String), Vec<usize>> = BTreeMap::new();
-    for (i, (cell, corner, _)) in results.cells.iter().enumerate() {
-        groups.entry((cell.kit.name().to_string(), corner.name.clone())).or_default().push(i);
-    }
+/// A written library: its path, the cells it holds and those left out.
+pub struct Written {
+    pub path: PathBuf,
+    pub cells: Vec<String>,
+    pub left_out: Vec<String>,
+}
+
+/// One library a kit and corner, from this run's cells and earlier runs' alike, in the order of
+/// the cell list. Each file is written whole and then moved into place, so a reader never sees
+/// half of it.
+pub fn write_libraries(root: &Path, config: &Config, results: &Results) -> Result<Vec<Written>> {
     let mut written = Vec::new();
-    for ((kit, corner_name), members) in groups {
-        let corner = &results.cells[members[0]].1;
-        let cells: Vec<&CellResult> = members.iter().map(|&i| &results.cells[i].2).collect();
-        let names: Vec<String> = members.iter().map(|&i| results.cells[i].0.name.clone()).collect();
-        let (library, left_out) = library(corner, &cells, &names)?;
-        let path = root.join("build/lib").join(&kit).join(format!("{corner_name}.lib"));
+    for ((kit, corner_name), ctx) in &results.contexts {
+        let mut members: Vec<(&str, &CellResult)> = Vec::new();
+        for cell in config.cells.iter().filter(|c| c.kit == *kit) {
+            let found = results
+                .cells
+                .iter()
+                .chain(&results.earlier)
+                .find(|(c, k, _)| c.name == cell.name && &k.name == corner_name);
+            if let Some((_, _, result)) = found {
+                members.push((cell.name.as_str(), result));
+            }
+        }
+        let (library, left_out) = library(ctx, &members);
+        let path = root.join("build/lib").join(kit.name()).join(format!("{corner_name}.lib"));
         fs::create_dir_all(path.parent().unwrap())?;
-        fs::write(&path, write::library(&library)?)?;
-        written.push((path, left_out));
+        let partial = path.with_extension("lib.partial");
+        fs::write(&partial, write::library(&library)?).with_context(|| format!("cannot write {}", partial.display()))?;
+        fs::rename(&partial, &path).with_context(|| format!("cannot move {} into place", partial.display()))?;
+        written.push(Written { path, cells: library.cells.iter().map(|c| c.name.clone()).collect(), left_out });
     }
     Ok(written)
 }
+
 
 #[cfg(test)]
 mod tests {
@@ -785,6 +860,12 @@ mod tests {
     #[test]
     fn a_nan_tolerance_is_a_miss() {
         assert_eq!(measured(50e-12, f64::NAN).misses().len(), 2);
+    }
+
+    #[test]
+    fn a_failed_job_never_says_done() {
+        assert_eq!(ending("inv_1 nominal tables", true, 56.2), "inv_1 nominal tables: done after 56 s");
+        assert_eq!(ending("inv_1 nominal tables", false, 0.0), "inv_1 nominal tables: failed after 0 s");
     }
 
     #[test]

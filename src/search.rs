@@ -1,11 +1,11 @@
 use crate::cache::{self, Cache};
-use crate::config::{Cell, CellKind, Corner, Search};
+use crate::config::{Cell, CellKind, Search};
 use crate::deck::{self, Values};
 use crate::extract;
-use crate::kit::{self, Kit, Paths};
-use crate::liberty::model::{Header, TimingType};
+use crate::corner::{CornerContext, Thresholds};
+use crate::kit::{self, Kit};
+use crate::liberty::model::Header;
 use crate::liberty::read;
-use crate::nldm::{KitLibrary, Thresholds};
 use crate::ngspice::{self, Record};
 use crate::points::{Edge, Final, Kind, Normal, Pass, Point, Session};
 use anyhow::{anyhow, bail, Context, Result};
@@ -41,6 +41,11 @@ pub struct Bench {
 }
 
 impl Bench {
+    /// The bench of a flip-flop at a corner, with the kit's clock slew of that cell.
+    pub fn of(ctx: &CornerContext, cell: &Cell) -> Result<Bench> {
+        Bench::new(&ctx.header, ctx.clock_slew(&cell.name)?, &ctx.search)
+    }
+
     /// Ramps sized by the slew thresholds and derate of the kit's Liberty header, so the bench's
     /// edge is the one timing sees.
     pub fn new(header: &Header, clock_slew: f64, search: &Search) -> Result<Bench> {
@@ -76,26 +81,6 @@ impl Bench {
             window: search.window,
             centre: search.centre,
         })
-    }
-}
-
-/// The middle clock-slew index of the cell's clock-to-Q cell_rise table in the kit's Liberty,
-/// seconds.
-pub fn kit_clock_slew(liberty: &Path, cell: &str) -> Result<f64> {
-    let kit = KitLibrary::read(liberty, &[cell])?;
-    let table = kit.table(cell, "Q", "CLK", TimingType::RisingEdge, "cell_rise")?;
-    if table.index_1.is_empty() {
-        bail!("{}: the cell_rise table of {} has no index_1", liberty.display(), cell);
-    }
-    Ok(table.index_1[table.index_1.len() / 2])
-}
-
-/// `.lib` or `.include` lines that load a kit's device models for a corner.
-pub fn model_lines(kit: Kit, corner: &Corner) -> Result<String> {
-    let paths = Paths::of(kit);
-    match kit {
-        Kit::Sky130 => Ok(format!(".lib \"{}\" {}", paths.models.display(), corner.process)),
-        _ => bail!("the {} models are not wired into the benches yet", kit),
     }
 }
 
@@ -135,8 +120,9 @@ pub struct Prepared {
 }
 
 /// Values every bench deck of a cell and corner shares: the circuit, its corner and its clock.
-pub fn bench_values(root: &Path, cell: &Cell, corner: &Corner, bench: &Bench) -> Result<(Values, PathBuf)> {
+pub fn bench_values(root: &Path, ctx: &CornerContext, cell: &Cell, bench: &Bench) -> Result<(Values, PathBuf)> {
     let kit = cell.kit;
+    let corner = &ctx.corner;
     let netlist = extract::netlist(root, kit, &cell.name);
     let ports = kit::subckt_ports(&fs::read_to_string(&netlist).with_context(|| format!("cannot read {}", netlist.display()))?, &cell.name)
         .ok_or_else(|| anyhow!("{} holds no subcircuit {}", netlist.display(), cell.name))?;
@@ -145,7 +131,7 @@ pub fn bench_values(root: &Path, cell: &Cell, corner: &Corner, bench: &Bench) ->
         .set("cell", &cell.name)
         .set("kit", kit)
         .set("corner", &corner.name)
-        .set("models", model_lines(kit, corner)?)
+        .set("models", &ctx.models)
         .set("netlist", format!("\"{}\"", netlist.display()))
         .set("temp", corner.temp)
         .set("vdd", corner.vdd)
@@ -160,12 +146,11 @@ pub fn bench_values(root: &Path, cell: &Cell, corner: &Corner, bench: &Bench) ->
     Ok((values, netlist))
 }
 
-pub fn prepare(root: &Path, cell: &Cell, corner: &Corner, bench: &Bench, program: &str) -> Result<Prepared> {
-    let (mut values, netlist) = bench_values(root, cell, corner, bench)?;
+pub fn prepare(root: &Path, ctx: &CornerContext, cell: &Cell, bench: &Bench, program: &str) -> Result<Prepared> {
+    let (mut values, netlist) = bench_values(root, ctx, cell, bench)?;
     values.number("t_data", bench.t_data).set("program", program);
     let deck = deck::render(&deck::template(root, "metastability.sp")?, &values)?;
-    let models = kit::model_files(&Paths::of(cell.kit).models)?;
-    Ok(Prepared { deck, netlist, models })
+    Ok(Prepared { deck, netlist, models: ctx.model_files.clone() })
 }
 
 pub fn search_program(root: &Path, bench: &Bench, edges: &[Edge]) -> Result<String> {
@@ -211,7 +196,7 @@ pub fn run_cached_watched(
         return Ok(records);
     }
     if cached_only {
-        bail!("no cached run for {}; run `hungflop run` first", folder.display());
+        return Err(crate::tables::Absent::NotCached(folder.to_path_buf()).into());
     }
     fs::create_dir_all(folder.parent().unwrap_or(folder))?;
     let run = ngspice::run_watched(folder, &prepared.deck, &[], &KNOWN, progress)?;
@@ -327,21 +312,13 @@ pub fn parse_session(records: &[Record], bench: &Bench) -> Result<Session> {
     Ok(session)
 }
 
-/// One metastability search over the given data edges, in its own run folder.
-pub fn search(root: &Path, cell: &Cell, corner: &Corner, bench: &Bench, edges: &[Edge], folder: &Path) -> Result<Session> {
-    let program = search_program(root, bench, edges)?;
-    let prepared = prepare(root, cell, corner, bench, &program)?;
-    let records = run_cached(root, &prepared, folder)?;
-    parse_session(&records, bench).with_context(|| format!("records of {}", folder.display()))
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
     use crate::ngspice::parse_records;
 
     fn sky130_header() -> Header {
-        read::header(&Paths::of(Kit::Sky130).liberty("tt", 1.8, 25.0).unwrap()).unwrap()
+        read::header(&crate::kit::Paths::of(Kit::Sky130).liberty("tt", 1.8, 25.0).unwrap()).unwrap()
     }
 
     fn bench() -> Bench {
@@ -391,15 +368,6 @@ end
         assert!(parse_session(&parse_records(&bad_c, &KNOWN).unwrap(), &bench()).is_err());
         let unresolved_with_time = RECORDS.replace("final=0 completion=none", "final=x completion = 1e-9");
         assert!(parse_session(&parse_records(&unresolved_with_time, &KNOWN).unwrap(), &bench()).is_err());
-    }
-
-    #[test]
-    fn kit_clock_slew_is_the_middle_index() {
-        let paths = Paths::of(Kit::Sky130);
-        let lib = paths.liberty("tt", 1.8, 25.0).unwrap();
-        let slew = kit_clock_slew(&lib, "sky130_fd_sc_hd__dfxtp_1").unwrap();
-        assert!((slew - 0.122474e-9).abs() < 1e-14, "{slew}");
-        assert!(kit_clock_slew(&lib, "sky130_fd_sc_hd__nocell_1").is_err());
     }
 
     #[test]

@@ -7,8 +7,10 @@ use std::fs;
 use std::path::Path;
 
 /// Names of the state variables in `ff` and `latch` groups, which output functions refer to.
+/// They are the kits' names: OpenSTA warns when a cell read from two libraries names them
+/// differently.
 pub const STATE: &str = "IQ";
-pub const STATE_INVERTED: &str = "IQN";
+pub const STATE_INVERTED: &str = "IQ_N";
 
 const PG_TYPES: &[&str] = &["primary_power", "primary_ground", "nwell", "pwell"];
 
@@ -163,6 +165,51 @@ fn scale(variable: Variable, units: &Units) -> f64 {
     }
 }
 
+/// The largest of the entries, if there are any; it must be positive, since a limit of zero
+/// would flag every net.
+fn largest<'a>(entries: impl IntoIterator<Item = &'a f64>, what: &str) -> Result<Option<f64>> {
+    let mut largest: Option<f64> = None;
+    for &x in entries {
+        finite(x, what)?;
+        if largest.is_none_or(|l| x > l) {
+            largest = Some(x);
+        }
+    }
+    largest.map(|x| positive(x, what)).transpose()
+}
+
+/// The indices of the cell's tables that hold this pin's own transition or load.
+fn characterized<'a>(cell: &'a Cell, name: &str) -> Vec<(Variable, &'a [f64])> {
+    let mut found = Vec::new();
+    for owner in &cell.pins {
+        for arc in &owner.arcs {
+            for (_, table, variables) in tables(arc) {
+                for (variable, index) in variables.into_iter().zip([&table.index_1, &table.index_2]) {
+                    let pin = match variable {
+                        Variable::InputTransition | Variable::RelatedPinTransition => &arc.related_pin,
+                        Variable::ConstrainedPinTransition | Variable::OutputLoad => &owner.name,
+                    };
+                    if pin == name {
+                        found.push((variable, index.as_slice()));
+                    }
+                }
+            }
+        }
+    }
+    found
+}
+
+/// An output's largest characterized load, or an input's largest characterized transition.
+/// None for an output without a load index and for an input no table indexes by its transition.
+fn limit(cell: &Cell, pin: &Pin) -> Result<Option<f64>> {
+    let (what, wanted): (&str, fn(Variable) -> bool) = match pin.direction {
+        Direction::Output => ("max_capacitance", |v| v == Variable::OutputLoad),
+        Direction::Input => ("max_transition", |v| v != Variable::OutputLoad),
+    };
+    let indices = characterized(cell, &pin.name);
+    largest(indices.into_iter().filter(|(v, _)| wanted(*v)).flat_map(|(_, index)| index), what)
+}
+
 fn list(values: &[f64], unit: f64) -> String {
     let items: Vec<String> = values.iter().map(|x| number(x / unit)).collect();
     format!("\"{}\"", items.join(", "))
@@ -215,13 +262,30 @@ fn write_arc(out: &mut String, arc: &Arc, units: &Units, shapes: &mut BTreeSet<S
     Ok(())
 }
 
+fn write_arcs(out: &mut String, cell: &Cell, pin: &Pin, units: &Units, shapes: &mut BTreeSet<Shape>) -> Result<()> {
+    for arc in &pin.arcs {
+        let context = || format!("arc from {} ({})", arc.related_pin, arc.timing_type.liberty_name());
+        match cell.pins.iter().find(|p| p.name == arc.related_pin) {
+            Some(related) if related.direction == Direction::Input && related.name != pin.name => {}
+            _ => return Err(anyhow!("the related pin is not another input of the cell")).with_context(context),
+        }
+        let delay = is_delay(arc.timing_type);
+        if delay != (pin.direction == Direction::Output) {
+            return Err(anyhow!("a {:?} pin cannot carry this arc", pin.direction)).with_context(context);
+        }
+        write_arc(out, arc, units, shapes).with_context(context)?;
+    }
+    Ok(())
+}
+
+/// A pin group around its arcs, written and checked beforehand.
 fn write_pin(
     out: &mut String,
-    cell: &Cell,
     pin: &Pin,
+    limit: Option<f64>,
     supplies: Option<(&str, &str)>,
     units: &Units,
-    shapes: &mut BTreeSet<Shape>,
+    arcs: &str,
 ) -> Result<()> {
     let _ = writeln!(out, "    pin (\"{}\") {{", pin.name);
     match pin.direction {
@@ -236,6 +300,9 @@ fn write_pin(
             if pin.clock {
                 let _ = writeln!(out, "      clock : true;");
             }
+            if let Some(transition) = limit {
+                let _ = writeln!(out, "      max_transition : {};", number(transition / units.time));
+            }
         }
         Direction::Output => {
             if pin.capacitance.is_some() {
@@ -249,24 +316,16 @@ fn write_pin(
                 check_expression(function, "function")?;
                 let _ = writeln!(out, "      function : \"{}\";", function);
             }
+            if let Some(load) = limit {
+                let _ = writeln!(out, "      max_capacitance : {};", number(load / units.capacitance));
+            }
         }
     }
     if let Some((power, ground)) = supplies {
         let _ = writeln!(out, "      related_power_pin : \"{}\";", power);
         let _ = writeln!(out, "      related_ground_pin : \"{}\";", ground);
     }
-    for arc in &pin.arcs {
-        let context = || format!("arc from {} ({})", arc.related_pin, arc.timing_type.liberty_name());
-        match cell.pins.iter().find(|p| p.name == arc.related_pin) {
-            Some(related) if related.direction == Direction::Input && related.name != pin.name => {}
-            _ => return Err(anyhow!("the related pin is not another input of the cell")).with_context(context),
-        }
-        let delay = is_delay(arc.timing_type);
-        if delay != (pin.direction == Direction::Output) {
-            return Err(anyhow!("a {:?} pin cannot carry this arc", pin.direction)).with_context(context);
-        }
-        write_arc(out, arc, units, shapes).with_context(context)?;
-    }
+    out.push_str(arcs);
     let _ = writeln!(out, "    }}");
     Ok(())
 }
@@ -293,13 +352,14 @@ fn write_sequential(out: &mut String, sequential: &Sequential) -> Result<()> {
     Ok(())
 }
 
+/// Write the cell; returns the largest max_transition of its inputs.
 fn write_cell(
     out: &mut String,
     cell: &Cell,
     header: &Header,
     units: &Units,
     shapes: &mut BTreeSet<Shape>,
-) -> Result<()> {
+) -> Result<Option<f64>> {
     positive(cell.area, "area")?;
     let _ = writeln!(out, "  cell (\"{}\") {{", cell.name);
     let _ = writeln!(out, "    area : {};", number(cell.area));
@@ -355,24 +415,43 @@ fn write_cell(
     if cell.pins.is_empty() {
         bail!("no pins");
     }
+    // Arcs before pins: the limits read tables already checked.
+    let mut arcs = Vec::new();
     for pin in &cell.pins {
         check_name(&pin.name, "pin")?;
         if !names.insert(pin.name.as_str()) {
             bail!("pin {} appears twice", pin.name);
         }
-        write_pin(out, cell, pin, supplies, units, shapes).with_context(|| format!("pin {}", pin.name))?;
+        let mut text = String::new();
+        write_arcs(&mut text, cell, pin, units, shapes).with_context(|| format!("pin {}", pin.name))?;
+        arcs.push(text);
+    }
+    let mut transitions = Vec::new();
+    for (pin, text) in cell.pins.iter().zip(&arcs) {
+        let context = || format!("pin {}", pin.name);
+        let limit = limit(cell, pin).with_context(context)?;
+        if pin.direction == Direction::Input {
+            transitions.extend(limit);
+        }
+        write_pin(out, pin, limit, supplies, units, text).with_context(context)?;
     }
     let _ = writeln!(out, "  }}");
-    Ok(())
+    largest(&transitions, "max_transition")
 }
 
-fn write_header(out: &mut String, header: &Header) -> Result<()> {
+fn write_header(out: &mut String, header: &Header, max_transition: Option<f64>, units: &Units) -> Result<()> {
     let default = "default_operating_conditions";
+    if header.attributes.iter().any(|(n, _)| n == "default_max_transition") {
+        bail!("the header carries a default_max_transition; the written one comes from the tables' indices");
+    }
     for (name, value) in header.attributes.iter().filter(|(n, _)| n != default) {
         let _ = writeln!(out, "  {} : {};", name, value);
     }
     let (count, word) = header.capacitive_load_unit.as_ref().ok_or_else(|| anyhow!("no capacitive_load_unit"))?;
     let _ = writeln!(out, "  capacitive_load_unit ({}, {});", number(*count), word);
+    if let Some(transition) = max_transition {
+        let _ = writeln!(out, "  default_max_transition : {};", number(transition / units.time));
+    }
     for (name, volts) in &header.voltage_maps {
         check_name(name, "voltage_map")?;
         finite(*volts, &format!("voltage_map {}", name))?;
@@ -408,14 +487,17 @@ pub fn library(lib: &Library) -> Result<String> {
     let mut shapes = BTreeSet::new();
     let mut cells = String::new();
     let mut names = BTreeSet::new();
+    let mut transitions = Vec::new();
     for cell in &lib.cells {
         check_name(&cell.name, "cell").with_context(context)?;
         if !names.insert(cell.name.as_str()) {
             return Err(anyhow!("cell {} appears twice", cell.name)).with_context(context);
         }
-        write_cell(&mut cells, cell, &lib.header, &units, &mut shapes)
+        let transition = write_cell(&mut cells, cell, &lib.header, &units, &mut shapes)
             .with_context(|| format!("library {}, cell {}", lib.name, cell.name))?;
+        transitions.extend(transition);
     }
+    let max_transition = largest(&transitions, "default_max_transition").with_context(context)?;
 
     let mut out = String::new();
     for comment in &lib.comments {
@@ -423,7 +505,7 @@ pub fn library(lib: &Library) -> Result<String> {
         let _ = writeln!(out, "/* {} */", comment);
     }
     let _ = writeln!(out, "library (\"{}\") {{", lib.name);
-    write_header(&mut out, &lib.header).with_context(context)?;
+    write_header(&mut out, &lib.header, max_transition, &units).with_context(context)?;
     let _ = writeln!(out, "  define (metastability_tau, cell, float);");
     let _ = writeln!(out, "  define (metastability_window, cell, float);");
     for shape in &shapes {
@@ -690,7 +772,10 @@ mod tests {
         assert_eq!(text.matches("lu_table_template").count(), 2);
         assert!(text.contains("      related_power_pin : \"VDD\";\n      related_ground_pin : \"VSS\";\n"));
         assert!(text
-            .contains("    ff (\"IQ\", \"IQN\") {\n      clocked_on : \"CLK\";\n      next_state : \"D\";\n    }\n"));
+            .contains("    ff (\"IQ\", \"IQ_N\") {\n      clocked_on : \"CLK\";\n      next_state : \"D\";\n    }\n"));
+        assert!(text.contains("  capacitive_load_unit (1, pf);\n  default_max_transition : 0.25;\n  voltage_map"));
+        assert!(text.contains("      clock : true;\n      max_transition : 0.25;\n      related_power_pin"));
+        assert!(text.contains("      function : \"IQ\";\n      max_capacitance : 0.048;\n      related_power_pin"));
         assert!(text.contains("        timing_type : rising_edge;\n        timing_sense : non_unate;\n"));
         assert!(text.contains("        timing_type : setup_rising;\n        rise_constraint ("));
         assert_eq!(text.matches("timing_sense").count(), 2);
@@ -884,6 +969,347 @@ mod tests {
             }
             let sta = read_by_tools(&lib);
             assert!(sta.contains("Reg Clk to Q"), "{}: {}", path, sta);
+        }
+    }
+
+    /// A simple attribute of one pin group, above its arcs; it must appear at most once.
+    fn pin_attribute(text: &str, cell: &str, pin: &str, name: &str) -> Option<String> {
+        let cell_at = text.find(&format!("  cell (\"{}\") {{\n", cell)).expect("cell");
+        let pin_at = cell_at + text[cell_at..].find(&format!("    pin (\"{}\") {{\n", pin)).expect("pin");
+        let group = &text[pin_at..pin_at + text[pin_at..].find("\n    }\n").expect("end of pin")];
+        let head = &group[..group.find("      timing () {").unwrap_or(group.len())];
+        let prefix = format!("      {} : ", name);
+        let values: Vec<&str> = head.lines().filter_map(|l| l.strip_prefix(&prefix)).collect();
+        assert!(values.len() <= 1, "{} appears {} times in pin {} of {}", name, values.len(), pin, cell);
+        assert_eq!(group.matches(&format!(" {} :", name)).count(), values.len(), "{} below the arcs", name);
+        values.first().map(|v| v.strip_suffix(';').expect("semicolon").to_string())
+    }
+
+    fn library_attribute(text: &str, name: &str) -> Option<String> {
+        let prefix = format!("  {} : ", name);
+        let values: Vec<&str> = text.lines().filter_map(|l| l.strip_prefix(&prefix)).collect();
+        assert!(values.len() <= 1, "{} appears {} times", name, values.len());
+        values.first().map(|v| v.strip_suffix(';').expect("semicolon").to_string())
+    }
+
+    fn limits(lib: &Library, pins: &[(&str, &str, &str)]) -> Vec<Option<String>> {
+        let text = library(lib).unwrap();
+        pins.iter().map(|(cell, pin, name)| pin_attribute(&text, cell, pin, name)).collect()
+    }
+
+    fn max_transition(lib: &Library, cell: &str, pin: &str) -> Option<String> {
+        pin_attribute(&library(lib).unwrap(), cell, pin, "max_transition")
+    }
+
+    fn default_max_transition(lib: &Library) -> Option<String> {
+        library_attribute(&library(lib).unwrap(), "default_max_transition")
+    }
+
+    fn cell_rise(arc: &mut Arc) -> &mut Table {
+        arc.cell_rise.as_mut().unwrap()
+    }
+
+    fn fall_transition(arc: &mut Arc) -> &mut Table {
+        arc.fall_transition.as_mut().unwrap()
+    }
+
+    fn rise_constraint(arc: &mut Arc) -> &mut Table {
+        arc.rise_constraint.as_mut().unwrap()
+    }
+
+    fn fall_constraint(arc: &mut Arc) -> &mut Table {
+        arc.fall_constraint.as_mut().unwrap()
+    }
+
+    fn delay_tables(arc: &mut Arc) -> [&mut Table; 4] {
+        [
+            arc.cell_rise.as_mut().unwrap(),
+            arc.cell_fall.as_mut().unwrap(),
+            arc.rise_transition.as_mut().unwrap(),
+            arc.fall_transition.as_mut().unwrap(),
+        ]
+    }
+
+    fn constraint_tables(arc: &mut Arc) -> [&mut Table; 2] {
+        [arc.rise_constraint.as_mut().unwrap(), arc.fall_constraint.as_mut().unwrap()]
+    }
+
+    fn widen(index: &mut [f64], last: f64) {
+        *index.last_mut().unwrap() = last;
+    }
+
+    #[test]
+    fn state_variables_carry_the_kit_names() {
+        let mut lib = sample(case_header());
+        let text = library(&lib).unwrap();
+        assert!(text.contains("    ff (\"IQ\", \"IQ_N\") {\n"), "{}", text);
+        lib.cells[1].sequential =
+            Some(Sequential::Latch { enable: "CLK".into(), data_in: "D".into(), clear: None, preset: None });
+        let text = library(&lib).unwrap();
+        assert!(text.contains("    latch (\"IQ\", \"IQ_N\") {\n      enable : \"CLK\";\n"), "{}", text);
+        assert!(!text.contains("IQN"));
+    }
+
+    #[test]
+    fn outputs_limit_the_largest_characterized_load() {
+        let pins = [("case_inv", "Y", "max_capacitance"), ("case_dff", "Q", "max_capacitance")];
+        let lib = sample(case_header());
+        assert_eq!(limits(&lib, &pins), [Some("0.048".into()), Some("0.048".into())]);
+        for pin in ["A", "CLK", "D"] {
+            let cell = if pin == "A" { "case_inv" } else { "case_dff" };
+            assert_eq!(pin_attribute(&library(&lib).unwrap(), cell, pin, "max_capacitance"), None);
+        }
+
+        // One table of the arc reaching further, first or last
+        for pick in [cell_rise, fall_transition] {
+            let mut lib = sample(case_header());
+            widen(&mut pick(&mut lib.cells[0].pins[1].arcs[0]).index_2, 7.2e-14);
+            assert_eq!(limits(&lib, &pins), [Some("0.072".into()), Some("0.048".into())]);
+        }
+
+        // Two arcs, the further-reaching one first or last
+        for further_first in [false, true] {
+            let mut lib = sample(case_header());
+            let inverter = &mut lib.cells[0];
+            inverter.pins.insert(1, input("B", 1.7e-15, false, vec![]));
+            inverter.pins[2].function = Some("!(A&B)".into());
+            let mut arc = delay_arc("B", TimingType::Combinational, Sense::NegativeUnate, 1.6e-11);
+            for slot in delay_tables(&mut arc) {
+                widen(&mut slot.index_2, 9.6e-14);
+            }
+            inverter.pins[2].arcs.push(arc);
+            if further_first {
+                inverter.pins[2].arcs.reverse();
+            }
+            assert_eq!(limits(&lib, &pins), [Some("0.096".into()), Some("0.048".into())]);
+        }
+    }
+
+    #[test]
+    fn inputs_limit_the_largest_characterized_transition() {
+        let pins = [
+            ("case_inv", "A", "max_transition"),
+            ("case_dff", "CLK", "max_transition"),
+            ("case_dff", "D", "max_transition"),
+        ];
+        let lib = sample(case_header());
+        assert_eq!(limits(&lib, &pins), [Some("0.25".into()), Some("0.25".into()), Some("0.25".into())]);
+        assert_eq!(pin_attribute(&library(&lib).unwrap(), "case_dff", "Q", "max_transition"), None);
+
+        // Clock: the constraints' related-pin index, first or last table, beyond the clock-to-Q index
+        for (arc, pick) in [(0, rise_constraint as fn(&mut Arc) -> &mut Table), (1, fall_constraint)] {
+            let mut lib = sample(case_header());
+            widen(&mut pick(&mut lib.cells[1].pins[1].arcs[arc]).index_2, 4e-10);
+            assert_eq!(limits(&lib, &pins), [Some("0.25".into()), Some("0.4".into()), Some("0.25".into())]);
+        }
+
+        // Clock: the clock-to-Q index beyond the constraints' related-pin index
+        let mut lib = sample(case_header());
+        for arc in &mut lib.cells[1].pins[1].arcs {
+            for slot in constraint_tables(arc) {
+                widen(&mut slot.index_2, 4e-10);
+            }
+        }
+        widen(&mut fall_transition(&mut lib.cells[1].pins[2].arcs[0]).index_1, 5e-10);
+        assert_eq!(limits(&lib, &pins), [Some("0.25".into()), Some("0.5".into()), Some("0.25".into())]);
+
+        // Data: its own constraint index, the further-reaching arc first or last
+        for (setup, hold, expected) in [(3e-10, 3.5e-10, "0.35"), (3.5e-10, 3e-10, "0.35"), (3e-10, 2.5e-10, "0.3")] {
+            let mut lib = sample(case_header());
+            let arcs = &mut lib.cells[1].pins[1].arcs;
+            widen(&mut rise_constraint(&mut arcs[0]).index_1, setup);
+            widen(&mut fall_constraint(&mut arcs[1]).index_1, hold);
+            assert_eq!(limits(&lib, &pins), [Some("0.25".into()), Some("0.25".into()), Some(expected.into())]);
+        }
+    }
+
+    #[test]
+    fn library_default_is_the_largest_input_limit() {
+        assert_eq!(default_max_transition(&sample(case_header())).as_deref(), Some("0.25"));
+        for (cell, pin, last, expected) in [(0, 1, 6e-10, "0.6"), (1, 2, 7e-10, "0.7")] {
+            for reversed in [false, true] {
+                let mut lib = sample(case_header());
+                for slot in delay_tables(&mut lib.cells[cell].pins[pin].arcs[0]) {
+                    widen(&mut slot.index_1, last);
+                }
+                if reversed {
+                    lib.cells.reverse();
+                }
+                assert_eq!(default_max_transition(&lib).as_deref(), Some(expected), "cell {}, {}", cell, reversed);
+            }
+        }
+    }
+
+    #[test]
+    fn limits_in_picoseconds_and_femtofarads() {
+        let lib = sample(ps_ff_header());
+        let pins = [
+            ("case_inv", "A", "max_transition"),
+            ("case_inv", "Y", "max_capacitance"),
+            ("case_dff", "CLK", "max_transition"),
+            ("case_dff", "D", "max_transition"),
+            ("case_dff", "Q", "max_capacitance"),
+        ];
+        let expected = ["250", "48", "250", "250", "48"];
+        assert_eq!(limits(&lib, &pins), expected.map(|x| Some(x.to_string())));
+        assert_eq!(default_max_transition(&lib).as_deref(), Some("250"));
+    }
+
+    #[test]
+    fn pins_never_characterized_get_no_limit() {
+        let mut lib = sample(case_header());
+        lib.cells[0].pins[1].arcs.clear();
+        lib.cells[1].pins.insert(1, input("EN", 1.5e-15, false, vec![]));
+        let text = library(&lib).unwrap();
+        assert_eq!(pin_attribute(&text, "case_inv", "A", "max_transition"), None);
+        assert_eq!(pin_attribute(&text, "case_inv", "Y", "max_capacitance"), None);
+        assert_eq!(pin_attribute(&text, "case_dff", "EN", "max_transition"), None);
+        assert_eq!(pin_attribute(&text, "case_dff", "CLK", "max_transition").as_deref(), Some("0.25"));
+        assert_eq!(library_attribute(&text, "default_max_transition").as_deref(), Some("0.25"));
+
+        // Delay tables over the input transition alone hold no load
+        let mut lib = sample(case_header());
+        for slot in delay_tables(&mut lib.cells[0].pins[1].arcs[0]) {
+            *slot = table(&SLEWS, &[], 1e-11, 1e-12, 0.0, 0.0);
+        }
+        assert_eq!(pin_attribute(&library(&lib).unwrap(), "case_inv", "Y", "max_capacitance"), None);
+        assert_eq!(max_transition(&lib, "case_inv", "A").as_deref(), Some("0.25"));
+
+        for cell in &mut lib.cells {
+            for pin in &mut cell.pins {
+                pin.arcs.clear();
+            }
+        }
+        assert_eq!(default_max_transition(&lib), None);
+    }
+
+    #[test]
+    fn limits_of_zero_or_from_the_kit_fail() {
+        fails(
+            |l| {
+                for slot in delay_tables(&mut l.cells[0].pins[1].arcs[0]) {
+                    *slot = table(&SLEWS, &[0.0], 1e-11, 1e-12, 0.0, 0.0);
+                }
+            },
+            "pin Y: max_capacitance must be positive, not 0",
+        );
+        fails(
+            |l| {
+                for arc in &mut l.cells[1].pins[1].arcs {
+                    for slot in constraint_tables(arc) {
+                        *slot = table(&[0.0], &CLOCK_SLEWS, 1e-11, 0.0, 1e-12, 0.0);
+                    }
+                }
+            },
+            "pin D: max_transition must be positive, not 0",
+        );
+        fails(|l| rise_constraint(&mut l.cells[1].pins[1].arcs[1]).index_2[1] = f64::NAN, "index_2[1] is NaN");
+        fails(|l| fall_constraint(&mut l.cells[1].pins[1].arcs[0]).index_1.clear(), "index_1 is empty");
+        fails(
+            |l| l.header.attributes.push(("default_max_transition".into(), "1.5".into())),
+            "the header carries a default_max_transition;",
+        );
+    }
+
+    #[test]
+    fn largest_needs_positive_finite_entries() {
+        assert_eq!(largest(&[], "limit").unwrap(), None);
+        assert_eq!(largest(&[1.0, 3.0, 2.0], "limit").unwrap(), Some(3.0));
+        assert_eq!(largest(&[3.0, 1.0, 2.0], "limit").unwrap(), Some(3.0));
+        assert_eq!(largest(&[1.0, 2.0, 3.0], "limit").unwrap(), Some(3.0));
+        for (entries, expected) in [
+            (vec![0.0], "limit must be positive, not 0"),
+            (vec![1.0, f64::NAN], "limit is NaN"),
+            (vec![f64::NAN, 1.0], "limit is NaN"),
+            (vec![f64::INFINITY], "limit is inf"),
+            (vec![-1.0, -2.0], "limit must be positive, not -1"),
+        ] {
+            let error = largest(&entries, "limit").unwrap_err().to_string();
+            assert_eq!(error, expected);
+        }
+    }
+
+    const SKY130_TT: &str = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
+
+    /// The sample in the sky130 header, with the kit's supply pins.
+    fn sky130_sample() -> Library {
+        let mut lib = sample(read::header(Path::new(SKY130_TT)).unwrap());
+        let pg =
+            |name: &str, pg_type: &str| PgPin { name: name.into(), pg_type: pg_type.into(), voltage_name: name.into() };
+        for cell in &mut lib.cells {
+            cell.pg_pins =
+                vec![pg("VGND", "primary_ground"), pg("VNB", "pwell"), pg("VPB", "nwell"), pg("VPWR", "primary_power")];
+        }
+        lib
+    }
+
+    /// Read the kit's Liberty, then the written library and the netlist, and run the commands.
+    fn sta_beside_the_kit(lib: &Library, netlist: Option<&str>, commands: &str) -> String {
+        let dir = tempfile::tempdir().unwrap();
+        let lib_path = dir.path().join("written.lib");
+        to_file(lib, &lib_path).unwrap();
+        let script = dir.path().join("beside.tcl");
+        let mut text = format!("read_liberty {}\nread_liberty {}\n", SKY130_TT, lib_path.display());
+        if let Some(netlist) = netlist {
+            let netlist_path = dir.path().join("top.v");
+            fs::write(&netlist_path, netlist).unwrap();
+            text += &format!("read_verilog {}\nlink_design top\n", netlist_path.display());
+        }
+        fs::write(&script, text + commands).unwrap();
+        run("sta", &["-no_init", "-no_splash", "-exit", script.to_str().unwrap()])
+    }
+
+    #[test]
+    fn opensta_reads_the_file_beside_the_kit_and_checks_its_limits() {
+        // Distinct limits: A 0.25, CLK 0.4, D 0.35 ns; Y 0.048, Q 0.072 pF
+        let mut lib = sky130_sample();
+        let dff = &mut lib.cells[1];
+        for arc in &mut dff.pins[1].arcs {
+            for slot in constraint_tables(arc) {
+                widen(&mut slot.index_1, 3.5e-10);
+                widen(&mut slot.index_2, 4e-10);
+            }
+        }
+        for slot in delay_tables(&mut dff.pins[2].arcs[0]) {
+            widen(&mut slot.index_2, 7.2e-14);
+        }
+        let netlist = "module top (clk, d, q, y);\n  input clk, d;\n  output q, y;\n  \
+                       case_inv u1 (.A(d), .Y(y));\n  case_dff u2 (.CLK(clk), .D(d), .Q(q));\nendmodule\n";
+        let commands = "create_clock -name clk -period 10 [get_ports clk]\nset_propagated_clock [all_clocks]\n\
+                        set_input_transition 0.5 [get_ports {clk d}]\nset_load 0.1 [get_ports {q y}]\n\
+                        report_check_types -max_slew -max_capacitance -violators -digits 4\n";
+        let sta = sta_beside_the_kit(&lib, Some(netlist), commands);
+        assert!(!sta.to_lowercase().contains("warning") && !sta.to_lowercase().contains("error"), "{}", sta);
+        let rows: Vec<Vec<&str>> = sta.lines().map(|l| l.split_whitespace().collect()).collect();
+        for (pin, limit, actual) in [
+            ("u1/A", "0.2500", "0.5000"),
+            ("u2/CLK", "0.4000", "0.5000"),
+            ("u2/D", "0.3500", "0.5000"),
+            ("u1/Y", "0.0480", "0.1000"),
+            ("u2/Q", "0.0720", "0.1000"),
+        ] {
+            assert!(
+                rows.iter().any(|r| r.len() == 5 && r[..3] == [pin, limit, actual] && r[4] == "(VIOLATED)"),
+                "OpenSTA did not check {} against {}:\n{}",
+                pin,
+                limit,
+                sta
+            );
+        }
+
+        // Under the kit's cell names OpenSTA matches our ports, the state variables among them,
+        // against the kit's; the kit's flop also carries a min_pulse_width arc, which ours lacks.
+        let mut lib = sky130_sample();
+        lib.cells[0].name = "sky130_fd_sc_hd__inv_1".into();
+        lib.cells[1].name = "sky130_fd_sc_hd__dfxtp_1".into();
+        let sta = sta_beside_the_kit(&lib, None, "");
+        for line in sta.lines().filter(|l| !l.trim().is_empty()) {
+            assert!(!line.contains("IQ"), "{}", sta);
+            assert!(
+                line.starts_with("Warning 1111: ") && line.contains("CLK -> CLK timing group width not found"),
+                "{}",
+                sta
+            );
         }
     }
 }

@@ -1,0 +1,467 @@
+use super::refine::{refine, Grid, REFINE_ROUNDS};
+use super::{number, spread, word, Bench, Shape, Timing, GAP, START, STEPS_PER_TRANSITION, STEP_FLOOR};
+use crate::corner::Thresholds;
+use crate::deck::{self, Values};
+use crate::liberty::model::Table;
+use crate::ngspice::Record;
+use anyhow::{anyhow, bail, Context, Result};
+
+/// Before a measured edge the output must rest within this share of the supply of its rail.
+pub const REST_BAND: f64 = 0.002;
+/// The delay bench's data settles this long before a rising clock edge.
+const FAR: f64 = 1e-9;
+/// Fewest points a delay session takes, where there are enough: each session loads the models.
+const SESSION_POINTS: usize = 6;
+
+pub const DELAY_KNOWN: &[&str] = &["delay"];
+
+/// One measured output edge of a delay point: which way the input and output move.
+#[derive(Clone, Copy, Debug, PartialEq)]
+struct Edge {
+    input_rising: bool,
+    output_rising: bool,
+    /// Start of the input ramp; the output must rest before it.
+    start: f64,
+}
+
+/// A delay point's stimulus: parameter values, the two measured edges and the stop time.
+struct Stimulus {
+    params: Vec<(&'static str, f64)>,
+    edges: [Edge; 2],
+    stop: f64,
+}
+
+/// Clock edge A stores 0, B stores 1 (output rises), C stores 0 (output falls). A and the
+/// falling edges use the fast ramp; data moves while the clock is low, `FAR` before B and C.
+fn flop_stimulus(t: &Thresholds, slew: f64, fast_slew: f64, load: f64, timing: Timing) -> Stimulus {
+    let rc = t.ramp(slew, true);
+    let ra = t.ramp(fast_slew, true);
+    let ff = t.ramp(fast_slew, false);
+    let dr = t.ramp(fast_slew, true);
+    let df = t.ramp(fast_slew, false);
+    let high = timing.settle;
+    let ta = START;
+    let tdr = ta + ra + high + ff + GAP;
+    let tb = tdr + dr + FAR;
+    let tdf = tb + rc + high + ff + GAP;
+    let tc = tdf + df + FAR;
+    let stop = tc + rc + timing.settle;
+    Stimulus {
+        params: vec![
+            ("load", load),
+            ("rc", rc),
+            ("ra", ra),
+            ("ff", ff),
+            ("dr", dr),
+            ("df", df),
+            ("high", high),
+            ("ta", ta),
+            ("tb", tb),
+            ("tc", tc),
+            ("tdr", tdr),
+            ("tdf", tdf),
+        ],
+        edges: [
+            Edge {
+                input_rising: true,
+                output_rising: true,
+                start: tb,
+            },
+            Edge {
+                input_rising: true,
+                output_rising: false,
+                start: tc,
+            },
+        ],
+        stop,
+    }
+}
+
+/// The input rises, the output settles, the input falls.
+fn inverter_stimulus(t: &Thresholds, slew: f64, load: f64, timing: Timing) -> Stimulus {
+    let rr = t.ramp(slew, true);
+    let rf = t.ramp(slew, false);
+    let tr = START;
+    let tf = tr + rr + timing.settle;
+    Stimulus {
+        params: vec![("load", load), ("rr", rr), ("rf", rf), ("tr", tr), ("tf", tf)],
+        edges: [
+            Edge {
+                input_rising: true,
+                output_rising: false,
+                start: tr,
+            },
+            Edge {
+                input_rising: false,
+                output_rising: true,
+                start: tf,
+            },
+        ],
+        stop: tf + rf + timing.settle,
+    }
+}
+
+/// What one delay point measured, in table units (transitions derated).
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct DelayValues {
+    pub cell_rise: f64,
+    pub cell_fall: f64,
+    pub rise_transition: f64,
+    pub fall_transition: f64,
+}
+
+impl DelayValues {
+    fn to_vec(self) -> Vec<f64> {
+        vec![
+            self.cell_rise,
+            self.cell_fall,
+            self.rise_transition,
+            self.fall_transition,
+        ]
+    }
+}
+
+/// The raw records of one delay point.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct DelayRaw {
+    pub rest_rise: f64,
+    pub rest_fall: f64,
+    pub cell_rise: f64,
+    pub cell_fall: f64,
+    pub rise_transition: f64,
+    pub fall_transition: f64,
+}
+
+/// Gather the records of a delay session by point; every point must have each value once.
+pub fn delay_records(records: &[Record], points: usize) -> Result<Vec<DelayRaw>> {
+    const NAMES: [&str; 6] = [
+        "rest_rise",
+        "rest_fall",
+        "cell_rise",
+        "cell_fall",
+        "rise_transition",
+        "fall_transition",
+    ];
+    let mut table: Vec<[Option<f64>; 6]> = vec![[None; 6]; points];
+    for r in records {
+        let point = r.integer("point")?;
+        let slot = usize::try_from(point)
+            .ok()
+            .filter(|p| *p < points)
+            .ok_or_else(|| anyhow!("record on line {} names point {} of {}", r.line, point, points))?;
+        let (name, value) = r
+            .value
+            .clone()
+            .ok_or_else(|| anyhow!("record on line {} has no value", r.line))?;
+        let q = NAMES
+            .iter()
+            .position(|n| *n == name)
+            .ok_or_else(|| anyhow!("record on line {} holds an unknown value '{}'", r.line, name))?;
+        if table[slot][q].replace(value).is_some() {
+            bail!("record on line {}: point {} has '{}' twice", r.line, point, name);
+        }
+    }
+    table
+        .iter()
+        .enumerate()
+        .map(|(p, v)| {
+            let get = |q: usize| v[q].ok_or_else(|| anyhow!("point {} has no '{}'", p, NAMES[q]));
+            Ok(DelayRaw {
+                rest_rise: get(0)?,
+                rest_fall: get(1)?,
+                cell_rise: get(2)?,
+                cell_fall: get(3)?,
+                rise_transition: get(4)?,
+                fall_transition: get(5)?,
+            })
+        })
+        .collect()
+}
+
+/// Accept a point, or give the timing to run it again with: a longer settle when the output
+/// had not come to rest before an edge, a finer step when a transition spans too few steps.
+pub fn judge_delay(raw: &DelayRaw, timing: Timing, vdd: f64) -> std::result::Result<(), (Timing, String)> {
+    let mut next = timing;
+    let mut why = Vec::new();
+    if raw.rest_rise.abs() > REST_BAND * vdd || (raw.rest_fall - vdd).abs() > REST_BAND * vdd {
+        next.settle = 2.0 * timing.settle;
+        why.push(format!(
+            "output not at rest before an edge ({:.4} V, {:.4} V)",
+            raw.rest_rise, raw.rest_fall
+        ));
+    }
+    let fastest = raw.rise_transition.min(raw.fall_transition);
+    if !(fastest > 0.0) {
+        why.push(format!("transition {:e} s is not positive", fastest));
+    } else if fastest < STEPS_PER_TRANSITION * timing.step {
+        // half the least step that would do, so that the run again clears the check
+        next.step = (0.5 * fastest / STEPS_PER_TRANSITION).max(STEP_FLOOR);
+        if next.step >= timing.step {
+            why.push(format!(
+                "transition {:e} s is below {} steps even at the least step",
+                fastest, STEPS_PER_TRANSITION
+            ));
+        } else {
+            why.push(format!(
+                "transition {:e} s spans fewer than {} steps of {:e} s",
+                fastest, STEPS_PER_TRANSITION, timing.step
+            ));
+        }
+    }
+    if why.is_empty() {
+        Ok(())
+    } else {
+        Err((next, why.join("; ")))
+    }
+}
+
+pub(super) struct DelayBench<'a> {
+    pub(super) bench: &'a Bench<'a>,
+    pub(super) template: String,
+    pub(super) point_template: String,
+    /// Input pin net in the bench.
+    pub(super) input: &'static str,
+    /// Slew of the edges that are not measured.
+    pub(super) fast_slew: f64,
+    pub(super) label: &'static str,
+}
+
+impl DelayBench<'_> {
+    fn stimulus(&self, slew: f64, load: f64, timing: Timing) -> Stimulus {
+        let t = &self.bench.thresholds;
+        match self.bench.shape {
+            Shape::Flop { .. } => flop_stimulus(t, slew, self.fast_slew, load, timing),
+            Shape::Inverter { .. } => inverter_stimulus(t, slew, load, timing),
+        }
+    }
+
+    fn point_text(&self, index: usize, slew: f64, load: f64, timing: Timing) -> Result<String> {
+        let s = self.stimulus(slew, load, timing);
+        let t = &self.bench.thresholds;
+        let vdd = self.bench.vdd();
+        let mut v = Values::new();
+        let alter: Vec<String> = s
+            .params
+            .iter()
+            .map(|(n, x)| format!("alterparam {} = {}", n, number(*x)))
+            .collect();
+        v.set("point", index)
+            .set("slew", number(slew))
+            .set("load", number(load))
+            .set("alter", alter.join("\n"))
+            .set("tstep", number(timing.step))
+            .set("tstop", number(s.stop))
+            .set("tmax", number(timing.step))
+            .set("input", self.input);
+        for (prefix, e) in ["a", "b"].iter().zip(s.edges) {
+            let in_mid = if e.input_rising { t.input_rise } else { t.input_fall } * vdd;
+            let out_mid = if e.output_rising { t.output_rise } else { t.output_fall } * vdd;
+            let (first, second) = if e.output_rising {
+                (t.lower_rise * vdd, t.upper_rise * vdd)
+            } else {
+                (t.upper_fall * vdd, t.lower_fall * vdd)
+            };
+            v.set(&format!("{prefix}_out"), word(e.output_rising))
+                .set(&format!("{prefix}_in"), word(e.input_rising))
+                .set(&format!("{prefix}_start"), number(e.start))
+                .set(&format!("{prefix}_in_mid"), number(in_mid))
+                .set(&format!("{prefix}_out_mid"), number(out_mid))
+                .set(&format!("{prefix}_out_first"), number(first))
+                .set(&format!("{prefix}_out_second"), number(second));
+        }
+        deck::render(&self.point_template, &v)
+    }
+
+    /// One session of delay points.
+    fn session(&self, name: &str, points: &[(f64, f64, Timing)]) -> Result<Vec<DelayRaw>> {
+        let blocks: Vec<String> = points
+            .iter()
+            .enumerate()
+            .map(|(i, p)| self.point_text(i, p.0, p.1, p.2))
+            .collect::<Result<_>>()?;
+        let mut v = self.bench.values();
+        v.set("instance", self.bench.instance(&self.bench.nets())?)
+            .set("points", blocks.join("\n"));
+        let deck = deck::render(&self.template, &v)?;
+        let records = self
+            .bench
+            .run(name, &deck, DELAY_KNOWN, points.len(), &|lines| lines / 6)?;
+        delay_records(&records, points.len()).with_context(|| format!("{} session {}", self.label, name))
+    }
+
+    /// Simulate points (slew, load) with their timings in sessions spawned into `scope`; the
+    /// calling thread, which must not be one of the pool's, waits for them.
+    fn run<'s>(
+        &'s self,
+        scope: &rayon::ScopeFifo<'s>,
+        name: &str,
+        points: &[(f64, f64, Timing)],
+        sessions: usize,
+    ) -> Result<Vec<DelayRaw>> {
+        let groups = spread(points.len(), sessions.min(points.len().div_ceil(SESSION_POINTS)));
+        let (send, receive) = std::sync::mpsc::channel();
+        for (g, members) in groups.into_iter().enumerate() {
+            let send = send.clone();
+            let mine: Vec<(f64, f64, Timing)> = members.iter().map(|&p| points[p]).collect();
+            let folder = format!("{}-{}-{}", self.label, name, g);
+            scope.spawn_fifo(move |_| {
+                let result = self.session(&folder, &mine);
+                // the receiver outlives every sender
+                let _ = send.send((members, result));
+            });
+        }
+        drop(send);
+        let mut out: Vec<Option<DelayRaw>> = vec![None; points.len()];
+        let mut failure = None;
+        for (members, result) in receive {
+            match result {
+                Ok(raw) => {
+                    for (p, r) in members.into_iter().zip(raw) {
+                        out[p] = Some(r);
+                    }
+                }
+                Err(e) => failure = failure.or(Some(e)),
+            }
+        }
+        if let Some(e) = failure {
+            return Err(e);
+        }
+        out.into_iter()
+            .enumerate()
+            .map(|(p, r)| r.ok_or_else(|| anyhow!("point {} was not simulated", p)))
+            .collect()
+    }
+
+    /// Simulate points; those whose guessed timing proves wrong run once more with timing from
+    /// their own measurement.
+    pub(super) fn simulate<'s>(
+        &'s self,
+        scope: &rayon::ScopeFifo<'s>,
+        name: &str,
+        points: &[(f64, f64)],
+        sessions: usize,
+    ) -> Result<Vec<DelayValues>> {
+        let pace = self.bench.pace;
+        let first: Vec<(f64, f64, Timing)> = points.iter().map(|&(s, c)| (s, c, pace.timing(c))).collect();
+        let mut raw = self.run(scope, name, &first, sessions)?;
+        let vdd = self.bench.vdd();
+        let mut again: Vec<(usize, (f64, f64, Timing), String)> = Vec::new();
+        for (p, r) in raw.iter().enumerate() {
+            if let Err((timing, why)) = judge_delay(r, first[p].2, vdd) {
+                again.push((p, (first[p].0, first[p].1, timing), why));
+            }
+        }
+        if !again.is_empty() {
+            let retry: Vec<(f64, f64, Timing)> = again.iter().map(|a| a.1).collect();
+            let second = self.run(scope, &format!("{name}-again"), &retry, sessions)?;
+            for ((p, point, first_why), r) in again.iter().zip(second) {
+                if let Err((_, why)) = judge_delay(&r, point.2, vdd) {
+                    bail!(
+                        "{} point (slew {:e} s, load {:e} F) fails its bench checks twice: {} (first: {})",
+                        self.label,
+                        point.0,
+                        point.1,
+                        why,
+                        first_why
+                    );
+                }
+                raw[*p] = r;
+            }
+        }
+        let t = &self.bench.thresholds;
+        Ok(raw
+            .iter()
+            .map(|r| DelayValues {
+                cell_rise: r.cell_rise,
+                cell_fall: r.cell_fall,
+                rise_transition: t.transition(r.rise_transition),
+                fall_transition: t.transition(r.fall_transition),
+            })
+            .collect())
+    }
+}
+
+/// The delay grid from the kit's indexes, refined where interpolation misses a midpoint.
+pub(super) fn delay_grid<'s>(scope: &rayon::ScopeFifo<'s>, delay: &'s DelayBench, kit: &Table, jobs: usize) -> Result<Grid> {
+    let mut round = 0;
+    refine(&kit.index_1, &kit.index_2, 4, REFINE_ROUNDS, &mut |points| {
+        let values = delay.simulate(scope, &format!("r{round}"), points, jobs)?;
+        round += 1;
+        Ok(values.into_iter().map(DelayValues::to_vec).collect())
+    })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::ngspice;
+
+    fn raw(rest_rise: f64, rest_fall: f64, transition: f64) -> DelayRaw {
+        DelayRaw {
+            rest_rise,
+            rest_fall,
+            cell_rise: 3e-10,
+            cell_fall: 3e-10,
+            rise_transition: transition,
+            fall_transition: 2.0 * transition,
+        }
+    }
+
+    #[test]
+    fn delay_point_checks_just_past_each_limit() {
+        let timing = Timing {
+            step: 1e-12,
+            settle: 1e-9,
+        };
+        // at rest within 0.2 percent of 1.8 V (3.6 mV), and 15 steps of 1 ps a transition
+        assert!(judge_delay(&raw(0.0035, 1.8, 15.1e-12), timing, 1.8).is_ok());
+        let (next, why) = judge_delay(&raw(0.0037, 1.8, 15.1e-12), timing, 1.8).unwrap_err();
+        assert_eq!(
+            next,
+            Timing {
+                step: 1e-12,
+                settle: 2e-9
+            },
+            "{why}"
+        );
+        assert!(judge_delay(&raw(0.0, 1.8 - 0.0035, 15.1e-12), timing, 1.8).is_ok());
+        assert!(judge_delay(&raw(0.0, 1.8 - 0.0037, 15.1e-12), timing, 1.8).is_err());
+        let (next, _) = judge_delay(&raw(0.0, 1.8, 14.9e-12), timing, 1.8).unwrap_err();
+        assert!((next.step - 0.5 * 14.9e-12 / 15.0).abs() < 1e-27 && next.settle == 1e-9);
+        // the faster of the two transitions sets the step, whichever edge it is
+        let mut fall_faster = raw(0.0, 1.8, 30e-12);
+        fall_faster.fall_transition = 14.9e-12;
+        assert!(judge_delay(&fall_faster, timing, 1.8).is_err());
+        let mut rise_faster = raw(0.0, 1.8, 14.9e-12);
+        rise_faster.fall_transition = 30e-12;
+        assert!(judge_delay(&rise_faster, timing, 1.8).is_err());
+        let at_floor = Timing {
+            step: STEP_FLOOR,
+            settle: 1e-9,
+        };
+        let (_, why) = judge_delay(&raw(0.0, 1.8, 1e-12), at_floor, 1.8).unwrap_err();
+        assert!(why.contains("least step"), "{why}");
+        assert!(judge_delay(&raw(0.0, 1.8, -1e-12), timing, 1.8).is_err());
+    }
+
+    #[test]
+    fn garbled_delay_records_fail() {
+        let good = "delay point=0 rest_rise = 0\ndelay point=0 rest_fall = 1.8\ndelay point=0 cell_rise = 3e-10\n\
+                    delay point=0 cell_fall = 2e-10\ndelay point=0 rise_transition = 5e-11\ndelay point=0 fall_transition = 4e-11\nend\n";
+        let records = ngspice::parse_records(good, DELAY_KNOWN).unwrap();
+        assert_eq!(delay_records(&records, 1).unwrap()[0].cell_fall, 2e-10);
+        assert!(delay_records(&records, 2).is_err());
+        assert!(
+            ngspice::parse_records(&good.replace("cell_rise = 3e-10", "cell_rise = 3e-10 ps"), DELAY_KNOWN).is_err()
+        );
+        assert!(ngspice::parse_records(&good.replace("cell_rise = 3e-10", "cell_rise = nan"), DELAY_KNOWN).is_err());
+        let twice = ngspice::parse_records(&good.replace("rest_fall", "rest_rise"), DELAY_KNOWN).unwrap();
+        assert!(delay_records(&twice, 1).is_err());
+        let stray =
+            ngspice::parse_records(&good.replace("point=0 cell_fall", "point=3 cell_fall"), DELAY_KNOWN).unwrap();
+        assert!(delay_records(&stray, 1).is_err());
+        let unknown = ngspice::parse_records(&good.replace("cell_fall", "cell_slow"), DELAY_KNOWN).unwrap();
+        assert!(delay_records(&unknown, 1).is_err());
+    }
+
+}

@@ -1,0 +1,547 @@
+use crate::liberty::model::{Header, Table, TimingType};
+use crate::liberty::read;
+use anyhow::{anyhow, bail, Context, Result};
+use std::fs;
+use std::path::{Path, PathBuf};
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+enum Token<'a> {
+    Word(&'a str),
+    Text(&'a str),
+    Mark(char),
+}
+
+fn tokens(text: &str) -> Result<Vec<(Token<'_>, usize)>> {
+    let bytes = text.as_bytes();
+    let mut out = Vec::new();
+    let mut i = 0;
+    let mut line = 1;
+    while i < bytes.len() {
+        let c = bytes[i];
+        match c {
+            b'\n' => {
+                line += 1;
+                i += 1;
+            }
+            b' ' | b'\t' | b'\r' | b'\\' => i += 1,
+            b'/' if bytes.get(i + 1) == Some(&b'*') => {
+                let end = text[i + 2..]
+                    .find("*/")
+                    .ok_or_else(|| anyhow!("line {}: comment never closes", line))?;
+                line += text[i..i + 2 + end].matches('\n').count();
+                i += end + 4;
+            }
+            b'"' => {
+                let end = text[i + 1..]
+                    .find('"')
+                    .ok_or_else(|| anyhow!("line {}: string never closes", line))?;
+                let inner = &text[i + 1..i + 1 + end];
+                out.push((Token::Text(inner), line));
+                line += inner.matches('\n').count();
+                i += end + 2;
+            }
+            b'(' | b')' | b'{' | b'}' | b':' | b';' | b',' => {
+                out.push((Token::Mark(c as char), line));
+                i += 1;
+            }
+            _ => {
+                let start = i;
+                while i < bytes.len()
+                    && !matches!(
+                        bytes[i],
+                        b' ' | b'\t' | b'\r' | b'\n' | b'(' | b')' | b'{' | b'}' | b':' | b';' | b',' | b'"'
+                    )
+                {
+                    i += 1;
+                }
+                out.push((Token::Word(&text[start..i]), line));
+            }
+        }
+    }
+    Ok(out)
+}
+
+/// One Liberty group with its attributes, as written (quotes removed).
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct Group {
+    pub kind: String,
+    pub args: Vec<String>,
+    pub simple: Vec<(String, String)>,
+    pub complex: Vec<(String, Vec<String>)>,
+    pub groups: Vec<Group>,
+}
+
+impl Group {
+    pub fn simple(&self, name: &str) -> Option<&str> {
+        self.simple.iter().find(|(n, _)| n == name).map(|(_, v)| v.as_str())
+    }
+
+    pub fn complex(&self, name: &str) -> Option<&[String]> {
+        self.complex.iter().find(|(n, _)| n == name).map(|(_, v)| v.as_slice())
+    }
+
+    pub fn children<'a, 'k>(&'a self, kind: &'k str) -> impl Iterator<Item = &'a Group> + 'k
+    where
+        'a: 'k,
+    {
+        self.groups.iter().filter(move |g| g.kind == kind)
+    }
+
+    pub fn child(&self, kind: &str, name: &str) -> Result<&Group> {
+        let found: Vec<&Group> = self
+            .children(kind)
+            .filter(|g| g.args.first().map(String::as_str) == Some(name))
+            .collect();
+        match found.as_slice() {
+            [one] => Ok(one),
+            [] => bail!("{} ({}) has no {} ({})", self.kind, self.args.join(", "), kind, name),
+            _ => bail!(
+                "{} ({}) has {} groups {} ({})",
+                self.kind,
+                self.args.join(", "),
+                found.len(),
+                kind,
+                name
+            ),
+        }
+    }
+}
+
+struct Parser<'a> {
+    tokens: Vec<(Token<'a>, usize)>,
+    at: usize,
+}
+
+impl<'a> Parser<'a> {
+    fn peek(&self) -> Option<Token<'a>> {
+        self.tokens.get(self.at).map(|t| t.0)
+    }
+
+    fn line(&self) -> usize {
+        self.tokens
+            .get(self.at)
+            .or(self.tokens.last())
+            .map(|t| t.1)
+            .unwrap_or(0)
+    }
+
+    fn next(&mut self) -> Result<Token<'a>> {
+        let t = self.peek().ok_or_else(|| anyhow!("the text ends inside a statement"))?;
+        self.at += 1;
+        Ok(t)
+    }
+
+    fn expect(&mut self, mark: char) -> Result<()> {
+        let line = self.line();
+        match self.next()? {
+            Token::Mark(m) if m == mark => Ok(()),
+            other => bail!("line {}: expected '{}', found {:?}", line, mark, other),
+        }
+    }
+
+    fn arguments(&mut self) -> Result<Vec<String>> {
+        self.expect('(')?;
+        let mut args = Vec::new();
+        loop {
+            let line = self.line();
+            match self.next()? {
+                Token::Mark(')') => return Ok(args),
+                Token::Mark(',') => {}
+                Token::Word(w) | Token::Text(w) => args.push(w.to_string()),
+                other => bail!("line {}: unexpected {:?} in an argument list", line, other),
+            }
+        }
+    }
+
+    /// One statement; groups whose kind `keep` refuses are skipped without building them.
+    fn statement(&mut self, into: &mut Group, keep: &dyn Fn(&str, &[String]) -> bool) -> Result<()> {
+        let line = self.line();
+        let name = match self.next()? {
+            Token::Word(w) => w,
+            other => bail!("line {}: expected a name, found {:?}", line, other),
+        };
+        match self.peek() {
+            Some(Token::Mark(':')) => {
+                self.at += 1;
+                let mut words = Vec::new();
+                while let Some(t) = self.peek() {
+                    match t {
+                        Token::Mark(';') => {
+                            self.at += 1;
+                            break;
+                        }
+                        Token::Word(w) | Token::Text(w) if self.tokens[self.at].1 == line || words.is_empty() => {
+                            words.push(w);
+                            self.at += 1;
+                        }
+                        _ => break,
+                    }
+                }
+                if words.is_empty() {
+                    bail!("line {}: attribute {} has no value", line, name);
+                }
+                into.simple.push((name.to_string(), words.join(" ")));
+            }
+            Some(Token::Mark('(')) => {
+                let args = self.arguments()?;
+                match self.peek() {
+                    Some(Token::Mark('{')) => {
+                        self.at += 1;
+                        if keep(name, &args) {
+                            let mut group = Group {
+                                kind: name.to_string(),
+                                args,
+                                ..Group::default()
+                            };
+                            self.body(&mut group, &|_, _| true)?;
+                            into.groups.push(group);
+                        } else {
+                            self.skip_body(line)?;
+                        }
+                    }
+                    Some(Token::Mark(';')) => {
+                        self.at += 1;
+                        into.complex.push((name.to_string(), args));
+                    }
+                    _ => into.complex.push((name.to_string(), args)),
+                }
+            }
+            other => bail!("line {}: unexpected {:?} after {}", line, other, name),
+        }
+        Ok(())
+    }
+
+    fn body(&mut self, group: &mut Group, keep: &dyn Fn(&str, &[String]) -> bool) -> Result<()> {
+        loop {
+            match self.peek() {
+                Some(Token::Mark('}')) => {
+                    self.at += 1;
+                    return Ok(());
+                }
+                Some(Token::Mark(';')) => self.at += 1,
+                Some(_) => self.statement(group, keep)?,
+                None => bail!("the text ends inside group {} ({})", group.kind, group.args.join(", ")),
+            }
+        }
+    }
+
+    fn skip_body(&mut self, line: usize) -> Result<()> {
+        let mut depth = 1;
+        while depth > 0 {
+            match self
+                .next()
+                .map_err(|_| anyhow!("the group opened on line {} never closes", line))?
+            {
+                Token::Mark('{') => depth += 1,
+                Token::Mark('}') => depth -= 1,
+                _ => {}
+            }
+        }
+        Ok(())
+    }
+}
+
+/// Parse a Liberty library, building only the groups `keep` accepts directly inside the
+/// library group (cells by name, table templates).
+pub fn parse_library(text: &str, keep: &dyn Fn(&str, &[String]) -> bool) -> Result<Group> {
+    let mut parser = Parser {
+        tokens: tokens(text)?,
+        at: 0,
+    };
+    let mut top = Group::default();
+    let line = parser.line();
+    match parser.next()? {
+        Token::Word("library") => {}
+        other => bail!("line {}: expected 'library', found {:?}", line, other),
+    }
+    top.kind = "library".into();
+    top.args = parser.arguments()?;
+    parser.expect('{')?;
+    parser.body(&mut top, keep)?;
+    if parser.peek().is_some() {
+        bail!("line {}: text after the library group", parser.line());
+    }
+    Ok(top)
+}
+
+fn numbers(text: &str) -> Result<Vec<f64>> {
+    text.split(',')
+        .map(|w| {
+            w.trim()
+                .parse::<f64>()
+                .ok()
+                .filter(|v| v.is_finite())
+                .ok_or_else(|| anyhow!("'{}' is not a number", w.trim()))
+        })
+        .collect()
+}
+
+/// The kit's shipped Liberty of a corner: the cells we read indexes from, and its templates.
+pub struct KitLibrary {
+    pub path: PathBuf,
+    /// The header attributes we take over, read from the same text.
+    pub header: Header,
+    library: Group,
+    time: f64,
+    capacitance: f64,
+}
+
+/// Which quantity a kit table index holds.
+fn variable_scale(variable: &str, time: f64, capacitance: f64) -> Result<f64> {
+    match variable {
+        "input_net_transition" | "related_pin_transition" | "constrained_pin_transition" => Ok(time),
+        "total_output_net_capacitance" => Ok(capacitance),
+        other => bail!("table variable '{}' is not one the tables here use", other),
+    }
+}
+
+impl KitLibrary {
+    pub fn read(path: &Path, cells: &[&str]) -> Result<KitLibrary> {
+        let bytes = fs::read(path).with_context(|| format!("cannot read the kit Liberty {}", path.display()))?;
+        let text = String::from_utf8_lossy(&bytes);
+        KitLibrary::parse(&text, cells)
+            .map_err(|e| anyhow!("{}: {}", path.display(), e))
+            .map(|mut k| {
+                k.path = path.to_path_buf();
+                k
+            })
+    }
+
+    pub fn parse(text: &str, cells: &[&str]) -> Result<KitLibrary> {
+        let keep = |kind: &str, args: &[String]| match kind {
+            "cell" => args.first().map(|a| cells.contains(&a.as_str())).unwrap_or(false),
+            "lu_table_template" => true,
+            _ => false,
+        };
+        let library = parse_library(text, &keep)?;
+        let header = read::header_text(text)?;
+        Ok(KitLibrary {
+            path: PathBuf::new(),
+            library,
+            time: read::time_unit_seconds(&header)?,
+            capacitance: read::capacitance_unit_farads(&header)?,
+            header,
+        })
+    }
+
+    fn timing(&self, cell: &str, pin: &str, related: &str, timing_type: TimingType) -> Result<&Group> {
+        let pin_group = self.library.child("cell", cell)?.child("pin", pin)?;
+        let found: Vec<&Group> = pin_group
+            .children("timing")
+            .filter(|t| {
+                t.simple("related_pin") == Some(related) && t.simple("timing_type") == Some(timing_type.liberty_name())
+            })
+            .collect();
+        match found.as_slice() {
+            [one] => Ok(one),
+            [] => bail!(
+                "{} pin {} has no {} arc from {}",
+                cell,
+                pin,
+                timing_type.liberty_name(),
+                related
+            ),
+            _ => bail!(
+                "{} pin {} has {} {} arcs from {}",
+                cell,
+                pin,
+                found.len(),
+                timing_type.liberty_name(),
+                related
+            ),
+        }
+    }
+
+    /// A table in seconds and farads; constraint tables come with index_1 the constrained pin's
+    /// transition and index_2 the related pin's, whatever order the kit's template has.
+    pub fn table(&self, cell: &str, pin: &str, related: &str, timing_type: TimingType, name: &str) -> Result<Table> {
+        let where_ = || {
+            format!(
+                "{} {} {} {} from {}",
+                cell,
+                pin,
+                name,
+                timing_type.liberty_name(),
+                related
+            )
+        };
+        let group = self
+            .timing(cell, pin, related, timing_type)?
+            .children(name)
+            .next()
+            .ok_or_else(|| anyhow!("{}: no such table", where_()))?;
+        let template_name = group
+            .args
+            .first()
+            .ok_or_else(|| anyhow!("{}: the table names no template", where_()))?;
+        let template = self.library.child("lu_table_template", template_name)?;
+        let variable_1 = template
+            .simple("variable_1")
+            .ok_or_else(|| anyhow!("template {} has no variable_1", template_name))?;
+        let variable_2 = template
+            .simple("variable_2")
+            .ok_or_else(|| anyhow!("template {} has no variable_2", template_name))?;
+        let index = |key: &str| -> Result<Vec<f64>> {
+            let args = group
+                .complex(key)
+                .or_else(|| template.complex(key))
+                .ok_or_else(|| anyhow!("{}: no {}", where_(), key))?;
+            numbers(&args.join(",")).map_err(|e| anyhow!("{}: {}: {}", where_(), key, e))
+        };
+        let index_1: Vec<f64> = index("index_1")?;
+        let index_2: Vec<f64> = index("index_2")?;
+        let rows = group
+            .complex("values")
+            .ok_or_else(|| anyhow!("{}: no values", where_()))?;
+        let values: Vec<Vec<f64>> = rows
+            .iter()
+            .map(|r| numbers(r).map(|v| v.into_iter().map(|x| x * self.time).collect()))
+            .collect::<Result<_>>()
+            .map_err(|e| anyhow!("{}: values: {}", where_(), e))?;
+        if values.len() != index_1.len() || values.iter().any(|r| r.len() != index_2.len()) {
+            bail!(
+                "{}: values do not fit the {} x {} index",
+                where_(),
+                index_1.len(),
+                index_2.len()
+            );
+        }
+        let scale_1 = variable_scale(variable_1, self.time, self.capacitance)?;
+        let scale_2 = variable_scale(variable_2, self.time, self.capacitance)?;
+        let table = Table {
+            index_1: index_1.iter().map(|v| v * scale_1).collect(),
+            index_2: index_2.iter().map(|v| v * scale_2).collect(),
+            values,
+        };
+        match (variable_1, variable_2) {
+            ("related_pin_transition", "constrained_pin_transition") => Ok(transpose(&table)),
+            _ => Ok(table),
+        }
+    }
+}
+
+pub fn transpose(table: &Table) -> Table {
+    Table {
+        index_1: table.index_2.clone(),
+        index_2: table.index_1.clone(),
+        values: (0..table.index_2.len())
+            .map(|j| table.values.iter().map(|r| r[j]).collect())
+            .collect(),
+    }
+}
+
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const SKY130_TT: &str = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
+
+
+    #[test]
+    fn kit_indexes_of_the_flop() {
+        let kit = KitLibrary::read(Path::new(SKY130_TT), &["sky130_fd_sc_hd__dfxtp_1"]).unwrap();
+        let d = kit
+            .table(
+                "sky130_fd_sc_hd__dfxtp_1",
+                "Q",
+                "CLK",
+                TimingType::RisingEdge,
+                "cell_rise",
+            )
+            .unwrap();
+        assert_eq!(d.index_1.len(), 7);
+        assert_eq!(d.index_2.len(), 7);
+        assert!((d.index_1[0] - 0.01e-9).abs() < 1e-24 && (d.index_1[6] - 1.5e-9).abs() < 1e-21);
+        assert!((d.index_2[0] - 0.0005e-12).abs() < 1e-27 && (d.index_2[6] - 0.162058e-12).abs() < 1e-21);
+        let s = kit
+            .table(
+                "sky130_fd_sc_hd__dfxtp_1",
+                "D",
+                "CLK",
+                TimingType::SetupRising,
+                "rise_constraint",
+            )
+            .unwrap();
+        assert_eq!(s.index_1.len(), 3);
+        assert!((s.index_2[1] - 0.5e-9).abs() < 1e-21);
+        assert!(kit
+            .table(
+                "sky130_fd_sc_hd__dfxtp_1",
+                "Q",
+                "D",
+                TimingType::RisingEdge,
+                "cell_rise"
+            )
+            .is_err());
+        assert!(kit
+            .table(
+                "sky130_fd_sc_hd__inv_1",
+                "Y",
+                "A",
+                TimingType::Combinational,
+                "cell_rise"
+            )
+            .is_err());
+    }
+
+    const SMALL: &str = r#"library (small) {
+  time_unit : "1ns";
+  capacitive_load_unit (1, pf);
+  input_threshold_pct_rise : 50; input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50; output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20; slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80; slew_upper_threshold_pct_fall : 80;
+  lu_table_template (vio) { variable_1 : related_pin_transition; variable_2 : constrained_pin_transition;
+    index_1 ("1, 2"); index_2 ("1, 2"); }
+  /* a comment { with a brace */
+  cell (ff) {
+    pin (D) { direction : input;
+      timing () { related_pin : "CLK"; timing_type : setup_rising;
+        rise_constraint (vio) { index_1 ("0.1, 0.2, 0.4"); index_2 ("0.01, 0.5");
+          values ("1, 2", \
+                  "3, 4", "5, 6"); }
+      }
+    }
+  }
+}
+"#;
+
+    #[test]
+    fn constraint_tables_come_data_first() {
+        let kit = KitLibrary::parse(SMALL, &["ff"]).unwrap();
+        let t = kit
+            .table("ff", "D", "CLK", TimingType::SetupRising, "rise_constraint")
+            .unwrap();
+        // the kit's index_1 is the clock's: ours is the data's
+        assert_eq!(t.index_1.len(), 2);
+        assert!((t.index_1[1] - 0.5e-9).abs() < 1e-21);
+        assert!((t.index_2[2] - 0.4e-9).abs() < 1e-21);
+        assert!((t.values[1][0] - 2e-9).abs() < 1e-21);
+        assert!((t.values[0][2] - 5e-9).abs() < 1e-21);
+    }
+
+    #[test]
+    fn garbled_kit_liberty_fails() {
+        assert!(KitLibrary::parse(&SMALL.replace("\"5, 6\"); }", "\"5, 6\");"), &["ff"]).is_err());
+        let bad = KitLibrary::parse(&SMALL.replace("\"3, 4\"", "\"3, x\""), &["ff"]).unwrap();
+        assert!(bad
+            .table("ff", "D", "CLK", TimingType::SetupRising, "rise_constraint")
+            .is_err());
+        let short = KitLibrary::parse(&SMALL.replace(", \"5, 6\"", ""), &["ff"]).unwrap();
+        assert!(short
+            .table("ff", "D", "CLK", TimingType::SetupRising, "rise_constraint")
+            .is_err());
+        let untemplated = KitLibrary::parse(
+            &SMALL.replace("lu_table_template (vio)", "lu_table_template (other)"),
+            &["ff"],
+        )
+        .unwrap();
+        assert!(untemplated
+            .table("ff", "D", "CLK", TimingType::SetupRising, "rise_constraint")
+            .is_err());
+        assert!(KitLibrary::parse(&SMALL.replace("/* a comment", "/* a comment never closed"), &["ff"]).is_ok());
+        assert!(KitLibrary::parse(&SMALL.replace("*/", ""), &["ff"]).is_err());
+    }
+
+}

@@ -1,0 +1,711 @@
+pub mod capacitance;
+pub mod constraint;
+pub mod delay;
+pub mod kit;
+pub mod refine;
+
+use crate::cache::{self, Cache};
+use crate::config::{self, CellKind, Corner};
+use crate::corner::{CornerContext, Thresholds};
+use crate::deck::{self, Values};
+use crate::kit::{subckt_ports, Kit, Paths};
+use crate::liberty::lef;
+use crate::liberty::model::{Arc, Cell, Direction, PgPin, Pin, Sense, Sequential, Table, TimingType};
+use crate::ngspice::{self, Record};
+use anyhow::{anyhow, bail, Context, Result};
+use capacitance::capacitance;
+use constraint::{ConstraintArc, ConstraintBench};
+use delay::{delay_grid, DelayBench};
+use indicatif::ProgressBar;
+use refine::Grid;
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::sync::Mutex;
+use std::time::Instant;
+
+/// The largest transient step is at most this share of the output transition: at 1.7 ps steps
+/// the flop's 25.5 ps output transition measured 0.2 percent above its value at 0.2 ps steps.
+pub const STEPS_PER_TRANSITION: f64 = 15.0;
+const STEP_FLOOR: f64 = 0.1e-12;
+const STEP_CEILING: f64 = 20e-12;
+/// Quiet time between a clock edge's ramp and a data edge, seconds.
+const GAP: f64 = 0.3e-9;
+/// Start of the first edge of every bench.
+const START: f64 = 0.1e-9;
+
+/// Guesses of how fast a kit's outputs move, used to pick each point's largest step and settle
+/// time. Every delay point checks them against what it measured and is run again with settings
+/// from its own measurement where a guess was wrong.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Pace {
+    /// A low guess of the output transition: floor plus slope times load.
+    pub transition_floor: f64,
+    pub transition_slope: f64,
+    /// A high guess of the time from the end of an input ramp until the output rests.
+    pub settle_floor: f64,
+    pub settle_slope: f64,
+}
+
+impl Pace {
+    pub fn of(kit: Kit) -> Result<Pace> {
+        match kit {
+            Kit::Sky130 => Ok(Pace {
+                transition_floor: 6e-12,
+                transition_slope: 3e3,
+                settle_floor: 0.5e-9,
+                settle_slope: 6e4,
+            }),
+            _ => bail!("the {} output pace is not set yet", kit),
+        }
+    }
+
+    pub fn timing(&self, load: f64) -> Timing {
+        let transition = self.transition_floor + self.transition_slope * load;
+        Timing {
+            step: (transition / STEPS_PER_TRANSITION).clamp(STEP_FLOOR, STEP_CEILING),
+            settle: self.settle_floor + self.settle_slope * load,
+        }
+    }
+}
+
+/// Largest transient step and settle time of one point.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Timing {
+    pub step: f64,
+    pub settle: f64,
+}
+
+/// The pins a bench drives and watches.
+#[derive(Clone, Debug, PartialEq)]
+pub enum Shape {
+    Flop {
+        clock: String,
+        data: String,
+        output: String,
+    },
+    Inverter {
+        input: String,
+        output: String,
+    },
+}
+
+impl Shape {
+    /// The bench of a cell from its kind and its signal ports (supplies left out); a cell whose
+    /// ports are not exactly those of a built bench is `Absent::NotBuilt`.
+    pub fn of(kind: CellKind, ports: &[String]) -> Result<Shape> {
+        let is = |wanted: &[&str]| ports.len() == wanted.len() && wanted.iter().all(|w| ports.iter().any(|p| p == w));
+        match kind {
+            CellKind::Flop if is(&["CLK", "D", "Q"]) => Ok(Shape::Flop {
+                clock: "CLK".into(),
+                data: "D".into(),
+                output: "Q".into(),
+            }),
+            CellKind::Inverter if is(&["A", "Y"]) => Ok(Shape::Inverter {
+                input: "A".into(),
+                output: "Y".into(),
+            }),
+            CellKind::Latch => Err(Absent::NotBuilt("latch tables are not built yet".into()).into()),
+            _ => Err(Absent::NotBuilt(format!(
+                "no bench is built for a {} with signal ports {} (built: a flop with CLK, D, Q; an inverter with A, Y)",
+                kind.name(),
+                ports.join(", ")
+            ))
+            .into()),
+        }
+    }
+}
+
+/// The bench a listed cell takes, from its netlist's ports: fails at once on a cell no bench
+/// handles, before any session starts.
+pub fn shape(root: &Path, cell: &config::Cell) -> Result<Shape> {
+    let netlist = crate::extract::netlist(root, cell.kit, &cell.name);
+    let text = fs::read_to_string(&netlist).with_context(|| format!("cannot read the netlist {}", netlist.display()))?;
+    let ports = subckt_ports(&text, &cell.name)
+        .ok_or_else(|| anyhow!("{} holds no subcircuit {}", netlist.display(), cell.name))?;
+    let signals: Vec<String> =
+        ports.into_iter().filter(|p| !cell.kit.supplies().iter().any(|(s, _)| s == p)).collect();
+    Shape::of(cell.kind, &signals).with_context(|| format!("{} ({})", cell.name, netlist.display()))
+}
+
+/// Liberty pg_pin type of a supply port.
+fn pg_type(kit: Kit, port: &str) -> Result<&'static str> {
+    match (kit, port) {
+        (Kit::Sky130, "VPWR") => Ok("primary_power"),
+        (Kit::Sky130, "VGND") => Ok("primary_ground"),
+        (Kit::Sky130, "VPB") => Ok("nwell"),
+        (Kit::Sky130, "VNB") => Ok("pwell"),
+        (Kit::IhpSg13g2 | Kit::Asap7, "VDD") => Ok("primary_power"),
+        (Kit::IhpSg13g2 | Kit::Asap7, "VSS") => Ok("primary_ground"),
+        _ => bail!("{} supply port {} has no pg_pin type", kit, port),
+    }
+}
+
+/// One ngspice session as it ran (or came from the cache).
+#[derive(Clone, Debug)]
+pub struct SessionLog {
+    pub folder: PathBuf,
+    /// Transient runs planned.
+    pub runs: usize,
+    pub seconds: f64,
+    pub cached: bool,
+}
+
+/// Where a session's records come from.
+pub enum Source {
+    /// The cache, or ngspice on a miss.
+    Simulate,
+    /// The cache alone: a miss is a `NotCached` error.
+    Cache,
+    /// Render each session's deck, keep it with its session name, and simulate nothing; every
+    /// session then fails, so only the first wave of sessions is rendered.
+    Render(Mutex<Vec<(String, String)>>),
+}
+
+/// Why a listed cell has no results, as distinct from a failure of its runs.
+#[derive(Debug)]
+pub enum Absent {
+    /// A session the cache does not hold, under a cache-only source.
+    NotCached(PathBuf),
+    /// No bench handles the cell yet.
+    NotBuilt(String),
+}
+
+impl std::fmt::Display for Absent {
+    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        match self {
+            Absent::NotCached(folder) => {
+                write!(f, "no cached run for {}; run `hungflop run` for it first", folder.display())
+            }
+            Absent::NotBuilt(why) => f.write_str(why),
+        }
+    }
+}
+
+impl std::error::Error for Absent {}
+
+/// The reason this error, or one it wraps, gives for a cell without results.
+pub fn absent(error: &anyhow::Error) -> Option<&Absent> {
+    error.chain().find_map(|e| e.downcast_ref::<Absent>())
+}
+
+/// Everything the sessions of one cell and corner share.
+pub struct Bench<'a> {
+    root: &'a Path,
+    ctx: &'a CornerContext,
+    kit: Kit,
+    cell: &'a config::Cell,
+    corner: &'a Corner,
+    shape: Shape,
+    netlist: PathBuf,
+    ports: Vec<String>,
+    thresholds: Thresholds,
+    pace: Pace,
+    work: PathBuf,
+    cache: Cache,
+    source: &'a Source,
+    progress: &'a ProgressBar,
+    log: Mutex<Vec<SessionLog>>,
+}
+
+impl<'a> Bench<'a> {
+    pub fn new(
+        root: &'a Path,
+        ctx: &'a CornerContext,
+        cell: &'a config::Cell,
+        work: &Path,
+        progress: &'a ProgressBar,
+        source: &'a Source,
+    ) -> Result<Bench<'a>> {
+        let corner = &ctx.corner;
+        if cell.kit != corner.kit {
+            bail!("cell {} is of {} but corner {} of {}", cell.name, cell.kit, corner.name, corner.kit);
+        }
+        let kit = cell.kit;
+        let netlist = crate::extract::netlist(root, kit, &cell.name);
+        let text =
+            fs::read_to_string(&netlist).with_context(|| format!("cannot read the netlist {}", netlist.display()))?;
+        let ports = subckt_ports(&text, &cell.name)
+            .ok_or_else(|| anyhow!("{} holds no subcircuit {}", netlist.display(), cell.name))?;
+        let shape = shape(root, cell)?;
+        let bench = Bench {
+            root,
+            ctx,
+            kit,
+            cell,
+            corner,
+            shape,
+            netlist,
+            ports,
+            thresholds: ctx.thresholds,
+            pace: Pace::of(kit)?,
+            work: work.join(&cell.name),
+            cache: Cache::new(root),
+            source,
+            progress,
+            log: Mutex::new(Vec::new()),
+        };
+        if matches!(bench.source, Source::Simulate) {
+            fs::create_dir_all(&bench.work)?;
+        }
+        Ok(bench)
+    }
+}
+
+impl Bench<'_> {
+    fn vdd(&self) -> f64 {
+        self.corner.vdd
+    }
+
+    fn supplies(&self) -> String {
+        self.kit
+            .supplies()
+            .iter()
+            .map(|(port, high)| format!("vsupply_{port} {port} 0 {}", if *high { "{vdd}" } else { "0" }))
+            .collect::<Vec<_>>()
+            .join("\n")
+    }
+
+    /// The cell instance, signal ports on the given nets and supplies on their own.
+    fn instance(&self, nets: &[(&str, &str)]) -> Result<String> {
+        let mut words = vec!["xcell".to_string()];
+        for port in &self.ports {
+            if let Some((_, net)) = nets.iter().find(|(p, _)| p == port) {
+                words.push(net.to_string());
+            } else if self.kit.supplies().iter().any(|(p, _)| p == port) {
+                words.push(port.clone());
+            } else {
+                bail!("{} port {} has no net in this bench", self.cell.name, port);
+            }
+        }
+        words.push(self.cell.name.clone());
+        Ok(words.join(" "))
+    }
+
+    /// Bench nets of the signal pins.
+    fn nets(&self) -> Vec<(&str, &'static str)> {
+        match &self.shape {
+            Shape::Flop { clock, data, output } => vec![
+                (clock.as_str(), "clk"),
+                (data.as_str(), "data"),
+                (output.as_str(), "out"),
+            ],
+            Shape::Inverter { input, output } => vec![(input.as_str(), "in"), (output.as_str(), "out")],
+        }
+    }
+
+    fn values(&self) -> Values {
+        let mut v = Values::new();
+        v.set("cell", &self.cell.name)
+            .set(
+                "corner",
+                format!(
+                    "{} ({}, {} V, {} C)",
+                    self.corner.name, self.corner.process, self.corner.vdd, self.corner.temp
+                ),
+            )
+            .set("models", &self.ctx.models)
+            .set("netlist", self.netlist.display())
+            .set("temp", self.corner.temp)
+            .set("vdd", self.corner.vdd)
+            .set("supplies", self.supplies());
+        v
+    }
+
+    /// Run one session in `work/name`, or take its records from the cache. `runs` is the count
+    /// of transients planned and `runs_of` turns written record lines into runs done.
+    fn run(
+        &self,
+        name: &str,
+        deck: &str,
+        known: &[&str],
+        runs: usize,
+        runs_of: &(dyn Fn(usize) -> usize + Sync),
+    ) -> Result<Vec<Record>> {
+        let folder = self.work.join(name);
+        if let Source::Render(decks) = self.source {
+            decks.lock().unwrap().push((name.to_string(), deck.to_string()));
+            bail!("session {name} rendered, not simulated");
+        }
+        let started = Instant::now();
+        self.progress.inc_length(runs as u64);
+        let version = ngspice::version()?;
+        let key = cache::key(deck, std::slice::from_ref(&self.netlist), &self.ctx.model_files, &version)?;
+        let (records, cached) = match self.cache.get(&key, known)? {
+            Some(records) => (records, true),
+            None if matches!(self.source, Source::Cache) => return Err(Absent::NotCached(folder).into()),
+            None => {
+                let shown = Mutex::new(0usize);
+                let watch = |lines: usize| {
+                    let done = runs_of(lines).min(runs);
+                    let mut shown = shown.lock().unwrap();
+                    if done > *shown {
+                        self.progress.inc((done - *shown) as u64);
+                        *shown = done;
+                    }
+                };
+                let run = ngspice::run_watched(&folder, deck, &[], known, &watch)?;
+                self.cache.put(&key, &folder)?;
+                let shown = *shown.lock().unwrap();
+                self.progress.inc((runs - shown.min(runs)) as u64);
+                (run.records, false)
+            }
+        };
+        if cached {
+            self.progress.inc(runs as u64);
+        }
+        self.log.lock().unwrap().push(SessionLog {
+            folder,
+            runs,
+            seconds: started.elapsed().as_secs_f64(),
+            cached,
+        });
+        Ok(records)
+    }
+}
+
+/// Spread `count` points over at most `sessions` sessions, interleaved so that slow and fast
+/// points mix.
+pub(crate) fn spread(count: usize, sessions: usize) -> Vec<Vec<usize>> {
+    let sessions = sessions.clamp(1, count.max(1));
+    (0..sessions)
+        .map(|s| (s..count).step_by(sessions).collect())
+        .filter(|v: &Vec<usize>| !v.is_empty())
+        .collect()
+}
+
+pub(crate) fn number(v: f64) -> String {
+    format!("{v:.16e}")
+}
+
+fn word(rising: bool) -> &'static str {
+    if rising {
+        "rise"
+    } else {
+        "fall"
+    }
+}
+
+/// The Liberty cell and the sessions that made it.
+#[derive(Clone, Debug)]
+pub struct Characterized {
+    pub cell: Cell,
+    pub sessions: Vec<SessionLog>,
+    /// The largest midpoint interpolation error of the final delay grid, as a share of the arc
+    /// bound.
+    pub worst_midpoint: f64,
+}
+
+/// Timing tables, constraints and pin capacitances of one cell at one corner. `progress`
+/// counts transient runs: each session adds the runs it plans to the bar's length as it starts
+/// and advances the bar as its records come in.
+pub fn characterize(
+    root: &Path,
+    ctx: &CornerContext,
+    cell: &config::Cell,
+    work: &Path,
+    jobs: usize,
+    progress: &ProgressBar,
+    source: &Source,
+) -> Result<Characterized> {
+    let bench = Bench::new(root, ctx, cell, work, progress, source)?;
+    characterize_bench(bench, jobs)
+}
+
+fn characterize_bench(bench: Bench, jobs: usize) -> Result<Characterized> {
+    let cell = bench.cell;
+    let area = lef::cell_area(&Paths::of(cell.kit).lef, &cell.name)?;
+    let pool = rayon::ThreadPoolBuilder::new()
+        .num_threads(jobs.max(1))
+        .build()
+        .context("cannot build the worker pool")?;
+    let (pins, sequential, worst) = build(&bench, &pool, jobs.max(1))?;
+    let kit = cell.kit;
+    let pg_pins = kit
+        .supplies()
+        .iter()
+        .filter(|(p, _)| bench.ports.iter().any(|q| q == p))
+        .map(|(p, _)| {
+            Ok(PgPin {
+                name: p.to_string(),
+                pg_type: pg_type(kit, p)?.to_string(),
+                voltage_name: p.to_string(),
+            })
+        })
+        .collect::<Result<Vec<_>>>()?;
+    let sessions = bench.log.into_inner().unwrap();
+    Ok(Characterized {
+        cell: Cell {
+            name: cell.name.clone(),
+            area,
+            pg_pins,
+            sequential,
+            pins,
+            metastability: None,
+        },
+        sessions,
+        worst_midpoint: worst,
+    })
+}
+
+fn delay_arc(related: &str, timing_type: TimingType, sense: Sense, grid: &Grid) -> Arc {
+    let table = |q: usize| Table {
+        index_1: grid.index_1.clone(),
+        index_2: grid.index_2.clone(),
+        values: grid.values[q].clone(),
+    };
+    let mut arc = Arc::new(related, timing_type, sense);
+    arc.cell_rise = Some(table(0));
+    arc.cell_fall = Some(table(1));
+    arc.rise_transition = Some(table(2));
+    arc.fall_transition = Some(table(3));
+    arc
+}
+
+fn input_pin(name: &str, capacitance: f64, clock: bool, arcs: Vec<Arc>) -> Pin {
+    Pin {
+        name: name.to_string(),
+        direction: Direction::Input,
+        capacitance: Some(capacitance),
+        clock,
+        function: None,
+        arcs,
+    }
+}
+
+/// A result a spawned session leaves for the calling thread.
+type Slot<T> = Mutex<Option<Result<T>>>;
+
+fn slots<T>(count: usize) -> Vec<Slot<T>> {
+    (0..count).map(|_| Mutex::new(None)).collect()
+}
+
+fn taken<T>(slots: Vec<Slot<T>>) -> Result<Vec<T>> {
+    slots
+        .into_iter()
+        .map(|s| {
+            s.into_inner()
+                .unwrap()
+                .unwrap_or_else(|| Err(anyhow!("a spawned session never ran")))
+        })
+        .collect()
+}
+
+/// Sessions of one cell, all spawned into the pool first in first out: the constraint tables
+/// and pin capacitances, then each round of the delay grid, whose rounds this thread drives.
+fn build(
+    b: &Bench,
+    pool: &rayon::ThreadPool,
+    jobs: usize,
+) -> Result<(Vec<Pin>, Option<Sequential>, f64)> {
+    let root = b.root;
+    let kit_lib = &b.ctx.kit_tables;
+    let name = b.cell.name.as_str();
+    match &b.shape {
+        Shape::Flop { clock, data, output } => {
+            let kit_delay = kit_lib.table(name, output, clock, TimingType::RisingEdge, "cell_rise")?;
+            let kit_setup = kit_lib.table(name, data, clock, TimingType::SetupRising, "rise_constraint")?;
+            let load = kit_delay.index_2[kit_delay.index_2.len() / 2];
+            let cap_slew = kit_delay.index_1[kit_delay.index_1.len() / 2];
+            let delay = DelayBench {
+                bench: b,
+                template: deck::template(root, "clock_to_q.sp")?,
+                point_template: deck::template(root, "delay_point.sp")?,
+                input: "clk",
+                fast_slew: kit_delay.index_1[0],
+                label: "clock-to-q",
+            };
+            let constraint = ConstraintBench {
+                bench: b,
+                template: deck::template(root, "constraint.sp")?,
+                point_template: deck::template(root, "constraint_point.sp")?,
+                load,
+                fast_slew: kit_delay.index_1[0],
+            };
+            let cap_template = deck::template(root, "capacitance.sp")?;
+            let nets = b.nets();
+            let held_clock = [(clock.as_str(), false)];
+            let held_data = [(data.as_str(), false)];
+            let cap_pins: [(&str, &[(&str, bool)]); 2] = [(clock, &held_data), (data, &held_clock)];
+            let constraint_slots = slots::<Table>(ConstraintArc::ALL.len());
+            let cap_slots = slots::<f64>(cap_pins.len());
+            let grid = pool.in_place_scope_fifo(|scope| {
+                for (slot, &arc) in constraint_slots.iter().zip(ConstraintArc::ALL.iter()) {
+                    let (constraint, kit_setup) = (&constraint, &kit_setup);
+                    scope.spawn_fifo(move |_| {
+                        *slot.lock().unwrap() = Some(constraint.table(arc, &kit_setup.index_1, &kit_setup.index_2));
+                    });
+                }
+                for (slot, (pin, held)) in cap_slots.iter().zip(cap_pins) {
+                    let (cap_template, nets) = (&cap_template, &nets);
+                    scope.spawn_fifo(move |_| {
+                        *slot.lock().unwrap() = Some(capacitance(b, cap_template, pin, nets, held, cap_slew));
+                    });
+                }
+                delay_grid(scope, &delay, &kit_delay, jobs)
+            });
+            let constraints = taken(constraint_slots)?;
+            let caps = taken(cap_slots)?;
+            let grid = grid?;
+            let mut setup = Arc::new(clock, TimingType::SetupRising, Sense::NonUnate);
+            setup.rise_constraint = Some(constraints[0].clone());
+            setup.fall_constraint = Some(constraints[1].clone());
+            let mut hold = Arc::new(clock, TimingType::HoldRising, Sense::NonUnate);
+            hold.rise_constraint = Some(constraints[2].clone());
+            hold.fall_constraint = Some(constraints[3].clone());
+            let pins = vec![
+                input_pin(clock, caps[0], true, Vec::new()),
+                input_pin(data, caps[1], false, vec![setup, hold]),
+                Pin {
+                    name: output.clone(),
+                    direction: Direction::Output,
+                    capacitance: None,
+                    clock: false,
+                    function: Some(crate::liberty::write::STATE.into()),
+                    arcs: vec![delay_arc(clock, TimingType::RisingEdge, Sense::NonUnate, &grid)],
+                },
+            ];
+            let sequential = Sequential::Ff {
+                clocked_on: clock.clone(),
+                next_state: data.clone(),
+                clear: None,
+                preset: None,
+            };
+            Ok((pins, Some(sequential), grid.worst.0))
+        }
+        Shape::Inverter { input, output } => {
+            let kit_delay = kit_lib.table(name, output, input, TimingType::Combinational, "cell_rise")?;
+            let cap_slew = kit_delay.index_1[kit_delay.index_1.len() / 2];
+            let delay = DelayBench {
+                bench: b,
+                template: deck::template(root, "combinational.sp")?,
+                point_template: deck::template(root, "delay_point.sp")?,
+                input: "in",
+                fast_slew: kit_delay.index_1[0],
+                label: "input-to-output",
+            };
+            let cap_template = deck::template(root, "capacitance.sp")?;
+            let nets = b.nets();
+            let cap_slot = slots::<f64>(1);
+            let grid = pool.in_place_scope_fifo(|scope| {
+                let (slot, cap_template, nets) = (&cap_slot[0], &cap_template, &nets);
+                scope.spawn_fifo(move |_| {
+                    *slot.lock().unwrap() = Some(capacitance(b, cap_template, input, nets, &[], cap_slew));
+                });
+                delay_grid(scope, &delay, &kit_delay, jobs)
+            });
+            let cap = taken(cap_slot)?.remove(0);
+            let grid = grid?;
+            let pins = vec![
+                input_pin(input, cap, false, Vec::new()),
+                Pin {
+                    name: output.clone(),
+                    direction: Direction::Output,
+                    capacitance: None,
+                    clock: false,
+                    function: Some(format!("!{input}")),
+                    arcs: vec![delay_arc(input, TimingType::Combinational, Sense::NegativeUnate, &grid)],
+                },
+            ];
+            Ok((pins, None, grid.worst.0))
+        }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn root() -> &'static Path {
+        Path::new(env!("CARGO_MANIFEST_DIR"))
+    }
+
+    fn nominal() -> (config::Config, Corner) {
+        let config = config::Config::load(root()).unwrap();
+        let corner = config.corner(Kit::Sky130, "nominal").unwrap().clone();
+        (config, corner)
+    }
+
+    #[test]
+    fn inverter_at_two_grid_points() {
+        let (config, corner) = nominal();
+        let cell = config.cells.iter().find(|c| c.name == "sky130_fd_sc_hd__inv_1").unwrap();
+        let ctx = CornerContext::load(&config, &corner).unwrap();
+        let work = tempfile::tempdir().unwrap();
+        let progress = ProgressBar::hidden();
+        let source = Source::Simulate;
+        let mut bench = Bench::new(root(), &ctx, cell, work.path(), &progress, &source).unwrap();
+        bench.cache = Cache { dir: work.path().join("cache") };
+        let grid = ctx.kit_tables.table(&cell.name, "Y", "A", TimingType::Combinational, "cell_rise").unwrap();
+        let delay = DelayBench {
+            bench: &bench,
+            template: deck::template(root(), "combinational.sp").unwrap(),
+            point_template: deck::template(root(), "delay_point.sp").unwrap(),
+            input: "in",
+            fast_slew: grid.index_1[0],
+            label: "input-to-output",
+        };
+        let points = [(grid.index_1[2], grid.index_2[1]), (grid.index_1[2], grid.index_2[4])];
+        let pool = rayon::ThreadPoolBuilder::new().num_threads(1).build().unwrap();
+        let v = pool.in_place_scope_fifo(|scope| delay.simulate(scope, "test", &points, 1)).unwrap();
+        for p in &v {
+            assert!(p.cell_rise > 0.0 && p.cell_fall > 0.0, "{p:?}");
+        }
+        assert!(v[1].rise_transition > v[0].rise_transition && v[1].fall_transition > v[0].fall_transition, "{v:?}");
+        assert_eq!(bench.log.lock().unwrap().len(), 1);
+        // the same points again from the cache alone, and a miss there
+        let cached = Source::Cache;
+        let mut again = Bench::new(root(), &ctx, cell, work.path(), &progress, &cached).unwrap();
+        again.cache = Cache { dir: work.path().join("cache") };
+        let delay = DelayBench { bench: &again, ..delay };
+        let w = pool.in_place_scope_fifo(|scope| delay.simulate(scope, "test", &points, 1)).unwrap();
+        assert_eq!(v, w);
+        let missed = pool
+            .in_place_scope_fifo(|scope| delay.simulate(scope, "other", &[(grid.index_1[1], grid.index_2[1])], 1))
+            .unwrap_err();
+        assert!(matches!(absent(&missed), Some(Absent::NotCached(_))), "{missed:#}");
+    }
+
+    #[test]
+    fn a_latch_says_its_tables_are_not_built() {
+        let (config, corner) = nominal();
+        let cell = config.cells.iter().find(|c| c.name == "sky130_fd_sc_hd__dlxtp_1").unwrap();
+        let ctx = CornerContext::load(&config, &corner).unwrap();
+        let source = Source::Cache;
+        let err = Bench::new(root(), &ctx, cell, Path::new("/nonexistent"), &ProgressBar::hidden(), &source).err().unwrap();
+        assert!(format!("{err:#}").contains("latch tables are not built yet"), "{err:#}");
+    }
+
+    #[test]
+    fn only_a_typed_reason_counts_as_absent() {
+        assert!(absent(&anyhow::Error::new(Absent::NotCached(PathBuf::from("x"))).context("outer")).is_some());
+        assert!(absent(&anyhow!("no cached run for x")).is_none());
+    }
+
+    fn ports(names: &[&str]) -> Vec<String> {
+        names.iter().map(|n| n.to_string()).collect()
+    }
+
+    #[test]
+    fn a_flop_with_a_port_no_bench_drives_is_not_built() {
+        assert!(Shape::of(CellKind::Flop, &ports(&["CLK", "D", "Q"])).is_ok());
+        assert!(Shape::of(CellKind::Flop, &ports(&["Q", "D", "CLK"])).is_ok());
+        for extra in [&["CLK", "D", "Q", "RESET_B"][..], &["CLK", "D"][..], &["CLK", "D", "Q_N"][..]] {
+            let err = Shape::of(CellKind::Flop, &ports(extra)).unwrap_err();
+            assert!(matches!(absent(&err), Some(Absent::NotBuilt(_))), "{extra:?}: {err}");
+        }
+        assert!(Shape::of(CellKind::Inverter, &ports(&["A", "Y"])).is_ok());
+        assert!(Shape::of(CellKind::Inverter, &ports(&["A", "B", "Y"])).is_err());
+    }
+
+    #[test]
+    fn the_listed_cells_take_their_benches_or_are_not_built() {
+        let (config, _) = nominal();
+        for cell in config.cells.iter().filter(|c| c.kit == Kit::Sky130) {
+            let got = shape(root(), cell);
+            match cell.name.as_str() {
+                "sky130_fd_sc_hd__dfxtp_1" | "sky130_fd_sc_hd__inv_1" => assert!(got.is_ok(), "{}", cell.name),
+                _ => assert!(matches!(got.as_ref().map_err(absent), Err(Some(Absent::NotBuilt(_)))), "{}", cell.name),
+            }
+        }
+    }
+}

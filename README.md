@@ -7,18 +7,41 @@ hungflop measures the metastability constants of library flip-flops and latches 
 The machine must have ngspice, Magic, OpenSTA (`sta`), Yosys, Rust and the kits under `$PDK_ROOT`, and the sign-off tool `signoff`. Two commands:
 
     cargo run --release -- run      # characterize the CI sample (the default), write build/lib/KIT/CORNER.lib
-    cargo test --release                        # the tests; run after the first command, whose results some tests read
+    cargo test --release            # the tests; run after the first command, whose results some tests read
+
+The first command simulates for about 13 minutes on 8 cores (784 s wall and 50 CPU minutes for `hungflop run --sample ci` at commit 5ea9282, 2026-12-20). Every session's records are cached, so a second run takes a second.
+
+## What a run writes
+
+| path | holds | units |
+|---|---|---|
+| `build/lib/KIT/CORNER.lib` | one library a kit and corner: every listed cell of that kit whose results are present, from this run or an earlier one, in list order | the kit's own Liberty units (sky130: 1 ns, pF); `metastability_tau` and `metastability_window` in the library's time unit |
+| `build/results/KIT/CORNER/CELL.txt` | the report of each flip-flop: tau and T_w by both methods, the fitted range, the tolerance check, the unseen offsets, points and seconds per accuracy level | ps |
+| `build/runs/KIT/CORNER/CELL/` | one folder an ngspice session: `deck.sp` to rerun with `ngspice -b`, `records.txt`, `ngspice.log` | seconds, volts |
+| `build/cache/` | the parsed records of every session, under a hash of its deck, netlist, model files and ngspice version | |
+
+A report begins so (from the run above):
+
+    sky130_fd_sc_hd__dfxtp_1 at sky130 nominal (1.8 V, 25 C, tt)
+      fitted range           242.36 to 760.07 ps
+      method                 tau (ps)    T_w (ps)
+      one, counting           67.3746      7.1329
+      two, histogram          66.5101      7.1390
+
+The run's last lines name the library it wrote and its cells, the cells of earlier runs it took from the cache, and the listed cells that are not in it yet, with the reason. A cell that misses a bound is left out of the library, named with its error, and the run exits 1.
 
 ## Commands
 
 | command | does |
 |---|---|
-| `hungflop run [--kit K] [--cell C] [--corner X] [--sample ci\|all] [--jobs N]` | characterize the chosen cells and corners (with nothing named, the CI sample), write `build/lib/KIT/CORNER.lib` and a report per cell in `build/results/`; a cell that misses a bound is left out and named |
-| `hungflop prove [unseen\|setup] [--sample ci\|all]` | the accuracy proofs of the written model, from the cached runs; fails when a bound is missed |
+| `hungflop run [--kit K] [--cell C] [--corner X] [--sample ci\|all] [--jobs N] [--cached]` | characterize the chosen cells and corners (with nothing named, the CI sample), write a report per flip-flop and the library of each kit and corner touched; `--cached` simulates nothing and fails on a cell whose runs are not all cached |
+| `hungflop prove [unseen\|setup\|mtbf\|path] [--sample ci\|all]` | the accuracy proofs of the written model, from the cached runs; fails when a bound is missed. `mtbf` and `path` are not built yet and stand in `signoff/pending` |
 | `hungflop extract [--out DIR]` | extract the sky130 cells from the kit's Magic views into `netlists/sky130/` |
-| `hungflop deck --cell C --corner X` | print the rendered metastability search deck, to rerun by hand with `ngspice -b` |
+| `hungflop deck --cell C --corner X [--edge rise\|fall]` | print the rendered metastability search deck of a flip-flop, to rerun by hand with `ngspice -b` |
 
-Cells are listed in `config/cells.txt` and corners in `config/corners.toml`; a bad line stops the run before any simulation, naming the file and line. Results are cached in `build/cache/` under a hash of the deck, the netlist, every model file and ngspice's version.
+## Adding a cell
+
+Cells are listed in `config/cells.txt`, one a line: `KIT CELL KIND [ci]`, with KIND one of `flop`, `latch` or `inverter` and `ci` marking the CI sample. Corners are tables in `config/corners.toml`. A bad line stops the run before any simulation, naming the file and line. A sky130 cell is simulated on its Magic extraction: after adding it, run `hungflop extract` and commit `netlists/sky130/CELL.spice`. The benches built so far take a flip-flop with only CLK, D and Q, and an inverter with A and Y, on sky130; a listed cell that no bench takes stays out of the library and is named.
 
 ## Sign-off
 
