@@ -226,6 +226,26 @@ pub(super) struct DelayBench<'a> {
     pub(super) label: &'static str,
 }
 
+impl<'a> DelayBench<'a> {
+    /// A delay bench from its session template, driving `input` and timing the output.
+    pub(super) fn new(
+        bench: &'a Bench<'a>,
+        template: &str,
+        input: &'static str,
+        fast_slew: f64,
+        label: &'static str,
+    ) -> Result<DelayBench<'a>> {
+        Ok(DelayBench {
+            bench,
+            template: deck::template(bench.root, template)?,
+            point_template: deck::template(bench.root, "delay_point.sp")?,
+            input,
+            fast_slew,
+            label,
+        })
+    }
+}
+
 impl DelayBench<'_> {
     fn stimulus(&self, slew: f64, load: f64, timing: Timing) -> Stimulus {
         let t = &self.bench.thresholds;

@@ -506,14 +506,7 @@ fn build(
             let kit_setup = kit_lib.table(name, data, clock, TimingType::SetupRising, "rise_constraint")?;
             let load = kit_delay.index_2[kit_delay.index_2.len() / 2];
             let cap_slew = kit_delay.index_1[kit_delay.index_1.len() / 2];
-            let delay = DelayBench {
-                bench: b,
-                template: deck::template(root, "clock_to_q.sp")?,
-                point_template: deck::template(root, "delay_point.sp")?,
-                input: "clk",
-                fast_slew: kit_delay.index_1[0],
-                label: "clock-to-q",
-            };
+            let delay = DelayBench::new(b, "clock_to_q.sp", "clk", kit_delay.index_1[0], "clock-to-q")?;
             let constraint = ConstraintBench {
                 bench: b,
                 template: deck::template(root, "constraint.sp")?,
@@ -575,14 +568,7 @@ fn build(
         Shape::Inverter { input, output } => {
             let kit_delay = kit_lib.table(name, output, input, TimingType::Combinational, "cell_rise")?;
             let cap_slew = kit_delay.index_1[kit_delay.index_1.len() / 2];
-            let delay = DelayBench {
-                bench: b,
-                template: deck::template(root, "combinational.sp")?,
-                point_template: deck::template(root, "delay_point.sp")?,
-                input: "in",
-                fast_slew: kit_delay.index_1[0],
-                label: "input-to-output",
-            };
+            let delay = DelayBench::new(b, "combinational.sp", "in", kit_delay.index_1[0], "input-to-output")?;
             let cap_template = deck::template(root, "capacitance.sp")?;
             let nets = b.nets();
             let cap_slot = slots::<f64>(1);
@@ -636,14 +622,7 @@ mod tests {
         let mut bench = Bench::new(root(), &ctx, cell, work.path(), &progress, &source).unwrap();
         bench.cache = Cache { dir: work.path().join("cache") };
         let grid = ctx.kit_tables.table(&cell.name, "Y", "A", TimingType::Combinational, "cell_rise").unwrap();
-        let delay = DelayBench {
-            bench: &bench,
-            template: deck::template(root(), "combinational.sp").unwrap(),
-            point_template: deck::template(root(), "delay_point.sp").unwrap(),
-            input: "in",
-            fast_slew: grid.index_1[0],
-            label: "input-to-output",
-        };
+        let delay = DelayBench::new(&bench, "combinational.sp", "in", grid.index_1[0], "input-to-output").unwrap();
         let points = [(grid.index_1[2], grid.index_2[1]), (grid.index_1[2], grid.index_2[4])];
         let pool = rayon::ThreadPoolBuilder::new().num_threads(1).build().unwrap();
         let v = pool.in_place_scope_fifo(|scope| delay.simulate(scope, "test", &points, 1)).unwrap();
