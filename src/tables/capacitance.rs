@@ -17,7 +17,7 @@ pub(super) fn capacitance(
     held: &[(&str, bool)],
     slew: f64,
 ) -> Result<f64> {
-    let t = &b.thresholds;
+    let t = &b.ctx.thresholds;
     let vdd = b.vdd();
     let net = nets
         .iter()

@@ -312,7 +312,7 @@ impl ConstraintBench<'_> {
     pub(super) fn table(&self, arc: ConstraintArc, data_index: &[f64], clock_index: &[f64]) -> Result<Table> {
         let b = self.bench;
         let vdd = b.vdd();
-        let t = &b.thresholds;
+        let t = &b.ctx.thresholds;
         let level = |high: bool| if high { "{vdd}" } else { "0" };
         let (stored, captured, last) = arc.levels();
         let output_high = arc.output_final();
@@ -359,7 +359,7 @@ impl ConstraintBench<'_> {
                     .set("out_mid", number(out_mid))
                     .set("clock_start", number(c.tb))
                     .set("clock_mid", number(c.tbm))
-                    .set("growth", number(growth(b.kit)));
+                    .set("growth", number(growth(b.cell.kit)));
                 blocks.push(deck::render(&self.point_template, &v)?);
                 points.push(c);
             }
@@ -384,7 +384,7 @@ impl ConstraintBench<'_> {
         .set("direction", if arc.setup() { "-" } else { "+" })
         .set("load", number(self.load))
         .set("quantum", number(QUANTUM))
-        .set("growth", number(growth(b.kit)))
+        .set("growth", number(growth(b.cell.kit)))
         .set("instance", b.instance(&b.nets())?)
         .set("points", blocks.join("\n"));
         let deck = deck::render(&self.template, &v)?;
@@ -397,7 +397,7 @@ impl ConstraintBench<'_> {
                 .iter()
                 .filter(|r| r.integer("point").ok() == Some(p as i64))
                 .collect();
-            let point = replay(&mine, c.quanta, final_output, vdd, growth(b.kit)).with_context(|| {
+            let point = replay(&mine, c.quanta, final_output, vdd, growth(b.cell.kit)).with_context(|| {
                 format!(
                     "{} {} point {} in {}",
                     b.cell.name,

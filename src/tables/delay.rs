@@ -248,7 +248,7 @@ impl<'a> DelayBench<'a> {
 
 impl DelayBench<'_> {
     fn stimulus(&self, slew: f64, load: f64, timing: Timing) -> Stimulus {
-        let t = &self.bench.thresholds;
+        let t = &self.bench.ctx.thresholds;
         match self.bench.shape {
             Shape::Flop { .. } => flop_stimulus(t, slew, self.fast_slew, load, timing),
             Shape::Inverter { .. } => inverter_stimulus(t, slew, load, timing),
@@ -257,7 +257,7 @@ impl DelayBench<'_> {
 
     fn point_text(&self, index: usize, slew: f64, load: f64, timing: Timing) -> Result<String> {
         let s = self.stimulus(slew, load, timing);
-        let t = &self.bench.thresholds;
+        let t = &self.bench.ctx.thresholds;
         let vdd = self.bench.vdd();
         let mut v = Values::new();
         let alter: Vec<String> = s
@@ -388,7 +388,7 @@ impl DelayBench<'_> {
                 raw[*p] = r;
             }
         }
-        let t = &self.bench.thresholds;
+        let t = &self.bench.ctx.thresholds;
         Ok(raw
             .iter()
             .map(|r| DelayValues {

@@ -5,8 +5,8 @@ pub mod kit;
 pub mod refine;
 
 use crate::cache::{self, Cache};
-use crate::config::{self, CellKind, Corner};
-use crate::corner::{CornerContext, Thresholds};
+use crate::config::{self, CellKind};
+use crate::corner::CornerContext;
 use crate::deck::{self, Values};
 use crate::kit::{subckt_ports, Kit, Paths};
 use crate::liberty::lef;
@@ -118,13 +118,19 @@ impl Shape {
 /// The bench a listed cell takes, from its netlist's ports: fails at once on a cell no bench
 /// handles, before any session starts.
 pub fn shape(root: &Path, cell: &config::Cell) -> Result<Shape> {
+    netlist_shape(root, cell).map(|(shape, _, _)| shape)
+}
+
+/// The cell's bench, the netlist we simulate and its port order.
+fn netlist_shape(root: &Path, cell: &config::Cell) -> Result<(Shape, PathBuf, Vec<String>)> {
     let netlist = crate::extract::netlist(root, cell.kit, &cell.name);
     let text = fs::read_to_string(&netlist).with_context(|| format!("cannot read the netlist {}", netlist.display()))?;
     let ports = subckt_ports(&text, &cell.name)
         .ok_or_else(|| anyhow!("{} holds no subcircuit {}", netlist.display(), cell.name))?;
     let signals: Vec<String> =
-        ports.into_iter().filter(|p| !cell.kit.supplies().iter().any(|(s, _)| s == p)).collect();
-    Shape::of(cell.kind, &signals).with_context(|| format!("{} ({})", cell.name, netlist.display()))
+        ports.iter().filter(|p| !cell.kit.supplies().iter().any(|(s, _)| s == *p)).cloned().collect();
+    let shape = Shape::of(cell.kind, &signals).with_context(|| format!("{} ({})", cell.name, netlist.display()))?;
+    Ok((shape, netlist, ports))
 }
 
 /// Liberty pg_pin type of a supply port.
@@ -192,13 +198,10 @@ pub fn absent(error: &anyhow::Error) -> Option<&Absent> {
 pub struct Bench<'a> {
     root: &'a Path,
     ctx: &'a CornerContext,
-    kit: Kit,
     cell: &'a config::Cell,
-    corner: &'a Corner,
     shape: Shape,
     netlist: PathBuf,
     ports: Vec<String>,
-    thresholds: Thresholds,
     pace: Pace,
     work: PathBuf,
     cache: Cache,
@@ -221,22 +224,14 @@ impl<'a> Bench<'a> {
             bail!("cell {} is of {} but corner {} of {}", cell.name, cell.kit, corner.name, corner.kit);
         }
         let kit = cell.kit;
-        let netlist = crate::extract::netlist(root, kit, &cell.name);
-        let text =
-            fs::read_to_string(&netlist).with_context(|| format!("cannot read the netlist {}", netlist.display()))?;
-        let ports = subckt_ports(&text, &cell.name)
-            .ok_or_else(|| anyhow!("{} holds no subcircuit {}", netlist.display(), cell.name))?;
-        let shape = shape(root, cell)?;
+        let (shape, netlist, ports) = netlist_shape(root, cell)?;
         let bench = Bench {
             root,
             ctx,
-            kit,
             cell,
-            corner,
             shape,
             netlist,
             ports,
-            thresholds: ctx.thresholds,
             pace: Pace::of(kit)?,
             work: work.join(&cell.name),
             cache: Cache::new(root),
@@ -253,11 +248,11 @@ impl<'a> Bench<'a> {
 
 impl Bench<'_> {
     fn vdd(&self) -> f64 {
-        self.corner.vdd
+        self.ctx.corner.vdd
     }
 
     fn supplies(&self) -> String {
-        self.kit
+        self.cell.kit
             .supplies()
             .iter()
             .map(|(port, high)| format!("vsupply_{port} {port} 0 {}", if *high { "{vdd}" } else { "0" }))
@@ -271,7 +266,7 @@ impl Bench<'_> {
         for port in &self.ports {
             if let Some((_, net)) = nets.iter().find(|(p, _)| p == port) {
                 words.push(net.to_string());
-            } else if self.kit.supplies().iter().any(|(p, _)| p == port) {
+            } else if self.cell.kit.supplies().iter().any(|(p, _)| p == port) {
                 words.push(port.clone());
             } else {
                 bail!("{} port {} has no net in this bench", self.cell.name, port);
@@ -300,13 +295,13 @@ impl Bench<'_> {
                 "corner",
                 format!(
                     "{} ({}, {} V, {} C)",
-                    self.corner.name, self.corner.process, self.corner.vdd, self.corner.temp
+                    self.ctx.corner.name, self.ctx.corner.process, self.ctx.corner.vdd, self.ctx.corner.temp
                 ),
             )
             .set("models", &self.ctx.models)
             .set("netlist", self.netlist.display())
-            .set("temp", self.corner.temp)
-            .set("vdd", self.corner.vdd)
+            .set("temp", self.ctx.corner.temp)
+            .set("vdd", self.ctx.corner.vdd)
             .set("supplies", self.supplies());
         v
     }
@@ -600,6 +595,7 @@ fn build(
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::config::Corner;
 
     fn root() -> &'static Path {
         Path::new(env!("CARGO_MANIFEST_DIR"))
