@@ -39,7 +39,7 @@ impl CornerContext {
         Ok(CornerContext {
             corner: corner.clone(),
             thresholds: Thresholds::from_header(&header)?,
-            models: model_lines(corner.kit, corner)?,
+            models: model_lines(corner)?,
             model_files: kit::model_files(&paths.models)?,
             paths,
             liberty,
@@ -65,11 +65,11 @@ impl CornerContext {
 }
 
 /// `.lib` or `.include` lines that load a kit's device models for a corner.
-pub fn model_lines(kit: Kit, corner: &Corner) -> Result<String> {
-    let paths = Paths::of(kit);
-    match kit {
+pub fn model_lines(corner: &Corner) -> Result<String> {
+    let paths = Paths::of(corner.kit);
+    match corner.kit {
         Kit::Sky130 => Ok(format!(".lib \"{}\" {}", paths.models.display(), corner.process)),
-        _ => bail!("the {} models are not wired into the benches yet", kit),
+        kit => bail!("the {} models are not wired into the benches yet", kit),
     }
 }
 

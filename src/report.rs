@@ -11,7 +11,7 @@ use std::path::Path;
 pub fn run(root: &Path, selection: &Selection, jobs: Option<usize>, cached: bool) -> Result<i32> {
     let started = std::time::Instant::now();
     let config = Config::load(root)?;
-    let results = run::run(root, selection, jobs, cached)?;
+    let results = run::run(root, &config, selection, jobs, cached)?;
     let mut code = 0;
     for (cell, corner, result) in &results.cells {
         if let Some(measured) = &result.measured {

@@ -623,10 +623,9 @@ pub fn contexts(config: &Config, chosen: &[(Cell, Corner)]) -> Result<BTreeMap<(
 
 /// Characterize the selection; then gather, for each kit and corner it touched, every listed
 /// cell whose results are in the cache, so that a library keeps the cells of earlier runs.
-pub fn run(root: &Path, selection: &Selection, jobs: Option<usize>, cached_only: bool) -> Result<Results> {
-    let config = Config::load(root)?;
-    let chosen = select(&config, selection)?;
-    let contexts = contexts(&config, &chosen)?;
+pub fn run(root: &Path, config: &Config, selection: &Selection, jobs: Option<usize>, cached_only: bool) -> Result<Results> {
+    let chosen = select(config, selection)?;
+    let contexts = contexts(config, &chosen)?;
     for (cell, _) in &chosen {
         tables::shape(root, cell)?;
     }
