@@ -7,7 +7,8 @@ let at = abstols[level]
 let vt = vntols[level]
 let gm = gmins[level]
 option reltol=$&rt abstol=$&at vntol=$&vt gmin=$&gm
-tran $&t_step $&t_stop 0 $&t_step
+* uic: the operating point of an unset latch is its metastable state, which fails to converge at level 5
+tran $&t_step $&t_stop 0 $&t_step uic
 let const.t_end = time[length(time) - 1]
 let const.v_end = v(q)[length(v(q)) - 1]
 let const.fin = 0.5

@@ -1,4 +1,5 @@
-* given offsets, each placed as the search placed it: edge, pass, level, corrections c0..c7 and u
+* given offsets, each placed as the search placed it: edge, pass, level, corrections c0..c7, u
+* and the end of its pass's transient
 let count = {{count}}
 * element by element: compose would read "1e-11 -2e-11" as one difference
 {{vectors}}
@@ -8,6 +9,7 @@ while i < count
   let k = p_pass[i]
   let level = p_level[i]
   let u = p_u[i]
+  let t_stop = p_stop[i]
   let j = 0
   while j < 8
     let cj = p_c[j * count + i]
@@ -28,6 +30,12 @@ while i < count
     let j = j + 1
   end
   echo "" >> records.txt
+  if s = 1
+    echo -n "watch edge=rise " >> records.txt
+  else
+    echo -n "watch edge=fall " >> records.txt
+  end
+  print t_stop >> records.txt
   if s = 1
     echo -n "point kind={{kind}} edge=rise " >> records.txt
   else

@@ -4,6 +4,11 @@ let next_count = {{next_count}}
 let first_window = {{first_window}}
 let normal_u = {{normal_u}}
 let level_cap = {{level_cap}}
+* the watch after the edge is sized from the first passes' tau, after pass watch_pass
+let watch_pass = {{watch_pass}}
+let watch_taus = {{watch_taus}}
+let rdeep = vector(8) * 0
+let normals = vector(2) * 0
 * two entries always: a one-value compose makes a scalar that cannot be indexed
 compose edges values {{edges}}
 let edge_count = {{edge_count}}
@@ -29,13 +34,16 @@ while e < 2
     echo -n "normal_delay edge=fall " >> records.txt
   end
   print delay >> records.txt
+  let normals[e] = completion
   let e = e + 1
 end
 
 * passes
+let first_stop = t_stop
 let e = 0
 while e < edge_count
   let s = edges[e]
+  let t_stop = first_stop
   let cs = vector(8) * 0
   let k = 0
   while k < passes
@@ -77,6 +85,7 @@ while e < edge_count
     echo "" >> records.txt
     let finals = vector(n) * 0
     let us = vector(n) * 0
+    let deepest = 0
     let i = 0
     while i < n
       let u = w * ((i + 0.5) / n - 0.5)
@@ -89,7 +98,43 @@ while e < edge_count
 {{point}}
       let finals[i] = fin
       let us[i] = u
+      if k <= watch_pass
+        if fin = 0.5
+          echo "error why=censored_before_the_watch_is_sized pass=$&k" >> records.txt
+        end
+        let r = 0
+        if completion > 0
+          let r = completion - normals[0]
+          if fin = 0
+            let r = completion - normals[1]
+          end
+        end
+        if r > deepest
+          let deepest = r
+        end
+      end
       let i = i + 1
+    end
+    let rdeep[k] = deepest
+    if k = watch_pass
+      let tau_first = (rdeep[watch_pass] - rdeep[0]) / (watch_pass * ln(10))
+      if tau_first <= 0
+        echo "error why=first_passes_do_not_lengthen pass=$&k" >> records.txt
+      end
+      * whole picoseconds: tran receives t_stop through $&, with 6 significant digits
+      let t_stop = ceil((vecmax(normals) + watch_taus * tau_first) * 1e12) * 1e-12
+      if s = 1
+        echo -n "watch edge=rise " >> records.txt
+      else
+        echo -n "watch edge=fall " >> records.txt
+      end
+      print t_stop >> records.txt
+      if s = 1
+        echo -n "first_tau edge=rise " >> records.txt
+      else
+        echo -n "first_tau edge=fall " >> records.txt
+      end
+      print tau_first >> records.txt
     end
     * centre the next pass on the first change of final value
     if k + 1 < passes

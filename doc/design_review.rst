@@ -140,3 +140,35 @@ Second review
      - The cache key held the model entry file only, so an edited included parameter file returned old tau and T_w.
      - fixed
      - The key holds every file reached through ``.include`` and ``.lib`` from the entry file; ``cache::model_tests::a_changed_included_model_file_misses``. Compiled device models join the key when the kits that load them are wired up.
+
+Review after the first landing
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 26 30
+
+   * - #
+     - Case
+     - State
+     - Fix, and what covers it
+   * - 13
+     - At 100 MHz half of a sky130 flop's MTBF exponent rests on the slave's tau, which the direct count, taken with the clock held high, never sees; the Liberty carries no slave tau, and a hand value with equal taus cannot catch swapped master and slave times.
+     - not built yet (``hungflop:review:slave_tau``)
+     - The slave's tau is written beside tau; the handoff bench gets its own tolerance check, unseen offsets and direct count with the clock falling where the report splits the exponent; the hand calculation uses unequal taus in both orders.
+   * - 14
+     - Measured costs ran at twice the estimate: the sky130 sample alone took 47 CPU minutes, and three kits with every proof and fault would need hours on the 2 cores a CI machine may have.
+     - fixed for the sky130 sample
+     - CI is budgeted in CPU minutes, 100 in all; ``.ci/run`` prints its CPU time at the end, and each issue that adds to CI reports it.
+   * - 15
+     - The bench stopped at level 4 on both normal points of the kit's plain dfxtp_1 netlist ("timestep too small" on node vdd), so a plain run gave no tau.
+     - fixed to level 4; level 5 on the plain netlist is a listed miss
+     - The drives are behavioural sources without breakpoints and the transient starts from zero with the supply ramping up (doc/method.rst, Bench). ``bench_levels::normal_points_converge_at_every_level_on_both_netlists`` runs both normal points at levels 0 to 5 on both sky130 netlists.
+   * - 16
+     - At a slow corner, points beyond about 5 tau end censored with 1.5 ns watched; their r stops growing, the lengthening rule takes them for the numerical floor, and the fit quietly covers 4 to 5 tau.
+     - fixed
+     - Each session sizes its watch from its own first tau after pass 2 (doc/method.rst, Bench); a pass holding a censored point is never taken for the floor, and the fitted range fails rather than stop short at a censored bound: ``fit::recorded::censored_passes_are_not_the_floor``, ``fit::recorded::censored_watch_inside_the_range_fails``, ``fit::tests::censored_bound_just_past_the_range_end``.
+   * - 17
+     - A fast cell at a slow clock has an MTBF exponent in the thousands, past the 709 at which e^x overflows a double, so every corner reports infinity.
+     - not built yet (``hungflop:review:mtbf_logarithm``)
+     - MTBF is computed, compared and printed as its natural logarithm and shown as a power of ten, with a test at an exponent of 3,300.

@@ -6,9 +6,15 @@ hungflop measures the resolution time constant tau and the window T_w of a flip-
 Bench
 -----
 
-``decks/metastability.sp`` holds the cell under test and, as its load, the data pin of a second instance, as the mapped two-stage synchronizer loads it. Clock and data are straight ramps whose time between the kit's slew thresholds (20 and 80 percent for sky130) is the kit's middle clock-slew index, 0.1225 ns for sky130_fd_sc_hd__dfxtp_1. The first clock edge stores the old value and the second is the edge under test; the clock then stays high while the output is watched for 1.5 ns, long enough for the deepest pass to resolve. The offset is the data's 50 percent crossing minus the clock's.
+``decks/metastability.sp`` holds the cell under test and, as its load, the data pin of a second instance, as the mapped two-stage synchronizer loads it. Clock and data are straight ramps whose time between the kit's slew thresholds (20 and 80 percent for sky130) is the kit's middle clock-slew index, 0.1225 ns for sky130_fd_sc_hd__dfxtp_1. The offset is the data's 50 percent crossing minus the clock's.
 
-Clock, data and supply are Norton sources: a current source beside a resistor of 1 ohm (0.01 ohm for the supply). With voltage sources, ngspice 45 stops with a step too small on the source's branch current at reltol 1e-10 and below; with the Norton drives every accuracy level converges. The drop across the resistor is the load current times 1 ohm, a few microvolts.
+Every transient starts from zero (``uic``): the supply ramps up over 50 ps, the master follows the old data while the clock is low, the first clock edge stores it, and the second clock edge is the edge under test. The bench computes no operating point, because with the clock low the slave's loop has no input and ngspice's operating point lands on its metastable state, which does not converge at level 5.
+
+Clock, data and supply are Norton sources: a current beside a resistor of 1 ohm (0.01 ohm for the supply). With voltage sources, ngspice 45 stops with a step too small on the source's branch current at reltol 1e-10 and below. The drop across the resistor is the load current times 1 ohm, a few microvolts. The currents are behavioural sources that compute the ramps from ``time``, not pwl sources: after each pwl breakpoint ngspice cuts the step to a tenth and restarts at first order, and on the kit's plain netlist, whose nodes carry no wiring capacitance, the Newton iterations at those steps did not converge at level 4 ("timestep too small", reported on node vdd, at 1.11 and 1.31 ns, the corners of the clock ramp). The extraction's 90 capacitors had kept it converging.
+
+At level 5 (vntol 1e-14 V) the plain netlist still fails on both normal points, with a step too small during the first clock edges. Run by hand with one setting of level 5 at a time taken back to level 4, it converged with vntol or reltol eased and failed with abstol or gmin eased; with vntol at 5e-14 V both points converged, at 2e-14 V one did. The extraction with its 90 capacitors taken out failed at level 5 the same way. Without wiring capacitance the devices' own charges alone set each node, and near ground, where vntol rather than reltol bounds the Newton step, they do not settle to 1e-14 V. This is a listed miss (doc/tests.rst) and stands in ``signoff/pending``; levels 0 to 4, which the search uses, converge on both netlists.
+
+The output is watched after the edge under test for the corner list's ``observe_ps`` (1.5 ns for sky130) through pass 2. The session then sizes its watch from its own first tau: the deepest resolution times of passes 0 and 2 give tau_first = (r_2 − r_0) / (2 ln 10), and from pass 3 on the transient ends 28 tau_first after the later normal completion, rounded up to a whole picosecond, since tran receives its end through ngspice's six-digit ``$&``. The first passes lie where r against ln distance still bends, so tau_first is below the fitted tau (0.63 to 0.84 of it on sky130_fd_sc_hd__dfxtp_1, on both netlists), and 28 of them give the deep passes at least 16 fitted taus while that share stays above 0.57; at a slow corner the watch grows with tau. A point of passes 0 to 2 that ends unresolved fails the session, as does a first tau that is not positive.
 
 A point records the output's final value and its completion: the last crossing of 90 percent of the supply after the edge when it ends high, of 10 percent when it ends low. An output that never leaves that band after the edge is quiet and resolves at r = 0. An output still between 10 and 90 percent when the transient ends is unresolved, a censored point. The resolution time is r = completion − normal completion of the same final value, where the normal completions come from data 350 ps ahead of the clock, by the same rule.
 
@@ -21,7 +27,9 @@ The tolerance check searches the two deepest fitted passes of each edge again on
 
 The data time is the netlist sum of a base time, one correction per pass and the offset within the pass, because ngspice passes ``$&`` values with 6 significant digits; hungflop forms each offset from the same 6-digit strings that ``alterparam`` received.
 
-The search runs all eight passes; the numerical-floor rules are applied to the recorded passes afterwards, and passes below the floor are kept in the record and left out of both fits. A pass is below the floor when it and the pass above it each lengthen the deepest resolution time by less than half of tau·ln 10, or when its own slope of r against ln distance departs by more than a quarter from the median slope of the passes above it: deep enough, the simulator still lengthens r but scatters it.
+The search runs all eight passes; the numerical-floor rules are applied to the recorded passes afterwards, and passes below the floor are kept in the record and left out of both fits. A pass is below the floor when it and the pass above it each lengthen the deepest resolution time by less than half of tau·ln 10, when its own slope of r against ln distance departs by more than a quarter from the median slope of the passes above it, or when its bracket, searched again one level tighter in the tolerance check, moves by more than a quarter of its window (``fit::BRACKET_SHIFT``). Within one level the deep passes agree with each other, so only a change of level shows the last: on sky130_fd_sc_hd__dfxtp_1 pass 6 moved by 0 and 1/6 of its window and pass 7 by 1/3 and 2. When the tolerance check's deeper pass falls below the floor this way, the next pair up is checked; a point already simulated at that level is taken from the first attempt.
+
+A censored point is never taken for the floor: a pass holding one has an unknown depth, so neither the lengthening nor the scatter rule judges it, and it stays out of the first tau of the fitted range. A fitted censored point whose bound lies below the end that the resolved points give fails the session: the watch was too short.
 
 Fits
 ----

@@ -115,7 +115,7 @@ fn dispatch(cli: Cli) -> Result<i32> {
                     benches_built(cell.kind)
                 );
             }
-            let ctx = CornerContext::load(&config, corner)?;
+            let ctx = CornerContext::load(&config, corner, selection.netlist)?;
             let bench = crate::search::Bench::of(&ctx, cell)?;
             let edges = [match edge {
                 EdgeArg::Rise => Edge::Rise,

@@ -270,6 +270,10 @@ pub struct Selection {
     /// A fixed sample; with no kit, cell or corner named, the CI sample.
     #[arg(long, value_enum)]
     pub sample: Option<Sample>,
+    /// Netlist to simulate: extracted (sky130's default, the library's) or plain (the kit's own
+    /// SPICE, the only one of the other kits). Results on each are kept apart.
+    #[arg(long, value_enum)]
+    pub netlist: Option<crate::kit::Netlist>,
 }
 
 impl Selection {

@@ -1,5 +1,5 @@
 use crate::config::{Config, Corner, Search};
-use crate::kit::{self, Kit, Paths};
+use crate::kit::{self, Kit, Netlist, Paths};
 use crate::liberty::model::{Header, TimingType};
 use crate::liberty::read;
 use crate::tables::kit::KitLibrary;
@@ -21,10 +21,13 @@ pub struct CornerContext {
     /// Every file the model entry file reaches, for the cache key.
     pub model_files: Vec<PathBuf>,
     pub search: Search,
+    /// The netlist the benches simulate.
+    pub netlist: Netlist,
 }
 
 impl CornerContext {
-    pub fn load(config: &Config, corner: &Corner) -> Result<CornerContext> {
+    pub fn load(config: &Config, corner: &Corner, netlist: Option<Netlist>) -> Result<CornerContext> {
+        let netlist = corner.kit.netlist(netlist)?;
         let paths = Paths::of(corner.kit);
         let liberty = paths.liberty(&corner.process, corner.vdd, corner.temp)?;
         let cells: Vec<&str> =
@@ -46,11 +49,22 @@ impl CornerContext {
             header,
             kit_tables,
             search,
+            netlist,
         })
     }
 
     pub fn kit(&self) -> Kit {
         self.corner.kit
+    }
+
+    /// File holding the cell's netlist on this context's choice.
+    pub fn netlist_file(&self, root: &std::path::Path, cell: &str) -> PathBuf {
+        crate::extract::netlist(root, self.corner.kit, self.netlist, cell)
+    }
+
+    /// Folder name under build/ for this kit and netlist.
+    pub fn place(&self) -> String {
+        self.corner.kit.place(self.netlist)
     }
 
     /// The middle clock-slew index of the cell's clock-to-Q cell_rise table in the kit's
@@ -199,7 +213,7 @@ mod tests {
 
     #[test]
     fn one_load_serves_every_listed_cell() {
-        let ctx = CornerContext::load(&config(&["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_4"]), &nominal()).unwrap();
+        let ctx = CornerContext::load(&config(&["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_4"]), &nominal(), None).unwrap();
         assert_eq!(ctx.liberty, Path::new(SKY130_TT));
         assert!((ctx.clock_slew("sky130_fd_sc_hd__dfxtp_1").unwrap() - 0.122474e-9).abs() < 1e-14);
         assert!(ctx.clock_slew("sky130_fd_sc_hd__dfrtp_4").is_ok());
@@ -214,14 +228,14 @@ mod tests {
     fn a_kit_with_no_search_settings_fails() {
         let mut c = config(&["sky130_fd_sc_hd__dfxtp_1"]);
         c.search.clear();
-        assert!(CornerContext::load(&c, &nominal()).is_err());
+        assert!(CornerContext::load(&c, &nominal(), None).is_err());
     }
 
     #[test]
     fn a_corner_the_kit_ships_no_liberty_for_fails() {
         let mut corner = nominal();
         corner.vdd = 1.23;
-        let err = CornerContext::load(&config(&["sky130_fd_sc_hd__dfxtp_1"]), &corner).err().unwrap().to_string();
+        let err = CornerContext::load(&config(&["sky130_fd_sc_hd__dfxtp_1"]), &corner, None).err().unwrap().to_string();
         assert!(err.contains("ships no Liberty"), "{err}");
     }
 }

@@ -10,7 +10,63 @@ pub enum Kit {
     Asap7,
 }
 
+/// Which netlist of a cell the benches simulate.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash, clap::ValueEnum)]
+pub enum Netlist {
+    /// Our Magic extraction with wiring capacitance (sky130).
+    Extracted,
+    /// The kit's own SPICE netlist of the cell library, without wiring.
+    Plain,
+}
+
+impl Netlist {
+    pub fn name(self) -> &'static str {
+        match self {
+            Netlist::Extracted => "extracted",
+            Netlist::Plain => "plain",
+        }
+    }
+}
+
+impl fmt::Display for Netlist {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        f.write_str(self.name())
+    }
+}
+
 impl Kit {
+    /// Netlists the kit's cells can be simulated on; the first is the default and the one the
+    /// library and sign-off use.
+    pub fn netlists(self) -> &'static [Netlist] {
+        match self {
+            Kit::Sky130 => &[Netlist::Extracted, Netlist::Plain],
+            Kit::IhpSg13g2 | Kit::Asap7 => &[Netlist::Plain],
+        }
+    }
+
+    /// The kit's netlist choice, checked; none given is the default.
+    pub fn netlist(self, chosen: Option<Netlist>) -> Result<Netlist> {
+        let choices = self.netlists();
+        match chosen {
+            None => Ok(choices[0]),
+            Some(n) if choices.contains(&n) => Ok(n),
+            Some(n) => bail!(
+                "{self} has no {n} netlists (its choices: {})",
+                choices.iter().map(|c| c.name()).collect::<Vec<_>>().join(", ")
+            ),
+        }
+    }
+
+    /// Folder name under build/ for results on a netlist: the kit's name for its default
+    /// netlist, with the netlist's name added otherwise, so the two never share a file.
+    pub fn place(self, netlist: Netlist) -> String {
+        if netlist == self.netlists()[0] {
+            self.name().to_string()
+        } else {
+            format!("{}-{}", self.name(), netlist.name())
+        }
+    }
+
     pub const ALL: [Kit; 3] = [Kit::Sky130, Kit::IhpSg13g2, Kit::Asap7];
 
     pub fn name(self) -> &'static str {
@@ -225,6 +281,18 @@ pub fn model_files(entry: &Path) -> Result<Vec<PathBuf>> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn netlist_choices_and_their_folders() {
+        assert_eq!(Kit::Sky130.netlist(None).unwrap(), Netlist::Extracted);
+        assert_eq!(Kit::Sky130.netlist(Some(Netlist::Plain)).unwrap(), Netlist::Plain);
+        assert_eq!(Kit::IhpSg13g2.netlist(None).unwrap(), Netlist::Plain);
+        let err = Kit::Asap7.netlist(Some(Netlist::Extracted)).unwrap_err().to_string();
+        assert!(err.contains("asap7 has no extracted netlists"), "{err}");
+        assert_eq!(Kit::Sky130.place(Netlist::Extracted), "sky130");
+        assert_eq!(Kit::Sky130.place(Netlist::Plain), "sky130-plain");
+        assert_eq!(Kit::IhpSg13g2.place(Netlist::Plain), "ihp-sg13g2");
+    }
 
     #[test]
     fn unknown_kit_is_named() {

@@ -206,6 +206,26 @@ pub struct Run {
 /// Write `deck` into `folder` (emptied first), run `ngspice -b` there on one thread, and parse
 /// the records the control block appended. Any ngspice error, an unknown record or a missing
 /// `end` fails the run and names the folder.
+/// An ngspice run that ended in an error, or whose records are missing or garbled.
+#[derive(Debug)]
+pub struct Failed {
+    pub folder: PathBuf,
+    pub why: String,
+}
+
+impl std::fmt::Display for Failed {
+    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        write!(f, "ngspice run in {} failed: {}", self.folder.display(), self.why)
+    }
+}
+
+impl std::error::Error for Failed {}
+
+/// The ngspice run a failure came from, anywhere in its chain of causes.
+pub fn failed_run(error: &anyhow::Error) -> Option<&Failed> {
+    error.chain().find_map(|e| e.downcast_ref::<Failed>())
+}
+
 pub fn run(folder: &Path, deck: &str, extra_files: &[(&str, &str)], known: &[&str]) -> Result<Run> {
     run_watched(folder, deck, extra_files, known, &|_| {})
 }
@@ -259,11 +279,12 @@ pub fn run_watched(
     for stream in ["ngspice.stdout", "ngspice.stderr"] {
         log.push_str(&fs::read_to_string(folder.join(stream)).unwrap_or_default());
     }
-    let fail = |why: String| anyhow!("ngspice run in {} failed: {}", folder.display(), why);
-    if !status.success() {
-        return Err(fail(format!("exit status {status}")));
-    }
+    let fail = |why: String| anyhow::Error::new(Failed { folder: folder.to_path_buf(), why });
     let errors = log_errors(&log);
+    if !status.success() {
+        let said = if errors.is_empty() { String::new() } else { format!("; the log reports: {}", errors[..errors.len().min(3)].join(" | ")) };
+        return Err(fail(format!("{status}{said}")));
+    }
     if !errors.is_empty() {
         return Err(fail(format!("the log reports: {}", errors[..errors.len().min(3)].join(" | "))));
     }

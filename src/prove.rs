@@ -87,7 +87,7 @@ pub fn prove_unseen(root: &Path, selection: &Selection) -> Result<bool> {
     let board = Board::hidden();
     let mut all_pass = true;
     let chosen: Vec<_> = select(&config, selection)?.into_iter().filter(|(cell, _)| cell.kind.is_sequential()).collect();
-    let contexts = run::contexts(&config, &chosen)?;
+    let contexts = run::contexts(&config, &chosen, selection.netlist)?;
     for (cell, corner) in &chosen {
         let ctx = &contexts[&(corner.kit, corner.name.clone())];
         let (session, records, bench) = run::search_both(root, ctx, cell, &board, true)?;
@@ -304,7 +304,7 @@ pub fn second_simulation(root: &Path, cell: &crate::config::Cell, corner: &crate
     use crate::points::{Edge, Kind};
     let config = Config::load(root)?;
     let board = Board::hidden();
-    let ctx = CornerContext::load(&config, corner)?;
+    let ctx = CornerContext::load(&config, corner, None)?;
     let (session, records, bench) = run::search_both(root, &ctx, cell, &board, true)?;
     let measured = run::measure(root, &ctx, cell, session, &records, &bench, &board, true)?;
     let session = &measured.session;
@@ -314,14 +314,14 @@ pub fn second_simulation(root: &Path, cell: &crate::config::Cell, corner: &crate
     // from the balance point, which is known to half a spacing
     let mut fitted: Vec<&crate::points::Pass> = session.passes.iter().filter(|p| p.edge == edge && !p.floor).collect();
     fitted.sort_by_key(|p| std::cmp::Reverse(p.index));
-    let mut early: Vec<(f64, f64, u32)> = Vec::new();
+    let mut early: Vec<(f64, f64, u32, f64)> = Vec::new();
     for pass in fitted {
         early = session
             .points
             .iter()
             .filter(|p| p.kind == Kind::Search && p.edge == edge && p.pass == pass.index && p.offset < balance)
-            .filter_map(|p| session.resolution(p).map(|r| (balance - p.offset, r, p.level)))
-            .filter(|&(distance, r, _)| {
+            .filter_map(|p| session.resolution(p).map(|r| (balance - p.offset, r, p.level, p.stop)))
+            .filter(|&(distance, r, _, _)| {
                 r >= measured.range.first && r <= measured.range.last && distance >= pass.spacing()
             })
             .collect();
@@ -335,13 +335,14 @@ pub fn second_simulation(root: &Path, cell: &crate::config::Cell, corner: &crate
     }
     let (near, far) = (early[0], early[early.len() - 1]);
     let template = deck::template(root, "plain.sp")?;
-    let simulate = |distance: f64, level: u32, tag: &str| -> Result<f64> {
+    let simulate = |distance: f64, level: u32, stop: f64, tag: &str| -> Result<f64> {
         let offset = balance - distance;
         let level = level as i32;
         let (mut values, _) = crate::search::bench_values(root, &ctx, cell, &bench)?;
         values
             .number("offset", offset)
             .number("t_switch", bench.t_edge + offset)
+            .number("t_stop", stop)
             .set("s", 1)
             .set("reltol", format!("1e{}", -6 - level))
             .set("abstol", format!("1e{}", -15 - level))
@@ -349,7 +350,7 @@ pub fn second_simulation(root: &Path, cell: &crate::config::Cell, corner: &crate
             .set("gmin", format!("1e{}", -15 - level))
             .set("band", 0.9 * corner.vdd);
         let text = deck::render(&template, &values)?;
-        let folder = run::run_folder(root, cell, corner).join(format!("second-{tag}"));
+        let folder = run::run_folder(root, &ctx, cell).join(format!("second-{tag}"));
         let out = crate::ngspice::run(&folder, &text, &[], &["plain"])?;
         let final_value = out.records.iter().find_map(|r| r.value("final").ok()).ok_or_else(|| anyhow!("no final value"))?;
         if final_value < 0.9 * corner.vdd {
@@ -359,7 +360,7 @@ pub fn second_simulation(root: &Path, cell: &crate::config::Cell, corner: &crate
         let normal = session.normal_high.ok_or_else(|| anyhow!("no normal completion"))?;
         Ok(completion - normal.completion)
     };
-    let (r_near, r_far) = rayon::join(|| simulate(near.0, near.2, "near"), || simulate(far.0, far.2, "far"));
+    let (r_near, r_far) = rayon::join(|| simulate(near.0, near.2, near.3, "near"), || simulate(far.0, far.2, far.3, "far"));
     let (r_near, r_far) = (r_near?, r_far?);
     let tau = (r_near - r_far) / (far.0 / near.0).ln();
     Ok(Second { distances: (near.0, far.0), resolution: (r_near, r_far), tau, method_one: measured.counting.tau })

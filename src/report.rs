@@ -1,4 +1,5 @@
-use crate::config::{Cell, Config, Corner, Selection};
+use crate::config::{Cell, Config, Selection};
+use crate::corner::CornerContext;
 use crate::ngspice;
 use crate::points::{Edge, Kind};
 use crate::prove::unseen_table;
@@ -15,8 +16,9 @@ pub fn run(root: &Path, selection: &Selection, jobs: Option<usize>, cached: bool
     let mut code = 0;
     for (cell, corner, result) in &results.cells {
         if let Some(measured) = &result.measured {
-            let text = cell_report(root, cell, corner, measured);
-            let path = root.join("build/results").join(cell.kit.name()).join(&corner.name).join(format!("{}.txt", cell.name));
+            let ctx = &results.contexts[&(cell.kit, corner.name.clone())];
+            let text = cell_report(root, ctx, cell, measured);
+            let path = root.join("build/results").join(ctx.place()).join(&corner.name).join(format!("{}.txt", cell.name));
             fs::create_dir_all(path.parent().unwrap())?;
             fs::write(&path, &text)?;
             print!("{text}");
@@ -24,7 +26,13 @@ pub fn run(root: &Path, selection: &Selection, jobs: Option<usize>, cached: bool
     }
     for written in run::write_libraries(root, &config, &results)? {
         let path = &written.path;
-        println!("wrote {}: {}", path.strip_prefix(root).unwrap_or(path).display(), written.cells.join(", "));
+        let shown = path.strip_prefix(root).unwrap_or(path).display();
+        if written.cells.is_empty() {
+            println!("wrote no {shown}: no cell meets every bound");
+            code = 1;
+        } else {
+            println!("wrote {shown}: {}", written.cells.join(", "));
+        }
         for line in &written.left_out {
             println!("left out of the library: {line}");
             code = 1;
@@ -41,9 +49,13 @@ pub fn run(root: &Path, selection: &Selection, jobs: Option<usize>, cached: bool
 }
 
 /// Tau and T_w by both methods, the proofs run with the model, and the cost per level.
-pub fn cell_report(root: &Path, cell: &Cell, corner: &Corner, m: &Measured) -> String {
+pub fn cell_report(root: &Path, ctx: &CornerContext, cell: &Cell, m: &Measured) -> String {
+    let corner = &ctx.corner;
     let mut out = String::new();
-    out.push_str(&format!("{} at {} {} ({} V, {} C, {})\n", cell.name, cell.kit, corner.name, corner.vdd, corner.temp, corner.process));
+    out.push_str(&format!(
+        "{} at {} {} ({} V, {} C, {}), {} netlist\n",
+        cell.name, cell.kit, corner.name, corner.vdd, corner.temp, corner.process, ctx.netlist
+    ));
     out.push_str(&format!(
         "  fitted range           {:.2} to {:.2} ps\n",
         m.range.first * 1e12,
@@ -61,6 +73,13 @@ pub fn cell_report(root: &Path, cell: &Cell, corner: &Corner, m: &Measured) -> S
         if floor.is_empty() { "none".to_string() } else { floor.join(", ") }
     ));
     for t in &m.tolerance {
+        if let Some(why) = &t.failure {
+            out.push_str(&format!(
+                "  tolerance, {} edge passes {} and {}: not checked, the rerun one level tighter failed: {}\n",
+                t.edge, t.passes.0, t.passes.1, why
+            ));
+            continue;
+        }
         out.push_str(&format!(
             "  tolerance, {} edge passes {} and {}: tau {:.4} ps, {:.4} ps one level tighter, moved {:.3} percent (bound {} percent)\n",
             t.edge,
@@ -72,16 +91,31 @@ pub fn cell_report(root: &Path, cell: &Cell, corner: &Corner, m: &Measured) -> S
             run::TOLERANCE_SHARE * 100.0
         ));
     }
+    for edge in Edge::BOTH {
+        let line = match crate::fit::bracket_shifts(&m.session, edge) {
+            Ok(shifts) if shifts.is_empty() => continue,
+            Ok(shifts) => shifts
+                .iter()
+                .map(|(pass, shift)| format!("pass {pass} {shift:.3}"))
+                .collect::<Vec<_>>()
+                .join(", "),
+            Err(e) => format!("not measured: {e:#}"),
+        };
+        out.push_str(&format!(
+            "  bracket one level tighter, {edge} edge, moved by shares of its window: {line} (bound {})\n",
+            crate::fit::BRACKET_SHIFT
+        ));
+    }
     out.push_str("  unseen offsets (method one's prediction):\n");
     out.push_str(&unseen_table(&m.unseen));
     out.push_str("  points and seconds per accuracy level, both edges (seconds of one core each):\n");
-    out.push_str(&level_costs(root, cell, corner, m));
+    out.push_str(&level_costs(root, ctx, cell, m));
     out
 }
 
 /// Points per level from the session; seconds from the runs' timing files where this run
 /// simulated them (a cached run has none).
-fn level_costs(root: &Path, cell: &Cell, corner: &Corner, m: &Measured) -> String {
+fn level_costs(root: &Path, ctx: &CornerContext, cell: &Cell, m: &Measured) -> String {
     let mut points: BTreeMap<u32, usize> = BTreeMap::new();
     for p in m.session.points.iter().filter(|p| p.kind != Kind::Unseen) {
         *points.entry(p.level).or_default() += 1;
@@ -89,9 +123,9 @@ fn level_costs(root: &Path, cell: &Cell, corner: &Corner, m: &Measured) -> Strin
     let mut seconds: BTreeMap<u32, f64> = BTreeMap::new();
     let mut timed = true;
     let mut folders: Vec<std::path::PathBuf> =
-        Edge::BOTH.iter().map(|edge| run::run_folder(root, cell, corner).join(format!("search-{edge}"))).collect();
+        Edge::BOTH.iter().map(|edge| run::run_folder(root, ctx, cell).join(format!("search-{edge}"))).collect();
     // the tolerance rerun's point sessions, side by side: their seconds add up as CPU time
-    if let Ok(entries) = fs::read_dir(run::run_folder(root, cell, corner)) {
+    if let Ok(entries) = fs::read_dir(run::run_folder(root, ctx, cell)) {
         let mut checks: Vec<std::path::PathBuf> = entries
             .flatten()
             .map(|e| e.path())

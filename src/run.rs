@@ -3,14 +3,14 @@ use crate::corner::CornerContext;
 use crate::deck::{self, Values};
 use crate::fit::{self, Fit, Range, Side};
 use crate::liberty::{model, write};
-use crate::ngspice::Record;
+use crate::ngspice::{self, Record};
 use crate::points::{Edge, Final, Kind, Point, Session};
 use crate::search::{self, Bench};
 use crate::tables::{self, Source};
 use anyhow::{anyhow, bail, Context, Result};
 use indicatif::{MultiProgress, ProgressBar, ProgressStyle};
 use rayon::prelude::*;
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, HashMap};
 use std::fs;
 use std::path::{Path, PathBuf};
 
@@ -33,6 +33,8 @@ pub struct Tolerance {
     /// Tau from the two passes as searched, and one level tighter, seconds.
     pub searched: f64,
     pub tighter: f64,
+    /// Why the passes could not be simulated one level tighter; the check then fails.
+    pub failure: Option<String>,
 }
 
 impl Tolerance {
@@ -85,10 +87,22 @@ pub struct Measured {
 
 impl Measured {
     /// Bounds this cell and corner misses, one line each.
+    fn below_floor(&self, edge: Edge, passes: (usize, usize)) -> bool {
+        self.session.passes.iter().any(|p| p.edge == edge && p.floor && (p.index == passes.0 || p.index == passes.1))
+    }
+
     pub fn misses(&self) -> Vec<String> {
         let mut misses = Vec::new();
         for edge in Edge::BOTH {
             match self.tolerance.iter().filter(|t| t.edge == edge).last() {
+                Some(Tolerance { failure: Some(why), passes, .. }) => misses.push(format!(
+                    "tolerance: {edge} edge passes {} and {} could not be simulated one level tighter: {why}",
+                    passes.0, passes.1
+                )),
+                Some(t) if self.below_floor(edge, t.passes) => misses.push(format!(
+                    "tolerance: {edge} edge passes {} and {} were checked, but one of them lies below the numerical floor and no fitted pair is left to check",
+                    t.passes.0, t.passes.1
+                )),
                 Some(t) if t.shift() < TOLERANCE_SHARE => {}
                 Some(t) => misses.push(format!(
                     "tolerance: {} edge passes {} and {}: tau {:.4} ps, {:.4} ps one level tighter ({:.2} percent, bound {} percent)",
@@ -122,14 +136,15 @@ impl Measured {
     }
 }
 
-pub fn run_folder(root: &Path, cell: &Cell, corner: &Corner) -> PathBuf {
-    root.join("build/runs").join(cell.kit.name()).join(&corner.name).join(&cell.name)
+pub fn run_folder(root: &Path, ctx: &CornerContext, cell: &Cell) -> PathBuf {
+    root.join("build/runs").join(ctx.place()).join(&ctx.corner.name).join(&cell.name)
 }
 
 /// Record lines a one-edge search writes, for the progress bar.
 fn search_lines() -> u64 {
     let points = search::FIRST_COUNT + (search::PASSES - 1) * search::NEXT_COUNT;
-    (4 + search::PASSES + points + 1) as u64
+    // normal points, passes, points, the watch's two lines and the end
+    (4 + search::PASSES + points + 2 + 1) as u64
 }
 
 /// Where progress is shown: bars on a terminal, lines in a log, nothing for a quiet run.
@@ -218,7 +233,7 @@ pub fn search_both(
 ) -> Result<(Session, Vec<Record>, Bench)> {
     let corner = &ctx.corner;
     let bench = Bench::of(ctx, cell)?;
-    let folder = run_folder(root, cell, corner);
+    let folder = run_folder(root, ctx, cell);
     let one = |edge: Edge| -> Result<(Session, Vec<Record>)> {
         let program = search::search_program(root, &bench, &[edge])?;
         let prepared = search::prepare(root, ctx, cell, &bench, &program)?;
@@ -266,21 +281,60 @@ pub fn measure(
 ) -> Result<Measured> {
     let mut session = session;
     fit::mark_floor(&mut session)?;
+    // point sessions of an earlier run would count in this run's cost per level
+    if !cached_only {
+        if let Ok(entries) = fs::read_dir(run_folder(root, ctx, cell)) {
+            for path in entries.flatten().map(|e| e.path()) {
+                let name = path.file_name().and_then(|n| n.to_str()).unwrap_or("");
+                if ["check", "recheck", "unseen"].iter().any(|k| name.starts_with(k)) && path.is_dir() {
+                    fs::remove_dir_all(&path).with_context(|| format!("cannot remove {}", path.display()))?;
+                }
+            }
+        }
+    }
 
     // tolerance: a pass pair that moves tau by 2 percent or more one level tighter puts its
-    // deeper pass below the numerical floor, and the next pair shallower is checked
+    // deeper pass below the numerical floor, as does a pass whose bracket moves; the next pair
+    // shallower is then checked
     let mut tolerance = Vec::new();
+    let mut done = Simulated::default();
     let mut open: Vec<Edge> = Edge::BOTH.to_vec();
     for attempt in 0..TOLERANCE_ATTEMPTS {
         if open.is_empty() {
             break;
         }
-        let (checks, points) =
-            tolerance_rerun(root, ctx, cell, bench, &session, records, &open, attempt, progress, cached_only)?;
-        session.points.extend(points);
+        let rerun = tolerance_rerun(root, ctx, cell, bench, &session, records, &open, attempt, &mut done, progress, cached_only);
+        let (checks, points) = match rerun {
+            Ok(done) => done,
+            Err(e) => {
+                let Some(failed) = ngspice::failed_run(&e) else { return Err(e) };
+                for &edge in &open {
+                    tolerance.push(Tolerance {
+                        edge,
+                        passes: deepest_pair(&session, edge)?,
+                        searched: f64::NAN,
+                        tighter: f64::NAN,
+                        failure: Some(failed.to_string()),
+                    });
+                }
+                break;
+            }
+        };
+        // a point taken again from an earlier attempt is in the session already
+        for p in points {
+            let known = session.points.iter().any(|q| {
+                q.kind == p.kind && q.edge == p.edge && q.pass == p.pass && q.level == p.level && q.offset == p.offset && q.stop == p.stop
+            });
+            if !known {
+                session.points.push(p);
+            }
+        }
+        let moved = fit::mark_moved(&mut session)?;
         let mut still = Vec::new();
         for check in checks {
-            if check.shift() >= TOLERANCE_SHARE && attempt + 1 < TOLERANCE_ATTEMPTS {
+            let pair_moved =
+                moved.iter().any(|&(edge, index)| edge == check.edge && (index == check.passes.0 || index == check.passes.1));
+            if (check.shift() >= TOLERANCE_SHARE || pair_moved) && attempt + 1 < TOLERANCE_ATTEMPTS {
                 for pass in session.passes.iter_mut().filter(|p| p.edge == check.edge && p.index >= check.passes.1) {
                     pass.floor = true;
                 }
@@ -304,9 +358,20 @@ pub fn measure(
         if !u.is_finite() {
             bail!("cannot place the unseen offset {:e} s", point.offset);
         }
-        placed.push(Placed { edge: point.edge, pass: point.pass, level: point.level, corrections: c, u: format!("{u:.16e}") });
+        placed.push(Placed {
+            edge: point.edge,
+            pass: point.pass,
+            level: point.level,
+            corrections: c,
+            u: format!("{u:.16e}"),
+            stop: point.stop,
+        });
     }
-    let unseen_records = simulate_points(root, ctx, cell, bench, "unseen", "unseen", &placed, 4, progress, cached_only)?;
+    let unseen_records = if placed.is_empty() {
+        Vec::new()
+    } else {
+        simulate_points(root, ctx, cell, bench, "unseen", "unseen", &placed, 4, progress, cached_only)?
+    };
     let unseen_session = search::parse_session(&unseen_records, bench)?;
     let mut unseen = Vec::new();
     for point in unseen_session.points.iter().filter(|p| p.kind == Kind::Unseen) {
@@ -336,7 +401,8 @@ fn other(value: Final) -> Final {
 }
 
 /// Tolerance check: the two deepest fitted passes of each given edge searched again one level
-/// tighter, the first on its old centre and the second centred on the first's new bracket.
+/// tighter, the first on its old centre and the second centred on the first's new bracket, which
+/// is its searched grid again when that bracket has not moved.
 /// The balance point moves with the accuracy level (by about 1e-16 s from level 4 to 5 on
 /// sky130_fd_sc_hd__dfxtp_1), so each level's tau comes from its own two passes about its own
 /// balance point: the slope of r against ln distance on the active sides.
@@ -350,6 +416,7 @@ pub fn tolerance_rerun(
     records: &[Record],
     edges: &[Edge],
     attempt: usize,
+    done: &mut Simulated,
     progress: &Board,
     cached_only: bool,
 ) -> Result<(Vec<Tolerance>, Vec<Point>)> {
@@ -366,13 +433,17 @@ pub fn tolerance_rerun(
     let mut first = Vec::new();
     for (upper, _) in &deepest {
         let level = (upper.level + 1).min(search::LEVEL_CHECK);
+        let stop = stop_of(session, upper.edge, upper.index)?;
         for index in 0..upper.count {
-            first.push(placed_again(records, upper.edge, upper.index, index, level)?);
+            first.push(placed_again(records, upper.edge, upper.index, index, level, stop)?);
         }
     }
-    let sessions = 6 * deepest.len();
+    // two sessions an edge: each loads the models once, and CI may have two cores
+    let sessions = 2 * deepest.len();
     let label = format!("check{}", attempt + 1);
-    let first_records = simulate_points(root, ctx, cell, bench, "check", &label, &first, sessions, progress, cached_only)?;
+    let first_records = done.simulate(&first, |missing| {
+        simulate_points(root, ctx, cell, bench, "check", &label, missing, sessions, progress, cached_only)
+    })?;
     let first_points = search::parse_session(&first_records, bench)?.points;
     // the second pass centred on the first one's new bracket
     let mut second = Vec::new();
@@ -382,18 +453,29 @@ pub fn tolerance_rerun(
         grid.sort_by(|a, b| a.offset.total_cmp(&b.offset));
         let (a, b) = bracket_of(&grid, edge)
             .ok_or_else(|| anyhow!("{edge} pass {} one level tighter: no change of final value; the bracket is lost", upper.index))?;
+        let level = (lower.level + 1).min(search::LEVEL_CHECK);
+        let stop = stop_of(session, edge, lower.index)?;
+        // an unmoved bracket centres the second pass where the search put it: its own grid again
+        let searched = fit::bracket(session, edge, upper.index)?;
+        if searched.early == a.offset && searched.late == b.offset {
+            for index in 0..lower.count {
+                second.push(placed_again(records, edge, lower.index, index, level, stop)?);
+            }
+            continue;
+        }
         let mut corrections = corrections(records, edge, upper.index)?;
         let sum: f64 = corrections.iter().map(|v| v.parse::<f64>().unwrap_or(f64::NAN)).sum();
         let centre = 0.5 * (a.offset + b.offset) - bench.centre - sum;
         corrections[lower.index] = format!("{centre:.16e}");
-        let level = (lower.level + 1).min(search::LEVEL_CHECK);
         for index in 0..lower.count {
             let u = lower.window * ((index as f64 + 0.5) / lower.count as f64 - 0.5);
-            second.push(Placed { edge, pass: lower.index, level, corrections: corrections.clone(), u: format!("{u:.16e}") });
+            second.push(Placed { edge, pass: lower.index, level, corrections: corrections.clone(), u: format!("{u:.16e}"), stop });
         }
     }
     let label = format!("recheck{}", attempt + 1);
-    let second_records = simulate_points(root, ctx, cell, bench, "check", &label, &second, sessions, progress, cached_only)?;
+    let second_records = done.simulate(&second, |missing| {
+        simulate_points(root, ctx, cell, bench, "check", &label, missing, sessions, progress, cached_only)
+    })?;
     let second_points = search::parse_session(&second_records, bench)?.points;
     // method one on the session as searched, and with the two passes as searched again
     let mut tight = session.clone();
@@ -420,11 +502,60 @@ pub fn tolerance_rerun(
         .tau;
     let checks = deepest
         .iter()
-        .map(|(upper, lower)| Tolerance { edge: upper.edge, passes: (upper.index, lower.index), searched, tighter })
+        .map(|(upper, lower)| Tolerance { edge: upper.edge, passes: (upper.index, lower.index), searched, tighter, failure: None })
         .collect();
     let mut points = first_points;
     points.extend(second_points);
     Ok((checks, points))
+}
+
+/// Check points already simulated in this session's earlier attempts, by what ngspice received:
+/// a point placed the same way again is taken from here, not simulated twice.
+#[derive(Default)]
+pub struct Simulated {
+    records: HashMap<String, Vec<Record>>,
+}
+
+impl Simulated {
+    fn key(p: &Placed) -> String {
+        format!("{} {} {} {} {} {:e}", p.edge, p.pass, p.level, p.corrections.join(","), p.u, p.stop)
+    }
+
+    /// Records of every placed offset, in order, simulating with `run` only those not done yet.
+    /// A points session writes three records an offset: its pass line, its watch and the point.
+    fn simulate(&mut self, placed: &[Placed], run: impl FnOnce(&[Placed]) -> Result<Vec<Record>>) -> Result<Vec<Record>> {
+        let mut missing: Vec<Placed> = Vec::new();
+        for p in placed {
+            let key = Self::key(p);
+            if !self.records.contains_key(&key) && !missing.iter().any(|m| Self::key(m) == key) {
+                missing.push(p.clone());
+            }
+        }
+        if !missing.is_empty() {
+            let records = run(&missing)?;
+            if records.len() != 3 * missing.len() {
+                bail!("{} records for {} offsets; each writes three", records.len(), missing.len());
+            }
+            for (p, three) in missing.iter().zip(records.chunks(3)) {
+                let heads: Vec<&str> = three.iter().map(|r| r.head.as_str()).collect();
+                if heads != ["pass", "watch", "point"] {
+                    bail!("the records of an offset read {heads:?}, not a pass line, a watch and a point");
+                }
+                self.records.insert(Self::key(p), three.to_vec());
+            }
+        }
+        Ok(placed.iter().flat_map(|p| self.records[&Self::key(p)].clone()).collect())
+    }
+}
+
+/// The two deepest fitted passes of an edge, shallower first.
+fn deepest_pair(session: &Session, edge: Edge) -> Result<(usize, usize)> {
+    let mut fitted: Vec<usize> = session.passes.iter().filter(|p| p.edge == edge && !p.floor).map(|p| p.index).collect();
+    fitted.sort();
+    match fitted[..] {
+        [.., a, b] => Ok((a, b)),
+        _ => bail!("{edge}: fewer than two fitted passes for the tolerance check"),
+    }
 }
 
 /// Neighbouring resolved points of a sorted grid whose final values change from the captured
@@ -483,6 +614,7 @@ pub fn choose_unseen(session: &Session, fit: &Fit, range: Range) -> Result<Vec<P
                 }
             }
         }
+        // too few candidates in a short range is the proof's miss, named by Measured::misses
         let mut picked: Vec<usize> = Vec::new();
         for i in 0..UNSEEN_PER_EDGE {
             let target = range.first + (i as f64 + 0.5) / UNSEEN_PER_EDGE as f64 * (range.last - range.first);
@@ -491,9 +623,11 @@ pub fn choose_unseen(session: &Session, fit: &Fit, range: Range) -> Result<Vec<P
                 .enumerate()
                 .filter(|(j, _)| !picked.contains(j))
                 .min_by(|a, b| (a.1 .0 - target).abs().total_cmp(&(b.1 .0 - target).abs()))
-                .map(|(j, _)| j)
-                .ok_or_else(|| anyhow!("{edge}: only {} unseen offsets lie in the fitted range", picked.len()))?;
-            picked.push(best);
+                .map(|(j, _)| j);
+            match best {
+                Some(j) => picked.push(j),
+                None => break,
+            }
         }
         picked.sort();
         chosen.extend(picked.into_iter().map(|j| candidates[j].1.clone()));
@@ -529,10 +663,22 @@ pub struct Placed {
     pub level: u32,
     pub corrections: Vec<String>,
     pub u: String,
+    /// End of the transient, seconds: the watch its pass had.
+    pub stop: f64,
+}
+
+/// End of the transient of a pass's search points.
+fn stop_of(session: &Session, edge: Edge, pass: usize) -> Result<f64> {
+    session
+        .points
+        .iter()
+        .find(|p| p.kind == Kind::Search && p.edge == edge && p.pass == pass)
+        .map(|p| p.stop)
+        .ok_or_else(|| anyhow!("{edge} pass {pass} has no search points"))
 }
 
 /// The search point of `records` at a grid index, placed again at another level.
-fn placed_again(records: &[Record], edge: Edge, pass: usize, index: usize, level: u32) -> Result<Placed> {
+fn placed_again(records: &[Record], edge: Edge, pass: usize, index: usize, level: u32, stop: f64) -> Result<Placed> {
     let record = records
         .iter()
         .find(|r| {
@@ -543,7 +689,7 @@ fn placed_again(records: &[Record], edge: Edge, pass: usize, index: usize, level
                 && r.integer("index").ok() == Some(index as i64)
         })
         .ok_or_else(|| anyhow!("no search point {edge} pass {pass} index {index}"))?;
-    Ok(Placed { edge, pass, level, corrections: corrections(records, edge, pass)?, u: record.field("u")?.to_string() })
+    Ok(Placed { edge, pass, level, corrections: corrections(records, edge, pass)?, u: record.field("u")?.to_string(), stop })
 }
 
 /// Offsets of one kind in `sessions` ngspice runs side by side; their records, in order.
@@ -579,7 +725,8 @@ fn simulate_points(
             let passes: Vec<String> = chunk.iter().map(|p| p.pass.to_string()).collect();
             let levels: Vec<String> = chunk.iter().map(|p| p.level.to_string()).collect();
             let us: Vec<String> = chunk.iter().map(|p| p.u.clone()).collect();
-            let vectors = [("p_s", &edges), ("p_pass", &passes), ("p_level", &levels), ("p_u", &us), ("p_c", &flat)]
+            let stops: Vec<String> = chunk.iter().map(|p| format!("{:.16e}", p.stop)).collect();
+            let vectors = [("p_s", &edges), ("p_pass", &passes), ("p_level", &levels), ("p_u", &us), ("p_stop", &stops), ("p_c", &flat)]
                 .iter()
                 .map(|(name, values)| vector_lines(name, values))
                 .collect::<Vec<_>>()
@@ -593,8 +740,9 @@ fn simulate_points(
             let program = deck::render(&deck::template(root, "metastability_points.ctl")?, &values)?;
             let prepared = search::prepare(root, ctx, cell, bench, &program)?;
             let corner = &ctx.corner;
-            let bar = bar(progress, (2 * chunk.len() + 1) as u64, format!("{} {} {label} {}", cell.name, corner.name, n + 1));
-            let folder = run_folder(root, cell, corner).join(format!("{label}-{}", n + 1));
+            // a pass line, a watch line and a point line each, and the end
+            let bar = bar(progress, (3 * chunk.len() + 1) as u64, format!("{} {} {label} {}", cell.name, corner.name, n + 1));
+            let folder = run_folder(root, ctx, cell).join(format!("{label}-{}", n + 1));
             let records = search::run_cached_watched(root, &prepared, &folder, cached_only, &|k| bar.set(k as u64));
             bar.finish(records.is_ok());
             records
@@ -608,12 +756,16 @@ fn simulate_points(
 }
 
 /// Load each kit and corner of a selection once.
-pub fn contexts(config: &Config, chosen: &[(Cell, Corner)]) -> Result<BTreeMap<(crate::kit::Kit, String), CornerContext>> {
+pub fn contexts(
+    config: &Config,
+    chosen: &[(Cell, Corner)],
+    netlist: Option<crate::kit::Netlist>,
+) -> Result<BTreeMap<(crate::kit::Kit, String), CornerContext>> {
     let mut contexts = BTreeMap::new();
     for (_, corner) in chosen {
         let key = (corner.kit, corner.name.clone());
         if !contexts.contains_key(&key) {
-            let ctx = CornerContext::load(config, corner)
+            let ctx = CornerContext::load(config, corner, netlist)
                 .with_context(|| format!("loading {} {}", corner.kit, corner.name))?;
             contexts.insert(key, ctx);
         }
@@ -625,9 +777,9 @@ pub fn contexts(config: &Config, chosen: &[(Cell, Corner)]) -> Result<BTreeMap<(
 /// cell whose results are in the cache, so that a library keeps the cells of earlier runs.
 pub fn run(root: &Path, config: &Config, selection: &Selection, jobs: Option<usize>, cached_only: bool) -> Result<Results> {
     let chosen = select(config, selection)?;
-    let contexts = contexts(config, &chosen)?;
-    for (cell, _) in &chosen {
-        tables::shape(root, cell)?;
+    let contexts = contexts(config, &chosen, selection.netlist)?;
+    for (cell, corner) in &chosen {
+        tables::shape(root, cell, contexts[&(corner.kit, corner.name.clone())].netlist)?;
     }
     let jobs = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
     if jobs == 0 {
@@ -698,7 +850,7 @@ fn characterize(
     cached_only: bool,
 ) -> Result<CellResult> {
     let corner = &ctx.corner;
-    let work = run_folder(root, cell, corner).join("tables");
+    let work = run_folder(root, ctx, cell).join("tables");
     let source = if cached_only { Source::Cache } else { Source::Simulate };
     let (tables, measured) = rayon::join(
         || {
@@ -742,7 +894,7 @@ pub fn library(ctx: &CornerContext, cells: &[(&str, &CellResult)]) -> (model::Li
         }
     }
     let library = model::Library {
-        name: format!("hungflop_{}_{}", corner.kit.name().replace('-', "_"), corner.name.replace('-', "_")),
+        name: format!("hungflop_{}_{}", ctx.place().replace('-', "_"), corner.name.replace('-', "_")),
         header: ctx.header.clone(),
         cells: kept,
         comments: vec!["Generated by `hungflop run` from its own ngspice runs; do not edit.".to_string()],
@@ -775,7 +927,15 @@ pub fn write_libraries(root: &Path, config: &Config, results: &Results) -> Resul
             }
         }
         let (library, left_out) = library(ctx, &members);
-        let path = root.join("build/lib").join(kit.name()).join(format!("{corner_name}.lib"));
+        let path = root.join("build/lib").join(ctx.place()).join(format!("{corner_name}.lib"));
+        // no cell meets every bound: an earlier file would speak for cells that now miss
+        if library.cells.is_empty() {
+            if path.exists() {
+                fs::remove_file(&path).with_context(|| format!("cannot remove {}", path.display()))?;
+            }
+            written.push(Written { path, cells: Vec::new(), left_out });
+            continue;
+        }
         fs::create_dir_all(path.parent().unwrap())?;
         let partial = path.with_extension("lib.partial");
         fs::write(&partial, write::library(&library)?).with_context(|| format!("cannot write {}", partial.display()))?;
@@ -824,7 +984,7 @@ mod tests {
             histogram: fit,
             tolerance: Edge::BOTH
                 .iter()
-                .map(|&edge| Tolerance { edge, passes: (5, 6), searched: tau, tighter })
+                .map(|&edge| Tolerance { edge, passes: (5, 6), searched: tau, tighter, failure: None })
                 .collect(),
             unseen,
         }
@@ -838,9 +998,9 @@ mod tests {
         assert!(measured(50e-12, 49.01e-12).misses().is_empty());
         // the last attempt of an edge decides
         let mut m = measured(50e-12, 50e-12);
-        m.tolerance.insert(0, Tolerance { edge: Edge::Rise, passes: (6, 7), searched: 50e-12, tighter: 55e-12 });
+        m.tolerance.insert(0, Tolerance { edge: Edge::Rise, passes: (6, 7), searched: 50e-12, tighter: 55e-12, failure: None });
         assert!(m.misses().is_empty());
-        m.tolerance.push(Tolerance { edge: Edge::Fall, passes: (4, 5), searched: 50e-12, tighter: 55e-12 });
+        m.tolerance.push(Tolerance { edge: Edge::Fall, passes: (4, 5), searched: 50e-12, tighter: 55e-12, failure: None });
         assert_eq!(m.misses().len(), 1);
         m.tolerance.retain(|t| t.edge != Edge::Rise);
         assert_eq!(m.misses().len(), 2);
@@ -854,6 +1014,77 @@ mod tests {
         let mut m = measured(50e-12, 50e-12);
         m.unseen[0] = unseen(300e-12, 400e-12);
         assert_eq!(m.misses().len(), 1);
+    }
+
+    fn placed(u: &str) -> Placed {
+        Placed { edge: Edge::Rise, pass: 6, level: 5, corrections: vec!["0".into(); 8], u: u.into(), stop: 3e-9 }
+    }
+
+    fn three(u: &str) -> Vec<Record> {
+        [
+            "pass kind=check edge=rise index=6 level=5 count=1 window=0 c0=0".to_string(),
+            "watch edge=rise t_stop = 3e-09".to_string(),
+            format!("point kind=check edge=rise pass=6 level=5 index=0 u={u} final=1 completion = 2.5e-09"),
+        ]
+        .iter()
+        .enumerate()
+        .map(|(i, line)| ngspice::parse_record(line, i + 1).unwrap())
+        .collect()
+    }
+
+    #[test]
+    fn an_offset_placed_again_is_not_simulated_twice() {
+        let mut done = Simulated::default();
+        let first = done.simulate(&[placed("1e-17"), placed("2e-17")], |m| Ok(m.iter().flat_map(|p| three(&p.u)).collect())).unwrap();
+        assert_eq!(first.len(), 6);
+        let mut asked = Vec::new();
+        let again = done
+            .simulate(&[placed("3e-17"), placed("1e-17")], |m| {
+                asked = m.iter().map(|p| p.u.clone()).collect();
+                Ok(m.iter().flat_map(|p| three(&p.u)).collect())
+            })
+            .unwrap();
+        assert_eq!(asked, ["3e-17"]);
+        assert_eq!(again[2].field("u").unwrap(), "3e-17");
+        assert_eq!(again[5].field("u").unwrap(), "1e-17");
+    }
+
+    #[test]
+    fn short_or_garbled_points_records_fail() {
+        let mut done = Simulated::default();
+        assert!(done.simulate(&[placed("1e-17")], |_| Ok(three("1e-17")[..2].to_vec())).is_err());
+        let mut swapped = three("1e-17");
+        swapped.swap(0, 1);
+        assert!(done.simulate(&[placed("1e-17")], |_| Ok(swapped)).is_err());
+    }
+
+    #[test]
+    fn a_checked_pair_below_the_floor_is_a_miss() {
+        let mut m = measured(50e-12, 50e-12);
+        let pass = |index: usize, floor: bool| crate::points::Pass {
+            edge: Edge::Rise,
+            index,
+            level: 4,
+            centre: 0.0,
+            window: 5e-16,
+            count: 12,
+            floor,
+        };
+        m.session.passes = vec![pass(5, false), pass(6, true)];
+        let misses = m.misses();
+        assert_eq!(misses.len(), 1, "{misses:?}");
+        assert!(misses[0].contains("below the numerical floor"), "{misses:?}");
+        m.session.passes = vec![pass(5, false), pass(6, false)];
+        assert!(m.misses().is_empty());
+    }
+
+    #[test]
+    fn a_check_that_could_not_run_is_a_miss() {
+        let mut m = measured(50e-12, 50e-12);
+        m.tolerance[1].failure = Some("ngspice run in build/runs/x failed: Timestep too small".into());
+        let misses = m.misses();
+        assert_eq!(misses.len(), 1);
+        assert!(misses[0].contains("could not be simulated one level tighter") && misses[0].contains("Timestep too small"), "{misses:?}");
     }
 
     #[test]
@@ -912,6 +1143,7 @@ mod choice_tests {
     fn too_narrow_a_range_leaves_too_few_unseen_offsets() {
         let (session, counting, range) = measured();
         let narrow = Range { first: range.first, last: range.first * 1.0001 };
-        assert!(choose_unseen(&session, &counting, narrow).is_err());
+        let chosen = choose_unseen(&session, &counting, narrow).unwrap();
+        assert!(chosen.len() < 2 * UNSEEN_PER_EDGE, "{} offsets in a range of 0.01 percent", chosen.len());
     }
 }

@@ -1,7 +1,6 @@
 use crate::cache::{self, Cache};
 use crate::config::{Cell, CellKind, Search};
 use crate::deck::{self, Values};
-use crate::extract;
 use crate::corner::{CornerContext, Thresholds};
 use crate::kit::{self, Kit};
 use crate::liberty::model::Header;
@@ -20,8 +19,18 @@ pub const LEVEL_CAP: u32 = 4;
 pub const LEVEL_CHECK: u32 = 5;
 /// Largest transient step, seconds.
 pub const STEP: f64 = 1e-12;
+/// Time over which the bench's supply ramps up from zero, seconds.
+pub const POWER_UP: f64 = 50e-12;
 
-const KNOWN: [&str; 4] = ["normal", "normal_delay", "pass", "point"];
+/// Pass after which the session sizes its watch from its own first tau.
+pub const WATCH_PASS: usize = 2;
+/// The watch after the edge under test, in first taus beyond the later normal completion. The
+/// first passes lie where r against ln distance still bends, and their tau came out 0.63 to 0.84
+/// of the fitted one on sky130_fd_sc_hd__dfxtp_1 at nominal, on both netlists, so 28 of them
+/// give the deep passes at least 16 fitted taus while the ratio stays above 0.57.
+pub const WATCH_TAUS: f64 = 28.0;
+
+const KNOWN: [&str; 6] = ["normal", "normal_delay", "pass", "point", "watch", "first_tau"];
 
 /// Timing of the bench, seconds; offsets are data minus clock at 50 percent.
 #[derive(Clone, Debug)]
@@ -29,6 +38,7 @@ pub struct Bench {
     pub clock_slew: f64,
     pub clock_ramp: f64,
     pub data_ramp: f64,
+    pub t_power: f64,
     pub t_first: f64,
     pub t_fall: f64,
     pub t_edge: f64,
@@ -62,7 +72,8 @@ impl Bench {
         let derate = Thresholds::from_header(header)?.derate;
         let clock_ramp = clock_slew * derate / ((slew.upper_rise - slew.lower_rise) / 100.0);
         let data_ramp = clock_ramp;
-        let t_first = 50e-12 + clock_ramp;
+        // the master follows the old data for 50 ps and half a ramp after the supply is up
+        let t_first = POWER_UP + 50e-12 + clock_ramp;
         let t_fall = t_first + 150e-12 + clock_ramp;
         let t_edge = t_fall + 400e-12 + clock_ramp;
         let t_data = t_edge + search.centre;
@@ -72,11 +83,13 @@ impl Bench {
             clock_slew,
             clock_ramp,
             data_ramp,
+            t_power: POWER_UP,
             t_first,
             t_fall,
             t_edge,
             t_data,
-            t_stop: t_edge + search.observe,
+            // whole picoseconds, which tran receives exactly through ngspice's 6-digit $&
+            t_stop: ((t_edge + search.observe) * 1e12).ceil() * 1e-12,
             normal_u,
             window: search.window,
             centre: search.centre,
@@ -123,7 +136,7 @@ pub struct Prepared {
 pub fn bench_values(root: &Path, ctx: &CornerContext, cell: &Cell, bench: &Bench) -> Result<(Values, PathBuf)> {
     let kit = cell.kit;
     let corner = &ctx.corner;
-    let netlist = extract::netlist(root, kit, &cell.name);
+    let netlist = ctx.netlist_file(root, &cell.name);
     let ports = kit::subckt_ports(&fs::read_to_string(&netlist).with_context(|| format!("cannot read {}", netlist.display()))?, &cell.name)
         .ok_or_else(|| anyhow!("{} holds no subcircuit {}", netlist.display(), cell.name))?;
     let mut values = Values::new();
@@ -137,6 +150,7 @@ pub fn bench_values(root: &Path, ctx: &CornerContext, cell: &Cell, bench: &Bench
         .set("vdd", corner.vdd)
         .number("clock_ramp", bench.clock_ramp)
         .number("data_ramp", bench.data_ramp)
+        .number("t_power", bench.t_power)
         .number("t_first", bench.t_first)
         .number("t_fall", bench.t_fall)
         .number("t_edge", bench.t_edge)
@@ -154,16 +168,30 @@ pub fn prepare(root: &Path, ctx: &CornerContext, cell: &Cell, bench: &Bench, pro
 }
 
 pub fn search_program(root: &Path, bench: &Bench, edges: &[Edge]) -> Result<String> {
+    program(root, bench, edges, PASSES, LEVEL_CAP)
+}
+
+/// The search program with its two normal points only, at one accuracy level.
+pub fn normal_program(root: &Path, bench: &Bench, level: u32) -> Result<String> {
+    if level > LEVEL_CHECK {
+        bail!("accuracy level {level} is past the tightest, {LEVEL_CHECK}");
+    }
+    program(root, bench, &[Edge::Rise], 0, level)
+}
+
+fn program(root: &Path, bench: &Bench, edges: &[Edge], passes: usize, level_cap: u32) -> Result<String> {
     if edges.is_empty() || edges.len() > 2 {
         bail!("a search takes one or two data edges");
     }
     let point = deck::template(root, "metastability_point.ctl")?;
     let mut values = Values::new();
     values
-        .set("passes", PASSES)
+        .set("passes", passes)
         .set("first_count", FIRST_COUNT)
         .set("next_count", NEXT_COUNT)
-        .set("level_cap", LEVEL_CAP)
+        .set("level_cap", level_cap)
+        .set("watch_pass", WATCH_PASS)
+        .set("watch_taus", WATCH_TAUS)
         .number("first_window", bench.window)
         .number("normal_u", bench.normal_u)
         .set("edges", {
@@ -209,13 +237,45 @@ fn edge_of(record: &Record) -> Result<Edge> {
     Edge::parse(text).ok_or_else(|| anyhow!("line {}: unknown edge '{}'", record.line, text))
 }
 
+/// The watch each search session sized for itself: (edge, end of the transient, first tau),
+/// seconds.
+pub fn watches(records: &[Record]) -> Result<Vec<(Edge, f64, f64)>> {
+    let mut found = Vec::new();
+    let mut stop = None;
+    for record in records {
+        match record.head.as_str() {
+            "watch" => stop = Some((edge_of(record)?, record.value("t_stop")?)),
+            "first_tau" => {
+                let edge = edge_of(record)?;
+                match stop.take() {
+                    Some((e, s)) if e == edge => found.push((edge, s, record.value("tau_first")?)),
+                    _ => bail!("line {}: a first tau without its watch", record.line),
+                }
+            }
+            _ => {}
+        }
+    }
+    Ok(found)
+}
+
 /// Build a session from the records of a search or points run. Offsets are formed in double
 /// precision from the same 6-digit strings that ngspice's alterparam received.
 pub fn parse_session(records: &[Record], bench: &Bench) -> Result<Session> {
     let mut session = Session::default();
     let mut corrections: Option<(Edge, usize, f64)> = None;
+    let mut stops: Vec<(Edge, f64)> = Vec::new();
     for record in records {
         match record.head.as_str() {
+            "watch" => {
+                let edge = edge_of(record)?;
+                let stop = record.value("t_stop")?;
+                if !(stop > bench.t_edge) {
+                    bail!("line {}: the watch ends at {stop:e} s, before the edge under test", record.line);
+                }
+                stops.retain(|(e, _)| *e != edge);
+                stops.push((edge, stop));
+            }
+            "first_tau" => {}
             "normal" => {
                 let edge = edge_of(record)?;
                 let final_value = Final::parse(record.field("final")?)
@@ -294,7 +354,7 @@ pub fn parse_session(records: &[Record], bench: &Bench) -> Result<Session> {
                     offset: bench.centre + sum + record.number("u")?,
                     final_value,
                     completion,
-                    stop: bench.t_stop,
+                    stop: stops.iter().find(|(e, _)| *e == edge).map_or(bench.t_stop, |&(_, s)| s),
                 });
             }
             other => bail!("line {}: unknown record '{}'", record.line, other),

@@ -25,7 +25,7 @@ fn rendered(root: &Path, cell_name: &str) -> Vec<(String, String)> {
     let config = Config::load(root).unwrap();
     let cell = config.cells.iter().find(|c| c.name == cell_name).unwrap();
     let corner = config.corner(Kit::Sky130, "nominal").unwrap();
-    let ctx = CornerContext::load(&config, corner).unwrap();
+    let ctx = CornerContext::load(&config, corner, None).unwrap();
     let source = tables::Source::Render(Mutex::new(Vec::new()));
     let work = tempfile::tempdir().unwrap();
     let outcome = tables::characterize(root, &ctx, cell, work.path(), JOBS, &ProgressBar::hidden(), &source);

@@ -94,30 +94,51 @@ impl Bracket {
 /// Bracket of one pass from its search points. Unresolved points are skipped; the resolved
 /// values must change exactly once, from the new value to the old one.
 pub fn bracket(session: &Session, edge: Edge, pass: usize) -> Result<Bracket> {
-    let mut points: Vec<&Point> = session
-        .points
-        .iter()
-        .filter(|p| p.kind == Kind::Search && p.edge == edge && p.pass == pass)
-        .filter(|p| p.final_value != Final::Unresolved)
-        .collect();
+    bracket_of(session, edge, pass, Kind::Search)
+}
+
+/// Bracket of one pass from its points of one kind.
+fn bracket_of(session: &Session, edge: Edge, pass: usize, kind: Kind) -> Result<Bracket> {
+    let grid: Vec<&Point> =
+        session.points.iter().filter(|p| p.kind == kind && p.edge == edge && p.pass == pass).collect();
+    let label = match kind {
+        Kind::Search => format!("{edge} pass {pass}"),
+        _ => format!("{edge} pass {pass} one level tighter"),
+    };
+    let mut points: Vec<&Point> = grid.iter().copied().filter(|p| p.final_value != Final::Unresolved).collect();
     if let Some(p) = points.iter().find(|p| !p.offset.is_finite()) {
-        bail!("{edge} pass {pass}: offset {} is not finite", p.offset);
+        bail!("{label}: offset {} is not finite", p.offset);
     }
     points.sort_by(|a, b| a.offset.total_cmp(&b.offset));
     let changes: Vec<usize> =
         (1..points.len()).filter(|&i| points[i].final_value != points[i - 1].final_value).collect();
     match changes[..] {
-        [] => bail!(
-            "{edge} pass {pass}: no change of final value among {} resolved points; the bracket is lost",
-            points.len()
-        ),
+        [] => {
+            let unresolved: Vec<&Point> =
+                grid.iter().copied().filter(|p| p.final_value == Final::Unresolved).collect();
+            let lost = format!("{label}: no change of final value among {} resolved points", points.len());
+            if unresolved.is_empty() {
+                bail!("{lost}; the bracket is lost");
+            }
+            let mut bound = f64::NEG_INFINITY;
+            for p in &unresolved {
+                if let Status::Censored(b) = status(session, p)? {
+                    bound = bound.max(b);
+                }
+            }
+            bail!(
+                "{lost}, {} more unresolved at r = {:.2} ps; the watch after the edge is too short",
+                unresolved.len(),
+                bound * 1e12
+            )
+        }
         [i] if points[i - 1].final_value != edge.captured() => bail!(
-            "{edge} pass {pass}: the old value lies ahead of the new one at offsets {:e} and {:e}",
+            "{label}: the old value lies ahead of the new one at offsets {:e} and {:e}",
             points[i - 1].offset,
             points[i].offset
         ),
         [i] => Ok(Bracket { early: points[i - 1].offset, late: points[i].offset }),
-        _ => bail!("{edge} pass {pass}: the final value changes {} times", changes.len()),
+        _ => bail!("{label}: the final value changes {} times", changes.len()),
     }
 }
 
@@ -167,27 +188,24 @@ pub fn with_checks(session: &Session) -> Result<Session> {
     Ok(view)
 }
 
-/// Marks the passes below the numerical floor on both edges; earlier marks are replaced.
+/// Marks the passes below the numerical floor on both edges by the lengthening, scatter and
+/// bracket-shift rules; earlier marks are replaced.
 pub fn mark_floor(session: &mut Session) -> Result<()> {
     let mut marked = HashSet::new();
     for edge in Edge::BOTH {
         let passes = passes(session, edge)?;
-        let profile = passes
-            .iter()
-            .map(|p| Ok((p.spacing().ln(), deepest_resolution(session, p)?)))
-            .collect::<Result<Vec<_>>>()?;
-        if profile.iter().all(|&(_, deepest)| deepest <= 0.0) {
+        let profile = depth_profile(session, &passes)?;
+        if profile.iter().all(|&(_, deepest)| deepest.is_some_and(|d| d <= 0.0)) {
             return Err(silent_edge(edge));
         }
         // Tau from all the edge's passes: the early passes alone give too rough a value.
         let tau = profile_tau(&profile).with_context(|| format!("{edge}: numerical floor"))?;
-        let lengthening = floor_start(&profile, tau);
-        let scatter = slope_floor_start(session, edge, &passes)?;
-        let start = match (lengthening, scatter) {
-            (Some(a), Some(b)) => Some(a.min(b)),
-            (a, b) => a.or(b),
-        };
-        if let Some(start) = start {
+        let starts = [
+            floor_start(&profile, tau),
+            slope_floor_start(session, edge, &passes)?,
+            shift_floor_start(session, edge, &passes)?,
+        ];
+        if let Some(start) = starts.into_iter().flatten().min() {
             marked.extend(passes[start..].iter().map(|p| (edge, p.index)));
         }
     }
@@ -197,9 +215,57 @@ pub fn mark_floor(session: &mut Session) -> Result<()> {
     Ok(())
 }
 
+/// Marks, keeping the marks already made, the passes from the first whose bracket moves by more
+/// than BRACKET_SHIFT of its window one accuracy level tighter, for a session that holds the
+/// tolerance check's points. Returns the passes newly marked.
+pub fn mark_moved(session: &mut Session) -> Result<Vec<(Edge, usize)>> {
+    let mut moved = Vec::new();
+    for edge in Edge::BOTH {
+        let passes = passes(session, edge)?;
+        if let Some(start) = shift_floor_start(session, edge, &passes)? {
+            moved.extend(passes[start..].iter().filter(|p| !p.floor).map(|p| (edge, p.index)));
+        }
+    }
+    for pass in &mut session.passes {
+        if moved.contains(&(pass.edge, pass.index)) {
+            pass.floor = true;
+        }
+    }
+    Ok(moved)
+}
+
+/// (ln spacing, deepest resolution time) of each pass, the time None for a pass that holds an
+/// unresolved point: its r lies somewhere beyond the bound, so the pass's depth is unknown.
+fn depth_profile(session: &Session, passes: &[&Pass]) -> Result<Vec<(f64, Option<f64>)>> {
+    passes
+        .iter()
+        .map(|p| {
+            let deepest = if holds_censored(session, p) { None } else { Some(deepest_resolution(session, p)?) };
+            Ok((p.spacing().ln(), deepest))
+        })
+        .collect()
+}
+
+fn holds_censored(session: &Session, pass: &Pass) -> bool {
+    session.points.iter().any(|p| {
+        p.kind == Kind::Search && p.edge == pass.edge && p.pass == pass.index && p.final_value == Final::Unresolved
+    })
+}
+
 /// Share by which a pass's own slope of r against ln distance may depart from the median of
 /// the passes above it before the pass counts as below the numerical floor.
 pub const SLOPE_SCATTER: f64 = 0.25;
+
+/// Slope of r against ln distance from the balance point within one pass.
+#[derive(Clone, Copy, Debug, PartialEq)]
+enum Slope {
+    /// Negative slope of the line through the pass's resolved points, seconds.
+    Measured(f64),
+    /// Fewer than 3 resolved points beyond r = 0.
+    Missing,
+    /// The pass holds an unresolved point: neither judged nor a reference.
+    Censored,
+}
 
 /// First pass, from pass 3 on, whose own slope of r against ln distance from the balance point
 /// departs by more than SLOPE_SCATTER from the median slope of the passes from 2 to the one
@@ -210,8 +276,12 @@ fn slope_floor_start(session: &Session, edge: Edge, passes: &[&Pass]) -> Result<
     let Some(deepest) = passes.last() else { return Ok(None) };
     let Ok(bracket) = bracket(session, edge, deepest.index) else { return Ok(None) };
     let balance = bracket.midpoint();
-    let mut slopes: Vec<Option<f64>> = Vec::new();
+    let mut slopes = Vec::new();
     for pass in passes {
+        if holds_censored(session, pass) {
+            slopes.push(Slope::Censored);
+            continue;
+        }
         let mut xs = Vec::new();
         let mut ys = Vec::new();
         for p in session.points.iter().filter(|p| p.kind == Kind::Search && p.edge == edge && p.pass == pass.index) {
@@ -224,33 +294,80 @@ fn slope_floor_start(session: &Session, edge: Edge, passes: &[&Pass]) -> Result<
             }
         }
         let slope = if xs.len() >= 3 { line::fit(&xs, &ys).ok().map(|l| -l.slope) } else { None };
-        slopes.push(slope);
+        slopes.push(slope.map_or(Slope::Missing, Slope::Measured));
     }
     Ok(first_scattered(&slopes))
 }
 
-/// First pass from 3 on whose slope departs from the median of passes 2 up to it by more than
-/// SLOPE_SCATTER, or has none.
-fn first_scattered(slopes: &[Option<f64>]) -> Option<usize> {
+/// First pass from 3 on whose slope departs from the median of the measured slopes of passes 2
+/// up to it by more than SLOPE_SCATTER, or has none.
+fn first_scattered(slopes: &[Slope]) -> Option<usize> {
     for k in 3..slopes.len() {
-        let mut above: Vec<f64> = slopes[2..k].iter().flatten().copied().collect();
+        let mut above: Vec<f64> = slopes[2..k]
+            .iter()
+            .filter_map(|s| match s {
+                Slope::Measured(slope) => Some(*slope),
+                _ => None,
+            })
+            .collect();
         if above.is_empty() {
             continue;
         }
         above.sort_by(f64::total_cmp);
         let median = above[above.len() / 2];
         match slopes[k] {
-            Some(slope) if (slope / median - 1.0).abs() <= SLOPE_SCATTER => {}
+            Slope::Measured(slope) if (slope / median - 1.0).abs() <= SLOPE_SCATTER => {}
+            Slope::Censored => {}
             _ => return Some(k),
         }
     }
     None
 }
 
+/// Share of a pass's window by which its bracket may move when the pass is searched again one
+/// accuracy level tighter before the pass counts as below the numerical floor. An ideal cell
+/// moves it by at most one spacing (a twelfth) when the tighter grid is centred elsewhere. On
+/// sky130_fd_sc_hd__dfxtp_1, rising and falling data, pass 6 moved by 0 and 1/6 of its window and
+/// pass 7 by 1/3 and 2.
+pub const BRACKET_SHIFT: f64 = 0.25;
+
+/// (pass index, shift) for each pass of an edge that the tolerance check searched again: the
+/// distance between the midpoints of its bracket one level tighter and as searched, in shares of
+/// the pass's window.
+pub fn bracket_shifts(session: &Session, edge: Edge) -> Result<Vec<(usize, f64)>> {
+    let mut checked: Vec<usize> = Vec::new();
+    for p in session.points.iter().filter(|p| p.kind == Kind::Check && p.edge == edge) {
+        pass(session, edge, p.pass)?;
+        if !checked.contains(&p.pass) {
+            checked.push(p.pass);
+        }
+    }
+    checked.sort_unstable();
+    let mut shifts = Vec::new();
+    for index in checked {
+        let window = pass(session, edge, index)?.window;
+        let searched = bracket(session, edge, index)?.midpoint();
+        let tighter = bracket_of(session, edge, index, Kind::Check)?.midpoint();
+        shifts.push((index, (tighter - searched).abs() / window));
+    }
+    Ok(shifts)
+}
+
+// Rule: a pass whose bracket, searched again one accuracy level tighter, moves by more than BRACKET_SHIFT of its window is below the floor, and so is every deeper pass.
+// Compares where the simulator puts the balance point at two accuracies with the scale of the
+// pass: beyond a quarter of the window, the pass's distances from the balance point, and so
+// its r, follow the tolerance rather than the cell. Within one level the deep passes agree with
+// each other, so neither the lengthening nor the scatter of r shows it.
+fn shift_floor_start(session: &Session, edge: Edge, passes: &[&Pass]) -> Result<Option<usize>> {
+    let shifts = bracket_shifts(session, edge)?;
+    Ok(passes.iter().position(|p| shifts.iter().any(|&(index, shift)| index == p.index && shift > BRACKET_SHIFT)))
+}
+
 /// Resolution time constant from (ln spacing, deepest resolution time) per pass: the negative
-/// slope of their straight line.
-fn profile_tau(profile: &[(f64, f64)]) -> Result<f64> {
-    let (spacings, deepest): (Vec<f64>, Vec<f64>) = profile.iter().copied().unzip();
+/// slope of their straight line through the passes whose depth is known.
+fn profile_tau(profile: &[(f64, Option<f64>)]) -> Result<f64> {
+    let (spacings, deepest): (Vec<f64>, Vec<f64>) =
+        profile.iter().filter_map(|&(spacing, deepest)| deepest.map(|d| (spacing, d))).unzip();
     let tau = -line::fit(&spacings, &deepest)?.slope;
     if !(tau > 0.0) {
         bail!("the deepest resolution time does not grow as the passes narrow (tau {tau:e} s)");
@@ -259,12 +376,16 @@ fn profile_tau(profile: &[(f64, f64)]) -> Result<f64> {
 }
 
 /// First pass below the floor, from (ln spacing, deepest resolution time) per pass in order.
-/// Pass 1's lengthening is not judged: pass 0's coarse grid ends close to the normal delay.
+/// Pass 1's lengthening is not judged: pass 0's coarse grid ends close to the normal delay. A
+/// pass of unknown depth, or below one, is never short: a censored point is not the floor.
 // Rule: passes k-1 and k (k >= 3) each lengthen the deepest resolution time by less than half of tau times the log of their narrowing (ln 10 when tenfold); k-1 and all later passes are marked.
-fn floor_start(profile: &[(f64, f64)], tau: f64) -> Option<usize> {
+fn floor_start(profile: &[(f64, Option<f64>)], tau: f64) -> Option<usize> {
     let short = |k: usize| {
         let narrowing = profile[k - 1].0 - profile[k].0;
-        profile[k].1 - profile[k - 1].1 < 0.5 * tau * narrowing
+        match (profile[k - 1].1, profile[k].1) {
+            (Some(above), Some(deepest)) => deepest - above < 0.5 * tau * narrowing,
+            _ => false,
+        }
     };
     (3..profile.len()).find(|&k| short(k - 1) && short(k)).map(|k| k - 1)
 }
@@ -277,10 +398,11 @@ fn floor_start(profile: &[(f64, f64)], tau: f64) -> Option<usize> {
 pub const RANGE_START_TAUS: f64 = 4.0;
 
 /// Range both methods fit: from RANGE_START_TAUS tau, with tau from the line of the deepest resolution time
-/// against ln(window) over the deepest half of the fitted passes of both edges, to the deepest
-/// resolution time that every active side of both edges reaches, and no further than the bound
-/// of any fitted unresolved point. On an edge with a silent side, the active side's points
+/// against ln(window) over the deepest half of the fitted passes of both edges, less those that
+/// hold an unresolved point (their depth is unknown), to the deepest resolution time that every
+/// active side of both edges reaches. On an edge with a silent side, the active side's points
 /// within SILENT_MARGIN deepest bracket widths of the balance point do not extend the range.
+/// Fails when a fitted unresolved point's bound lies below that end.
 pub fn range(session: &Session) -> Result<Range> {
     let mut windows = Vec::new();
     let mut deepest = Vec::new();
@@ -294,7 +416,15 @@ pub fn range(session: &Session) -> Result<Range> {
         let active = view.active_sides()?;
         views.push((view, active));
         let half = fitted.len().div_ceil(2).max(2);
-        for pass in &fitted[fitted.len() - half..] {
+        let known: Vec<&Pass> =
+            fitted[fitted.len() - half..].iter().copied().filter(|p| !holds_censored(session, p)).collect();
+        if known.len() < 2 {
+            bail!(
+                "{edge}: {} of the deepest {half} fitted passes hold no unresolved point; the first tau needs 2",
+                known.len()
+            );
+        }
+        for pass in known {
             windows.push(pass.window.ln());
             deepest.push(deepest_resolution(session, pass)?);
         }
@@ -320,12 +450,28 @@ pub fn range(session: &Session) -> Result<Range> {
             let margin = SILENT_MARGIN * deepest_bracket(session, edge)?.width();
             last = last.min(deepest_beyond(view, side, margin)?);
         }
+    }
+    // Fail rather than end the range at a bound: the fit would stop where the watch does.
+    let mut least: Option<(f64, Edge)> = None;
+    for (view, _) in &views {
         for side in Side::BOTH {
             for &(_, status) in view.located(side) {
                 if let Status::Censored(bound) = status {
-                    last = last.min(bound);
+                    if least.is_none_or(|(b, _)| bound < b) {
+                        least = Some((bound, view.edge));
+                    }
                 }
             }
+        }
+    }
+    if let Some((bound, edge)) = least {
+        if bound < last {
+            bail!(
+                "{edge} edge: an unresolved point ends at r = {:.2} ps, below the range end {:.2} ps that the \
+                 resolved points give; the watch after the edge is too short",
+                bound * 1e12,
+                last * 1e12
+            );
         }
     }
     let range = Range { first, last };
@@ -779,22 +925,30 @@ mod tests {
 
     #[test]
     fn slope_scatter_just_past_a_quarter_in_both_directions() {
-        let steady = [Some(55.0), Some(60.0), Some(70.0), Some(70.0), Some(70.0)];
-        let with = |last: f64| {
+        use Slope::{Censored, Measured, Missing};
+        let steady = [Measured(55.0), Measured(60.0), Measured(70.0), Measured(70.0), Measured(70.0)];
+        let with = |last: Slope| {
             let mut s = steady.to_vec();
-            s.push(Some(last));
+            s.push(last);
             first_scattered(&s)
         };
         assert_eq!(first_scattered(&steady), None);
-        assert_eq!(with(70.0 * 1.24), None);
-        assert_eq!(with(70.0 * 1.26), Some(5));
-        assert_eq!(with(70.0 * 0.76), None);
-        assert_eq!(with(70.0 * 0.74), Some(5));
-        let mut gap = steady.to_vec();
-        gap.push(None);
-        assert_eq!(first_scattered(&gap), Some(5));
+        assert_eq!(with(Measured(70.0 * 1.24)), None);
+        assert_eq!(with(Measured(70.0 * 1.26)), Some(5));
+        assert_eq!(with(Measured(70.0 * 0.76)), None);
+        assert_eq!(with(Measured(70.0 * 0.74)), Some(5));
+        assert_eq!(with(Missing), Some(5));
         // passes 0 and 1 are never judged, nor used as the reference
-        assert_eq!(first_scattered(&[Some(10.0), Some(500.0), Some(70.0), Some(71.0)]), None);
+        assert_eq!(first_scattered(&[Measured(10.0), Measured(500.0), Measured(70.0), Measured(71.0)]), None);
+        // a pass that holds an unresolved point is neither judged nor a reference
+        assert_eq!(with(Censored), None);
+        let mut censored_above = steady.to_vec();
+        censored_above[4] = Censored;
+        censored_above.push(Measured(70.0 * 1.26));
+        assert_eq!(first_scattered(&censored_above), Some(5));
+        censored_above[2] = Measured(100.0);
+        censored_above[3] = Censored;
+        assert_eq!(first_scattered(&censored_above), None, "reference 100 ps from pass 2 alone");
     }
 
     #[test]
@@ -969,17 +1123,78 @@ mod tests {
         }
     }
 
-    #[test]
-    fn range_stops_at_a_censored_bound() {
-        let mut session = session();
-        let i = session.points.iter().position(|p| p.edge == Edge::Rise && p.pass == 2).unwrap();
-        let p = &mut session.points[i];
+    /// The first pass-2 point of an edge made unresolved with a transient that ends `bound`
+    /// after the later normal completion.
+    fn censor_one(session: &mut Session, edge: Edge, bound: f64) {
+        let p = session.points.iter_mut().find(|p| p.edge == edge && p.pass == 2).unwrap();
         p.final_value = Final::Unresolved;
         p.completion = None;
-        p.stop = synthetic::HIGH + 150e-12;
-        assert!((range(&session).unwrap().last - 150e-12).abs() < 1e-21);
-        session.points[i].stop = synthetic::HIGH + 30e-12;
-        assert!(range(&session).is_err(), "a bound below the range start leaves no range");
+        p.stop = synthetic::HIGH + bound;
+    }
+
+    #[test]
+    fn censored_bound_just_past_the_range_end() {
+        let clean = range(&session()).unwrap();
+        let end = clean.last;
+        let mut above = session();
+        censor_one(&mut above, Edge::Rise, end + 1e-15);
+        assert_eq!(range(&above).unwrap(), clean);
+        let mut below = session();
+        censor_one(&mut below, Edge::Rise, end - 1e-15);
+        let message = range(&below).unwrap_err().to_string();
+        let expected = format!(
+            "rise edge: an unresolved point ends at r = {:.2} ps, below the range end {:.2} ps",
+            (end - 1e-15) * 1e12,
+            end * 1e12
+        );
+        assert!(message.starts_with(&expected), "{message}");
+        assert!(message.contains("the watch after the edge is too short"), "{message}");
+        // below the range start as well
+        let mut start = session();
+        censor_one(&mut start, Edge::Fall, 0.5 * clean.first);
+        assert!(range(&start).unwrap_err().to_string().starts_with("fall edge: an unresolved point"));
+    }
+
+    #[test]
+    fn first_tau_leaves_out_passes_of_unknown_depth() {
+        // an unresolved point at the balance in pass 7 of both edges: the first line takes passes 4 to 6
+        let core = with_unresolved_core(with_unresolved_core(session(), Edge::Rise), Edge::Fall);
+        let (mut windows, mut deepest) = (Vec::new(), Vec::new());
+        for pass in core.passes.iter().filter(|p| (4..7).contains(&p.index)) {
+            windows.push(pass.window.ln());
+            deepest.push(deepest_resolution(&core, pass).unwrap());
+        }
+        let expected = -RANGE_START_TAUS * line::fit(&windows, &deepest).unwrap().slope;
+        let first = range(&core).unwrap().first;
+        assert!((first / expected - 1.0).abs() < 1e-12, "{first:e} against {expected:e}");
+        // three of the deepest four rising passes with an unresolved far point leave one
+        let mut deep = session();
+        for index in 5..8 {
+            let far = deep
+                .points
+                .iter_mut()
+                .filter(|p| p.edge == Edge::Rise && p.pass == index)
+                .max_by(|a, b| a.offset.total_cmp(&b.offset))
+                .unwrap();
+            far.final_value = Final::Unresolved;
+            far.completion = None;
+        }
+        let message = range(&deep).unwrap_err().to_string();
+        assert!(message.contains("rise: 1 of the deepest 4 fitted passes"), "{message}");
+        assert!(message.contains("first tau needs 2"), "{message}");
+    }
+
+    #[test]
+    fn least_censored_bound_is_named_in_both_orders() {
+        let end = range(&session()).unwrap().last;
+        for (rise, fall, named) in [(0.5, 0.6, "rise"), (0.6, 0.5, "fall")] {
+            let mut s = session();
+            censor_one(&mut s, Edge::Rise, rise * end);
+            censor_one(&mut s, Edge::Fall, fall * end);
+            let message = range(&s).unwrap_err().to_string();
+            let expected = format!("{named} edge: an unresolved point ends at r = {:.2} ps", 0.5 * end * 1e12);
+            assert!(message.starts_with(&expected), "{message}");
+        }
     }
 
     #[test]
@@ -999,12 +1214,12 @@ mod tests {
         assert!(range(&session).unwrap_err().to_string().contains("fall"));
     }
 
-    fn profile(lengthening: &[f64]) -> Vec<(f64, f64)> {
+    fn profile(lengthening: &[f64]) -> Vec<(f64, Option<f64>)> {
         let mut deepest = 0.0;
-        let mut rows = vec![((1e-11f64).ln(), 0.0)];
+        let mut rows = vec![((1e-11f64).ln(), Some(0.0))];
         for (k, l) in lengthening.iter().enumerate() {
             deepest += l;
-            rows.push(((1e-11 * 10f64.powi(-(k as i32) - 1)).ln(), deepest));
+            rows.push(((1e-11 * 10f64.powi(-(k as i32) - 1)).ln(), Some(deepest)));
         }
         rows
     }
@@ -1028,9 +1243,23 @@ mod tests {
         let mut twentyfold = profile(&[decade, decade, 0.49 * TAU * 20f64.ln(), 0.0]);
         twentyfold[2].0 = twentyfold[3].0 + 20f64.ln();
         assert_eq!(floor_start(&twentyfold, TAU), Some(3));
-        twentyfold[3].1 = twentyfold[2].1 + 0.51 * TAU * 20f64.ln();
+        twentyfold[3].1 = twentyfold[2].1.map(|d| d + 0.51 * TAU * 20f64.ln());
         twentyfold[4].1 = twentyfold[3].1;
         assert_eq!(floor_start(&twentyfold, TAU), None);
+    }
+
+    #[test]
+    fn passes_of_unknown_depth_are_never_short() {
+        let decade = TAU * LN_10;
+        let under = [&[decade, decade, decade][..], &[0.49 * decade, 0.49 * decade, 0.0]].concat();
+        // Pass 5 unknown: neither it nor pass 6 is short, so no two short passes in a row remain.
+        let mut unknown = profile(&under);
+        unknown[5].1 = None;
+        assert_eq!(floor_start(&unknown, TAU), None);
+        // Passes 4 and 5 short above an unknown pass 6 still start the floor at 4.
+        let mut below = profile(&under);
+        below[6].1 = None;
+        assert_eq!(floor_start(&below, TAU), Some(4));
     }
 
     #[test]
@@ -1040,6 +1269,11 @@ mod tests {
         assert!((tau / TAU - 1.0).abs() < 1e-12);
         assert!(profile_tau(&profile(&[0.0, 0.0, 0.0, 0.0])).is_err());
         assert!(profile_tau(&profile(&[-decade, -decade])).is_err());
+        // Passes of unknown depth stay out of the line.
+        let mut censored = profile(&[decade; 5]);
+        censored[4].1 = None;
+        censored[5].1 = None;
+        assert!((profile_tau(&censored).unwrap() / TAU - 1.0).abs() < 1e-12);
     }
 
     fn floor_session() -> Session {
@@ -1305,5 +1539,324 @@ mod tests {
         assert!(predict(&silent, Edge::Rise, Side::Early, d).is_ok());
         let negative = Fit { sides: vec![(Edge::Rise, 60e-12, -1e-30)], ..silent };
         assert!(predict(&negative, Edge::Rise, Side::Late, d).is_err());
+    }
+    /// Check points of one pass of the ideal session, the cell and its grid both moved by
+    /// `share` of the pass's window, so the bracket one level tighter moves by exactly that.
+    fn moved_checks(session: &Session, edge: Edge, index: usize, share: f64) -> Vec<Point> {
+        let (_, cell) = cells(2.0613e-10, 1.4377e-10).into_iter().find(|(e, _)| *e == edge).unwrap();
+        let pass = session.passes.iter().find(|p| p.edge == edge && p.index == index).unwrap();
+        let shift = share * pass.window;
+        let moved = Cell { balance: cell.balance + shift, ..cell };
+        let tighter = Pass { centre: pass.centre + shift, level: 5, ..pass.clone() };
+        (0..pass.count).map(|j| moved.point(edge, pass, tighter.offset(j), Kind::Check)).collect()
+    }
+
+    fn marks(session: &Session, edge: Edge) -> Vec<usize> {
+        passes(session, edge).unwrap().iter().filter(|p| p.floor).map(|p| p.index).collect()
+    }
+
+    #[test]
+    fn bracket_shift_just_past_its_limit() {
+        for (share, marked) in [(BRACKET_SHIFT - 1e-3, vec![]), (BRACKET_SHIFT + 1e-3, vec![7])] {
+            let mut s = session();
+            let checks = moved_checks(&s, Edge::Rise, 7, share);
+            s.points.extend(checks);
+            let shifts = bracket_shifts(&s, Edge::Rise).unwrap();
+            assert_eq!(shifts.len(), 1);
+            assert!((shifts[0].1 - share).abs() < 1e-6, "{shifts:?}");
+            mark_floor(&mut s).unwrap();
+            assert_eq!(marks(&s, Edge::Rise), marked, "share {share}");
+            assert!(marks(&s, Edge::Fall).is_empty());
+        }
+    }
+
+    #[test]
+    fn first_moved_pass_starts_the_floor_in_both_orders() {
+        for (six, seven, marked) in [(0.3, 0.1, vec![6, 7]), (0.1, 0.3, vec![7])] {
+            let mut s = session();
+            let checks = [moved_checks(&s, Edge::Fall, 6, six), moved_checks(&s, Edge::Fall, 7, seven)].concat();
+            s.points.extend(checks);
+            mark_floor(&mut s).unwrap();
+            assert_eq!(marks(&s, Edge::Fall), marked, "pass 6 moved {six}, pass 7 {seven}");
+            assert!(marks(&s, Edge::Rise).is_empty());
+        }
+    }
+
+    #[test]
+    fn moved_passes_are_added_to_earlier_marks() {
+        let mut s = session();
+        s.passes.iter_mut().find(|p| p.edge == Edge::Rise && p.index == 7).unwrap().floor = true;
+        assert!(mark_moved(&mut s).unwrap().is_empty());
+        let checks = [moved_checks(&s, Edge::Fall, 6, 0.0), moved_checks(&s, Edge::Fall, 7, 0.5)].concat();
+        s.points.extend(checks);
+        assert_eq!(mark_moved(&mut s).unwrap(), [(Edge::Fall, 7)]);
+        assert_eq!(marks(&s, Edge::Rise), [7]);
+        assert_eq!(marks(&s, Edge::Fall), [7]);
+    }
+
+    #[test]
+    fn garbled_check_points_fail() {
+        let mut lost = session();
+        let mut checks = moved_checks(&lost, Edge::Rise, 6, 0.0);
+        for p in &mut checks {
+            p.final_value = Final::High;
+        }
+        lost.points.extend(checks);
+        let message = mark_floor(&mut lost).unwrap_err().to_string();
+        assert!(message.contains("rise pass 6 one level tighter") && message.contains("bracket is lost"), "{message}");
+
+        let mut unknown = session();
+        let mut checks = moved_checks(&unknown, Edge::Fall, 7, 0.0);
+        for p in &mut checks {
+            p.pass = 8;
+        }
+        unknown.points.extend(checks);
+        assert!(mark_floor(&mut unknown).unwrap_err().to_string().contains("pass 8"));
+    }
+}
+
+/// Cases on the recorded points of sky130_fd_sc_hd__dfxtp_1 at the nominal corner, commit 88fce77.
+#[cfg(test)]
+mod recorded {
+    use super::*;
+    use crate::ngspice::{parse_records, Record};
+    use crate::search::{parse_session, Bench};
+    use std::f64::consts::LN_10;
+
+    /// Record heads of a search or points session.
+    const HEADS: [&str; 4] = ["normal", "normal_delay", "pass", "point"];
+
+    /// The bench of the recorded run: the deck's numbers, before the supply ramp was added.
+    fn bench() -> Bench {
+        let clock_ramp = 2.0412333333333333e-10;
+        Bench {
+            clock_slew: 0.6 * clock_ramp,
+            clock_ramp,
+            data_ramp: clock_ramp,
+            t_power: 0.0,
+            t_first: 2.5412333333333334e-10,
+            t_fall: 6.082466666666666e-10,
+            t_edge: 1.21237e-9,
+            t_data: 1.11237e-9,
+            t_stop: 2.71237e-9,
+            normal_u: -2.4999999999999986e-10,
+            window: 500e-12,
+            centre: -100e-12,
+        }
+    }
+
+    /// Records of a committed file without its generated first line; point sessions stored one
+    /// after the other are parsed each up to its own end line.
+    fn records(name: &str) -> Vec<Record> {
+        let folder = concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/sessions");
+        let path = format!("{folder}/sky130_fd_sc_hd__dfxtp_1-{name}.records");
+        let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{path}: {e}"));
+        let (first, rest) = text.split_once('\n').unwrap();
+        assert!(first.starts_with("# Generated by hungflop run"), "{path}: first line {first:?}");
+        let mut records = Vec::new();
+        let mut chunk = String::new();
+        for line in rest.lines() {
+            chunk.push_str(line);
+            chunk.push('\n');
+            if line.trim() == "end" {
+                records.extend(parse_records(&chunk, &HEADS).unwrap_or_else(|e| panic!("{path}: {e}")));
+                chunk.clear();
+            }
+        }
+        assert!(chunk.trim().is_empty(), "{path}: records after the last end line");
+        records
+    }
+
+    /// Both search sessions as one, as the run joins them.
+    fn searched() -> Session {
+        let bench = bench();
+        let mut session = parse_session(&records("search-rise"), &bench).unwrap();
+        let fall = parse_session(&records("search-fall"), &bench).unwrap();
+        assert_eq!((fall.normal_high, fall.normal_low), (session.normal_high, session.normal_low));
+        session.passes.extend(fall.passes);
+        session.points.extend(fall.points);
+        session
+    }
+
+    /// The searched session with the tolerance check's points of passes 6 and 7.
+    fn checked() -> Session {
+        let mut session = searched();
+        for edge in ["rise", "fall"] {
+            let checks = parse_session(&records(&format!("check-{edge}")), &bench()).unwrap();
+            assert!(checks.points.iter().all(|p| p.kind == Kind::Check));
+            session.points.extend(checks.points);
+        }
+        session
+    }
+
+    /// The session as a shorter watch would have recorded it: every point completing after
+    /// `t_stop` unresolved, and every transient ending there.
+    fn censored(session: &Session, t_stop: f64) -> Session {
+        let mut view = session.clone();
+        for p in &mut view.points {
+            if p.completion.is_some_and(|c| c > t_stop) {
+                p.final_value = Final::Unresolved;
+                p.completion = None;
+            }
+            p.stop = t_stop;
+        }
+        view
+    }
+
+    fn floor_marks(session: &Session, edge: Edge) -> Vec<usize> {
+        passes(session, edge).unwrap().iter().filter(|p| p.floor).map(|p| p.index).collect()
+    }
+
+    /// Passes of an edge that hold an unresolved point.
+    fn censored_passes(session: &Session, edge: Edge) -> Vec<usize> {
+        passes(session, edge).unwrap().iter().filter(|p| holds_censored(session, p)).map(|p| p.index).collect()
+    }
+
+    fn print_rules(session: &Session, label: &str) {
+        for edge in Edge::BOTH {
+            let passes = passes(session, edge).unwrap();
+            let profile = depth_profile(session, &passes).unwrap();
+            let tau = profile_tau(&profile).unwrap();
+            let ps = |v: Option<f64>| v.map_or("censored".to_string(), |v| format!("{:.1}", v * 1e12));
+            let lengthening: Vec<String> =
+                profile.windows(2).map(|w| ps(w[0].1.zip(w[1].1).map(|(a, b)| b - a))).collect();
+            eprintln!(
+                "{label} {edge}: profile tau {:.2} ps, half of tau ln 10 {:.1} ps; lengthening, passes 1 to 7 {:?} ps",
+                tau * 1e12,
+                0.5 * tau * LN_10 * 1e12,
+                lengthening
+            );
+            let balance = bracket(session, edge, passes.last().unwrap().index).unwrap().midpoint();
+            let mut slopes = Vec::new();
+            for pass in &passes {
+                let mut xs = Vec::new();
+                let mut ys = Vec::new();
+                let grid =
+                    session.points.iter().filter(|p| p.kind == Kind::Search && p.edge == edge && p.pass == pass.index);
+                for p in grid {
+                    if let Status::Resolved(r) = status(session, p).unwrap() {
+                        if r > 0.0 {
+                            xs.push((p.offset - balance).abs().ln());
+                            ys.push(r);
+                        }
+                    }
+                }
+                let slope = if xs.len() >= 3 { line::fit(&xs, &ys).ok().map(|l| -l.slope * 1e12) } else { None };
+                slopes.push(slope.map_or("-".to_string(), |v| format!("{v:.1}")));
+            }
+            eprintln!("{label} {edge}: slopes of r against ln distance, passes 0 to 7 {slopes:?} ps");
+            let shifts: Vec<String> = bracket_shifts(session, edge)
+                .unwrap()
+                .iter()
+                .map(|(pass, shift)| format!("pass {pass} {shift:.3}"))
+                .collect();
+            eprintln!("{label} {edge}: bracket shift one level tighter, shares of the window {shifts:?}");
+        }
+    }
+
+    #[test]
+    fn searched_alone_marks_no_pass() {
+        let mut session = searched();
+        print_rules(&session, "searched");
+        mark_floor(&mut session).unwrap();
+        assert!(session.passes.iter().all(|p| !p.floor));
+        let range = range(&session).unwrap();
+        eprintln!("searched: range {:.2} to {:.2} ps", range.first * 1e12, range.last * 1e12);
+        // the report of the recorded run: 242.36 to 760.07 ps
+        assert!((range.first * 1e12 - 242.36).abs() < 0.005 && (range.last * 1e12 - 760.07).abs() < 0.005, "{range:?}");
+    }
+
+    #[test]
+    fn pass_seven_moves_one_level_tighter_on_both_edges() {
+        let mut session = checked();
+        print_rules(&session, "checked");
+        let expected = [(Edge::Rise, [0.0, 1.0 / 3.0]), (Edge::Fall, [1.0 / 6.0, 2.0])];
+        for (edge, shares) in expected {
+            let shifts = bracket_shifts(&session, edge).unwrap();
+            assert_eq!(shifts.iter().map(|s| s.0).collect::<Vec<_>>(), [6, 7], "{edge}");
+            for ((_, shift), share) in shifts.iter().zip(shares) {
+                assert!((shift - share).abs() < 1e-3, "{edge}: {shifts:?}");
+            }
+        }
+        mark_floor(&mut session).unwrap();
+        for edge in Edge::BOTH {
+            assert_eq!(floor_marks(&session, edge), [7], "{edge}");
+        }
+        let range = range(&session).unwrap();
+        let fit = count::fit(&session, range).unwrap();
+        eprintln!(
+            "pass 7 below the floor: range {:.2} to {:.2} ps, method one tau {:.4} ps, T_w {:.4} ps",
+            range.first * 1e12,
+            range.last * 1e12,
+            fit.tau * 1e12,
+            fit.window * 1e12
+        );
+
+        // as the run marks them: after the tolerance check, keeping its marks
+        let mut run = checked();
+        run.points.retain(|p| p.kind == Kind::Search);
+        mark_floor(&mut run).unwrap();
+        run.points.extend(checked().points.into_iter().filter(|p| p.kind == Kind::Check));
+        assert_eq!(mark_moved(&mut run).unwrap(), [(Edge::Rise, 7), (Edge::Fall, 7)]);
+    }
+
+    /// Watch that ends 636.98 ps after the later normal completion: passes 5 to 7 of both edges
+    /// hold unresolved points, passes 0 to 4 none.
+    const SHORT_STOP: f64 = 2.21e-9;
+
+    #[test]
+    fn censored_passes_are_not_the_floor() {
+        let session = censored(&searched(), SHORT_STOP);
+        for edge in Edge::BOTH {
+            assert_eq!(censored_passes(&session, edge), [5, 6, 7], "{edge}");
+        }
+        // taken from their resolved points alone, the censored passes stop lengthening
+        for (edge, start) in [(Edge::Rise, 5), (Edge::Fall, 6)] {
+            let passes = passes(&session, edge).unwrap();
+            let taken: Vec<(f64, Option<f64>)> = passes
+                .iter()
+                .map(|p| (p.spacing().ln(), Some(deepest_resolution(&session, p).unwrap())))
+                .collect();
+            let tau = profile_tau(&taken).unwrap();
+            eprintln!(
+                "censored at {SHORT_STOP:e} s, {edge}: deepest resolved r, passes 0 to 7 {:?} ps, floor from pass {:?}",
+                taken.iter().map(|t| format!("{:.1}", t.1.unwrap() * 1e12)).collect::<Vec<_>>(),
+                floor_start(&taken, tau)
+            );
+            assert_eq!(floor_start(&taken, tau), Some(start), "{edge}");
+        }
+        let mut marked = session.clone();
+        mark_floor(&mut marked).unwrap();
+        assert!(marked.passes.iter().all(|p| !p.floor));
+    }
+
+    #[test]
+    fn censored_watch_inside_the_range_fails() {
+        let mut session = censored(&searched(), SHORT_STOP);
+        mark_floor(&mut session).unwrap();
+        let message = range(&session).unwrap_err().to_string();
+        eprintln!("censored at {SHORT_STOP:e} s: {message}");
+        assert!(message.starts_with("rise pass 7"), "{message}");
+        assert!(message.contains("unresolved at r = 636.98 ps"), "{message}");
+        assert!(message.contains("the watch after the edge is too short"), "{message}");
+    }
+
+    #[test]
+    fn censored_passes_are_not_scattered() {
+        // 899 ps after the later normal: pass 6 of the rising edge keeps two resolved points
+        // beyond r = 0, too few for a slope, and pass 7 keeps its bracket
+        let session = censored(&searched(), 1.573019e-9 + 899e-12);
+        assert_eq!(censored_passes(&session, Edge::Rise), [6, 7]);
+        let six = session
+            .points
+            .iter()
+            .filter(|p| p.edge == Edge::Rise && p.pass == 6 && p.completion.is_some())
+            .count();
+        assert_eq!(six, 2);
+        let mut marked = session.clone();
+        mark_floor(&mut marked).unwrap();
+        assert!(marked.passes.iter().all(|p| !p.floor));
+        let range = range(&marked).unwrap();
+        eprintln!("censored at 899 ps: range {:.2} to {:.2} ps", range.first * 1e12, range.last * 1e12);
     }
 }

@@ -8,7 +8,7 @@ use crate::cache::{self, Cache};
 use crate::config::{self, CellKind};
 use crate::corner::CornerContext;
 use crate::deck::{self, Values};
-use crate::kit::{subckt_ports, Kit, Paths};
+use crate::kit::{subckt_ports, Kit, Netlist, Paths};
 use crate::liberty::lef;
 use crate::liberty::model::{Arc, Cell, Direction, PgPin, Pin, Sense, Sequential, Table, TimingType};
 use crate::ngspice::{self, Record};
@@ -117,13 +117,13 @@ impl Shape {
 
 /// The bench a listed cell takes, from its netlist's ports: fails at once on a cell no bench
 /// handles, before any session starts.
-pub fn shape(root: &Path, cell: &config::Cell) -> Result<Shape> {
-    netlist_shape(root, cell).map(|(shape, _, _)| shape)
+pub fn shape(root: &Path, cell: &config::Cell, netlist: Netlist) -> Result<Shape> {
+    netlist_shape(root, cell, netlist).map(|(shape, _, _)| shape)
 }
 
 /// The cell's bench, the netlist we simulate and its port order.
-fn netlist_shape(root: &Path, cell: &config::Cell) -> Result<(Shape, PathBuf, Vec<String>)> {
-    let netlist = crate::extract::netlist(root, cell.kit, &cell.name);
+fn netlist_shape(root: &Path, cell: &config::Cell, netlist: Netlist) -> Result<(Shape, PathBuf, Vec<String>)> {
+    let netlist = crate::extract::netlist(root, cell.kit, netlist, &cell.name);
     let text = fs::read_to_string(&netlist).with_context(|| format!("cannot read the netlist {}", netlist.display()))?;
     let ports = subckt_ports(&text, &cell.name)
         .ok_or_else(|| anyhow!("{} holds no subcircuit {}", netlist.display(), cell.name))?;
@@ -224,7 +224,7 @@ impl<'a> Bench<'a> {
             bail!("cell {} is of {} but corner {} of {}", cell.name, cell.kit, corner.name, corner.kit);
         }
         let kit = cell.kit;
-        let (shape, netlist, ports) = netlist_shape(root, cell)?;
+        let (shape, netlist, ports) = netlist_shape(root, cell, ctx.netlist)?;
         let bench = Bench {
             root,
             ctx,
@@ -611,7 +611,7 @@ mod tests {
     fn inverter_at_two_grid_points() {
         let (config, corner) = nominal();
         let cell = config.cells.iter().find(|c| c.name == "sky130_fd_sc_hd__inv_1").unwrap();
-        let ctx = CornerContext::load(&config, &corner).unwrap();
+        let ctx = CornerContext::load(&config, &corner, None).unwrap();
         let work = tempfile::tempdir().unwrap();
         let progress = ProgressBar::hidden();
         let source = Source::Simulate;
@@ -644,7 +644,7 @@ mod tests {
     fn a_latch_says_its_tables_are_not_built() {
         let (config, corner) = nominal();
         let cell = config.cells.iter().find(|c| c.name == "sky130_fd_sc_hd__dlxtp_1").unwrap();
-        let ctx = CornerContext::load(&config, &corner).unwrap();
+        let ctx = CornerContext::load(&config, &corner, None).unwrap();
         let source = Source::Cache;
         let err = Bench::new(root(), &ctx, cell, Path::new("/nonexistent"), &ProgressBar::hidden(), &source).err().unwrap();
         assert!(format!("{err:#}").contains("latch tables are not built yet"), "{err:#}");
@@ -676,7 +676,7 @@ mod tests {
     fn the_listed_cells_take_their_benches_or_are_not_built() {
         let (config, _) = nominal();
         for cell in config.cells.iter().filter(|c| c.kit == Kit::Sky130) {
-            let got = shape(root(), cell);
+            let got = shape(root(), cell, Netlist::Extracted);
             match cell.name.as_str() {
                 "sky130_fd_sc_hd__dfxtp_1" | "sky130_fd_sc_hd__inv_1" => assert!(got.is_ok(), "{}", cell.name),
                 _ => assert!(matches!(got.as_ref().map_err(absent), Err(Some(Absent::NotBuilt(_)))), "{}", cell.name),

@@ -6,21 +6,22 @@
 
 .param vdd=1.8
 .param clock_ramp=2.0412333333333333e-10 data_ramp=2.0412333333333333e-10
-.param t_first=2.5412333333333334e-10 t_fall=6.0824666666666665e-10 t_edge=1.2123700000000000e-9 t_data=1.1123700000000000e-9
+.param t_power=5.0000000000000002e-11 t_first=3.0412333333333332e-10 t_fall=6.5824666666666668e-10 t_edge=1.2623700000000001e-9 t_data=1.1623700000000000e-9
 * s=1: data rises onto a stored 0; s=0: data falls onto a stored 1
 .param s=1 u=0 c0=0 c1=0 c2=0 c3=0 c4=0 c5=0 c6=0 c7=0
 .param t_switch={t_data + c0 + c1 + c2 + c3 + c4 + c5 + c6 + c7 + u}
 
-* Norton drives: with reltol below 1e-9 ngspice fails on a voltage source's branch current
+* Norton drives from behavioural sources, which set no breakpoints: with reltol below 1e-9 ngspice
+* fails on a voltage source's branch current, and the tiny steps after a pwl breakpoint fail to
+* converge at level 4 on a netlist without wiring capacitance.
+* The supply ramps up from zero (the transient starts with uic) and the first clock edge sets the state.
 .param r_drive=1 r_supply=0.01
-Isupply 0 vdd {vdd/r_supply}
+.func ramp(t, t0, w) {t < t0 ? 0 : (t > t0 + w ? 1 : (t - t0) / w)}
+Bsupply 0 vdd I = vdd / r_supply * ramp(time, 0, t_power)
 Rsupply vdd 0 {r_supply}
-Iclock 0 clock pwl(0 0 {t_first-clock_ramp/2} 0 {t_first+clock_ramp/2} {vdd/r_drive}
-+ {t_fall-clock_ramp/2} {vdd/r_drive} {t_fall+clock_ramp/2} 0
-+ {t_edge-clock_ramp/2} 0 {t_edge+clock_ramp/2} {vdd/r_drive})
+Bclock 0 clock I = vdd / r_drive * (ramp(time, t_first - clock_ramp/2, clock_ramp) - ramp(time, t_fall - clock_ramp/2, clock_ramp) + ramp(time, t_edge - clock_ramp/2, clock_ramp))
 Rclock clock 0 {r_drive}
-Idata 0 data pwl(0 {vdd*(1-s)/r_drive} {t_switch-data_ramp/2} {vdd*(1-s)/r_drive}
-+ {t_switch+data_ramp/2} {vdd*s/r_drive})
+Bdata 0 data I = vdd / r_drive * ((1 - s) * ramp(time, 0, t_power) + (2*s - 1) * ramp(time, t_switch - data_ramp/2, data_ramp))
 Rdata data 0 {r_drive}
 
 Xdut clock data 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
@@ -34,8 +35,8 @@ let vdd = 1.8
 let high = 0.9 * vdd
 let low = 0.1 * vdd
 let half = 0.5 * vdd
-let t_edge = 1.2123700000000000e-9
-let t_stop = 2.7123700000000002e-9
+let t_edge = 1.2623700000000001e-9
+let t_stop = 2.7630000000000001e-9
 let t_step = 9.9999999999999998e-13
 * accuracy levels 0 to 5
 compose reltols values 1e-6 1e-7 1e-8 1e-9 1e-10 1e-11
@@ -57,6 +58,11 @@ let next_count = 12
 let first_window = 5.0000000000000003e-10
 let normal_u = -2.4999999999999986e-10
 let level_cap = 4
+* the watch after the edge is sized from the first passes' tau, after pass watch_pass
+let watch_pass = 2
+let watch_taus = 28
+let rdeep = vector(8) * 0
+let normals = vector(2) * 0
 * two entries always: a one-value compose makes a scalar that cannot be indexed
 compose edges values 0 2
 let edge_count = 1
@@ -81,7 +87,8 @@ let at = abstols[level]
 let vt = vntols[level]
 let gm = gmins[level]
 option reltol=$&rt abstol=$&at vntol=$&vt gmin=$&gm
-tran $&t_step $&t_stop 0 $&t_step
+* uic: the operating point of an unset latch is its metastable state, which fails to converge at level 5
+tran $&t_step $&t_stop 0 $&t_step uic
 let const.t_end = time[length(time) - 1]
 let const.v_end = v(q)[length(v(q)) - 1]
 let const.fin = 0.5
@@ -145,13 +152,16 @@ destroy all
     echo -n "normal_delay edge=fall " >> records.txt
   end
   print delay >> records.txt
+  let normals[e] = completion
   let e = e + 1
 end
 
 * passes
+let first_stop = t_stop
 let e = 0
 while e < edge_count
   let s = edges[e]
+  let t_stop = first_stop
   let cs = vector(8) * 0
   let k = 0
   while k < passes
@@ -193,6 +203,7 @@ while e < edge_count
     echo "" >> records.txt
     let finals = vector(n) * 0
     let us = vector(n) * 0
+    let deepest = 0
     let i = 0
     while i < n
       let u = w * ((i + 0.5) / n - 0.5)
@@ -211,7 +222,8 @@ let at = abstols[level]
 let vt = vntols[level]
 let gm = gmins[level]
 option reltol=$&rt abstol=$&at vntol=$&vt gmin=$&gm
-tran $&t_step $&t_stop 0 $&t_step
+* uic: the operating point of an unset latch is its metastable state, which fails to converge at level 5
+tran $&t_step $&t_stop 0 $&t_step uic
 let const.t_end = time[length(time) - 1]
 let const.v_end = v(q)[length(v(q)) - 1]
 let const.fin = 0.5
@@ -268,7 +280,43 @@ destroy all
 
       let finals[i] = fin
       let us[i] = u
+      if k <= watch_pass
+        if fin = 0.5
+          echo "error why=censored_before_the_watch_is_sized pass=$&k" >> records.txt
+        end
+        let r = 0
+        if completion > 0
+          let r = completion - normals[0]
+          if fin = 0
+            let r = completion - normals[1]
+          end
+        end
+        if r > deepest
+          let deepest = r
+        end
+      end
       let i = i + 1
+    end
+    let rdeep[k] = deepest
+    if k = watch_pass
+      let tau_first = (rdeep[watch_pass] - rdeep[0]) / (watch_pass * ln(10))
+      if tau_first <= 0
+        echo "error why=first_passes_do_not_lengthen pass=$&k" >> records.txt
+      end
+      * whole picoseconds: tran receives t_stop through $&, with 6 significant digits
+      let t_stop = ceil((vecmax(normals) + watch_taus * tau_first) * 1e12) * 1e-12
+      if s = 1
+        echo -n "watch edge=rise " >> records.txt
+      else
+        echo -n "watch edge=fall " >> records.txt
+      end
+      print t_stop >> records.txt
+      if s = 1
+        echo -n "first_tau edge=rise " >> records.txt
+      else
+        echo -n "first_tau edge=fall " >> records.txt
+      end
+      print tau_first >> records.txt
     end
     * centre the next pass on the first change of final value
     if k + 1 < passes

@@ -1,0 +1,69 @@
+use hungflop::config::{project_root, Config};
+use hungflop::corner::CornerContext;
+use hungflop::kit::{Kit, Netlist};
+use hungflop::{ngspice, search};
+use rayon::prelude::*;
+
+const CELL: &str = "sky130_fd_sc_hd__dfxtp_1";
+
+/// Cases that miss and stay in (doc/tests.rst): at level 5 (vntol 1e-14 V) the plain netlist's
+/// nodes near ground scatter by 2e-14 to 5e-14 V from one Newton iteration to the next, and
+/// every step fails to converge.
+const LISTED_MISSES: [(Netlist, u32); 1] = [(Netlist::Plain, 5)];
+
+/// Both normal points of dfxtp_1 at one accuracy level on one netlist: their clock-to-Q, or why
+/// the run failed.
+fn normal_points(netlist: Netlist, level: u32) -> Result<(f64, f64), String> {
+    let root = project_root().unwrap();
+    let config = Config::load(&root).unwrap();
+    let cell = config.cells.iter().find(|c| c.name == CELL).unwrap();
+    let corner = config.corner(Kit::Sky130, "nominal").unwrap();
+    let ctx = CornerContext::load(&config, corner, Some(netlist)).unwrap();
+    let bench = search::Bench::of(&ctx, cell).unwrap();
+    let program = search::normal_program(&root, &bench, level).unwrap();
+    let prepared = search::prepare(&root, &ctx, cell, &bench, &program).unwrap();
+    let work = tempfile::tempdir().unwrap();
+    let run = ngspice::run(work.path(), &prepared.deck, &[], &["normal", "normal_delay", "pass", "point", "watch", "first_tau"])
+        .map_err(|e| format!("{e:#}"))?;
+    let session = search::parse_session(&run.records, &bench).map_err(|e| format!("{e:#}"))?;
+    match (session.normal_high, session.normal_low) {
+        (Some(high), Some(low)) if high.clock_to_q > 0.0 && low.clock_to_q > 0.0 => Ok((high.clock_to_q, low.clock_to_q)),
+        _ => Err("a normal point has no completion".into()),
+    }
+}
+
+#[test]
+fn normal_points_converge_at_every_level_on_both_netlists() {
+    let cases: Vec<(Netlist, u32)> =
+        [Netlist::Extracted, Netlist::Plain].into_iter().flat_map(|n| (0..=search::LEVEL_CHECK).map(move |l| (n, l))).collect();
+    let outcomes: Vec<_> = cases.par_iter().map(|&(n, l)| ((n, l), normal_points(n, l))).collect();
+    let mut failed = Vec::new();
+    for ((netlist, level), outcome) in &outcomes {
+        let listed = LISTED_MISSES.contains(&(*netlist, *level));
+        match outcome {
+            Ok((rise, fall)) => println!(
+                "{netlist} level {level}: clock-to-Q {:.3} ps (data rising), {:.3} ps (falling){}",
+                rise * 1e12,
+                fall * 1e12,
+                if listed { "; listed as a miss, now met" } else { "" }
+            ),
+            Err(why) if listed => println!(
+                "{netlist} level {level}: listed miss: {}",
+                why.lines().find(|l| l.contains("too small")).unwrap_or_else(|| why.lines().next().unwrap_or("")).trim()
+            ),
+            Err(why) => failed.push(format!("{netlist} level {level}: {why}")),
+        }
+    }
+    assert!(failed.is_empty(), "normal points failed:\n{}", failed.join("\n"));
+}
+
+#[test]
+fn a_level_past_the_tightest_is_refused() {
+    let root = project_root().unwrap();
+    let config = Config::load(&root).unwrap();
+    let cell = config.cells.iter().find(|c| c.name == CELL).unwrap();
+    let corner = config.corner(Kit::Sky130, "nominal").unwrap();
+    let ctx = CornerContext::load(&config, corner, None).unwrap();
+    let bench = search::Bench::of(&ctx, cell).unwrap();
+    assert!(search::normal_program(&root, &bench, search::LEVEL_CHECK + 1).is_err());
+}

@@ -15,7 +15,7 @@ The first command simulates for about 13 minutes on 8 cores (784 s wall and 50 C
 
 | path | holds | units |
 |---|---|---|
-| `build/lib/KIT/CORNER.lib` | one library a kit and corner: every listed cell of that kit whose results are present, from this run or an earlier one, in list order | the kit's own Liberty units (sky130: 1 ns, pF); `metastability_tau` and `metastability_window` in the library's time unit |
+| `build/lib/KIT/CORNER.lib` | one library a kit and corner (`KIT-plain` for sky130's plain netlist): every listed cell of that kit whose results are present, from this run or an earlier one, in list order | the kit's own Liberty units (sky130: 1 ns, pF); `metastability_tau` and `metastability_window` in the library's time unit |
 | `build/results/KIT/CORNER/CELL.txt` | the report of each flip-flop: tau and T_w by both methods, the fitted range, the tolerance check, the unseen offsets, points and seconds per accuracy level | ps |
 | `build/runs/KIT/CORNER/CELL/` | one folder an ngspice session: `deck.sp` to rerun with `ngspice -b`, `records.txt`, `ngspice.log` | seconds, volts |
 | `build/cache/` | the parsed records of every session, under a hash of its deck, netlist, model files and ngspice version | |
@@ -34,14 +34,14 @@ The run's last lines name the library it wrote and its cells, the cells of earli
 
 | command | does |
 |---|---|
-| `hungflop run [--kit K] [--cell C] [--corner X] [--sample ci\|all] [--jobs N] [--cached]` | characterize the chosen cells and corners (with nothing named, the CI sample), write a report per flip-flop and the library of each kit and corner touched; `--cached` simulates nothing and fails on a cell whose runs are not all cached |
+| `hungflop run [--kit K] [--cell C] [--corner X] [--sample ci\|all] [--netlist extracted\|plain] [--jobs N] [--cached]` | characterize the chosen cells and corners (with nothing named, the CI sample), write a report per flip-flop and the library of each kit and corner touched; `--cached` simulates nothing and fails on a cell whose runs are not all cached |
 | `hungflop prove [unseen\|setup\|mtbf\|path] [--sample ci\|all]` | the accuracy proofs of the written model, from the cached runs; fails when a bound is missed. `mtbf` and `path` are not built yet and stand in `signoff/pending` |
 | `hungflop extract [--out DIR]` | extract the sky130 cells from the kit's Magic views into `netlists/sky130/` |
-| `hungflop deck --cell C --corner X [--edge rise\|fall]` | print the rendered metastability search deck of a flip-flop, to rerun by hand with `ngspice -b` |
+| `hungflop deck --cell C --corner X [--netlist extracted\|plain] [--edge rise\|fall]` | print the rendered metastability search deck of a flip-flop, to rerun by hand with `ngspice -b` |
 
 ## Adding a cell
 
-Cells are listed in `config/cells.txt`, one a line: `KIT CELL KIND [ci]`, with KIND one of `flop`, `latch` or `inverter` and `ci` marking the CI sample. Corners are tables in `config/corners.toml`. A bad line stops the run before any simulation, naming the file and line. A sky130 cell is simulated on its Magic extraction: after adding it, run `hungflop extract` and commit `netlists/sky130/CELL.spice`. The benches built so far take a flip-flop with only CLK, D and Q, and an inverter with A and Y, on sky130; a listed cell that no bench takes stays out of the library and is named.
+Cells are listed in `config/cells.txt`, one a line: `KIT CELL KIND [ci]`, with KIND one of `flop`, `latch` or `inverter` and `ci` marking the CI sample. Corners are tables in `config/corners.toml`. A bad line stops the run before any simulation, naming the file and line. A sky130 cell is simulated on its Magic extraction: after adding it, run `hungflop extract` and commit `netlists/sky130/CELL.spice`. With `--netlist plain` a sky130 cell runs on the kit's own SPICE netlist instead, for the study; its runs, reports and library go under `sky130-plain` in place of `sky130` and never replace the extracted ones. The other kits have only their own netlists. The benches built so far take a flip-flop with only CLK, D and Q, and an inverter with A and Y, on sky130; a listed cell that no bench takes stays out of the library and is named.
 
 ## Sign-off
 
