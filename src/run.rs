@@ -342,7 +342,9 @@ pub fn measure(
             }
             tolerance.push(check);
         }
-        open = still;
+        // method one fits both edges at once, so a new pair on one edge checks both again; an
+        // unchanged pair's points come from the earlier attempt
+        open = if still.is_empty() { still } else { Edge::BOTH.to_vec() };
     }
     let range = fit::range(&session)?;
     let counting = fit::count::fit(&session, range).context("method one (counting)")?;
