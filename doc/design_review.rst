@@ -158,8 +158,8 @@ Review after the first landing
      - The slave's tau is written beside tau; the handoff bench gets its own tolerance check, unseen offsets and direct count with the clock falling where the report splits the exponent; the hand calculation uses unequal taus in both orders.
    * - 14
      - Measured costs ran at twice the estimate: the sky130 sample alone took 47 CPU minutes, and three kits with every proof and fault would need hours on the 2 cores a CI machine may have.
-     - fixed for the sky130 sample
-     - CI is budgeted in CPU minutes, 100 in all; ``.ci/run`` prints its CPU time at the end, and each issue that adds to CI reports it.
+     - budget printed; the sample's 30 CPU minutes not met (``hungflop:ci:sky130_sample_cpu``)
+     - CI is budgeted in CPU minutes, 100 in all; ``.ci/run`` prints the CPU minutes of each step and of the whole run, and each issue that adds to CI reports them. The tolerance check runs in two sessions an edge instead of six and takes a point placed again from the earlier attempt; the sample still took 42.2 CPU minutes at commit 8c0d34a, of which the tables were the largest part.
    * - 15
      - The bench stopped at level 4 on both normal points of the kit's plain dfxtp_1 netlist ("timestep too small" on node vdd), so a plain run gave no tau.
      - fixed to level 4; level 5 on the plain netlist is a listed miss

@@ -23,7 +23,7 @@ Search
 
 Each data edge is searched in a session of its own, the two side by side; a session loads the models once and loops inside its control block. Pass 0 lays 24 offsets over 500 ps; each later pass lays 12 over a window ten times narrower, centred on the first change of final value, down to a window of 5e-17 s in pass 7. Pass k runs at accuracy level min(k, 4): reltol 1e-6 × 10^−k, abstol 1e-15 × 10^−k, vntol 1e-9 × 10^−k, gmin 1e-15 × 10^−k, largest step 1 ps.
 
-The tolerance check searches the two deepest fitted passes of each edge again one level tighter, in point sessions side by side: the first on its old centre, the second centred on the first one's new bracket, since the balance point itself moves by about 1e-16 s from one level to the next. Method one is fitted again with those passes in place of the searched ones, and its tau must move less than 2 percent. When it moves more, the deeper pass of the pair is taken to be below the numerical floor and the next pair is checked, once.
+The tolerance check searches the two deepest fitted passes of each edge again one level tighter, in two point sessions an edge side by side: the first on its old centre, the second centred on the first one's new bracket, since the balance point itself moves by about 1e-16 s from one level to the next. Method one is fitted again with those passes in place of the searched ones, and its tau must move less than 2 percent. When it moves more, the deeper pass of the pair is taken to be below the numerical floor and the next pair is checked, once; since method one fits both edges at once, that second attempt checks both edges, an unchanged pair's points taken from the first. A second attempt whose pair again holds a pass below the floor is a miss. A rerun that ngspice cannot finish is a miss too, named with its run folder and the log's error; the cell leaves the library.
 
 The data time is the netlist sum of a base time, one correction per pass and the offset within the pass, because ngspice passes ``$&`` values with 6 significant digits; hungflop forms each offset from the same 6-digit strings that ``alterparam`` received.
 
@@ -68,24 +68,37 @@ Proofs
 Results
 -------
 
-sky130_fd_sc_hd__dfxtp_1 at the nominal corner (tt, 1.80 V, 25 C), from ``hungflop run --sample ci`` in ``.ci/run`` on a clean clone of commit c27562d, 2026-12-20, on 8 cores:
+sky130_fd_sc_hd__dfxtp_1 at the nominal corner (tt, 1.80 V, 25 C). The extracted figures come from ``hungflop run --sample ci`` in ``.ci/run`` on a clean clone of commit 8c0d34a, 2026-12-21, on 8 cores; the plain ones from ``hungflop run --cell sky130_fd_sc_hd__dfxtp_1 --corner nominal --netlist plain`` at the same commit, the same day.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Method one (counting)
-     - Method two (histogram)
-   * - tau
-     - 67.37 ps
-     - 66.51 ps
-   * - T_w
-     - 7.133 ps
-     - 7.139 ps
+   * - Netlist
+     - tau, method one
+     - tau, method two
+     - T_w, method one
+     - T_w, method two
+     - Fitted range
+   * - extracted
+     - 66.95 ps
+     - 65.57 ps
+     - 7.327 ps
+     - 7.314 ps
+     - 273 to 629 ps
+   * - plain
+     - 42.80 ps
+     - 41.18 ps
+     - 4.972 ps
+     - 4.949 ps
+     - 217 to 281 ps
 
-The fitted range is 242 to 760 ps. Method one's window at r = 0 is 7.80 ps on the rising data edge and 6.42 ps on the falling one, all on the side that captures the new value. The tolerance check moved tau by 1.02 percent (passes 6 and 7 one level tighter); all 16 unseen offsets lie within their bound, the worst at 56 percent of it; the plain deck gave tau 70.66 ps, 4.9 percent from method one; the setup tables lie a median 9.87 percent from the kit's; sign-off's last line was ``SIGNOFF PASS ci-sky130: 6 passed; not applicable: spec, goals, faults``.
+On the extraction, method one's window at r = 0 is 7.90 ps on the rising data edge and 6.73 ps on the falling one, all on the side that captures the new value. Pass 7 of the falling edge lies below the floor: one level tighter its bracket moved by 1.83 of its window (pass 7 of the rising edge by exactly the bound, 0.25, and stays). The tolerance check, with the rising edge's passes 6 and 7 and the falling edge's 5 and 6 one level tighter, moved tau by 0.165 percent. All 16 unseen offsets lie within their bound, the worst at 61 percent of it; the plain deck gave tau 69.81 ps, 4.3 percent from method one; the setup tables lie a median 9.87 percent from the kit's; sign-off's last line was ``SIGNOFF PASS ci-sky130: 6 passed; not applicable: spec, goals, faults``.
 
-Cost of the same run, each point's seconds on one core, with the two searches, the table sessions and the tolerance rerun sharing the machine:
+On the plain netlist tau is 0.64 of the extraction's; the extraction adds 11.5 fF of wiring capacitance, which loads the loop (hungflop architecture, section Netlists). Passes 6 and 7 of both edges lie below the floor, so the range is short. Its tolerance check could not run (level 5 does not converge on this netlist, see Bench), and only 9 of the 16 unseen offsets the proof needs could be placed in the range, each within its bound. The cell therefore misses both proofs on this netlist, and the run writes no plain library.
+
+The bench's fix moved the extracted figures little. With the drives, start and watch of this bench but before the bracket rule was wired into the run (``hungflop run --sample ci`` on the working tree, 2026-12-20), tau by method one was 67.51 ps against 67.37 ps with the bench of commit 88fce77, T_w 7.018 against 7.133 ps, the range 247 to 786 ps against 242 to 760 ps, and the normal clock-to-Q 321.17 and 333.95 ps against 320.95 and 334.07 ps. Marking the falling edge's pass 7 then moved tau to 66.95 ps and T_w to 7.327 ps, and shortened the range to 629 ps.
+
+Cost of the extracted run, each point's seconds on one core, with the two searches, the table sessions and the tolerance check sharing the machine:
 
 .. list-table::
    :header-rows: 1
@@ -95,21 +108,21 @@ Cost of the same run, each point's seconds on one core, with the two searches, t
      - Seconds a point
    * - 0
      - 48
-     - 2.8
+     - 2.2
    * - 1
      - 24
-     - 3.0
+     - 2.7
    * - 2
      - 24
-     - 4.2
+     - 2.2
    * - 3
      - 24
-     - 5.1
+     - 3.7
    * - 4
      - 96
-     - 7.8
-   * - 5 (tolerance rerun, in sessions of two points)
-     - 48
-     - 25.3, model loading included
+     - 5.8
+   * - 5 (tolerance check, in sessions of three to six points)
+     - 60
+     - 10.8, model loading included
 
-The two searches took 704 and 593 s side by side, the whole characterization 1005 s, and CI 1117 s.
+The whole characterization of the sample took 42.2 CPU minutes and 745 s; CI took 49.1 CPU minutes and 881 s.

@@ -67,6 +67,14 @@ pub fn cell_report(root: &Path, ctx: &CornerContext, cell: &Cell, m: &Measured) 
     for (edge, early, late) in &m.counting.sides {
         out.push_str(&format!("  {} edge window at r = 0: early side {:.4} ps, late side {:.4} ps (method one)\n", edge, early * 1e12, late * 1e12));
     }
+    for (edge, stop, tau) in &m.watches {
+        out.push_str(&format!(
+            "  watch, {edge} edge, from pass {} on: to {:.3} ns, from a first tau of {:.2} ps\n",
+            crate::search::WATCH_PASS + 1,
+            stop * 1e9,
+            tau * 1e12
+        ));
+    }
     let floor: Vec<String> = m.session.passes.iter().filter(|p| p.floor).map(|p| format!("{} pass {}", p.edge, p.index)).collect();
     out.push_str(&format!(
         "  passes below the numerical floor: {}\n",

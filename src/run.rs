@@ -83,14 +83,16 @@ pub struct Measured {
     /// Tolerance check of each data edge, the last attempt last.
     pub tolerance: Vec<Tolerance>,
     pub unseen: Vec<Unseen>,
+    /// The watch each search sized: (edge, end of its transient, its first tau), seconds.
+    pub watches: Vec<(Edge, f64, f64)>,
 }
 
 impl Measured {
-    /// Bounds this cell and corner misses, one line each.
     fn below_floor(&self, edge: Edge, passes: (usize, usize)) -> bool {
         self.session.passes.iter().any(|p| p.edge == edge && p.floor && (p.index == passes.0 || p.index == passes.1))
     }
 
+    /// Bounds this cell and corner misses, one line each.
     pub fn misses(&self) -> Vec<String> {
         let mut misses = Vec::new();
         for edge in Edge::BOTH {
@@ -391,7 +393,8 @@ pub fn measure(
         unseen.push(Unseen { edge: point.edge, side, pass: point.pass, offset: point.offset, distance, simulated, predicted });
         session.points.push(point.clone());
     }
-    Ok(Measured { session, range, counting, histogram, tolerance, unseen })
+    let watches = search::watches(records)?;
+    Ok(Measured { session, range, counting, histogram, tolerance, unseen, watches })
 }
 
 fn other(value: Final) -> Final {
@@ -989,6 +992,7 @@ mod tests {
                 .map(|&edge| Tolerance { edge, passes: (5, 6), searched: tau, tighter, failure: None })
                 .collect(),
             unseen,
+            watches: Vec::new(),
         }
     }
 

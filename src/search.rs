@@ -431,6 +431,26 @@ end
     }
 
     #[test]
+    fn watches_pair_each_first_tau_with_its_watch() {
+        let text = "watch edge=rise t_stop = 2.999e-09\nfirst_tau edge=rise tau_first = 4.3e-11\nend\n";
+        let found = watches(&parse_records(text, &KNOWN).unwrap()).unwrap();
+        assert_eq!(found, vec![(Edge::Rise, 2.999e-9, 4.3e-11)]);
+        let alone = "first_tau edge=rise tau_first = 4.3e-11\nend\n";
+        assert!(watches(&parse_records(alone, &KNOWN).unwrap()).is_err());
+        let crossed = "watch edge=fall t_stop = 2.999e-09\nfirst_tau edge=rise tau_first = 4.3e-11\nend\n";
+        assert!(watches(&parse_records(crossed, &KNOWN).unwrap()).is_err());
+    }
+
+    #[test]
+    fn a_watch_before_the_edge_fails() {
+        let early = RECORDS.replace("pass kind=search edge=rise index=1", "watch edge=rise t_stop = 1e-10\npass kind=search edge=rise index=1");
+        assert!(parse_session(&parse_records(&early, &KNOWN).unwrap(), &bench()).is_err());
+        let later = RECORDS.replace("pass kind=search edge=rise index=1", "watch edge=rise t_stop = 3e-09\npass kind=search edge=rise index=1");
+        let s = parse_session(&parse_records(&later, &KNOWN).unwrap(), &bench()).unwrap();
+        assert!(s.points.iter().all(|p| p.stop == 3e-9));
+    }
+
+    #[test]
     fn bench_ramp_meets_the_slew_between_thresholds() {
         let b = bench();
         // 20 to 80 percent of a straight ramp is 0.6 of its full time

@@ -9,7 +9,7 @@ The machine must have ngspice, Magic, OpenSTA (`sta`), Yosys, Rust and the kits 
     cargo run --release -- run      # characterize the CI sample (the default), write build/lib/KIT/CORNER.lib
     cargo test --release            # the tests; run after the first command, whose results some tests read
 
-The first command simulates for about 13 minutes on 8 cores (784 s wall and 50 CPU minutes for `hungflop run --sample ci` at commit 5ea9282, 2026-12-20). Every session's records are cached, so a second run takes a second.
+The first command simulates for about 13 minutes on 8 cores (745 s wall and 42.2 CPU minutes for `hungflop run --sample ci` in `.ci/run` on a clean clone of commit 8c0d34a, 2026-12-21). Every session's records are cached, so a second run takes a second.
 
 ## What a run writes
 
@@ -22,11 +22,11 @@ The first command simulates for about 13 minutes on 8 cores (784 s wall and 50 C
 
 A report begins so (from the run above):
 
-    sky130_fd_sc_hd__dfxtp_1 at sky130 nominal (1.8 V, 25 C, tt)
-      fitted range           242.36 to 760.07 ps
+    sky130_fd_sc_hd__dfxtp_1 at sky130 nominal (1.8 V, 25 C, tt), extracted netlist
+      fitted range           273.41 to 629.37 ps
       method                 tau (ps)    T_w (ps)
-      one, counting           67.3746      7.1329
-      two, histogram          66.5101      7.1390
+      one, counting           66.9532      7.3269
+      two, histogram          65.5662      7.3135
 
 The run's last lines name the library it wrote and its cells, the cells of earlier runs it took from the cache, and the listed cells that are not in it yet, with the reason. A cell that misses a bound is left out of the library, named with its error, and the run exits 1.
 
@@ -45,4 +45,4 @@ Cells are listed in `config/cells.txt`, one a line: `KIT CELL KIND [ci]`, with K
 
 ## Sign-off
 
-The project's sign-off is the machine's `signoff` command, which the project needs and never edits or wraps. Each kit has a configuration in `signoff/`; CI runs `signoff run signoff/ci-sky130.toml` whole on what it has just built. Only a last line of SIGNOFF PASS is signed off. What is not built or not met yet stands in `signoff/pending`, which CI prints; no release is cut while it holds a row.
+The project's sign-off is the machine's `signoff` command, which the project needs and never edits or wraps. Each kit has a configuration in `signoff/`; CI runs `signoff run signoff/ci-sky130.toml` whole on what it has just built. Only a last line of SIGNOFF PASS is signed off. `.ci/run` prints the CPU minutes of each of its steps and of the whole run at its end; CI's budget is 100. What is not built or not met yet stands in `signoff/pending`, which CI prints; no release is cut while it holds a row.
