@@ -10,18 +10,7 @@
 .param s=1 u=0 c0=0 c1=0 c2=0 c3=0 c4=0 c5=0 c6=0 c7=0
 .param t_switch={t_data + c0 + c1 + c2 + c3 + c4 + c5 + c6 + c7 + u}
 
-* Norton drives from behavioural sources, which set no breakpoints: with reltol below 1e-9 ngspice
-* fails on a voltage source's branch current, and the tiny steps after a pwl breakpoint fail to
-* converge at level 4 on a netlist without wiring capacitance.
-* The supply ramps up from zero (the transient starts with uic) and the first clock edge sets the state.
-.param r_drive=1 r_supply=0.01
-.func ramp(t, t0, w) {t < t0 ? 0 : (t > t0 + w ? 1 : (t - t0) / w)}
-Bsupply 0 vdd I = vdd / r_supply * ramp(time, 0, t_power)
-Rsupply vdd 0 {r_supply}
-Bclock 0 clock I = vdd / r_drive * (ramp(time, t_first - clock_ramp/2, clock_ramp) - ramp(time, t_fall - clock_ramp/2, clock_ramp) + ramp(time, t_edge - clock_ramp/2, clock_ramp))
-Rclock clock 0 {r_drive}
-Bdata 0 data I = vdd / r_drive * ((1 - s) * ramp(time, 0, t_power) + (2*s - 1) * ramp(time, t_switch - data_ramp/2, data_ramp))
-Rdata data 0 {r_drive}
+{{drives}}
 
 {{instances}}
 

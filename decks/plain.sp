@@ -9,15 +9,7 @@
 .param t_power={{t_power}} t_first={{t_first}} t_fall={{t_fall}} t_edge={{t_edge}}
 .param t_switch={{t_switch}} s={{s}}
 
-* Drives as in the search bench
-.param r_drive=1 r_supply=0.01
-.func ramp(t, t0, w) {t < t0 ? 0 : (t > t0 + w ? 1 : (t - t0) / w)}
-Bsupply 0 vdd I = vdd / r_supply * ramp(time, 0, t_power)
-Rsupply vdd 0 {r_supply}
-Bclock 0 clock I = vdd / r_drive * (ramp(time, t_first - clock_ramp/2, clock_ramp) - ramp(time, t_fall - clock_ramp/2, clock_ramp) + ramp(time, t_edge - clock_ramp/2, clock_ramp))
-Rclock clock 0 {r_drive}
-Bdata 0 data I = vdd / r_drive * ((1 - s) * ramp(time, 0, t_power) + (2*s - 1) * ramp(time, t_switch - data_ramp/2, data_ramp))
-Rdata data 0 {r_drive}
+{{drives}}
 
 {{instances}}
 

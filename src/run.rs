@@ -307,7 +307,7 @@ pub fn measure(
         }
         let rerun = tolerance_rerun(root, ctx, cell, bench, &session, records, &open, attempt, &mut done, progress, cached_only);
         let (checks, points) = match rerun {
-            Ok(done) => done,
+            Ok(checked) => checked,
             Err(e) => {
                 let Some(failed) = ngspice::failed_run(&e) else { return Err(e) };
                 for &edge in &open {
@@ -443,11 +443,11 @@ pub fn tolerance_rerun(
             first.push(placed_again(records, upper.edge, upper.index, index, level, stop)?);
         }
     }
-    // two sessions an edge: each loads the models once, and CI may have two cores
+    // two sessions an edge at most: each loads the models once, and CI may have two cores
     let sessions = 2 * deepest.len();
     let label = format!("check{}", attempt + 1);
     let first_records = done.simulate(&first, |missing| {
-        simulate_points(root, ctx, cell, bench, "check", &label, missing, sessions, progress, cached_only)
+        simulate_points(root, ctx, cell, bench, "check", &label, missing, check_sessions(missing.len(), sessions), progress, cached_only)
     })?;
     let first_points = search::parse_session(&first_records, bench)?.points;
     // the second pass centred on the first one's new bracket
@@ -479,7 +479,7 @@ pub fn tolerance_rerun(
     }
     let label = format!("recheck{}", attempt + 1);
     let second_records = done.simulate(&second, |missing| {
-        simulate_points(root, ctx, cell, bench, "check", &label, missing, sessions, progress, cached_only)
+        simulate_points(root, ctx, cell, bench, "check", &label, missing, check_sessions(missing.len(), sessions), progress, cached_only)
     })?;
     let second_points = search::parse_session(&second_records, bench)?.points;
     // method one on the session as searched, and with the two passes as searched again
@@ -512,6 +512,14 @@ pub fn tolerance_rerun(
     let mut points = first_points;
     points.extend(second_points);
     Ok((checks, points))
+}
+
+/// Fewest points a check session takes where there are enough: the points of a second attempt
+/// that the first did not place are few, and each session loads the models.
+const CHECK_SESSION_POINTS: usize = 6;
+
+fn check_sessions(points: usize, most: usize) -> usize {
+    most.min(points.div_ceil(CHECK_SESSION_POINTS)).max(1)
 }
 
 /// Check points already simulated in this session's earlier attempts, by what ngspice received:
@@ -1036,6 +1044,14 @@ mod tests {
         .enumerate()
         .map(|(i, line)| ngspice::parse_record(line, i + 1).unwrap())
         .collect()
+    }
+
+    #[test]
+    fn check_sessions_take_six_points_at_least() {
+        assert_eq!(check_sessions(48, 4), 4);
+        assert_eq!(check_sessions(12, 4), 2);
+        assert_eq!(check_sessions(13, 4), 3);
+        assert_eq!(check_sessions(1, 4), 1);
     }
 
     #[test]

@@ -156,7 +156,8 @@ pub fn bench_values(root: &Path, ctx: &CornerContext, cell: &Cell, bench: &Bench
         .number("t_edge", bench.t_edge)
         .number("t_stop", bench.t_stop)
         .number("t_step", STEP)
-        .set("instances", instances(kit, cell, &ports)?);
+        .set("instances", instances(kit, cell, &ports)?)
+        .set("drives", deck::template(root, "drives.sp")?.trim_end());
     Ok((values, netlist))
 }
 
