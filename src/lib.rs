@@ -7,6 +7,7 @@ pub mod extract;
 pub mod fit;
 pub mod kit;
 pub mod liberty;
+pub mod mtbf;
 pub mod ngspice;
 pub mod tables;
 pub mod points;
