@@ -6,7 +6,17 @@ use std::path::{Path, PathBuf};
 
 /// Key of a run: the rendered deck, the bytes of every netlist it includes, every model file
 /// the kit's entry file reaches (and any compiled device model), and ngspice's version line.
+/// A netlist enters by its file name and bytes, and its path in the deck is replaced by its
+/// place in the list, so that a copy of the project elsewhere (sign-off's faults run in one)
+/// finds the same keys; the kit's model files keep their installed paths.
 pub fn key(deck: &str, netlists: &[PathBuf], models: &[PathBuf], version: &str) -> Result<String> {
+    let mut deck = deck.to_string();
+    for (n, file) in netlists.iter().enumerate() {
+        let path = file.to_string_lossy();
+        if !path.is_empty() {
+            deck = deck.replace(path.as_ref(), &format!("<netlist {n}>"));
+        }
+    }
     let mut hash = Sha256::new();
     hash.update(b"deck\0");
     hash.update(deck.as_bytes());
@@ -15,7 +25,11 @@ pub fn key(deck: &str, netlists: &[PathBuf], models: &[PathBuf], version: &str) 
             let bytes = fs::read(file).with_context(|| format!("cannot read {} for the cache key", file.display()))?;
             hash.update(label.as_bytes());
             hash.update(b"\0");
-            hash.update(file.to_string_lossy().as_bytes());
+            if label == "netlist" {
+                hash.update(file.file_name().map(|n| n.to_string_lossy()).unwrap_or_default().as_bytes());
+            } else {
+                hash.update(file.to_string_lossy().as_bytes());
+            }
             hash.update(b"\0");
             hash.update((bytes.len() as u64).to_le_bytes());
             hash.update(&bytes);
@@ -83,6 +97,24 @@ mod tests {
         fs::write(&model, ".param x=2\n").unwrap();
         assert_ne!(b, key("deck", &[netlist.clone()], &[model.clone()], "ngspice-45").unwrap());
         assert_ne!(b, key("deck", &[netlist.clone()], &[model], "ngspice-46").unwrap());
+    }
+
+    #[test]
+    fn a_copy_of_the_project_elsewhere_finds_the_same_key() {
+        let one = tempfile::tempdir().unwrap();
+        let two = tempfile::tempdir().unwrap();
+        let deck_of = |dir: &Path| format!(".include \"{}\"\n.end\n", dir.join("cell.spice").display());
+        for dir in [one.path(), two.path()] {
+            fs::write(dir.join("cell.spice"), "X0 a b c d nfet w=0.42 l=0.15\n").unwrap();
+        }
+        let a = key(&deck_of(one.path()), &[one.path().join("cell.spice")], &[], "v").unwrap();
+        let b = key(&deck_of(two.path()), &[two.path().join("cell.spice")], &[], "v").unwrap();
+        assert_eq!(a, b);
+        fs::write(two.path().join("cell.spice"), "X0 a b c d nfet w=0.42 l=0.30\n").unwrap();
+        assert_ne!(a, key(&deck_of(two.path()), &[two.path().join("cell.spice")], &[], "v").unwrap());
+        fs::write(two.path().join("other.spice"), "X0 a b c d nfet w=0.42 l=0.15\n").unwrap();
+        let renamed = format!(".include \"{}\"\n.end\n", two.path().join("other.spice").display());
+        assert_ne!(a, key(&renamed, &[two.path().join("other.spice")], &[], "v").unwrap());
     }
 
     #[test]

@@ -3,6 +3,7 @@ pub mod cli;
 pub mod config;
 pub mod corner;
 pub mod deck;
+pub mod direct;
 pub mod extract;
 pub mod fit;
 pub mod kit;

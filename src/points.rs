@@ -67,6 +67,8 @@ pub enum Kind {
     Check,
     /// Offset midway between grid points, never used by a fit.
     Unseen,
+    /// Offset of the direct count's uniform grid, never used by a fit.
+    Count,
 }
 
 /// One simulated offset.

@@ -41,7 +41,7 @@ fn proof_name(proof: Proof) -> &'static str {
 pub fn run(root: &Path, proof: Option<Proof>, selection: &Selection) -> Result<i32> {
     let pending_text = fs::read_to_string(root.join(PENDING)).with_context(|| format!("cannot read {PENDING}"))?;
     let pending = pending_proofs(&pending_text);
-    let built = [Proof::Unseen, Proof::Setup];
+    let built = [Proof::Unseen, Proof::Mtbf, Proof::Setup];
     let asked = proof;
     let chosen: Vec<Proof> = match proof {
         Some(p) => vec![p],
@@ -64,7 +64,8 @@ pub fn run(root: &Path, proof: Option<Proof>, selection: &Selection) -> Result<i
         let outcome = match proof {
             Proof::Unseen => prove_unseen(root, selection),
             Proof::Setup => prove_setup(root, selection),
-            Proof::Mtbf | Proof::Path => Err(anyhow!("not built yet, and {PENDING} does not list it")),
+            Proof::Mtbf => prove_mtbf(root, selection),
+            Proof::Path => Err(anyhow!("not built yet, and {PENDING} does not list it")),
         };
         match outcome {
             Ok(true) => println!("prove {name}: PASS"),
@@ -99,6 +100,28 @@ pub fn prove_unseen(root: &Path, selection: &Selection) -> Result<bool> {
             all_pass = false;
         }
         all_pass &= measured.unseen.iter().all(Unseen::passes);
+    }
+    Ok(all_pass)
+}
+
+/// The direct count of each flip-flop against the MTBF from its written Liberty.
+pub fn prove_mtbf(root: &Path, selection: &Selection) -> Result<bool> {
+    let config = Config::load(root)?;
+    let board = Board::shown();
+    let mut all_pass = true;
+    let chosen: Vec<_> = select(&config, selection)?.into_iter().filter(|(cell, _)| cell.kind.is_sequential()).collect();
+    if chosen.is_empty() {
+        bail!("the selection holds no flip-flop or latch to count");
+    }
+    let contexts = run::contexts(&config, &chosen, selection.netlist)?;
+    for (cell, corner) in &chosen {
+        let ctx = &contexts[&(corner.kit, corner.name.clone())];
+        let library = run::library_path(root, ctx);
+        let count = crate::direct::prove(root, ctx, cell, &library, &board)
+            .with_context(|| format!("{} at {} {}", cell.name, cell.kit, corner.name))?;
+        println!("{} at {} {}: direct count against {}", cell.name, cell.kit, corner.name, library.strip_prefix(root).unwrap_or(&library).display());
+        print!("{}", count.table());
+        all_pass &= count.passes();
     }
     Ok(all_pass)
 }

@@ -649,7 +649,7 @@ pub fn choose_unseen(session: &Session, fit: &Fit, range: Range) -> Result<Vec<P
 }
 
 /// Corrections c0..c7 of a pass as the search's records wrote them (6 significant digits).
-fn corrections(records: &[Record], edge: Edge, pass: usize) -> Result<Vec<String>> {
+pub(crate) fn corrections(records: &[Record], edge: Edge, pass: usize) -> Result<Vec<String>> {
     let record = records
         .iter()
         .find(|r| r.head == "pass" && r.field("kind").ok() == Some("search") && r.field("edge").ok() == Some(edge.name()) && r.integer("index").ok() == Some(pass as i64))
@@ -707,7 +707,7 @@ fn placed_again(records: &[Record], edge: Edge, pass: usize, index: usize, level
 
 /// Offsets of one kind in `sessions` ngspice runs side by side; their records, in order.
 #[allow(clippy::too_many_arguments)]
-fn simulate_points(
+pub(crate) fn simulate_points(
     root: &Path,
     ctx: &CornerContext,
     cell: &Cell,
@@ -922,6 +922,11 @@ pub struct Written {
     pub left_out: Vec<String>,
 }
 
+/// The written library of a kit and corner.
+pub fn library_path(root: &Path, ctx: &CornerContext) -> PathBuf {
+    root.join("build/lib").join(ctx.place()).join(format!("{}.lib", ctx.corner.name))
+}
+
 /// One library a kit and corner, from this run's cells and earlier runs' alike, in the order of
 /// the cell list. Each file is written whole and then moved into place, so a reader never sees
 /// half of it.
@@ -940,7 +945,7 @@ pub fn write_libraries(root: &Path, config: &Config, results: &Results) -> Resul
             }
         }
         let (library, left_out) = library(ctx, &members);
-        let path = root.join("build/lib").join(ctx.place()).join(format!("{corner_name}.lib"));
+        let path = library_path(root, ctx);
         // no cell meets every bound: an earlier file would speak for cells that now miss
         if library.cells.is_empty() {
             if path.exists() {

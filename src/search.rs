@@ -330,6 +330,7 @@ pub fn parse_session(records: &[Record], bench: &Bench) -> Result<Session> {
                     "search" => Kind::Search,
                     "check" => Kind::Check,
                     "unseen" => Kind::Unseen,
+                    "count" => Kind::Count,
                     other => bail!("line {}: unknown point kind '{}'", record.line, other),
                 };
                 let (c_edge, c_pass, sum) =

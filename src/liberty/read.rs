@@ -587,3 +587,61 @@ mod tests {
         assert!(header_text(&text).unwrap_err().to_string().contains("twice"));
     }
 }
+
+/// Tau and T_w of one cell of a written library, seconds.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct CellMetastability {
+    pub tau: f64,
+    pub window: f64,
+}
+
+/// `metastability_tau` and `metastability_window` of `cell`, scaled by the library's time unit.
+pub fn metastability(path: &Path, cell: &str) -> Result<CellMetastability> {
+    let bytes = fs::read(path).map_err(|e| anyhow!("{}: cannot read: {}", path.display(), e))?;
+    metastability_text(&String::from_utf8_lossy(&bytes), cell).map_err(|e| anyhow!("{}: {}", path.display(), e))
+}
+
+pub fn metastability_text(text: &str, cell: &str) -> Result<CellMetastability> {
+    let keep = |kind: &str, args: &[String]| kind == "cell" && args.first().map(String::as_str) == Some(cell);
+    let library = crate::tables::kit::parse_library(text, &keep)?;
+    let time_unit = library.simple("time_unit").ok_or_else(|| anyhow!("the library has no time_unit"))?;
+    let header = Header { attributes: vec![("time_unit".into(), time_unit.into())], ..Header::default() };
+    let unit = time_unit_seconds(&header)?;
+    let group = library.child("cell", cell)?;
+    let value = |name: &str| -> Result<f64> {
+        let text = group.simple(name).ok_or_else(|| anyhow!("cell {} has no {}", cell, name))?;
+        text.trim()
+            .parse::<f64>()
+            .ok()
+            .filter(|v| v.is_finite() && *v > 0.0)
+            .map(|v| v * unit)
+            .ok_or_else(|| anyhow!("cell {}'s {} is not a positive number: {}", cell, name, text))
+    };
+    Ok(CellMetastability { tau: value("metastability_tau")?, window: value("metastability_window")? })
+}
+
+#[cfg(test)]
+mod metastability_tests {
+    use super::*;
+
+    const LIBRARY: &str = "library (l) {\n  time_unit : \"1ns\";\n  cell (a) {\n    metastability_tau : 0.0669532; /* ns */\n    metastability_window : 0.0073269;\n  }\n  cell (b) {\n    area : 1;\n  }\n}\n";
+
+    #[test]
+    fn tau_and_window_in_seconds() {
+        let m = metastability_text(LIBRARY, "a").unwrap();
+        assert!((m.tau - 66.9532e-12).abs() < 1e-18);
+        assert!((m.window - 7.3269e-12).abs() < 1e-18);
+        let ps = LIBRARY.replace("1ns", "1ps");
+        assert!((metastability_text(&ps, "a").unwrap().tau - 0.0669532e-12).abs() < 1e-21);
+    }
+
+    #[test]
+    fn a_cell_without_the_attributes_or_absent_fails() {
+        assert!(metastability_text(LIBRARY, "b").unwrap_err().to_string().contains("no metastability_tau"));
+        assert!(metastability_text(LIBRARY, "nokit_cell").is_err());
+        assert!(metastability_text(&LIBRARY.replace("0.0073269", "-1"), "a").is_err());
+        assert!(metastability_text(&LIBRARY.replace("0.0073269", "x"), "a").is_err());
+        assert!(metastability_text("", "a").is_err());
+        assert!(metastability(Path::new("/nonexistent/none.lib"), "a").is_err());
+    }
+}
