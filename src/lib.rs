@@ -8,6 +8,7 @@ pub mod fit;
 pub mod kit;
 pub mod liberty;
 pub mod ngspice;
+pub mod plot;
 pub mod tables;
 pub mod points;
 pub mod prove;
