@@ -10,6 +10,7 @@ pub mod kit;
 pub mod liberty;
 pub mod mtbf;
 pub mod ngspice;
+pub mod plot;
 pub mod tables;
 pub mod points;
 pub mod prove;
