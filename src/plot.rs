@@ -138,15 +138,29 @@ fn legend(method: &str, fit: &Fit) -> String {
     format!("{method}: tau {} ps, T_w {} ps", figure(fit.tau * PS), figure(fit.window * PS))
 }
 
-/// ln window against r in ps, both methods' samples and their lines ln T_w - r / tau.
+/// Intercept and slope (per second) of the window line a method fitted, rebuilt from its
+/// samples less their residuals: method two's window line has a slope of its own, not -1/tau.
+fn window_line(fit: &Fit) -> (f64, f64) {
+    let on: Vec<(f64, f64)> = fit.samples.iter().zip(&fit.residuals).map(|(&(r, w), e)| (r, w - e)).collect();
+    match (on.first(), on.last()) {
+        (Some(a), Some(b)) if b.0 != a.0 => {
+            let slope = (b.1 - a.1) / (b.0 - a.0);
+            (a.1 - slope * a.0, slope)
+        }
+        _ => (fit.window.ln(), -1.0 / fit.tau),
+    }
+}
+
+/// ln window against r in ps, both methods' samples and their fitted window lines.
 fn window(title: &str, counting: &Fit, histogram: &Fit) -> Result<String> {
     let samples = || counting.samples.iter().chain(&histogram.samples);
     let (first, last) = span(samples().map(|&(r, _)| r * PS));
     let line = |fit: &Fit| -> Vec<(f64, f64)> {
+        let (intercept, slope) = window_line(fit);
         (0..LINE_POINTS)
             .map(|i| {
                 let r = first + (last - first) * i as f64 / (LINE_POINTS - 1) as f64;
-                (r, fit.window.ln() - r / PS / fit.tau)
+                (r, intercept + slope * r / PS)
             })
             .collect()
     };
@@ -154,7 +168,7 @@ fn window(title: &str, counting: &Fit, histogram: &Fit) -> Result<String> {
         .map(|(fit, method, colour)| (fit, method, colour, line(fit)));
     for (_, method, _, points) in &lines {
         if points.iter().any(|p| !p.1.is_finite()) {
-            bail!("{method}: the line ln T_w - r / tau is not finite from {first:.1} to {last:.1} ps");
+            bail!("{method}: the window line is not finite from {first:.1} to {last:.1} ps");
         }
     }
     let (low, high) =
@@ -241,6 +255,9 @@ fn delays(title: &str, histogram: &Fit) -> Result<String> {
         .map(|(&(r, n), residual)| n - residual + r / histogram.tau)
         .sum::<f64>()
         / histogram.bins.len() as f64;
+    if !intercept.is_finite() {
+        bail!("{HISTOGRAM}: the tau line is not finite (tau {:e} s)", histogram.tau);
+    }
     let line: Vec<(f64, f64)> = (0..LINE_POINTS)
         .map(|i| {
             let r = first + (last - first) * i as f64 / (LINE_POINTS - 1) as f64;

@@ -22,6 +22,19 @@ pub fn run(root: &Path, selection: &Selection, jobs: Option<usize>, cached: bool
             fs::create_dir_all(path.parent().unwrap())?;
             fs::write(&path, &text)?;
             print!("{text}");
+            let plots = root.join("build/plots").join(ctx.place()).join(&corner.name).join(&cell.name);
+            let title = format!("{} {}", cell.name, corner.name);
+            match crate::plot::write(&plots, &title, &measured.counting, &measured.histogram) {
+                Ok(files) => println!(
+                    "  plots                  {} ({})",
+                    plots.strip_prefix(root).unwrap_or(&plots).display(),
+                    files.iter().filter_map(|f| f.file_name()).map(|n| n.to_string_lossy()).collect::<Vec<_>>().join(", ")
+                ),
+                Err(e) => {
+                    println!("  plots                  not written: {e:#}");
+                    code = 1;
+                }
+            }
         }
     }
     for written in run::write_libraries(root, &config, &results)? {
