@@ -14,3 +14,5 @@ pub mod prove;
 pub mod report;
 pub mod run;
 pub mod search;
+pub mod sta;
+pub mod path;

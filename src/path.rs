@@ -1,0 +1,563 @@
+use crate::cache::{self, Cache};
+use crate::config::Cell;
+use crate::corner::CornerContext;
+use crate::deck::{self, Values};
+use crate::kit;
+use crate::liberty::model::TimingType;
+use crate::liberty::read;
+use crate::ngspice;
+use crate::points::Edge;
+use crate::sta::{self, Instance, Mapped, Setting};
+use crate::tables::delay::{delay_records, judge_delay, DelayRaw, DELAY_KNOWN};
+use crate::tables::kit::{parse_library, KitLibrary};
+use crate::tables::{number, Pace, Timing};
+use anyhow::{anyhow, bail, Context, Result};
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::time::Instant;
+
+/// The specification's bound on the timed path at every corner, percent of ngspice's arrival.
+pub const PATH_BOUND_PCT: f64 = 10.0;
+/// The specification's bound on each edge at a grid point of the tables, seconds.
+pub const GRID_BOUND: f64 = 1e-12;
+/// Period the proof times the synchronizer at; the arrivals do not depend on it.
+const PERIOD: f64 = 1e-9;
+
+// Stimulus timing of the clock-to-Q bench, so that a grid point here is the point it simulated.
+const START: f64 = 0.1e-9;
+const GAP: f64 = 0.3e-9;
+const FAR: f64 = 1e-9;
+
+/// Where the path is compared.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Point {
+    /// The bench's clock slew, the second stage's data pin the only load.
+    Design,
+    /// A clock slew and a load that are index values of the cell's cell_rise table.
+    Grid,
+}
+
+impl Point {
+    pub fn name(self) -> &'static str {
+        match self {
+            Point::Design => "design",
+            Point::Grid => "grid",
+        }
+    }
+
+    pub fn bound(self) -> Bound {
+        match self {
+            Point::Design => Bound::Share(PATH_BOUND_PCT / 100.0),
+            Point::Grid => Bound::Within(GRID_BOUND),
+        }
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Bound {
+    /// A share of ngspice's arrival.
+    Share(f64),
+    /// Seconds.
+    Within(f64),
+}
+
+impl Bound {
+    /// The error allowed against a reference arrival, seconds.
+    pub fn allowed(self, reference: f64) -> f64 {
+        match self {
+            Bound::Share(share) => share * reference.abs(),
+            Bound::Within(seconds) => seconds,
+        }
+    }
+}
+
+/// One edge at one point: ngspice's arrival at the second stage's data pin against OpenSTA's.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Row {
+    pub point: Point,
+    pub edge: Edge,
+    pub ngspice: f64,
+    pub opensta: f64,
+    /// OpenSTA less ngspice, seconds.
+    pub error: f64,
+    pub bound: f64,
+    pub passes: bool,
+}
+
+/// Judge one row. A value that is not a finite positive time misses.
+pub fn judge(point: Point, edge: Edge, ngspice: f64, opensta: f64) -> Row {
+    let bound = point.bound().allowed(ngspice);
+    let error = opensta - ngspice;
+    let measured = ngspice.is_finite() && ngspice > 0.0 && opensta.is_finite() && opensta > 0.0;
+    Row { point, edge, ngspice, opensta, error, bound, passes: measured && error.abs() <= bound }
+}
+
+/// How one point was run.
+#[derive(Clone, Debug)]
+pub struct PointRun {
+    pub point: Point,
+    pub clock_slew: f64,
+    /// The second stage's data pin and the capacitor added beside it, farads.
+    pub total_load: f64,
+    pub added_load: f64,
+    /// Wall times of Yosys and of OpenSTA.
+    pub map_seconds: f64,
+    pub timing_seconds: f64,
+    /// Wall time of ngspice, or of reading its cached records.
+    pub ngspice_seconds: f64,
+    pub cached: bool,
+    pub report: PathBuf,
+    pub deck: PathBuf,
+}
+
+/// The timed-path proof of one cell and corner.
+#[derive(Clone, Debug)]
+pub struct PathProof {
+    pub cell: String,
+    pub corner: String,
+    pub library: PathBuf,
+    pub points: Vec<PointRun>,
+    pub rows: Vec<Row>,
+}
+
+impl PathProof {
+    /// Both edges at both points, each within its bound.
+    pub fn passes(&self) -> bool {
+        let all = [Point::Design, Point::Grid]
+            .iter()
+            .all(|p| Edge::BOTH.iter().all(|e| self.rows.iter().any(|r| r.point == *p && r.edge == *e)));
+        all && self.rows.iter().all(|r| r.passes)
+    }
+
+    pub fn table(&self) -> String {
+        let mut out = format!("  {} at {} on {}\n", self.cell, self.corner, self.library.display());
+        out.push_str("  point   clock slew (ps)  load (fF)  edge  ngspice (ps)  OpenSTA (ps)  error (ps)  bound (ps)  verdict\n");
+        for row in &self.rows {
+            let run = self.points.iter().find(|p| p.point == row.point);
+            let (slew, load) = run.map(|p| (p.clock_slew * 1e12, p.total_load * 1e15)).unwrap_or((f64::NAN, f64::NAN));
+            out.push_str(&format!(
+                "  {:<7} {:>15.3} {:>10.4}  {:<5} {:>12.3} {:>13.3} {:>11.3} {:>11.3}  {}\n",
+                row.point.name(),
+                slew,
+                load,
+                row.edge.name(),
+                row.ngspice * 1e12,
+                row.opensta * 1e12,
+                row.error * 1e12,
+                row.bound * 1e12,
+                if row.passes { "pass" } else { "MISS" }
+            ));
+        }
+        out
+    }
+}
+
+/// The two stages of a mapped synchronizer and the pins the path runs through.
+struct Stages<'a> {
+    clock_pin: &'a str,
+    output_pin: &'a str,
+    data_pin: &'a str,
+}
+
+fn stages<'a>(mapped: &'a Mapped, cell: &str) -> Result<Stages<'a>> {
+    for port in [sta::CLOCK, sta::INPUT] {
+        if !mapped.inputs.iter().any(|p| p == port) {
+            bail!("the mapped netlist has no input {port}");
+        }
+    }
+    let first = match mapped.on(sta::INPUT).as_slice() {
+        [one] => *one,
+        found => bail!("{} instances take the input {} where one must", found.len(), sta::INPUT),
+    };
+    let output_pin = first.pin_on(sta::FIRST).map_err(|_| {
+        anyhow!(
+            "the first stage {} does not drive wire {} itself (a cell between the stages); the timed-path proof of such a synchronizer is not built yet",
+            first.name,
+            sta::FIRST
+        )
+    })?;
+    let loads: Vec<&Instance> = mapped.on(sta::FIRST).into_iter().filter(|i| i.name != first.name).collect();
+    let second = match loads.as_slice() {
+        [one] => *one,
+        _ => bail!("wire {} reaches {} instances besides the first stage where one must", sta::FIRST, loads.len()),
+    };
+    for stage in [first, second] {
+        if stage.cell != cell {
+            bail!("instance {} is a {}, not the cell under test {}", stage.name, stage.cell, cell);
+        }
+    }
+    let clock_pin = first.pin_on(sta::CLOCK)?;
+    if second.net(clock_pin) != Some(sta::CLOCK) {
+        bail!("the second stage {} is not clocked by {} on its pin {}", second.name, sta::CLOCK, clock_pin);
+    }
+    Ok(Stages { clock_pin, output_pin, data_pin: second.pin_on(sta::FIRST)? })
+}
+
+/// SPICE node of a net of the mapped netlist: the bench's names for the driven and measured
+/// nets, a prefix on the others so no net can take a supply's name.
+fn node(net: &str) -> String {
+    match net {
+        sta::CLOCK => "clk".into(),
+        sta::INPUT => "data".into(),
+        sta::FIRST => "out".into(),
+        other => format!("net_{other}"),
+    }
+}
+
+/// Instance lines as the mapped netlist wires them, in each cell's port order, supplies tied to
+/// their own nets; and the netlist files they need.
+fn instances(root: &Path, ctx: &CornerContext, mapped: &Mapped) -> Result<(String, Vec<PathBuf>)> {
+    let kit = ctx.kit();
+    let mut lines = Vec::new();
+    let mut files: Vec<PathBuf> = Vec::new();
+    for instance in &mapped.instances {
+        let file = ctx.netlist_file(root, &instance.cell);
+        let text = fs::read_to_string(&file).with_context(|| format!("cannot read {}", file.display()))?;
+        let ports = kit::subckt_ports(&text, &instance.cell)
+            .ok_or_else(|| anyhow!("{} holds no subcircuit {}", file.display(), instance.cell))?;
+        for (pin, _) in &instance.pins {
+            if !ports.contains(pin) {
+                bail!("{} {} has a pin {} that its subcircuit in {} lacks", instance.cell, instance.name, pin, file.display());
+            }
+        }
+        let mut words = vec![format!("X{}", instance.name)];
+        for port in &ports {
+            if let Some(net) = instance.net(port) {
+                words.push(node(net));
+            } else if kit.supplies().iter().any(|(p, _)| p == port) {
+                words.push(port.clone());
+            } else {
+                bail!("{} {} leaves its port {} unconnected", instance.cell, instance.name, port);
+            }
+        }
+        words.push(instance.cell.clone());
+        lines.push(words.join(" "));
+        if !files.contains(&file) {
+            files.push(file);
+        }
+    }
+    Ok((lines.join("\n"), files))
+}
+
+/// The point block of the clock-to-Q bench, for the two measured edges of the first stage.
+fn point_block(root: &Path, ctx: &CornerContext, slew: f64, fast_slew: f64, added: f64, timing: Timing) -> Result<String> {
+    let t = &ctx.thresholds;
+    let vdd = ctx.corner.vdd;
+    let rc = t.ramp(slew, true);
+    let ra = t.ramp(fast_slew, true);
+    let ff = t.ramp(fast_slew, false);
+    let dr = t.ramp(fast_slew, true);
+    let df = t.ramp(fast_slew, false);
+    let high = timing.settle;
+    let ta = START;
+    let tdr = ta + ra + high + ff + GAP;
+    let tb = tdr + dr + FAR;
+    let tdf = tb + rc + high + ff + GAP;
+    let tc = tdf + df + FAR;
+    let stop = tc + rc + timing.settle;
+    let params = [
+        ("load", added),
+        ("rc", rc),
+        ("ra", ra),
+        ("ff", ff),
+        ("dr", dr),
+        ("df", df),
+        ("high", high),
+        ("ta", ta),
+        ("tb", tb),
+        ("tc", tc),
+        ("tdr", tdr),
+        ("tdf", tdf),
+    ];
+    let alter: Vec<String> = params.iter().map(|(n, x)| format!("alterparam {} = {}", n, number(*x))).collect();
+    let mut v = Values::new();
+    v.set("point", 0)
+        .set("slew", number(slew))
+        .set("load", number(added))
+        .set("alter", alter.join("\n"))
+        .set("tstep", number(timing.step))
+        .set("tstop", number(stop))
+        .set("tmax", number(timing.step))
+        .set("input", "clk");
+    // edge a: out rises at B; edge b: out falls at C; the clock rises at both
+    for (prefix, rising, start) in [("a", true, tb), ("b", false, tc)] {
+        let out_mid = if rising { t.output_rise } else { t.output_fall } * vdd;
+        let (first, second) = if rising {
+            (t.lower_rise * vdd, t.upper_rise * vdd)
+        } else {
+            (t.upper_fall * vdd, t.lower_fall * vdd)
+        };
+        v.set(&format!("{prefix}_out"), if rising { "rise" } else { "fall" })
+            .set(&format!("{prefix}_in"), "rise")
+            .set(&format!("{prefix}_start"), number(start))
+            .set(&format!("{prefix}_in_mid"), number(t.input_rise * vdd))
+            .set(&format!("{prefix}_out_mid"), number(out_mid))
+            .set(&format!("{prefix}_out_first"), number(first))
+            .set(&format!("{prefix}_out_second"), number(second));
+    }
+    deck::render(&deck::template(root, "delay_point.sp")?, &v)
+}
+
+/// The synchronizer deck of one point.
+#[allow(clippy::too_many_arguments)]
+fn render(
+    root: &Path,
+    ctx: &CornerContext,
+    cell: &str,
+    instances: &str,
+    files: &[PathBuf],
+    slew: f64,
+    fast_slew: f64,
+    added: f64,
+    timing: Timing,
+) -> Result<String> {
+    let corner = &ctx.corner;
+    let supplies: Vec<String> = ctx
+        .kit()
+        .supplies()
+        .iter()
+        .map(|(port, high)| format!("vsupply_{port} {port} 0 {}", if *high { "{vdd}" } else { "0" }))
+        .collect();
+    let includes: Vec<String> = files.iter().map(|f| format!(".include \"{}\"", f.display())).collect();
+    let mut v = Values::new();
+    v.set("cell", cell)
+        .set("corner", format!("{} ({}, {} V, {} C)", corner.name, corner.process, corner.vdd, corner.temp))
+        .set("models", &ctx.models)
+        .set("includes", includes.join("\n"))
+        .set("temp", corner.temp)
+        .set("vdd", corner.vdd)
+        .set("supplies", supplies.join("\n"))
+        .set("instances", instances)
+        .set("point", point_block(root, ctx, slew, fast_slew, added, timing)?);
+    deck::render(&deck::template(root, "synchronizer.sp")?, &v)
+}
+
+/// Run a deck through the cache; true when the records came from it.
+fn simulate(root: &Path, ctx: &CornerContext, deck: &str, files: &[PathBuf], folder: &Path) -> Result<(DelayRaw, bool)> {
+    let version = ngspice::version()?;
+    let key = cache::key(deck, files, &ctx.model_files, &version)?;
+    let cache = Cache::new(root);
+    let (records, cached) = match cache.get(&key, DELAY_KNOWN)? {
+        Some(records) => (records, true),
+        None => {
+            let run = ngspice::run(folder, deck, &[], DELAY_KNOWN)?;
+            cache.put(&key, folder)?;
+            (run.records, false)
+        }
+    };
+    let raw = delay_records(&records, 1).with_context(|| format!("the synchronizer run in {}", folder.display()))?;
+    Ok((raw[0], cached))
+}
+
+/// ngspice's arrivals at one point, on the netlist OpenSTA timed there, against OpenSTA's.
+#[allow(clippy::too_many_arguments)]
+fn simulate_point(
+    root: &Path,
+    ctx: &CornerContext,
+    cell: &str,
+    run: &sta::Run,
+    point: Point,
+    slew: f64,
+    added: f64,
+    total: f64,
+) -> Result<(PointRun, Vec<Row>)> {
+    let mapped = sta::read_mapped(&run.netlist)?;
+    let stages = stages(&mapped, cell)?;
+    let fast_slew = ctx.kit_tables.table(cell, stages.output_pin, stages.clock_pin, TimingType::RisingEdge, "cell_rise")?.index_1[0];
+    let (lines, files) = instances(root, ctx, &mapped)?;
+    let vdd = ctx.corner.vdd;
+    let started = Instant::now();
+    let mut timing = Pace::of(ctx.kit())?.timing(total);
+    let mut attempt = 0;
+    // a point whose output is not at rest or whose step is too coarse runs once more, as in the
+    // clock-to-Q bench
+    let (raw, cached, deck_path) = loop {
+        let deck = render(root, ctx, cell, &lines, &files, slew, fast_slew, added, timing)?;
+        let folder = run.folder.join(if attempt == 0 { "ngspice" } else { "ngspice-again" });
+        let (raw, cached) = simulate(root, ctx, &deck, &files, &folder)?;
+        if !folder.join(ngspice::DECK).exists() {
+            fs::create_dir_all(&folder)?;
+            fs::write(folder.join(ngspice::DECK), &deck)?;
+        }
+        match judge_delay(&raw, timing, vdd) {
+            Ok(()) => break (raw, cached, folder.join(ngspice::DECK)),
+            Err((next, _)) if attempt == 0 => {
+                timing = next;
+                attempt += 1;
+            }
+            Err((_, why)) => bail!("the synchronizer run in {} fails its bench checks twice: {}", folder.display(), why),
+        }
+    };
+    let arrival = |edge: Edge, value: Option<f64>| {
+        value.ok_or_else(|| anyhow!("{}: the report has no {} path", run.timed.report.display(), edge.name()))
+    };
+    let rows = vec![
+        judge(point, Edge::Rise, raw.cell_rise, arrival(Edge::Rise, run.timed.arrival_rise)?),
+        judge(point, Edge::Fall, raw.cell_fall, arrival(Edge::Fall, run.timed.arrival_fall)?),
+    ];
+    Ok((
+        PointRun {
+            point,
+            clock_slew: slew,
+            total_load: total,
+            added_load: added,
+            map_seconds: run.map_seconds,
+            timing_seconds: run.timing_seconds,
+            ngspice_seconds: started.elapsed().as_secs_f64(),
+            cached,
+            report: run.timed.report.clone(),
+            deck: deck_path,
+        },
+        rows,
+    ))
+}
+
+/// Capacitance of a pin of a cell in a Liberty file, farads.
+fn pin_capacitance(library: &Path, cell: &str, pin: &str) -> Result<f64> {
+    let text = fs::read_to_string(library).with_context(|| format!("cannot read {}", library.display()))?;
+    let header = read::header_text(&text).map_err(|e| anyhow!("{}: {}", library.display(), e))?;
+    let unit = read::capacitance_unit_farads(&header)?;
+    let keep = |kind: &str, args: &[String]| kind == "cell" && args.first().map(String::as_str) == Some(cell);
+    let group = parse_library(&text, &keep).map_err(|e| anyhow!("{}: {}", library.display(), e))?;
+    let value = group
+        .child("cell", cell)?
+        .child("pin", pin)?
+        .simple("capacitance")
+        .ok_or_else(|| anyhow!("{}: {} pin {} has no capacitance", library.display(), cell, pin))?;
+    let value: f64 = value
+        .parse()
+        .ok()
+        .filter(|v: &f64| v.is_finite() && *v > 0.0)
+        .ok_or_else(|| anyhow!("{}: {} pin {} has capacitance {}", library.display(), cell, pin, value))?;
+    Ok(value * unit)
+}
+
+/// The timed-path proof: the mapped synchronizer of `cell` in ngspice against OpenSTA on
+/// `library`, at the design point and at one grid point of the cell's tables.
+pub fn prove(root: &Path, ctx: &CornerContext, cell: &Cell, inverter: &Cell, library: &Path) -> Result<PathProof> {
+    let time = |point: Point, slew: f64, load: f64| {
+        sta::run(root, ctx, &cell.name, &inverter.name, library, &Setting { period: PERIOD, clock_slew: slew, load }, point.name())
+    };
+    let design_slew = ctx.clock_slew(&cell.name)?;
+    let design = time(Point::Design, design_slew, 0.0)?;
+    let mapped = sta::read_mapped(&design.netlist)?;
+    let stages = stages(&mapped, &cell.name)?;
+    let pin = pin_capacitance(library, &cell.name, stages.data_pin)?;
+    let ours = KitLibrary::read(library, &[cell.name.as_str()])?;
+    let table = ours.table(&cell.name, stages.output_pin, stages.clock_pin, TimingType::RisingEdge, "cell_rise")?;
+    if table.index_1.is_empty() || table.index_2.is_empty() {
+        bail!("{}: the cell_rise table of {} has an empty index", library.display(), cell.name);
+    }
+    let grid_slew = table.index_1[table.index_1.len() / 2];
+    let grid_load = table.index_2.iter().skip(table.index_2.len() / 2).copied().find(|c| *c > pin).ok_or_else(|| {
+        anyhow!("{}: no load index of {} from the middle up exceeds the data pin's {:e} F", library.display(), cell.name, pin)
+    })?;
+    let grid = time(Point::Grid, grid_slew, grid_load - pin)?;
+    let jobs = [
+        (Point::Design, &design, design_slew, 0.0, pin),
+        (Point::Grid, &grid, grid_slew, grid_load - pin, grid_load),
+    ];
+    // the two points' ngspice runs side by side
+    let results: Vec<Result<(PointRun, Vec<Row>)>> = std::thread::scope(|scope| {
+        let handles: Vec<_> = jobs
+            .iter()
+            .map(|&(p, run, slew, added, total)| scope.spawn(move || simulate_point(root, ctx, &cell.name, run, p, slew, added, total)))
+            .collect();
+        handles.into_iter().map(|h| h.join().unwrap_or_else(|_| Err(anyhow!("a point's thread panicked")))).collect()
+    });
+    let mut points = Vec::new();
+    let mut rows = Vec::new();
+    for result in results {
+        let (run, mut found) = result?;
+        points.push(run);
+        rows.append(&mut found);
+    }
+    Ok(PathProof { cell: cell.name.clone(), corner: ctx.corner.name.clone(), library: library.to_path_buf(), points, rows })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn design_point_rows_just_past_ten_percent() {
+        let ngspice = 300e-12;
+        for (opensta, passes) in [(329.9e-12, true), (330.1e-12, false), (270.1e-12, true), (269.9e-12, false)] {
+            let row = judge(Point::Design, Edge::Rise, ngspice, opensta);
+            assert_eq!(row.passes, passes, "{row:?}");
+            assert!((row.bound - 30e-12).abs() < 1e-24);
+        }
+    }
+
+    #[test]
+    fn grid_point_rows_just_past_one_picosecond() {
+        let ngspice = 379.5e-12;
+        for (opensta, passes) in [(380.49e-12, true), (380.51e-12, false), (378.51e-12, true), (378.49e-12, false)] {
+            let row = judge(Point::Grid, Edge::Fall, ngspice, opensta);
+            assert_eq!(row.passes, passes, "{row:?}");
+            assert_eq!(row.bound, 1e-12);
+        }
+    }
+
+    #[test]
+    fn an_undecided_row_misses() {
+        for (ngspice, opensta) in [(f64::NAN, 3e-10), (3e-10, f64::NAN), (f64::INFINITY, f64::INFINITY), (0.0, 0.0), (-3e-10, -3e-10)] {
+            assert!(!judge(Point::Design, Edge::Rise, ngspice, opensta).passes, "{ngspice} {opensta}");
+            assert!(!judge(Point::Grid, Edge::Rise, ngspice, opensta).passes, "{ngspice} {opensta}");
+        }
+    }
+
+    fn proof(rows: Vec<Row>) -> PathProof {
+        PathProof { cell: "cell".into(), corner: "nominal".into(), library: PathBuf::from("x.lib"), points: Vec::new(), rows }
+    }
+
+    #[test]
+    fn a_proof_passes_with_every_row_and_no_miss() {
+        let all = vec![
+            judge(Point::Design, Edge::Rise, 324e-12, 324.2e-12),
+            judge(Point::Design, Edge::Fall, 335e-12, 335.3e-12),
+            judge(Point::Grid, Edge::Rise, 379.5e-12, 379.6e-12),
+            judge(Point::Grid, Edge::Fall, 366.3e-12, 366.2e-12),
+        ];
+        assert!(proof(all.clone()).passes());
+        assert!(!proof(all[..3].to_vec()).passes());
+        assert!(!proof(Vec::new()).passes());
+        // a swapped rise and fall at the grid point, in both orders
+        let mut swapped = all.clone();
+        swapped[2] = judge(Point::Grid, Edge::Rise, 379.5e-12, 366.3e-12);
+        assert!(!proof(swapped).passes());
+        let mut swapped = all.clone();
+        swapped[3] = judge(Point::Grid, Edge::Fall, 366.3e-12, 379.5e-12);
+        assert!(!proof(swapped).passes());
+        let table = proof(all).table();
+        assert_eq!(table.lines().count(), 6, "{table}");
+        assert!(table.contains("grid") && !table.contains("MISS"), "{table}");
+    }
+
+    const MAPPED: &str = "module sync2(clock, async_in, sync_out);\n input clock;\n input async_in;\n output sync_out;\n wire first;\n wire second;\n flop first_reg (.CLK(clock), .D(async_in), .Q(first));\n flop second_reg (.CLK(clock), .D(first), .Q(second));\n assign sync_out = second;\nendmodule\n";
+
+    #[test]
+    fn stages_of_a_mapped_synchronizer() {
+        let mapped = sta::parse_mapped(MAPPED).unwrap();
+        let s = stages(&mapped, "flop").unwrap();
+        assert_eq!((s.clock_pin, s.output_pin, s.data_pin), ("CLK", "Q", "D"));
+        assert!(stages(&mapped, "other").is_err());
+    }
+
+    #[test]
+    fn a_cell_between_the_stages_or_an_odd_wiring_is_refused() {
+        let between = MAPPED
+            .replace(" wire second;", " wire second;\n wire q;")
+            .replace(".Q(first));", ".Q(q));\n inv first_inv (.A(q), .Y(first));");
+        let error = stages(&sta::parse_mapped(&between).unwrap(), "flop").err().unwrap().to_string();
+        assert!(error.contains("not built yet"), "{error}");
+        let inverted_clock = MAPPED
+            .replace(" wire second;", " wire second;\n wire clock_n;")
+            .replace("second_reg (.CLK(clock)", "second_reg (.CLK(clock_n)");
+        assert!(stages(&sta::parse_mapped(&inverted_clock).unwrap(), "flop").is_err());
+        let two_loads = MAPPED.replace("assign sync_out = second;", "flop third_reg (.CLK(clock), .D(first), .Q(sync_out));");
+        assert!(stages(&sta::parse_mapped(&two_loads).unwrap(), "flop").is_err());
+        let no_input = MAPPED.replace(" input async_in;", " wire async_in;");
+        assert!(stages(&sta::parse_mapped(&no_input).unwrap(), "flop").is_err());
+    }
+}
