@@ -1,7 +1,8 @@
 * Timed path of the two-stage synchronizer of {{cell}} at {{corner}}, wired as its mapped netlist.
 * Net out is the first stage's output and the second stage's data pin (wire first of the mapped
 * netlist), clk the clock and data the asynchronous input; cload is the capacitor added beside
-* the second stage's pin. Rising clock edge A stores 0 in the first stage, B stores 1 (out rises),
+* the second stage's pin, or at a grid point of the tables the whole load of the first stage,
+* which then runs alone. Rising clock edge A stores 0 in the first stage, B stores 1 (out rises),
 * C stores 0 (out falls). B and C rise at the slew under test; A and the falling edges are fast.
 * The input changes only while the clock is low, far from every rising edge. Drives, options and
 * measurements are those of the clock-to-Q bench.

@@ -34,6 +34,24 @@ pub enum Command {
         #[command(flatten)]
         selection: Selection,
     },
+    /// MTBF of the two-stage synchronizer of each chosen flip-flop at each chosen corner: tau and
+    /// T_w from the written Liberty, t from OpenSTA on the synchronizer Yosys maps onto it.
+    Mtbf {
+        #[command(flatten)]
+        selection: Selection,
+        /// Clock rate f_c (1GHz, 250MHz, 1e9).
+        #[arg(long, value_parser = crate::mtbf::parse_frequency)]
+        clock: f64,
+        /// Data transitions per second f_d (1e8); a data input toggling at f has f_d = 2f.
+        #[arg(long = "data-rate", value_parser = crate::mtbf::parse_rate)]
+        data_rate: f64,
+        /// Independent synchronizers N; together they fail N times as often.
+        #[arg(long, default_value_t = 1, value_parser = clap::value_parser!(u64).range(1..))]
+        synchronizers: u64,
+        /// Required MTBF of the N synchronizers together (10y, 36s, 5h).
+        #[arg(long, value_parser = crate::mtbf::parse_duration)]
+        required: f64,
+    },
     /// Extract the sky130 cells of the list from the kit's Magic views.
     Extract {
         /// Folder to write the netlists to.
@@ -127,6 +145,9 @@ fn dispatch(cli: Cli) -> Result<i32> {
         }
         Command::Run { selection, jobs, cached } => crate::report::run(&root, &selection, jobs, cached),
         Command::Prove { proof, selection } => crate::prove::run(&root, proof, &selection),
+        Command::Mtbf { selection, clock, data_rate, synchronizers, required } => {
+            crate::report::mtbf(&root, &selection, clock, data_rate, synchronizers, required)
+        }
     }
 }
 
@@ -142,6 +163,21 @@ mod tests {
         assert!(parse_jobs("two").is_err());
         assert!(Cli::try_parse_from(["hungflop", "run", "--jobs", "0"]).is_err());
         assert!(Cli::try_parse_from(["hungflop", "run", "--jobs", "2"]).is_ok());
+    }
+
+    #[test]
+    fn mtbf_arguments_are_checked() {
+        let args = |extra: &[&str]| {
+            let mut all = vec!["hungflop", "mtbf", "--clock", "1GHz", "--data-rate", "1e8", "--required", "10y"];
+            all.extend_from_slice(extra);
+            Cli::try_parse_from(all)
+        };
+        assert!(args(&[]).is_ok());
+        assert!(args(&["--synchronizers", "1000"]).is_ok());
+        assert!(args(&["--synchronizers", "0"]).is_err());
+        assert!(args(&["--clock", "1 furlong"]).is_err());
+        assert!(Cli::try_parse_from(["hungflop", "mtbf", "--clock", "1GHz", "--data-rate", "1e8"]).is_err());
+        assert!(Cli::try_parse_from(["hungflop", "mtbf", "--clock", "1GHz", "--data-rate", "-1", "--required", "1y"]).is_err());
     }
 
     #[test]

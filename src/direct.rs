@@ -16,10 +16,10 @@ pub const COUNTS: [f64; 3] = [100.0, 50.0, 25.0];
 pub const SHARE: f64 = 0.05;
 /// ... plus this many grid steps.
 pub const SLACK_COUNTS: f64 = 2.0;
+/// Distance before the balance point, in grid steps, beyond which a point must capture.
+const SIDE_MARGIN: f64 = 2.0;
 /// Sessions the grid is split into.
 const SESSIONS: usize = 8;
-/// Resolution time the transient watches beyond the last deadline.
-const MARGIN: f64 = 20e-12;
 
 /// Rates at which the proof compares MTBFs; both cancel in a correct formula.
 pub const CLOCK_HZ: f64 = 1e9;
@@ -29,6 +29,8 @@ pub const DATA_RATE: f64 = 1e8;
 #[derive(Clone, Debug, PartialEq)]
 pub struct EdgeGrid {
     pub edge: Edge,
+    /// The search's balance point, seconds.
+    pub balance: f64,
     pub spacing: f64,
     pub offsets: Vec<f64>,
     /// Least distance from a grid offset to any fitted offset, in grid steps.
@@ -91,7 +93,7 @@ pub fn grid(session: &Session, fit: &Fit, edge: Edge, first_deadline: f64) -> Re
         .iter()
         .flat_map(|o| fitted.iter().map(move |f| (o - f).abs() / spacing))
         .fold(f64::INFINITY, f64::min);
-    Ok(EdgeGrid { edge, spacing, offsets, clearance })
+    Ok(EdgeGrid { edge, balance, spacing, offsets, clearance })
 }
 
 /// The deepest search pass of the edge whose window holds the offset: its level and corrections
@@ -103,6 +105,13 @@ pub fn pass_of<'a>(session: &'a Session, edge: Edge, offset: f64) -> Result<&'a 
         .filter(|p| p.edge == edge && (offset - p.centre).abs() <= 0.5 * p.window)
         .max_by_key(|p| p.index)
         .ok_or_else(|| anyhow!("offset {offset:e} s lies outside every {edge} pass"))
+}
+
+fn old_value(edge: Edge) -> Final {
+    match edge.captured() {
+        Final::High => Final::Low,
+        _ => Final::High,
+    }
 }
 
 /// Whether a point is still unresolved at resolution time `deadline`.
@@ -245,6 +254,16 @@ pub fn judge(
             }
             let mut n = 0;
             for p in points {
+                // a capturing-side point that kept the old value quietly was cut short by its watch
+                let early = g.balance - p.offset > SIDE_MARGIN * g.spacing;
+                if early && p.final_value == old_value(g.edge) && p.completion.is_none() {
+                    bail!(
+                        "grid offset {:e} s lies {:.1} steps before the {} edge's balance point, yet Q kept its old value to the end of the transient",
+                        p.offset,
+                        (g.balance - p.offset) / g.spacing,
+                        g.edge
+                    );
+                }
                 if unresolved(session, p, time)? {
                     n += 1;
                 }
@@ -275,8 +294,11 @@ pub fn prove(root: &Path, ctx: &CornerContext, cell: &Cell, library: &Path, boar
     Ok(DirectCount { grids, deadlines, tau: written.tau, window: written.window })
 }
 
-/// Each grid offset as its pass's corrections and u, at its pass's level, watched to the last
-/// deadline and a little beyond.
+/// Each grid offset as its pass's corrections and u, at its pass's level and with its pass's
+/// watch. A shorter watch would hide points: while the master resolves, Q rests at its old value,
+/// so a point on the capturing side still unresolved when the transient ends looks like a quiet
+/// point of the silent side; watched only 20 ps past the last deadline, the grid counted 7 to
+/// 30 percent too few.
 pub fn place(session: &Session, records: &[Record], bench: &Bench, grids: &[EdgeGrid], last_deadline: f64) -> Result<Vec<Placed>> {
     let latest = [Final::High, Final::Low]
         .iter()
@@ -284,12 +306,14 @@ pub fn place(session: &Session, records: &[Record], bench: &Bench, grids: &[Edge
         .collect::<Result<Vec<f64>>>()?
         .into_iter()
         .fold(f64::NEG_INFINITY, f64::max);
-    // whole picoseconds, which tran receives exactly through ngspice's 6-digit $&
-    let stop = ((latest + last_deadline + MARGIN) * 1e12).ceil() * 1e-12;
     let mut placed = Vec::new();
     for g in grids {
         for &offset in &g.offsets {
             let pass = pass_of(session, g.edge, offset)?;
+            let stop = run::stop_of(session, g.edge, pass.index)?;
+            if stop - latest < last_deadline {
+                bail!("the {} edge's pass {} watches {:.3} ps past the normal completion, short of the last deadline", g.edge, pass.index, (stop - latest) * 1e12);
+            }
             let corrections = run::corrections(records, g.edge, pass.index)?;
             let sum: f64 = corrections.iter().map(|v| v.parse::<f64>().unwrap_or(f64::NAN)).sum();
             let u = offset - bench.centre - sum;
@@ -392,6 +416,30 @@ mod tests {
         assert!(judge(&session, &points, &grids, &times, fit.tau, fit.window).unwrap_err().to_string().contains("censored"));
         points[slowest].stop = STOP;
         assert!(judge(&session, &points, &grids, &times, fit.tau, fit.window).is_ok());
+    }
+
+    #[test]
+    fn a_capturing_side_point_cut_short_by_its_watch_fails() {
+        let (session, fit, range) = measured();
+        let times = deadlines(&fit, range).unwrap();
+        let grids: Vec<EdgeGrid> = Edge::BOTH.iter().map(|&e| grid(&session, &fit, e, times[0]).unwrap()).collect();
+        let quiet = |steps: f64| {
+            let mut points = simulate(&session, &grids);
+            let g = &grids[0];
+            let at = points
+                .iter()
+                .enumerate()
+                .filter(|(_, p)| p.edge == g.edge && g.balance - p.offset > steps * g.spacing)
+                .max_by(|a, b| a.1.offset.total_cmp(&b.1.offset))
+                .unwrap()
+                .0;
+            points[at].final_value = old_value(g.edge);
+            points[at].completion = None;
+            judge(&session, &points, &grids, &times, fit.tau, fit.window)
+        };
+        assert!(quiet(SIDE_MARGIN + 0.01).unwrap_err().to_string().contains("kept its old value"));
+        // within the margin the point may sit on either side of a balance point known to a step
+        assert!(quiet(SIDE_MARGIN - 1.0).is_ok());
     }
 
     #[test]

@@ -154,6 +154,7 @@ impl PathProof {
 
 /// The two stages of a mapped synchronizer and the pins the path runs through.
 struct Stages<'a> {
+    first: &'a str,
     clock_pin: &'a str,
     output_pin: &'a str,
     data_pin: &'a str,
@@ -190,7 +191,7 @@ fn stages<'a>(mapped: &'a Mapped, cell: &str) -> Result<Stages<'a>> {
     if second.net(clock_pin) != Some(sta::CLOCK) {
         bail!("the second stage {} is not clocked by {} on its pin {}", second.name, sta::CLOCK, clock_pin);
     }
-    Ok(Stages { clock_pin, output_pin, data_pin: second.pin_on(sta::FIRST)? })
+    Ok(Stages { first: &first.name, clock_pin, output_pin, data_pin: second.pin_on(sta::FIRST)? })
 }
 
 /// SPICE node of a net of the mapped netlist: the bench's names for the driven and measured
@@ -205,12 +206,12 @@ fn node(net: &str) -> String {
 }
 
 /// Instance lines as the mapped netlist wires them, in each cell's port order, supplies tied to
-/// their own nets; and the netlist files they need.
-fn instances(root: &Path, ctx: &CornerContext, mapped: &Mapped) -> Result<(String, Vec<PathBuf>)> {
+/// their own nets; and the netlist files they need. With `only`, that instance alone.
+fn instances(root: &Path, ctx: &CornerContext, mapped: &Mapped, only: Option<&str>) -> Result<(String, Vec<PathBuf>)> {
     let kit = ctx.kit();
     let mut lines = Vec::new();
     let mut files: Vec<PathBuf> = Vec::new();
-    for instance in &mapped.instances {
+    for instance in mapped.instances.iter().filter(|i| only.is_none_or(|name| i.name == name)) {
         let file = ctx.netlist_file(root, &instance.cell);
         let text = fs::read_to_string(&file).with_context(|| format!("cannot read {}", file.display()))?;
         let ports = kit::subckt_ports(&text, &instance.cell)
@@ -364,7 +365,11 @@ fn simulate_point(
     let mapped = sta::read_mapped(&run.netlist)?;
     let stages = stages(&mapped, cell)?;
     let fast_slew = ctx.kit_tables.table(cell, stages.output_pin, stages.clock_pin, TimingType::RisingEdge, "cell_rise")?.index_1[0];
-    let (lines, files) = instances(root, ctx, &mapped)?;
+    // at the grid point the first stage drives the index value's capacitor alone: the second
+    // stage's data pin loads it by less than its Liberty capacitance (charge over a full swing)
+    // up to the 50 percent crossing, which would move the rising edge past the 1 ps bound
+    let only = (point == Point::Grid).then_some(stages.first);
+    let (lines, files) = instances(root, ctx, &mapped, only)?;
     let vdd = ctx.corner.vdd;
     let started = Instant::now();
     let mut timing = Pace::of(ctx.kit())?.timing(total);
@@ -453,10 +458,7 @@ pub fn prove(root: &Path, ctx: &CornerContext, cell: &Cell, inverter: &Cell, lib
         anyhow!("{}: no load index of {} from the middle up exceeds the data pin's {:e} F", library.display(), cell.name, pin)
     })?;
     let grid = time(Point::Grid, grid_slew, grid_load - pin)?;
-    let jobs = [
-        (Point::Design, &design, design_slew, 0.0, pin),
-        (Point::Grid, &grid, grid_slew, grid_load - pin, grid_load),
-    ];
+    let jobs = [(Point::Design, &design, design_slew, 0.0, pin), (Point::Grid, &grid, grid_slew, grid_load, grid_load)];
     // the two points' ngspice runs side by side
     let results: Vec<Result<(PointRun, Vec<Row>)>> = std::thread::scope(|scope| {
         let handles: Vec<_> = jobs

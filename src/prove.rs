@@ -41,7 +41,7 @@ fn proof_name(proof: Proof) -> &'static str {
 pub fn run(root: &Path, proof: Option<Proof>, selection: &Selection) -> Result<i32> {
     let pending_text = fs::read_to_string(root.join(PENDING)).with_context(|| format!("cannot read {PENDING}"))?;
     let pending = pending_proofs(&pending_text);
-    let built = [Proof::Unseen, Proof::Mtbf, Proof::Setup];
+    let built = [Proof::Unseen, Proof::Mtbf, Proof::Path, Proof::Setup];
     let asked = proof;
     let chosen: Vec<Proof> = match proof {
         Some(p) => vec![p],
@@ -65,7 +65,7 @@ pub fn run(root: &Path, proof: Option<Proof>, selection: &Selection) -> Result<i
             Proof::Unseen => prove_unseen(root, selection),
             Proof::Setup => prove_setup(root, selection),
             Proof::Mtbf => prove_mtbf(root, selection),
-            Proof::Path => Err(anyhow!("not built yet, and {PENDING} does not list it")),
+            Proof::Path => prove_path(root, selection),
         };
         match outcome {
             Ok(true) => println!("prove {name}: PASS"),
@@ -122,6 +122,27 @@ pub fn prove_mtbf(root: &Path, selection: &Selection) -> Result<bool> {
         println!("{} at {} {}: direct count against {}", cell.name, cell.kit, corner.name, library.strip_prefix(root).unwrap_or(&library).display());
         print!("{}", count.table());
         all_pass &= count.passes();
+    }
+    Ok(all_pass)
+}
+
+/// The mapped synchronizer of each flip-flop in ngspice against OpenSTA's arrivals.
+pub fn prove_path(root: &Path, selection: &Selection) -> Result<bool> {
+    let config = Config::load(root)?;
+    let mut all_pass = true;
+    let chosen: Vec<_> = select(&config, selection)?.into_iter().filter(|(cell, _)| cell.kind.is_sequential()).collect();
+    if chosen.is_empty() {
+        bail!("the selection holds no flip-flop or latch to time");
+    }
+    let contexts = run::contexts(&config, &chosen, selection.netlist)?;
+    for (cell, corner) in &chosen {
+        let ctx = &contexts[&(corner.kit, corner.name.clone())];
+        let library = run::library_path(root, ctx);
+        let inverter = crate::report::inverter(&config, cell)?;
+        let proof = crate::path::prove(root, ctx, cell, inverter, &library)
+            .with_context(|| format!("{} at {} {}", cell.name, cell.kit, corner.name))?;
+        print!("{}", proof.table());
+        all_pass &= proof.passes();
     }
     Ok(all_pass)
 }

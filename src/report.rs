@@ -1,13 +1,83 @@
-use crate::config::{Cell, Config, Selection};
+use crate::config::{select, Cell, CellKind, Config, Corner, Selection};
+use crate::mtbf;
 use crate::corner::CornerContext;
 use crate::ngspice;
 use crate::points::{Edge, Kind};
 use crate::prove::unseen_table;
 use crate::run::{self, Measured};
-use anyhow::Result;
+use anyhow::{anyhow, bail, Context, Result};
 use std::collections::BTreeMap;
 use std::fs;
 use std::path::Path;
+
+/// The kit's inverter, the one other cell a synchronizer may be mapped onto.
+pub fn inverter<'a>(config: &'a Config, cell: &Cell) -> Result<&'a Cell> {
+    config
+        .cells
+        .iter()
+        .find(|c| c.kit == cell.kit && c.kind == CellKind::Inverter)
+        .ok_or_else(|| anyhow!("{} lists no inverter of {}, which the synchronizer's mapping needs", crate::config::CELLS, cell.kit))
+}
+
+/// The MTBF report of each chosen flip-flop and corner; each cell's verdict is set by its worst
+/// corner present. Exits 1 when a cell misses the required MTBF.
+pub fn mtbf(root: &Path, selection: &Selection, clock: f64, data_rate: f64, synchronizers: u64, required: f64) -> Result<i32> {
+    let config = Config::load(root)?;
+    let chosen: Vec<(Cell, Corner)> = select(&config, selection)?.into_iter().filter(|(c, _)| c.kind.is_sequential()).collect();
+    if chosen.is_empty() {
+        bail!("the selection holds no flip-flop");
+    }
+    let contexts = run::contexts(&config, &chosen, selection.netlist)?;
+    let mut entries: BTreeMap<String, Vec<mtbf::Entry>> = BTreeMap::new();
+    for (cell, corner) in &chosen {
+        if cell.kind != CellKind::Flop {
+            bail!("{}: the latch synchronizer's timing is not built yet", cell.name);
+        }
+        let ctx = &contexts[&(cell.kit, corner.name.clone())];
+        let library = run::library_path(root, ctx);
+        let written = crate::liberty::read::metastability(&library, &cell.name)?;
+        let (session, records, bench) = run::search_both(root, ctx, cell, &run::Board::hidden(), true)?;
+        let measured = run::measure(root, ctx, cell, session, &records, &bench, &run::Board::hidden(), true)
+            .with_context(|| format!("method two of {} at {}", cell.name, corner.name))?;
+        let timed = crate::sta::synchronizer(root, ctx, &cell.name, &inverter(&config, cell)?.name, &library, 1.0 / clock)?;
+        let report = mtbf::Report {
+            cell: cell.name.clone(),
+            kit: cell.kit.to_string(),
+            corner: corner.name.clone(),
+            netlist: ctx.netlist.to_string(),
+            tau_one: written.tau,
+            window_one: written.window,
+            tau_two: measured.histogram.tau,
+            window_two: measured.histogram.window,
+            t: timed.slack,
+            t_lines: timed.lines.clone(),
+            clock_hz: clock,
+            data_rate,
+            synchronizers,
+            required,
+        };
+        let mut text = report.text()?;
+        text.push_str(&format!("  Liberty                {}
+", library.strip_prefix(root).unwrap_or(&library).display()));
+        text.push_str(&format!("  OpenSTA report         {}
+", timed.report.strip_prefix(root).unwrap_or(&timed.report).display()));
+        let path = root.join("build/mtbf").join(ctx.place()).join(&corner.name).join(format!("{}.txt", cell.name));
+        fs::create_dir_all(path.parent().unwrap())?;
+        fs::write(&path, &text)?;
+        print!("{text}");
+        let ln = mtbf::ln_mtbf_of(mtbf::ln_mtbf(timed.slack, written.tau, written.window, clock, data_rate)?, synchronizers)?;
+        entries.entry(cell.name.clone()).or_default().push(mtbf::Entry { label: format!("{} {}", cell.kit, corner.name), ln_mtbf: ln });
+    }
+    let mut code = 0;
+    for (cell, list) in &entries {
+        let judged = mtbf::verdict(list, required.ln());
+        println!("{cell}: {judged}");
+        if !judged.passed() {
+            code = 1;
+        }
+    }
+    Ok(code)
+}
 
 pub fn run(root: &Path, selection: &Selection, jobs: Option<usize>, cached: bool) -> Result<i32> {
     let started = std::time::Instant::now();

@@ -681,7 +681,7 @@ pub struct Placed {
 }
 
 /// End of the transient of a pass's search points.
-fn stop_of(session: &Session, edge: Edge, pass: usize) -> Result<f64> {
+pub(crate) fn stop_of(session: &Session, edge: Edge, pass: usize) -> Result<f64> {
     session
         .points
         .iter()
