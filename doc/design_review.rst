@@ -19,7 +19,7 @@ First review
      - With f_d halved in the MTBF code, a direct count compared with T_w·e^(−r/tau) never sees f_d, so the planted fault passes.
      - high
      - ``prove mtbf`` turns the direct count into an MTBF of its own, 1/(f_c·f_d·n·h), and compares MTBFs; a unit test holds the formula to a hand value.
-     - not built yet: ``hungflop:prove:mtbf`` and ``hungflop:fault:data_rate_halved`` in ``signoff/pending``
+     - ``hungflop prove mtbf``; the fault ``data_rate_halved`` in ``signoff/ci-sky130.toml``, which must fail it; ``mtbf::tests::hand_value``, ``mtbf::tests::data_frequency_counted_as_rate_halves_the_mtbf``, ``direct::tests::an_ideal_cell_counts_what_its_fit_predicts``
    * - 2
      - A latch's normal point with data far ahead passes through the open latch, so it has no clock-to-Q after the closing edge and T_w is undefined.
      - high
@@ -49,7 +49,7 @@ First review
      - The channel-length fault patches the committed netlist, whose text differs from a fresh extraction, so the rebuilt check fails on text alone.
      - medium
      - The fault's build reruns ``hungflop run`` without extracting, and names only the Liberty sample's rebuilt item.
-     - not built yet: ``hungflop:fault:dfxtp_loop_length``
+     - the fault ``dfxtp_loop_length`` in ``signoff/ci-sky130.toml``: the master loop's forward inverter at twice its channel length, ``fails = "rebuilt:lib/ci/sky130/nominal.lib"``
    * - 8
      - A bench ramp sized 20 to 80 percent on a kit whose Liberty uses 10 and 90 shifts the edge against STA's.
      - medium
@@ -63,8 +63,8 @@ First review
    * - 10
      - cell_rise and cell_fall swapped stay inside the 10 percent path bound.
      - medium
-     - The timed-path proof also compares each edge at a grid point within 1 ps.
-     - not built yet: ``hungflop:prove:path``
+     - The timed-path proof also compares each edge at a grid point within 1 ps, with the first stage alone driving a capacitor of the index value, where the table is exact.
+     - ``hungflop prove path``; ``tests/timing.rs``: ``a_swapped_rise_and_fall_fails_the_timed_path``
    * - 11
      - ``$&vector`` substitution keeps 6 digits, so an absolute data time cannot place an offset finer than 1e-15 s.
      - high
@@ -170,5 +170,5 @@ Review after the first landing
      - Each session sizes its watch from its own first tau after pass 2 (doc/method.rst, Bench); a pass holding a censored point is never taken for the floor, and the fitted range fails rather than stop short at a censored bound: ``fit::recorded::censored_passes_are_not_the_floor``, ``fit::recorded::censored_watch_inside_the_range_fails``, ``fit::tests::censored_bound_just_past_the_range_end``.
    * - 17
      - A fast cell at a slow clock has an MTBF exponent in the thousands, past the 709 at which e^x overflows a double, so every corner reports infinity.
-     - not built yet (``hungflop:review:mtbf_logarithm``)
-     - MTBF is computed, compared and printed as its natural logarithm and shown as a power of ten, with a test at an exponent of 3,300.
+     - fixed
+     - MTBF is computed, compared and printed as its natural logarithm and shown as a power of ten: ``mtbf::tests::exponent_of_3300``.

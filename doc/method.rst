@@ -43,6 +43,32 @@ Tables
 
 Clock-to-Q, transition, setup and hold tables and pin capacitances come from ``src/tables/`` (one file a concern: the kit's tables, delay tables, constraint bisection, capacitance, grid refinement) and its decks, on the kit's own index grids, with a midpoint added wherever interpolation between simulated points misses a simulated midpoint by more than 5 percent or 2 ps. Setup and hold are bisected to 0.5 ps or 1 percent: a separation passes when the output stores the right value and its clock-to-Q is at most a kit's factor times its value at a long separation. The factor is chosen once for each kit; for sky130 it is 1.15, the one that brings both setup and hold of sky130_fd_sc_hd__dfxtp_1 nearest the kit's tables (at 1.10 setup lay a median 15.9 percent from the kit's; at 1.20 hold lay 17.4 percent off). The rest of the gap is at the 1.5 ns clock slew, where our clock-to-Q tables too sit 26 to 31 ps from the kit's: the clock's trip point differs, not the setup definition.
 
+Timing and MTBF
+---------------
+
+``designs/sync2.v`` is the two-flop synchronizer: the asynchronous input ``async_in`` into the register ``first``, whose output wire ``first`` feeds ``second`` (Yosys names the mapped instances ``first_reg`` and ``second_reg``). ``sta/map.tcl`` maps it with Yosys onto the written library with every cell but the one under test and the kit's inverter marked dont_use (``dfflibmap``), and fails when a cell of Yosys's own remains. ABC refuses a library whose only combinational cell is an inverter, so an inverter that ``dfflibmap`` places is mapped onto the kit's by a techmap rule instead. ``sta/synchronizer.tcl`` reads the library and the mapped netlist into OpenSTA, creates the clock with the given period and the bench's clock slew, and reports the path from ``first_reg``'s clock pin to ``second_reg``'s data pin with ``report_checks -digits 6``. Its setup slack is the resolution time t = period − t_co − t_su; ``src/sta.rs`` reads it, with the report's lines, in the library's time unit, and fails naming the report when the slack line or any part of the path is missing or a line of the path does not parse.
+
+``hungflop mtbf`` takes tau and T_w from the written Liberty (method one) and method two's from the cached run, and computes
+
+    ln MTBF = t/tau − ln T_w − ln f_c − ln f_d
+
+as a logarithm throughout, since t/tau reaches thousands for fast cells at slow clocks and e^x overflows past 709. f_d is the number of data transitions per second; a data input toggling at frequency f has f_d = 2f. N synchronizers have MTBF/N. Each cell's verdict against the required MTBF is that of its worst corner present. The report prints t with the OpenSTA lines it came from. The slave's own tau is not measured yet, so the exponent is not split at the falling clock edge; the report says so, and ``hungflop:review:slave_tau`` stands in ``signoff/pending``.
+
+Direct count
+------------
+
+``hungflop prove mtbf`` counts unresolved offsets directly and turns the count into an MTBF of its own. On each data edge a uniform grid of 121 offsets is laid at the step h that makes the measured fit's predicted count 100 at the first deadline, over the unresolved interval there with a tenth of it to spare on each side, and shifted half a step from the fitted offset nearest the interval's centre; the deeper passes' offsets, far denser than h near the balance point, fall where they fall, and the report prints the least distance from a grid offset to any fitted one. The deadlines are where the predicted count is 100, 50 and 25: the first at the start of the fitted range, the others tau·ln 2 and tau·ln 4 later, all inside the range. Each offset runs at its pass's level and with its pass's watch, as the unseen offsets do. A shorter watch hides points: while the master resolves, Q rests at its old value, so a point on the capturing side still unresolved when the transient ends looks like a quiet point of the silent side. Watched only 20 ps past the last deadline, the grid counted 7 to 30 percent too few, and a point more than two steps before the balance point that keeps its old value now fails the count. At each deadline the mean count n of the two edges and the step h give 1/(f_c · f_d · n · h), which must lie within 5 percent plus 2 counts of the MTBF that the MTBF code reports from the written Liberty for the same t; f_c = 1 GHz and f_d = 10^8 per second cancel when the code is right, and a fault in how it takes them does not.
+
+Timed path
+----------
+
+``hungflop prove path`` simulates the mapped synchronizer in ngspice (``decks/synchronizer.sp``, with the drives, options and measurements of the clock-to-Q bench) and compares the arrival at ``second_reg``'s data pin, 50 percent output after 50 percent clock, with OpenSTA's, for each output edge. At the design point, the bench's clock slew with the second stage's data pin as the only load, each edge must be within 10 percent. At one grid point of the tables, the middle clock-slew index and the first load index from the middle up that exceeds the data pin's capacitance, each edge must be within 1 ps: OpenSTA gets ``set_load`` on wire ``first`` so that the load with the data pin is the index value, and ngspice runs the first stage alone into a capacitor of that value, where the table is exact. With the second stage's pin and a capacitor beside it instead, the rising edge missed by 2.24 ps: the pin's Liberty capacitance is its charge over a full swing (1.83 fF), while up to the output's 50 percent crossing it loads the first stage like 1.47 fF rising and 1.51 fF falling.
+
+Plots
+-----
+
+``hungflop run`` writes three SVG plots for each flip-flop into ``build/plots/PLACE/CORNER/CELL/``: ln window against resolution time with both methods' points and fitted lines (``window.svg``), method two's histogram of resolution times with its tau line (``histogram.svg``), and the residuals of both methods (``residuals.svg``). ``doc/window.svg`` is the first of these for sky130_fd_sc_hd__dfxtp_1 at nominal, generated by ``hungflop run --sample ci`` and copied unchanged; its second line names the generator.
+
 Proofs
 ------
 
@@ -64,6 +90,12 @@ Proofs
    * - setup against the kit
      - median over the setup rows of sign-off's reference table
      - 10 percent (extracted netlist)
+   * - direct count
+     - 121 offsets an edge on a uniform grid, counted at three deadlines, against the MTBF from the written Liberty
+     - 5 percent plus 2 counts at each deadline
+   * - timed path
+     - the mapped synchronizer in ngspice against OpenSTA's arrival at the second stage
+     - 10 percent at the design point; 1 ps at one grid point, each edge
 
 Results
 -------

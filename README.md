@@ -18,7 +18,10 @@ The first command simulates for about 13 minutes on 8 cores (745 s wall and 42.2
 | `build/lib/KIT/CORNER.lib` | one library a kit and corner (`KIT-plain` for sky130's plain netlist): every listed cell of that kit whose results are present, from this run or an earlier one, in list order | the kit's own Liberty units (sky130: 1 ns, pF); `metastability_tau` and `metastability_window` in the library's time unit |
 | `build/results/KIT/CORNER/CELL.txt` | the report of each flip-flop: tau and T_w by both methods, the fitted range, the tolerance check, the unseen offsets, points and seconds per accuracy level | ps |
 | `build/runs/KIT/CORNER/CELL/` | one folder an ngspice session: `deck.sp` to rerun with `ngspice -b`, `records.txt`, `ngspice.log` | seconds, volts |
-| `build/cache/` | the parsed records of every session, under a hash of its deck, netlist, model files and ngspice version | |
+| `build/plots/KIT/CORNER/CELL/` | `window.svg`, `histogram.svg`, `residuals.svg`: both methods' fits and residuals | ps |
+| `build/mtbf/KIT/CORNER/CELL.txt` | the MTBF report of `hungflop mtbf` | s |
+| `build/sta/KIT/CORNER/CELL/` | the mapped synchronizer, the Yosys and OpenSTA logs and the timing report of each setting | the library's units |
+| `build/cache/` | the parsed records of every session, under a hash of its deck, netlist (by file name and bytes, so a copy of the project elsewhere finds them), model files and ngspice version | |
 
 A report begins so (from the run above):
 
@@ -35,7 +38,8 @@ The run's last lines name the library it wrote and its cells, the cells of earli
 | command | does |
 |---|---|
 | `hungflop run [--kit K] [--cell C] [--corner X] [--sample ci\|all] [--netlist extracted\|plain] [--jobs N] [--cached]` | characterize the chosen cells and corners (with nothing named, the CI sample), write a report per flip-flop and the library of each kit and corner touched; `--cached` simulates nothing and fails on a cell whose runs are not all cached |
-| `hungflop prove [unseen\|setup\|mtbf\|path] [--sample ci\|all]` | the accuracy proofs of the written model, from the cached runs; fails when a bound is missed. `mtbf` and `path` are not built yet and stand in `signoff/pending` |
+| `hungflop prove [unseen\|mtbf\|path\|setup] [--sample ci\|all]` | the accuracy proofs of the written model (doc/method.rst, Proofs); fails when a bound is missed. `unseen` and `setup` read the cached runs; `mtbf` simulates its grid of 242 offsets and `path` the mapped synchronizer, both cached afterwards |
+| `hungflop mtbf --clock F --data-rate D [--synchronizers N] --required T [selection]` | the MTBF report of each chosen flip-flop's synchronizer at each corner, from the written Liberty and OpenSTA's t; F as `1GHz`, D in data transitions per second, T as `10y`; exits 1 when a cell's worst corner misses T |
 | `hungflop extract [--out DIR]` | extract the sky130 cells from the kit's Magic views into `netlists/sky130/` |
 | `hungflop deck --cell C --corner X [--netlist extracted\|plain] [--edge rise\|fall]` | print the rendered metastability search deck of a flip-flop, to rerun by hand with `ngspice -b` |
 
