@@ -398,6 +398,31 @@ mod tests {
         assert!(!deadline(116, 100, h, tw).passes());
     }
 
+    /// The first deadline of sky130_fd_sc_hd__dfxtp_1 at nominal, as `hungflop prove mtbf` counted it.
+    fn recorded(window: f64) -> Deadline {
+        let (time, tau) = (273.406e-12, 66.9532e-12);
+        let ln_reported = time / tau - window.ln() - CLOCK_HZ.ln() - DATA_RATE.ln();
+        Deadline { time, counts: vec![(Edge::Rise, 91, 1.3304e-15), (Edge::Fall, 110, 1.1337e-15)], ln_reported }
+    }
+
+    #[test]
+    fn recorded_counts_pass_and_a_window_just_past_the_bound_misses() {
+        let written = 7.3269e-12;
+        assert!(recorded(written).passes());
+        let d = recorded(written);
+        let (counted, slack) = (d.counted_window(), SLACK_COUNTS * d.mean_spacing());
+        let decay = written / d.reported_window();
+        // reported window above the count: W - counted = 5 % W + 2 h; below: counted - W = 5 % W + 2 h
+        let high = (counted + slack) / (1.0 - SHARE) * decay;
+        let low = (counted - slack) / (1.0 + SHARE) * decay;
+        assert!(recorded(high * (1.0 - 1e-6)).passes());
+        assert!(!recorded(high * (1.0 + 1e-6)).passes());
+        assert!(recorded(low * (1.0 + 1e-6)).passes());
+        assert!(!recorded(low * (1.0 - 1e-6)).passes());
+        // a formula that halves f_d doubles the reported MTBF: the window it stands for halves
+        assert!(!recorded(written / 2.0).passes());
+    }
+
     #[test]
     fn a_missing_or_censored_grid_point_fails() {
         let (session, fit, range) = measured();
