@@ -158,3 +158,41 @@ Cost of the extracted run, each point's seconds on one core, with the two search
      - 10.8, model loading included
 
 The whole characterization of the sample took 42.2 CPU minutes and 745 s; CI took 49.1 CPU minutes and 881 s.
+
+The faulted netlist of ``tests/faults/dfxtp_loop_length.patch`` (the master loop's forward inverter at twice its channel length), characterized by the fault's build in sign-off's copy of the project (``signoff run signoff/ci-sky130.toml`` at commit 74e09ec, 2026-12-21), gave tau 117.52 ps and T_w 10.33 ps by method one, with the rising edge's passes 4 to 7 below the floor; only 3 unseen offsets fitted its short range, so the cell left the library.
+
+MTBF
+----
+
+``hungflop mtbf --clock F --data-rate 1e8 --synchronizers 1000 --required 10y`` at commit 93baedc, 2026-12-21, on the written library (method one's tau and T_w; t is OpenSTA's setup slack at the bench's clock slew):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - t
+     - MTBF of one
+     - MTBF of 1,000
+     - Verdict against 10 years
+   * - 1 GHz
+     - 574.61 ps
+     - 7.28e-3 s
+     - 7.28e-6 s
+     - fail
+   * - 500 MHz
+     - 1574.61 ps
+     - 4.47e4 s
+     - 44.7 s
+     - fail
+   * - 200 MHz
+     - 4574.61 ps
+     - 3.22e24 s
+     - 3.22e21 s
+     - pass
+   * - 100 MHz
+     - 9574.61 ps
+     - 1.74e57 s
+     - 1.74e54 s
+     - pass
+
+Each t here is longer than half the period, so the master reopens at the falling clock edge before t ends and the slave resolves the rest; with the slave's own tau not yet measured, these figures count all of t at the master's tau, and the report says so (``hungflop:review:slave_tau``).

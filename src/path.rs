@@ -8,7 +8,7 @@ use crate::liberty::read;
 use crate::ngspice;
 use crate::points::Edge;
 use crate::sta::{self, Instance, Mapped, Setting};
-use crate::tables::delay::{delay_records, judge_delay, DelayRaw, DELAY_KNOWN};
+use crate::tables::delay::{delay_records, flop_stimulus, judge_delay, DelayRaw, DELAY_KNOWN};
 use crate::tables::kit::{parse_library, KitLibrary};
 use crate::tables::{number, Pace, Timing};
 use anyhow::{anyhow, bail, Context, Result};
@@ -22,11 +22,6 @@ pub const PATH_BOUND_PCT: f64 = 10.0;
 pub const GRID_BOUND: f64 = 1e-12;
 /// Period the proof times the synchronizer at; the arrivals do not depend on it.
 const PERIOD: f64 = 1e-9;
-
-// Stimulus timing of the clock-to-Q bench, so that a grid point here is the point it simulated.
-const START: f64 = 0.1e-9;
-const GAP: f64 = 0.3e-9;
-const FAR: f64 = 1e-9;
 
 /// Where the path is compared.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -244,32 +239,8 @@ fn instances(root: &Path, ctx: &CornerContext, mapped: &Mapped, only: Option<&st
 fn point_block(root: &Path, ctx: &CornerContext, slew: f64, fast_slew: f64, added: f64, timing: Timing) -> Result<String> {
     let t = &ctx.thresholds;
     let vdd = ctx.corner.vdd;
-    let rc = t.ramp(slew, true);
-    let ra = t.ramp(fast_slew, true);
-    let ff = t.ramp(fast_slew, false);
-    let dr = t.ramp(fast_slew, true);
-    let df = t.ramp(fast_slew, false);
-    let high = timing.settle;
-    let ta = START;
-    let tdr = ta + ra + high + ff + GAP;
-    let tb = tdr + dr + FAR;
-    let tdf = tb + rc + high + ff + GAP;
-    let tc = tdf + df + FAR;
-    let stop = tc + rc + timing.settle;
-    let params = [
-        ("load", added),
-        ("rc", rc),
-        ("ra", ra),
-        ("ff", ff),
-        ("dr", dr),
-        ("df", df),
-        ("high", high),
-        ("ta", ta),
-        ("tb", tb),
-        ("tc", tc),
-        ("tdr", tdr),
-        ("tdf", tdf),
-    ];
+    let stimulus = flop_stimulus(t, slew, fast_slew, added, timing);
+    let params = &stimulus.params;
     let alter: Vec<String> = params.iter().map(|(n, x)| format!("alterparam {} = {}", n, number(*x))).collect();
     let mut v = Values::new();
     v.set("point", 0)
@@ -277,11 +248,12 @@ fn point_block(root: &Path, ctx: &CornerContext, slew: f64, fast_slew: f64, adde
         .set("load", number(added))
         .set("alter", alter.join("\n"))
         .set("tstep", number(timing.step))
-        .set("tstop", number(stop))
+        .set("tstop", number(stimulus.stop))
         .set("tmax", number(timing.step))
         .set("input", "clk");
     // edge a: out rises at B; edge b: out falls at C; the clock rises at both
-    for (prefix, rising, start) in [("a", true, tb), ("b", false, tc)] {
+    for (prefix, edge) in ["a", "b"].into_iter().zip(&stimulus.edges) {
+        let (rising, start) = (edge.output_rising, edge.start);
         let out_mid = if rising { t.output_rise } else { t.output_fall } * vdd;
         let (first, second) = if rising {
             (t.lower_rise * vdd, t.upper_rise * vdd)
@@ -480,6 +452,31 @@ pub fn prove(root: &Path, ctx: &CornerContext, cell: &Cell, inverter: &Cell, lib
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn recorded_arrivals_just_past_each_bound() {
+        // sky130_fd_sc_hd__dfxtp_1 at nominal, `hungflop prove path`: ngspice and OpenSTA
+        let (design_rise, design_fall) = ((321.324e-12, 324.175e-12), (333.771e-12, 335.285e-12));
+        let (grid_rise, grid_fall) = (379.503e-12, 366.266e-12);
+        assert!(judge(Point::Design, Edge::Rise, design_rise.0, design_rise.1).passes);
+        assert!(judge(Point::Design, Edge::Fall, design_fall.0, design_fall.1).passes);
+        for (ngspice, edge) in [(design_rise.0, Edge::Rise), (design_fall.0, Edge::Fall)] {
+            assert!(judge(Point::Design, edge, ngspice, ngspice * 1.0999).passes);
+            assert!(!judge(Point::Design, edge, ngspice, ngspice * 1.1001).passes);
+            assert!(judge(Point::Design, edge, ngspice, ngspice * 0.9001).passes);
+            assert!(!judge(Point::Design, edge, ngspice, ngspice * 0.8999).passes);
+        }
+        for (ngspice, edge) in [(grid_rise, Edge::Rise), (grid_fall, Edge::Fall)] {
+            assert!(judge(Point::Grid, edge, ngspice, ngspice).passes);
+            assert!(judge(Point::Grid, edge, ngspice, ngspice + 0.999e-12).passes);
+            assert!(!judge(Point::Grid, edge, ngspice, ngspice + 1.001e-12).passes);
+            assert!(judge(Point::Grid, edge, ngspice, ngspice - 0.999e-12).passes);
+            assert!(!judge(Point::Grid, edge, ngspice, ngspice - 1.001e-12).passes);
+        }
+        // the tables swapped: each edge reads the other's value
+        assert!(!judge(Point::Grid, Edge::Rise, grid_rise, grid_fall).passes);
+        assert!(!judge(Point::Grid, Edge::Fall, grid_fall, grid_rise).passes);
+    }
 
     #[test]
     fn design_point_rows_just_past_ten_percent() {

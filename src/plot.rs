@@ -218,15 +218,7 @@ fn window(title: &str, counting: &Fit, histogram: &Fit) -> Result<String> {
                     .legend(move |(x, y)| Cross::new((x + 10, y), 5, colour.stroke_width(2)));
             }
         }
-        chart
-            .configure_series_labels()
-            .position(SeriesLabelPosition::UpperRight)
-            .background_style(WHITE.mix(0.85))
-            .border_style(BLACK)
-            .label_font((FONT, 15))
-            .draw()
-            .map_err(drawing)?;
-        Ok(())
+        draw_labels(&mut chart)
     })
 }
 
@@ -305,16 +297,21 @@ fn delays(title: &str, histogram: &Fit) -> Result<String> {
             .map_err(drawing)?
             .label(format!("tau line: tau {} ps", figure(histogram.tau * PS)))
             .legend(|(x, y)| PathElement::new(vec![(x, y), (x + 20, y)], BLACK.stroke_width(2)));
-        chart
-            .configure_series_labels()
-            .position(SeriesLabelPosition::UpperRight)
-            .background_style(WHITE.mix(0.85))
-            .border_style(BLACK)
-            .label_font((FONT, 15))
-            .draw()
-            .map_err(drawing)?;
-        Ok(())
+        draw_labels(&mut chart)
     })
+}
+
+/// The series labels in the upper right corner.
+fn draw_labels<'a, DB: DrawingBackend + 'a, CT: CoordTranslate>(chart: &mut ChartContext<'a, DB, CT>) -> Result<()> {
+    chart
+        .configure_series_labels()
+        .position(SeriesLabelPosition::UpperRight)
+        .background_style(WHITE.mix(0.85))
+        .border_style(BLACK)
+        .label_font((FONT, 15))
+        .draw()
+        .map_err(drawing)?;
+    Ok(())
 }
 
 /// Residual histogram bins: an odd number, about the square root of the count, 5 to 21.

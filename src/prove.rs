@@ -1,7 +1,8 @@
-use crate::config::{select, Config, Selection};
+use crate::config::{select, Cell, Config, Corner, Selection};
 use crate::corner::CornerContext;
 use crate::run::{self, Board, Unseen};
 use anyhow::{anyhow, bail, Context, Result};
+use std::collections::BTreeMap;
 use std::fs;
 use std::path::{Path, PathBuf};
 
@@ -104,16 +105,26 @@ pub fn prove_unseen(root: &Path, selection: &Selection) -> Result<bool> {
     Ok(all_pass)
 }
 
+/// The flip-flops and latches of a selection, with each kit and corner loaded once.
+#[allow(clippy::type_complexity)]
+fn sequential(
+    config: &Config,
+    selection: &Selection,
+) -> Result<(Vec<(Cell, Corner)>, BTreeMap<(crate::kit::Kit, String), CornerContext>)> {
+    let chosen: Vec<_> = select(config, selection)?.into_iter().filter(|(cell, _)| cell.kind.is_sequential()).collect();
+    if chosen.is_empty() {
+        bail!("the selection holds no flip-flop or latch");
+    }
+    let contexts = run::contexts(config, &chosen, selection.netlist)?;
+    Ok((chosen, contexts))
+}
+
 /// The direct count of each flip-flop against the MTBF from its written Liberty.
 pub fn prove_mtbf(root: &Path, selection: &Selection) -> Result<bool> {
     let config = Config::load(root)?;
     let board = Board::shown();
     let mut all_pass = true;
-    let chosen: Vec<_> = select(&config, selection)?.into_iter().filter(|(cell, _)| cell.kind.is_sequential()).collect();
-    if chosen.is_empty() {
-        bail!("the selection holds no flip-flop or latch to count");
-    }
-    let contexts = run::contexts(&config, &chosen, selection.netlist)?;
+    let (chosen, contexts) = sequential(&config, selection)?;
     for (cell, corner) in &chosen {
         let ctx = &contexts[&(corner.kit, corner.name.clone())];
         let library = run::library_path(root, ctx);
@@ -130,11 +141,7 @@ pub fn prove_mtbf(root: &Path, selection: &Selection) -> Result<bool> {
 pub fn prove_path(root: &Path, selection: &Selection) -> Result<bool> {
     let config = Config::load(root)?;
     let mut all_pass = true;
-    let chosen: Vec<_> = select(&config, selection)?.into_iter().filter(|(cell, _)| cell.kind.is_sequential()).collect();
-    if chosen.is_empty() {
-        bail!("the selection holds no flip-flop or latch to time");
-    }
-    let contexts = run::contexts(&config, &chosen, selection.netlist)?;
+    let (chosen, contexts) = sequential(&config, selection)?;
     for (cell, corner) in &chosen {
         let ctx = &contexts[&(corner.kit, corner.name.clone())];
         let library = run::library_path(root, ctx);

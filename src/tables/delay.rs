@@ -17,23 +17,23 @@ pub const DELAY_KNOWN: &[&str] = &["delay"];
 
 /// One measured output edge of a delay point: which way the input and output move.
 #[derive(Clone, Copy, Debug, PartialEq)]
-struct Edge {
-    input_rising: bool,
-    output_rising: bool,
+pub(crate) struct Edge {
+    pub(crate) input_rising: bool,
+    pub(crate) output_rising: bool,
     /// Start of the input ramp; the output must rest before it.
-    start: f64,
+    pub(crate) start: f64,
 }
 
 /// A delay point's stimulus: parameter values, the two measured edges and the stop time.
-struct Stimulus {
-    params: Vec<(&'static str, f64)>,
-    edges: [Edge; 2],
-    stop: f64,
+pub(crate) struct Stimulus {
+    pub(crate) params: Vec<(&'static str, f64)>,
+    pub(crate) edges: [Edge; 2],
+    pub(crate) stop: f64,
 }
 
 /// Clock edge A stores 0, B stores 1 (output rises), C stores 0 (output falls). A and the
 /// falling edges use the fast ramp; data moves while the clock is low, `FAR` before B and C.
-fn flop_stimulus(t: &Thresholds, slew: f64, fast_slew: f64, load: f64, timing: Timing) -> Stimulus {
+pub(crate) fn flop_stimulus(t: &Thresholds, slew: f64, fast_slew: f64, load: f64, timing: Timing) -> Stimulus {
     let rc = t.ramp(slew, true);
     let ra = t.ramp(fast_slew, true);
     let ff = t.ramp(fast_slew, false);
