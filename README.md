@@ -49,4 +49,4 @@ Cells are listed in `config/cells.txt`, one a line: `KIT CELL KIND [ci]`, with K
 
 ## Sign-off
 
-The project's sign-off is the machine's `signoff` command, which the project needs and never edits or wraps. Each kit has a configuration in `signoff/`; CI runs `signoff run signoff/ci-sky130.toml` whole on what it has just built. Only a last line of SIGNOFF PASS is signed off. `.ci/run` prints the CPU minutes of each of its steps and of the whole run at its end; CI's budget is 100. What is not built or not met yet stands in `signoff/pending`, which CI prints; no release is cut while it holds a row.
+The project's sign-off is the machine's `signoff` command, which the project needs and never edits or wraps. Each kit has a configuration in `signoff/`; CI runs `signoff run signoff/ci-sky130.toml` whole on what it has just built. Only a last line of SIGNOFF PASS is signed off. CI fails unless that last line is SIGNOFF PASS. The CI configuration plants two faults of the project's own, each a patch in `tests/faults/` that sign-off applies to a copy of the project: f_d halved in the MTBF code, which `hungflop prove mtbf` must fail, and one inverter of dfxtp_1's master loop at twice its channel length, whose library, characterized again, sign-off's rebuilt check must find changed. `.ci/run` prints the CPU minutes of each of its steps and of the whole run at its end; CI's budget is 100. What is not built or not met yet stands in `signoff/pending`, which CI prints; no release is cut while it holds a row.
