@@ -161,6 +161,86 @@ The whole characterization of the sample took 42.2 CPU minutes and 745 s; CI too
 
 The faulted netlist of ``tests/faults/dfxtp_loop_length.patch`` (the master loop's forward inverter at twice its channel length), characterized by the fault's build in sign-off's copy of the project (``signoff run signoff/ci-sky130.toml`` at commit 74e09ec, 2026-12-21), gave tau 117.52 ps and T_w 10.33 ps by method one, with the rising edge's passes 4 to 7 below the floor; only 3 unseen offsets fitted its short range, so the cell left the library.
 
+Direct count and timed path
+---------------------------
+
+From ``.ci/run`` on a clean clone of commit 93baedc, 2026-12-21, on 2 cores. The direct count (``hungflop prove mtbf``) laid its rising-edge grid at a step of 1.3304e-15 s and its falling-edge grid at 1.1337e-15 s, against tau 66.9532 ps and T_w 7.3269 ps from the written Liberty, at f_c = 1 GHz and f_d = 10^8 per second:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deadline
+     - Unresolved, rising
+     - Unresolved, falling
+     - MTBF counted
+     - MTBF reported
+     - Counted over reported
+     - Allowed
+   * - 273.406 ps
+     - 91
+     - 110
+     - 8.14e-5 s
+     - 8.10e-5 s
+     - 0.9955
+     - ±0.0700
+   * - 319.814 ps
+     - 46
+     - 55
+     - 1.62e-4 s
+     - 1.62e-4 s
+     - 1.0009
+     - ±0.0899
+   * - 366.223 ps
+     - 24
+     - 26
+     - 3.26e-4 s
+     - 3.24e-4 s
+     - 0.9949
+     - ±0.1298
+
+The timed path (``hungflop prove path``), arrivals at the second stage's data pin after the clock:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Clock slew
+     - Load
+     - Edge
+     - ngspice
+     - OpenSTA
+     - Bound
+   * - design
+     - 122.474 ps
+     - 1.8281 fF (the data pin)
+     - rise
+     - 321.324 ps
+     - 324.175 ps
+     - 32.132 ps
+   * - design
+     - 122.474 ps
+     - 1.8281 fF (the data pin)
+     - fall
+     - 333.771 ps
+     - 335.285 ps
+     - 33.377 ps
+   * - grid
+     - 122.474 ps
+     - 9.0016 fF
+     - rise
+     - 379.503 ps
+     - 379.503 ps
+     - 1 ps
+   * - grid
+     - 122.474 ps
+     - 9.0016 fF
+     - fall
+     - 366.266 ps
+     - 366.266 ps
+     - 1 ps
+
+With cell_rise and cell_fall swapped in a copy of the library, the design point still passes (13.96 and −9.60 ps, inside 10 percent), and the grid point misses by 13.24 ps on each edge (``tests/timing.rs``, run at commit 2f768e0).
+
 MTBF
 ----
 
