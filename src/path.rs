@@ -8,9 +8,9 @@ use crate::liberty::read;
 use crate::ngspice;
 use crate::points::Edge;
 use crate::sta::{self, Instance, Mapped, Setting};
-use crate::tables::delay::{delay_records, flop_stimulus, judge_delay, DelayRaw, DELAY_KNOWN};
+use crate::tables::delay::{self, delay_records, flop_stimulus, judge_delay, DelayRaw, DELAY_KNOWN};
 use crate::tables::kit::{parse_library, KitLibrary};
-use crate::tables::{number, Pace, Timing};
+use crate::tables::{Pace, Timing};
 use anyhow::{anyhow, bail, Context, Result};
 use std::fs;
 use std::path::{Path, PathBuf};
@@ -235,40 +235,12 @@ fn instances(root: &Path, ctx: &CornerContext, mapped: &Mapped, only: Option<&st
     Ok((lines.join("\n"), files))
 }
 
-/// The point block of the clock-to-Q bench, for the two measured edges of the first stage.
+/// The point block of the clock-to-Q bench, for the two measured edges of the first stage: out
+/// rises at clock edge B and falls at C.
 fn point_block(root: &Path, ctx: &CornerContext, slew: f64, fast_slew: f64, added: f64, timing: Timing) -> Result<String> {
-    let t = &ctx.thresholds;
-    let vdd = ctx.corner.vdd;
-    let stimulus = flop_stimulus(t, slew, fast_slew, added, timing);
-    let params = &stimulus.params;
-    let alter: Vec<String> = params.iter().map(|(n, x)| format!("alterparam {} = {}", n, number(*x))).collect();
-    let mut v = Values::new();
-    v.set("point", 0)
-        .set("slew", number(slew))
-        .set("load", number(added))
-        .set("alter", alter.join("\n"))
-        .set("tstep", number(timing.step))
-        .set("tstop", number(stimulus.stop))
-        .set("tmax", number(timing.step))
-        .set("input", "clk");
-    // edge a: out rises at B; edge b: out falls at C; the clock rises at both
-    for (prefix, edge) in ["a", "b"].into_iter().zip(&stimulus.edges) {
-        let (rising, start) = (edge.output_rising, edge.start);
-        let out_mid = if rising { t.output_rise } else { t.output_fall } * vdd;
-        let (first, second) = if rising {
-            (t.lower_rise * vdd, t.upper_rise * vdd)
-        } else {
-            (t.upper_fall * vdd, t.lower_fall * vdd)
-        };
-        v.set(&format!("{prefix}_out"), if rising { "rise" } else { "fall" })
-            .set(&format!("{prefix}_in"), "rise")
-            .set(&format!("{prefix}_start"), number(start))
-            .set(&format!("{prefix}_in_mid"), number(t.input_rise * vdd))
-            .set(&format!("{prefix}_out_mid"), number(out_mid))
-            .set(&format!("{prefix}_out_first"), number(first))
-            .set(&format!("{prefix}_out_second"), number(second));
-    }
-    deck::render(&deck::template(root, "delay_point.sp")?, &v)
+    let stimulus = flop_stimulus(&ctx.thresholds, slew, fast_slew, added, timing);
+    let template = deck::template(root, "delay_point.sp")?;
+    delay::point_block(&template, &ctx.thresholds, ctx.corner.vdd, 0, slew, added, timing, &stimulus, "clk")
 }
 
 /// The synchronizer deck of one point.

@@ -77,6 +77,49 @@ pub(crate) fn flop_stimulus(t: &Thresholds, slew: f64, fast_slew: f64, load: f64
     }
 }
 
+/// The point block of a delay deck: the stimulus's parameters, its two measured edges and the
+/// measurement thresholds.
+#[allow(clippy::too_many_arguments)]
+pub(crate) fn point_block(
+    template: &str,
+    t: &Thresholds,
+    vdd: f64,
+    index: usize,
+    slew: f64,
+    load: f64,
+    timing: Timing,
+    stimulus: &Stimulus,
+    input: &str,
+) -> Result<String> {
+    let mut v = Values::new();
+    let alter: Vec<String> = stimulus.params.iter().map(|(n, x)| format!("alterparam {} = {}", n, number(*x))).collect();
+    v.set("point", index)
+        .set("slew", number(slew))
+        .set("load", number(load))
+        .set("alter", alter.join("\n"))
+        .set("tstep", number(timing.step))
+        .set("tstop", number(stimulus.stop))
+        .set("tmax", number(timing.step))
+        .set("input", input);
+    for (prefix, e) in ["a", "b"].iter().zip(&stimulus.edges) {
+        let in_mid = if e.input_rising { t.input_rise } else { t.input_fall } * vdd;
+        let out_mid = if e.output_rising { t.output_rise } else { t.output_fall } * vdd;
+        let (first, second) = if e.output_rising {
+            (t.lower_rise * vdd, t.upper_rise * vdd)
+        } else {
+            (t.upper_fall * vdd, t.lower_fall * vdd)
+        };
+        v.set(&format!("{prefix}_out"), word(e.output_rising))
+            .set(&format!("{prefix}_in"), word(e.input_rising))
+            .set(&format!("{prefix}_start"), number(e.start))
+            .set(&format!("{prefix}_in_mid"), number(in_mid))
+            .set(&format!("{prefix}_out_mid"), number(out_mid))
+            .set(&format!("{prefix}_out_first"), number(first))
+            .set(&format!("{prefix}_out_second"), number(second));
+    }
+    deck::render(template, &v)
+}
+
 /// The input rises, the output settles, the input falls.
 fn inverter_stimulus(t: &Thresholds, slew: f64, load: f64, timing: Timing) -> Stimulus {
     let rr = t.ramp(slew, true);
@@ -256,40 +299,8 @@ impl DelayBench<'_> {
     }
 
     fn point_text(&self, index: usize, slew: f64, load: f64, timing: Timing) -> Result<String> {
-        let s = self.stimulus(slew, load, timing);
-        let t = &self.bench.ctx.thresholds;
-        let vdd = self.bench.vdd();
-        let mut v = Values::new();
-        let alter: Vec<String> = s
-            .params
-            .iter()
-            .map(|(n, x)| format!("alterparam {} = {}", n, number(*x)))
-            .collect();
-        v.set("point", index)
-            .set("slew", number(slew))
-            .set("load", number(load))
-            .set("alter", alter.join("\n"))
-            .set("tstep", number(timing.step))
-            .set("tstop", number(s.stop))
-            .set("tmax", number(timing.step))
-            .set("input", self.input);
-        for (prefix, e) in ["a", "b"].iter().zip(s.edges) {
-            let in_mid = if e.input_rising { t.input_rise } else { t.input_fall } * vdd;
-            let out_mid = if e.output_rising { t.output_rise } else { t.output_fall } * vdd;
-            let (first, second) = if e.output_rising {
-                (t.lower_rise * vdd, t.upper_rise * vdd)
-            } else {
-                (t.upper_fall * vdd, t.lower_fall * vdd)
-            };
-            v.set(&format!("{prefix}_out"), word(e.output_rising))
-                .set(&format!("{prefix}_in"), word(e.input_rising))
-                .set(&format!("{prefix}_start"), number(e.start))
-                .set(&format!("{prefix}_in_mid"), number(in_mid))
-                .set(&format!("{prefix}_out_mid"), number(out_mid))
-                .set(&format!("{prefix}_out_first"), number(first))
-                .set(&format!("{prefix}_out_second"), number(second));
-        }
-        deck::render(&self.point_template, &v)
+        let stimulus = self.stimulus(slew, load, timing);
+        point_block(&self.point_template, &self.bench.ctx.thresholds, self.bench.vdd(), index, slew, load, timing, &stimulus, self.input)
     }
 
     /// One session of delay points.
