@@ -159,7 +159,7 @@ Review after the first landing
    * - 14
      - Measured costs ran at twice the estimate: the sky130 sample alone took 47 CPU minutes, and three kits with every proof and fault would need hours on the 2 cores a CI machine may have.
      - budget printed; the sample's 30 CPU minutes not met (``hungflop:ci:sky130_sample_cpu``)
-     - CI is budgeted in CPU minutes, 100 in all; ``.ci/run`` prints the CPU minutes of each step and of the whole run, and each issue that adds to CI reports them. The tolerance check runs in two sessions an edge instead of six and takes a point placed again from the earlier attempt; the sample still took 42.2 CPU minutes at commit 8c0d34a, of which the tables were the largest part.
+     - CI is budgeted in CPU minutes, 100 in all; ``.ci/run`` prints the CPU minutes of each step and of the whole run, and each issue that adds to CI reports them. The tolerance check runs in two sessions an edge instead of six and takes a point placed again from the earlier attempt; the sample's characterization still took 32.0 CPU minutes in ``.ci/run`` on 2 cores at commit aa363c2, and the whole run 88.5 with the direct count, the timed path and the loop-length fault's rebuild.
    * - 15
      - The bench stopped at level 4 on both normal points of the kit's plain dfxtp_1 netlist ("timestep too small" on node vdd), so a plain run gave no tau.
      - fixed to level 4; level 5 on the plain netlist is a listed miss

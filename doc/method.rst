@@ -57,17 +57,17 @@ as a logarithm throughout, since t/tau reaches thousands for fast cells at slow 
 Direct count
 ------------
 
-``hungflop prove mtbf`` counts unresolved offsets directly and turns the count into an MTBF of its own. On each data edge a uniform grid of 121 offsets is laid at the step h that makes the measured fit's predicted count 100 at the first deadline, over the unresolved interval there with a tenth of it to spare on each side, and shifted half a step from the fitted offset nearest the interval's centre; the deeper passes' offsets, far denser than h near the balance point, fall where they fall, and the report prints the least distance from a grid offset to any fitted one. The deadlines are where the predicted count is 100, 50 and 25: the first at the start of the fitted range, the others tau·ln 2 and tau·ln 4 later, all inside the range. Each offset runs at its pass's level and with its pass's watch, as the unseen offsets do. A shorter watch hides points: while the master resolves, Q rests at its old value, so a point on the capturing side still unresolved when the transient ends looks like a quiet point of the silent side. Watched only 20 ps past the last deadline, the grid counted 7 to 30 percent too few, and a point more than two steps before the balance point that keeps its old value now fails the count. At each deadline the mean count n of the two edges and the step h give 1/(f_c · f_d · n · h), which must lie within 5 percent plus 2 counts of the MTBF that the MTBF code reports from the written Liberty for the same t; f_c = 1 GHz and f_d = 10^8 per second cancel when the code is right, and a fault in how it takes them does not.
+``hungflop prove mtbf`` counts unresolved offsets directly and turns the count into an MTBF of its own. On each data edge a uniform grid of 121 offsets is laid at the step h that makes the measured fit's predicted count 100 at the first deadline, over the unresolved interval there with a tenth of it to spare on each side, and shifted half a step from the fitted offset nearest the interval's centre; the deeper passes' offsets, far denser than h near the balance point, fall where they fall, and the report prints the least distance from a grid offset to any fitted one. The deadlines are where the predicted count is 100, 50 and 25: the first at the start of the fitted range, the others tau·ln 2 and tau·ln 4 later, all inside the range. Each offset runs at its pass's level and with its pass's watch, as the unseen offsets do. A shorter watch hides points: while the master resolves, Q rests at its old value, so a point on the capturing side still unresolved when the transient ends looks like a quiet point of the silent side. Watched only 20 ps past the last deadline, the grid counted 7 to 30 percent too few (``hungflop prove mtbf`` on the working tree before that change, 2026-12-21), and a point more than two steps before the balance point that keeps its old value now fails the count. At each deadline the mean count n of the two edges and the step h give 1/(f_c · f_d · n · h), which must lie within 5 percent plus 2 counts of the MTBF that the MTBF code reports from the written Liberty for the same t; f_c = 1 GHz and f_d = 10^8 per second cancel when the code is right, and a fault in how it takes them does not.
 
 Timed path
 ----------
 
-``hungflop prove path`` simulates the mapped synchronizer in ngspice (``decks/synchronizer.sp``, with the drives, options and measurements of the clock-to-Q bench) and compares the arrival at ``second_reg``'s data pin, 50 percent output after 50 percent clock, with OpenSTA's, for each output edge. At the design point, the bench's clock slew with the second stage's data pin as the only load, each edge must be within 10 percent. At one grid point of the tables, the middle clock-slew index and the first load index from the middle up that exceeds the data pin's capacitance, each edge must be within 1 ps: OpenSTA gets ``set_load`` on wire ``first`` so that the load with the data pin is the index value, and ngspice runs the first stage alone into a capacitor of that value, where the table is exact. With the second stage's pin and a capacitor beside it instead, the rising edge missed by 2.24 ps: the pin's Liberty capacitance is its charge over a full swing (1.83 fF), while up to the output's 50 percent crossing it loads the first stage like 1.47 fF rising and 1.51 fF falling.
+``hungflop prove path`` simulates the mapped synchronizer in ngspice (``decks/synchronizer.sp``, with the drives, options and measurements of the clock-to-Q bench) and compares the arrival at ``second_reg``'s data pin, 50 percent output after 50 percent clock, with OpenSTA's, for each output edge. At the design point, the bench's clock slew with the second stage's data pin as the only load, each edge must be within 10 percent. At one grid point of the tables, the middle clock-slew index and the first load index from the middle up that exceeds the data pin's capacitance, each edge must be within 1 ps: OpenSTA gets ``set_load`` on wire ``first`` so that the load with the data pin is the index value, and ngspice runs the first stage alone into a capacitor of that value, where the table is exact. With the second stage's pin and a capacitor beside it instead, the rising edge missed by 2.24 ps: the pin's Liberty capacitance is its charge over a full swing (1.83 fF), while up to the output's 50 percent crossing it loads the first stage like 1.47 fF rising and 1.51 fF falling (matched against plain capacitors in ngspice runs of the design point, 2026-12-21).
 
 Plots
 -----
 
-``hungflop run`` writes three SVG plots for each flip-flop into ``build/plots/PLACE/CORNER/CELL/``: ln window against resolution time with both methods' points and fitted lines (``window.svg``), method two's histogram of resolution times with its tau line (``histogram.svg``), and the residuals of both methods (``residuals.svg``). ``doc/window.svg`` is the first of these for sky130_fd_sc_hd__dfxtp_1 at nominal, generated by ``hungflop run --sample ci`` and copied unchanged; its second line names the generator.
+``hungflop run`` writes three SVG plots for each flip-flop into ``build/plots/PLACE/CORNER/CELL/``: ln window against resolution time with both methods' points and fitted lines (``window.svg``), method two's histogram of resolution times with its tau line (``histogram.svg``), and the residuals of both methods (``residuals.svg``). ``doc/window.svg`` is the first of these for sky130_fd_sc_hd__dfxtp_1 at nominal, generated by ``hungflop run --sample ci`` and copied unchanged; its first line names the generator.
 
 Proofs
 ------
@@ -124,13 +124,13 @@ sky130_fd_sc_hd__dfxtp_1 at the nominal corner (tt, 1.80 V, 25 C). The extracted
      - 4.949 ps
      - 217 to 281 ps
 
-On the extraction, method one's window at r = 0 is 7.90 ps on the rising data edge and 6.73 ps on the falling one, all on the side that captures the new value. Pass 7 of the falling edge lies below the floor: one level tighter its bracket moved by 1.83 of its window (pass 7 of the rising edge by exactly the bound, 0.25, and stays). The tolerance check, with the rising edge's passes 6 and 7 and the falling edge's 5 and 6 one level tighter, moved tau by 0.165 percent. All 16 unseen offsets lie within their bound, the worst at 61 percent of it; the plain deck gave tau 69.81 ps, 4.3 percent from method one; the setup tables lie a median 9.87 percent from the kit's; sign-off's last line was ``SIGNOFF PASS ci-sky130: 6 passed; not applicable: spec, goals, faults``.
+On the extraction, method one's window at r = 0 is 7.90 ps on the rising data edge and 6.73 ps on the falling one, all on the side that captures the new value. Pass 7 of the falling edge lies below the floor: one level tighter its bracket moved by 1.83 of its window (pass 7 of the rising edge by exactly the bound, 0.25, and stays). The tolerance check, with the rising edge's passes 6 and 7 and the falling edge's 5 and 6 one level tighter, moved tau by 0.165 percent. All 16 unseen offsets lie within their bound, the worst at 61 percent of it; the plain deck gave tau 69.81 ps, 4.3 percent from method one; the setup tables lie a median 9.87 percent from the kit's; sign-off's last line was then ``SIGNOFF PASS ci-sky130: 6 passed; not applicable: spec, goals, faults``.
 
 On the plain netlist tau is 0.64 of the extraction's; the extraction adds 11.5 fF of wiring capacitance, which loads the loop (hungflop architecture, section Netlists). Passes 6 and 7 of both edges lie below the floor, so the range is short. Its tolerance check could not run (level 5 does not converge on this netlist, see Bench), and only 9 of the 16 unseen offsets the proof needs could be placed in the range, each within its bound. The cell therefore misses both proofs on this netlist, and the run writes no plain library.
 
 The bench's fix moved the extracted figures little. With the drives, start and watch of this bench but before the bracket rule was wired into the run (``hungflop run --sample ci`` on the working tree, 2026-12-20), tau by method one was 67.51 ps against 67.37 ps with the bench of commit 88fce77, T_w 7.018 against 7.133 ps, the range 247 to 786 ps against 242 to 760 ps, and the normal clock-to-Q 321.17 and 333.95 ps against 320.95 and 334.07 ps. Marking the falling edge's pass 7 then moved tau to 66.95 ps and T_w to 7.327 ps, and shortened the range to 629 ps.
 
-Cost of the extracted run, each point's seconds on one core, with the two searches, the table sessions and the tolerance check sharing the machine:
+Cost of the extracted run in ``.ci/run`` on a clean clone of commit aa363c2, 2026-12-21, on 2 cores (``taskset -c 0,1`` on an 8-core machine), each point's seconds of one session, with the two searches, the table sessions and the tolerance check sharing the two cores:
 
 .. list-table::
    :header-rows: 1
@@ -140,31 +140,49 @@ Cost of the extracted run, each point's seconds on one core, with the two search
      - Seconds a point
    * - 0
      - 48
-     - 2.2
+     - 1.7
    * - 1
      - 24
-     - 2.7
+     - 2.3
    * - 2
      - 24
-     - 2.2
+     - 3.0
    * - 3
      - 24
-     - 3.7
+     - 5.4
    * - 4
      - 96
-     - 5.8
+     - 7.4
    * - 5 (tolerance check, in sessions of three to six points)
      - 60
-     - 10.8, model loading included
+     - 11.9, model loading included
 
-The whole characterization of the sample took 42.2 CPU minutes and 745 s; CI took 49.1 CPU minutes and 881 s.
+.. list-table::
+   :header-rows: 1
+
+   * - Step of that CI run
+     - CPU minutes
+   * - build
+     - 2.5
+   * - characterization of the sample
+     - 32.0 (1062 s wall)
+   * - direct count and timed path
+     - 15.9
+   * - tests
+     - 3.3
+   * - sign-off, the loop-length fault's characterization of dfxtp_1 most of it
+     - 34.8
+   * - whole run
+     - 88.5 (2869 s wall)
+
+The characterization alone stays above the architecture's 30 CPU minutes (``hungflop:ci:sky130_sample_cpu``); an earlier run of the same CI at commit 93baedc took 33.9 for it and 81.8 in all, so the figures move by several percent from run to run on a shared machine. Stopping each transient once Q had crossed its far band, tried on the rising edge's search session, left every record unchanged but saved only 7 percent of its time (273 s against 294 s side by side on one core each), since holding a rail costs ngspice little, and it was not kept.
 
 The faulted netlist of ``tests/faults/dfxtp_loop_length.patch`` (the master loop's forward inverter at twice its channel length), characterized by the fault's build in sign-off's copy of the project (``signoff run signoff/ci-sky130.toml`` at commit 74e09ec, 2026-12-21), gave tau 117.52 ps and T_w 10.33 ps by method one, with the rising edge's passes 4 to 7 below the floor; only 3 unseen offsets fitted its short range, so the cell left the library.
 
 Direct count and timed path
 ---------------------------
 
-From ``.ci/run`` on a clean clone of commit 93baedc, 2026-12-21, on 2 cores. The direct count (``hungflop prove mtbf``) laid its rising-edge grid at a step of 1.3304e-15 s and its falling-edge grid at 1.1337e-15 s, against tau 66.9532 ps and T_w 7.3269 ps from the written Liberty, at f_c = 1 GHz and f_d = 10^8 per second:
+From ``.ci/run`` on clean clones of commits 93baedc and aa363c2, 2026-12-21, on 2 cores, both alike. The direct count (``hungflop prove mtbf``) laid its rising-edge grid at a step of 1.3304e-15 s and its falling-edge grid at 1.1337e-15 s, against tau 66.9532 ps and T_w 7.3269 ps from the written Liberty, at f_c = 1 GHz and f_d = 10^8 per second:
 
 .. list-table::
    :header-rows: 1
@@ -240,6 +258,8 @@ The timed path (``hungflop prove path``), arrivals at the second stage's data pi
      - 1 ps
 
 With cell_rise and cell_fall swapped in a copy of the library, the design point still passes (13.96 and −9.60 ps, inside 10 percent), and the grid point misses by 13.24 ps on each edge (``tests/timing.rs``, run at commit 2f768e0).
+
+In the run at aa363c2 sign-off's last line was ``SIGNOFF PASS ci-sky130: 7 passed; not applicable: spec, goals``. Its fault check caught both planted faults: with f_d halved, the reported MTBF came out 1.99 to 2.00 times the counted one at each deadline, and ``hungflop prove mtbf`` failed; with the loop's inverter at twice its length, the rebuilt check found the library changed (the cell had left it, as above).
 
 MTBF
 ----

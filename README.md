@@ -9,7 +9,7 @@ The machine must have ngspice, Magic, OpenSTA (`sta`), Yosys, Rust and the kits 
     cargo run --release -- run      # characterize the CI sample (the default), write build/lib/KIT/CORNER.lib
     cargo test --release            # the tests; run after the first command, whose results some tests read
 
-The first command simulates for about 13 minutes on 8 cores (745 s wall and 42.2 CPU minutes for `hungflop run --sample ci` in `.ci/run` on a clean clone of commit 8c0d34a, 2026-12-21). Every session's records are cached, so a second run takes a second.
+The first command simulates for about 18 minutes on 2 cores (1062 s wall and 32.0 CPU minutes for `hungflop run --sample ci` in `.ci/run` on a clean clone of commit aa363c2, 2026-12-21, run on 2 of the machine's cores); the whole of `.ci/run` took 2869 s and 88.5 CPU minutes there. Every session's records are cached, so a second run takes a second.
 
 ## What a run writes
 
