@@ -4,6 +4,8 @@
 * and its edge under test moves to {{final}} at a separation of k quanta from B's 50 percent point.
 * Criterion: a separation passes when the output ends at the value B must store and its
 * clock-to-output delay is at most {{growth}} times that at the longest separation.
+* The preamble runs edge A and the data's first move from power-up; each bisection step starts
+* from the state it recorded, its stimulus moved earlier so that both lie before zero.
 {{models}}
 .include "{{netlist}}"
 .temp {{temp}}
@@ -13,14 +15,16 @@
 .param te=3e-9 de=1e-11 dt=1e-11 at=0.5
 .param tt={tbm {{direction}} k*quantum}
 {{supplies}}
-vclk clk 0 pwl(0 0 {ta} 0 {ta+ra} {vdd} {ta+ra+high} {vdd} {ta+ra+high+ff} 0 {tb} 0 {tb+rc} {vdd})
-vdata data 0 pwl(0 {{stored_level}} {te} {{stored_level}} {te+de} {{captured_level}}
+vclk clk 0 pwl({ta-1e-9} 0 {ta} 0 {ta+ra} {vdd} {ta+ra+high} {vdd} {ta+ra+high+ff} 0 {tb} 0 {tb+rc} {vdd})
+vdata data 0 pwl({te-1e-9} {{stored_level}} {te} {{stored_level}} {te+de} {{captured_level}}
 + {tt-at*dt} {{captured_level}} {tt+(1-at)*dt} {{final_level}})
 cload out 0 {load}
 {{instance}}
+{{state}}
 .control
 set numdgt=15
 set num_threads=1
+{{preamble}}
 {{points}}
 echo end >> records.txt
 .endc

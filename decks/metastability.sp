@@ -5,7 +5,8 @@
 
 .param vdd={{vdd}}
 .param clock_ramp={{clock_ramp}} data_ramp={{data_ramp}}
-.param t_power={{t_power}} t_first={{t_first}} t_fall={{t_fall}} t_edge={{t_edge}} t_data={{t_data}}
+* a point: supply up and clock idle from before zero, the edge under test at t_edge
+.param t_on={{t_before}} t_power={{t_power}} t_first={{t_before}} t_fall={{t_before}} t_edge={{t_edge}} t_data={{t_data}}
 * s=1: data rises onto a stored 0; s=0: data falls onto a stored 1
 .param s=1 u=0 c0=0 c1=0 c2=0 c3=0 c4=0 c5=0 c6=0 c7=0
 .param t_switch={t_data + c0 + c1 + c2 + c3 + c4 + c5 + c6 + c7 + u}
@@ -13,6 +14,9 @@
 {{drives}}
 
 {{instances}}
+
+* the recorded state a point starts from; the preamble sets it
+{{state}}
 
 .control
 set num_threads=1
@@ -26,10 +30,7 @@ let t_edge = {{t_edge}}
 let t_stop = {{t_stop}}
 let t_step = {{t_step}}
 * accuracy levels 0 to 5
-compose reltols values 1e-6 1e-7 1e-8 1e-9 1e-10 1e-11
-compose abstols values 1e-15 1e-16 1e-17 1e-18 1e-19 1e-20
-compose vntols values 1e-9 1e-10 1e-11 1e-12 1e-13 1e-14
-compose gmins values 1e-15 1e-16 1e-17 1e-18 1e-19 1e-20
+{{levels}}
 let cs = vector(8) * 0
 * results of a point, kept in this plot
 let t_end = 0
@@ -39,6 +40,7 @@ let band = 0
 let left = 0
 let completion = 0
 let delay = 0
+{{preamble}}
 {{program}}
 echo "end" >> records.txt
 .endc

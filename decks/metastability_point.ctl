@@ -1,4 +1,16 @@
 * simulate the offset u of edge s at accuracy level 'level'; the caller has echoed the record's head
+if state_known[s] = 0
+  echo "error why=no_recorded_state s=$&s" >> records.txt
+end
+let j = 0
+while j < state_count
+  let x = state_fall[j]
+  if s = 1
+    let x = state_rise[j]
+  end
+  alterparam ic$&j = $&x
+  let j = j + 1
+end
 alterparam s = $&s
 alterparam u = $&u
 reset
@@ -7,8 +19,8 @@ let at = abstols[level]
 let vt = vntols[level]
 let gm = gmins[level]
 option reltol=$&rt abstol=$&at vntol=$&vt gmin=$&gm
-* uic: the operating point of an unset latch is its metastable state, which fails to converge at level 5
-tran $&t_step $&t_stop 0 $&t_step uic
+* no uic: the operating point holds the recorded nets and solves the devices' internal nodes
+tran $&t_step $&t_stop 0 $&t_step
 let const.t_end = time[length(time) - 1]
 let const.v_end = v(q)[length(v(q)) - 1]
 let const.fin = 0.5

@@ -1,20 +1,23 @@
 * hungflop plain metastability point: {{cell}}, {{kit}} {{corner}}, offset {{offset}} s
-* No loop and no summed corrections: the data time is one literal.
+* No loop and no summed corrections: the data time is one literal, and the state the point
+* starts from is the one the search session recorded, written out.
 {{models}}
 .include {{netlist}}
 .temp {{temp}}
 
 .param vdd={{vdd}}
 .param clock_ramp={{clock_ramp}} data_ramp={{data_ramp}}
-.param t_power={{t_power}} t_first={{t_first}} t_fall={{t_fall}} t_edge={{t_edge}}
+.param t_on={{t_before}} t_power={{t_power}} t_first={{t_before}} t_fall={{t_before}} t_edge={{t_edge}}
 .param t_switch={{t_switch}} s={{s}}
 
 {{drives}}
 
 {{instances}}
 
+{{state}}
+
 .options reltol={{reltol}} abstol={{abstol}} vntol={{vntol}} gmin={{gmin}}
-.tran {{t_step}} {{t_stop}} 0 {{t_step}} uic
+.tran {{t_step}} {{t_stop}} 0 {{t_step}}
 
 .control
 set num_threads=1

@@ -18,6 +18,3 @@ Test cases that miss their bound stay in the suite and print their figures; they
    * - ``fit::histogram::tests::late_sides_silent_at_every_balance_position``
      - Method two's tau is up to 2.7 percent off a 2 percent bound at one of eight positions.
      - As above: method two's sampling spread, with the range from 4 tau.
-   * - ``bench_levels::normal_points_converge_at_every_level_on_both_netlists``, plain netlist at level 5
-     - Both normal points of sky130_fd_sc_hd__dfxtp_1 on the kit's plain netlist stop with a step too small at level 5 (vntol 1e-14 V); the extraction and levels 0 to 4 of the plain netlist converge and are asserted.
-     - The plain netlist has no wiring capacitance, and its nodes near ground do not settle to 1e-14 V (doc/method.rst, Bench); no level is eased. The plain study's tolerance check therefore cannot run, and ``hungflop:bench:plain_level5`` stands in ``signoff/pending``.

@@ -134,13 +134,13 @@ fn dispatch(cli: Cli) -> Result<i32> {
                 );
             }
             let ctx = CornerContext::load(&config, corner, selection.netlist)?;
-            let bench = crate::search::Bench::of(&ctx, cell)?;
+            let bench = crate::search::Bench::of(&root, &ctx, cell)?;
             let edges = [match edge {
                 EdgeArg::Rise => Edge::Rise,
                 EdgeArg::Fall => Edge::Fall,
             }];
             let program = crate::search::search_program(&root, &bench, &edges)?;
-            print!("{}", crate::search::prepare(&root, &ctx, cell, &bench, &program)?.deck);
+            print!("{}", crate::search::prepare(&root, &ctx, cell, &bench, &Edge::BOTH, &program)?.deck);
             Ok(0)
         }
         Command::Run { selection, jobs, cached } => crate::report::run(&root, &selection, jobs, cached),

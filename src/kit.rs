@@ -235,6 +235,62 @@ pub fn subckt_ports(text: &str, cell: &str) -> Option<Vec<String>> {
     None
 }
 
+/// Nets inside `.subckt NAME`, ports left out, in order of first use: the nodes of its device
+/// lines (X, M, C, R, D). An element of another kind fails, since its nodes are unknown.
+pub fn subckt_nets(text: &str, cell: &str) -> Result<Vec<String>> {
+    let ports = subckt_ports(text, cell).ok_or_else(|| anyhow!("no subcircuit {cell}"))?;
+    let mut lines: Vec<String> = Vec::new();
+    let mut inside = false;
+    for line in text.lines() {
+        let trimmed = line.trim();
+        let mut words = trimmed.split_whitespace();
+        let first = words.next().unwrap_or("");
+        if !inside {
+            inside = first.eq_ignore_ascii_case(".subckt") && words.next() == Some(cell);
+            continue;
+        }
+        if first.eq_ignore_ascii_case(".ends") {
+            break;
+        }
+        if let Some(rest) = trimmed.strip_prefix('+') {
+            if let Some(last) = lines.last_mut() {
+                last.push(' ');
+                last.push_str(rest);
+            }
+        } else if !trimmed.is_empty() && !trimmed.starts_with('*') {
+            lines.push(trimmed.to_string());
+        }
+    }
+    if !inside {
+        bail!("no subcircuit {cell}");
+    }
+    let mut nets: Vec<String> = Vec::new();
+    for line in &lines {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let element = words[0].chars().next().unwrap_or(' ').to_ascii_uppercase();
+        let nodes: &[&str] = match element {
+            'X' => {
+                let named = words.iter().take_while(|w| !w.contains('=')).count();
+                if named < 3 {
+                    bail!("{cell}: subcircuit line without nodes: {line}");
+                }
+                &words[1..named - 1]
+            }
+            'M' if words.len() >= 6 => &words[1..5],
+            'C' | 'R' | 'D' if words.len() >= 4 => &words[1..3],
+            '.' => continue,
+            _ => bail!("{cell}: an element whose nodes are not known: {line}"),
+        };
+        for node in nodes {
+            let ground = *node == "0" || node.eq_ignore_ascii_case("gnd");
+            if !ground && !ports.iter().any(|p| p == node) && !nets.iter().any(|n| n == node) {
+                nets.push(node.to_string());
+            }
+        }
+    }
+    Ok(nets)
+}
+
 /// Every file a model entry file reaches through `.include` and `.lib`, itself first.
 pub fn model_files(entry: &Path) -> Result<Vec<PathBuf>> {
     let mut seen: Vec<PathBuf> = Vec::new();
@@ -306,6 +362,26 @@ mod tests {
         let text = ".subckt other A Y\n.ends\n.SUBCKT cell CLK D\n+ VGND Q w=1\n.ends\n";
         assert_eq!(subckt_ports(text, "cell").unwrap(), ["CLK", "D", "VGND", "Q"]);
         assert!(subckt_ports(text, "missing").is_none());
+    }
+
+    #[test]
+    fn subckt_nets_of_every_element_kind() {
+        let text = ".subckt other A Y\nX0 Y A n9 other_fet\n.ends\n.subckt cell CLK D VSS Q\n\
+                    X0 n1 CLK VSS VSS nfet w=1 l=1\nM1 n2 n1\n+ D VSS pfet w=1\nC0 n2 0 1f\nR1 n3 Q 10\n\
+                    * a comment\nD1 VSS n3 diode\n.ends\n";
+        assert_eq!(subckt_nets(text, "cell").unwrap(), ["n1", "n2", "n3"]);
+        assert!(subckt_nets(text, "missing").is_err());
+        let unknown = text.replace("R1 n3 Q 10", "L1 n3 Q 1n");
+        assert!(subckt_nets(&unknown, "cell").unwrap_err().to_string().contains("L1 n3 Q 1n"));
+    }
+
+    #[test]
+    fn the_extracted_dfxtp_has_eleven_inner_nets() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let text = fs::read_to_string(root.join("netlists/sky130/sky130_fd_sc_hd__dfxtp_1.spice")).unwrap();
+        let nets = subckt_nets(&text, "sky130_fd_sc_hd__dfxtp_1").unwrap();
+        assert_eq!(nets.len(), 11, "{nets:?}");
+        assert!(nets.iter().all(|n| n.starts_with("a_") && n.ends_with('#')), "{nets:?}");
     }
 
     #[test]

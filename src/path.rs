@@ -8,7 +8,9 @@ use crate::liberty::read;
 use crate::ngspice;
 use crate::points::Edge;
 use crate::sta::{self, Instance, Mapped, Setting};
-use crate::tables::delay::{self, delay_records, flop_stimulus, judge_delay, DelayRaw, DELAY_KNOWN};
+use crate::tables::delay::{self, delay_records, flop_stimulus, judge_delay, DelayRaw};
+
+const PATH_KNOWN: &[&str] = &["delay", "state"];
 use crate::tables::kit::{parse_library, KitLibrary};
 use crate::tables::{Pace, Timing};
 use anyhow::{anyhow, bail, Context, Result};
@@ -235,12 +237,28 @@ fn instances(root: &Path, ctx: &CornerContext, mapped: &Mapped, only: Option<&st
     Ok((lines.join("\n"), files))
 }
 
+/// Nets the timed path starts from: the first stage's output, then the inner nets of each
+/// instance simulated, the first stage's first.
+fn state_nets(root: &Path, ctx: &CornerContext, mapped: &Mapped, only: Option<&str>, first: &str) -> Result<Vec<String>> {
+    let mut nets = vec![node(sta::FIRST)];
+    let mut chosen: Vec<&sta::Instance> = mapped.instances.iter().filter(|i| only.is_none_or(|name| i.name == name)).collect();
+    chosen.sort_by_key(|i| i.name != first);
+    for instance in chosen {
+        let file = ctx.netlist_file(root, &instance.cell);
+        let text = fs::read_to_string(&file).with_context(|| format!("cannot read {}", file.display()))?;
+        let inner = kit::subckt_nets(&text, &instance.cell).with_context(|| format!("nets of {} in {}", instance.cell, file.display()))?;
+        nets.extend(inner.iter().map(|n| format!("x{}.{}", instance.name, n).to_ascii_lowercase()));
+    }
+    Ok(nets)
+}
+
 /// The point block of the clock-to-Q bench, for the two measured edges of the first stage: out
-/// rises at clock edge B and falls at C.
-fn point_block(root: &Path, ctx: &CornerContext, slew: f64, fast_slew: f64, added: f64, timing: Timing) -> Result<String> {
+/// rises at clock edge B and falls at C. It starts from the state the preamble recorded.
+fn point_block(root: &Path, ctx: &CornerContext, slew: f64, fast_slew: f64, added: f64, timing: Timing, nets: &[String]) -> Result<String> {
     let stimulus = flop_stimulus(&ctx.thresholds, slew, fast_slew, added, timing);
     let template = deck::template(root, "delay_point.sp")?;
-    delay::point_block(&template, &ctx.thresholds, ctx.corner.vdd, 0, slew, added, timing, &stimulus, "clk")
+    let block = delay::point_block(&template, &ctx.thresholds, ctx.corner.vdd, 0, slew, added, timing, &stimulus.from_state(), "clk")?;
+    Ok(block.replacen("\n", &format!("\n{}\n", crate::tables::from_state(nets)), 1))
 }
 
 /// The synchronizer deck of one point.
@@ -255,8 +273,10 @@ fn render(
     fast_slew: f64,
     added: f64,
     timing: Timing,
+    nets: &[String],
 ) -> Result<String> {
     let corner = &ctx.corner;
+    let stimulus = flop_stimulus(&ctx.thresholds, slew, fast_slew, added, timing);
     let supplies: Vec<String> = ctx
         .kit()
         .supplies()
@@ -273,23 +293,33 @@ fn render(
         .set("vdd", corner.vdd)
         .set("supplies", supplies.join("\n"))
         .set("instances", instances)
-        .set("point", point_block(root, ctx, slew, fast_slew, added, timing)?);
+        .set("state", crate::search::state_lines(nets))
+        .set("preamble", crate::tables::preamble(nets, &stimulus.params, timing.step, stimulus.clock_b()))
+        .set("point", point_block(root, ctx, slew, fast_slew, added, timing, nets)?);
     deck::render(&deck::template(root, "synchronizer.sp")?, &v)
 }
 
 /// Run a deck through the cache; true when the records came from it.
-fn simulate(root: &Path, ctx: &CornerContext, deck: &str, files: &[PathBuf], folder: &Path) -> Result<(DelayRaw, bool)> {
+fn simulate(root: &Path, ctx: &CornerContext, deck: &str, files: &[PathBuf], folder: &Path, nets: &[String]) -> Result<(DelayRaw, bool)> {
     let version = ngspice::version()?;
     let key = cache::key(deck, files, &ctx.model_files, &version)?;
     let cache = Cache::new(root);
-    let (records, cached) = match cache.get(&key, DELAY_KNOWN)? {
+    let (records, cached) = match cache.get(&key, PATH_KNOWN)? {
         Some(records) => (records, true),
         None => {
-            let run = ngspice::run(folder, deck, &[], DELAY_KNOWN)?;
+            let run = ngspice::run(folder, deck, &[], PATH_KNOWN)?;
             cache.put(&key, folder)?;
             (run.records, false)
         }
     };
+    let (state, records): (Vec<ngspice::Record>, Vec<ngspice::Record>) = records.into_iter().partition(|r| r.head == "state");
+    let state: Vec<&ngspice::Record> = state.iter().collect();
+    let what = format!("the state of the synchronizer run in {}", folder.display());
+    let values = crate::search::recorded_values(&state, nets, ctx.corner.vdd, &what)?;
+    // edge A stores 0 in the first stage
+    if values[0] > 0.1 * ctx.corner.vdd {
+        bail!("{what} holds the first stage's output at {} V, not 0", values[0]);
+    }
     let raw = delay_records(&records, 1).with_context(|| format!("the synchronizer run in {}", folder.display()))?;
     Ok((raw[0], cached))
 }
@@ -314,6 +344,7 @@ fn simulate_point(
     // up to the 50 percent crossing, which would move the rising edge past the 1 ps bound
     let only = (point == Point::Grid).then_some(stages.first);
     let (lines, files) = instances(root, ctx, &mapped, only)?;
+    let nets = state_nets(root, ctx, &mapped, only, stages.first)?;
     let vdd = ctx.corner.vdd;
     let started = Instant::now();
     let mut timing = Pace::of(ctx.kit())?.timing(total);
@@ -321,9 +352,9 @@ fn simulate_point(
     // a point whose output is not at rest or whose step is too coarse runs once more, as in the
     // clock-to-Q bench
     let (raw, cached, deck_path) = loop {
-        let deck = render(root, ctx, cell, &lines, &files, slew, fast_slew, added, timing)?;
+        let deck = render(root, ctx, cell, &lines, &files, slew, fast_slew, added, timing, &nets)?;
         let folder = run.folder.join(if attempt == 0 { "ngspice" } else { "ngspice-again" });
-        let (raw, cached) = simulate(root, ctx, &deck, &files, &folder)?;
+        let (raw, cached) = simulate(root, ctx, &deck, &files, &folder, &nets)?;
         if !folder.join(ngspice::DECK).exists() {
             fs::create_dir_all(&folder)?;
             fs::write(folder.join(ngspice::DECK), &deck)?;

@@ -357,6 +357,9 @@ pub fn second_simulation(root: &Path, cell: &crate::config::Cell, corner: &crate
     let board = Board::hidden();
     let ctx = CornerContext::load(&config, corner, None)?;
     let (session, records, bench) = run::search_both(root, &ctx, cell, &board, true)?;
+    let states = crate::search::states(&records, &bench, &[Edge::Rise])?;
+    let state = &states.iter().find(|(e, _)| *e == Edge::Rise).ok_or_else(|| anyhow!("no rising-edge state"))?.1;
+    let ic: Vec<String> = bench.nets.iter().zip(state).map(|(net, v)| format!("v({net})={v:e}")).collect();
     let measured = run::measure(root, &ctx, cell, session, &records, &bench, &board, true)?;
     let session = &measured.session;
     let edge = Edge::Rise;
@@ -388,17 +391,18 @@ pub fn second_simulation(root: &Path, cell: &crate::config::Cell, corner: &crate
     let template = deck::template(root, "plain.sp")?;
     let simulate = |distance: f64, level: u32, stop: f64, tag: &str| -> Result<f64> {
         let offset = balance - distance;
-        let level = level as i32;
+        let [reltol, abstol, vntol, gmin] = crate::search::tolerances(level);
         let (mut values, _) = crate::search::bench_values(root, &ctx, cell, &bench)?;
         values
             .number("offset", offset)
             .number("t_switch", bench.t_edge + offset)
             .number("t_stop", stop)
             .set("s", 1)
-            .set("reltol", format!("1e{}", -6 - level))
-            .set("abstol", format!("1e{}", -15 - level))
-            .set("vntol", format!("1e{}", -9 - level))
-            .set("gmin", format!("1e{}", -15 - level))
+            .set("state", format!(".ic {}", ic.join("\n+ ")))
+            .set("reltol", format!("{reltol:e}"))
+            .set("abstol", format!("{abstol:e}"))
+            .set("vntol", format!("{vntol:e}"))
+            .set("gmin", format!("{gmin:e}"))
             .set("band", 0.9 * corner.vdd);
         let text = deck::render(&template, &values)?;
         let folder = run::run_folder(root, &ctx, cell).join(format!("second-{tag}"));

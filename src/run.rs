@@ -143,10 +143,10 @@ pub fn run_folder(root: &Path, ctx: &CornerContext, cell: &Cell) -> PathBuf {
 }
 
 /// Record lines a one-edge search writes, for the progress bar.
-fn search_lines() -> u64 {
+fn search_lines(bench: &Bench) -> u64 {
     let points = search::FIRST_COUNT + (search::PASSES - 1) * search::NEXT_COUNT;
-    // normal points, passes, points, the watch's two lines and the end
-    (4 + search::PASSES + points + 2 + 1) as u64
+    // both states, normal points, passes, points, the watch's two lines and the end
+    (2 * bench.nets.len() + 4 + search::PASSES + points + 2 + 1) as u64
 }
 
 /// Where progress is shown: bars on a terminal, lines in a log, nothing for a quiet run.
@@ -234,15 +234,17 @@ pub fn search_both(
     cached_only: bool,
 ) -> Result<(Session, Vec<Record>, Bench)> {
     let corner = &ctx.corner;
-    let bench = Bench::of(ctx, cell)?;
+    let bench = Bench::of(root, ctx, cell)?;
     let folder = run_folder(root, ctx, cell);
     let one = |edge: Edge| -> Result<(Session, Vec<Record>)> {
         let program = search::search_program(root, &bench, &[edge])?;
-        let prepared = search::prepare(root, ctx, cell, &bench, &program)?;
-        let bar = bar(progress, search_lines(), format!("{} {} search {}", cell.name, corner.name, edge));
+        let prepared = search::prepare(root, ctx, cell, &bench, &Edge::BOTH, &program)?;
+        let bar = bar(progress, search_lines(&bench), format!("{} {} search {}", cell.name, corner.name, edge));
         let records = search::run_cached_watched(root, &prepared, &folder.join(format!("search-{edge}")), cached_only, &|n| bar.set(n as u64));
         bar.finish(records.is_ok());
         let records = records?;
+        search::states(&records, &bench, &Edge::BOTH)
+            .with_context(|| format!("records of {}", folder.join(format!("search-{edge}")).display()))?;
         let session = search::parse_session(&records, &bench)
             .with_context(|| format!("records of {}", folder.join(format!("search-{edge}")).display()))?;
         Ok((session, records))
@@ -751,14 +753,21 @@ pub(crate) fn simulate_points(
                 .set("vectors", vectors)
                 .set("point", deck::template(root, "metastability_point.ctl")?);
             let program = deck::render(&deck::template(root, "metastability_points.ctl")?, &values)?;
-            let prepared = search::prepare(root, ctx, cell, bench, &program)?;
+            let mut point_edges: Vec<Edge> = chunk.iter().map(|p| p.edge).collect();
+            point_edges.sort();
+            point_edges.dedup();
+            let prepared = search::prepare(root, ctx, cell, bench, &point_edges, &program)?;
             let corner = &ctx.corner;
             // a pass line, a watch line and a point line each, and the end
-            let bar = bar(progress, (3 * chunk.len() + 1) as u64, format!("{} {} {label} {}", cell.name, corner.name, n + 1));
+            let lines = point_edges.len() * bench.nets.len() + 3 * chunk.len() + 1;
+            let bar = bar(progress, lines as u64, format!("{} {} {label} {}", cell.name, corner.name, n + 1));
             let folder = run_folder(root, ctx, cell).join(format!("{label}-{}", n + 1));
             let records = search::run_cached_watched(root, &prepared, &folder, cached_only, &|k| bar.set(k as u64));
             bar.finish(records.is_ok());
-            records
+            let records = records?;
+            search::states(&records, bench, &point_edges).with_context(|| format!("records of {}", folder.display()))?;
+            // the state is the search's; the offsets' records follow it
+            Ok(records.into_iter().filter(|r| r.head != "state").collect())
         })
         .collect();
     let mut records = Vec::new();

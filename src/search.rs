@@ -21,6 +21,16 @@ pub const LEVEL_CHECK: u32 = 5;
 pub const STEP: f64 = 1e-12;
 /// Time over which the bench's supply ramps up from zero, seconds.
 pub const POWER_UP: f64 = 50e-12;
+/// Accuracy level of every preamble, so that every point of every session of a cell and corner
+/// starts from the same recorded state.
+pub const PREAMBLE_LEVEL: u32 = LEVEL_CAP;
+/// Quiet time from a point's start, where the recorded state is released, to its first data ramp.
+pub const SETTLE: f64 = 50e-12;
+/// Start time of the supply and the stored data in a point, and of its idle clock's last edges:
+/// before zero, so that all are up when the point starts.
+pub const BEFORE: f64 = -1e-8;
+/// A time no point or preamble reaches: the preamble's edge under test and its data edge.
+pub const NEVER: f64 = 1.0;
 
 /// Pass after which the session sizes its watch from its own first tau.
 pub const WATCH_PASS: usize = 2;
@@ -30,7 +40,7 @@ pub const WATCH_PASS: usize = 2;
 /// give the deep passes at least 16 fitted taus while the ratio stays above 0.57.
 pub const WATCH_TAUS: f64 = 28.0;
 
-const KNOWN: [&str; 6] = ["normal", "normal_delay", "pass", "point", "watch", "first_tau"];
+pub const KNOWN: [&str; 7] = ["normal", "normal_delay", "pass", "point", "watch", "first_tau", "state"];
 
 /// Timing of the bench, seconds; offsets are data minus clock at 50 percent.
 #[derive(Clone, Debug)]
@@ -39,8 +49,12 @@ pub struct Bench {
     pub clock_ramp: f64,
     pub data_ramp: f64,
     pub t_power: f64,
+    /// Preamble: first clock edge, storing the old value, and the clock's return to idle.
     pub t_first: f64,
     pub t_fall: f64,
+    /// End of the preamble, where the state is recorded.
+    pub t_preamble: f64,
+    /// Edge under test of every point, which starts from the recorded state.
     pub t_edge: f64,
     /// Data 50 percent time at zero correction and zero u (pass 0's centre).
     pub t_data: f64,
@@ -48,17 +62,24 @@ pub struct Bench {
     pub normal_u: f64,
     pub window: f64,
     pub centre: f64,
+    pub vdd: f64,
+    /// Nets whose voltages the preamble records and each point starts from: the output and the
+    /// load's output, then the inner nets of both instances.
+    pub nets: Vec<String>,
 }
 
 impl Bench {
     /// The bench of a flip-flop at a corner, with the kit's clock slew of that cell.
-    pub fn of(ctx: &CornerContext, cell: &Cell) -> Result<Bench> {
-        Bench::new(&ctx.header, ctx.clock_slew(&cell.name)?, &ctx.search)
+    pub fn of(root: &Path, ctx: &CornerContext, cell: &Cell) -> Result<Bench> {
+        let mut bench = Bench::new(&ctx.header, ctx.clock_slew(&cell.name)?, &ctx.search, ctx.corner.vdd)?;
+        let file = ctx.netlist_file(root, &cell.name);
+        bench.nets = state_nets(&file, &cell.name)?;
+        Ok(bench)
     }
 
     /// Ramps sized by the slew thresholds and derate of the kit's Liberty header, so the bench's
     /// edge is the one timing sees.
-    pub fn new(header: &Header, clock_slew: f64, search: &Search) -> Result<Bench> {
+    pub fn new(header: &Header, clock_slew: f64, search: &Search, vdd: f64) -> Result<Bench> {
         let slew = read::slew_thresholds(header)?;
         if slew.lower_rise != slew.lower_fall || slew.upper_rise != slew.upper_fall {
             bail!(
@@ -72,13 +93,18 @@ impl Bench {
         let derate = Thresholds::from_header(header)?.derate;
         let clock_ramp = clock_slew * derate / ((slew.upper_rise - slew.lower_rise) / 100.0);
         let data_ramp = clock_ramp;
-        // the master follows the old data for 50 ps and half a ramp after the supply is up
+        // preamble: the master follows the old data for 50 ps and half a ramp after the supply
+        // is up, and the clock idles 400 ps after its return
         let t_first = POWER_UP + 50e-12 + clock_ramp;
         let t_fall = t_first + 150e-12 + clock_ramp;
-        let t_edge = t_fall + 400e-12 + clock_ramp;
+        let t_preamble = whole_picoseconds(t_fall + 400e-12 + clock_ramp);
+        // a point: the normal points' data, at the early end of pass 0's window, leads the edge
+        let lead = search.window / 2.0 - search.centre;
+        if !(lead > 0.0) {
+            bail!("pass 0's window ({:e} s about {:e} s) does not start before the clock edge", search.window, search.centre);
+        }
+        let t_edge = lead + data_ramp / 2.0 + SETTLE;
         let t_data = t_edge + search.centre;
-        // normal points: data switches 50 ps after the master opens
-        let normal_u = t_fall + clock_ramp / 2.0 + data_ramp / 2.0 + 50e-12 - t_data;
         Ok(Bench {
             clock_slew,
             clock_ramp,
@@ -86,15 +112,171 @@ impl Bench {
             t_power: POWER_UP,
             t_first,
             t_fall,
+            t_preamble,
             t_edge,
             t_data,
-            // whole picoseconds, which tran receives exactly through ngspice's 6-digit $&
-            t_stop: ((t_edge + search.observe) * 1e12).ceil() * 1e-12,
-            normal_u,
+            t_stop: whole_picoseconds(t_edge + search.observe),
+            normal_u: -search.window / 2.0,
             window: search.window,
             centre: search.centre,
+            vdd,
+            nets: vec!["q".into(), "q_load".into()],
         })
     }
+}
+
+/// Whole picoseconds, which tran receives exactly through ngspice's 6-digit `$&`.
+fn whole_picoseconds(t: f64) -> f64 {
+    (t * 1e12).ceil() * 1e-12
+}
+
+/// The nets a point starts from: the output, the load's output, and every inner net of the
+/// cell under test and of its load, by their instance names.
+pub fn state_nets(netlist: &Path, cell: &str) -> Result<Vec<String>> {
+    let text = fs::read_to_string(netlist).with_context(|| format!("cannot read the netlist {}", netlist.display()))?;
+    let inner = kit::subckt_nets(&text, cell).with_context(|| format!("nets of {cell} in {}", netlist.display()))?;
+    let mut nets = vec!["q".to_string(), "q_load".to_string()];
+    for instance in ["xdut", "xload"] {
+        nets.extend(inner.iter().map(|n| format!("{instance}.{}", n.to_ascii_lowercase())));
+    }
+    Ok(nets)
+}
+
+/// Simulator tolerances of an accuracy level: reltol, abstol, vntol and gmin. vntol stops at
+/// 1e-13 V: on the kit's plain sky130 netlist, whose nets carry no wiring capacitance, the normal
+/// points did not converge at 1e-14 V, while easing abstol or gmin instead still failed.
+pub fn tolerances(level: u32) -> [f64; 4] {
+    let k = level as i32;
+    let decade = |exponent: i32| format!("1e{exponent}").parse::<f64>().unwrap_or(f64::NAN);
+    [decade(-6 - k), decade(-15 - k), decade(-9 - k.min(4)), decade(-15 - k)]
+}
+
+/// ngspice vectors of the tolerances of levels 0 to `LEVEL_CHECK`.
+fn level_lines() -> String {
+    ["reltols", "abstols", "vntols", "gmins"]
+        .iter()
+        .enumerate()
+        .map(|(i, name)| {
+            let values: Vec<String> = (0..=LEVEL_CHECK).map(|l| format!("{:e}", tolerances(l)[i])).collect();
+            format!("compose {name} values {}", values.join(" "))
+        })
+        .collect::<Vec<_>>()
+        .join("\n")
+}
+
+/// Parameters and `.ic` lines of the recorded state, one parameter a net.
+pub(crate) fn state_lines(nets: &[String]) -> String {
+    let params: Vec<String> = (0..nets.len()).map(|j| format!("ic{j}=0")).collect();
+    let mut lines: Vec<String> = params.chunks(8).map(|c| format!(".param {}", c.join(" "))).collect();
+    for (j, net) in nets.iter().enumerate() {
+        lines.push(format!("{} v({net})={{ic{j}}}", if j == 0 { ".ic" } else { "+" }));
+    }
+    lines.join("\n")
+}
+
+/// The preamble of each edge whose points the session runs, then the point settings back.
+pub fn preamble(root: &Path, bench: &Bench, edges: &[Edge]) -> Result<String> {
+    let n = bench.nets.len();
+    let mut lines = vec![
+        format!("let state_count = {n}"),
+        format!("let state_rise = vector({n}) * 0"),
+        format!("let state_fall = vector({n}) * 0"),
+        "let state_known = vector(2) * 0".to_string(),
+    ];
+    // vectors of the const plot that the preamble's transient plot assigns to must exist
+    lines.extend((0..n).map(|j| format!("let state_{j} = 0")));
+    let template = deck::template(root, "metastability_preamble.ctl")?;
+    for &edge in edges {
+        let name = edge.name();
+        let cleared: Vec<String> = (0..n).map(|j| format!("alterparam ic{j} = 0")).collect();
+        let taken: Vec<String> =
+            bench.nets.iter().enumerate().map(|(j, net)| format!("let const.state_{j} = v({net})[length(time) - 1]")).collect();
+        let kept: Vec<String> = bench
+            .nets
+            .iter()
+            .enumerate()
+            .map(|(j, net)| {
+                format!(
+                    "let state_{name}[{j}] = state_{j}\necho -n \"state edge={name} net={net} \" >> records.txt\nprint state_{j} >> records.txt"
+                )
+            })
+            .collect();
+        let mut values = Values::new();
+        values
+            .set("s", if edge == Edge::Rise { 1 } else { 0 })
+            .set("level", PREAMBLE_LEVEL)
+            .number("t_first", bench.t_first)
+            .number("t_fall", bench.t_fall)
+            .number("t_never", NEVER)
+            .number("t_preamble", bench.t_preamble)
+            .set("cleared", cleared.join("\n"))
+            .set("taken", taken.join("\n"))
+            .set("kept", kept.join("\n"));
+        lines.push(deck::render(&template, &values)?.trim_end().to_string());
+    }
+    lines.push("* the point settings again".into());
+    for (name, value) in [("t_on", BEFORE), ("t_first", BEFORE), ("t_fall", BEFORE), ("t_edge", bench.t_edge), ("u", 0.0)] {
+        lines.push(format!("alterparam {name} = {value:.16e}"));
+    }
+    Ok(lines.join("\n"))
+}
+
+/// The recorded states of a session's records, each a value a net in the bench's order, checked:
+/// every edge in `needed` recorded once, every net of the bench in order, each voltage within
+/// the rails' reach, and the output at the stored value.
+pub fn states(records: &[Record], bench: &Bench, needed: &[Edge]) -> Result<Vec<(Edge, Vec<f64>)>> {
+    let mut found: Vec<(Edge, Vec<f64>)> = Vec::new();
+    for edge in Edge::BOTH {
+        let mine: Vec<&Record> =
+            records.iter().filter(|r| r.head == "state" && r.field("edge").ok() == Some(edge.name())).collect();
+        if !mine.is_empty() {
+            found.push((edge, recorded_values(&mine, &bench.nets, bench.vdd, &format!("the {edge} state"))?));
+        }
+    }
+    if let Some(r) = records.iter().find(|r| r.head == "state" && edge_of(r).is_err()) {
+        bail!("line {}: a state record of no known edge", r.line);
+    }
+    for (edge, values) in &found {
+        // the old value: data rising onto a stored 0, falling onto a stored 1
+        let q = values[0];
+        let stored = match edge {
+            Edge::Rise => q < 0.1 * bench.vdd,
+            Edge::Fall => q > 0.9 * bench.vdd,
+        };
+        if !stored {
+            bail!("the {edge} state holds q at {q} V: the preamble did not store the old value");
+        }
+    }
+    for edge in needed {
+        if !found.iter().any(|(e, _)| e == edge) {
+            bail!("no recorded state for the {edge} edge");
+        }
+    }
+    Ok(found)
+}
+
+/// The voltages of one recorded state, checked: every net in order, once, each printed under its
+/// index and within the rails' reach.
+pub fn recorded_values(records: &[&Record], nets: &[String], vdd: f64, what: &str) -> Result<Vec<f64>> {
+    let mut values = Vec::new();
+    for record in records {
+        let net = record.field("net")?;
+        let j = values.len();
+        match nets.get(j) {
+            Some(expected) if expected == net => {}
+            Some(expected) => bail!("line {}: {what} records net {net} where {expected} comes", record.line),
+            None => bail!("line {}: {what} records net {net} past the bench's {} nets, or twice", record.line, nets.len()),
+        }
+        let value = record.value(&format!("state_{j}"))?;
+        if value < -0.2 * vdd || value > 1.2 * vdd {
+            bail!("line {}: {what} holds {net} at {value} V, beyond the rails of {vdd} V", record.line);
+        }
+        values.push(value);
+    }
+    if values.len() != nets.len() {
+        bail!("{what} records {} of the bench's {} nets", values.len(), nets.len());
+    }
+    Ok(values)
 }
 
 /// Net a cell port is tied to in the bench: supplies to their rails, reset and set inactive.
@@ -151,19 +333,24 @@ pub fn bench_values(root: &Path, ctx: &CornerContext, cell: &Cell, bench: &Bench
         .number("clock_ramp", bench.clock_ramp)
         .number("data_ramp", bench.data_ramp)
         .number("t_power", bench.t_power)
-        .number("t_first", bench.t_first)
-        .number("t_fall", bench.t_fall)
+        .number("t_before", BEFORE)
         .number("t_edge", bench.t_edge)
         .number("t_stop", bench.t_stop)
         .number("t_step", STEP)
         .set("instances", instances(kit, cell, &ports)?)
+        .set("state", state_lines(&bench.nets))
         .set("drives", deck::template(root, "drives.sp")?.trim_end());
     Ok((values, netlist))
 }
 
-pub fn prepare(root: &Path, ctx: &CornerContext, cell: &Cell, bench: &Bench, program: &str) -> Result<Prepared> {
+/// The bench deck of a program whose points are on `edges`: their preambles first.
+pub fn prepare(root: &Path, ctx: &CornerContext, cell: &Cell, bench: &Bench, edges: &[Edge], program: &str) -> Result<Prepared> {
     let (mut values, netlist) = bench_values(root, ctx, cell, bench)?;
-    values.number("t_data", bench.t_data).set("program", program);
+    values
+        .number("t_data", bench.t_data)
+        .set("levels", level_lines())
+        .set("preamble", preamble(root, bench, edges)?)
+        .set("program", program);
     let deck = deck::render(&deck::template(root, "metastability.sp")?, &values)?;
     Ok(Prepared { deck, netlist, models: ctx.model_files.clone() })
 }
@@ -276,7 +463,7 @@ pub fn parse_session(records: &[Record], bench: &Bench) -> Result<Session> {
                 stops.retain(|(e, _)| *e != edge);
                 stops.push((edge, stop));
             }
-            "first_tau" => {}
+            "first_tau" | "state" => {}
             "normal" => {
                 let edge = edge_of(record)?;
                 let final_value = Final::parse(record.field("final")?)
@@ -384,7 +571,7 @@ mod tests {
     }
 
     fn bench() -> Bench {
-        Bench::new(&sky130_header(), 0.1224745e-9, &Search { window: 500e-12, centre: -100e-12, observe: 1.5e-9 }).unwrap()
+        Bench::new(&sky130_header(), 0.1224745e-9, &Search { window: 500e-12, centre: -100e-12, observe: 1.5e-9 }, 1.8).unwrap()
     }
 
     const RECORDS: &str = "\
@@ -397,6 +584,85 @@ point kind=search edge=rise pass=1 level=1 index=0 u=-2.29167E-11 final=1 comple
 point kind=search edge=rise pass=1 level=1 index=11 u=2.29167E-11 final=0 completion=none
 end
 ";
+
+    /// A bench of three recorded nets and both states' records, the output at its stored value.
+    fn three_nets() -> (Bench, String) {
+        let mut b = bench();
+        b.nets = vec!["q".into(), "q_load".into(), "xdut.a_1#".into()];
+        let text = "state edge=rise net=q state_0 = 1e-07\nstate edge=rise net=q_load state_1 = 1.8\n\
+                    state edge=rise net=xdut.a_1# state_2 = 0.77\nstate edge=fall net=q state_0 = 1.79\n\
+                    state edge=fall net=q_load state_1 = 2e-08\nstate edge=fall net=xdut.a_1# state_2 = 1.1\nend\n";
+        (b, text.to_string())
+    }
+
+    fn states_of(b: &Bench, text: &str, needed: &[Edge]) -> Result<Vec<(Edge, Vec<f64>)>> {
+        states(&parse_records(text, &KNOWN)?, b, needed)
+    }
+
+    #[test]
+    fn recorded_states_are_read_in_the_bench_order() {
+        let (b, text) = three_nets();
+        let found = states_of(&b, &text, &Edge::BOTH).unwrap();
+        assert_eq!(found, vec![(Edge::Rise, vec![1e-7, 1.8, 0.77]), (Edge::Fall, vec![1.79, 2e-8, 1.1])]);
+        // a session of one edge needs that edge's state alone
+        let rise_only: String = text.lines().filter(|l| !l.contains("edge=fall")).map(|l| format!("{l}\n")).collect();
+        assert_eq!(states_of(&b, &rise_only, &[Edge::Rise]).unwrap().len(), 1);
+        assert!(states_of(&b, &rise_only, &[Edge::Fall]).unwrap_err().to_string().contains("no recorded state for the fall edge"));
+    }
+
+    #[test]
+    fn a_broken_state_fails() {
+        let (b, text) = three_nets();
+        let fails = |broken: &str, says: &str| {
+            let err = match parse_records(broken, &KNOWN) {
+                Ok(records) => format!("{:#}", states(&records, &b, &Edge::BOTH).unwrap_err()),
+                Err(e) => format!("{e:#}"),
+            };
+            assert!(err.contains(says), "{says}: {err}");
+        };
+        fails(&text.replace("state edge=fall net=q_load state_1 = 2e-08\n", ""), "records net xdut.a_1# where q_load comes");
+        fails(&text.replace("state edge=rise net=xdut.a_1# state_2 = 0.77\n", ""), "records 2 of the bench's 3 nets");
+        fails(&text.replace("state_2 = 0.77", "state_2 = nan"), "not a record");
+        fails(&text.replace("state_2 = 0.77", "state_2 = x"), "not a record");
+        fails(&text.replace("state_2 = 0.77", "state_1 = 0.77"), "prints 'state_1' where 'state_2' was expected");
+        fails(&format!("{}state edge=rise net=q state_0 = 0\nend\n", text.trim_end_matches("end\n")), "past the bench's 3 nets, or twice");
+        fails(&text.replace("net=xdut.a_1#", "net=xdut.a_2#"), "records net xdut.a_2# where xdut.a_1# comes");
+    }
+
+    #[test]
+    fn a_state_just_past_its_limits_fails() {
+        let (b, text) = three_nets();
+        // each net within 20 percent of the supply beyond the rails
+        assert!(states_of(&b, &text.replace("state_2 = 0.77", "state_2 = 2.159"), &Edge::BOTH).is_ok());
+        assert!(states_of(&b, &text.replace("state_2 = 0.77", "state_2 = 2.161"), &Edge::BOTH).is_err());
+        assert!(states_of(&b, &text.replace("state_2 = 0.77", "state_2 = -0.359"), &Edge::BOTH).is_ok());
+        assert!(states_of(&b, &text.replace("state_2 = 0.77", "state_2 = -0.361"), &Edge::BOTH).is_err());
+        // the output at the stored value: below 10 percent of the supply for a stored 0, above 90 for a 1
+        assert!(states_of(&b, &text.replace("state_0 = 1e-07", "state_0 = 0.179"), &Edge::BOTH).is_ok());
+        assert!(states_of(&b, &text.replace("state_0 = 1e-07", "state_0 = 0.181"), &Edge::BOTH).is_err());
+        assert!(states_of(&b, &text.replace("state_0 = 1.79", "state_0 = 1.621"), &Edge::BOTH).is_ok());
+        assert!(states_of(&b, &text.replace("state_0 = 1.79", "state_0 = 1.619"), &Edge::BOTH).is_err());
+    }
+
+    #[test]
+    fn level_five_keeps_vntol_at_level_four() {
+        assert_eq!(tolerances(4), [1e-10, 1e-19, 1e-13, 1e-19]);
+        assert_eq!(tolerances(5), [1e-11, 1e-20, 1e-13, 1e-20]);
+        assert_eq!(tolerances(0), [1e-6, 1e-15, 1e-9, 1e-15]);
+        assert!(level_lines().contains("compose vntols values 1e-9 1e-10 1e-11 1e-12 1e-13 1e-13"), "{}", level_lines());
+    }
+
+    #[test]
+    fn a_point_starts_after_its_lead_and_the_preamble_stores_before_it_ends() {
+        let b = bench();
+        // the normal point's data ramp, at the early end of pass 0's window, starts SETTLE in
+        let normal_switch = b.t_data + b.normal_u;
+        assert!((normal_switch - b.data_ramp / 2.0 - SETTLE).abs() < 1e-18, "{normal_switch:e}");
+        assert!((b.t_edge + b.centre + b.normal_u - b.t_edge + 350e-12).abs() < 1e-18);
+        assert!(b.t_fall + b.clock_ramp < b.t_preamble && (b.t_preamble * 1e12 - (b.t_preamble * 1e12).round()).abs() < 1e-6);
+        let late = Bench::new(&sky130_header(), 0.1224745e-9, &Search { window: 100e-12, centre: 60e-12, observe: 1.5e-9 }, 1.8);
+        assert!(late.is_err());
+    }
 
     #[test]
     fn records_make_a_session() {
@@ -463,7 +729,7 @@ end
                 header.attributes.retain(|(n, _)| n != name);
                 header.attributes.push((name.to_string(), value.to_string()));
             }
-            Bench::new(&header, 40e-12, &Search { window: 100e-12, centre: -20e-12, observe: 0.4e-9 })
+            Bench::new(&header, 40e-12, &Search { window: 100e-12, centre: -20e-12, observe: 0.4e-9 }, 0.7)
         };
         let ten_ninety = [
             ("slew_lower_threshold_pct_rise", "10"),

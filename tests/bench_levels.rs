@@ -6,10 +6,8 @@ use rayon::prelude::*;
 
 const CELL: &str = "sky130_fd_sc_hd__dfxtp_1";
 
-/// Cases that miss and stay in (doc/tests.rst): at level 5 (vntol 1e-14 V) the plain netlist's
-/// nodes near ground scatter by 2e-14 to 5e-14 V from one Newton iteration to the next, and
-/// every step fails to converge.
-const LISTED_MISSES: [(Netlist, u32); 1] = [(Netlist::Plain, 5)];
+/// Cases that miss and stay in (doc/tests.rst); none since level 5 keeps vntol at 1e-13 V.
+const LISTED_MISSES: [(Netlist, u32); 0] = [];
 
 /// Both normal points of dfxtp_1 at one accuracy level on one netlist: their clock-to-Q, or why
 /// the run failed.
@@ -19,11 +17,11 @@ fn normal_points(netlist: Netlist, level: u32) -> Result<(f64, f64), String> {
     let cell = config.cells.iter().find(|c| c.name == CELL).unwrap();
     let corner = config.corner(Kit::Sky130, "nominal").unwrap();
     let ctx = CornerContext::load(&config, corner, Some(netlist)).unwrap();
-    let bench = search::Bench::of(&ctx, cell).unwrap();
+    let bench = search::Bench::of(&root, &ctx, cell).unwrap();
     let program = search::normal_program(&root, &bench, level).unwrap();
-    let prepared = search::prepare(&root, &ctx, cell, &bench, &program).unwrap();
+    let prepared = search::prepare(&root, &ctx, cell, &bench, &hungflop::points::Edge::BOTH, &program).unwrap();
     let work = tempfile::tempdir().unwrap();
-    let run = ngspice::run(work.path(), &prepared.deck, &[], &["normal", "normal_delay", "pass", "point", "watch", "first_tau"])
+    let run = ngspice::run(work.path(), &prepared.deck, &[], &search::KNOWN)
         .map_err(|e| format!("{e:#}"))?;
     let session = search::parse_session(&run.records, &bench).map_err(|e| format!("{e:#}"))?;
     match (session.normal_high, session.normal_low) {
@@ -64,6 +62,6 @@ fn a_level_past_the_tightest_is_refused() {
     let cell = config.cells.iter().find(|c| c.name == CELL).unwrap();
     let corner = config.corner(Kit::Sky130, "nominal").unwrap();
     let ctx = CornerContext::load(&config, corner, None).unwrap();
-    let bench = search::Bench::of(&ctx, cell).unwrap();
+    let bench = search::Bench::of(&root, &ctx, cell).unwrap();
     assert!(search::normal_program(&root, &bench, search::LEVEL_CHECK + 1).is_err());
 }

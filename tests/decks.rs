@@ -8,8 +8,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::sync::Mutex;
 
-/// Sessions side by side in the committed renderings: the delay grid's first round is spread
-/// over this many sessions.
+/// Worker threads of the committed renderings.
 const JOBS: usize = 8;
 
 const CASES: &str = "tests/cases/decks/sky130/nominal";
@@ -22,21 +21,25 @@ fn relative(deck: &str, root: &Path) -> String {
 /// Every deck the first wave of a cell's sessions renders, by session name, and its two search
 /// decks.
 fn rendered(root: &Path, cell_name: &str) -> Vec<(String, String)> {
+    rendered_with(root, cell_name, JOBS)
+}
+
+fn rendered_with(root: &Path, cell_name: &str, jobs: usize) -> Vec<(String, String)> {
     let config = Config::load(root).unwrap();
     let cell = config.cells.iter().find(|c| c.name == cell_name).unwrap();
     let corner = config.corner(Kit::Sky130, "nominal").unwrap();
     let ctx = CornerContext::load(&config, corner, None).unwrap();
     let source = tables::Source::Render(Mutex::new(Vec::new()));
     let work = tempfile::tempdir().unwrap();
-    let outcome = tables::characterize(root, &ctx, cell, work.path(), JOBS, &ProgressBar::hidden(), &source);
+    let outcome = tables::characterize(root, &ctx, cell, work.path(), jobs, &ProgressBar::hidden(), &source);
     assert!(outcome.is_err(), "a rendering run must stop before any table is built");
     let tables::Source::Render(decks) = source else { unreachable!() };
     let mut decks = decks.into_inner().unwrap();
     if cell.kind.is_sequential() {
-        let bench = search::Bench::of(&ctx, cell).unwrap();
+        let bench = search::Bench::of(root, &ctx, cell).unwrap();
         for edge in Edge::BOTH {
             let program = search::search_program(root, &bench, &[edge]).unwrap();
-            let prepared = search::prepare(root, &ctx, cell, &bench, &program).unwrap();
+            let prepared = search::prepare(root, &ctx, cell, &bench, &Edge::BOTH, &program).unwrap();
             decks.push((format!("search-{edge}"), prepared.deck));
         }
     }
@@ -88,6 +91,19 @@ fn flop_decks_are_unchanged() {
 #[test]
 fn inverter_decks_are_unchanged() {
     compare("sky130_fd_sc_hd__inv_1");
+}
+
+/// The cache holds sessions by their decks, so a machine with another number of cores must
+/// render the same table sessions.
+#[test]
+fn table_sessions_do_not_depend_on_the_number_of_cores() {
+    let root = project_root().unwrap();
+    let mut two = rendered_with(&root, "sky130_fd_sc_hd__dfxtp_1", 2);
+    let mut eight = rendered_with(&root, "sky130_fd_sc_hd__dfxtp_1", 8);
+    two.sort();
+    eight.sort();
+    assert_eq!(two.iter().map(|(n, _)| n).collect::<Vec<_>>(), eight.iter().map(|(n, _)| n).collect::<Vec<_>>());
+    assert!(two == eight, "the decks rendered for 2 and 8 workers differ");
 }
 
 #[test]

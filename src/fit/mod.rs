@@ -1636,12 +1636,15 @@ mod recorded {
             t_power: 0.0,
             t_first: 2.5412333333333334e-10,
             t_fall: 6.082466666666666e-10,
+            t_preamble: 0.0,
             t_edge: 1.21237e-9,
             t_data: 1.11237e-9,
             t_stop: 2.71237e-9,
             normal_u: -2.4999999999999986e-10,
             window: 500e-12,
             centre: -100e-12,
+            vdd: 1.8,
+            nets: Vec::new(),
         }
     }
 

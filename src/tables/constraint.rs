@@ -28,7 +28,7 @@ pub const MAX_RUNS: usize = 40;
 /// The constraint bracket's separation exceeds the two ramps by this much.
 const LONG_MARGIN: f64 = 1e-9;
 
-pub const CONSTRAINT_KNOWN: &[&str] = &["step", "found"];
+pub const CONSTRAINT_KNOWN: &[&str] = &["step", "found", "state"];
 
 /// The stop rule: the bracket's width in seconds is at most 0.5 ps or 1 percent of the smaller
 /// magnitude of its ends.
@@ -228,6 +228,37 @@ pub fn constraint_timing(
     }
 }
 
+impl ConstraintTiming {
+    /// End of the preamble: edge A has stored, the data has moved to the level edge B captures,
+    /// and the clock idles, before the data edge under test at its longest separation.
+    pub fn preamble_end(&self) -> f64 {
+        self.te + self.de + GAP
+    }
+
+    /// The layout moved earlier so that the preamble's end falls at `START`: a point starts
+    /// there from the recorded state.
+    pub fn from_state(&self) -> ConstraintTiming {
+        let shift = self.preamble_end() - START;
+        ConstraintTiming { ta: self.ta - shift, tb: self.tb - shift, tbm: self.tbm - shift, te: self.te - shift, stop: self.stop - shift, ..*self }
+    }
+
+    fn params(&self) -> [(&'static str, f64); 11] {
+        [
+            ("rc", self.rc),
+            ("ra", self.ra),
+            ("ff", self.ff),
+            ("high", self.high),
+            ("ta", self.ta),
+            ("tb", self.tb),
+            ("tbm", self.tbm),
+            ("te", self.te),
+            ("de", self.de),
+            ("dt", self.dt),
+            ("at", self.at),
+        ]
+    }
+}
+
 /// A bisection as the deck recorded it.
 #[derive(Clone, Debug, PartialEq)]
 pub struct ConstraintPoint {
@@ -318,28 +349,20 @@ impl ConstraintBench<'_> {
         let output_high = arc.output_final();
         let final_output = if output_high { vdd } else { 0.0 };
         let out_mid = if output_high { t.output_rise } else { t.output_fall } * vdd;
+        let nets = b.state_nets()?;
         let mut points = Vec::new();
         let mut blocks = Vec::new();
+        let mut preamble = None;
         for &ds in data_index {
             for &cs in clock_index {
-                let c = constraint_timing(t, &b.pace, arc, ds, cs, self.fast_slew, self.load);
-                let alter = [
-                    ("rc", c.rc),
-                    ("ra", c.ra),
-                    ("ff", c.ff),
-                    ("high", c.high),
-                    ("ta", c.ta),
-                    ("tb", c.tb),
-                    ("tbm", c.tbm),
-                    ("te", c.te),
-                    ("de", c.de),
-                    ("dt", c.dt),
-                    ("at", c.at),
-                ]
-                .iter()
-                .map(|(n, x)| format!("alterparam {} = {}", n, number(*x)))
-                .collect::<Vec<_>>()
-                .join("\n");
+                let searched = constraint_timing(t, &b.pace, arc, ds, cs, self.fast_slew, self.load);
+                if preamble.is_none() {
+                    preamble = Some(super::preamble(&nets, &searched.params(), searched.step, searched.preamble_end()));
+                }
+                let c = searched.from_state();
+                let mut alter = vec![super::from_state(&nets)];
+                alter.extend(c.params().iter().map(|(n, x)| format!("alterparam {} = {}", n, number(*x))));
+                let alter = alter.join("\n");
                 let mut v = Values::new();
                 v.set("point", points.len())
                     .set("data_slew", number(ds))
@@ -386,11 +409,14 @@ impl ConstraintBench<'_> {
         .set("quantum", number(QUANTUM))
         .set("growth", number(growth(b.cell.kit)))
         .set("instance", b.instance(&b.nets())?)
+        .set("state", crate::search::state_lines(&nets))
+        .set("preamble", preamble.unwrap_or_default())
         .set("points", blocks.join("\n"));
         let deck = deck::render(&self.template, &v)?;
         // a typical bisection: two bracket runs and about 14 steps
         let planned = points.len() * 16;
         let records = b.run(&arc.name(), &deck, CONSTRAINT_KNOWN, planned, &|lines| lines)?;
+        let records = b.without_state(records, &nets, stored, &arc.name())?;
         let mut values = vec![vec![0.0; clock_index.len()]; data_index.len()];
         for (p, c) in points.iter().enumerate() {
             let mine: Vec<&Record> = records

@@ -12,8 +12,15 @@ pub const REST_BAND: f64 = 0.002;
 const FAR: f64 = 1e-9;
 /// Fewest points a delay session takes, where there are enough: each session loads the models.
 const SESSION_POINTS: usize = 6;
+/// Sessions a round of the delay grid is split into, whatever the number of cores, so that the
+/// cache keys of its sessions are the same on every machine.
+pub const GRID_SESSIONS: usize = 4;
 
 pub const DELAY_KNOWN: &[&str] = &["delay"];
+/// A flop's delay session also records the state its points start from.
+const FLOP_KNOWN: &[&str] = &["delay", "state"];
+/// Time parameters of the flop stimulus, which a point's start moves.
+const FLOP_TIMES: [&str; 5] = ["ta", "tb", "tc", "tdr", "tdf"];
 
 /// One measured output edge of a delay point: which way the input and output move.
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -74,6 +81,25 @@ pub(crate) fn flop_stimulus(t: &Thresholds, slew: f64, fast_slew: f64, load: f64
             },
         ],
         stop,
+    }
+}
+
+impl Stimulus {
+    /// The flop stimulus moved earlier so that clock edge B starts at `START`: edge A and the
+    /// data's rise lie before zero, and the point starts from the state recorded at B's start.
+    pub(crate) fn from_state(&self) -> Stimulus {
+        let tb = self.params.iter().find(|(n, _)| *n == "tb").map_or(0.0, |p| p.1);
+        let shift = tb - START;
+        Stimulus {
+            params: self.params.iter().map(|&(n, x)| (n, if FLOP_TIMES.contains(&n) { x - shift } else { x })).collect(),
+            edges: self.edges.map(|e| Edge { start: e.start - shift, ..e }),
+            stop: self.stop - shift,
+        }
+    }
+
+    /// End of a flop preamble: the start of clock edge B.
+    pub(crate) fn clock_b(&self) -> f64 {
+        self.params.iter().find(|(n, _)| *n == "tb").map_or(0.0, |p| p.1)
     }
 }
 
@@ -298,25 +324,43 @@ impl DelayBench<'_> {
         }
     }
 
-    fn point_text(&self, index: usize, slew: f64, load: f64, timing: Timing) -> Result<String> {
+    fn point_text(&self, index: usize, slew: f64, load: f64, timing: Timing, state: Option<&[String]>) -> Result<String> {
         let stimulus = self.stimulus(slew, load, timing);
-        point_block(&self.point_template, &self.bench.ctx.thresholds, self.bench.vdd(), index, slew, load, timing, &stimulus, self.input)
+        let Some(nets) = state else {
+            return point_block(&self.point_template, &self.bench.ctx.thresholds, self.bench.vdd(), index, slew, load, timing, &stimulus, self.input);
+        };
+        let block = point_block(&self.point_template, &self.bench.ctx.thresholds, self.bench.vdd(), index, slew, load, timing, &stimulus.from_state(), self.input)?;
+        // the state before the point's own settings, so that reset takes both
+        Ok(block.replacen("\n", &format!("\n{}\n", super::from_state(nets)), 1))
     }
 
     /// One session of delay points.
     fn session(&self, name: &str, points: &[(f64, f64, Timing)]) -> Result<Vec<DelayRaw>> {
+        let nets = match self.bench.shape {
+            Shape::Flop { .. } => Some(self.bench.state_nets()?),
+            Shape::Inverter { .. } => None,
+        };
         let blocks: Vec<String> = points
             .iter()
             .enumerate()
-            .map(|(i, p)| self.point_text(i, p.0, p.1, p.2))
+            .map(|(i, p)| self.point_text(i, p.0, p.1, p.2, nets.as_deref()))
             .collect::<Result<_>>()?;
         let mut v = self.bench.values();
         v.set("instance", self.bench.instance(&self.bench.nets())?)
             .set("points", blocks.join("\n"));
+        if let (Some(nets), Some(first)) = (&nets, points.first()) {
+            let stimulus = self.stimulus(first.0, first.1, first.2);
+            v.set("state", crate::search::state_lines(nets))
+                .set("preamble", super::preamble(nets, &stimulus.params, first.2.step, stimulus.clock_b()));
+        }
         let deck = deck::render(&self.template, &v)?;
-        let records = self
-            .bench
-            .run(name, &deck, DELAY_KNOWN, points.len(), &|lines| lines / 6)?;
+        let known = if nets.is_some() { FLOP_KNOWN } else { DELAY_KNOWN };
+        let records = self.bench.run(name, &deck, known, points.len(), &|lines| lines / 6)?;
+        // edge A stores 0 before the state is recorded
+        let records = match &nets {
+            Some(nets) => self.bench.without_state(records, nets, false, name)?,
+            None => records,
+        };
         delay_records(&records, points.len()).with_context(|| format!("{} session {}", self.label, name))
     }
 
@@ -413,10 +457,10 @@ impl DelayBench<'_> {
 }
 
 /// The delay grid from the kit's indexes, refined where interpolation misses a midpoint.
-pub(super) fn delay_grid<'s>(scope: &rayon::ScopeFifo<'s>, delay: &'s DelayBench, kit: &Table, jobs: usize) -> Result<Grid> {
+pub(super) fn delay_grid<'s>(scope: &rayon::ScopeFifo<'s>, delay: &'s DelayBench, kit: &Table) -> Result<Grid> {
     let mut round = 0;
     refine(&kit.index_1, &kit.index_2, 4, REFINE_ROUNDS, &mut |points| {
-        let values = delay.simulate(scope, &format!("r{round}"), points, jobs)?;
+        let values = delay.simulate(scope, &format!("r{round}"), points, GRID_SESSIONS)?;
         round += 1;
         Ok(values.into_iter().map(DelayValues::to_vec).collect())
     })

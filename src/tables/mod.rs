@@ -288,6 +288,29 @@ impl Bench<'_> {
         }
     }
 
+    /// Nets a flop's table point starts from: the output and every inner net of `xcell`.
+    fn state_nets(&self) -> Result<Vec<String>> {
+        let text = fs::read_to_string(&self.netlist).with_context(|| format!("cannot read the netlist {}", self.netlist.display()))?;
+        let inner = crate::kit::subckt_nets(&text, &self.cell.name).with_context(|| format!("nets of {} in {}", self.cell.name, self.netlist.display()))?;
+        let mut nets = vec!["out".to_string()];
+        nets.extend(inner.iter().map(|n| format!("xcell.{}", n.to_ascii_lowercase())));
+        Ok(nets)
+    }
+
+    /// The records of a session without its recorded state, which is checked: every net once, in
+    /// order, and the output at the level the preamble stored.
+    fn without_state(&self, records: Vec<Record>, nets: &[String], out_high: bool, session: &str) -> Result<Vec<Record>> {
+        let (state, rest): (Vec<Record>, Vec<Record>) = records.into_iter().partition(|r| r.head == "state");
+        let state: Vec<&Record> = state.iter().collect();
+        let what = format!("the state of session {session}");
+        let values = crate::search::recorded_values(&state, nets, self.vdd(), &what)?;
+        let stored = if out_high { values[0] > 0.9 * self.vdd() } else { values[0] < 0.1 * self.vdd() };
+        if !stored {
+            bail!("{what} holds the output at {} V: the preamble did not store {}", values[0], out_high as u8);
+        }
+        Ok(rest)
+    }
+
     fn values(&self) -> Values {
         let mut v = Values::new();
         v.set("cell", &self.cell.name)
@@ -358,6 +381,31 @@ impl Bench<'_> {
     }
 }
 
+/// The preamble of a table session: the stimulus `params` unshifted, from zero with uic, up to
+/// `until`, where the state every point of the session starts from is recorded.
+pub(crate) fn preamble(nets: &[String], params: &[(&str, f64)], step: f64, until: f64) -> String {
+    let mut lines = vec!["* preamble: the first point's stimulus from power-up to its start; every point starts from its end".to_string()];
+    // vectors of the const plot that the transient plot assigns to must exist
+    lines.extend((0..nets.len()).map(|j| format!("let state_{j} = 0")));
+    lines.extend(params.iter().map(|(n, x)| format!("alterparam {n} = {}", number(*x))));
+    lines.extend((0..nets.len()).map(|j| format!("alterparam ic{j} = 0")));
+    lines.push("reset".into());
+    lines.push(format!("tran {} {} 0 {} uic", number(step), number(until), number(step)));
+    lines.extend(nets.iter().enumerate().map(|(j, net)| format!("let const.state_{j} = v({net})[length(time) - 1]")));
+    lines.push("setplot const".into());
+    for (j, net) in nets.iter().enumerate() {
+        lines.push(format!("echo -n \"state net={net} \" >> records.txt"));
+        lines.push(format!("print state_{j} >> records.txt"));
+    }
+    lines.push("destroy all".into());
+    lines.join("\n")
+}
+
+/// A point's start from the recorded state; `$&` takes the state from the const plot.
+pub(crate) fn from_state(nets: &[String]) -> String {
+    (0..nets.len()).map(|j| format!("alterparam ic{j} = $&state_{j}")).collect::<Vec<_>>().join("\n")
+}
+
 /// Spread `count` points over at most `sessions` sessions, interleaved so that slow and fast
 /// points mix.
 pub(crate) fn spread(count: usize, sessions: usize) -> Vec<Vec<usize>> {
@@ -413,7 +461,7 @@ fn characterize_bench(bench: Bench, jobs: usize) -> Result<Characterized> {
         .num_threads(jobs.max(1))
         .build()
         .context("cannot build the worker pool")?;
-    let (pins, sequential, worst) = build(&bench, &pool, jobs.max(1))?;
+    let (pins, sequential, worst) = build(&bench, &pool)?;
     let kit = cell.kit;
     let pg_pins = kit
         .supplies()
@@ -490,7 +538,6 @@ fn taken<T>(slots: Vec<Slot<T>>) -> Result<Vec<T>> {
 fn build(
     b: &Bench,
     pool: &rayon::ThreadPool,
-    jobs: usize,
 ) -> Result<(Vec<Pin>, Option<Sequential>, f64)> {
     let root = b.root;
     let kit_lib = &b.ctx.kit_tables;
@@ -529,7 +576,7 @@ fn build(
                         *slot.lock().unwrap() = Some(capacitance(b, cap_template, pin, nets, held, cap_slew));
                     });
                 }
-                delay_grid(scope, &delay, &kit_delay, jobs)
+                delay_grid(scope, &delay, &kit_delay)
             });
             let constraints = taken(constraint_slots)?;
             let caps = taken(cap_slots)?;
@@ -572,7 +619,7 @@ fn build(
                 scope.spawn_fifo(move |_| {
                     *slot.lock().unwrap() = Some(capacitance(b, cap_template, input, nets, &[], cap_slew));
                 });
-                delay_grid(scope, &delay, &kit_delay, jobs)
+                delay_grid(scope, &delay, &kit_delay)
             });
             let cap = taken(cap_slot)?.remove(0);
             let grid = grid?;
