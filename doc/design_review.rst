@@ -172,3 +172,35 @@ Review after the first landing
      - A fast cell at a slow clock has an MTBF exponent in the thousands, past the 709 at which e^x overflows a double, so every corner reports infinity.
      - fixed
      - MTBF is computed, compared and printed as its natural logarithm and shown as a power of ten: ``mtbf::tests::exponent_of_3300``.
+
+Third review: the recorded-state start, level 5, the written model's proofs, CI's split
+-----------------------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 26 30
+
+   * - #
+     - Case
+     - State
+     - Fix, and what covers it
+   * - 18
+     - A watch of 16 taus sized from pass 0 alone would censor passes 6 and 7: pass 0 lies where r against ln distance still bends, so its tau is well below the fitted one.
+     - fixed before the review
+     - The watch rule is the one the session runs (doc/method.rst, Bench): a first tau from passes 0 and 2, and from pass 3 a watch of 28 first taus past the later normal completion. Every run's report prints each edge's watch and first tau; ``fit::recorded::censored_watch_inside_the_range_fails`` fails a range that a censored bound cuts short.
+   * - 19
+     - The planted fault that writes tau in ns whatever the library's time unit changes no byte of a sky130 library, whose unit is 1 ns, so it can be caught only on asap7.
+     - not built yet (``hungflop:fault:tau_in_ns``)
+     - The fault's entry belongs to asap7's CI configuration, with a writer test under asap7's 1 ps header; it comes with the asap7 kit.
+   * - 20
+     - Bare ``hungflop prove`` runs the direct count for every sample cell: 242 points a cell for the ihp-sg13g2 and asap7 flops, more than CI's budget holds.
+     - fixed
+     - ``.ci/run`` runs ``prove mtbf --kit sky130 --sample ci`` and prints that the other kits' direct counts run in the release runs only; ``prove unseen``, ``prove path`` and ``prove setup`` run on the whole sample.
+   * - 21
+     - ``prove unseen`` predicted with delta = distance·T_w/a_side, in which a written T_w cancels: a writer that scaled the window would pass it.
+     - fixed
+     - ``prove unseen`` and ``prove mtbf`` read tau and T_w from the written Liberty in its time unit, and the prediction takes the written T_w times the side's recorded share of the fit (doc/method.rst, Proofs); tests on copies of the Liberty with the window doubled and tau scaled by 1,000 fail ``prove unseen``.
+   * - 22
+     - A latch idles transparent before its closing edge, so a state recorded there cannot start its GATE-to-Q tables, whose edge is the opening one.
+     - not built yet (``hungflop:review:latch_opening_state``)
+     - Each bench records the state its own stimulus starts from; for a latch's opening-edge tables that is the closed latch with the data at its new value. It comes with the latch cells.
