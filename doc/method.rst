@@ -97,6 +97,8 @@ Proofs
      - the mapped synchronizer in ngspice against OpenSTA's arrival at the second stage
      - 10 percent at the design point; 1 ps at one grid point, each edge
 
+``hungflop prove unseen`` and ``hungflop prove mtbf`` judge the written model: they take tau and T_w from the cell's ``metastability_tau`` and ``metastability_window`` in ``build/lib/PLACE/CORNER.lib``, scaled by the library's ``time_unit``, not from the fit held in memory, so that a unit fault between the fit and the file fails them. A missing library, cell or attribute, or a value that does not parse, fails the proof naming the file. At an unseen offset the window that the offset stands for is delta = distance·T_w/a_side, in which a written T_w would cancel against the side's coefficient a_side; the prediction tau·ln(T_w·s/distance) therefore takes the written T_w times the side's share s = a_side/T_w of method one's fit to the cached runs, and a factor k in the written window moves every prediction by tau·ln k. ``hungflop run`` checks the same offsets against its fit before it writes the library, and a unit test holds the written tau and T_w to method one's record to the ten digits written.
+
 Results
 -------
 

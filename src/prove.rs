@@ -1,6 +1,9 @@
 use crate::config::{select, Cell, Config, Corner, Selection};
 use crate::corner::CornerContext;
-use crate::run::{self, Board, Unseen};
+use crate::fit::{self, Fit, Side};
+use crate::liberty::read::{self, CellMetastability};
+use crate::points::Edge;
+use crate::run::{self, Board, Measured, Unseen};
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::BTreeMap;
 use std::fs;
@@ -83,26 +86,73 @@ pub fn run(root: &Path, proof: Option<Proof>, selection: &Selection) -> Result<i
     Ok(if failed { 1 } else { 0 })
 }
 
-/// Resolution time at the unseen offsets against tau·ln(T_w/delta), from the cached runs.
+/// Resolution time at the unseen offsets of the cached runs against the model of the written
+/// Liberty.
 pub fn prove_unseen(root: &Path, selection: &Selection) -> Result<bool> {
     let config = Config::load(root)?;
     let board = Board::hidden();
     let mut all_pass = true;
-    let chosen: Vec<_> = select(&config, selection)?.into_iter().filter(|(cell, _)| cell.kind.is_sequential()).collect();
-    let contexts = run::contexts(&config, &chosen, selection.netlist)?;
+    let (chosen, contexts) = sequential(&config, selection)?;
     for (cell, corner) in &chosen {
         let ctx = &contexts[&(corner.kit, corner.name.clone())];
+        let library = run::library_path(root, ctx);
         let (session, records, bench) = run::search_both(root, ctx, cell, &board, true)?;
         let measured = run::measure(root, ctx, cell, session, &records, &bench, &board, true)?;
-        println!("{} at {} {}: tau {:.4} ps, T_w {:.4} ps (method one)", cell.name, cell.kit, corner.name, measured.counting.tau * 1e12, measured.counting.window * 1e12);
-        println!("{}", unseen_table(&measured.unseen));
-        if measured.unseen.len() != 2 * run::UNSEEN_PER_EDGE {
-            println!("  {} unseen offsets where {} are needed", measured.unseen.len(), 2 * run::UNSEEN_PER_EDGE);
+        let (written, rows) = unseen_written(&library, &cell.name, &measured)?;
+        println!(
+            "{} at {} {}: tau {:.4} ps, T_w {:.4} ps from {}",
+            cell.name,
+            cell.kit,
+            corner.name,
+            written.tau * 1e12,
+            written.window * 1e12,
+            library.strip_prefix(root).unwrap_or(&library).display()
+        );
+        println!("{}", unseen_table(&rows));
+        if rows.len() != 2 * run::UNSEEN_PER_EDGE {
+            println!("  {} unseen offsets where {} are needed", rows.len(), 2 * run::UNSEEN_PER_EDGE);
             all_pass = false;
         }
-        all_pass &= measured.unseen.iter().all(Unseen::passes);
+        all_pass &= rows.iter().all(Unseen::passes);
     }
     Ok(all_pass)
+}
+
+/// Resolution time that a written model predicts at `distance` from the balance point: its tau,
+/// and its T_w times the side's share a_side / T_w of the fit, since in delta = distance·T_w/a_side
+/// a written T_w would cancel against the fit's a_side. A factor k in the written window moves
+/// the prediction by tau·ln k.
+pub fn predict_written(written: CellMetastability, fit: &Fit, edge: Edge, side: Side, distance: f64) -> Result<f64> {
+    if !(fit.window > 0.0 && fit.window.is_finite()) {
+        bail!("the fit's window {:e} s is not a positive number, so its sides have no share", fit.window);
+    }
+    let scale = written.window / fit.window;
+    let model = Fit {
+        tau: written.tau,
+        window: written.window,
+        samples: Vec::new(),
+        residuals: Vec::new(),
+        sides: fit.sides.iter().map(|&(e, early, late)| (e, early * scale, late * scale)).collect(),
+        bins: Vec::new(),
+        bin_residuals: Vec::new(),
+    };
+    fit::predict(&model, edge, side, distance)
+}
+
+/// The unseen offsets of a measured cell, predicted by the tau and T_w that `library` holds for
+/// it, in the library's own time unit.
+pub fn unseen_written(library: &Path, cell: &str, measured: &Measured) -> Result<(CellMetastability, Vec<Unseen>)> {
+    let written = read::metastability(library, cell)?;
+    let rows = measured
+        .unseen
+        .iter()
+        .map(|u| {
+            let predicted = predict_written(written, &measured.counting, u.edge, u.side, u.distance)
+                .with_context(|| format!("{}: {} {} unseen offset {:e} s", library.display(), u.edge, u.side.name(), u.offset))?;
+            Ok(Unseen { predicted, ..u.clone() })
+        })
+        .collect::<Result<Vec<_>>>()?;
+    Ok((written, rows))
 }
 
 /// The flip-flops and latches of a selection, with each kit and corner loaded once.
@@ -297,6 +347,84 @@ mod tests {
         assert_eq!(pending_proofs(text), ["mtbf", "path"]);
     }
 
+    fn one_fit() -> Fit {
+        Fit {
+            tau: 66.9532e-12,
+            window: 7.3269e-12,
+            samples: Vec::new(),
+            residuals: Vec::new(),
+            sides: vec![(Edge::Rise, 7.9e-12, 0.0), (Edge::Fall, 6.73e-12, 0.5e-12)],
+            bins: Vec::new(),
+            bin_residuals: Vec::new(),
+        }
+    }
+
+    const SIDES: [(Edge, Side); 3] = [(Edge::Rise, Side::Early), (Edge::Fall, Side::Early), (Edge::Fall, Side::Late)];
+
+    #[test]
+    fn the_written_model_as_fitted_predicts_as_the_fit() {
+        let fit = one_fit();
+        let written = CellMetastability { tau: fit.tau, window: fit.window };
+        for (edge, side) in SIDES {
+            for distance in [1e-13, 3e-16, 2e-20] {
+                let a = predict_written(written, &fit, edge, side, distance).unwrap();
+                let b = fit::predict(&fit, edge, side, distance).unwrap();
+                assert!((a - b).abs() < 1e-24, "{edge} {side:?} {distance:e}");
+            }
+        }
+    }
+
+    #[test]
+    fn a_factor_in_the_written_window_moves_every_prediction_by_tau_ln_k() {
+        let fit = one_fit();
+        for k in [2.0, 0.5, 1000.0] {
+            let written = CellMetastability { tau: fit.tau, window: k * fit.window };
+            for (edge, side) in SIDES {
+                let moved = predict_written(written, &fit, edge, side, 3e-16).unwrap() - fit::predict(&fit, edge, side, 3e-16).unwrap();
+                assert!((moved - fit.tau * k.ln()).abs() < 1e-24, "k {k}: {edge} {side:?} moved {moved:e}");
+            }
+        }
+        // a written tau scales every prediction
+        let written = CellMetastability { tau: 1000.0 * fit.tau, window: fit.window };
+        let r = predict_written(written, &fit, Edge::Rise, Side::Early, 3e-16).unwrap();
+        assert!((r / fit::predict(&fit, Edge::Rise, Side::Early, 3e-16).unwrap() - 1000.0).abs() < 1e-9);
+    }
+
+    #[test]
+    fn doubled_window_or_scaled_tau_miss_the_unseen_bound() {
+        let fit = one_fit();
+        let row = |written: CellMetastability, distance: f64| {
+            let simulated = fit::predict(&fit, Edge::Rise, Side::Early, distance).unwrap();
+            let predicted = predict_written(written, &fit, Edge::Rise, Side::Early, distance).unwrap();
+            Unseen { edge: Edge::Rise, side: Side::Early, pass: 5, offset: -1e-10, distance, simulated, predicted }
+        };
+        let as_fitted = CellMetastability { tau: fit.tau, window: fit.window };
+        // r = 300 ps: the bound is 15 ps, tau·ln 2 = 46 ps
+        let distance = 7.9e-12 * (-300e-12 / fit.tau).exp();
+        assert!(row(as_fitted, distance).passes());
+        assert!(!row(CellMetastability { window: 2.0 * fit.window, ..as_fitted }, distance).passes());
+        assert!(!row(CellMetastability { tau: 1000.0 * fit.tau, ..as_fitted }, distance).passes());
+        // a window just past the 5 percent bound either way: k = e^(±15.1 ps / tau)
+        let k = (15.1e-12 / fit.tau).exp();
+        assert!(!row(CellMetastability { window: k * fit.window, ..as_fitted }, distance).passes());
+        assert!(!row(CellMetastability { window: fit.window / k, ..as_fitted }, distance).passes());
+        let k = (14.9e-12 / fit.tau).exp();
+        assert!(row(CellMetastability { window: k * fit.window, ..as_fitted }, distance).passes());
+        assert!(row(CellMetastability { window: fit.window / k, ..as_fitted }, distance).passes());
+    }
+
+    #[test]
+    fn a_silent_side_or_a_fit_without_window_predicts_nothing() {
+        let fit = one_fit();
+        let written = CellMetastability { tau: fit.tau, window: fit.window };
+        let message = predict_written(written, &fit, Edge::Rise, Side::Late, 1e-15).unwrap_err().to_string();
+        assert!(message.contains("silent"), "{message}");
+        for window in [0.0, f64::NAN, -1e-12] {
+            assert!(predict_written(written, &Fit { window, ..fit.clone() }, Edge::Rise, Side::Early, 1e-15).is_err());
+        }
+        assert!(predict_written(written, &fit, Edge::Rise, Side::Early, 0.0).is_err());
+    }
+
     fn rows(pairs: &[(f64, f64)]) -> Vec<SetupRow> {
         pairs.iter().map(|&(o, k)| SetupRow { cell: "c".into(), ours: o, kit: k }).collect()
     }
@@ -351,8 +479,7 @@ pub struct Second {
 
 pub fn second_simulation(root: &Path, cell: &crate::config::Cell, corner: &crate::config::Corner) -> Result<Second> {
     use crate::deck;
-    use crate::fit;
-    use crate::points::{Edge, Kind};
+    use crate::points::Kind;
     let config = Config::load(root)?;
     let board = Board::hidden();
     let ctx = CornerContext::load(&config, corner, None)?;

@@ -56,9 +56,14 @@ fn is_delay(timing_type: TimingType) -> bool {
     )
 }
 
+/// A value as the library holds it: rounded to ten significant digits.
+pub fn as_written(x: f64) -> f64 {
+    format!("{:.9e}", x).parse().unwrap_or(x)
+}
+
 /// A number with ten significant digits, in the shortest text that holds them.
 fn number(x: f64) -> String {
-    let rounded: f64 = format!("{:.9e}", x).parse().unwrap_or(x);
+    let rounded = as_written(x);
     if rounded == 0.0 {
         "0".to_string()
     } else if (1e-4..1e6).contains(&rounded.abs()) {
@@ -747,6 +752,46 @@ mod tests {
         assert!(text.contains("    metastability_window : 770; /* ps, at completion = normal clock-to-Q */\n"));
         assert!(text
             .contains("  define (metastability_tau, cell, float);\n  define (metastability_window, cell, float);\n"));
+    }
+
+    /// Method one's fit of the synthetic session, recorded on the flop as the run records it.
+    fn with_method_one(header: Header) -> (Library, f64, f64) {
+        let session = crate::fit::synthetic::session(crate::fit::synthetic::cells(2.0613e-10, 1.4377e-10), 2e-10, 8);
+        let range = crate::fit::range(&session).unwrap();
+        let one = crate::fit::count::fit(&session, range).unwrap();
+        let mut lib = sample(header);
+        lib.cells[1].metastability = Some(Metastability { tau: one.tau, window: one.window, method: "method one".into() });
+        (lib, one.tau, one.window)
+    }
+
+    #[test]
+    fn written_tau_and_window_are_method_one_record_to_the_digits_written() {
+        for header in [case_header(), ps_ff_header()] {
+            let unit = read::time_unit_seconds(&header).unwrap();
+            let (lib, tau, window) = with_method_one(header);
+            let text = library(&lib).unwrap();
+            let written = read::metastability_text(&text, "case_dff").unwrap();
+            assert_eq!(written.tau, as_written(tau / unit) * unit, "{text}");
+            assert_eq!(written.window, as_written(window / unit) * unit);
+            // the record itself, not rounded, differs past the tenth digit
+            assert!(((written.tau - tau) / tau).abs() <= 5e-10 && ((written.window - window) / window).abs() <= 5e-10);
+        }
+    }
+
+    #[test]
+    fn a_record_half_a_tenth_digit_away_is_written_otherwise() {
+        let (mut lib, ..) = with_method_one(case_header());
+        let meta = |lib: &mut Library, tau: f64| {
+            lib.cells[1].metastability.as_mut().unwrap().tau = tau;
+            read::metastability_text(&library(lib).unwrap(), "case_dff").unwrap().tau
+        };
+        // 0.06695321235 ns is written for records from 0.066953212345 up to 0.066953212355
+        let written = meta(&mut lib, 0.0669532123456789e-9);
+        assert_eq!(written, 0.06695321235 * 1e-9);
+        assert_eq!(meta(&mut lib, 0.0669532123451e-9), written);
+        assert_ne!(meta(&mut lib, 0.0669532123449e-9), written);
+        assert_eq!(meta(&mut lib, 0.0669532123549e-9), written);
+        assert_ne!(meta(&mut lib, 0.0669532123551e-9), written);
     }
 
     #[test]
