@@ -1,4 +1,4 @@
-use crate::config::{select, Cell, Config, Corner, Selection};
+use crate::config::{select, Cell, CellKind, Config, Corner, Selection};
 use crate::corner::CornerContext;
 use crate::fit::{self, Fit, Side};
 use crate::liberty::read::{self, CellMetastability};
@@ -155,6 +155,15 @@ pub fn unseen_written(library: &Path, cell: &str, measured: &Measured) -> Result
     Ok((written, rows))
 }
 
+/// The kit's inverter, the one other cell a synchronizer may be mapped onto.
+pub fn inverter<'a>(config: &'a Config, cell: &Cell) -> Result<&'a Cell> {
+    config
+        .cells
+        .iter()
+        .find(|c| c.kit == cell.kit && c.kind == CellKind::Inverter)
+        .ok_or_else(|| anyhow!("{} lists no inverter of {}, which the synchronizer's mapping needs", crate::config::CELLS, cell.kit))
+}
+
 /// The flip-flops and latches of a selection, with each kit and corner loaded once.
 #[allow(clippy::type_complexity)]
 fn sequential(
@@ -195,7 +204,7 @@ pub fn prove_path(root: &Path, selection: &Selection) -> Result<bool> {
     for (cell, corner) in &chosen {
         let ctx = &contexts[&(corner.kit, corner.name.clone())];
         let library = run::library_path(root, ctx);
-        let inverter = crate::report::inverter(&config, cell)?;
+        let inverter = inverter(&config, cell)?;
         let proof = crate::path::prove(root, ctx, cell, inverter, &library)
             .with_context(|| format!("{} at {} {}", cell.name, cell.kit, corner.name))?;
         print!("{}", proof.table());

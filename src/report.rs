@@ -3,21 +3,12 @@ use crate::mtbf;
 use crate::corner::CornerContext;
 use crate::ngspice;
 use crate::points::{Edge, Kind};
-use crate::prove::unseen_table;
+use crate::prove::{inverter, unseen_table};
 use crate::run::{self, Measured};
-use anyhow::{anyhow, bail, Context, Result};
+use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
 use std::fs;
 use std::path::Path;
-
-/// The kit's inverter, the one other cell a synchronizer may be mapped onto.
-pub fn inverter<'a>(config: &'a Config, cell: &Cell) -> Result<&'a Cell> {
-    config
-        .cells
-        .iter()
-        .find(|c| c.kit == cell.kit && c.kind == CellKind::Inverter)
-        .ok_or_else(|| anyhow!("{} lists no inverter of {}, which the synchronizer's mapping needs", crate::config::CELLS, cell.kit))
-}
 
 /// The MTBF report of each chosen flip-flop and corner; each cell's verdict is set by its worst
 /// corner present. Exits 1 when a cell misses the required MTBF.

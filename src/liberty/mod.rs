@@ -1,3 +1,4 @@
+pub mod group;
 pub mod lef;
 pub mod model;
 pub mod read;

@@ -1,3 +1,4 @@
+use super::group::parse_library;
 use super::model::Header;
 use anyhow::{anyhow, bail, Result};
 use nom::{
@@ -603,7 +604,7 @@ pub fn metastability(path: &Path, cell: &str) -> Result<CellMetastability> {
 
 pub fn metastability_text(text: &str, cell: &str) -> Result<CellMetastability> {
     let keep = |kind: &str, args: &[String]| kind == "cell" && args.first().map(String::as_str) == Some(cell);
-    let library = crate::tables::kit::parse_library(text, &keep)?;
+    let library = parse_library(text, &keep)?;
     let time_unit = library.simple("time_unit").ok_or_else(|| anyhow!("the library has no time_unit"))?;
     let header = Header { attributes: vec![("time_unit".into(), time_unit.into())], ..Header::default() };
     let unit = time_unit_seconds(&header)?;
