@@ -1,9 +1,11 @@
 use crate::config::{select, Cell, CellKind, Config, Corner, Selection};
 use crate::corner::CornerContext;
 use crate::fit::{self, Fit, Side};
+use crate::liberty::group::parse_library;
 use crate::liberty::read::{self, CellMetastability};
 use crate::points::Edge;
 use crate::run::{self, Board, Measured, Unseen};
+use crate::tables::Absent;
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::BTreeMap;
 use std::fs;
@@ -95,9 +97,11 @@ pub fn prove_unseen(root: &Path, selection: &Selection) -> Result<bool> {
     let (chosen, contexts) = sequential(&config, selection)?;
     for (cell, corner) in &chosen {
         let ctx = &contexts[&(corner.kit, corner.name.clone())];
-        let library = run::library_path(root, ctx);
-        let (session, records, bench) = run::search_both(root, ctx, cell, &board, true)?;
-        let measured = run::measure(root, ctx, cell, session, &records, &bench, &board, true)?;
+        let library = written_library(root, ctx, &[cell])?;
+        let measured = cached(root, ctx, cell, || {
+            let (session, records, bench) = run::search_both(root, ctx, cell, &board, true)?;
+            run::measure(root, ctx, cell, session, &records, &bench, &board, true)
+        })?;
         let (written, rows) = unseen_written(&library, &cell.name, &measured)?;
         println!(
             "{} at {} {}: tau {:.4} ps, T_w {:.4} ps from {}",
@@ -164,6 +168,54 @@ pub fn inverter<'a>(config: &'a Config, cell: &Cell) -> Result<&'a Cell> {
         .ok_or_else(|| anyhow!("{} lists no inverter of {}, which the synchronizer's mapping needs", crate::config::CELLS, cell.kit))
 }
 
+/// The command that writes a cell's results at a corner.
+pub fn run_command(ctx: &CornerContext, cell: &Cell) -> String {
+    let netlist = if ctx.netlist == cell.kit.netlists()[0] { String::new() } else { format!(" --netlist {}", ctx.netlist) };
+    format!("hungflop run --cell {} --corner {}{netlist}", cell.name, ctx.corner.name)
+}
+
+/// The written library of a kit and corner, holding every one of `cells`; fails naming what is
+/// missing and the command that writes it.
+pub fn written_library(root: &Path, ctx: &CornerContext, cells: &[&Cell]) -> Result<PathBuf> {
+    let path = run::library_path(root, ctx);
+    let shown = path.strip_prefix(root).unwrap_or(&path).display().to_string();
+    let text = match fs::read(&path) {
+        Ok(bytes) => String::from_utf8_lossy(&bytes).into_owned(),
+        Err(e) if e.kind() == std::io::ErrorKind::NotFound => {
+            let commands: Vec<String> = cells.iter().map(|c| format!("`{}`", run_command(ctx, c))).collect();
+            let verb = if commands.len() == 1 { "writes" } else { "write" };
+            bail!("needs the written library {shown}, which {} {verb}", commands.join(" and "))
+        }
+        Err(e) => bail!("cannot read {shown}: {e}"),
+    };
+    let names: Vec<&str> = cells.iter().map(|c| c.name.as_str()).collect();
+    let keep = |kind: &str, args: &[String]| kind == "cell" && args.first().is_some_and(|a| names.contains(&a.as_str()));
+    let library = parse_library(&text, &keep).map_err(|e| anyhow!("{shown}: {e}"))?;
+    for cell in cells {
+        if library.child("cell", &cell.name).is_err() {
+            bail!(
+                "{shown} holds no {}; `{}` writes it there, or names the bound that keeps it out",
+                cell.name,
+                run_command(ctx, cell)
+            );
+        }
+    }
+    Ok(path)
+}
+
+/// A step that reads the cached runs of a cell; a run missing from the cache fails naming it and
+/// the command that makes it.
+fn cached<T>(root: &Path, ctx: &CornerContext, cell: &Cell, step: impl FnOnce() -> Result<T>) -> Result<T> {
+    step().map_err(|e| match crate::tables::absent(&e) {
+        Some(Absent::NotCached(folder)) => anyhow!(
+            "needs the cached run of {}, which `{}` makes; the cache holds none for the current deck and netlist",
+            folder.strip_prefix(root).unwrap_or(folder).display(),
+            run_command(ctx, cell)
+        ),
+        _ => e,
+    })
+}
+
 /// The flip-flops and latches of a selection, with each kit and corner loaded once.
 #[allow(clippy::type_complexity)]
 fn sequential(
@@ -186,8 +238,8 @@ pub fn prove_mtbf(root: &Path, selection: &Selection) -> Result<bool> {
     let (chosen, contexts) = sequential(&config, selection)?;
     for (cell, corner) in &chosen {
         let ctx = &contexts[&(corner.kit, corner.name.clone())];
-        let library = run::library_path(root, ctx);
-        let count = crate::direct::prove(root, ctx, cell, &library, &board)
+        let library = written_library(root, ctx, &[cell])?;
+        let count = cached(root, ctx, cell, || crate::direct::prove(root, ctx, cell, &library, &board))
             .with_context(|| format!("{} at {} {}", cell.name, cell.kit, corner.name))?;
         println!("{} at {} {}: direct count against {}", cell.name, cell.kit, corner.name, library.strip_prefix(root).unwrap_or(&library).display());
         print!("{}", count.table());
@@ -203,8 +255,8 @@ pub fn prove_path(root: &Path, selection: &Selection) -> Result<bool> {
     let (chosen, contexts) = sequential(&config, selection)?;
     for (cell, corner) in &chosen {
         let ctx = &contexts[&(corner.kit, corner.name.clone())];
-        let library = run::library_path(root, ctx);
         let inverter = inverter(&config, cell)?;
+        let library = written_library(root, ctx, &[cell, inverter])?;
         let proof = crate::path::prove(root, ctx, cell, inverter, &library)
             .with_context(|| format!("{} at {} {}", cell.name, cell.kit, corner.name))?;
         print!("{}", proof.table());
@@ -308,6 +360,22 @@ fn reference_csv(root: &Path, config_name: &str, corner: &str) -> PathBuf {
     root.join("build/signoff").join(config_name).join("models").join(format!("reference.{corner}.csv"))
 }
 
+/// Sign-off's reference table, or an error naming it and the sign-off run that writes it.
+fn reference_text(root: &Path, path: &Path, config_name: &str) -> Result<String> {
+    let shown = path.strip_prefix(root).unwrap_or(path).display().to_string();
+    match fs::read_to_string(path) {
+        Ok(text) => Ok(text),
+        Err(e) if e.kind() == std::io::ErrorKind::NotFound => {
+            let configuration = format!("signoff/{config_name}.toml");
+            if root.join(&configuration).is_file() {
+                bail!("needs sign-off's reference table {shown}, which `signoff run {configuration}` writes")
+            }
+            bail!("needs sign-off's reference table {shown}, which `signoff run {configuration}` would write; {configuration} does not exist yet ({PENDING})")
+        }
+        Err(e) => bail!("cannot read {shown}: {e}"),
+    }
+}
+
 /// Median setup error against the kit over sign-off's reference rows.
 pub fn prove_setup(root: &Path, selection: &Selection) -> Result<bool> {
     let config = Config::load(root)?;
@@ -326,8 +394,7 @@ pub fn prove_setup(root: &Path, selection: &Selection) -> Result<bool> {
             cell.kit.name().to_string()
         };
         let path = reference_csv(root, &config_name, &corner.name);
-        let text = fs::read_to_string(&path)
-            .with_context(|| format!("cannot read {}; run `signoff run signoff/{config_name}.toml` first", path.display()))?;
+        let text = reference_text(root, &path, &config_name)?;
         let rows = setup_rows(&text, &path)?;
         let median = median_error_pct(&rows)?;
         let bound = if cell.kit == crate::kit::Kit::Sky130 { SETUP_MEDIAN_EXTRACTED_PCT } else { SETUP_MEDIAN_PLAIN_PCT };

@@ -33,3 +33,95 @@ fn an_unknown_kit_or_cell_is_named() {
     let (ok, text) = hungflop(&["prove", "unseen", "--cell", "sky130_fd_sc_hd__nocell_1"]);
     assert!(!ok && text.contains("nocell"), "{text}");
 }
+
+// proofs' inputs
+
+/// A scratch copy of the project's inputs, without build/.
+fn scratch_project() -> tempfile::TempDir {
+    let root = project_root().unwrap();
+    let scratch = tempfile::tempdir().unwrap();
+    for folder in ["config", "decks", "designs", "netlists", "signoff", "sta", "lib"] {
+        let status = Command::new("cp").arg("-a").arg(root.join(folder)).arg(scratch.path()).status().unwrap();
+        assert!(status.success(), "cannot copy {folder}");
+    }
+    scratch
+}
+
+fn hungflop_in(folder: &std::path::Path, args: &[&str]) -> (bool, String) {
+    let out = Command::new(env!("CARGO_BIN_EXE_hungflop")).current_dir(folder).args(args).output().expect("hungflop runs");
+    (out.status.success(), format!("{}{}", String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr)))
+}
+
+/// Puts the committed CI library where a run writes it, optionally changed.
+fn written_library(scratch: &std::path::Path, change: impl Fn(String) -> String) {
+    let text = std::fs::read_to_string(scratch.join("lib/ci/sky130/nominal.lib")).unwrap();
+    std::fs::create_dir_all(scratch.join("build/lib/sky130")).unwrap();
+    std::fs::write(scratch.join("build/lib/sky130/nominal.lib"), change(text)).unwrap();
+}
+
+const FLOP_RUN: &str = "`hungflop run --cell sky130_fd_sc_hd__dfxtp_1 --corner nominal`";
+const LIBRARY_MISSING: &str = "needs the written library build/lib/sky130/nominal.lib, which ";
+
+#[test]
+fn prove_without_results_names_each_proof_input_and_its_command() {
+    let scratch = scratch_project();
+    let (ok, text) = hungflop_in(scratch.path(), &["prove"]);
+    assert!(!ok, "{text}");
+    assert!(text.contains(&format!("prove unseen: FAIL: {LIBRARY_MISSING}{FLOP_RUN} writes\n")), "{text}");
+    assert!(text.contains(&format!("prove mtbf: FAIL: {LIBRARY_MISSING}{FLOP_RUN} writes\n")), "{text}");
+    assert!(
+        text.contains(&format!(
+            "prove path: FAIL: {LIBRARY_MISSING}{FLOP_RUN} and `hungflop run --cell sky130_fd_sc_hd__inv_1 --corner nominal` write\n"
+        )),
+        "{text}"
+    );
+    assert!(
+        text.contains("prove setup: FAIL: needs sign-off's reference table build/signoff/ci-sky130/models/reference.nominal.csv, which `signoff run signoff/ci-sky130.toml` writes\n"),
+        "{text}"
+    );
+    assert!(!scratch.path().join("build").exists(), "prove wrote into the scratch project's build/");
+}
+
+#[test]
+fn prove_names_a_missing_cached_run_and_its_command() {
+    let scratch = scratch_project();
+    written_library(scratch.path(), |text| text);
+    for proof in ["unseen", "mtbf"] {
+        let (ok, text) = hungflop_in(scratch.path(), &["prove", proof]);
+        assert!(!ok, "{text}");
+        assert!(text.contains("needs the cached run of build/runs/sky130/nominal/sky130_fd_sc_hd__dfxtp_1/search-"), "{proof}: {text}");
+        assert!(text.contains(&format!("which {FLOP_RUN} makes")), "{proof}: {text}");
+    }
+    let (ok, text) = hungflop_in(scratch.path(), &["prove", "unseen", "--netlist", "plain"]);
+    assert!(!ok && text.contains(LIBRARY_MISSING.replace("sky130/", "sky130-plain/").as_str()), "{text}");
+    assert!(text.contains("`hungflop run --cell sky130_fd_sc_hd__dfxtp_1 --corner nominal --netlist plain` writes"), "{text}");
+}
+
+#[test]
+fn prove_path_names_a_cell_missing_from_the_library() {
+    let scratch = scratch_project();
+    written_library(scratch.path(), |text| {
+        let text = text.replace("cell (\"sky130_fd_sc_hd__inv_1\")", "cell (\"sky130_fd_sc_hd__noinv_1\")");
+        format!("/* Deliberate test fault: the inverter renamed. */\n{text}")
+    });
+    let (ok, text) = hungflop_in(scratch.path(), &["prove", "path"]);
+    assert!(!ok, "{text}");
+    assert!(
+        text.contains("build/lib/sky130/nominal.lib holds no sky130_fd_sc_hd__inv_1; `hungflop run --cell sky130_fd_sc_hd__inv_1 --corner nominal` writes it there"),
+        "{text}"
+    );
+    written_library(scratch.path(), |text| format!("/* Deliberate test fault: the file cut short. */\n{}", &text[..text.len() / 2]));
+    let (ok, text) = hungflop_in(scratch.path(), &["prove", "path"]);
+    assert!(!ok && text.contains("prove path: FAIL: build/lib/sky130/nominal.lib: "), "{text}");
+}
+
+#[test]
+fn prove_setup_names_a_sign_off_configuration_not_written_yet() {
+    let scratch = scratch_project();
+    let (ok, text) = hungflop_in(scratch.path(), &["prove", "setup", "--kit", "sky130", "--corner", "nominal"]);
+    assert!(!ok, "{text}");
+    assert!(
+        text.contains("reference table build/signoff/sky130/models/reference.nominal.csv, which `signoff run signoff/sky130.toml` would write; signoff/sky130.toml does not exist yet"),
+        "{text}"
+    );
+}
