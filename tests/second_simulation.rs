@@ -1,14 +1,19 @@
-use hungflop::config::{project_root, Config};
-use hungflop::kit::Kit;
+mod scratch;
 
-/// Needs `hungflop run --sample ci` first: it reads the search from the cache.
+use hungflop::config::Config;
+use hungflop::kit::Kit;
+use scratch::Scratch;
+
+/// Reads the search from the cache of the user's last `hungflop run --sample ci`, in a copy of
+/// the project, where its plain decks run.
 #[test]
 fn tau_of_dfxtp_1_agrees_with_a_plain_deck() {
-    let root = project_root().unwrap();
-    let config = Config::load(&root).unwrap();
+    let project = Scratch::of_run();
+    let root = &project.root;
+    let config = Config::load(root).unwrap();
     let cell = config.cells.iter().find(|c| c.name == "sky130_fd_sc_hd__dfxtp_1").unwrap();
     let corner = config.corner(Kit::Sky130, "nominal").unwrap();
-    let second = hungflop::prove::second_simulation(&root, cell, corner).unwrap();
+    let second = hungflop::prove::second_simulation(root, cell, corner).unwrap();
     println!(
         "distances {:.3e} and {:.3e} s, r {:.3} and {:.3} ps: tau {:.4} ps; method one {:.4} ps",
         second.distances.0,

@@ -1,4 +1,6 @@
-use hungflop::config::{project_root, Cell, Config};
+mod scratch;
+
+use hungflop::config::{Cell, Config};
 use hungflop::corner::CornerContext;
 use hungflop::kit::Kit;
 use hungflop::path;
@@ -8,14 +10,15 @@ use std::path::{Path, PathBuf};
 use std::sync::Mutex;
 use std::time::Instant;
 
+use scratch::Scratch;
+
 const FLOP: &str = "sky130_fd_sc_hd__dfxtp_1";
 const INVERTER: &str = "sky130_fd_sc_hd__inv_1";
 
-/// The written library of the nominal corner: `hungflop run --sample ci` builds it.
+/// The written library of the nominal corner in a copy of the project: the user's last
+/// `hungflop run --sample ci` built it.
 fn written(root: &Path) -> PathBuf {
-    let library = root.join("build/lib/sky130/nominal.lib");
-    assert!(library.exists(), "{} is missing; run `hungflop run --sample ci` first", library.display());
-    library
+    root.join(scratch::LIBRARY)
 }
 
 fn nominal(root: &Path) -> (Config, CornerContext) {
@@ -31,10 +34,11 @@ fn cell(config: &Config, name: &str) -> Cell {
 
 #[test]
 fn the_synchronizer_is_timed_at_one_gigahertz() {
-    let root = project_root().unwrap();
-    let (_, ctx) = nominal(&root);
+    let project = Scratch::of_run();
+    let root = &project.root;
+    let (_, ctx) = nominal(root);
     let started = Instant::now();
-    let timed = sta::synchronizer(&root, &ctx, FLOP, INVERTER, &written(&root), 1e-9).unwrap();
+    let timed = sta::synchronizer(root, &ctx, FLOP, INVERTER, &written(root), 1e-9).unwrap();
     let seconds = started.elapsed().as_secs_f64();
     println!("t = {:.3} ps at 1 GHz, Yosys and OpenSTA in {:.2} s, from {}:", timed.slack * 1e12, seconds, timed.report.display());
     for line in &timed.lines {
@@ -55,17 +59,18 @@ fn the_synchronizer_is_timed_at_one_gigahertz() {
 
 #[test]
 fn the_mapping_refuses_a_library_without_the_cell() {
-    let root = project_root().unwrap();
-    let (_, ctx) = nominal(&root);
+    let project = Scratch::of_run();
+    let root = &project.root;
+    let (_, ctx) = nominal(root);
     let setting = Setting { period: 1e-9, clock_slew: ctx.clock_slew(FLOP).unwrap(), load: 0.0 };
-    let error = sta::run(&root, &ctx, "nokit_dfxtp_1", INVERTER, &written(&root), &setting, "nokit").unwrap_err().to_string();
+    let error = sta::run(root, &ctx, "nokit_dfxtp_1", INVERTER, &written(root), &setting, "nokit").unwrap_err().to_string();
     assert!(error.contains("holds no cell nokit_dfxtp_1"), "{error}");
     // the cell under test renamed in a copy of the library
     let dir = tempfile::tempdir().unwrap();
     let renamed = dir.path().join("nokit.lib");
-    let text = fs::read_to_string(written(&root)).unwrap();
+    let text = fs::read_to_string(written(root)).unwrap();
     fs::write(&renamed, text.replace(&format!("cell (\"{FLOP}\")"), "cell (\"nokit_dfxtp_1\")")).unwrap();
-    let error = sta::run(&root, &ctx, FLOP, INVERTER, &renamed, &setting, "nokit").unwrap_err().to_string();
+    let error = sta::run(root, &ctx, FLOP, INVERTER, &renamed, &setting, "nokit").unwrap_err().to_string();
     assert!(error.contains(&format!("holds no cell {FLOP}")) && error.contains(sta::MAP_LOG), "{error}");
 }
 
@@ -81,14 +86,16 @@ fn swapped(text: &str, cell: &str) -> String {
 /// The proofs below simulate; one at a time keeps them to two ngspice runs side by side.
 static SIMULATION: Mutex<()> = Mutex::new(());
 
-fn prove(library_text: &str, name: &str) -> path::PathProof {
+/// The timed-path proof of the written library, edited, in a copy of the project.
+fn prove(edit: impl Fn(&str) -> String, name: &str) -> path::PathProof {
     let _one = SIMULATION.lock().unwrap_or_else(|e| e.into_inner());
-    let root = project_root().unwrap();
-    let (config, ctx) = nominal(&root);
+    let project = Scratch::of_run();
+    let root = &project.root;
+    let (config, ctx) = nominal(root);
     let dir = tempfile::tempdir().unwrap();
     let library = dir.path().join(name);
-    fs::write(&library, library_text).unwrap();
-    let proof = path::prove(&root, &ctx, &cell(&config, FLOP), &cell(&config, INVERTER), &library).unwrap();
+    fs::write(&library, edit(&fs::read_to_string(written(root)).unwrap())).unwrap();
+    let proof = path::prove(root, &ctx, &cell(&config, FLOP), &cell(&config, INVERTER), &library).unwrap();
     println!("{}", proof.table());
     for p in &proof.points {
         println!(
@@ -106,8 +113,7 @@ fn prove(library_text: &str, name: &str) -> path::PathProof {
 
 #[test]
 fn a_swapped_rise_and_fall_fails_the_timed_path() {
-    let text = fs::read_to_string(written(&project_root().unwrap())).unwrap();
-    let proof = prove(&swapped(&text, FLOP), "swapped.lib");
+    let proof = prove(|text| swapped(text, FLOP), "swapped.lib");
     assert!(!proof.passes());
     let grid: Vec<&path::Row> = proof.rows.iter().filter(|r| r.point == path::Point::Grid).collect();
     assert_eq!(grid.len(), 2);
@@ -118,7 +124,6 @@ fn a_swapped_rise_and_fall_fails_the_timed_path() {
 
 #[test]
 fn the_written_library_passes_the_timed_path() {
-    let text = fs::read_to_string(written(&project_root().unwrap())).unwrap();
-    let proof = prove(&text, "written.lib");
+    let proof = prove(str::to_string, "written.lib");
     assert!(proof.passes(), "the written library misses:\n{}", proof.table());
 }
