@@ -127,6 +127,10 @@ pub fn run(root: &Path, selection: &Selection, jobs: Option<usize>, cached: bool
     for (cell, corner, why) in &results.absent {
         println!("not in the library yet: {} at {}: {}", cell.name, corner.name, why);
     }
+    for (cell, corner, why) in &results.not_built {
+        println!("left out of this run: {} at {} {}: {}", cell.name, cell.kit, corner.name, why);
+        code = 1;
+    }
     println!("wall time {:.0} s", started.elapsed().as_secs_f64());
     Ok(code)
 }

@@ -2,9 +2,11 @@ use crate::config::{select, Cell, CellKind, Config, Corner, Selection};
 use crate::corner::CornerContext;
 use crate::deck::{self, Values};
 use crate::fit::{self, Fit, Range, Side};
+use crate::kit::Paths;
 use crate::liberty::{model, write};
 use crate::ngspice::{self, Record};
 use crate::points::{Edge, Final, Kind, Point, Session};
+use crate::prove::PENDING;
 use crate::search::{self, Bench};
 use crate::tables::{self, Source};
 use anyhow::{anyhow, bail, Context, Result};
@@ -789,11 +791,25 @@ pub fn contexts(
 /// Characterize the selection; then gather, for each kit and corner it touched, every listed
 /// cell whose results are in the cache, so that a library keeps the cells of earlier runs.
 pub fn run(root: &Path, config: &Config, selection: &Selection, jobs: Option<usize>, cached_only: bool) -> Result<Results> {
-    let chosen = select(config, selection)?;
-    let contexts = contexts(config, &chosen, selection.netlist)?;
-    for (cell, corner) in &chosen {
-        tables::shape(root, cell, contexts[&(corner.kit, corner.name.clone())].netlist)?;
+    let selected = select(config, selection)?;
+    check_wired(root, config, &selected)?;
+    // a cell no bench takes is left out and named; the others run
+    let mut chosen = Vec::new();
+    let mut not_built = Vec::new();
+    for (cell, corner) in selected {
+        let netlist = cell.kit.netlist(selection.netlist)?;
+        match tables::shape(root, &cell, netlist) {
+            Ok(_) => chosen.push((cell, corner)),
+            Err(e) => match tables::absent(&e) {
+                Some(why @ tables::Absent::NotBuilt(_)) => {
+                    let why = format!("no bench takes it yet: {why}; {}", pending_rows(root, &[(&cell.name, &corner.name)]));
+                    not_built.push((cell, corner, why));
+                }
+                _ => return Err(e),
+            },
+        }
     }
+    let contexts = contexts(config, &chosen, selection.netlist)?;
     let jobs = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
     if jobs == 0 {
         bail!("0 sessions would run nothing");
@@ -820,7 +836,8 @@ pub fn run(root: &Path, config: &Config, selection: &Selection, jobs: Option<usi
     for ctx in contexts.values() {
         let corner = &ctx.corner;
         for cell in config.cells.iter().filter(|c| c.kit == corner.kit) {
-            if chosen.iter().any(|(c, k)| c.name == cell.name && k.name == corner.name) {
+            let mut selected = chosen.iter().map(|(c, k)| (c, k)).chain(not_built.iter().map(|(c, k, _)| (c, k)));
+            if selected.any(|(c, k)| c.name == cell.name && k.name == corner.name) {
                 continue;
             }
             match pool.install(|| characterize(root, ctx, cell, jobs, &quiet, true)) {
@@ -834,7 +851,91 @@ pub fn run(root: &Path, config: &Config, selection: &Selection, jobs: Option<usi
             }
         }
     }
-    Ok(Results { contexts, ..results })
+    Ok(Results { contexts, not_built, ..results })
+}
+
+/// The open list's rows of cells and corners, as `signoff/pending` keys them, and whether
+/// each stands there.
+fn pending_rows(root: &Path, pairs: &[(&str, &str)]) -> String {
+    let text = fs::read_to_string(root.join(PENDING)).unwrap_or_default();
+    let (mut listed, mut missing) = (Vec::new(), Vec::new());
+    for (cell, corner) in pairs {
+        let row = format!("hungflop:cell:{cell}/{corner}");
+        if text.lines().any(|l| l.split_whitespace().next() == Some(row.as_str())) {
+            listed.push(row);
+        } else {
+            missing.push(row);
+        }
+    }
+    let mut parts = Vec::new();
+    if !listed.is_empty() {
+        parts.push(format!("{} in {PENDING}: {}", if listed.len() == 1 { "open item" } else { "open items" }, listed.join(", ")));
+    }
+    if !missing.is_empty() {
+        parts.push(format!("not in {PENDING} yet: {}", missing.join(", ")));
+    }
+    parts.join("; ")
+}
+
+/// Why the benches cannot take a kit and corner yet: its device models or its Liberty header
+/// are not wired in.
+fn unwired(corner: &Corner) -> Option<String> {
+    let header = || Paths::of(corner.kit).liberty(&corner.process, corner.vdd, corner.temp);
+    match (crate::corner::model_lines(corner), header()) {
+        (Err(e), _) | (_, Err(e)) => Some(format!("{e:#}")),
+        _ => None,
+    }
+}
+
+/// The kits, corners and cells the benches take today, for errors that refuse the rest.
+fn wired(root: &Path, config: &Config) -> String {
+    let mut kits = Vec::new();
+    for kit in config.search.keys() {
+        let corners: Vec<&str> =
+            config.corners.iter().filter(|c| c.kit == *kit && unwired(c).is_none()).map(|c| c.name.as_str()).collect();
+        if corners.is_empty() {
+            continue;
+        }
+        let cells: Vec<&str> = config
+            .cells
+            .iter()
+            .filter(|c| c.kit == *kit && kit.netlist(None).and_then(|n| tables::shape(root, c, n)).is_ok())
+            .map(|c| c.name.as_str())
+            .collect();
+        kits.push(format!("{kit} at {}, for {}", corners.join(", "), if cells.is_empty() { "no cell".to_string() } else { cells.join(", ") }));
+    }
+    if kits.is_empty() {
+        "no kit".to_string()
+    } else {
+        kits.join("; ")
+    }
+}
+
+/// Fail at once on a kit and corner of the selection that the benches cannot take yet, naming
+/// what they take and the open list's rows of the cells refused.
+fn check_wired(root: &Path, config: &Config, chosen: &[(Cell, Corner)]) -> Result<()> {
+    let mut refused = Vec::new();
+    let mut seen = std::collections::BTreeSet::new();
+    for (_, corner) in chosen {
+        if !seen.insert((corner.kit, corner.name.clone())) {
+            continue;
+        }
+        let Some(why) = unwired(corner) else { continue };
+        let pairs: Vec<(&str, &str)> = chosen
+            .iter()
+            .filter(|(_, k)| k.kit == corner.kit && k.name == corner.name)
+            .map(|(c, _)| (c.name.as_str(), corner.name.as_str()))
+            .collect();
+        refused.push(format!("{} {}: {why}; {}", corner.kit, corner.name, pending_rows(root, &pairs)));
+    }
+    if refused.is_empty() {
+        return Ok(());
+    }
+    bail!(
+        "the benches do not take these kits and corners of the selection yet:\n  {}\nwired today: {}",
+        refused.join("\n  "),
+        wired(root, config)
+    )
 }
 
 #[derive(Debug)]
@@ -851,6 +952,9 @@ pub struct Results {
     pub earlier: Vec<(Cell, Corner, CellResult)>,
     /// Listed cells of the same kits and corners that have no results yet, and why.
     pub absent: Vec<(Cell, Corner, String)>,
+    /// Chosen cells and corners that no bench takes yet, and why: left out of the run, which
+    /// then exits 1.
+    pub not_built: Vec<(Cell, Corner, String)>,
     pub contexts: BTreeMap<(crate::kit::Kit, String), CornerContext>,
 }
 
@@ -1131,6 +1235,57 @@ mod tests {
         assert_eq!(one, "let p_u = vector(2)\nlet p_u[0] = -1.5e-11");
         let two = vector_lines("p_u", &["1e-11".to_string(), "-2e-11".to_string()]);
         assert!(two.contains("let p_u[1] = -2e-11"));
+    }
+}
+
+#[cfg(test)]
+mod selection_tests {
+    use super::*;
+    use crate::config::Search;
+    use crate::kit::Kit;
+
+    #[test]
+    fn open_rows_are_named_listed_or_missing_in_either_order() {
+        let dir = tempfile::tempdir().unwrap();
+        assert_eq!(pending_rows(dir.path(), &[("a", "nominal")]), "not in signoff/pending yet: hungflop:cell:a/nominal");
+        fs::create_dir(dir.path().join("signoff")).unwrap();
+        let text = "# open\nhungflop:cell:a/nominal   not built\nhungflop:cell:b/nominal-2 not built\n#hungflop:cell:c/nominal\n";
+        fs::write(dir.path().join(PENDING), text).unwrap();
+        assert_eq!(pending_rows(dir.path(), &[("a", "nominal")]), "open item in signoff/pending: hungflop:cell:a/nominal");
+        // a longer key and a comment are other lines
+        assert_eq!(pending_rows(dir.path(), &[("b", "nominal")]), "not in signoff/pending yet: hungflop:cell:b/nominal");
+        assert_eq!(pending_rows(dir.path(), &[("c", "nominal")]), "not in signoff/pending yet: hungflop:cell:c/nominal");
+        let both = "open item in signoff/pending: hungflop:cell:a/nominal; not in signoff/pending yet: hungflop:cell:b/nominal";
+        assert_eq!(pending_rows(dir.path(), &[("a", "nominal"), ("b", "nominal")]), both);
+        assert_eq!(pending_rows(dir.path(), &[("b", "nominal"), ("a", "nominal")]), both);
+    }
+
+    fn config() -> Config {
+        let cell = |kit, name: &str, kind| Cell { kit, name: name.into(), kind, ci: false };
+        let corner = |kit, name: &str| Corner { kit, name: name.into(), process: "tt".into(), vdd: 1.8, temp: 25.0 };
+        let search = Search { window: 5e-10, centre: -1e-10, observe: 1.5e-9 };
+        Config {
+            cells: vec![
+                cell(Kit::Sky130, "sky130_fd_sc_hd__dfxtp_1", CellKind::Flop),
+                cell(Kit::Sky130, "sky130_fd_sc_hd__dlxtp_1", CellKind::Latch),
+                cell(Kit::Asap7, "DFFHQNx1_ASAP7_75t_R", CellKind::Flop),
+            ],
+            corners: vec![corner(Kit::Sky130, "nominal"), corner(Kit::Asap7, "nominal")],
+            search: [(Kit::Sky130, search.clone()), (Kit::Asap7, search)].into_iter().collect(),
+        }
+    }
+
+    #[test]
+    fn a_kit_not_wired_is_refused_naming_what_is() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let config = config();
+        let pairs: Vec<(Cell, Corner)> = config.cells.iter().map(|c| (c.clone(), config.corners[usize::from(c.kit == Kit::Asap7)].clone())).collect();
+        assert!(check_wired(root, &config, &pairs[..2]).is_ok());
+        for chosen in [pairs.clone(), pairs.iter().rev().cloned().collect()] {
+            let error = check_wired(root, &config, &chosen).unwrap_err().to_string();
+            assert!(error.contains("asap7 nominal: the asap7 models are not wired") && error.contains("hungflop:cell:DFFHQNx1_ASAP7_75t_R/nominal"), "{error}");
+            assert!(error.ends_with("wired today: sky130 at nominal, for sky130_fd_sc_hd__dfxtp_1"), "{error}");
+        }
     }
 }
 

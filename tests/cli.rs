@@ -33,3 +33,77 @@ fn an_unknown_kit_or_cell_is_named() {
     let (ok, text) = hungflop(&["prove", "unseen", "--cell", "sky130_fd_sc_hd__nocell_1"]);
     assert!(!ok && text.contains("nocell"), "{text}");
 }
+
+// runs and their results
+
+mod scratch;
+
+use scratch::Scratch;
+
+const LATCH: &str = "sky130_fd_sc_hd__dlxtp_1";
+
+#[test]
+fn a_listed_cell_no_bench_takes_is_left_out_and_the_others_run() {
+    let project = Scratch::of_run();
+    let cells: Vec<String> = project
+        .read("config/cells.txt")
+        .lines()
+        .map(|l| if l.split_whitespace().nth(1) == Some(LATCH) { format!("{l} ci") } else { l.to_string() })
+        .collect();
+    project.write("config/cells.txt", &(cells.join("\n") + "\n"));
+    // the run below writes the library anew
+    project.remove("build/lib");
+    let (ok, stdout, stderr) = project.hungflop(&["run", "--cached"]);
+    assert!(!ok, "a run that leaves a chosen cell out exits 1:\n{stdout}\n{stderr}");
+    let left_out = format!(
+        "left out of this run: {LATCH} at sky130 nominal: no bench takes it yet: latch tables are not built yet; open item in signoff/pending: hungflop:cell:{LATCH}/nominal"
+    );
+    let wrote = "wrote build/lib/sky130/nominal.lib: sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__inv_1";
+    let (Some(at_left_out), Some(at_wrote)) = (stdout.find(&left_out), stdout.find(wrote)) else {
+        panic!("{stdout}\n{stderr}");
+    };
+    assert!(at_wrote < at_left_out, "the cell is named at the end:\n{stdout}");
+    assert!(stdout.contains("sky130_fd_sc_hd__dfxtp_1 at sky130 nominal") && stdout.contains("one, counting"), "{stdout}");
+    let library = project.read(scratch::LIBRARY);
+    assert!(library.contains("cell (\"sky130_fd_sc_hd__dfxtp_1\")") && !library.contains(LATCH), "{library}");
+}
+
+#[test]
+fn a_kit_not_wired_yet_is_refused_at_once_naming_what_is_and_its_open_rows() {
+    let project = Scratch::inputs();
+    let (ok, _, stderr) = project.hungflop(&["run", "--kit", "ihp-sg13g2", "--corner", "nominal", "--cached"]);
+    assert!(!ok, "{stderr}");
+    for wanted in [
+        "ihp-sg13g2 nominal: the ihp-sg13g2 models are not wired into the benches yet",
+        "open items in signoff/pending: hungflop:cell:sg13g2_dfrbp_1/nominal, hungflop:cell:sg13g2_dlhq_1/nominal, hungflop:cell:sg13g2_inv_1/nominal",
+        "wired today: sky130 at ",
+        "for sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__inv_1\n",
+    ] {
+        assert!(stderr.contains(wanted), "no {wanted:?} in:\n{stderr}");
+    }
+    assert!(!project.root.join("build").exists(), "the refused run wrote into build/");
+    // a row the open list lacks is named as missing
+    let text = project.read("signoff/pending");
+    let without: String = text.lines().filter(|l| !l.starts_with("hungflop:cell:sg13g2_inv_1/nominal ")).map(|l| format!("{l}\n")).collect();
+    assert_ne!(without, text);
+    project.write("signoff/pending", &without);
+    let (ok, _, stderr) = project.hungflop(&["run", "--kit", "ihp-sg13g2", "--corner", "nominal", "--cached"]);
+    assert!(!ok && stderr.contains("not in signoff/pending yet: hungflop:cell:sg13g2_inv_1/nominal"), "{stderr}");
+}
+
+#[test]
+fn every_sample_and_slow_corner_names_each_kit_and_corner_not_wired() {
+    let project = Scratch::inputs();
+    let (ok, _, stderr) = project.hungflop(&["run", "--sample", "all", "--cached"]);
+    assert!(!ok, "{stderr}");
+    for kit in ["ihp-sg13g2", "asap7"] {
+        for corner in ["nominal", "cold-low-supply", "hot-slow"] {
+            assert!(stderr.contains(&format!("\n  {kit} {corner}: the {kit} models are not wired")), "no {kit} {corner} in:\n{stderr}");
+        }
+    }
+    assert!(stderr.contains("hungflop:cell:DFFHQNx1_ASAP7_75t_R/hot-slow"), "{stderr}");
+    let (ok, _, stderr) = project.hungflop(&["run", "--corner", "hot-slow", "--cached"]);
+    assert!(!ok && stderr.contains("\n  asap7 hot-slow: ") && stderr.contains("\n  ihp-sg13g2 hot-slow: "), "{stderr}");
+    assert!(!stderr.contains("\n  sky130 ") && !stderr.contains("nominal:"), "{stderr}");
+    assert!(!project.root.join("build").exists(), "the refused runs wrote into build/");
+}
