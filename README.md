@@ -4,12 +4,12 @@ hungflop measures the metastability constants of library flip-flops and latches 
 
 ## Set-up on a fresh machine
 
-The machine must have ngspice, Magic, OpenSTA (`sta`), Yosys, Rust and the kits under `$PDK_ROOT`, and the sign-off tool `signoff`. Two commands:
+The machine must have ngspice, Magic, OpenSTA (`sta`), Yosys, Rust and the kits under `$PDK_ROOT`, and the sign-off tool `signoff`. Two commands, in this order:
 
     cargo run --release -- run      # characterize the CI sample (the default), write build/lib/KIT/CORNER.lib
-    cargo test --release            # the tests; run after the first command, whose results some tests read
+    cargo test --release            # the tests
 
-The first command simulates for about 18 minutes on 2 cores (1062 s wall and 32.0 CPU minutes for `hungflop run --sample ci` in `.ci/run` on a clean clone of commit aa363c2, 2026-12-21, run on 2 of the machine's cores); the whole of `.ci/run` took 2869 s and 88.5 CPU minutes there. Every session's records are cached, so a second run takes a second.
+The first command simulates for about 18 minutes on 2 cores (1062 s wall and 32.0 CPU minutes for `hungflop run --sample ci` in `.ci/run` on a clean clone of commit aa363c2, 2026-12-21, run on 2 of the machine's cores); the whole of `.ci/run` took 2869 s and 88.5 CPU minutes there. Every session's records are cached, so a second run takes a second. The tests need the first command's results: on a clone where it has not run, each test that reads them fails at once and names it. They read copies of the results in temporary folders of their own and never write into `build/`; `tests/results_untouched.rs` runs the other test files again, all but the slow `bench_levels.rs`, and fails when they change a byte or a modification time there.
 
 ## What a run writes
 
@@ -31,13 +31,13 @@ A report begins so (from the run above):
       one, counting           66.9532      7.3269
       two, histogram          65.5662      7.3135
 
-The run's last lines name the library it wrote and its cells, the cells of earlier runs it took from the cache, and the listed cells that are not in it yet, with the reason. A cell that misses a bound is left out of the library, named with its error, and the run exits 1.
+The run's last lines name the library it wrote and its cells, the cells of earlier runs it took from the cache, the listed cells that are not in it yet, with the reason, and the chosen cells that no bench takes yet. A cell that misses a bound is left out of the library, named with its error, and the run exits 1; so does a run that left a chosen cell out.
 
 ## Commands
 
 | command | does |
 |---|---|
-| `hungflop run [--kit K] [--cell C] [--corner X] [--sample ci\|all] [--netlist extracted\|plain] [--jobs N] [--cached]` | characterize the chosen cells and corners (with nothing named, the CI sample), write a report per flip-flop and the library of each kit and corner touched; `--cached` simulates nothing and fails on a cell whose runs are not all cached |
+| `hungflop run [--kit K] [--cell C] [--corner X] [--sample ci\|all] [--netlist extracted\|plain] [--jobs N] [--cached]` | characterize the chosen cells and corners (with nothing named, the CI sample), write a report per flip-flop and the library of each kit and corner touched; `--cached` simulates nothing and fails on a cell whose runs are not all cached. What runs today: sky130_fd_sc_hd__dfxtp_1 and sky130_fd_sc_hd__inv_1 of sky130, characterized at nominal; sky130's slow corners are wired but not characterized yet. A chosen cell that no bench takes (sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__dlxtp_1) is left out and named with its row of `signoff/pending`, and the run exits 1 after the others; a kit not wired into the benches (ihp-sg13g2, asap7, so also `--sample all`) is refused before any simulation, naming what is wired and the rows |
 | `hungflop prove [unseen\|mtbf\|path\|setup] [--sample ci\|all]` | the accuracy proofs of the written model (doc/method.rst, Proofs); fails when a bound is missed. `unseen` and `setup` read the cached runs; `mtbf` simulates its grid of 242 offsets and `path` the mapped synchronizer, both cached afterwards |
 | `hungflop mtbf --clock F --data-rate D [--synchronizers N] --required T [selection]` | the MTBF report of each chosen flip-flop's synchronizer at each corner, from the written Liberty and OpenSTA's t; F as `1GHz`, D in data transitions per second, T as `10y`; exits 1 when a cell's worst corner misses T |
 | `hungflop extract [--out DIR]` | extract the sky130 cells from the kit's Magic views into `netlists/sky130/` |
@@ -45,7 +45,7 @@ The run's last lines name the library it wrote and its cells, the cells of earli
 
 ## Adding a cell
 
-Cells are listed in `config/cells.txt`, one a line: `KIT CELL KIND [ci]`, with KIND one of `flop`, `latch` or `inverter` and `ci` marking the CI sample. Corners are tables in `config/corners.toml`. A bad line stops the run before any simulation, naming the file and line. A sky130 cell is simulated on its Magic extraction: after adding it, run `hungflop extract` and commit `netlists/sky130/CELL.spice`. With `--netlist plain` a sky130 cell runs on the kit's own SPICE netlist instead, for the study; its runs, reports and library go under `sky130-plain` in place of `sky130` and never replace the extracted ones. The other kits have only their own netlists. The benches built so far take a flip-flop with only CLK, D and Q, and an inverter with A and Y, on sky130; a listed cell that no bench takes stays out of the library and is named.
+Cells are listed in `config/cells.txt`, one a line: `KIT CELL KIND [ci]`, with KIND one of `flop`, `latch` or `inverter` and `ci` marking the CI sample. Corners are tables in `config/corners.toml`. A bad line stops the run before any simulation, naming the file and line. A sky130 cell is simulated on its Magic extraction: after adding it, run `hungflop extract` and commit `netlists/sky130/CELL.spice`. With `--netlist plain` a sky130 cell runs on the kit's own SPICE netlist instead, for the study; its runs, reports and library go under `sky130-plain` in place of `sky130` and never replace the extracted ones. The other kits have only their own netlists. The benches built so far take a flip-flop with only CLK, D and Q, and an inverter with A and Y, on sky130; a listed cell that no bench takes stays out of the library and is named, with its row of `signoff/pending` when a run chose it.
 
 ## Sign-off
 
