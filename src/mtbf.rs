@@ -36,9 +36,14 @@ fn checked(ln: f64, what: &str) -> Result<f64> {
 ///
 /// f_d counts data transitions per second: a data input toggling at frequency f has
 /// f_d = 2f. The exponential is never formed, because t/tau reaches thousands and e^x
-/// overflows a double past 709. A negative t (negative slack) is valid and gives a tiny MTBF.
+/// overflows a double past 709. A negative t is refused: the path fails setup, so the second
+/// stage gives the first no time to resolve, and the formula does not apply. A t of zero is a
+/// resolution time of zero.
 pub fn ln_mtbf(t: f64, tau: f64, window: f64, clock_hz: f64, data_rate: f64) -> Result<f64> {
     finite("resolution time t", t, "s")?;
+    if t < 0.0 {
+        bail!("resolution time t = {t:e} s is negative: the path fails setup, so there is no resolution time and no MTBF");
+    }
     positive("tau", tau, "s")?;
     let below = denominator(window, clock_hz, data_rate)?;
     checked(t / tau - below, &format!("t = {t} s and tau = {tau} s"))
@@ -55,7 +60,7 @@ pub fn ln_mtbf_of(ln_single: f64, synchronizers: u64) -> Result<f64> {
 
 /// ln MTBF of a flip-flop with the exponent split at the falling clock edge:
 /// t_master/tau_master + t_slave/tau_slave, with t_master + t_slave = t
-/// (hungflop architecture, section Timing and MTBF).
+/// (doc/method.rst, Timing and MTBF).
 pub fn ln_mtbf_split(
     t_master: f64,
     tau_master: f64,
@@ -161,22 +166,62 @@ pub fn seconds_and_years(ln_seconds: f64) -> String {
     format!("{seconds} ({years} years)")
 }
 
-/// ln of MTBF/N of one cell at one corner.
+/// MTBF/N of one cell at one corner, or the setup failure that leaves it none.
+#[derive(Clone, Debug, PartialEq)]
+pub enum Outcome {
+    /// ln of MTBF/N, ln seconds.
+    Mtbf(f64),
+    /// The first stage's path fails setup: its slack t, negative, seconds.
+    SetupFails(f64),
+}
+
+/// MTBF/N of N synchronizers, or a setup failure when t is negative.
+pub fn outcome(t: f64, tau: f64, window: f64, clock_hz: f64, data_rate: f64, synchronizers: u64) -> Result<Outcome> {
+    // checked before the setup failure too: a garbled input is an error, not a failure
+    finite("resolution time t", t, "s")?;
+    positive("tau", tau, "s")?;
+    denominator(window, clock_hz, data_rate)?;
+    if synchronizers == 0 {
+        bail!("synchronizer count 0: the MTBF of no synchronizer is undefined");
+    }
+    if t < 0.0 {
+        return Ok(Outcome::SetupFails(t));
+    }
+    Ok(Outcome::Mtbf(ln_mtbf_of(ln_mtbf(t, tau, window, clock_hz, data_rate)?, synchronizers)?))
+}
+
+fn setup_text(t: f64) -> String {
+    format!("fails setup by {:.3} ps (t = {:.3} ps), so there is no resolution time and no MTBF", -t * 1e12, t * 1e12)
+}
+
 #[derive(Clone, Debug, PartialEq)]
 pub struct Entry {
     pub label: String,
-    pub ln_mtbf: f64,
+    pub outcome: Outcome,
 }
 
-/// The entry of least MTBF; the first of equal ones.
+/// Setup failures first, the most negative t first; then MTBFs, the least first.
+fn rank(outcome: &Outcome) -> (u8, f64) {
+    match outcome {
+        Outcome::SetupFails(t) => (0, *t),
+        Outcome::Mtbf(ln) => (1, *ln),
+    }
+}
+
+/// The entry of least MTBF, where a setup failure is less than any MTBF; the first of equal ones.
 pub fn worst(entries: &[Entry]) -> Option<&Entry> {
-    entries.iter().min_by(|a, b| a.ln_mtbf.total_cmp(&b.ln_mtbf))
+    entries.iter().min_by(|a, b| {
+        let (a, b) = (rank(&a.outcome), rank(&b.outcome));
+        a.0.cmp(&b.0).then(a.1.total_cmp(&b.1))
+    })
 }
 
 #[derive(Clone, Debug, PartialEq)]
 pub enum Verdict {
     Pass { worst: String, ln_mtbf: f64, ln_required: f64 },
     Fail { worst: String, ln_mtbf: f64, ln_required: f64 },
+    /// The worst corner fails setup: a failure with no MTBF.
+    SetupFails { worst: String, t: f64 },
     /// No entry, or a value that cannot be compared: never a pass.
     Undecided { reason: String },
 }
@@ -199,6 +244,7 @@ impl fmt::Display for Verdict {
                     seconds_and_years(*ln_required)
                 )
             }
+            Verdict::SetupFails { worst, t } => write!(f, "FAIL: the worst, {worst}, {}", setup_text(*t)),
             Verdict::Undecided { reason } => write!(f, "UNDECIDED: {reason}"),
         }
     }
@@ -209,17 +255,25 @@ pub fn verdict(entries: &[Entry], ln_required: f64) -> Verdict {
     if !ln_required.is_finite() {
         return Verdict::Undecided { reason: format!("required ln MTBF {ln_required} is not finite") };
     }
-    if let Some(bad) = entries.iter().find(|e| !e.ln_mtbf.is_finite()) {
-        return Verdict::Undecided { reason: format!("{} has ln MTBF {}", bad.label, bad.ln_mtbf) };
+    for entry in entries {
+        match entry.outcome {
+            Outcome::Mtbf(ln) if !ln.is_finite() => {
+                return Verdict::Undecided { reason: format!("{} has ln MTBF {ln}", entry.label) };
+            }
+            Outcome::SetupFails(t) if !(t.is_finite() && t < 0.0) => {
+                return Verdict::Undecided { reason: format!("{} fails setup at a slack of {t} s, which is not negative", entry.label) };
+            }
+            _ => {}
+        }
     }
     let Some(least) = worst(entries) else {
         return Verdict::Undecided { reason: "no corner to judge".into() };
     };
-    let (worst, ln_mtbf) = (least.label.clone(), least.ln_mtbf);
-    if ln_mtbf >= ln_required {
-        Verdict::Pass { worst, ln_mtbf, ln_required }
-    } else {
-        Verdict::Fail { worst, ln_mtbf, ln_required }
+    let worst = least.label.clone();
+    match least.outcome {
+        Outcome::SetupFails(t) => Verdict::SetupFails { worst, t },
+        Outcome::Mtbf(ln_mtbf) if ln_mtbf >= ln_required => Verdict::Pass { worst, ln_mtbf, ln_required },
+        Outcome::Mtbf(ln_mtbf) => Verdict::Fail { worst, ln_mtbf, ln_required },
     }
 }
 
@@ -245,21 +299,24 @@ pub struct Report {
 }
 
 impl Report {
+    /// Method one's MTBF/N, or the setup failure.
+    pub fn outcome(&self) -> Result<Outcome> {
+        outcome(self.t, self.tau_one, self.window_one, self.clock_hz, self.data_rate, self.synchronizers)
+    }
+
     pub fn text(&self) -> Result<String> {
         if self.t_lines.is_empty() {
             bail!("{} at {} {}: no OpenSTA report lines for t", self.cell, self.kit, self.corner);
         }
         positive("required MTBF", self.required, "s")?;
         let n = self.synchronizers;
-        let one = ln_mtbf(self.t, self.tau_one, self.window_one, self.clock_hz, self.data_rate)?;
-        let two = ln_mtbf(self.t, self.tau_two, self.window_two, self.clock_hz, self.data_rate)?;
-        let (one_n, two_n) = (ln_mtbf_of(one, n)?, ln_mtbf_of(two, n)?);
+        let one = self.outcome()?;
+        let two = outcome(self.t, self.tau_two, self.window_two, self.clock_hz, self.data_rate, n)?;
         let ln_required = self.required.ln();
-        let judged = verdict(&[Entry { label: self.corner.clone(), ln_mtbf: one_n }], ln_required);
+        let judged = verdict(&[Entry { label: self.corner.clone(), outcome: one.clone() }], ln_required);
         if let Verdict::Undecided { reason } = &judged {
             bail!("{} at {} {}: verdict undecided: {reason}", self.cell, self.kit, self.corner);
         }
-        let plural = if n == 1 { "" } else { "s" };
 
         let mut out = String::new();
         let mut row = |label: &str, value: String| out.push_str(&format!("  {label:<34} {value}\n"));
@@ -274,30 +331,39 @@ impl Report {
         for line in &self.t_lines {
             out.push_str(&format!("    {line}\n"));
         }
-        if self.t < 0.0 {
-            out.push_str("  t is negative: the first stage's path misses its setup, so the MTBF is tiny\n");
+        if let Outcome::SetupFails(t) = one {
+            out.push_str(&format!("  the path from the first stage to the second {}\n", setup_text(t)));
         }
 
-        // results of both methods
         out.push_str(&format!("  {:<34} {:>10} {:>10} {:>12}   {}\n", "method", "tau (ps)", "T_w (ps)", "ln MTBF", "MTBF"));
-        let mut result = |label: String, tau: f64, window: f64, ln: f64| {
-            out.push_str(&format!(
-                "  {label:<34} {:>10.4} {:>10.4} {ln:>12.4}   {}\n",
-                tau * 1e12,
-                window * 1e12,
-                seconds_and_years(ln)
-            ))
+        let mut result = |label: &str, tau: f64, window: f64, ln: Option<f64>| {
+            let (ln, mtbf) = match ln {
+                Some(ln) => (format!("{ln:.4}"), seconds_and_years(ln)),
+                None => ("-".into(), "none: the path fails setup".into()),
+            };
+            out.push_str(&format!("  {label:<34} {:>10.4} {:>10.4} {ln:>12}   {mtbf}\n", tau * 1e12, window * 1e12))
         };
-        result("one, counting, 1 synchronizer".into(), self.tau_one, self.window_one, one);
-        result(format!("one, counting, {n} synchronizer{plural}"), self.tau_one, self.window_one, one_n);
-        result("two, histogram, 1 synchronizer".into(), self.tau_two, self.window_two, two);
-        result(format!("two, histogram, {n} synchronizer{plural}"), self.tau_two, self.window_two, two_n);
+        let plural = if n == 1 { "" } else { "s" };
+        for (name, tau, window, all) in [("one, counting", self.tau_one, self.window_one, &one), ("two, histogram", self.tau_two, self.window_two, &two)] {
+            match all {
+                Outcome::Mtbf(ln_n) => {
+                    let single = ln_mtbf(self.t, tau, window, self.clock_hz, self.data_rate)?;
+                    result(&format!("{name}, 1 synchronizer"), tau, window, Some(single));
+                    if n > 1 {
+                        result(&format!("{name}, {n} synchronizer{plural}"), tau, window, Some(*ln_n));
+                    }
+                }
+                Outcome::SetupFails(_) => result(name, tau, window, None),
+            }
+        }
         out.push_str(&format!("  {:<34} {:>10} {:>10} {ln_required:>12.4}   {}\n", "required", "", "", seconds_and_years(ln_required)));
         out.push_str(&format!("  verdict at this corner, method one: {judged}\n"));
-        out.push_str(
-            "  The slave's tau is not measured yet, so the exponent is not split at the falling clock edge \
-             (hungflop architecture, section Timing and MTBF): t/tau counts all of t at the master's tau.\n",
-        );
+        if matches!(one, Outcome::Mtbf(_)) {
+            out.push_str(
+                "  The slave's tau is not measured yet, so the exponent is not split at the falling clock edge \
+                 (doc/method.rst, Timing and MTBF): t/tau counts all of t at the master's tau.\n",
+            );
+        }
         Ok(out)
     }
 }
@@ -377,11 +443,28 @@ mod tests {
     }
 
     #[test]
-    fn negative_t_gives_a_tiny_mtbf() {
-        // −100 ps / 20 ps − ln 2e6 = −19.5087
-        let ln = ln_mtbf(-100e-12, 20e-12, 20e-12, 1e9, 1e8).unwrap();
-        assert!((ln - (-5.0 - 2e6f64.ln())).abs() < 1e-12, "{ln}");
-        assert_eq!(power_of_ten(ln), "3.37e-9 s");
+    fn no_mtbf_below_zero_and_the_least_one_at_zero() {
+        // t = 0: ln = −ln(20e-12 · 1e9 · 1e8) = −ln 2e6 = −14.5087, MTBF 5.00e-7 s
+        for zero in [0.0, -0.0] {
+            let ln = ln_mtbf(zero, 20e-12, 20e-12, 1e9, 1e8).unwrap();
+            assert!((ln + 2e6f64.ln()).abs() < 1e-12, "{ln}");
+            assert_eq!(power_of_ten(ln), "5.00e-7 s");
+            assert_eq!(outcome(zero, 20e-12, 20e-12, 1e9, 1e8, 1).unwrap(), Outcome::Mtbf(ln));
+        }
+        // just above zero: 1 as / 20 ps = 5e-8 more
+        let above = ln_mtbf(1e-18, 20e-12, 20e-12, 1e9, 1e8).unwrap();
+        assert!((above + 2e6f64.ln() - 5e-8).abs() < 1e-12, "{above}");
+        // just below zero, and the 5 GHz slack of dfxtp_1
+        for t in [-1e-18, -225e-12] {
+            let e = ln_mtbf(t, 20e-12, 20e-12, 1e9, 1e8).unwrap_err().to_string();
+            assert!(e.contains("fails setup") && e.contains("no MTBF"), "{e}");
+            assert_eq!(outcome(t, 20e-12, 20e-12, 1e9, 1e8, 1).unwrap(), Outcome::SetupFails(t));
+        }
+        // a setup failure does not excuse a garbled input
+        assert!(outcome(-1e-12, 0.0, 20e-12, 1e9, 1e8, 1).is_err());
+        assert!(outcome(-1e-12, 20e-12, f64::NAN, 1e9, 1e8, 1).is_err());
+        assert!(outcome(-1e-12, 20e-12, 20e-12, 1e9, 1e8, 0).is_err());
+        assert!(outcome(f64::NEG_INFINITY, 20e-12, 20e-12, 1e9, 1e8, 1).is_err());
     }
 
     #[test]
@@ -469,7 +552,11 @@ mod tests {
     }
 
     fn entry(label: &str, ln_mtbf: f64) -> Entry {
-        Entry { label: label.into(), ln_mtbf }
+        Entry { label: label.into(), outcome: Outcome::Mtbf(ln_mtbf) }
+    }
+
+    fn setup(label: &str, t: f64) -> Entry {
+        Entry { label: label.into(), outcome: Outcome::SetupFails(t) }
     }
 
     #[test]
@@ -479,6 +566,29 @@ mod tests {
         assert_eq!(worst(&up).unwrap().label, "hot-slow");
         assert_eq!(worst(&down).unwrap().label, "hot-slow");
         assert!(worst(&[]).is_none());
+    }
+
+    #[test]
+    fn a_setup_failure_is_worse_than_any_mtbf_in_both_orders() {
+        let up = [entry("nominal", -20.0), setup("hot-slow", -1e-12)];
+        let down = [setup("hot-slow", -1e-12), entry("nominal", -20.0)];
+        for entries in [&up, &down] {
+            assert_eq!(worst(entries).unwrap().label, "hot-slow");
+            let judged = verdict(entries, -30.0);
+            assert!(matches!(&judged, Verdict::SetupFails { worst, .. } if worst == "hot-slow"), "{judged:?}");
+            assert!(!judged.passed());
+            let text = judged.to_string();
+            assert!(text.starts_with("FAIL: the worst, hot-slow, fails setup by 1.000 ps"), "{text}");
+            assert!(text.contains("no resolution time") && !text.contains("e-"), "{text}");
+        }
+        // of two setup failures, the larger one
+        let up = [setup("nominal", -1e-12), setup("hot-slow", -2e-12)];
+        let down = [setup("hot-slow", -2e-12), setup("nominal", -1e-12)];
+        assert_eq!(worst(&up).unwrap().label, "hot-slow");
+        assert_eq!(worst(&down).unwrap().label, "hot-slow");
+        // a setup failure with a slack that is not negative cannot be judged
+        assert!(matches!(verdict(&[setup("nominal", 0.0)], 0.0), Verdict::Undecided { .. }));
+        assert!(matches!(verdict(&[setup("nominal", f64::NAN)], 0.0), Verdict::Undecided { .. }));
     }
 
     #[test]
@@ -544,11 +654,57 @@ mod tests {
         assert!(!text.contains("NaN") && !text.contains("inf"));
     }
 
+    /// A figure such as "2.59e15 s" on the line.
+    fn seconds_figure(line: &str) -> bool {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        words.windows(2).any(|w| w[1] == "s" && w[0].contains('e') && w[0].parse::<f64>().is_ok())
+    }
+
+    fn rows(text: &str, head: &str) -> usize {
+        text.lines().filter(|l| l.trim_start().starts_with(head)).count()
+    }
+
     #[test]
-    fn report_of_negative_slack_fails_its_verdict() {
-        let text = Report { t: -100e-12, ..report() }.text().unwrap();
-        assert!(text.contains("t is negative"), "{text}");
-        assert!(text.contains("FAIL: the worst, nominal,"), "{text}");
+    fn one_synchronizer_prints_each_method_once() {
+        let text = Report { synchronizers: 1, ..report() }.text().unwrap();
+        assert_eq!(rows(&text, "one, counting"), 1, "{text}");
+        assert_eq!(rows(&text, "two, histogram"), 1, "{text}");
+        assert!(text.contains("one, counting, 1 synchronizer ") && text.contains("2.59e15 s (8.21e7 years)"), "{text}");
+        assert!(!text.contains("synchronizers  "), "{text}");
+        // two: both rows
+        let text = Report { synchronizers: 2, ..report() }.text().unwrap();
+        assert_eq!(rows(&text, "one, counting"), 2, "{text}");
+        assert_eq!(rows(&text, "two, histogram"), 2, "{text}");
+        assert!(text.contains("one, counting, 2 synchronizers"), "{text}");
+    }
+
+    #[test]
+    fn report_of_negative_slack_fails_setup_without_an_mtbf() {
+        // the slack of dfxtp_1 at 5 GHz
+        for n in [1, 1000] {
+            let lines = vec!["  -0.225000   slack (VIOLATED)".into()];
+            let text = Report { t: -225e-12, t_lines: lines, synchronizers: n, ..report() }.text().unwrap();
+            assert!(text.contains("-225.000 ps, from OpenSTA"), "{text}");
+            assert!(text.contains("the path from the first stage to the second fails setup by 225.000 ps"), "{text}");
+            assert!(text.contains("FAIL: the worst, nominal, fails setup by 225.000 ps (t = -225.000 ps), so there is no resolution time and no MTBF"), "{text}");
+            assert_eq!(rows(&text, "one, counting"), 1, "{text}");
+            assert_eq!(rows(&text, "two, histogram"), 1, "{text}");
+            assert!(text.contains("none: the path fails setup"), "{text}");
+            // the required MTBF is the only figure in seconds
+            let figures: Vec<&str> = text.lines().filter(|l| seconds_figure(l)).collect();
+            assert_eq!(figures.len(), 1, "{text}");
+            assert!(figures[0].trim_start().starts_with("required"), "{text}");
+            assert!(!text.contains("t/tau"), "{text}");
+        }
+        // just below zero fails setup, zero and just above have an MTBF
+        let below = Report { t: -1e-18, ..report() }.text().unwrap();
+        assert!(below.contains("fails setup") && below.contains("FAIL"), "{below}");
+        for t in [0.0, 1e-18] {
+            let text = Report { t, ..report() }.text().unwrap();
+            assert!(!text.contains("fails setup"), "{text}");
+            // MTBF/1000 at t = 0: 5.00e-7 s / 1000
+            assert!(text.contains("5.00e-10 s") && text.contains("FAIL: the worst, nominal, has MTBF 5.00e-10 s"), "{text}");
+        }
     }
 
     #[test]

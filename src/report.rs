@@ -65,8 +65,8 @@ pub fn mtbf(root: &Path, selection: &Selection, clock: f64, data_rate: f64, sync
         fs::create_dir_all(path.parent().unwrap())?;
         fs::write(&path, &text)?;
         print!("{text}");
-        let ln = mtbf::ln_mtbf_of(mtbf::ln_mtbf(timed.slack, written.tau, written.window, clock, data_rate)?, synchronizers)?;
-        entries.entry(cell.name.clone()).or_default().push(mtbf::Entry { label: format!("{} {}", cell.kit, corner.name), ln_mtbf: ln });
+        let outcome = report.outcome()?;
+        entries.entry(cell.name.clone()).or_default().push(mtbf::Entry { label: format!("{} {}", cell.kit, corner.name), outcome });
     }
     let mut code = 0;
     for (cell, list) in &entries {

@@ -1,4 +1,5 @@
 use hungflop::config::project_root;
+use std::path::Path;
 use std::process::Command;
 
 fn hungflop(args: &[&str]) -> (bool, String) {
@@ -32,4 +33,93 @@ fn an_unknown_kit_or_cell_is_named() {
     assert!(!ok && text.contains("nokit"), "{text}");
     let (ok, text) = hungflop(&["prove", "unseen", "--cell", "sky130_fd_sc_hd__nocell_1"]);
     assert!(!ok && text.contains("nocell"), "{text}");
+}
+
+// the MTBF report and errors
+
+/// Copy a folder whole.
+fn copy_folder(from: &Path, to: &Path) {
+    std::fs::create_dir_all(to).unwrap();
+    for entry in std::fs::read_dir(from).unwrap_or_else(|e| panic!("cannot read {}: {e}", from.display())) {
+        let entry = entry.unwrap();
+        let target = to.join(entry.file_name());
+        if entry.file_type().unwrap().is_dir() {
+            copy_folder(&entry.path(), &target);
+        } else {
+            std::fs::copy(entry.path(), &target).unwrap();
+        }
+    }
+}
+
+/// A scratch copy of the project's inputs, and with `results` the cache and libraries of
+/// `hungflop run --sample ci`, so that a command writes nothing into the project's build/.
+fn scratch(results: bool) -> tempfile::TempDir {
+    let root = project_root().unwrap();
+    let dir = tempfile::tempdir().unwrap();
+    for folder in ["config", "decks", "designs", "netlists", "sta"] {
+        copy_folder(&root.join(folder), &dir.path().join(folder));
+    }
+    if results {
+        for folder in ["build/cache", "build/lib"] {
+            let from = root.join(folder);
+            assert!(from.is_dir(), "{} is missing; run `hungflop run --sample ci` first", from.display());
+            copy_folder(&from, &dir.path().join(folder));
+        }
+    }
+    dir
+}
+
+fn hungflop_in(root: &Path, path: Option<&Path>, args: &[&str]) -> (i32, String) {
+    let mut command = Command::new(env!("CARGO_BIN_EXE_hungflop"));
+    command.current_dir(root).args(args);
+    if let Some(path) = path {
+        command.env("PATH", path);
+    }
+    let out = command.output().expect("hungflop runs");
+    let text = format!("{}{}", String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr));
+    (out.status.code().unwrap_or(-1), text)
+}
+
+fn mtbf_report(root: &Path, clock: &str, synchronizers: &str) -> (i32, String) {
+    let args = ["mtbf", "--sample", "ci", "--clock", clock, "--data-rate", "1e8", "--synchronizers", synchronizers, "--required", "10y"];
+    hungflop_in(root, None, &args)
+}
+
+fn lines_starting(text: &str, head: &str) -> usize {
+    text.lines().filter(|l| l.trim_start().starts_with(head)).count()
+}
+
+#[test]
+fn mtbf_of_one_synchronizer_prints_each_method_once() {
+    let root = scratch(true);
+    let (_, text) = mtbf_report(root.path(), "1GHz", "1");
+    assert!(text.contains("verdict at this corner"), "{text}");
+    assert_eq!(lines_starting(&text, "one, counting"), 1, "{text}");
+    assert_eq!(lines_starting(&text, "two, histogram"), 1, "{text}");
+    let (_, text) = mtbf_report(root.path(), "1GHz", "2");
+    assert_eq!(lines_starting(&text, "one, counting"), 2, "{text}");
+    assert!(text.contains("one, counting, 2 synchronizers"), "{text}");
+}
+
+#[test]
+fn mtbf_at_five_gigahertz_fails_setup_without_an_mtbf() {
+    let root = scratch(true);
+    let (code, text) = mtbf_report(root.path(), "5GHz", "1");
+    assert_eq!(code, 1, "{text}");
+    assert!(text.contains("(VIOLATED)"), "OpenSTA's slack is not negative at 5 GHz:\n{text}");
+    assert!(text.contains("the path from the first stage to the second fails setup by"), "{text}");
+    assert!(text.contains("sky130_fd_sc_hd__dfxtp_1: FAIL: the worst, sky130 nominal, fails setup by"), "{text}");
+    assert!(text.contains("so there is no resolution time and no MTBF"), "{text}");
+    // no MTBF figure: the required MTBF is the only time in seconds
+    let figures: Vec<&str> = text
+        .lines()
+        .filter(|l| {
+            let words: Vec<&str> = l.split_whitespace().collect();
+            words.windows(2).any(|w| w[1] == "s" && w[0].contains('e') && w[0].parse::<f64>().is_ok())
+        })
+        .collect();
+    assert!(figures.iter().all(|l| l.trim_start().starts_with("required")), "{figures:?}\n{text}");
+    // the same cell at 1 GHz meets setup and has its MTBF
+    let (_, text) = mtbf_report(root.path(), "1GHz", "1");
+    assert!(!text.contains("fails setup") && text.contains("sky130_fd_sc_hd__dfxtp_1: FAIL: the worst, sky130 nominal, has MTBF"), "{text}");
 }
