@@ -1,5 +1,5 @@
 use crate::ngspice;
-use anyhow::{Context, Result};
+use anyhow::{anyhow, Context, Result};
 use sha2::{Digest, Sha256};
 use std::fs;
 use std::path::{Path, PathBuf};
@@ -61,7 +61,9 @@ impl Cache {
         if !path.exists() {
             return Ok(None);
         }
-        let text = fs::read_to_string(&path)?;
+        let text = fs::read_to_string(&path).map_err(|e| {
+            anyhow!("cannot read the cached records {} ({e}): make the file readable, or delete it to simulate its run again", path.display())
+        })?;
         let records = ngspice::parse_records(&text, known)
             .with_context(|| format!("cached records {} are damaged; delete the file", path.display()))?;
         Ok(Some(records))
@@ -69,11 +71,14 @@ impl Cache {
 
     /// Store the records file of a run that succeeded.
     pub fn put(&self, key: &str, run_folder: &Path) -> Result<()> {
-        fs::create_dir_all(&self.dir)?;
-        let text = fs::read_to_string(run_folder.join(ngspice::RECORDS))?;
+        let records = run_folder.join(ngspice::RECORDS);
+        let text = fs::read_to_string(&records).with_context(|| format!("cannot read {} to cache it", records.display()))?;
         let tmp = self.dir.join(format!("{key}.tmp"));
-        fs::write(&tmp, text)?;
-        fs::rename(&tmp, self.path(key))?;
+        crate::run::write_file(&tmp, text)?;
+        let path = self.path(key);
+        fs::rename(&tmp, &path).map_err(|e| {
+            anyhow!("cannot move {} to {} ({e}): the cache folder must be writable", tmp.display(), path.display())
+        })?;
         Ok(())
     }
 }
@@ -121,6 +126,21 @@ mod tests {
     fn a_missing_input_fails() {
         let dir = tempfile::tempdir().unwrap();
         assert!(key("deck", &[dir.path().join("none.spice")], &[], "v").is_err());
+    }
+
+    #[test]
+    fn a_cache_that_cannot_be_written_is_named() {
+        let dir = tempfile::tempdir().unwrap();
+        let run = dir.path().join("run");
+        fs::create_dir(&run).unwrap();
+        fs::write(run.join(ngspice::RECORDS), "point a=1\nend\n").unwrap();
+        // a file where the cache folder must be
+        fs::write(dir.path().join("cache"), "").unwrap();
+        let cache = Cache { dir: dir.path().join("cache") };
+        let e = cache.put("k", &run).unwrap_err().to_string();
+        assert!(e.contains(&dir.path().join("cache").display().to_string()) && e.contains("no file may stand"), "{e}");
+        let e = Cache { dir: dir.path().to_path_buf() }.put("k", &dir.path().join("none")).unwrap_err().to_string();
+        assert!(e.contains(&dir.path().join("none").join(ngspice::RECORDS).display().to_string()), "{e}");
     }
 
     #[test]

@@ -3,7 +3,7 @@ use crate::corner::CornerContext;
 use crate::kit::Kit;
 use crate::points::Edge;
 use crate::prove::Proof;
-use anyhow::{bail, Result};
+use anyhow::{anyhow, bail, Result};
 use clap::{Parser, Subcommand, ValueEnum};
 
 #[derive(Parser)]
@@ -118,10 +118,8 @@ fn dispatch(cli: Cli) -> Result<i32> {
         }
         Command::Deck { selection, edge } => {
             let config = Config::load(&root)?;
-            let chosen = config::select(&config, &selection)?;
-            let [(cell, corner)] = chosen.as_slice() else {
-                bail!("deck needs exactly one cell and corner; the selection names {}", chosen.len());
-            };
+            let (cell, corner) = config::select_one(&config, &selection).map_err(|e| anyhow!("deck: {e:#}"))?;
+            let (cell, corner) = (&cell, &corner);
             if cell.kind != CellKind::Flop {
                 bail!(
                     "deck prints the metastability search deck of a flip-flop; {} is {}, whose benches built are {}",

@@ -295,7 +295,13 @@ pub fn select(config: &Config, selection: &Selection) -> Result<Vec<(Cell, Corne
     }
     if let Some(name) = &selection.corner {
         if !config.corners.iter().any(|c| &c.name == name && kit.map_or(true, |k| k == c.kit)) {
-            bail!("{}: no corner '{}'", CORNERS, name);
+            let mut known: Vec<&str> = Vec::new();
+            for corner in config.corners.iter().filter(|c| kit.map_or(true, |k| k == c.kit)) {
+                if !known.contains(&corner.name.as_str()) {
+                    known.push(&corner.name);
+                }
+            }
+            bail!("{}: no corner '{}'; give --corner one of {}", CORNERS, name, known.join(", "));
         }
     }
     let mut chosen = Vec::new();
@@ -325,9 +331,43 @@ pub fn select(config: &Config, selection: &Selection) -> Result<Vec<(Cell, Corne
     Ok(chosen)
 }
 
+/// The one cell and corner a selection names; when it names more, the error says which
+/// argument is missing.
+pub fn select_one(config: &Config, selection: &Selection) -> Result<(Cell, Corner)> {
+    let chosen = select(config, selection)?;
+    if let [one] = chosen.as_slice() {
+        return Ok(one.clone());
+    }
+    let (mut cells, mut corners): (Vec<&str>, Vec<&str>) = (Vec::new(), Vec::new());
+    for (cell, corner) in &chosen {
+        if !cells.contains(&cell.name.as_str()) {
+            cells.push(&cell.name);
+        }
+        if !corners.contains(&corner.name.as_str()) {
+            corners.push(&corner.name);
+        }
+    }
+    let named = |names: &[&str], what: &str| match names {
+        [one] => one.to_string(),
+        _ => format!("{} {what}", names.len()),
+    };
+    let mut missing = Vec::new();
+    for (names, argument) in [(&cells, "--cell"), (&corners, "--corner")] {
+        if names.len() > 1 {
+            missing.push(format!("{argument} (one of {})", names.join(", ")));
+        }
+    }
+    bail!(
+        "one cell at one corner is needed, and the selection names {} at {}; give {}",
+        named(&cells, "cells"),
+        named(&corners, "corners"),
+        missing.join(" and ")
+    );
+}
+
 /// Folder of the project: the nearest parent holding `config/cells.txt`.
 pub fn project_root() -> Result<PathBuf> {
-    let mut dir = std::env::current_dir()?;
+    let mut dir = std::env::current_dir().map_err(|e| anyhow!("cannot read the current folder ({e}): run hungflop from the project"))?;
     loop {
         if dir.join(CELLS).exists() {
             return Ok(dir);

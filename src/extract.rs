@@ -24,10 +24,12 @@ pub fn extract(work: &Path, cell: &str) -> Result<String> {
     }
     let rc = crate::kit::pdk_root().join("sky130A/libs.tech/magic/sky130A.magicrc");
     if work.exists() {
-        fs::remove_dir_all(work)?;
+        fs::remove_dir_all(work).map_err(|e| {
+            anyhow!("cannot empty the extraction folder {} ({e}): it and the folder above it must be writable", work.display())
+        })?;
     }
-    fs::create_dir_all(work)?;
-    let work = fs::canonicalize(work)?;
+    crate::run::create_folder(work)?;
+    let work = fs::canonicalize(work).with_context(|| format!("cannot resolve the extraction folder {}", work.display()))?;
     // Write the .ext files into the run folder, never beside the kit's views.
     let script = format!(
         "drc off\n\
@@ -43,7 +45,7 @@ pub fn extract(work: &Path, cell: &str) -> Result<String> {
         mag = mag.display(),
         work = work.display(),
     );
-    fs::write(work.join("extract.tcl"), script)?;
+    crate::run::write_file(&work.join("extract.tcl"), script)?;
     let out = Command::new("magic")
         .args(["-dnull", "-noconsole", "-rcfile"])
         .arg(&rc)
@@ -51,8 +53,8 @@ pub fn extract(work: &Path, cell: &str) -> Result<String> {
         .current_dir(&work)
         .stdin(std::process::Stdio::null())
         .output()
-        .context("cannot run magic")?;
-    fs::write(work.join("magic.log"), [&out.stdout[..], &out.stderr[..]].concat())?;
+        .map_err(|e| anyhow!("cannot run magic in {}: {}", work.display(), crate::run::not_started("magic", &e)))?;
+    crate::run::write_file(&work.join("magic.log"), [&out.stdout[..], &out.stderr[..]].concat())?;
     let raw = fs::read_to_string(work.join(format!("{cell}.raw.spice"))).with_context(|| {
         format!("magic wrote no netlist for {cell}; see {}", work.join("magic.log").display())
     })?;
@@ -116,14 +118,19 @@ pub fn tidy(raw: &str, cell: &str, kit_ports: &[String]) -> Result<String> {
     Ok(out)
 }
 
-/// Extract every sky130 cell of the list into `netlists/sky130/`.
+/// Extract every sky130 cell of the list into `out`. The folder is made before the first
+/// extraction, so that a bad `--out` fails at once.
 pub fn extract_all(root: &Path, out: &Path, cells: &[String]) -> Result<Vec<PathBuf>> {
+    fs::create_dir_all(out).map_err(|e| {
+        anyhow!("cannot create the output folder {} ({e}): give --out a folder that can be created and written", out.display())
+    })?;
     let mut written = Vec::new();
     for cell in cells {
         let text = extract(&root.join("build/extract").join(cell), cell)?;
         let path = out.join(format!("{cell}.spice"));
-        fs::create_dir_all(path.parent().unwrap())?;
-        fs::write(&path, text)?;
+        fs::write(&path, text).map_err(|e| {
+            anyhow!("cannot write {} ({e}): give --out a folder that can be written", path.display())
+        })?;
         written.push(path);
     }
     Ok(written)

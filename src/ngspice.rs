@@ -182,10 +182,7 @@ pub fn version() -> Result<String> {
     static VERSION: OnceLock<std::result::Result<String, String>> = OnceLock::new();
     VERSION
         .get_or_init(|| {
-            let out = Command::new("ngspice")
-                .arg("-v")
-                .output()
-                .map_err(|e| format!("cannot run ngspice: {e}"))?;
+            let out = Command::new("ngspice").arg("-v").output().map_err(|e| format!("cannot run ngspice -v: {}", crate::run::not_started("ngspice", &e)))?;
             let text = String::from_utf8_lossy(&out.stdout).to_string();
             text.lines()
                 .find(|l| l.contains("ngspice-"))
@@ -239,28 +236,34 @@ pub fn run_watched(
     progress: &(dyn Fn(usize) + Sync),
 ) -> Result<Run> {
     if folder.exists() {
-        fs::remove_dir_all(folder).with_context(|| format!("cannot empty {}", folder.display()))?;
+        fs::remove_dir_all(folder).map_err(|e| {
+            anyhow!("cannot empty the run folder {} ({e}): it and the folder above it must be writable", folder.display())
+        })?;
     }
-    fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
-    fs::write(folder.join(DECK), deck)?;
+    crate::run::create_folder(folder)?;
+    crate::run::write_file(&folder.join(DECK), deck)?;
     for (name, text) in extra_files {
-        fs::write(folder.join(name), text)?;
+        crate::run::write_file(&folder.join(name), text)?;
     }
+    let created = |name: &str| {
+        let path = folder.join(name);
+        fs::File::create(&path).map_err(|e| anyhow!("cannot create {} ({e}): the run folder must be writable", path.display()))
+    };
     let mut child = Command::new("ngspice")
         .args(["-b", DECK, "-o", LOG])
         .current_dir(folder)
         .env("OMP_NUM_THREADS", "1")
         .stdin(std::process::Stdio::null())
-        .stdout(fs::File::create(folder.join("ngspice.stdout"))?)
-        .stderr(fs::File::create(folder.join("ngspice.stderr"))?)
+        .stdout(created("ngspice.stdout")?)
+        .stderr(created("ngspice.stderr")?)
         .spawn()
-        .with_context(|| format!("cannot start ngspice in {}", folder.display()))?;
+        .map_err(|e| anyhow!("cannot start ngspice in {}: {}", folder.display(), crate::run::not_started("ngspice", &e)))?;
     // when each records line appeared, for the cost per point
     let started = std::time::Instant::now();
     let mut timing = String::new();
     let mut last = 0;
     let status = loop {
-        if let Some(status) = child.try_wait()? {
+        if let Some(status) = child.try_wait().with_context(|| format!("cannot wait for ngspice in {}", folder.display()))? {
             break status;
         }
         // whole lines only: a point echoes its head before it simulates
@@ -273,7 +276,7 @@ pub fn run_watched(
         std::thread::sleep(std::time::Duration::from_millis(500));
     };
     timing.push_str(&format!("{:.1} end\n", started.elapsed().as_secs_f64()));
-    fs::write(folder.join(TIMING), timing)?;
+    crate::run::write_file(&folder.join(TIMING), timing)?;
     // ngspice writes some errors (a step too small) to stderr even with -o
     let mut log = fs::read_to_string(folder.join(LOG)).unwrap_or_default();
     for stream in ["ngspice.stdout", "ngspice.stderr"] {

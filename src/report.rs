@@ -35,6 +35,17 @@ pub fn mtbf(root: &Path, selection: &Selection, clock: f64, data_rate: f64, sync
         }
         let ctx = &contexts[&(cell.kit, corner.name.clone())];
         let library = run::library_path(root, ctx);
+        if !library.exists() {
+            bail!(
+                "{} at {}: the written library {} is missing; run `hungflop run --cell {} --corner {}{}` first",
+                cell.name,
+                corner.name,
+                library.display(),
+                cell.name,
+                corner.name,
+                selection.netlist.map(|n| format!(" --netlist {n}")).unwrap_or_default()
+            );
+        }
         let written = crate::liberty::read::metastability(&library, &cell.name)?;
         let (session, records, bench) = run::search_both(root, ctx, cell, &run::Board::hidden(), true)?;
         let measured = run::measure(root, ctx, cell, session, &records, &bench, &run::Board::hidden(), true)
@@ -62,8 +73,7 @@ pub fn mtbf(root: &Path, selection: &Selection, clock: f64, data_rate: f64, sync
         text.push_str(&format!("  OpenSTA report         {}
 ", timed.report.strip_prefix(root).unwrap_or(&timed.report).display()));
         let path = root.join("build/mtbf").join(ctx.place()).join(&corner.name).join(format!("{}.txt", cell.name));
-        fs::create_dir_all(path.parent().unwrap())?;
-        fs::write(&path, &text)?;
+        run::write_file(&path, &text)?;
         print!("{text}");
         let outcome = report.outcome()?;
         entries.entry(cell.name.clone()).or_default().push(mtbf::Entry { label: format!("{} {}", cell.kit, corner.name), outcome });
@@ -89,8 +99,7 @@ pub fn run(root: &Path, selection: &Selection, jobs: Option<usize>, cached: bool
             let ctx = &results.contexts[&(cell.kit, corner.name.clone())];
             let text = cell_report(root, ctx, cell, measured);
             let path = root.join("build/results").join(ctx.place()).join(&corner.name).join(format!("{}.txt", cell.name));
-            fs::create_dir_all(path.parent().unwrap())?;
-            fs::write(&path, &text)?;
+            run::write_file(&path, &text)?;
             print!("{text}");
             let plots = root.join("build/plots").join(ctx.place()).join(&corner.name).join(&cell.name);
             let title = format!("{} {}", cell.name, corner.name);

@@ -142,6 +142,39 @@ pub fn run_folder(root: &Path, ctx: &CornerContext, cell: &Cell) -> PathBuf {
     root.join("build/runs").join(ctx.place()).join(&ctx.corner.name).join(&cell.name)
 }
 
+/// Create a folder and its parents; a failure names the folder and the remedy.
+pub fn create_folder(folder: &Path) -> Result<()> {
+    fs::create_dir_all(folder).map_err(|e| {
+        anyhow!(
+            "cannot create the folder {} ({e}): each folder on that path must be writable, and no file may stand where a folder must be",
+            folder.display()
+        )
+    })
+}
+
+/// Why a program did not start, and what to do; a missing one is looked for on PATH.
+pub fn not_started(program: &str, error: &std::io::Error) -> String {
+    if error.kind() == std::io::ErrorKind::NotFound {
+        let path = std::env::var("PATH").unwrap_or_default();
+        format!("{program} is not on PATH ({path}); install it, or add the folder that holds it to PATH")
+    } else {
+        format!("{error}; {program} on PATH must be a program you may run")
+    }
+}
+
+/// Write a file, creating its folder first; a failure names the file and the remedy.
+pub fn write_file(path: &Path, contents: impl AsRef<[u8]>) -> Result<()> {
+    if let Some(folder) = path.parent() {
+        create_folder(folder)?;
+    }
+    fs::write(path, contents).map_err(|e| {
+        anyhow!(
+            "cannot write {} ({e}): its folder must be writable, and no folder may stand where the file must be",
+            path.display()
+        )
+    })
+}
+
 /// Record lines a one-edge search writes, for the progress bar.
 fn search_lines() -> u64 {
     let points = search::FIRST_COUNT + (search::PASSES - 1) * search::NEXT_COUNT;
@@ -954,9 +987,8 @@ pub fn write_libraries(root: &Path, config: &Config, results: &Results) -> Resul
             written.push(Written { path, cells: Vec::new(), left_out });
             continue;
         }
-        fs::create_dir_all(path.parent().unwrap())?;
         let partial = path.with_extension("lib.partial");
-        fs::write(&partial, write::library(&library)?).with_context(|| format!("cannot write {}", partial.display()))?;
+        write_file(&partial, write::library(&library)?)?;
         fs::rename(&partial, &path).with_context(|| format!("cannot move {} into place", partial.display()))?;
         written.push(Written { path, cells: library.cells.iter().map(|c| c.name.clone()).collect(), left_out });
     }

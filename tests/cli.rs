@@ -123,3 +123,76 @@ fn mtbf_at_five_gigahertz_fails_setup_without_an_mtbf() {
     let (_, text) = mtbf_report(root.path(), "1GHz", "1");
     assert!(!text.contains("fails setup") && text.contains("sky130_fd_sc_hd__dfxtp_1: FAIL: the worst, sky130 nominal, has MTBF"), "{text}");
 }
+
+/// `run --cached` of the CI sample in `root`, at the first --jobs whose table sessions the
+/// cache holds: their cache keys depend on the session count (`hungflop:cache:table_sessions`
+/// in signoff/pending), and the run that made the cache chose its own.
+fn cached_run(root: &Path) -> String {
+    for jobs in 1..=16 {
+        let (code, text) = hungflop_in(root, None, &["run", "--cached", "--jobs", &jobs.to_string()]);
+        if text.contains("no cached run for") {
+            continue;
+        }
+        assert_eq!(code, 1, "{text}");
+        return text;
+    }
+    panic!("the cache holds the CI sample's table sessions at no --jobs from 1 to 16; run `hungflop run --sample ci` first");
+}
+
+#[test]
+fn a_cached_run_names_the_folder_it_cannot_write() {
+    // Tests run as root, where a read-only build/ would still take writes: a file stands where
+    // a folder of the results must be instead.
+    let root = scratch(true);
+    std::fs::write(root.path().join("build/results"), "").unwrap();
+    let text = cached_run(root.path());
+    let folder = root.path().join("build/results/sky130/nominal");
+    assert!(text.contains(&format!("cannot create the folder {} (", folder.display())), "{text}");
+    assert!(text.contains("no file may stand where a folder must be"), "{text}");
+    // the library's folder
+    std::fs::remove_file(root.path().join("build/results")).unwrap();
+    std::fs::remove_dir_all(root.path().join("build/lib")).unwrap();
+    std::fs::write(root.path().join("build/lib"), "").unwrap();
+    let text = cached_run(root.path());
+    let folder = root.path().join("build/lib/sky130");
+    assert!(text.contains(&format!("cannot create the folder {} (", folder.display())), "{text}");
+}
+
+#[test]
+fn extract_names_an_output_folder_it_cannot_create() {
+    let root = scratch(false);
+    let (code, text) = hungflop_in(root.path(), None, &["extract", "--out", "/proc/x"]);
+    assert_eq!(code, 1, "{text}");
+    assert!(text.contains("cannot create the output folder /proc/x") && text.contains("give --out"), "{text}");
+    // a file where a folder must be, and nothing extracted before the check
+    std::fs::write(root.path().join("taken"), "").unwrap();
+    let (code, text) = hungflop_in(root.path(), None, &["extract", "--out", "taken/sky130"]);
+    assert_eq!(code, 1, "{text}");
+    let out = root.path().join("taken/sky130");
+    assert!(text.contains(&format!("cannot create the output folder {}", out.display())) && text.contains("give --out"), "{text}");
+    assert!(!root.path().join("build").exists(), "magic ran before the output folder was made");
+}
+
+#[test]
+fn deck_names_the_missing_corner_or_cell() {
+    let (ok, text) = hungflop(&["deck", "--cell", "sky130_fd_sc_hd__dfxtp_1"]);
+    assert!(!ok, "{text}");
+    assert!(text.contains("sky130_fd_sc_hd__dfxtp_1 at 3 corners"), "{text}");
+    assert!(text.contains("give --corner (one of cold-low-supply, hot-slow, nominal)"), "{text}");
+    assert!(!text.contains("--cell ("), "{text}");
+    let (ok, text) = hungflop(&["deck", "--corner", "nominal", "--kit", "sky130"]);
+    assert!(!ok && text.contains("give --cell (one of sky130_fd_sc_hd__dfxtp_1,") && !text.contains("--corner ("), "{text}");
+    let (ok, text) = hungflop(&["deck", "--corner", "nocorner"]);
+    assert!(!ok && text.contains("no corner 'nocorner'") && text.contains("give --corner one of"), "{text}");
+}
+
+#[test]
+fn a_missing_ngspice_is_named_with_the_remedy() {
+    let root = scratch(false);
+    let empty = tempfile::tempdir().unwrap();
+    let args = ["run", "--cell", "sky130_fd_sc_hd__dfxtp_1", "--corner", "nominal", "--jobs", "2"];
+    let (code, text) = hungflop_in(root.path(), Some(empty.path()), &args);
+    assert_eq!(code, 1, "{text}");
+    assert!(text.contains(&format!("ngspice is not on PATH ({})", empty.path().display())), "{text}");
+    assert!(text.contains("install it, or add the folder that holds it to PATH"), "{text}");
+}
