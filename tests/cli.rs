@@ -1,4 +1,5 @@
 use hungflop::config::project_root;
+use std::path::Path;
 use std::process::Command;
 
 fn hungflop(args: &[&str]) -> (bool, String) {
@@ -198,4 +199,166 @@ fn every_sample_and_slow_corner_names_each_kit_and_corner_not_wired() {
     assert!(!ok && stderr.contains("\n  asap7 hot-slow: ") && stderr.contains("\n  ihp-sg13g2 hot-slow: "), "{stderr}");
     assert!(!stderr.contains("\n  sky130 ") && !stderr.contains("nominal:"), "{stderr}");
     assert!(!project.root.join("build").exists(), "the refused runs wrote into build/");
+}
+
+// the MTBF report and errors
+
+/// Copy a folder whole.
+fn copy_folder(from: &Path, to: &Path) {
+    std::fs::create_dir_all(to).unwrap();
+    for entry in std::fs::read_dir(from).unwrap_or_else(|e| panic!("cannot read {}: {e}", from.display())) {
+        let entry = entry.unwrap();
+        let target = to.join(entry.file_name());
+        if entry.file_type().unwrap().is_dir() {
+            copy_folder(&entry.path(), &target);
+        } else {
+            std::fs::copy(entry.path(), &target).unwrap();
+        }
+    }
+}
+
+/// A scratch copy of the project's inputs, and with `results` the cache and libraries of
+/// `hungflop run --sample ci`, so that a command writes nothing into the project's build/.
+fn scratch(results: bool) -> tempfile::TempDir {
+    let root = project_root().unwrap();
+    let dir = tempfile::tempdir().unwrap();
+    for folder in ["config", "decks", "designs", "netlists", "sta"] {
+        copy_folder(&root.join(folder), &dir.path().join(folder));
+    }
+    if results {
+        for folder in ["build/cache", "build/lib"] {
+            let from = root.join(folder);
+            assert!(from.is_dir(), "{} is missing; run `hungflop run --sample ci` first", from.display());
+            copy_folder(&from, &dir.path().join(folder));
+        }
+    }
+    dir
+}
+
+fn hungflop_with_path(root: &Path, path: Option<&Path>, args: &[&str]) -> (i32, String) {
+    let mut command = Command::new(env!("CARGO_BIN_EXE_hungflop"));
+    command.current_dir(root).args(args);
+    if let Some(path) = path {
+        command.env("PATH", path);
+    }
+    let out = command.output().expect("hungflop runs");
+    let text = format!("{}{}", String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr));
+    (out.status.code().unwrap_or(-1), text)
+}
+
+fn mtbf_report(root: &Path, clock: &str, synchronizers: &str) -> (i32, String) {
+    let args = ["mtbf", "--sample", "ci", "--clock", clock, "--data-rate", "1e8", "--synchronizers", synchronizers, "--required", "10y"];
+    hungflop_with_path(root, None, &args)
+}
+
+fn lines_starting(text: &str, head: &str) -> usize {
+    text.lines().filter(|l| l.trim_start().starts_with(head)).count()
+}
+
+#[test]
+fn mtbf_of_one_synchronizer_prints_each_method_once() {
+    let root = scratch(true);
+    let (_, text) = mtbf_report(root.path(), "1GHz", "1");
+    assert!(text.contains("verdict at this corner"), "{text}");
+    assert_eq!(lines_starting(&text, "one, counting"), 1, "{text}");
+    assert_eq!(lines_starting(&text, "two, histogram"), 1, "{text}");
+    let (_, text) = mtbf_report(root.path(), "1GHz", "2");
+    assert_eq!(lines_starting(&text, "one, counting"), 2, "{text}");
+    assert!(text.contains("one, counting, 2 synchronizers"), "{text}");
+}
+
+#[test]
+fn mtbf_at_five_gigahertz_fails_setup_without_an_mtbf() {
+    let root = scratch(true);
+    let (code, text) = mtbf_report(root.path(), "5GHz", "1");
+    assert_eq!(code, 1, "{text}");
+    assert!(text.contains("(VIOLATED)"), "OpenSTA's slack is not negative at 5 GHz:\n{text}");
+    assert!(text.contains("the path from the first stage to the second fails setup by"), "{text}");
+    assert!(text.contains("sky130_fd_sc_hd__dfxtp_1: FAIL: the worst, sky130 nominal, fails setup by"), "{text}");
+    assert!(text.contains("so there is no resolution time and no MTBF"), "{text}");
+    // no MTBF figure: the required MTBF is the only time in seconds
+    let figures: Vec<&str> = text
+        .lines()
+        .filter(|l| {
+            let words: Vec<&str> = l.split_whitespace().collect();
+            words.windows(2).any(|w| w[1] == "s" && w[0].contains('e') && w[0].parse::<f64>().is_ok())
+        })
+        .collect();
+    assert!(figures.iter().all(|l| l.trim_start().starts_with("required")), "{figures:?}\n{text}");
+    // the same cell at 1 GHz meets setup and has its MTBF
+    let (_, text) = mtbf_report(root.path(), "1GHz", "1");
+    assert!(!text.contains("fails setup") && text.contains("sky130_fd_sc_hd__dfxtp_1: FAIL: the worst, sky130 nominal, has MTBF"), "{text}");
+}
+
+/// `run --cached` of the CI sample in `root`, at the first --jobs whose table sessions the
+/// cache holds: their cache keys depend on the session count (`hungflop:cache:table_sessions`
+/// in signoff/pending), and the run that made the cache chose its own.
+fn cached_run(root: &Path) -> String {
+    for jobs in 1..=16 {
+        let (code, text) = hungflop_with_path(root, None, &["run", "--cached", "--jobs", &jobs.to_string()]);
+        if text.contains("no cached run for") {
+            continue;
+        }
+        assert_eq!(code, 1, "{text}");
+        return text;
+    }
+    panic!("the cache holds the CI sample's table sessions at no --jobs from 1 to 16; run `hungflop run --sample ci` first");
+}
+
+#[test]
+fn a_cached_run_names_the_folder_it_cannot_write() {
+    // Tests run as root, where a read-only build/ would still take writes: a file stands where
+    // a folder of the results must be instead.
+    let root = scratch(true);
+    std::fs::write(root.path().join("build/results"), "").unwrap();
+    let text = cached_run(root.path());
+    let folder = root.path().join("build/results/sky130/nominal");
+    assert!(text.contains(&format!("cannot create the folder {} (", folder.display())), "{text}");
+    assert!(text.contains("no file may stand where a folder must be"), "{text}");
+    // the library's folder
+    std::fs::remove_file(root.path().join("build/results")).unwrap();
+    std::fs::remove_dir_all(root.path().join("build/lib")).unwrap();
+    std::fs::write(root.path().join("build/lib"), "").unwrap();
+    let text = cached_run(root.path());
+    let folder = root.path().join("build/lib/sky130");
+    assert!(text.contains(&format!("cannot create the folder {} (", folder.display())), "{text}");
+}
+
+#[test]
+fn extract_names_an_output_folder_it_cannot_create() {
+    let root = scratch(false);
+    let (code, text) = hungflop_with_path(root.path(), None, &["extract", "--out", "/proc/x"]);
+    assert_eq!(code, 1, "{text}");
+    assert!(text.contains("cannot create the output folder /proc/x") && text.contains("give --out"), "{text}");
+    // a file where a folder must be, and nothing extracted before the check
+    std::fs::write(root.path().join("taken"), "").unwrap();
+    let (code, text) = hungflop_with_path(root.path(), None, &["extract", "--out", "taken/sky130"]);
+    assert_eq!(code, 1, "{text}");
+    let out = root.path().join("taken/sky130");
+    assert!(text.contains(&format!("cannot create the output folder {}", out.display())) && text.contains("give --out"), "{text}");
+    assert!(!root.path().join("build").exists(), "magic ran before the output folder was made");
+}
+
+#[test]
+fn deck_names_the_missing_corner_or_cell() {
+    let (ok, text) = hungflop(&["deck", "--cell", "sky130_fd_sc_hd__dfxtp_1"]);
+    assert!(!ok, "{text}");
+    assert!(text.contains("sky130_fd_sc_hd__dfxtp_1 at 3 corners"), "{text}");
+    assert!(text.contains("give --corner (one of cold-low-supply, hot-slow, nominal)"), "{text}");
+    assert!(!text.contains("--cell ("), "{text}");
+    let (ok, text) = hungflop(&["deck", "--corner", "nominal", "--kit", "sky130"]);
+    assert!(!ok && text.contains("give --cell (one of sky130_fd_sc_hd__dfxtp_1,") && !text.contains("--corner ("), "{text}");
+    let (ok, text) = hungflop(&["deck", "--corner", "nocorner"]);
+    assert!(!ok && text.contains("no corner 'nocorner'") && text.contains("give --corner one of"), "{text}");
+}
+
+#[test]
+fn a_missing_ngspice_is_named_with_the_remedy() {
+    let root = scratch(false);
+    let empty = tempfile::tempdir().unwrap();
+    let args = ["run", "--cell", "sky130_fd_sc_hd__dfxtp_1", "--corner", "nominal", "--jobs", "2"];
+    let (code, text) = hungflop_with_path(root.path(), Some(empty.path()), &args);
+    assert_eq!(code, 1, "{text}");
+    assert!(text.contains(&format!("ngspice is not on PATH ({})", empty.path().display())), "{text}");
+    assert!(text.contains("install it, or add the folder that holds it to PATH"), "{text}");
 }
