@@ -356,8 +356,7 @@ fn simulate_point(
         let folder = run.folder.join(if attempt == 0 { "ngspice" } else { "ngspice-again" });
         let (raw, cached) = simulate(root, ctx, &deck, &files, &folder, &nets)?;
         if !folder.join(ngspice::DECK).exists() {
-            fs::create_dir_all(&folder)?;
-            fs::write(folder.join(ngspice::DECK), &deck)?;
+            crate::run::write_file(&folder.join(ngspice::DECK), &deck)?;
         }
         match judge_delay(&raw, timing, vdd) {
             Ok(()) => break (raw, cached, folder.join(ngspice::DECK)),

@@ -414,7 +414,7 @@ pub fn run_cached_watched(
     if cached_only {
         return Err(crate::tables::Absent::NotCached(folder.to_path_buf()).into());
     }
-    fs::create_dir_all(folder.parent().unwrap_or(folder))?;
+    crate::run::create_folder(folder.parent().unwrap_or(folder))?;
     let run = ngspice::run_watched(folder, &prepared.deck, &[], &KNOWN, progress)?;
     cache.put(&key, folder)?;
     Ok(run.records)

@@ -101,7 +101,7 @@ pub fn run(
     if folder.exists() {
         fs::remove_dir_all(&folder).with_context(|| format!("cannot empty {}", folder.display()))?;
     }
-    fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
+    crate::run::create_folder(&folder)?;
     let library = fs::canonicalize(library).with_context(|| format!("the library {} is missing", library.display()))?;
     let started = Instant::now();
     let netlist = folder.join(MAPPED);

@@ -240,7 +240,7 @@ impl<'a> Bench<'a> {
             log: Mutex::new(Vec::new()),
         };
         if matches!(bench.source, Source::Simulate) {
-            fs::create_dir_all(&bench.work)?;
+            crate::run::create_folder(&bench.work)?;
         }
         Ok(bench)
     }
