@@ -3,6 +3,11 @@ Method
 
 hungflop measures the resolution time constant tau and the window T_w of a flip-flop by sweeping the offset between its data and clock edges in ngspice, and fits both constants by two methods from the same points.
 
+Netlists
+--------
+
+A sky130 cell is simulated on its extracted layout: ``hungflop extract`` extracts it from the kit's Magic view (sky130A tech file, ``ext2spice cthresh 0``, so every wiring capacitance is kept) into ``netlists/sky130/CELL.spice`` in the kit's port order, with a first line naming the generator. The extractions are committed, and sign-off's configuration names the same files, so both sides simulate the same netlist; CI extracts them again into ``build/netlists/sky130/`` and sign-off compares the two. sky130_fd_sc_hd__dfxtp_1's extraction adds 11.5 fF of wiring capacitance in all. With ``--netlist plain`` a sky130 cell runs on the kit's own SPICE netlist instead, which has none; its results go under ``sky130-plain`` and never replace the extracted ones. The other kits have only their own netlists.
+
 Bench
 -----
 
@@ -34,7 +39,7 @@ A censored point is never taken for the floor: a pass holding one has an unknown
 Fits
 ----
 
-Both methods fit the same range, from 4 tau (a first line through the deepest half of the passes) to the deepest resolution time every active side reaches. The architecture starts at 2 tau; on sky130_fd_sc_hd__dfxtp_1 the output's curve still bends there (local slope 54 to 63 ps from r = 150 to 300 ps against 65 to 70 ps beyond), and from 2 or 3 tau the line missed unseen offsets near the start by up to 16 ps. Beside a silent side the range ends no deeper than the active side's points at least 10 bracket widths from the balance point: the balance point is the midpoint of the deepest bracket and may sit half a bracket width off, an error that two active sides cancel and one does not. On sky130_fd_sc_hd__dfxtp_1 only the early side of each data edge, where the new value is captured, shows at the output: on the late side Q keeps its old value while the master resolves, so that side's window at the output is zero.
+Both methods fit the same range, from 4 tau (a first line through the deepest half of the passes) to the deepest resolution time every active side reaches. The range first started at 2 tau; on sky130_fd_sc_hd__dfxtp_1 the output's curve still bends there (local slope 54 to 63 ps from r = 150 to 300 ps against 65 to 70 ps beyond), and from 2 or 3 tau the line missed unseen offsets near the start by up to 16 ps. Beside a silent side the range ends no deeper than the active side's points at least 10 bracket widths from the balance point: the balance point is the midpoint of the deepest bracket and may sit half a bracket width off, an error that two active sides cancel and one does not. On sky130_fd_sc_hd__dfxtp_1 only the early side of each data edge, where the new value is captured, shows at the output: on the late side Q keeps its old value while the master resolves, so that side's window at the output is zero.
 
 Method one counts, at eight resolution times spread over the range, the width of offsets still unresolved, each point standing for its grid cell less what deeper passes cover, with the outermost unresolved point on each side counting only its part inside the boundary interpolated in r against ln distance. A line through ln W against r gives tau and T_w. Method two draws 6 × 10^4 offsets over the window whose interpolated resolution times lie in the range, histograms them in 25 bins, and takes tau from the slope of the log counts and T_w from a line through ln window against r at the swept points. The Liberty file carries method one.
 
@@ -52,7 +57,13 @@ Timing and MTBF
 
     ln MTBF = t/tau − ln T_w − ln f_c − ln f_d
 
-as a logarithm throughout, since t/tau reaches thousands for fast cells at slow clocks and e^x overflows past 709. f_d is the number of data transitions per second; a data input toggling at frequency f has f_d = 2f. N synchronizers have MTBF/N. Each cell's verdict against the required MTBF is that of its worst corner present. The report prints t with the OpenSTA lines it came from. The slave's own tau is not measured yet, so the exponent is not split at the falling clock edge; the report says so, and ``hungflop:review:slave_tau`` stands in ``signoff/pending``.
+as a logarithm throughout, since t/tau reaches thousands for fast cells at slow clocks and e^x overflows past 709. f_d is the number of data transitions per second; a data input toggling at frequency f has f_d = 2f. N synchronizers have MTBF/N. Each cell's verdict against the required MTBF is that of its worst corner present. The report prints t with the OpenSTA lines it came from.
+
+The formula holds while the master holds the state for the whole of t. A flip-flop's master reopens at the falling clock edge, and from there the slave's own loop resolves what is left, with its own tau. The exponent is then to be split at that edge:
+
+    ln MTBF = t_m/tau_m + t_s/tau_s − ln T_w − ln f_c − ln f_d
+
+with t_m the part of t before the falling edge, t_s the rest, tau_m the master's tau that the bench measures, and tau_s the slave's. When tau_s equals tau_m this is the formula above; a slave slower than its master makes the single-tau MTBF too long, by a factor that grows with t_s. tau_s is to be measured with the clock low by a handoff bench, the metastability bench with the clock falling while the master is still unresolved and fitted beyond the handoff, and written into the Liberty beside tau; that bench is to get the master's proofs. None of this is built yet: the split formula is coded (``mtbf::ln_mtbf_split``, tested with unequal taus in both orders) but unused, and until tau_s is measured the report counts all of t at the master's tau and says so. ``hungflop:review:slave_tau`` stands in ``signoff/pending``.
 
 Direct count
 ------------
@@ -97,6 +108,8 @@ Proofs
      - the mapped synchronizer in ngspice against OpenSTA's arrival at the second stage
      - 10 percent at the design point; 1 ps at one grid point, each edge
 
+The tolerance check and the unseen offsets run in ``hungflop run`` with the fits; a cell and corner that misses either bound, or whose check cannot run, is left out of the library, named with its miss, and the run exits 1. ``hungflop prove unseen`` judges the unseen offsets again from the cached runs. The tolerance check's bound and its second attempt are those of Search. The unseen offsets lie midway between neighbouring grid points of a fitted pass, on a side active at the output, at predicted depths spread evenly over the fitted range, and never on a grid point of any pass; each is simulated at its pass's accuracy level and with its pass's watch. Method one predicts r = tau·ln(a/d) there, with d the offset's distance from the balance point and a the window at r = 0 of its side of its data edge (the report's edge window at r = 0). The prediction must lie within 5 percent of the simulated r or within 2 ps of it, whichever is wider, and fewer than 16 offsets in all is a miss. The setup median is the median relative error of our setup against the kit's over the setup rows, within 10 percent for sky130's extractions and 25 percent for the other kits' plain netlists. The direct count's and the timed path's bounds are set out in their sections. ``hungflop prove`` fails when a bound is missed, and also when ``signoff/pending`` holds a row for one of its proofs, since an accuracy gate may not stand on the list of open items.
+
 Results
 -------
 
@@ -126,7 +139,7 @@ sky130_fd_sc_hd__dfxtp_1 at the nominal corner (tt, 1.80 V, 25 C). The extracted
 
 On the extraction, method one's window at r = 0 is 7.90 ps on the rising data edge and 6.73 ps on the falling one, all on the side that captures the new value. Pass 7 of the falling edge lies below the floor: one level tighter its bracket moved by 1.83 of its window (pass 7 of the rising edge by exactly the bound, 0.25, and stays). The tolerance check, with the rising edge's passes 6 and 7 and the falling edge's 5 and 6 one level tighter, moved tau by 0.165 percent. All 16 unseen offsets lie within their bound, the worst at 61 percent of it; the plain deck gave tau 69.81 ps, 4.3 percent from method one; the setup tables lie a median 9.87 percent from the kit's; sign-off's last line was then ``SIGNOFF PASS ci-sky130: 6 passed; not applicable: spec, goals, faults``.
 
-On the plain netlist tau is 0.64 of the extraction's; the extraction adds 11.5 fF of wiring capacitance, which loads the loop (hungflop architecture, section Netlists). Passes 6 and 7 of both edges lie below the floor, so the range is short. Its tolerance check could not run (level 5 does not converge on this netlist, see Bench), and only 9 of the 16 unseen offsets the proof needs could be placed in the range, each within its bound. The cell therefore misses both proofs on this netlist, and the run writes no plain library.
+On the plain netlist tau is 0.64 of the extraction's, whose wiring capacitance loads the loop (see Netlists). Passes 6 and 7 of both edges lie below the floor, so the range is short. Its tolerance check could not run (level 5 does not converge on this netlist, see Bench), and only 9 of the 16 unseen offsets the proof needs could be placed in the range, each within its bound. The cell therefore misses both proofs on this netlist, and the run writes no plain library.
 
 The bench's fix moved the extracted figures little. With the drives, start and watch of this bench but before the bracket rule was wired into the run (``hungflop run --sample ci`` on the working tree, 2026-12-20), tau by method one was 67.51 ps against 67.37 ps with the bench of commit 88fce77, T_w 7.018 against 7.133 ps, the range 247 to 786 ps against 242 to 760 ps, and the normal clock-to-Q 321.17 and 333.95 ps against 320.95 and 334.07 ps. Marking the falling edge's pass 7 then moved tau to 66.95 ps and T_w to 7.327 ps, and shortened the range to 629 ps.
 
@@ -175,7 +188,7 @@ Cost of the extracted run in ``.ci/run`` on a clean clone of commit aa363c2, 202
    * - whole run
      - 88.5 (2869 s wall)
 
-The characterization alone stays above the architecture's 30 CPU minutes (``hungflop:ci:sky130_sample_cpu``); an earlier run of the same CI at commit 93baedc took 33.9 for it and 81.8 in all, so the figures move by several percent from run to run on a shared machine. Stopping each transient once Q had crossed its far band, tried on the rising edge's search session, left every record unchanged but saved only 7 percent of its time (273 s against 294 s side by side on one core each), since holding a rail costs ngspice little, and it was not kept.
+The characterization alone stays above the 30 CPU minutes that CI's budget gives it (``hungflop:ci:sky130_sample_cpu``); an earlier run of the same CI at commit 93baedc took 33.9 for it and 81.8 in all, so the figures move by several percent from run to run on a shared machine. Stopping each transient once Q had crossed its far band, tried on the rising edge's search session, left every record unchanged but saved only 7 percent of its time (273 s against 294 s side by side on one core each), since holding a rail costs ngspice little, and it was not kept.
 
 The faulted netlist of ``tests/faults/dfxtp_loop_length.patch`` (the master loop's forward inverter at twice its channel length), characterized by the fault's build in sign-off's copy of the project (``signoff run signoff/ci-sky130.toml`` at commit 74e09ec, 2026-12-21), gave tau 117.52 ps and T_w 10.33 ps by method one, with the rising edge's passes 4 to 7 below the floor; only 3 unseen offsets fitted its short range, so the cell left the library.
 

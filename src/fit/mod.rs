@@ -390,7 +390,7 @@ fn floor_start(profile: &[(f64, Option<f64>)], tau: f64) -> Option<usize> {
     (3..profile.len()).find(|&k| short(k - 1) && short(k)).map(|k| k - 1)
 }
 
-/// Start of the fitted range, in first-line taus, where the architecture has 2. On
+/// Start of the fitted range, in first-line taus, where it first had 2 (doc/method.rst, Fits). On
 /// sky130_fd_sc_hd__dfxtp_1 the output's curve of r against ln distance still bends there: its
 /// local slope is 54 to 63 ps from r = 150 to 300 ps against 65 to 70 ps beyond, and with the
 /// range from 2 or 3 tau unseen offsets at r = 143, 175 and 221 ps missed the line by 9, 16 and
