@@ -134,11 +134,20 @@ pub fn run(root: &Path, selection: &Selection, jobs: Option<usize>, cached: bool
 /// Tau and T_w by both methods, the proofs run with the model, and the cost per level.
 pub fn cell_report(root: &Path, ctx: &CornerContext, cell: &Cell, m: &Measured) -> String {
     let corner = &ctx.corner;
-    let mut out = String::new();
-    out.push_str(&format!(
+    let mut out = format!(
         "{} at {} {} ({} V, {} C, {}), {} netlist\n",
         cell.name, cell.kit, corner.name, corner.vdd, corner.temp, corner.process, ctx.netlist
-    ));
+    );
+    out.push_str(&measured_lines(m));
+    out.push_str("  points and seconds per accuracy level, both edges (seconds of one core each):\n");
+    out.push_str(&level_costs(root, ctx, cell, m));
+    out
+}
+
+/// The report's lines on the fits, the watch, the floor, the tolerance check and the unseen
+/// offsets: times in ps, distances from the balance point in s.
+fn measured_lines(m: &Measured) -> String {
+    let mut out = String::new();
     out.push_str(&format!(
         "  fitted range           {:.2} to {:.2} ps\n",
         m.range.first * 1e12,
@@ -152,9 +161,9 @@ pub fn cell_report(root: &Path, ctx: &CornerContext, cell: &Cell, m: &Measured) 
     }
     for (edge, stop, tau) in &m.watches {
         out.push_str(&format!(
-            "  watch, {edge} edge, from pass {} on: to {:.3} ns, from a first tau of {:.2} ps\n",
+            "  watch, {edge} edge, from pass {} on: to {:.0} ps, from a first tau of {:.2} ps\n",
             crate::search::WATCH_PASS + 1,
-            stop * 1e9,
+            stop * 1e12,
             tau * 1e12
         ));
     }
@@ -163,25 +172,7 @@ pub fn cell_report(root: &Path, ctx: &CornerContext, cell: &Cell, m: &Measured) 
         "  passes below the numerical floor: {}\n",
         if floor.is_empty() { "none".to_string() } else { floor.join(", ") }
     ));
-    for t in &m.tolerance {
-        if let Some(why) = &t.failure {
-            out.push_str(&format!(
-                "  tolerance, {} edge passes {} and {}: not checked, the rerun one level tighter failed: {}\n",
-                t.edge, t.passes.0, t.passes.1, why
-            ));
-            continue;
-        }
-        out.push_str(&format!(
-            "  tolerance, {} edge passes {} and {}: tau {:.4} ps, {:.4} ps one level tighter, moved {:.3} percent (bound {} percent)\n",
-            t.edge,
-            t.passes.0,
-            t.passes.1,
-            t.searched * 1e12,
-            t.tighter * 1e12,
-            t.shift() * 100.0,
-            run::TOLERANCE_SHARE * 100.0
-        ));
-    }
+    out.push_str(&tolerance_lines(m));
     for edge in Edge::BOTH {
         let line = match crate::fit::bracket_shifts(&m.session, edge) {
             Ok(shifts) if shifts.is_empty() => continue,
@@ -199,8 +190,51 @@ pub fn cell_report(root: &Path, ctx: &CornerContext, cell: &Cell, m: &Measured) 
     }
     out.push_str("  unseen offsets (method one's prediction):\n");
     out.push_str(&unseen_table(&m.unseen));
-    out.push_str("  points and seconds per accuracy level, both edges (seconds of one core each):\n");
-    out.push_str(&level_costs(root, ctx, cell, m));
+    out
+}
+
+/// Each attempt of the tolerance check: the pair of each edge and why it was taken, and what
+/// method one's tau did one level tighter.
+fn tolerance_lines(m: &Measured) -> String {
+    let mut out = format!(
+        "  tolerance check: method one's tau with two passes of each edge searched again one level tighter (bound: moves less than {} percent)\n",
+        run::TOLERANCE_SHARE * 100.0
+    );
+    let last = m.tolerance.iter().map(|t| t.attempt).max().unwrap_or(0);
+    if last == 0 {
+        out.push_str("    not checked\n");
+    }
+    for attempt in 1..=last {
+        let mut checks: Vec<&run::Tolerance> = m.tolerance.iter().filter(|t| t.attempt == attempt).collect();
+        checks.sort_by_key(|t| Edge::BOTH.iter().position(|&e| e == t.edge));
+        out.push_str(&format!("    attempt {attempt} of at most {}:\n", run::TOLERANCE_ATTEMPTS));
+        for t in &checks {
+            out.push_str(&format!("      {} passes {} and {}, {}\n", t.edge, t.passes.0, t.passes.1, t.cause.text(t.edge, attempt)));
+        }
+        // method one fits both edges at once: one tau an attempt
+        match checks.iter().find_map(|t| t.failure.as_ref()) {
+            Some(why) => out.push_str(&format!("      not checked: the rerun one level tighter failed: {why}\n")),
+            None => {
+                if let Some(t) = checks.first() {
+                    out.push_str(&format!(
+                        "      tau {:.4} ps as searched, {:.4} ps one level tighter: moved {:.3} percent, {}\n",
+                        t.searched * 1e12,
+                        t.tighter * 1e12,
+                        t.shift() * 100.0,
+                        if t.shift() < run::TOLERANCE_SHARE { "within the bound" } else { "past the bound" }
+                    ));
+                }
+            }
+        }
+        if attempt == last {
+            for t in checks.iter().filter(|t| m.below_floor(t.edge, t.passes)) {
+                out.push_str(&format!(
+                    "      {} passes {} and {}: one now lies below the numerical floor, and no attempt is left\n",
+                    t.edge, t.passes.0, t.passes.1
+                ));
+            }
+        }
+    }
     out
 }
 
@@ -211,8 +245,6 @@ fn level_costs(root: &Path, ctx: &CornerContext, cell: &Cell, m: &Measured) -> S
     for p in m.session.points.iter().filter(|p| p.kind != Kind::Unseen) {
         *points.entry(p.level).or_default() += 1;
     }
-    let mut seconds: BTreeMap<u32, f64> = BTreeMap::new();
-    let mut timed = true;
     let mut folders: Vec<std::path::PathBuf> =
         Edge::BOTH.iter().map(|edge| run::run_folder(root, ctx, cell).join(format!("search-{edge}"))).collect();
     // the tolerance rerun's point sessions, side by side: their seconds add up as CPU time
@@ -225,26 +257,30 @@ fn level_costs(root: &Path, ctx: &CornerContext, cell: &Cell, m: &Measured) -> S
         checks.sort();
         folders.extend(checks);
     }
-    for folder in &folders {
-        match point_seconds(folder) {
-            Some(list) => {
-                for (level, s) in list {
-                    *seconds.entry(level).or_default() += s;
-                }
-            }
-            None => timed = false,
+    let mut timed: BTreeMap<u32, (usize, f64)> = BTreeMap::new();
+    for list in folders.iter().filter_map(|folder| point_seconds(folder)) {
+        for (level, s) in list {
+            let entry = timed.entry(level).or_default();
+            entry.0 += 1;
+            entry.1 += s;
         }
     }
-    let mut out = String::from("    level   points   seconds   seconds a point\n");
-    for (level, n) in &points {
-        let (s, each) = match seconds.get(level) {
-            Some(s) if timed => (format!("{s:.0}"), format!("{:.1}", s / *n as f64)),
-            _ => ("-".into(), "-".into()),
-        };
-        out.push_str(&format!("    {level:>5} {n:>8} {s:>9} {each:>17}\n"));
+    cost_table(&points, &timed)
+}
+
+/// Points per level, and the count and seconds of those this run simulated and timed; a point
+/// from the cache has no seconds.
+fn cost_table(points: &BTreeMap<u32, usize>, timed: &BTreeMap<u32, (usize, f64)>) -> String {
+    let mut out = String::from("    level   points    timed   seconds   seconds a point\n");
+    let mut untimed = false;
+    for (level, n) in points {
+        let (count, s) = timed.get(level).copied().unwrap_or((0, 0.0));
+        untimed |= count < *n;
+        let (s, each) = if count > 0 { (format!("{s:.0}"), format!("{:.1}", s / count as f64)) } else { ("-".into(), "-".into()) };
+        out.push_str(&format!("    {level:>5} {n:>8} {count:>8} {s:>9} {each:>17}\n"));
     }
-    if !timed {
-        out.push_str("    (seconds: the search came from the cache, so this run timed nothing)\n");
+    if untimed {
+        out.push_str("    (timed: the points this run simulated; the others came from the cache and have no seconds)\n");
     }
     out
 }
@@ -280,6 +316,141 @@ fn point_seconds(folder: &Path) -> Option<Vec<(u32, f64)>> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::fit::{Fit, Range, Side};
+    use crate::points::{Pass, Session};
+    use crate::run::{Cause, Tolerance, Unseen};
+
+    fn tolerance(edge: Edge, passes: (usize, usize), attempt: usize, cause: Cause, tighter: f64) -> Tolerance {
+        Tolerance { edge, passes, searched: 66.9532e-12, tighter, failure: None, attempt, cause }
+    }
+
+    /// The run of the CI sample: the falling edge's pass 7 bracket moved in the first attempt.
+    fn measured() -> Measured {
+        let fit = Fit {
+            tau: 66.9532e-12,
+            window: 7.3269e-12,
+            samples: vec![],
+            residuals: vec![],
+            sides: vec![(Edge::Rise, 7.9e-12, 0.0), (Edge::Fall, 6.73e-12, 0.0)],
+            bins: vec![],
+            bin_residuals: vec![],
+        };
+        let pass = |edge: Edge, index: usize, floor: bool| Pass { edge, index, level: 4, centre: 0.0, window: 5e-16, count: 12, floor };
+        let session = Session {
+            passes: vec![pass(Edge::Rise, 6, false), pass(Edge::Rise, 7, false), pass(Edge::Fall, 5, false), pass(Edge::Fall, 6, false), pass(Edge::Fall, 7, true)],
+            ..Session::default()
+        };
+        let moved = Cause::Floor { marked: vec![7], tau_moved: None, bracket: Some((7, 1.8333)) };
+        Measured {
+            session,
+            range: Range { first: 273.41e-12, last: 629.37e-12 },
+            counting: fit.clone(),
+            histogram: fit,
+            tolerance: vec![
+                tolerance(Edge::Rise, (6, 7), 1, Cause::Deepest, 66.8427e-12),
+                tolerance(Edge::Fall, (6, 7), 1, Cause::Deepest, 66.8427e-12),
+                tolerance(Edge::Rise, (6, 7), 2, Cause::Unchanged, 67.0640e-12),
+                tolerance(Edge::Fall, (5, 6), 2, moved, 67.0640e-12),
+            ],
+            unseen: vec![Unseen {
+                edge: Edge::Rise,
+                side: Side::Early,
+                pass: 4,
+                offset: -2.5e-14,
+                distance: 2.5e-14,
+                simulated: 400e-12,
+                predicted: 401e-12,
+            }],
+            watches: vec![(Edge::Rise, 3.123e-9, 45.12e-12), (Edge::Fall, 3.2e-9, 44.0e-12)],
+        }
+    }
+
+    #[test]
+    fn each_tolerance_attempt_says_why_it_ran() {
+        let text = tolerance_lines(&measured());
+        let lines: Vec<&str> = text.lines().collect();
+        let mut unique = lines.clone();
+        unique.sort();
+        unique.dedup();
+        assert_eq!(unique.len(), lines.len(), "repeated lines:\n{text}");
+        assert!(text.contains("attempt 1 of at most 2:\n      rise passes 6 and 7, its two deepest fitted passes\n      fall passes 6 and 7, its two deepest fitted passes\n"), "{text}");
+        assert!(text.contains("tau 66.9532 ps as searched, 66.8427 ps one level tighter: moved 0.165 percent, within the bound"), "{text}");
+        assert!(text.contains("attempt 2 of at most 2:\n      rise passes 6 and 7, unchanged, checked again beside the other edge's new pair"), "{text}");
+        assert!(
+            text.contains("fall passes 5 and 6, since attempt 1 moved the bracket of fall pass 7 by 1.833 of its window (bound 0.25), so fall pass 7 lies below the numerical floor"),
+            "{text}"
+        );
+        // the attempts in either order give the same text
+        let mut m = measured();
+        m.tolerance.reverse();
+        assert_eq!(tolerance_lines(&m), text);
+    }
+
+    #[test]
+    fn a_last_attempt_past_the_bound_or_on_the_floor_says_so() {
+        let mut m = measured();
+        m.tolerance.truncate(2);
+        m.tolerance[1].passes = (7, 8);
+        for t in &mut m.tolerance {
+            t.tighter = 68.3e-12;
+        }
+        let text = tolerance_lines(&m);
+        assert!(text.contains("moved 2.012 percent, past the bound"), "{text}");
+        assert!(text.contains("fall passes 7 and 8: one now lies below the numerical floor, and no attempt is left"), "{text}");
+        m.tolerance[0].failure = Some("ngspice run in build/runs/x failed: Timestep too small".into());
+        let text = tolerance_lines(&m);
+        assert!(text.contains("not checked: the rerun one level tighter failed: ngspice run in build/runs/x failed: Timestep too small"), "{text}");
+        m.tolerance.clear();
+        assert!(tolerance_lines(&m).contains("    not checked\n"));
+    }
+
+    /// Units a report names: the word after a number, and a column head's unit in brackets.
+    fn units(text: &str) -> std::collections::BTreeSet<String> {
+        let known = ["fs", "ps", "ns", "us", "ms", "s"];
+        let words: Vec<&str> = text.split(|c: char| c.is_whitespace() || c == ',' || c == ':' || c == ';').filter(|w| !w.is_empty()).collect();
+        let mut found = std::collections::BTreeSet::new();
+        for (i, word) in words.iter().enumerate() {
+            let bare = word.trim_start_matches('(').trim_end_matches(')');
+            let after_number = i > 0 && words[i - 1].parse::<f64>().is_ok();
+            let bracketed = word.starts_with('(') && word.ends_with(')');
+            if known.contains(&bare) && (after_number || bracketed) {
+                found.insert(bare.to_string());
+            }
+        }
+        found
+    }
+
+    #[test]
+    fn the_readme_names_every_unit_of_the_report() {
+        let text = measured_lines(&measured());
+        assert!(text.contains("watch, rise edge, from pass 3 on: to 3123 ps, from a first tau of 45.12 ps"), "{text}");
+        let found = units(&text);
+        assert!(found.contains("ps") && found.contains("s"), "{found:?}");
+        assert!(!found.contains("ns"), "{text}");
+        let readme = fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("README.md")).unwrap();
+        let row = readme.lines().find(|l| l.starts_with("| `build/results/")).expect("the README's row of the reports");
+        let cells: Vec<&str> = row.trim_matches('|').split('|').collect();
+        let said: Vec<&str> = cells.last().unwrap().split(|c: char| !c.is_alphanumeric()).collect();
+        for unit in &found {
+            assert!(said.contains(&unit.as_str()), "the README's units of the report, '{}', do not name {unit}", cells.last().unwrap().trim());
+        }
+        assert!(units("to 3.123 ns, distance (s) 1.2e-14").contains("ns"));
+        assert!(units("seconds 12").is_empty());
+    }
+
+    #[test]
+    fn seconds_a_point_count_only_the_points_timed() {
+        let points: BTreeMap<u32, usize> = [(0, 48), (4, 96), (5, 60)].into_iter().collect();
+        let timed: BTreeMap<u32, (usize, f64)> = [(0, (48, 58.0)), (4, (96, 697.0)), (5, (12, 268.0))].into_iter().collect();
+        let text = cost_table(&points, &timed);
+        assert!(text.contains("        5       60       12       268              22.3\n"), "{text}");
+        assert!(text.contains("        4       96       96       697               7.3\n"), "{text}");
+        assert!(text.contains("the others came from the cache"), "{text}");
+        let all: BTreeMap<u32, (usize, f64)> = [(0, (48, 58.0)), (4, (96, 697.0)), (5, (60, 714.0))].into_iter().collect();
+        assert!(!cost_table(&points, &all).contains("cache"));
+        let none = cost_table(&points, &BTreeMap::new());
+        assert!(none.contains("        5       60        0         -                 -\n"), "{none}");
+    }
 
     #[test]
     fn seconds_a_point_from_when_each_line_appeared() {

@@ -35,6 +35,53 @@ pub struct Tolerance {
     pub tighter: f64,
     /// Why the passes could not be simulated one level tighter; the check then fails.
     pub failure: Option<String>,
+    /// Attempt of the check, from 1, and why it took this pair.
+    pub attempt: usize,
+    pub cause: Cause,
+}
+
+/// Why an attempt of the tolerance check took its pair of passes on an edge.
+#[derive(Clone, Debug, PartialEq)]
+pub enum Cause {
+    /// The first attempt: the edge's two deepest fitted passes.
+    Deepest,
+    /// The attempt before put `marked` of this edge below the numerical floor: it moved tau by
+    /// `tau_moved` (a share, TOLERANCE_SHARE or more), or the bracket of a pass by a share of its
+    /// window above fit::BRACKET_SHIFT, or both.
+    Floor { marked: Vec<usize>, tau_moved: Option<f64>, bracket: Option<(usize, f64)> },
+    /// The pair checked before, taken again beside the other edge's new pair: method one fits
+    /// both edges at once.
+    Unchanged,
+}
+
+impl Cause {
+    /// Why `edge` took its pair in attempt `attempt`, as a clause after the pair.
+    pub fn text(&self, edge: Edge, attempt: usize) -> String {
+        let before = attempt.saturating_sub(1);
+        match self {
+            Cause::Deepest => "its two deepest fitted passes".to_string(),
+            Cause::Unchanged => "unchanged, checked again beside the other edge's new pair, since method one fits both edges at once".to_string(),
+            Cause::Floor { marked, tau_moved, bracket } => {
+                let mut moved = Vec::new();
+                if let Some(share) = tau_moved {
+                    moved.push(format!("moved tau by {:.3} percent (bound {} percent)", share * 100.0, TOLERANCE_SHARE * 100.0));
+                }
+                if let Some((pass, shift)) = bracket {
+                    moved.push(format!(
+                        "moved the bracket of {edge} pass {pass} by {shift:.3} of its window (bound {})",
+                        fit::BRACKET_SHIFT
+                    ));
+                }
+                let listed: Vec<String> = marked.iter().map(|p| p.to_string()).collect();
+                let passes = match listed.len() {
+                    0 => "no pass lies".to_string(),
+                    1 => format!("pass {} lies", listed[0]),
+                    _ => format!("passes {} lie", names(&listed)),
+                };
+                format!("since attempt {before} {}, so {edge} {passes} below the numerical floor", moved.join(" and "))
+            }
+        }
+    }
 }
 
 impl Tolerance {
@@ -88,7 +135,7 @@ pub struct Measured {
 }
 
 impl Measured {
-    fn below_floor(&self, edge: Edge, passes: (usize, usize)) -> bool {
+    pub fn below_floor(&self, edge: Edge, passes: (usize, usize)) -> bool {
         self.session.passes.iter().any(|p| p.edge == edge && p.floor && (p.index == passes.0 || p.index == passes.1))
     }
 
@@ -142,42 +189,344 @@ pub fn run_folder(root: &Path, ctx: &CornerContext, cell: &Cell) -> PathBuf {
     root.join("build/runs").join(ctx.place()).join(&ctx.corner.name).join(&cell.name)
 }
 
-/// Record lines a one-edge search writes, for the progress bar.
-fn search_lines() -> u64 {
-    let points = search::FIRST_COUNT + (search::PASSES - 1) * search::NEXT_COUNT;
-    // normal points, passes, points, the watch's two lines and the end
-    (4 + search::PASSES + points + 2 + 1) as u64
+/// Record lines of a one-edge search session in order, true for a point's line: the two normal
+/// points, each with its delay line; each pass's line and grid, with the watch's two lines after
+/// pass WATCH_PASS; and the end.
+fn search_layout() -> Vec<bool> {
+    let mut lines = vec![true, false, true, false];
+    for k in 0..search::PASSES {
+        lines.push(false);
+        let count = if k == 0 { search::FIRST_COUNT } else { search::NEXT_COUNT };
+        lines.extend(std::iter::repeat_n(true, count));
+        if k == search::WATCH_PASS {
+            lines.extend([false, false]);
+        }
+    }
+    lines.push(false);
+    lines
+}
+
+/// Points a one-edge search session simulates, the normal points included.
+fn search_points() -> usize {
+    search_layout().iter().filter(|&&point| point).count()
+}
+
+/// Points finished once a one-edge search session has written `lines` whole record lines.
+fn search_points_done(lines: usize) -> usize {
+    search_layout().iter().take(lines).filter(|&&point| point).count()
+}
+
+/// Points finished once a points session has written `lines` whole record lines: a pass line,
+/// a watch line and the point's own line each.
+fn points_done(lines: usize, points: usize) -> usize {
+    (lines / 3).min(points)
+}
+
+/// One phase of a cell's metastability job, counted in points.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Phase {
+    pub name: String,
+    pub planned: usize,
+    pub done: usize,
+}
+
+/// The phases of one flip-flop and corner as planned so far. A second tolerance attempt runs
+/// only when the first needs it, so its two phases are added then.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Plan {
+    pub phases: Vec<Phase>,
+    /// Index of the running phase.
+    pub current: usize,
+}
+
+fn phase(name: &str, planned: usize) -> Phase {
+    Phase { name: name.to_string(), planned, done: 0 }
+}
+
+impl Plan {
+    /// Search, the tolerance check's first attempt and the unseen offsets.
+    pub fn flop() -> Plan {
+        let pair = 2 * search::NEXT_COUNT;
+        Plan {
+            phases: vec![
+                phase("search", 2 * search_points()),
+                phase("check1", pair),
+                phase("recheck1", pair),
+                phase("unseen", 2 * UNSEEN_PER_EDGE),
+            ],
+            current: 0,
+        }
+    }
+
+    /// The running phase, as "phase 2 of 4: check1, 12/24 points".
+    pub fn line(&self) -> String {
+        let p = &self.phases[self.current];
+        format!("phase {} of {}: {}, {}/{} points", self.current + 1, self.phases.len(), p.name, p.done, p.planned)
+    }
+
+    /// Start the phase `name` with `points` to simulate. Phases planned between the running one
+    /// and it that did not run are dropped and returned; None when the plan has no such phase
+    /// from the running one on.
+    pub fn start(&mut self, name: &str, points: usize) -> Option<Vec<String>> {
+        let at = self.current + self.phases[self.current..].iter().position(|p| p.name == name)?;
+        let dropped: Vec<String> =
+            if at > self.current { self.phases.drain(self.current + 1..at).map(|p| p.name).collect() } else { Vec::new() };
+        self.current = if at > self.current { self.current + 1 } else { at };
+        let p = &mut self.phases[self.current];
+        p.planned = points;
+        p.done = 0;
+        Some(dropped)
+    }
+
+    /// Insert phases before the phase `before`, which must lie after the running one.
+    pub fn add(&mut self, phases: &[(&str, usize)], before: &str) -> Result<()> {
+        let at = self.phases.iter().position(|p| p.name == before).filter(|&at| at > self.current);
+        let at = at.ok_or_else(|| anyhow!("no phase {before} is planned after {}", self.phases[self.current].name))?;
+        for (k, (name, planned)) in phases.iter().enumerate() {
+            self.phases.insert(at + k, phase(name, *planned));
+        }
+        Ok(())
+    }
+
+    /// Drop a planned phase that will not run.
+    pub fn drop_phase(&mut self, name: &str) -> bool {
+        match self.phases.iter().position(|p| p.name == name).filter(|&at| at > self.current) {
+            Some(at) => {
+                self.phases.remove(at);
+                true
+            }
+            None => false,
+        }
+    }
+}
+
+/// Names joined as "a", "a and b", "a, b and c".
+fn names(list: &[String]) -> String {
+    match list {
+        [] => String::new(),
+        [one] => one.clone(),
+        [first @ .., last] => format!("{} and {last}", first.join(", ")),
+    }
+}
+
+/// A flip-flop's metastability job across its phases: a bar on a terminal, and in a log a line
+/// at each phase's start, at every tenth of its points, at each change of plan and at the end.
+pub struct Job {
+    label: String,
+    bar: ProgressBar,
+    lines: bool,
+    started: std::time::Instant,
+    state: std::sync::Mutex<JobState>,
+}
+
+struct JobState {
+    plan: Plan,
+    /// Points done in each session of the running phase.
+    sessions: BTreeMap<usize, usize>,
+    printed: usize,
+}
+
+/// Log line at a phase's start.
+fn start_line(plan: &Plan, dropped: &[String], points: usize) -> String {
+    let mut line = plan.line();
+    if !dropped.is_empty() {
+        line.push_str(&format!(" ({} did not run)", names(dropped)));
+    }
+    if points == 0 {
+        line.push_str(": every point from an earlier attempt");
+    }
+    line
+}
+
+/// Log line when a job's plan is made.
+fn planned_line(plan: &Plan) -> String {
+    let all: Vec<String> = plan.phases.iter().map(|p| p.name.clone()).collect();
+    format!(
+        "{} phases planned: {}; a second tolerance attempt adds two when the first needs it",
+        plan.phases.len(),
+        names(&all)
+    )
+}
+
+/// Log line when phases are added to the plan.
+fn added_line(plan: &Plan, added: &[String], why: &str) -> String {
+    format!("{} added, {why}; {} phases planned", names(added), plan.phases.len())
+}
+
+/// Log line at a job's end.
+fn finish_line(plan: &Plan, done: bool, seconds: f64) -> String {
+    if done {
+        format!("{} phases done after {seconds:.0} s", plan.phases.len())
+    } else {
+        format!("failed in {} after {seconds:.0} s", plan.line())
+    }
+}
+
+impl Job {
+    fn say(&self, line: String) {
+        if self.lines {
+            eprintln!("{}: {line}", self.label);
+        }
+    }
+
+    /// A change of plan: a line in a log, and above the bars on a terminal.
+    fn announce(&self, line: String) {
+        if self.lines {
+            eprintln!("{}: {line}", self.label);
+        } else {
+            self.bar.println(format!("{}: {line}", self.label));
+        }
+    }
+
+    fn show(&self, plan: &Plan) {
+        let p = &plan.phases[plan.current];
+        self.bar.set_length(p.planned as u64);
+        self.bar.set_position(p.done as u64);
+        self.bar.set_message(plan.line());
+    }
+
+    /// Start a planned phase; false when the plan has no such phase.
+    pub fn start(&self, name: &str, points: usize) -> bool {
+        let mut state = self.state.lock().unwrap_or_else(|e| e.into_inner());
+        let Some(dropped) = state.plan.start(name, points) else { return false };
+        state.sessions.clear();
+        state.printed = 0;
+        self.show(&state.plan);
+        self.say(start_line(&state.plan, &dropped, points));
+        true
+    }
+
+    /// Points done by one session of the phase `name`.
+    fn session(&self, name: &str, index: usize, done: usize) {
+        let mut state = self.state.lock().unwrap_or_else(|e| e.into_inner());
+        if state.plan.phases[state.plan.current].name != name {
+            return;
+        }
+        state.sessions.insert(index, done);
+        let sum: usize = state.sessions.values().sum();
+        let current = state.plan.current;
+        let p = &mut state.plan.phases[current];
+        p.done = sum.min(p.planned);
+        let tenth = (p.done * 10).checked_div(p.planned).unwrap_or(10);
+        self.show(&state.plan);
+        if tenth > state.printed {
+            state.printed = tenth;
+            self.say(format!("{} after {:.0} s", state.plan.line(), self.started.elapsed().as_secs_f64()));
+        }
+    }
+
+    /// Add phases before `before`, saying why.
+    pub fn add(&self, phases: &[(&str, usize)], before: &str, why: &str) {
+        let mut state = self.state.lock().unwrap_or_else(|e| e.into_inner());
+        // progress only: a plan that cannot take them never stops the measurement
+        if state.plan.add(phases, before).is_err() {
+            return;
+        }
+        self.show(&state.plan);
+        let added: Vec<String> = phases.iter().map(|(name, _)| name.to_string()).collect();
+        self.announce(added_line(&state.plan, &added, why));
+    }
+
+    /// Drop a planned phase that will not run, saying why.
+    pub fn drop_phase(&self, name: &str, why: &str) {
+        let mut state = self.state.lock().unwrap_or_else(|e| e.into_inner());
+        if state.plan.drop_phase(name) {
+            self.show(&state.plan);
+            self.announce(format!("{name} dropped, {why}; {} phases planned", state.plan.phases.len()));
+        }
+    }
+
+    pub fn finish(&self, done: bool) {
+        let state = self.state.lock().unwrap_or_else(|e| e.into_inner());
+        if done {
+            self.bar.finish();
+        } else {
+            self.bar.abandon();
+        }
+        self.say(finish_line(&state.plan, done, self.started.elapsed().as_secs_f64()));
+    }
+
+    pub fn plan(&self) -> Plan {
+        self.state.lock().unwrap_or_else(|e| e.into_inner()).plan.clone()
+    }
 }
 
 /// Where progress is shown: bars on a terminal, lines in a log, nothing for a quiet run.
 pub struct Board {
     bars: MultiProgress,
     quiet: bool,
+    jobs: std::sync::Mutex<HashMap<String, std::sync::Arc<Job>>>,
 }
 
 impl Board {
     pub fn shown() -> Board {
-        Board { bars: MultiProgress::new(), quiet: false }
+        Board { bars: MultiProgress::new(), quiet: false, jobs: Default::default() }
     }
 
     /// For runs that read the cache alone: they have nothing to show.
     pub fn hidden() -> Board {
-        Board { bars: MultiProgress::with_draw_target(indicatif::ProgressDrawTarget::hidden()), quiet: true }
+        Board {
+            bars: MultiProgress::with_draw_target(indicatif::ProgressDrawTarget::hidden()),
+            quiet: true,
+            jobs: Default::default(),
+        }
+    }
+
+    fn lines(&self) -> bool {
+        use std::io::IsTerminal;
+        !self.quiet && !std::io::stderr().is_terminal()
+    }
+
+    /// A job of `label` with its plan, its first phase started.
+    pub fn plan(&self, label: &str, plan: Plan) -> std::sync::Arc<Job> {
+        let bar = self.bars.add(ProgressBar::new(0));
+        bar.set_style(
+            ProgressStyle::with_template("{prefix:48} {bar:30} {msg} {elapsed_precise}").unwrap_or_else(|_| ProgressStyle::default_bar()),
+        );
+        bar.set_prefix(label.to_string());
+        let first = plan.phases[plan.current].clone();
+        let job = std::sync::Arc::new(Job {
+            label: label.to_string(),
+            bar,
+            lines: self.lines(),
+            started: std::time::Instant::now(),
+            state: std::sync::Mutex::new(JobState { plan, sessions: BTreeMap::new(), printed: 0 }),
+        });
+        job.say(planned_line(&job.plan()));
+        job.start(&first.name, first.planned);
+        self.jobs.lock().unwrap_or_else(|e| e.into_inner()).insert(label.to_string(), job.clone());
+        job
+    }
+
+    /// The job of `label`, when one is planned.
+    pub fn job(&self, label: &str) -> Option<std::sync::Arc<Job>> {
+        self.jobs.lock().unwrap_or_else(|e| e.into_inner()).get(label).cloned()
     }
 }
 
-/// A progress bar on a terminal; elsewhere (CI logs) a line at every tenth of the way.
+/// Label of a cell and corner's job and bars.
+fn job_label(ctx: &CornerContext, cell: &Cell) -> String {
+    format!("{} {}", cell.name, ctx.corner.name)
+}
+
+/// A progress bar on a terminal; elsewhere (CI logs) a line at every tenth of the way. A
+/// session of a job's phase leaves its tenths to the job's lines.
 pub struct Progress {
     bar: ProgressBar,
     label: String,
     lines: bool,
     started: std::time::Instant,
     printed: std::sync::atomic::AtomicU64,
+    phase: Option<(std::sync::Arc<Job>, String, usize)>,
 }
 
 impl Progress {
     pub fn set(&self, position: u64) {
         self.bar.set_position(position);
+        if let Some((job, name, index)) = &self.phase {
+            job.session(name, *index, position as usize);
+            return;
+        }
         let length = self.bar.length().unwrap_or(0);
         if !self.lines || length == 0 {
             return;
@@ -188,9 +537,20 @@ impl Progress {
         }
     }
 
+    /// Count this bar as session `index` of the phase `name` of `job`, when there is one.
+    fn in_phase(mut self, job: Option<std::sync::Arc<Job>>, name: &str, index: usize) -> Progress {
+        self.phase = job.map(|job| (job, name.to_string(), index));
+        self
+    }
+
     /// End the bar; `done` says whether its job succeeded.
     pub fn finish(&self, done: bool) {
         if done {
+            // a session from the cache reports no lines: all its points count as done
+            if let (Some((job, name, index)), Some(length)) = (&self.phase, self.bar.length()) {
+                self.bar.set_position(length);
+                job.session(name, *index, length as usize);
+            }
             self.bar.finish();
         } else {
             self.bar.abandon();
@@ -211,8 +571,7 @@ pub fn ending(label: &str, done: bool, seconds: f64) -> String {
 }
 
 fn bar(board: &Board, length: u64, label: String) -> Progress {
-    use std::io::IsTerminal;
-    let lines = !board.quiet && !std::io::stderr().is_terminal();
+    let lines = board.lines();
     let bar = board.bars.add(ProgressBar::new(length));
     bar.set_style(
         ProgressStyle::with_template("{prefix:48} {bar:30} {pos:>4}/{len:4} {elapsed_precise}")
@@ -222,7 +581,7 @@ fn bar(board: &Board, length: u64, label: String) -> Progress {
     if lines {
         eprintln!("{label}: started");
     }
-    Progress { bar, label, lines, started: std::time::Instant::now(), printed: std::sync::atomic::AtomicU64::new(0) }
+    Progress { bar, label, lines, started: std::time::Instant::now(), printed: std::sync::atomic::AtomicU64::new(0), phase: None }
 }
 
 /// Search both data edges side by side, one session each, and merge them.
@@ -233,18 +592,36 @@ pub fn search_both(
     progress: &Board,
     cached_only: bool,
 ) -> Result<(Session, Vec<Record>, Bench)> {
-    let corner = &ctx.corner;
+    let label = job_label(ctx, cell);
+    let job = progress.plan(&label, Plan::flop());
+    let searched = search_sessions(root, ctx, cell, progress, &job, cached_only);
+    if searched.is_err() {
+        job.finish(false);
+    }
+    searched
+}
+
+fn search_sessions(
+    root: &Path,
+    ctx: &CornerContext,
+    cell: &Cell,
+    progress: &Board,
+    job: &std::sync::Arc<Job>,
+    cached_only: bool,
+) -> Result<(Session, Vec<Record>, Bench)> {
     let bench = Bench::of(ctx, cell)?;
     let folder = run_folder(root, ctx, cell);
     let one = |edge: Edge| -> Result<(Session, Vec<Record>)> {
         let program = search::search_program(root, &bench, &[edge])?;
         let prepared = search::prepare(root, ctx, cell, &bench, &program)?;
-        let bar = bar(progress, search_lines(), format!("{} {} search {}", cell.name, corner.name, edge));
-        let records = search::run_cached_watched(root, &prepared, &folder.join(format!("search-{edge}")), cached_only, &|n| bar.set(n as u64));
+        let index = if edge == Edge::Rise { 0 } else { 1 };
+        let bar = bar(progress, search_points() as u64, format!("{} search {edge}", job_label(ctx, cell)))
+            .in_phase(Some(job.clone()), "search", index);
+        let folder = folder.join(format!("search-{edge}"));
+        let records = search::run_cached_watched(root, &prepared, &folder, cached_only, &|n| bar.set(search_points_done(n) as u64));
         bar.finish(records.is_ok());
         let records = records?;
-        let session = search::parse_session(&records, &bench)
-            .with_context(|| format!("records of {}", folder.join(format!("search-{edge}")).display()))?;
+        let session = search::parse_session(&records, &bench).with_context(|| format!("records of {}", folder.display()))?;
         Ok((session, records))
     };
     let (rise, fall) = rayon::join(|| one(Edge::Rise), || one(Edge::Fall));
@@ -271,6 +648,7 @@ pub fn search_both(
 }
 
 /// Fits, the tolerance check and the unseen offsets of a searched session.
+#[allow(clippy::too_many_arguments)]
 pub fn measure(
     root: &Path,
     ctx: &CornerContext,
@@ -279,6 +657,26 @@ pub fn measure(
     records: &[Record],
     bench: &Bench,
     progress: &Board,
+    cached_only: bool,
+) -> Result<Measured> {
+    let job = progress.job(&job_label(ctx, cell));
+    let measured = measure_phases(root, ctx, cell, session, records, bench, progress, job.as_deref(), cached_only);
+    if let Some(job) = &job {
+        job.finish(measured.is_ok());
+    }
+    measured
+}
+
+#[allow(clippy::too_many_arguments)]
+fn measure_phases(
+    root: &Path,
+    ctx: &CornerContext,
+    cell: &Cell,
+    session: Session,
+    records: &[Record],
+    bench: &Bench,
+    progress: &Board,
+    job: Option<&Job>,
     cached_only: bool,
 ) -> Result<Measured> {
     let mut session = session;
@@ -300,23 +698,26 @@ pub fn measure(
     // shallower is then checked
     let mut tolerance = Vec::new();
     let mut done = Simulated::default();
-    let mut open: Vec<Edge> = Edge::BOTH.to_vec();
+    let mut open: Vec<(Edge, Cause)> = Edge::BOTH.iter().map(|&edge| (edge, Cause::Deepest)).collect();
     for attempt in 0..TOLERANCE_ATTEMPTS {
         if open.is_empty() {
             break;
         }
-        let rerun = tolerance_rerun(root, ctx, cell, bench, &session, records, &open, attempt, &mut done, progress, cached_only);
+        let edges: Vec<Edge> = open.iter().map(|(edge, _)| *edge).collect();
+        let rerun = tolerance_rerun(root, ctx, cell, bench, &session, records, &edges, attempt, &mut done, progress, cached_only);
         let (checks, points) = match rerun {
             Ok(checked) => checked,
             Err(e) => {
                 let Some(failed) = ngspice::failed_run(&e) else { return Err(e) };
-                for &edge in &open {
+                for (edge, cause) in &open {
                     tolerance.push(Tolerance {
-                        edge,
-                        passes: deepest_pair(&session, edge)?,
+                        edge: *edge,
+                        passes: deepest_pair(&session, *edge)?,
                         searched: f64::NAN,
                         tighter: f64::NAN,
                         failure: Some(failed.to_string()),
+                        attempt: attempt + 1,
+                        cause: cause.clone(),
                     });
                 }
                 break;
@@ -331,22 +732,53 @@ pub fn measure(
                 session.points.push(p);
             }
         }
+        let fitted_before: Vec<(Edge, usize)> = session.passes.iter().filter(|p| !p.floor).map(|p| (p.edge, p.index)).collect();
         let moved = fit::mark_moved(&mut session)?;
-        let mut still = Vec::new();
-        for check in checks {
-            let pair_moved =
-                moved.iter().any(|&(edge, index)| edge == check.edge && (index == check.passes.0 || index == check.passes.1));
-            if (check.shift() >= TOLERANCE_SHARE || pair_moved) && attempt + 1 < TOLERANCE_ATTEMPTS {
+        let mut still: Vec<(Edge, Cause)> = Vec::new();
+        for (check, (_, cause)) in checks.into_iter().zip(&open) {
+            let pair = |index: usize| index == check.passes.0 || index == check.passes.1;
+            let pair_moved = moved.iter().any(|&(edge, index)| edge == check.edge && pair(index));
+            let tau_moved = check.shift() >= TOLERANCE_SHARE;
+            if (tau_moved || pair_moved) && attempt + 1 < TOLERANCE_ATTEMPTS {
                 for pass in session.passes.iter_mut().filter(|p| p.edge == check.edge && p.index >= check.passes.1) {
                     pass.floor = true;
                 }
-                still.push(check.edge);
+                let bracket = if pair_moved {
+                    fit::bracket_shifts(&session, check.edge)?
+                        .into_iter()
+                        .find(|&(index, shift)| pair(index) && shift > fit::BRACKET_SHIFT)
+                } else {
+                    None
+                };
+                let marked = session
+                    .passes
+                    .iter()
+                    .filter(|p| p.edge == check.edge && p.floor && fitted_before.contains(&(p.edge, p.index)))
+                    .map(|p| p.index)
+                    .collect();
+                still.push((check.edge, Cause::Floor { marked, tau_moved: tau_moved.then(|| check.shift()), bracket }));
             }
-            tolerance.push(check);
+            tolerance.push(Tolerance { attempt: attempt + 1, cause: cause.clone(), ..check });
+        }
+        if let (Some(job), false) = (job, still.is_empty()) {
+            let why: Vec<String> = still.iter().map(|(edge, cause)| cause.text(*edge, attempt + 2)).collect();
+            let pair = 2 * search::NEXT_COUNT;
+            let (check, recheck) = (format!("check{}", attempt + 2), format!("recheck{}", attempt + 2));
+            job.add(&[(&check, pair), (&recheck, pair)], "unseen", &why.join("; "));
         }
         // method one fits both edges at once, so a new pair on one edge checks both again; an
         // unchanged pair's points come from the earlier attempt
-        open = if still.is_empty() { still } else { Edge::BOTH.to_vec() };
+        open = if still.is_empty() {
+            still
+        } else {
+            Edge::BOTH
+                .iter()
+                .map(|&edge| match still.iter().find(|(e, _)| *e == edge) {
+                    Some((_, cause)) => (edge, cause.clone()),
+                    None => (edge, Cause::Unchanged),
+                })
+                .collect()
+        };
     }
     let range = fit::range(&session)?;
     let counting = fit::count::fit(&session, range).context("method one (counting)")?;
@@ -372,8 +804,14 @@ pub fn measure(
         });
     }
     let unseen_records = if placed.is_empty() {
+        if let Some(job) = job {
+            job.drop_phase("unseen", "since no unseen offset lies in the fitted range");
+        }
         Vec::new()
     } else {
+        if let Some(job) = job {
+            job.start("unseen", placed.len());
+        }
         simulate_points(root, ctx, cell, bench, "unseen", "unseen", &placed, 4, progress, cached_only)?
     };
     let unseen_session = search::parse_session(&unseen_records, bench)?;
@@ -446,6 +884,9 @@ pub fn tolerance_rerun(
     // two sessions an edge at most: each loads the models once, and CI may have two cores
     let sessions = 2 * deepest.len();
     let label = format!("check{}", attempt + 1);
+    if let Some(job) = progress.job(&job_label(ctx, cell)) {
+        job.start(&label, done.missing(&first));
+    }
     let first_records = done.simulate(&first, |missing| {
         simulate_points(root, ctx, cell, bench, "check", &label, missing, check_sessions(missing.len(), sessions), progress, cached_only)
     })?;
@@ -478,6 +919,9 @@ pub fn tolerance_rerun(
         }
     }
     let label = format!("recheck{}", attempt + 1);
+    if let Some(job) = progress.job(&job_label(ctx, cell)) {
+        job.start(&label, done.missing(&second));
+    }
     let second_records = done.simulate(&second, |missing| {
         simulate_points(root, ctx, cell, bench, "check", &label, missing, check_sessions(missing.len(), sessions), progress, cached_only)
     })?;
@@ -507,7 +951,15 @@ pub fn tolerance_rerun(
         .tau;
     let checks = deepest
         .iter()
-        .map(|(upper, lower)| Tolerance { edge: upper.edge, passes: (upper.index, lower.index), searched, tighter, failure: None })
+        .map(|(upper, lower)| Tolerance {
+            edge: upper.edge,
+            passes: (upper.index, lower.index),
+            searched,
+            tighter,
+            failure: None,
+            attempt: attempt + 1,
+            cause: Cause::Deepest,
+        })
         .collect();
     let mut points = first_points;
     points.extend(second_points);
@@ -532,6 +984,14 @@ pub struct Simulated {
 impl Simulated {
     fn key(p: &Placed) -> String {
         format!("{} {} {} {} {} {:e}", p.edge, p.pass, p.level, p.corrections.join(","), p.u, p.stop)
+    }
+
+    /// Offsets of `placed` not simulated yet, each counted once.
+    fn missing(&self, placed: &[Placed]) -> usize {
+        let mut keys: Vec<String> = placed.iter().map(Self::key).filter(|k| !self.records.contains_key(k)).collect();
+        keys.sort();
+        keys.dedup();
+        keys.len()
     }
 
     /// Records of every placed offset, in order, simulating with `run` only those not done yet.
@@ -752,11 +1212,11 @@ pub(crate) fn simulate_points(
                 .set("point", deck::template(root, "metastability_point.ctl")?);
             let program = deck::render(&deck::template(root, "metastability_points.ctl")?, &values)?;
             let prepared = search::prepare(root, ctx, cell, bench, &program)?;
-            let corner = &ctx.corner;
-            // a pass line, a watch line and a point line each, and the end
-            let bar = bar(progress, (3 * chunk.len() + 1) as u64, format!("{} {} {label} {}", cell.name, corner.name, n + 1));
+            let job = progress.job(&job_label(ctx, cell));
+            let bar = bar(progress, chunk.len() as u64, format!("{} {label} {}", job_label(ctx, cell), n + 1)).in_phase(job, label, n);
             let folder = run_folder(root, ctx, cell).join(format!("{label}-{}", n + 1));
-            let records = search::run_cached_watched(root, &prepared, &folder, cached_only, &|k| bar.set(k as u64));
+            let records =
+                search::run_cached_watched(root, &prepared, &folder, cached_only, &|k| bar.set(points_done(k, chunk.len()) as u64));
             bar.finish(records.is_ok());
             records
         })
@@ -1002,7 +1462,7 @@ mod tests {
             histogram: fit,
             tolerance: Edge::BOTH
                 .iter()
-                .map(|&edge| Tolerance { edge, passes: (5, 6), searched: tau, tighter, failure: None })
+                .map(|&edge| Tolerance { edge, passes: (5, 6), searched: tau, tighter, failure: None, attempt: 1, cause: Cause::Deepest })
                 .collect(),
             unseen,
             watches: Vec::new(),
@@ -1017,9 +1477,9 @@ mod tests {
         assert!(measured(50e-12, 49.01e-12).misses().is_empty());
         // the last attempt of an edge decides
         let mut m = measured(50e-12, 50e-12);
-        m.tolerance.insert(0, Tolerance { edge: Edge::Rise, passes: (6, 7), searched: 50e-12, tighter: 55e-12, failure: None });
+        m.tolerance.insert(0, Tolerance { edge: Edge::Rise, passes: (6, 7), searched: 50e-12, tighter: 55e-12, failure: None, attempt: 1, cause: Cause::Deepest });
         assert!(m.misses().is_empty());
-        m.tolerance.push(Tolerance { edge: Edge::Fall, passes: (4, 5), searched: 50e-12, tighter: 55e-12, failure: None });
+        m.tolerance.push(Tolerance { edge: Edge::Fall, passes: (4, 5), searched: 50e-12, tighter: 55e-12, failure: None, attempt: 1, cause: Cause::Deepest });
         assert_eq!(m.misses().len(), 1);
         m.tolerance.retain(|t| t.edge != Edge::Rise);
         assert_eq!(m.misses().len(), 2);
@@ -1072,6 +1532,7 @@ mod tests {
             })
             .unwrap();
         assert_eq!(asked, ["3e-17"]);
+        assert_eq!(done.missing(&[placed("1e-17"), placed("4e-17"), placed("4e-17"), placed("3e-17")]), 1);
         assert_eq!(again[2].field("u").unwrap(), "3e-17");
         assert_eq!(again[5].field("u").unwrap(), "1e-17");
     }
@@ -1123,6 +1584,117 @@ mod tests {
     fn a_failed_job_never_says_done() {
         assert_eq!(ending("inv_1 nominal tables", true, 56.2), "inv_1 nominal tables: done after 56 s");
         assert_eq!(ending("inv_1 nominal tables", false, 0.0), "inv_1 nominal tables: failed after 0 s");
+    }
+
+    #[test]
+    fn search_points_follow_the_record_lines() {
+        // two normal points and 24 + 7 x 12 grid points in 123 record lines
+        assert_eq!(search_layout().len(), 123);
+        assert_eq!(search_points(), 110);
+        assert_eq!(search_points_done(0), 0);
+        assert_eq!(search_points_done(1), 1);
+        assert_eq!(search_points_done(4), 2);
+        // pass 0's line, then its first point
+        assert_eq!(search_points_done(5), 2);
+        assert_eq!(search_points_done(6), 3);
+        // pass 2's last point, then the watch's two lines
+        let pass_two_end = 4 + 3 + 24 + 2 * 12;
+        assert_eq!(search_points_done(pass_two_end), 50);
+        assert_eq!(search_points_done(pass_two_end + 2), 50);
+        assert_eq!(search_points_done(123), 110);
+        assert_eq!(search_points_done(500), 110);
+        assert_eq!(points_done(0, 6), 0);
+        assert_eq!(points_done(2, 6), 0);
+        assert_eq!(points_done(3, 6), 1);
+        assert_eq!(points_done(19, 6), 6);
+    }
+
+    #[test]
+    fn a_plan_names_each_phase_and_its_points() {
+        let mut plan = Plan::flop();
+        assert_eq!(plan.line(), "phase 1 of 4: search, 0/220 points");
+        assert_eq!(
+            planned_line(&plan),
+            "4 phases planned: search, check1, recheck1 and unseen; a second tolerance attempt adds two when the first needs it"
+        );
+        assert_eq!(plan.start("check1", 24), Some(vec![]));
+        plan.phases[plan.current].done = 12;
+        assert_eq!(plan.line(), "phase 2 of 4: check1, 12/24 points");
+        assert_eq!(start_line(&plan, &[], 24), "phase 2 of 4: check1, 12/24 points");
+        assert_eq!(plan.start("recheck1", 24), Some(vec![]));
+        // a second attempt adds two phases before the unseen offsets
+        plan.add(&[("check2", 24), ("recheck2", 24)], "unseen").unwrap();
+        let why = "since attempt 1 moved the bracket of fall pass 7 by 1.833 of its window (bound 0.25), so fall pass 7 lies below the numerical floor";
+        assert_eq!(
+            added_line(&plan, &["check2".into(), "recheck2".into()], why),
+            format!("check2 and recheck2 added, {why}; 6 phases planned")
+        );
+        assert_eq!(plan.line(), "phase 3 of 6: recheck1, 0/24 points");
+        assert_eq!(plan.start("check2", 12), Some(vec![]));
+        assert_eq!(plan.line(), "phase 4 of 6: check2, 0/12 points");
+        assert_eq!(plan.start("recheck2", 0), Some(vec![]));
+        assert_eq!(start_line(&plan, &[], 0), "phase 5 of 6: recheck2, 0/0 points: every point from an earlier attempt");
+        assert_eq!(plan.start("unseen", 16), Some(vec![]));
+        assert_eq!(finish_line(&plan, true, 912.4), "6 phases done after 912 s");
+        assert_eq!(finish_line(&plan, false, 3.0), "failed in phase 6 of 6: unseen, 0/16 points after 3 s");
+        // a phase not planned, or planned before the running one, is not started
+        assert_eq!(plan.start("count", 10), None);
+        assert_eq!(plan.start("check1", 10), None);
+        assert!(plan.add(&[("check3", 24)], "search").is_err());
+    }
+
+    #[test]
+    fn a_phase_that_did_not_run_is_named_and_dropped() {
+        let mut plan = Plan::flop();
+        plan.start("check1", 24).unwrap();
+        // check1's rerun failed: recheck1 never starts
+        let dropped = plan.start("unseen", 16).unwrap();
+        assert_eq!(dropped, ["recheck1"]);
+        assert_eq!(start_line(&plan, &dropped, 16), "phase 3 of 3: unseen, 0/16 points (recheck1 did not run)");
+        let mut plan = Plan::flop();
+        assert!(plan.drop_phase("unseen"));
+        assert_eq!(plan.line(), "phase 1 of 3: search, 0/220 points");
+        assert!(!plan.drop_phase("search"));
+    }
+
+    #[test]
+    fn a_job_adds_up_its_sessions_in_the_running_phase() {
+        let board = Board::hidden();
+        let job = board.plan("dfxtp_1 nominal", Plan::flop());
+        assert!(board.job("dfxtp_1 nominal").is_some() && board.job("dfxtp_1 slow").is_none());
+        job.session("search", 0, 40);
+        job.session("search", 1, 30);
+        job.session("search", 0, 45);
+        assert_eq!(job.plan().line(), "phase 1 of 4: search, 75/220 points");
+        assert!(job.start("check1", 24));
+        // a session of another phase, and more points than planned
+        job.session("search", 1, 110);
+        job.session("check1", 2, 6);
+        job.session("check1", 3, 30);
+        assert_eq!(job.plan().line(), "phase 2 of 4: check1, 24/24 points");
+        assert!(!job.start("count", 5));
+        job.add(&[("check2", 24), ("recheck2", 24)], "unseen", "since attempt 1 moved tau by 2.100 percent (bound 2 percent)");
+        assert_eq!(job.plan().phases.len(), 6);
+        let names: Vec<String> = job.plan().phases.iter().map(|p| p.name.clone()).collect();
+        assert_eq!(names, ["search", "check1", "recheck1", "check2", "recheck2", "unseen"]);
+    }
+
+    #[test]
+    fn each_cause_names_its_attempt_and_reason() {
+        assert_eq!(Cause::Deepest.text(Edge::Rise, 1), "its two deepest fitted passes");
+        let bracket = Cause::Floor { marked: vec![7], tau_moved: None, bracket: Some((7, 1.8333)) };
+        assert_eq!(
+            bracket.text(Edge::Fall, 2),
+            "since attempt 1 moved the bracket of fall pass 7 by 1.833 of its window (bound 0.25), so fall pass 7 lies below the numerical floor"
+        );
+        let tau = Cause::Floor { marked: vec![6, 7], tau_moved: Some(0.0215), bracket: None };
+        assert_eq!(
+            tau.text(Edge::Rise, 2),
+            "since attempt 1 moved tau by 2.150 percent (bound 2 percent), so rise passes 6 and 7 lie below the numerical floor"
+        );
+        let both = Cause::Floor { marked: vec![7], tau_moved: Some(0.03), bracket: Some((7, 0.5)) };
+        assert!(both.text(Edge::Rise, 2).contains("moved tau by 3.000 percent (bound 2 percent) and moved the bracket of rise pass 7"));
+        assert!(Cause::Unchanged.text(Edge::Rise, 2).contains("method one fits both edges at once"));
     }
 
     #[test]

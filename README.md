@@ -16,7 +16,7 @@ The first command simulates for about 18 minutes on 2 cores (1062 s wall and 32.
 | path | holds | units |
 |---|---|---|
 | `build/lib/KIT/CORNER.lib` | one library a kit and corner (`KIT-plain` for sky130's plain netlist): every listed cell of that kit whose results are present, from this run or an earlier one, in list order | the kit's own Liberty units (sky130: 1 ns, pF); `metastability_tau` and `metastability_window` in the library's time unit |
-| `build/results/KIT/CORNER/CELL.txt` | the report of each flip-flop: tau and T_w by both methods, the fitted range, the tolerance check, the unseen offsets, points and seconds per accuracy level | ps |
+| `build/results/KIT/CORNER/CELL.txt` | the report of each flip-flop: tau and T_w by both methods, the fitted range, the tolerance check, the unseen offsets, points and seconds per accuracy level | ps; distances from the balance point in s; simulation cost in seconds of one core; each column head names its unit |
 | `build/runs/KIT/CORNER/CELL/` | one folder an ngspice session: `deck.sp` to rerun with `ngspice -b`, `records.txt`, `ngspice.log` | seconds, volts |
 | `build/plots/KIT/CORNER/CELL/` | `window.svg`, `histogram.svg`, `residuals.svg`: both methods' fits and residuals | ps |
 | `build/mtbf/KIT/CORNER/CELL.txt` | the MTBF report of `hungflop mtbf` | s |
