@@ -13,20 +13,26 @@ Bench
 
 ``decks/metastability.sp`` holds the cell under test and, as its load, the data pin of a second instance, as the mapped two-stage synchronizer loads it. Clock and data are straight ramps whose time between the kit's slew thresholds (20 and 80 percent for sky130) is the kit's middle clock-slew index, 0.1225 ns for sky130_fd_sc_hd__dfxtp_1. The offset is the data's 50 percent crossing minus the clock's.
 
-Every transient starts from zero (``uic``): the supply ramps up over 50 ps, the master follows the old data while the clock is low, the first clock edge stores it, and the second clock edge is the edge under test. The bench computes no operating point, because with the clock low the slave's loop has no input and ngspice's operating point lands on its metastable state, which does not converge at level 5.
+Every point starts from a settled state that its session recorded, not from power-up. At the start of a session a preamble for each data edge whose points it runs, started from zero with ``uic``, ramps the supply up over 50 ps, lets the master follow the old data, stores it with a first clock edge and keeps the clock idle for 400 ps and a ramp after its return. The voltages at its end of every net of both instances (the output, the load's output and the inner nets of each subcircuit, 24 on sky130_fd_sc_hd__dfxtp_1) are that edge's state, printed as ``state`` records. The bench holds an ``.ic`` line for each of those nets whose value is a deck parameter; before each point the session sets them from the record with ``alterparam`` and runs the point without ``uic``, so that ngspice's operating point holds the recorded nets and solves the devices' internal nodes. With ``uic`` those start at 0 V, and sky130's body nodes then stopped the transient at its first step. A preamble's own operating point is not computed: with the clock low the slave's loop has no input, and the operating point lands on its metastable state.
+
+A point begins with the supply up, the clock idle and the data at its stored value. The normal points' data edge lies at the early end of pass 0's window (350 ps before the clock on sky130), with its ramp starting 50 ps after the point's start, so the edge under test comes 502 ps in. The preamble runs at level 4 whatever its session's points use, so every point of every session of a cell and corner starts from one state; the 6 significant digits that ``$&`` passes to ``alterparam`` are enough for it. A session fails on a state record that misses one of the bench's nets, gives them out of order or twice, lies a supply or more beyond a rail (a stack node that is off while the clock idles can be pumped past the rail by the clock's coupling: 2.25 V of 1.8 V on the plain netlist), or holds the output other than at the stored value.
+
+Two inner nets of each instance are the middle nodes of transistor stacks that are off while the clock is low (``a_592_47#`` and ``a_975_413#`` of the extraction), and they drift by leakage for nanoseconds. With the preamble's idle time made 1.24 and 3.74 ns longer, the normal clock-to-Q with data rising grew by 0.14 and 0.23 ps and with data falling by 0.005 and 0.011 ps (both normal points of the extraction at level 4, run by hand at commit 5739fa8, 2026-12-21).
+
+The clock-to-Q, setup, hold and timed-path benches start the same way. Each session runs its first point's stimulus from power-up with ``uic`` up to the start of the first edge it measures: clock edge B for the clock-to-Q tables and the timed path (edge A has stored 0 and the data has risen 1 ns before), and the earliest move of the data under test for setup and hold (edge A has stored the old value and the data has moved to the level edge B captures). Every point then runs its stimulus moved earlier by that time, so that the edges before it lie before zero, from the recorded state of the cell's output and inner nets (both instances' in the timed path's design point). The recorded state is the settled state of the cell, which the loads and slews of the later points do not change; a state whose output is not at the stored value fails the session.
 
 Clock, data and supply are Norton sources: a current beside a resistor of 1 ohm (0.01 ohm for the supply). With voltage sources, ngspice 45 stops with a step too small on the source's branch current at reltol 1e-10 and below. The drop across the resistor is the load current times 1 ohm, a few microvolts. The currents are behavioural sources that compute the ramps from ``time``, not pwl sources: after each pwl breakpoint ngspice cuts the step to a tenth and restarts at first order, and on the kit's plain netlist, whose nodes carry no wiring capacitance, the Newton iterations at those steps did not converge at level 4 ("timestep too small", reported on node vdd, at 1.11 and 1.31 ns, the corners of the clock ramp). The extraction's 90 capacitors had kept it converging.
 
-At level 5 (vntol 1e-14 V) the plain netlist still fails on both normal points, with a step too small during the first clock edges. Run by hand with one setting of level 5 at a time taken back to level 4, it converged with vntol or reltol eased and failed with abstol or gmin eased; with vntol at 5e-14 V both points converged, at 2e-14 V one did. The extraction with its 90 capacitors taken out failed at level 5 the same way. Without wiring capacitance the devices' own charges alone set each node, and near ground, where vntol rather than reltol bounds the Newton step, they do not settle to 1e-14 V. This is a listed miss (doc/tests.rst) and stands in ``signoff/pending``; levels 0 to 4, which the search uses, converge on both netlists.
+Level 5 tightens reltol, abstol and gmin one decade past level 4 and keeps vntol at 1e-13 V. With vntol at 1e-14 V, the plain netlist's normal points stopped with a step too small during the first clock edges of a bench started from power-up; run by hand with one setting of level 5 at a time taken back to level 4, they converged with vntol or reltol eased and failed with abstol or gmin eased, and with vntol at 5e-14 V both converged. Without wiring capacitance the devices' own charges alone set each node, and near ground, where vntol rather than reltol bounds the Newton step, they did not settle to 1e-14 V. ``bench_levels::normal_points_converge_at_every_level_on_both_netlists`` runs both normal points at levels 0 to 5 on both sky130 netlists; all converge.
 
 The output is watched after the edge under test for the corner list's ``observe_ps`` (1.5 ns for sky130) through pass 2. The session then sizes its watch from its own first tau: the deepest resolution times of passes 0 and 2 give tau_first = (r_2 − r_0) / (2 ln 10), and from pass 3 on the transient ends 28 tau_first after the later normal completion, rounded up to a whole picosecond, since tran receives its end through ngspice's six-digit ``$&``. The first passes lie where r against ln distance still bends, so tau_first is below the fitted tau (0.63 to 0.84 of it on sky130_fd_sc_hd__dfxtp_1, on both netlists), and 28 of them give the deep passes at least 16 fitted taus while that share stays above 0.57; at a slow corner the watch grows with tau. A point of passes 0 to 2 that ends unresolved fails the session, as does a first tau that is not positive.
 
-A point records the output's final value and its completion: the last crossing of 90 percent of the supply after the edge when it ends high, of 10 percent when it ends low. An output that never leaves that band after the edge is quiet and resolves at r = 0. An output still between 10 and 90 percent when the transient ends is unresolved, a censored point. The resolution time is r = completion − normal completion of the same final value, where the normal completions come from data 350 ps ahead of the clock, by the same rule.
+A point records the output's final value and its completion: the last crossing of 90 percent of the supply after the edge when it ends high, of 10 percent when it ends low. An output that never leaves that band after the edge is quiet and resolves at r = 0. An output still between 10 and 90 percent when the transient ends is unresolved, a censored point. The resolution time is r = completion − normal completion of the same final value, where the normal completions come from data 350 ps ahead of the clock (the early end of pass 0's window), by the same rule.
 
 Search
 ------
 
-Each data edge is searched in a session of its own, the two side by side; a session loads the models once and loops inside its control block. Pass 0 lays 24 offsets over 500 ps; each later pass lays 12 over a window ten times narrower, centred on the first change of final value, down to a window of 5e-17 s in pass 7. Pass k runs at accuracy level min(k, 4): reltol 1e-6 × 10^−k, abstol 1e-15 × 10^−k, vntol 1e-9 × 10^−k, gmin 1e-15 × 10^−k, largest step 1 ps.
+Each data edge is searched in a session of its own, the two side by side; a session loads the models once and loops inside its control block. Pass 0 lays 24 offsets over 500 ps; each later pass lays 12 over a window ten times narrower, centred on the first change of final value, down to a window of 5e-17 s in pass 7. Pass k runs at accuracy level min(k, 4). Level k sets reltol 1e-6 × 10^−k, abstol 1e-15 × 10^−k, gmin 1e-15 × 10^−k and vntol 1e-9 × 10^−min(k, 4), with a largest step of 1 ps.
 
 The tolerance check searches the two deepest fitted passes of each edge again one level tighter, in two point sessions an edge side by side: the first on its old centre, the second centred on the first one's new bracket, since the balance point itself moves by about 1e-16 s from one level to the next. Method one is fitted again with those passes in place of the searched ones, and its tau must move less than 2 percent. When it moves more, the deeper pass of the pair is taken to be below the numerical floor and the next pair is checked, once; since method one fits both edges at once, that second attempt checks both edges, an unchanged pair's points taken from the first. A second attempt whose pair again holds a pass below the floor is a miss. A rerun that ngspice cannot finish is a miss too, named with its run folder and the log's error; the cell leaves the library.
 

@@ -256,7 +256,9 @@ pub fn states(records: &[Record], bench: &Bench, needed: &[Edge]) -> Result<Vec<
 }
 
 /// The voltages of one recorded state, checked: every net in order, once, each printed under its
-/// index and within the rails' reach.
+/// index and less than a supply beyond either rail. A stack node that is off while the clock idles
+/// can be pumped past the rail by the clock's coupling: on the kit's plain sky130_fd_sc_hd__dfxtp_1
+/// one sat at 2.25 V of 1.8 V in the hold bench's preamble.
 pub fn recorded_values(records: &[&Record], nets: &[String], vdd: f64, what: &str) -> Result<Vec<f64>> {
     let mut values = Vec::new();
     for record in records {
@@ -268,7 +270,7 @@ pub fn recorded_values(records: &[&Record], nets: &[String], vdd: f64, what: &st
             None => bail!("line {}: {what} records net {net} past the bench's {} nets, or twice", record.line, nets.len()),
         }
         let value = record.value(&format!("state_{j}"))?;
-        if value < -0.2 * vdd || value > 1.2 * vdd {
+        if value <= -vdd || value >= 2.0 * vdd {
             bail!("line {}: {what} holds {net} at {value} V, beyond the rails of {vdd} V", record.line);
         }
         values.push(value);
@@ -632,11 +634,11 @@ end
     #[test]
     fn a_state_just_past_its_limits_fails() {
         let (b, text) = three_nets();
-        // each net within 20 percent of the supply beyond the rails
-        assert!(states_of(&b, &text.replace("state_2 = 0.77", "state_2 = 2.159"), &Edge::BOTH).is_ok());
-        assert!(states_of(&b, &text.replace("state_2 = 0.77", "state_2 = 2.161"), &Edge::BOTH).is_err());
-        assert!(states_of(&b, &text.replace("state_2 = 0.77", "state_2 = -0.359"), &Edge::BOTH).is_ok());
-        assert!(states_of(&b, &text.replace("state_2 = 0.77", "state_2 = -0.361"), &Edge::BOTH).is_err());
+        // each net less than a supply beyond either rail
+        assert!(states_of(&b, &text.replace("state_2 = 0.77", "state_2 = 3.599"), &Edge::BOTH).is_ok());
+        assert!(states_of(&b, &text.replace("state_2 = 0.77", "state_2 = 3.601"), &Edge::BOTH).is_err());
+        assert!(states_of(&b, &text.replace("state_2 = 0.77", "state_2 = -1.799"), &Edge::BOTH).is_ok());
+        assert!(states_of(&b, &text.replace("state_2 = 0.77", "state_2 = -1.801"), &Edge::BOTH).is_err());
         // the output at the stored value: below 10 percent of the supply for a stored 0, above 90 for a 1
         assert!(states_of(&b, &text.replace("state_0 = 1e-07", "state_0 = 0.179"), &Edge::BOTH).is_ok());
         assert!(states_of(&b, &text.replace("state_0 = 1e-07", "state_0 = 0.181"), &Edge::BOTH).is_err());
