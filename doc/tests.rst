@@ -18,3 +18,6 @@ Test cases that miss their bound stay in the suite and print their figures; they
    * - ``fit::histogram::tests::late_sides_silent_at_every_balance_position``
      - Method two's tau is up to 2.7 percent off a 2 percent bound at one of eight positions.
      - As above: method two's sampling spread, with the range from 4 tau.
+   * - ``second_simulation::tau_of_dfxtp_1_agrees_with_a_plain_deck``
+     - The plain deck's tau over two points of the deepest fitted pass (pass 5 of the rising edge, r 534.2 and 627.9 ps) is 70.52 ps, 5.18 percent above method one's 67.04 ps, against a bound of 5 percent; before the recorded-state start it was 4.3 percent off.
+     - The plain deck repeats the search's own resolution times at both offsets within 0.06 ps, which the test asserts; the gap is the local slope of r against ln distance at the deep end of the range, which lies above the fitted slope over the whole range.

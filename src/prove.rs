@@ -549,6 +549,8 @@ mod tests {
 pub struct Second {
     pub distances: (f64, f64),
     pub resolution: (f64, f64),
+    /// The search session's own resolution times at the same two offsets.
+    pub searched: (f64, f64),
     pub tau: f64,
     pub method_one: f64,
 }
@@ -562,7 +564,8 @@ pub fn second_simulation(root: &Path, cell: &crate::config::Cell, corner: &crate
     let (session, records, bench) = run::search_both(root, &ctx, cell, &board, true)?;
     let states = crate::search::states(&records, &bench, &[Edge::Rise])?;
     let state = &states.iter().find(|(e, _)| *e == Edge::Rise).ok_or_else(|| anyhow!("no rising-edge state"))?.1;
-    let ic: Vec<String> = bench.nets.iter().zip(state).map(|(net, v)| format!("v({net})={v:e}")).collect();
+    // 6 significant digits, as the session's points received the state through `$&`
+    let ic: Vec<String> = bench.nets.iter().zip(state).map(|(net, v)| format!("v({net})={v:.5e}")).collect();
     let measured = run::measure(root, &ctx, cell, session, &records, &bench, &board, true)?;
     let session = &measured.session;
     let edge = Edge::Rise;
@@ -621,5 +624,5 @@ pub fn second_simulation(root: &Path, cell: &crate::config::Cell, corner: &crate
     let (r_near, r_far) = rayon::join(|| simulate(near.0, near.2, near.3, "near"), || simulate(far.0, far.2, far.3, "far"));
     let (r_near, r_far) = (r_near?, r_far?);
     let tau = (r_near - r_far) / (far.0 / near.0).ln();
-    Ok(Second { distances: (near.0, far.0), resolution: (r_near, r_far), tau, method_one: measured.counting.tau })
+    Ok(Second { distances: (near.0, far.0), resolution: (r_near, r_far), searched: (near.1, far.1), tau, method_one: measured.counting.tau })
 }

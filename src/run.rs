@@ -679,8 +679,12 @@ fn search_sessions(
     }
     session.passes.extend(fall.passes);
     session.points.extend(fall.points);
+    // both sessions record the same states from the same preambles; the merged records keep one
+    if search::states(&rise_records, &bench, &Edge::BOTH)? != search::states(&fall_records, &bench, &Edge::BOTH)? {
+        bail!("the two search sessions of {} recorded different states", cell.name);
+    }
     let mut records = rise_records;
-    records.extend(fall_records);
+    records.extend(fall_records.into_iter().filter(|r| r.head != "state"));
     Ok((session, records, bench))
 }
 
