@@ -11,7 +11,8 @@ use crate::sta::{self, Instance, Mapped, Setting};
 use crate::tables::delay::{self, delay_records, flop_stimulus, judge_delay, DelayRaw};
 
 const PATH_KNOWN: &[&str] = &["delay", "state"];
-use crate::tables::kit::{parse_library, KitLibrary};
+use crate::liberty::group::parse_library;
+use crate::tables::kit::KitLibrary;
 use crate::tables::{Pace, Timing};
 use anyhow::{anyhow, bail, Context, Result};
 use std::fs;

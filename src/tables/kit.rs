@@ -1,5 +1,4 @@
-use crate::liberty::group::Group;
-pub use crate::liberty::group::parse_library;
+use crate::liberty::group::{parse_library, Group};
 use crate::liberty::model::{Header, Table, TimingType};
 use crate::liberty::read;
 use anyhow::{anyhow, bail, Context, Result};
