@@ -48,9 +48,20 @@ if const.left > 0.5
   let tq = -1
   let t50 = -1
   meas tran tq when v(q)=$&const.band cross=LAST from=$&const.t_edge
-  meas tran t50 when v(q)=$&const.half cross=LAST from=$&const.t_edge
   let const.completion = tq
-  let const.delay = t50 - const.t_edge
+  * a glitch leaves the final band without reaching half the supply: it has no clock-to-Q, and
+  * a meas with no crossing is an error
+  let crossed = 0
+  if const.fin = 1
+    let crossed = vecmin(v(q) + const.vdd * (time le const.t_edge)) lt const.half
+  end
+  if const.fin = 0
+    let crossed = vecmax(v(q) - const.vdd * (time le const.t_edge)) gt const.half
+  end
+  if crossed > 0.5
+    meas tran t50 when v(q)=$&const.half cross=LAST from=$&const.t_edge
+    let const.delay = t50 - const.t_edge
+  end
   if tq < 0
     echo "error why=completion_not_measured" >> records.txt
   end

@@ -121,7 +121,7 @@ The tolerance check and the unseen offsets run in ``hungflop run`` with the fits
 Results
 -------
 
-sky130_fd_sc_hd__dfxtp_1 at the nominal corner (tt, 1.80 V, 25 C). The extracted figures come from ``hungflop run --sample ci`` in ``.ci/run`` on a clean clone of commit 8c0d34a, 2026-12-21, on 8 cores; the plain ones from ``hungflop run --cell sky130_fd_sc_hd__dfxtp_1 --corner nominal --netlist plain`` at the same commit, the same day.
+sky130_fd_sc_hd__dfxtp_1 at the nominal corner (tt, 1.80 V, 25 C). The extracted figures come from ``hungflop run --sample ci`` in ``.ci/run`` on a clean clone of commit 9a54f9c, 2026-12-21, on 2 cores (``taskset -c 0,1`` on an 8-core machine); the plain ones from ``hungflop run --cell sky130_fd_sc_hd__dfxtp_1 --corner nominal --netlist plain`` on the bench of commit 5739fa8, the same day, on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -133,70 +133,75 @@ sky130_fd_sc_hd__dfxtp_1 at the nominal corner (tt, 1.80 V, 25 C). The extracted
      - T_w, method two
      - Fitted range
    * - extracted
-     - 66.95 ps
-     - 65.57 ps
-     - 7.327 ps
-     - 7.314 ps
-     - 273 to 629 ps
+     - 67.04 ps
+     - 65.80 ps
+     - 7.304 ps
+     - 7.447 ps
+     - 260 to 628 ps
    * - plain
-     - 42.80 ps
-     - 41.18 ps
-     - 4.972 ps
-     - 4.949 ps
-     - 217 to 281 ps
+     - 42.28 ps
+     - 41.30 ps
+     - 5.336 ps
+     - 5.310 ps
+     - 171 to 286 ps
 
-On the extraction, method one's window at r = 0 is 7.90 ps on the rising data edge and 6.73 ps on the falling one, all on the side that captures the new value. Pass 7 of the falling edge lies below the floor: one level tighter its bracket moved by 1.83 of its window (pass 7 of the rising edge by exactly the bound, 0.25, and stays). The tolerance check, with the rising edge's passes 6 and 7 and the falling edge's 5 and 6 one level tighter, moved tau by 0.165 percent. All 16 unseen offsets lie within their bound, the worst at 61 percent of it; the plain deck gave tau 69.81 ps, 4.3 percent from method one; the setup tables lie a median 9.87 percent from the kit's; sign-off's last line was then ``SIGNOFF PASS ci-sky130: 6 passed; not applicable: spec, goals, faults``.
+On the extraction, method one's window at r = 0 is 7.81 ps on the rising data edge and 6.77 ps on the falling one, all on the side that captures the new value. One level tighter, pass 7's bracket moved by 1/3 of its window on the rising edge and by 1.58 windows on the falling one, so pass 7 of both edges lies below the floor, and the tolerance check's second attempt, with passes 5 and 6 of both edges one level tighter, moved tau by 0.631 percent. All 16 unseen offsets lie within their bound, the worst at 64 percent of it.
 
-On the plain netlist tau is 0.64 of the extraction's, whose wiring capacitance loads the loop (see Netlists). Passes 6 and 7 of both edges lie below the floor, so the range is short. Its tolerance check could not run (level 5 does not converge on this netlist, see Bench), and only 9 of the 16 unseen offsets the proof needs could be placed in the range, each within its bound. The cell therefore misses both proofs on this netlist, and the run writes no plain library.
+Recorded state against power-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The bench's fix moved the extracted figures little. With the drives, start and watch of this bench but before the bracket rule was wired into the run (``hungflop run --sample ci`` on the working tree, 2026-12-20), tau by method one was 67.51 ps against 67.37 ps with the bench of commit 88fce77, T_w 7.018 against 7.133 ps, the range 247 to 786 ps against 242 to 760 ps, and the normal clock-to-Q 321.17 and 333.95 ps against 320.95 and 334.07 ps. Marking the falling edge's pass 7 then moved tau to 66.95 ps and T_w to 7.327 ps, and shortened the range to 629 ps.
-
-Cost of the extracted run in ``.ci/run`` on a clean clone of commit aa363c2, 2026-12-21, on 2 cores (``taskset -c 0,1`` on an 8-core machine), each point's seconds of one session, with the two searches, the table sessions and the tolerance check sharing the two cores:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Level
-     - Points
-     - Seconds a point
-   * - 0
-     - 48
-     - 1.7
-   * - 1
-     - 24
-     - 2.3
-   * - 2
-     - 24
-     - 3.0
-   * - 3
-     - 24
-     - 5.4
-   * - 4
-     - 96
-     - 7.4
-   * - 5 (tolerance check, in sessions of three to six points)
-     - 60
-     - 11.9, model loading included
+The same cell and corner on the bench that started every transient from power-up (``hungflop run --sample ci`` at commit c5775f6, 2026-12-21, on 8 cores; its figures equal those of the ``.ci/run`` of commit aa363c2, from which its seconds a point come) and on the recorded-state start (the run above):
 
 .. list-table::
    :header-rows: 1
 
-   * - Step of that CI run
-     - CPU minutes
-   * - build
-     - 2.5
-   * - characterization of the sample
-     - 32.0 (1062 s wall)
-   * - direct count and timed path
-     - 15.9
-   * - tests
-     - 3.3
-   * - sign-off, the loop-length fault's characterization of dfxtp_1 most of it
-     - 34.8
-   * - whole run
-     - 88.5 (2869 s wall)
+   * - Figure
+     - From power-up
+     - From the recorded state
+   * - normal clock-to-Q, data rising
+     - 321.165 ps
+     - 321.328 ps
+   * - normal clock-to-Q, data falling
+     - 333.950 ps
+     - 333.961 ps
+   * - tau, method one
+     - 66.953 ps
+     - 67.044 ps
+   * - tau, method two
+     - 65.566 ps
+     - 65.804 ps
+   * - T_w, method one
+     - 7.327 ps
+     - 7.304 ps
+   * - T_w, method two
+     - 7.314 ps
+     - 7.447 ps
+   * - fitted range
+     - 273.4 to 629.4 ps
+     - 259.8 to 628.0 ps
+   * - passes below the floor
+     - falling edge's pass 7
+     - pass 7 of both edges
+   * - tolerance check
+     - 0.165 percent (rising edge's passes 6 and 7, falling edge's 5 and 6)
+     - 0.631 percent (passes 5 and 6 of both edges)
+   * - worst unseen offset, share of its bound
+     - 61 percent
+     - 64 percent
+   * - setup against the kit, median
+     - 9.87 percent
+     - SETUP_NEW
+   * - seconds a point at levels 0, 1, 2, 3, 4 and 5
+     - 1.7, 2.3, 3.0, 5.4, 7.4, 11.9
+     - 2.7, 2.1, 2.4, 3.2, 4.7, 6.3
 
-The characterization alone stays above the 30 CPU minutes that CI's budget gives it (``hungflop:ci:sky130_sample_cpu``); an earlier run of the same CI at commit 93baedc took 33.9 for it and 81.8 in all, so the figures move by several percent from run to run on a shared machine. Stopping each transient once Q had crossed its far band, tried on the rising edge's search session, left every record unchanged but saved only 7 percent of its time (273 s against 294 s side by side on one core each), since holding a rail costs ngspice little, and it was not kept.
+The normal clock-to-Q with data rising grew by 0.16 ps: two stack nodes of each instance drift by leakage while the clock is low (Bench), and the two starts leave them a different time since the clock's fall. Method one's tau and T_w moved by 0.14 and 0.32 percent. One level tighter the rising edge's pass 7 moved by 1/3 of its window, where from power-up it moved by exactly the bound and stayed, so the tolerance check's second attempt took passes 5 and 6 of both edges; the range starts at 4 taus of a first line through the deepest half of the fitted passes, which moved with them. Method two's T_w moved by 1.8 percent with its range; the library carries method one. A point at level 4 costs 4.7 s where it cost 7.4: the power-up and the first clock cycle are gone, and the transient ends 0.76 ns earlier. Level 5 costs 6.3 s where it cost 11.9, with vntol at 1e-13 V in place of 1e-14 V. Level 0 grew, since each session now runs one or two preambles at level 4 whose seconds are shared among its points; the seconds are those of one session each, with sessions sharing the two cores. The table sessions gained less: a clock-to-Q point costs about 0.9 s before and after, most of it outside the transient, and a setup or hold session about 15 percent less.
+
+On the plain netlist tau is 0.63 of the extraction's, whose wiring capacitance loads the loop (see Netlists). Both normal points converge at every level 0 to 5, and the tolerance check, with passes 4 and 5 of both edges at level 5, moved tau by 0.524 percent. Passes 6 and 7 of both edges lie below the floor: the rising edge's pass 6 has two points on the side that captures, fewer than the slope rule needs, and its pass 7 a slope of r against ln distance 28 percent under the median of the passes above; the falling edge's pass 6 has a slope 27 percent over it. The range therefore ends at 286 ps, and only 6 of the 16 unseen offsets the proof needs could be placed in it, each within its bound; the cell misses that proof on this netlist, and the run writes no plain library. The floor is the simulator's at level 4: with the same decks run by hand with passes 5 to 7 at level 5, passes 6 and 7 of both edges lie on the line (slopes 44.4 and 38.7 ps rising, 41.2 and 33.2 ps falling, against medians of 44.7 and 41.2 ps), and no pass is marked (``fit::recorded::the_plain_netlists_deep_passes_straighten_one_level_tighter``, on the recorded sessions in ``tests/cases/sessions/``). The search stops at level 4; the plain study stands in ``signoff/pending`` with these figures.
+
+Cost of ``.ci/run`` on 2 cores, before (clean clone of commit aa363c2) and after (clean clone of commit 9a54f9c) the recorded-state start, both on 2026-12-21 with ``taskset -c 0,1`` on an 8-core machine and an empty HOME:
+
+CI_TABLE
 
 The faulted netlist of ``tests/faults/dfxtp_loop_length.patch`` (the master loop's forward inverter at twice its channel length), characterized by the fault's build in sign-off's copy of the project (``signoff run signoff/ci-sky130.toml`` at commit 74e09ec, 2026-12-21), gave tau 117.52 ps and T_w 10.33 ps by method one, with the rising edge's passes 4 to 7 below the floor; only 3 unseen offsets fitted its short range, so the cell left the library.
 

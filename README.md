@@ -9,7 +9,7 @@ The machine must have ngspice, Magic, OpenSTA (`sta`), Yosys, Rust and the kits 
     cargo run --release -- run      # characterize the CI sample (the default), write build/lib/KIT/CORNER.lib
     cargo test --release            # the tests
 
-The first command simulates for about 18 minutes on 2 cores (1062 s wall and 32.0 CPU minutes for `hungflop run --sample ci` in `.ci/run` on a clean clone of commit aa363c2, 2026-12-21, run on 2 of the machine's cores); the whole of `.ci/run` took 2869 s and 88.5 CPU minutes there. Every session's records are cached, so a second run takes a second. The tests need the first command's results: on a clone where it has not run, each test that reads them fails at once and names it. They read copies of the results in temporary folders of their own and never write into `build/`; `tests/results_untouched.rs` runs the other test files again, all but the slow `bench_levels.rs`, and fails when they change a byte or a modification time there.
+The first command simulates for about 15 minutes on 2 cores (865 s wall and 26.5 CPU minutes for `hungflop run --sample ci` in `.ci/run` on a clean clone of commit 9a54f9c, 2026-12-21, run on 2 of the machine's cores); the whole of `.ci/run` took WALL_TOTAL s and CPU_TOTAL CPU minutes there. Every session's records are cached, so a second run takes a second. The tests need the first command's results: on a clone where it has not run, each test that reads them fails at once and names it. They read copies of the results in temporary folders of their own and never write into `build/`; `tests/results_untouched.rs` runs the other test files again, all but the slow `bench_levels.rs`, and fails when they change a byte or a modification time there.
 
 ## What a run writes
 
@@ -26,10 +26,10 @@ The first command simulates for about 18 minutes on 2 cores (1062 s wall and 32.
 A report begins so (from the run above):
 
     sky130_fd_sc_hd__dfxtp_1 at sky130 nominal (1.8 V, 25 C, tt), extracted netlist
-      fitted range           273.41 to 629.37 ps
+      fitted range           259.75 to 627.99 ps
       method                 tau (ps)    T_w (ps)
-      one, counting           66.9532      7.3269
-      two, histogram          65.5662      7.3135
+      one, counting           67.0440      7.3037
+      two, histogram          65.8036      7.4467
 
 The run's last lines name the library it wrote and its cells, the cells of earlier runs it took from the cache, the listed cells that are not in it yet, with the reason, and the chosen cells that no bench takes yet. A cell that misses a bound is left out of the library, named with its error, and the run exits 1; so does a run that left a chosen cell out.
 
