@@ -18,7 +18,8 @@ pub struct CornerContext {
     pub thresholds: Thresholds,
     /// `.lib` or `.include` lines that load the device models.
     pub models: String,
-    /// Every file the model entry file reaches, for the cache key.
+    /// Every file the model entry file reaches, and the kit's start-up file with the compiled
+    /// models it loads, for the cache key.
     pub model_files: Vec<PathBuf>,
     pub search: Search,
     /// The netlist the benches simulate.
@@ -43,7 +44,7 @@ impl CornerContext {
             corner: corner.clone(),
             thresholds: Thresholds::from_header(&header)?,
             models: model_lines(corner)?,
-            model_files: kit::model_files(&paths.models)?,
+            model_files: model_files(&paths)?,
             paths,
             liberty,
             header,
@@ -83,8 +84,21 @@ pub fn model_lines(corner: &Corner) -> Result<String> {
     let paths = Paths::of(corner.kit);
     match corner.kit {
         Kit::Sky130 => Ok(format!(".lib \"{}\" {}", paths.models.display(), corner.process)),
+        // the cells use the low-voltage transistors only
+        Kit::IhpSg13g2 if corner.process == "tt" => Ok(format!(".lib \"{}\" mos_tt", paths.models.display())),
+        Kit::IhpSg13g2 => bail!("the ihp-sg13g2 models are not wired into the benches yet at process {} (tt only)", corner.process),
         kit => bail!("the {} models are not wired into the benches yet", kit),
     }
+}
+
+/// Every file the model lines reach, and the kit's start-up file with the compiled models it
+/// loads: all enter the cache key.
+pub fn model_files(paths: &Paths) -> Result<Vec<PathBuf>> {
+    let mut files = kit::model_files(&paths.models)?;
+    if let Some(start) = &paths.start_up {
+        files.extend(start.files()?);
+    }
+    Ok(files)
 }
 
 
@@ -222,6 +236,30 @@ mod tests {
         assert!(ctx.models.starts_with(".lib \"") && ctx.models.ends_with("\" tt"));
         assert!(!ctx.model_files.is_empty());
         assert_eq!(ctx.thresholds.derate, 1.0);
+    }
+
+    #[test]
+    fn ihp_models_load_at_tt_only() {
+        let mut corner = Corner { kit: Kit::IhpSg13g2, name: "nominal".into(), process: "tt".into(), vdd: 1.2, temp: 25.0 };
+        let models = Paths::of(Kit::IhpSg13g2).models;
+        assert_eq!(model_lines(&corner).unwrap(), format!(".lib \"{}\" mos_tt", models.display()));
+        corner.process = "ss".into();
+        let err = model_lines(&corner).unwrap_err().to_string();
+        assert!(err.contains("not wired") && err.contains("process ss"), "{err}");
+    }
+
+    #[test]
+    fn the_ihp_nominal_corner_loads_with_its_start_up_files() {
+        let corner = Corner { kit: Kit::IhpSg13g2, name: "nominal".into(), process: "tt".into(), vdd: 1.2, temp: 25.0 };
+        let mut c = config(&[]);
+        c.cells.push(Cell { kit: Kit::IhpSg13g2, name: "sg13g2_dfrbp_1".into(), kind: CellKind::Flop, ci: false });
+        c.search.insert(Kit::IhpSg13g2, Search { window: 500e-12, centre: -100e-12, observe: 1.5e-9 });
+        let ctx = CornerContext::load(&c, &corner, None).unwrap();
+        assert!(ctx.liberty.ends_with("sg13g2_stdcell_typ_1p20V_25C.lib"));
+        assert!(ctx.clock_slew("sg13g2_dfrbp_1").unwrap() > 0.0);
+        assert!(ctx.model_files.iter().any(|f| f.ends_with(".spiceinit")));
+        assert!(ctx.model_files.iter().any(|f| f.ends_with("psp103.osdi")));
+        assert!(ctx.model_files.iter().any(|f| f.ends_with("sg13g2_moslv_mod.lib")));
     }
 
     #[test]

@@ -133,6 +133,58 @@ pub struct Paths {
     pub mag: Option<PathBuf>,
     pub lef: PathBuf,
     pub liberty_dir: PathBuf,
+    /// ngspice start-up file that the kit's models need beside the deck, and the environment it
+    /// reads.
+    pub start_up: Option<StartUp>,
+}
+
+/// A kit's own ngspice start-up file (`.spiceinit`), which loads compiled device models.
+#[derive(Clone, Debug)]
+pub struct StartUp {
+    pub file: PathBuf,
+    /// Variables the file names, with their values.
+    pub environment: Vec<(&'static str, String)>,
+}
+
+impl StartUp {
+    /// The file's text with the variables it names written out, so that a deck beside a copy
+    /// reruns by hand in any environment.
+    pub fn resolved(&self) -> Result<String> {
+        let mut text = fs::read_to_string(&self.file)
+            .with_context(|| format!("cannot read the kit's ngspice start-up file {}", self.file.display()))?;
+        // longest names first: $PDK is the start of $PDK_ROOT
+        let mut environment = self.environment.clone();
+        environment.sort_by_key(|(name, _)| std::cmp::Reverse(name.len()));
+        for (name, value) in &environment {
+            text = text.replace(&format!("${name}"), value);
+        }
+        Ok(text)
+    }
+
+    /// The file itself and every compiled model its `osdi` lines load, each of which must exist.
+    pub fn files(&self) -> Result<Vec<PathBuf>> {
+        let text = self.resolved()?;
+        let mut files = vec![self.file.clone()];
+        for line in text.lines() {
+            let mut words = line.trim().splitn(2, char::is_whitespace);
+            if words.next() != Some("osdi") {
+                continue;
+            }
+            let name = words.next().unwrap_or("").trim().trim_matches(|c| c == '\'' || c == '"');
+            if name.is_empty() || name.contains('$') {
+                bail!("{}: an osdi line this reader cannot resolve: {}", self.file.display(), line.trim());
+            }
+            let file = PathBuf::from(name);
+            if !file.is_file() {
+                bail!("{}: the compiled model {} is missing", self.file.display(), file.display());
+            }
+            files.push(file);
+        }
+        if files.len() == 1 {
+            bail!("{} loads no compiled model", self.file.display());
+        }
+        Ok(files)
+    }
 }
 
 impl Paths {
@@ -148,6 +200,7 @@ impl Paths {
                     mag: Some(lib.join("mag")),
                     lef: lib.join("lef/sky130_fd_sc_hd.lef"),
                     liberty_dir: lib.join("lib"),
+                    start_up: None,
                 }
             }
             Kit::IhpSg13g2 => {
@@ -159,6 +212,14 @@ impl Paths {
                     mag: None,
                     lef: lib.join("lef/sg13g2_stdcell.lef"),
                     liberty_dir: lib.join("lib"),
+                    // the kit's PSP transistors are OSDI devices, which its start-up file loads
+                    start_up: Some(StartUp {
+                        file: root.join("ihp-sg13g2/libs.tech/ngspice/.spiceinit"),
+                        environment: vec![
+                            ("PDK_ROOT", root.display().to_string()),
+                            ("PDK", "ihp-sg13g2".to_string()),
+                        ],
+                    }),
                 }
             }
             Kit::Asap7 => Paths {
@@ -168,6 +229,7 @@ impl Paths {
                 mag: None,
                 lef: flow_home().join("platforms/asap7/lef/asap7sc7p5t_28_R_1x_220121a.lef"),
                 liberty_dir: flow_home().join("platforms/asap7/lib/NLDM"),
+                start_up: None,
             },
         }
     }
@@ -183,6 +245,22 @@ impl Paths {
                 };
                 let v = format!("{}v{:02}", vdd.trunc() as i64, ((vdd.fract() * 100.0).round()) as i64);
                 let path = self.liberty_dir.join(format!("sky130_fd_sc_hd__{process}_{t}_{v}.lib"));
+                if path.exists() {
+                    Ok(path)
+                } else {
+                    bail!("the kit ships no Liberty for {process}, {vdd} V, {temp} C ({} is missing)", path.display())
+                }
+            }
+            Kit::IhpSg13g2 => {
+                let speed = match process {
+                    "tt" => "typ",
+                    "ss" => "slow",
+                    "ff" => "fast",
+                    _ => bail!("the kit ships no Liberty for process {process}: its files are named for tt, ss and ff only"),
+                };
+                let t = if temp < 0.0 { format!("m{}", -temp as i64) } else { format!("{}", temp as i64) };
+                let v = format!("{}p{:02}", vdd.trunc() as i64, ((vdd.fract() * 100.0).round()) as i64);
+                let path = self.liberty_dir.join(format!("sg13g2_stdcell_{speed}_{v}V_{t}C.lib"));
                 if path.exists() {
                     Ok(path)
                 } else {
@@ -391,6 +469,61 @@ mod tests {
         assert!(p.ends_with("sky130_fd_sc_hd__tt_025C_1v80.lib"));
         let p = paths.liberty("ss", 1.44, -40.0).unwrap();
         assert!(p.ends_with("sky130_fd_sc_hd__ss_n40C_1v44.lib"));
+    }
+
+    #[test]
+    fn ihp_liberty_names() {
+        let paths = Paths::of(Kit::IhpSg13g2);
+        let p = paths.liberty("tt", 1.20, 25.0).unwrap();
+        assert!(p.ends_with("sg13g2_stdcell_typ_1p20V_25C.lib"));
+        let p = paths.liberty("ss", 1.08, 125.0).unwrap();
+        assert!(p.ends_with("sg13g2_stdcell_slow_1p08V_125C.lib"));
+        let p = paths.liberty("ff", 1.32, -40.0).unwrap();
+        assert!(p.ends_with("sg13g2_stdcell_fast_1p32V_m40C.lib"));
+    }
+
+    #[test]
+    fn an_ihp_corner_the_kit_ships_no_liberty_for_fails_naming_the_file() {
+        let paths = Paths::of(Kit::IhpSg13g2);
+        // the kit's cold-low-supply corner has no Liberty
+        let err = paths.liberty("ss", 1.08, -40.0).unwrap_err().to_string();
+        assert!(err.contains("sg13g2_stdcell_slow_1p08V_m40C.lib is missing"), "{err}");
+        let err = paths.liberty("tt", 1.21, 25.0).unwrap_err().to_string();
+        assert!(err.contains("sg13g2_stdcell_typ_1p21V_25C.lib is missing"), "{err}");
+        let err = paths.liberty("sf", 1.20, 25.0).unwrap_err().to_string();
+        assert!(err.contains("process sf"), "{err}");
+    }
+
+    #[test]
+    fn ihp_start_up_loads_compiled_models_that_exist() {
+        let start = Paths::of(Kit::IhpSg13g2).start_up.unwrap();
+        let files = start.files().unwrap();
+        assert_eq!(files[0], start.file);
+        assert!(files.iter().any(|f| f.ends_with("psp103.osdi")), "{files:?}");
+        assert!(Paths::of(Kit::Sky130).start_up.is_none());
+    }
+
+    #[test]
+    fn a_start_up_file_with_a_missing_or_unresolved_model_fails() {
+        let dir = tempfile::tempdir().unwrap();
+        let model = dir.path().join("m.osdi");
+        fs::write(&model, b"\0").unwrap();
+        let file = dir.path().join(".spiceinit");
+        let start = StartUp {
+            file: file.clone(),
+            environment: vec![("R", "wrong".into()), ("ROOT", dir.path().display().to_string())],
+        };
+        fs::write(&file, "* models\nosdi '$ROOT/m.osdi'\n").unwrap();
+        assert_eq!(start.files().unwrap(), vec![file.clone(), model.clone()]);
+        assert!(start.resolved().unwrap().contains(&format!("'{}'", model.display())));
+        fs::write(&file, "osdi '$ROOT/gone.osdi'\n").unwrap();
+        assert!(start.files().unwrap_err().to_string().contains("gone.osdi is missing"));
+        fs::write(&file, "osdi '$OTHER/m.osdi'\n").unwrap();
+        assert!(start.files().unwrap_err().to_string().contains("cannot resolve"));
+        fs::write(&file, "* nothing\n").unwrap();
+        assert!(start.files().is_err());
+        fs::remove_file(&file).unwrap();
+        assert!(start.files().unwrap_err().to_string().contains("cannot read"));
     }
 
     #[test]

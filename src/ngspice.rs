@@ -1,3 +1,4 @@
+use crate::kit::{Kit, Paths};
 use anyhow::{anyhow, bail, Context, Result};
 use nom::{
     bytes::complete::take_while1,
@@ -19,6 +20,8 @@ pub const DECK: &str = "deck.sp";
 pub const LOG: &str = "ngspice.log";
 /// Seconds since start and records lines written, one line each time the count changed.
 pub const TIMING: &str = "timing.txt";
+/// ngspice's start-up file in the folder it runs in.
+pub const START_UP: &str = ".spiceinit";
 
 /// One line a control block wrote: `head key=value ... [name = number]`.
 #[derive(Clone, Debug, PartialEq)]
@@ -223,6 +226,26 @@ pub fn failed_run(error: &anyhow::Error) -> Option<&Failed> {
     error.chain().find_map(|e| e.downcast_ref::<Failed>())
 }
 
+/// Copy the ngspice start-up file of the kit whose models the deck loads into the run folder,
+/// where ngspice reads it before the deck, with its variables written out, and return the
+/// environment it names. The copy is made at run time so that no kit file enters the project.
+pub fn start_up(folder: &Path, deck: &str) -> Result<Vec<(&'static str, String)>> {
+    start_up_of(folder, deck, &Kit::ALL.map(Paths::of))
+}
+
+fn start_up_of(folder: &Path, deck: &str, kits: &[Paths]) -> Result<Vec<(&'static str, String)>> {
+    for paths in kits {
+        let Some(start) = &paths.start_up else { continue };
+        if !deck.contains(paths.models.to_string_lossy().as_ref()) {
+            continue;
+        }
+        let text = start.resolved()?;
+        crate::run::write_file(&folder.join(START_UP), text)?;
+        return Ok(start.environment.clone());
+    }
+    Ok(Vec::new())
+}
+
 pub fn run(folder: &Path, deck: &str, extra_files: &[(&str, &str)], known: &[&str]) -> Result<Run> {
     run_watched(folder, deck, extra_files, known, &|_| {})
 }
@@ -245,6 +268,7 @@ pub fn run_watched(
     for (name, text) in extra_files {
         crate::run::write_file(&folder.join(name), text)?;
     }
+    let environment = start_up(folder, deck)?;
     let created = |name: &str| {
         let path = folder.join(name);
         fs::File::create(&path).map_err(|e| anyhow!("cannot create {} ({e}): the run folder must be writable", path.display()))
@@ -253,6 +277,7 @@ pub fn run_watched(
         .args(["-b", DECK, "-o", LOG])
         .current_dir(folder)
         .env("OMP_NUM_THREADS", "1")
+        .envs(environment)
         .stdin(std::process::Stdio::null())
         .stdout(created("ngspice.stdout")?)
         .stderr(created("ngspice.stderr")?)
@@ -340,6 +365,34 @@ mod tests {
         assert!(log_errors("Doing analysis at TEMP = 25\nNo. of Data Rows : 10\n").is_empty());
         assert_eq!(log_errors("Error: measure tq failed!\n").len(), 1);
         assert_eq!(log_errors("doAnalyses: TRAN:  Timestep too small\n").len(), 1);
+    }
+
+    #[test]
+    fn a_deck_of_a_kit_with_a_start_up_file_gets_a_copy_and_its_environment() {
+        let dir = tempfile::tempdir().unwrap();
+        let ihp = Paths::of(Kit::IhpSg13g2);
+        let deck = format!("* bench\n.lib \"{}\" mos_tt\n.end\n", ihp.models.display());
+        let environment = start_up(dir.path(), &deck).unwrap();
+        assert!(environment.contains(&("PDK", "ihp-sg13g2".to_string())), "{environment:?}");
+        let copy = fs::read_to_string(dir.path().join(START_UP)).unwrap();
+        assert_eq!(copy, ihp.start_up.as_ref().unwrap().resolved().unwrap());
+        assert!(copy.contains("ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi") && !copy.contains("$PDK"), "{copy}");
+        let other = tempfile::tempdir().unwrap();
+        let sky130 = format!(".lib \"{}\" tt\n", Paths::of(Kit::Sky130).models.display());
+        assert!(start_up(other.path(), &sky130).unwrap().is_empty());
+        assert!(!other.path().join(START_UP).exists());
+    }
+
+    #[test]
+    fn a_missing_start_up_file_fails_naming_it() {
+        let dir = tempfile::tempdir().unwrap();
+        let mut paths = Paths::of(Kit::IhpSg13g2);
+        let gone = dir.path().join("kit/.spiceinit");
+        paths.models = dir.path().join("kit/models.lib");
+        paths.start_up.as_mut().unwrap().file = gone.clone();
+        let deck = format!(".lib \"{}\" mos_tt\n", paths.models.display());
+        let err = start_up_of(dir.path(), &deck, &[paths]).unwrap_err().to_string();
+        assert!(err.contains(&gone.display().to_string()), "{err}");
     }
 
     #[test]
