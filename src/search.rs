@@ -130,12 +130,17 @@ fn whole_picoseconds(t: f64) -> f64 {
     (t * 1e12).ceil() * 1e-12
 }
 
-/// The nets a point starts from: the output, the load's output, and every inner net of the
-/// cell under test and of its load, by their instance names.
+/// The nets a point starts from: the output, the load's output, the inverted outputs of both
+/// where the cell has one, and every inner net of the cell under test and of its load, by their
+/// instance names.
 pub fn state_nets(netlist: &Path, cell: &str) -> Result<Vec<String>> {
     let text = fs::read_to_string(netlist).with_context(|| format!("cannot read the netlist {}", netlist.display()))?;
     let inner = kit::subckt_nets(&text, cell).with_context(|| format!("nets of {cell} in {}", netlist.display()))?;
+    let ports = kit::subckt_ports(&text, cell).ok_or_else(|| anyhow!("no subcircuit {cell} in {}", netlist.display()))?;
     let mut nets = vec!["q".to_string(), "q_load".to_string()];
+    if ports.iter().any(|p| p == "Q_N") {
+        nets.extend(["q_n".to_string(), "q_n_load".to_string()]);
+    }
     for instance in ["xdut", "xload"] {
         nets.extend(inner.iter().map(|n| format!("{instance}.{}", n.to_ascii_lowercase())));
     }
@@ -296,13 +301,14 @@ fn net_of(kit: Kit, port: &str, roles: &[(&str, &str)]) -> Result<String> {
 }
 
 /// The cell under test and the load the mapped synchronizer puts on its output: the data pin
-/// of a second instance.
+/// of a second instance. Q is the output watched; an inverted output Q_N has a net of its own
+/// in each instance.
 pub fn instances(kit: Kit, cell: &Cell, ports: &[String]) -> Result<String> {
     if cell.kind != CellKind::Flop {
         bail!("the metastability bench handles flip-flops only so far ({} is not one)", cell.name);
     }
-    let dut_roles = [("CLK", "clock"), ("D", "data"), ("Q", "q")];
-    let load_roles = [("CLK", "clock"), ("D", "q"), ("Q", "q_load")];
+    let dut_roles = [("CLK", "clock"), ("D", "data"), ("Q", "q"), ("Q_N", "q_n")];
+    let load_roles = [("CLK", "clock"), ("D", "q"), ("Q", "q_load"), ("Q_N", "q_n_load")];
     let line = |name: &str, roles: &[(&str, &str)]| -> Result<String> {
         let nets: Vec<String> = ports.iter().map(|p| net_of(kit, p, roles)).collect::<Result<_>>()?;
         Ok(format!("{} {} {}", name, nets.join(" "), cell.name))
@@ -599,6 +605,33 @@ end
 
     fn states_of(b: &Bench, text: &str, needed: &[Edge]) -> Result<Vec<(Edge, Vec<f64>)>> {
         states(&parse_records(text, &KNOWN)?, b, needed)
+    }
+
+    #[test]
+    fn the_ihp_flop_with_reset_records_both_outputs_and_its_inner_nets() {
+        let netlist = crate::kit::Paths::of(Kit::IhpSg13g2).cell_spice;
+        let nets = state_nets(&netlist, "sg13g2_dfrbp_1").unwrap();
+        assert_eq!(nets[..4], ["q", "q_load", "q_n", "q_n_load"]);
+        // the device lines are X lines with parameters; ports and the rails are left out
+        assert_eq!(nets.len(), 4 + 2 * 15, "{nets:?}");
+        assert!(nets.contains(&"xdut.clkneg".to_string()) && nets.contains(&"xload.net5".to_string()), "{nets:?}");
+        assert!(!nets.iter().any(|n| n.ends_with(".vss") || n.ends_with(".vdd") || n.ends_with(".reset_b")), "{nets:?}");
+        // a cell without Q_N records no inverted outputs
+        let sky130 = state_nets(&crate::kit::Paths::of(Kit::Sky130).cell_spice, "sky130_fd_sc_hd__dfxtp_1").unwrap();
+        assert!(!sky130.iter().any(|n| n.starts_with("q_n")), "{sky130:?}");
+    }
+
+    #[test]
+    fn the_ihp_flop_with_reset_has_its_reset_inactive_and_q_n_on_nets_of_its_own() {
+        let cell = Cell { kit: Kit::IhpSg13g2, name: "sg13g2_dfrbp_1".into(), kind: CellKind::Flop, ci: false };
+        let ports = crate::kit::Paths::of(Kit::IhpSg13g2).ports(&cell.name).unwrap();
+        let lines = instances(Kit::IhpSg13g2, &cell, &ports).unwrap();
+        assert_eq!(
+            lines,
+            "Xdut q q_n clock data vdd vdd 0 sg13g2_dfrbp_1\nXload q_load q_n_load clock q vdd vdd 0 sg13g2_dfrbp_1"
+        );
+        let odd: Vec<String> = ports.iter().map(|p| if p == "Q_N" { "QB".to_string() } else { p.clone() }).collect();
+        assert!(instances(Kit::IhpSg13g2, &cell, &odd).unwrap_err().to_string().contains("no net for port QB"));
     }
 
     #[test]
