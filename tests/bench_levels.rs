@@ -5,17 +5,18 @@ use hungflop::{ngspice, search};
 use rayon::prelude::*;
 
 const CELL: &str = "sky130_fd_sc_hd__dfxtp_1";
+const IHP_CELL: &str = "sg13g2_dfrbp_1";
 
 /// Cases that miss and stay in (doc/tests.rst); none since level 5 keeps vntol at 1e-13 V.
 const LISTED_MISSES: [(Netlist, u32); 0] = [];
 
-/// Both normal points of dfxtp_1 at one accuracy level on one netlist: their clock-to-Q, or why
-/// the run failed.
-fn normal_points(netlist: Netlist, level: u32) -> Result<(f64, f64), String> {
+/// Both normal points of a flip-flop at nominal at one accuracy level on one netlist: their
+/// clock-to-Q, or why the run failed.
+fn normal_points_of(kit: Kit, name: &str, netlist: Netlist, level: u32) -> Result<(f64, f64), String> {
     let root = project_root().unwrap();
     let config = Config::load(&root).unwrap();
-    let cell = config.cells.iter().find(|c| c.name == CELL).unwrap();
-    let corner = config.corner(Kit::Sky130, "nominal").unwrap();
+    let cell = config.cells.iter().find(|c| c.name == name).unwrap();
+    let corner = config.corner(kit, "nominal").unwrap();
     let ctx = CornerContext::load(&config, corner, Some(netlist)).unwrap();
     let bench = search::Bench::of(&root, &ctx, cell).unwrap();
     let program = search::normal_program(&root, &bench, level).unwrap();
@@ -28,6 +29,10 @@ fn normal_points(netlist: Netlist, level: u32) -> Result<(f64, f64), String> {
         (Some(high), Some(low)) if high.clock_to_q > 0.0 && low.clock_to_q > 0.0 => Ok((high.clock_to_q, low.clock_to_q)),
         _ => Err("a normal point has no completion".into()),
     }
+}
+
+fn normal_points(netlist: Netlist, level: u32) -> Result<(f64, f64), String> {
+    normal_points_of(Kit::Sky130, CELL, netlist, level)
 }
 
 #[test]
@@ -64,4 +69,20 @@ fn a_level_past_the_tightest_is_refused() {
     let ctx = CornerContext::load(&config, corner, None).unwrap();
     let bench = search::Bench::of(&root, &ctx, cell).unwrap();
     assert!(search::normal_program(&root, &bench, search::LEVEL_CHECK + 1).is_err());
+}
+
+#[test]
+fn normal_points_of_the_ihp_flop_converge_at_every_level() {
+    let outcomes: Vec<_> = (0..=search::LEVEL_CHECK)
+        .into_par_iter()
+        .map(|l| (l, normal_points_of(Kit::IhpSg13g2, IHP_CELL, Netlist::Plain, l)))
+        .collect();
+    let mut failed = Vec::new();
+    for (level, outcome) in &outcomes {
+        match outcome {
+            Ok((rise, fall)) => println!("{IHP_CELL} level {level}: clock-to-Q {:.3} ps (data rising), {:.3} ps (falling)", rise * 1e12, fall * 1e12),
+            Err(why) => failed.push(format!("level {level}: {why}")),
+        }
+    }
+    assert!(failed.is_empty(), "normal points of {IHP_CELL} failed:\n{}", failed.join("\n"));
 }
