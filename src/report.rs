@@ -365,6 +365,7 @@ mod tests {
                 simulated: 400e-12,
                 predicted: 401e-12,
             }],
+            unseen_failures: Vec::new(),
             watches: vec![(Edge::Rise, 3.123e-9, 45.12e-12), (Edge::Fall, 3.2e-9, 44.0e-12)],
         }
     }

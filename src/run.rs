@@ -132,6 +132,9 @@ pub struct Measured {
     /// Tolerance check of each data edge, the last attempt last.
     pub tolerance: Vec<Tolerance>,
     pub unseen: Vec<Unseen>,
+    /// Unseen offsets that give no resolution time to judge: unresolved when their pass's watch
+    /// ended, quiet, or on the wrong side of the balance point; each a miss.
+    pub unseen_failures: Vec<String>,
     /// The watch each search sized: (edge, end of its transient, its first tau), seconds.
     pub watches: Vec<(Edge, f64, f64)>,
 }
@@ -168,6 +171,7 @@ impl Measured {
                 None => misses.push(format!("tolerance: the {edge} edge was not checked")),
             }
         }
+        misses.extend(self.unseen_failures.iter().map(|why| format!("unseen: {why}")));
         if self.unseen.len() != 2 * UNSEEN_PER_EDGE {
             misses.push(format!("unseen: {} offsets simulated where {} are needed", self.unseen.len(), 2 * UNSEEN_PER_EDGE));
         }
@@ -857,23 +861,31 @@ fn measure_phases(
     };
     let unseen_session = search::parse_session(&unseen_records, bench)?;
     let mut unseen = Vec::new();
+    let mut unseen_failures = Vec::new();
     for point in unseen_session.points.iter().filter(|p| p.kind == Kind::Unseen) {
         let balance = fit::balance(&session, point.edge)?;
         let side = if point.offset < balance { Side::Early } else { Side::Late };
         let distance = (point.offset - balance).abs();
-        let simulated = session
-            .resolution(point)
-            .ok_or_else(|| anyhow!("unseen offset {:e} s on the {} edge did not resolve", point.offset, point.edge))?;
         let expected = if side == Side::Early { point.edge.captured() } else { other(point.edge.captured()) };
-        if point.final_value != expected {
-            bail!("unseen offset {:e} s on the {} edge ended on the wrong side of the balance point", point.offset, point.edge);
+        let place = format!("{} {} pass {} offset {:.6e} s", point.edge, side.name(), point.pass, point.offset);
+        if point.final_value == Final::Unresolved {
+            unseen_failures.push(format!("{place}: unresolved when its pass's watch ended at {:.0} ps", point.stop * 1e12));
+            continue;
         }
+        if point.final_value != expected {
+            unseen_failures.push(format!("{place}: ended on the wrong side of the balance point"));
+            continue;
+        }
+        let Some(simulated) = session.resolution(point) else {
+            unseen_failures.push(format!("{place}: the output never left its final band, so it has no resolution time"));
+            continue;
+        };
         let predicted = fit::predict(&counting, point.edge, side, distance)?;
         unseen.push(Unseen { edge: point.edge, side, pass: point.pass, offset: point.offset, distance, simulated, predicted });
         session.points.push(point.clone());
     }
     let watches = search::watches(records)?;
-    Ok(Measured { session, range, counting, histogram, tolerance, unseen, watches })
+    Ok(Measured { session, range, counting, histogram, tolerance, unseen, unseen_failures, watches })
 }
 
 fn other(value: Final) -> Final {
@@ -1387,8 +1399,8 @@ fn pending_rows(root: &Path, pairs: &[(&str, &str)]) -> String {
 /// are not wired in.
 fn unwired(corner: &Corner) -> Option<String> {
     let header = || Paths::of(corner.kit).liberty(&corner.process, corner.vdd, corner.temp);
-    match (crate::corner::model_lines(corner), header()) {
-        (Err(e), _) | (_, Err(e)) => Some(format!("{e:#}")),
+    match (crate::corner::model_lines(corner), header(), tables::Pace::of(corner.kit)) {
+        (Err(e), _, _) | (_, Err(e), _) | (_, _, Err(e)) => Some(format!("{e:#}")),
         _ => None,
     }
 }
@@ -1614,8 +1626,19 @@ mod tests {
                 .map(|&edge| Tolerance { edge, passes: (5, 6), searched: tau, tighter, failure: None, attempt: 1, cause: Cause::Deepest })
                 .collect(),
             unseen,
+            unseen_failures: Vec::new(),
             watches: Vec::new(),
         }
+    }
+
+    #[test]
+    fn an_unseen_offset_without_a_resolution_time_is_a_miss() {
+        let mut m = measured(67e-12, 67e-12);
+        let before = m.misses().len();
+        m.unseen_failures.push("fall early pass 5 offset -1.480250e-10 s: unresolved when its pass's watch ended at 2325 ps".into());
+        let misses = m.misses();
+        assert_eq!(misses.len(), before + 1);
+        assert!(misses.iter().any(|m| m == "unseen: fall early pass 5 offset -1.480250e-10 s: unresolved when its pass's watch ended at 2325 ps"), "{misses:?}");
     }
 
     #[test]

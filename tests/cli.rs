@@ -167,7 +167,7 @@ fn a_kit_not_wired_yet_is_refused_at_once_naming_what_is_and_its_open_rows() {
     let (ok, _, stderr) = project.hungflop(&["run", "--kit", "ihp-sg13g2", "--corner", "nominal", "--cached"]);
     assert!(!ok, "{stderr}");
     for wanted in [
-        "ihp-sg13g2 nominal: the ihp-sg13g2 models are not wired into the benches yet",
+        "ihp-sg13g2 nominal: the ihp-sg13g2 output pace is not set yet",
         "open items in signoff/pending: hungflop:cell:sg13g2_dfrbp_1/nominal, hungflop:cell:sg13g2_dlhq_1/nominal, hungflop:cell:sg13g2_inv_1/nominal",
         "wired today: sky130 at ",
         "for sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__inv_1\n",
@@ -191,7 +191,9 @@ fn every_sample_and_slow_corner_names_each_kit_and_corner_not_wired() {
     assert!(!ok, "{stderr}");
     for kit in ["ihp-sg13g2", "asap7"] {
         for corner in ["nominal", "cold-low-supply", "hot-slow"] {
-            assert!(stderr.contains(&format!("\n  {kit} {corner}: the {kit} models are not wired")), "no {kit} {corner} in:\n{stderr}");
+            // ihp-sg13g2's models load at tt; its table benches are not set up there yet
+            let why = if (kit, corner) == ("ihp-sg13g2", "nominal") { "output pace is not set yet" } else { "models are not wired" };
+            assert!(stderr.contains(&format!("\n  {kit} {corner}: the {kit} {why}")), "no {kit} {corner} in:\n{stderr}");
         }
     }
     assert!(stderr.contains("hungflop:cell:DFFHQNx1_ASAP7_75t_R/hot-slow"), "{stderr}");
