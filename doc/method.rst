@@ -23,7 +23,7 @@ The clock-to-Q, setup, hold and timed-path benches start the same way. Each sess
 
 Clock, data and supply are Norton sources: a current beside a resistor of 1 ohm (0.01 ohm for the supply). With voltage sources, ngspice 45 stops with a step too small on the source's branch current at reltol 1e-10 and below. The drop across the resistor is the load current times 1 ohm, a few microvolts. The currents are behavioural sources that compute the ramps from ``time``, not pwl sources: after each pwl breakpoint ngspice cuts the step to a tenth and restarts at first order, and on the kit's plain netlist, whose nodes carry no wiring capacitance, the Newton iterations at those steps did not converge at level 4 ("timestep too small", reported on node vdd, at 1.11 and 1.31 ns, the corners of the clock ramp). The extraction's 90 capacitors had kept it converging.
 
-Level 5 tightens reltol, abstol and gmin one decade past level 4 and keeps vntol at 1e-13 V. With vntol at 1e-14 V, the plain netlist's normal points stopped with a step too small during the first clock edges of a bench started from power-up; run by hand with one setting of level 5 at a time taken back to level 4, they converged with vntol or reltol eased and failed with abstol or gmin eased, and with vntol at 5e-14 V both converged. Without wiring capacitance the devices' own charges alone set each node, and near ground, where vntol rather than reltol bounds the Newton step, they did not settle to 1e-14 V. ``bench_levels::normal_points_converge_at_every_level_on_both_netlists`` runs both normal points at levels 0 to 5 on both sky130 netlists; all converge.
+Level 5 tightens reltol, abstol and gmin one decade past level 4 and keeps vntol at 1e-13 V. With vntol at 1e-14 V, the plain netlist's normal points stopped with a step too small during the first clock edges of a bench started from power-up; run by hand with one setting of level 5 at a time taken back to level 4, they converged with vntol or reltol eased and failed with abstol or gmin eased, and with vntol at 5e-14 V both converged. Without wiring capacitance the devices' own charges alone set each node, and near ground, where vntol rather than reltol bounds the Newton step, they did not settle to 1e-14 V. ``bench_levels::normal_points_converge_at_every_level_on_both_netlists`` runs both normal points at levels 0 to 5 on both sky130 netlists, and ``bench_levels::normal_points_of_the_ihp_flop_converge_at_every_level`` on sg13g2_dfrbp_1 (RESET_B held inactive, Q_N on a net of its own in both instances); all converge.
 
 The output is watched after the edge under test for the corner list's ``observe_ps`` (1.5 ns for sky130) through pass 2. The session then sizes its watch from its own first tau: the deepest resolution times of passes 0 and 2 give tau_first = (r_2 − r_0) / (2 ln 10), and from pass 3 on the transient ends 28 tau_first after the later normal completion, rounded up to a whole picosecond, since tran receives its end through ngspice's six-digit ``$&``. The first passes lie where r against ln distance still bends, so tau_first is below the fitted tau (0.63 to 0.84 of it on sky130_fd_sc_hd__dfxtp_1, on both netlists), and 28 of them give the deep passes at least 16 fitted taus while that share stays above 0.57; at a slow corner the watch grows with tau. A point of passes 0 to 2 that ends unresolved fails the session, as does a first tau that is not positive.
 

@@ -41,7 +41,7 @@ The run's last lines name the library it wrote and its cells, the cells of earli
 | `hungflop prove [unseen\|mtbf\|path\|setup] [--sample ci\|all]` | the accuracy proofs of the written model (doc/method.rst, Proofs); bare `prove` runs all four. Fails when a bound is missed or an input is missing, naming the input and the command that makes it. `unseen` reads tau and T_w from the written library `build/lib/KIT/CORNER.lib` and the cached runs of `hungflop run`; `mtbf` reads the same and simulates its grid of 242 offsets, cached afterwards; `path` reads the written library, which must hold the flip-flop and the kit's inverter, and simulates the mapped synchronizer, cached afterwards; `setup` reads sign-off's reference table `build/signoff/CONFIG/models/reference.CORNER.csv`, which `signoff run signoff/CONFIG.toml` writes, so after a plain `hungflop run` it fails until sign-off has run |
 | `hungflop mtbf --clock F --data-rate D [--synchronizers N] --required T [selection]` | the MTBF report of each chosen flip-flop's synchronizer at each corner, from the written Liberty and OpenSTA's t; F as `1GHz`, D in data transitions per second, T as `10y`; exits 1 when a cell's worst corner misses T |
 | `hungflop extract [--out DIR]` | extract the sky130 cells from the kit's Magic views into `netlists/sky130/` |
-| `hungflop deck --cell C --corner X [--netlist extracted\|plain] [--edge rise\|fall]` | print the rendered metastability search deck of a flip-flop, to rerun by hand with `ngspice -b` |
+| `hungflop deck --cell C --corner X [--netlist extracted\|plain] [--edge rise\|fall]` | print the rendered metastability search deck of a flip-flop, to rerun by hand with `ngspice -b`; an ihp-sg13g2 deck needs the kit's `libs.tech/ngspice/.spiceinit` beside it, as `hungflop run` writes into each run folder |
 
 ## Adding a cell
 
