@@ -681,11 +681,12 @@ mod tests {
         assert_eq!(residual_bins(1000), 21);
     }
 
-    /// Renders the synthetic example into build/plot-example of the crate for viewing.
+    /// Renders the synthetic example into the system's temporary folder for viewing, never into
+    /// build/, which holds the runs' results.
     #[test]
     #[ignore]
     fn render_example() {
-        let dir = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/plot-example");
+        let dir = std::env::temp_dir().join("hungflop-plot-example");
         let written = write(&dir, "synthetic dfxtp_1, sky130 tt", &counting(), &histogram()).unwrap();
         for path in written {
             eprintln!("{}", path.display());
