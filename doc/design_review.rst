@@ -159,11 +159,11 @@ Review after the first landing
    * - 14
      - Measured costs ran at twice the estimate: the sky130 sample alone took 47 CPU minutes, and three kits with every proof and fault would need hours on the 2 cores a CI machine may have.
      - budget printed; the sample's 30 CPU minutes not met (``hungflop:ci:sky130_sample_cpu``)
-     - CI is budgeted in CPU minutes, 100 in all; ``.ci/run`` prints the CPU minutes of each step and of the whole run, and each issue that adds to CI reports them. The tolerance check runs in two sessions an edge instead of six and takes a point placed again from the earlier attempt; the sample's characterization still took 32.0 CPU minutes in ``.ci/run`` on 2 cores at commit aa363c2, and the whole run 88.5 with the direct count, the timed path and the loop-length fault's rebuild.
+     - CI is budgeted in CPU minutes, 100 in all; ``.ci/run`` prints the CPU minutes of each step and of the whole run, and each issue that adds to CI reports them. The tolerance check runs in two sessions an edge instead of six and takes a point placed again from the earlier attempt; the sample's characterization took 32.0 CPU minutes in ``.ci/run`` on 2 cores at commit aa363c2, and the whole run 88.5 with the direct count, the timed path and the loop-length fault's rebuild. With every point started from a recorded state (doc/method.rst, Bench) they took 26.4 and 69.7 at commit 9662c97.
    * - 15
      - The bench stopped at level 4 on both normal points of the kit's plain dfxtp_1 netlist ("timestep too small" on node vdd), so a plain run gave no tau.
-     - fixed to level 4; level 5 on the plain netlist is a listed miss
-     - The drives are behavioural sources without breakpoints and the transient starts from zero with the supply ramping up (doc/method.rst, Bench). ``bench_levels::normal_points_converge_at_every_level_on_both_netlists`` runs both normal points at levels 0 to 5 on both sky130 netlists.
+     - fixed
+     - The drives are behavioural sources without breakpoints and the transient starts from zero with the supply ramping up (doc/method.rst, Bench). Level 5 keeps vntol at 1e-13 V. ``bench_levels::normal_points_converge_at_every_level_on_both_netlists`` runs both normal points at levels 0 to 5 on both sky130 netlists, and all converge.
    * - 16
      - At a slow corner, points beyond about 5 tau end censored with 1.5 ns watched; their r stops growing, the lengthening rule takes them for the numerical floor, and the fit quietly covers 4 to 5 tau.
      - fixed
@@ -199,7 +199,7 @@ Third review: the recorded-state start, level 5, the written model's proofs, CI'
    * - 21
      - ``prove unseen`` predicted with delta = distance·T_w/a_side, in which a written T_w cancels: a writer that scaled the window would pass it.
      - fixed
-     - ``prove unseen`` and ``prove mtbf`` read tau and T_w from the written Liberty in its time unit, and the prediction takes the written T_w times the side's recorded share of the fit (doc/method.rst, Proofs); tests on copies of the Liberty with the window doubled and tau scaled by 1,000 fail ``prove unseen``.
+     - ``prove unseen`` and ``prove mtbf`` read tau and T_w from the written Liberty in its time unit, and the prediction takes the written T_w times the side's recorded share of the fit (doc/method.rst, Proofs); on copies of the Liberty, ``written_model::a_doubled_window_fails_the_unseen_offsets`` and ``written_model::tau_scaled_by_a_thousand_fails_the_unseen_offsets``; ``written_model::the_written_tau_and_window_are_method_one_record_to_the_digits_written`` holds the written values to method one's.
    * - 22
      - A latch idles transparent before its closing edge, so a state recorded there cannot start its GATE-to-Q tables, whose edge is the opening one.
      - not built yet (``hungflop:review:latch_opening_state``)

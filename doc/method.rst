@@ -114,14 +114,14 @@ Proofs
      - the mapped synchronizer in ngspice against OpenSTA's arrival at the second stage
      - 10 percent at the design point; 1 ps at one grid point, each edge
 
-The tolerance check and the unseen offsets run in ``hungflop run`` with the fits; a cell and corner that misses either bound, or whose check cannot run, is left out of the library, named with its miss, and the run exits 1. The tolerance check's bound and its second attempt are those of Search. The unseen offsets lie midway between neighbouring grid points of a fitted pass, on a side active at the output, at predicted depths spread evenly over the fitted range, and never on a grid point of any pass; each is simulated at its pass's accuracy level and with its pass's watch. In the run, method one predicts r = tau·ln(a/d) there, with d the offset's distance from the balance point and a the window at r = 0 of its side of its data edge (the report's edge window at r = 0). The prediction must lie within 5 percent of the simulated r or within 2 ps of it, whichever is wider, and fewer than 16 offsets in all is a miss. The setup median is the median relative error of our setup against the kit's over the setup rows, within 10 percent for sky130's extractions and 25 percent for the other kits' plain netlists. The direct count's and the timed path's bounds are set out in their sections. ``hungflop prove`` fails when a bound is missed, and also when ``signoff/pending`` holds a row for one of its proofs, since an accuracy gate may not stand on the list of open items.
+The tolerance check and the unseen offsets run in ``hungflop run`` with the fits; a cell and corner that misses either bound, or whose check cannot run, is left out of the library, named with its miss, and the run exits 1. The tolerance check's bound and its second attempt are those of Search. The unseen offsets lie midway between neighbouring grid points of a fitted pass, on a side active at the output, at predicted depths spread evenly over the fitted range, and never on a grid point of any pass; each is simulated at its pass's accuracy level and with its pass's watch. In the run, method one predicts r = tau·ln(a/d) there, with d the offset's distance from the balance point and a the window at r = 0 of its side of its data edge (the report's edge window at r = 0). The prediction must lie within 5 percent of the simulated r or within 2 ps of it, whichever is wider, and fewer than 16 offsets in all is a miss, as is an offset that gives no resolution time to judge: unresolved when its pass's watch ends, quiet, or on the wrong side of the balance point. The setup median is the median relative error of our setup against the kit's over the setup rows, within 10 percent for sky130's extractions and 25 percent for the other kits' plain netlists. The direct count's and the timed path's bounds are set out in their sections. ``hungflop prove`` fails when a bound is missed, and also when ``signoff/pending`` holds a row for one of its proofs, since an accuracy gate may not stand on the list of open items.
 
 ``hungflop prove unseen`` and ``hungflop prove mtbf`` judge the written model: they take tau and T_w from the cell's ``metastability_tau`` and ``metastability_window`` in ``build/lib/PLACE/CORNER.lib``, scaled by the library's ``time_unit``, not from the fit held in memory, so that a unit fault between the fit and the file fails them. A missing library, cell or attribute, or a value that does not parse, fails the proof naming the file. At an unseen offset the window that the offset stands for is delta = distance·T_w/a_side, in which a written T_w would cancel against the side's coefficient a_side; the prediction tau·ln(T_w·s/distance) therefore takes the written T_w times the side's share s = a_side/T_w of method one's fit to the cached runs, and a factor k in the written window moves every prediction by tau·ln k. ``hungflop run`` checks the same offsets against its fit before it writes the library, and a unit test holds the written tau and T_w to method one's record to the ten digits written.
 
 Results
 -------
 
-sky130_fd_sc_hd__dfxtp_1 at the nominal corner (tt, 1.80 V, 25 C). The extracted figures come from ``hungflop run --sample ci`` in ``.ci/run`` on a clean clone of commit 9a54f9c, 2026-12-21, on 2 cores (``taskset -c 0,1`` on an 8-core machine); the plain ones from ``hungflop run --cell sky130_fd_sc_hd__dfxtp_1 --corner nominal --netlist plain`` on the bench of commit 5739fa8, the same day, on 8 cores.
+sky130_fd_sc_hd__dfxtp_1 at the nominal corner (tt, 1.80 V, 25 C). The extracted figures come from ``hungflop run --sample ci`` in ``.ci/run`` on a clean clone of commit 9662c97, 2026-12-21, on 2 cores (``taskset -c 0,1`` on an 8-core machine); the plain ones from ``hungflop run --cell sky130_fd_sc_hd__dfxtp_1 --corner nominal --netlist plain`` on the bench of commit 5739fa8, the same day, on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -150,7 +150,7 @@ On the extraction, method one's window at r = 0 is 7.81 ps on the rising data ed
 Recorded state against power-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The same cell and corner on the bench that started every transient from power-up (``hungflop run --sample ci`` at commit c5775f6, 2026-12-21, on 8 cores; its figures equal those of the ``.ci/run`` of commit aa363c2, from which its seconds a point come) and on the recorded-state start (the run above):
+The same cell and corner on the bench that started every transient from power-up (``hungflop run --sample ci`` at commit c5775f6, 2026-12-21, on 8 cores; its figures equal those of the ``.ci/run`` of commit aa363c2, from which its seconds a point come) and on the recorded-state start (the ``.ci/run`` above):
 
 .. list-table::
    :header-rows: 1
@@ -190,25 +190,57 @@ The same cell and corner on the bench that started every transient from power-up
      - 64 percent
    * - setup against the kit, median
      - 9.87 percent
-     - SETUP_NEW
+     - 9.87 percent
    * - seconds a point at levels 0, 1, 2, 3, 4 and 5
      - 1.7, 2.3, 3.0, 5.4, 7.4, 11.9
-     - 2.7, 2.1, 2.4, 3.2, 4.7, 6.3
+     - 2.2, 2.1, 2.8, 4.0, 5.3, 6.3
 
-The normal clock-to-Q with data rising grew by 0.16 ps: two stack nodes of each instance drift by leakage while the clock is low (Bench), and the two starts leave them a different time since the clock's fall. Method one's tau and T_w moved by 0.14 and 0.32 percent. One level tighter the rising edge's pass 7 moved by 1/3 of its window, where from power-up it moved by exactly the bound and stayed, so the tolerance check's second attempt took passes 5 and 6 of both edges; the range starts at 4 taus of a first line through the deepest half of the fitted passes, which moved with them. Method two's T_w moved by 1.8 percent with its range; the library carries method one. A point at level 4 costs 4.7 s where it cost 7.4: the power-up and the first clock cycle are gone, and the transient ends 0.76 ns earlier. Level 5 costs 6.3 s where it cost 11.9, with vntol at 1e-13 V in place of 1e-14 V. Level 0 grew, since each session now runs one or two preambles at level 4 whose seconds are shared among its points; the seconds are those of one session each, with sessions sharing the two cores. The table sessions gained less: a clock-to-Q point costs about 0.9 s before and after, most of it outside the transient, and a setup or hold session about 15 percent less.
+The normal clock-to-Q with data rising grew by 0.16 ps: two stack nodes of each instance drift by leakage while the clock is low (Bench), and the two starts leave them a different time since the clock's fall. Method one's tau and T_w moved by 0.14 and 0.32 percent. One level tighter the rising edge's pass 7 moved by 1/3 of its window, where from power-up it moved by exactly the bound and stayed, so the tolerance check's second attempt took passes 5 and 6 of both edges; the range starts at 4 taus of a first line through the deepest half of the fitted passes, which moved with them. Method two's T_w moved by 1.8 percent with its range; the library carries method one. A point at level 4 costs 5.3 s where it cost 7.4: the power-up and the first clock cycle are gone, and the transient ends 0.76 ns earlier. Level 5 costs 6.3 s where it cost 11.9, with vntol at 1e-13 V in place of 1e-14 V. Level 0 grew, since each session now runs one or two preambles at level 4 whose seconds are shared among its points; the seconds are those of one session each, with sessions sharing the two cores. The setup tables lie as far from the kit's as before. The table sessions gained less: a clock-to-Q point costs about 0.9 s before and after, most of it outside the transient, and a setup or hold session about 15 percent less.
 
 On the plain netlist tau is 0.63 of the extraction's, whose wiring capacitance loads the loop (see Netlists). Both normal points converge at every level 0 to 5, and the tolerance check, with passes 4 and 5 of both edges at level 5, moved tau by 0.524 percent. Passes 6 and 7 of both edges lie below the floor: the rising edge's pass 6 has two points on the side that captures, fewer than the slope rule needs, and its pass 7 a slope of r against ln distance 28 percent under the median of the passes above; the falling edge's pass 6 has a slope 27 percent over it. The range therefore ends at 286 ps, and only 6 of the 16 unseen offsets the proof needs could be placed in it, each within its bound; the cell misses that proof on this netlist, and the run writes no plain library. The floor is the simulator's at level 4: with the same decks run by hand with passes 5 to 7 at level 5, passes 6 and 7 of both edges lie on the line (slopes 44.4 and 38.7 ps rising, 41.2 and 33.2 ps falling, against medians of 44.7 and 41.2 ps), and no pass is marked (``fit::recorded::the_plain_netlists_deep_passes_straighten_one_level_tighter``, on the recorded sessions in ``tests/cases/sessions/``). The search stops at level 4; the plain study stands in ``signoff/pending`` with these figures.
 
 Cost of ``.ci/run`` on 2 cores, before (clean clone of commit aa363c2) and after (clean clone of commit 9a54f9c) the recorded-state start, both on 2026-12-21 with ``taskset -c 0,1`` on an 8-core machine and an empty HOME:
 
-CI_TABLE
+.. list-table::
+   :header-rows: 1
 
-The faulted netlist of ``tests/faults/dfxtp_loop_length.patch`` (the master loop's forward inverter at twice its channel length), characterized by the fault's build in sign-off's copy of the project (``signoff run signoff/ci-sky130.toml`` at commit 74e09ec, 2026-12-21), gave tau 117.52 ps and T_w 10.33 ps by method one, with the rising edge's passes 4 to 7 below the floor; only 3 unseen offsets fitted its short range, so the cell left the library.
+   * - Step
+     - CPU minutes, from power-up
+     - CPU minutes, from the recorded state
+     - Budget
+   * - build
+     - 2.5
+     - 2.6
+     - 8, with the tests
+   * - characterization of the sample
+     - 32.0 (1062 s wall)
+     - 26.4 (851 s wall)
+     - 25, with the direct count and timed path
+   * - direct count and timed path
+     - 15.9
+     - 8.6
+     -
+   * - tests
+     - 3.3
+     - 8.5
+     -
+   * - sign-off, the loop-length fault's characterization of dfxtp_1 most of it
+     - 34.8
+     - 23.6
+     - 17
+   * - whole run
+     - 88.5 (2869 s wall)
+     - 69.7 (2247 s wall)
+     - 100, of which 44 for the other two kits' samples and 6 of margin
+
+The budget gives each part of CI its share of 100 CPU minutes, so that CI ends within 60 minutes on 2 cores with all three kits. The sky130 sample misses its share: 35.0 CPU minutes for its characterization, direct count and timed path against 25, and 23.6 for sign-off against 17 (``hungflop:ci:sky130_sample_cpu``). The tests grew by the normal points of sg13g2_dfrbp_1 at every level and by the test that runs the other test files again. A clock-to-Q table point spends most of its 0.9 s outside its transient; loading sky130's models takes about 6.5 s of a session (``ngspice -b`` of a deck with ten 10 ps transients, 6.8 s in all, 2026-12-21).
+
+The faulted netlist of ``tests/faults/dfxtp_loop_length.patch`` (the master loop's forward inverter at twice its channel length), characterized by the fault's build in sign-off's copy of the project (the ``.ci/run`` above), gave tau 122.31 ps and T_w 8.944 ps by method one over 482.6 to 700.2 ps, with the rising edge's passes 5 to 7 and the falling edge's pass 7 below the floor. An unseen offset on the falling edge's late side never left its final band, and only 10 of the 16 could be simulated, so the cell left the library, which then held sky130_fd_sc_hd__inv_1 alone, and sign-off's rebuilt check found it changed.
 
 Direct count and timed path
 ---------------------------
 
-From ``.ci/run`` on clean clones of commits 93baedc and aa363c2, 2026-12-21, on 2 cores, both alike. The direct count (``hungflop prove mtbf``) laid its rising-edge grid at a step of 1.3304e-15 s and its falling-edge grid at 1.1337e-15 s, against tau 66.9532 ps and T_w 7.3269 ps from the written Liberty, at f_c = 1 GHz and f_d = 10^8 per second:
+From ``.ci/run`` on a clean clone of commit 9662c97, 2026-12-21, on 2 cores. The direct count (``hungflop prove mtbf``) laid its rising-edge grid at a step of 1.6211e-15 s and its falling-edge grid at 1.4070e-15 s, against tau 67.0440 ps and T_w 7.3037 ps from the written Liberty, at f_c = 1 GHz and f_d = 10^8 per second:
 
 .. list-table::
    :header-rows: 1
@@ -220,26 +252,26 @@ From ``.ci/run`` on clean clones of commits 93baedc and aa363c2, 2026-12-21, on 
      - MTBF reported
      - Counted over reported
      - Allowed
-   * - 273.406 ps
+   * - 259.746 ps
      - 91
-     - 110
-     - 8.14e-5 s
-     - 8.10e-5 s
-     - 0.9955
+     - 111
+     - 6.59e-5 s
+     - 6.59e-5 s
+     - 1.0010
      - ±0.0700
-   * - 319.814 ps
+   * - 306.217 ps
      - 46
      - 55
-     - 1.62e-4 s
-     - 1.62e-4 s
-     - 1.0009
+     - 1.32e-4 s
+     - 1.32e-4 s
+     - 1.0017
      - ±0.0899
-   * - 366.223 ps
-     - 24
-     - 26
-     - 3.26e-4 s
-     - 3.24e-4 s
-     - 0.9949
+   * - 352.689 ps
+     - 23
+     - 27
+     - 2.66e-4 s
+     - 2.64e-4 s
+     - 0.9925
      - ±0.1298
 
 The timed path (``hungflop prove path``), arrivals at the second stage's data pin after the clock:
@@ -258,9 +290,9 @@ The timed path (``hungflop prove path``), arrivals at the second stage's data pi
      - 122.474 ps
      - 1.8281 fF (the data pin)
      - rise
-     - 321.324 ps
-     - 324.175 ps
-     - 32.132 ps
+     - 321.392 ps
+     - 324.191 ps
+     - 32.139 ps
    * - design
      - 122.474 ps
      - 1.8281 fF (the data pin)
@@ -272,8 +304,8 @@ The timed path (``hungflop prove path``), arrivals at the second stage's data pi
      - 122.474 ps
      - 9.0016 fF
      - rise
-     - 379.503 ps
-     - 379.503 ps
+     - 379.520 ps
+     - 379.520 ps
      - 1 ps
    * - grid
      - 122.474 ps
@@ -285,12 +317,12 @@ The timed path (``hungflop prove path``), arrivals at the second stage's data pi
 
 With cell_rise and cell_fall swapped in a copy of the library, the design point still passes (13.96 and −9.60 ps, inside 10 percent), and the grid point misses by 13.24 ps on each edge (``tests/timing.rs``, run at commit 2f768e0).
 
-In the run at aa363c2 sign-off's last line was ``SIGNOFF PASS ci-sky130: 7 passed; not applicable: spec, goals``. Its fault check caught both planted faults: with f_d halved, the reported MTBF came out 1.99 to 2.00 times the counted one at each deadline, and ``hungflop prove mtbf`` failed; with the loop's inverter at twice its length, the rebuilt check found the library changed (the cell had left it, as above).
+In the run at 9662c97 sign-off's last line was ``SIGNOFF PASS ci-sky130: 7 passed; not applicable: spec, goals``. Its fault check caught both planted faults: with f_d halved, the reported MTBF came out 1.98 to 2.00 times the counted one at each deadline, and ``hungflop prove mtbf`` failed; with the loop's inverter at twice its length, the rebuilt check found the library changed (the cell had left it, as above).
 
 MTBF
 ----
 
-``hungflop mtbf --clock F --data-rate 1e8 --synchronizers 1000 --required 10y`` at commit 93baedc, 2026-12-21, on the written library (method one's tau and T_w; t is OpenSTA's setup slack at the bench's clock slew):
+``hungflop mtbf --clock F --data-rate 1e8 --synchronizers 1000 --required 10y`` at commit 9662c97, 2026-12-21, on the written library (method one's tau and T_w; t is OpenSTA's setup slack at the bench's clock slew):
 
 .. list-table::
    :header-rows: 1
@@ -300,25 +332,30 @@ MTBF
      - MTBF of one
      - MTBF of 1,000
      - Verdict against 10 years
+   * - 5 GHz
+     - −225.39 ps
+     - none: the path fails setup
+     - none
+     - fail
    * - 1 GHz
      - 574.61 ps
-     - 7.28e-3 s
-     - 7.28e-6 s
+     - 7.22e-3 s
+     - 7.22e-6 s
      - fail
    * - 500 MHz
      - 1574.61 ps
-     - 4.47e4 s
-     - 44.7 s
+     - 4.34e4 s
+     - 43.4 s
      - fail
    * - 200 MHz
      - 4574.61 ps
-     - 3.22e24 s
-     - 3.22e21 s
+     - 2.94e24 s
+     - 2.94e21 s
      - pass
    * - 100 MHz
      - 9574.61 ps
-     - 1.74e57 s
-     - 1.74e54 s
+     - 1.44e57 s
+     - 1.44e54 s
      - pass
 
-Each t here is longer than half the period, so the master reopens at the falling clock edge before t ends and the slave resolves the rest; with the slave's own tau not yet measured, these figures count all of t at the master's tau, and the report says so (``hungflop:review:slave_tau``).
+A negative t means the path from the first stage to the second fails setup: there is no resolution time, the report gives no MTBF and the verdict is a fail. A t of zero is a resolution time of zero, with MTBF 1/(T_w · f_c · f_d). Each t here is longer than half the period, so the master reopens at the falling clock edge before t ends and the slave resolves the rest; with the slave's own tau not yet measured, these figures count all of t at the master's tau, and the report says so (``hungflop:review:slave_tau``).
