@@ -9,7 +9,7 @@ The machine must have ngspice, Magic, OpenSTA (`sta`), Yosys, Rust and the kits 
     cargo run --release -- run      # characterize the CI sample (the default), write build/lib/KIT/CORNER.lib
     cargo test --release            # the tests
 
-The first command simulates for about 15 minutes on 2 cores (865 s wall and 26.5 CPU minutes for `hungflop run --sample ci` in `.ci/run` on a clean clone of commit 9a54f9c, 2026-12-21, run on 2 of the machine's cores); the whole of `.ci/run` took WALL_TOTAL s and CPU_TOTAL CPU minutes there. Every session's records are cached, so a second run takes a second. The tests need the first command's results: on a clone where it has not run, each test that reads them fails at once and names it. They read copies of the results in temporary folders of their own and never write into `build/`; `tests/results_untouched.rs` runs the other test files again, all but the slow `bench_levels.rs`, and fails when they change a byte or a modification time there.
+The first command simulates for about 15 minutes on 2 cores (851 s wall and 26.4 CPU minutes for `hungflop run --sample ci` in `.ci/run` on a clean clone of commit 9662c97, 2026-12-21, run on 2 of the machine's cores); the whole of `.ci/run` took 2247 s and 69.7 CPU minutes there. Every session's records are cached, so a second run takes a second. The tests need the first command's results: on a clone where it has not run, each test that reads them fails at once and names it. They read copies of the results in temporary folders of their own and never write into `build/`; `tests/results_untouched.rs` runs the other test files again, all but the slow `bench_levels.rs`, and fails when they change a byte or a modification time there.
 
 ## What a run writes
 
