@@ -177,7 +177,7 @@ impl Measured {
         }
         for u in self.unseen.iter().filter(|u| !u.passes()) {
             misses.push(format!(
-                "unseen: {} {} pass {} offset {:.6e} s: simulated r {:.3} ps, predicted {:.3} ps, bound {:.3} ps",
+                "unseen: {} {} pass {} offset {:.10e} s: simulated r {:.3} ps, predicted {:.3} ps, bound {:.3} ps",
                 u.edge,
                 u.side.name(),
                 u.pass,
@@ -867,7 +867,7 @@ fn measure_phases(
         let side = if point.offset < balance { Side::Early } else { Side::Late };
         let distance = (point.offset - balance).abs();
         let expected = if side == Side::Early { point.edge.captured() } else { other(point.edge.captured()) };
-        let place = format!("{} {} pass {} offset {:.6e} s", point.edge, side.name(), point.pass, point.offset);
+        let place = format!("{} {} pass {} offset {:.10e} s", point.edge, side.name(), point.pass, point.offset);
         if point.final_value == Final::Unresolved {
             unseen_failures.push(format!("{place}: unresolved when its pass's watch ended at {:.0} ps", point.stop * 1e12));
             continue;
