@@ -25,9 +25,9 @@ Clock, data and supply are Norton sources: a current beside a resistor of 1 ohm 
 
 Level 5 tightens reltol, abstol and gmin one decade past level 4 and keeps vntol at 1e-13 V. With vntol at 1e-14 V, the plain netlist's normal points stopped with a step too small during the first clock edges of a bench started from power-up; run by hand with one setting of level 5 at a time taken back to level 4, they converged with vntol or reltol eased and failed with abstol or gmin eased, and with vntol at 5e-14 V both converged. Without wiring capacitance the devices' own charges alone set each node, and near ground, where vntol rather than reltol bounds the Newton step, they did not settle to 1e-14 V. ``bench_levels::normal_points_converge_at_every_level_on_both_netlists`` runs both normal points at levels 0 to 5 on both sky130 netlists, and ``bench_levels::normal_points_of_the_ihp_flop_converge_at_every_level`` on sg13g2_dfrbp_1 (RESET_B held inactive, Q_N on a net of its own in both instances); all converge.
 
-The output is watched after the edge under test for the corner list's ``observe_ps`` (1.5 ns for sky130) through pass 2. The session then sizes its watch from its own first tau: the deepest resolution times of passes 0 and 2 give tau_first = (r_2 − r_0) / (2 ln 10), and from pass 3 on the transient ends 28 tau_first after the later normal completion, rounded up to a whole picosecond, since tran receives its end through ngspice's six-digit ``$&``. The first passes lie where r against ln distance still bends, so tau_first is below the fitted tau (0.63 to 0.84 of it on sky130_fd_sc_hd__dfxtp_1, on both netlists), and 28 of them give the deep passes at least 16 fitted taus while that share stays above 0.57; at a slow corner the watch grows with tau. A point of passes 0 to 2 that ends unresolved fails the session, as does a first tau that is not positive.
+The output is watched after the edge under test for the corner list's ``observe_ps`` (1.5 ns for sky130) through pass 2. The session then sizes its watch from its own first tau: the deepest resolution times of passes 0 and 2 give tau_first = (r_2 − r_0) / (2 ln 10), and from pass 3 on the transient ends 28 tau_first after the later normal completion, rounded up to a whole picosecond, since tran receives its end through ngspice's six-digit ``$&``. The first passes lie where r against ln distance still bends, so tau_first is below the fitted tau (0.63 to 0.84 of it on sky130_fd_sc_hd__dfxtp_1, on both netlists), and 28 of them give the deep passes at least 16 fitted taus while that share stays above 0.57; at a slow corner the watch grows with tau. On sg13g2_dfrbp_1 the share came out 0.37 to 0.48, since pass 1 found nothing deeper than pass 0, and the deep passes ended censored (``hungflop:bench:ihp_watch``). A point of passes 0 to 2 that ends unresolved fails the session, as does a first tau that is not positive.
 
-A point records the output's final value and its completion: the last crossing of 90 percent of the supply after the edge when it ends high, of 10 percent when it ends low. An output that never leaves that band after the edge is quiet and resolves at r = 0. An output still between 10 and 90 percent when the transient ends is unresolved, a censored point. The resolution time is r = completion − normal completion of the same final value, where the normal completions come from data 350 ps ahead of the clock (the early end of pass 0's window), by the same rule.
+A point records the output's final value and its completion: the last crossing of 90 percent of the supply after the edge when it ends high, of 10 percent when it ends low. An output that never leaves that band after the edge is quiet and resolves at r = 0. An output that leaves it without reaching half the supply, a glitch, has a completion but no clock-to-Q. An output still between 10 and 90 percent when the transient ends is unresolved, a censored point. The resolution time is r = completion − normal completion of the same final value, where the normal completions come from data 350 ps ahead of the clock (the early end of pass 0's window), by the same rule.
 
 Search
 ------
