@@ -2,8 +2,7 @@
 * Rising clock edge A (fast, as is the clock's fall) stores {{stored}}; the data then moves to
 * {{captured}} long before edge B, which rises at the clock slew under test,
 * and its edge under test moves to {{final}} at a separation of k quanta from B's 50 percent point.
-* Criterion: a separation passes when the output ends at the value B must store and its
-* clock-to-output delay is at most {{growth}} times that at the longest separation.
+* Criterion: a separation passes when {{criterion}}.
 * The preamble runs edge A and the data's first move from power-up; each bisection step starts
 * from the state it recorded, its stimulus moved earlier so that both lie before zero.
 {{models}}

@@ -38,20 +38,20 @@ while runs < {{max_runs}}
   let delay = -1
   if abs(qend - {{final_output}}) < {{band}}
     let right = 1
-    meas tran crossing when v(out)={{out_mid}} cross=LAST td={{clock_start}}
-    let delay = crossing - {{clock_mid}}
+    {{judge}}
   end
   if phase = 0
     let ref = delay
   end
   let pass = 0
   if right = 1
-    if delay <= {{growth}} * ref
+    if {{passes}}
       let pass = 1
     end
   end
   echo -n "step point={{point}} k=$&k qend=$&qend pass=$&pass " >> records.txt
-  print delay >> records.txt
+  let {{measured}} = delay
+  print {{measured}} >> records.txt
   if phase = 0
     if pass = 0
       echo "error why=longest_separation_fails point={{point}}" >> records.txt
@@ -79,4 +79,5 @@ if done = 0
   echo "error why=bisection_runs_exhausted point={{point}}" >> records.txt
 end
 echo -n "found point={{point}} low=$&lo high=$&hi " >> records.txt
-print ref >> records.txt
+let {{reference}} = ref
+print {{reference}} >> records.txt

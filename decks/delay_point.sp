@@ -21,3 +21,4 @@ echo -n "delay point={{point}} " >> records.txt
 print {{a_out}}_transition >> records.txt
 echo -n "delay point={{point}} " >> records.txt
 print {{b_out}}_transition >> records.txt
+{{inverted}}

@@ -123,6 +123,11 @@ while e < edge_count
       end
       * whole picoseconds: tran receives t_stop through $&, with 6 significant digits
       let t_stop = ceil((vecmax(normals) + watch_taus * tau_first) * 1e12) * 1e-12
+      * never shorter than the corner's watch: a first tau far below the fitted one (0.37 to
+      * 0.48 of it on sg13g2_dfrbp_1) would censor the deep passes
+      if t_stop < first_stop
+        let t_stop = first_stop
+      end
       if s = 1
         echo -n "watch edge=rise " >> records.txt
       else

@@ -25,7 +25,7 @@ Clock, data and supply are Norton sources: a current beside a resistor of 1 ohm 
 
 Level 5 tightens reltol, abstol and gmin one decade past level 4 and keeps vntol at 1e-13 V. With vntol at 1e-14 V, the plain netlist's normal points stopped with a step too small during the first clock edges of a bench started from power-up; run by hand with one setting of level 5 at a time taken back to level 4, they converged with vntol or reltol eased and failed with abstol or gmin eased, and with vntol at 5e-14 V both converged. Without wiring capacitance the devices' own charges alone set each node, and near ground, where vntol rather than reltol bounds the Newton step, they did not settle to 1e-14 V. ``bench_levels::normal_points_converge_at_every_level_on_both_netlists`` runs both normal points at levels 0 to 5 on both sky130 netlists, and ``bench_levels::normal_points_of_the_ihp_flop_converge_at_every_level`` on sg13g2_dfrbp_1 (RESET_B held inactive, Q_N on a net of its own in both instances); all converge.
 
-The output is watched after the edge under test for the corner list's ``observe_ps`` (1.5 ns for sky130) through pass 2. The session then sizes its watch from its own first tau: the deepest resolution times of passes 0 and 2 give tau_first = (r_2 − r_0) / (2 ln 10), and from pass 3 on the transient ends 28 tau_first after the later normal completion, rounded up to a whole picosecond, since tran receives its end through ngspice's six-digit ``$&``. The first passes lie where r against ln distance still bends, so tau_first is below the fitted tau (0.63 to 0.84 of it on sky130_fd_sc_hd__dfxtp_1, on both netlists), and 28 of them give the deep passes at least 16 fitted taus while that share stays above 0.57; at a slow corner the watch grows with tau. On sg13g2_dfrbp_1 the share came out 0.37 to 0.48, since pass 1 found nothing deeper than pass 0, and the deep passes ended censored (``hungflop:bench:ihp_watch``). A point of passes 0 to 2 that ends unresolved fails the session, as does a first tau that is not positive.
+The output is watched after the edge under test for the corner list's ``observe_ps`` (1.5 ns for sky130) through pass 2. The session then sizes its watch from its own first tau: the deepest resolution times of passes 0 and 2 give tau_first = (r_2 − r_0) / (2 ln 10), and from pass 3 on the transient ends 28 tau_first after the later normal completion, rounded up to a whole picosecond, since tran receives its end through ngspice's six-digit ``$&``, and never before the corner list's watch ends. The first passes lie where r against ln distance still bends, so tau_first is below the fitted tau (0.63 to 0.84 of it on sky130_fd_sc_hd__dfxtp_1, on both netlists), and 28 of them give the deep passes at least 16 fitted taus while that share stays above 0.57; at a slow corner the watch grows with tau. On sg13g2_dfrbp_1 the share came out 0.37 to 0.48, since pass 1 found nothing deeper than pass 0; 28 such taus censored the deep passes, so the corner list's watch is the floor of the sized one, and on that cell it holds the deep passes (first taus 29.2 and 22.2 ps, watch 2,175 ps on both edges). A point of passes 0 to 2 that ends unresolved fails the session, as does a first tau that is not positive.
 
 A point records the output's final value and its completion: the last crossing of 90 percent of the supply after the edge when it ends high, of 10 percent when it ends low. An output that never leaves that band after the edge is quiet and resolves at r = 0. An output that leaves it without reaching half the supply, a glitch, has a completion but no clock-to-Q. An output still between 10 and 90 percent when the transient ends is unresolved, a censored point. The resolution time is r = completion − normal completion of the same final value, where the normal completions come from data 350 ps ahead of the clock (the early end of pass 0's window), by the same rule.
 
@@ -38,7 +38,7 @@ The tolerance check searches the two deepest fitted passes of each edge again on
 
 The data time is the netlist sum of a base time, one correction per pass and the offset within the pass, because ngspice passes ``$&`` values with 6 significant digits; hungflop forms each offset from the same 6-digit strings that ``alterparam`` received.
 
-The search runs all eight passes; the numerical-floor rules are applied to the recorded passes afterwards, and passes below the floor are kept in the record and left out of both fits. A pass is below the floor when it and the pass above it each lengthen the deepest resolution time by less than half of tau·ln 10, when its own slope of r against ln distance departs by more than a quarter from the median slope of the passes above it, or when its bracket, searched again one level tighter in the tolerance check, moves by more than a quarter of its window (``fit::BRACKET_SHIFT``). Within one level the deep passes agree with each other, so only a change of level shows the last: on sky130_fd_sc_hd__dfxtp_1 pass 6 moved by 0 and 1/6 of its window and pass 7 by 1/3 and 2. When the tolerance check's deeper pass falls below the floor this way, the next pair up is checked; a point already simulated at that level is taken from the first attempt.
+The search runs all eight passes; the numerical-floor rules are applied to the recorded passes afterwards, and passes below the floor are kept in the record and left out of both fits. A pass is below the floor when it and the pass above it each lengthen the deepest resolution time by less than half of tau·ln 10, when its own slope of r against ln distance departs by more than a quarter from the median slope of the passes above it (a pass with fewer than three resolved points on its active sides has no slope and is left to the other rules: beside a silent side, a bracket near the edge of the window leaves one or two, as on pass 6 of sg13g2_dfrbp_1's rising edge), or when its bracket, searched again one level tighter in the tolerance check, moves by more than a quarter of its window (``fit::BRACKET_SHIFT``). Within one level the deep passes agree with each other, so only a change of level shows the last: on sky130_fd_sc_hd__dfxtp_1 pass 6 moved by 0 and 1/6 of its window and pass 7 by 1/3 and 2. When the tolerance check's deeper pass falls below the floor this way, the next pair up is checked; a point already simulated at that level is taken from the first attempt.
 
 A censored point is never taken for the floor: a pass holding one has an unknown depth, so neither the lengthening nor the scatter rule judges it, and it stays out of the first tau of the fitted range. A fitted censored point whose bound lies below the end that the resolved points give fails the session: the watch was too short.
 
@@ -53,6 +53,8 @@ Tables
 ------
 
 Clock-to-Q, transition, setup and hold tables and pin capacitances come from ``src/tables/`` (one file a concern: the kit's tables, delay tables, constraint bisection, capacitance, grid refinement) and its decks, on the kit's own index grids, with a midpoint added wherever interpolation between simulated points misses a simulated midpoint by more than 5 percent or 2 ps. Setup and hold are bisected to 0.5 ps or 1 percent: a separation passes when the output stores the right value and its clock-to-Q is at most a kit's factor times its value at a long separation. The factor is chosen once for each kit; for sky130 it is 1.15, the one that brings both setup and hold of sky130_fd_sc_hd__dfxtp_1 nearest the kit's tables (at 1.10 setup lay a median 15.9 percent from the kit's; at 1.20 hold lay 17.4 percent off). The rest of the gap is at the 1.5 ns clock slew, where our clock-to-Q tables too sit 26 to 31 ps from the kit's: the clock's trip point differs, not the setup definition.
+
+A flop with an active-low clear and an inverted output (sg13g2_dfrbp_1) holds the clear high in every bench but its own, and loads the inverted output as the output, each at the table's load; both outputs are timed in the same transients, and the inverted output's tables follow its own sense. The clear arc is timed from the clear's fall in each of the four states of clock and data, every one from a stored 1, in one transient a grid point, and each output's table takes its slowest state with that state's transition: on sg13g2_dfrbp_1 the output falls slowest with the clock low. The output's arc is written as ``clear`` and the inverted output's as ``preset``, as the kit writes them. Recovery and removal are bisected like setup and hold, with the clear as the pin under test and the data held high. Recovery passes when edge B, after the release, stores the 1 within the kit's factor of its clock-to-Q at a long separation. Removal passes when the cleared output stays low: it ends within 10 percent of the supply of ground and never rises past it, so edge B, before the release, stored nothing.
 
 Timing and MTBF
 ---------------

@@ -90,6 +90,15 @@ impl Kit {
             })
     }
 
+    /// The inverted state's name in `ff` and `latch` groups, as the kit's own Liberty writes
+    /// it: OpenSTA warns when a cell read from two libraries names it differently.
+    pub fn inverted_state(self) -> &'static str {
+        match self {
+            Kit::Sky130 => "IQ_N",
+            Kit::IhpSg13g2 | Kit::Asap7 => "IQN",
+        }
+    }
+
     /// Supply and body pins, with the level each is tied to (true: vdd).
     pub fn supplies(self) -> &'static [(&'static str, bool)] {
         match self {

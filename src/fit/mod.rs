@@ -261,7 +261,9 @@ pub const SLOPE_SCATTER: f64 = 0.25;
 enum Slope {
     /// Negative slope of the line through the pass's resolved points, seconds.
     Measured(f64),
-    /// Fewer than 3 resolved points beyond r = 0.
+    /// Fewer than 3 resolved points beyond r = 0: not judged, nor a reference. Beside a silent
+    /// side a pass whose bracket falls near its window's edge has only one or two active points,
+    /// however well the simulator resolves it (rising data, pass 6, on sg13g2_dfrbp_1).
     Missing,
     /// The pass holds an unresolved point: neither judged nor a reference.
     Censored,
@@ -269,7 +271,7 @@ enum Slope {
 
 /// First pass, from pass 3 on, whose own slope of r against ln distance from the balance point
 /// departs by more than SLOPE_SCATTER from the median slope of the passes from 2 to the one
-/// above it, or that has too few resolved points for a slope. Deep in the search the simulator
+/// above it; a pass with too few resolved points for a slope is left to the other rules. Deep in the search the simulator
 /// still lengthens r but scatters it: on sky130_fd_sc_hd__dfxtp_1 the slope of pass 7 (offsets
 /// within 2.5e-17 s of balance) came out 110 and 242 ps against about 70 above it.
 fn slope_floor_start(session: &Session, edge: Edge, passes: &[&Pass]) -> Result<Option<usize>> {
@@ -300,7 +302,7 @@ fn slope_floor_start(session: &Session, edge: Edge, passes: &[&Pass]) -> Result<
 }
 
 /// First pass from 3 on whose slope departs from the median of the measured slopes of passes 2
-/// up to it by more than SLOPE_SCATTER, or has none.
+/// up to it by more than SLOPE_SCATTER.
 fn first_scattered(slopes: &[Slope]) -> Option<usize> {
     for k in 3..slopes.len() {
         let mut above: Vec<f64> = slopes[2..k]
@@ -317,7 +319,7 @@ fn first_scattered(slopes: &[Slope]) -> Option<usize> {
         let median = above[above.len() / 2];
         match slopes[k] {
             Slope::Measured(slope) if (slope / median - 1.0).abs() <= SLOPE_SCATTER => {}
-            Slope::Censored => {}
+            Slope::Censored | Slope::Missing => {}
             _ => return Some(k),
         }
     }
@@ -937,7 +939,11 @@ mod tests {
         assert_eq!(with(Measured(70.0 * 1.26)), Some(5));
         assert_eq!(with(Measured(70.0 * 0.76)), None);
         assert_eq!(with(Measured(70.0 * 0.74)), Some(5));
-        assert_eq!(with(Missing), Some(5));
+        assert_eq!(with(Missing), None);
+        let mut missing_above = steady.to_vec();
+        missing_above[4] = Missing;
+        missing_above.push(Measured(70.0 * 1.26));
+        assert_eq!(first_scattered(&missing_above), Some(5));
         // passes 0 and 1 are never judged, nor used as the reference
         assert_eq!(first_scattered(&[Measured(10.0), Measured(500.0), Measured(70.0), Measured(71.0)]), None);
         // a pass that holds an unresolved point is neither judged nor a reference
@@ -1706,8 +1712,8 @@ mod recorded {
         view
     }
 
-    /// The plain netlist's passes 6 and 7 scatter at level 4 and lie on the line at level 5: the
-    /// floor the rules find there is the simulator's at level 4.
+    /// The plain netlist's deep passes (7 rising, 6 and 7 falling) scatter at level 4 and lie on
+    /// the line at level 5: the floor the rules find there is the simulator's at level 4.
     #[test]
     fn the_plain_netlists_deep_passes_straighten_one_level_tighter() {
         let marks = |name: &str| {
@@ -1720,7 +1726,7 @@ mod recorded {
             print_rules(&session, name);
             (floor_marks(&session, Edge::Rise), floor_marks(&session, Edge::Fall))
         };
-        assert_eq!(marks("plain-search"), (vec![6, 7], vec![6, 7]));
+        assert_eq!(marks("plain-search"), (vec![7], vec![6, 7]));
         assert_eq!(marks("plain-level5-search"), (vec![], vec![]));
     }
 

@@ -335,7 +335,16 @@ fn write_pin(
     Ok(())
 }
 
-fn write_sequential(out: &mut String, sequential: &Sequential) -> Result<()> {
+/// The inverted state's name: the kit's, where an output's function names it, else ours.
+fn inverted_state(cell: &Cell) -> &str {
+    cell.pins
+        .iter()
+        .filter_map(|p| p.function.as_deref())
+        .find(|f| *f != STATE && !f.is_empty() && f.chars().all(|c| c.is_ascii_alphanumeric() || c == '_'))
+        .unwrap_or(STATE_INVERTED)
+}
+
+fn write_sequential(out: &mut String, sequential: &Sequential, inverted: &str) -> Result<()> {
     let (group, first, second, clear, preset) = match sequential {
         Sequential::Ff { clocked_on, next_state, clear, preset } => {
             ("ff", ("clocked_on", clocked_on), ("next_state", next_state), clear, preset)
@@ -344,7 +353,8 @@ fn write_sequential(out: &mut String, sequential: &Sequential) -> Result<()> {
             ("latch", ("enable", enable), ("data_in", data_in), clear, preset)
         }
     };
-    let _ = writeln!(out, "    {} (\"{}\", \"{}\") {{", group, STATE, STATE_INVERTED);
+    check_name(inverted, "inverted state")?;
+    let _ = writeln!(out, "    {} (\"{}\", \"{}\") {{", group, STATE, inverted);
     let optional = [("clear", clear.as_ref()), ("preset", preset.as_ref())];
     let entries = [(first.0, Some(first.1)), (second.0, Some(second.1))].into_iter().chain(optional);
     for (name, text) in entries {
@@ -415,7 +425,7 @@ fn write_cell(
     };
 
     if let Some(sequential) = &cell.sequential {
-        write_sequential(out, sequential)?;
+        write_sequential(out, sequential, inverted_state(cell))?;
     }
     if cell.pins.is_empty() {
         bail!("no pins");
@@ -1302,6 +1312,63 @@ mod tests {
         }
         fs::write(&script, text + commands).unwrap();
         run("sta", &["-no_init", "-no_splash", "-exit", script.to_str().unwrap()])
+    }
+
+    /// A flop with an active-low clear and an inverted output, as sg13g2_dfrbp_1 has.
+    fn reset_flop() -> Cell {
+        let mut clear = Arc::new("RESET_B", TimingType::Clear, Sense::PositiveUnate);
+        clear.cell_fall = Some(table(&SLEWS, &LOADS, 2.3e-10, 1.1e-11, 3.1e-12, 1.3e-13));
+        clear.fall_transition = Some(table(&SLEWS, &LOADS, 1.7e-11, 1.2e-11, 5.3e-12, 1.7e-13));
+        let mut preset = Arc::new("RESET_B", TimingType::Preset, Sense::NegativeUnate);
+        preset.cell_rise = Some(table(&SLEWS, &LOADS, 1.9e-10, 1.4e-11, 3.7e-12, 1.9e-13));
+        preset.rise_transition = Some(table(&SLEWS, &LOADS, 3.5e-11, 1.5e-11, 6.1e-12, 2.9e-13));
+        let mut recovery = Arc::new("CLK", TimingType::RecoveryRising, Sense::NonUnate);
+        recovery.rise_constraint = Some(table(&SLEWS, &CLOCK_SLEWS, 1.2e-10, 2.3e-11, -4.3e-12, 1e-13));
+        let mut removal = Arc::new("CLK", TimingType::RemovalRising, Sense::NonUnate);
+        removal.rise_constraint = Some(table(&SLEWS, &CLOCK_SLEWS, -1e-10, -2.9e-11, 3.9e-12, 2e-13));
+        Cell {
+            name: "case_dfrbp".into(),
+            area: 52.6,
+            pg_pins: supplies(),
+            sequential: Some(Sequential::Ff {
+                clocked_on: "CLK".into(),
+                next_state: "D".into(),
+                clear: Some("!RESET_B".into()),
+                preset: None,
+            }),
+            pins: vec![
+                input("CLK", 1.8e-15, true, vec![]),
+                input("D", 1.6e-15, false, vec![constraint_arc(TimingType::SetupRising, 6e-11), constraint_arc(TimingType::HoldRising, -3e-11)]),
+                input("RESET_B", 5.1e-15, false, vec![recovery, removal]),
+                output("Q", STATE, vec![delay_arc("CLK", TimingType::RisingEdge, Sense::NonUnate, 2.8e-10), clear]),
+                output("Q_N", "IQN", vec![delay_arc("CLK", TimingType::RisingEdge, Sense::NonUnate, 3.1e-10), preset]),
+            ],
+            metastability: None,
+        }
+    }
+
+    #[test]
+    fn a_reset_flop_names_its_states_as_its_kit_does_and_carries_its_clear() {
+        let mut lib = sample(case_header());
+        lib.cells.push(reset_flop());
+        let text = library(&lib).unwrap();
+        let at = text.find("cell (\"case_dfrbp\")").unwrap();
+        let cell = &text[at..];
+        assert!(cell.contains("ff (\"IQ\", \"IQN\") {") && cell.contains("clear : \"!RESET_B\";"), "{cell}");
+        // the flop without an inverted output keeps our name
+        assert!(text[..at].contains("ff (\"IQ\", \"IQ_N\") {"));
+        for (pin, nth, group) in [("Q", 1, "cell_fall"), ("Q_N", 1, "cell_rise"), ("RESET_B", 0, "rise_constraint"), ("RESET_B", 1, "rise_constraint")] {
+            let (index_1, _, rows) = read_back(&text, "case_dfrbp", pin, nth, group);
+            assert!(!index_1.is_empty() && !rows.is_empty(), "{pin} {group}");
+        }
+        assert!(cell.contains("timing_type : clear;") && cell.contains("timing_type : preset;"));
+        assert!(cell.contains("timing_type : recovery_rising;") && cell.contains("timing_type : removal_rising;"));
+        // a clear arc on an input fails
+        let mut wrong = reset_flop();
+        let clear = wrong.pins[3].arcs.remove(1);
+        wrong.pins[2].arcs.push(clear);
+        lib.cells[2] = wrong;
+        assert!(library(&lib).is_err());
     }
 
     #[test]

@@ -97,6 +97,21 @@ pub fn constraint_passes(stored: bool, delay: f64, reference: f64, growth: f64) 
     stored && delay <= growth * reference
 }
 
+/// The removal criterion: the cleared output ends low and never came within `STORED_BAND` of
+/// the supply's share above it, so the clock edge before the release stored nothing.
+pub fn quiet_passes(stored: bool, peak: f64, vdd: f64) -> bool {
+    stored && peak < STORED_BAND * vdd
+}
+
+/// What a constraint run is judged by.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Criterion {
+    /// Clock-to-output within `growth` of its value at the longest separation.
+    Delay,
+    /// The output stays at its cleared level.
+    Quiet,
+}
+
 
 /// One constraint table: a timing type and the data edge under test.
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -125,8 +140,42 @@ impl ConstraintArc {
         },
     ];
 
+    /// Recovery and removal of an active-low clear: the clear's release against the clock.
+    pub const RESET: [ConstraintArc; 2] = [
+        ConstraintArc {
+            timing_type: TimingType::RecoveryRising,
+            data_rising: true,
+        },
+        ConstraintArc {
+            timing_type: TimingType::RemovalRising,
+            data_rising: true,
+        },
+    ];
+
+    /// Setup and recovery: the edge under test comes before the clock edge.
     fn setup(self) -> bool {
-        self.timing_type == TimingType::SetupRising
+        matches!(self.timing_type, TimingType::SetupRising | TimingType::RecoveryRising)
+    }
+
+    /// Recovery and removal drive the clear where the others drive the data, which is then
+    /// held high.
+    pub fn on_reset(self) -> bool {
+        matches!(self.timing_type, TimingType::RecoveryRising | TimingType::RemovalRising)
+    }
+
+    pub fn criterion(self) -> Criterion {
+        if self.timing_type == TimingType::RemovalRising {
+            Criterion::Quiet
+        } else {
+            Criterion::Delay
+        }
+    }
+
+    /// The output's level in the recorded state: what edge A stored, or the cleared 0 when the
+    /// clear is the pin under test (asserted at edge A for recovery, before the state for
+    /// removal).
+    fn state_output(self) -> bool {
+        !self.on_reset() && self.levels().0
     }
 
     /// Data levels (true: high): stored by edge A, captured by edge B, and after the edge under
@@ -152,11 +201,13 @@ impl ConstraintArc {
     }
 
     fn name(self) -> String {
-        format!(
-            "{}-{}",
-            if self.setup() { "setup" } else { "hold" },
-            word(self.data_rising)
-        )
+        let kind = match self.timing_type {
+            TimingType::SetupRising => "setup",
+            TimingType::RecoveryRising => "recovery",
+            TimingType::RemovalRising => "removal",
+            _ => "hold",
+        };
+        format!("{}-{}", kind, word(self.data_rising))
     }
 }
 
@@ -173,6 +224,8 @@ pub struct ConstraintTiming {
     pub tbm: f64,
     pub te: f64,
     pub de: f64,
+    /// Rest after the data's first move, before the state is recorded.
+    pub quiet: f64,
     pub dt: f64,
     pub at: f64,
     /// Bracket: separations from -quanta to +quanta.
@@ -206,9 +259,11 @@ pub fn constraint_timing(
     let ta = START;
     let high = timing.settle;
     let te = ta + ra + high + ff + GAP;
+    // a clear's assertion moves the output, which must rest before the state is recorded
+    let quiet = if arc.on_reset() { GAP.max(timing.settle) } else { GAP };
     let quanta = ((rc + dt + LONG_MARGIN) / QUANTUM).ceil() as i64;
     let long = quanta as f64 * QUANTUM;
-    let tbm = te + de + GAP + at * dt + long;
+    let tbm = te + de + quiet + at * dt + long;
     let tb = tbm - t.to_input_threshold(rc, true);
     ConstraintTiming {
         rc,
@@ -220,6 +275,7 @@ pub fn constraint_timing(
         tbm,
         te,
         de,
+        quiet,
         dt,
         at,
         quanta,
@@ -232,7 +288,7 @@ impl ConstraintTiming {
     /// End of the preamble: edge A has stored, the data has moved to the level edge B captures,
     /// and the clock idles, before the data edge under test at its longest separation.
     pub fn preamble_end(&self) -> f64 {
-        self.te + self.de + GAP
+        self.te + self.de + self.quiet
     }
 
     /// The layout moved earlier so that the preamble's end falls at `START`: a point starts
@@ -271,6 +327,12 @@ pub struct ConstraintPoint {
 /// Replay one grid point's records through `bisect` with the criterion written here; the deck
 /// must have run the very separations, reached the same verdicts and the same bracket.
 pub fn replay(records: &[&Record], quanta: i64, final_level: f64, vdd: f64, growth: f64) -> Result<ConstraintPoint> {
+    replay_by(records, quanta, final_level, vdd, growth, Criterion::Delay)
+}
+
+/// `replay` under either criterion; a quiet run records the output's peak where a delay run
+/// records its delay.
+pub fn replay_by(records: &[&Record], quanta: i64, final_level: f64, vdd: f64, growth: f64, criterion: Criterion) -> Result<ConstraintPoint> {
     let (found, steps) = records.split_last().ok_or_else(|| anyhow!("no records"))?;
     if found.head != "found" || steps.iter().any(|r| r.head != "step") {
         bail!("records out of order (line {})", found.line);
@@ -291,9 +353,18 @@ pub fn replay(records: &[&Record], quanta: i64, final_level: f64, vdd: f64, grow
             );
         }
         let stored = (r.number("qend")? - final_level).abs() < STORED_BAND * vdd;
-        let delay = r.value("delay")?;
-        let reference = *reference.get_or_insert(delay);
-        let passed = constraint_passes(stored, delay, reference, growth);
+        let passed = match criterion {
+            Criterion::Delay => {
+                let delay = r.value("delay")?;
+                let reference = *reference.get_or_insert(delay);
+                constraint_passes(stored, delay, reference, growth)
+            }
+            Criterion::Quiet => {
+                let peak = r.value("peak")?;
+                reference.get_or_insert(peak);
+                quiet_passes(stored, peak, vdd)
+            }
+        };
         if r.integer("pass")? != passed as i64 {
             bail!(
                 "line {}: the deck judged k = {} {} where the criterion says {}",
@@ -319,7 +390,11 @@ pub fn replay(records: &[&Record], quanta: i64, final_level: f64, vdd: f64, grow
         );
     }
     let reference = reference.ok_or_else(|| anyhow!("no reference run"))?;
-    if found.value("ref")? != reference {
+    let recorded = match criterion {
+        Criterion::Delay => found.value("ref")?,
+        Criterion::Quiet => found.value("ref_peak")?,
+    };
+    if recorded != reference {
         bail!("line {}: the deck's reference differs from its first run", found.line);
     }
     Ok(ConstraintPoint {
@@ -349,6 +424,7 @@ impl ConstraintBench<'_> {
         let output_high = arc.output_final();
         let final_output = if output_high { vdd } else { 0.0 };
         let out_mid = if output_high { t.output_rise } else { t.output_fall } * vdd;
+        let criterion = arc.criterion();
         let nets = b.state_nets()?;
         let mut points = Vec::new();
         let mut blocks = Vec::new();
@@ -379,10 +455,27 @@ impl ConstraintBench<'_> {
                     .set("tmax", number(c.step))
                     .set("final_output", number(final_output))
                     .set("band", number(STORED_BAND * vdd))
-                    .set("out_mid", number(out_mid))
-                    .set("clock_start", number(c.tb))
-                    .set("clock_mid", number(c.tbm))
-                    .set("growth", number(growth(b.cell.kit)));
+                    .set("judge", match criterion {
+                        Criterion::Delay => format!(
+                            "meas tran crossing when v(out)={} cross=LAST td={}\n    let delay = crossing - {}",
+                            number(out_mid),
+                            number(c.tb),
+                            number(c.tbm)
+                        ),
+                        Criterion::Quiet => "let delay = vecmax(v(out))".to_string(),
+                    })
+                    .set("passes", match criterion {
+                        Criterion::Delay => format!("delay <= {} * ref", number(growth(b.cell.kit))),
+                        Criterion::Quiet => format!("delay < {}", number(STORED_BAND * vdd)),
+                    })
+                    .set("measured", match criterion {
+                        Criterion::Delay => "delay",
+                        Criterion::Quiet => "peak",
+                    })
+                    .set("reference", match criterion {
+                        Criterion::Delay => "ref",
+                        Criterion::Quiet => "ref_peak",
+                    });
                 blocks.push(deck::render(&self.point_template, &v)?);
                 points.push(c);
             }
@@ -407,8 +500,17 @@ impl ConstraintBench<'_> {
         .set("direction", if arc.setup() { "-" } else { "+" })
         .set("load", number(self.load))
         .set("quantum", number(QUANTUM))
-        .set("growth", number(growth(b.cell.kit)))
-        .set("instance", b.instance(&b.nets())?)
+        .set("criterion", match criterion {
+            Criterion::Delay => format!(
+                "the output ends at the value B must store and its\n* clock-to-output delay is at most {} times that at the longest separation",
+                number(growth(b.cell.kit))
+            ),
+            Criterion::Quiet => format!(
+                "the cleared output ends low and its peak stays below {:.3} V,\n* so that edge B stored nothing",
+                STORED_BAND * vdd
+            ),
+        })
+        .set("instance", b.loaded_instance(&if arc.on_reset() { b.reset_constraint_nets() } else { b.nets() })?)
         .set("state", crate::search::state_lines(&nets))
         .set("preamble", preamble.unwrap_or_default())
         .set("points", blocks.join("\n"));
@@ -416,14 +518,14 @@ impl ConstraintBench<'_> {
         // a typical bisection: two bracket runs and about 14 steps
         let planned = points.len() * 16;
         let records = b.run(&arc.name(), &deck, CONSTRAINT_KNOWN, planned, &|lines| lines)?;
-        let records = b.without_state(records, &nets, stored, &arc.name())?;
+        let records = b.without_state(records, &nets, arc.state_output(), &arc.name())?;
         let mut values = vec![vec![0.0; clock_index.len()]; data_index.len()];
         for (p, c) in points.iter().enumerate() {
             let mine: Vec<&Record> = records
                 .iter()
                 .filter(|r| r.integer("point").ok() == Some(p as i64))
                 .collect();
-            let point = replay(&mine, c.quanta, final_output, vdd, growth(b.cell.kit)).with_context(|| {
+            let point = replay_by(&mine, c.quanta, final_output, vdd, growth(b.cell.kit), criterion).with_context(|| {
                 format!(
                     "{} {} point {} in {}",
                     b.cell.name,
@@ -526,6 +628,64 @@ mod tests {
         assert!(!constraint_passes(false, 1e-10, 1e-10, 1.10));
         assert!(constraint_passes(true, 1.1499e-10, 1e-10, growth(Kit::Sky130)));
         assert!(!constraint_passes(true, 1.1501e-10, 1e-10, growth(Kit::Sky130)));
+    }
+
+    #[test]
+    fn quiet_just_past_the_band() {
+        // 10 percent of 1.2 V
+        assert!(quiet_passes(true, 0.1199, 1.2));
+        assert!(!quiet_passes(true, 0.1201, 1.2));
+        assert!(!quiet_passes(false, 0.0, 1.2));
+    }
+
+    #[test]
+    fn recovery_and_removal_drive_the_clear_and_judge_their_own_way() {
+        let [recovery, removal] = ConstraintArc::RESET;
+        assert!(recovery.on_reset() && removal.on_reset());
+        assert!(ConstraintArc::ALL.iter().all(|a| !a.on_reset() && a.criterion() == Criterion::Delay));
+        // recovery: released before edge B, which stores the held 1 from the cleared 0
+        assert!(recovery.setup() && recovery.criterion() == Criterion::Delay);
+        assert_eq!(recovery.levels(), (false, false, true));
+        assert!(recovery.output_final() && !recovery.state_output());
+        // removal: asserted after edge A stored a 1, released after edge B, which must store nothing
+        assert!(!removal.setup() && removal.criterion() == Criterion::Quiet);
+        assert_eq!(removal.levels(), (true, false, true));
+        assert!(!removal.output_final() && !removal.state_output());
+        assert_eq!((recovery.name(), removal.name()), ("recovery-rise".to_string(), "removal-rise".to_string()));
+    }
+
+    /// Records of a removal bisection: the output's peak rises once the clear is released
+    /// before `boundary` quanta.
+    fn removal_records(boundary: i64, quanta: i64) -> String {
+        let mut lines = Vec::new();
+        let (lo, hi) = bisect(-quanta, quanta, QUANTUM, MAX_RUNS, &mut |k| {
+            let peak = if k >= boundary { 0.001 } else { 1.2 };
+            let qend = if k >= boundary { 0.0 } else { 1.2 };
+            let pass = quiet_passes(qend < 0.12, peak, 1.2);
+            let shown = if qend < 0.12 { peak } else { -1.0 };
+            lines.push(format!("step point=0 k={k} qend={qend} pass={} peak = {shown:.15e}\n", pass as i64));
+            Ok(pass)
+        })
+        .unwrap();
+        let mut text = lines.concat();
+        text.push_str(&format!("found point=0 low={lo} high={hi} ref_peak = {:.15e}\nend\n", 0.001));
+        text
+    }
+
+    #[test]
+    fn a_removal_deck_replays_by_its_peak() {
+        let text = removal_records(-1500, 60_000);
+        let records = ngspice::parse_records(&text, CONSTRAINT_KNOWN).unwrap();
+        let mine: Vec<&Record> = records.iter().collect();
+        let point = replay_by(&mine, 60_000, 0.0, 1.2, 1.10, Criterion::Quiet).unwrap();
+        assert!(point.low < -1500 && point.high >= -1500, "{point:?}");
+        // the delay criterion cannot read a peak
+        assert!(replay_by(&mine, 60_000, 0.0, 1.2, 1.10, Criterion::Delay).is_err());
+        let garbled = ngspice::parse_records(&text.replacen("peak = ", "peak = x", 1), CONSTRAINT_KNOWN);
+        assert!(garbled.is_err());
+        let missing = ngspice::parse_records(&text.replacen("ref_peak", "ref", 1), CONSTRAINT_KNOWN).unwrap();
+        let mine: Vec<&Record> = missing.iter().collect();
+        assert!(replay_by(&mine, 60_000, 0.0, 1.2, 1.10, Criterion::Quiet).is_err());
     }
 
     fn step_line(point: usize, k: i64, qend: f64, pass: bool, delay: f64) -> String {

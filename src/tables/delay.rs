@@ -117,6 +117,24 @@ pub(crate) fn point_block(
     stimulus: &Stimulus,
     input: &str,
 ) -> Result<String> {
+    point_block_with(template, None, t, vdd, index, slew, load, timing, stimulus, input)
+}
+
+/// The point block, and where `inverted` holds its template, the same edges measured at the
+/// inverted output, which moves the other way.
+#[allow(clippy::too_many_arguments)]
+pub(crate) fn point_block_with(
+    template: &str,
+    inverted: Option<&str>,
+    t: &Thresholds,
+    vdd: f64,
+    index: usize,
+    slew: f64,
+    load: f64,
+    timing: Timing,
+    stimulus: &Stimulus,
+    input: &str,
+) -> Result<String> {
     let mut v = Values::new();
     let alter: Vec<String> = stimulus.params.iter().map(|(n, x)| format!("alterparam {} = {}", n, number(*x))).collect();
     v.set("point", index)
@@ -127,15 +145,33 @@ pub(crate) fn point_block(
         .set("tstop", number(stimulus.stop))
         .set("tmax", number(timing.step))
         .set("input", input);
-    for (prefix, e) in ["a", "b"].iter().zip(&stimulus.edges) {
+    edge_values(&mut v, t, vdd, &stimulus.edges, false);
+    let block = match inverted {
+        Some(template) => {
+            let mut w = Values::new();
+            w.set("point", index).set("input", input);
+            edge_values(&mut w, t, vdd, &stimulus.edges, true);
+            deck::render(template, &w)?
+        }
+        None => String::new(),
+    };
+    v.set("inverted", block);
+    deck::render(template, &v)
+}
+
+/// Thresholds and times of the two measured edges; `flip` for an output that moves against
+/// the stimulus's.
+fn edge_values(v: &mut Values, t: &Thresholds, vdd: f64, edges: &[Edge; 2], flip: bool) {
+    for (prefix, e) in ["a", "b"].iter().zip(edges) {
+        let output_rising = e.output_rising != flip;
         let in_mid = if e.input_rising { t.input_rise } else { t.input_fall } * vdd;
-        let out_mid = if e.output_rising { t.output_rise } else { t.output_fall } * vdd;
-        let (first, second) = if e.output_rising {
+        let out_mid = if output_rising { t.output_rise } else { t.output_fall } * vdd;
+        let (first, second) = if output_rising {
             (t.lower_rise * vdd, t.upper_rise * vdd)
         } else {
             (t.upper_fall * vdd, t.lower_fall * vdd)
         };
-        v.set(&format!("{prefix}_out"), word(e.output_rising))
+        v.set(&format!("{prefix}_out"), word(output_rising))
             .set(&format!("{prefix}_in"), word(e.input_rising))
             .set(&format!("{prefix}_start"), number(e.start))
             .set(&format!("{prefix}_in_mid"), number(in_mid))
@@ -143,7 +179,6 @@ pub(crate) fn point_block(
             .set(&format!("{prefix}_out_first"), number(first))
             .set(&format!("{prefix}_out_second"), number(second));
     }
-    deck::render(template, &v)
 }
 
 /// The input rises, the output settles, the input falls.
@@ -177,16 +212,20 @@ pub struct DelayValues {
     pub cell_fall: f64,
     pub rise_transition: f64,
     pub fall_transition: f64,
+    /// The inverted output's, in the same order and its own sense.
+    pub inverted: Option<[f64; 4]>,
 }
 
 impl DelayValues {
     fn to_vec(self) -> Vec<f64> {
-        vec![
+        let mut values = vec![
             self.cell_rise,
             self.cell_fall,
             self.rise_transition,
             self.fall_transition,
-        ]
+        ];
+        values.extend(self.inverted.into_iter().flatten());
+        values
     }
 }
 
@@ -199,19 +238,47 @@ pub struct DelayRaw {
     pub cell_fall: f64,
     pub rise_transition: f64,
     pub fall_transition: f64,
+    /// The inverted output's six values, in this order and its own sense, where it is measured.
+    pub inverted: Option<[f64; 6]>,
 }
 
-/// Gather the records of a delay session by point; every point must have each value once.
+impl DelayRaw {
+    /// The inverted output's values as a record of their own.
+    fn inverted_output(&self) -> Option<DelayRaw> {
+        self.inverted.map(|v| DelayRaw {
+            rest_rise: v[0],
+            rest_fall: v[1],
+            cell_rise: v[2],
+            cell_fall: v[3],
+            rise_transition: v[4],
+            fall_transition: v[5],
+            inverted: None,
+        })
+    }
+}
+
+const RAW_NAMES: [&str; 6] = ["rest_rise", "rest_fall", "cell_rise", "cell_fall", "rise_transition", "fall_transition"];
+const INVERTED_PREFIX: &str = "inverted_";
+
+/// Gather the records of a delay session by point; every point must have each value once, and
+/// an inverted output's values all or none.
 pub fn delay_records(records: &[Record], points: usize) -> Result<Vec<DelayRaw>> {
-    const NAMES: [&str; 6] = [
+    const NAMES: [&str; 12] = [
         "rest_rise",
         "rest_fall",
         "cell_rise",
         "cell_fall",
         "rise_transition",
         "fall_transition",
+        "inverted_rest_rise",
+        "inverted_rest_fall",
+        "inverted_cell_rise",
+        "inverted_cell_fall",
+        "inverted_rise_transition",
+        "inverted_fall_transition",
     ];
-    let mut table: Vec<[Option<f64>; 6]> = vec![[None; 6]; points];
+    debug_assert!(NAMES[6..].iter().zip(RAW_NAMES).all(|(n, r)| n.strip_prefix(INVERTED_PREFIX) == Some(r)));
+    let mut table: Vec<[Option<f64>; 12]> = vec![[None; 12]; points];
     for r in records {
         let point = r.integer("point")?;
         let slot = usize::try_from(point)
@@ -235,6 +302,15 @@ pub fn delay_records(records: &[Record], points: usize) -> Result<Vec<DelayRaw>>
         .enumerate()
         .map(|(p, v)| {
             let get = |q: usize| v[q].ok_or_else(|| anyhow!("point {} has no '{}'", p, NAMES[q]));
+            let inverted = if v[6..].iter().all(Option::is_none) {
+                None
+            } else {
+                let mut values = [0.0; 6];
+                for (q, value) in values.iter_mut().enumerate() {
+                    *value = get(6 + q)?;
+                }
+                Some(values)
+            };
             Ok(DelayRaw {
                 rest_rise: get(0)?,
                 rest_fall: get(1)?,
@@ -242,6 +318,7 @@ pub fn delay_records(records: &[Record], points: usize) -> Result<Vec<DelayRaw>>
                 cell_fall: get(3)?,
                 rise_transition: get(4)?,
                 fall_transition: get(5)?,
+                inverted,
             })
         })
         .collect()
@@ -252,14 +329,14 @@ pub fn delay_records(records: &[Record], points: usize) -> Result<Vec<DelayRaw>>
 pub fn judge_delay(raw: &DelayRaw, timing: Timing, vdd: f64) -> std::result::Result<(), (Timing, String)> {
     let mut next = timing;
     let mut why = Vec::new();
-    if raw.rest_rise.abs() > REST_BAND * vdd || (raw.rest_fall - vdd).abs() > REST_BAND * vdd {
-        next.settle = 2.0 * timing.settle;
-        why.push(format!(
-            "output not at rest before an edge ({:.4} V, {:.4} V)",
-            raw.rest_rise, raw.rest_fall
-        ));
+    let outputs: Vec<(&str, DelayRaw)> = std::iter::once(("output", *raw)).chain(raw.inverted_output().map(|r| ("inverted output", r))).collect();
+    for (name, r) in &outputs {
+        if r.rest_rise.abs() > REST_BAND * vdd || (r.rest_fall - vdd).abs() > REST_BAND * vdd {
+            next.settle = 2.0 * timing.settle;
+            why.push(format!("{name} not at rest before an edge ({:.4} V, {:.4} V)", r.rest_rise, r.rest_fall));
+        }
     }
-    let fastest = raw.rise_transition.min(raw.fall_transition);
+    let fastest = outputs.iter().map(|(_, r)| r.rise_transition.min(r.fall_transition)).fold(f64::INFINITY, f64::min);
     if !(fastest > 0.0) {
         why.push(format!("transition {:e} s is not positive", fastest));
     } else if fastest < STEPS_PER_TRANSITION * timing.step {
@@ -288,6 +365,8 @@ pub(super) struct DelayBench<'a> {
     pub(super) bench: &'a Bench<'a>,
     pub(super) template: String,
     pub(super) point_template: String,
+    /// Measurements of the inverted output, where the cell has one.
+    pub(super) inverted_template: Option<String>,
     /// Input pin net in the bench.
     pub(super) input: &'static str,
     /// Slew of the edges that are not measured.
@@ -308,6 +387,10 @@ impl<'a> DelayBench<'a> {
             bench,
             template: deck::template(bench.root, template)?,
             point_template: deck::template(bench.root, "delay_point.sp")?,
+            inverted_template: match bench.inverted() {
+                Some(_) => Some(deck::template(bench.root, "delay_inverted.sp")?),
+                None => None,
+            },
             input,
             fast_slew,
             label,
@@ -326,10 +409,12 @@ impl DelayBench<'_> {
 
     fn point_text(&self, index: usize, slew: f64, load: f64, timing: Timing, state: Option<&[String]>) -> Result<String> {
         let stimulus = self.stimulus(slew, load, timing);
+        let inverted = self.inverted_template.as_deref();
+        let (t, vdd) = (&self.bench.ctx.thresholds, self.bench.vdd());
         let Some(nets) = state else {
-            return point_block(&self.point_template, &self.bench.ctx.thresholds, self.bench.vdd(), index, slew, load, timing, &stimulus, self.input);
+            return point_block_with(&self.point_template, inverted, t, vdd, index, slew, load, timing, &stimulus, self.input);
         };
-        let block = point_block(&self.point_template, &self.bench.ctx.thresholds, self.bench.vdd(), index, slew, load, timing, &stimulus.from_state(), self.input)?;
+        let block = point_block_with(&self.point_template, inverted, t, vdd, index, slew, load, timing, &stimulus.from_state(), self.input)?;
         // the state before the point's own settings, so that reset takes both
         Ok(block.replacen("\n", &format!("\n{}\n", super::from_state(nets)), 1))
     }
@@ -346,7 +431,7 @@ impl DelayBench<'_> {
             .map(|(i, p)| self.point_text(i, p.0, p.1, p.2, nets.as_deref()))
             .collect::<Result<_>>()?;
         let mut v = self.bench.values();
-        v.set("instance", self.bench.instance(&self.bench.nets())?)
+        v.set("instance", self.bench.loaded_instance(&self.bench.nets())?)
             .set("points", blocks.join("\n"));
         if let (Some(nets), Some(first)) = (&nets, points.first()) {
             let stimulus = self.stimulus(first.0, first.1, first.2);
@@ -355,7 +440,8 @@ impl DelayBench<'_> {
         }
         let deck = deck::render(&self.template, &v)?;
         let known = if nets.is_some() { FLOP_KNOWN } else { DELAY_KNOWN };
-        let records = self.bench.run(name, &deck, known, points.len(), &|lines| lines / 6)?;
+        let per_point = if self.inverted_template.is_some() { 12 } else { 6 };
+        let records = self.bench.run(name, &deck, known, points.len(), &|lines| lines / per_point)?;
         // edge A stores 0 before the state is recorded
         let records = match &nets {
             Some(nets) => self.bench.without_state(records, nets, false, name)?,
@@ -451,6 +537,7 @@ impl DelayBench<'_> {
                 cell_fall: r.cell_fall,
                 rise_transition: t.transition(r.rise_transition),
                 fall_transition: t.transition(r.fall_transition),
+                inverted: r.inverted.map(|v| [v[2], v[3], t.transition(v[4]), t.transition(v[5])]),
             })
             .collect())
     }
@@ -459,7 +546,8 @@ impl DelayBench<'_> {
 /// The delay grid from the kit's indexes, refined where interpolation misses a midpoint.
 pub(super) fn delay_grid<'s>(scope: &rayon::ScopeFifo<'s>, delay: &'s DelayBench, kit: &Table) -> Result<Grid> {
     let mut round = 0;
-    refine(&kit.index_1, &kit.index_2, 4, REFINE_ROUNDS, &mut |points| {
+    let quantities = if delay.inverted_template.is_some() { 8 } else { 4 };
+    refine(&kit.index_1, &kit.index_2, quantities, REFINE_ROUNDS, &mut |points| {
         let values = delay.simulate(scope, &format!("r{round}"), points, GRID_SESSIONS)?;
         round += 1;
         Ok(values.into_iter().map(DelayValues::to_vec).collect())
@@ -479,6 +567,7 @@ mod tests {
             cell_fall: 3e-10,
             rise_transition: transition,
             fall_transition: 2.0 * transition,
+            inverted: None,
         }
     }
 

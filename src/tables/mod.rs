@@ -1,4 +1,5 @@
 pub mod capacitance;
+pub mod clear;
 pub mod constraint;
 pub mod delay;
 pub mod kit;
@@ -14,6 +15,7 @@ use crate::liberty::model::{Arc, Cell, Direction, PgPin, Pin, Sense, Sequential,
 use crate::ngspice::{self, Record};
 use anyhow::{anyhow, bail, Context, Result};
 use capacitance::capacitance;
+use clear::{clear_grid, ClearBench};
 use constraint::{ConstraintArc, ConstraintBench};
 use delay::{delay_grid, DelayBench};
 use indicatif::ProgressBar;
@@ -55,6 +57,14 @@ impl Pace {
                 settle_floor: 0.5e-9,
                 settle_slope: 6e4,
             }),
+            // sg13g2_dfrbp_1's outputs move at 4 ps/fF (20 to 80 percent); the settle allows
+            // six such transitions
+            Kit::IhpSg13g2 => Ok(Pace {
+                transition_floor: 6e-12,
+                transition_slope: 3e3,
+                settle_floor: 0.6e-9,
+                settle_slope: 2.5e4,
+            }),
             _ => bail!("the {} output pace is not set yet", kit),
         }
     }
@@ -82,6 +92,10 @@ pub enum Shape {
         clock: String,
         data: String,
         output: String,
+        /// An active-low asynchronous clear, tied high where a bench does not drive it.
+        reset: Option<String>,
+        /// The inverted output, loaded as the output is and timed in the same transients.
+        inverted: Option<String>,
     },
     Inverter {
         input: String,
@@ -99,6 +113,15 @@ impl Shape {
                 clock: "CLK".into(),
                 data: "D".into(),
                 output: "Q".into(),
+                reset: None,
+                inverted: None,
+            }),
+            CellKind::Flop if is(&["CLK", "D", "RESET_B", "Q", "Q_N"]) => Ok(Shape::Flop {
+                clock: "CLK".into(),
+                data: "D".into(),
+                output: "Q".into(),
+                reset: Some("RESET_B".into()),
+                inverted: Some("Q_N".into()),
             }),
             CellKind::Inverter if is(&["A", "Y"]) => Ok(Shape::Inverter {
                 input: "A".into(),
@@ -106,7 +129,7 @@ impl Shape {
             }),
             CellKind::Latch => Err(Absent::NotBuilt("latch tables are not built yet".into()).into()),
             _ => Err(Absent::NotBuilt(format!(
-                "no bench is built for a {} with signal ports {} (built: a flop with CLK, D, Q; an inverter with A, Y)",
+                "no bench is built for a {} with signal ports {} (built: a flop with CLK, D, Q, or with CLK, D, RESET_B, Q, Q_N; an inverter with A, Y)",
                 kind.name(),
                 ports.join(", ")
             ))
@@ -276,16 +299,60 @@ impl Bench<'_> {
         Ok(words.join(" "))
     }
 
-    /// Bench nets of the signal pins.
+    /// Bench nets of the signal pins; a clear is tied to the supply.
     fn nets(&self) -> Vec<(&str, &'static str)> {
+        self.nets_with_reset(self.power())
+    }
+
+    /// The cell's primary power port, whose net ties inputs high.
+    fn power(&self) -> &'static str {
+        let kit = self.cell.kit;
+        kit.supplies().iter().map(|(port, _)| *port).find(|port| pg_type(kit, port).ok() == Some("primary_power")).unwrap_or("VDD")
+    }
+
+    /// Bench nets of recovery and removal: the clear on the driven net `data`, the data held
+    /// high so that a clock edge after the release stores a 1.
+    fn reset_constraint_nets(&self) -> Vec<(&str, &'static str)> {
+        let power = self.power();
+        self.nets_with_reset("data").into_iter().map(|(pin, net)| if net == "data" && !self.is_reset(pin) { (pin, power) } else { (pin, net) }).collect()
+    }
+
+    fn is_reset(&self, pin: &str) -> bool {
+        matches!(&self.shape, Shape::Flop { reset: Some(reset), .. } if reset == pin)
+    }
+
+    /// Bench nets of the signal pins, a clear on `reset`.
+    fn nets_with_reset(&self, reset_net: &'static str) -> Vec<(&str, &'static str)> {
         match &self.shape {
-            Shape::Flop { clock, data, output } => vec![
-                (clock.as_str(), "clk"),
-                (data.as_str(), "data"),
-                (output.as_str(), "out"),
-            ],
+            Shape::Flop { clock, data, output, reset, inverted } => {
+                let mut nets = vec![(clock.as_str(), "clk"), (data.as_str(), "data"), (output.as_str(), "out")];
+                if let Some(inverted) = inverted {
+                    nets.push((inverted.as_str(), "out_n"));
+                }
+                if let Some(reset) = reset {
+                    nets.push((reset.as_str(), reset_net));
+                }
+                nets
+            }
             Shape::Inverter { input, output } => vec![(input.as_str(), "in"), (output.as_str(), "out")],
         }
+    }
+
+    /// The inverted output's net, where the cell has one.
+    fn inverted(&self) -> Option<&str> {
+        match &self.shape {
+            Shape::Flop { inverted: Some(_), .. } => Some("out_n"),
+            _ => None,
+        }
+    }
+
+    /// The cell instance of a timing bench: an inverted output carries the bench's load too.
+    fn loaded_instance(&self, nets: &[(&str, &str)]) -> Result<String> {
+        let mut text = self.instance(nets)?;
+        if let Some(net) = self.inverted() {
+            text.push_str(&format!("\ncload_n {net} 0 {{load}}"));
+        }
+        Ok(text)
     }
 
     /// Nets a flop's table point starts from: the output and every inner net of `xcell`.
@@ -293,6 +360,7 @@ impl Bench<'_> {
         let text = fs::read_to_string(&self.netlist).with_context(|| format!("cannot read the netlist {}", self.netlist.display()))?;
         let inner = crate::kit::subckt_nets(&text, &self.cell.name).with_context(|| format!("nets of {} in {}", self.cell.name, self.netlist.display()))?;
         let mut nets = vec!["out".to_string()];
+        nets.extend(self.inverted().map(str::to_string));
         nets.extend(inner.iter().map(|n| format!("xcell.{}", n.to_ascii_lowercase())));
         Ok(nets)
     }
@@ -543,12 +611,23 @@ fn build(
     let kit_lib = &b.ctx.kit_tables;
     let name = b.cell.name.as_str();
     match &b.shape {
-        Shape::Flop { clock, data, output } => {
+        Shape::Flop { clock, data, output, reset, inverted } => {
             let kit_delay = kit_lib.table(name, output, clock, TimingType::RisingEdge, "cell_rise")?;
             let kit_setup = kit_lib.table(name, data, clock, TimingType::SetupRising, "rise_constraint")?;
+            let kit_reset = match reset {
+                Some(reset) => Some((
+                    kit_lib.table(name, output, reset, TimingType::Clear, "cell_fall")?,
+                    kit_lib.table(name, reset, clock, TimingType::RecoveryRising, "rise_constraint")?,
+                )),
+                None => None,
+            };
             let load = kit_delay.index_2[kit_delay.index_2.len() / 2];
             let cap_slew = kit_delay.index_1[kit_delay.index_1.len() / 2];
             let delay = DelayBench::new(b, "clock_to_q.sp", "clk", kit_delay.index_1[0], "clock-to-q")?;
+            let clear = match reset {
+                Some(_) => Some(ClearBench::new(b, kit_delay.index_1[0])?),
+                None => None,
+            };
             let constraint = ConstraintBench {
                 bench: b,
                 template: deck::template(root, "constraint.sp")?,
@@ -558,54 +637,115 @@ fn build(
             };
             let cap_template = deck::template(root, "capacitance.sp")?;
             let nets = b.nets();
+            let reset_nets = b.nets_with_reset("reset_b");
             let held_clock = [(clock.as_str(), false)];
             let held_data = [(data.as_str(), false)];
-            let cap_pins: [(&str, &[(&str, bool)]); 2] = [(clock, &held_data), (data, &held_clock)];
-            let constraint_slots = slots::<Table>(ConstraintArc::ALL.len());
+            let held_both = [(clock.as_str(), false), (data.as_str(), false)];
+            let mut cap_pins: Vec<(&str, &[(&str, bool)], &[(&str, &str)])> =
+                vec![(clock, &held_data, &nets), (data, &held_clock, &nets)];
+            if let Some(reset) = reset {
+                cap_pins.push((reset, &held_both, &reset_nets));
+            }
+            let mut arcs: Vec<(ConstraintArc, &Table)> = ConstraintArc::ALL.iter().map(|&arc| (arc, &kit_setup)).collect();
+            if let Some((_, recovery)) = &kit_reset {
+                arcs.extend(ConstraintArc::RESET.iter().map(|&arc| (arc, recovery)));
+            }
+            let constraint_slots = slots::<Table>(arcs.len());
             let cap_slots = slots::<f64>(cap_pins.len());
+            let clear_slot = slots::<Grid>(1);
             let grid = pool.in_place_scope_fifo(|scope| {
-                for (slot, &arc) in constraint_slots.iter().zip(ConstraintArc::ALL.iter()) {
-                    let (constraint, kit_setup) = (&constraint, &kit_setup);
+                for (slot, &(arc, kit_table)) in constraint_slots.iter().zip(arcs.iter()) {
+                    let constraint = &constraint;
                     scope.spawn_fifo(move |_| {
-                        *slot.lock().unwrap() = Some(constraint.table(arc, &kit_setup.index_1, &kit_setup.index_2));
+                        *slot.lock().unwrap() = Some(constraint.table(arc, &kit_table.index_1, &kit_table.index_2));
                     });
                 }
-                for (slot, (pin, held)) in cap_slots.iter().zip(cap_pins) {
-                    let (cap_template, nets) = (&cap_template, &nets);
+                for (slot, &(pin, held, pin_nets)) in cap_slots.iter().zip(cap_pins.iter()) {
+                    let cap_template = &cap_template;
                     scope.spawn_fifo(move |_| {
-                        *slot.lock().unwrap() = Some(capacitance(b, cap_template, pin, nets, held, cap_slew));
+                        *slot.lock().unwrap() = Some(capacitance(b, cap_template, pin, pin_nets, held, cap_slew));
                     });
                 }
-                delay_grid(scope, &delay, &kit_delay)
+                // the clear's rounds are driven from a thread outside the pool, which waits on
+                // its sessions as this one does on the delay grid's
+                std::thread::scope(|threads| {
+                    if let (Some(clear), Some((kit_clear, _))) = (&clear, &kit_reset) {
+                        let slot = &clear_slot[0];
+                        threads.spawn(move || {
+                            *slot.lock().unwrap() = Some(clear_grid(scope, clear, kit_clear));
+                        });
+                    }
+                    delay_grid(scope, &delay, &kit_delay)
+                })
             });
             let constraints = taken(constraint_slots)?;
             let caps = taken(cap_slots)?;
             let grid = grid?;
+            let mut worst = grid.worst.0;
             let mut setup = Arc::new(clock, TimingType::SetupRising, Sense::NonUnate);
             setup.rise_constraint = Some(constraints[0].clone());
             setup.fall_constraint = Some(constraints[1].clone());
             let mut hold = Arc::new(clock, TimingType::HoldRising, Sense::NonUnate);
             hold.rise_constraint = Some(constraints[2].clone());
             hold.fall_constraint = Some(constraints[3].clone());
-            let pins = vec![
-                input_pin(clock, caps[0], true, Vec::new()),
-                input_pin(data, caps[1], false, vec![setup, hold]),
-                Pin {
-                    name: output.clone(),
+            let table = |q: usize| Table { index_1: grid.index_1.clone(), index_2: grid.index_2.clone(), values: grid.values[q].clone() };
+            let mut output_arcs = vec![delay_arc(clock, TimingType::RisingEdge, Sense::NonUnate, &grid)];
+            let mut pins = vec![input_pin(clock, caps[0], true, Vec::new()), input_pin(data, caps[1], false, vec![setup, hold])];
+            let mut inverted_pin = None;
+            if let Some(inverted) = inverted {
+                let mut arc = Arc::new(clock, TimingType::RisingEdge, Sense::NonUnate);
+                arc.cell_rise = Some(table(4));
+                arc.cell_fall = Some(table(5));
+                arc.rise_transition = Some(table(6));
+                arc.fall_transition = Some(table(7));
+                inverted_pin = Some(Pin {
+                    name: inverted.clone(),
                     direction: Direction::Output,
                     capacitance: None,
                     clock: false,
-                    function: Some(crate::liberty::write::STATE.into()),
-                    arcs: vec![delay_arc(clock, TimingType::RisingEdge, Sense::NonUnate, &grid)],
-                },
-            ];
+                    function: Some(b.cell.kit.inverted_state().into()),
+                    arcs: vec![arc],
+                });
+            }
+            if let Some(reset) = reset {
+                let clear = taken(clear_slot)?.remove(0);
+                worst = worst.max(clear.worst.0);
+                let cleared = |q: usize| Table { index_1: clear.index_1.clone(), index_2: clear.index_2.clone(), values: clear.values[q].clone() };
+                let mut arc = Arc::new(reset, TimingType::Clear, Sense::PositiveUnate);
+                arc.cell_fall = Some(cleared(0));
+                arc.fall_transition = Some(cleared(1));
+                output_arcs.push(arc);
+                // the kits write the inverted output's rise on a clear as a preset arc
+                let mut arc = Arc::new(reset, TimingType::Preset, Sense::NegativeUnate);
+                arc.cell_rise = Some(cleared(2));
+                arc.rise_transition = Some(cleared(3));
+                inverted_pin
+                    .as_mut()
+                    .ok_or_else(|| anyhow!("{}: a clear without an inverted output", name))?
+                    .arcs
+                    .push(arc);
+                let mut recovery = Arc::new(clock, TimingType::RecoveryRising, Sense::NonUnate);
+                recovery.rise_constraint = Some(constraints[4].clone());
+                let mut removal = Arc::new(clock, TimingType::RemovalRising, Sense::NonUnate);
+                removal.rise_constraint = Some(constraints[5].clone());
+                pins.push(input_pin(reset, caps[2], false, vec![recovery, removal]));
+            }
+            pins.push(Pin {
+                name: output.clone(),
+                direction: Direction::Output,
+                capacitance: None,
+                clock: false,
+                function: Some(crate::liberty::write::STATE.into()),
+                arcs: output_arcs,
+            });
+            pins.extend(inverted_pin);
             let sequential = Sequential::Ff {
                 clocked_on: clock.clone(),
                 next_state: data.clone(),
-                clear: None,
+                clear: reset.as_ref().map(|r| format!("!{r}")),
                 preset: None,
             };
-            Ok((pins, Some(sequential), grid.worst.0))
+            Ok((pins, Some(sequential), worst))
         }
         Shape::Inverter { input, output } => {
             let kit_delay = kit_lib.table(name, output, input, TimingType::Combinational, "cell_rise")?;
@@ -714,6 +854,12 @@ mod tests {
         for extra in [&["CLK", "D", "Q", "RESET_B"][..], &["CLK", "D"][..], &["CLK", "D", "Q_N"][..]] {
             let err = Shape::of(CellKind::Flop, &ports(extra)).unwrap_err();
             assert!(matches!(absent(&err), Some(Absent::NotBuilt(_))), "{extra:?}: {err}");
+        }
+        let reset = Shape::of(CellKind::Flop, &ports(&["Q", "Q_N", "CLK", "D", "RESET_B"])).unwrap();
+        assert!(matches!(reset, Shape::Flop { reset: Some(_), inverted: Some(_), .. }), "{reset:?}");
+        for short in [&["CLK", "D", "RESET_B", "Q_N"][..], &["CLK", "D", "RESET_B", "Q", "Q_N", "SET_B"][..]] {
+            let err = Shape::of(CellKind::Flop, &ports(short)).unwrap_err();
+            assert!(matches!(absent(&err), Some(Absent::NotBuilt(_))), "{short:?}: {err}");
         }
         assert!(Shape::of(CellKind::Inverter, &ports(&["A", "Y"])).is_ok());
         assert!(Shape::of(CellKind::Inverter, &ports(&["A", "B", "Y"])).is_err());
