@@ -16,6 +16,8 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 use std::time::Instant;
 
+pub mod latch;
+
 pub const DESIGN: &str = "designs/sync2.v";
 pub const TOP: &str = "sync2";
 pub const MAP_SCRIPT: &str = "sta/map.tcl";
