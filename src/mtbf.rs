@@ -277,10 +277,22 @@ pub fn verdict(entries: &[Entry], ln_required: f64) -> Verdict {
     }
 }
 
+/// The two stages of a synchronizer.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Stages {
+    /// Two flip-flops on one clock edge: t is the setup slack of the path between them.
+    Flops,
+    /// Two latches, the second enabled through the inverter: t is the time from the first
+    /// latch's closing edge to the second's, less what the data needs, from OpenSTA's
+    /// time-borrowing lines.
+    Latches,
+}
+
 /// One cell at one corner, every time in seconds. Method one (the Liberty's) decides;
 /// method two is shown beside it.
 #[derive(Clone, Debug)]
 pub struct Report {
+    pub stages: Stages,
     pub cell: String,
     pub kit: String,
     pub corner: String,
@@ -290,7 +302,8 @@ pub struct Report {
     pub tau_two: f64,
     pub window_two: f64,
     pub t: f64,
-    /// The OpenSTA report lines t came from, as they are.
+    /// The OpenSTA report lines t came from, as they are; of latches, each term of t with the
+    /// lines it came from.
     pub t_lines: Vec<String>,
     pub clock_hz: f64,
     pub data_rate: f64,
@@ -327,7 +340,11 @@ impl Report {
         row("clock rate f_c", format!("{:e} Hz", self.clock_hz));
         row("data rate f_d", format!("{:e} data transitions per second", self.data_rate));
         row("synchronizers N", n.to_string());
-        row("resolution time t", format!("{:.3} ps, from OpenSTA:", self.t * 1e12));
+        let formula = match self.stages {
+            Stages::Flops => "",
+            Stages::Latches => " = period/2 + t_inv - t_su,2 - (t_DQ - t_su,1)",
+        };
+        row("resolution time t", format!("{:.3} ps{formula}, from OpenSTA:", self.t * 1e12));
         for line in &self.t_lines {
             out.push_str(&format!("    {line}\n"));
         }
@@ -358,11 +375,16 @@ impl Report {
         }
         out.push_str(&format!("  {:<34} {:>10} {:>10} {ln_required:>12.4}   {}\n", "required", "", "", seconds_and_years(ln_required)));
         out.push_str(&format!("  verdict at this corner, method one: {judged}\n"));
-        if matches!(one, Outcome::Mtbf(_)) {
-            out.push_str(
+        match (self.stages, &one) {
+            (_, Outcome::SetupFails(_)) => {}
+            (Stages::Flops, _) => out.push_str(
                 "  The slave's tau is not measured yet, so the exponent is not split at the falling clock edge \
                  (doc/method.rst, Timing and MTBF): t/tau counts all of t at the master's tau.\n",
-            );
+            ),
+            (Stages::Latches, _) => out.push_str(
+                "  The first latch holds the state in its own loop from its closing edge to the end of t, \
+                 so t/tau counts all of t at its tau.\n",
+            ),
         }
         Ok(out)
     }
@@ -613,6 +635,7 @@ mod tests {
 
     fn report() -> Report {
         Report {
+            stages: Stages::Flops,
             cell: "sky130_fd_sc_hd__dfxtp_1".into(),
             kit: "sky130".into(),
             corner: "nominal".into(),
@@ -705,6 +728,22 @@ mod tests {
             // MTBF/1000 at t = 0: 5.00e-7 s / 1000
             assert!(text.contains("5.00e-10 s") && text.contains("FAIL: the worst, nominal, has MTBF 5.00e-10 s"), "{text}");
         }
+    }
+
+    #[test]
+    fn a_latch_report_counts_t_at_the_first_latchs_tau() {
+        let lines = vec!["period/2    1000.000 ps   clock' nominal pulse width              1.000000".into()];
+        let latch = Report { stages: Stages::Latches, t_lines: lines, ..report() };
+        let text = latch.text().unwrap();
+        assert!(text.contains("1000.000 ps = period/2 + t_inv - t_su,2 - (t_DQ - t_su,1), from OpenSTA:\n    period/2"), "{text}");
+        assert!(text.contains("The first latch holds the state in its own loop") && !text.contains("slave"), "{text}");
+        // the same MTBF as two flip-flops with the same t
+        let flops = report().text().unwrap();
+        assert!(flops.contains("The slave's tau") && !flops.contains("first latch") && !flops.contains("period/2"), "{flops}");
+        assert_eq!(latch.outcome().unwrap(), report().outcome().unwrap());
+        // no resolution time, no note
+        let short = Report { stages: Stages::Latches, t: -1e-12, ..latch }.text().unwrap();
+        assert!(short.contains("fails setup") && !short.contains("first latch holds"), "{short}");
     }
 
     #[test]

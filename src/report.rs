@@ -10,20 +10,17 @@ use std::collections::BTreeMap;
 use std::fs;
 use std::path::Path;
 
-/// The MTBF report of each chosen flip-flop and corner; each cell's verdict is set by its worst
-/// corner present. Exits 1 when a cell misses the required MTBF.
+/// The MTBF report of each chosen flip-flop or latch and corner; each cell's verdict is set by its
+/// worst corner present. Exits 1 when a cell misses the required MTBF.
 pub fn mtbf(root: &Path, selection: &Selection, clock: f64, data_rate: f64, synchronizers: u64, required: f64) -> Result<i32> {
     let config = Config::load(root)?;
     let chosen: Vec<(Cell, Corner)> = select(&config, selection)?.into_iter().filter(|(c, _)| c.kind.is_sequential()).collect();
     if chosen.is_empty() {
-        bail!("the selection holds no flip-flop");
+        bail!("the selection holds no flip-flop or latch");
     }
     let contexts = run::contexts(&config, &chosen, selection.netlist)?;
     let mut entries: BTreeMap<String, Vec<mtbf::Entry>> = BTreeMap::new();
     for (cell, corner) in &chosen {
-        if cell.kind != CellKind::Flop {
-            bail!("{}: the latch synchronizer's timing is not built yet", cell.name);
-        }
         let ctx = &contexts[&(cell.kit, corner.name.clone())];
         let library = run::library_path(root, ctx);
         if !library.exists() {
@@ -41,8 +38,19 @@ pub fn mtbf(root: &Path, selection: &Selection, clock: f64, data_rate: f64, sync
         let (session, records, bench) = run::search_both(root, ctx, cell, &run::Board::hidden(), true)?;
         let measured = run::measure(root, ctx, cell, session, &records, &bench, &run::Board::hidden(), true)
             .with_context(|| format!("method two of {} at {}", cell.name, corner.name))?;
-        let timed = crate::sta::synchronizer(root, ctx, &cell.name, &inverter(&config, cell)?.name, &library, 1.0 / clock)?;
+        let inverter = inverter(&config, cell)?.name.clone();
+        let (stages, t, t_lines, sta_report) = match cell.kind {
+            CellKind::Latch => {
+                let timed = crate::sta::latch::synchronizer(root, ctx, &cell.name, &inverter, &library, 1.0 / clock)?;
+                (mtbf::Stages::Latches, timed.t(), timed.lines(), timed.report)
+            }
+            _ => {
+                let timed = crate::sta::synchronizer(root, ctx, &cell.name, &inverter, &library, 1.0 / clock)?;
+                (mtbf::Stages::Flops, timed.slack, timed.lines, timed.report)
+            }
+        };
         let report = mtbf::Report {
+            stages,
             cell: cell.name.clone(),
             kit: cell.kit.to_string(),
             corner: corner.name.clone(),
@@ -51,8 +59,8 @@ pub fn mtbf(root: &Path, selection: &Selection, clock: f64, data_rate: f64, sync
             window_one: written.window,
             tau_two: measured.histogram.tau,
             window_two: measured.histogram.window,
-            t: timed.slack,
-            t_lines: timed.lines.clone(),
+            t,
+            t_lines,
             clock_hz: clock,
             data_rate,
             synchronizers,
@@ -62,7 +70,7 @@ pub fn mtbf(root: &Path, selection: &Selection, clock: f64, data_rate: f64, sync
         text.push_str(&format!("  Liberty                {}
 ", library.strip_prefix(root).unwrap_or(&library).display()));
         text.push_str(&format!("  OpenSTA report         {}
-", timed.report.strip_prefix(root).unwrap_or(&timed.report).display()));
+", sta_report.strip_prefix(root).unwrap_or(&sta_report).display()));
         let path = root.join("build/mtbf").join(ctx.place()).join(&corner.name).join(format!("{}.txt", cell.name));
         run::write_file(&path, &text)?;
         print!("{text}");
