@@ -59,6 +59,32 @@ Timing and MTBF
 
 ``designs/sync2.v`` is the two-flop synchronizer: the asynchronous input ``async_in`` into the register ``first``, whose output wire ``first`` feeds ``second`` (Yosys names the mapped instances ``first_reg`` and ``second_reg``). ``sta/map.tcl`` maps it with Yosys onto the written library with every cell but the one under test and the kit's inverter marked dont_use (``dfflibmap``), and fails when a cell of Yosys's own remains. ABC refuses a library whose only combinational cell is an inverter, so an inverter that ``dfflibmap`` places is mapped onto the kit's by a techmap rule instead. ``sta/synchronizer.tcl`` reads the library and the mapped netlist into OpenSTA, creates the clock with the given period and the bench's clock slew, and reports the path from ``first_reg``'s clock pin to ``second_reg``'s data pin with ``report_checks -digits 6``. Its setup slack is the resolution time t = period − t_co − t_su; ``src/sta.rs`` reads it, with the report's lines, in the library's time unit, and fails naming the report when the slack line or any part of the path is missing or a line of the path does not parse.
 
+A latch has no arc from its closing edge, so its synchronizer is timed otherwise. ``designs/latch2.v`` holds two latches, ``first`` transparent while the clock is high and ``second`` while it is low, so that the second closes half a period after the first. ``sta/map.tcl`` maps it as it maps the flops: Yosys 0.69's ``dfflibmap`` places the cell under test for both latches and an inverter on the second one's enable, which the techmap rule turns into the kit's. ``src/sta/latch.rs`` fails unless the mapped netlist holds the two latches and the inverter alone, the first taking ``async_in`` and enabled by the clock, the second taking ``first`` and enabled on the same pin through the inverter.
+
+``sta/latch_synchronizer.tcl`` propagates the clock, so that the inverter's delays reach the second latch's enable, and gives the clock port and ``async_in`` the bench's clock slew, the middle clock-slew index of the kit's GATE-to-Q table (a propagated clock ignores ``set_clock_transition``). The first latch's setup time t_su,1 comes from OpenSTA itself: the margin of its setup check at the first latch's data pin, for each data edge, with both pins at that slew, which OpenSTA interpolates in the written setup_falling table. The input delay of each edge is half the period less that margin, so the data arrives at the first latch's setup time before its closing edge, the latest data that still passes normally. The script reports that check for each edge and the path from the first latch's data pin to the second latch's, with ``report_checks -digits 6``.
+
+Data that reaches an open latch borrows time, and OpenSTA prints time-borrowing lines under each latch check. ``src/sta/latch.rs`` reads every line of both checks of each edge with nom, fails naming the report on a line it does not know, a missing line or a missing section, and computes the resolution time after the first latch closes term by term:
+
+    t = period/2 + t_inv − t_su,2 − (t_DQ − t_su,1)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Report lines
+   * - period/2
+     - the second latch's nominal pulse width
+   * - t_inv
+     - the second latch's clock network delay (the inverter's delay to its opening edge) and the clock latency difference (its closing edge's less its opening edge's); OpenSTA omits the latter when it is zero
+   * - t_su,2
+     - the second check's library setup time
+   * - t_DQ
+     - the rows from the first latch's data pin to the second latch's
+   * - t_su,1
+     - the first check's library setup time
+
+The parser holds t to the margin that the time-borrowing lines give, max time borrow less actual time borrow plus the slack: the slack is zero while the second latch borrows within its limit, positive when the data arrives before it opens and negative when it arrives after its closing edge less its setup time. It also holds each row to the row before it, each max time borrow to its pulse width and latency difference less its setup time, the arrival to the first latch's setup time before its closing edge, and the second latch's opening edge to the first's closing one, each within the rounding of the printed values it takes. The lesser t of the two data edges is the synchronizer's. The first latch holds the state in its own loop from its closing edge to the end of t, so a latch's MTBF counts all of t at its tau, and the MTBF report prints each term with its lines. ``timing::the_latch_resolution_time_by_hand`` adds the terms by hand on a committed report of a made-up library with round numbers (``tests/cases/liberty/latch.lib``). After OpenSTA 3.1.0 has reported the check at the first latch's data pin, it finds no path from that pin, so the script reports the paths from the first latch first.
+
 ``hungflop mtbf`` takes tau and T_w from the written Liberty (method one) and method two's from the cached run, and computes
 
     ln MTBF = t/tau − ln T_w − ln f_c − ln f_d
