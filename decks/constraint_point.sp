@@ -4,7 +4,7 @@
 let lo = {{k_low}}
 let hi = {{k_high}}
 let phase = 0
-let ref = -1
+let {{reference}} = -1
 let runs = 0
 let done = 0
 while runs < {{max_runs}}
@@ -35,13 +35,13 @@ while runs < {{max_runs}}
   tran {{tstep}} {{tstop}} 0 {{tmax}}
   let qend = v(out)[length(v(out)) - 1]
   let right = 0
-  let delay = -1
+  let {{measured}} = -1
   if abs(qend - {{final_output}}) < {{band}}
     let right = 1
     {{judge}}
   end
   if phase = 0
-    let ref = delay
+    let {{reference}} = {{measured}}
   end
   let pass = 0
   if right = 1
@@ -50,7 +50,6 @@ while runs < {{max_runs}}
     end
   end
   echo -n "step point={{point}} k=$&k qend=$&qend pass=$&pass " >> records.txt
-  let {{measured}} = delay
   print {{measured}} >> records.txt
   if phase = 0
     if pass = 0
@@ -79,5 +78,4 @@ if done = 0
   echo "error why=bisection_runs_exhausted point={{point}}" >> records.txt
 end
 echo -n "found point={{point}} low=$&lo high=$&hi " >> records.txt
-let {{reference}} = ref
 print {{reference}} >> records.txt

@@ -462,11 +462,11 @@ impl ConstraintBench<'_> {
                             number(c.tb),
                             number(c.tbm)
                         ),
-                        Criterion::Quiet => "let delay = vecmax(v(out))".to_string(),
+                        Criterion::Quiet => "let peak = vecmax(v(out))".to_string(),
                     })
                     .set("passes", match criterion {
                         Criterion::Delay => format!("delay <= {} * ref", number(growth(b.cell.kit))),
-                        Criterion::Quiet => format!("delay < {}", number(STORED_BAND * vdd)),
+                        Criterion::Quiet => format!("peak < {}", number(STORED_BAND * vdd)),
                     })
                     .set("measured", match criterion {
                         Criterion::Delay => "delay",
