@@ -54,7 +54,7 @@ Tables
 
 Clock-to-Q, transition, setup and hold tables and pin capacitances come from ``src/tables/`` (one file a concern: the kit's tables, delay tables, constraint bisection, capacitance, grid refinement) and its decks, on the kit's own index grids, with a midpoint added wherever interpolation between simulated points misses a simulated midpoint by more than 5 percent or 2 ps. Setup and hold are bisected to 0.5 ps or 1 percent: a separation passes when the output stores the right value and its clock-to-Q is at most a kit's factor times its value at a long separation. The factor is chosen once for each kit; for sky130 it is 1.15, the one that brings both setup and hold of sky130_fd_sc_hd__dfxtp_1 nearest the kit's tables (at 1.10 setup lay a median 15.9 percent from the kit's; at 1.20 hold lay 17.4 percent off). The rest of the gap is at the 1.5 ns clock slew, where our clock-to-Q tables too sit 26 to 31 ps from the kit's: the clock's trip point differs, not the setup definition.
 
-A flop with an active-low clear and an inverted output (sg13g2_dfrbp_1) holds the clear high in every bench but its own, and loads the inverted output as the output, each at the table's load; both outputs are timed in the same transients, and the inverted output's tables follow its own sense. The clear arc is timed from the clear's fall in each of the four states of clock and data, every one from a stored 1, in one transient a grid point, and each output's table takes its slowest state with that state's transition: on sg13g2_dfrbp_1 the output falls slowest with the clock low. The output's arc is written as ``clear`` and the inverted output's as ``preset``, as the kit writes them. Recovery and removal are bisected like setup and hold, with the clear as the pin under test and the data held high. Recovery passes when edge B, after the release, stores the 1 within the kit's factor of its clock-to-Q at a long separation. Removal passes when the cleared output stays low: it ends within 10 percent of the supply of ground and never rises past it, so edge B, before the release, stored nothing.
+A flop with an active-low clear and an inverted output (sg13g2_dfrbp_1) holds the clear high in every bench but its own, and loads the inverted output as the output, each at the table's load; both outputs are timed in the same transients, and the inverted output's tables follow its own sense. The clear arc is timed from the clear's fall in each of the four states of clock and data, every one from a stored 1, in one transient a grid point, and each output's delay and transition tables take the largest of the four, each on its own: on sg13g2_dfrbp_1 the output falls slowest with the clock low, and where two states' delays nearly tie their transitions can differ by 40 percent, so the transition of the slowest state alone jumps from one grid point to the next. The output's arc is written as ``clear`` and the inverted output's as ``preset``, as the kit writes them. Recovery and removal are bisected like setup and hold, with the clear as the pin under test and the data held high. Recovery passes when edge B, after the release, stores the 1 within the kit's factor of its clock-to-Q at a long separation. Removal passes when the cleared output stays low: it ends within 10 percent of the supply of ground and never rises past it, so edge B, before the release, stored nothing.
 
 Timing and MTBF
 ---------------

@@ -118,11 +118,13 @@ pub fn clear_records(records: &[Record], points: usize) -> Result<Vec<[DelayRaw;
         .collect()
 }
 
-/// The slowest event of each output: its delay and its transition.
+/// Each output's largest delay and largest transition over the events, each taken on its own:
+/// the state with the largest delay can change from one grid point to the next where two
+/// states' delays nearly tie, and its transition then jumps (the inverted output's rise, 24.8
+/// against 35.5 ps at 1 fF on sg13g2_dfrbp_1), which no grid interpolates.
 pub fn slowest(events: &[DelayRaw; EVENTS]) -> [f64; 4] {
-    let fall = events.iter().max_by(|a, b| a.cell_fall.total_cmp(&b.cell_fall)).unwrap();
-    let rise = events.iter().max_by(|a, b| a.cell_rise.total_cmp(&b.cell_rise)).unwrap();
-    [fall.cell_fall, fall.fall_transition, rise.cell_rise, rise.rise_transition]
+    let most = |f: fn(&DelayRaw) -> f64| events.iter().map(f).fold(f64::NEG_INFINITY, f64::max);
+    [most(|e| e.cell_fall), most(|e| e.fall_transition), most(|e| e.cell_rise), most(|e| e.rise_transition)]
 }
 
 pub(super) struct ClearBench<'a> {
@@ -326,9 +328,10 @@ mod tests {
         events[2].cell_rise = 5e-10;
         events[2].rise_transition = 7e-11;
         events[1].cell_rise = 4e-10;
-        assert_eq!(&slowest(&events)[2..], &[5e-10, 7e-11]);
+        events[1].rise_transition = 9e-11;
+        assert_eq!(&slowest(&events)[2..], &[5e-10, 9e-11]);
         events.swap(1, 2);
-        assert_eq!(&slowest(&events)[2..], &[5e-10, 7e-11]);
+        assert_eq!(&slowest(&events)[2..], &[5e-10, 9e-11]);
     }
 
     #[test]
