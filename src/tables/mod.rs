@@ -30,6 +30,8 @@ use std::time::Instant;
 pub const STEPS_PER_TRANSITION: f64 = 15.0;
 const STEP_FLOOR: f64 = 0.1e-12;
 const STEP_CEILING: f64 = 20e-12;
+/// Resistance of a Norton supply, ohms: the drop is its current times this, microvolts.
+const SUPPLY_OHMS: f64 = 0.01;
 /// Quiet time between a clock edge's ramp and a data edge, seconds.
 const GAP: f64 = 0.3e-9;
 /// Start of the first edge of every bench.
@@ -274,11 +276,20 @@ impl Bench<'_> {
         self.ctx.corner.vdd
     }
 
+    /// Norton supplies: a voltage source's branch current stopped an ihp-sg13g2 clock-to-Q
+    /// point with a step too small during a slow clock ramp (1.263 ns, 17.8 fF).
     fn supplies(&self) -> String {
         self.cell.kit
             .supplies()
             .iter()
-            .map(|(port, high)| format!("vsupply_{port} {port} 0 {}", if *high { "{vdd}" } else { "0" }))
+            .map(|(port, high)| {
+                let resistor = format!("rsupply_{port} {port} 0 {SUPPLY_OHMS}");
+                if *high {
+                    format!("isupply_{port} 0 {port} {{vdd/{SUPPLY_OHMS}}}\n{resistor}")
+                } else {
+                    resistor
+                }
+            })
             .collect::<Vec<_>>()
             .join("\n")
     }
@@ -531,10 +542,12 @@ fn characterize_bench(bench: Bench, jobs: usize) -> Result<Characterized> {
         .context("cannot build the worker pool")?;
     let (pins, sequential, worst) = build(&bench, &pool)?;
     let kit = cell.kit;
+    // a kit whose header maps no voltages (ihp-sg13g2) writes its cells without pg_pin groups
+    let mapped = !bench.ctx.header.voltage_maps.is_empty();
     let pg_pins = kit
         .supplies()
         .iter()
-        .filter(|(p, _)| bench.ports.iter().any(|q| q == p))
+        .filter(|(p, _)| mapped && bench.ports.iter().any(|q| q == p))
         .map(|(p, _)| {
             Ok(PgPin {
                 name: p.to_string(),
