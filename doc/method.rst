@@ -149,7 +149,7 @@ The tolerance check and the unseen offsets run in ``hungflop run`` with the fits
 Results
 -------
 
-sky130_fd_sc_hd__dfxtp_1 at the nominal corner (tt, 1.80 V, 25 C). The extracted figures come from ``hungflop run --sample ci`` in ``.ci/run`` on a clean clone of commit 9662c97, 2026-12-21, on 2 cores (``taskset -c 0,1`` on an 8-core machine); the plain ones from ``hungflop run --cell sky130_fd_sc_hd__dfxtp_1 --corner nominal --netlist plain`` on the bench of commit 5739fa8, the same day, on 8 cores.
+sky130_fd_sc_hd__dfxtp_1 at the nominal corner (tt, 1.80 V, 25 C). The extracted figures come from ``hungflop run --sample ci`` in ``.ci/run`` on a clean clone of commit 9662c97, 2026-12-21, on 2 cores (``taskset -c 0,1`` on an 8-core machine); the plain ones from ``hungflop run --cell sky130_fd_sc_hd__dfxtp_1 --corner nominal --netlist plain`` at commit 8e229b7, the same day, on 4 of the 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -167,11 +167,11 @@ sky130_fd_sc_hd__dfxtp_1 at the nominal corner (tt, 1.80 V, 25 C). The extracted
      - 7.447 ps
      - 260 to 628 ps
    * - plain
-     - 42.28 ps
-     - 41.30 ps
-     - 5.336 ps
-     - 5.310 ps
-     - 171 to 286 ps
+     - 41.97 ps
+     - 41.54 ps
+     - 5.541 ps
+     - 5.587 ps
+     - 159 to 294 ps
 
 On the extraction, method one's window at r = 0 is 7.81 ps on the rising data edge and 6.77 ps on the falling one, all on the side that captures the new value. One level tighter, pass 7's bracket moved by 1/3 of its window on the rising edge and by 1.58 windows on the falling one, so pass 7 of both edges lies below the floor, and the tolerance check's second attempt, with passes 5 and 6 of both edges one level tighter, moved tau by 0.631 percent. All 16 unseen offsets lie within their bound, the worst at 64 percent of it.
 
@@ -225,7 +225,37 @@ The same cell and corner on the bench that started every transient from power-up
 
 The normal clock-to-Q with data rising grew by 0.16 ps: two stack nodes of each instance drift by leakage while the clock is low (Bench), and the two starts leave them a different time since the clock's fall. Method one's tau and T_w moved by 0.14 and 0.32 percent. One level tighter the rising edge's pass 7 moved by 1/3 of its window, where from power-up it moved by exactly the bound and stayed, so the tolerance check's second attempt took passes 5 and 6 of both edges; the range starts at 4 taus of a first line through the deepest half of the fitted passes, which moved with them. Method two's T_w moved by 1.8 percent with its range; the library carries method one. A point at level 4 costs 5.3 s where it cost 7.4: the power-up and the first clock cycle are gone, and the transient ends 0.76 ns earlier. Level 5 costs 6.3 s where it cost 11.9, with vntol at 1e-13 V in place of 1e-14 V. Level 0 grew, since each session now runs one or two preambles at level 4 whose seconds are shared among its points; the seconds are those of one session each, with sessions sharing the two cores. The setup tables lie as far from the kit's as before. The table sessions gained less: a clock-to-Q point costs about 0.9 s before and after, most of it outside the transient, and a setup or hold session about 15 percent less.
 
-On the plain netlist tau is 0.63 of the extraction's, whose wiring capacitance loads the loop (see Netlists). Both normal points converge at every level 0 to 5, and the tolerance check, with passes 4 and 5 of both edges at level 5, moved tau by 0.524 percent. Passes 6 and 7 of both edges lie below the floor: the rising edge's pass 6 has two points on the side that captures, fewer than the slope rule needs, and its pass 7 a slope of r against ln distance 28 percent under the median of the passes above; the falling edge's pass 6 has a slope 27 percent over it. The range therefore ends at 286 ps, and only 6 of the 16 unseen offsets the proof needs could be placed in it, each within its bound; the cell misses that proof on this netlist, and the run writes no plain library. The floor is the simulator's at level 4: with the same decks run by hand with passes 5 to 7 at level 5, passes 6 and 7 of both edges lie on the line (slopes 44.4 and 38.7 ps rising, 41.2 and 33.2 ps falling, against medians of 44.7 and 41.2 ps), and no pass is marked (``fit::recorded::the_plain_netlists_deep_passes_straighten_one_level_tighter``, on the recorded sessions in ``tests/cases/sessions/``). The search stops at level 4; the plain study stands in ``signoff/pending`` with these figures.
+On the plain netlist tau is 0.63 of the extraction's, whose wiring capacitance loads the loop (see Netlists). Both normal points converge at every level 0 to 5, and the tolerance check, with the rising edge's passes 5 and 6 and the falling edge's 4 and 5 at level 5, moved tau by 0.033 percent. The rising edge's pass 7 and the falling edge's passes 6 and 7 lie below the floor: their slopes of r against ln distance depart by more than a quarter from the median of the passes above (the rising edge's pass 6, with two points on the side that captures, has no slope and is left to the other rules, which pass it). The range therefore ends at 294 ps, and only 7 of the 16 unseen offsets the proof needs could be placed in it, each within its bound; the cell misses that proof on this netlist, and the run writes no plain library. The floor is the simulator's at level 4: with the same decks run by hand with passes 5 to 7 at level 5, passes 6 and 7 of both edges lie on the line (slopes 44.4 and 38.7 ps rising, 41.2 and 33.2 ps falling, against medians of 44.7 and 41.2 ps), and no pass is marked (``fit::recorded::the_plain_netlists_deep_passes_straighten_one_level_tighter``, on the recorded sessions in ``tests/cases/sessions/``). The search stops at level 4; the plain study stands in ``signoff/pending`` with these figures.
+
+sg13g2_dfrbp_1 at ihp-sg13g2's nominal corner (tt, 1.20 V, 25 C), on the kit's plain netlist: ``hungflop run --kit ihp-sg13g2 --sample ci`` at commit 8e229b7 with the kit's flop and inverter marked as the sample in ``config/cells.txt`` (not committed), 2026-12-21, on 6 of the 8 cores; the search and tolerance sessions, whose decks are those of commit 5ffa987, came from the cache of that day's earlier runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - sg13g2_dfrbp_1
+   * - tau, methods one and two
+     - 60.98 and 60.44 ps
+   * - T_w, methods one and two
+     - 14.27 and 14.18 ps
+   * - fitted range
+     - 260.5 to 474.0 ps
+   * - normal clock-to-Q, data rising and falling
+     - 281.41 and 259.87 ps
+   * - passes below the floor
+     - the rising edge's 6 and 7, the falling edge's 7
+   * - tolerance check
+     - 0.417 percent (second attempt: the rising edge's passes 4 and 5, the falling edge's 5 and 6)
+   * - unseen offsets
+     - 13 placed of the 16 needed, the worst at 19 percent of its bound
+   * - second simulation (a plain deck at two offsets of pass 4)
+     - 64.28 ps, 5.42 percent above method one
+   * - seconds a point at levels 0 to 4
+     - 1.9, 1.8, 2.2, 2.6, 4.4
+
+Only the early side of each data edge shows at the output, as on sky130. One level tighter, the rising edge's pass 6 bracket moved by half its window, so its passes 6 and 7 lie below the floor; beside the silent side the range then ends at the active side's points 10 bracket widths of pass 5 from the balance point, 3.5 taus past its start. That range holds only 6 midpoints between grid points on the rising edge and 7 on the falling one, and the cell misses the proof's count: the run leaves it out of the library, which holds sg13g2_inv_1 alone, and it stands in ``signoff/pending`` with these figures. The plain deck's tau is a local slope between two points of pass 4, above the range's mean, as on sky130 (``tests/second_simulation.rs``); it was run by hand with ``prove::second_simulation`` and has no test, since CI does not run the kit.
+
+The tables pass sign-off's re-simulation: ``signoff run signoff/ci-ihp-sg13g2.toml`` on a library written by hand from the same cached runs with the flop kept in it passed its liberty, logic, arcs (42 of 42) and reference checks, with a median error of 3.27 percent in delays and slews and 2.02 percent in constraints against the kit's tables; its rebuilt check failed, since no sample of the kit is committed. The tables of both cells cost 29.3 CPU minutes (the run's user and system time), more than half of it the clear arc's 440 grid points of four states each.
 
 Cost of ``.ci/run`` on 2 cores, before (clean clone of commit aa363c2) and after (clean clone of commit 9a54f9c) the recorded-state start, both on 2026-12-21 with ``taskset -c 0,1`` on an 8-core machine and an empty HOME:
 

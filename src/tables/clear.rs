@@ -134,10 +134,12 @@ pub(super) struct ClearBench<'a> {
     pub(super) event_template: String,
     /// Slew of the edges that are not measured.
     pub(super) fast_slew: f64,
+    /// The load is on the inverted output, the output's is zero.
+    pub(super) loads_inverted: bool,
 }
 
 impl<'a> ClearBench<'a> {
-    pub(super) fn new(bench: &'a Bench<'a>, fast_slew: f64) -> Result<ClearBench<'a>> {
+    pub(super) fn new(bench: &'a Bench<'a>, fast_slew: f64, loads_inverted: bool) -> Result<ClearBench<'a>> {
         if bench.inverted().is_none() {
             bail!("{}: the clear bench times an inverted output, and a flop with a clear but none is not built yet", bench.cell.name);
         }
@@ -147,11 +149,25 @@ impl<'a> ClearBench<'a> {
             point_template: deck::template(bench.root, "clear_point.sp")?,
             event_template: deck::template(bench.root, "clear_event.sp")?,
             fast_slew,
+            loads_inverted,
         })
     }
 
     fn stimulus(&self, slew: f64, load: f64, timing: Timing) -> ClearStimulus {
-        clear_stimulus(&self.bench.ctx.thresholds, slew, self.fast_slew, load, timing)
+        let mut stimulus = clear_stimulus(&self.bench.ctx.thresholds, slew, self.fast_slew, load, timing);
+        let (direct, inverted) = if self.loads_inverted { (0.0, load) } else { (load, 0.0) };
+        stimulus.params.retain(|(n, _)| *n != "load");
+        stimulus.params.insert(0, ("load_n", inverted));
+        stimulus.params.insert(0, ("load", direct));
+        stimulus
+    }
+
+    fn name(&self) -> &'static str {
+        if self.loads_inverted {
+            "clear-inverted"
+        } else {
+            "clear"
+        }
     }
 
     fn point_text(&self, index: usize, slew: f64, load: f64, timing: Timing, nets: &[String]) -> Result<String> {
@@ -213,7 +229,7 @@ impl<'a> ClearBench<'a> {
         for (g, members) in groups.into_iter().enumerate() {
             let send = send.clone();
             let mine: Vec<(f64, f64, Timing)> = members.iter().map(|&p| points[p]).collect();
-            let folder = format!("clear-{name}-{g}");
+            let folder = format!("{}-{name}-{g}", self.name());
             scope.spawn_fifo(move |_| {
                 let result = self.session(&folder, &mine);
                 // the receiver outlives every sender
@@ -241,11 +257,19 @@ impl<'a> ClearBench<'a> {
 
     /// Every event of a point must pass the delay bench's checks; a point that fails runs once
     /// more with the timing its worst event asks for.
-    fn judge(events: &[DelayRaw; EVENTS], timing: Timing, vdd: f64) -> std::result::Result<(), (Timing, String)> {
+    fn judge(&self, events: &[DelayRaw; EVENTS], timing: Timing, vdd: f64) -> std::result::Result<(), (Timing, String)> {
         let mut next = timing;
         let mut why = Vec::new();
         for (e, raw) in events.iter().enumerate() {
-            if let Err((wanted, reason)) = judge_delay(raw, timing, vdd) {
+            // the unloaded output moves far faster than the step its load's pace gives, and its
+            // values are not used
+            let mut loaded = *raw;
+            if self.loads_inverted {
+                loaded.fall_transition = f64::INFINITY;
+            } else {
+                loaded.rise_transition = f64::INFINITY;
+            }
+            if let Err((wanted, reason)) = judge_delay(&loaded, timing, vdd) {
                 next.settle = next.settle.max(wanted.settle);
                 next.step = next.step.min(wanted.step);
                 why.push(format!("event {}: {reason}", e + 1));
@@ -265,7 +289,7 @@ impl<'a> ClearBench<'a> {
         let mut raw = self.run(scope, name, &first)?;
         let mut again: Vec<(usize, (f64, f64, Timing), String)> = Vec::new();
         for (p, r) in raw.iter().enumerate() {
-            if let Err((timing, why)) = Self::judge(r, first[p].2, vdd) {
+            if let Err((timing, why)) = self.judge(r, first[p].2, vdd) {
                 again.push((p, (first[p].0, first[p].1, timing), why));
             }
         }
@@ -273,7 +297,7 @@ impl<'a> ClearBench<'a> {
             let retry: Vec<(f64, f64, Timing)> = again.iter().map(|a| a.1).collect();
             let second = self.run(scope, &format!("{name}-again"), &retry)?;
             for ((p, point, first_why), r) in again.iter().zip(second) {
-                if let Err((_, why)) = Self::judge(&r, point.2, vdd) {
+                if let Err((_, why)) = self.judge(&r, point.2, vdd) {
                     bail!("clear point (slew {:e} s, load {:e} F) fails its bench checks twice: {} (first: {})", point.0, point.1, why, first_why);
                 }
                 raw[*p] = r;
@@ -291,13 +315,16 @@ impl<'a> ClearBench<'a> {
 }
 
 /// The clear arc's grid from the kit's indexes, refined where interpolation misses a midpoint:
-/// the output's fall and transition, the inverted output's rise and transition.
-pub(super) fn clear_grid<'s>(scope: &rayon::ScopeFifo<'s>, clear: &'s ClearBench, kit: &Table) -> Result<Grid> {
+/// the output's fall and transition with the output loaded, the inverted output's rise and
+/// transition with it loaded.
+pub(super) fn clear_grid<'s>(scope: &rayon::ScopeFifo<'s>, clear: &'s ClearBench, inverted: &'s ClearBench, kit: &Table) -> Result<Grid> {
     let mut round = 0;
     refine(&kit.index_1, &kit.index_2, 4, REFINE_ROUNDS, &mut |points| {
-        let values = clear.simulate(scope, &format!("r{round}"), points)?;
+        let name = format!("r{round}");
         round += 1;
-        Ok(values)
+        let direct = clear.simulate(scope, &name, points)?;
+        let other = inverted.simulate(scope, &name, points)?;
+        Ok(direct.into_iter().zip(other).map(|(d, o)| vec![d[0], d[1], o[2], o[3]]).collect())
     })
 }
 

@@ -367,6 +367,8 @@ pub(super) struct DelayBench<'a> {
     pub(super) point_template: String,
     /// Measurements of the inverted output, where the cell has one.
     pub(super) inverted_template: Option<String>,
+    /// The bench's load is on the inverted output, the output's is zero.
+    pub(super) loads_inverted: bool,
     /// Input pin net in the bench.
     pub(super) input: &'static str,
     /// Slew of the edges that are not measured.
@@ -391,6 +393,7 @@ impl<'a> DelayBench<'a> {
                 Some(_) => Some(deck::template(bench.root, "delay_inverted.sp")?),
                 None => None,
             },
+            loads_inverted: false,
             input,
             fast_slew,
             label,
@@ -401,10 +404,17 @@ impl<'a> DelayBench<'a> {
 impl DelayBench<'_> {
     fn stimulus(&self, slew: f64, load: f64, timing: Timing) -> Stimulus {
         let t = &self.bench.ctx.thresholds;
-        match self.bench.shape {
+        let mut stimulus = match self.bench.shape {
             Shape::Flop { .. } => flop_stimulus(t, slew, self.fast_slew, load, timing),
             Shape::Inverter { .. } => inverter_stimulus(t, slew, load, timing),
+        };
+        if self.inverted_template.is_some() {
+            let (direct, inverted) = if self.loads_inverted { (0.0, load) } else { (load, 0.0) };
+            stimulus.params.retain(|(n, _)| *n != "load");
+            stimulus.params.insert(0, ("load_n", inverted));
+            stimulus.params.insert(0, ("load", direct));
         }
+        stimulus
     }
 
     fn point_text(&self, index: usize, slew: f64, load: f64, timing: Timing, state: Option<&[String]>) -> Result<String> {
@@ -493,6 +503,15 @@ impl DelayBench<'_> {
             .collect()
     }
 
+    /// The loaded output's record, which the bench checks judge: the unloaded one moves far
+    /// faster than the step its load's pace gives, and its values are not used.
+    fn loaded(&self, raw: &DelayRaw) -> DelayRaw {
+        match (self.loads_inverted, raw.inverted_output()) {
+            (true, Some(inverted)) => inverted,
+            _ => DelayRaw { inverted: None, ..*raw },
+        }
+    }
+
     /// Simulate points; those whose guessed timing proves wrong run once more with timing from
     /// their own measurement.
     pub(super) fn simulate<'s>(
@@ -508,7 +527,7 @@ impl DelayBench<'_> {
         let vdd = self.bench.vdd();
         let mut again: Vec<(usize, (f64, f64, Timing), String)> = Vec::new();
         for (p, r) in raw.iter().enumerate() {
-            if let Err((timing, why)) = judge_delay(r, first[p].2, vdd) {
+            if let Err((timing, why)) = judge_delay(&self.loaded(r), first[p].2, vdd) {
                 again.push((p, (first[p].0, first[p].1, timing), why));
             }
         }
@@ -516,7 +535,7 @@ impl DelayBench<'_> {
             let retry: Vec<(f64, f64, Timing)> = again.iter().map(|a| a.1).collect();
             let second = self.run(scope, &format!("{name}-again"), &retry, sessions)?;
             for ((p, point, first_why), r) in again.iter().zip(second) {
-                if let Err((_, why)) = judge_delay(&r, point.2, vdd) {
+                if let Err((_, why)) = judge_delay(&self.loaded(&r), point.2, vdd) {
                     bail!(
                         "{} point (slew {:e} s, load {:e} F) fails its bench checks twice: {} (first: {})",
                         self.label,
@@ -543,14 +562,29 @@ impl DelayBench<'_> {
     }
 }
 
-/// The delay grid from the kit's indexes, refined where interpolation misses a midpoint.
-pub(super) fn delay_grid<'s>(scope: &rayon::ScopeFifo<'s>, delay: &'s DelayBench, kit: &Table) -> Result<Grid> {
+/// The delay grid from the kit's indexes, refined where interpolation misses a midpoint; with
+/// `inverted`, the bench that loads the inverted output gives its four tables after the output's.
+pub(super) fn delay_grid<'s>(scope: &rayon::ScopeFifo<'s>, delay: &'s DelayBench, inverted: Option<&'s DelayBench>, kit: &Table) -> Result<Grid> {
     let mut round = 0;
-    let quantities = if delay.inverted_template.is_some() { 8 } else { 4 };
+    let quantities = if inverted.is_some() { 8 } else { 4 };
     refine(&kit.index_1, &kit.index_2, quantities, REFINE_ROUNDS, &mut |points| {
-        let values = delay.simulate(scope, &format!("r{round}"), points, GRID_SESSIONS)?;
+        let name = format!("r{round}");
         round += 1;
-        Ok(values.into_iter().map(DelayValues::to_vec).collect())
+        let values = delay.simulate(scope, &name, points, GRID_SESSIONS)?;
+        let Some(inverted) = inverted else {
+            return Ok(values.into_iter().map(|v| v.to_vec()[..4].to_vec()).collect());
+        };
+        let other = inverted.simulate(scope, &name, points, GRID_SESSIONS)?;
+        values
+            .into_iter()
+            .zip(other)
+            .map(|(v, w)| {
+                let own = w.inverted.ok_or_else(|| anyhow!("the inverted output's point measured no inverted output"))?;
+                let mut row = v.to_vec()[..4].to_vec();
+                row.extend(own);
+                Ok(row)
+            })
+            .collect()
     })
 }
 

@@ -357,11 +357,12 @@ impl Bench<'_> {
         }
     }
 
-    /// The cell instance of a timing bench: an inverted output carries the bench's load too.
+    /// The cell instance of a timing bench, and an inverted output's own load, `load_n`, which
+    /// is zero unless a point sets it.
     fn loaded_instance(&self, nets: &[(&str, &str)]) -> Result<String> {
         let mut text = self.instance(nets)?;
         if let Some(net) = self.inverted() {
-            text.push_str(&format!("\ncload_n {net} 0 {{load}}"));
+            text.push_str(&format!("\n.param load_n=0\ncload_n {net} 0 {{load_n}}"));
         }
         Ok(text)
     }
@@ -637,8 +638,14 @@ fn build(
             let load = kit_delay.index_2[kit_delay.index_2.len() / 2];
             let cap_slew = kit_delay.index_1[kit_delay.index_1.len() / 2];
             let delay = DelayBench::new(b, "clock_to_q.sp", "clk", kit_delay.index_1[0], "clock-to-q")?;
+            // each output is timed with the other unloaded, as the synchronizer leaves Q_N: a
+            // load on Q_N slows Q through the slave's node that drives both
+            let delay_inverted = match inverted {
+                Some(_) => Some(DelayBench { loads_inverted: true, label: "clock-to-q-inverted", ..DelayBench::new(b, "clock_to_q.sp", "clk", kit_delay.index_1[0], "clock-to-q")? }),
+                None => None,
+            };
             let clear = match reset {
-                Some(_) => Some(ClearBench::new(b, kit_delay.index_1[0])?),
+                Some(_) => Some((ClearBench::new(b, kit_delay.index_1[0], false)?, ClearBench::new(b, kit_delay.index_1[0], true)?)),
                 None => None,
             };
             let constraint = ConstraintBench {
@@ -682,13 +689,13 @@ fn build(
                 // the clear's rounds are driven from a thread outside the pool, which waits on
                 // its sessions as this one does on the delay grid's
                 std::thread::scope(|threads| {
-                    if let (Some(clear), Some((kit_clear, _))) = (&clear, &kit_reset) {
+                    if let (Some((clear, clear_inverted)), Some((kit_clear, _))) = (&clear, &kit_reset) {
                         let slot = &clear_slot[0];
                         threads.spawn(move || {
-                            *slot.lock().unwrap() = Some(clear_grid(scope, clear, kit_clear));
+                            *slot.lock().unwrap() = Some(clear_grid(scope, clear, clear_inverted, kit_clear));
                         });
                     }
-                    delay_grid(scope, &delay, &kit_delay)
+                    delay_grid(scope, &delay, delay_inverted.as_ref(), &kit_delay)
                 })
             });
             let constraints = taken(constraint_slots)?;
@@ -772,7 +779,7 @@ fn build(
                 scope.spawn_fifo(move |_| {
                     *slot.lock().unwrap() = Some(capacitance(b, cap_template, input, nets, &[], cap_slew));
                 });
-                delay_grid(scope, &delay, &kit_delay)
+                delay_grid(scope, &delay, None, &kit_delay)
             });
             let cap = taken(cap_slot)?.remove(0);
             let grid = grid?;
