@@ -1,4 +1,5 @@
 use crate::corner::CornerContext;
+use crate::liberty::group::parse_library;
 use crate::liberty::read;
 use anyhow::{anyhow, bail, Context, Result};
 use nom::{
@@ -16,12 +17,9 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 use std::time::Instant;
 
-pub const DESIGN: &str = "designs/sync2.v";
-pub const TOP: &str = "sync2";
 pub const MAP_SCRIPT: &str = "sta/map.tcl";
 pub const TIMING_SCRIPT: &str = "sta/synchronizer.tcl";
 /// Files of a run folder.
-pub const MAPPED: &str = "sync2.mapped.v";
 pub const MAP_LOG: &str = "yosys.log";
 pub const TIMING_LOG: &str = "sta.log";
 pub const REPORT: &str = "report.txt";
@@ -29,6 +27,57 @@ pub const REPORT: &str = "report.txt";
 pub const CLOCK: &str = "clock";
 pub const INPUT: &str = "async_in";
 pub const FIRST: &str = "first";
+/// The active-low reset of the design of a cell with a clear or preset.
+pub const RESET: &str = "reset_n";
+
+/// A synchronizer design and the names its mapping and timing use.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Design {
+    pub file: &'static str,
+    pub top: &'static str,
+    /// The mapped netlist, a file of the run folder.
+    pub mapped: &'static str,
+    /// The input that resets both stages, active low; the timing holds it inactive.
+    pub reset: Option<&'static str>,
+}
+
+pub const SYNC2: Design = Design { file: "designs/sync2.v", top: "sync2", mapped: "sync2.mapped.v", reset: None };
+pub const SYNC2_RESET: Design =
+    Design { file: "designs/sync2_reset.v", top: "sync2_reset", mapped: "sync2_reset.mapped.v", reset: Some(RESET) };
+
+/// The design a flip-flop's synchronizer is built from: the one with a reset where the cell's
+/// `ff` group in `library` has a clear or a preset, the plain one otherwise.
+pub fn design(library: &Path, cell: &str) -> Result<Design> {
+    let text = fs::read(library).with_context(|| format!("cannot read the library {}", library.display()))?;
+    design_of_text(&String::from_utf8_lossy(&text), cell).map_err(|e| anyhow!("{}: {e:#}", library.display()))
+}
+
+pub fn design_of_text(text: &str, cell: &str) -> Result<Design> {
+    let keep = |kind: &str, args: &[String]| kind == "cell" && args.first().map(String::as_str) == Some(cell);
+    let library = parse_library(text, &keep)?;
+    if library.children("cell").next().is_none() {
+        bail!("the library holds no cell {cell}");
+    }
+    let group = library.child("cell", cell)?;
+    let flops: Vec<_> = group.children("ff").collect();
+    let ff = match flops.as_slice() {
+        [one] => *one,
+        [] if group.children("latch").next().is_some() => {
+            bail!("{cell} is a latch, and the two-flop synchronizer takes a flip-flop")
+        }
+        [] => bail!("{cell} has no ff group, so its synchronizer cannot be chosen"),
+        _ => bail!("{cell} has {} ff groups where one must be", flops.len()),
+    };
+    let mut reset = false;
+    for name in ["clear", "preset"] {
+        match ff.simple(name) {
+            Some(function) if function.trim().is_empty() => bail!("{cell} has an empty {name} in its ff group"),
+            Some(_) => reset = true,
+            None => {}
+        }
+    }
+    Ok(if reset { SYNC2_RESET } else { SYNC2 })
+}
 
 /// What OpenSTA reported for the synchronizer's path, in seconds.
 #[derive(Clone, Debug, PartialEq)]
@@ -57,6 +106,7 @@ pub struct Setting {
 #[derive(Clone, Debug)]
 pub struct Run {
     pub timed: Timed,
+    pub design: Design,
     pub folder: PathBuf,
     /// The mapped Verilog netlist.
     pub netlist: PathBuf,
@@ -97,6 +147,7 @@ pub fn run(
     if !(setting.period > 0.0 && setting.clock_slew > 0.0 && setting.load >= 0.0) {
         bail!("a synchronizer is timed at a positive period and clock slew and a load of at least zero: {setting:?}");
     }
+    let design = design(library, cell)?;
     let folder = folder(root, ctx, cell, library, label)?;
     if folder.exists() {
         fs::remove_dir_all(&folder).with_context(|| format!("cannot empty {}", folder.display()))?;
@@ -104,8 +155,7 @@ pub fn run(
     crate::run::create_folder(&folder)?;
     let library = fs::canonicalize(library).with_context(|| format!("the library {} is missing", library.display()))?;
     let started = Instant::now();
-    let netlist = folder.join(MAPPED);
-    let design = root.join(DESIGN);
+    let netlist = folder.join(design.mapped);
     tool(
         "yosys",
         &["-c"],
@@ -114,8 +164,8 @@ pub fn run(
             ("LIBERTY", library.display().to_string()),
             ("CELL", cell.to_string()),
             ("INVERTER", inverter.to_string()),
-            ("DESIGN", design.display().to_string()),
-            ("TOP", TOP.to_string()),
+            ("DESIGN", root.join(design.file).display().to_string()),
+            ("TOP", design.top.to_string()),
             ("NETLIST", netlist.display().to_string()),
         ],
         &folder,
@@ -134,7 +184,8 @@ pub fn run(
         &[
             ("LIBERTY", library.display().to_string()),
             ("NETLIST", netlist.display().to_string()),
-            ("TOP", TOP.to_string()),
+            ("TOP", design.top.to_string()),
+            ("RESET", design.reset.unwrap_or("").to_string()),
             ("PERIOD", (setting.period / time).to_string()),
             ("CLOCK_TRANSITION", (setting.clock_slew / time).to_string()),
             ("LOAD", (setting.load / capacitance).to_string()),
@@ -144,9 +195,19 @@ pub fn run(
         TIMING_LOG,
     )?;
     let timing_seconds = started.elapsed().as_secs_f64();
+    let log = folder.join(TIMING_LOG);
+    let warned = warnings(&fs::read_to_string(&log).with_context(|| format!("cannot read {}", log.display()))?);
+    if !warned.is_empty() {
+        bail!("OpenSTA warned, so its report may not time the path as set: {}; see {}", warned.join(" | "), log.display());
+    }
     let text = fs::read_to_string(&report).with_context(|| format!("OpenSTA wrote no report {}", report.display()))?;
     let timed = parse_report(&text, &report, time)?;
-    Ok(Run { timed, folder, netlist, map_seconds, timing_seconds })
+    Ok(Run { timed, design, folder, netlist, map_seconds, timing_seconds })
+}
+
+/// Warning lines of a tool's log, trimmed.
+fn warnings(log: &str) -> Vec<String> {
+    log.lines().map(str::trim).filter(|l| l.to_ascii_lowercase().starts_with("warning")).map(String::from).collect()
 }
 
 /// Run a tool on a script in `folder`, its output kept in `log` there; a tool that cannot start
@@ -453,6 +514,8 @@ pub struct Instance {
     pub cell: String,
     pub name: String,
     pub pins: Vec<(String, String)>,
+    /// Pins written with no net, `.PIN()`.
+    pub open: Vec<String>,
 }
 
 impl Instance {
@@ -500,12 +563,13 @@ fn list(input: &str) -> IResult<&str, Vec<&str>> {
     separated_list0(delimited(multispace0, char(','), multispace0), identifier)(input)
 }
 
-fn connection(input: &str) -> IResult<&str, (&str, &str)> {
+/// `.PIN(net)`, or `.PIN()` for a pin left unconnected.
+fn connection(input: &str) -> IResult<&str, (&str, Option<&str>)> {
     tuple((
         preceded(char('.'), identifier),
         delimited(
             tuple((multispace0, char('('), multispace0)),
-            identifier,
+            opt(identifier),
             tuple((multispace0, char(')'))),
         ),
     ))(input)
@@ -551,7 +615,8 @@ fn statement(input: &str) -> IResult<&str, Statement<'_>> {
                     Statement::Instance(Instance {
                         cell: cell.to_string(),
                         name: name.to_string(),
-                        pins: pins.into_iter().map(|(p, n)| (p.to_string(), n.to_string())).collect(),
+                        pins: pins.iter().filter_map(|(p, n)| n.map(|n| (p.to_string(), n.to_string()))).collect(),
+                        open: pins.iter().filter(|(_, n)| n.is_none()).map(|(p, _)| p.to_string()).collect(),
                     })
                 },
             ),
@@ -605,6 +670,11 @@ pub fn parse_mapped(text: &str) -> Result<Mapped> {
             Statement::Instance(instance) => {
                 if mapped.instances.iter().any(|i| i.name == instance.name) {
                     bail!("instance {} appears twice", instance.name);
+                }
+                let mut written: Vec<&str> = instance.pins.iter().map(|(p, _)| p.as_str()).chain(instance.open.iter().map(String::as_str)).collect();
+                written.sort_unstable();
+                if let Some(pin) = written.windows(2).find(|w| w[0] == w[1]) {
+                    bail!("instance {} has pin {} twice", instance.name, pin[0]);
                 }
                 mapped.instances.push(instance);
             }
@@ -775,5 +845,67 @@ mod tests {
         fs::write(&script, "error \"nokit is no cell\"\n").unwrap();
         let error = tool("sta", &["-no_init", "-no_splash", "-exit"], &script, &[], dir.path(), TIMING_LOG).unwrap_err().to_string();
         assert!(error.contains("nokit is no cell") && error.contains(TIMING_LOG), "{error}");
+    }
+
+    const FLOPS: &str = "library (l) {\n  cell (plain) { ff (IQ, IQ_N) { clocked_on : \"CLK\"; next_state : \"D\"; } }\n  cell (cleared) { ff (IQ, IQ_N) { clocked_on : \"CLK\"; next_state : \"D\"; clear : \"!RESET_B\"; } }\n  cell (preset) { ff (IQ, IQ_N) { clocked_on : \"CLK\"; next_state : \"D\"; preset : \"!SET_B\"; } }\n  cell (latch) { latch (IQ, IQ_N) { enable : \"GATE\"; data_in : \"D\"; } }\n  cell (none) { area : 1; }\n  cell (twice) { ff (IQ, IQ_N) { clocked_on : \"CLK\"; next_state : \"D\"; } ff (IR, IR_N) { clocked_on : \"CLK\"; next_state : \"D\"; } }\n  cell (empty) { ff (IQ, IQ_N) { clocked_on : \"CLK\"; next_state : \"D\"; clear : \"\"; } }\n}\n";
+
+    #[test]
+    fn a_cell_with_a_clear_or_a_preset_takes_the_design_with_a_reset() {
+        assert_eq!(design_of_text(FLOPS, "plain").unwrap(), SYNC2);
+        assert_eq!(design_of_text(FLOPS, "cleared").unwrap(), SYNC2_RESET);
+        assert_eq!(design_of_text(FLOPS, "preset").unwrap(), SYNC2_RESET);
+        let hand = fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty/reset_flop.lib")).unwrap();
+        assert_eq!(design_of_text(&hand, "sg13g2_dfrbp_1").unwrap(), SYNC2_RESET);
+        for (cell, wanted) in [
+            ("latch", "latch is a latch"),
+            ("none", "none has no ff group"),
+            ("twice", "twice has 2 ff groups"),
+            ("empty", "empty has an empty clear"),
+            ("nokit", "the library holds no cell nokit"),
+        ] {
+            let error = format!("{:#}", design_of_text(FLOPS, cell).unwrap_err());
+            assert!(error.contains(wanted), "{cell}: {error}");
+        }
+        let error = design_of_text("library (l) {\n}\n", "plain").unwrap_err().to_string();
+        assert!(error.contains("holds no cell plain"), "{error}");
+        assert!(design_of_text(&FLOPS[..FLOPS.len() / 2], "plain").is_err());
+        let error = format!("{:#}", design(Path::new("nokit.lib"), "plain").unwrap_err());
+        assert!(error.contains("cannot read the library nokit.lib"), "{error}");
+    }
+
+    #[test]
+    fn each_design_file_holds_its_top_and_the_nets_the_scripts_name() {
+        for design in [SYNC2, SYNC2_RESET] {
+            let path = Path::new(env!("CARGO_MANIFEST_DIR")).join(design.file);
+            let text = fs::read_to_string(&path).unwrap();
+            assert!(text.contains(&format!("module {} (", design.top)), "{}", path.display());
+            for net in [CLOCK, INPUT, FIRST].into_iter().chain(design.reset) {
+                assert!(text.contains(net), "{}: {net}", path.display());
+            }
+            assert_eq!(text.contains(RESET), design.reset.is_some(), "{}", path.display());
+        }
+    }
+
+    #[test]
+    fn a_pin_written_open_is_kept_apart_and_a_pin_written_twice_fails() {
+        let open = MAPPED_TEXT.replace("    .Q(first)\n", "    .Q(first),\n    .Q_N()\n");
+        let m = parse_mapped(&open).unwrap();
+        assert_eq!(m.instances[0].open, ["Q_N"]);
+        assert_eq!(m.instances[0].net("Q_N"), None);
+        assert!(m.instances[1].open.is_empty());
+        let twice = MAPPED_TEXT.replace("    .Q(first)\n", "    .Q(first),\n    .Q()\n");
+        assert!(parse_mapped(&twice).unwrap_err().to_string().contains("pin Q twice"));
+        let twice = MAPPED_TEXT.replace("    .Q(first)\n", "    .Q(first),\n    .Q(second)\n");
+        assert!(parse_mapped(&twice).is_err());
+    }
+
+    #[test]
+    fn warnings_of_a_log_are_found() {
+        let log = "Warning 1244: x.lib line 68, unknown timing_type nokit_rising.\nsomething else\n  Warning: There is 1 input port missing set_input_delay.\nwarn\n";
+        assert_eq!(
+            warnings(log),
+            ["Warning 1244: x.lib line 68, unknown timing_type nokit_rising.", "Warning: There is 1 input port missing set_input_delay."]
+        );
+        assert!(warnings("").is_empty());
     }
 }

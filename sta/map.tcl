@@ -113,9 +113,34 @@ if {[llength [selected [list t:$cell] $listing]] == 0} {
     error "sta/map.tcl: no $cell was placed"
 }
 
-# Name each instance after the wire it drives, so reports and decks can name it.
-yosys rename -wire -suffix _reg t:$cell
-yosys rename -wire -suffix _inv t:$inverter
+# Name each instance after the wire of the design that it drives, so reports and decks can name
+# it. Not `rename -wire`: it looks at a cell's first output only, which on a cell with Q and Q_N
+# can be the unused one on a wire of Yosys's own, and then leaves the instance unnamed.
+proc name_after_wires {top type suffix listing} {
+    set prefix "$top/"
+    foreach wire [selected {w:*} $listing] {
+        set wire [string range $wire [string length $prefix] end]
+        if {[string index $wire 0] eq "\$"} {
+            continue
+        }
+        set drivers [selected [list w:$wire %ci1 t:$type %i] $listing]
+        if {[llength $drivers] > 1} {
+            error "sta/map.tcl: wire $wire has [llength $drivers] drivers: [join $drivers {, }]"
+        }
+        if {[llength $drivers] == 0} {
+            continue
+        }
+        set driver [string range [lindex $drivers 0] [string length $prefix] end]
+        if {[string index $driver 0] ne "\$"} {
+            continue
+        }
+        yosys cd $top
+        yosys rename $driver "${wire}${suffix}"
+        yosys cd
+    }
+}
+name_after_wires $::env(TOP) $cell _reg $listing
+name_after_wires $::env(TOP) $inverter _inv $listing
 yosys stat
 yosys write_verilog -noattr $netlist
 file delete $listing

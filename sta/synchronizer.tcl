@@ -4,6 +4,8 @@
 #   LIBERTY           the written library
 #   NETLIST           the mapped netlist
 #   TOP               its top module
+#   RESET             the design's active-low reset input, held inactive; empty for a design
+#                     without one
 #   PERIOD            the clock period
 #   CLOCK_TRANSITION  the clock's transition, by the library's slew thresholds
 #   LOAD              capacitance added on the first stage's output wire
@@ -15,7 +17,11 @@ foreach name {LIBERTY NETLIST TOP PERIOD CLOCK_TRANSITION LOAD REPORT} {
         error "sta/synchronizer.tcl: $name is not set"
     }
 }
+if {![info exists ::env(RESET)]} {
+    error "sta/synchronizer.tcl: RESET is not set (empty for a design without a reset)"
+}
 set report $::env(REPORT)
+set reset $::env(RESET)
 
 read_liberty $::env(LIBERTY)
 read_verilog $::env(NETLIST)
@@ -23,6 +29,26 @@ link_design $::env(TOP)
 
 create_clock -name clock -period $::env(PERIOD) [get_ports clock]
 set_clock_transition $::env(CLOCK_TRANSITION) [get_clocks clock]
+
+# Hold the reset inactive as a constant, as the timed-path bench holds it at the supply: its
+# clear arcs and its recovery and removal checks then leave the analysis. Any other input would
+# be timed unconstrained and is refused.
+foreach port [get_ports *] {
+    set name [get_full_name $port]
+    if {[get_property $port direction] ne "input" || $name in {clock async_in}} {
+        continue
+    }
+    if {$name ne $reset} {
+        error "sta/synchronizer.tcl: input $name is neither the clock, the asynchronous input nor the reset '$reset'"
+    }
+}
+if {$reset ne ""} {
+    set ports [get_ports -quiet $reset]
+    if {[llength $ports] != 1} {
+        error "sta/synchronizer.tcl: the design has no input $reset"
+    }
+    set_case_analysis 1 $ports
+}
 
 proc only {what objects} {
     if {[llength $objects] != 1} {
