@@ -15,6 +15,7 @@ use crate::liberty::group::parse_library;
 use crate::tables::kit::KitLibrary;
 use crate::tables::{Pace, Timing};
 use anyhow::{anyhow, bail, Context, Result};
+use std::collections::BTreeMap;
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
@@ -164,6 +165,9 @@ fn stages<'a>(mapped: &'a Mapped, cell: &str) -> Result<Stages<'a>> {
             bail!("the mapped netlist has no input {port}");
         }
     }
+    if let Some(other) = mapped.inputs.iter().find(|p| ![sta::CLOCK, sta::INPUT, sta::RESET].contains(&p.as_str())) {
+        bail!("the mapped netlist has an input {other}, which is neither the clock, the asynchronous input nor the reset");
+    }
     let first = match mapped.on(sta::INPUT).as_slice() {
         [one] => *one,
         found => bail!("{} instances take the input {} where one must", found.len(), sta::INPUT),
@@ -199,35 +203,121 @@ fn node(net: &str) -> String {
         sta::CLOCK => "clk".into(),
         sta::INPUT => "data".into(),
         sta::FIRST => "out".into(),
+        sta::RESET => "reset".into(),
         other => format!("net_{other}"),
     }
 }
 
-/// Instance lines as the mapped netlist wires them, in each cell's port order, supplies tied to
-/// their own nets; and the netlist files they need. With `only`, that instance alone.
-fn instances(root: &Path, ctx: &CornerContext, mapped: &Mapped, only: Option<&str>) -> Result<(String, Vec<PathBuf>)> {
+/// Output pins of cells of a Liberty library, by cell.
+pub type Outputs = BTreeMap<String, Vec<String>>;
+
+pub fn output_pins(library: &Path, cells: &[&str]) -> Result<Outputs> {
+    let text = fs::read_to_string(library).with_context(|| format!("cannot read {}", library.display()))?;
+    output_pins_of_text(&text, cells).with_context(|| format!("the library {}", library.display()))
+}
+
+fn output_pins_of_text(text: &str, cells: &[&str]) -> Result<Outputs> {
+    let keep = |kind: &str, args: &[String]| kind == "cell" && args.first().is_some_and(|a| cells.contains(&a.as_str()));
+    let library = parse_library(text, &keep)?;
+    let mut outputs = Outputs::new();
+    for cell in cells {
+        let group = library.child("cell", cell)?;
+        let mut pins = Vec::new();
+        for pin in group.children("pin") {
+            let name = pin.args.first().ok_or_else(|| anyhow!("{cell} has a pin group without a name"))?;
+            match pin.simple("direction").map(read::unquote) {
+                Some("output") => pins.push(name.clone()),
+                Some("input") => {}
+                other => bail!("{cell} pin {name} has direction {other:?}, not input or output"),
+            }
+        }
+        if pins.is_empty() {
+            bail!("{cell} has no output pin");
+        }
+        outputs.insert(cell.to_string(), pins);
+    }
+    Ok(outputs)
+}
+
+/// Wires of the mapped netlist that one pin alone touches, which no port or assignment reads:
+/// where Yosys put an output it did not use (Q_N of a flop whose Q it took).
+fn lone_wires(mapped: &Mapped) -> Vec<&str> {
+    mapped
+        .wires
+        .iter()
+        .map(String::as_str)
+        .filter(|w| !mapped.inputs.iter().chain(&mapped.outputs).any(|p| p == w))
+        .filter(|w| !mapped.assigns.iter().any(|(l, r)| l == w || r == w))
+        .filter(|w| mapped.instances.iter().flat_map(|i| &i.pins).filter(|(_, n)| n == w).count() == 1)
+        .collect()
+}
+
+/// The mapped synchronizer as the deck wires it.
+#[derive(Debug)]
+struct Circuit {
+    /// Instance lines, each cell's ports in its subcircuit's order, supplies tied to their own
+    /// nets.
+    lines: String,
+    files: Vec<PathBuf>,
+    /// Nodes of output pins that nothing else touches, each a net of its own; the first
+    /// stage's first.
+    own: Vec<String>,
+    /// Inner nets of each instance, the first stage's first.
+    inner: Vec<String>,
+}
+
+impl Circuit {
+    /// Nets the timed path starts from: the first stage's output, the outputs of their own,
+    /// then the inner nets.
+    fn state_nets(&self) -> Vec<String> {
+        std::iter::once(node(sta::FIRST)).chain(self.own.iter().cloned()).chain(self.inner.iter().cloned()).collect()
+    }
+}
+
+/// The instances of the mapped netlist, or with `only` that instance alone. An output pin left
+/// unconnected, or on a wire nothing else touches, gets a net of its own; an input pin so left
+/// fails.
+fn circuit(root: &Path, ctx: &CornerContext, mapped: &Mapped, only: Option<&str>, first: &str, outputs: &Outputs) -> Result<Circuit> {
     let kit = ctx.kit();
+    let lone = lone_wires(mapped);
+    let mut chosen: Vec<&Instance> = mapped.instances.iter().filter(|i| only.is_none_or(|name| i.name == name)).collect();
     let mut lines = Vec::new();
     let mut files: Vec<PathBuf> = Vec::new();
-    for instance in mapped.instances.iter().filter(|i| only.is_none_or(|name| i.name == name)) {
+    let mut own: Vec<(bool, String)> = Vec::new();
+    for instance in &chosen {
         let file = ctx.netlist_file(root, &instance.cell);
         let text = fs::read_to_string(&file).with_context(|| format!("cannot read {}", file.display()))?;
         let ports = kit::subckt_ports(&text, &instance.cell)
             .ok_or_else(|| anyhow!("{} holds no subcircuit {}", file.display(), instance.cell))?;
-        for (pin, _) in &instance.pins {
+        for pin in instance.pins.iter().map(|(p, _)| p).chain(&instance.open) {
             if !ports.contains(pin) {
                 bail!("{} {} has a pin {} that its subcircuit in {} lacks", instance.cell, instance.name, pin, file.display());
             }
         }
+        let cell_outputs = outputs
+            .get(&instance.cell)
+            .ok_or_else(|| anyhow!("the library gives no pins of {}, which instance {} is", instance.cell, instance.name))?;
+        let is_output = |port: &str| cell_outputs.iter().any(|p| p == port);
         let mut words = vec![format!("X{}", instance.name)];
         for port in &ports {
-            if let Some(net) = instance.net(port) {
-                words.push(node(net));
-            } else if kit.supplies().iter().any(|(p, _)| p == port) {
-                words.push(port.clone());
-            } else {
-                bail!("{} {} leaves its port {} unconnected", instance.cell, instance.name, port);
-            }
+            let net = match instance.net(port) {
+                Some(net) if lone.contains(&net) && !is_output(port) => {
+                    bail!("{} {} has its input {} on wire {}, which nothing drives", instance.cell, instance.name, port, net)
+                }
+                Some(net) if lone.contains(&net) => {
+                    own.push((instance.name == first, node(net)));
+                    node(net)
+                }
+                Some(net) => node(net),
+                None if kit.supplies().iter().any(|(p, _)| p == port) => port.clone(),
+                None if is_output(port) => {
+                    let net = format!("net_{}_{}", instance.name, port).to_ascii_lowercase();
+                    own.push((instance.name == first, net.clone()));
+                    net
+                }
+                None => bail!("{} {} leaves its input {} unconnected", instance.cell, instance.name, port),
+            };
+            words.push(net);
         }
         words.push(instance.cell.clone());
         lines.push(words.join(" "));
@@ -235,22 +325,16 @@ fn instances(root: &Path, ctx: &CornerContext, mapped: &Mapped, only: Option<&st
             files.push(file);
         }
     }
-    Ok((lines.join("\n"), files))
-}
-
-/// Nets the timed path starts from: the first stage's output, then the inner nets of each
-/// instance simulated, the first stage's first.
-fn state_nets(root: &Path, ctx: &CornerContext, mapped: &Mapped, only: Option<&str>, first: &str) -> Result<Vec<String>> {
-    let mut nets = vec![node(sta::FIRST)];
-    let mut chosen: Vec<&sta::Instance> = mapped.instances.iter().filter(|i| only.is_none_or(|name| i.name == name)).collect();
+    own.sort_by_key(|(is_first, _)| !is_first);
     chosen.sort_by_key(|i| i.name != first);
+    let mut inner = Vec::new();
     for instance in chosen {
         let file = ctx.netlist_file(root, &instance.cell);
         let text = fs::read_to_string(&file).with_context(|| format!("cannot read {}", file.display()))?;
-        let inner = kit::subckt_nets(&text, &instance.cell).with_context(|| format!("nets of {} in {}", instance.cell, file.display()))?;
-        nets.extend(inner.iter().map(|n| format!("x{}.{}", instance.name, n).to_ascii_lowercase()));
+        let nets = kit::subckt_nets(&text, &instance.cell).with_context(|| format!("nets of {} in {}", instance.cell, file.display()))?;
+        inner.extend(nets.iter().map(|n| format!("x{}.{}", instance.name, n).to_ascii_lowercase()));
     }
-    Ok(nets)
+    Ok(Circuit { lines: lines.join("\n"), files, own: own.into_iter().map(|(_, n)| n).collect(), inner })
 }
 
 /// The point block of the clock-to-Q bench, for the two measured edges of the first stage: out
@@ -268,23 +352,27 @@ fn render(
     root: &Path,
     ctx: &CornerContext,
     cell: &str,
-    instances: &str,
-    files: &[PathBuf],
+    circuit: &Circuit,
+    reset: bool,
     slew: f64,
     fast_slew: f64,
     added: f64,
     timing: Timing,
-    nets: &[String],
 ) -> Result<String> {
     let corner = &ctx.corner;
+    let nets = &circuit.state_nets();
     let stimulus = flop_stimulus(&ctx.thresholds, slew, fast_slew, added, timing);
-    let supplies: Vec<String> = ctx
+    let mut supplies: Vec<String> = ctx
         .kit()
         .supplies()
         .iter()
         .map(|(port, high)| format!("vsupply_{port} {port} 0 {}", if *high { "{vdd}" } else { "0" }))
         .collect();
-    let includes: Vec<String> = files.iter().map(|f| format!(".include \"{}\"", f.display())).collect();
+    if reset {
+        supplies.push(format!("* the design's reset {}, active low, held inactive at the supply", sta::RESET));
+        supplies.push(format!("vreset {} 0 {{vdd}}", node(sta::RESET)));
+    }
+    let includes: Vec<String> = circuit.files.iter().map(|f| format!(".include \"{}\"", f.display())).collect();
     let mut v = Values::new();
     v.set("cell", cell)
         .set("corner", format!("{} ({}, {} V, {} C)", corner.name, corner.process, corner.vdd, corner.temp))
@@ -293,7 +381,7 @@ fn render(
         .set("temp", corner.temp)
         .set("vdd", corner.vdd)
         .set("supplies", supplies.join("\n"))
-        .set("instances", instances)
+        .set("instances", &circuit.lines)
         .set("state", crate::search::state_lines(nets))
         .set("preamble", crate::tables::preamble(nets, &stimulus.params, timing.step, stimulus.clock_b()))
         .set("point", point_block(root, ctx, slew, fast_slew, added, timing, nets)?);
@@ -332,6 +420,7 @@ fn simulate_point(
     ctx: &CornerContext,
     cell: &str,
     run: &sta::Run,
+    outputs: &Outputs,
     point: Point,
     slew: f64,
     added: f64,
@@ -344,8 +433,9 @@ fn simulate_point(
     // stage's data pin loads it by less than its Liberty capacitance (charge over a full swing)
     // up to the 50 percent crossing, which would move the rising edge past the 1 ps bound
     let only = (point == Point::Grid).then_some(stages.first);
-    let (lines, files) = instances(root, ctx, &mapped, only)?;
-    let nets = state_nets(root, ctx, &mapped, only, stages.first)?;
+    let circuit = circuit(root, ctx, &mapped, only, stages.first, outputs)?;
+    let nets = circuit.state_nets();
+    let reset = mapped.inputs.iter().any(|p| p == sta::RESET);
     let vdd = ctx.corner.vdd;
     let started = Instant::now();
     let mut timing = Pace::of(ctx.kit())?.timing(total);
@@ -353,9 +443,9 @@ fn simulate_point(
     // a point whose output is not at rest or whose step is too coarse runs once more, as in the
     // clock-to-Q bench
     let (raw, cached, deck_path) = loop {
-        let deck = render(root, ctx, cell, &lines, &files, slew, fast_slew, added, timing, &nets)?;
+        let deck = render(root, ctx, cell, &circuit, reset, slew, fast_slew, added, timing)?;
         let folder = run.folder.join(if attempt == 0 { "ngspice" } else { "ngspice-again" });
-        let (raw, cached) = simulate(root, ctx, &deck, &files, &folder, &nets)?;
+        let (raw, cached) = simulate(root, ctx, &deck, &circuit.files, &folder, &nets)?;
         if !folder.join(ngspice::DECK).exists() {
             crate::run::write_file(&folder.join(ngspice::DECK), &deck)?;
         }
@@ -422,6 +512,7 @@ pub fn prove(root: &Path, ctx: &CornerContext, cell: &Cell, inverter: &Cell, lib
     let design = time(Point::Design, design_slew, 0.0)?;
     let mapped = sta::read_mapped(&design.netlist)?;
     let stages = stages(&mapped, &cell.name)?;
+    let outputs = output_pins(library, &[cell.name.as_str(), inverter.name.as_str()])?;
     let pin = pin_capacitance(library, &cell.name, stages.data_pin)?;
     let ours = KitLibrary::read(library, &[cell.name.as_str()])?;
     let table = ours.table(&cell.name, stages.output_pin, stages.clock_pin, TimingType::RisingEdge, "cell_rise")?;
@@ -438,7 +529,10 @@ pub fn prove(root: &Path, ctx: &CornerContext, cell: &Cell, inverter: &Cell, lib
     let results: Vec<Result<(PointRun, Vec<Row>)>> = std::thread::scope(|scope| {
         let handles: Vec<_> = jobs
             .iter()
-            .map(|&(p, run, slew, added, total)| scope.spawn(move || simulate_point(root, ctx, &cell.name, run, p, slew, added, total)))
+            .map(|&(p, run, slew, added, total)| {
+                let outputs = &outputs;
+                scope.spawn(move || simulate_point(root, ctx, &cell.name, run, outputs, p, slew, added, total))
+            })
             .collect();
         handles.into_iter().map(|h| h.join().unwrap_or_else(|_| Err(anyhow!("a point's thread panicked")))).collect()
     });
@@ -561,5 +655,175 @@ mod tests {
         assert!(stages(&sta::parse_mapped(&two_loads).unwrap(), "flop").is_err());
         let no_input = MAPPED.replace(" input async_in;", " wire async_in;");
         assert!(stages(&sta::parse_mapped(&no_input).unwrap(), "flop").is_err());
+    }
+
+    // sync2_reset mapped onto sg13g2_dfrbp_1 as Yosys writes it: Q_N on wires of their own
+    const RESET_MAPPED: &str = "module sync2_reset(clock, reset_n, async_in, sync_out);\n input clock;\n wire clock;\n input reset_n;\n wire reset_n;\n input async_in;\n wire async_in;\n output sync_out;\n wire sync_out;\n wire _0_;\n wire _1_;\n wire first;\n wire second;\n sg13g2_dfrbp_1 first_reg (.CLK(clock), .D(async_in), .Q(first), .Q_N(_1_), .RESET_B(reset_n));\n sg13g2_dfrbp_1 second_reg (.CLK(clock), .D(first), .Q(second), .Q_N(_0_), .RESET_B(reset_n));\n assign sync_out = second;\nendmodule\n";
+
+    fn root() -> &'static Path {
+        Path::new(env!("CARGO_MANIFEST_DIR"))
+    }
+
+    fn hand_library() -> String {
+        fs::read_to_string(root().join("tests/cases/liberty/reset_flop.lib")).unwrap()
+    }
+
+    fn ihp() -> CornerContext {
+        let config = crate::config::Config::load(root()).unwrap();
+        let corner = config.corner(kit::Kit::IhpSg13g2, "nominal").unwrap().clone();
+        CornerContext::load(&config, &corner, None).unwrap()
+    }
+
+    fn outputs() -> Outputs {
+        output_pins_of_text(&hand_library(), &["sg13g2_dfrbp_1", "sg13g2_inv_1"]).unwrap()
+    }
+
+    #[test]
+    fn output_pins_come_from_the_library() {
+        let found = outputs();
+        assert_eq!(found["sg13g2_dfrbp_1"], ["Q", "Q_N"]);
+        assert_eq!(found["sg13g2_inv_1"], ["Y"]);
+        let text = hand_library();
+        assert!(output_pins_of_text(&text, &["nokit_dfrbp_1"]).is_err());
+        let odd = text.replacen("direction : output;", "direction : inout;", 1);
+        assert!(output_pins_of_text(&odd, &["sg13g2_dfrbp_1"]).unwrap_err().to_string().contains("pin Q has direction"));
+        let none = text.replacen("direction : output;", "direction : input;", 2);
+        assert!(output_pins_of_text(&none, &["sg13g2_dfrbp_1"]).unwrap_err().to_string().contains("no output pin"));
+        assert!(output_pins_of_text(&text[..text.len() / 2], &["sg13g2_dfrbp_1"]).is_err());
+    }
+
+    #[test]
+    fn unused_outputs_are_the_lone_wires() {
+        let mapped = sta::parse_mapped(RESET_MAPPED).unwrap();
+        assert_eq!(lone_wires(&mapped), ["_0_", "_1_"]);
+        // the second stage's Q reaches the output port through an assignment
+        assert!(lone_wires(&sta::parse_mapped(MAPPED).unwrap()).is_empty());
+    }
+
+    #[test]
+    fn the_reset_is_the_one_input_besides_clock_and_data() {
+        let mapped = sta::parse_mapped(RESET_MAPPED).unwrap();
+        let s = stages(&mapped, "sg13g2_dfrbp_1").unwrap();
+        assert_eq!((s.first, s.clock_pin, s.output_pin, s.data_pin), ("first_reg", "CLK", "Q", "D"));
+        let other = RESET_MAPPED.replace("reset_n", "enable_n");
+        let error = stages(&sta::parse_mapped(&other).unwrap(), "sg13g2_dfrbp_1").err().unwrap().to_string();
+        assert!(error.contains("an input enable_n"), "{error}");
+    }
+
+    #[test]
+    fn the_reset_flop_is_wired_with_its_reset_held_and_q_n_on_nets_of_its_own() {
+        let ctx = ihp();
+        let mapped = sta::parse_mapped(RESET_MAPPED).unwrap();
+        let both = circuit(root(), &ctx, &mapped, None, "first_reg", &outputs()).unwrap();
+        // the kit's port order: Q Q_N CLK D RESET_B VDD VSS
+        assert_eq!(
+            both.lines,
+            "Xfirst_reg out net__1_ clk data reset VDD VSS sg13g2_dfrbp_1\nXsecond_reg net_second net__0_ clk out reset VDD VSS sg13g2_dfrbp_1"
+        );
+        assert_eq!(both.own, ["net__1_", "net__0_"]);
+        let nets = both.state_nets();
+        assert_eq!(nets[..3], ["out", "net__1_", "net__0_"]);
+        let first_inner = nets.iter().position(|n| n.starts_with("xfirst_reg.")).unwrap();
+        let second_inner = nets.iter().position(|n| n.starts_with("xsecond_reg.")).unwrap();
+        assert!(first_inner == 3 && first_inner < second_inner, "{nets:?}");
+        assert!(!nets.iter().any(|n| n.ends_with(".reset_b") || n.ends_with(".vdd") || n == "reset"), "{nets:?}");
+        // the second stage's instance listed first in the netlist: the first stage's nets still lead
+        let first_line = " sg13g2_dfrbp_1 first_reg (.CLK(clock), .D(async_in), .Q(first), .Q_N(_1_), .RESET_B(reset_n));\n";
+        let swapped = RESET_MAPPED.replace(first_line, "").replace(" assign", &format!("{first_line} assign"));
+        let swapped = sta::parse_mapped(&swapped).unwrap();
+        assert_eq!(swapped.instances[1].name, "first_reg");
+        let order = circuit(root(), &ctx, &swapped, None, "first_reg", &outputs()).unwrap();
+        assert_eq!(order.own, ["net__1_", "net__0_"]);
+        assert!(order.state_nets()[3].starts_with("xfirst_reg."), "{:?}", order.state_nets());
+        // the grid point's first stage alone
+        let alone = circuit(root(), &ctx, &mapped, Some("first_reg"), "first_reg", &outputs()).unwrap();
+        assert_eq!(alone.lines, "Xfirst_reg out net__1_ clk data reset VDD VSS sg13g2_dfrbp_1");
+        assert_eq!(alone.own, ["net__1_"]);
+        assert!(!alone.state_nets().iter().any(|n| n.starts_with("xsecond_reg.")));
+    }
+
+    #[test]
+    fn an_output_written_open_gets_a_net_of_its_own_and_an_open_input_fails() {
+        let ctx = ihp();
+        let open = RESET_MAPPED.replace(".Q_N(_1_)", ".Q_N()").replace(" wire _1_;\n", "");
+        let mapped = sta::parse_mapped(&open).unwrap();
+        assert_eq!(mapped.instances[0].open, ["Q_N"]);
+        let c = circuit(root(), &ctx, &mapped, None, "first_reg", &outputs()).unwrap();
+        assert_eq!(c.own, ["net_first_reg_q_n", "net__0_"]);
+        assert!(c.lines.starts_with("Xfirst_reg out net_first_reg_q_n clk"), "{}", c.lines);
+        // left out of the instance altogether
+        let omitted = RESET_MAPPED.replace(", .Q_N(_1_)", "").replace(" wire _1_;\n", "");
+        let c = circuit(root(), &ctx, &sta::parse_mapped(&omitted).unwrap(), None, "first_reg", &outputs()).unwrap();
+        assert_eq!(c.own, ["net_first_reg_q_n", "net__0_"]);
+        for (garbled, wanted) in [
+            (RESET_MAPPED.replace(".RESET_B(reset_n));\n sg13g2_dfrbp_1 second_reg", ".RESET_B());\n sg13g2_dfrbp_1 second_reg"), "leaves its input RESET_B unconnected"),
+            (RESET_MAPPED.replace(".D(async_in)", ".D(_1_)").replace(".Q_N(_1_)", ".Q_N(async_in)"), "which nothing drives"),
+            (RESET_MAPPED.replace(".Q_N(_1_)", ".Q_B(_1_)"), "has a pin Q_B that its subcircuit"),
+        ] {
+            let error = match sta::parse_mapped(&garbled) {
+                Ok(mapped) => circuit(root(), &ctx, &mapped, None, "first_reg", &outputs()).unwrap_err().to_string(),
+                Err(e) => e.to_string(),
+            };
+            assert!(error.contains(wanted), "{wanted}: {error}");
+        }
+        let mut missing = outputs();
+        missing.remove("sg13g2_dfrbp_1");
+        assert!(circuit(root(), &ctx, &mapped, None, "first_reg", &missing).is_err());
+    }
+
+    /// The design point's deck of the reset flop, at a pace chosen for the test.
+    fn reset_flop_deck(ctx: &CornerContext, circuit: &Circuit) -> String {
+        let cell = "sg13g2_dfrbp_1";
+        let slew = ctx.clock_slew(cell).unwrap();
+        let fast_slew = ctx.kit_tables.table(cell, "Q", "CLK", TimingType::RisingEdge, "cell_rise").unwrap().index_1[0];
+        render(root(), ctx, cell, circuit, true, slew, fast_slew, 0.0, Timing { step: 1e-12, settle: 1e-9 }).unwrap()
+    }
+
+    #[test]
+    fn the_reset_flop_deck_holds_the_reset_at_the_supply_and_starts_q_n_from_the_state() {
+        let ctx = ihp();
+        let mapped = sta::parse_mapped(RESET_MAPPED).unwrap();
+        let circuit = circuit(root(), &ctx, &mapped, None, "first_reg", &outputs()).unwrap();
+        let deck = reset_flop_deck(&ctx, &circuit);
+        assert!(deck.contains("\nvsupply_VDD VDD 0 {vdd}\nvsupply_VSS VSS 0 0\n* the design's reset reset_n, active low, held inactive at the supply\nvreset reset 0 {vdd}\n"), "{deck}");
+        assert_eq!(deck.lines().filter(|l| l.starts_with('X') && l.contains(" reset VDD VSS ")).count(), 2, "{deck}");
+        for net in ["out", "net__1_", "net__0_"] {
+            assert!(deck.contains(&format!(" v({net})=")), "{net}: {deck}");
+            assert!(deck.contains(&format!("state net={net} ")), "{net}: {deck}");
+        }
+        // a design without a reset has no reset source
+        let plain = render(root(), &ctx, "sg13g2_dfrbp_1", &circuit, false, 1e-10, 1e-11, 0.0, Timing { step: 1e-12, settle: 1e-9 }).unwrap();
+        assert!(!plain.contains("vreset"), "{plain}");
+    }
+
+    #[test]
+    fn the_reset_flop_deck_runs_in_ngspice_with_the_reset_inactive() {
+        let ctx = ihp();
+        let mapped = sta::parse_mapped(RESET_MAPPED).unwrap();
+        let circuit = circuit(root(), &ctx, &mapped, None, "first_reg", &outputs()).unwrap();
+        let deck = reset_flop_deck(&ctx, &circuit);
+        let nets = circuit.state_nets();
+        let scratch = tempfile::tempdir().unwrap();
+        let (raw, cached) = simulate(scratch.path(), &ctx, &deck, &circuit.files, &scratch.path().join("held"), &nets).unwrap();
+        println!("{raw:?}");
+        assert!(!cached);
+        for (name, value) in [("cell_rise", raw.cell_rise), ("cell_fall", raw.cell_fall)] {
+            assert!(value.is_finite() && value > 10e-12 && value < 2e-9, "{name} {value:e}");
+        }
+        assert!(judge_delay(&raw, Timing { step: 1e-12, settle: 1e-9 }, ctx.corner.vdd).is_ok(), "{raw:?}");
+        // both Q_N start at the supply, the complement of the stored 0
+        let records = fs::read_to_string(scratch.path().join("held/records.txt")).unwrap();
+        for net in ["net__1_", "net__0_"] {
+            let line = records.lines().find(|l| l.starts_with(&format!("state net={net} "))).unwrap();
+            let volts: f64 = line.rsplit(' ').next().unwrap().parse().unwrap();
+            assert!((volts - ctx.corner.vdd).abs() < 0.01, "{line}");
+        }
+        // deliberate test bug: the reset held active, so the first stage never stores the 1
+        let active = deck.replace("vreset reset 0 {vdd}", "vreset reset 0 0");
+        assert_ne!(active, deck);
+        let error = simulate(scratch.path(), &ctx, &active, &circuit.files, &scratch.path().join("active"), &nets);
+        let error = format!("{:#}", error.err().unwrap());
+        println!("{error}");
+        assert!(error.contains("cell_rise"), "{error}");
     }
 }
