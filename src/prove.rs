@@ -1,4 +1,5 @@
-use crate::config::{select, Cell, CellKind, Config, Corner, Selection};
+use crate::config::{select, Cell, CellKind, Config, Corner, Sample, Selection};
+use crate::kit::{Kit, Netlist};
 use crate::corner::CornerContext;
 use crate::fit::{self, Fit, Side};
 use crate::liberty::group::parse_library;
@@ -20,7 +21,8 @@ pub enum Proof {
     Mtbf,
     Path,
 }
-/// Setup median against the kit: the specification's bound for extracted netlists, percent.
+/// Setup median against the kit: the specification's bounds for extracted netlists and for
+/// the kits' plain netlists, percent.
 pub const SETUP_MEDIAN_EXTRACTED_PCT: f64 = 10.0;
 pub const SETUP_MEDIAN_PLAIN_PCT: f64 = 25.0;
 
@@ -93,9 +95,8 @@ pub fn run(root: &Path, proof: Option<Proof>, selection: &Selection) -> Result<i
 pub fn prove_unseen(root: &Path, selection: &Selection) -> Result<bool> {
     let config = Config::load(root)?;
     let board = Board::hidden();
-    let mut all_pass = true;
     let (chosen, contexts) = sequential(&config, selection)?;
-    for (cell, corner) in &chosen {
+    each_cell(&chosen, |cell, corner| {
         let ctx = &contexts[&(corner.kit, corner.name.clone())];
         let library = written_library(root, ctx, &[cell])?;
         let measured = cached(root, ctx, cell, || {
@@ -113,11 +114,28 @@ pub fn prove_unseen(root: &Path, selection: &Selection) -> Result<bool> {
             library.strip_prefix(root).unwrap_or(&library).display()
         );
         println!("{}", unseen_table(&rows));
+        let mut pass = true;
         if rows.len() != 2 * run::UNSEEN_PER_EDGE {
             println!("  {} unseen offsets where {} are needed", rows.len(), 2 * run::UNSEEN_PER_EDGE);
-            all_pass = false;
+            pass = false;
         }
-        all_pass &= rows.iter().all(Unseen::passes);
+        Ok(pass && rows.iter().all(Unseen::passes))
+    })
+}
+
+/// Judge each chosen cell in turn: a cell whose inputs are missing or whose proof cannot run
+/// does not keep the others from being judged, and the proof then fails with every such error.
+fn each_cell(chosen: &[(Cell, Corner)], mut judge: impl FnMut(&Cell, &Corner) -> Result<bool>) -> Result<bool> {
+    let mut all_pass = true;
+    let mut errors = Vec::new();
+    for (cell, corner) in chosen {
+        match judge(cell, corner) {
+            Ok(pass) => all_pass &= pass,
+            Err(e) => errors.push(format!("{e:#}")),
+        }
+    }
+    if !errors.is_empty() {
+        bail!("{}", errors.join("\n  "));
     }
     Ok(all_pass)
 }
@@ -234,35 +252,31 @@ fn sequential(
 pub fn prove_mtbf(root: &Path, selection: &Selection) -> Result<bool> {
     let config = Config::load(root)?;
     let board = Board::shown();
-    let mut all_pass = true;
     let (chosen, contexts) = sequential(&config, selection)?;
-    for (cell, corner) in &chosen {
+    each_cell(&chosen, |cell, corner| {
         let ctx = &contexts[&(corner.kit, corner.name.clone())];
         let library = written_library(root, ctx, &[cell])?;
         let count = cached(root, ctx, cell, || crate::direct::prove(root, ctx, cell, &library, &board))
             .with_context(|| format!("{} at {} {}", cell.name, cell.kit, corner.name))?;
         println!("{} at {} {}: direct count against {}", cell.name, cell.kit, corner.name, library.strip_prefix(root).unwrap_or(&library).display());
         print!("{}", count.table());
-        all_pass &= count.passes();
-    }
-    Ok(all_pass)
+        Ok(count.passes())
+    })
 }
 
 /// The mapped synchronizer of each flip-flop in ngspice against OpenSTA's arrivals.
 pub fn prove_path(root: &Path, selection: &Selection) -> Result<bool> {
     let config = Config::load(root)?;
-    let mut all_pass = true;
     let (chosen, contexts) = sequential(&config, selection)?;
-    for (cell, corner) in &chosen {
+    each_cell(&chosen, |cell, corner| {
         let ctx = &contexts[&(corner.kit, corner.name.clone())];
         let inverter = inverter(&config, cell)?;
         let library = written_library(root, ctx, &[cell, inverter])?;
         let proof = crate::path::prove(root, ctx, cell, inverter, &library)
             .with_context(|| format!("{} at {} {}", cell.name, cell.kit, corner.name))?;
         print!("{}", proof.table());
-        all_pass &= proof.passes();
-    }
-    Ok(all_pass)
+        Ok(proof.passes())
+    })
 }
 
 pub fn unseen_table(rows: &[Unseen]) -> String {
@@ -376,41 +390,57 @@ fn reference_text(root: &Path, path: &Path, config_name: &str) -> Result<String>
     }
 }
 
+/// The sign-off configuration whose reference table holds a kit's setup rows for a selection,
+/// and the specification's bound on the median, percent: the CI configuration for the CI
+/// sample, the kit's whole-library one otherwise; 10 percent on extracted netlists, 25 on the
+/// kits' plain ones. Sign-off checks the library of the kit's default netlist only.
+pub fn setup_reference(kit: Kit, selection: &Selection) -> Result<(String, f64)> {
+    let netlist = kit.netlist(selection.netlist)?;
+    let default = kit.netlists()[0];
+    if netlist != default {
+        bail!(
+            "sign-off checks the library of the {default} netlist of {kit}; the {netlist} netlist's setup has no reference table"
+        );
+    }
+    let ci = selection.sample == Some(Sample::Ci) || selection.is_default();
+    let name = if ci { format!("ci-{}", kit.name()) } else { kit.name().to_string() };
+    let bound = match netlist {
+        Netlist::Extracted => SETUP_MEDIAN_EXTRACTED_PCT,
+        Netlist::Plain => SETUP_MEDIAN_PLAIN_PCT,
+    };
+    Ok((name, bound))
+}
+
 /// Median setup error against the kit over sign-off's reference rows.
 pub fn prove_setup(root: &Path, selection: &Selection) -> Result<bool> {
     let config = Config::load(root)?;
     let chosen = select(&config, selection)?;
-    let mut all_pass = true;
-    let mut seen: Vec<(String, String)> = Vec::new();
-    for (cell, corner) in &chosen {
-        let key = (cell.kit.name().to_string(), corner.name.clone());
-        if seen.contains(&key) {
-            continue;
+    // one row a kit and corner
+    let mut kits: Vec<(Cell, Corner)> = Vec::new();
+    for (cell, corner) in chosen {
+        if !kits.iter().any(|(c, k)| c.kit == cell.kit && k.name == corner.name) {
+            kits.push((cell, corner));
         }
-        seen.push(key);
-        let config_name = if selection.sample.is_some() || selection.is_default() {
-            format!("ci-{}", cell.kit.name())
-        } else {
-            cell.kit.name().to_string()
-        };
+    }
+    each_cell(&kits, |cell, corner| {
+        let (config_name, bound) = setup_reference(cell.kit, selection)?;
         let path = reference_csv(root, &config_name, &corner.name);
         let text = reference_text(root, &path, &config_name)?;
         let rows = setup_rows(&text, &path)?;
         let median = median_error_pct(&rows)?;
-        let bound = if cell.kit == crate::kit::Kit::Sky130 { SETUP_MEDIAN_EXTRACTED_PCT } else { SETUP_MEDIAN_PLAIN_PCT };
         let pass = median <= bound;
         println!(
-            "{} {}: setup median error {:.2} percent over {} rows (bound {} percent): {}",
+            "{} {}: setup median error {:.2} percent over {} rows of {} (bound {} percent): {}",
             cell.kit,
             corner.name,
             median,
             rows.len(),
+            path.strip_prefix(root).unwrap_or(&path).display(),
             bound,
             if pass { "pass" } else { "MISS" }
         );
-        all_pass &= pass;
-    }
-    Ok(all_pass)
+        Ok(pass)
+    })
 }
 
 #[cfg(test)]
@@ -513,6 +543,71 @@ mod tests {
         assert!((m - 10.1).abs() < 1e-9 && m > SETUP_MEDIAN_EXTRACTED_PCT);
         let r = rows(&[(109.9, 100.0), (109.95, 100.0), (89.8, 100.0)]);
         assert!(median_error_pct(&r).unwrap() <= SETUP_MEDIAN_EXTRACTED_PCT);
+    }
+
+    #[test]
+    fn median_just_past_the_plain_bound() {
+        // errors 24.9, 25.1, 25.2 percent: median 25.1 is past 25
+        let r = rows(&[(124.9, 100.0), (74.9, 100.0), (125.2, 100.0)]);
+        let m = median_error_pct(&r).unwrap();
+        assert!((m - 25.1).abs() < 1e-9 && m > SETUP_MEDIAN_PLAIN_PCT, "{m}");
+        let r = rows(&[(124.9, 100.0), (75.05, 100.0), (125.2, 100.0)]);
+        assert!(median_error_pct(&r).unwrap() <= SETUP_MEDIAN_PLAIN_PCT);
+    }
+
+    fn selection(kit: Option<&str>, sample: Option<Sample>, netlist: Option<Netlist>) -> Selection {
+        Selection { kit: kit.map(String::from), sample, netlist, ..Selection::default() }
+    }
+
+    #[test]
+    fn each_kit_reads_its_own_configuration_at_its_netlist_bound() {
+        let ci = selection(None, Some(Sample::Ci), None);
+        assert_eq!(setup_reference(Kit::Sky130, &ci).unwrap(), ("ci-sky130".to_string(), 10.0));
+        assert_eq!(setup_reference(Kit::IhpSg13g2, &ci).unwrap(), ("ci-ihp-sg13g2".to_string(), 25.0));
+        assert_eq!(setup_reference(Kit::Asap7, &ci).unwrap(), ("ci-asap7".to_string(), 25.0));
+        let default = Selection::default();
+        assert_eq!(setup_reference(Kit::IhpSg13g2, &default).unwrap(), ("ci-ihp-sg13g2".to_string(), 25.0));
+        let kit = selection(Some("ihp-sg13g2"), None, None);
+        assert_eq!(setup_reference(Kit::IhpSg13g2, &kit).unwrap(), ("ihp-sg13g2".to_string(), 25.0));
+        let ci_of_kit = selection(Some("ihp-sg13g2"), Some(Sample::Ci), Some(Netlist::Plain));
+        assert_eq!(setup_reference(Kit::IhpSg13g2, &ci_of_kit).unwrap(), ("ci-ihp-sg13g2".to_string(), 25.0));
+        // the whole library is signed off by the kit's own configuration
+        let all = selection(None, Some(Sample::All), None);
+        assert_eq!(setup_reference(Kit::Sky130, &all).unwrap(), ("sky130".to_string(), 10.0));
+        assert_eq!(setup_reference(Kit::IhpSg13g2, &all).unwrap(), ("ihp-sg13g2".to_string(), 25.0));
+        // sign-off has no table of sky130's plain netlist, and ihp-sg13g2 has no extraction
+        let plain = selection(None, Some(Sample::Ci), Some(Netlist::Plain));
+        let error = setup_reference(Kit::Sky130, &plain).unwrap_err().to_string();
+        assert!(error.contains("extracted netlist of sky130") && error.contains("no reference table"), "{error}");
+        let extracted = selection(None, Some(Sample::Ci), Some(Netlist::Extracted));
+        assert!(setup_reference(Kit::IhpSg13g2, &extracted).unwrap_err().to_string().contains("has no extracted netlists"));
+        assert_eq!(
+            reference_csv(Path::new("/r"), "ci-ihp-sg13g2", "nominal"),
+            Path::new("/r/build/signoff/ci-ihp-sg13g2/models/reference.nominal.csv")
+        );
+    }
+
+    #[test]
+    fn every_cell_is_judged_and_each_error_is_kept() {
+        let corner = |kit| Corner { kit, name: "nominal".into(), process: "tt".into(), vdd: 1.0, temp: 25.0 };
+        let cell = |kit, name: &str| Cell { kit, name: name.into(), kind: CellKind::Flop, ci: true };
+        let chosen = vec![(cell(Kit::Sky130, "a"), corner(Kit::Sky130)), (cell(Kit::IhpSg13g2, "b"), corner(Kit::IhpSg13g2))];
+        let mut seen = Vec::new();
+        let error = each_cell(&chosen, |c, _| {
+            seen.push(c.name.clone());
+            if c.name == "a" { bail!("a is missing") } else { Ok(true) }
+        })
+        .unwrap_err()
+        .to_string();
+        assert_eq!(seen, ["a", "b"]);
+        assert_eq!(error, "a is missing");
+        // unequal verdicts in both orders
+        for (first, second) in [(true, false), (false, true)] {
+            assert!(!each_cell(&chosen, |c, _| Ok(if c.name == "a" { first } else { second })).unwrap());
+        }
+        assert!(each_cell(&chosen, |_, _| Ok(true)).unwrap());
+        let both = each_cell(&chosen, |c, _| -> Result<bool> { bail!("{} is missing", c.name) }).unwrap_err().to_string();
+        assert_eq!(both, "a is missing\n  b is missing");
     }
 
     #[test]
