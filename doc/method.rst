@@ -57,7 +57,7 @@ Clock-to-Q, transition, setup and hold tables and pin capacitances come from ``s
 Timing and MTBF
 ---------------
 
-``designs/sync2.v`` is the two-flop synchronizer: the asynchronous input ``async_in`` into the register ``first``, whose output wire ``first`` feeds ``second`` (Yosys names the mapped instances ``first_reg`` and ``second_reg``). ``sta/map.tcl`` maps it with Yosys onto the written library with every cell but the one under test and the kit's inverter marked dont_use (``dfflibmap``), and fails when a cell of Yosys's own remains. ABC refuses a library whose only combinational cell is an inverter, so an inverter that ``dfflibmap`` places is mapped onto the kit's by a techmap rule instead. ``sta/synchronizer.tcl`` reads the library and the mapped netlist into OpenSTA, creates the clock with the given period and the bench's clock slew, and reports the path from ``first_reg``'s clock pin to ``second_reg``'s data pin with ``report_checks -digits 6``. Its setup slack is the resolution time t = period − t_co − t_su; ``src/sta.rs`` reads it, with the report's lines, in the library's time unit, and fails naming the report when the slack line or any part of the path is missing or a line of the path does not parse.
+``designs/sync2.v`` is the two-flop synchronizer: the asynchronous input ``async_in`` into the register ``first``, whose output wire ``first`` feeds ``second`` (the mapped instances are named ``first_reg`` and ``second_reg`` after the wires they drive). A flip-flop whose written ``ff`` group has a ``clear`` or a ``preset`` takes ``designs/sync2_reset.v`` instead, the same two stages with an active-low asynchronous reset ``reset_n`` that clears both. ``sta/map.tcl`` maps the design with Yosys onto the written library with every cell but the one under test and the kit's inverter marked dont_use (``dfflibmap``), and fails when a cell of Yosys's own remains. ABC refuses a library whose only combinational cell is an inverter, so an inverter that ``dfflibmap`` places is mapped onto the kit's by a techmap rule instead. On a flop with ``clear : "!RESET_B"`` and both Q and Q_N, such as sg13g2_dfrbp_1, ``dfflibmap`` (Yosys 0.69) takes Q, ties ``reset_n`` straight to both RESET_B pins, places no inverter, and leaves each Q_N on a wire of its own that nothing reads. Yosys's own ``rename -wire`` looks at a cell's first output only, which there can be that Q_N wire, so the script names each instance after the one wire of the design that it drives. ``sta/synchronizer.tcl`` reads the library and the mapped netlist into OpenSTA, creates the clock with the given period and the bench's clock slew, holds the reset inactive with ``set_case_analysis 1`` (its clear arcs and its recovery and removal checks then leave the analysis), refuses any other input, and reports the path from ``first_reg``'s clock pin to ``second_reg``'s data pin with ``report_checks -digits 6``. Its setup slack is the resolution time t = period − t_co − t_su; ``src/sta.rs`` reads it, with the report's lines, in the library's time unit, and fails naming the report when the slack line or any part of the path is missing or a line of the path does not parse, and naming the log when OpenSTA warned: a warning can change what is timed, as a timing type it does not know drops the setup arc.
 
 ``hungflop mtbf`` takes tau and T_w from the written Liberty (method one) and method two's from the cached run, and computes
 
@@ -79,7 +79,7 @@ Direct count
 Timed path
 ----------
 
-``hungflop prove path`` simulates the mapped synchronizer in ngspice (``decks/synchronizer.sp``, with the drives, options and measurements of the clock-to-Q bench) and compares the arrival at ``second_reg``'s data pin, 50 percent output after 50 percent clock, with OpenSTA's, for each output edge. At the design point, the bench's clock slew with the second stage's data pin as the only load, each edge must be within 10 percent. At one grid point of the tables, the middle clock-slew index and the first load index from the middle up that exceeds the data pin's capacitance, each edge must be within 1 ps: OpenSTA gets ``set_load`` on wire ``first`` so that the load with the data pin is the index value, and ngspice runs the first stage alone into a capacitor of that value, where the table is exact. With the second stage's pin and a capacitor beside it instead, the rising edge missed by 2.24 ps: the pin's Liberty capacitance is its charge over a full swing (1.83 fF), while up to the output's 50 percent crossing it loads the first stage like 1.47 fF rising and 1.51 fF falling (matched against plain capacitors in ngspice runs of the design point, 2026-12-21).
+``hungflop prove path`` simulates the mapped synchronizer in ngspice (``decks/synchronizer.sp``, with the drives, options and measurements of the clock-to-Q bench), wired as the mapped netlist: the design's reset is held at the supply for the whole point, and an output pin that the netlist leaves unconnected or on a wire nothing else touches (Q_N where Yosys took Q) gets a net of its own, which the recorded state includes after the first stage's output. It compares the arrival at ``second_reg``'s data pin, 50 percent output after 50 percent clock, with OpenSTA's, for each output edge. At the design point, the bench's clock slew with the second stage's data pin as the only load, each edge must be within 10 percent. At one grid point of the tables, the middle clock-slew index and the first load index from the middle up that exceeds the data pin's capacitance, each edge must be within 1 ps: OpenSTA gets ``set_load`` on wire ``first`` so that the load with the data pin is the index value, and ngspice runs the first stage alone into a capacitor of that value, where the table is exact. With the second stage's pin and a capacitor beside it instead, the rising edge missed by 2.24 ps: the pin's Liberty capacitance is its charge over a full swing (1.83 fF), while up to the output's 50 percent crossing it loads the first stage like 1.47 fF rising and 1.51 fF falling (matched against plain capacitors in ngspice runs of the design point, 2026-12-21).
 
 Plots
 -----
@@ -106,7 +106,7 @@ Proofs
      - tau within 5 percent
    * - setup against the kit
      - median over the setup rows of sign-off's reference table
-     - 10 percent (extracted netlist)
+     - 10 percent (extracted netlist), 25 percent (plain netlist)
    * - direct count
      - 121 offsets an edge on a uniform grid, counted at three deadlines, against the MTBF from the written Liberty
      - 5 percent plus 2 counts at each deadline
@@ -114,7 +114,7 @@ Proofs
      - the mapped synchronizer in ngspice against OpenSTA's arrival at the second stage
      - 10 percent at the design point; 1 ps at one grid point, each edge
 
-The tolerance check and the unseen offsets run in ``hungflop run`` with the fits; a cell and corner that misses either bound, or whose check cannot run, is left out of the library, named with its miss, and the run exits 1. The tolerance check's bound and its second attempt are those of Search. The unseen offsets lie midway between neighbouring grid points of a fitted pass, on a side active at the output, at predicted depths spread evenly over the fitted range, and never on a grid point of any pass; each is simulated at its pass's accuracy level and with its pass's watch. In the run, method one predicts r = tau·ln(a/d) there, with d the offset's distance from the balance point and a the window at r = 0 of its side of its data edge (the report's edge window at r = 0). The prediction must lie within 5 percent of the simulated r or within 2 ps of it, whichever is wider, and fewer than 16 offsets in all is a miss, as is an offset that gives no resolution time to judge: unresolved when its pass's watch ends, quiet, or on the wrong side of the balance point. The setup median is the median relative error of our setup against the kit's over the setup rows, within 10 percent for sky130's extractions and 25 percent for the other kits' plain netlists. The direct count's and the timed path's bounds are set out in their sections. ``hungflop prove`` fails when a bound is missed, and also when ``signoff/pending`` holds a row for one of its proofs, since an accuracy gate may not stand on the list of open items.
+The tolerance check and the unseen offsets run in ``hungflop run`` with the fits; a cell and corner that misses either bound, or whose check cannot run, is left out of the library, named with its miss, and the run exits 1. The tolerance check's bound and its second attempt are those of Search. The unseen offsets lie midway between neighbouring grid points of a fitted pass, on a side active at the output, at predicted depths spread evenly over the fitted range, and never on a grid point of any pass; each is simulated at its pass's accuracy level and with its pass's watch. In the run, method one predicts r = tau·ln(a/d) there, with d the offset's distance from the balance point and a the window at r = 0 of its side of its data edge (the report's edge window at r = 0). The prediction must lie within 5 percent of the simulated r or within 2 ps of it, whichever is wider, and fewer than 16 offsets in all is a miss, as is an offset that gives no resolution time to judge: unresolved when its pass's watch ends, quiet, or on the wrong side of the balance point. The setup median is the median relative error of our setup against the kit's over the setup rows, within 10 percent for sky130's extractions and 25 percent for the other kits' plain netlists. It reads the table of the kit's CI configuration for the CI sample (``build/signoff/ci-ihp-sg13g2/models/reference.nominal.csv`` for ihp-sg13g2) and of the kit's whole-library configuration otherwise; sign-off checks the library of each kit's default netlist only, so sky130's plain netlist has no setup median. Each proof judges every chosen cell, or kit and corner, even when an earlier one's inputs are missing, and then fails naming each that could not run. The direct count's and the timed path's bounds are set out in their sections. ``hungflop prove`` fails when a bound is missed, and also when ``signoff/pending`` holds a row for one of its proofs, since an accuracy gate may not stand on the list of open items.
 
 ``hungflop prove unseen`` and ``hungflop prove mtbf`` judge the written model: they take tau and T_w from the cell's ``metastability_tau`` and ``metastability_window`` in ``build/lib/PLACE/CORNER.lib``, scaled by the library's ``time_unit``, not from the fit held in memory, so that a unit fault between the fit and the file fails them. A missing library, cell or attribute, or a value that does not parse, fails the proof naming the file. At an unseen offset the window that the offset stands for is delta = distance·T_w/a_side, in which a written T_w would cancel against the side's coefficient a_side; the prediction tau·ln(T_w·s/distance) therefore takes the written T_w times the side's share s = a_side/T_w of method one's fit to the cached runs, and a factor k in the written window moves every prediction by tau·ln k. ``hungflop run`` checks the same offsets against its fit before it writes the library, and a unit test holds the written tau and T_w to method one's record to the ten digits written.
 
