@@ -25,7 +25,7 @@ Clock, data and supply are Norton sources: a current beside a resistor of 1 ohm 
 
 Level 5 tightens reltol, abstol and gmin one decade past level 4 and keeps vntol at 1e-13 V. With vntol at 1e-14 V, the plain netlist's normal points stopped with a step too small during the first clock edges of a bench started from power-up; run by hand with one setting of level 5 at a time taken back to level 4, they converged with vntol or reltol eased and failed with abstol or gmin eased, and with vntol at 5e-14 V both converged. Without wiring capacitance the devices' own charges alone set each node, and near ground, where vntol rather than reltol bounds the Newton step, they did not settle to 1e-14 V. ``bench_levels::normal_points_converge_at_every_level_on_both_netlists`` runs both normal points at levels 0 to 5 on both sky130 netlists, and ``bench_levels::normal_points_of_the_ihp_flop_converge_at_every_level`` on sg13g2_dfrbp_1 (RESET_B held inactive, Q_N on a net of its own in both instances); all converge.
 
-The output is watched after the edge under test for the corner list's ``observe_ps`` (1.5 ns for sky130) through pass 2. The session then sizes its watch from its own first tau: the deepest resolution times of passes 0 and 2 give tau_first = (r_2 − r_0) / (2 ln 10), and from pass 3 on the transient ends 28 tau_first after the later normal completion, rounded up to a whole picosecond, since tran receives its end through ngspice's six-digit ``$&``. The first passes lie where r against ln distance still bends, so tau_first is below the fitted tau (0.63 to 0.84 of it on sky130_fd_sc_hd__dfxtp_1, on both netlists), and 28 of them give the deep passes at least 16 fitted taus while that share stays above 0.57; at a slow corner the watch grows with tau. On sg13g2_dfrbp_1 the share came out 0.37 to 0.48, since pass 1 found nothing deeper than pass 0, and the deep passes ended censored (``hungflop:bench:ihp_watch``). A point of passes 0 to 2 that ends unresolved fails the session, as does a first tau that is not positive.
+The output is watched after the edge under test for the corner list's ``observe_ps`` (1.5 ns for sky130) through pass 2. The session then sizes its watch from its own first tau: the deepest resolution times of passes 0 and 2 give tau_first = (r_2 − r_0) / (2 ln 10), and from pass 3 on the transient ends 28 tau_first after the later normal completion, rounded up to a whole picosecond, since tran receives its end through ngspice's six-digit ``$&``, and never before the corner list's watch ends. The first passes lie where r against ln distance still bends, so tau_first is below the fitted tau (0.63 to 0.84 of it on sky130_fd_sc_hd__dfxtp_1, on both netlists), and 28 of them give the deep passes at least 16 fitted taus while that share stays above 0.57; at a slow corner the watch grows with tau. On sg13g2_dfrbp_1 the share came out 0.37 to 0.48, since pass 1 found nothing deeper than pass 0; 28 such taus censored the deep passes, so the corner list's watch is the floor of the sized one, and on that cell it holds the deep passes (first taus 29.2 and 22.2 ps, watch 2,175 ps on both edges). A point of passes 0 to 2 that ends unresolved fails the session, as does a first tau that is not positive.
 
 A point records the output's final value and its completion: the last crossing of 90 percent of the supply after the edge when it ends high, of 10 percent when it ends low. An output that never leaves that band after the edge is quiet and resolves at r = 0. An output that leaves it without reaching half the supply, a glitch, has a completion but no clock-to-Q. An output still between 10 and 90 percent when the transient ends is unresolved, a censored point. The resolution time is r = completion − normal completion of the same final value, where the normal completions come from data 350 ps ahead of the clock (the early end of pass 0's window), by the same rule.
 
@@ -38,7 +38,7 @@ The tolerance check searches the two deepest fitted passes of each edge again on
 
 The data time is the netlist sum of a base time, one correction per pass and the offset within the pass, because ngspice passes ``$&`` values with 6 significant digits; hungflop forms each offset from the same 6-digit strings that ``alterparam`` received.
 
-The search runs all eight passes; the numerical-floor rules are applied to the recorded passes afterwards, and passes below the floor are kept in the record and left out of both fits. A pass is below the floor when it and the pass above it each lengthen the deepest resolution time by less than half of tau·ln 10, when its own slope of r against ln distance departs by more than a quarter from the median slope of the passes above it, or when its bracket, searched again one level tighter in the tolerance check, moves by more than a quarter of its window (``fit::BRACKET_SHIFT``). Within one level the deep passes agree with each other, so only a change of level shows the last: on sky130_fd_sc_hd__dfxtp_1 pass 6 moved by 0 and 1/6 of its window and pass 7 by 1/3 and 2. When the tolerance check's deeper pass falls below the floor this way, the next pair up is checked; a point already simulated at that level is taken from the first attempt.
+The search runs all eight passes; the numerical-floor rules are applied to the recorded passes afterwards, and passes below the floor are kept in the record and left out of both fits. A pass is below the floor when it and the pass above it each lengthen the deepest resolution time by less than half of tau·ln 10, when its own slope of r against ln distance departs by more than a quarter from the median slope of the passes above it (a pass with fewer than three resolved points on its active sides has no slope and is left to the other rules: beside a silent side, a bracket near the edge of the window leaves one or two, as on pass 6 of sg13g2_dfrbp_1's rising edge), or when its bracket, searched again one level tighter in the tolerance check, moves by more than a quarter of its window (``fit::BRACKET_SHIFT``). Within one level the deep passes agree with each other, so only a change of level shows the last: on sky130_fd_sc_hd__dfxtp_1 pass 6 moved by 0 and 1/6 of its window and pass 7 by 1/3 and 2. When the tolerance check's deeper pass falls below the floor this way, the next pair up is checked; a point already simulated at that level is taken from the first attempt.
 
 A censored point is never taken for the floor: a pass holding one has an unknown depth, so neither the lengthening nor the scatter rule judges it, and it stays out of the first tau of the fitted range. A fitted censored point whose bound lies below the end that the resolved points give fails the session: the watch was too short.
 
@@ -54,10 +54,38 @@ Tables
 
 Clock-to-Q, transition, setup and hold tables and pin capacitances come from ``src/tables/`` (one file a concern: the kit's tables, delay tables, constraint bisection, capacitance, grid refinement) and its decks, on the kit's own index grids, with a midpoint added wherever interpolation between simulated points misses a simulated midpoint by more than 5 percent or 2 ps. Setup and hold are bisected to 0.5 ps or 1 percent: a separation passes when the output stores the right value and its clock-to-Q is at most a kit's factor times its value at a long separation. The factor is chosen once for each kit; for sky130 it is 1.15, the one that brings both setup and hold of sky130_fd_sc_hd__dfxtp_1 nearest the kit's tables (at 1.10 setup lay a median 15.9 percent from the kit's; at 1.20 hold lay 17.4 percent off). The rest of the gap is at the 1.5 ns clock slew, where our clock-to-Q tables too sit 26 to 31 ps from the kit's: the clock's trip point differs, not the setup definition.
 
+A flop with an active-low clear and an inverted output (sg13g2_dfrbp_1) holds the clear high in every bench but its own, and loads the inverted output as the output, each at the table's load; both outputs are timed in the same transients, and the inverted output's tables follow its own sense. The clear arc is timed from the clear's fall in each of the four states of clock and data, every one from a stored 1, in one transient a grid point, and each output's table takes its slowest state with that state's transition: on sg13g2_dfrbp_1 the output falls slowest with the clock low. The output's arc is written as ``clear`` and the inverted output's as ``preset``, as the kit writes them. Recovery and removal are bisected like setup and hold, with the clear as the pin under test and the data held high. Recovery passes when edge B, after the release, stores the 1 within the kit's factor of its clock-to-Q at a long separation. Removal passes when the cleared output stays low: it ends within 10 percent of the supply of ground and never rises past it, so edge B, before the release, stored nothing.
+
 Timing and MTBF
 ---------------
 
 ``designs/sync2.v`` is the two-flop synchronizer: the asynchronous input ``async_in`` into the register ``first``, whose output wire ``first`` feeds ``second`` (the mapped instances are named ``first_reg`` and ``second_reg`` after the wires they drive). A flip-flop whose written ``ff`` group has a ``clear`` or a ``preset`` takes ``designs/sync2_reset.v`` instead, the same two stages with an active-low asynchronous reset ``reset_n`` that clears both. ``sta/map.tcl`` maps the design with Yosys onto the written library with every cell but the one under test and the kit's inverter marked dont_use (``dfflibmap``), and fails when a cell of Yosys's own remains. ABC refuses a library whose only combinational cell is an inverter, so an inverter that ``dfflibmap`` places is mapped onto the kit's by a techmap rule instead. On a flop with ``clear : "!RESET_B"`` and both Q and Q_N, such as sg13g2_dfrbp_1, ``dfflibmap`` (Yosys 0.69) takes Q, ties ``reset_n`` straight to both RESET_B pins, places no inverter, and leaves each Q_N on a wire of its own that nothing reads. Yosys's own ``rename -wire`` looks at a cell's first output only, which there can be that Q_N wire, so the script names each instance after the one wire of the design that it drives. ``sta/synchronizer.tcl`` reads the library and the mapped netlist into OpenSTA, creates the clock with the given period and the bench's clock slew, holds the reset inactive with ``set_case_analysis 1`` (its clear arcs and its recovery and removal checks then leave the analysis), refuses any other input, and reports the path from ``first_reg``'s clock pin to ``second_reg``'s data pin with ``report_checks -digits 6``. Its setup slack is the resolution time t = period − t_co − t_su; ``src/sta.rs`` reads it, with the report's lines, in the library's time unit, and fails naming the report when the slack line or any part of the path is missing or a line of the path does not parse, and naming the log when OpenSTA warned: a warning can change what is timed, as a timing type it does not know drops the setup arc.
+
+A latch has no arc from its closing edge, so its synchronizer is timed otherwise. ``designs/latch2.v`` holds two latches, ``first`` transparent while the clock is high and ``second`` while it is low, so that the second closes half a period after the first. ``sta/map.tcl`` maps it as it maps the flops: Yosys 0.69's ``dfflibmap`` places the cell under test for both latches and an inverter on the second one's enable, which the techmap rule turns into the kit's. ``src/sta/latch.rs`` fails unless the mapped netlist holds the two latches and the inverter alone, the first taking ``async_in`` and enabled by the clock, the second taking ``first`` and enabled on the same pin through the inverter.
+
+``sta/latch_synchronizer.tcl`` propagates the clock, so that the inverter's delays reach the second latch's enable, and gives the clock port and ``async_in`` the bench's clock slew, the middle clock-slew index of the kit's GATE-to-Q table (a propagated clock ignores ``set_clock_transition``). The first latch's setup time t_su,1 comes from OpenSTA itself: the margin of its setup check at the first latch's data pin, for each data edge, with both pins at that slew, which OpenSTA interpolates in the written setup_falling table. The input delay of each edge is half the period less that margin, so the data arrives at the first latch's setup time before its closing edge, the latest data that still passes normally. The script reports that check for each edge and the path from the first latch's data pin to the second latch's, with ``report_checks -digits 6``.
+
+Data that reaches an open latch borrows time, and OpenSTA prints time-borrowing lines under each latch check. ``src/sta/latch.rs`` reads every line of both checks of each edge with nom, fails naming the report on a line it does not know, a missing line or a missing section, and computes the resolution time after the first latch closes term by term:
+
+    t = period/2 + t_inv − t_su,2 − (t_DQ − t_su,1)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Report lines
+   * - period/2
+     - the second latch's nominal pulse width
+   * - t_inv
+     - the second latch's clock network delay (the inverter's delay to its opening edge) and the clock latency difference (its closing edge's less its opening edge's); OpenSTA omits the latter when it is zero
+   * - t_su,2
+     - the second check's library setup time
+   * - t_DQ
+     - the rows from the first latch's data pin to the second latch's
+   * - t_su,1
+     - the first check's library setup time
+
+The parser holds t to the margin that the time-borrowing lines give, max time borrow less actual time borrow plus the slack: the slack is zero while the second latch borrows within its limit, positive when the data arrives before it opens and negative when it arrives after its closing edge less its setup time. It also holds each row to the row before it, each max time borrow to its pulse width and latency difference less its setup time, the arrival to the first latch's setup time before its closing edge, and the second latch's opening edge to the first's closing one, each within the rounding of the printed values it takes. The lesser t of the two data edges is the synchronizer's. The first latch holds the state in its own loop from its closing edge to the end of t, so a latch's MTBF counts all of t at its tau, and the MTBF report prints each term with its lines. ``timing::the_latch_resolution_time_by_hand`` adds the terms by hand on a committed report of a made-up library with round numbers (``tests/cases/liberty/latch.lib``). After OpenSTA 3.1.0 has reported the check at the first latch's data pin, it finds no path from that pin, so the script reports the paths from the first latch first.
 
 ``hungflop mtbf`` takes tau and T_w from the written Liberty (method one) and method two's from the cached run, and computes
 

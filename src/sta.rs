@@ -17,6 +17,8 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 use std::time::Instant;
 
+pub mod latch;
+
 pub const MAP_SCRIPT: &str = "sta/map.tcl";
 pub const TIMING_SCRIPT: &str = "sta/synchronizer.tcl";
 /// Files of a run folder.
