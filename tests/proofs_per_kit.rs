@@ -86,6 +86,10 @@ fn prove_setup_names_the_missing_or_garbled_ihp_table_after_judging_sky130() {
 #[test]
 fn prove_unseen_and_path_judge_sky130_and_name_what_the_ihp_flop_lacks() {
     let project = with_ihp_in_the_sample();
+    // the ihp-sg13g2 results of the user's run, where there are any, left out of the copy
+    if project.root.join("build/lib/ihp-sg13g2").exists() {
+        project.remove("build/lib/ihp-sg13g2");
+    }
     let library = "build/lib/ihp-sg13g2/nominal.lib";
     let (ok, stdout, stderr) = project.hungflop(&["prove", "unseen", "--sample", "ci"]);
     println!("{stdout}{stderr}");
