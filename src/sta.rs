@@ -325,6 +325,32 @@ fn unit_seconds(text: &str) -> Option<f64> {
     Some(count * scale)
 }
 
+/// A path row other than the arrival, required and slack lines: a clock edge, a clock or
+/// input delay, the setup time, or a pin `inst/PIN (cell)` or port `name (in)`.
+fn known_row(description: &str) -> bool {
+    const FIXED: [&str; 6] = [
+        "clock network delay (ideal)",
+        "clock network delay (propagated)",
+        "clock reconvergence pessimism",
+        "library setup time",
+        "input external delay",
+        "output external delay",
+    ];
+    if FIXED.contains(&description) {
+        return true;
+    }
+    if let Some(rest) = description.strip_prefix("clock ") {
+        return rest.ends_with(" (rise edge)") || rest.ends_with(" (fall edge)");
+    }
+    let mut words = description.split(' ');
+    match (words.next(), words.next(), words.next()) {
+        (Some(pin), Some(cell), None) if cell.len() > 2 && cell.starts_with('(') && cell.ends_with(')') => {
+            !pin.is_empty() && (pin.contains('/') || matches!(cell, "(in)" | "(out)"))
+        }
+        _ => false,
+    }
+}
+
 /// One path the report holds, in the library's time unit.
 #[derive(Clone, Debug)]
 struct Reported {
@@ -379,7 +405,7 @@ fn read_path(lines: &[(usize, &str)], section: &str, report: &Path) -> Result<Re
                             bail!("{}: a second slack in the {} path", at(number), section);
                         }
                     }
-                    d if d.starts_with("slack") => bail!("{}: cannot read '{}' in the {} path", at(number), text.trim(), section),
+                    d if !known_row(d) => bail!("{}: cannot read '{}' in the {} path", at(number), text.trim(), section),
                     _ => {
                         if delay.is_some() || mark.is_some() {
                             last_data_mark = mark;
@@ -787,6 +813,24 @@ mod tests {
         assert!(parse_report(&text.replacen("units", "unit", 1), Path::new("r.txt"), 1e-9).is_err());
         assert!(parse_report(&format!("{text}path worst\n"), Path::new("r.txt"), 1e-9).is_err());
         assert!(parse_report(&text.replacen("slack (MET)", "slack (unknown)", 1), Path::new("r.txt"), 1e-9).is_err());
+    }
+
+    #[test]
+    fn a_path_row_of_an_unknown_kind_fails() {
+        let text = fs::read_to_string(case("good.txt")).unwrap();
+        for (from, to) in [
+            ("library setup time", "library hold time"),
+            ("clock network delay (ideal)", "clock network delay (estimated)"),
+            ("first_reg/Q (sky130_fd_sc_hd__dfxtp_1)", "first_reg/Q sky130_fd_sc_hd__dfxtp_1"),
+            ("first_reg/Q (sky130_fd_sc_hd__dfxtp_1)", "first_reg (sky130_fd_sc_hd__dfxtp_1)"),
+        ] {
+            assert!(text.contains(from), "{from}");
+            let error = parse_report(&text.replacen(from, to, 1), Path::new("r.txt"), 1e-9).unwrap_err().to_string();
+            assert!(error.contains("cannot read") && error.contains(to), "{to}: {error}");
+        }
+        for row in ["clock clock (rise edge)", "second_reg/D (sky130_fd_sc_hd__dfxtp_1)", "async_in (in)", "clock reconvergence pessimism"] {
+            assert!(known_row(row), "{row}");
+        }
     }
 
     #[test]
