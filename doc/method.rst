@@ -255,7 +255,7 @@ sg13g2_dfrbp_1 at ihp-sg13g2's nominal corner (tt, 1.20 V, 25 C), on the kit's p
 
 Only the early side of each data edge shows at the output, as on sky130. One level tighter, the rising edge's pass 6 bracket moved by half its window, so its passes 6 and 7 lie below the floor; beside the silent side the range then ends at the active side's points 10 bracket widths of pass 5 from the balance point, 3.5 taus past its start. That range holds only 6 midpoints between grid points on the rising edge and 7 on the falling one, and the cell misses the proof's count: the run leaves it out of the library, which holds sg13g2_inv_1 alone, and it stands in ``signoff/pending`` with these figures. The plain deck's tau is a local slope between two points of pass 4, above the range's mean, as on sky130 (``tests/second_simulation.rs``); it was run by hand with ``prove::second_simulation`` and has no test, since CI does not run the kit.
 
-The tables pass sign-off's re-simulation: ``signoff run signoff/ci-ihp-sg13g2.toml`` on a library written by hand from the same cached runs with the flop kept in it passed its liberty, logic, arcs (42 of 42) and reference checks, with a median error of 3.27 percent in delays and slews and 2.02 percent in constraints against the kit's tables; its rebuilt check failed, since no sample of the kit is committed. The tables of both cells cost 29.3 CPU minutes (the run's user and system time), more than half of it the clear arc's 440 grid points of four states each.
+The model passes every other check on a library written by hand from the same cached runs with the flop kept in it (commit cf55754, 2026-12-21, with a probe program that is not committed). ``signoff run signoff/ci-ihp-sg13g2.toml`` passed its liberty, logic, arcs (42 of 42) and reference checks, with a median error of 2.83 percent in delays and slews and 1.95 percent in constraints against the kit's tables; its rebuilt check failed, since no sample of the kit is committed. ``hungflop prove setup`` gave a setup median of 1.45 percent over 32 rows (bound 25). ``hungflop prove path`` passed: 1.894 and 1.539 ps off OpenSTA at the design point (bound 28.2 and 25.9 ps), and 0.000 and 0.005 ps at the grid point of 39 fF (bound 1 ps). ``hungflop mtbf --clock 100MHz --data-rate 1e7 --synchronizers 1000 --required 10y`` read t = 9649.875 ps from OpenSTA and gave 1.19e54 years. A first version of the tables loaded Q_N as Q in every point, and the timed path found Q 10.0 ps slower at 39 fF than the synchronizer, which leaves Q_N open, makes it; each output is now timed with the other unloaded. The tables of both cells cost 40.0 CPU minutes (the run's user and system time): the clear arc's two loads, 364 grid points of four states each, about 40 percent of it, the clock-to-Q grid's two loads a quarter, the six constraint tables the rest.
 
 Cost of ``.ci/run`` on 2 cores, before (clean clone of commit aa363c2) and after (clean clone of commit 9a54f9c) the recorded-state start, both on 2026-12-21 with ``taskset -c 0,1`` on an 8-core machine and an empty HOME:
 

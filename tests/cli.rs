@@ -164,24 +164,24 @@ fn a_listed_cell_no_bench_takes_is_left_out_and_the_others_run() {
 #[test]
 fn a_kit_not_wired_yet_is_refused_at_once_naming_what_is_and_its_open_rows() {
     let project = Scratch::inputs();
-    let (ok, _, stderr) = project.hungflop(&["run", "--kit", "ihp-sg13g2", "--corner", "nominal", "--cached"]);
+    let (ok, _, stderr) = project.hungflop(&["run", "--kit", "ihp-sg13g2", "--corner", "hot-slow", "--cached"]);
     assert!(!ok, "{stderr}");
     for wanted in [
-        "ihp-sg13g2 nominal: the ihp-sg13g2 output pace is not set yet",
-        "open items in signoff/pending: hungflop:cell:sg13g2_dfrbp_1/nominal, hungflop:cell:sg13g2_dlhq_1/nominal, hungflop:cell:sg13g2_inv_1/nominal",
+        "ihp-sg13g2 hot-slow: the ihp-sg13g2 models are not wired into the benches yet at process ss (tt only)",
+        "open items in signoff/pending: hungflop:cell:sg13g2_dfrbp_1/hot-slow, hungflop:cell:sg13g2_dlhq_1/hot-slow, hungflop:cell:sg13g2_inv_1/hot-slow",
         "wired today: sky130 at ",
-        "for sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__inv_1\n",
+        "for sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__inv_1; ihp-sg13g2 at nominal, for sg13g2_dfrbp_1, sg13g2_inv_1\n",
     ] {
         assert!(stderr.contains(wanted), "no {wanted:?} in:\n{stderr}");
     }
     assert!(!project.root.join("build").exists(), "the refused run wrote into build/");
     // a row the open list lacks is named as missing
     let text = project.read("signoff/pending");
-    let without: String = text.lines().filter(|l| !l.starts_with("hungflop:cell:sg13g2_inv_1/nominal ")).map(|l| format!("{l}\n")).collect();
+    let without: String = text.lines().filter(|l| !l.starts_with("hungflop:cell:sg13g2_inv_1/hot-slow ")).map(|l| format!("{l}\n")).collect();
     assert_ne!(without, text);
     project.write("signoff/pending", &without);
-    let (ok, _, stderr) = project.hungflop(&["run", "--kit", "ihp-sg13g2", "--corner", "nominal", "--cached"]);
-    assert!(!ok && stderr.contains("not in signoff/pending yet: hungflop:cell:sg13g2_inv_1/nominal"), "{stderr}");
+    let (ok, _, stderr) = project.hungflop(&["run", "--kit", "ihp-sg13g2", "--corner", "hot-slow", "--cached"]);
+    assert!(!ok && stderr.contains("not in signoff/pending yet: hungflop:cell:sg13g2_inv_1/hot-slow"), "{stderr}");
 }
 
 #[test]
@@ -189,13 +189,13 @@ fn every_sample_and_slow_corner_names_each_kit_and_corner_not_wired() {
     let project = Scratch::inputs();
     let (ok, _, stderr) = project.hungflop(&["run", "--sample", "all", "--cached"]);
     assert!(!ok, "{stderr}");
-    for kit in ["ihp-sg13g2", "asap7"] {
-        for corner in ["nominal", "cold-low-supply", "hot-slow"] {
-            // ihp-sg13g2's models load at tt; its table benches are not set up there yet
-            let why = if (kit, corner) == ("ihp-sg13g2", "nominal") { "output pace is not set yet" } else { "models are not wired" };
-            assert!(stderr.contains(&format!("\n  {kit} {corner}: the {kit} {why}")), "no {kit} {corner} in:\n{stderr}");
+    for (kit, corners) in [("ihp-sg13g2", &["cold-low-supply", "hot-slow"][..]), ("asap7", &["nominal", "cold-low-supply", "hot-slow"][..])] {
+        for corner in corners {
+            assert!(stderr.contains(&format!("\n  {kit} {corner}: the {kit} models are not wired")), "no {kit} {corner} in:\n{stderr}");
         }
     }
+    // ihp-sg13g2's models load at tt, where its benches run
+    assert!(!stderr.contains("\n  ihp-sg13g2 nominal:"), "{stderr}");
     assert!(stderr.contains("hungflop:cell:DFFHQNx1_ASAP7_75t_R/hot-slow"), "{stderr}");
     let (ok, _, stderr) = project.hungflop(&["run", "--corner", "hot-slow", "--cached"]);
     assert!(!ok && stderr.contains("\n  asap7 hot-slow: ") && stderr.contains("\n  ihp-sg13g2 hot-slow: "), "{stderr}");
