@@ -74,7 +74,7 @@ First review
      - A level-4 point of sg13g2_dfrbp_1 costs about 7 s, breaking CI's budget.
      - high
      - Each kit's budget uses its measured cost.
-     - not built yet: the ihp-sg13g2 rows
+     - measured from the recorded state: 1.9, 1.8, 2.2, 2.6 and 4.4 s a point at levels 0 to 4 (doc/method.rst, Results); the kit's sample costs more than its share and is not in CI yet (``hungflop:config:signoff/ci-ihp-sg13g2.toml``)
 
 Found while building
 --------------------
