@@ -73,7 +73,7 @@ fn prove_setup_names_the_missing_or_garbled_ihp_table_after_judging_sky130() {
     assert!(!ok, "{stdout}");
     assert!(stdout.contains("sky130 nominal: setup median error 2.00 percent"), "{stdout}");
     assert!(
-        stdout.contains("prove setup: FAIL: needs sign-off's reference table build/signoff/ci-ihp-sg13g2/models/reference.nominal.csv, which `signoff run signoff/ci-ihp-sg13g2.toml` would write; signoff/ci-ihp-sg13g2.toml does not exist yet"),
+        stdout.contains("prove setup: FAIL: needs sign-off's reference table build/signoff/ci-ihp-sg13g2/models/reference.nominal.csv, which `signoff run signoff/ci-ihp-sg13g2.toml` writes"),
         "{stdout}"
     );
     let path = project.root.join("build/signoff/ci-ihp-sg13g2/models/reference.nominal.csv");
