@@ -88,7 +88,7 @@ pub fn parse_jobs(text: &str) -> std::result::Result<usize, String> {
 pub fn benches_built(kind: CellKind) -> &'static str {
     match kind {
         CellKind::Flop => "the metastability search bench and the clock-to-Q, setup, hold and capacitance benches",
-        CellKind::Latch => "none yet: the latch's metastability bench and its tables are not built",
+        CellKind::Latch => "the gate-to-Q, data-to-Q, setup, hold and capacitance benches; its metastability bench is not built yet",
         CellKind::Inverter => "the delay and capacitance benches only; an inverter has no metastability bench",
     }
 }

@@ -1930,7 +1930,7 @@ mod selection_tests {
         for chosen in [pairs.clone(), pairs.iter().rev().cloned().collect()] {
             let error = check_wired(root, &config, &chosen).unwrap_err().to_string();
             assert!(error.contains("asap7 nominal: the asap7 models are not wired") && error.contains("hungflop:cell:DFFHQNx1_ASAP7_75t_R/nominal"), "{error}");
-            assert!(error.ends_with("wired today: sky130 at nominal, for sky130_fd_sc_hd__dfxtp_1"), "{error}");
+            assert!(error.ends_with("wired today: sky130 at nominal, for sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dlxtp_1"), "{error}");
         }
     }
 }

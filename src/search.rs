@@ -71,6 +71,9 @@ pub struct Bench {
 impl Bench {
     /// The bench of a flip-flop at a corner, with the kit's clock slew of that cell.
     pub fn of(root: &Path, ctx: &CornerContext, cell: &Cell) -> Result<Bench> {
+        if cell.kind == CellKind::Latch {
+            return Err(crate::tables::Absent::NotBuilt(format!("the metastability bench of the latch {} is not built yet", cell.name)).into());
+        }
         let mut bench = Bench::new(&ctx.header, ctx.clock_slew(&cell.name)?, &ctx.search, ctx.corner.vdd)?;
         let file = ctx.netlist_file(root, &cell.name);
         bench.nets = state_nets(&file, &cell.name)?;

@@ -133,7 +133,8 @@ mod scratch;
 
 use scratch::Scratch;
 
-const LATCH: &str = "sky130_fd_sc_hd__dlxtp_1";
+/// A listed cell no bench takes yet: a flop with a reset.
+const UNBUILT: &str = "sky130_fd_sc_hd__dfrtp_4";
 
 #[test]
 fn a_listed_cell_no_bench_takes_is_left_out_and_the_others_run() {
@@ -141,7 +142,7 @@ fn a_listed_cell_no_bench_takes_is_left_out_and_the_others_run() {
     let cells: Vec<String> = project
         .read("config/cells.txt")
         .lines()
-        .map(|l| if l.split_whitespace().nth(1) == Some(LATCH) { format!("{l} ci") } else { l.to_string() })
+        .map(|l| if l.split_whitespace().nth(1) == Some(UNBUILT) { format!("{l} ci") } else { l.to_string() })
         .collect();
     project.write("config/cells.txt", &(cells.join("\n") + "\n"));
     // the run below writes the library anew
@@ -149,7 +150,7 @@ fn a_listed_cell_no_bench_takes_is_left_out_and_the_others_run() {
     let (ok, stdout, stderr) = project.hungflop(&["run", "--cached"]);
     assert!(!ok, "a run that leaves a chosen cell out exits 1:\n{stdout}\n{stderr}");
     let left_out = format!(
-        "left out of this run: {LATCH} at sky130 nominal: no bench takes it yet: latch tables are not built yet; open item in signoff/pending: hungflop:cell:{LATCH}/nominal"
+        "left out of this run: {UNBUILT} at sky130 nominal: no bench takes it yet: no bench is built for a flop with signal ports CLK, D, RESET_B, Q (built: a flop with CLK, D, Q; a latch with D, GATE, Q; an inverter with A, Y); open item in signoff/pending: hungflop:cell:{UNBUILT}/nominal"
     );
     let wrote = "wrote build/lib/sky130/nominal.lib: sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__inv_1";
     let (Some(at_left_out), Some(at_wrote)) = (stdout.find(&left_out), stdout.find(wrote)) else {
@@ -158,7 +159,7 @@ fn a_listed_cell_no_bench_takes_is_left_out_and_the_others_run() {
     assert!(at_wrote < at_left_out, "the cell is named at the end:\n{stdout}");
     assert!(stdout.contains("sky130_fd_sc_hd__dfxtp_1 at sky130 nominal") && stdout.contains("one, counting"), "{stdout}");
     let library = project.read(scratch::LIBRARY);
-    assert!(library.contains("cell (\"sky130_fd_sc_hd__dfxtp_1\")") && !library.contains(LATCH), "{library}");
+    assert!(library.contains("cell (\"sky130_fd_sc_hd__dfxtp_1\")") && !library.contains(UNBUILT), "{library}");
 }
 
 #[test]
@@ -170,7 +171,7 @@ fn a_kit_not_wired_yet_is_refused_at_once_naming_what_is_and_its_open_rows() {
         "ihp-sg13g2 nominal: the ihp-sg13g2 output pace is not set yet",
         "open items in signoff/pending: hungflop:cell:sg13g2_dfrbp_1/nominal, hungflop:cell:sg13g2_dlhq_1/nominal, hungflop:cell:sg13g2_inv_1/nominal",
         "wired today: sky130 at ",
-        "for sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__inv_1\n",
+        "for sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dlxtp_1, sky130_fd_sc_hd__inv_1\n",
     ] {
         assert!(stderr.contains(wanted), "no {wanted:?} in:\n{stderr}");
     }

@@ -1,4 +1,4 @@
-use hungflop::config::{project_root, Config};
+use hungflop::config::{project_root, CellKind, Config};
 use hungflop::corner::CornerContext;
 use hungflop::kit::{pdk_root, Kit};
 use hungflop::points::Edge;
@@ -12,6 +12,7 @@ use std::sync::Mutex;
 const JOBS: usize = 8;
 
 const CASES: &str = "tests/cases/decks/sky130/nominal";
+
 
 /// Project and kit paths made relative, so a case holds on any clone.
 fn relative(deck: &str, root: &Path) -> String {
@@ -35,7 +36,7 @@ fn rendered_with(root: &Path, cell_name: &str, jobs: usize) -> Vec<(String, Stri
     assert!(outcome.is_err(), "a rendering run must stop before any table is built");
     let tables::Source::Render(decks) = source else { unreachable!() };
     let mut decks = decks.into_inner().unwrap();
-    if cell.kind.is_sequential() {
+    if cell.kind == CellKind::Flop {
         let bench = search::Bench::of(root, &ctx, cell).unwrap();
         for edge in Edge::BOTH {
             let program = search::search_program(root, &bench, &[edge]).unwrap();
@@ -86,6 +87,71 @@ fn compare(cell: &str) {
 #[test]
 fn flop_decks_are_unchanged() {
     compare("sky130_fd_sc_hd__dfxtp_1");
+}
+
+#[test]
+fn latch_decks_are_unchanged() {
+    compare("sky130_fd_sc_hd__dlxtp_1");
+}
+
+/// Every value a deck's `alterparam NAME = VALUE` lines give NAME, in order.
+fn alters(deck: &str, name: &str) -> Vec<f64> {
+    deck.lines()
+        .filter_map(|l| l.trim().strip_prefix("alterparam "))
+        .filter_map(|l| l.split_once(" = "))
+        .filter(|(n, _)| *n == name)
+        .map(|(_, v)| v.parse::<f64>().unwrap_or_else(|_| panic!("alterparam {name} = {v}")))
+        .collect()
+}
+
+/// The end time of the first transient run with uic: the preamble's.
+fn preamble_end(deck: &str) -> f64 {
+    let line = deck.lines().find(|l| l.starts_with("tran ") && l.ends_with(" uic")).expect("a preamble");
+    line.split_whitespace().nth(2).unwrap().parse().unwrap()
+}
+
+const START: f64 = 1e-10;
+
+fn close(a: f64, b: f64) -> bool {
+    (a - b).abs() < 1e-18
+}
+
+#[test]
+fn latch_table_decks_put_data_gate_and_state_where_the_design_says() {
+    let root = project_root().unwrap();
+    let decks = rendered(&root, "sky130_fd_sc_hd__dlxtp_1");
+    let deck = |name: &str| decks.iter().find(|(n, _)| n == name).map(|(_, d)| d.as_str()).unwrap_or_else(|| panic!("no {name}"));
+
+    // gate-to-output: the preamble ends as opening edge B starts, the latch closed since pulse A
+    // and the data already at its new value; every point starts there
+    let g = deck("gate-to-q-r0-0");
+    let first = |name: &str| alters(g, name)[0];
+    assert!(g.contains("vgate gate 0 pwl(") && g.contains("xcell data gate "), "{g}");
+    assert!(close(preamble_end(g), first("tb")));
+    assert!(first("ta") + first("ra") + first("high") + first("ff") < first("tdr"));
+    assert!(first("tdr") + first("dr") < first("tb"));
+    let points = alters(g, "tb");
+    assert!(points.len() > 1 && points[1..].iter().all(|&tb| close(tb, START)), "{points:?}");
+
+    // data-to-output: the gate held open, no recorded state
+    let d = deck("data-to-q-r0-0");
+    assert!(d.contains("\nvgate gate 0 {vdd}\n") && !d.contains(" uic") && d.contains("trig v(data)"), "{d}");
+
+    // setup and hold: the preamble ends with the gate open and before the data's first move; the
+    // edge under test lies k quanta before (setup) or after (hold) the closing edge's 50 percent
+    // point, from which the delay of setup is measured
+    for (name, direction) in [("setup-rise", "-"), ("setup-fall", "-"), ("hold-rise", "+"), ("hold-fall", "+")] {
+        let c = deck(name);
+        let first = |n: &str| alters(c, n)[0];
+        let end = preamble_end(c);
+        assert!(first("ta") + first("rg") < end && end < first("te"), "{name}");
+        assert!(c.contains(&format!(".param tt={{tbm {direction} k*quantum}}")), "{name}");
+        assert!(c.contains("vgate gate 0 pwl({ta-1e-9} 0 {ta} 0 {ta+rg} {vdd} {tb} {vdd} {tb+fg} 0)"), "{name}");
+        let points = alters(c, "te");
+        assert!(points[1..].iter().all(|&te| close(te, points[1])) && points[1] > START, "{name}");
+        let tbm = alters(c, "tbm")[1];
+        assert_eq!(c.contains(&format!("let delay = crossing - ({tbm:.16e} - k * ")), direction == "-", "{name}");
+    }
 }
 
 #[test]

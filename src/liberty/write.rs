@@ -336,15 +336,21 @@ fn write_pin(
 }
 
 fn write_sequential(out: &mut String, sequential: &Sequential) -> Result<()> {
-    let (group, first, second, clear, preset) = match sequential {
+    let (group, first, second, clear, preset, variables) = match sequential {
         Sequential::Ff { clocked_on, next_state, clear, preset } => {
-            ("ff", ("clocked_on", clocked_on), ("next_state", next_state), clear, preset)
+            ("ff", ("clocked_on", clocked_on), ("next_state", next_state), clear, preset, [STATE, STATE_INVERTED])
         }
-        Sequential::Latch { enable, data_in, clear, preset } => {
-            ("latch", ("enable", enable), ("data_in", data_in), clear, preset)
+        Sequential::Latch { enable, data_in, clear, preset, variables } => {
+            ("latch", ("enable", enable), ("data_in", data_in), clear, preset, [variables[0].as_str(), variables[1].as_str()])
         }
     };
-    let _ = writeln!(out, "    {} (\"{}\", \"{}\") {{", group, STATE, STATE_INVERTED);
+    for variable in variables {
+        check_name(variable, "state variable")?;
+    }
+    if variables[0] == variables[1] {
+        bail!("the state and its inverse are both named {}", variables[0]);
+    }
+    let _ = writeln!(out, "    {} (\"{}\", \"{}\") {{", group, variables[0], variables[1]);
     let optional = [("clear", clear.as_ref()), ("preset", preset.as_ref())];
     let entries = [(first.0, Some(first.1)), (second.0, Some(second.1))].into_iter().chain(optional);
     for (name, text) in entries {
@@ -1088,11 +1094,26 @@ mod tests {
         let mut lib = sample(case_header());
         let text = library(&lib).unwrap();
         assert!(text.contains("    ff (\"IQ\", \"IQ_N\") {\n"), "{}", text);
-        lib.cells[1].sequential =
-            Some(Sequential::Latch { enable: "CLK".into(), data_in: "D".into(), clear: None, preset: None });
+        let latch = |variables: [&str; 2]| Sequential::Latch {
+            enable: "CLK".into(),
+            data_in: "D".into(),
+            clear: None,
+            preset: None,
+            variables: variables.map(String::from),
+        };
+        lib.cells[1].sequential = Some(latch(["IQ", "IQ_N"]));
         let text = library(&lib).unwrap();
         assert!(text.contains("    latch (\"IQ\", \"IQ_N\") {\n      enable : \"CLK\";\n"), "{}", text);
         assert!(!text.contains("IQN"));
+        // the ihp-sg13g2 kit names the inverse IQN
+        lib.cells[1].sequential = Some(latch(["IQ", "IQN"]));
+        let text = library(&lib).unwrap();
+        assert!(text.contains("    latch (\"IQ\", \"IQN\") {\n      enable : \"CLK\";\n      data_in : \"D\";\n"), "{}", text);
+        for (bad, says) in [(["IQ", "IQ"], "both named"), (["IQ", ""], "state variable"), (["IQ", "I Q"], "state variable")] {
+            lib.cells[1].sequential = Some(latch(bad));
+            let err = format!("{:#}", library(&lib).unwrap_err());
+            assert!(err.contains(says), "{bad:?}: {err}");
+        }
     }
 
     #[test]

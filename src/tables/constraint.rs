@@ -26,7 +26,7 @@ pub const QUANTUM: f64 = 0.05e-12;
 /// Runs of one bisection at most, the two bracket runs included.
 pub const MAX_RUNS: usize = 40;
 /// The constraint bracket's separation exceeds the two ramps by this much.
-const LONG_MARGIN: f64 = 1e-9;
+pub(super) const LONG_MARGIN: f64 = 1e-9;
 
 pub const CONSTRAINT_KNOWN: &[&str] = &["step", "found", "state"];
 

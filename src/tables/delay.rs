@@ -146,8 +146,9 @@ pub(crate) fn point_block(
     deck::render(template, &v)
 }
 
-/// The input rises, the output settles, the input falls.
-fn inverter_stimulus(t: &Thresholds, slew: f64, load: f64, timing: Timing) -> Stimulus {
+/// The input rises, the output settles, the input falls; the output follows the input or its
+/// inverse.
+fn combinational_stimulus(t: &Thresholds, slew: f64, load: f64, timing: Timing, inverting: bool) -> Stimulus {
     let rr = t.ramp(slew, true);
     let rf = t.ramp(slew, false);
     let tr = START;
@@ -157,17 +158,29 @@ fn inverter_stimulus(t: &Thresholds, slew: f64, load: f64, timing: Timing) -> St
         edges: [
             Edge {
                 input_rising: true,
-                output_rising: false,
+                output_rising: !inverting,
                 start: tr,
             },
             Edge {
                 input_rising: false,
-                output_rising: true,
+                output_rising: inverting,
                 start: tf,
             },
         ],
         stop: tf + rf + timing.settle,
     }
+}
+
+/// How a delay bench drives its input and which way the output answers.
+#[derive(Clone, Copy, Debug, PartialEq)]
+enum Layout {
+    /// Clock or gate edges A, B and C, the data moving while the clock is low; points start from
+    /// the state recorded at B's start.
+    Clocked,
+    /// One input rising and falling, the output the inverse; points start from the operating point.
+    Inverting,
+    /// As `Inverting`, the output following the input: a latch's data with its gate held open.
+    Following,
 }
 
 /// What one delay point measured, in table units (transitions derated).
@@ -316,11 +329,21 @@ impl<'a> DelayBench<'a> {
 }
 
 impl DelayBench<'_> {
+    fn layout(&self) -> Layout {
+        match self.bench.shape {
+            Shape::Flop { .. } => Layout::Clocked,
+            Shape::Inverter { .. } => Layout::Inverting,
+            Shape::Latch { .. } if self.input == "gate" => Layout::Clocked,
+            Shape::Latch { .. } => Layout::Following,
+        }
+    }
+
     fn stimulus(&self, slew: f64, load: f64, timing: Timing) -> Stimulus {
         let t = &self.bench.ctx.thresholds;
-        match self.bench.shape {
-            Shape::Flop { .. } => flop_stimulus(t, slew, self.fast_slew, load, timing),
-            Shape::Inverter { .. } => inverter_stimulus(t, slew, load, timing),
+        match self.layout() {
+            Layout::Clocked => flop_stimulus(t, slew, self.fast_slew, load, timing),
+            Layout::Inverting => combinational_stimulus(t, slew, load, timing, true),
+            Layout::Following => combinational_stimulus(t, slew, load, timing, false),
         }
     }
 
@@ -336,9 +359,9 @@ impl DelayBench<'_> {
 
     /// One session of delay points.
     fn session(&self, name: &str, points: &[(f64, f64, Timing)]) -> Result<Vec<DelayRaw>> {
-        let nets = match self.bench.shape {
-            Shape::Flop { .. } => Some(self.bench.state_nets()?),
-            Shape::Inverter { .. } => None,
+        let nets = match self.layout() {
+            Layout::Clocked => Some(self.bench.state_nets()?),
+            Layout::Inverting | Layout::Following => None,
         };
         let blocks: Vec<String> = points
             .iter()

@@ -2,6 +2,7 @@ pub mod capacitance;
 pub mod constraint;
 pub mod delay;
 pub mod kit;
+pub mod latch;
 pub mod refine;
 
 use crate::cache::{self, Cache};
@@ -87,6 +88,12 @@ pub enum Shape {
         input: String,
         output: String,
     },
+    /// Transparent while the gate is high; its closing edge is the gate's fall.
+    Latch {
+        gate: String,
+        data: String,
+        output: String,
+    },
 }
 
 impl Shape {
@@ -104,9 +111,13 @@ impl Shape {
                 input: "A".into(),
                 output: "Y".into(),
             }),
-            CellKind::Latch => Err(Absent::NotBuilt("latch tables are not built yet".into()).into()),
+            CellKind::Latch if is(&["D", "GATE", "Q"]) => Ok(Shape::Latch {
+                gate: "GATE".into(),
+                data: "D".into(),
+                output: "Q".into(),
+            }),
             _ => Err(Absent::NotBuilt(format!(
-                "no bench is built for a {} with signal ports {} (built: a flop with CLK, D, Q; an inverter with A, Y)",
+                "no bench is built for a {} with signal ports {} (built: a flop with CLK, D, Q; a latch with D, GATE, Q; an inverter with A, Y)",
                 kind.name(),
                 ports.join(", ")
             ))
@@ -285,6 +296,11 @@ impl Bench<'_> {
                 (output.as_str(), "out"),
             ],
             Shape::Inverter { input, output } => vec![(input.as_str(), "in"), (output.as_str(), "out")],
+            Shape::Latch { gate, data, output } => vec![
+                (gate.as_str(), "gate"),
+                (data.as_str(), "data"),
+                (output.as_str(), "out"),
+            ],
         }
     }
 
@@ -636,6 +652,7 @@ fn build(
             ];
             Ok((pins, None, grid.worst.0))
         }
+        Shape::Latch { gate, data, output } => latch::build(b, pool, gate, data, output),
     }
 }
 
@@ -688,13 +705,18 @@ mod tests {
     }
 
     #[test]
-    fn a_latch_says_its_tables_are_not_built() {
-        let (config, corner) = nominal();
-        let cell = config.cells.iter().find(|c| c.name == "sky130_fd_sc_hd__dlxtp_1").unwrap();
-        let ctx = CornerContext::load(&config, &corner, None).unwrap();
-        let source = Source::Cache;
-        let err = Bench::new(root(), &ctx, cell, Path::new("/nonexistent"), &ProgressBar::hidden(), &source).err().unwrap();
-        assert!(format!("{err:#}").contains("latch tables are not built yet"), "{err:#}");
+    fn a_latch_with_a_port_no_bench_drives_is_not_built() {
+        let latch = Shape::Latch { gate: "GATE".into(), data: "D".into(), output: "Q".into() };
+        assert_eq!(Shape::of(CellKind::Latch, &ports(&["D", "GATE", "Q"])).unwrap(), latch);
+        assert_eq!(Shape::of(CellKind::Latch, &ports(&["Q", "D", "GATE"])).unwrap(), latch);
+        for other in [&["D", "GATE", "Q", "RESET_B"][..], &["D", "GATE_N", "Q"][..], &["D", "GATE", "Q", "Q_N"][..], &["D", "Q"][..]] {
+            let err = Shape::of(CellKind::Latch, &ports(other)).unwrap_err();
+            assert!(matches!(absent(&err), Some(Absent::NotBuilt(_))), "{other:?}: {err}");
+            assert!(err.to_string().contains("a latch with D, GATE, Q"), "{err}");
+        }
+        // a flop's ports do not make a latch, nor a latch's a flop
+        assert!(Shape::of(CellKind::Latch, &ports(&["CLK", "D", "Q"])).is_err());
+        assert!(Shape::of(CellKind::Flop, &ports(&["D", "GATE", "Q"])).is_err());
     }
 
     #[test]
@@ -725,7 +747,9 @@ mod tests {
         for cell in config.cells.iter().filter(|c| c.kit == Kit::Sky130) {
             let got = shape(root(), cell, Netlist::Extracted);
             match cell.name.as_str() {
-                "sky130_fd_sc_hd__dfxtp_1" | "sky130_fd_sc_hd__inv_1" => assert!(got.is_ok(), "{}", cell.name),
+                "sky130_fd_sc_hd__dfxtp_1" | "sky130_fd_sc_hd__inv_1" | "sky130_fd_sc_hd__dlxtp_1" => {
+                    assert!(got.is_ok(), "{}", cell.name)
+                }
                 _ => assert!(matches!(got.as_ref().map_err(absent), Err(Some(Absent::NotBuilt(_)))), "{}", cell.name),
             }
         }
