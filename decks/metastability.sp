@@ -6,7 +6,7 @@
 .param vdd={{vdd}}
 .param clock_ramp={{clock_ramp}} data_ramp={{data_ramp}}
 * a point: supply up and clock idle from before zero, the edge under test at t_edge
-.param t_on={{t_before}} t_power={{t_power}} t_first={{t_before}} t_fall={{t_before}} t_edge={{t_edge}} t_data={{t_data}}
+.param t_on={{t_before}} t_power={{t_power}} t_first={{t_before}} t_fall={{clock_fall}} t_edge={{clock_edge}} t_data={{t_data}}
 * s=1: data rises onto a stored 0; s=0: data falls onto a stored 1
 .param s=1 u=0 c0=0 c1=0 c2=0 c3=0 c4=0 c5=0 c6=0 c7=0
 .param t_switch={t_data + c0 + c1 + c2 + c3 + c4 + c5 + c6 + c7 + u}

@@ -1,5 +1,4 @@
-* preamble of edge s: supply up from zero, a first clock edge storing the old value, the clock
-* idle until every net has settled; the state at its end is the one each point of edge s starts from
+{{about}}
 let s = {{s}}
 let level = {{level}}
 alterparam s = $&s

@@ -7,7 +7,7 @@
 
 .param vdd={{vdd}}
 .param clock_ramp={{clock_ramp}} data_ramp={{data_ramp}}
-.param t_on={{t_before}} t_power={{t_power}} t_first={{t_before}} t_fall={{t_before}} t_edge={{t_edge}}
+.param t_on={{t_before}} t_power={{t_power}} t_first={{t_before}} t_fall={{clock_fall}} t_edge={{clock_edge}}
 .param t_switch={{t_switch}} s={{s}}
 
 {{drives}}

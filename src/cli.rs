@@ -58,8 +58,8 @@ pub enum Command {
         #[arg(long, default_value = "netlists/sky130")]
         out: std::path::PathBuf,
     },
-    /// Print the rendered metastability search deck of one flip-flop, corner and data edge, to
-    /// rerun by hand with `ngspice -b`.
+    /// Print the rendered metastability search deck of one flip-flop or latch, corner and data
+    /// edge, to rerun by hand with `ngspice -b`; a latch's needs the cached runs of its setup tables.
     Deck {
         #[command(flatten)]
         selection: Selection,
@@ -88,7 +88,9 @@ pub fn parse_jobs(text: &str) -> std::result::Result<usize, String> {
 pub fn benches_built(kind: CellKind) -> &'static str {
     match kind {
         CellKind::Flop => "the metastability search bench and the clock-to-Q, setup, hold and capacitance benches",
-        CellKind::Latch => "the gate-to-Q, data-to-Q, setup, hold and capacitance benches; its metastability bench is not built yet",
+        CellKind::Latch => {
+            "the metastability search bench, whose normal completions take the setup tables' runs, and the gate-to-Q, data-to-Q, setup, hold and capacitance benches"
+        }
         CellKind::Inverter => "the delay and capacitance benches only; an inverter has no metastability bench",
     }
 }
@@ -120,14 +122,10 @@ fn dispatch(cli: Cli) -> Result<i32> {
             let config = Config::load(&root)?;
             let (cell, corner) = config::select_one(&config, &selection).map_err(|e| anyhow!("deck: {e:#}"))?;
             let (cell, corner) = (&cell, &corner);
-            if cell.kind != CellKind::Flop {
+            if cell.kind == CellKind::Inverter {
                 bail!(
-                    "deck prints the metastability search deck of a flip-flop; {} is {}, whose benches built are {}",
+                    "deck prints the metastability search deck of a flip-flop or latch; {} is an inverter, whose benches built are {}",
                     cell.name,
-                    match cell.kind {
-                        CellKind::Latch => "a latch",
-                        _ => "an inverter",
-                    },
                     benches_built(cell.kind)
                 );
             }
@@ -180,7 +178,7 @@ mod tests {
 
     #[test]
     fn every_kind_says_which_benches_are_built() {
-        assert!(benches_built(CellKind::Latch).contains("not built"));
+        assert!(benches_built(CellKind::Latch).contains("metastability search"));
         assert!(benches_built(CellKind::Inverter).contains("no metastability bench"));
         assert!(benches_built(CellKind::Flop).contains("metastability search"));
     }

@@ -1487,6 +1487,13 @@ fn characterize(
     let corner = &ctx.corner;
     let work = run_folder(root, ctx, cell).join("tables");
     let source = if cached_only { Source::Cache } else { Source::Simulate };
+    // a latch's metastability bench takes its setup times from its setup tables, so they run first
+    if cell.kind == CellKind::Latch {
+        let bar = bar(board, 0, format!("{} {} setup tables", cell.name, corner.name));
+        let setup = tables::latch::setup_tables(root, ctx, cell, &work, bar.inner(), &source);
+        bar.finish(setup.is_ok());
+        setup?;
+    }
     let (tables, measured) = rayon::join(
         || {
             let bar = bar(board, 0, format!("{} {} tables", cell.name, corner.name));

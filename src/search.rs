@@ -3,7 +3,7 @@ use crate::config::{Cell, CellKind, Search};
 use crate::deck::{self, Values};
 use crate::corner::{CornerContext, Thresholds};
 use crate::kit::{self, Kit};
-use crate::liberty::model::Header;
+use crate::liberty::model::{Header, TimingType};
 use crate::liberty::read;
 use crate::ngspice::{self, Record};
 use crate::points::{Edge, Final, Kind, Normal, Pass, Point, Session};
@@ -40,7 +40,7 @@ pub const WATCH_PASS: usize = 2;
 /// give the deep passes at least 16 fitted taus while the ratio stays above 0.57.
 pub const WATCH_TAUS: f64 = 28.0;
 
-pub const KNOWN: [&str; 7] = ["normal", "normal_delay", "pass", "point", "watch", "first_tau", "state"];
+pub const KNOWN: [&str; 8] = ["normal", "normal_open", "normal_delay", "pass", "point", "watch", "first_tau", "state"];
 
 /// Timing of the bench, seconds; offsets are data minus clock at 50 percent.
 #[derive(Clone, Debug)]
@@ -66,17 +66,38 @@ pub struct Bench {
     /// Nets whose voltages the preamble records and each point starts from: the output and the
     /// load's output, then the inner nets of both instances.
     pub nets: Vec<String>,
+    /// A latch's bench: the edge under test is the gate's fall, and these are the setup times,
+    /// data rising and data falling, that its setup tables give at the bench's slews.
+    pub latch: Option<[f64; 2]>,
 }
 
 impl Bench {
-    /// The bench of a flip-flop at a corner, with the kit's clock slew of that cell.
+    /// The bench of a flip-flop or latch at a corner, with the kit's clock slew of that cell. A
+    /// latch's setup times come from the cached sessions of its setup tables.
     pub fn of(root: &Path, ctx: &CornerContext, cell: &Cell) -> Result<Bench> {
         if cell.kind == CellKind::Latch {
-            return Err(crate::tables::Absent::NotBuilt(format!("the metastability bench of the latch {} is not built yet", cell.name)).into());
+            let slew = gate_slew(ctx, cell)?;
+            let setups = crate::tables::latch::setup_at(root, ctx, cell, slew, slew)?;
+            return Bench::latch(root, ctx, cell, setups);
         }
         let mut bench = Bench::new(&ctx.header, ctx.clock_slew(&cell.name)?, &ctx.search, ctx.corner.vdd)?;
         let file = ctx.netlist_file(root, &cell.name);
         bench.nets = state_nets(&file, &cell.name)?;
+        Ok(bench)
+    }
+
+    /// The bench of a latch with the setup times, data rising and data falling, that its setup
+    /// tables give at the bench's data and clock slews.
+    pub fn latch(root: &Path, ctx: &CornerContext, cell: &Cell, setups: [f64; 2]) -> Result<Bench> {
+        if cell.kind != CellKind::Latch {
+            bail!("{} is not a latch", cell.name);
+        }
+        if let Some(bad) = setups.iter().find(|t| !t.is_finite()) {
+            bail!("the setup time {bad} of {} is not a number of seconds", cell.name);
+        }
+        let mut bench = Bench::new(&ctx.header, gate_slew(ctx, cell)?, &ctx.search, ctx.corner.vdd)?;
+        bench.nets = state_nets(&ctx.netlist_file(root, &cell.name), &cell.name)?;
+        bench.latch = Some(setups);
         Ok(bench)
     }
 
@@ -124,8 +145,38 @@ impl Bench {
             centre: search.centre,
             vdd,
             nets: vec!["q".into(), "q_load".into()],
+            latch: None,
         })
     }
+
+    /// Times the clock's fall and its rise under test take in a point: a flop's clock idles low
+    /// and rises at the edge under test; a latch's gate is open from before zero and falls there.
+    fn point_clock(&self) -> (f64, f64) {
+        match self.latch {
+            Some(_) => (self.t_edge, NEVER),
+            None => (BEFORE, self.t_edge),
+        }
+    }
+
+    /// The normal completion of a latch from its measured open point: the closing edge less the
+    /// setup time of the data edge, plus the completion delay from the data's 50 percent crossing.
+    pub fn latch_normal(&self, edge: Edge, open_completion: f64) -> Result<f64> {
+        let setups = self.latch.ok_or_else(|| anyhow!("a flop's bench has no latch normal"))?;
+        let setup = match edge {
+            Edge::Rise => setups[0],
+            Edge::Fall => setups[1],
+        };
+        Ok(self.t_edge - setup + open_completion - (self.t_data + self.normal_u))
+    }
+}
+
+/// The middle gate-slew index of a latch's gate-to-output cell_rise table in the kit's Liberty.
+fn gate_slew(ctx: &CornerContext, cell: &Cell) -> Result<f64> {
+    let table = ctx.kit_tables.table(&cell.name, "Q", "GATE", TimingType::RisingEdge, "cell_rise")?;
+    if table.index_1.is_empty() {
+        bail!("{}: the gate-to-output cell_rise table of {} has no index_1", ctx.liberty.display(), cell.name);
+    }
+    Ok(table.index_1[table.index_1.len() / 2])
 }
 
 /// Whole picoseconds, which tran receives exactly through ngspice's 6-digit `$&`.
@@ -182,6 +233,11 @@ pub(crate) fn state_lines(nets: &[String]) -> String {
     lines.join("\n")
 }
 
+const FLOP_PREAMBLE: &str = "* preamble of edge s: supply up from zero, a first clock edge storing the old value, the clock
+* idle until every net has settled; the state at its end is the one each point of edge s starts from";
+const LATCH_PREAMBLE: &str = "* preamble of edge s: supply up from zero, then the gate open, the latch passing the old value
+* until every net has settled; the state at its end is the one each point of edge s starts from";
+
 /// The preamble of each edge whose points the session runs, then the point settings back.
 pub fn preamble(root: &Path, bench: &Bench, edges: &[Edge]) -> Result<String> {
     let n = bench.nets.len();
@@ -210,11 +266,14 @@ pub fn preamble(root: &Path, bench: &Bench, edges: &[Edge]) -> Result<String> {
             })
             .collect();
         let mut values = Values::new();
+        // a latch's gate opens and stays open: the latch idles transparent before its closing edge
+        let t_fall = if bench.latch.is_some() { NEVER } else { bench.t_fall };
         values
+            .set("about", if bench.latch.is_some() { LATCH_PREAMBLE } else { FLOP_PREAMBLE })
             .set("s", if edge == Edge::Rise { 1 } else { 0 })
             .set("level", PREAMBLE_LEVEL)
             .number("t_first", bench.t_first)
-            .number("t_fall", bench.t_fall)
+            .number("t_fall", t_fall)
             .number("t_never", NEVER)
             .number("t_preamble", bench.t_preamble)
             .set("cleared", cleared.join("\n"))
@@ -223,7 +282,8 @@ pub fn preamble(root: &Path, bench: &Bench, edges: &[Edge]) -> Result<String> {
         lines.push(deck::render(&template, &values)?.trim_end().to_string());
     }
     lines.push("* the point settings again".into());
-    for (name, value) in [("t_on", BEFORE), ("t_first", BEFORE), ("t_fall", BEFORE), ("t_edge", bench.t_edge), ("u", 0.0)] {
+    let (clock_fall, clock_edge) = bench.point_clock();
+    for (name, value) in [("t_on", BEFORE), ("t_first", BEFORE), ("t_fall", clock_fall), ("t_edge", clock_edge), ("u", 0.0)] {
         lines.push(format!("alterparam {name} = {value:.16e}"));
     }
     Ok(lines.join("\n"))
@@ -305,18 +365,22 @@ fn net_of(kit: Kit, port: &str, roles: &[(&str, &str)]) -> Result<String> {
 
 /// The cell under test and the load the mapped synchronizer puts on its output: the data pin
 /// of a second instance. Q is the output watched; an inverted output Q_N has a net of its own
-/// in each instance.
+/// in each instance. A latch's load has its gate on the clock's complement, as the synchronizer's
+/// second latch, which the kit inverter enables.
 pub fn instances(kit: Kit, cell: &Cell, ports: &[String]) -> Result<String> {
-    if cell.kind != CellKind::Flop {
-        bail!("the metastability bench handles flip-flops only so far ({} is not one)", cell.name);
-    }
-    let dut_roles = [("CLK", "clock"), ("D", "data"), ("Q", "q"), ("Q_N", "q_n")];
-    let load_roles = [("CLK", "clock"), ("D", "q"), ("Q", "q_load"), ("Q_N", "q_n_load")];
+    let (dut_roles, load_roles): (&[(&str, &str)], &[(&str, &str)]) = match cell.kind {
+        CellKind::Flop => (
+            &[("CLK", "clock"), ("D", "data"), ("Q", "q"), ("Q_N", "q_n")],
+            &[("CLK", "clock"), ("D", "q"), ("Q", "q_load"), ("Q_N", "q_n_load")],
+        ),
+        CellKind::Latch => (&[("GATE", "clock"), ("D", "data"), ("Q", "q")], &[("GATE", "clock_n"), ("D", "q"), ("Q", "q_load")]),
+        CellKind::Inverter => bail!("the metastability bench takes flip-flops and latches ({} is neither)", cell.name),
+    };
     let line = |name: &str, roles: &[(&str, &str)]| -> Result<String> {
         let nets: Vec<String> = ports.iter().map(|p| net_of(kit, p, roles)).collect::<Result<_>>()?;
         Ok(format!("{} {} {}", name, nets.join(" "), cell.name))
     };
-    Ok(format!("{}\n{}", line("Xdut", &dut_roles)?, line("Xload", &load_roles)?))
+    Ok(format!("{}\n{}", line("Xdut", dut_roles)?, line("Xload", load_roles)?))
 }
 
 pub struct Prepared {
@@ -332,6 +396,11 @@ pub fn bench_values(root: &Path, ctx: &CornerContext, cell: &Cell, bench: &Bench
     let netlist = ctx.netlist_file(root, &cell.name);
     let ports = kit::subckt_ports(&fs::read_to_string(&netlist).with_context(|| format!("cannot read {}", netlist.display()))?, &cell.name)
         .ok_or_else(|| anyhow!("{} holds no subcircuit {}", netlist.display(), cell.name))?;
+    let mut instances = instances(kit, cell, &ports)?;
+    if bench.latch.is_some() {
+        instances = format!("{}\n{instances}", deck::template(root, "metastability_latch_load.sp")?.trim_end());
+    }
+    let (clock_fall, clock_edge) = bench.point_clock();
     let mut values = Values::new();
     values
         .set("cell", &cell.name)
@@ -345,10 +414,12 @@ pub fn bench_values(root: &Path, ctx: &CornerContext, cell: &Cell, bench: &Bench
         .number("data_ramp", bench.data_ramp)
         .number("t_power", bench.t_power)
         .number("t_before", BEFORE)
+        .number("clock_fall", clock_fall)
+        .number("clock_edge", clock_edge)
         .number("t_edge", bench.t_edge)
         .number("t_stop", bench.t_stop)
         .number("t_step", STEP)
-        .set("instances", instances(kit, cell, &ports)?)
+        .set("instances", instances)
         .set("state", state_lines(&bench.nets))
         .set("drives", deck::template(root, "drives.sp")?.trim_end());
     Ok((values, netlist))
@@ -399,8 +470,29 @@ fn program(root: &Path, bench: &Bench, edges: &[Edge], passes: usize, level_cap:
             codes.join(" ")
         })
         .set("edge_count", edges.len())
+        .set("normals", normals(root, bench, &point)?)
         .set("point", point);
     deck::render(&deck::template(root, "metastability_search.ctl")?, &values)
+}
+
+/// The normal points of a search: a flop's with the data far ahead of the clock edge; a latch's
+/// with its gate held open, from which the normal completions are built.
+fn normals(root: &Path, bench: &Bench, point: &str) -> Result<String> {
+    let mut values = Values::new();
+    values.set("point", point);
+    let template = match bench.latch {
+        None => "metastability_normals.ctl",
+        Some([rise, fall]) => {
+            values
+                .number("setup_rise", rise)
+                .number("setup_fall", fall)
+                .number("t_data", bench.t_data)
+                .number("t_edge", bench.t_edge)
+                .number("t_never", NEVER);
+            "metastability_latch_normals.ctl"
+        }
+    };
+    Ok(deck::render(&deck::template(root, template)?, &values)?.trim_end().to_string())
 }
 
 /// Run a rendered deck, or take its records from the cache.
@@ -477,6 +569,9 @@ pub fn parse_session(records: &[Record], bench: &Bench) -> Result<Session> {
             "first_tau" | "state" => {}
             "normal" => {
                 let edge = edge_of(record)?;
+                if bench.latch.is_some() {
+                    bail!("line {}: a latch's normal points hold its gate open", record.line);
+                }
                 let final_value = Final::parse(record.field("final")?)
                     .ok_or_else(|| anyhow!("line {}: bad final value", record.line))?;
                 if final_value != edge.captured() {
@@ -486,6 +581,25 @@ pub fn parse_session(records: &[Record], bench: &Bench) -> Result<Session> {
                     format!("line {}: the normal point of the {} edge has no completion", record.line, edge)
                 })?;
                 let normal = Normal { completion, clock_to_q: f64::NAN };
+                match edge {
+                    Edge::Rise => session.normal_high = Some(normal),
+                    Edge::Fall => session.normal_low = Some(normal),
+                }
+            }
+            "normal_open" => {
+                let edge = edge_of(record)?;
+                if bench.latch.is_none() {
+                    bail!("line {}: an open-gate normal point in a flop's session", record.line);
+                }
+                let final_value = Final::parse(record.field("final")?)
+                    .ok_or_else(|| anyhow!("line {}: bad final value", record.line))?;
+                if final_value != edge.captured() {
+                    bail!("line {}: the open latch did not pass the new value of the {} edge", record.line, edge);
+                }
+                let open = record.value("completion").with_context(|| {
+                    format!("line {}: the open-gate normal point of the {} edge has no completion", record.line, edge)
+                })?;
+                let normal = Normal { completion: bench.latch_normal(edge, open)?, clock_to_q: f64::NAN };
                 match edge {
                     Edge::Rise => session.normal_high = Some(normal),
                     Edge::Fall => session.normal_low = Some(normal),
@@ -754,6 +868,95 @@ end
         let later = RECORDS.replace("pass kind=search edge=rise index=1", "watch edge=rise t_stop = 3e-09\npass kind=search edge=rise index=1");
         let s = parse_session(&parse_records(&later, &KNOWN).unwrap(), &bench()).unwrap();
         assert!(s.points.iter().all(|p| p.stop == 3e-9));
+    }
+
+    /// A latch's bench with unequal setup times: 150 ps with data rising, 130 ps falling.
+    fn latch_bench() -> Bench {
+        Bench { latch: Some([150e-12, 130e-12]), ..bench() }
+    }
+
+    const LATCH_RECORDS: &str = "\
+normal_open edge=rise level=4 u=-2.5E-10 final=1 completion = 5.4e-10
+normal_delay edge=rise delay = 3.5e-10
+normal_open edge=fall level=4 u=-2.5E-10 final=0 completion = 4.3e-10
+normal_delay edge=fall delay = 2.7e-10
+pass kind=search edge=rise index=1 level=1 count=12 window=5E-11 c0=0 c1=1.04167E-11 c2=0 c3=0 c4=0 c5=0 c6=0 c7=0
+point kind=search edge=rise pass=1 level=1 index=0 u=-2.29167E-11 final=1 completion = 9e-10
+end
+";
+
+    #[test]
+    fn a_latch_normal_is_the_closing_edge_less_the_setup_plus_the_open_latchs_completion_delay() {
+        let b = latch_bench();
+        let s = parse_session(&parse_records(LATCH_RECORDS, &KNOWN).unwrap(), &b).unwrap();
+        // the open-gate points' data crosses 50 percent at t_data + normal_u
+        let t_switch = b.t_data + b.normal_u;
+        let high = s.normal_high.unwrap();
+        let low = s.normal_low.unwrap();
+        assert!((high.completion - (b.t_edge - 150e-12 + 5.4e-10 - t_switch)).abs() < 1e-21, "{high:?}");
+        assert!((low.completion - (b.t_edge - 130e-12 + 4.3e-10 - t_switch)).abs() < 1e-21, "{low:?}");
+        assert_eq!((high.clock_to_q, low.clock_to_q), (3.5e-10, 2.7e-10));
+        // each data edge takes its own setup time: swapped, each normal moves by their difference
+        let swapped = Bench { latch: Some([130e-12, 150e-12]), ..bench() };
+        let t = parse_session(&parse_records(LATCH_RECORDS, &KNOWN).unwrap(), &swapped).unwrap();
+        assert!((t.normal_high.unwrap().completion - high.completion - 20e-12).abs() < 1e-21);
+        assert!((t.normal_low.unwrap().completion - low.completion + 20e-12).abs() < 1e-21);
+        // r of a point is its completion less the normal of its final value
+        assert!((s.resolution(&s.points[0]).unwrap() - (9e-10 - high.completion)).abs() < 1e-21);
+        assert!(bench().latch_normal(Edge::Rise, 5.4e-10).is_err());
+    }
+
+    #[test]
+    fn a_latch_session_with_a_flops_normals_or_a_broken_open_point_fails() {
+        let fails = |text: &str, b: &Bench, says: &str| {
+            let err = format!("{:#}", parse_session(&parse_records(text, &KNOWN).unwrap(), b).unwrap_err());
+            assert!(err.contains(says), "{says}: {err}");
+        };
+        fails(RECORDS, &latch_bench(), "hold its gate open");
+        fails(LATCH_RECORDS, &bench(), "in a flop's session");
+        fails(&LATCH_RECORDS.replace("final=1 completion = 5.4e-10", "final=0 completion = 5.4e-10"), &latch_bench(), "did not pass the new value");
+        fails(&LATCH_RECORDS.replace("final=0 completion = 4.3e-10", "final=x completion = 4.3e-10"), &latch_bench(), "did not pass the new value");
+        fails(&LATCH_RECORDS.replace("completion = 4.3e-10", "completion=none"), &latch_bench(), "has no completion");
+        fails(&LATCH_RECORDS.replace("normal_open edge=fall level=4 u=-2.5E-10 final=0 completion = 4.3e-10\nnormal_delay edge=fall delay = 2.7e-10\n", ""), &latch_bench(), "no normal point for data falling");
+        let garbled = LATCH_RECORDS.replace("completion = 5.4e-10", "completion = 5.4e-1O");
+        assert!(parse_records(&garbled, &KNOWN).is_err());
+    }
+
+    #[test]
+    fn a_latch_point_keeps_its_gate_open_until_the_edge_under_test() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let (latch, flop) = (latch_bench(), bench());
+        assert_eq!(latch.point_clock(), (latch.t_edge, NEVER));
+        assert_eq!(flop.point_clock(), (BEFORE, flop.t_edge));
+        let text = preamble(root, &latch, &[Edge::Rise]).unwrap();
+        let alters: Vec<(&str, f64)> = text
+            .lines()
+            .filter_map(|l| l.strip_prefix("alterparam "))
+            .filter_map(|l| l.split_once(" = "))
+            .filter_map(|(n, v)| v.parse::<f64>().ok().map(|v| (n, v)))
+            .collect();
+        let last = |name: &str| alters.iter().rev().find(|(n, _)| *n == name).unwrap().1;
+        let first = |name: &str| alters.iter().find(|(n, _)| *n == name).unwrap().1;
+        // the preamble opens the gate after the supply is up and never closes it
+        assert!(first("t_first") > latch.t_power && first("t_fall") == NEVER && first("t_edge") == NEVER, "{text}");
+        // a point: the gate open from before zero, closing at the edge under test, and no rise after
+        assert_eq!((last("t_first"), last("t_fall"), last("t_edge")), (BEFORE, latch.t_edge, NEVER), "{text}");
+        assert!(text.contains("then the gate open, the latch passing the old value"), "{text}");
+        let text = preamble(root, &flop, &[Edge::Rise]).unwrap();
+        assert!(text.contains("a first clock edge storing the old value"), "{text}");
+    }
+
+    #[test]
+    fn the_latch_and_its_load_have_their_gates_on_the_clock_and_its_complement() {
+        let cell = |kind: CellKind| Cell { kit: Kit::Sky130, name: "sky130_fd_sc_hd__dlxtp_1".into(), kind, ci: false };
+        let ports: Vec<String> = ["D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"].iter().map(|p| p.to_string()).collect();
+        assert_eq!(
+            instances(Kit::Sky130, &cell(CellKind::Latch), &ports).unwrap(),
+            "Xdut data clock 0 0 vdd vdd q sky130_fd_sc_hd__dlxtp_1\nXload q clock_n 0 0 vdd vdd q_load sky130_fd_sc_hd__dlxtp_1"
+        );
+        assert!(instances(Kit::Sky130, &cell(CellKind::Inverter), &ports).is_err());
+        let odd: Vec<String> = ports.iter().map(|p| if p == "GATE" { "GATE_N".to_string() } else { p.clone() }).collect();
+        assert!(instances(Kit::Sky130, &cell(CellKind::Latch), &odd).unwrap_err().to_string().contains("no net for port GATE_N"));
     }
 
     #[test]

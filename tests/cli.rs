@@ -12,9 +12,12 @@ fn hungflop(args: &[&str]) -> (bool, String) {
 }
 
 #[test]
-fn deck_names_the_benches_built_for_a_latch_and_an_inverter() {
-    let (ok, text) = hungflop(&["deck", "--cell", "sky130_fd_sc_hd__dlxtp_1", "--corner", "nominal"]);
-    assert!(!ok && text.contains("is a latch") && text.contains("not built"), "{text}");
+fn deck_names_the_benches_built_for_an_inverter_and_the_runs_a_latch_needs() {
+    // without a run's cache the latch's setup times are not known
+    let scratch = scratch_project();
+    let (ok, text) = hungflop_in(scratch.path(), &["deck", "--cell", "sky130_fd_sc_hd__dlxtp_1", "--corner", "nominal"]);
+    assert!(!ok && text.contains("the setup tables of sky130_fd_sc_hd__dlxtp_1, which its metastability bench needs"), "{text}");
+    assert!(text.contains("setup-rise; run `hungflop run` for it first"), "{text}");
     let (ok, text) = hungflop(&["deck", "--cell", "sky130_fd_sc_hd__inv_1", "--corner", "nominal"]);
     assert!(!ok && text.contains("is an inverter") && text.contains("no metastability bench"), "{text}");
     let (ok, text) = hungflop(&["deck", "--cell", "sky130_fd_sc_hd__dfxtp_1", "--corner", "nominal"]);

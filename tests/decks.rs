@@ -13,6 +13,8 @@ const JOBS: usize = 8;
 
 const CASES: &str = "tests/cases/decks/sky130/nominal";
 
+/// Setup times of the latch's rendered search decks, data rising and falling, seconds.
+const LATCH_SETUPS: [f64; 2] = [150e-12, 130e-12];
 
 /// Project and kit paths made relative, so a case holds on any clone.
 fn relative(deck: &str, root: &Path) -> String {
@@ -36,8 +38,12 @@ fn rendered_with(root: &Path, cell_name: &str, jobs: usize) -> Vec<(String, Stri
     assert!(outcome.is_err(), "a rendering run must stop before any table is built");
     let tables::Source::Render(decks) = source else { unreachable!() };
     let mut decks = decks.into_inner().unwrap();
-    if cell.kind == CellKind::Flop {
-        let bench = search::Bench::of(root, &ctx, cell).unwrap();
+    if cell.kind.is_sequential() {
+        // a latch's setup times come from its setup tables' runs: round values stand in for them
+        let bench = match cell.kind {
+            CellKind::Latch => search::Bench::latch(root, &ctx, cell, LATCH_SETUPS).unwrap(),
+            _ => search::Bench::of(root, &ctx, cell).unwrap(),
+        };
         for edge in Edge::BOTH {
             let program = search::search_program(root, &bench, &[edge]).unwrap();
             let prepared = search::prepare(root, &ctx, cell, &bench, &Edge::BOTH, &program).unwrap();
@@ -110,14 +116,27 @@ fn preamble_end(deck: &str) -> f64 {
     line.split_whitespace().nth(2).unwrap().parse().unwrap()
 }
 
+/// The value `.param` gives NAME on the line that sets it.
+fn param(deck: &str, name: &str) -> f64 {
+    let key = format!("{name}=");
+    deck.lines()
+        .filter(|l| l.starts_with(".param "))
+        .flat_map(|l| l.split_whitespace())
+        .find_map(|w| w.strip_prefix(&key))
+        .unwrap_or_else(|| panic!("no .param {name}"))
+        .parse()
+        .unwrap()
+}
+
 const START: f64 = 1e-10;
+const NEVER: f64 = 1.0;
 
 fn close(a: f64, b: f64) -> bool {
     (a - b).abs() < 1e-18
 }
 
 #[test]
-fn latch_table_decks_put_data_gate_and_state_where_the_design_says() {
+fn latch_decks_put_data_gate_and_state_where_the_design_says() {
     let root = project_root().unwrap();
     let decks = rendered(&root, "sky130_fd_sc_hd__dlxtp_1");
     let deck = |name: &str| decks.iter().find(|(n, _)| n == name).map(|(_, d)| d.as_str()).unwrap_or_else(|| panic!("no {name}"));
@@ -151,6 +170,29 @@ fn latch_table_decks_put_data_gate_and_state_where_the_design_says() {
         assert!(points[1..].iter().all(|&te| close(te, points[1])) && points[1] > START, "{name}");
         let tbm = alters(c, "tbm")[1];
         assert_eq!(c.contains(&format!("let delay = crossing - ({tbm:.16e} - k * ")), direction == "-", "{name}");
+    }
+
+    // the search: the gate open from before zero, falling at the edge under test, and no rising
+    // edge; the load's gate on the clock's complement; the preamble opens the gate and keeps it open
+    for edge in ["rise", "fall"] {
+        let s = deck(&format!("search-{edge}"));
+        let t_edge: f64 = s.lines().find_map(|l| l.strip_prefix("let t_edge = ")).unwrap().parse().unwrap();
+        assert!(close(param(s, "t_fall"), t_edge) && param(s, "t_edge") == NEVER && param(s, "t_first") < 0.0);
+        assert!(s.contains("\nXdut data clock 0 0 vdd vdd q sky130_fd_sc_hd__dlxtp_1\nXload q clock_n 0 0 vdd vdd q_load "), "{s}");
+        assert!(s.contains("\nBclock_n 0 clock_n I = vdd / r_drive * (ramp(time, t_on, t_power) - "), "{s}");
+        let (first, fall, rise) = (alters(s, "t_first"), alters(s, "t_fall"), alters(s, "t_edge"));
+        // both preambles: the gate opens after the supply, and stays open past the recorded state
+        for p in 0..2 {
+            assert!(first[p] > param(s, "t_power") && first[p] < preamble_end(s), "{first:?}");
+            assert!(fall[p] == NEVER && rise[p] == NEVER, "{fall:?} {rise:?}");
+        }
+        // the points: the gate open from before zero and closing at the edge under test
+        assert!(first[2] < 0.0 && close(fall[2], t_edge) && rise[2] == NEVER, "{first:?} {fall:?} {rise:?}");
+        // the normal points' loop holds the gate open, and closes it at the edge under test after
+        assert_eq!(&fall[3..], &[NEVER, t_edge], "{fall:?}");
+        assert!(s.contains(&format!("let setups[0] = {:.16e}\nlet setups[1] = {:.16e}\n", LATCH_SETUPS[1], LATCH_SETUPS[0])), "{s}");
+        // the state of both instances is recorded and given to every point
+        assert!(s.contains("+ v(xload.a_713_21#)=") && s.contains("alterparam ic$&j = $&x"), "{s}");
     }
 }
 

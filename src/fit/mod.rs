@@ -282,21 +282,40 @@ fn slope_floor_start(session: &Session, edge: Edge, passes: &[&Pass]) -> Result<
             slopes.push(Slope::Censored);
             continue;
         }
-        let mut xs = Vec::new();
-        let mut ys = Vec::new();
+        let (mut early, mut late) = (Vec::new(), Vec::new());
         for p in session.points.iter().filter(|p| p.kind == Kind::Search && p.edge == edge && p.pass == pass.index) {
             if let Status::Resolved(r) = status(session, p)? {
                 let distance = (p.offset - balance).abs();
                 if r > 0.0 && distance > 0.0 {
-                    xs.push(distance.ln());
-                    ys.push(r);
+                    let side = if p.offset < balance { &mut early } else { &mut late };
+                    side.push((distance.ln(), r));
                 }
             }
         }
-        let slope = if xs.len() >= 3 { line::fit(&xs, &ys).ok().map(|l| -l.slope) } else { None };
-        slopes.push(slope.map_or(Slope::Missing, Slope::Measured));
+        slopes.push(common_slope([&early, &late]).map_or(Slope::Missing, Slope::Measured));
     }
     Ok(first_scattered(&slopes))
+}
+
+/// Negative slope of r against ln distance shared by both sides of the balance point, each side
+/// with an intercept of its own; None with fewer than 3 points, or without two distances on one
+/// side. A latch's sides end at outputs whose normal completions differ (by 61 ps on
+/// sky130_fd_sc_hd__dlxtp_1), so one line through both sides tilts with the mix of sides in a
+/// pass; a side alone gives the slope of its own line.
+fn common_slope(sides: [&[(f64, f64)]; 2]) -> Option<f64> {
+    if sides.iter().map(|s| s.len()).sum::<usize>() < 3 {
+        return None;
+    }
+    let (mut xs, mut ys) = (Vec::new(), Vec::new());
+    for side in sides.iter().filter(|s| !s.is_empty()) {
+        let n = side.len() as f64;
+        let (x_mean, y_mean) = (side.iter().map(|p| p.0).sum::<f64>() / n, side.iter().map(|p| p.1).sum::<f64>() / n);
+        for &(x, y) in side.iter() {
+            xs.push(x - x_mean);
+            ys.push(y - y_mean);
+        }
+    }
+    line::fit(&xs, &ys).ok().map(|l| -l.slope)
 }
 
 /// First pass from 3 on whose slope departs from the median of the measured slopes of passes 2
@@ -1556,6 +1575,35 @@ mod tests {
     }
 
     #[test]
+    fn the_scatter_slope_gives_each_side_its_own_intercept() {
+        let tau = 60e-12;
+        let side = |distances: &[f64], offset: f64| -> Vec<(f64, f64)> {
+            distances.iter().map(|d: &f64| (d.ln(), -tau * d.ln() + offset)).collect()
+        };
+        // the late side's points lie further out, as when the balance sits near a pass's end
+        let early = side(&[0.5e-15, 1e-15], 0.0);
+        let late = side(&[4e-15, 1e-14, 2e-14], 61e-12);
+        // either side ahead by 61 ps, the shared slope is tau
+        for (a, b) in [(&early, &late), (&late, &early)] {
+            let slope = common_slope([a, b]).unwrap();
+            assert!((slope - tau).abs() < 1e-15 * tau.max(1.0), "{slope:e}");
+        }
+        // one line through both sides tilts
+        let (xs, ys): (Vec<f64>, Vec<f64>) = early.iter().chain(&late).copied().unzip();
+        let pooled = -line::fit(&xs, &ys).unwrap().slope;
+        assert!((pooled / tau - 1.0).abs() > 0.1, "{pooled:e}");
+        // a side alone gives its own line's slope
+        let only = side(&[1e-15, 2e-15, 5e-15], 10e-12);
+        assert!((common_slope([&only, &[]]).unwrap() - tau).abs() < 1e-24);
+        assert!((common_slope([&[], &only]).unwrap() - tau).abs() < 1e-24);
+        // too few points, or one distance a side, give none
+        assert_eq!(common_slope([&early, &[]]), None);
+        assert_eq!(common_slope([&early[..1], &late[..1]]), None);
+        assert_eq!(common_slope([&side(&[1e-15], 0.0), &side(&[2e-15], 5e-12)]), None);
+        assert!(common_slope([&early[..1], &late[..2]]).is_some());
+    }
+
+    #[test]
     fn bracket_shift_just_past_its_limit() {
         for (share, marked) in [(BRACKET_SHIFT - 1e-3, vec![]), (BRACKET_SHIFT + 1e-3, vec![7])] {
             let mut s = session();
@@ -1645,6 +1693,7 @@ mod recorded {
             centre: -100e-12,
             vdd: 1.8,
             nets: Vec::new(),
+            latch: None,
         }
     }
 
