@@ -4,7 +4,7 @@
 let lo = {{k_low}}
 let hi = {{k_high}}
 let phase = 0
-let ref = -1
+let {{reference}} = -1
 let runs = 0
 let done = 0
 while runs < {{max_runs}}
@@ -35,23 +35,22 @@ while runs < {{max_runs}}
   tran {{tstep}} {{tstop}} 0 {{tmax}}
   let qend = v(out)[length(v(out)) - 1]
   let right = 0
-  let delay = -1
+  let {{measured}} = -1
   if abs(qend - {{final_output}}) < {{band}}
     let right = 1
-    meas tran crossing when v(out)={{out_mid}} cross=LAST td={{clock_start}}
-    let delay = crossing - {{clock_mid}}
+    {{judge}}
   end
   if phase = 0
-    let ref = delay
+    let {{reference}} = {{measured}}
   end
   let pass = 0
   if right = 1
-    if delay <= {{growth}} * ref
+    if {{passes}}
       let pass = 1
     end
   end
   echo -n "step point={{point}} k=$&k qend=$&qend pass=$&pass " >> records.txt
-  print delay >> records.txt
+  print {{measured}} >> records.txt
   if phase = 0
     if pass = 0
       echo "error why=longest_separation_fails point={{point}}" >> records.txt
@@ -79,4 +78,4 @@ if done = 0
   echo "error why=bisection_runs_exhausted point={{point}}" >> records.txt
 end
 echo -n "found point={{point}} low=$&lo high=$&hi " >> records.txt
-print ref >> records.txt
+print {{reference}} >> records.txt

@@ -183,7 +183,7 @@ impl<'a> LatchConstraintBench<'a> {
         Ok(LatchConstraintBench {
             bench,
             template: deck::template(bench.root, "latch_constraint.sp")?,
-            point_template: deck::template(bench.root, "latch_constraint_point.sp")?,
+            point_template: deck::template(bench.root, "constraint_point.sp")?,
             load,
             fast_slew,
         })
@@ -235,10 +235,15 @@ impl<'a> LatchConstraintBench<'a> {
                     .set("tmax", number(c.step))
                     .set("final_output", number(final_output))
                     .set("band", number(STORED_BAND * vdd))
-                    .set("out_mid", number(out_mid))
-                    .set("data_start", number(c.te))
-                    .set("origin", origin)
-                    .set("growth", number(kit_growth));
+                    // the output's last crossing after the data first moves
+                    .set("judge", format!(
+                        "meas tran crossing when v(out)={} cross=LAST td={}\n    let delay = crossing - {origin}",
+                        number(out_mid),
+                        number(c.te)
+                    ))
+                    .set("passes", format!("delay <= {} * ref", number(kit_growth)))
+                    .set("measured", "delay")
+                    .set("reference", "ref");
                 blocks.push(deck::render(&self.point_template, &v)?);
                 points.push(c);
             }
