@@ -269,55 +269,50 @@ enum Slope {
     Censored,
 }
 
-/// First pass, from pass 3 on, whose own slope of r against ln distance from the balance point
-/// departs by more than SLOPE_SCATTER from the median slope of the passes from 2 to the one
-/// above it; a pass with too few resolved points for a slope is left to the other rules. Deep in the search the simulator
-/// still lengthens r but scatters it: on sky130_fd_sc_hd__dfxtp_1 the slope of pass 7 (offsets
-/// within 2.5e-17 s of balance) came out 110 and 242 ps against about 70 above it.
+/// First pass, from pass 3 on, whose own slope of r against ln distance from the balance point,
+/// on either side of it, departs by more than SLOPE_SCATTER from the median slope of that side in
+/// the passes from 2 to the one above it; a side with too few resolved points for a slope is left
+/// to the other rules. Deep in the search the simulator still lengthens r but scatters it: on
+/// sky130_fd_sc_hd__dfxtp_1 the slope of pass 7 (offsets within 2.5e-17 s of balance) came out 110
+/// and 242 ps against about 70 above it. Each side is judged alone: a latch's sides end at outputs
+/// whose normal completions differ (by 61 ps on sky130_fd_sc_hd__dlxtp_1) and rise with slopes 10
+/// to 25 percent apart, so one line through both tilts with the mix of sides in a pass.
 fn slope_floor_start(session: &Session, edge: Edge, passes: &[&Pass]) -> Result<Option<usize>> {
     let Some(deepest) = passes.last() else { return Ok(None) };
     let Ok(bracket) = bracket(session, edge, deepest.index) else { return Ok(None) };
     let balance = bracket.midpoint();
-    let mut slopes = Vec::new();
+    let mut slopes = [Vec::new(), Vec::new()];
     for pass in passes {
         if holds_censored(session, pass) {
-            slopes.push(Slope::Censored);
+            slopes.iter_mut().for_each(|side| side.push(Slope::Censored));
             continue;
         }
-        let (mut early, mut late) = (Vec::new(), Vec::new());
+        let mut sides = [Vec::new(), Vec::new()];
         for p in session.points.iter().filter(|p| p.kind == Kind::Search && p.edge == edge && p.pass == pass.index) {
             if let Status::Resolved(r) = status(session, p)? {
                 let distance = (p.offset - balance).abs();
                 if r > 0.0 && distance > 0.0 {
-                    let side = if p.offset < balance { &mut early } else { &mut late };
-                    side.push((distance.ln(), r));
+                    sides[usize::from(p.offset >= balance)].push((distance.ln(), r));
                 }
             }
         }
-        slopes.push(common_slope([&early, &late]).map_or(Slope::Missing, Slope::Measured));
-    }
-    Ok(first_scattered(&slopes))
-}
-
-/// Negative slope of r against ln distance shared by both sides of the balance point, each side
-/// with an intercept of its own; None with fewer than 3 points, or without two distances on one
-/// side. A latch's sides end at outputs whose normal completions differ (by 61 ps on
-/// sky130_fd_sc_hd__dlxtp_1), so one line through both sides tilts with the mix of sides in a
-/// pass; a side alone gives the slope of its own line.
-fn common_slope(sides: [&[(f64, f64)]; 2]) -> Option<f64> {
-    if sides.iter().map(|s| s.len()).sum::<usize>() < 3 {
-        return None;
-    }
-    let (mut xs, mut ys) = (Vec::new(), Vec::new());
-    for side in sides.iter().filter(|s| !s.is_empty()) {
-        let n = side.len() as f64;
-        let (x_mean, y_mean) = (side.iter().map(|p| p.0).sum::<f64>() / n, side.iter().map(|p| p.1).sum::<f64>() / n);
-        for &(x, y) in side.iter() {
-            xs.push(x - x_mean);
-            ys.push(y - y_mean);
+        for (side, points) in slopes.iter_mut().zip(sides) {
+            side.push(side_slope(&points));
         }
     }
-    line::fit(&xs, &ys).ok().map(|l| -l.slope)
+    Ok(first_scattered_side(&slopes))
+}
+
+/// Negative slope of r against ln distance of one side's points; three at least.
+fn side_slope(points: &[(f64, f64)]) -> Slope {
+    let (xs, ys): (Vec<f64>, Vec<f64>) = points.iter().copied().unzip();
+    let slope = if xs.len() >= 3 { line::fit(&xs, &ys).ok().map(|l| -l.slope) } else { None };
+    slope.map_or(Slope::Missing, Slope::Measured)
+}
+
+/// The shallower of the two sides' first scattered passes.
+fn first_scattered_side(sides: &[Vec<Slope>; 2]) -> Option<usize> {
+    sides.iter().filter_map(|side| first_scattered(side)).min()
 }
 
 /// First pass from 3 on whose slope departs from the median of the measured slopes of passes 2
@@ -1581,32 +1576,27 @@ mod tests {
     }
 
     #[test]
-    fn the_scatter_slope_gives_each_side_its_own_intercept() {
-        let tau = 60e-12;
-        let side = |distances: &[f64], offset: f64| -> Vec<(f64, f64)> {
-            distances.iter().map(|d: &f64| (d.ln(), -tau * d.ln() + offset)).collect()
-        };
-        // the late side's points lie further out, as when the balance sits near a pass's end
-        let early = side(&[0.5e-15, 1e-15], 0.0);
-        let late = side(&[4e-15, 1e-14, 2e-14], 61e-12);
-        // either side ahead by 61 ps, the shared slope is tau
-        for (a, b) in [(&early, &late), (&late, &early)] {
-            let slope = common_slope([a, b]).unwrap();
-            assert!((slope - tau).abs() < 1e-15 * tau.max(1.0), "{slope:e}");
-        }
-        // one line through both sides tilts
-        let (xs, ys): (Vec<f64>, Vec<f64>) = early.iter().chain(&late).copied().unzip();
-        let pooled = -line::fit(&xs, &ys).unwrap().slope;
-        assert!((pooled / tau - 1.0).abs() > 0.1, "{pooled:e}");
-        // a side alone gives its own line's slope
-        let only = side(&[1e-15, 2e-15, 5e-15], 10e-12);
-        assert!((common_slope([&only, &[]]).unwrap() - tau).abs() < 1e-24);
-        assert!((common_slope([&[], &only]).unwrap() - tau).abs() < 1e-24);
-        // too few points, or one distance a side, give none
-        assert_eq!(common_slope([&early, &[]]), None);
-        assert_eq!(common_slope([&early[..1], &late[..1]]), None);
-        assert_eq!(common_slope([&side(&[1e-15], 0.0), &side(&[2e-15], 5e-12)]), None);
-        assert!(common_slope([&early[..1], &late[..2]]).is_some());
+    fn each_side_of_the_balance_point_is_judged_by_its_own_slopes() {
+        use Slope::*;
+        let steady = vec![Measured(10.0), Measured(40.0), Measured(60.0), Measured(61.0), Measured(59.0), Measured(60.0)];
+        // a side whose slopes run 20 percent above the other's is steady on its own
+        let steeper: Vec<Slope> = steady.iter().map(|s| if let Measured(v) = s { Measured(1.2 * v) } else { *s }).collect();
+        assert_eq!(first_scattered_side(&[steady.clone(), steeper.clone()]), None);
+        // the shallower first scattered pass of either side, whichever side it is on
+        let mut at_four = steady.clone();
+        at_four[4] = Measured(61.0 * 1.26);
+        let mut at_five = steeper.clone();
+        at_five[5] = Measured(72.0 * 0.74);
+        assert_eq!(first_scattered_side(&[at_four.clone(), at_five.clone()]), Some(4));
+        assert_eq!(first_scattered_side(&[at_five, at_four]), Some(4));
+        // a side with too few points in a pass is not judged there
+        let mut few = steeper;
+        few[3] = Missing;
+        assert_eq!(first_scattered_side(&[steady, few]), None);
+        // three points make a slope, two do not
+        let line = |n: usize| -> Vec<(f64, f64)> { (0..n).map(|i| (-(30.0 + i as f64), 60e-12 * (30.0 + i as f64))).collect() };
+        assert!(matches!(side_slope(&line(3)), Measured(s) if (s - 60e-12).abs() < 1e-24));
+        assert_eq!(side_slope(&line(2)), Missing);
     }
 
     #[test]
