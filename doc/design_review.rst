@@ -24,7 +24,7 @@ First review
      - A latch's normal point with data far ahead passes through the open latch, so it has no clock-to-Q after the closing edge and T_w is undefined.
      - high
      - A latch's normal point puts the data at its setup time before the closing edge and takes the D-to-Q completion.
-     - not built yet: the latch cells' rows in ``signoff/pending``; the bench refuses a latch
+     - ``search::tests::a_latch_normal_is_the_closing_edge_less_the_setup_plus_the_open_latchs_completion_delay``; ``decks::latch_decks_put_data_gate_and_state_where_the_design_says``
    * - 3
      - Resolution time measured from the 50 percent clock-to-Q lets the output slew into r, so every point has r > 0 and T_w grows by about 2.4.
      - high
@@ -130,8 +130,8 @@ Second review
      - The MTBF of a flip-flop splits the exponent at the falling edge: master time over the master's tau, then slave time over the slave's tau, measured with the clock low.
    * - 2
      - A latch's normal completion is taken at its setup point, 10 percent later than the D-to-Q delay OpenSTA subtracts, so MTBF reads about 4 times long.
-     - not built yet (``hungflop:review:latch_normal``)
-     - A latch's normal completion is the closing edge minus t_su plus the D-to-Q completion with data well before closing, the condition of the Liberty D-to-Q table.
+     - fixed
+     - A latch's normal completion is the closing edge minus t_su plus the D-to-Q completion with data well before closing, the condition of the Liberty D-to-Q table; t_su is the setup table's at the bench's slews (doc/method.rst, Bench).
    * - 3
      - Latches and the slow corners could ship without their proofs, since CI proves only the nominal sample.
      - fixed for the proofs built so far
@@ -202,5 +202,5 @@ Third review: the recorded-state start, level 5, the written model's proofs, CI'
      - ``prove unseen`` and ``prove mtbf`` read tau and T_w from the written Liberty in its time unit, and the prediction takes the written T_w times the side's recorded share of the fit (doc/method.rst, Proofs); on copies of the Liberty, ``written_model::a_doubled_window_fails_the_unseen_offsets`` and ``written_model::tau_scaled_by_a_thousand_fails_the_unseen_offsets``; ``written_model::the_written_tau_and_window_are_method_one_record_to_the_digits_written`` holds the written values to method one's.
    * - 22
      - A latch idles transparent before its closing edge, so a state recorded there cannot start its GATE-to-Q tables, whose edge is the opening one.
-     - not built yet (``hungflop:review:latch_opening_state``)
-     - Each bench records the state its own stimulus starts from; for a latch's opening-edge tables that is the closed latch with the data at its new value. It comes with the latch cells.
+     - fixed
+     - Each bench records the state its own stimulus starts from; for a latch's opening-edge tables that is the closed latch with the data at its new value (doc/method.rst, Tables; ``decks::latch_decks_put_data_gate_and_state_where_the_design_says``).

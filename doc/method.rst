@@ -23,11 +23,13 @@ The clock-to-Q, setup, hold and timed-path benches start the same way. Each sess
 
 Clock, data and supply are Norton sources: a current beside a resistor of 1 ohm (0.01 ohm for the supply). With voltage sources, ngspice 45 stops with a step too small on the source's branch current at reltol 1e-10 and below. The drop across the resistor is the load current times 1 ohm, a few microvolts. The currents are behavioural sources that compute the ramps from ``time``, not pwl sources: after each pwl breakpoint ngspice cuts the step to a tenth and restarts at first order, and on the kit's plain netlist, whose nodes carry no wiring capacitance, the Newton iterations at those steps did not converge at level 4 ("timestep too small", reported on node vdd, at 1.11 and 1.31 ns, the corners of the clock ramp). The extraction's 90 capacitors had kept it converging.
 
-Level 5 tightens reltol, abstol and gmin one decade past level 4 and keeps vntol at 1e-13 V. With vntol at 1e-14 V, the plain netlist's normal points stopped with a step too small during the first clock edges of a bench started from power-up; run by hand with one setting of level 5 at a time taken back to level 4, they converged with vntol or reltol eased and failed with abstol or gmin eased, and with vntol at 5e-14 V both converged. Without wiring capacitance the devices' own charges alone set each node, and near ground, where vntol rather than reltol bounds the Newton step, they did not settle to 1e-14 V. ``bench_levels::normal_points_converge_at_every_level_on_both_netlists`` runs both normal points at levels 0 to 5 on both sky130 netlists, and ``bench_levels::normal_points_of_the_ihp_flop_converge_at_every_level`` on sg13g2_dfrbp_1 (RESET_B held inactive, Q_N on a net of its own in both instances); all converge.
+Level 5 tightens reltol, abstol and gmin one decade past level 4 and keeps vntol at 1e-13 V. With vntol at 1e-14 V, the plain netlist's normal points stopped with a step too small during the first clock edges of a bench started from power-up; run by hand with one setting of level 5 at a time taken back to level 4, they converged with vntol or reltol eased and failed with abstol or gmin eased, and with vntol at 5e-14 V both converged. Without wiring capacitance the devices' own charges alone set each node, and near ground, where vntol rather than reltol bounds the Newton step, they did not settle to 1e-14 V. ``bench_levels::normal_points_converge_at_every_level_on_both_netlists`` runs both normal points at levels 0 to 5 on both sky130 netlists, and ``bench_levels::normal_points_of_the_ihp_flop_converge_at_every_level`` on sg13g2_dfrbp_1 (RESET_B held inactive, Q_N on a net of its own in both instances), and ``bench_levels::open_gate_points_of_both_latches_converge_at_every_level`` the open-gate points of sky130_fd_sc_hd__dlxtp_1 on both netlists and of sg13g2_dlhq_1; all converge.
 
 The output is watched after the edge under test for the corner list's ``observe_ps`` (1.5 ns for sky130) through pass 2. The session then sizes its watch from its own first tau: the deepest resolution times of passes 0 and 2 give tau_first = (r_2 − r_0) / (2 ln 10), and from pass 3 on the transient ends 28 tau_first after the later normal completion, rounded up to a whole picosecond, since tran receives its end through ngspice's six-digit ``$&``, and never before the corner list's watch ends. The first passes lie where r against ln distance still bends, so tau_first is below the fitted tau (0.63 to 0.84 of it on sky130_fd_sc_hd__dfxtp_1, on both netlists), and 28 of them give the deep passes at least 16 fitted taus while that share stays above 0.57; at a slow corner the watch grows with tau. On sg13g2_dfrbp_1 the share came out 0.37 to 0.48, since pass 1 found nothing deeper than pass 0; 28 such taus censored the deep passes, so the corner list's watch is the floor of the sized one, and on that cell it holds the deep passes (first taus 29.2 and 22.2 ps, watch 2,175 ps on both edges). A point of passes 0 to 2 that ends unresolved fails the session, as does a first tau that is not positive.
 
 A point records the output's final value and its completion: the last crossing of 90 percent of the supply after the edge when it ends high, of 10 percent when it ends low. An output that never leaves that band after the edge is quiet and resolves at r = 0. An output that leaves it without reaching half the supply, a glitch, has a completion but no clock-to-Q. An output still between 10 and 90 percent when the transient ends is unresolved, a censored point. The resolution time is r = completion − normal completion of the same final value, where the normal completions come from data 350 ps ahead of the clock (the early end of pass 0's window), by the same rule.
+
+A latch takes the same bench with its gate as the clock; the edge under test is the gate's fall, its closing edge. Its preamble opens the gate once the supply is up and keeps it open, so the latch passes the old value and idles transparent, and every point starts from that state, its gate open from before zero and falling at the edge under test. The load's gate is the clock's complement, a Norton drive like the others: the synchronizer's second latch, enabled through the kit inverter, closes half a period after the first. Data far ahead of the closing edge passes the open latch before the edge, so a latch's normal completion of each final value is built from two measurements: the closing edge less the setup time that the setup table of that data edge gives at the bench's data and clock slews (interpolated bilinearly, as timing reads the table), plus the completion delay from the data's 50 percent crossing, measured in a point with the gate held open and the data at the early end of pass 0's window, the condition of the data-to-output table. Taken at a point placed at the setup time instead, the completion would count the setup's push-out a second time, since timing subtracts the table's delay. The 50 percent delay of the open-gate point is recorded beside it. The setup tables therefore run first: ``hungflop run`` runs them before the search, and the search takes them from the cache, as ``hungflop deck`` does.
 
 Search
 ------
@@ -38,7 +40,7 @@ The tolerance check searches the two deepest fitted passes of each edge again on
 
 The data time is the netlist sum of a base time, one correction per pass and the offset within the pass, because ngspice passes ``$&`` values with 6 significant digits; hungflop forms each offset from the same 6-digit strings that ``alterparam`` received.
 
-The search runs all eight passes; the numerical-floor rules are applied to the recorded passes afterwards, and passes below the floor are kept in the record and left out of both fits. A pass is below the floor when it and the pass above it each lengthen the deepest resolution time by less than half of tau·ln 10, when its own slope of r against ln distance departs by more than a quarter from the median slope of the passes above it (a pass with fewer than three resolved points on its active sides has no slope and is left to the other rules: beside a silent side, a bracket near the edge of the window leaves one or two, as on pass 6 of sg13g2_dfrbp_1's rising edge), or when its bracket, searched again one level tighter in the tolerance check, moves by more than a quarter of its window (``fit::BRACKET_SHIFT``). Within one level the deep passes agree with each other, so only a change of level shows the last: on sky130_fd_sc_hd__dfxtp_1 pass 6 moved by 0 and 1/6 of its window and pass 7 by 1/3 and 2. When the tolerance check's deeper pass falls below the floor this way, the next pair up is checked; a point already simulated at that level is taken from the first attempt.
+The search runs all eight passes; the numerical-floor rules are applied to the recorded passes afterwards, and passes below the floor are kept in the record and left out of both fits. A pass is below the floor when it and the pass above it each lengthen the deepest resolution time by less than half of tau·ln 10, when its own slope of r against ln distance on either side of the balance point departs by more than a quarter from that side's median slope in the passes above it (each side alone, since a latch's two sides rise with slopes 7 to 28 percent apart; a side with fewer than three resolved points in a pass has no slope there and is left to the other rules: beside a silent side, a bracket near the edge of the window leaves one or two, as on pass 6 of sg13g2_dfrbp_1's rising edge), or when its bracket, searched again one level tighter in the tolerance check, moves by more than a quarter of its window (``fit::BRACKET_SHIFT``). Within one level the deep passes agree with each other, so only a change of level shows the last: on sky130_fd_sc_hd__dfxtp_1 pass 6 moved by 0 and 1/6 of its window and pass 7 by 1/3 and 2. When the tolerance check's deeper pass falls below the floor this way, the next pair up is checked; a point already simulated at that level is taken from the first attempt.
 
 A censored point is never taken for the floor: a pass holding one has an unknown depth, so neither the lengthening nor the scatter rule judges it, and it stays out of the first tau of the fitted range. A fitted censored point whose bound lies below the end that the resolved points give fails the session: the watch was too short.
 
@@ -55,6 +57,8 @@ Tables
 Clock-to-Q, transition, setup and hold tables and pin capacitances come from ``src/tables/`` (one file a concern: the kit's tables, delay tables, constraint bisection, capacitance, grid refinement) and its decks, on the kit's own index grids, with a midpoint added wherever interpolation between simulated points misses a simulated midpoint by more than 5 percent or 2 ps. Setup and hold are bisected to 0.5 ps or 1 percent: a separation passes when the output stores the right value and its clock-to-Q is at most a kit's factor times its value at a long separation. The factor is chosen once for each kit; for sky130 it is 1.15, the one that brings both setup and hold of sky130_fd_sc_hd__dfxtp_1 nearest the kit's tables (at 1.10 setup lay a median 15.9 percent from the kit's; at 1.20 hold lay 17.4 percent off). The rest of the gap is at the 1.5 ns clock slew, where our clock-to-Q tables too sit 26 to 31 ps from the kit's: the clock's trip point differs, not the setup definition.
 
 A flop with an active-low clear and an inverted output (sg13g2_dfrbp_1) holds the clear high in every bench but its own, and loads the inverted output as the output, each at the table's load; both outputs are timed in the same transients, and the inverted output's tables follow its own sense. The clear arc is timed from the clear's fall in each of the four states of clock and data, every one from a stored 1, in one transient a grid point, and each output's table takes its slowest state with that state's transition: on sg13g2_dfrbp_1 the output falls slowest with the clock low. The output's arc is written as ``clear`` and the inverted output's as ``preset``, as the kit writes them. Recovery and removal are bisected like setup and hold, with the clear as the pin under test and the data held high. Recovery passes when edge B, after the release, stores the 1 within the kit's factor of its clock-to-Q at a long separation. Removal passes when the cleared output stays low: it ends within 10 percent of the supply of ground and never rises past it, so edge B, before the release, stored nothing.
+
+A latch's tables are timed against its gate. Gate-to-output (``rising_edge``, the opening edge) takes the clock-to-Q stimulus with the gate as the clock: pulse A stores 0, the data rises while the latch is closed, and the preamble records the closed latch with the data already at its new value, so that each point's opening edge B moves the output; the transparent state a latch idles in before its closing edge could not start such a point. Data-to-output (``combinational``, ``positive_unate``, index_1 the data slew, index_2 the load) holds the gate high and starts from the operating point, with the data rising and falling. Setup and hold (``setup_falling`` and ``hold_falling``, index_1 the data slew, index_2 the gate slew) are bisected against the closing edge's 50 percent point with the flop's stop rule and the kit's factor, from a preamble that opens the gate and records the open latch at the stored level. Setup moves the data to the value to store k quanta before the closing edge and times the output from that data edge; hold brings the value to store while the latch is open, takes it away k quanta after the closing edge, and times the output from the first move, so a glitch past half the supply fails the separation through its later crossing. The latch group names its state variables as the kit's Liberty does: IQ and IQ_N on sky130, IQ and IQN on ihp-sg13g2.
 
 Timing and MTBF
 ---------------
@@ -264,6 +268,91 @@ Cost of ``.ci/run`` on 2 cores, before (clean clone of commit aa363c2) and after
 The budget gives each part of CI its share of 100 CPU minutes, so that CI ends within 60 minutes on 2 cores with all three kits. The sky130 sample misses its share: 35.0 CPU minutes for its characterization, direct count and timed path against 25, and 23.6 for sign-off against 17 (``hungflop:ci:sky130_sample_cpu``). The tests grew by the normal points of sg13g2_dfrbp_1 at every level and by the test that runs the other test files again. A clock-to-Q table point spends most of its 0.9 s outside its transient; loading sky130's models takes about 6.5 s of a session (``ngspice -b`` of a deck with ten 10 ps transients, 6.8 s in all, 2026-12-21).
 
 The faulted netlist of ``tests/faults/dfxtp_loop_length.patch`` (the master loop's forward inverter at twice its channel length), characterized by the fault's build in sign-off's copy of the project (the ``.ci/run`` above), gave tau 122.31 ps and T_w 8.944 ps by method one over 482.6 to 700.2 ps, with the rising edge's passes 5 to 7 and the falling edge's pass 7 below the floor. An unseen offset on the falling edge's late side never left its final band, and only 10 of the 16 could be simulated, so the cell left the library, which then held sky130_fd_sc_hd__inv_1 alone, and sign-off's rebuilt check found it changed.
+
+Latches
+~~~~~~~
+
+sky130_fd_sc_hd__dlxtp_1 (extracted) and sg13g2_dlhq_1 (the kit's netlist) at nominal, from ``hungflop run --cell CELL --corner nominal --jobs 2`` (with ``--kit ihp-sg13g2`` for the second) on a clean clone of commit 062dd32, 2026-12-21, one after the other on 2 of the machine's cores. The normal completions are given after the closing edge's 50 percent crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - sky130_fd_sc_hd__dlxtp_1
+     - sg13g2_dlhq_1
+   * - gate and data slew of the bench
+     - 0.1225 ns
+     - 0.3294 ns
+   * - setup at those slews, data rising and falling
+     - 195.51 and 26.76 ps
+     - 153.71 and 35.23 ps
+   * - D-to-Q with the gate open, 50 percent, rising and falling
+     - 351.20 and 266.73 ps
+     - 253.45 and 229.72 ps
+   * - D-to-Q completion with the gate open, rising and falling
+     - 390.52 and 282.78 ps
+     - 273.03 and 243.64 ps
+   * - normal completion, high and low
+     - 195.01 and 256.02 ps
+     - 119.32 and 208.41 ps
+   * - tau, method one and two
+     - 60.87 and 60.21 ps
+     - 56.81 and 56.78 ps
+   * - T_w, method one and two
+     - 17.62 and 17.47 ps
+     - 14.82 and 14.78 ps
+   * - fitted range
+     - 234 to 757 ps
+     - 213 to 572 ps
+   * - passes below the floor
+     - pass 7 of both edges
+     - rising edge's pass 7, falling edge's 6 and 7
+   * - tolerance check
+     - 0.573 percent (passes 5 and 6 of both edges)
+     - 0.203 percent (rising edge's passes 5 and 6, falling edge's 4 and 5)
+   * - unseen offsets within their bound
+     - 12 of 16
+     - 14 of 16
+   * - seconds a search point at levels 0, 1, 2, 3, 4 and 5
+     - 0.9, 1.0, 1.4, 1.7, 2.9, 5.6
+     - 1.8, 2.2, 2.5, 3.3, 4.5, 7.7
+   * - wall time of the run
+     - 592 s
+     - 835 s
+
+Both sides of a latch's balance point show at the output, since Q follows the storage node: on the late side it moves toward the new value before it returns. On both cells the late side's r rises against ln distance more steeply than the early side's, by 7 to 28 percent in each of passes 3 to 6 where both sides hold three points or more (the rising edge of sg13g2_dlhq_1: 51 to 52 ps early, 62 to 65 ps late). Neither the load's gate nor the data ramp sets it: with the load's gate held low, and with a 20 ps data ramp in place of 549 ps, passes 3 and 4 of that edge kept 51 to 52 ps early and 61 to 65 ps late (its search deck of commit c7a4ee4 run through pass 5 with either change, 2026-12-21). Method one fits one tau to both sides, so the late sides' unseen offsets miss where the range is long: on sky130_fd_sc_hd__dlxtp_1 one late offset at the range's start lies 20.6 ps under its prediction and three deep ones on the falling edge's late side 37.5 to 54.8 ps over theirs (1.3 to 1.7 bounds); on sg13g2_dlhq_1, whose range ends shallower, only two offsets at its start miss (1.1 and 1.9 bounds, one late). Both cells leave the library, and the bench's figures stand as they are (``hungflop:review:latch_sides``). Method two, which fits the swept points of both sides, agrees with method one's tau within 1.1 percent on both.
+
+The tables' cost in the same runs, in seconds of each session over its grid points: the setup sessions ran first, two side by side, and the others beside the search, all on the 2 cores. A setup or hold point is a bisection, a delay point one transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Grid points
+     - sky130_fd_sc_hd__dlxtp_1, s a point
+     - sg13g2_dlhq_1, s a point
+   * - gate-to-Q
+     - 169, 7 × 7 and the midpoints
+     - 0.78
+     - 0.75, 26 points run again with a longer settle or finer step
+   * - D-to-Q
+     - 169
+     - 0.64
+     - 0.59, 26 points run again
+   * - setup, both data edges
+     - 18 (sky130), 32 (ihp-sg13g2)
+     - 7.8 (0.53 a run)
+     - 5.3 (0.35 a run)
+   * - hold, both data edges
+     - 18, 32
+     - 10.2 (0.70 a run)
+     - 6.4 (0.42 a run)
+   * - pin capacitance
+     - 2 pins
+     - 7.8
+     - 1.0
+
+No delay grid needed a midpoint added: the worst midpoint of either latch lies within its bound.
 
 Direct count and timed path
 ---------------------------

@@ -1,4 +1,4 @@
-use hungflop::config::{project_root, Config};
+use hungflop::config::{project_root, CellKind, Config};
 use hungflop::corner::CornerContext;
 use hungflop::kit::{Kit, Netlist};
 use hungflop::{ngspice, search};
@@ -10,15 +10,19 @@ const IHP_CELL: &str = "sg13g2_dfrbp_1";
 /// Cases that miss and stay in (doc/tests.rst); none since level 5 keeps vntol at 1e-13 V.
 const LISTED_MISSES: [(Netlist, u32); 0] = [];
 
-/// Both normal points of a flip-flop at nominal at one accuracy level on one netlist: their
-/// clock-to-Q, or why the run failed.
+/// Both normal points of a flip-flop or latch at nominal at one accuracy level on one netlist:
+/// their clock-to-Q (a latch's D-to-Q with the gate held open), or why the run failed.
 fn normal_points_of(kit: Kit, name: &str, netlist: Netlist, level: u32) -> Result<(f64, f64), String> {
     let root = project_root().unwrap();
     let config = Config::load(&root).unwrap();
     let cell = config.cells.iter().find(|c| c.name == name).unwrap();
     let corner = config.corner(kit, "nominal").unwrap();
     let ctx = CornerContext::load(&config, corner, Some(netlist)).unwrap();
-    let bench = search::Bench::of(&root, &ctx, cell).unwrap();
+    // a latch's setup times enter its normal completions only, not its points: round values
+    let bench = match cell.kind {
+        CellKind::Latch => search::Bench::latch(&root, &ctx, cell, [150e-12, 130e-12]).unwrap(),
+        _ => search::Bench::of(&root, &ctx, cell).unwrap(),
+    };
     let program = search::normal_program(&root, &bench, level).unwrap();
     let prepared = search::prepare(&root, &ctx, cell, &bench, &hungflop::points::Edge::BOTH, &program).unwrap();
     let work = tempfile::tempdir().unwrap();
@@ -85,4 +89,19 @@ fn normal_points_of_the_ihp_flop_converge_at_every_level() {
         }
     }
     assert!(failed.is_empty(), "normal points of {IHP_CELL} failed:\n{}", failed.join("\n"));
+}
+
+#[test]
+fn open_gate_points_of_both_latches_converge_at_every_level() {
+    let cells = [(Kit::Sky130, "sky130_fd_sc_hd__dlxtp_1", Netlist::Extracted), (Kit::Sky130, "sky130_fd_sc_hd__dlxtp_1", Netlist::Plain), (Kit::IhpSg13g2, "sg13g2_dlhq_1", Netlist::Plain)];
+    let cases: Vec<_> = cells.iter().flat_map(|&c| (0..=search::LEVEL_CHECK).map(move |l| (c, l))).collect();
+    let outcomes: Vec<_> = cases.par_iter().map(|&((kit, name, netlist), l)| ((name, netlist, l), normal_points_of(kit, name, netlist, l))).collect();
+    let mut failed = Vec::new();
+    for ((name, netlist, level), outcome) in &outcomes {
+        match outcome {
+            Ok((rise, fall)) => println!("{name} {netlist} level {level}: D-to-Q {:.3} ps (data rising), {:.3} ps (falling)", rise * 1e12, fall * 1e12),
+            Err(why) => failed.push(format!("{name} {netlist} level {level}: {why}")),
+        }
+    }
+    assert!(failed.is_empty(), "open-gate points failed:\n{}", failed.join("\n"));
 }

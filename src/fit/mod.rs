@@ -275,8 +275,8 @@ enum Slope {
 /// to the other rules. Deep in the search the simulator still lengthens r but scatters it: on
 /// sky130_fd_sc_hd__dfxtp_1 the slope of pass 7 (offsets within 2.5e-17 s of balance) came out 110
 /// and 242 ps against about 70 above it. Each side is judged alone: a latch's sides end at outputs
-/// whose normal completions differ (by 61 ps on sky130_fd_sc_hd__dlxtp_1) and rise with slopes 10
-/// to 25 percent apart, so one line through both tilts with the mix of sides in a pass.
+/// whose normal completions differ (by 61 ps on sky130_fd_sc_hd__dlxtp_1) and rise with slopes 7
+/// to 28 percent apart, so one line through both tilts with the mix of sides in a pass.
 fn slope_floor_start(session: &Session, edge: Edge, passes: &[&Pass]) -> Result<Option<usize>> {
     let Some(deepest) = passes.last() else { return Ok(None) };
     let Ok(bracket) = bracket(session, edge, deepest.index) else { return Ok(None) };
