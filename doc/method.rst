@@ -56,14 +56,14 @@ Tables
 
 Clock-to-Q, transition, setup and hold tables and pin capacitances come from ``src/tables/`` (one file a concern: the kit's tables, delay tables, constraint bisection, capacitance, grid refinement) and its decks, on the kit's own index grids, with a midpoint added wherever interpolation between simulated points misses a simulated midpoint by more than 5 percent or 2 ps. Setup and hold are bisected to 0.5 ps or 1 percent: a separation passes when the output stores the right value and its clock-to-Q is at most a kit's factor times its value at a long separation. The factor is chosen once for each kit; for sky130 it is 1.15, the one that brings both setup and hold of sky130_fd_sc_hd__dfxtp_1 nearest the kit's tables (at 1.10 setup lay a median 15.9 percent from the kit's; at 1.20 hold lay 17.4 percent off). The rest of the gap is at the 1.5 ns clock slew, where our clock-to-Q tables too sit 26 to 31 ps from the kit's: the clock's trip point differs, not the setup definition.
 
-A flop with an active-low clear and an inverted output (sg13g2_dfrbp_1) holds the clear high in every bench but its own, and loads the inverted output as the output, each at the table's load; both outputs are timed in the same transients, and the inverted output's tables follow its own sense. The clear arc is timed from the clear's fall in each of the four states of clock and data, every one from a stored 1, in one transient a grid point, and each output's table takes its slowest state with that state's transition: on sg13g2_dfrbp_1 the output falls slowest with the clock low. The output's arc is written as ``clear`` and the inverted output's as ``preset``, as the kit writes them. Recovery and removal are bisected like setup and hold, with the clear as the pin under test and the data held high. Recovery passes when edge B, after the release, stores the 1 within the kit's factor of its clock-to-Q at a long separation. Removal passes when the cleared output stays low: it ends within 10 percent of the supply of ground and never rises past it, so edge B, before the release, stored nothing.
+A flop with an active-low clear and an inverted output (sg13g2_dfrbp_1) holds the clear high in every bench but its own, and loads the inverted output as the output, each at the table's load; both outputs are timed in the same transients, and the inverted output's tables follow its own sense. The clear arc is timed from the clear's fall in each of the four states of clock and data, every one from a stored 1, in one transient a grid point, and each output's delay and transition tables take the largest of the four, each on its own: on sg13g2_dfrbp_1 the output falls slowest with the clock low, and where two states' delays nearly tie their transitions can differ by 40 percent, so the transition of the slowest state alone jumps from one grid point to the next. The output's arc is written as ``clear`` and the inverted output's as ``preset``, as the kit writes them. Recovery and removal are bisected like setup and hold, with the clear as the pin under test and the data held high. Recovery passes when edge B, after the release, stores the 1 within the kit's factor of its clock-to-Q at a long separation. Removal passes when the cleared output stays low: it ends within 10 percent of the supply of ground and never rises past it, so edge B, before the release, stored nothing.
 
 A latch's tables are timed against its gate. Gate-to-output (``rising_edge``, the opening edge) takes the clock-to-Q stimulus with the gate as the clock: pulse A stores 0, the data rises while the latch is closed, and the preamble records the closed latch with the data already at its new value, so that each point's opening edge B moves the output; the transparent state a latch idles in before its closing edge could not start such a point. Data-to-output (``combinational``, ``positive_unate``, index_1 the data slew, index_2 the load) holds the gate high and starts from the operating point, with the data rising and falling. Setup and hold (``setup_falling`` and ``hold_falling``, index_1 the data slew, index_2 the gate slew) are bisected against the closing edge's 50 percent point with the flop's stop rule and the kit's factor, from a preamble that opens the gate and records the open latch at the stored level. Setup moves the data to the value to store k quanta before the closing edge and times the output from that data edge; hold brings the value to store while the latch is open, takes it away k quanta after the closing edge, and times the output from the first move, so a glitch past half the supply fails the separation through its later crossing. The latch group names its state variables as the kit's Liberty does: IQ and IQ_N on sky130, IQ and IQN on ihp-sg13g2.
 
 Timing and MTBF
 ---------------
 
-``designs/sync2.v`` is the two-flop synchronizer: the asynchronous input ``async_in`` into the register ``first``, whose output wire ``first`` feeds ``second`` (Yosys names the mapped instances ``first_reg`` and ``second_reg``). ``sta/map.tcl`` maps it with Yosys onto the written library with every cell but the one under test and the kit's inverter marked dont_use (``dfflibmap``), and fails when a cell of Yosys's own remains. ABC refuses a library whose only combinational cell is an inverter, so an inverter that ``dfflibmap`` places is mapped onto the kit's by a techmap rule instead. ``sta/synchronizer.tcl`` reads the library and the mapped netlist into OpenSTA, creates the clock with the given period and the bench's clock slew, and reports the path from ``first_reg``'s clock pin to ``second_reg``'s data pin with ``report_checks -digits 6``. Its setup slack is the resolution time t = period − t_co − t_su; ``src/sta.rs`` reads it, with the report's lines, in the library's time unit, and fails naming the report when the slack line or any part of the path is missing or a line of the path does not parse.
+``designs/sync2.v`` is the two-flop synchronizer: the asynchronous input ``async_in`` into the register ``first``, whose output wire ``first`` feeds ``second`` (the mapped instances are named ``first_reg`` and ``second_reg`` after the wires they drive). A flip-flop whose written ``ff`` group has a ``clear`` or a ``preset`` takes ``designs/sync2_reset.v`` instead, the same two stages with an active-low asynchronous reset ``reset_n`` that clears both. ``sta/map.tcl`` maps the design with Yosys onto the written library with every cell but the one under test and the kit's inverter marked dont_use (``dfflibmap``), and fails when a cell of Yosys's own remains. ABC refuses a library whose only combinational cell is an inverter, so an inverter that ``dfflibmap`` places is mapped onto the kit's by a techmap rule instead. On a flop with ``clear : "!RESET_B"`` and both Q and Q_N, such as sg13g2_dfrbp_1, ``dfflibmap`` (Yosys 0.69) takes Q, ties ``reset_n`` straight to both RESET_B pins, places no inverter, and leaves each Q_N on a wire of its own that nothing reads. Yosys's own ``rename -wire`` looks at a cell's first output only, which there can be that Q_N wire, so the script names each instance after the one wire of the design that it drives. ``sta/synchronizer.tcl`` reads the library and the mapped netlist into OpenSTA, creates the clock with the given period and the bench's clock slew, holds the reset inactive with ``set_case_analysis 1`` (its clear arcs and its recovery and removal checks then leave the analysis), refuses any other input, and reports the path from ``first_reg``'s clock pin to ``second_reg``'s data pin with ``report_checks -digits 6``. Its setup slack is the resolution time t = period − t_co − t_su; ``src/sta.rs`` reads it, with the report's lines, in the library's time unit, and fails naming the report when the slack line or any part of the path is missing or a line of the path does not parse, and naming the log when OpenSTA warned: a warning can change what is timed, as a timing type it does not know drops the setup arc.
 
 A latch has no arc from its closing edge, so its synchronizer is timed otherwise. ``designs/latch2.v`` holds two latches, ``first`` transparent while the clock is high and ``second`` while it is low, so that the second closes half a period after the first. ``sta/map.tcl`` maps it as it maps the flops: Yosys 0.69's ``dfflibmap`` places the cell under test for both latches and an inverter on the second one's enable, which the techmap rule turns into the kit's. ``src/sta/latch.rs`` fails unless the mapped netlist holds the two latches and the inverter alone, the first taking ``async_in`` and enabled by the clock, the second taking ``first`` and enabled on the same pin through the inverter.
 
@@ -111,7 +111,7 @@ Direct count
 Timed path
 ----------
 
-``hungflop prove path`` simulates the mapped synchronizer in ngspice (``decks/synchronizer.sp``, with the drives, options and measurements of the clock-to-Q bench) and compares the arrival at ``second_reg``'s data pin, 50 percent output after 50 percent clock, with OpenSTA's, for each output edge. At the design point, the bench's clock slew with the second stage's data pin as the only load, each edge must be within 10 percent. At one grid point of the tables, the middle clock-slew index and the first load index from the middle up that exceeds the data pin's capacitance, each edge must be within 1 ps: OpenSTA gets ``set_load`` on wire ``first`` so that the load with the data pin is the index value, and ngspice runs the first stage alone into a capacitor of that value, where the table is exact. With the second stage's pin and a capacitor beside it instead, the rising edge missed by 2.24 ps: the pin's Liberty capacitance is its charge over a full swing (1.83 fF), while up to the output's 50 percent crossing it loads the first stage like 1.47 fF rising and 1.51 fF falling (matched against plain capacitors in ngspice runs of the design point, 2026-12-21).
+``hungflop prove path`` simulates the mapped synchronizer in ngspice (``decks/synchronizer.sp``, with the drives, options and measurements of the clock-to-Q bench), wired as the mapped netlist: the design's reset is held at the supply for the whole point, and an output pin that the netlist leaves unconnected or on a wire nothing else touches (Q_N where Yosys took Q) gets a net of its own, which the recorded state includes after the first stage's output. It compares the arrival at ``second_reg``'s data pin, 50 percent output after 50 percent clock, with OpenSTA's, for each output edge. At the design point, the bench's clock slew with the second stage's data pin as the only load, each edge must be within 10 percent. At one grid point of the tables, the middle clock-slew index and the first load index from the middle up that exceeds the data pin's capacitance, each edge must be within 1 ps: OpenSTA gets ``set_load`` on wire ``first`` so that the load with the data pin is the index value, and ngspice runs the first stage alone into a capacitor of that value, where the table is exact. With the second stage's pin and a capacitor beside it instead, the rising edge missed by 2.24 ps: the pin's Liberty capacitance is its charge over a full swing (1.83 fF), while up to the output's 50 percent crossing it loads the first stage like 1.47 fF rising and 1.51 fF falling (matched against plain capacitors in ngspice runs of the design point, 2026-12-21).
 
 Plots
 -----
@@ -138,7 +138,7 @@ Proofs
      - tau within 5 percent
    * - setup against the kit
      - median over the setup rows of sign-off's reference table
-     - 10 percent (extracted netlist)
+     - 10 percent (extracted netlist), 25 percent (plain netlist)
    * - direct count
      - 121 offsets an edge on a uniform grid, counted at three deadlines, against the MTBF from the written Liberty
      - 5 percent plus 2 counts at each deadline
@@ -146,14 +146,14 @@ Proofs
      - the mapped synchronizer in ngspice against OpenSTA's arrival at the second stage
      - 10 percent at the design point; 1 ps at one grid point, each edge
 
-The tolerance check and the unseen offsets run in ``hungflop run`` with the fits; a cell and corner that misses either bound, or whose check cannot run, is left out of the library, named with its miss, and the run exits 1. The tolerance check's bound and its second attempt are those of Search. The unseen offsets lie midway between neighbouring grid points of a fitted pass, on a side active at the output, at predicted depths spread evenly over the fitted range, and never on a grid point of any pass; each is simulated at its pass's accuracy level and with its pass's watch. In the run, method one predicts r = tau·ln(a/d) there, with d the offset's distance from the balance point and a the window at r = 0 of its side of its data edge (the report's edge window at r = 0). The prediction must lie within 5 percent of the simulated r or within 2 ps of it, whichever is wider, and fewer than 16 offsets in all is a miss, as is an offset that gives no resolution time to judge: unresolved when its pass's watch ends, quiet, or on the wrong side of the balance point. The setup median is the median relative error of our setup against the kit's over the setup rows, within 10 percent for sky130's extractions and 25 percent for the other kits' plain netlists. The direct count's and the timed path's bounds are set out in their sections. ``hungflop prove`` fails when a bound is missed, and also when ``signoff/pending`` holds a row for one of its proofs, since an accuracy gate may not stand on the list of open items.
+The tolerance check and the unseen offsets run in ``hungflop run`` with the fits; a cell and corner that misses either bound, or whose check cannot run, is left out of the library, named with its miss, and the run exits 1. The tolerance check's bound and its second attempt are those of Search. The unseen offsets lie midway between neighbouring grid points of a fitted pass, on a side active at the output, at predicted depths spread evenly over the fitted range, and never on a grid point of any pass; each is simulated at its pass's accuracy level and with its pass's watch. In the run, method one predicts r = tau·ln(a/d) there, with d the offset's distance from the balance point and a the window at r = 0 of its side of its data edge (the report's edge window at r = 0). The prediction must lie within 5 percent of the simulated r or within 2 ps of it, whichever is wider, and fewer than 16 offsets in all is a miss, as is an offset that gives no resolution time to judge: unresolved when its pass's watch ends, quiet, or on the wrong side of the balance point. The setup median is the median relative error of our setup against the kit's over the setup rows, within 10 percent for sky130's extractions and 25 percent for the other kits' plain netlists. It reads the table of the kit's CI configuration for the CI sample (``build/signoff/ci-ihp-sg13g2/models/reference.nominal.csv`` for ihp-sg13g2) and of the kit's whole-library configuration otherwise; sign-off checks the library of each kit's default netlist only, so sky130's plain netlist has no setup median. Each proof judges every chosen cell, or kit and corner, even when an earlier one's inputs are missing, and then fails naming each that could not run. The direct count's and the timed path's bounds are set out in their sections. ``hungflop prove`` fails when a bound is missed, and also when ``signoff/pending`` holds a row for one of its proofs, since an accuracy gate may not stand on the list of open items.
 
 ``hungflop prove unseen`` and ``hungflop prove mtbf`` judge the written model: they take tau and T_w from the cell's ``metastability_tau`` and ``metastability_window`` in ``build/lib/PLACE/CORNER.lib``, scaled by the library's ``time_unit``, not from the fit held in memory, so that a unit fault between the fit and the file fails them. A missing library, cell or attribute, or a value that does not parse, fails the proof naming the file. At an unseen offset the window that the offset stands for is delta = distance·T_w/a_side, in which a written T_w would cancel against the side's coefficient a_side; the prediction tau·ln(T_w·s/distance) therefore takes the written T_w times the side's share s = a_side/T_w of method one's fit to the cached runs, and a factor k in the written window moves every prediction by tau·ln k. ``hungflop run`` checks the same offsets against its fit before it writes the library, and a unit test holds the written tau and T_w to method one's record to the ten digits written.
 
 Results
 -------
 
-sky130_fd_sc_hd__dfxtp_1 at the nominal corner (tt, 1.80 V, 25 C). The extracted figures come from ``hungflop run --sample ci`` in ``.ci/run`` on a clean clone of commit 9662c97, 2026-12-21, on 2 cores (``taskset -c 0,1`` on an 8-core machine); the plain ones from ``hungflop run --cell sky130_fd_sc_hd__dfxtp_1 --corner nominal --netlist plain`` on the bench of commit 5739fa8, the same day, on 8 cores.
+sky130_fd_sc_hd__dfxtp_1 at the nominal corner (tt, 1.80 V, 25 C). The extracted figures come from ``hungflop run --sample ci`` in ``.ci/run`` on a clean clone of commit 9662c97, 2026-12-21, on 2 cores (``taskset -c 0,1`` on an 8-core machine); the plain ones from ``hungflop run --cell sky130_fd_sc_hd__dfxtp_1 --corner nominal --netlist plain`` at commit 8e229b7, the same day, on 4 of the 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -171,11 +171,11 @@ sky130_fd_sc_hd__dfxtp_1 at the nominal corner (tt, 1.80 V, 25 C). The extracted
      - 7.447 ps
      - 260 to 628 ps
    * - plain
-     - 42.28 ps
-     - 41.30 ps
-     - 5.336 ps
-     - 5.310 ps
-     - 171 to 286 ps
+     - 41.97 ps
+     - 41.54 ps
+     - 5.541 ps
+     - 5.587 ps
+     - 159 to 294 ps
 
 On the extraction, method one's window at r = 0 is 7.81 ps on the rising data edge and 6.77 ps on the falling one, all on the side that captures the new value. One level tighter, pass 7's bracket moved by 1/3 of its window on the rising edge and by 1.58 windows on the falling one, so pass 7 of both edges lies below the floor, and the tolerance check's second attempt, with passes 5 and 6 of both edges one level tighter, moved tau by 0.631 percent. All 16 unseen offsets lie within their bound, the worst at 64 percent of it.
 
@@ -229,7 +229,37 @@ The same cell and corner on the bench that started every transient from power-up
 
 The normal clock-to-Q with data rising grew by 0.16 ps: two stack nodes of each instance drift by leakage while the clock is low (Bench), and the two starts leave them a different time since the clock's fall. Method one's tau and T_w moved by 0.14 and 0.32 percent. One level tighter the rising edge's pass 7 moved by 1/3 of its window, where from power-up it moved by exactly the bound and stayed, so the tolerance check's second attempt took passes 5 and 6 of both edges; the range starts at 4 taus of a first line through the deepest half of the fitted passes, which moved with them. Method two's T_w moved by 1.8 percent with its range; the library carries method one. A point at level 4 costs 5.3 s where it cost 7.4: the power-up and the first clock cycle are gone, and the transient ends 0.76 ns earlier. Level 5 costs 6.3 s where it cost 11.9, with vntol at 1e-13 V in place of 1e-14 V. Level 0 grew, since each session now runs one or two preambles at level 4 whose seconds are shared among its points; the seconds are those of one session each, with sessions sharing the two cores. The setup tables lie as far from the kit's as before. The table sessions gained less: a clock-to-Q point costs about 0.9 s before and after, most of it outside the transient, and a setup or hold session about 15 percent less.
 
-On the plain netlist tau is 0.63 of the extraction's, whose wiring capacitance loads the loop (see Netlists). Both normal points converge at every level 0 to 5, and the tolerance check, with passes 4 and 5 of both edges at level 5, moved tau by 0.524 percent. Passes 6 and 7 of both edges lie below the floor: the rising edge's pass 6 has two points on the side that captures, fewer than the slope rule needs, and its pass 7 a slope of r against ln distance 28 percent under the median of the passes above; the falling edge's pass 6 has a slope 27 percent over it. The range therefore ends at 286 ps, and only 6 of the 16 unseen offsets the proof needs could be placed in it, each within its bound; the cell misses that proof on this netlist, and the run writes no plain library. The floor is the simulator's at level 4: with the same decks run by hand with passes 5 to 7 at level 5, passes 6 and 7 of both edges lie on the line (slopes 44.4 and 38.7 ps rising, 41.2 and 33.2 ps falling, against medians of 44.7 and 41.2 ps), and no pass is marked (``fit::recorded::the_plain_netlists_deep_passes_straighten_one_level_tighter``, on the recorded sessions in ``tests/cases/sessions/``). The search stops at level 4; the plain study stands in ``signoff/pending`` with these figures.
+On the plain netlist tau is 0.63 of the extraction's, whose wiring capacitance loads the loop (see Netlists). Both normal points converge at every level 0 to 5, and the tolerance check, with the rising edge's passes 5 and 6 and the falling edge's 4 and 5 at level 5, moved tau by 0.033 percent. The rising edge's pass 7 and the falling edge's passes 6 and 7 lie below the floor: their slopes of r against ln distance depart by more than a quarter from the median of the passes above (the rising edge's pass 6, with two points on the side that captures, has no slope and is left to the other rules, which pass it). The range therefore ends at 294 ps, and only 7 of the 16 unseen offsets the proof needs could be placed in it, each within its bound; the cell misses that proof on this netlist, and the run writes no plain library. The floor is the simulator's at level 4: with the same decks run by hand with passes 5 to 7 at level 5, passes 6 and 7 of both edges lie on the line (slopes 44.4 and 38.7 ps rising, 41.2 and 33.2 ps falling, against medians of 44.7 and 41.2 ps), and no pass is marked (``fit::recorded::the_plain_netlists_deep_passes_straighten_one_level_tighter``, on the recorded sessions in ``tests/cases/sessions/``). The search stops at level 4; the plain study stands in ``signoff/pending`` with these figures.
+
+sg13g2_dfrbp_1 at ihp-sg13g2's nominal corner (tt, 1.20 V, 25 C), on the kit's plain netlist: ``hungflop run --kit ihp-sg13g2 --sample ci`` at commit 8e229b7 with the kit's flop and inverter marked as the sample in ``config/cells.txt`` (not committed), 2026-12-21, on 6 of the 8 cores; the search and tolerance sessions, whose decks are those of commit 5ffa987, came from the cache of that day's earlier runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - sg13g2_dfrbp_1
+   * - tau, methods one and two
+     - 60.98 and 60.44 ps
+   * - T_w, methods one and two
+     - 14.27 and 14.18 ps
+   * - fitted range
+     - 260.5 to 474.0 ps
+   * - normal clock-to-Q, data rising and falling
+     - 281.41 and 259.87 ps
+   * - passes below the floor
+     - the rising edge's 6 and 7, the falling edge's 7
+   * - tolerance check
+     - 0.417 percent (second attempt: the rising edge's passes 4 and 5, the falling edge's 5 and 6)
+   * - unseen offsets
+     - 13 placed of the 16 needed, the worst at 19 percent of its bound
+   * - second simulation (a plain deck at two offsets of pass 4)
+     - 64.28 ps, 5.42 percent above method one
+   * - seconds a point at levels 0 to 4
+     - 1.9, 1.8, 2.2, 2.6, 4.4
+
+Only the early side of each data edge shows at the output, as on sky130. One level tighter, the rising edge's pass 6 bracket moved by half its window, so its passes 6 and 7 lie below the floor; beside the silent side the range then ends at the active side's points 10 bracket widths of pass 5 from the balance point, 3.5 taus past its start. That range holds only 6 midpoints between grid points on the rising edge and 7 on the falling one, and the cell misses the proof's count: the run leaves it out of the library, which holds sg13g2_inv_1 alone, and it stands in ``signoff/pending`` with these figures. The plain deck's tau is a local slope between two points of pass 4, above the range's mean, as on sky130 (``tests/second_simulation.rs``); it was run by hand with ``prove::second_simulation`` and has no test, since CI does not run the kit.
+
+The model passes every other check on a library written by hand from the same cached runs with the flop kept in it (commit cf55754, 2026-12-21, with a probe program that is not committed). ``signoff run signoff/ci-ihp-sg13g2.toml`` passed its liberty, logic, arcs (42 of 42) and reference checks, with a median error of 2.83 percent in delays and slews and 1.95 percent in constraints against the kit's tables; its rebuilt check failed, since no sample of the kit is committed. ``hungflop prove setup`` gave a setup median of 1.45 percent over 32 rows (bound 25). ``hungflop prove path`` passed: 1.894 and 1.539 ps off OpenSTA at the design point (bound 28.2 and 25.9 ps), and 0.000 and 0.005 ps at the grid point of 39 fF (bound 1 ps). ``hungflop mtbf --clock 100MHz --data-rate 1e7 --synchronizers 1000 --required 10y`` read t = 9649.875 ps from OpenSTA and gave 1.19e54 years. A first version of the tables loaded Q_N as Q in every point, and the timed path found Q 10.0 ps slower at 39 fF than the synchronizer, which leaves Q_N open, makes it; each output is now timed with the other unloaded. The tables of both cells cost 40.0 CPU minutes (the run's user and system time): the clear arc's two loads, 364 grid points of four states each, about 40 percent of it, the clock-to-Q grid's two loads a quarter, the six constraint tables the rest.
 
 Cost of ``.ci/run`` on 2 cores, before (clean clone of commit aa363c2) and after (clean clone of commit 9a54f9c) the recorded-state start, both on 2026-12-21 with ``taskset -c 0,1`` on an 8-core machine and an empty HOME:
 

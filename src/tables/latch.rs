@@ -422,8 +422,8 @@ pub(super) fn build(
         }
         // each grid's driver waits for its rounds, so neither may be a thread of the pool
         std::thread::scope(|threads| {
-            let data_driver = threads.spawn(|| delay_grid(scope, &data_delay, &kit_data));
-            let gate_grid = delay_grid(scope, &gate_delay, &kit_gate);
+            let data_driver = threads.spawn(|| delay_grid(scope, &data_delay, None, &kit_data));
+            let gate_grid = delay_grid(scope, &gate_delay, None, &kit_gate);
             let data_grid = data_driver.join().unwrap_or_else(|_| Err(anyhow!("the data-to-output grid's driver panicked")));
             (gate_grid, data_grid)
         })

@@ -31,6 +31,8 @@ use std::time::Instant;
 pub const STEPS_PER_TRANSITION: f64 = 15.0;
 const STEP_FLOOR: f64 = 0.1e-12;
 const STEP_CEILING: f64 = 20e-12;
+/// Resistance of a Norton supply, ohms: the drop is its current times this, microvolts.
+const SUPPLY_OHMS: f64 = 0.01;
 /// Quiet time between a clock edge's ramp and a data edge, seconds.
 const GAP: f64 = 0.3e-9;
 /// Start of the first edge of every bench.
@@ -285,11 +287,20 @@ impl Bench<'_> {
         self.ctx.corner.vdd
     }
 
+    /// Norton supplies: a voltage source's branch current stopped an ihp-sg13g2 clock-to-Q
+    /// point with a step too small during a slow clock ramp (1.263 ns, 17.8 fF).
     fn supplies(&self) -> String {
         self.cell.kit
             .supplies()
             .iter()
-            .map(|(port, high)| format!("vsupply_{port} {port} 0 {}", if *high { "{vdd}" } else { "0" }))
+            .map(|(port, high)| {
+                let resistor = format!("rsupply_{port} {port} 0 {SUPPLY_OHMS}");
+                if *high {
+                    format!("isupply_{port} 0 {port} {{vdd/{SUPPLY_OHMS}}}\n{resistor}")
+                } else {
+                    resistor
+                }
+            })
             .collect::<Vec<_>>()
             .join("\n")
     }
@@ -362,11 +373,12 @@ impl Bench<'_> {
         }
     }
 
-    /// The cell instance of a timing bench: an inverted output carries the bench's load too.
+    /// The cell instance of a timing bench, and an inverted output's own load, `load_n`, which
+    /// is zero unless a point sets it.
     fn loaded_instance(&self, nets: &[(&str, &str)]) -> Result<String> {
         let mut text = self.instance(nets)?;
         if let Some(net) = self.inverted() {
-            text.push_str(&format!("\ncload_n {net} 0 {{load}}"));
+            text.push_str(&format!("\n.param load_n=0\ncload_n {net} 0 {{load_n}}"));
         }
         Ok(text)
     }
@@ -547,10 +559,12 @@ fn characterize_bench(bench: Bench, jobs: usize) -> Result<Characterized> {
         .context("cannot build the worker pool")?;
     let (pins, sequential, worst) = build(&bench, &pool)?;
     let kit = cell.kit;
+    // a kit whose header maps no voltages (ihp-sg13g2) writes its cells without pg_pin groups
+    let mapped = !bench.ctx.header.voltage_maps.is_empty();
     let pg_pins = kit
         .supplies()
         .iter()
-        .filter(|(p, _)| bench.ports.iter().any(|q| q == p))
+        .filter(|(p, _)| mapped && bench.ports.iter().any(|q| q == p))
         .map(|(p, _)| {
             Ok(PgPin {
                 name: p.to_string(),
@@ -640,8 +654,14 @@ fn build(
             let load = kit_delay.index_2[kit_delay.index_2.len() / 2];
             let cap_slew = kit_delay.index_1[kit_delay.index_1.len() / 2];
             let delay = DelayBench::new(b, "clock_to_q.sp", "clk", kit_delay.index_1[0], "clock-to-q")?;
+            // each output is timed with the other unloaded, as the synchronizer leaves Q_N: a
+            // load on Q_N slows Q through the slave's node that drives both
+            let delay_inverted = match inverted {
+                Some(_) => Some(DelayBench { loads_inverted: true, label: "clock-to-q-inverted", ..DelayBench::new(b, "clock_to_q.sp", "clk", kit_delay.index_1[0], "clock-to-q")? }),
+                None => None,
+            };
             let clear = match reset {
-                Some(_) => Some(ClearBench::new(b, kit_delay.index_1[0])?),
+                Some(_) => Some((ClearBench::new(b, kit_delay.index_1[0], false)?, ClearBench::new(b, kit_delay.index_1[0], true)?)),
                 None => None,
             };
             let constraint = ConstraintBench {
@@ -685,13 +705,13 @@ fn build(
                 // the clear's rounds are driven from a thread outside the pool, which waits on
                 // its sessions as this one does on the delay grid's
                 std::thread::scope(|threads| {
-                    if let (Some(clear), Some((kit_clear, _))) = (&clear, &kit_reset) {
+                    if let (Some((clear, clear_inverted)), Some((kit_clear, _))) = (&clear, &kit_reset) {
                         let slot = &clear_slot[0];
                         threads.spawn(move || {
-                            *slot.lock().unwrap() = Some(clear_grid(scope, clear, kit_clear));
+                            *slot.lock().unwrap() = Some(clear_grid(scope, clear, clear_inverted, kit_clear));
                         });
                     }
-                    delay_grid(scope, &delay, &kit_delay)
+                    delay_grid(scope, &delay, delay_inverted.as_ref(), &kit_delay)
                 })
             });
             let constraints = taken(constraint_slots)?;
@@ -775,7 +795,7 @@ fn build(
                 scope.spawn_fifo(move |_| {
                     *slot.lock().unwrap() = Some(capacitance(b, cap_template, input, nets, &[], cap_slew));
                 });
-                delay_grid(scope, &delay, &kit_delay)
+                delay_grid(scope, &delay, None, &kit_delay)
             });
             let cap = taken(cap_slot)?.remove(0);
             let grid = grid?;
