@@ -302,7 +302,7 @@ The faulted netlist of ``tests/faults/dfxtp_loop_length.patch`` (the master loop
 Latches
 ~~~~~~~
 
-sky130_fd_sc_hd__dlxtp_1 (extracted) and sg13g2_dlhq_1 (the kit's netlist) at nominal, from ``hungflop run --cell CELL --corner nominal --jobs 2`` (with ``--kit ihp-sg13g2`` for the second) on a clean clone of commit 062dd32, 2026-12-21, one after the other on 2 of the machine's cores. The normal completions are given after the closing edge's 50 percent crossing.
+sky130_fd_sc_hd__dlxtp_1 (extracted) and sg13g2_dlhq_1 (the kit's netlist) at nominal, from ``hungflop run --cell CELL --corner nominal --jobs 2`` (with ``--kit ihp-sg13g2`` for the second) on a clean clone of commit a0b41cb, 2026-12-21, one after the other on 2 of the machine's cores. The normal completions are given after the closing edge's 50 percent crossing.
 
 .. list-table::
    :header-rows: 1
@@ -344,11 +344,11 @@ sky130_fd_sc_hd__dlxtp_1 (extracted) and sg13g2_dlhq_1 (the kit's netlist) at no
      - 12 of 16
      - 14 of 16
    * - seconds a search point at levels 0, 1, 2, 3, 4 and 5
-     - 0.9, 1.0, 1.4, 1.7, 2.9, 5.6
-     - 1.8, 2.2, 2.5, 3.3, 4.5, 7.7
+     - 1.0, 1.1, 1.4, 1.9, 3.1, 5.2
+     - 1.4, 1.8, 2.5, 3.0, 4.0, 6.0
    * - wall time of the run
-     - 592 s
-     - 835 s
+     - 598 s
+     - 680 s
 
 Both sides of a latch's balance point show at the output, since Q follows the storage node: on the late side it moves toward the new value before it returns. On both cells the late side's r rises against ln distance more steeply than the early side's, by 7 to 28 percent in each of passes 3 to 6 where both sides hold three points or more (the rising edge of sg13g2_dlhq_1: 51 to 52 ps early, 62 to 65 ps late). Neither the load's gate nor the data ramp sets it: with the load's gate held low, and with a 20 ps data ramp in place of 549 ps, passes 3 and 4 of that edge kept 51 to 52 ps early and 61 to 65 ps late (its search deck of commit c7a4ee4 run through pass 5 with either change, 2026-12-21). Method one fits one tau to both sides, so the late sides' unseen offsets miss where the range is long: on sky130_fd_sc_hd__dlxtp_1 one late offset at the range's start lies 20.6 ps under its prediction and three deep ones on the falling edge's late side 37.5 to 54.8 ps over theirs (1.3 to 1.7 bounds); on sg13g2_dlhq_1, whose range ends shallower, only two offsets at its start miss (1.1 and 1.9 bounds, one late). Both cells leave the library, and the bench's figures stand as they are (``hungflop:review:latch_sides``). Method two, which fits the swept points of both sides, agrees with method one's tau within 1.1 percent on both.
 
@@ -363,23 +363,23 @@ The tables' cost in the same runs, in seconds of each session over its grid poin
      - sg13g2_dlhq_1, s a point
    * - gate-to-Q
      - 169, 7 × 7 and the midpoints
-     - 0.78
-     - 0.75, 26 points run again with a longer settle or finer step
+     - 0.83
+     - 0.72, 26 points run again with a longer settle
    * - D-to-Q
      - 169
-     - 0.64
-     - 0.59, 26 points run again
+     - 0.67
+     - 0.57, 26 points run again
    * - setup, both data edges
      - 18 (sky130), 32 (ihp-sg13g2)
-     - 7.8 (0.53 a run)
-     - 5.3 (0.35 a run)
+     - 8.7 (0.60 a run)
+     - 4.7 (0.31 a run)
    * - hold, both data edges
      - 18, 32
-     - 10.2 (0.70 a run)
-     - 6.4 (0.42 a run)
+     - 11.0 (0.75 a run)
+     - 5.5 (0.36 a run)
    * - pin capacitance
      - 2 pins
-     - 7.8
+     - 9.0
      - 1.0
 
 No delay grid needed a midpoint added: the worst midpoint of either latch lies within its bound.
