@@ -153,7 +153,7 @@ fn a_listed_cell_no_bench_takes_is_left_out_and_the_others_run() {
     let (ok, stdout, stderr) = project.hungflop(&["run", "--cached"]);
     assert!(!ok, "a run that leaves a chosen cell out exits 1:\n{stdout}\n{stderr}");
     let left_out = format!(
-        "left out of this run: {UNBUILT} at sky130 nominal: no bench takes it yet: no bench is built for a flop with signal ports CLK, D, RESET_B, Q (built: a flop with CLK, D, Q; a latch with D, GATE, Q; an inverter with A, Y); open item in signoff/pending: hungflop:cell:{UNBUILT}/nominal"
+        "left out of this run: {UNBUILT} at sky130 nominal: no bench takes it yet: no bench is built for a flop with signal ports CLK, D, RESET_B, Q (built: a flop with CLK, D, Q, or with CLK, D, RESET_B, Q, Q_N; a latch with D, GATE, Q; an inverter with A, Y); open item in signoff/pending: hungflop:cell:{UNBUILT}/nominal"
     );
     let wrote = "wrote build/lib/sky130/nominal.lib: sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__inv_1";
     let (Some(at_left_out), Some(at_wrote)) = (stdout.find(&left_out), stdout.find(wrote)) else {
