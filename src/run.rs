@@ -1487,6 +1487,13 @@ fn characterize(
     let corner = &ctx.corner;
     let work = run_folder(root, ctx, cell).join("tables");
     let source = if cached_only { Source::Cache } else { Source::Simulate };
+    // a latch's metastability bench takes its setup times from its setup tables, so they run first
+    if cell.kind == CellKind::Latch {
+        let bar = bar(board, 0, format!("{} {} setup tables", cell.name, corner.name));
+        let setup = tables::latch::setup_tables(root, ctx, cell, &work, bar.inner(), &source);
+        bar.finish(setup.is_ok());
+        setup?;
+    }
     let (tables, measured) = rayon::join(
         || {
             let bar = bar(board, 0, format!("{} {} tables", cell.name, corner.name));
@@ -1930,7 +1937,7 @@ mod selection_tests {
         for chosen in [pairs.clone(), pairs.iter().rev().cloned().collect()] {
             let error = check_wired(root, &config, &chosen).unwrap_err().to_string();
             assert!(error.contains("asap7 nominal: the asap7 models are not wired") && error.contains("hungflop:cell:DFFHQNx1_ASAP7_75t_R/nominal"), "{error}");
-            assert!(error.ends_with("wired today: sky130 at nominal, for sky130_fd_sc_hd__dfxtp_1"), "{error}");
+            assert!(error.ends_with("wired today: sky130 at nominal, for sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dlxtp_1"), "{error}");
         }
     }
 }

@@ -269,36 +269,50 @@ enum Slope {
     Censored,
 }
 
-/// First pass, from pass 3 on, whose own slope of r against ln distance from the balance point
-/// departs by more than SLOPE_SCATTER from the median slope of the passes from 2 to the one
-/// above it; a pass with too few resolved points for a slope is left to the other rules. Deep in the search the simulator
-/// still lengthens r but scatters it: on sky130_fd_sc_hd__dfxtp_1 the slope of pass 7 (offsets
-/// within 2.5e-17 s of balance) came out 110 and 242 ps against about 70 above it.
+/// First pass, from pass 3 on, whose own slope of r against ln distance from the balance point,
+/// on either side of it, departs by more than SLOPE_SCATTER from the median slope of that side in
+/// the passes from 2 to the one above it; a side with too few resolved points for a slope is left
+/// to the other rules. Deep in the search the simulator still lengthens r but scatters it: on
+/// sky130_fd_sc_hd__dfxtp_1 the slope of pass 7 (offsets within 2.5e-17 s of balance) came out 110
+/// and 242 ps against about 70 above it. Each side is judged alone: a latch's sides end at outputs
+/// whose normal completions differ (by 61 ps on sky130_fd_sc_hd__dlxtp_1) and rise with slopes 7
+/// to 28 percent apart, so one line through both tilts with the mix of sides in a pass.
 fn slope_floor_start(session: &Session, edge: Edge, passes: &[&Pass]) -> Result<Option<usize>> {
     let Some(deepest) = passes.last() else { return Ok(None) };
     let Ok(bracket) = bracket(session, edge, deepest.index) else { return Ok(None) };
     let balance = bracket.midpoint();
-    let mut slopes = Vec::new();
+    let mut slopes = [Vec::new(), Vec::new()];
     for pass in passes {
         if holds_censored(session, pass) {
-            slopes.push(Slope::Censored);
+            slopes.iter_mut().for_each(|side| side.push(Slope::Censored));
             continue;
         }
-        let mut xs = Vec::new();
-        let mut ys = Vec::new();
+        let mut sides = [Vec::new(), Vec::new()];
         for p in session.points.iter().filter(|p| p.kind == Kind::Search && p.edge == edge && p.pass == pass.index) {
             if let Status::Resolved(r) = status(session, p)? {
                 let distance = (p.offset - balance).abs();
                 if r > 0.0 && distance > 0.0 {
-                    xs.push(distance.ln());
-                    ys.push(r);
+                    sides[usize::from(p.offset >= balance)].push((distance.ln(), r));
                 }
             }
         }
-        let slope = if xs.len() >= 3 { line::fit(&xs, &ys).ok().map(|l| -l.slope) } else { None };
-        slopes.push(slope.map_or(Slope::Missing, Slope::Measured));
+        for (side, points) in slopes.iter_mut().zip(sides) {
+            side.push(side_slope(&points));
+        }
     }
-    Ok(first_scattered(&slopes))
+    Ok(first_scattered_side(&slopes))
+}
+
+/// Negative slope of r against ln distance of one side's points; three at least.
+fn side_slope(points: &[(f64, f64)]) -> Slope {
+    let (xs, ys): (Vec<f64>, Vec<f64>) = points.iter().copied().unzip();
+    let slope = if xs.len() >= 3 { line::fit(&xs, &ys).ok().map(|l| -l.slope) } else { None };
+    slope.map_or(Slope::Missing, Slope::Measured)
+}
+
+/// The shallower of the two sides' first scattered passes.
+fn first_scattered_side(sides: &[Vec<Slope>; 2]) -> Option<usize> {
+    sides.iter().filter_map(|side| first_scattered(side)).min()
 }
 
 /// First pass from 3 on whose slope departs from the median of the measured slopes of passes 2
@@ -1562,6 +1576,30 @@ mod tests {
     }
 
     #[test]
+    fn each_side_of_the_balance_point_is_judged_by_its_own_slopes() {
+        use Slope::*;
+        let steady = vec![Measured(10.0), Measured(40.0), Measured(60.0), Measured(61.0), Measured(59.0), Measured(60.0)];
+        // a side whose slopes run 20 percent above the other's is steady on its own
+        let steeper: Vec<Slope> = steady.iter().map(|s| if let Measured(v) = s { Measured(1.2 * v) } else { *s }).collect();
+        assert_eq!(first_scattered_side(&[steady.clone(), steeper.clone()]), None);
+        // the shallower first scattered pass of either side, whichever side it is on
+        let mut at_four = steady.clone();
+        at_four[4] = Measured(61.0 * 1.26);
+        let mut at_five = steeper.clone();
+        at_five[5] = Measured(72.0 * 0.74);
+        assert_eq!(first_scattered_side(&[at_four.clone(), at_five.clone()]), Some(4));
+        assert_eq!(first_scattered_side(&[at_five, at_four]), Some(4));
+        // a side with too few points in a pass is not judged there
+        let mut few = steeper;
+        few[3] = Missing;
+        assert_eq!(first_scattered_side(&[steady, few]), None);
+        // three points make a slope, two do not
+        let line = |n: usize| -> Vec<(f64, f64)> { (0..n).map(|i| (-(30.0 + i as f64), 60e-12 * (30.0 + i as f64))).collect() };
+        assert!(matches!(side_slope(&line(3)), Measured(s) if (s - 60e-12).abs() < 1e-24));
+        assert_eq!(side_slope(&line(2)), Missing);
+    }
+
+    #[test]
     fn bracket_shift_just_past_its_limit() {
         for (share, marked) in [(BRACKET_SHIFT - 1e-3, vec![]), (BRACKET_SHIFT + 1e-3, vec![7])] {
             let mut s = session();
@@ -1651,6 +1689,7 @@ mod recorded {
             centre: -100e-12,
             vdd: 1.8,
             nets: Vec::new(),
+            latch: None,
         }
     }
 
