@@ -34,8 +34,8 @@ pub enum Command {
         #[command(flatten)]
         selection: Selection,
     },
-    /// MTBF of the two-stage synchronizer of each chosen flip-flop at each chosen corner: tau and
-    /// T_w from the written Liberty, t from OpenSTA on the synchronizer Yosys maps onto it.
+    /// MTBF of the two-stage synchronizer of each chosen flip-flop or latch at each chosen corner:
+    /// tau and T_w from the written Liberty, t from OpenSTA on the synchronizer Yosys maps onto it.
     Mtbf {
         #[command(flatten)]
         selection: Selection,

@@ -1,7 +1,7 @@
 # Map a synchronizer design onto one written library with the cell under test and the kit's
 # inverter alone. Run as `yosys -c sta/map.tcl` with these set in the environment:
 #   LIBERTY   the written library
-#   CELL      the flip-flop under test
+#   CELL      the flip-flop or latch under test
 #   INVERTER  the kit's inverter
 #   DESIGN    the Verilog design, top module TOP
 #   TOP       the design's top module
