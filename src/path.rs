@@ -342,7 +342,7 @@ fn circuit(root: &Path, ctx: &CornerContext, mapped: &Mapped, only: Option<&str>
 fn point_block(root: &Path, ctx: &CornerContext, slew: f64, fast_slew: f64, added: f64, timing: Timing, nets: &[String]) -> Result<String> {
     let stimulus = flop_stimulus(&ctx.thresholds, slew, fast_slew, added, timing);
     let template = deck::template(root, "delay_point.sp")?;
-    let block = delay::point_block(&template, &ctx.thresholds, ctx.corner.vdd, 0, slew, added, timing, &stimulus.from_state(), "clk")?;
+    let block = delay::point_block(&template, None, &ctx.thresholds, ctx.corner.vdd, 0, slew, added, timing, &stimulus.from_state(), "clk")?;
     Ok(block.replacen("\n", &format!("\n{}\n", crate::tables::from_state(nets)), 1))
 }
 

@@ -1,6 +1,6 @@
 use super::delay::{judge_delay, DelayRaw, GRID_SESSIONS};
 use super::refine::{refine, Grid, REFINE_ROUNDS};
-use super::{number, spread, Bench, Timing, GAP, START};
+use super::{gather, number, spread, Bench, Timing, GAP, START};
 use crate::corner::Thresholds;
 use crate::deck::{self, Values};
 use crate::liberty::model::Table;
@@ -224,35 +224,8 @@ impl<'a> ClearBench<'a> {
     }
 
     fn run<'s>(&'s self, scope: &rayon::ScopeFifo<'s>, name: &str, points: &[(f64, f64, Timing)]) -> Result<Vec<[DelayRaw; EVENTS]>> {
-        let groups = spread(points.len(), GRID_SESSIONS);
-        let (send, receive) = std::sync::mpsc::channel();
-        for (g, members) in groups.into_iter().enumerate() {
-            let send = send.clone();
-            let mine: Vec<(f64, f64, Timing)> = members.iter().map(|&p| points[p]).collect();
-            let folder = format!("{}-{name}-{g}", self.name());
-            scope.spawn_fifo(move |_| {
-                let result = self.session(&folder, &mine);
-                // the receiver outlives every sender
-                let _ = send.send((members, result));
-            });
-        }
-        drop(send);
-        let mut out: Vec<Option<[DelayRaw; EVENTS]>> = vec![None; points.len()];
-        let mut failure = None;
-        for (members, result) in receive {
-            match result {
-                Ok(raw) => {
-                    for (p, r) in members.into_iter().zip(raw) {
-                        out[p] = Some(r);
-                    }
-                }
-                Err(e) => failure = failure.or(Some(e)),
-            }
-        }
-        if let Some(e) = failure {
-            return Err(e);
-        }
-        out.into_iter().enumerate().map(|(p, r)| r.ok_or_else(|| anyhow!("clear point {} was not simulated", p))).collect()
+        let groups = spread(points.len(), GRID_SESSIONS).into_iter().enumerate().map(|(g, m)| (format!("{}-{name}-{g}", self.name()), m)).collect();
+        gather(scope, points, groups, move |folder: &str, mine: &[(f64, f64, Timing)]| self.session(folder, mine))
     }
 
     /// Every event of a point must pass the delay bench's checks; a point that fails runs once

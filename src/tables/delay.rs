@@ -1,5 +1,5 @@
 use super::refine::{refine, Grid, REFINE_ROUNDS};
-use super::{number, spread, word, Bench, Shape, Timing, GAP, START, STEPS_PER_TRANSITION, STEP_FLOOR};
+use super::{gather, number, spread, word, Bench, Shape, Timing, GAP, START, STEPS_PER_TRANSITION, STEP_FLOOR};
 use crate::corner::Thresholds;
 use crate::deck::{self, Values};
 use crate::liberty::model::Table;
@@ -104,26 +104,10 @@ impl Stimulus {
 }
 
 /// The point block of a delay deck: the stimulus's parameters, its two measured edges and the
-/// measurement thresholds.
+/// measurement thresholds, and where `inverted` holds its template, the same edges measured at
+/// the inverted output, which moves the other way.
 #[allow(clippy::too_many_arguments)]
 pub(crate) fn point_block(
-    template: &str,
-    t: &Thresholds,
-    vdd: f64,
-    index: usize,
-    slew: f64,
-    load: f64,
-    timing: Timing,
-    stimulus: &Stimulus,
-    input: &str,
-) -> Result<String> {
-    point_block_with(template, None, t, vdd, index, slew, load, timing, stimulus, input)
-}
-
-/// The point block, and where `inverted` holds its template, the same edges measured at the
-/// inverted output, which moves the other way.
-#[allow(clippy::too_many_arguments)]
-pub(crate) fn point_block_with(
     template: &str,
     inverted: Option<&str>,
     t: &Thresholds,
@@ -445,9 +429,9 @@ impl DelayBench<'_> {
         let inverted = self.inverted_template.as_deref();
         let (t, vdd) = (&self.bench.ctx.thresholds, self.bench.vdd());
         let Some(nets) = state else {
-            return point_block_with(&self.point_template, inverted, t, vdd, index, slew, load, timing, &stimulus, self.input);
+            return point_block(&self.point_template, inverted, t, vdd, index, slew, load, timing, &stimulus, self.input);
         };
-        let block = point_block_with(&self.point_template, inverted, t, vdd, index, slew, load, timing, &stimulus.from_state(), self.input)?;
+        let block = point_block(&self.point_template, inverted, t, vdd, index, slew, load, timing, &stimulus.from_state(), self.input)?;
         // the state before the point's own settings, so that reset takes both
         Ok(block.replacen("\n", &format!("\n{}\n", super::from_state(nets)), 1))
     }
@@ -492,38 +476,12 @@ impl DelayBench<'_> {
         points: &[(f64, f64, Timing)],
         sessions: usize,
     ) -> Result<Vec<DelayRaw>> {
-        let groups = spread(points.len(), sessions.min(points.len().div_ceil(SESSION_POINTS)));
-        let (send, receive) = std::sync::mpsc::channel();
-        for (g, members) in groups.into_iter().enumerate() {
-            let send = send.clone();
-            let mine: Vec<(f64, f64, Timing)> = members.iter().map(|&p| points[p]).collect();
-            let folder = format!("{}-{}-{}", self.label, name, g);
-            scope.spawn_fifo(move |_| {
-                let result = self.session(&folder, &mine);
-                // the receiver outlives every sender
-                let _ = send.send((members, result));
-            });
-        }
-        drop(send);
-        let mut out: Vec<Option<DelayRaw>> = vec![None; points.len()];
-        let mut failure = None;
-        for (members, result) in receive {
-            match result {
-                Ok(raw) => {
-                    for (p, r) in members.into_iter().zip(raw) {
-                        out[p] = Some(r);
-                    }
-                }
-                Err(e) => failure = failure.or(Some(e)),
-            }
-        }
-        if let Some(e) = failure {
-            return Err(e);
-        }
-        out.into_iter()
+        let groups = spread(points.len(), sessions.min(points.len().div_ceil(SESSION_POINTS)))
+            .into_iter()
             .enumerate()
-            .map(|(p, r)| r.ok_or_else(|| anyhow!("point {} was not simulated", p)))
-            .collect()
+            .map(|(g, m)| (format!("{}-{}-{}", self.label, name, g), m))
+            .collect();
+        gather(scope, points, groups, move |folder: &str, mine: &[(f64, f64, Timing)]| self.session(folder, mine))
     }
 
     /// The loaded output's record, which the bench checks judge: the unloaded one moves far

@@ -512,6 +512,44 @@ pub(crate) fn spread(count: usize, sessions: usize) -> Vec<Vec<usize>> {
         .collect()
 }
 
+/// Run `points` in sessions spawned into `scope`, one a group of `groups` and named as it says;
+/// the calling thread, which must not be one of the pool's, waits for them and gathers the
+/// records in point order. The first failure is returned once all have ended.
+pub(crate) fn gather<'s, P, R, F>(scope: &rayon::ScopeFifo<'s>, points: &[P], groups: Vec<(String, Vec<usize>)>, session: F) -> Result<Vec<R>>
+where
+    P: Copy + Send + 's,
+    R: Send + 's,
+    F: Fn(&str, &[P]) -> Result<Vec<R>> + Copy + Send + 's,
+{
+    let (send, receive) = std::sync::mpsc::channel();
+    for (folder, members) in groups {
+        let send = send.clone();
+        let mine: Vec<P> = members.iter().map(|&p| points[p]).collect();
+        scope.spawn_fifo(move |_| {
+            let result = session(&folder, &mine);
+            // the receiver outlives every sender
+            let _ = send.send((members, result));
+        });
+    }
+    drop(send);
+    let mut out: Vec<Option<R>> = (0..points.len()).map(|_| None).collect();
+    let mut failure = None;
+    for (members, result) in receive {
+        match result {
+            Ok(records) => {
+                for (p, r) in members.into_iter().zip(records) {
+                    out[p] = Some(r);
+                }
+            }
+            Err(e) => failure = failure.or(Some(e)),
+        }
+    }
+    if let Some(e) = failure {
+        return Err(e);
+    }
+    out.into_iter().enumerate().map(|(p, r)| r.ok_or_else(|| anyhow!("point {} was not simulated", p))).collect()
+}
+
 pub(crate) fn number(v: f64) -> String {
     format!("{v:.16e}")
 }
