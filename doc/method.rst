@@ -261,7 +261,7 @@ Only the early side of each data edge shows at the output, as on sky130. One lev
 
 The model passes every other check on a library written by hand from the same cached runs with the flop kept in it (commit cf55754, 2026-12-21, with a probe program that is not committed). ``signoff run signoff/ci-ihp-sg13g2.toml`` passed its liberty, logic, arcs (42 of 42) and reference checks, with a median error of 2.83 percent in delays and slews and 1.95 percent in constraints against the kit's tables; its rebuilt check failed, since no sample of the kit is committed. ``hungflop prove setup`` gave a setup median of 1.45 percent over 32 rows (bound 25). ``hungflop prove path`` passed: 1.894 and 1.539 ps off OpenSTA at the design point (bound 28.2 and 25.9 ps), and 0.000 and 0.005 ps at the grid point of 39 fF (bound 1 ps). ``hungflop mtbf --clock 100MHz --data-rate 1e7 --synchronizers 1000 --required 10y`` read t = 9649.875 ps from OpenSTA and gave 1.19e54 years. A first version of the tables loaded Q_N as Q in every point, and the timed path found Q 10.0 ps slower at 39 fF than the synchronizer, which leaves Q_N open, makes it; each output is now timed with the other unloaded. The tables of both cells cost 40.0 CPU minutes (the run's user and system time): the clear arc's two loads, 364 grid points of four states each, about 40 percent of it, the clock-to-Q grid's two loads a quarter, the six constraint tables the rest.
 
-Cost of ``.ci/run`` on 2 cores, before (clean clone of commit aa363c2) and after (clean clone of commit 9a54f9c) the recorded-state start, both on 2026-12-21 with ``taskset -c 0,1`` on an 8-core machine and an empty HOME:
+Cost of ``.ci/run`` on 2 cores, before (clean clone of commit aa363c2) and after (clean clone of commit 9a54f9c) the recorded-state start, and at commit 1ab258b with the ihp-sg13g2 benches, the latches and the Norton table supplies, all on 2026-12-21 with ``taskset -c 0,1`` on an 8-core machine and an empty HOME:
 
 .. list-table::
    :header-rows: 1
@@ -269,33 +269,40 @@ Cost of ``.ci/run`` on 2 cores, before (clean clone of commit aa363c2) and after
    * - Step
      - CPU minutes, from power-up
      - CPU minutes, from the recorded state
+     - CPU minutes, commit 1ab258b
      - Budget
    * - build
      - 2.5
      - 2.6
+     - 3.1
      - 8, with the tests
    * - characterization of the sample
      - 32.0 (1062 s wall)
      - 26.4 (851 s wall)
+     - 34.2 (1102 s wall)
      - 25, with the direct count and timed path
    * - direct count and timed path
      - 15.9
      - 8.6
+     - 9.5
      -
    * - tests
      - 3.3
      - 8.5
+     - 15.0
      -
    * - sign-off, the loop-length fault's characterization of dfxtp_1 most of it
      - 34.8
      - 23.6
+     - 31.4
      - 17
    * - whole run
      - 88.5 (2869 s wall)
      - 69.7 (2247 s wall)
+     - 93.2 (2997 s wall)
      - 100, of which 44 for the other two kits' samples and 6 of margin
 
-The budget gives each part of CI its share of 100 CPU minutes, so that CI ends within 60 minutes on 2 cores with all three kits. The sky130 sample misses its share: 35.0 CPU minutes for its characterization, direct count and timed path against 25, and 23.6 for sign-off against 17 (``hungflop:ci:sky130_sample_cpu``). The tests grew by the normal points of sg13g2_dfrbp_1 at every level and by the test that runs the other test files again. A clock-to-Q table point spends most of its 0.9 s outside its transient; loading sky130's models takes about 6.5 s of a session (``ngspice -b`` of a deck with ten 10 ps transients, 6.8 s in all, 2026-12-21).
+The budget gives each part of CI its share of 100 CPU minutes, so that CI ends within 60 minutes on 2 cores with all three kits. The sky130 sample misses its share: at commit 1ab258b 43.7 CPU minutes for its characterization, direct count and timed path against 25, and 31.4 for sign-off against 17 (``hungflop:ci:sky130_sample_cpu``). Its figures did not change, but its characterization and sign-off grew by 7.8 CPU minutes each against commit 9a54f9c. The table benches' Norton supplies are one cause; the other six cores of the machine were simulating during that run, and the two were not told apart. The tests grew by the open-gate points of both latches at every level, beside the normal points of sg13g2_dfrbp_1 and the test that runs the other test files again. No ihp-sg13g2 or asap7 part runs in CI yet. A clock-to-Q table point spends most of its 0.9 s outside its transient; loading sky130's models takes about 6.5 s of a session (``ngspice -b`` of a deck with ten 10 ps transients, 6.8 s in all, 2026-12-21).
 
 The faulted netlist of ``tests/faults/dfxtp_loop_length.patch`` (the master loop's forward inverter at twice its channel length), characterized by the fault's build in sign-off's copy of the project (the ``.ci/run`` above), gave tau 122.31 ps and T_w 8.944 ps by method one over 482.6 to 700.2 ps, with the rising edge's passes 5 to 7 and the falling edge's pass 7 below the floor. An unseen offset on the falling edge's late side never left its final band, and only 10 of the 16 could be simulated, so the cell left the library, which then held sky130_fd_sc_hd__inv_1 alone, and sign-off's rebuilt check found it changed.
 

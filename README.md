@@ -9,7 +9,7 @@ The machine must have ngspice, Magic, OpenSTA (`sta`), Yosys, Rust and the kits 
     cargo run --release -- run      # characterize the CI sample (the default), write build/lib/KIT/CORNER.lib
     cargo test --release            # the tests
 
-The first command simulates for about 15 minutes on 2 cores (851 s wall and 26.4 CPU minutes for `hungflop run --sample ci` in `.ci/run` on a clean clone of commit 9662c97, 2026-12-21, run on 2 of the machine's cores); the whole of `.ci/run` took 2247 s and 69.7 CPU minutes there. Every session's records are cached, so a second run takes a second. The tests need the first command's results: on a clone where it has not run, each test that reads them fails at once and names it. They read copies of the results in temporary folders of their own and never write into `build/`; `tests/results_untouched.rs` runs the other test files again, all but the slow `bench_levels.rs`, and fails when they change a byte or a modification time there.
+The first command simulates for about 18 minutes on 2 cores (1102 s wall and 34.2 CPU minutes for `hungflop run --sample ci` in `.ci/run` on a clean clone of commit 1ab258b, 2026-12-21, run on 2 of the machine's cores); the whole of `.ci/run` took 2997 s and 93.2 CPU minutes there. Every session's records are cached, so a second run takes a second. The tests need the first command's results: on a clone where it has not run, each test that reads them fails at once and names it. They read copies of the results in temporary folders of their own and never write into `build/`; `tests/results_untouched.rs` runs the other test files again, all but the slow `bench_levels.rs`, and fails when they change a byte or a modification time there.
 
 ## What a run writes
 
@@ -49,4 +49,4 @@ Cells are listed in `config/cells.txt`, one a line: `KIT CELL KIND [ci]`, with K
 
 ## Sign-off
 
-The project's sign-off is the machine's `signoff` command, which the project needs and never edits or wraps. Each kit has a configuration in `signoff/`; CI runs `signoff run signoff/ci-sky130.toml` whole on what it has just built. Only a last line of SIGNOFF PASS is signed off. CI fails unless that last line is SIGNOFF PASS. The CI configuration plants two faults of the project's own, each a patch in `tests/faults/` that sign-off applies to a copy of the project: f_d halved in the MTBF code, which `hungflop prove mtbf` must fail, and one inverter of dfxtp_1's master loop at twice its channel length, whose library, characterized again, sign-off's rebuilt check must find changed. `.ci/run` prints the CPU minutes of each of its steps and of the whole run at its end; CI's budget is 100. What is not built or not met yet stands in `signoff/pending`, which CI prints; no release is cut while it holds a row.
+The project's sign-off is the machine's `signoff` command, which the project needs and never edits or wraps. Each kit has a configuration in `signoff/`; CI runs `signoff run signoff/ci-sky130.toml` whole on what it has just built; `signoff/ci-ihp-sg13g2.toml` is written but not run in CI yet, since that kit's flop misses a proof and its sample costs more than its share of the budget (`signoff/pending`). Only a last line of SIGNOFF PASS is signed off. CI fails unless that last line is SIGNOFF PASS. The CI configuration plants two faults of the project's own, each a patch in `tests/faults/` that sign-off applies to a copy of the project: f_d halved in the MTBF code, which `hungflop prove mtbf` must fail, and one inverter of dfxtp_1's master loop at twice its channel length, whose library, characterized again, sign-off's rebuilt check must find changed. `.ci/run` prints the CPU minutes of each of its steps and of the whole run at its end; CI's budget is 100. What is not built or not met yet stands in `signoff/pending`, which CI prints; no release is cut while it holds a row.
