@@ -1,6 +1,6 @@
 use super::delay::{judge_delay, DelayRaw, GRID_SESSIONS};
 use super::refine::{refine, Grid, REFINE_ROUNDS};
-use super::{gather, number, spread, Bench, Timing, GAP, START};
+use super::{gather, number, split_load, spread, Bench, Timing, GAP, START};
 use crate::corner::Thresholds;
 use crate::deck::{self, Values};
 use crate::liberty::model::Table;
@@ -155,10 +155,7 @@ impl<'a> ClearBench<'a> {
 
     fn stimulus(&self, slew: f64, load: f64, timing: Timing) -> ClearStimulus {
         let mut stimulus = clear_stimulus(&self.bench.ctx.thresholds, slew, self.fast_slew, load, timing);
-        let (direct, inverted) = if self.loads_inverted { (0.0, load) } else { (load, 0.0) };
-        stimulus.params.retain(|(n, _)| *n != "load");
-        stimulus.params.insert(0, ("load_n", inverted));
-        stimulus.params.insert(0, ("load", direct));
+        split_load(&mut stimulus.params, load, self.loads_inverted);
         stimulus
     }
 

@@ -1,5 +1,5 @@
 use super::refine::{refine, Grid, REFINE_ROUNDS};
-use super::{gather, number, spread, word, Bench, Shape, Timing, GAP, START, STEPS_PER_TRANSITION, STEP_FLOOR};
+use super::{gather, number, split_load, spread, word, Bench, Shape, Timing, GAP, START, STEPS_PER_TRANSITION, STEP_FLOOR};
 use crate::corner::Thresholds;
 use crate::deck::{self, Values};
 use crate::liberty::model::Table;
@@ -416,10 +416,7 @@ impl DelayBench<'_> {
             Layout::Following => combinational_stimulus(t, slew, load, timing, false),
         };
         if self.inverted_template.is_some() {
-            let (direct, inverted) = if self.loads_inverted { (0.0, load) } else { (load, 0.0) };
-            stimulus.params.retain(|(n, _)| *n != "load");
-            stimulus.params.insert(0, ("load_n", inverted));
-            stimulus.params.insert(0, ("load", direct));
+            split_load(&mut stimulus.params, load, self.loads_inverted);
         }
         stimulus
     }

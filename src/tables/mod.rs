@@ -550,6 +550,15 @@ where
     out.into_iter().enumerate().map(|(p, r)| r.ok_or_else(|| anyhow!("point {} was not simulated", p))).collect()
 }
 
+/// Put a point's load on the inverted output (`on_inverted`) or on the output, the other at
+/// zero: the stimulus's `load` becomes the pair `load`, `load_n`, first among its parameters.
+pub(crate) fn split_load(params: &mut Vec<(&'static str, f64)>, load: f64, on_inverted: bool) {
+    let (direct, inverted) = if on_inverted { (0.0, load) } else { (load, 0.0) };
+    params.retain(|(n, _)| *n != "load");
+    params.insert(0, ("load_n", inverted));
+    params.insert(0, ("load", direct));
+}
+
 pub(crate) fn number(v: f64) -> String {
     format!("{v:.16e}")
 }
@@ -915,6 +924,15 @@ mod tests {
         // a flop's ports do not make a latch, nor a latch's a flop
         assert!(Shape::of(CellKind::Latch, &ports(&["CLK", "D", "Q"])).is_err());
         assert!(Shape::of(CellKind::Flop, &ports(&["D", "GATE", "Q"])).is_err());
+    }
+
+    #[test]
+    fn a_split_load_sits_on_one_output_and_zero_on_the_other() {
+        for (on_inverted, wanted) in [(false, [("load", 3e-14), ("load_n", 0.0)]), (true, [("load", 0.0), ("load_n", 3e-14)])] {
+            let mut params = vec![("rc", 1e-10), ("load", 3e-14), ("ta", 1e-10)];
+            split_load(&mut params, 3e-14, on_inverted);
+            assert_eq!(params, vec![wanted[0], wanted[1], ("rc", 1e-10), ("ta", 1e-10)]);
+        }
     }
 
     #[test]
