@@ -186,17 +186,21 @@ fn measured_lines(m: &Measured) -> String {
     ));
     out.push_str(&tolerance_lines(m));
     for edge in Edge::BOTH {
-        let line = match crate::fit::bracket_shifts(&m.session, edge) {
-            Ok(shifts) if shifts.is_empty() => continue,
-            Ok(shifts) => shifts
+        let line = match crate::fit::reruns(&m.session, edge) {
+            Ok(reruns) if reruns.is_empty() => continue,
+            Ok(reruns) => reruns
                 .iter()
-                .map(|(pass, shift)| format!("pass {pass} {shift:.3}"))
+                .map(|r| {
+                    let clause = run::rerun_clause(r).map(|c| format!(" ({c})")).unwrap_or_default();
+                    format!("pass {} {:.3}{clause}", r.index, r.shift)
+                })
                 .collect::<Vec<_>>()
                 .join(", "),
             Err(e) => format!("not measured: {e:#}"),
         };
         out.push_str(&format!(
-            "  bracket one level tighter, {edge} edge, moved by shares of its window: {line} (bound {})\n",
+            "  bracket one level tighter, {edge} edge, moved by shares of its window: {line} (bound {}, unless r about \
+             that level's own balance point stays within the unseen-offset bound)\n",
             crate::fit::BRACKET_SHIFT
         ));
     }
@@ -352,7 +356,7 @@ mod tests {
             passes: vec![pass(Edge::Rise, 6, false), pass(Edge::Rise, 7, false), pass(Edge::Fall, 5, false), pass(Edge::Fall, 6, false), pass(Edge::Fall, 7, true)],
             ..Session::default()
         };
-        let moved = Cause::Floor { marked: vec![7], tau_moved: None, bracket: Some((7, 1.8333)) };
+        let moved = Cause::Floor { marked: vec![7], tau_moved: None, bracket: Some(crate::fit::Rerun { index: 7, shift: 1.8333, departure: None }) };
         Measured {
             session,
             range: Range { first: 273.41e-12, last: 629.37e-12 },
@@ -390,7 +394,10 @@ mod tests {
         assert!(text.contains("tau 66.9532 ps as searched, 66.8427 ps one level tighter: moved 0.165 percent, within the bound"), "{text}");
         assert!(text.contains("attempt 2 of at most 2:\n      rise passes 6 and 7, unchanged, checked again beside the other edge's new pair"), "{text}");
         assert!(
-            text.contains("fall passes 5 and 6, since attempt 1 moved the bracket of fall pass 7 by 1.833 of its window (bound 0.25), so fall pass 7 lies below the numerical floor"),
+            text.contains(
+                "fall passes 5 and 6, since attempt 1 moved the bracket of fall pass 7 by 1.833 of its window (bound 0.25), with no point \
+                 to compare with the searched r, so fall pass 7 lies below the numerical floor"
+            ),
             "{text}"
         );
         // the attempts in either order give the same text

@@ -49,8 +49,8 @@ pub enum Cause {
     Deepest,
     /// The attempt before put `marked` of this edge below the numerical floor: it moved tau by
     /// `tau_moved` (a share, TOLERANCE_SHARE or more), or the bracket of a pass by a share of its
-    /// window above fit::BRACKET_SHIFT, or both.
-    Floor { marked: Vec<usize>, tau_moved: Option<f64>, bracket: Option<(usize, f64)> },
+    /// window above fit::BRACKET_SHIFT with its points off the searched curve, or both.
+    Floor { marked: Vec<usize>, tau_moved: Option<f64>, bracket: Option<fit::Rerun> },
     /// The pair checked before, taken again beside the other edge's new pair: method one fits
     /// both edges at once.
     Unchanged,
@@ -68,9 +68,12 @@ impl Cause {
                 if let Some(share) = tau_moved {
                     moved.push(format!("moved tau by {:.3} percent (bound {} percent)", share * 100.0, TOLERANCE_SHARE * 100.0));
                 }
-                if let Some((pass, shift)) = bracket {
+                if let Some(rerun) = bracket {
+                    let clause = rerun_clause(rerun).map(|c| format!(", {c}")).unwrap_or_default();
                     moved.push(format!(
-                        "moved the bracket of {edge} pass {pass} by {shift:.3} of its window (bound {})",
+                        "moved the bracket of {edge} pass {} by {:.3} of its window (bound {}){clause}",
+                        rerun.index,
+                        rerun.shift,
                         fit::BRACKET_SHIFT
                     ));
                 }
@@ -84,6 +87,19 @@ impl Cause {
             }
         }
     }
+}
+
+/// How a pass whose bracket moved past fit::BRACKET_SHIFT compares with the search; None for
+/// one that moved less.
+pub fn rerun_clause(rerun: &fit::Rerun) -> Option<String> {
+    if rerun.shift <= fit::BRACKET_SHIFT {
+        return None;
+    }
+    Some(match rerun.departure {
+        Some(share) if share <= 1.0 => format!("with its r within {share:.2} of the unseen-offset bound of the searched r"),
+        Some(share) => format!("with its r off the searched r by {share:.2} of the unseen-offset bound"),
+        None => "with no point to compare with the searched r".to_string(),
+    })
 }
 
 impl Tolerance {
@@ -789,9 +805,9 @@ fn measure_phases(
                     pass.floor = true;
                 }
                 let bracket = if pair_moved {
-                    fit::bracket_shifts(&session, check.edge)?
+                    fit::reruns(&session, check.edge)?
                         .into_iter()
-                        .find(|&(index, shift)| pair(index) && shift > fit::BRACKET_SHIFT)
+                        .find(|rerun| pair(rerun.index) && rerun.below_floor())
                 } else {
                     None
                 };
@@ -1867,17 +1883,21 @@ mod tests {
     #[test]
     fn each_cause_names_its_attempt_and_reason() {
         assert_eq!(Cause::Deepest.text(Edge::Rise, 1), "its two deepest fitted passes");
-        let bracket = Cause::Floor { marked: vec![7], tau_moved: None, bracket: Some((7, 1.8333)) };
+        let rerun = |index: usize, shift: f64, departure: Option<f64>| Some(fit::Rerun { index, shift, departure });
+        let bracket = Cause::Floor { marked: vec![7], tau_moved: None, bracket: rerun(7, 1.8333, None) };
         assert_eq!(
             bracket.text(Edge::Fall, 2),
-            "since attempt 1 moved the bracket of fall pass 7 by 1.833 of its window (bound 0.25), so fall pass 7 lies below the numerical floor"
+            "since attempt 1 moved the bracket of fall pass 7 by 1.833 of its window (bound 0.25), with no point to compare \
+             with the searched r, so fall pass 7 lies below the numerical floor"
         );
+        let off = Cause::Floor { marked: vec![6, 7], tau_moved: None, bracket: rerun(6, 0.5, Some(1.204)) };
+        assert!(off.text(Edge::Rise, 2).contains("by 0.500 of its window (bound 0.25), with its r off the searched r by 1.20 of the unseen-offset bound, so"));
         let tau = Cause::Floor { marked: vec![6, 7], tau_moved: Some(0.0215), bracket: None };
         assert_eq!(
             tau.text(Edge::Rise, 2),
             "since attempt 1 moved tau by 2.150 percent (bound 2 percent), so rise passes 6 and 7 lie below the numerical floor"
         );
-        let both = Cause::Floor { marked: vec![7], tau_moved: Some(0.03), bracket: Some((7, 0.5)) };
+        let both = Cause::Floor { marked: vec![7], tau_moved: Some(0.03), bracket: rerun(7, 0.5, None) };
         assert!(both.text(Edge::Rise, 2).contains("moved tau by 3.000 percent (bound 2 percent) and moved the bracket of rise pass 7"));
         assert!(Cause::Unchanged.text(Edge::Rise, 2).contains("method one fits both edges at once"));
     }

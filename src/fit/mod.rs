@@ -341,7 +341,8 @@ fn first_scattered(slopes: &[Slope]) -> Option<usize> {
 }
 
 /// Share of a pass's window by which its bracket may move when the pass is searched again one
-/// accuracy level tighter before the pass counts as below the numerical floor. An ideal cell
+/// accuracy level tighter before the pass counts as below the numerical floor, unless its points
+/// there lie on the searched curve about the tighter level's own balance point. An ideal cell
 /// moves it by at most one spacing (a twelfth) when the tighter grid is centred elsewhere. On
 /// sky130_fd_sc_hd__dfxtp_1, rising and falling data, pass 6 moved by 0 and 1/6 of its window and
 /// pass 7 by 1/3 and 2.
@@ -351,16 +352,8 @@ pub const BRACKET_SHIFT: f64 = 0.25;
 /// distance between the midpoints of its bracket one level tighter and as searched, in shares of
 /// the pass's window.
 pub fn bracket_shifts(session: &Session, edge: Edge) -> Result<Vec<(usize, f64)>> {
-    let mut checked: Vec<usize> = Vec::new();
-    for p in session.points.iter().filter(|p| p.kind == Kind::Check && p.edge == edge) {
-        pass(session, edge, p.pass)?;
-        if !checked.contains(&p.pass) {
-            checked.push(p.pass);
-        }
-    }
-    checked.sort_unstable();
     let mut shifts = Vec::new();
-    for index in checked {
+    for index in checked_passes(session, edge)? {
         let window = pass(session, edge, index)?.window;
         let searched = bracket(session, edge, index)?.midpoint();
         let tighter = bracket_of(session, edge, index, Kind::Check)?.midpoint();
@@ -369,14 +362,105 @@ pub fn bracket_shifts(session: &Session, edge: Edge) -> Result<Vec<(usize, f64)>
     Ok(shifts)
 }
 
-// Rule: a pass whose bracket, searched again one accuracy level tighter, moves by more than BRACKET_SHIFT of its window is below the floor, and so is every deeper pass.
-// Compares where the simulator puts the balance point at two accuracies with the scale of the
-// pass: beyond a quarter of the window, the pass's distances from the balance point, and so
-// its r, follow the tolerance rather than the cell. Within one level the deep passes agree with
-// each other, so neither the lengthening nor the scatter of r shows it.
-fn shift_floor_start(session: &Session, edge: Edge, passes: &[&Pass]) -> Result<Option<usize>> {
+fn checked_passes(session: &Session, edge: Edge) -> Result<Vec<usize>> {
+    let mut checked: Vec<usize> = Vec::new();
+    for p in session.points.iter().filter(|p| p.kind == Kind::Check && p.edge == edge) {
+        pass(session, edge, p.pass)?;
+        if !checked.contains(&p.pass) {
+            checked.push(p.pass);
+        }
+    }
+    checked.sort_unstable();
+    Ok(checked)
+}
+
+/// A pass of one edge searched again one accuracy level tighter.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Rerun {
+    pub index: usize,
+    /// Bracket shift, in shares of the pass's window.
+    pub shift: f64,
+    /// Largest departure of its points one level tighter from the searched curve, each level's
+    /// distances taken from its own balance point, in shares of the unseen-offset bound; None
+    /// when no point lies where both curves can be compared.
+    pub departure: Option<f64>,
+}
+
+impl Rerun {
+    /// Moved past BRACKET_SHIFT and not shown to lie on the searched curve.
+    pub fn below_floor(&self) -> bool {
+        self.shift > BRACKET_SHIFT && !self.departure.is_some_and(|d| d <= 1.0)
+    }
+}
+
+/// Each pass of an edge that the tolerance check searched again, with its bracket shift and,
+/// where the shift passes BRACKET_SHIFT, how far its points stray from the searched curve.
+// A tighter level may move the balance point as a whole: on sg13g2_dfrbp_1's rising edge pass 6
+// moved by half its window and pass 7 by the same 2.1e-16 s, while r at equal distances from each
+// level's own balance point agreed within 3 ps. Such a pass still resolves its offsets. The
+// balance points come from the deepest pass searched again, at both levels; points within
+// SILENT_MARGIN of its brackets' widths are not compared, since the balance point's own error
+// sits in their distances.
+pub fn reruns(session: &Session, edge: Edge) -> Result<Vec<Rerun>> {
     let shifts = bracket_shifts(session, edge)?;
-    Ok(passes.iter().position(|p| shifts.iter().any(|&(index, shift)| index == p.index && shift > BRACKET_SHIFT)))
+    let Some(&(deepest, _)) = shifts.last() else { return Ok(Vec::new()) };
+    let searched = bracket(session, edge, deepest)?;
+    let tighter = bracket_of(session, edge, deepest, Kind::Check)?;
+    let margin = SILENT_MARGIN * searched.width().max(tighter.width());
+    let mut curves: [Vec<(f64, f64)>; 2] = [Vec::new(), Vec::new()];
+    for p in session.points.iter().filter(|p| p.kind == Kind::Search && p.edge == edge) {
+        if let Some((side, at)) = located(session, p, searched.midpoint(), margin)? {
+            curves[side].push(at);
+        }
+    }
+    for curve in &mut curves {
+        curve.sort_by(|a, b| a.0.total_cmp(&b.0));
+    }
+    let mut reruns = Vec::new();
+    for (index, shift) in shifts {
+        let mut departure: Option<f64> = None;
+        if shift > BRACKET_SHIFT {
+            for p in session.points.iter().filter(|p| p.kind == Kind::Check && p.edge == edge && p.pass == index) {
+                let Some((side, (ln_distance, r))) = located(session, p, tighter.midpoint(), margin)? else { continue };
+                let Some(expected) = interpolate(&curves[side], ln_distance) else { continue };
+                let bound = (crate::run::UNSEEN_SHARE * expected).max(crate::run::UNSEEN_SECONDS);
+                let share = (r - expected).abs() / bound;
+                departure = Some(departure.map_or(share, |d| d.max(share)));
+            }
+        }
+        reruns.push(Rerun { index, shift, departure });
+    }
+    Ok(reruns)
+}
+
+/// (side, (ln distance, r)) of a point that resolved after r = 0 at least `margin` from `balance`.
+fn located(session: &Session, point: &Point, balance: f64, margin: f64) -> Result<Option<(usize, (f64, f64))>> {
+    let Status::Resolved(r) = status(session, point)? else { return Ok(None) };
+    let distance = (point.offset - balance).abs();
+    if !(r > 0.0 && distance >= margin && distance > 0.0) {
+        return Ok(None);
+    }
+    Ok(Some((usize::from(point.offset >= balance), (distance.ln(), r))))
+}
+
+/// r at `x` on a curve of (ln distance, r) sorted by ln distance, linear between neighbours; None
+/// outside it.
+fn interpolate(curve: &[(f64, f64)], x: f64) -> Option<f64> {
+    let i = curve.partition_point(|&(at, _)| at < x);
+    match (i.checked_sub(1).and_then(|j| curve.get(j)), curve.get(i)) {
+        (_, Some(&(at, r))) if at == x => Some(r),
+        (Some(&(x0, r0)), Some(&(x1, r1))) => Some(r0 + (r1 - r0) * (x - x0) / (x1 - x0)),
+        _ => None,
+    }
+}
+
+// Rule: a pass whose bracket, searched again one accuracy level tighter, moves by more than BRACKET_SHIFT of its window, and whose points there do not lie on the searched curve about that level's own balance point, is below the floor, and so is every deeper pass.
+// Beyond a quarter of the window, the pass's distances from the balance point, and so its r, may
+// follow the tolerance rather than the cell. Within one level the deep passes agree with each
+// other, so neither the lengthening nor the scatter of r shows it.
+fn shift_floor_start(session: &Session, edge: Edge, passes: &[&Pass]) -> Result<Option<usize>> {
+    let reruns = reruns(session, edge)?;
+    Ok(passes.iter().position(|p| reruns.iter().any(|r| r.index == p.index && r.below_floor())))
 }
 
 /// Resolution time constant from (ln spacing, deepest resolution time) per pass: the negative
@@ -1571,6 +1655,34 @@ mod tests {
         (0..pass.count).map(|j| moved.point(edge, pass, tighter.offset(j), Kind::Check)).collect()
     }
 
+    /// Check points of passes `upper` and `upper + 1` as the tolerance check places them, from the
+    /// cell with its balance point moved by `share` of the first's window: the first on its old centre, the
+    /// second centred on the first's new bracket.
+    fn translated_checks(session: &Session, edge: Edge, upper: usize, share: f64) -> Vec<Point> {
+        let (_, cell) = cells(2.0613e-10, 1.4377e-10).into_iter().find(|(e, _)| *e == edge).unwrap();
+        let first = session.passes.iter().find(|p| p.edge == edge && p.index == upper).unwrap().clone();
+        // towards the window's centre, so that the bracket stays inside it
+        let shift = share * first.window * (first.centre - cell.balance).signum();
+        let moved = Cell { balance: cell.balance + shift, ..cell };
+        let mut points: Vec<Point> = (0..first.count).map(|j| moved.point(edge, &first, first.offset(j), Kind::Check)).collect();
+        let mut view = session.clone();
+        view.points.extend(points.clone());
+        let centre = bracket_of(&view, edge, upper, Kind::Check).unwrap().midpoint();
+        let lower = session.passes.iter().find(|p| p.edge == edge && p.index == upper + 1).unwrap();
+        let second = Pass { centre, ..lower.clone() };
+        points.extend((0..second.count).map(|j| moved.point(edge, &second, second.offset(j), Kind::Check)));
+        points
+    }
+
+    /// `points` with the resolution time of each point of pass `index` scaled by `factor`.
+    fn stretched(mut points: Vec<Point>, index: usize, factor: f64) -> Vec<Point> {
+        for p in points.iter_mut().filter(|p| p.pass == index) {
+            let normal = synthetic::normal(p.final_value);
+            p.completion = p.completion.map(|c| normal + factor * (c - normal));
+        }
+        points
+    }
+
     fn marks(session: &Session, edge: Edge) -> Vec<usize> {
         passes(session, edge).unwrap().iter().filter(|p| p.floor).map(|p| p.index).collect()
     }
@@ -1623,6 +1735,57 @@ mod tests {
             mark_floor(&mut s).unwrap();
             assert_eq!(marks(&s, Edge::Fall), marked, "pass 6 moved {six}, pass 7 {seven}");
             assert!(marks(&s, Edge::Rise).is_empty());
+        }
+    }
+
+    #[test]
+    fn a_pass_moved_with_the_whole_curve_stays_above_the_floor() {
+        let mut s = session();
+        s.points.extend(translated_checks(&s, Edge::Rise, 6, 0.4));
+        let reruns = reruns(&s, Edge::Rise).unwrap();
+        assert_eq!(reruns.iter().map(|r| r.index).collect::<Vec<_>>(), [6, 7]);
+        assert!(reruns[0].shift > 0.35 && reruns[0].departure.is_some_and(|d| d < 0.05), "{reruns:?}");
+        // the deepest pass searched again has no deeper one to place its balance point
+        assert!(reruns[1].shift > BRACKET_SHIFT && reruns[1].departure.is_none(), "{reruns:?}");
+        mark_floor(&mut s).unwrap();
+        assert_eq!(marks(&s, Edge::Rise), [7]);
+        assert!(marks(&s, Edge::Fall).is_empty());
+    }
+
+    #[test]
+    fn a_moved_pass_off_the_curve_just_past_the_bound_is_below_the_floor() {
+        // r of about 270 ps at pass 6, so the bound is its 5 percent and a stretch of r by 1 + 5
+        // percent departs by about one bound
+        for (factor, marked) in [(1.049, vec![7]), (1.051, vec![6, 7]), (0.951, vec![7]), (0.949, vec![6, 7])] {
+            let mut s = session();
+            s.points.extend(stretched(translated_checks(&s, Edge::Fall, 6, 0.4), 6, factor));
+            let departure = reruns(&s, Edge::Fall).unwrap()[0].departure.unwrap();
+            assert!((departure - (factor - 1.0f64).abs() / 0.05).abs() < 0.03, "factor {factor}: {departure}");
+            mark_floor(&mut s).unwrap();
+            assert_eq!(marks(&s, Edge::Fall), marked, "factor {factor}");
+        }
+    }
+
+    #[test]
+    fn the_worst_point_of_a_moved_pass_counts_in_both_orders() {
+        let departure = |delays: &[(usize, f64)]| {
+            let mut s = session();
+            let mut checks = translated_checks(&s, Edge::Rise, 6, 0.4);
+            let mut sixth: Vec<usize> = (0..checks.len()).filter(|&i| checks[i].pass == 6 && checks[i].completion.is_some()).collect();
+            sixth.sort_by(|&a, &b| checks[a].offset.total_cmp(&checks[b].offset));
+            for &(k, late) in delays {
+                let i = sixth[k];
+                checks[i].completion = checks[i].completion.map(|c| c + late);
+            }
+            s.points.extend(checks);
+            reruns(&s, Edge::Rise).unwrap()[0].departure.unwrap()
+        };
+        for (first, second) in [(0, 1), (1, 0)] {
+            let alone = departure(&[(first, 8e-12)]);
+            let other = departure(&[(second, 2e-12)]);
+            assert!(alone > other, "{alone} {other}");
+            let both = departure(&[(first, 8e-12), (second, 2e-12)]);
+            assert!((both - alone).abs() < 1e-9, "8 ps at point {first}, 2 ps at {second}: {both} against {alone}");
         }
     }
 
