@@ -231,7 +231,7 @@ The normal clock-to-Q with data rising grew by 0.16 ps: two stack nodes of each 
 
 On the plain netlist tau is 0.63 of the extraction's, whose wiring capacitance loads the loop (see Netlists). Both normal points converge at every level 0 to 5, and the tolerance check, with the rising edge's passes 5 and 6 and the falling edge's 4 and 5 at level 5, moved tau by 0.033 percent. The rising edge's pass 7 and the falling edge's passes 6 and 7 lie below the floor: their slopes of r against ln distance depart by more than a quarter from the median of the passes above (the rising edge's pass 6, with two points on the side that captures, has no slope and is left to the other rules, which pass it). The range therefore ends at 294 ps, and only 7 of the 16 unseen offsets the proof needs could be placed in it, each within its bound; the cell misses that proof on this netlist, and the run writes no plain library. The floor is the simulator's at level 4: with the same decks run by hand with passes 5 to 7 at level 5, passes 6 and 7 of both edges lie on the line (slopes 44.4 and 38.7 ps rising, 41.2 and 33.2 ps falling, against medians of 44.7 and 41.2 ps), and no pass is marked (``fit::recorded::the_plain_netlists_deep_passes_straighten_one_level_tighter``, on the recorded sessions in ``tests/cases/sessions/``). The search stops at level 4; the plain study stands in ``signoff/pending`` with these figures.
 
-sg13g2_dfrbp_1 at ihp-sg13g2's nominal corner (tt, 1.20 V, 25 C), on the kit's plain netlist: ``hungflop run --kit ihp-sg13g2 --sample ci`` at commit 8e229b7 with the kit's flop and inverter marked as the sample in ``config/cells.txt`` (not committed), 2026-12-21, on 6 of the 8 cores; the search and tolerance sessions, whose decks are those of commit 5ffa987, came from the cache of that day's earlier runs.
+sg13g2_dfrbp_1 at ihp-sg13g2's nominal corner (tt, 1.20 V, 25 C), on the kit's plain netlist: ``hungflop run --kit ihp-sg13g2 --sample ci`` at commit 4d06c7a with the kit's flop and inverter marked as the sample in ``config/cells.txt`` (not committed), 2026-12-21; the search, tolerance and table sessions came from the cache of that day's earlier runs, whose decks are unchanged, and the unseen offsets were simulated. The proofs, the sign-off and the MTBF below ran on that library the same day.
 
 .. list-table::
    :header-rows: 1
@@ -239,27 +239,37 @@ sg13g2_dfrbp_1 at ihp-sg13g2's nominal corner (tt, 1.20 V, 25 C), on the kit's p
    * - Figure
      - sg13g2_dfrbp_1
    * - tau, methods one and two
-     - 60.98 and 60.44 ps
+     - 61.19 and 60.79 ps
    * - T_w, methods one and two
-     - 14.27 and 14.18 ps
+     - 13.96 and 14.08 ps
    * - fitted range
-     - 260.5 to 474.0 ps
+     - 241.1 to 611.2 ps
    * - normal clock-to-Q, data rising and falling
      - 281.41 and 259.87 ps
    * - passes below the floor
-     - the rising edge's 6 and 7, the falling edge's 7
+     - the 7th of each edge
    * - tolerance check
-     - 0.417 percent (second attempt: the rising edge's passes 4 and 5, the falling edge's 5 and 6)
+     - 0.301 percent (second attempt: passes 5 and 6 of both edges)
    * - unseen offsets
-     - 13 placed of the 16 needed, the worst at 19 percent of its bound
-   * - second simulation (a plain deck at two offsets of pass 4)
-     - 64.28 ps, 5.42 percent above method one
+     - 16 of 16 within their bound, the worst at 23 percent of it
+   * - second simulation (a plain deck at two offsets of pass 5)
+     - 63.18 ps, 3.26 percent above method one
    * - seconds a point at levels 0 to 4
      - 1.9, 1.8, 2.2, 2.6, 4.4
+   * - ``signoff run signoff/ci-ihp-sg13g2.toml``
+     - SIGNOFF PASS; median error against the kit's tables 2.83 percent in delays and slews, 1.95 percent in constraints
+   * - ``hungflop prove setup``
+     - 1.45 percent over 32 rows (bound 25)
+   * - ``hungflop prove path``, design point
+     - 1.894 and 1.539 ps off OpenSTA (bounds 28.2 and 25.9 ps)
+   * - ``hungflop prove path``, grid point of 39 fF
+     - 0.000 and 0.005 ps off OpenSTA (bound 1 ps)
+   * - ``hungflop mtbf --clock 100MHz --data-rate 1e7 --synchronizers 1000 --required 10y``
+     - t = 9649.875 ps from OpenSTA, 7.01e53 years
+   * - ``hungflop prove mtbf``
+     - counted over reported MTBF 1.022, 1.005 and 1.005 at t = 241.1, 283.5 and 325.9 ps (allowed 0.07, 0.09 and 0.13 off 1); 242 points, 15.1 CPU minutes
 
-Only the early side of each data edge shows at the output, as on sky130. One level tighter, the rising edge's pass 6 bracket moved by half its window, so its passes 6 and 7 lie below the floor; beside the silent side the range then ends at the active side's points 10 bracket widths of pass 5 from the balance point, 3.5 taus past its start. That range holds only 6 midpoints between grid points on the rising edge and 7 on the falling one, and the cell misses the proof's count: the run leaves it out of the library, which holds sg13g2_inv_1 alone, and it stands in ``signoff/pending`` with these figures. The plain deck's tau is a local slope between two points of pass 4, above the range's mean, as on sky130 (``tests/second_simulation.rs``); it was run by hand with ``prove::second_simulation`` and has no test, since CI does not run the kit.
-
-The model passes every other check on a library written by hand from the same cached runs with the flop kept in it (commit cf55754, 2026-12-21, with a probe program that is not committed). ``signoff run signoff/ci-ihp-sg13g2.toml`` passed its liberty, logic, arcs (42 of 42) and reference checks, with a median error of 2.83 percent in delays and slews and 1.95 percent in constraints against the kit's tables; its rebuilt check failed, since no sample of the kit is committed. ``hungflop prove setup`` gave a setup median of 1.45 percent over 32 rows (bound 25). ``hungflop prove path`` passed: 1.894 and 1.539 ps off OpenSTA at the design point (bound 28.2 and 25.9 ps), and 0.000 and 0.005 ps at the grid point of 39 fF (bound 1 ps). ``hungflop mtbf --clock 100MHz --data-rate 1e7 --synchronizers 1000 --required 10y`` read t = 9649.875 ps from OpenSTA and gave 1.19e54 years. A first version of the tables loaded Q_N as Q in every point, and the timed path found Q 10.0 ps slower at 39 fF than the synchronizer, which leaves Q_N open, makes it; each output is now timed with the other unloaded. The tables of both cells cost 40.0 CPU minutes (the run's user and system time): the clear arc's two loads, 364 grid points of four states each, about 40 percent of it, the clock-to-Q grid's two loads a quarter, the six constraint tables the rest.
+Only the early side of each data edge shows at the output, as on sky130. One level tighter, the rising edge's pass 6 bracket moved by half its window and pass 7's by the same 2.1e-16 s, while r at equal distances from each level's own balance point stayed within 0.03 of the unseen-offset bound: the whole curve moved, and pass 6 stays fitted. Pass 7, the deepest pass searched again, has nothing deeper to place its balance point at either level and lies below the floor. Under the earlier rule, which took every bracket shift past a quarter of the window for the floor, passes 6 and 7 of the rising edge lay below it, the range ended at 474.0 ps, 3.5 taus past its start, and held only 13 of the 16 unseen offsets the proof needs, so the cell was left out of the library (tau 60.98 and 60.44 ps, T_w 14.27 and 14.18 ps, tolerance 0.417 percent, from the same sessions at commit 8e229b7). The plain deck's tau is a local slope between two points of pass 5, as on sky130 (``tests/second_simulation.rs``); it was run by hand with ``prove::second_simulation`` and has no test, since CI does not run the kit. A first version of the tables loaded Q_N as Q in every point, and the timed path found Q 10.0 ps slower at 39 fF than the synchronizer, which leaves Q_N open, makes it; each output is now timed with the other unloaded. The tables of both cells cost 40.0 CPU minutes (the user and system time of a run at commit d35a654 with the search cached): the clear arc's two loads, 364 grid points of four states each, about 40 percent of it, the clock-to-Q grid's two loads a quarter, the six constraint tables the rest.
 
 Cost of ``.ci/run`` on 2 cores, before (clean clone of commit aa363c2) and after (clean clone of commit 9a54f9c) the recorded-state start, and at commit 1ab258b with the ihp-sg13g2 benches, the latches and the Norton table supplies, all on 2026-12-21 with ``taskset -c 0,1`` on an 8-core machine and an empty HOME:
 

@@ -37,7 +37,7 @@ The run's last lines name the library it wrote and its cells, the cells of earli
 
 | command | does |
 |---|---|
-| `hungflop run [--kit K] [--cell C] [--corner X] [--sample ci\|all] [--netlist extracted\|plain] [--jobs N] [--cached]` | characterize the chosen cells and corners (with nothing named, the CI sample), write a report per flip-flop and the library of each kit and corner touched; `--cached` simulates nothing and fails on a cell whose runs are not all cached. What runs today: sky130_fd_sc_hd__dfxtp_1 and sky130_fd_sc_hd__inv_1 of sky130, characterized at nominal, and sg13g2_dfrbp_1 and sg13g2_inv_1 of ihp-sg13g2 at nominal (the flop misses its unseen-offset proof there and is left out of the library); the latches sky130_fd_sc_hd__dlxtp_1 and sg13g2_dlhq_1 run at nominal and leave the library on their unseen offsets (`doc/method.rst`, Results); the slow corners of sky130 are wired but not characterized yet, those of ihp-sg13g2 not wired. A chosen cell that no bench takes is left out and named with its row of `signoff/pending`, and the run exits 1 after the others; a kit or corner not wired into the benches (asap7, ihp-sg13g2's slow corners, so also `--sample all`) is refused before any simulation, naming what is wired and the rows |
+| `hungflop run [--kit K] [--cell C] [--corner X] [--sample ci\|all] [--netlist extracted\|plain] [--jobs N] [--cached]` | characterize the chosen cells and corners (with nothing named, the CI sample), write a report per flip-flop and the library of each kit and corner touched; `--cached` simulates nothing and fails on a cell whose runs are not all cached. What runs today: sky130_fd_sc_hd__dfxtp_1 and sky130_fd_sc_hd__inv_1 of sky130, characterized at nominal, and sg13g2_dfrbp_1 and sg13g2_inv_1 of ihp-sg13g2 at nominal, outside CI; the latches sky130_fd_sc_hd__dlxtp_1 and sg13g2_dlhq_1 run at nominal and leave the library on their unseen offsets (`doc/method.rst`, Results); the slow corners of sky130 are wired but not characterized yet, those of ihp-sg13g2 not wired. A chosen cell that no bench takes is left out and named with its row of `signoff/pending`, and the run exits 1 after the others; a kit or corner not wired into the benches (asap7, ihp-sg13g2's slow corners, so also `--sample all`) is refused before any simulation, naming what is wired and the rows |
 | `hungflop prove [unseen\|mtbf\|path\|setup] [--sample ci\|all]` | the accuracy proofs of the written model (doc/method.rst, Proofs); bare `prove` runs all four. Fails when a bound is missed or an input is missing, naming the input and the command that makes it. `unseen` reads tau and T_w from the written library `build/lib/KIT/CORNER.lib` and the cached runs of `hungflop run`; `mtbf` reads the same and simulates its grid of 242 offsets, cached afterwards; `path` reads the written library, which must hold the flip-flop and the kit's inverter, and simulates the mapped synchronizer (`designs/sync2_reset.v` for a flip-flop with a clear or preset, its reset held inactive), cached afterwards; `setup` reads sign-off's reference table `build/signoff/CONFIG/models/reference.CORNER.csv`, which `signoff run signoff/CONFIG.toml` writes, so after a plain `hungflop run` it fails until sign-off has run |
 | `hungflop mtbf --clock F --data-rate D [--synchronizers N] --required T [selection]` | the MTBF report of each chosen flip-flop's or latch's synchronizer at each corner, from the written Liberty and OpenSTA's t (a latch's from its time-borrowing lines, each term printed with its lines); F as `1GHz`, D in data transitions per second, T as `10y`; exits 1 when a cell's worst corner misses T |
 | `hungflop extract [--out DIR]` | extract the sky130 cells from the kit's Magic views into `netlists/sky130/` |
@@ -49,4 +49,4 @@ Cells are listed in `config/cells.txt`, one a line: `KIT CELL KIND [ci]`, with K
 
 ## Sign-off
 
-The project's sign-off is the machine's `signoff` command, which the project needs and never edits or wraps. Each kit has a configuration in `signoff/`; CI runs `signoff run signoff/ci-sky130.toml` whole on what it has just built; `signoff/ci-ihp-sg13g2.toml` is written but not run in CI yet, since that kit's flop misses a proof and its sample costs more than its share of the budget (`signoff/pending`). Only a last line of SIGNOFF PASS is signed off. CI fails unless that last line is SIGNOFF PASS. The CI configuration plants two faults of the project's own, each a patch in `tests/faults/` that sign-off applies to a copy of the project: f_d halved in the MTBF code, which `hungflop prove mtbf` must fail, and one inverter of dfxtp_1's master loop at twice its channel length, whose library, characterized again, sign-off's rebuilt check must find changed. `.ci/run` prints the CPU minutes of each of its steps and of the whole run at its end; CI's budget is 100. What is not built or not met yet stands in `signoff/pending`, which CI prints; no release is cut while it holds a row.
+The project's sign-off is the machine's `signoff` command, which the project needs and never edits or wraps. Each kit has a configuration in `signoff/`; CI runs `signoff run signoff/ci-sky130.toml` whole on what it has just built; `signoff/ci-ihp-sg13g2.toml` passes outside CI but is not run in CI yet, since that kit's sample costs more than its share of the budget (`signoff/pending`). Only a last line of SIGNOFF PASS is signed off. CI fails unless that last line is SIGNOFF PASS. The CI configuration plants two faults of the project's own, each a patch in `tests/faults/` that sign-off applies to a copy of the project: f_d halved in the MTBF code, which `hungflop prove mtbf` must fail, and one inverter of dfxtp_1's master loop at twice its channel length, whose library, characterized again, sign-off's rebuilt check must find changed. `.ci/run` prints the CPU minutes of each of its steps and of the whole run at its end; CI's budget is 100. What is not built or not met yet stands in `signoff/pending`, which CI prints; no release is cut while it holds a row.
