@@ -319,7 +319,7 @@ The faulted netlist of ``tests/faults/dfxtp_loop_length.patch`` (the master loop
 Latches
 ~~~~~~~
 
-sky130_fd_sc_hd__dlxtp_1 (extracted) and sg13g2_dlhq_1 (the kit's netlist) at nominal, from ``hungflop run --cell CELL --corner nominal --jobs 2`` (with ``--kit ihp-sg13g2`` for the second) on a clean clone of commit a0b41cb, 2026-12-21, one after the other on 2 of the machine's cores. The normal completions are given after the closing edge's 50 percent crossing.
+sky130_fd_sc_hd__dlxtp_1 (extracted) and sg13g2_dlhq_1 (the kit's netlist) at nominal, from ``hungflop run --cell CELL --corner nominal --jobs 2`` (with ``--kit ihp-sg13g2`` for the second) on a clean clone of commit a0b41cb, 2026-12-21, one after the other on 2 of the machine's cores; both ran again at commit bf89e36 the same day, with the floor rule of ``fit::reruns``, and gave the same figures. The normal completions are given after the closing edge's 50 percent crossing.
 
 .. list-table::
    :header-rows: 1
