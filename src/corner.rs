@@ -58,9 +58,10 @@ impl CornerContext {
         self.corner.kit
     }
 
-    /// File holding the cell's netlist on this context's choice.
-    pub fn netlist_file(&self, root: &std::path::Path, cell: &str) -> PathBuf {
-        crate::extract::netlist(root, self.corner.kit, self.netlist, cell)
+    /// File holding the cell's netlist on this context's choice, written first where it is a
+    /// run-time copy.
+    pub fn netlist_file(&self, root: &std::path::Path, cell: &str) -> Result<PathBuf> {
+        crate::extract::netlist_ready(root, self.corner.kit, self.netlist, cell)
     }
 
     /// Folder name under build/ for this kit and netlist.
@@ -69,9 +70,10 @@ impl CornerContext {
     }
 
     /// The middle clock-slew index of the cell's clock-to-Q cell_rise table in the kit's
-    /// Liberty, seconds.
+    /// Liberty (clock-to-QN of a cell with QN alone), seconds.
     pub fn clock_slew(&self, cell: &str) -> Result<f64> {
-        let table = self.kit_tables.table(cell, "Q", "CLK", TimingType::RisingEdge, "cell_rise")?;
+        let output = if !self.kit_tables.has_pin(cell, "Q") && self.kit_tables.has_pin(cell, "QN") { "QN" } else { "Q" };
+        let table = self.kit_tables.table(cell, output, "CLK", TimingType::RisingEdge, "cell_rise")?;
         if table.index_1.is_empty() {
             bail!("{}: the cell_rise table of {} has no index_1", self.liberty.display(), cell);
         }
@@ -87,7 +89,17 @@ pub fn model_lines(corner: &Corner) -> Result<String> {
         // the cells use the low-voltage transistors only
         Kit::IhpSg13g2 if corner.process == "tt" => Ok(format!(".lib \"{}\" mos_tt", paths.models.display())),
         Kit::IhpSg13g2 => bail!("the ihp-sg13g2 models are not wired into the benches yet at process {} (tt only)", corner.process),
-        kit => bail!("the {} models are not wired into the benches yet", kit),
+        Kit::Asap7 if corner.process == "tt" => {
+            let osdi = paths.osdi.as_ref().ok_or_else(|| anyhow!("the asap7 kit names no compiled BSIM-CMG model"))?;
+            crate::finfet::check_compiled(osdi)?;
+            let osdi = osdi.display().to_string();
+            // pre_osdi takes its path bare: quoted, ngspice looks for a file named with the quotes
+            if osdi.contains(char::is_whitespace) {
+                bail!("the compiled model's path {osdi} holds a space, which ngspice's pre_osdi cannot take");
+            }
+            Ok(format!(".control\npre_osdi {osdi}\n.endc\n.include \"{}\"", paths.models.display()))
+        }
+        Kit::Asap7 => bail!("the asap7 models are not wired into the benches yet at process {} (tt only)", corner.process),
     }
 }
 
@@ -98,6 +110,7 @@ pub fn model_files(paths: &Paths) -> Result<Vec<PathBuf>> {
     if let Some(start) = &paths.start_up {
         files.extend(start.files()?);
     }
+    files.extend(paths.osdi.iter().cloned());
     Ok(files)
 }
 
@@ -246,6 +259,32 @@ mod tests {
         corner.process = "ss".into();
         let err = model_lines(&corner).unwrap_err().to_string();
         assert!(err.contains("not wired") && err.contains("process ss"), "{err}");
+    }
+
+    #[test]
+    fn asap7_models_load_the_compiled_device_then_the_card_at_tt_only() {
+        let mut corner = Corner { kit: Kit::Asap7, name: "nominal".into(), process: "tt".into(), vdd: 0.7, temp: 25.0 };
+        let paths = Paths::of(Kit::Asap7);
+        let lines = model_lines(&corner).unwrap();
+        let osdi = paths.osdi.clone().unwrap();
+        assert_eq!(lines, format!(".control\npre_osdi {}\n.endc\n.include \"{}\"", osdi.display(), paths.models.display()));
+        assert!(model_files(&paths).unwrap().contains(&osdi));
+        corner.process = "ss".into();
+        let err = model_lines(&corner).unwrap_err().to_string();
+        assert!(err.contains("not wired") && err.contains("process ss"), "{err}");
+    }
+
+    #[test]
+    fn the_asap7_nominal_corner_loads_its_flops_clock_slew_from_the_qn_table() {
+        let corner = Corner { kit: Kit::Asap7, name: "nominal".into(), process: "tt".into(), vdd: 0.7, temp: 25.0 };
+        let mut c = config(&[]);
+        c.cells.push(Cell { kit: Kit::Asap7, name: "DFFHQNx1_ASAP7_75t_R".into(), kind: CellKind::Flop, ci: false });
+        c.search.insert(Kit::Asap7, Search { window: 100e-12, centre: -20e-12, observe: 400e-12 });
+        let ctx = CornerContext::load(&c, &corner, None).unwrap();
+        assert!(ctx.liberty.ends_with("asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib"));
+        // the middle of the kit's index 5, 10, 20, 40, 80, 160, 320 ps
+        assert!((ctx.clock_slew("DFFHQNx1_ASAP7_75t_R").unwrap() - 40e-12).abs() < 1e-20);
+        assert_eq!((ctx.thresholds.lower_rise, ctx.thresholds.upper_rise), (0.1, 0.9));
     }
 
     #[test]

@@ -1,3 +1,4 @@
+use crate::liberty::read;
 use anyhow::{anyhow, bail, Context, Result};
 use std::fmt;
 use std::fs;
@@ -145,6 +146,8 @@ pub struct Paths {
     /// ngspice start-up file that the kit's models need beside the deck, and the environment it
     /// reads.
     pub start_up: Option<StartUp>,
+    /// Compiled device model that the deck loads itself, with `pre_osdi` in a control block.
+    pub osdi: Option<PathBuf>,
 }
 
 /// A kit's own ngspice start-up file (`.spiceinit`), which loads compiled device models.
@@ -210,6 +213,7 @@ impl Paths {
                     lef: lib.join("lef/sky130_fd_sc_hd.lef"),
                     liberty_dir: lib.join("lib"),
                     start_up: None,
+                    osdi: None,
                 }
             }
             Kit::IhpSg13g2 => {
@@ -229,6 +233,7 @@ impl Paths {
                             ("PDK", "ihp-sg13g2".to_string()),
                         ],
                     }),
+                    osdi: None,
                 }
             }
             Kit::Asap7 => Paths {
@@ -239,6 +244,7 @@ impl Paths {
                 lef: flow_home().join("platforms/asap7/lef/asap7sc7p5t_28_R_1x_220121a.lef"),
                 liberty_dir: flow_home().join("platforms/asap7/lib/NLDM"),
                 start_up: None,
+                osdi: Some(root.join("asap7/models/osdi/bsimcmg.osdi")),
             },
         }
     }
@@ -276,7 +282,30 @@ impl Paths {
                     bail!("the kit ships no Liberty for {process}, {vdd} V, {temp} C ({} is missing)", path.display())
                 }
             }
-            _ => bail!("Liberty headers of {} are not wired up yet", self.kit),
+            Kit::Asap7 => {
+                // the files are named for the process alone: their header states supply and temperature
+                let speed = match process {
+                    "tt" => "TT",
+                    "ss" => "SS",
+                    "ff" => "FF",
+                    _ => bail!("the kit ships no Liberty for process {process}: its files are named for tt, ss and ff only"),
+                };
+                let path = self.liberty_dir.join(format!("asap7sc7p5t_SEQ_RVT_{speed}_nldm_220123.lib"));
+                if !path.exists() {
+                    bail!("the kit ships no Liberty for {process}, {vdd} V, {temp} C ({} is missing)", path.display());
+                }
+                let header = read::header(&path)?;
+                let nominal = (read::number(&header, "nom_voltage")?, read::number(&header, "nom_temperature")?);
+                if (nominal.0 - vdd).abs() > 1e-9 || (nominal.1 - temp).abs() > 1e-9 {
+                    bail!(
+                        "the kit ships no Liberty for {process}, {vdd} V, {temp} C: {} is for {} V, {} C",
+                        path.display(),
+                        nominal.0,
+                        nominal.1
+                    );
+                }
+                Ok(path)
+            }
         }
     }
 
@@ -363,14 +392,17 @@ pub fn subckt_nets(text: &str, cell: &str) -> Result<Vec<String>> {
                 }
                 &words[1..named - 1]
             }
-            'M' if words.len() >= 6 => &words[1..5],
+            // N: an OSDI transistor of the asap7 copies, with the same four nodes
+            'M' | 'N' if words.len() >= 6 => &words[1..5],
             'C' | 'R' | 'D' if words.len() >= 4 => &words[1..3],
             '.' => continue,
             _ => bail!("{cell}: an element whose nodes are not known: {line}"),
         };
         for node in nodes {
             let ground = *node == "0" || node.eq_ignore_ascii_case("gnd");
-            if !ground && !ports.iter().any(|p| p == node) && !nets.iter().any(|n| n == node) {
+            // ngspice reads names in any case: the asap7 cells tie their parts to `vss`, a port `VSS`
+            let port = ports.iter().any(|p| p.eq_ignore_ascii_case(node));
+            if !ground && !port && !nets.iter().any(|n| n.eq_ignore_ascii_case(node)) {
                 nets.push(node.to_string());
             }
         }
@@ -501,6 +533,28 @@ mod tests {
         assert!(err.contains("sg13g2_stdcell_typ_1p21V_25C.lib is missing"), "{err}");
         let err = paths.liberty("sf", 1.20, 25.0).unwrap_err().to_string();
         assert!(err.contains("process sf"), "{err}");
+    }
+
+    #[test]
+    fn asap7_liberty_is_the_seq_rvt_file_of_the_process_at_its_own_supply_and_temperature() {
+        let paths = Paths::of(Kit::Asap7);
+        let p = paths.liberty("tt", 0.70, 25.0).unwrap();
+        assert!(p.ends_with("asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib"), "{}", p.display());
+        assert!(paths.liberty("ss", 0.63, 100.0).unwrap().ends_with("asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib"));
+        // the SS file is for 100 C: the cold-low-supply corner has no Liberty
+        let err = paths.liberty("ss", 0.63, -40.0).unwrap_err().to_string();
+        assert!(err.contains("ships no Liberty for ss, 0.63 V, -40 C") && err.contains("is for 0.63 V, 100 C"), "{err}");
+        assert!(paths.liberty("tt", 0.71, 25.0).unwrap_err().to_string().contains("is for 0.7 V, 25 C"));
+        assert!(paths.liberty("tt", 0.69, 25.0).is_err());
+        assert!(paths.liberty("sf", 0.70, 25.0).unwrap_err().to_string().contains("process sf"));
+        let gone = Paths { liberty_dir: PathBuf::from("/nonexistent"), ..paths };
+        assert!(gone.liberty("tt", 0.70, 25.0).unwrap_err().to_string().contains("is missing"));
+    }
+
+    #[test]
+    fn nets_of_an_osdi_transistor_and_a_port_in_other_case() {
+        let text = ".subckt cell VSS VDD A Y\nNM0 Y n1 VSS VSS nmos_rvt L=2e-08 nfin=2\nx_PM vss A n1 PM_A\nc1 n1 vss 1f\n.ends\n";
+        assert_eq!(subckt_nets(text, "cell").unwrap(), ["n1"]);
     }
 
     #[test]

@@ -5,6 +5,7 @@ pub mod corner;
 pub mod deck;
 pub mod direct;
 pub mod extract;
+pub mod finfet;
 pub mod fit;
 pub mod kit;
 pub mod liberty;

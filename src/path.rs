@@ -285,7 +285,7 @@ fn circuit(root: &Path, ctx: &CornerContext, mapped: &Mapped, only: Option<&str>
     let mut files: Vec<PathBuf> = Vec::new();
     let mut own: Vec<(bool, String)> = Vec::new();
     for instance in &chosen {
-        let file = ctx.netlist_file(root, &instance.cell);
+        let file = ctx.netlist_file(root, &instance.cell)?;
         let text = fs::read_to_string(&file).with_context(|| format!("cannot read {}", file.display()))?;
         let ports = kit::subckt_ports(&text, &instance.cell)
             .ok_or_else(|| anyhow!("{} holds no subcircuit {}", file.display(), instance.cell))?;
@@ -329,7 +329,7 @@ fn circuit(root: &Path, ctx: &CornerContext, mapped: &Mapped, only: Option<&str>
     chosen.sort_by_key(|i| i.name != first);
     let mut inner = Vec::new();
     for instance in chosen {
-        let file = ctx.netlist_file(root, &instance.cell);
+        let file = ctx.netlist_file(root, &instance.cell)?;
         let text = fs::read_to_string(&file).with_context(|| format!("cannot read {}", file.display()))?;
         let nets = kit::subckt_nets(&text, &instance.cell).with_context(|| format!("nets of {} in {}", instance.cell, file.display()))?;
         inner.extend(nets.iter().map(|n| format!("x{}.{}", instance.name, n).to_ascii_lowercase()));

@@ -769,6 +769,38 @@ mod tests {
             .contains("  define (metastability_tau, cell, float);\n  define (metastability_window, cell, float);\n"));
     }
 
+    #[test]
+    fn tau_of_four_picoseconds_is_four_under_the_asap7_header() {
+        let path = crate::kit::Paths::of(crate::kit::Kit::Asap7).liberty("tt", 0.7, 25.0).unwrap();
+        let mut lib = sample(read::header(&path).unwrap());
+        for cell in &mut lib.cells {
+            cell.pg_pins = vec![
+                PgPin { name: "VDD".into(), pg_type: "primary_power".into(), voltage_name: "VDD".into() },
+                PgPin { name: "VSS".into(), pg_type: "primary_ground".into(), voltage_name: "VSS".into() },
+            ];
+        }
+        lib.cells[1].metastability = Some(Metastability { tau: 4e-12, window: 1.5e-12, method: "method one".into() });
+        let text = library(&lib).unwrap();
+        assert!(text.contains("  time_unit : \"1ps\";\n"), "{text}");
+        assert!(text.contains("    metastability_tau : 4; /* ps, method one */\n"), "{text}");
+        assert!(text.contains("    metastability_window : 1.5; /* ps, at completion = normal clock-to-Q */\n"), "{text}");
+        assert_eq!(read::metastability_text(&text, "case_dff").unwrap(), read::CellMetastability { tau: 4e-12, window: 1.5e-12 });
+        // every table in picoseconds and femtofarads
+        let (delay, constraint) = ((1e-12, 1e-15, 1e-12), (1e-12, 1e-12, 1e-12));
+        let q_arc = &lib.cells[1].pins[2].arcs[0];
+        let setup = &lib.cells[1].pins[1].arcs[0];
+        assert_table(read_back(&text, "case_dff", "Q", 0, "cell_rise"), delay, q_arc.cell_rise.as_ref().unwrap());
+        assert_table(read_back(&text, "case_dff", "Q", 0, "rise_transition"), delay, q_arc.rise_transition.as_ref().unwrap());
+        assert_table(read_back(&text, "case_dff", "D", 0, "rise_constraint"), constraint, setup.rise_constraint.as_ref().unwrap());
+        assert_table(read_back(&text, "case_inv", "Y", 0, "cell_fall"), delay, lib.cells[0].pins[1].arcs[0].cell_fall.as_ref().unwrap());
+        assert!(text.contains(&format!("      capacitance : {};", number(1.7e-15 / 1e-15))));
+        assert!(text.contains("  default_max_transition : "), "{text}");
+        let limit = text.lines().find(|l| l.starts_with("  default_max_transition : ")).unwrap();
+        let written: f64 = limit.trim_end_matches(';').rsplit(' ').next().unwrap().parse().unwrap();
+        let largest = SLEWS.iter().chain(CLOCK_SLEWS.iter()).fold(0.0_f64, |a, &b| a.max(b));
+        assert!(close(written * 1e-12, largest), "{limit}");
+    }
+
     /// Method one's fit of the synthetic session, recorded on the flop as the run records it.
     fn with_method_one(header: Header) -> (Library, f64, f64) {
         let session = crate::fit::synthetic::session(crate::fit::synthetic::cells(2.0613e-10, 1.4377e-10), 2e-10, 8);

@@ -65,6 +65,11 @@ impl KitLibrary {
         })
     }
 
+    /// Does the kit's cell have this pin?
+    pub fn has_pin(&self, cell: &str, pin: &str) -> bool {
+        self.library.child("cell", cell).and_then(|c| c.child("pin", pin)).is_ok()
+    }
+
     fn timing(&self, cell: &str, pin: &str, related: &str, timing_type: TimingType) -> Result<&Group> {
         let pin_group = self.library.child("cell", cell)?.child("pin", pin)?;
         let found: Vec<&Group> = pin_group

@@ -159,7 +159,7 @@ pub fn shape(root: &Path, cell: &config::Cell, netlist: Netlist) -> Result<Shape
 
 /// The cell's bench, the netlist we simulate and its port order.
 fn netlist_shape(root: &Path, cell: &config::Cell, netlist: Netlist) -> Result<(Shape, PathBuf, Vec<String>)> {
-    let netlist = crate::extract::netlist(root, cell.kit, netlist, &cell.name);
+    let netlist = crate::extract::netlist_ready(root, cell.kit, netlist, &cell.name)?;
     let text = fs::read_to_string(&netlist).with_context(|| format!("cannot read the netlist {}", netlist.display()))?;
     let ports = subckt_ports(&text, &cell.name)
         .ok_or_else(|| anyhow!("{} holds no subcircuit {}", netlist.display(), cell.name))?;
