@@ -692,7 +692,7 @@ pub fn second_simulation(root: &Path, cell: &crate::config::Cell, corner: &crate
     let template = deck::template(root, "plain.sp")?;
     let simulate = |distance: f64, level: u32, stop: f64, tag: &str| -> Result<f64> {
         let offset = balance - distance;
-        let [reltol, abstol, vntol, gmin] = crate::search::tolerances(level);
+        let [reltol, abstol, vntol, gmin] = crate::search::tolerances(cell.kit, level);
         let (mut values, _) = crate::search::bench_values(root, &ctx, cell, &bench)?;
         values
             .number("offset", offset)

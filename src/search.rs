@@ -81,8 +81,11 @@ impl Bench {
             return Bench::latch(root, ctx, cell, setups);
         }
         let mut bench = Bench::new(&ctx.header, ctx.clock_slew(&cell.name)?, &ctx.search, ctx.corner.vdd)?;
-        let file = ctx.netlist_file(root, &cell.name);
-        bench.nets = state_nets(&file, &cell.name)?;
+        let file = ctx.netlist_file(root, &cell.name)?;
+        bench.nets = match load_inverter(root, ctx, cell)? {
+            Some(inverter) => inverted_state_nets(&file, &cell.name, &inverter.file, &inverter.name)?,
+            None => state_nets(&file, &cell.name)?,
+        };
         Ok(bench)
     }
 
@@ -96,7 +99,7 @@ impl Bench {
             bail!("the setup time {bad} of {} is not a number of seconds", cell.name);
         }
         let mut bench = Bench::new(&ctx.header, gate_slew(ctx, cell)?, &ctx.search, ctx.corner.vdd)?;
-        bench.nets = state_nets(&ctx.netlist_file(root, &cell.name), &cell.name)?;
+        bench.nets = state_nets(&ctx.netlist_file(root, &cell.name)?, &cell.name)?;
         bench.latch = Some(setups);
         Ok(bench)
     }
@@ -201,22 +204,79 @@ pub fn state_nets(netlist: &Path, cell: &str) -> Result<Vec<String>> {
     Ok(nets)
 }
 
-/// Simulator tolerances of an accuracy level: reltol, abstol, vntol and gmin. vntol stops at
-/// 1e-13 V: on the kit's plain sky130 netlist, whose nets carry no wiring capacitance, the normal
-/// points did not converge at 1e-14 V, while easing abstol or gmin instead still failed.
-pub fn tolerances(level: u32) -> [f64; 4] {
+/// Does the cell have an inverted output only (asap7's DFFHQNx1_ASAP7_75t_R: CLK, D, QN)?
+pub fn inverted_only(ports: &[String]) -> bool {
+    ports.iter().any(|p| p == "QN") && !ports.iter().any(|p| p == "Q")
+}
+
+/// The kit inverter the mapped synchronizer puts between a first stage's QN and the second
+/// stage's D.
+pub struct LoadInverter {
+    pub name: String,
+    pub file: PathBuf,
+    pub ports: Vec<String>,
+}
+
+/// The kit inverter of a flop with an inverted output only; none for any other cell.
+pub fn load_inverter(root: &Path, ctx: &CornerContext, cell: &Cell) -> Result<Option<LoadInverter>> {
+    if cell.kind != CellKind::Flop {
+        return Ok(None);
+    }
+    let file = ctx.netlist_file(root, &cell.name)?;
+    let text = fs::read_to_string(&file).with_context(|| format!("cannot read the netlist {}", file.display()))?;
+    let ports = kit::subckt_ports(&text, &cell.name).ok_or_else(|| anyhow!("no subcircuit {} in {}", cell.name, file.display()))?;
+    if !inverted_only(&ports) {
+        return Ok(None);
+    }
+    let name = cell.kit.inverter().to_string();
+    let file = ctx.netlist_file(root, &name)?;
+    let text = fs::read_to_string(&file).with_context(|| format!("cannot read the netlist {}", file.display()))?;
+    let ports = kit::subckt_ports(&text, &name).ok_or_else(|| anyhow!("no subcircuit {name} in {}", file.display()))?;
+    Ok(Some(LoadInverter { name, file, ports }))
+}
+
+/// The nets a point of a flop with QN alone starts from: the watched mirror of QN, QN, the
+/// inverter's output, the load's QN, then the inner nets of the cell, the inverter and the load.
+pub fn inverted_state_nets(netlist: &Path, cell: &str, inverter_netlist: &Path, inverter: &str) -> Result<Vec<String>> {
+    let inner = |file: &Path, name: &str| -> Result<Vec<String>> {
+        let text = fs::read_to_string(file).with_context(|| format!("cannot read the netlist {}", file.display()))?;
+        kit::subckt_nets(&text, name).with_context(|| format!("nets of {name} in {}", file.display()))
+    };
+    let (cell_nets, inverter_nets) = (inner(netlist, cell)?, inner(inverter_netlist, inverter)?);
+    let mut nets: Vec<String> = ["q", "q_n", "d_load", "q_n_load"].map(String::from).to_vec();
+    for (instance, own) in [("xdut", &cell_nets), ("xinverter", &inverter_nets), ("xload", &cell_nets)] {
+        nets.extend(own.iter().map(|n| format!("{instance}.{}", n.to_ascii_lowercase())));
+    }
+    Ok(nets)
+}
+
+/// Simulator tolerances of an accuracy level on a kit: reltol, abstol, vntol and gmin. vntol
+/// stops at 1e-13 V: on the kit's plain sky130 netlist, whose nets carry no wiring capacitance,
+/// the normal points did not converge at 1e-14 V, while easing abstol or gmin instead still
+/// failed. asap7's stays at 1e-9 V (`vntol_floor`).
+pub fn tolerances(kit: Kit, level: u32) -> [f64; 4] {
     let k = level as i32;
     let decade = |exponent: i32| format!("1e{exponent}").parse::<f64>().unwrap_or(f64::NAN);
-    [decade(-6 - k), decade(-15 - k), decade(-9 - k.min(4)), decade(-15 - k)]
+    [decade(-6 - k), decade(-15 - k), decade(-9 - k.min(4)).max(vntol_floor(kit)), decade(-15 - k)]
+}
+
+/// The least vntol a kit's bench takes. asap7's BSIM-CMG cells needed 4 Newton iterations a
+/// time point at 1e-9 V and 20 at 1e-10 V, a preamble 8 times as long; 1e-9 V over the data's
+/// slope (0.7 V in 50 ps) moves an offset by 7e-20 s, three decades inside pass 7's window.
+pub fn vntol_floor(kit: Kit) -> f64 {
+    match kit {
+        Kit::Asap7 => 1e-9,
+        Kit::Sky130 | Kit::IhpSg13g2 => 0.0,
+    }
 }
 
 /// ngspice vectors of the tolerances of levels 0 to `LEVEL_CHECK`.
-fn level_lines() -> String {
+fn level_lines(kit: Kit) -> String {
     ["reltols", "abstols", "vntols", "gmins"]
         .iter()
         .enumerate()
         .map(|(i, name)| {
-            let values: Vec<String> = (0..=LEVEL_CHECK).map(|l| format!("{:e}", tolerances(l)[i])).collect();
+            let values: Vec<String> = (0..=LEVEL_CHECK).map(|l| format!("{:e}", tolerances(kit, l)[i])).collect();
             format!("compose {name} values {}", values.join(" "))
         })
         .collect::<Vec<_>>()
@@ -367,7 +427,10 @@ fn net_of(kit: Kit, port: &str, roles: &[(&str, &str)]) -> Result<String> {
 /// of a second instance. Q is the output watched; an inverted output Q_N has a net of its own
 /// in each instance. A latch's load has its gate on the clock's complement, as the synchronizer's
 /// second latch, which the kit inverter enables.
-pub fn instances(kit: Kit, cell: &Cell, ports: &[String]) -> Result<String> {
+pub fn instances(kit: Kit, cell: &Cell, ports: &[String], inverter: Option<&LoadInverter>) -> Result<String> {
+    if let Some(inverter) = inverter {
+        return inverted_instances(kit, cell, ports, inverter);
+    }
     let (dut_roles, load_roles): (&[(&str, &str)], &[(&str, &str)]) = match cell.kind {
         CellKind::Flop => (
             &[("CLK", "clock"), ("D", "data"), ("Q", "q"), ("Q_N", "q_n")],
@@ -383,20 +446,46 @@ pub fn instances(kit: Kit, cell: &Cell, ports: &[String]) -> Result<String> {
     Ok(format!("{}\n{}", line("Xdut", dut_roles)?, line("Xload", load_roles)?))
 }
 
+/// A flop with QN alone, loaded as the mapped synchronizer loads it: the kit inverter on QN,
+/// driving the second instance's D. The watched net q is QN mirrored about the supply, so that
+/// every rule written for Q reads QN unchanged: q crosses 90 percent where QN crosses 10.
+fn inverted_instances(kit: Kit, cell: &Cell, ports: &[String], inverter: &LoadInverter) -> Result<String> {
+    if cell.kind != CellKind::Flop {
+        bail!("{} is not a flip-flop, and only a flip-flop's QN is loaded through the kit inverter", cell.name);
+    }
+    let line = |name: &str, subcircuit: &str, ports: &[String], roles: &[(&str, &str)]| -> Result<String> {
+        let nets: Vec<String> = ports.iter().map(|p| net_of(kit, p, roles)).collect::<Result<_>>()?;
+        Ok(format!("{} {} {}", name, nets.join(" "), subcircuit))
+    };
+    Ok([
+        line("Xdut", &cell.name, ports, &[("CLK", "clock"), ("D", "data"), ("QN", "q_n")])?,
+        line("Xinverter", &inverter.name, &inverter.ports, &[("A", "q_n"), ("Y", "d_load")])?,
+        line("Xload", &cell.name, ports, &[("CLK", "clock"), ("D", "d_load"), ("QN", "q_n_load")])?,
+        "* the watched output: QN mirrored, vdd - v(q_n), a Norton drive that loads nothing".to_string(),
+        "Bmirror 0 q I = (vdd - v(q_n)) / r_drive".to_string(),
+        "Rmirror q 0 {r_drive}".to_string(),
+    ]
+    .join("\n"))
+}
+
 pub struct Prepared {
     pub deck: String,
-    pub netlist: PathBuf,
+    /// The netlists the deck includes, in its order.
+    pub netlists: Vec<PathBuf>,
     pub models: Vec<PathBuf>,
 }
 
 /// Values every bench deck of a cell and corner shares: the circuit, its corner and its clock.
-pub fn bench_values(root: &Path, ctx: &CornerContext, cell: &Cell, bench: &Bench) -> Result<(Values, PathBuf)> {
+pub fn bench_values(root: &Path, ctx: &CornerContext, cell: &Cell, bench: &Bench) -> Result<(Values, Vec<PathBuf>)> {
     let kit = cell.kit;
     let corner = &ctx.corner;
-    let netlist = ctx.netlist_file(root, &cell.name);
+    let netlist = ctx.netlist_file(root, &cell.name)?;
     let ports = kit::subckt_ports(&fs::read_to_string(&netlist).with_context(|| format!("cannot read {}", netlist.display()))?, &cell.name)
         .ok_or_else(|| anyhow!("{} holds no subcircuit {}", netlist.display(), cell.name))?;
-    let mut instances = instances(kit, cell, &ports)?;
+    let inverter = load_inverter(root, ctx, cell)?;
+    let mut instances = instances(kit, cell, &ports, inverter.as_ref())?;
+    let mut netlists = vec![netlist];
+    netlists.extend(inverter.map(|i| i.file));
     if bench.latch.is_some() {
         instances = format!("{}\n{instances}", deck::template(root, "metastability_latch_load.sp")?.trim_end());
     }
@@ -407,7 +496,7 @@ pub fn bench_values(root: &Path, ctx: &CornerContext, cell: &Cell, bench: &Bench
         .set("kit", kit)
         .set("corner", &corner.name)
         .set("models", &ctx.models)
-        .set("netlist", format!("\"{}\"", netlist.display()))
+        .set("netlist", netlists.iter().map(|f| format!("\"{}\"", f.display())).collect::<Vec<_>>().join("\n.include "))
         .set("temp", corner.temp)
         .set("vdd", corner.vdd)
         .number("clock_ramp", bench.clock_ramp)
@@ -422,19 +511,19 @@ pub fn bench_values(root: &Path, ctx: &CornerContext, cell: &Cell, bench: &Bench
         .set("instances", instances)
         .set("state", state_lines(&bench.nets))
         .set("drives", deck::template(root, "drives.sp")?.trim_end());
-    Ok((values, netlist))
+    Ok((values, netlists))
 }
 
 /// The bench deck of a program whose points are on `edges`: their preambles first.
 pub fn prepare(root: &Path, ctx: &CornerContext, cell: &Cell, bench: &Bench, edges: &[Edge], program: &str) -> Result<Prepared> {
-    let (mut values, netlist) = bench_values(root, ctx, cell, bench)?;
+    let (mut values, netlists) = bench_values(root, ctx, cell, bench)?;
     values
         .number("t_data", bench.t_data)
-        .set("levels", level_lines())
+        .set("levels", level_lines(cell.kit))
         .set("preamble", preamble(root, bench, edges)?)
         .set("program", program);
     let deck = deck::render(&deck::template(root, "metastability.sp")?, &values)?;
-    Ok(Prepared { deck, netlist, models: ctx.model_files.clone() })
+    Ok(Prepared { deck, netlists, models: ctx.model_files.clone() })
 }
 
 pub fn search_program(root: &Path, bench: &Bench, edges: &[Edge]) -> Result<String> {
@@ -509,7 +598,7 @@ pub fn run_cached_watched(
     progress: &(dyn Fn(usize) + Sync),
 ) -> Result<Vec<Record>> {
     let version = ngspice::version()?;
-    let key = cache::key(&prepared.deck, &[prepared.netlist.clone()], &prepared.models, &version)?;
+    let key = cache::key(&prepared.deck, &prepared.netlists, &prepared.models, &version)?;
     let cache = Cache::new(root);
     if let Some(records) = cache.get(&key, &KNOWN)? {
         return Ok(records);
@@ -742,13 +831,59 @@ end
     fn the_ihp_flop_with_reset_has_its_reset_inactive_and_q_n_on_nets_of_its_own() {
         let cell = Cell { kit: Kit::IhpSg13g2, name: "sg13g2_dfrbp_1".into(), kind: CellKind::Flop, ci: false };
         let ports = crate::kit::Paths::of(Kit::IhpSg13g2).ports(&cell.name).unwrap();
-        let lines = instances(Kit::IhpSg13g2, &cell, &ports).unwrap();
+        let lines = instances(Kit::IhpSg13g2, &cell, &ports, None).unwrap();
         assert_eq!(
             lines,
             "Xdut q q_n clock data vdd vdd 0 sg13g2_dfrbp_1\nXload q_load q_n_load clock q vdd vdd 0 sg13g2_dfrbp_1"
         );
         let odd: Vec<String> = ports.iter().map(|p| if p == "Q_N" { "QB".to_string() } else { p.clone() }).collect();
-        assert!(instances(Kit::IhpSg13g2, &cell, &odd).unwrap_err().to_string().contains("no net for port QB"));
+        assert!(instances(Kit::IhpSg13g2, &cell, &odd, None).unwrap_err().to_string().contains("no net for port QB"));
+    }
+
+    #[test]
+    fn a_flop_with_qn_alone_drives_the_kit_inverter_into_its_load() {
+        let cell = Cell { kit: Kit::Asap7, name: "DFFHQNx1_ASAP7_75t_R".into(), kind: CellKind::Flop, ci: false };
+        let ports: Vec<String> = ["VSS", "VDD", "CLK", "D", "QN"].map(String::from).to_vec();
+        assert!(inverted_only(&ports) && !inverted_only(&["Q".to_string(), "QN".to_string()]));
+        let inverter = LoadInverter {
+            name: "INVx1_ASAP7_75t_R".into(),
+            file: PathBuf::from("INVx1_ASAP7_75t_R.sp"),
+            ports: ["VSS", "VDD", "A", "Y"].map(String::from).to_vec(),
+        };
+        let lines = instances(Kit::Asap7, &cell, &ports, Some(&inverter)).unwrap();
+        let devices: Vec<&str> = lines.lines().filter(|l| !l.starts_with('*')).collect();
+        assert_eq!(
+            devices,
+            [
+                "Xdut 0 vdd clock data q_n DFFHQNx1_ASAP7_75t_R",
+                "Xinverter 0 vdd q_n d_load INVx1_ASAP7_75t_R",
+                "Xload 0 vdd clock d_load q_n_load DFFHQNx1_ASAP7_75t_R",
+                "Bmirror 0 q I = (vdd - v(q_n)) / r_drive",
+                "Rmirror q 0 {r_drive}",
+            ]
+        );
+        let odd = ports.iter().map(|p| if p == "QN" { "QB".to_string() } else { p.clone() }).collect::<Vec<_>>();
+        assert!(instances(Kit::Asap7, &cell, &odd, Some(&inverter)).unwrap_err().to_string().contains("no net for port QB"));
+        let latch = Cell { kind: CellKind::Latch, ..cell.clone() };
+        assert!(instances(Kit::Asap7, &latch, &ports, Some(&inverter)).is_err());
+    }
+
+    #[test]
+    fn the_qn_flops_state_holds_its_mirror_first_and_every_instances_nets() {
+        let paths = crate::kit::Paths::of(Kit::Asap7);
+        let dir = tempfile::tempdir().unwrap();
+        let file = |cell: &str| {
+            let path = dir.path().join(format!("{cell}.sp"));
+            fs::write(&path, crate::finfet::copy_text(&paths.cell_spice, &paths.models, cell).unwrap()).unwrap();
+            path
+        };
+        let (flop, inverter) = (file("DFFHQNx1_ASAP7_75t_R"), file("INVx1_ASAP7_75t_R"));
+        let nets = inverted_state_nets(&flop, "DFFHQNx1_ASAP7_75t_R", &inverter, "INVx1_ASAP7_75t_R").unwrap();
+        assert_eq!(nets[..4], ["q", "q_n", "d_load", "q_n_load"]);
+        let count = |prefix: &str| nets.iter().filter(|n| n.starts_with(prefix)).count();
+        assert_eq!((count("xdut."), count("xload.")), (186, 186), "{nets:?}");
+        assert!(count("xinverter.") > 0 && nets.iter().all(|n| !n.ends_with(".vss")), "{nets:?}");
+        assert!(inverted_state_nets(&flop, "nokit_cell", &inverter, "INVx1_ASAP7_75t_R").is_err());
     }
 
     #[test]
@@ -798,10 +933,21 @@ end
 
     #[test]
     fn level_five_keeps_vntol_at_level_four() {
-        assert_eq!(tolerances(4), [1e-10, 1e-19, 1e-13, 1e-19]);
-        assert_eq!(tolerances(5), [1e-11, 1e-20, 1e-13, 1e-20]);
-        assert_eq!(tolerances(0), [1e-6, 1e-15, 1e-9, 1e-15]);
-        assert!(level_lines().contains("compose vntols values 1e-9 1e-10 1e-11 1e-12 1e-13 1e-13"), "{}", level_lines());
+        for kit in [Kit::Sky130, Kit::IhpSg13g2] {
+            assert_eq!(tolerances(kit, 4), [1e-10, 1e-19, 1e-13, 1e-19]);
+            assert_eq!(tolerances(kit, 5), [1e-11, 1e-20, 1e-13, 1e-20]);
+            assert_eq!(tolerances(kit, 0), [1e-6, 1e-15, 1e-9, 1e-15]);
+            assert!(level_lines(kit).contains("compose vntols values 1e-9 1e-10 1e-11 1e-12 1e-13 1e-13"), "{}", level_lines(kit));
+        }
+    }
+
+    #[test]
+    fn asap7_keeps_vntol_at_its_floor_and_tightens_the_rest() {
+        assert_eq!(tolerances(Kit::Asap7, 0), [1e-6, 1e-15, 1e-9, 1e-15]);
+        assert_eq!(tolerances(Kit::Asap7, 5), [1e-11, 1e-20, 1e-9, 1e-20]);
+        let lines = level_lines(Kit::Asap7);
+        assert!(lines.contains("compose vntols values 1e-9 1e-9 1e-9 1e-9 1e-9 1e-9"), "{lines}");
+        assert!(lines.contains("compose reltols values 1e-6 1e-7 1e-8 1e-9 1e-10 1e-11"), "{lines}");
     }
 
     #[test]
@@ -951,12 +1097,12 @@ end
         let cell = |kind: CellKind| Cell { kit: Kit::Sky130, name: "sky130_fd_sc_hd__dlxtp_1".into(), kind, ci: false };
         let ports: Vec<String> = ["D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"].iter().map(|p| p.to_string()).collect();
         assert_eq!(
-            instances(Kit::Sky130, &cell(CellKind::Latch), &ports).unwrap(),
+            instances(Kit::Sky130, &cell(CellKind::Latch), &ports, None).unwrap(),
             "Xdut data clock 0 0 vdd vdd q sky130_fd_sc_hd__dlxtp_1\nXload q clock_n 0 0 vdd vdd q_load sky130_fd_sc_hd__dlxtp_1"
         );
-        assert!(instances(Kit::Sky130, &cell(CellKind::Inverter), &ports).is_err());
+        assert!(instances(Kit::Sky130, &cell(CellKind::Inverter), &ports, None).is_err());
         let odd: Vec<String> = ports.iter().map(|p| if p == "GATE" { "GATE_N".to_string() } else { p.clone() }).collect();
-        assert!(instances(Kit::Sky130, &cell(CellKind::Latch), &odd).unwrap_err().to_string().contains("no net for port GATE_N"));
+        assert!(instances(Kit::Sky130, &cell(CellKind::Latch), &odd, None).unwrap_err().to_string().contains("no net for port GATE_N"));
     }
 
     #[test]

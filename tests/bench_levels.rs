@@ -1,3 +1,5 @@
+mod scratch;
+
 use hungflop::config::{project_root, CellKind, Config};
 use hungflop::corner::CornerContext;
 use hungflop::kit::{Kit, Netlist};
@@ -6,6 +8,7 @@ use rayon::prelude::*;
 
 const CELL: &str = "sky130_fd_sc_hd__dfxtp_1";
 const IHP_CELL: &str = "sg13g2_dfrbp_1";
+const ASAP7_CELL: &str = "DFFHQNx1_ASAP7_75t_R";
 
 /// Cases that miss and stay in (doc/tests.rst); none since level 5 keeps vntol at 1e-13 V.
 const LISTED_MISSES: [(Netlist, u32); 0] = [];
@@ -13,7 +16,13 @@ const LISTED_MISSES: [(Netlist, u32); 0] = [];
 /// Both normal points of a flip-flop or latch at nominal at one accuracy level on one netlist:
 /// their clock-to-Q (a latch's D-to-Q with the gate held open), or why the run failed.
 fn normal_points_of(kit: Kit, name: &str, netlist: Netlist, level: u32) -> Result<(f64, f64), String> {
-    let root = project_root().unwrap();
+    normal_points_in(&project_root().unwrap(), kit, name, netlist, level)
+}
+
+/// As `normal_points_of`, with the project at `root`: a scratch copy where the deck writer
+/// writes a netlist.
+fn normal_points_in(root: &std::path::Path, kit: Kit, name: &str, netlist: Netlist, level: u32) -> Result<(f64, f64), String> {
+    let root = root.to_path_buf();
     let config = Config::load(&root).unwrap();
     let cell = config.cells.iter().find(|c| c.name == name).unwrap();
     let corner = config.corner(kit, "nominal").unwrap();
@@ -104,4 +113,22 @@ fn open_gate_points_of_both_latches_converge_at_every_level() {
         }
     }
     assert!(failed.is_empty(), "open-gate points failed:\n{}", failed.join("\n"));
+}
+
+#[test]
+fn normal_points_of_the_asap7_flop_converge_at_every_level() {
+    // the deck writer writes the kit's rewritten netlist under build/: into a copy of the project
+    let scratch = scratch::Scratch::inputs();
+    let outcomes: Vec<_> = (0..=search::LEVEL_CHECK)
+        .into_par_iter()
+        .map(|l| (l, normal_points_in(&scratch.root, Kit::Asap7, ASAP7_CELL, Netlist::Plain, l)))
+        .collect();
+    let mut failed = Vec::new();
+    for (level, outcome) in &outcomes {
+        match outcome {
+            Ok((rise, fall)) => println!("{ASAP7_CELL} level {level}: clock-to-QN {:.3} ps (data rising), {:.3} ps (falling)", rise * 1e12, fall * 1e12),
+            Err(why) => failed.push(format!("level {level}: {why}")),
+        }
+    }
+    assert!(failed.is_empty(), "normal points of {ASAP7_CELL} failed:\n{}", failed.join("\n"));
 }
