@@ -8,10 +8,16 @@ Netlists
 
 A sky130 cell is simulated on its extracted layout: ``hungflop extract`` extracts it from the kit's Magic view (sky130A tech file, ``ext2spice cthresh 0``, so every wiring capacitance is kept) into ``netlists/sky130/CELL.spice`` in the kit's port order, with a first line naming the generator. The extractions are committed, and sign-off's configuration names the same files, so both sides simulate the same netlist; CI extracts them again into ``build/netlists/sky130/`` and sign-off compares the two. sky130_fd_sc_hd__dfxtp_1's extraction adds 11.5 fF of wiring capacitance in all. With ``--netlist plain`` a sky130 cell runs on the kit's own SPICE netlist instead, which has none; its results go under ``sky130-plain`` and never replace the extracted ones. The other kits have only their own netlists.
 
+asap7's cells are BSIM-CMG FinFETs, which ngspice 45 runs only as the kit's compiled OSDI device (``models/osdi/bsimcmg.osdi``, module ``bsimcmg_va``) with the TT card ``models/ngspice/7nm_TT.pm``, whose ``.model`` lines name that device. The deck loads it itself with ``pre_osdi`` in a control block ahead of the card, so that it reruns by hand with ``ngspice -b`` alone; the path goes bare, since ngspice takes quotes around it as part of the file name. Run by hand on the kit's ``asap7sc7p5t_28_R.sp``, a transistor with the prefix M stops with "incorrect model type" and one with ``W=`` with "unknown parameter (w)"; with the prefix N, without ``W=`` and with ``nfin`` kept, it runs. The compiled device ignores the card's version, coremod, capmod and nseg, with a warning each. The kit's netlist holds each cell's parasitic extraction (wiring resistors and capacitors in subcircuits of their own, coupling capacitors down to 1e-19 F), 7.4 MB for the library, whose reading alone costs a session 0.8 s. The deck writer therefore copies the cell and the subcircuits it calls, its transistors rewritten so, into ``build/netlists/asap7/CELL.sp``, with a first line naming the generator; nothing of the kit enters the repository. A kit netlist without the cell, a card that declares one of the cell's models as anything but the OSDI device, and a compiled model that does not hold the device each fail before any simulation, naming the file.
+
+The operating point of DFFHQNx1_ASAP7_75t_R with its inverter and load does not converge (gmin stepping, source stepping and the transient operating point all fail), while INVx1_ASAP7_75t_R's alone does. The preambles start with ``uic``, as on every kit, and the points, which start from the recorded state with every recorded net held by ``.ic``, converge at every level (Bench). The same three instances run 0.5 ns from ``uic`` in 0.67 s with the model load, at a largest step of 1 ps and the default tolerances (528 time points).
+
 Bench
 -----
 
 ``decks/metastability.sp`` holds the cell under test and, as its load, the data pin of a second instance, as the mapped two-stage synchronizer loads it. Clock and data are straight ramps whose time between the kit's slew thresholds (20 and 80 percent for sky130) is the kit's middle clock-slew index, 0.1225 ns for sky130_fd_sc_hd__dfxtp_1. The offset is the data's 50 percent crossing minus the clock's.
+
+A flop with QN alone, DFFHQNx1_ASAP7_75t_R, is loaded as the mapped synchronizer loads it: the kit inverter INVx1_ASAP7_75t_R on QN, driving the second instance's D (design review, finding 9). The watched output q is QN mirrored about the supply, vdd − v(QN), from a Norton drive that loads nothing, so every rule below that is written for Q reads QN: q crosses 90 percent where QN crosses 10, and q's final value is the stored one. The state then holds q, QN, the inverter's output, the load's QN and the inner nets of the three instances, 385 nets. asap7's clock and data ramps run 50 ps, from the kit's middle slew index of 40 ps between 10 and 90 percent.
 
 Every point starts from a settled state that its session recorded, not from power-up. At the start of a session a preamble for each data edge whose points it runs, started from zero with ``uic``, ramps the supply up over 50 ps, lets the master follow the old data, stores it with a first clock edge and keeps the clock idle for 400 ps and a ramp after its return. The voltages at its end of every net of both instances (the output, the load's output and the inner nets of each subcircuit, 24 on sky130_fd_sc_hd__dfxtp_1) are that edge's state, printed as ``state`` records. The bench holds an ``.ic`` line for each of those nets whose value is a deck parameter; before each point the session sets them from the record with ``alterparam`` and runs the point without ``uic``, so that ngspice's operating point holds the recorded nets and solves the devices' internal nodes. With ``uic`` those start at 0 V, and sky130's body nodes then stopped the transient at its first step. A preamble's own operating point is not computed: with the clock low the slave's loop has no input, and the operating point lands on its metastable state.
 
@@ -23,7 +29,7 @@ The clock-to-Q, setup, hold and timed-path benches start the same way. Each sess
 
 Clock, data and supply are Norton sources: a current beside a resistor of 1 ohm (0.01 ohm for the supply). With voltage sources, ngspice 45 stops with a step too small on the source's branch current at reltol 1e-10 and below. The drop across the resistor is the load current times 1 ohm, a few microvolts. The currents are behavioural sources that compute the ramps from ``time``, not pwl sources: after each pwl breakpoint ngspice cuts the step to a tenth and restarts at first order, and on the kit's plain netlist, whose nodes carry no wiring capacitance, the Newton iterations at those steps did not converge at level 4 ("timestep too small", reported on node vdd, at 1.11 and 1.31 ns, the corners of the clock ramp). The extraction's 90 capacitors had kept it converging.
 
-Level 5 tightens reltol, abstol and gmin one decade past level 4 and keeps vntol at 1e-13 V. With vntol at 1e-14 V, the plain netlist's normal points stopped with a step too small during the first clock edges of a bench started from power-up; run by hand with one setting of level 5 at a time taken back to level 4, they converged with vntol or reltol eased and failed with abstol or gmin eased, and with vntol at 5e-14 V both converged. Without wiring capacitance the devices' own charges alone set each node, and near ground, where vntol rather than reltol bounds the Newton step, they did not settle to 1e-14 V. ``bench_levels::normal_points_converge_at_every_level_on_both_netlists`` runs both normal points at levels 0 to 5 on both sky130 netlists, and ``bench_levels::normal_points_of_the_ihp_flop_converge_at_every_level`` on sg13g2_dfrbp_1 (RESET_B held inactive, Q_N on a net of its own in both instances), and ``bench_levels::open_gate_points_of_both_latches_converge_at_every_level`` the open-gate points of sky130_fd_sc_hd__dlxtp_1 on both netlists and of sg13g2_dlhq_1; all converge.
+Level 5 tightens reltol, abstol and gmin one decade past level 4 and keeps vntol at 1e-13 V. With vntol at 1e-14 V, the plain netlist's normal points stopped with a step too small during the first clock edges of a bench started from power-up; run by hand with one setting of level 5 at a time taken back to level 4, they converged with vntol or reltol eased and failed with abstol or gmin eased, and with vntol at 5e-14 V both converged. Without wiring capacitance the devices' own charges alone set each node, and near ground, where vntol rather than reltol bounds the Newton step, they did not settle to 1e-14 V. ``bench_levels::normal_points_converge_at_every_level_on_both_netlists`` runs both normal points at levels 0 to 5 on both sky130 netlists, and ``bench_levels::normal_points_of_the_ihp_flop_converge_at_every_level`` on sg13g2_dfrbp_1 (RESET_B held inactive, Q_N on a net of its own in both instances), ``bench_levels::normal_points_of_the_asap7_flop_converge_at_every_level`` on DFFHQNx1_ASAP7_75t_R, and ``bench_levels::open_gate_points_of_both_latches_converge_at_every_level`` the open-gate points of sky130_fd_sc_hd__dlxtp_1 on both netlists and of sg13g2_dlhq_1; all converge.
 
 The output is watched after the edge under test for the corner list's ``observe_ps`` (1.5 ns for sky130) through pass 2. The session then sizes its watch from its own first tau: the deepest resolution times of passes 0 and 2 give tau_first = (r_2 − r_0) / (2 ln 10), and from pass 3 on the transient ends 28 tau_first after the later normal completion, rounded up to a whole picosecond, since tran receives its end through ngspice's six-digit ``$&``, and never before the corner list's watch ends. The first passes lie where r against ln distance still bends, so tau_first is below the fitted tau (0.63 to 0.84 of it on sky130_fd_sc_hd__dfxtp_1, on both netlists), and 28 of them give the deep passes at least 16 fitted taus while that share stays above 0.57; at a slow corner the watch grows with tau. On sg13g2_dfrbp_1 the share came out 0.37 to 0.48, since pass 1 found nothing deeper than pass 0; 28 such taus censored the deep passes, so the corner list's watch is the floor of the sized one, and on that cell it holds the deep passes (first taus 29.2 and 22.2 ps, watch 2,175 ps on both edges). A point of passes 0 to 2 that ends unresolved fails the session, as does a first tau that is not positive.
 
@@ -35,6 +41,34 @@ Search
 ------
 
 Each data edge is searched in a session of its own, the two side by side; a session loads the models once and loops inside its control block. Pass 0 lays 24 offsets over 500 ps; each later pass lays 12 over a window ten times narrower, centred on the first change of final value, down to a window of 5e-17 s in pass 7. Pass k runs at accuracy level min(k, 4). Level k sets reltol 1e-6 × 10^−k, abstol 1e-15 × 10^−k, gmin 1e-15 × 10^−k and vntol 1e-9 × 10^−min(k, 4), with a largest step of 1 ps.
+
+asap7's pass 0 spans 100 ps about −20 ps (the corner list), so its pass 7 spans 1e-17 s, and its vntol stays at 1e-9 V at every level (``search::vntol_floor``). Newton's iterations on its cells grow steeply below that; the first 300 ps of a preamble of DFFHQNx1_ASAP7_75t_R at level 4, run by hand with vntol alone changed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - vntol
+     - seconds
+     - time points, accepted and rejected
+     - Newton iterations
+   * - 1e-9 V
+     - 2.7
+     - 998 and 52
+     - 4,282
+   * - 5e-10 V
+     - 3.9
+     - 998 and 59
+     - 6,098
+   * - 3e-10 V
+     - 5.5
+     - 1,013 and 65
+     - 8,183
+   * - 1e-10 V
+     - 22.7
+     - 1,473 and 283
+     - 36,136
+
+At level 0, vntol at 1e-11 V took 21.7 s where 1e-9 V took 0.5 s, while reltol, abstol or gmin two decades tighter cost at most 1.1 s. A Newton error of 1e-9 V over the data's slope (0.7 V in 50 ps) moves an offset by 7e-20 s, three decades inside pass 7's window.
 
 The tolerance check searches the two deepest fitted passes of each edge again one level tighter, in two point sessions an edge side by side: the first on its old centre, the second centred on the first one's new bracket, since the balance point itself moves by about 1e-16 s from one level to the next. Method one is fitted again with those passes in place of the searched ones, and its tau must move less than 2 percent. When it moves more, the deeper pass of the pair is taken to be below the numerical floor and the next pair is checked, once; since method one fits both edges at once, that second attempt checks both edges, an unchanged pair's points taken from the first. A second attempt whose pair again holds a pass below the floor is a miss. A rerun that ngspice cannot finish is a miss too, named with its run folder and the log's error; the cell leaves the library.
 
@@ -390,6 +424,82 @@ The tables' cost in the same runs, in seconds of each session over its grid poin
      - 1.0
 
 No delay grid needed a midpoint added: the worst midpoint of either latch lies within its bound.
+
+asap7
+~~~~~
+
+DFFHQNx1_ASAP7_75t_R at asap7's nominal corner (tt, 0.70 V, 25 C): both search sessions and the tolerance check of ``hungflop run``'s own functions, called by a probe program that is not committed, at commit 2591eb1 (largest step 1 ps), 2026-12-21, on 2 of the machine's cores. The tables are not built for a flop with QN alone, so ``hungflop run`` refuses the kit (the asap7 output pace is not set), and the cell has no fit and no library yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - data rising
+     - data falling
+   * - normal clock-to-QN, level 4
+     - 56.01 ps
+     - 56.76 ps
+   * - first tau, passes 0 to 2
+     - 9.27 ps
+     - 7.21 ps
+   * - deepest resolution time, passes 4 to 7
+     - 103.6, 138.4, 172.9, 197.2 ps
+     - 140.1, 126.9, 165.4, 211.1 ps
+
+The deepest resolution time lengthens by 14.5 to 15.1 ps·ln 10 a decade over the rising edge's passes 4 to 6, so tau is near 15 ps, not a few; the deepest passes reach 13 and 14 such taus beyond the normal completion, and the watch, 401 ps after the edge, holds 22. As on the other kits only the early side of each edge shows at QN. The tolerance check stopped on the falling edge: one level tighter, pass 5's twelve offsets all kept the stored value, so the balance point had moved by more than half of that pass's 1e-15 s window.
+
+The largest step moves it. Offsets about the falling edge's pass 5, run by hand from its search deck with the step and the level changed (completion in ps from the point's start):
+
+.. list-table::
+   :header-rows: 1
+
+   * - offset from pass 4's centre
+     - level 4, 1 ps
+     - level 4, 0.1 ps
+     - level 5, 1 ps
+     - level 5, 0.1 ps
+   * - −2.5e-15 s
+     - 301.18
+     - 302.86
+     - 302.24
+     - 302.27
+   * - −2.0e-15 s
+     - 307.69
+     - 310.58
+     - 309.50
+     - 309.55
+   * - −1.5e-15 s
+     - 321.39
+     - 332.29
+     - 327.35
+     - 327.56
+   * - −1.25e-15 s
+     - 353.53
+     - never left the old 1
+     - 300.16, back to the old 1
+     - 299.31, back to the old 1
+
+At 1 ps the level-4 balance point lies 2.5e-16 s later than at 0.1 ps, where levels 4 and 5 agree on the bracket; a quarter of pass 5's window. asap7's largest step is therefore 0.1 ps (``search::step``), which costs a level-4 session about 2.5 times as much (44 s and 112 s for the same nine points and two preambles). The search and the tolerance check have not run again at 0.1 ps.
+
+Seconds of one core a search point at 1 ps, from the sessions' timing files (level 5 from the tolerance check's four sessions; a preamble at level 4 took about 5 s):
+
+.. list-table::
+   :header-rows: 1
+
+   * - level
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+   * - seconds a point
+     - 1.31
+     - 1.27
+     - 1.82
+     - 2.38
+     - 3.90
+     - 5.7
 
 Direct count and timed path
 ---------------------------

@@ -17,8 +17,15 @@ pub const NEXT_COUNT: usize = 12;
 /// Tightest accuracy level of the search, and of the tolerance rerun.
 pub const LEVEL_CAP: u32 = 4;
 pub const LEVEL_CHECK: u32 = 5;
-/// Largest transient step, seconds.
-pub const STEP: f64 = 1e-12;
+/// Largest transient step of a kit's bench, seconds. asap7's is 0.1 ps: at 1 ps the balance
+/// point of DFFHQNx1_ASAP7_75t_R's falling edge at level 4 lay 2.5e-16 s from its place at
+/// 0.1 ps, a quarter of pass 5's window, and one level tighter the tolerance check lost its bracket.
+pub fn step(kit: Kit) -> f64 {
+    match kit {
+        Kit::Asap7 => 0.1e-12,
+        Kit::Sky130 | Kit::IhpSg13g2 => 1e-12,
+    }
+}
 /// Time over which the bench's supply ramps up from zero, seconds.
 pub const POWER_UP: f64 = 50e-12;
 /// Accuracy level of every preamble, so that every point of every session of a cell and corner
@@ -507,7 +514,7 @@ pub fn bench_values(root: &Path, ctx: &CornerContext, cell: &Cell, bench: &Bench
         .number("clock_edge", clock_edge)
         .number("t_edge", bench.t_edge)
         .number("t_stop", bench.t_stop)
-        .number("t_step", STEP)
+        .number("t_step", step(kit))
         .set("instances", instances)
         .set("state", state_lines(&bench.nets))
         .set("drives", deck::template(root, "drives.sp")?.trim_end());
@@ -939,6 +946,12 @@ end
             assert_eq!(tolerances(kit, 0), [1e-6, 1e-15, 1e-9, 1e-15]);
             assert!(level_lines(kit).contains("compose vntols values 1e-9 1e-10 1e-11 1e-12 1e-13 1e-13"), "{}", level_lines(kit));
         }
+    }
+
+    #[test]
+    fn asap7_takes_a_tenth_of_the_others_largest_step() {
+        assert_eq!(step(Kit::Asap7), 0.1e-12);
+        assert_eq!((step(Kit::Sky130), step(Kit::IhpSg13g2)), (1e-12, 1e-12));
     }
 
     #[test]

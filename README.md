@@ -21,6 +21,7 @@ The first command simulates for about 18 minutes on 2 cores (1102 s wall and 34.
 | `build/plots/KIT/CORNER/CELL/` | `window.svg`, `histogram.svg`, `residuals.svg`: both methods' fits and residuals | ps |
 | `build/mtbf/KIT/CORNER/CELL.txt` | the MTBF report of `hungflop mtbf` | s |
 | `build/sta/KIT/CORNER/CELL/` | the mapped synchronizer, the Yosys and OpenSTA logs and the timing report of each setting | the library's units |
+| `build/netlists/asap7/CELL.sp` | the asap7 cell and the subcircuits it calls, copied from the kit's netlist with its FinFETs rewritten for ngspice's OSDI BSIM-CMG device, by every command that renders an asap7 deck | |
 | `build/cache/` | the parsed records of every session, under a hash of its deck, netlist (by file name and bytes, so a copy of the project elsewhere finds them), model files and ngspice version | |
 
 A report begins so (from the run above):
@@ -41,7 +42,7 @@ The run's last lines name the library it wrote and its cells, the cells of earli
 | `hungflop prove [unseen\|mtbf\|path\|setup] [--sample ci\|all]` | the accuracy proofs of the written model (doc/method.rst, Proofs); bare `prove` runs all four. Fails when a bound is missed or an input is missing, naming the input and the command that makes it. `unseen` reads tau and T_w from the written library `build/lib/KIT/CORNER.lib` and the cached runs of `hungflop run`; `mtbf` reads the same and simulates its grid of 242 offsets, cached afterwards; `path` reads the written library, which must hold the flip-flop and the kit's inverter, and simulates the mapped synchronizer (`designs/sync2_reset.v` for a flip-flop with a clear or preset, its reset held inactive), cached afterwards; `setup` reads sign-off's reference table `build/signoff/CONFIG/models/reference.CORNER.csv`, which `signoff run signoff/CONFIG.toml` writes, so after a plain `hungflop run` it fails until sign-off has run |
 | `hungflop mtbf --clock F --data-rate D [--synchronizers N] --required T [selection]` | the MTBF report of each chosen flip-flop's or latch's synchronizer at each corner, from the written Liberty and OpenSTA's t (a latch's from its time-borrowing lines, each term printed with its lines); F as `1GHz`, D in data transitions per second, T as `10y`; exits 1 when a cell's worst corner misses T |
 | `hungflop extract [--out DIR]` | extract the sky130 cells from the kit's Magic views into `netlists/sky130/` |
-| `hungflop deck --cell C --corner X [--netlist extracted\|plain] [--edge rise\|fall]` | print the rendered metastability search deck of a flip-flop or latch, to rerun by hand with `ngspice -b` (a latch's takes its setup times from the cached runs of its setup tables); an ihp-sg13g2 deck needs the kit's `libs.tech/ngspice/.spiceinit` beside it, as `hungflop run` writes into each run folder |
+| `hungflop deck --cell C --corner X [--netlist extracted\|plain] [--edge rise\|fall]` | print the rendered metastability search deck of a flip-flop or latch, to rerun by hand with `ngspice -b` (a latch's takes its setup times from the cached runs of its setup tables); an ihp-sg13g2 deck needs the kit's `libs.tech/ngspice/.spiceinit` beside it, as `hungflop run` writes into each run folder; an asap7 deck loads the compiled BSIM-CMG model itself and includes the cell copies it writes under `build/netlists/asap7/` |
 
 ## Adding a cell
 
