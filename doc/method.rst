@@ -479,7 +479,7 @@ The largest step moves it. Offsets about the falling edge's pass 5, run by hand 
      - 300.16, back to the old 1
      - 299.31, back to the old 1
 
-At 1 ps the level-4 balance point lies 2.5e-16 s later than at 0.1 ps, where levels 4 and 5 agree on the bracket; a quarter of pass 5's window. asap7's largest step is therefore 0.1 ps (``search::step``), which costs a level-4 session about 2.5 times as much (44 s and 112 s for the same nine points and two preambles). The search and the tolerance check have not run again at 0.1 ps.
+At 1 ps the level-4 balance point lies 2.5e-16 s later than at 0.1 ps, where levels 4 and 5 agree on the bracket; a quarter of pass 5's window. asap7's largest step is therefore 0.1 ps (``search::step``), which costs a level-4 session about 2.5 times as much (44 s and 112 s for the same nine points and two preambles). The search and the tolerance check have not run again at 0.1 ps. At 0.1 ps the normal clock-to-QN moved by at most 0.001 ps at any level, and ``bench_levels::normal_points_of_the_asap7_flop_converge_at_every_level`` took 174 s on 2 cores, 5.7 CPU minutes, most of it the two level-4 preambles of each of its six sessions.
 
 Seconds of one core a search point at 1 ps, from the sessions' timing files (level 5 from the tolerance check's four sessions; a preamble at level 4 took about 5 s):
 

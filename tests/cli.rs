@@ -193,11 +193,14 @@ fn every_sample_and_slow_corner_names_each_kit_and_corner_not_wired() {
     let project = Scratch::inputs();
     let (ok, _, stderr) = project.hungflop(&["run", "--sample", "all", "--cached"]);
     assert!(!ok, "{stderr}");
-    for (kit, corners) in [("ihp-sg13g2", &["cold-low-supply", "hot-slow"][..]), ("asap7", &["nominal", "cold-low-supply", "hot-slow"][..])] {
+    for (kit, corners) in [("ihp-sg13g2", &["cold-low-supply", "hot-slow"][..]), ("asap7", &["cold-low-supply", "hot-slow"][..])] {
         for corner in corners {
             assert!(stderr.contains(&format!("\n  {kit} {corner}: the {kit} models are not wired")), "no {kit} {corner} in:\n{stderr}");
         }
     }
+    // asap7's models load at tt, where its table benches are not set yet
+    assert!(stderr.contains("\n  asap7 nominal: the asap7 output pace is not set yet"), "{stderr}");
+    assert!(!project.root.join("build").exists(), "the refused run wrote into build/");
     // ihp-sg13g2's models load at tt, where its benches run
     assert!(!stderr.contains("\n  ihp-sg13g2 nominal:"), "{stderr}");
     assert!(stderr.contains("hungflop:cell:DFFHQNx1_ASAP7_75t_R/hot-slow"), "{stderr}");
