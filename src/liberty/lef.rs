@@ -86,6 +86,13 @@ MACRO inv_d\n  SIZE 1.0 BY 2.0 ;\n";
     }
 
     #[test]
+    fn asap7_sizes_from_the_flows_lef() {
+        let lef = crate::kit::Paths::of(crate::kit::Kit::Asap7).lef;
+        assert_eq!(cell_size(&lef, "DFFHQNx1_ASAP7_75t_R").unwrap(), (1.08, 0.27));
+        assert!((cell_area(&lef, "INVx1_ASAP7_75t_R").unwrap() - 0.04374).abs() < 1e-12);
+    }
+
+    #[test]
     fn missing_macro_fails_naming_the_file() {
         let error = cell_size(Path::new(SKY130_LEF), "sky130_fd_sc_hd__nokit_1").unwrap_err().to_string();
         assert!(error.contains("sky130_fd_sc_hd.lef") && error.contains("no MACRO"), "{}", error);
