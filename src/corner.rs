@@ -33,7 +33,7 @@ impl CornerContext {
         let liberty = paths.liberty(&corner.process, corner.vdd, corner.temp)?;
         let cells: Vec<&str> =
             config.cells.iter().filter(|c| c.kit == corner.kit).map(|c| c.name.as_str()).collect();
-        let kit_tables = KitLibrary::read(&liberty, &cells)?;
+        let kit_tables = KitLibrary::read_all(&paths.table_liberties(&corner.process, corner.vdd, corner.temp)?, &cells)?;
         let header = kit_tables.header.clone();
         let search = config
             .search

@@ -291,22 +291,23 @@ impl Paths {
                     _ => bail!("the kit ships no Liberty for process {process}: its files are named for tt, ss and ff only"),
                 };
                 let path = self.liberty_dir.join(format!("asap7sc7p5t_SEQ_RVT_{speed}_nldm_220123.lib"));
-                if !path.exists() {
-                    bail!("the kit ships no Liberty for {process}, {vdd} V, {temp} C ({} is missing)", path.display());
-                }
-                let header = read::header(&path)?;
-                let nominal = (read::number(&header, "nom_voltage")?, read::number(&header, "nom_temperature")?);
-                if (nominal.0 - vdd).abs() > 1e-9 || (nominal.1 - temp).abs() > 1e-9 {
-                    bail!(
-                        "the kit ships no Liberty for {process}, {vdd} V, {temp} C: {} is for {} V, {} C",
-                        path.display(),
-                        nominal.0,
-                        nominal.1
-                    );
-                }
+                asap7_nominal(&path, process, vdd, temp)?;
                 Ok(path)
             }
         }
+    }
+
+    /// Every shipped Liberty of a corner that holds listed cells, the header's first: asap7's
+    /// inverter sits in the flow's gzipped INVBUF file.
+    pub fn table_liberties(&self, process: &str, vdd: f64, temp: f64) -> Result<Vec<PathBuf>> {
+        let mut paths = vec![self.liberty(process, vdd, temp)?];
+        if self.kit == Kit::Asap7 {
+            let speed = process.to_ascii_uppercase();
+            let path = self.liberty_dir.join(format!("asap7sc7p5t_INVBUF_RVT_{speed}_nldm_220122.lib.gz"));
+            asap7_nominal(&path, process, vdd, temp)?;
+            paths.push(path);
+        }
+        Ok(paths)
     }
 
     /// Does the kit's SPICE library hold a subcircuit of this name?
@@ -323,6 +324,25 @@ impl Paths {
         subckt_ports(&text, cell)
             .ok_or_else(|| anyhow!("{} holds no subcircuit {}", self.cell_spice.display(), cell))
     }
+}
+
+/// An asap7 Liberty file named for the process must state the corner's supply and temperature
+/// in its header.
+fn asap7_nominal(path: &Path, process: &str, vdd: f64, temp: f64) -> Result<()> {
+    if !path.exists() {
+        bail!("the kit ships no Liberty for {process}, {vdd} V, {temp} C ({} is missing)", path.display());
+    }
+    let header = read::header(path)?;
+    let nominal = (read::number(&header, "nom_voltage")?, read::number(&header, "nom_temperature")?);
+    if (nominal.0 - vdd).abs() > 1e-9 || (nominal.1 - temp).abs() > 1e-9 {
+        bail!(
+            "the kit ships no Liberty for {process}, {vdd} V, {temp} C: {} is for {} V, {} C",
+            path.display(),
+            nominal.0,
+            nominal.1
+        );
+    }
+    Ok(())
 }
 
 pub fn flow_home() -> PathBuf {

@@ -198,11 +198,10 @@ fn every_sample_and_slow_corner_names_each_kit_and_corner_not_wired() {
             assert!(stderr.contains(&format!("\n  {kit} {corner}: the {kit} models are not wired")), "no {kit} {corner} in:\n{stderr}");
         }
     }
-    // asap7's models load at tt, where its table benches are not set yet
-    assert!(stderr.contains("\n  asap7 nominal: the asap7 output pace is not set yet"), "{stderr}");
     assert!(!project.root.join("build").exists(), "the refused run wrote into build/");
-    // ihp-sg13g2's models load at tt, where its benches run
-    assert!(!stderr.contains("\n  ihp-sg13g2 nominal:"), "{stderr}");
+    // both kits' models load at tt, where their benches run
+    assert!(!stderr.contains("\n  ihp-sg13g2 nominal:") && !stderr.contains("\n  asap7 nominal:"), "{stderr}");
+    assert!(stderr.contains("asap7 at nominal, for DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R"), "{stderr}");
     assert!(stderr.contains("hungflop:cell:DFFHQNx1_ASAP7_75t_R/hot-slow"), "{stderr}");
     let (ok, _, stderr) = project.hungflop(&["run", "--corner", "hot-slow", "--cached"]);
     assert!(!ok && stderr.contains("\n  asap7 hot-slow: ") && stderr.contains("\n  ihp-sg13g2 hot-slow: "), "{stderr}");

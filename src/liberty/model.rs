@@ -141,7 +141,8 @@ pub struct PgPin {
 /// `ff` or `latch` group.
 #[derive(Clone, Debug, PartialEq)]
 pub enum Sequential {
-    Ff { clocked_on: String, next_state: String, clear: Option<String>, preset: Option<String> },
+    /// `variables` names the state and its inverse as the kit's own Liberty does for the cell.
+    Ff { clocked_on: String, next_state: String, clear: Option<String>, preset: Option<String>, variables: [String; 2] },
     /// `variables` names the state and its inverse as the kit's own Liberty does for the cell.
     Latch { enable: String, data_in: String, clear: Option<String>, preset: Option<String>, variables: [String; 2] },
 }

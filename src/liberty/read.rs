@@ -60,9 +60,31 @@ pub struct SlewThresholds {
 
 /// Read the header of a Liberty file, up to its first cell.
 pub fn header(path: &Path) -> Result<Header> {
-    let bytes = fs::read(path).map_err(|e| anyhow!("{}: cannot read: {}", path.display(), e))?;
-    let text = String::from_utf8_lossy(&bytes);
+    let text = text(path)?;
     parse(&text, &path.display().to_string())
+}
+
+/// A Liberty file's text; one whose name ends in `.gz` is read through zcat.
+pub fn text(path: &Path) -> Result<String> {
+    text_with(path, "zcat")
+}
+
+fn text_with(path: &Path, zcat: &str) -> Result<String> {
+    if path.extension().and_then(|e| e.to_str()) != Some("gz") {
+        let bytes = fs::read(path).map_err(|e| anyhow!("{}: cannot read: {}", path.display(), e))?;
+        return Ok(String::from_utf8_lossy(&bytes).into_owned());
+    }
+    if !path.is_file() {
+        bail!("{}: cannot read: no such file", path.display());
+    }
+    let out = std::process::Command::new(zcat)
+        .arg(path)
+        .output()
+        .map_err(|e| anyhow!("{}: cannot run {} to read it: {}", path.display(), zcat, e))?;
+    if !out.status.success() {
+        bail!("{}: {} failed ({}): {}", path.display(), zcat, out.status, String::from_utf8_lossy(&out.stderr).trim());
+    }
+    Ok(String::from_utf8_lossy(&out.stdout).into_owned())
 }
 
 /// Read a Liberty header from text; messages name it "Liberty text".
@@ -587,6 +609,28 @@ mod tests {
         let text = case_text().replace("  nom_process : 1;", "  nom_process : 1;\n  nom_process : 2;");
         assert!(header_text(&text).unwrap_err().to_string().contains("twice"));
     }
+
+    #[test]
+    fn a_gzipped_liberty_reads_through_zcat_and_fails_without_it() {
+        let folder = tempfile::tempdir().unwrap();
+        let plain = fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty/header.lib")).unwrap();
+        let zipped = folder.path().join("header.lib.gz");
+        let status = std::process::Command::new("sh")
+            .arg("-c")
+            .arg(format!("gzip -c {} > {}", Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty/header.lib").display(), zipped.display()))
+            .status()
+            .unwrap();
+        assert!(status.success());
+        assert_eq!(text(&zipped).unwrap(), plain);
+        assert_eq!(header(&zipped).unwrap(), header_text(&plain).unwrap());
+        let missing = text_with(&zipped, "nokit-zcat").unwrap_err().to_string();
+        assert!(missing.contains("cannot run nokit-zcat") && missing.contains("header.lib.gz"), "{missing}");
+        let garbled = folder.path().join("garbled.lib.gz");
+        fs::write(&garbled, &plain).unwrap();
+        let err = text(&garbled).unwrap_err().to_string();
+        assert!(err.contains("zcat failed") && err.contains("garbled.lib.gz"), "{err}");
+        assert!(text(&folder.path().join("absent.lib.gz")).is_err());
+    }
 }
 
 /// Tau and T_w of one cell of a written library, seconds.
@@ -619,6 +663,7 @@ pub fn metastability_text(text: &str, cell: &str) -> Result<CellMetastability> {
             .ok_or_else(|| anyhow!("cell {}'s {} is not a positive number: {}", cell, name, text))
     };
     Ok(CellMetastability { tau: value("metastability_tau")?, window: value("metastability_window")? })
+
 }
 
 #[cfg(test)]
@@ -645,4 +690,5 @@ mod metastability_tests {
         assert!(metastability_text("", "a").is_err());
         assert!(metastability(Path::new("/nonexistent/none.lib"), "a").is_err());
     }
+
 }

@@ -10,7 +10,6 @@ use std::path::Path;
 /// They are the kits' names: OpenSTA warns when a cell read from two libraries names them
 /// differently.
 pub const STATE: &str = "IQ";
-pub const STATE_INVERTED: &str = "IQ_N";
 
 const PG_TYPES: &[&str] = &["primary_power", "primary_ground", "nwell", "pwell"];
 
@@ -335,19 +334,27 @@ fn write_pin(
     Ok(())
 }
 
-/// The inverted state's name: the kit's, where an output's function names it, else ours.
-fn inverted_state(cell: &Cell) -> &str {
-    cell.pins
-        .iter()
-        .filter_map(|p| p.function.as_deref())
-        .find(|f| *f != STATE && !f.is_empty() && f.chars().all(|c| c.is_ascii_alphanumeric() || c == '_'))
-        .unwrap_or(STATE_INVERTED)
+/// An output whose function is a bare name must name one of the cell's state variables.
+fn check_states(cell: &Cell) -> Result<()> {
+    let variables: Vec<&str> = match &cell.sequential {
+        Some(Sequential::Ff { variables, .. } | Sequential::Latch { variables, .. }) => variables.iter().map(String::as_str).collect(),
+        None => Vec::new(),
+    };
+    for pin in &cell.pins {
+        let Some(function) = pin.function.as_deref() else { continue };
+        let bare = !function.is_empty() && function.chars().all(|c| c.is_ascii_alphanumeric() || c == '_');
+        let input = cell.pins.iter().any(|p| p.direction == Direction::Input && p.name == function);
+        if bare && !input && !variables.contains(&function) {
+            bail!("pin {}'s function {} names no state variable of the cell ({})", pin.name, function, if variables.is_empty() { "none".to_string() } else { variables.join(", ") });
+        }
+    }
+    Ok(())
 }
 
-fn write_sequential(out: &mut String, sequential: &Sequential, inverted: &str) -> Result<()> {
+fn write_sequential(out: &mut String, sequential: &Sequential) -> Result<()> {
     let (group, first, second, clear, preset, variables) = match sequential {
-        Sequential::Ff { clocked_on, next_state, clear, preset } => {
-            ("ff", ("clocked_on", clocked_on), ("next_state", next_state), clear, preset, [STATE, inverted])
+        Sequential::Ff { clocked_on, next_state, clear, preset, variables } => {
+            ("ff", ("clocked_on", clocked_on), ("next_state", next_state), clear, preset, [variables[0].as_str(), variables[1].as_str()])
         }
         Sequential::Latch { enable, data_in, clear, preset, variables } => {
             ("latch", ("enable", enable), ("data_in", data_in), clear, preset, [variables[0].as_str(), variables[1].as_str()])
@@ -430,8 +437,9 @@ fn write_cell(
     };
 
     if let Some(sequential) = &cell.sequential {
-        write_sequential(out, sequential, inverted_state(cell))?;
+        write_sequential(out, sequential)?;
     }
+    check_states(cell)?;
     if cell.pins.is_empty() {
         bail!("no pins");
     }
@@ -642,6 +650,7 @@ mod tests {
                 next_state: "D".into(),
                 clear: None,
                 preset: None,
+                variables: [STATE.into(), crate::kit::Kit::Sky130.inverted_state().into()],
             }),
             pins: vec![
                 input("CLK", 1.8e-15, true, vec![]),
@@ -767,6 +776,65 @@ mod tests {
         assert!(text.contains("    metastability_window : 770; /* ps, at completion = normal clock-to-Q */\n"));
         assert!(text
             .contains("  define (metastability_tau, cell, float);\n  define (metastability_window, cell, float);\n"));
+    }
+
+    /// The sample's flop with QN alone, its state as asap7's DFFHQNx1_ASAP7_75t_R keeps it.
+    fn inverse_flop(lib: &mut Library) {
+        let flop = &mut lib.cells[1];
+        flop.sequential = Some(Sequential::Ff {
+            clocked_on: "CLK".into(),
+            next_state: "!D".into(),
+            clear: None,
+            preset: None,
+            variables: ["IQN".into(), "IQNN".into()],
+        });
+        flop.pins[2].name = "QN".into();
+        flop.pins[2].function = Some("IQN".into());
+    }
+
+    #[test]
+    fn a_flop_with_qn_alone_keeps_the_state_of_qn_as_its_kit_does() {
+        let mut lib = sample(case_header());
+        inverse_flop(&mut lib);
+        let text = library(&lib).unwrap();
+        assert!(text.contains("    ff (\"IQN\", \"IQNN\") {\n      clocked_on : \"CLK\";\n      next_state : \"!D\";\n    }\n"), "{text}");
+        assert!(text.contains("    pin (\"QN\") {\n      direction : output;\n      function : \"IQN\";\n"), "{text}");
+        // the kit's own group for the cell, read back in the same terms
+        let kit = crate::kit::Paths::of(crate::kit::Kit::Asap7).liberty("tt", 0.7, 25.0).unwrap();
+        let kit = fs::read_to_string(kit).unwrap();
+        let keep = |kind: &str, args: &[String]| kind == "cell" && args.first().map(String::as_str) == Some("DFFHQNx1_ASAP7_75t_R");
+        let kit = crate::liberty::group::parse_library(&kit, &keep).unwrap();
+        let kit_cell = kit.child("cell", "DFFHQNx1_ASAP7_75t_R").unwrap();
+        let ff = kit_cell.children("ff").next().unwrap();
+        assert_eq!(ff.args, ["IQN", "IQNN"]);
+        assert_eq!((ff.simple("clocked_on"), ff.simple("next_state")), (Some("CLK"), Some("!D")));
+        assert_eq!(kit_cell.child("pin", "QN").unwrap().simple("function"), Some("IQN"));
+        let ours = crate::liberty::group::parse_library(&text, &|kind, _| kind == "cell").unwrap();
+        let ours = ours.child("cell", "case_dff").unwrap();
+        let written = ours.children("ff").next().unwrap();
+        assert_eq!((&written.args, written.simple("clocked_on"), written.simple("next_state")), (&ff.args, Some("CLK"), Some("!D")));
+    }
+
+    #[test]
+    fn an_output_naming_no_state_variable_fails() {
+        let mut lib = sample(case_header());
+        inverse_flop(&mut lib);
+        // QN's state named as the kits name a Q_N's: the ff holds no IQN
+        lib.cells[1].sequential = Some(Sequential::Ff {
+            clocked_on: "CLK".into(),
+            next_state: "!D".into(),
+            clear: None,
+            preset: None,
+            variables: [STATE.into(), "IQ_N".into()],
+        });
+        let err = format!("{:#}", library(&lib).unwrap_err());
+        assert!(err.contains("QN's function IQN names no state variable of the cell (IQ, IQ_N)"), "{err}");
+        lib.cells[1].sequential = None;
+        assert!(library(&lib).is_err());
+        // an inverter's function names its input, not a state
+        let mut lib = sample(case_header());
+        lib.cells[0].pins[1].function = Some("A".into());
+        assert!(library(&lib).is_ok());
     }
 
     #[test]
@@ -1387,6 +1455,7 @@ mod tests {
                 next_state: "D".into(),
                 clear: Some("!RESET_B".into()),
                 preset: None,
+                variables: [STATE.into(), "IQN".into()],
             }),
             pins: vec![
                 input("CLK", 1.8e-15, true, vec![]),

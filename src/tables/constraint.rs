@@ -25,7 +25,8 @@ pub const STOP_SHARE: f64 = 0.01;
 pub const QUANTUM: f64 = 0.05e-12;
 /// Runs of one bisection at most, the two bracket runs included.
 pub const MAX_RUNS: usize = 40;
-/// The constraint bracket's separation exceeds the two ramps by this much.
+/// The constraint bracket's separation exceeds the two ramps by this much on sky130 and
+/// ihp-sg13g2, and on every latch.
 pub(super) const LONG_MARGIN: f64 = 1e-9;
 
 pub const CONSTRAINT_KNOWN: &[&str] = &["step", "found", "state"];
@@ -261,7 +262,7 @@ pub fn constraint_timing(
     let te = ta + ra + high + ff + GAP;
     // a clear's assertion moves the output, which must rest before the state is recorded
     let quiet = if arc.on_reset() { GAP.max(timing.settle) } else { GAP };
-    let quanta = ((rc + dt + LONG_MARGIN) / QUANTUM).ceil() as i64;
+    let quanta = ((rc + dt + pace.long_margin) / QUANTUM).ceil() as i64;
     let long = quanta as f64 * QUANTUM;
     let tbm = te + de + quiet + at * dt + long;
     let tb = tbm - t.to_input_threshold(rc, true);
@@ -421,7 +422,7 @@ impl ConstraintBench<'_> {
         let t = &b.ctx.thresholds;
         let level = |high: bool| if high { "{vdd}" } else { "0" };
         let (stored, captured, last) = arc.levels();
-        let output_high = arc.output_final();
+        let output_high = b.output_level(arc.output_final());
         let final_output = if output_high { vdd } else { 0.0 };
         let out_mid = if output_high { t.output_rise } else { t.output_fall } * vdd;
         let criterion = arc.criterion();
@@ -518,7 +519,7 @@ impl ConstraintBench<'_> {
         // a typical bisection: two bracket runs and about 14 steps
         let planned = points.len() * 16;
         let records = b.run(&arc.name(), &deck, CONSTRAINT_KNOWN, planned, &|lines| lines)?;
-        let records = b.without_state(records, &nets, arc.state_output(), &arc.name())?;
+        let records = b.without_state(records, &nets, b.output_level(arc.state_output()), &arc.name())?;
         let mut values = vec![vec![0.0; clock_index.len()]; data_index.len()];
         for (p, c) in points.iter().enumerate() {
             let mine: Vec<&Record> = records

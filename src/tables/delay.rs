@@ -411,7 +411,13 @@ impl DelayBench<'_> {
     fn stimulus(&self, slew: f64, load: f64, timing: Timing) -> Stimulus {
         let t = &self.bench.ctx.thresholds;
         let mut stimulus = match self.layout() {
-            Layout::Clocked => flop_stimulus(t, slew, self.fast_slew, load, timing),
+            Layout::Clocked => {
+                let mut stimulus = flop_stimulus(t, slew, self.fast_slew, load, timing);
+                for edge in &mut stimulus.edges {
+                    edge.output_rising = self.bench.output_level(edge.output_rising);
+                }
+                stimulus
+            }
             Layout::Inverting => combinational_stimulus(t, slew, load, timing, true),
             Layout::Following => combinational_stimulus(t, slew, load, timing, false),
         };
@@ -458,7 +464,7 @@ impl DelayBench<'_> {
         let records = self.bench.run(name, &deck, known, points.len(), &|lines| lines / per_point)?;
         // edge A stores 0 before the state is recorded
         let records = match &nets {
-            Some(nets) => self.bench.without_state(records, nets, false, name)?,
+            Some(nets) => self.bench.without_state(records, nets, self.bench.output_level(false), name)?,
             None => records,
         };
         delay_records(&records, points.len()).with_context(|| format!("{} session {}", self.label, name))

@@ -2,7 +2,6 @@ use crate::liberty::group::{parse_library, Group};
 use crate::liberty::model::{Header, Table, TimingType};
 use crate::liberty::read;
 use anyhow::{anyhow, bail, Context, Result};
-use std::fs;
 use std::path::{Path, PathBuf};
 
 fn numbers(text: &str) -> Result<Vec<f64>> {
@@ -18,10 +17,18 @@ fn numbers(text: &str) -> Result<Vec<f64>> {
 }
 
 /// The kit's shipped Liberty of a corner: the cells we read indexes from, and its templates.
+/// A kit whose cells are spread over several files (asap7's flop and inverter) is read from
+/// each; the header is the first file's.
 pub struct KitLibrary {
     pub path: PathBuf,
     /// The header attributes we take over, read from the same text.
     pub header: Header,
+    files: Vec<KitFile>,
+}
+
+/// One shipped Liberty file with its own templates and units.
+struct KitFile {
+    path: PathBuf,
     library: Group,
     time: f64,
     capacitance: f64,
@@ -38,14 +45,33 @@ fn variable_scale(variable: &str, time: f64, capacitance: f64) -> Result<f64> {
 
 impl KitLibrary {
     pub fn read(path: &Path, cells: &[&str]) -> Result<KitLibrary> {
-        let bytes = fs::read(path).with_context(|| format!("cannot read the kit Liberty {}", path.display()))?;
-        let text = String::from_utf8_lossy(&bytes);
-        KitLibrary::parse(&text, cells)
-            .map_err(|e| anyhow!("{}: {}", path.display(), e))
-            .map(|mut k| {
-                k.path = path.to_path_buf();
-                k
-            })
+        KitLibrary::read_all(std::slice::from_ref(&path.to_path_buf()), cells)
+    }
+
+    /// Read each file, gzipped or not; a cell held by two of them fails.
+    pub fn read_all(paths: &[PathBuf], cells: &[&str]) -> Result<KitLibrary> {
+        let mut read: Option<KitLibrary> = None;
+        for path in paths {
+            let text = read::text(path).with_context(|| format!("cannot read the kit Liberty {}", path.display()))?;
+            let mut next = KitLibrary::parse(&text, cells).map_err(|e| anyhow!("{}: {}", path.display(), e))?;
+            next.files[0].path = path.clone();
+            match &mut read {
+                None => {
+                    next.path = path.clone();
+                    read = Some(next);
+                }
+                Some(first) => {
+                    for cell in cells {
+                        let holders: Vec<&KitFile> = first.files.iter().chain(&next.files).filter(|f| f.library.child("cell", cell).is_ok()).collect();
+                        if let [a, b, ..] = holders.as_slice() {
+                            bail!("cell {} is in both {} and {}", cell, a.path.display(), b.path.display());
+                        }
+                    }
+                    first.files.append(&mut next.files);
+                }
+            }
+        }
+        read.ok_or_else(|| anyhow!("no kit Liberty to read"))
     }
 
     pub fn parse(text: &str, cells: &[&str]) -> Result<KitLibrary> {
@@ -58,20 +84,31 @@ impl KitLibrary {
         let header = read::header_text(text)?;
         Ok(KitLibrary {
             path: PathBuf::new(),
-            library,
-            time: read::time_unit_seconds(&header)?,
-            capacitance: read::capacitance_unit_farads(&header)?,
+            files: vec![KitFile {
+                path: PathBuf::new(),
+                library,
+                time: read::time_unit_seconds(&header)?,
+                capacitance: read::capacitance_unit_farads(&header)?,
+            }],
             header,
+        })
+    }
+
+    /// The file that holds the cell.
+    fn file(&self, cell: &str) -> Result<&KitFile> {
+        self.files.iter().find(|f| f.library.child("cell", cell).is_ok()).ok_or_else(|| {
+            let names: Vec<String> = self.files.iter().map(|f| f.path.display().to_string()).collect();
+            anyhow!("no kit Liberty read holds cell {} ({})", cell, names.join(", "))
         })
     }
 
     /// Does the kit's cell have this pin?
     pub fn has_pin(&self, cell: &str, pin: &str) -> bool {
-        self.library.child("cell", cell).and_then(|c| c.child("pin", pin)).is_ok()
+        self.file(cell).is_ok_and(|f| f.library.child("cell", cell).and_then(|c| c.child("pin", pin)).is_ok())
     }
 
     fn timing(&self, cell: &str, pin: &str, related: &str, timing_type: TimingType) -> Result<&Group> {
-        let pin_group = self.library.child("cell", cell)?.child("pin", pin)?;
+        let pin_group = self.file(cell)?.library.child("cell", cell)?.child("pin", pin)?;
         let found: Vec<&Group> = pin_group
             .children("timing")
             .filter(|t| {
@@ -120,7 +157,8 @@ impl KitLibrary {
             .args
             .first()
             .ok_or_else(|| anyhow!("{}: the table names no template", where_()))?;
-        let template = self.library.child("lu_table_template", template_name)?;
+        let file = self.file(cell)?;
+        let template = file.library.child("lu_table_template", template_name)?;
         let variable_1 = template
             .simple("variable_1")
             .ok_or_else(|| anyhow!("template {} has no variable_1", template_name))?;
@@ -141,7 +179,7 @@ impl KitLibrary {
             .ok_or_else(|| anyhow!("{}: no values", where_()))?;
         let values: Vec<Vec<f64>> = rows
             .iter()
-            .map(|r| numbers(r).map(|v| v.into_iter().map(|x| x * self.time).collect()))
+            .map(|r| numbers(r).map(|v| v.into_iter().map(|x| x * file.time).collect()))
             .collect::<Result<_>>()
             .map_err(|e| anyhow!("{}: values: {}", where_(), e))?;
         if values.len() != index_1.len() || values.iter().any(|r| r.len() != index_2.len()) {
@@ -152,8 +190,8 @@ impl KitLibrary {
                 index_2.len()
             );
         }
-        let scale_1 = variable_scale(variable_1, self.time, self.capacitance)?;
-        let scale_2 = variable_scale(variable_2, self.time, self.capacitance)?;
+        let scale_1 = variable_scale(variable_1, file.time, file.capacitance)?;
+        let scale_2 = variable_scale(variable_2, file.time, file.capacitance)?;
         let table = Table {
             index_1: index_1.iter().map(|v| v * scale_1).collect(),
             index_2: index_2.iter().map(|v| v * scale_2).collect(),
@@ -229,6 +267,45 @@ mod tests {
                 "cell_rise"
             )
             .is_err());
+    }
+
+    #[test]
+    fn the_asap7_inverter_is_read_from_the_gzipped_invbuf_file() {
+        let paths = crate::kit::Paths::of(crate::kit::Kit::Asap7);
+        let files = paths.table_liberties("tt", 0.7, 25.0).unwrap();
+        assert_eq!(files.len(), 2);
+        assert!(files[1].to_string_lossy().ends_with("asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz"), "{files:?}");
+        let cells = ["DFFHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R"];
+        let kit = KitLibrary::read_all(&files, &cells).unwrap();
+        assert_eq!(kit.path, files[0]);
+        let inverter = kit.table("INVx1_ASAP7_75t_R", "Y", "A", TimingType::Combinational, "cell_rise").unwrap();
+        assert_eq!(inverter.index_1.len(), 7);
+        assert!((inverter.index_1[0] - 5e-12).abs() < 1e-24 && (inverter.index_2[6] - 46.08e-15).abs() < 1e-27);
+        let flop = kit.table("DFFHQNx1_ASAP7_75t_R", "QN", "CLK", TimingType::RisingEdge, "cell_rise").unwrap();
+        assert!((flop.index_1[3] - 40e-12).abs() < 1e-24);
+        assert!(kit.has_pin("INVx1_ASAP7_75t_R", "A") && kit.has_pin("DFFHQNx1_ASAP7_75t_R", "QN"));
+        assert!(!kit.has_pin("DFFHQNx1_ASAP7_75t_R", "Q") && !kit.has_pin("nokit_cell", "A"));
+        let err = kit.table("nokit_cell", "Y", "A", TimingType::Combinational, "cell_rise").unwrap_err().to_string();
+        assert!(err.contains("no kit Liberty read holds cell nokit_cell"), "{err}");
+        // the flop alone is not in the INVBUF file, nor the inverter in the SEQ file
+        assert!(KitLibrary::read_all(&files[..1], &cells).unwrap().table("INVx1_ASAP7_75t_R", "Y", "A", TimingType::Combinational, "cell_rise").is_err());
+    }
+
+    #[test]
+    fn a_cell_in_two_kit_files_or_a_missing_file_fails() {
+        let folder = tempfile::tempdir().unwrap();
+        let (a, b) = (folder.path().join("a.lib"), folder.path().join("b.lib"));
+        std::fs::write(&a, SMALL).unwrap();
+        std::fs::write(&b, SMALL).unwrap();
+        let err = KitLibrary::read_all(&[a.clone(), b.clone()], &["ff"]).err().unwrap().to_string();
+        assert!(err.contains("cell ff is in both") && err.contains("a.lib") && err.contains("b.lib"), "{err}");
+        let other = SMALL.replace("cell (ff)", "cell (other)");
+        std::fs::write(&b, other).unwrap();
+        let both = KitLibrary::read_all(&[a.clone(), b.clone()], &["ff", "other"]).unwrap();
+        assert!(both.has_pin("ff", "D") && both.has_pin("other", "D"));
+        let err = KitLibrary::read_all(&[a, folder.path().join("gone.lib.gz")], &["ff"]).err().unwrap();
+        assert!(format!("{err:#}").contains("gone.lib.gz"), "{err:#}");
+        assert!(KitLibrary::read_all(&[], &["ff"]).is_err());
     }
 
     const SMALL: &str = r#"library (small) {

@@ -49,6 +49,10 @@ pub struct Pace {
     /// A high guess of the time from the end of an input ramp until the output rests.
     pub settle_floor: f64,
     pub settle_slope: f64,
+    /// The largest step whatever the transition.
+    pub step_ceiling: f64,
+    /// The longest separation of a setup or hold bisection exceeds the two ramps by this much.
+    pub long_margin: f64,
 }
 
 impl Pace {
@@ -59,6 +63,8 @@ impl Pace {
                 transition_slope: 3e3,
                 settle_floor: 0.5e-9,
                 settle_slope: 6e4,
+                step_ceiling: STEP_CEILING,
+                long_margin: constraint::LONG_MARGIN,
             }),
             // sg13g2_dfrbp_1's outputs move at 4 ps/fF (20 to 80 percent); the settle allows
             // six such transitions
@@ -67,15 +73,32 @@ impl Pace {
                 transition_slope: 3e3,
                 settle_floor: 0.6e-9,
                 settle_slope: 2.5e4,
+                step_ceiling: STEP_CEILING,
+                long_margin: constraint::LONG_MARGIN,
             }),
-            _ => bail!("the {} output pace is not set yet", kit),
+            // INVx1_ASAP7_75t_R's output falls in 6.9 ps at 5 ps and 0.72 fF, and both cells'
+            // outputs move at 6.5 to 8.7 ps/fF (10 to 90 percent); the settle allows 6.2 time
+            // constants of the slowest, to 0.2 percent of the supply
+            Kit::Asap7 => Ok(Pace {
+                transition_floor: 3e-12,
+                transition_slope: 5e3,
+                settle_floor: 0.2e-9,
+                settle_slope: 3e4,
+                // a step of 15.9 ps, as 46 fF gives, put clock-to-QN at 320 ps and 46 fF 1.7 ps
+                // late against 0.1 ps steps, 3 ps within 0.14 ps; only the search, which places
+                // a balance point, needs 0.1 ps
+                step_ceiling: 3e-12,
+                // the kit's own setup and hold tables of DFFHQNx1_ASAP7_75t_R lie within 50 ps
+                // of the clock; a margin of 1 ns would idle through most of every run
+                long_margin: 0.2e-9,
+            }),
         }
     }
 
     pub fn timing(&self, load: f64) -> Timing {
         let transition = self.transition_floor + self.transition_slope * load;
         Timing {
-            step: (transition / STEPS_PER_TRANSITION).clamp(STEP_FLOOR, STEP_CEILING),
+            step: (transition / STEPS_PER_TRANSITION).clamp(STEP_FLOOR, self.step_ceiling),
             settle: self.settle_floor + self.settle_slope * load,
         }
     }
@@ -99,6 +122,8 @@ pub enum Shape {
         reset: Option<String>,
         /// The inverted output, loaded as the output is and timed in the same transients.
         inverted: Option<String>,
+        /// The output carries the stored value's inverse: a flop with QN alone.
+        inverse: bool,
     },
     Inverter {
         input: String,
@@ -124,6 +149,15 @@ impl Shape {
                 output: "Q".into(),
                 reset: None,
                 inverted: None,
+                inverse: false,
+            }),
+            CellKind::Flop if is(&["CLK", "D", "QN"]) => Ok(Shape::Flop {
+                clock: "CLK".into(),
+                data: "D".into(),
+                output: "QN".into(),
+                reset: None,
+                inverted: None,
+                inverse: true,
             }),
             CellKind::Flop if is(&["CLK", "D", "RESET_B", "Q", "Q_N"]) => Ok(Shape::Flop {
                 clock: "CLK".into(),
@@ -131,6 +165,7 @@ impl Shape {
                 output: "Q".into(),
                 reset: Some("RESET_B".into()),
                 inverted: Some("Q_N".into()),
+                inverse: false,
             }),
             CellKind::Inverter if is(&["A", "Y"]) => Ok(Shape::Inverter {
                 input: "A".into(),
@@ -142,7 +177,7 @@ impl Shape {
                 output: "Q".into(),
             }),
             _ => Err(Absent::NotBuilt(format!(
-                "no bench is built for a {} with signal ports {} (built: a flop with CLK, D, Q, or with CLK, D, RESET_B, Q, Q_N; a latch with D, GATE, Q; an inverter with A, Y)",
+                "no bench is built for a {} with signal ports {} (built: a flop with CLK, D, Q, with CLK, D, QN, or with CLK, D, RESET_B, Q, Q_N; a latch with D, GATE, Q; an inverter with A, Y)",
                 kind.name(),
                 ports.join(", ")
             ))
@@ -154,7 +189,20 @@ impl Shape {
 /// The bench a listed cell takes, from its netlist's ports: fails at once on a cell no bench
 /// handles, before any session starts.
 pub fn shape(root: &Path, cell: &config::Cell, netlist: Netlist) -> Result<Shape> {
-    netlist_shape(root, cell, netlist).map(|(shape, _, _)| shape)
+    // an asap7 cell's ports come from the kit's netlist, so that asking writes no copy
+    if (cell.kit, netlist) != (Kit::Asap7, Netlist::Plain) {
+        return netlist_shape(root, cell, netlist).map(|(shape, _, _)| shape);
+    }
+    let paths = Paths::of(cell.kit);
+    let ports = paths.ports(&cell.name)?;
+    signal_shape(cell, &ports).with_context(|| format!("{} ({})", cell.name, paths.cell_spice.display()))
+}
+
+/// The bench of a cell from its ports, supplies left out.
+fn signal_shape(cell: &config::Cell, ports: &[String]) -> Result<Shape> {
+    let signals: Vec<String> =
+        ports.iter().filter(|p| !cell.kit.supplies().iter().any(|(s, _)| s == *p)).cloned().collect();
+    Shape::of(cell.kind, &signals)
 }
 
 /// The cell's bench, the netlist we simulate and its port order.
@@ -163,9 +211,7 @@ fn netlist_shape(root: &Path, cell: &config::Cell, netlist: Netlist) -> Result<(
     let text = fs::read_to_string(&netlist).with_context(|| format!("cannot read the netlist {}", netlist.display()))?;
     let ports = subckt_ports(&text, &cell.name)
         .ok_or_else(|| anyhow!("{} holds no subcircuit {}", netlist.display(), cell.name))?;
-    let signals: Vec<String> =
-        ports.iter().filter(|p| !cell.kit.supplies().iter().any(|(s, _)| s == *p)).cloned().collect();
-    let shape = Shape::of(cell.kind, &signals).with_context(|| format!("{} ({})", cell.name, netlist.display()))?;
+    let shape = signal_shape(cell, &ports).with_context(|| format!("{} ({})", cell.name, netlist.display()))?;
     Ok((shape, netlist, ports))
 }
 
@@ -179,6 +225,15 @@ fn pg_type(kit: Kit, port: &str) -> Result<&'static str> {
         (Kit::IhpSg13g2 | Kit::Asap7, "VDD") => Ok("primary_power"),
         (Kit::IhpSg13g2 | Kit::Asap7, "VSS") => Ok("primary_ground"),
         _ => bail!("{} supply port {} has no pg_pin type", kit, port),
+    }
+}
+
+/// The state variables of a flop with QN alone, as the kit's own Liberty names them: the first
+/// is QN's state.
+pub fn inverse_state_variables(kit: Kit) -> Result<[String; 2]> {
+    match kit {
+        Kit::Asap7 => Ok(["IQN".into(), "IQNN".into()]),
+        _ => bail!("no flop of the {kit} kit with QN alone is listed, so its state variables are not named here"),
     }
 }
 
@@ -346,7 +401,7 @@ impl Bench<'_> {
     /// Bench nets of the signal pins, a clear on `reset`.
     fn nets_with_reset(&self, reset_net: &'static str) -> Vec<(&str, &'static str)> {
         match &self.shape {
-            Shape::Flop { clock, data, output, reset, inverted } => {
+            Shape::Flop { clock, data, output, reset, inverted, .. } => {
                 let mut nets = vec![(clock.as_str(), "clk"), (data.as_str(), "data"), (output.as_str(), "out")];
                 if let Some(inverted) = inverted {
                     nets.push((inverted.as_str(), "out_n"));
@@ -362,6 +417,14 @@ impl Bench<'_> {
                 (data.as_str(), "data"),
                 (output.as_str(), "out"),
             ],
+        }
+    }
+
+    /// The output's level when the cell stores `stored`: the inverse on a flop with QN alone.
+    fn output_level(&self, stored: bool) -> bool {
+        match &self.shape {
+            Shape::Flop { inverse: true, .. } => !stored,
+            _ => stored,
         }
     }
 
@@ -688,7 +751,7 @@ fn build(
     let kit_lib = &b.ctx.kit_tables;
     let name = b.cell.name.as_str();
     match &b.shape {
-        Shape::Flop { clock, data, output, reset, inverted } => {
+        Shape::Flop { clock, data, output, reset, inverted, inverse } => {
             let kit_delay = kit_lib.table(name, output, clock, TimingType::RisingEdge, "cell_rise")?;
             let kit_setup = kit_lib.table(name, data, clock, TimingType::SetupRising, "rise_constraint")?;
             let kit_reset = match reset {
@@ -813,20 +876,26 @@ fn build(
                 removal.rise_constraint = Some(constraints[5].clone());
                 pins.push(input_pin(reset, caps[2], false, vec![recovery, removal]));
             }
+            // a flop with QN alone keeps QN's state, as its kit writes it: next_state !D
+            let (variables, next_state) = match inverse {
+                true => (inverse_state_variables(b.cell.kit)?, format!("!{data}")),
+                false => ([crate::liberty::write::STATE.to_string(), b.cell.kit.inverted_state().to_string()], data.clone()),
+            };
             pins.push(Pin {
                 name: output.clone(),
                 direction: Direction::Output,
                 capacitance: None,
                 clock: false,
-                function: Some(crate::liberty::write::STATE.into()),
+                function: Some(variables[0].clone()),
                 arcs: output_arcs,
             });
             pins.extend(inverted_pin);
             let sequential = Sequential::Ff {
                 clocked_on: clock.clone(),
-                next_state: data.clone(),
+                next_state,
                 clear: reset.as_ref().map(|r| format!("!{r}")),
                 preset: None,
+                variables,
             };
             Ok((pins, Some(sequential), worst))
         }
@@ -936,6 +1005,42 @@ mod tests {
     }
 
     #[test]
+    fn the_asap7_step_stops_at_three_picoseconds_and_the_others_at_twenty() {
+        let pace = Pace::of(Kit::Asap7).unwrap();
+        // 15 steps of 3 ps are a 45 ps transition: 3 ps + 5 ps/fF times 8.4 fF
+        let at = (45e-12 - pace.transition_floor) / pace.transition_slope;
+        assert!(pace.timing(0.99 * at).step < 3e-12);
+        assert_eq!(pace.timing(1.01 * at).step, 3e-12);
+        assert_eq!(pace.timing(46.08e-15).step, 3e-12);
+        assert!((pace.timing(0.72e-15).step - (3e-12 + 5e3 * 0.72e-15) / 15.0).abs() < 1e-27);
+        for kit in [Kit::Sky130, Kit::IhpSg13g2] {
+            let pace = Pace::of(kit).unwrap();
+            assert!(pace.timing(46.08e-15).step > 3e-12);
+            assert_eq!(pace.timing(1e-9).step, STEP_CEILING);
+        }
+    }
+
+    #[test]
+    fn only_the_asap7_flop_with_qn_alone_names_its_states() {
+        assert_eq!(inverse_state_variables(Kit::Asap7).unwrap(), ["IQN".to_string(), "IQNN".to_string()]);
+        for kit in [Kit::Sky130, Kit::IhpSg13g2] {
+            assert!(inverse_state_variables(kit).unwrap_err().to_string().contains("with QN alone"));
+        }
+    }
+
+    #[test]
+    fn the_asap7_flop_and_inverter_take_their_benches() {
+        let config = config::Config::load(root()).unwrap();
+        for cell in config.cells.iter().filter(|c| c.kit == Kit::Asap7) {
+            let got = shape(root(), cell, Netlist::Plain).unwrap();
+            match cell.name.as_str() {
+                "DFFHQNx1_ASAP7_75t_R" => assert!(matches!(got, Shape::Flop { inverse: true, .. }), "{got:?}"),
+                _ => assert!(matches!(got, Shape::Inverter { .. }), "{got:?}"),
+            }
+        }
+    }
+
+    #[test]
     fn only_a_typed_reason_counts_as_absent() {
         assert!(absent(&anyhow::Error::new(Absent::NotCached(PathBuf::from("x"))).context("outer")).is_some());
         assert!(absent(&anyhow!("no cached run for x")).is_none());
@@ -949,7 +1054,10 @@ mod tests {
     fn a_flop_with_a_port_no_bench_drives_is_not_built() {
         assert!(Shape::of(CellKind::Flop, &ports(&["CLK", "D", "Q"])).is_ok());
         assert!(Shape::of(CellKind::Flop, &ports(&["Q", "D", "CLK"])).is_ok());
-        for extra in [&["CLK", "D", "Q", "RESET_B"][..], &["CLK", "D"][..], &["CLK", "D", "Q_N"][..]] {
+        let inverse = Shape::of(CellKind::Flop, &ports(&["QN", "D", "CLK"])).unwrap();
+        assert!(matches!(&inverse, Shape::Flop { output, inverse: true, inverted: None, reset: None, .. } if output == "QN"), "{inverse:?}");
+        assert!(matches!(Shape::of(CellKind::Flop, &ports(&["CLK", "D", "Q"])).unwrap(), Shape::Flop { inverse: false, .. }));
+        for extra in [&["CLK", "D", "Q", "RESET_B"][..], &["CLK", "D"][..], &["CLK", "D", "Q_N"][..], &["CLK", "D", "Q", "QN"][..], &["CLK", "D", "QN", "RESET_B"][..]] {
             let err = Shape::of(CellKind::Flop, &ports(extra)).unwrap_err();
             assert!(matches!(absent(&err), Some(Absent::NotBuilt(_))), "{extra:?}: {err}");
         }
@@ -977,3 +1085,4 @@ mod tests {
         }
     }
 }
+
