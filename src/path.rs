@@ -157,9 +157,12 @@ struct Stages<'a> {
     clock_pin: &'a str,
     output_pin: &'a str,
     data_pin: &'a str,
+    /// The kit inverter that drives wire first from the first stage's output, where the cell
+    /// has QN alone, and the net between them.
+    inverter: Option<(&'a str, &'a str)>,
 }
 
-fn stages<'a>(mapped: &'a Mapped, cell: &str) -> Result<Stages<'a>> {
+fn stages<'a>(mapped: &'a Mapped, cell: &str, inverter: &str) -> Result<Stages<'a>> {
     for port in [sta::CLOCK, sta::INPUT] {
         if !mapped.inputs.iter().any(|p| p == port) {
             bail!("the mapped netlist has no input {port}");
@@ -172,14 +175,15 @@ fn stages<'a>(mapped: &'a Mapped, cell: &str) -> Result<Stages<'a>> {
         [one] => *one,
         found => bail!("{} instances take the input {} where one must", found.len(), sta::INPUT),
     };
-    let output_pin = first.pin_on(sta::FIRST).map_err(|_| {
-        anyhow!(
-            "the first stage {} does not drive wire {} itself (a cell between the stages); the timed-path proof of such a synchronizer is not built yet",
-            first.name,
-            sta::FIRST
-        )
-    })?;
-    let loads: Vec<&Instance> = mapped.on(sta::FIRST).into_iter().filter(|i| i.name != first.name).collect();
+    let (output_pin, between) = match first.pin_on(sta::FIRST) {
+        Ok(pin) => (pin, None),
+        Err(_) => {
+            let (pin, net, instance) = inverter_after(mapped, first, inverter)?;
+            (pin, Some((instance, net)))
+        }
+    };
+    let loads: Vec<&Instance> =
+        mapped.on(sta::FIRST).into_iter().filter(|i| i.name != first.name && Some(i.name.as_str()) != between.map(|b| b.0.name.as_str())).collect();
     let second = match loads.as_slice() {
         [one] => *one,
         _ => bail!("wire {} reaches {} instances besides the first stage where one must", sta::FIRST, loads.len()),
@@ -193,7 +197,37 @@ fn stages<'a>(mapped: &'a Mapped, cell: &str) -> Result<Stages<'a>> {
     if second.net(clock_pin) != Some(sta::CLOCK) {
         bail!("the second stage {} is not clocked by {} on its pin {}", second.name, sta::CLOCK, clock_pin);
     }
-    Ok(Stages { first: &first.name, clock_pin, output_pin, data_pin: second.pin_on(sta::FIRST)? })
+    Ok(Stages {
+        first: &first.name,
+        clock_pin,
+        output_pin,
+        data_pin: second.pin_on(sta::FIRST)?,
+        inverter: between.map(|(i, net)| (i.name.as_str(), net)),
+    })
+}
+
+/// The first stage's output pin, the net it drives and the one kit inverter on that net that
+/// drives wire first, where the first stage does not drive it itself.
+fn inverter_after<'a>(mapped: &'a Mapped, first: &'a Instance, inverter: &str) -> Result<(&'a str, &'a str, &'a Instance)> {
+    let refused = |why: String| {
+        anyhow!("the first stage {} does not drive wire {} itself, and {}; the timed-path proof of such a synchronizer is not built", first.name, sta::FIRST, why)
+    };
+    let drivers: Vec<&Instance> = mapped.on(sta::FIRST).into_iter().filter(|i| i.cell == inverter).collect();
+    let driver = match drivers.as_slice() {
+        [one] => *one,
+        _ => return Err(refused(format!("{} instances of the kit inverter {} touch it where one must", drivers.len(), inverter))),
+    };
+    let others: Vec<&str> = driver.pins.iter().filter(|(_, n)| n != sta::FIRST).map(|(_, n)| n.as_str()).collect();
+    let net = match others.as_slice() {
+        [one] => *one,
+        _ => return Err(refused(format!("inverter {} has {} pins off wire {} where one must", driver.name, others.len(), sta::FIRST))),
+    };
+    let touching = mapped.on(net);
+    if touching.len() != 2 || !touching.iter().any(|i| i.name == first.name) {
+        return Err(refused(format!("the net {} of inverter {} joins {} instances, not the first stage and the inverter alone", net, driver.name, touching.len())));
+    }
+    let pin = first.pin_on(net).map_err(|e| refused(e.to_string()))?;
+    Ok((pin, net, driver))
 }
 
 /// SPICE node of a net of the mapped netlist: the bench's names for the driven and measured
@@ -264,23 +298,29 @@ struct Circuit {
     own: Vec<String>,
     /// Inner nets of each instance, the first stage's first.
     inner: Vec<String>,
+    /// The node between the first stage's QN and the inverter that drives wire first.
+    between: Option<String>,
 }
 
 impl Circuit {
-    /// Nets the timed path starts from: the first stage's output, the outputs of their own,
-    /// then the inner nets.
+    /// Nets the timed path starts from: wire first, the first stage's output before the
+    /// inverter, the outputs of their own, then the inner nets.
     fn state_nets(&self) -> Vec<String> {
-        std::iter::once(node(sta::FIRST)).chain(self.own.iter().cloned()).chain(self.inner.iter().cloned()).collect()
+        std::iter::once(node(sta::FIRST))
+            .chain(self.between.iter().cloned())
+            .chain(self.own.iter().cloned())
+            .chain(self.inner.iter().cloned())
+            .collect()
     }
 }
 
 /// The instances of the mapped netlist, or with `only` that instance alone. An output pin left
 /// unconnected, or on a wire nothing else touches, gets a net of its own; an input pin so left
 /// fails.
-fn circuit(root: &Path, ctx: &CornerContext, mapped: &Mapped, only: Option<&str>, first: &str, outputs: &Outputs) -> Result<Circuit> {
+fn circuit(root: &Path, ctx: &CornerContext, mapped: &Mapped, only: Option<&[&str]>, first: &str, outputs: &Outputs) -> Result<Circuit> {
     let kit = ctx.kit();
     let lone = lone_wires(mapped);
-    let mut chosen: Vec<&Instance> = mapped.instances.iter().filter(|i| only.is_none_or(|name| i.name == name)).collect();
+    let mut chosen: Vec<&Instance> = mapped.instances.iter().filter(|i| only.is_none_or(|names| names.contains(&i.name.as_str()))).collect();
     let mut lines = Vec::new();
     let mut files: Vec<PathBuf> = Vec::new();
     let mut own: Vec<(bool, String)> = Vec::new();
@@ -334,7 +374,7 @@ fn circuit(root: &Path, ctx: &CornerContext, mapped: &Mapped, only: Option<&str>
         let nets = kit::subckt_nets(&text, &instance.cell).with_context(|| format!("nets of {} in {}", instance.cell, file.display()))?;
         inner.extend(nets.iter().map(|n| format!("x{}.{}", instance.name, n).to_ascii_lowercase()));
     }
-    Ok(Circuit { lines: lines.join("\n"), files, own: own.into_iter().map(|(_, n)| n).collect(), inner })
+    Ok(Circuit { lines: lines.join("\n"), files, own: own.into_iter().map(|(_, n)| n).collect(), inner, between: None })
 }
 
 /// The point block of the clock-to-Q bench, for the two measured edges of the first stage: out
@@ -419,6 +459,7 @@ fn simulate_point(
     root: &Path,
     ctx: &CornerContext,
     cell: &str,
+    inverter: &str,
     run: &sta::Run,
     outputs: &Outputs,
     point: Point,
@@ -427,13 +468,17 @@ fn simulate_point(
     total: f64,
 ) -> Result<(PointRun, Vec<Row>)> {
     let mapped = sta::read_mapped(&run.netlist)?;
-    let stages = stages(&mapped, cell)?;
+    let stages = stages(&mapped, cell, inverter)?;
     let fast_slew = ctx.kit_tables.table(cell, stages.output_pin, stages.clock_pin, TimingType::RisingEdge, "cell_rise")?.index_1[0];
-    // at the grid point the first stage drives the index value's capacitor alone: the second
-    // stage's data pin loads it by less than its Liberty capacitance (charge over a full swing)
-    // up to the 50 percent crossing, which would move the rising edge past the 1 ps bound
-    let only = (point == Point::Grid).then_some(stages.first);
-    let circuit = circuit(root, ctx, &mapped, only, stages.first, outputs)?;
+    // at the grid point the first stage, and the inverter after a QN, drive the index value's
+    // capacitor alone: the second stage's data pin loads it by less than its Liberty
+    // capacitance (charge over a full swing) up to the 50 percent crossing, which would move
+    // the rising edge past the 1 ps bound
+    let mut driving = vec![stages.first];
+    driving.extend(stages.inverter.map(|(name, _)| name));
+    let only = (point == Point::Grid).then_some(driving.as_slice());
+    let mut circuit = circuit(root, ctx, &mapped, only, stages.first, outputs)?;
+    circuit.between = stages.inverter.map(|(_, net)| node(net));
     let nets = circuit.state_nets();
     let reset = mapped.inputs.iter().any(|p| p == sta::RESET);
     let vdd = ctx.corner.vdd;
@@ -482,6 +527,23 @@ fn simulate_point(
     ))
 }
 
+/// The one input pin of an inverter in a Liberty file.
+fn inverter_input(library: &Path, inverter: &str) -> Result<String> {
+    let text = fs::read_to_string(library).with_context(|| format!("cannot read {}", library.display()))?;
+    let keep = |kind: &str, args: &[String]| kind == "cell" && args.first().map(String::as_str) == Some(inverter);
+    let group = parse_library(&text, &keep).map_err(|e| anyhow!("{}: {}", library.display(), e))?;
+    let inputs: Vec<&String> = group
+        .child("cell", inverter)?
+        .children("pin")
+        .filter(|p| p.simple("direction").map(read::unquote) == Some("input"))
+        .filter_map(|p| p.args.first())
+        .collect();
+    match inputs.as_slice() {
+        [one] => Ok(one.to_string()),
+        _ => bail!("{}: {} has {} input pins where an inverter has one", library.display(), inverter, inputs.len()),
+    }
+}
+
 /// Capacitance of a pin of a cell in a Liberty file, farads.
 fn pin_capacitance(library: &Path, cell: &str, pin: &str) -> Result<f64> {
     let text = fs::read_to_string(library).with_context(|| format!("cannot read {}", library.display()))?;
@@ -511,17 +573,27 @@ pub fn prove(root: &Path, ctx: &CornerContext, cell: &Cell, inverter: &Cell, lib
     let design_slew = ctx.clock_slew(&cell.name)?;
     let design = time(Point::Design, design_slew, 0.0)?;
     let mapped = sta::read_mapped(&design.netlist)?;
-    let stages = stages(&mapped, &cell.name)?;
+    let stages = stages(&mapped, &cell.name, &inverter.name)?;
     let outputs = output_pins(library, &[cell.name.as_str(), inverter.name.as_str()])?;
     let pin = pin_capacitance(library, &cell.name, stages.data_pin)?;
-    let ours = KitLibrary::read(library, &[cell.name.as_str()])?;
+    let ours = KitLibrary::read(library, &[cell.name.as_str(), inverter.name.as_str()])?;
     let table = ours.table(&cell.name, stages.output_pin, stages.clock_pin, TimingType::RisingEdge, "cell_rise")?;
-    if table.index_1.is_empty() || table.index_2.is_empty() {
+    // the load index is that of the cell driving wire first: the inverter after a QN
+    let loaded = match stages.inverter {
+        Some(_) => {
+            let outputs = &outputs[&inverter.name];
+            let output = outputs.first().ok_or_else(|| anyhow!("{} has no output pin", inverter.name))?;
+            let input = inverter_input(library, &inverter.name)?;
+            ours.table(&inverter.name, output, &input, TimingType::Combinational, "cell_rise")?
+        }
+        None => table.clone(),
+    };
+    if table.index_1.is_empty() || loaded.index_2.is_empty() {
         bail!("{}: the cell_rise table of {} has an empty index", library.display(), cell.name);
     }
     let grid_slew = table.index_1[table.index_1.len() / 2];
-    let grid_load = table.index_2.iter().skip(table.index_2.len() / 2).copied().find(|c| *c > pin).ok_or_else(|| {
-        anyhow!("{}: no load index of {} from the middle up exceeds the data pin's {:e} F", library.display(), cell.name, pin)
+    let grid_load = loaded.index_2.iter().skip(loaded.index_2.len() / 2).copied().find(|c| *c > pin).ok_or_else(|| {
+        anyhow!("{}: no load index from the middle up exceeds the data pin's {:e} F", library.display(), pin)
     })?;
     let grid = time(Point::Grid, grid_slew, grid_load - pin)?;
     let jobs = [(Point::Design, &design, design_slew, 0.0, pin), (Point::Grid, &grid, grid_slew, grid_load, grid_load)];
@@ -531,7 +603,7 @@ pub fn prove(root: &Path, ctx: &CornerContext, cell: &Cell, inverter: &Cell, lib
             .iter()
             .map(|&(p, run, slew, added, total)| {
                 let outputs = &outputs;
-                scope.spawn(move || simulate_point(root, ctx, &cell.name, run, outputs, p, slew, added, total))
+                scope.spawn(move || simulate_point(root, ctx, &cell.name, &inverter.name, run, outputs, p, slew, added, total))
             })
             .collect();
         handles.into_iter().map(|h| h.join().unwrap_or_else(|_| Err(anyhow!("a point's thread panicked")))).collect()
@@ -635,26 +707,46 @@ mod tests {
     #[test]
     fn stages_of_a_mapped_synchronizer() {
         let mapped = sta::parse_mapped(MAPPED).unwrap();
-        let s = stages(&mapped, "flop").unwrap();
-        assert_eq!((s.clock_pin, s.output_pin, s.data_pin), ("CLK", "Q", "D"));
-        assert!(stages(&mapped, "other").is_err());
+        let s = stages(&mapped, "flop", "inv").unwrap();
+        assert_eq!((s.clock_pin, s.output_pin, s.data_pin, s.inverter), ("CLK", "Q", "D", None));
+        assert!(stages(&mapped, "other", "inv").is_err());
+    }
+
+    // sync2 mapped onto DFFHQNx1_ASAP7_75t_R as Yosys and the inverter rule of sta/map.tcl write it
+    const QN_MAPPED: &str = "module sync2(clock, async_in, sync_out);\n input clock;\n input async_in;\n output sync_out;\n wire _0_;\n wire _1_;\n wire first;\n wire second;\n DFFHQNx1_ASAP7_75t_R first_reg (.CLK(clock), .D(async_in), .QN(_0_));\n INVx1_ASAP7_75t_R first_inv (.A(_0_), .Y(first));\n DFFHQNx1_ASAP7_75t_R second_reg (.CLK(clock), .D(first), .QN(_1_));\n INVx1_ASAP7_75t_R second_inv (.A(_1_), .Y(second));\n assign sync_out = second;\nendmodule\n";
+
+    #[test]
+    fn the_kit_inverter_after_qn_lies_on_the_path() {
+        let (flop, inverter) = ("DFFHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R");
+        let mapped = sta::parse_mapped(QN_MAPPED).unwrap();
+        let s = stages(&mapped, flop, inverter).unwrap();
+        assert_eq!((s.first, s.clock_pin, s.output_pin, s.data_pin, s.inverter), ("first_reg", "CLK", "QN", "D", Some(("first_inv", "_0_"))));
+        // another cell between the stages, two inverters on wire first, and a QN net that
+        // reaches a third instance are refused
+        let error = stages(&mapped, flop, "BUFx2_ASAP7_75t_R").err().unwrap().to_string();
+        assert!(error.contains("is not built") && error.contains("0 instances of the kit inverter"), "{error}");
+        let two = QN_MAPPED.replace(" INVx1_ASAP7_75t_R second_inv", " INVx1_ASAP7_75t_R third_inv (.A(_0_), .Y(first));\n INVx1_ASAP7_75t_R second_inv");
+        assert!(stages(&sta::parse_mapped(&two).unwrap(), flop, inverter).err().unwrap().to_string().contains("2 instances"));
+        let shared = QN_MAPPED.replace("second_inv (.A(_1_)", "second_inv (.A(_0_)");
+        let error = stages(&sta::parse_mapped(&shared).unwrap(), flop, inverter).err().unwrap().to_string();
+        assert!(error.contains("joins 3 instances"), "{error}");
     }
 
     #[test]
     fn a_cell_between_the_stages_or_an_odd_wiring_is_refused() {
         let between = MAPPED
             .replace(" wire second;", " wire second;\n wire q;")
-            .replace(".Q(first));", ".Q(q));\n inv first_inv (.A(q), .Y(first));");
-        let error = stages(&sta::parse_mapped(&between).unwrap(), "flop").err().unwrap().to_string();
-        assert!(error.contains("not built yet"), "{error}");
+            .replace(".Q(first));", ".Q(q));\n buf first_buf (.A(q), .Y(first));");
+        let error = stages(&sta::parse_mapped(&between).unwrap(), "flop", "inv").err().unwrap().to_string();
+        assert!(error.contains("not built"), "{error}");
         let inverted_clock = MAPPED
             .replace(" wire second;", " wire second;\n wire clock_n;")
             .replace("second_reg (.CLK(clock)", "second_reg (.CLK(clock_n)");
-        assert!(stages(&sta::parse_mapped(&inverted_clock).unwrap(), "flop").is_err());
+        assert!(stages(&sta::parse_mapped(&inverted_clock).unwrap(), "flop", "inv").is_err());
         let two_loads = MAPPED.replace("assign sync_out = second;", "flop third_reg (.CLK(clock), .D(first), .Q(sync_out));");
-        assert!(stages(&sta::parse_mapped(&two_loads).unwrap(), "flop").is_err());
+        assert!(stages(&sta::parse_mapped(&two_loads).unwrap(), "flop", "inv").is_err());
         let no_input = MAPPED.replace(" input async_in;", " wire async_in;");
-        assert!(stages(&sta::parse_mapped(&no_input).unwrap(), "flop").is_err());
+        assert!(stages(&sta::parse_mapped(&no_input).unwrap(), "flop", "inv").is_err());
     }
 
     // sync2_reset mapped onto sg13g2_dfrbp_1 as Yosys writes it: Q_N on wires of their own
@@ -703,10 +795,10 @@ mod tests {
     #[test]
     fn the_reset_is_the_one_input_besides_clock_and_data() {
         let mapped = sta::parse_mapped(RESET_MAPPED).unwrap();
-        let s = stages(&mapped, "sg13g2_dfrbp_1").unwrap();
+        let s = stages(&mapped, "sg13g2_dfrbp_1", "sg13g2_inv_1").unwrap();
         assert_eq!((s.first, s.clock_pin, s.output_pin, s.data_pin), ("first_reg", "CLK", "Q", "D"));
         let other = RESET_MAPPED.replace("reset_n", "enable_n");
-        let error = stages(&sta::parse_mapped(&other).unwrap(), "sg13g2_dfrbp_1").err().unwrap().to_string();
+        let error = stages(&sta::parse_mapped(&other).unwrap(), "sg13g2_dfrbp_1", "sg13g2_inv_1").err().unwrap().to_string();
         assert!(error.contains("an input enable_n"), "{error}");
     }
 
@@ -736,7 +828,7 @@ mod tests {
         assert_eq!(order.own, ["net__1_", "net__0_"]);
         assert!(order.state_nets()[3].starts_with("xfirst_reg."), "{:?}", order.state_nets());
         // the grid point's first stage alone
-        let alone = circuit(root(), &ctx, &mapped, Some("first_reg"), "first_reg", &outputs()).unwrap();
+        let alone = circuit(root(), &ctx, &mapped, Some(&["first_reg"]), "first_reg", &outputs()).unwrap();
         assert_eq!(alone.lines, "Xfirst_reg out net__1_ clk data reset VDD VSS sg13g2_dfrbp_1");
         assert_eq!(alone.own, ["net__1_"]);
         assert!(!alone.state_nets().iter().any(|n| n.starts_with("xsecond_reg.")));

@@ -373,6 +373,8 @@ fn read_path(lines: &[(usize, &str)], section: &str, report: &Path) -> Result<Re
     let mut last_data_mark = None;
     let mut endpoint_mark = None;
     let mut kept = Vec::new();
+    // the rows' delays before the arrival, and before the required time
+    let mut sums = [(0.0, 0usize); 2];
     for &(number, text) in lines {
         let (_, line) = path_line(text).map_err(|_| anyhow!("{}: cannot read '{}' in the {} path", at(number), text.trim(), section))?;
         if startpoint.is_some() && slack.is_none() {
@@ -410,6 +412,11 @@ fn read_path(lines: &[(usize, &str)], section: &str, report: &Path) -> Result<Re
                         if delay.is_some() || mark.is_some() {
                             last_data_mark = mark;
                         }
+                        let part = if arrivals.is_empty() { Some(0) } else if required.is_empty() { Some(1) } else { None };
+                        if let (Some(part), Some(delay)) = (part, delay) {
+                            sums[part].0 += delay;
+                            sums[part].1 += 1;
+                        }
                     }
                 }
             }
@@ -433,6 +440,11 @@ fn read_path(lines: &[(usize, &str)], section: &str, report: &Path) -> Result<Re
             arrival,
             -summary_arrival
         );
+    }
+    for ((sum, rows), (total, what)) in sums.iter().zip([(arrival, "arrival"), (required_time, "required time")]) {
+        if (sum - total).abs() > (*rows as f64 + 1.0) * digit {
+            bail!("{}: the {} path's {} is {} and its rows' delays add up to {}", report.display(), section, what, total, sum);
+        }
     }
     if (required_time - arrival - slack).abs() > 2.0 * digit {
         bail!(
