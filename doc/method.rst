@@ -92,12 +92,16 @@ Clock-to-Q, transition, setup and hold tables and pin capacitances come from ``s
 
 A flop with an active-low clear and an inverted output (sg13g2_dfrbp_1) holds the clear high in every bench but its own, and loads the inverted output as the output, each at the table's load; both outputs are timed in the same transients, and the inverted output's tables follow its own sense. The clear arc is timed from the clear's fall in each of the four states of clock and data, every one from a stored 1, in one transient a grid point, and each output's delay and transition tables take the largest of the four, each on its own: on sg13g2_dfrbp_1 the output falls slowest with the clock low, and where two states' delays nearly tie their transitions can differ by 40 percent, so the transition of the slowest state alone jumps from one grid point to the next. The output's arc is written as ``clear`` and the inverted output's as ``preset``, as the kit writes them. Recovery and removal are bisected like setup and hold, with the clear as the pin under test and the data held high. Recovery passes when edge B, after the release, stores the 1 within the kit's factor of its clock-to-Q at a long separation. Removal passes when the cleared output stays low: it ends within 10 percent of the supply of ground and never rises past it, so edge B, before the release, stored nothing.
 
+A flop with QN alone (DFFHQNx1_ASAP7_75t_R) is timed on QN, which carries the table's load: edge B's capture of a 1 is QN's fall and edge C's capture of a 0 its rise, and setup and hold read QN's final level as the inverse of the value stored. Its ``ff`` group keeps QN's state, as the kit's own Liberty writes the cell, ``ff ("IQN", "IQNN")`` with ``next_state : "!D"``, and QN's function is IQN; the writer fails on an output whose function names no state variable of its cell. The kit's indexes of INVx1_ASAP7_75t_R are in the flow's gzipped INVBUF Liberty of the corner, which is read through ``zcat``; a missing ``zcat``, a file it cannot read and a cell that two of a corner's files hold each fail, naming the file.
+
 A latch's tables are timed against its gate. Gate-to-output (``rising_edge``, the opening edge) takes the clock-to-Q stimulus with the gate as the clock: pulse A stores 0, the data rises while the latch is closed, and the preamble records the closed latch with the data already at its new value, so that each point's opening edge B moves the output; the transparent state a latch idles in before its closing edge could not start such a point. Data-to-output (``combinational``, ``positive_unate``, index_1 the data slew, index_2 the load) holds the gate high and starts from the operating point, with the data rising and falling. Setup and hold (``setup_falling`` and ``hold_falling``, index_1 the data slew, index_2 the gate slew) are bisected against the closing edge's 50 percent point with the flop's stop rule and the kit's factor, from a preamble that opens the gate and records the open latch at the stored level. Setup moves the data to the value to store k quanta before the closing edge and times the output from that data edge; hold brings the value to store while the latch is open, takes it away k quanta after the closing edge, and times the output from the first move, so a glitch past half the supply fails the separation through its later crossing. The latch group names its state variables as the kit's Liberty does: IQ and IQ_N on sky130, IQ and IQN on ihp-sg13g2.
 
 Timing and MTBF
 ---------------
 
 ``designs/sync2.v`` is the two-flop synchronizer: the asynchronous input ``async_in`` into the register ``first``, whose output wire ``first`` feeds ``second`` (the mapped instances are named ``first_reg`` and ``second_reg`` after the wires they drive). A flip-flop whose written ``ff`` group has a ``clear`` or a ``preset`` takes ``designs/sync2_reset.v`` instead, the same two stages with an active-low asynchronous reset ``reset_n`` that clears both. ``sta/map.tcl`` maps the design with Yosys onto the written library with every cell but the one under test and the kit's inverter marked dont_use (``dfflibmap``), and fails when a cell of Yosys's own remains. ABC refuses a library whose only combinational cell is an inverter, so an inverter that ``dfflibmap`` places is mapped onto the kit's by a techmap rule instead. On a flop with ``clear : "!RESET_B"`` and both Q and Q_N, such as sg13g2_dfrbp_1, ``dfflibmap`` (Yosys 0.69) takes Q, ties ``reset_n`` straight to both RESET_B pins, places no inverter, and leaves each Q_N on a wire of its own that nothing reads. Yosys's own ``rename -wire`` looks at a cell's first output only, which there can be that Q_N wire, so the script names each instance after the one wire of the design that it drives. ``sta/synchronizer.tcl`` reads the library and the mapped netlist into OpenSTA, creates the clock with the given period and the bench's clock slew, holds the reset inactive with ``set_case_analysis 1`` (its clear arcs and its recovery and removal checks then leave the analysis), refuses any other input, and reports the path from ``first_reg``'s clock pin to ``second_reg``'s data pin with ``report_checks -digits 6``. Its setup slack is the resolution time t = period − t_co − t_su; ``src/sta.rs`` reads it, with the report's lines, in the library's time unit, and fails naming the report when the slack line or any part of the path is missing or a line of the path does not parse, and naming the log when OpenSTA warned: a warning can change what is timed, as a timing type it does not know drops the setup arc.
+
+On a flop with QN alone, ``dfflibmap`` places an inverter after each QN, which the techmap rule maps onto the kit's, so wire ``first`` is driven by the inverter ``first_inv`` and the path runs through QN and that inverter to the second stage's D: t = period − t_co − t_inv − t_su, every term a line of the report. ``src/sta.rs`` fails on a path whose rows' delays do not add up to its arrival or its required time, so no line of the path is lost.
 
 A latch has no arc from its closing edge, so its synchronizer is timed otherwise. ``designs/latch2.v`` holds two latches, ``first`` transparent while the clock is high and ``second`` while it is low, so that the second closes half a period after the first. ``sta/map.tcl`` maps it as it maps the flops: Yosys 0.69's ``dfflibmap`` places the cell under test for both latches and an inverter on the second one's enable, which the techmap rule turns into the kit's. ``src/sta/latch.rs`` fails unless the mapped netlist holds the two latches and the inverter alone, the first taking ``async_in`` and enabled by the clock, the second taking ``first`` and enabled on the same pin through the inverter.
 
@@ -145,7 +149,7 @@ Direct count
 Timed path
 ----------
 
-``hungflop prove path`` simulates the mapped synchronizer in ngspice (``decks/synchronizer.sp``, with the drives, options and measurements of the clock-to-Q bench), wired as the mapped netlist: the design's reset is held at the supply for the whole point, and an output pin that the netlist leaves unconnected or on a wire nothing else touches (Q_N where Yosys took Q) gets a net of its own, which the recorded state includes after the first stage's output. It compares the arrival at ``second_reg``'s data pin, 50 percent output after 50 percent clock, with OpenSTA's, for each output edge. At the design point, the bench's clock slew with the second stage's data pin as the only load, each edge must be within 10 percent. At one grid point of the tables, the middle clock-slew index and the first load index from the middle up that exceeds the data pin's capacitance, each edge must be within 1 ps: OpenSTA gets ``set_load`` on wire ``first`` so that the load with the data pin is the index value, and ngspice runs the first stage alone into a capacitor of that value, where the table is exact. With the second stage's pin and a capacitor beside it instead, the rising edge missed by 2.24 ps: the pin's Liberty capacitance is its charge over a full swing (1.83 fF), while up to the output's 50 percent crossing it loads the first stage like 1.47 fF rising and 1.51 fF falling (matched against plain capacitors in ngspice runs of the design point, 2026-12-21).
+``hungflop prove path`` simulates the mapped synchronizer in ngspice (``decks/synchronizer.sp``, with the drives, options and measurements of the clock-to-Q bench), wired as the mapped netlist: the design's reset is held at the supply for the whole point, and an output pin that the netlist leaves unconnected or on a wire nothing else touches (Q_N where Yosys took Q) gets a net of its own, which the recorded state includes after the first stage's output. It compares the arrival at ``second_reg``'s data pin, 50 percent output after 50 percent clock, with OpenSTA's, for each output edge. At the design point, the bench's clock slew with the second stage's data pin as the only load, each edge must be within 10 percent. At one grid point of the tables, the middle clock-slew index and the first load index from the middle up that exceeds the data pin's capacitance, each edge must be within 1 ps: OpenSTA gets ``set_load`` on wire ``first`` so that the load with the data pin is the index value, and ngspice runs the first stage alone into a capacitor of that value, where the table is exact. With the second stage's pin and a capacitor beside it instead, the rising edge missed by 2.24 ps: the pin's Liberty capacitance is its charge over a full swing (1.83 fF), while up to the output's 50 percent crossing it loads the first stage like 1.47 fF rising and 1.51 fF falling (matched against plain capacitors in ngspice runs of the design point, 2026-12-21). Where a flop has QN alone, the kit inverter after the first stage's QN drives wire ``first``: the deck holds it between the stages, the recorded state holds the net between QN and the inverter after wire ``first``, and at the grid point the first stage and that inverter run alone into the capacitor, whose value is a load index of the inverter's table. There no table is exact: QN's load is the inverter's input and the inverter's input slew is QN's transition, both off the grids.
 
 Plots
 -----

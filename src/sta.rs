@@ -442,7 +442,8 @@ fn read_path(lines: &[(usize, &str)], section: &str, report: &Path) -> Result<Re
         );
     }
     for ((sum, rows), (total, what)) in sums.iter().zip([(arrival, "arrival"), (required_time, "required time")]) {
-        if (sum - total).abs() > (*rows as f64 + 1.0) * digit {
+        // each row and the total are rounded by half a digit at most
+        if (sum - total).abs() > 0.5 * (*rows as f64 + 1.0) * digit {
             bail!("{}: the {} path's {} is {} and its rows' delays add up to {}", report.display(), section, what, total, sum);
         }
     }
@@ -825,6 +826,25 @@ mod tests {
         assert!(parse_report(&text.replacen("units", "unit", 1), Path::new("r.txt"), 1e-9).is_err());
         assert!(parse_report(&format!("{text}path worst\n"), Path::new("r.txt"), 1e-9).is_err());
         assert!(parse_report(&text.replacen("slack (MET)", "slack (unknown)", 1), Path::new("r.txt"), 1e-9).is_err());
+    }
+
+    #[test]
+    fn rows_that_do_not_add_up_to_the_arrival_or_the_required_time_fail() {
+        let text = fs::read_to_string(case("good.txt")).unwrap();
+        // a row's delay one digit off still adds up; ten digits off, either way, does not
+        let rows = [("   0.335285    0.335285 v first_reg/Q", ["0.335286", "0.335295", "0.335275"]), ("  -0.090106    0.909894   library setup time", ["-0.090105", "-0.090096", "-0.090116"])];
+        for (row, [near, high, low]) in rows {
+            let delay = row.split_whitespace().next().unwrap();
+            assert!(parse_report(&text.replacen(row, &row.replacen(delay, near, 1), 1), Path::new("r.txt"), 1e-9).is_ok());
+            for wrong in [high, low] {
+                let error = parse_report(&text.replacen(row, &row.replacen(delay, wrong, 1), 1), Path::new("r.txt"), 1e-9).unwrap_err().to_string();
+                assert!(error.contains("rows' delays add up to"), "{error}");
+            }
+        }
+        // a row lost from the data path
+        let lost = text.replacen("   0.335285    0.335285 v first_reg/Q (sky130_fd_sc_hd__dfxtp_1)\n", "", 1);
+        let error = parse_report(&lost, Path::new("r.txt"), 1e-9).unwrap_err().to_string();
+        assert!(error.contains("arrival is 0.335285 and its rows' delays add up to 0"), "{error}");
     }
 
     #[test]
