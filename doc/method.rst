@@ -515,6 +515,34 @@ Seconds of one core a search point at 1 ps, from the sessions' timing files (lev
      - 3.90
      - 5.7
 
+The table benches of asap7 take the search's tolerances (ngspice's defaults) but not its 0.1 ps step, which places a balance point to 1e-17 s; a table point times a resolved output. The pace's step of a fifteenth of the guessed transition grows to 15.9 ps at 46.08 fF, and there clock-to-QN came out late. Clock-to-QN of DFFHQNx1_ASAP7_75t_R at the largest load index, from the clock-to-Q bench run by hand at each largest step (2026-12-21, with the benches of commit 496e262):
+
+.. list-table::
+   :header-rows: 1
+
+   * - clock slew, QN edge
+     - 0.1 ps
+     - 1 ps
+     - 3 ps
+     - 15.9 ps
+   * - 5 ps, rise
+     - 240.44 ps
+     - 240.42 ps
+     - 240.30 ps
+     - 241.24 ps
+   * - 320 ps, rise
+     - 288.83 ps
+     - 288.84 ps
+     - 288.89 ps
+     - 290.52 ps
+   * - 320 ps, fall
+     - 265.67 ps
+     - 265.67 ps
+     - 265.68 ps
+     - 266.19 ps
+
+asap7's table step is therefore at most 3 ps (``tables::Pace``); the five points took 345 s at 0.1 ps and 4 s at 3 ps. The setup and hold bisections start 0.2 ns plus both ramps from the clock edge, where sky130 and ihp-sg13g2 start 1 ns out: the kit's own setup and hold tables of the cell lie within 50 ps of the clock, and at 1 ns most of each run idled before the data edge (the rising setup table's first 9 points took 3.5 minutes at 1 ns, its first 16 took 1.9 minutes at 0.2 ns, and the first three points' brackets overlap).
+
 Direct count and timed path
 ---------------------------
 
