@@ -770,6 +770,20 @@ mod tests {
     }
 
     #[test]
+    fn the_nanosecond_kits_take_exactly_the_scale_of_the_tau_in_ns_fault() {
+        // tests/faults/tau_in_ns.patch divides tau by 1e-9 s: on these kits' headers that is the
+        // unit itself, so the patch changes no byte of their libraries
+        use crate::kit::{Kit, Paths};
+        for (kit, vdd) in [(Kit::Sky130, 1.8), (Kit::IhpSg13g2, 1.2)] {
+            let path = Paths::of(kit).liberty("tt", vdd, 25.0).unwrap();
+            let units = Units::of(&read::header(&path).unwrap()).unwrap();
+            assert_eq!(units.time.to_bits(), 1e-9f64.to_bits(), "{kit}");
+        }
+        let path = Paths::of(Kit::Asap7).liberty("tt", 0.7, 25.0).unwrap();
+        assert_eq!(Units::of(&read::header(&path).unwrap()).unwrap().time, 1e-12);
+    }
+
+    #[test]
     fn tau_of_four_picoseconds_is_four_under_the_asap7_header() {
         let path = crate::kit::Paths::of(crate::kit::Kit::Asap7).liberty("tt", 0.7, 25.0).unwrap();
         let mut lib = sample(read::header(&path).unwrap());
