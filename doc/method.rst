@@ -74,7 +74,7 @@ The tolerance check searches the two deepest fitted passes of each edge again on
 
 The data time is the netlist sum of a base time, one correction per pass and the offset within the pass, because ngspice passes ``$&`` values with 6 significant digits; hungflop forms each offset from the same 6-digit strings that ``alterparam`` received.
 
-The search runs all eight passes; the numerical-floor rules are applied to the recorded passes afterwards, and passes below the floor are kept in the record and left out of both fits. A pass is below the floor when it and the pass above it each lengthen the deepest resolution time by less than half of tau·ln 10, when its own slope of r against ln distance on either side of the balance point departs by more than a quarter from that side's median slope in the passes above it (each side alone, since a latch's two sides rise with slopes 7 to 28 percent apart; a side with fewer than three resolved points in a pass has no slope there and is left to the other rules: beside a silent side, a bracket near the edge of the window leaves one or two, as on pass 6 of sg13g2_dfrbp_1's rising edge), or when its bracket, searched again one level tighter in the tolerance check, moves by more than a quarter of its window (``fit::BRACKET_SHIFT``) and its points there, each measured from that level's own balance point, depart from the searched r at the same distance by more than the unseen-offset bound. Within one level the deep passes agree with each other, so only a change of level shows the last: on sky130_fd_sc_hd__dfxtp_1 pass 6 moved by 0 and 1/6 of its window and pass 7 by 1/3 and 2. A tighter level may also move the whole curve: on sg13g2_dfrbp_1's rising edge pass 6 moved by half its window and pass 7 by the same 2.1e-16 s, while r at equal distances from each level's own balance point agreed within 1 ps, so pass 6 still resolves its offsets. Both levels' balance points are taken from the deepest pass searched again, and points within 10 of its bracket widths are not compared, so that pass is judged by its shift alone (``fit::reruns``). When the tolerance check's deeper pass falls below the floor this way, the next pair up is checked; a point already simulated at that level is taken from the first attempt.
+The search runs all eight passes; the numerical-floor rules are applied to the recorded passes afterwards, and passes below the floor are kept in the record and left out of both fits. A pass is below the floor when it and the pass above it each lengthen the deepest resolution time by less than half of tau·ln 10, when its own slope of r against ln distance on either side of the balance point departs by more than a quarter from that side's median slope in the passes above it (each side alone, since a latch's two sides rise with slopes 7 to 28 percent apart; a side with fewer than three resolved points in a pass has no slope there and is left to the other rules: beside a silent side, a bracket near the edge of the window leaves one or two, as on pass 6 of sg13g2_dfrbp_1's rising edge), or when its bracket, searched again one level tighter in the tolerance check, moves by more than a quarter of its window (``fit::BRACKET_SHIFT``) and its points there, each measured from that level's own balance point, depart from the searched r at the same distance by more than the unseen-offset bound. Within one level the deep passes agree with each other, so only a change of level shows the last: on sky130_fd_sc_hd__dfxtp_1 pass 6 moved by 0 and 1/6 of its window and pass 7 by 1/3 and 2. A tighter level may also move the whole curve: on sg13g2_dfrbp_1's rising edge pass 6 moved by half its window and pass 7 by the same 2.1e-16 s, while r at equal distances from each level's own balance point agreed within 1 ps, so pass 6 still resolves its offsets. Both levels' balance points are taken from the deepest pass searched again, and points within 10 of its bracket widths are not compared, so that pass is judged by its shift alone (``fit::reruns``). When the tolerance check's deeper pass falls below the floor this way, the next pair up is checked; a point already simulated at that level is taken from the first attempt. Where the shallower pass searched again holds no change of final value, every point on one side, the tighter level's balance point lies outside its window: that attempt refits nothing, the pass and those deeper lie below the floor, and the next pair up is checked (on DFFHQNx1_ASAP7_75t_R both edges' pass 6, whose window is 1e-16 s, lost its bracket at level 5); on the last attempt it is a miss.
 
 A censored point is never taken for the floor: a pass holding one has an unknown depth, so neither the lengthening nor the scatter rule judges it, and it stays out of the first tau of the fitted range. A fitted censored point whose bound lies below the end that the resolved points give fails the session: the watch was too short.
 

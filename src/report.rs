@@ -228,8 +228,10 @@ fn tolerance_lines(m: &Measured) -> String {
             out.push_str(&format!("      {} passes {} and {}, {}\n", t.edge, t.passes.0, t.passes.1, t.cause.text(t.edge, attempt)));
         }
         // method one fits both edges at once: one tau an attempt
+        let lost: Vec<String> = checks.iter().filter_map(|t| t.lost.as_ref().map(|why| format!("{} {why}", t.edge))).collect();
         match checks.iter().find_map(|t| t.failure.as_ref()) {
             Some(why) => out.push_str(&format!("      not checked: the rerun one level tighter failed: {why}\n")),
+            None if !lost.is_empty() => out.push_str(&format!("      not refitted: {}\n", lost.join("; "))),
             None => {
                 if let Some(t) = checks.first() {
                     out.push_str(&format!(
@@ -337,7 +339,7 @@ mod tests {
     use crate::run::{Cause, Tolerance, Unseen};
 
     fn tolerance(edge: Edge, passes: (usize, usize), attempt: usize, cause: Cause, tighter: f64) -> Tolerance {
-        Tolerance { edge, passes, searched: 66.9532e-12, tighter, failure: None, attempt, cause }
+        Tolerance { edge, passes, searched: 66.9532e-12, tighter, failure: None, lost: None, attempt, cause }
     }
 
     /// The run of the CI sample: the falling edge's pass 7 bracket moved in the first attempt.
@@ -380,6 +382,19 @@ mod tests {
             unseen_failures: Vec::new(),
             watches: vec![(Edge::Rise, 3.123e-9, 45.12e-12), (Edge::Fall, 3.2e-9, 44.0e-12)],
         }
+    }
+
+    #[test]
+    fn an_attempt_that_lost_its_bracket_says_so_and_refits_nothing() {
+        let mut m = measured();
+        for t in m.tolerance.iter_mut().filter(|t| t.attempt == 1) {
+            t.searched = f64::NAN;
+            t.tighter = f64::NAN;
+        }
+        m.tolerance[0].lost = Some("pass 7 lost its bracket one level tighter: all 12 of its points captured the new value".into());
+        let text = tolerance_lines(&m);
+        assert!(text.contains("      not refitted: rise pass 7 lost its bracket one level tighter: all 12 of its points captured the new value\n"), "{text}");
+        assert!(!text.contains("NaN"), "{text}");
     }
 
     #[test]

@@ -37,6 +37,9 @@ pub struct Tolerance {
     pub tighter: f64,
     /// Why the passes could not be simulated one level tighter; the check then fails.
     pub failure: Option<String>,
+    /// Why the first pass, one level tighter, held no change of final value: every point fell
+    /// on one side of that level's balance point. The attempt refits nothing.
+    pub lost: Option<String>,
     /// Attempt of the check, from 1, and why it took this pair.
     pub attempt: usize,
     pub cause: Cause,
@@ -54,6 +57,9 @@ pub enum Cause {
     /// The pair checked before, taken again beside the other edge's new pair: method one fits
     /// both edges at once.
     Unchanged,
+    /// The attempt before lost the bracket of pass `pass` one level tighter, which put `marked`
+    /// below the numerical floor.
+    Lost { pass: usize, marked: Vec<usize> },
 }
 
 impl Cause {
@@ -63,6 +69,10 @@ impl Cause {
         match self {
             Cause::Deepest => "its two deepest fitted passes".to_string(),
             Cause::Unchanged => "unchanged, checked again beside the other edge's new pair, since method one fits both edges at once".to_string(),
+            Cause::Lost { pass, marked } => format!(
+                "since attempt {before} lost the bracket of {edge} pass {pass} one level tighter, so {edge} {} below the numerical floor",
+                passes_lie(marked)
+            ),
             Cause::Floor { marked, tau_moved, bracket } => {
                 let mut moved = Vec::new();
                 if let Some(share) = tau_moved {
@@ -77,15 +87,18 @@ impl Cause {
                         fit::BRACKET_SHIFT
                     ));
                 }
-                let listed: Vec<String> = marked.iter().map(|p| p.to_string()).collect();
-                let passes = match listed.len() {
-                    0 => "no pass lies".to_string(),
-                    1 => format!("pass {} lies", listed[0]),
-                    _ => format!("passes {} lie", names(&listed)),
-                };
-                format!("since attempt {before} {}, so {edge} {passes} below the numerical floor", moved.join(" and "))
+                format!("since attempt {before} {}, so {edge} {} below the numerical floor", moved.join(" and "), passes_lie(marked))
             }
         }
+    }
+}
+
+fn passes_lie(marked: &[usize]) -> String {
+    let listed: Vec<String> = marked.iter().map(|p| p.to_string()).collect();
+    match listed.len() {
+        0 => "no pass lies".to_string(),
+        1 => format!("pass {} lies", listed[0]),
+        _ => format!("passes {} lie", names(&listed)),
     }
 }
 
@@ -169,6 +182,9 @@ impl Measured {
                     "tolerance: {edge} edge passes {} and {} could not be simulated one level tighter: {why}",
                     passes.0, passes.1
                 )),
+                Some(Tolerance { lost: Some(why), .. }) => {
+                    misses.push(format!("tolerance: {edge} edge: {why}, and no attempt is left"))
+                }
                 Some(t) if self.below_floor(edge, t.passes) => misses.push(format!(
                     "tolerance: {edge} edge passes {} and {} were checked, but one of them lies below the numerical floor and no fitted pair is left to check",
                     t.passes.0, t.passes.1
@@ -777,6 +793,7 @@ fn measure_phases(
                         searched: f64::NAN,
                         tighter: f64::NAN,
                         failure: Some(failed.to_string()),
+                        lost: None,
                         attempt: attempt + 1,
                         cause: cause.clone(),
                     });
@@ -796,6 +813,22 @@ fn measure_phases(
         let fitted_before: Vec<(Edge, usize)> = session.passes.iter().filter(|p| !p.floor).map(|p| (p.edge, p.index)).collect();
         let moved = fit::mark_moved(&mut session)?;
         let mut still: Vec<(Edge, Cause)> = Vec::new();
+        if checks.iter().any(|c| c.lost.is_some()) {
+            for (check, (_, cause)) in checks.into_iter().zip(&open) {
+                if check.lost.is_some() && attempt + 1 < TOLERANCE_ATTEMPTS {
+                    let upper = check.passes.0;
+                    let mut marked = Vec::new();
+                    for pass in session.passes.iter_mut().filter(|p| p.edge == check.edge && p.index >= upper) {
+                        if !pass.floor {
+                            marked.push(pass.index);
+                        }
+                        pass.floor = true;
+                    }
+                    still.push((check.edge, Cause::Lost { pass: upper, marked }));
+                }
+                tolerance.push(Tolerance { attempt: attempt + 1, cause: cause.clone(), ..check });
+            }
+        } else {
         for (check, (_, cause)) in checks.into_iter().zip(&open) {
             let pair = |index: usize| index == check.passes.0 || index == check.passes.1;
             let pair_moved = moved.iter().any(|&(edge, index)| edge == check.edge && pair(index));
@@ -820,6 +853,7 @@ fn measure_phases(
                 still.push((check.edge, Cause::Floor { marked, tau_moved: tau_moved.then(|| check.shift()), bracket }));
             }
             tolerance.push(Tolerance { attempt: attempt + 1, cause: cause.clone(), ..check });
+        }
         }
         if let (Some(job), false) = (job, still.is_empty()) {
             let why: Vec<String> = still.iter().map(|(edge, cause)| cause.text(*edge, attempt + 2)).collect();
@@ -960,6 +994,30 @@ pub fn tolerance_rerun(
         simulate_points(root, ctx, cell, bench, "check", &label, missing, check_sessions(missing.len(), sessions), progress, cached_only)
     })?;
     let first_points = search::parse_session(&first_records, bench)?.points;
+    // a first pass whose points all fall on one side has lost the balance point: nothing to refit
+    let mut lost = Vec::new();
+    for (upper, _) in &deepest {
+        let grid: Vec<&Point> = first_points.iter().filter(|p| p.edge == upper.edge && p.pass == upper.index).collect();
+        if let Some(why) = lost_bracket(&grid, upper) {
+            lost.push((upper.edge, why));
+        }
+    }
+    if !lost.is_empty() {
+        let checks = deepest
+            .iter()
+            .map(|(upper, lower)| Tolerance {
+                edge: upper.edge,
+                passes: (upper.index, lower.index),
+                searched: f64::NAN,
+                tighter: f64::NAN,
+                failure: None,
+                lost: lost.iter().find(|(edge, _)| *edge == upper.edge).map(|(_, why)| why.clone()),
+                attempt: attempt + 1,
+                cause: Cause::Deepest,
+            })
+            .collect();
+        return Ok((checks, Vec::new()));
+    }
     // the second pass centred on the first one's new bracket
     let mut second = Vec::new();
     for (upper, lower) in &deepest {
@@ -1026,6 +1084,7 @@ pub fn tolerance_rerun(
             searched,
             tighter,
             failure: None,
+            lost: None,
             attempt: attempt + 1,
             cause: Cause::Deepest,
         })
@@ -1102,6 +1161,24 @@ fn deepest_pair(session: &Session, edge: Edge) -> Result<(usize, usize)> {
 
 /// Neighbouring resolved points of a sorted grid whose final values change from the captured
 /// value to the old one.
+/// Why a pass searched again one level tighter holds no bracket because every resolved point
+/// took one final value, the balance point having moved out of its window; None otherwise.
+fn lost_bracket(grid: &[&Point], pass: &crate::points::Pass) -> Option<String> {
+    let mut finals: Vec<Final> = grid.iter().map(|p| p.final_value).filter(|&v| v != Final::Unresolved).collect();
+    let count = finals.len();
+    finals.dedup();
+    match finals[..] {
+        [value] if count == grid.len() && count == pass.count => {
+            let side = if value == pass.edge.captured() { "captured the new value" } else { "kept the old value" };
+            Some(format!(
+                "pass {} lost its bracket one level tighter: all {count} of its points {side}, so that level's balance point lies outside its window",
+                pass.index
+            ))
+        }
+        _ => None,
+    }
+}
+
 fn bracket_of<'a>(grid: &[&'a Point], edge: Edge) -> Option<(&'a Point, &'a Point)> {
     let resolved: Vec<&&Point> = grid.iter().filter(|p| p.final_value != Final::Unresolved).collect();
     resolved
@@ -1646,7 +1723,7 @@ mod tests {
             histogram: fit,
             tolerance: Edge::BOTH
                 .iter()
-                .map(|&edge| Tolerance { edge, passes: (5, 6), searched: tau, tighter, failure: None, attempt: 1, cause: Cause::Deepest })
+                .map(|&edge| Tolerance { edge, passes: (5, 6), searched: tau, tighter, failure: None, lost: None, attempt: 1, cause: Cause::Deepest })
                 .collect(),
             unseen,
             unseen_failures: Vec::new(),
@@ -1672,9 +1749,9 @@ mod tests {
         assert!(measured(50e-12, 49.01e-12).misses().is_empty());
         // the last attempt of an edge decides
         let mut m = measured(50e-12, 50e-12);
-        m.tolerance.insert(0, Tolerance { edge: Edge::Rise, passes: (6, 7), searched: 50e-12, tighter: 55e-12, failure: None, attempt: 1, cause: Cause::Deepest });
+        m.tolerance.insert(0, Tolerance { edge: Edge::Rise, passes: (6, 7), searched: 50e-12, tighter: 55e-12, failure: None, lost: None, attempt: 1, cause: Cause::Deepest });
         assert!(m.misses().is_empty());
-        m.tolerance.push(Tolerance { edge: Edge::Fall, passes: (4, 5), searched: 50e-12, tighter: 55e-12, failure: None, attempt: 1, cause: Cause::Deepest });
+        m.tolerance.push(Tolerance { edge: Edge::Fall, passes: (4, 5), searched: 50e-12, tighter: 55e-12, failure: None, lost: None, attempt: 1, cause: Cause::Deepest });
         assert_eq!(m.misses().len(), 1);
         m.tolerance.retain(|t| t.edge != Edge::Rise);
         assert_eq!(m.misses().len(), 2);
@@ -1768,6 +1845,53 @@ mod tests {
         let misses = m.misses();
         assert_eq!(misses.len(), 1);
         assert!(misses[0].contains("could not be simulated one level tighter") && misses[0].contains("Timestep too small"), "{misses:?}");
+    }
+
+    #[test]
+    fn a_bracket_lost_on_the_last_attempt_is_a_miss() {
+        let mut m = measured(50e-12, 50e-12);
+        m.tolerance[0].lost = Some("pass 6 lost its bracket one level tighter".into());
+        let misses = m.misses();
+        assert_eq!(misses.len(), 1, "{misses:?}");
+        assert!(misses[0].starts_with("tolerance: rise edge: pass 6 lost its bracket") && misses[0].ends_with("no attempt is left"), "{misses:?}");
+    }
+
+    fn grid(finals: &[Final]) -> (crate::points::Pass, Vec<Point>) {
+        let pass = crate::points::Pass { edge: Edge::Rise, index: 6, level: 5, centre: 0.0, window: 1e-16, count: finals.len(), floor: false };
+        let points = finals
+            .iter()
+            .enumerate()
+            .map(|(j, &final_value)| Point {
+                kind: Kind::Check,
+                edge: Edge::Rise,
+                pass: 6,
+                level: 5,
+                offset: pass.offset(j),
+                final_value,
+                completion: (final_value != Final::Unresolved).then_some(3e-10),
+                stop: 4e-10,
+            })
+            .collect();
+        (pass, points)
+    }
+
+    #[test]
+    fn a_bracket_is_lost_only_when_every_point_takes_one_value() {
+        use Final::{High, Low, Unresolved};
+        let lost = |finals: &[Final]| {
+            let (pass, points) = grid(finals);
+            let refs: Vec<&Point> = points.iter().collect();
+            lost_bracket(&refs, &pass)
+        };
+        let captured = lost(&[High; 12]).unwrap();
+        assert!(captured.starts_with("pass 6 lost its bracket") && captured.contains("all 12 of its points captured the new value"), "{captured}");
+        assert!(lost(&[Low; 12]).unwrap().contains("kept the old value"));
+        // a bracket, an unresolved point or a missing point is no lost bracket
+        assert!(lost(&[[High; 6], [Low; 6]].concat()).is_none());
+        assert!(lost(&[&[Unresolved][..], &[High; 11][..]].concat()).is_none());
+        let (pass, points) = grid(&[High; 12]);
+        let short: Vec<&Point> = points.iter().take(11).collect();
+        assert!(lost_bracket(&short, &pass).is_none());
     }
 
     #[test]
@@ -1900,6 +2024,10 @@ mod tests {
         let both = Cause::Floor { marked: vec![7], tau_moved: Some(0.03), bracket: rerun(7, 0.5, None) };
         assert!(both.text(Edge::Rise, 2).contains("moved tau by 3.000 percent (bound 2 percent) and moved the bracket of rise pass 7"));
         assert!(Cause::Unchanged.text(Edge::Rise, 2).contains("method one fits both edges at once"));
+        assert_eq!(
+            Cause::Lost { pass: 6, marked: vec![6, 7] }.text(Edge::Rise, 2),
+            "since attempt 1 lost the bracket of rise pass 6 one level tighter, so rise passes 6 and 7 lie below the numerical floor"
+        );
     }
 
     #[test]
