@@ -438,27 +438,39 @@ No delay grid needed a midpoint added: the worst midpoint of either latch lies w
 asap7
 ~~~~~
 
-DFFHQNx1_ASAP7_75t_R at asap7's nominal corner (tt, 0.70 V, 25 C): both search sessions and the tolerance check of ``hungflop run``'s own functions, called by a probe program that is not committed, at commit 2591eb1 (largest step 1 ps), 2026-12-21, on 2 of the machine's cores. The tables are not built for a flop with QN alone, so ``hungflop run`` refuses the kit (the asap7 output pace is not set), and the cell has no fit and no library yet.
+DFFHQNx1_ASAP7_75t_R at asap7's nominal corner (tt, 0.70 V, 25 C): both search sessions, the tolerance check and the unseen offsets of ``hungflop run``'s own functions (``run::search_both`` and ``run::measure``), called by a probe program that is not committed, at commit 960a22f (largest step 0.1 ps), 2026-12-21, on 2 of the machine's cores; ``prove::second_simulation`` on the same cache. ``hungflop run`` itself refuses the kit, since no table bench takes a flop with QN alone yet, so the cell has no library.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - data rising
-     - data falling
-   * - normal clock-to-QN, level 4
-     - 56.01 ps
-     - 56.76 ps
-   * - first tau, passes 0 to 2
-     - 9.27 ps
-     - 7.21 ps
-   * - deepest resolution time, passes 4 to 7
-     - 103.6, 138.4, 172.9, 197.2 ps
-     - 140.1, 126.9, 165.4, 211.1 ps
+     - DFFHQNx1_ASAP7_75t_R
+   * - normal clock-to-QN, data rising and falling, level 4
+     - 56.01 and 56.76 ps
+   * - first tau, data rising and falling
+     - 9.15 and 7.30 ps
+   * - watch from pass 3 on
+     - to 546 ps on both edges
+   * - tau, methods one and two
+     - 13.46 and 12.97 ps
+   * - T_w, methods one and two
+     - 0.954 and 0.924 ps
+   * - fitted range
+     - 58.4 to 106.1 ps
+   * - passes below the floor
+     - 6 and 7 of both edges
+   * - tolerance check
+     - 1.594 percent (second attempt: passes 4 and 5 of both edges)
+   * - unseen offsets
+     - 15 placed of the 16 needed, 13 within their bound; two on the late sides miss by 2.7 and 2.5 bounds
+   * - second simulation (a plain deck at two offsets of pass 5)
+     - 13.27 ps, 1.48 percent under method one
+   * - seconds a point at levels 0 to 5
+     - 8.1, 8.1, 8.6, 9.3, 9.5, 10.6
 
-The deepest resolution time lengthens by 14.5 to 15.1 ps·ln 10 a decade over the rising edge's passes 4 to 6, so tau is near 15 ps, not a few; the deepest passes reach 13 and 14 such taus beyond the normal completion, and the watch, 401 ps after the edge, holds 22. As on the other kits only the early side of each edge shows at QN. The tolerance check stopped on the falling edge: one level tighter, pass 5's twelve offsets all kept the stored value, so the balance point had moved by more than half of that pass's 1e-15 s window.
+tau is about 13.5 ps, not the few picoseconds first expected; the deepest fitted points lie 106 ps, 8 taus, past the normal completion, and the watch holds 36 taus. One level tighter, pass 6 of both edges held no change of final value (all twelve points captured the new value), so the balance point at level 5 lies more than half of that pass's 1e-16 s window from level 4's: passes 6 and 7 lie below the floor, and the check's second attempt took passes 4 and 5. Unlike on the other kits, the late side shows at QN, with a window at r = 0 about a fifteenth of the early side's, and its r rises more steeply than the early side's; method one's single tau misses two of its offsets (simulated 60.3 against 68.3 ps at 4.2e-16 s on the rising edge, 99.2 against 87.0 ps at 8.3e-17 s on the falling one), as on the latches (``hungflop:review:latch_sides``). The cell misses the unseen-offset proof, is left out of the library, and stands in ``signoff/pending`` with these figures.
 
-The largest step moves it. Offsets about the falling edge's pass 5, run by hand from its search deck with the step and the level changed (completion in ps from the point's start):
+The step was chosen on the falling edge's pass 5 of a first search at 1 ps, whose tolerance check lost that pass's bracket one level tighter; its offsets run by hand from its search deck with the step and the level changed (completion in ps from the point's start):
 
 .. list-table::
    :header-rows: 1
@@ -489,27 +501,7 @@ The largest step moves it. Offsets about the falling edge's pass 5, run by hand 
      - 300.16, back to the old 1
      - 299.31, back to the old 1
 
-At 1 ps the level-4 balance point lies 2.5e-16 s later than at 0.1 ps, where levels 4 and 5 agree on the bracket; a quarter of pass 5's window. asap7's largest step is therefore 0.1 ps (``search::step``), which costs a level-4 session about 2.5 times as much (44 s and 112 s for the same nine points and two preambles). The search and the tolerance check have not run again at 0.1 ps. At 0.1 ps the normal clock-to-QN moved by at most 0.001 ps at any level, and ``bench_levels::normal_points_of_the_asap7_flop_converge_at_every_level`` took 174 s on 2 cores, 5.7 CPU minutes, most of it the two level-4 preambles of each of its six sessions.
-
-Seconds of one core a search point at 1 ps, from the sessions' timing files (level 5 from the tolerance check's four sessions; a preamble at level 4 took about 5 s):
-
-.. list-table::
-   :header-rows: 1
-
-   * - level
-     - 0
-     - 1
-     - 2
-     - 3
-     - 4
-     - 5
-   * - seconds a point
-     - 1.31
-     - 1.27
-     - 1.82
-     - 2.38
-     - 3.90
-     - 5.7
+At 1 ps the level-4 balance point lies 2.5e-16 s later than at 0.1 ps, where levels 4 and 5 agree on that bracket; a quarter of pass 5's window. asap7's largest step is therefore 0.1 ps (``search::step``), which makes a search point cost 8 to 11 s of a core at every level, against 1.3 to 5.7 s at 1 ps: the search and its check took 40 CPU minutes, twice the share the budget gives the kit's whole sample with its sign-off (``hungflop:ci:asap7_sample_cpu``). At 0.1 ps the normal clock-to-QN moved by at most 0.001 ps at any level, and ``bench_levels::normal_points_of_the_asap7_flop_converge_at_every_level`` took 174 s on 2 cores, 5.7 CPU minutes, most of it the two level-4 preambles of each of its six sessions.
 
 Direct count and timed path
 ---------------------------
