@@ -74,7 +74,7 @@ The tolerance check searches the two deepest fitted passes of each edge again on
 
 The data time is the netlist sum of a base time, one correction per pass and the offset within the pass, because ngspice passes ``$&`` values with 6 significant digits; hungflop forms each offset from the same 6-digit strings that ``alterparam`` received.
 
-The search runs all eight passes; the numerical-floor rules are applied to the recorded passes afterwards, and passes below the floor are kept in the record and left out of both fits. A pass is below the floor when it and the pass above it each lengthen the deepest resolution time by less than half of tau·ln 10, when its own slope of r against ln distance on either side of the balance point departs by more than a quarter from that side's median slope in the passes above it (each side alone, since a latch's two sides rise with slopes 7 to 28 percent apart; a side with fewer than three resolved points in a pass has no slope there and is left to the other rules: beside a silent side, a bracket near the edge of the window leaves one or two, as on pass 6 of sg13g2_dfrbp_1's rising edge), or when its bracket, searched again one level tighter in the tolerance check, moves by more than a quarter of its window (``fit::BRACKET_SHIFT``) and its points there, each measured from that level's own balance point, depart from the searched r at the same distance by more than the unseen-offset bound. Within one level the deep passes agree with each other, so only a change of level shows the last: on sky130_fd_sc_hd__dfxtp_1 pass 6 moved by 0 and 1/6 of its window and pass 7 by 1/3 and 2. A tighter level may also move the whole curve: on sg13g2_dfrbp_1's rising edge pass 6 moved by half its window and pass 7 by the same 2.1e-16 s, while r at equal distances from each level's own balance point agreed within 1 ps, so pass 6 still resolves its offsets. Both levels' balance points are taken from the deepest pass searched again, and points within 10 of its bracket widths are not compared, so that pass is judged by its shift alone (``fit::reruns``). When the tolerance check's deeper pass falls below the floor this way, the next pair up is checked; a point already simulated at that level is taken from the first attempt.
+The search runs all eight passes; the numerical-floor rules are applied to the recorded passes afterwards, and passes below the floor are kept in the record and left out of both fits. A pass is below the floor when it and the pass above it each lengthen the deepest resolution time by less than half of tau·ln 10, when its own slope of r against ln distance on either side of the balance point departs by more than a quarter from that side's median slope in the passes above it (each side alone, since a latch's two sides rise with slopes 7 to 28 percent apart; a side with fewer than three resolved points in a pass has no slope there and is left to the other rules: beside a silent side, a bracket near the edge of the window leaves one or two, as on pass 6 of sg13g2_dfrbp_1's rising edge), or when its bracket, searched again one level tighter in the tolerance check, moves by more than a quarter of its window (``fit::BRACKET_SHIFT``) and its points there, each measured from that level's own balance point, depart from the searched r at the same distance by more than the unseen-offset bound. Within one level the deep passes agree with each other, so only a change of level shows the last: on sky130_fd_sc_hd__dfxtp_1 pass 6 moved by 0 and 1/6 of its window and pass 7 by 1/3 and 2. A tighter level may also move the whole curve: on sg13g2_dfrbp_1's rising edge pass 6 moved by half its window and pass 7 by the same 2.1e-16 s, while r at equal distances from each level's own balance point agreed within 1 ps, so pass 6 still resolves its offsets. Both levels' balance points are taken from the deepest pass searched again, and points within 10 of its bracket widths are not compared, so that pass is judged by its shift alone (``fit::reruns``). When the tolerance check's deeper pass falls below the floor this way, the next pair up is checked; a point already simulated at that level is taken from the first attempt. Where the shallower pass searched again holds no change of final value, every point on one side, the tighter level's balance point lies outside its window: that attempt refits nothing, the pass and those deeper lie below the floor, and the next pair up is checked (on DFFHQNx1_ASAP7_75t_R both edges' pass 6, whose window is 1e-16 s, lost its bracket at level 5); on the last attempt it is a miss.
 
 A censored point is never taken for the floor: a pass holding one has an unknown depth, so neither the lengthening nor the scatter rule judges it, and it stays out of the first tau of the fitted range. A fitted censored point whose bound lies below the end that the resolved points give fails the session: the watch was too short.
 
@@ -442,27 +442,39 @@ No delay grid needed a midpoint added: the worst midpoint of either latch lies w
 asap7
 ~~~~~
 
-DFFHQNx1_ASAP7_75t_R at asap7's nominal corner (tt, 0.70 V, 25 C): both search sessions and the tolerance check of ``hungflop run``'s own functions, called by a probe program that is not committed, at commit 2591eb1 (largest step 1 ps), 2026-12-21, on 2 of the machine's cores. The tables are not built for a flop with QN alone, so ``hungflop run`` refuses the kit (the asap7 output pace is not set), and the cell has no fit and no library yet.
+DFFHQNx1_ASAP7_75t_R at asap7's nominal corner (tt, 0.70 V, 25 C): both search sessions, the tolerance check and the unseen offsets of ``hungflop run``'s own functions (``run::search_both`` and ``run::measure``), called by a probe program that is not committed, at commit 960a22f (largest step 0.1 ps), 2026-12-21, on 2 of the machine's cores; ``prove::second_simulation`` on the same cache. ``hungflop run`` itself refuses the kit, since no table bench takes a flop with QN alone yet, so the cell has no library.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - data rising
-     - data falling
-   * - normal clock-to-QN, level 4
-     - 56.01 ps
-     - 56.76 ps
-   * - first tau, passes 0 to 2
-     - 9.27 ps
-     - 7.21 ps
-   * - deepest resolution time, passes 4 to 7
-     - 103.6, 138.4, 172.9, 197.2 ps
-     - 140.1, 126.9, 165.4, 211.1 ps
+     - DFFHQNx1_ASAP7_75t_R
+   * - normal clock-to-QN, data rising and falling, level 4
+     - 56.01 and 56.76 ps
+   * - first tau, data rising and falling
+     - 9.15 and 7.30 ps
+   * - watch from pass 3 on
+     - to 546 ps on both edges
+   * - tau, methods one and two
+     - 13.46 and 12.97 ps
+   * - T_w, methods one and two
+     - 0.954 and 0.924 ps
+   * - fitted range
+     - 58.4 to 106.1 ps
+   * - passes below the floor
+     - 6 and 7 of both edges
+   * - tolerance check
+     - 1.594 percent (second attempt: passes 4 and 5 of both edges)
+   * - unseen offsets
+     - 15 placed of the 16 needed, 13 within their bound; two on the late sides miss by 2.7 and 2.5 bounds
+   * - second simulation (a plain deck at two offsets of pass 5)
+     - 13.27 ps, 1.48 percent under method one
+   * - seconds a point at levels 0 to 5
+     - 8.1, 8.1, 8.6, 9.3, 9.5, 10.6
 
-The deepest resolution time lengthens by 14.5 to 15.1 ps·ln 10 a decade over the rising edge's passes 4 to 6, so tau is near 15 ps, not a few; the deepest passes reach 13 and 14 such taus beyond the normal completion, and the watch, 401 ps after the edge, holds 22. As on the other kits only the early side of each edge shows at QN. The tolerance check stopped on the falling edge: one level tighter, pass 5's twelve offsets all kept the stored value, so the balance point had moved by more than half of that pass's 1e-15 s window.
+tau is about 13.5 ps, not the few picoseconds first expected; the deepest fitted points lie 106 ps, 8 taus, past the normal completion, and the watch holds 36 taus. One level tighter, pass 6 of both edges held no change of final value (all twelve points captured the new value), so the balance point at level 5 lies more than half of that pass's 1e-16 s window from level 4's: passes 6 and 7 lie below the floor, and the check's second attempt took passes 4 and 5. Unlike on the other kits, the late side shows at QN, with a window at r = 0 about a fifteenth of the early side's, and its r rises more steeply than the early side's; method one's single tau misses two of its offsets (simulated 60.3 against 68.3 ps at 4.2e-16 s on the rising edge, 99.2 against 87.0 ps at 8.3e-17 s on the falling one), as on the latches (``hungflop:review:latch_sides``). The cell misses the unseen-offset proof, is left out of the library, and stands in ``signoff/pending`` with these figures.
 
-The largest step moves it. Offsets about the falling edge's pass 5, run by hand from its search deck with the step and the level changed (completion in ps from the point's start):
+The step was chosen on the falling edge's pass 5 of a first search at 1 ps, whose tolerance check lost that pass's bracket one level tighter; its offsets run by hand from its search deck with the step and the level changed (completion in ps from the point's start):
 
 .. list-table::
    :header-rows: 1
@@ -493,27 +505,7 @@ The largest step moves it. Offsets about the falling edge's pass 5, run by hand 
      - 300.16, back to the old 1
      - 299.31, back to the old 1
 
-At 1 ps the level-4 balance point lies 2.5e-16 s later than at 0.1 ps, where levels 4 and 5 agree on the bracket; a quarter of pass 5's window. asap7's largest step is therefore 0.1 ps (``search::step``), which costs a level-4 session about 2.5 times as much (44 s and 112 s for the same nine points and two preambles). The search and the tolerance check have not run again at 0.1 ps. At 0.1 ps the normal clock-to-QN moved by at most 0.001 ps at any level, and ``bench_levels::normal_points_of_the_asap7_flop_converge_at_every_level`` took 174 s on 2 cores, 5.7 CPU minutes, most of it the two level-4 preambles of each of its six sessions.
-
-Seconds of one core a search point at 1 ps, from the sessions' timing files (level 5 from the tolerance check's four sessions; a preamble at level 4 took about 5 s):
-
-.. list-table::
-   :header-rows: 1
-
-   * - level
-     - 0
-     - 1
-     - 2
-     - 3
-     - 4
-     - 5
-   * - seconds a point
-     - 1.31
-     - 1.27
-     - 1.82
-     - 2.38
-     - 3.90
-     - 5.7
+At 1 ps the level-4 balance point lies 2.5e-16 s later than at 0.1 ps, where levels 4 and 5 agree on that bracket; a quarter of pass 5's window. asap7's largest step is therefore 0.1 ps (``search::step``), which makes a search point cost 8 to 11 s of a core at every level, against 1.3 to 5.7 s at 1 ps: the search and its check took 40 CPU minutes, twice the share the budget gives the kit's whole sample with its sign-off (``hungflop:ci:asap7_sample_cpu``). At 0.1 ps the normal clock-to-QN moved by at most 0.001 ps at any level, and ``bench_levels::normal_points_of_the_asap7_flop_converge_at_every_level`` took 174 s on 2 cores, 5.7 CPU minutes, most of it the two level-4 preambles of each of its six sessions.
 
 The table benches of asap7 take the search's tolerances (ngspice's defaults) but not its 0.1 ps step, which places a balance point to 1e-17 s; a table point times a resolved output. The pace's step of a fifteenth of the guessed transition grows to 15.9 ps at 46.08 fF, and there clock-to-QN came out late. Clock-to-QN of DFFHQNx1_ASAP7_75t_R at the largest load index, from the clock-to-Q bench run by hand at each largest step (2026-12-21, with the benches of commit 496e262):
 
