@@ -654,6 +654,17 @@ mod tests {
     }
 
     #[test]
+    fn the_report_prints_the_inverter_after_qn() {
+        let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/sta/qn_inverter.txt");
+        let timed = crate::sta::parse_report(&std::fs::read_to_string(&path).unwrap(), &path, 1e-12).unwrap();
+        let report = Report { cell: "DFFHQNx1_ASAP7_75t_R".into(), kit: "asap7".into(), t: timed.slack, t_lines: timed.lines, ..report() };
+        let text = report.text().unwrap();
+        assert!(text.contains("    57.582310   57.582310 v _2_/QN (DFFHQNx1_ASAP7_75t_R)\n"), "{text}");
+        assert!(text.contains("    10.172873   67.755180 ^ first_inv/Y (INVx1_ASAP7_75t_R)\n"), "{text}");
+        assert!(text.contains("resolution time t                  928.198 ps"), "{text}");
+    }
+
+    #[test]
     fn report_text() {
         let text = report().text().unwrap();
         for part in [

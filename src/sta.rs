@@ -829,6 +829,24 @@ mod tests {
     }
 
     #[test]
+    fn t_of_a_flop_with_qn_alone_is_the_period_less_clock_to_qn_the_inverter_and_setup() {
+        // DFFHQNx1_ASAP7_75t_R's synchronizer at the design point, time in ps
+        let path = case("qn_inverter.txt");
+        let text = fs::read_to_string(&path).unwrap();
+        let timed = parse_report(&text, &path, 1e-12).unwrap();
+        // the report's own lines: clock-to-QN, the inverter after QN, the setup time
+        let (period, t_co, t_inv, t_su) = (1000.0, 57.582310, 10.172873, 4.046273);
+        let t = (period - t_co - t_inv - t_su) * 1e-12;
+        assert!((timed.slack - t).abs() < 1e-16, "{} against {}", timed.slack, t);
+        let inverter = "  10.172873   67.755180 ^ first_inv/Y (INVx1_ASAP7_75t_R)";
+        assert!(timed.lines.iter().any(|l| l == inverter), "{:?}", timed.lines);
+        // without the inverter's line the path no longer adds up
+        let lost = text.replacen(&format!("{inverter}\n"), "", 1);
+        let error = parse_report(&lost, &path, 1e-12).unwrap_err().to_string();
+        assert!(error.contains("rows' delays add up to 57.58231"), "{error}");
+    }
+
+    #[test]
     fn rows_that_do_not_add_up_to_the_arrival_or_the_required_time_fail() {
         let text = fs::read_to_string(case("good.txt")).unwrap();
         // a row's delay one digit off still adds up; ten digits off, either way, does not
