@@ -442,7 +442,7 @@ No delay grid needed a midpoint added: the worst midpoint of either latch lies w
 asap7
 ~~~~~
 
-DFFHQNx1_ASAP7_75t_R at asap7's nominal corner (tt, 0.70 V, 25 C): both search sessions, the tolerance check and the unseen offsets of ``hungflop run``'s own functions (``run::search_both`` and ``run::measure``), called by a probe program that is not committed, at commit 960a22f (largest step 0.1 ps), 2026-12-21, on 2 of the machine's cores; ``prove::second_simulation`` on the same cache. ``hungflop run`` itself refuses the kit, since no table bench takes a flop with QN alone yet, so the cell has no library.
+DFFHQNx1_ASAP7_75t_R at asap7's nominal corner (tt, 0.70 V, 25 C): both search sessions, the tolerance check and the unseen offsets of ``hungflop run``'s own functions (``run::search_both`` and ``run::measure``), called by a probe program that is not committed, at commit 960a22f (largest step 0.1 ps), 2026-12-21, on 2 of the machine's cores; ``prove::second_simulation`` on the same cache. ``hungflop run --kit asap7 --cell DFFHQNx1_ASAP7_75t_R --corner nominal --jobs 2`` at commit 6f4feed, with the same sessions from the cache and its tables (below), gives the same figures and leaves the cell out of the library on its unseen offsets.
 
 .. list-table::
    :header-rows: 1
@@ -534,6 +534,35 @@ The table benches of asap7 take the search's tolerances (ngspice's defaults) but
      - 266.19 ps
 
 asap7's table step is therefore at most 3 ps (``tables::Pace``); the five points took 345 s at 0.1 ps and 4 s at 3 ps. The setup and hold bisections start 0.2 ns plus both ramps from the clock edge, where sky130 and ihp-sg13g2 start 1 ns out: the kit's own setup and hold tables of the cell lie within 50 ps of the clock, and at 1 ns most of each run idled before the data edge (the rising setup table's first 9 points took 3.5 minutes at 1 ns, its first 16 took 1.9 minutes at 0.2 ns, and the first three points' brackets overlap).
+
+The tables of both cells, from the run above, whose table sessions ran first on their own at commit 496e262 with the same decks (``tables::characterize``, 2026-12-21, on 2 of the machine's cores); no delay grid needed a midpoint added (the worst midpoint lies at 0.22 of its bound) and no point ran again:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - DFFHQNx1_ASAP7_75t_R
+     - INVx1_ASAP7_75t_R
+   * - CPU time of the tables (user and system)
+     - 74.3 minutes (2,348 s wall)
+     - 9.0 s
+   * - setup and hold, both data edges, 49 points each
+     - 864 to 1,107 s a table (about 13 runs a point)
+     -
+   * - delay grid, 169 points in 4 sessions
+     - 142 to 175 s a session
+     - under 6 s in all
+   * - pin capacitance
+     - CLK 0.470 fF, D 0.555 fF (20 and 25 s)
+     - A 0.615 fF
+   * - clock-to-QN at 5 ps and 0.72 fF, QN rising and falling
+     - 48.90 and 48.14 ps
+     -
+   * - setup at 5 ps data and clock slews, data rising and falling
+     - 9.05 and 0.80 ps
+     -
+
+With the cell left out, the written library ``build/lib/asap7/nominal.lib`` holds the inverter alone, and ``hungflop prove path`` has no flop to time there. Its mapping and timed path were run on a scratch copy of the project whose library holds both cells as the run characterized them (the flop's tables and method one's tau and T_w, written by a probe that is not committed): ``dfflibmap`` (Yosys 0.69) placed an inverter after each QN, the techmap rule mapped both onto INVx1_ASAP7_75t_R (``first_inv`` and ``second_inv``), and the flops kept Yosys's names ``_2_`` and ``_3_``, since each drives a wire of Yosys's own. At the design point OpenSTA's path reads 57.582 ps clock-to-QN, 10.173 ps through the inverter and 4.046 ps setup, t = 928.198 ps at 1 GHz (``tests/cases/sta/qn_inverter.txt``). At the grid point, 40 ps clock slew and 5.76 fF on wire ``first``, the first stage and its inverter in ngspice arrive 1.76 ps (rising) and 1.20 ps (falling) before OpenSTA, past the 1 ps bound: QN's load there is the inverter's 0.615 fF, below the first load index, and the inverter's input slew is QN's transition, so both tables are read off their grid points.
 
 Direct count and timed path
 ---------------------------

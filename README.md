@@ -38,7 +38,7 @@ The run's last lines name the library it wrote and its cells, the cells of earli
 
 | command | does |
 |---|---|
-| `hungflop run [--kit K] [--cell C] [--corner X] [--sample ci\|all] [--netlist extracted\|plain] [--jobs N] [--cached]` | characterize the chosen cells and corners (with nothing named, the CI sample), write a report per flip-flop and the library of each kit and corner touched; `--cached` simulates nothing and fails on a cell whose runs are not all cached. What runs today: sky130_fd_sc_hd__dfxtp_1 and sky130_fd_sc_hd__inv_1 of sky130, characterized at nominal, and sg13g2_dfrbp_1 and sg13g2_inv_1 of ihp-sg13g2 at nominal, outside CI; the latches sky130_fd_sc_hd__dlxtp_1 and sg13g2_dlhq_1 run at nominal and leave the library on their unseen offsets (`doc/method.rst`, Results); the slow corners of sky130 are wired but not characterized yet, those of ihp-sg13g2 not wired. A chosen cell that no bench takes is left out and named with its row of `signoff/pending`, and the run exits 1 after the others; a kit or corner not wired into the benches (the slow corners of ihp-sg13g2 and asap7, so also `--sample all`) is refused before any simulation, naming what is wired and the rows |
+| `hungflop run [--kit K] [--cell C] [--corner X] [--sample ci\|all] [--netlist extracted\|plain] [--jobs N] [--cached]` | characterize the chosen cells and corners (with nothing named, the CI sample), write a report per flip-flop and the library of each kit and corner touched; `--cached` simulates nothing and fails on a cell whose runs are not all cached. What runs today: sky130_fd_sc_hd__dfxtp_1 and sky130_fd_sc_hd__inv_1 of sky130, characterized at nominal, and sg13g2_dfrbp_1 and sg13g2_inv_1 of ihp-sg13g2 at nominal, outside CI; the latches sky130_fd_sc_hd__dlxtp_1 and sg13g2_dlhq_1 and asap7's DFFHQNx1_ASAP7_75t_R run at nominal and leave the library on their unseen offsets (`doc/method.rst`, Results), which holds INVx1_ASAP7_75t_R alone at asap7's nominal; the slow corners of sky130 are wired but not characterized yet, those of ihp-sg13g2 and asap7 not wired. A chosen cell that no bench takes is left out and named with its row of `signoff/pending`, and the run exits 1 after the others; a kit or corner not wired into the benches (the slow corners of ihp-sg13g2 and asap7, so also `--sample all`) is refused before any simulation, naming what is wired and the rows |
 | `hungflop prove [unseen\|mtbf\|path\|setup] [--sample ci\|all]` | the accuracy proofs of the written model (doc/method.rst, Proofs); bare `prove` runs all four. Fails when a bound is missed or an input is missing, naming the input and the command that makes it. `unseen` reads tau and T_w from the written library `build/lib/KIT/CORNER.lib` and the cached runs of `hungflop run`; `mtbf` reads the same and simulates its grid of 242 offsets, cached afterwards; `path` reads the written library, which must hold the flip-flop and the kit's inverter, and simulates the mapped synchronizer (`designs/sync2_reset.v` for a flip-flop with a clear or preset, its reset held inactive), cached afterwards; `setup` reads sign-off's reference table `build/signoff/CONFIG/models/reference.CORNER.csv`, which `signoff run signoff/CONFIG.toml` writes, so after a plain `hungflop run` it fails until sign-off has run |
 | `hungflop mtbf --clock F --data-rate D [--synchronizers N] --required T [selection]` | the MTBF report of each chosen flip-flop's or latch's synchronizer at each corner, from the written Liberty and OpenSTA's t (a latch's from its time-borrowing lines, each term printed with its lines); F as `1GHz`, D in data transitions per second, T as `10y`; exits 1 when a cell's worst corner misses T |
 | `hungflop extract [--out DIR]` | extract the sky130 cells from the kit's Magic views into `netlists/sky130/` |
