@@ -2063,7 +2063,10 @@ mod selection_tests {
 
     fn config() -> Config {
         let cell = |kit, name: &str, kind| Cell { kit, name: name.into(), kind, ci: false };
-        let corner = |kit, name: &str| Corner { kit, name: name.into(), process: "tt".into(), vdd: if kit == Kit::Asap7 { 0.7 } else { 1.8 }, temp: 25.0 };
+        let corner = |kit, name: &str| match kit {
+            Kit::Asap7 => Corner { kit, name: name.into(), process: "ss".into(), vdd: 0.63, temp: 100.0 },
+            _ => Corner { kit, name: name.into(), process: "tt".into(), vdd: 1.8, temp: 25.0 },
+        };
         let search = Search { window: 5e-10, centre: -1e-10, observe: 1.5e-9 };
         Config {
             cells: vec![
@@ -2071,7 +2074,7 @@ mod selection_tests {
                 cell(Kit::Sky130, "sky130_fd_sc_hd__dlxtp_1", CellKind::Latch),
                 cell(Kit::Asap7, "DFFHQNx1_ASAP7_75t_R", CellKind::Flop),
             ],
-            corners: vec![corner(Kit::Sky130, "nominal"), corner(Kit::Asap7, "nominal")],
+            corners: vec![corner(Kit::Sky130, "nominal"), corner(Kit::Asap7, "hot-slow")],
             search: [(Kit::Sky130, search.clone()), (Kit::Asap7, search)].into_iter().collect(),
         }
     }
@@ -2084,7 +2087,7 @@ mod selection_tests {
         assert!(check_wired(root, &config, &pairs[..2]).is_ok());
         for chosen in [pairs.clone(), pairs.iter().rev().cloned().collect()] {
             let error = check_wired(root, &config, &chosen).unwrap_err().to_string();
-            assert!(error.contains("asap7 nominal: the asap7 output pace is not set yet") && error.contains("hungflop:cell:DFFHQNx1_ASAP7_75t_R/nominal"), "{error}");
+            assert!(error.contains("asap7 hot-slow: the asap7 models are not wired") && error.contains("hungflop:cell:DFFHQNx1_ASAP7_75t_R/hot-slow"), "{error}");
             assert!(error.ends_with("wired today: sky130 at nominal, for sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dlxtp_1"), "{error}");
         }
     }
