@@ -562,7 +562,43 @@ The tables of both cells, from the run above, whose table sessions ran first on 
      - 9.05 and 0.80 ps
      -
 
-With the cell left out, the written library ``build/lib/asap7/nominal.lib`` holds the inverter alone, and ``hungflop prove path`` has no flop to time there. Its mapping and timed path were run on a scratch copy of the project whose library holds both cells as the run characterized them (the flop's tables and method one's tau and T_w, written by a probe that is not committed): ``dfflibmap`` (Yosys 0.69) placed an inverter after each QN, the techmap rule mapped both onto INVx1_ASAP7_75t_R (``first_inv`` and ``second_inv``), and the flops kept Yosys's names ``_2_`` and ``_3_``, since each drives a wire of Yosys's own. At the design point OpenSTA's path reads 57.582 ps clock-to-QN, 10.173 ps through the inverter and 4.046 ps setup, t = 928.198 ps at 1 GHz (``tests/cases/sta/qn_inverter.txt``). At the grid point, 40 ps clock slew and 5.76 fF on wire ``first``, the first stage and its inverter in ngspice arrive 1.76 ps (rising) and 1.20 ps (falling) before OpenSTA, past the 1 ps bound: QN's load there is the inverter's 0.615 fF, below the first load index, and the inverter's input slew is QN's transition, so both tables are read off their grid points.
+With the cell left out, the written library ``build/lib/asap7/nominal.lib`` holds the inverter alone, and ``hungflop prove path`` has no flop to time there. Its mapping and timed path were run on a scratch copy of the project whose library holds both cells as the run characterized them (the flop's tables and method one's tau and T_w, written by a probe that is not committed): ``dfflibmap`` (Yosys 0.69) placed an inverter after each QN, the techmap rule mapped both onto INVx1_ASAP7_75t_R (``first_inv`` and ``second_inv``), and the flops kept Yosys's names ``_2_`` and ``_3_``, since each drives a wire of Yosys's own. At the design point OpenSTA's path reads 57.582 ps clock-to-QN, 10.173 ps through the inverter and 4.046 ps setup, t = 928.198 ps at 1 GHz (``tests/cases/sta/qn_inverter.txt``). ``hungflop prove path --kit asap7 --cell DFFHQNx1_ASAP7_75t_R --corner nominal`` on that copy (commit 6f4feed, 2026-12-21), arrivals at the second stage's data pin after the clock, at 40 ps clock slew:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Load
+     - Edge
+     - ngspice
+     - OpenSTA
+     - Bound
+   * - design
+     - 0.555 fF (the data pin)
+     - rise
+     - 64.809 ps
+     - 67.755 ps
+     - 6.481 ps
+   * - design
+     - 0.555 fF (the data pin)
+     - fall
+     - 64.629 ps
+     - 67.173 ps
+     - 6.463 ps
+   * - grid
+     - 5.76 fF
+     - rise
+     - 87.564 ps
+     - 89.319 ps
+     - 1 ps
+   * - grid
+     - 5.76 fF
+     - fall
+     - 84.278 ps
+     - 85.474 ps
+     - 1 ps
+
+The grid point misses its bound: QN's load there is the inverter's 0.615 fF, below the first load index, and the inverter's input slew is QN's transition, so both tables are read off their grid points. The design point's ngspice run, both flops and both inverters at a largest step of 0.385 ps, took 16 minutes of one core, where the grid point's, the first stage and its inverter at 2.12 ps, took 4 s.
 
 Direct count and timed path
 ---------------------------
