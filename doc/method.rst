@@ -507,7 +507,7 @@ The step was chosen on the falling edge's pass 5 of a first search at 1 ps, whos
 
 At 1 ps the level-4 balance point lies 2.5e-16 s later than at 0.1 ps, where levels 4 and 5 agree on that bracket; a quarter of pass 5's window. asap7's largest step is therefore 0.1 ps (``search::step``), which makes a search point cost 8 to 11 s of a core at every level, against 1.3 to 5.7 s at 1 ps: the search and its check took 40 CPU minutes, twice the share the budget gives the kit's whole sample with its sign-off (``hungflop:ci:asap7_sample_cpu``). At 0.1 ps the normal clock-to-QN moved by at most 0.001 ps at any level, and ``bench_levels::normal_points_of_the_asap7_flop_converge_at_every_level`` took 174 s on 2 cores, 5.7 CPU minutes, most of it the two level-4 preambles of each of its six sessions.
 
-The table benches of asap7 take the search's tolerances (ngspice's defaults) but not its 0.1 ps step, which places a balance point to 1e-17 s; a table point times a resolved output. The pace's step of a fifteenth of the guessed transition grows to 15.9 ps at 46.08 fF, and there clock-to-QN came out late. Clock-to-QN of DFFHQNx1_ASAP7_75t_R at the largest load index, from the clock-to-Q bench run by hand at each largest step (2026-12-21, with the benches of commit 496e262):
+The table benches of asap7 take the search's tolerances (ngspice's defaults) but not its 0.1 ps step, which places a balance point to 1e-17 s; a table point times a resolved output. Without a ceiling, the pace's step of a fifteenth of the guessed transition grows past 15 ps at 46.08 fF, and there clock-to-QN came out late. Clock-to-QN of DFFHQNx1_ASAP7_75t_R at the largest load index, from the clock-to-Q bench of commit 496e262 run with each largest step set by hand (2026-12-21):
 
 .. list-table::
    :header-rows: 1
