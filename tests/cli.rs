@@ -153,7 +153,7 @@ fn a_listed_cell_no_bench_takes_is_left_out_and_the_others_run() {
     let (ok, stdout, stderr) = project.hungflop(&["run", "--cached"]);
     assert!(!ok, "a run that leaves a chosen cell out exits 1:\n{stdout}\n{stderr}");
     let left_out = format!(
-        "left out of this run: {UNBUILT} at sky130 nominal: no bench takes it yet: no bench is built for a flop with signal ports CLK, D, RESET_B, Q (built: a flop with CLK, D, Q, or with CLK, D, RESET_B, Q, Q_N; a latch with D, GATE, Q; an inverter with A, Y); open item in signoff/pending: hungflop:cell:{UNBUILT}/nominal"
+        "left out of this run: {UNBUILT} at sky130 nominal: no bench takes it yet: no bench is built for a flop with signal ports CLK, D, RESET_B, Q (built: a flop with CLK, D, Q, with CLK, D, QN, or with CLK, D, RESET_B, Q, Q_N; a latch with D, GATE, Q; an inverter with A, Y); open item in signoff/pending: hungflop:cell:{UNBUILT}/nominal"
     );
     let wrote = "wrote build/lib/sky130/nominal.lib: sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__inv_1";
     let (Some(at_left_out), Some(at_wrote)) = (stdout.find(&left_out), stdout.find(wrote)) else {
@@ -174,7 +174,7 @@ fn a_kit_not_wired_yet_is_refused_at_once_naming_what_is_and_its_open_rows() {
         "ihp-sg13g2 hot-slow: the ihp-sg13g2 models are not wired into the benches yet at process ss (tt only)",
         "open items in signoff/pending: hungflop:cell:sg13g2_dfrbp_1/hot-slow, hungflop:cell:sg13g2_dlhq_1/hot-slow, hungflop:cell:sg13g2_inv_1/hot-slow",
         "wired today: sky130 at ",
-        "for sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dlxtp_1, sky130_fd_sc_hd__inv_1; ihp-sg13g2 at nominal, for sg13g2_dfrbp_1, sg13g2_dlhq_1, sg13g2_inv_1\n",
+        "for sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dlxtp_1, sky130_fd_sc_hd__inv_1; ihp-sg13g2 at nominal, for sg13g2_dfrbp_1, sg13g2_dlhq_1, sg13g2_inv_1; asap7 at nominal, for DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R\n",
     ] {
         assert!(stderr.contains(wanted), "no {wanted:?} in:\n{stderr}");
     }
