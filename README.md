@@ -50,4 +50,4 @@ Cells are listed in `config/cells.txt`, one a line: `KIT CELL KIND [ci]`, with K
 
 ## Sign-off
 
-The project's sign-off is the machine's `signoff` command, which the project needs and never edits or wraps. Each kit has a configuration in `signoff/`; CI runs `signoff run signoff/ci-sky130.toml` whole on what it has just built; `signoff/ci-ihp-sg13g2.toml` passes outside CI but is not run in CI yet, since that kit's sample costs more than its share of the budget (`signoff/pending`). Only a last line of SIGNOFF PASS is signed off. CI fails unless that last line is SIGNOFF PASS. The CI configuration plants two faults of the project's own, each a patch in `tests/faults/` that sign-off applies to a copy of the project: f_d halved in the MTBF code, which `hungflop prove mtbf` must fail, and one inverter of dfxtp_1's master loop at twice its channel length, whose library, characterized again, sign-off's rebuilt check must find changed. `.ci/run` prints the CPU minutes of each of its steps and of the whole run at its end; CI's budget is 100. What is not built or not met yet stands in `signoff/pending`, which CI prints; no release is cut while it holds a row.
+The project's sign-off is the machine's `signoff` command, which the project needs and never edits or wraps. Each kit has a configuration in `signoff/`; CI runs `signoff run signoff/ci-sky130.toml` whole on what it has just built; `signoff/ci-ihp-sg13g2.toml` passes outside CI but is not run in CI yet, since that kit's sample costs more than its share of the budget, and `signoff/ci-asap7.toml`, with the tau-in-ns fault, is written but not run, since that kit's flop misses a proof and its sample costs more still (`signoff/pending`). Only a last line of SIGNOFF PASS is signed off. CI fails unless that last line is SIGNOFF PASS. The CI configuration plants two faults of the project's own, each a patch in `tests/faults/` that sign-off applies to a copy of the project: f_d halved in the MTBF code, which `hungflop prove mtbf` must fail, and one inverter of dfxtp_1's master loop at twice its channel length, whose library, characterized again, sign-off's rebuilt check must find changed. `.ci/run` prints the CPU minutes of each of its steps and of the whole run at its end; CI's budget is 100. What is not built or not met yet stands in `signoff/pending`, which CI prints; no release is cut while it holds a row.
