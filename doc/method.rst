@@ -600,6 +600,8 @@ With the cell left out, the written library ``build/lib/asap7/nominal.lib`` hold
 
 The grid point misses its bound: QN's load there is the inverter's 0.615 fF, below the first load index, and the inverter's input slew is QN's transition, so both tables are read off their grid points. The design point's ngspice run, both flops and both inverters at a largest step of 0.385 ps, took 16 minutes of one core, where the grid point's, the first stage and its inverter at 2.12 ps, took 4 s.
 
+``signoff run signoff/ci-asap7.toml`` on that scratch library, in a clone of commit 5ee2950 (2026-12-21, outside CI): liberty, logic, arcs (23 of 23) and reference passed, with a median error of 3.70 percent in delays and slews against the kit's tables and 25.0 percent in constraints (not judged by sign-off); the tau-in-ns fault was caught, its writer test failing under the patch; rebuilt failed, since the committed sample ``lib/ci/asap7/nominal.lib`` holds the inverter alone; verdict SIGNOFF FAIL. ``hungflop prove setup`` could not judge the flop: the kit's setup table holds an entry of 0 ps, which has no relative error, and its entries near zero (−0.8 to 3.3 ps where ours lie 0.8 to 3.4 ps from them) give relative errors of tens of percent from a few picoseconds.
+
 Direct count and timed path
 ---------------------------
 
