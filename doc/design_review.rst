@@ -59,7 +59,7 @@ First review
      - A cell with only QN gets an inverter between the stages from Yosys, so the bench's load and t were wrong.
      - medium
      - The bench loads the output as the mapped netlist does: QN through the kit inverter into the second instance's D, with QN watched.
-     - ``search::tests::a_flop_with_qn_alone_drives_the_kit_inverter_into_its_load``, ``bench_levels::normal_points_of_the_asap7_flop_converge_at_every_level``; t through the inverter is not built yet: the ASAP7 cell's rows
+     - ``search::tests::a_flop_with_qn_alone_drives_the_kit_inverter_into_its_load``, ``bench_levels::normal_points_of_the_asap7_flop_converge_at_every_level``; t through the inverter: ``sta::tests::t_of_a_flop_with_qn_alone_is_the_period_less_clock_to_qn_the_inverter_and_setup`` and ``path::tests::the_kit_inverter_after_qn_lies_on_the_path``
    * - 10
      - cell_rise and cell_fall swapped stay inside the 10 percent path bound.
      - medium
