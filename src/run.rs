@@ -813,9 +813,10 @@ fn measure_phases(
         let fitted_before: Vec<(Edge, usize)> = session.passes.iter().filter(|p| !p.floor).map(|p| (p.edge, p.index)).collect();
         let moved = fit::mark_moved(&mut session)?;
         let mut still: Vec<(Edge, Cause)> = Vec::new();
-        if checks.iter().any(|c| c.lost.is_some()) {
-            for (check, (_, cause)) in checks.into_iter().zip(&open) {
-                if check.lost.is_some() && attempt + 1 < TOLERANCE_ATTEMPTS {
+        for (check, (_, cause)) in checks.into_iter().zip(&open) {
+            // a lost bracket refits nothing: the pass and those deeper leave the fit
+            if check.lost.is_some() {
+                if attempt + 1 < TOLERANCE_ATTEMPTS {
                     let upper = check.passes.0;
                     let mut marked = Vec::new();
                     for pass in session.passes.iter_mut().filter(|p| p.edge == check.edge && p.index >= upper) {
@@ -827,9 +828,8 @@ fn measure_phases(
                     still.push((check.edge, Cause::Lost { pass: upper, marked }));
                 }
                 tolerance.push(Tolerance { attempt: attempt + 1, cause: cause.clone(), ..check });
+                continue;
             }
-        } else {
-        for (check, (_, cause)) in checks.into_iter().zip(&open) {
             let pair = |index: usize| index == check.passes.0 || index == check.passes.1;
             let pair_moved = moved.iter().any(|&(edge, index)| edge == check.edge && pair(index));
             let tau_moved = check.shift() >= TOLERANCE_SHARE;
@@ -853,7 +853,6 @@ fn measure_phases(
                 still.push((check.edge, Cause::Floor { marked, tau_moved: tau_moved.then(|| check.shift()), bracket }));
             }
             tolerance.push(Tolerance { attempt: attempt + 1, cause: cause.clone(), ..check });
-        }
         }
         if let (Some(job), false) = (job, still.is_empty()) {
             let why: Vec<String> = still.iter().map(|(edge, cause)| cause.text(*edge, attempt + 2)).collect();
