@@ -696,7 +696,7 @@ MTBF
      - t
      - MTBF of one
      - MTBF of 1,000
-     - Verdict against 10 years
+     - Verdict at nominal against 10 years
    * - 5 GHz
      - −225.39 ps
      - none: the path fails setup
@@ -722,5 +722,7 @@ MTBF
      - 1.44e57 s
      - 1.44e54 s
      - pass
+
+These are the nominal corner's verdicts. The worst corner sets a cell's verdict, and cold-low-supply and hot-slow are not characterized yet, so sky130_fd_sc_hd__dfxtp_1 has no verdict.
 
 A negative t means the path from the first stage to the second fails setup: there is no resolution time, the report gives no MTBF and the verdict is a fail. A t of zero is a resolution time of zero, with MTBF 1/(T_w · f_c · f_d). Each t here is longer than half the period, so the master reopens at the falling clock edge before t ends and the slave resolves the rest; with the slave's own tau not yet measured, these figures count all of t at the master's tau, and the report says so (``hungflop:review:slave_tau``).
